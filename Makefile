@@ -1,0 +1,31 @@
+# rawhide-bond
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lane test check signoff pending bench-% corners-%
+
+# Run the lane at one corner
+all: lane
+
+lane:
+	signoff sim signoff/phy.toml lane --corner $(CORNER)
+
+# Run one bench at one corner, for example make bench-driver_ac CORNER=ss_hot
+bench-%:
+	signoff sim signoff/phy.toml $* --corner $(CORNER) --samples 0
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+check: pending test signoff

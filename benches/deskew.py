@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Deskew bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rawhide.clockpath import ClockPathError, measure_clock_path  # noqa: E402
+from rawhide.spice import SpiceError, corner_from_env  # noqa: E402
+
+FIGURES = ("step_ps", "range_ps", "residual_ps", "delay_min_ps", "delay_max_ps", "step_min_ps",
+           "clkrx_tail1_vds_mv", "clkrx_pair1_gm_id", "clkrx_tail2_vds_mv", "clkrx_pair2_gm_id",
+           "clkrx_power_mw", "deskew_power_mw")
+
+
+def main():
+    try:
+        corner = corner_from_env()
+        print(f"deskew: {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+        result = measure_clock_path(corner, corner.workdir / "clockpath")
+    except (SpiceError, ClockPathError) as exc:
+        print(f"deskew: {exc}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    for name in FIGURES:
+        print(f"{name} = {result[name]:.3f}")
+    print(f"deskew: ngspice took {result['cpu_s']:.0f} CPU seconds")
+
+    # Keep the delay of every code for the model
+    table = corner.workdir / "deskew_delays.csv"
+    with open(table, "w") as out:
+        out.write("code,delay_e_ps,delay_o_ps\n")
+        for code, (even, odd) in enumerate(zip(result["delay_e_ps"], result["delay_o_ps"])):
+            out.write(f"{code},{even:.2f},{odd:.2f}\n")
+    print(f"deskew: delays of every code in {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

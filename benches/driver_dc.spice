@@ -1,0 +1,89 @@
+Driver operating point with the lane load
+.include benches/lib/channel.spice
+
+* Supplies
+vsup vdd 0 {vdd}
+
+* Reference behind 5 kohm
+vref_source vref_raw 0 0.6
+rref_source vref_raw vref 5k
+
+* Enable and static bits
+xtie_en en vdd 0 sg13g2_tiehi
+xtie_one one vdd 0 sg13g2_tiehi
+xtie_zero zero vdd 0 sg13g2_tielo
+
+* Lane with a one
+xdut_one one zero en vref padp_one padn_one vdd 0 txdrv
+xpads_tx_one padp_one padn_one pads
+xline_one padp_one padn_one farp_one farn_one channel
+xpads_rx_one farp_one farn_one pads
+xr_far_p_one farp_one fartap_one 0 rppd w=10u l=1.65u b=0
+xr_far_n_one farn_one fartap_one 0 rppd w=10u l=1.65u b=0
+xc_far_one fartap_one 0 cap_cmim w=25.8u l=25.8u
+
+* Lane with a zero
+xdut_zero zero one en vref padp_zero padn_zero vdd 0 txdrv
+xpads_tx_zero padp_zero padn_zero pads
+xline_zero padp_zero padn_zero farp_zero farn_zero channel
+xpads_rx_zero farp_zero farn_zero pads
+xr_far_p_zero farp_zero fartap_zero 0 rppd w=10u l=1.65u b=0
+xr_far_n_zero farn_zero fartap_zero 0 rppd w=10u l=1.65u b=0
+xc_far_zero fartap_zero 0 cap_cmim w=25.8u l=25.8u
+
+.control
+op
+
+* Pad figures for both bits
+let vod_one = 1000*abs(v(padp_one) - v(padn_one))
+let vcm_one = 1000*abs((v(padp_one) + v(padn_one))/2 - 0.6)
+let vod_zero = 1000*abs(v(padp_zero) - v(padn_zero))
+let vcm_zero = 1000*abs((v(padp_zero) + v(padn_zero))/2 - 0.6)
+echo "vod_mv = $&vod_one"
+echo "vcm_error_mv = $&vcm_one"
+echo "vod_mv = $&vod_zero"
+echo "vcm_error_mv = $&vcm_zero"
+
+* Stack headroom with a one
+let top_one = v(xdut_one.xoutput.top)
+let bottom_one = v(xdut_one.xoutput.bottom)
+let source_p_vsd_mv = 1000*(v(vdd) - top_one)
+let switch_p_vsd_mv = 1000*(top_one - v(padp_one))
+let switch_n_vds_mv = 1000*(v(padn_one) - bottom_one)
+let source_n_vds_mv = 1000*bottom_one
+echo "source_p_vsd_mv = $&source_p_vsd_mv"
+echo "switch_p_vsd_mv = $&switch_p_vsd_mv"
+echo "switch_n_vds_mv = $&switch_n_vds_mv"
+echo "source_n_vds_mv = $&source_n_vds_mv"
+
+* Switch gate levels
+let gate_n_high_mv = 1000*v(xdut_one.gate_nn)
+let gate_n_low_mv = 1000*v(xdut_one.gate_np)
+let gate_p_high_mv = 1000*v(xdut_one.gate_pn)
+let gate_p_low_mv = 1000*v(xdut_one.gate_pp)
+echo "gate_n_high_mv = $&gate_n_high_mv"
+echo "gate_n_low_mv = $&gate_n_low_mv"
+echo "gate_p_high_mv = $&gate_p_high_mv"
+echo "gate_p_low_mv = $&gate_p_low_mv"
+
+* Off-side switch current
+let leak_p_pct = 100*abs(@n.xdut_one.xoutput.xm_switch_pn.nsg13_lv_pmos[ids])/abs(@n.xdut_one.xoutput.xm_switch_pp.nsg13_lv_pmos[ids])
+let leak_n_pct = 100*abs(@n.xdut_one.xoutput.xm_switch_np.nsg13_lv_nmos[ids])/abs(@n.xdut_one.xoutput.xm_switch_nn.nsg13_lv_nmos[ids])
+echo "leak_p_pct = $&leak_p_pct"
+echo "leak_n_pct = $&leak_n_pct"
+
+* Input pairs at the line common mode
+let cmfb_tail_vds_mv = 1000*v(xdut_one.xcmfb.pair_source)
+let cmfb_pair_gm_over_id = @n.xdut_one.xcmfb.xm_pair_tap.nsg13_lv_nmos[gm]/abs(@n.xdut_one.xcmfb.xm_pair_tap.nsg13_lv_nmos[ids])
+let reference_tail_vsd_mv = 1000*(v(vdd) - v(xdut_one.xbias.amp_source))
+let reference_pair_gm_over_id = @n.xdut_one.xbias.xm_amp_ref.nsg13_lv_pmos[gm]/abs(@n.xdut_one.xbias.xm_amp_ref.nsg13_lv_pmos[ids])
+echo "cmfb_tail_vds_mv = $&cmfb_tail_vds_mv"
+echo "cmfb_pair_gm_over_id = $&cmfb_pair_gm_over_id"
+echo "reference_tail_vsd_mv = $&reference_tail_vsd_mv"
+echo "reference_pair_gm_over_id = $&reference_pair_gm_over_id"
+
+* Supply current
+let supply_ma = -1000*i(vsup)/2
+echo "supply_ma = $&supply_ma"
+.endc
+.end

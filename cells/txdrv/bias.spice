@@ -1,0 +1,62 @@
+* Driver bias
+
+.subckt txdrv_bias en vref enable_n ref_p ref_n ref_shifted gm_p gm_n vdd vss
+
+* Invert enable
+xm_en_p enable_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic inverter, light load
+xm_en_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic inverter, light load
+
+* Set gm with a constant-gm core
+xm_gm_p1 gm_core gm_p vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; 37 uA at 0.3 V overdrive
+xm_gm_p2 gm_p gm_p vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; matched to gm_p1
+xm_gm_n1 gm_core gm_core vss vss sg13_lv_nmos w=7u l=0.26u ng=1 ; one finger of the OTA input devices
+xm_gm_n2 gm_p gm_core gm_source vss sg13_lv_nmos w=28u l=0.26u ng=4 ; four fingers, so gm of one finger is about 1/Rs
+
+* Mirror into a long NMOS for the OTA tail
+xm_gm_copy gm_n gm_p vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; matched to gm_p1
+xm_gm_diode gm_n gm_n vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; long unit, tails match within a few percent
+xr_gm gm_source vss vss rppd w=1u l=7u b=0 ; 1.9 kohm sets unit gm near 0.5 mS
+
+* Start the core
+xm_start gm_core start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; kicks gm_core until the core conducts
+xm_start_sense start gm_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; outruns start_pull once the core runs
+xm_start_pull start en vss vss sg13_lv_nmos w=0.3u l=5u ng=1 ; weak, about 1 uA
+xm_start_off start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds start-up off while idle
+
+* Compare vref with the reference resistor
+xm_amp_tail amp_source gm_p vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ; about 10 uA slews ref_p through wake in about 200 ns
+xm_amp_ref ref_p vref amp_source amp_source sg13_lv_pmos w=60u l=1u ng=12 ; weak inversion keeps the tail above 0.15 V at sf_cold
+xm_amp_sense amp_mirror x amp_source amp_source sg13_lv_pmos w=60u l=1u ng=12 ; matched to amp_ref
+xm_amp_load1 amp_mirror amp_mirror amp_ground vss sg13_lv_nmos w=1u l=6u ng=1 ; very long, so the 0.3 V Vds difference to amp_load2 costs under 2 mV
+xm_amp_load2 ref_p amp_mirror amp_ground vss sg13_lv_nmos w=1u l=6u ng=1 ; matched to amp_load1
+
+* Open the load in idle, because the clamped ref_p would otherwise feed the loads
+* backwards through amp_ref.
+xm_amp_switch amp_ground en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 mV drop at 1 uA
+xc_amp ref_p vdd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the reference loop
+
+* Drive vref across rppd
+* Place the shift resistor above the reference resistor, so that this source sits at the
+* same Vsd as the tap shift source and the CMFB takes its reference input from here.
+* A copy of this branch would add the mismatch of one more source to the common mode.
+xm_ref ref_top ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; unit source, 50 uA
+xr_ref_shift ref_top x vss rppd w=1u l=11.4u b=0 ; 3 kohm, 0.15 V shift at 50 uA
+xr_ref x vss vss rppd w=1u l=46.4u b=0 ; 12 kohm, 50 uA at 0.6 V
+
+* Filter the OTA reference
+* Hold the OTA reference gates with a capacitor behind a resistor, so that the capacitor
+* stays out of the reference loop and the loop can be fast enough to wake in time.
+xr_ref_filter ref_top ref_shifted vss rppd w=1u l=77.5u b=0 ; 20 kohm, no DC current
+xc_ref_filter ref_shifted vss cap_cmim w=36.5u l=36.5u ; 2 pF holds the OTA reference gates still
+
+* Copy the reference to NMOS
+xm_ref_copy ref_n ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; unit source, 50 uA
+xm_ref_diode ref_n ref_n vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ; NMOS unit for 50 uA
+
+* Clamp in idle
+xm_off_gm_p gm_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_gm_n gm_core enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_ref_p ref_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_ref_n ref_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_tail gm_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+.ends

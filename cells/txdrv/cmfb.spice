@@ -1,0 +1,34 @@
+* Common-mode feedback
+
+.subckt txdrv_cmfb tap ref_shifted en enable_n ref_p ref_n gm_n trim_p trim_n vdd vss
+
+* Shift tap up
+xm_shift_tap sense_tap ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; reference unit, 50 uA
+xr_shift_tap sense_tap tap vss rppd w=1u l=11.4u b=0 ; 3 kohm, same as the reference shift
+xc_shift_tap sense_tap tap cap_cmim w=25.8u l=25.8u ; 1 pF bypass keeps the shift flat past the pair gate load
+
+* Compare tap and reference
+* Run two reference-side devices so that each trim node subtracts an exact copy of the
+* reference-side current from the folded tap-side current.
+xm_pair_tap fold sense_tap pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; 0.45 mA at gm/Id 15, 0.26 um for output resistance
+xm_pair_ref_p trim_p ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
+xm_pair_ref_n trim_n ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
+xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=160u l=0.5u ng=40 ; 40 long units, 1.4 mA
+
+* Fold the tap side
+xm_fold fold fold vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; 0.45 mA, wide so the tap device keeps its Vds at fs_hot
+xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; matched to fold
+xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; matched to fold
+
+* Set the upper trim level
+xm_diode_p trim_p trim_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 ; one finger of the five-finger upper trim
+xm_feed_p trim_p ref_n vss vss sg13_lv_nmos w=12u l=0.3u ng=3 ; three reference units, 150 uA
+
+* Set the lower trim level
+xm_diode_n trim_n trim_n vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; one finger of the nine-finger lower trim
+xm_feed_n trim_n ref_p vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 ; three reference units, 150 uA
+
+* Clamp in idle
+xm_off_p trim_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_n trim_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+.ends

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and arithmetic, and fixed. A second
+reading of the plan and the specification added the cases S1 to S3. This table keeps every finding
+with the run that covers it now. A finding marked open has no run yet, and its part stands in
+``signoff/pending``.
+
+Severity: critical means the lane cannot work or a row cannot be met; major means a row is at risk
+or a large rework; minor means a budget or a description was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - The sampling phase was placed from the deskew delay and a data delay only. The clock
+       receiver under its 17-line load, the slicer's sampling instant and the separate edges of
+       the two slicers were missing, so a code centred in the model sampled at the edge of the
+       transistor eye.
+     - The lane bench measures the clock path from the pad to each slicer clock pin at every
+       code, and the slicer's sampling instant referred to the pad by bisection, then prints
+       where each slicer samples against the measured eye centre.
+     - lane bench, figures ``sampling_instant_ps``, ``planned_offset_e_ps``,
+       ``sample_offset_e_ps`` and ``sample_offset_o_ps``. The model's prediction beside them is
+       open until the model exists.
+   * - R2
+     - major
+     - The model had no pad waveform, so its eye width could not be compared with the transistor
+       eye.
+     - The model will superpose measured step responses on a 1 ps grid and use the same eye
+       routine (``rawhide.measure.eye``) as the lane bench.
+     - Open. The eye routine is in place and tested (``tests/test_measure.py``); the model is
+       not built.
+   * - R3
+     - major
+     - Two slicers on opposite edges of one clock drift apart with the PMOS and NMOS edge skew.
+     - Two matched deskew chains under one code, each slicer on the rising edge of its own chain.
+     - deskew bench, figure ``residual_ps``; lane bench at tt.
+   * - R4
+     - critical
+     - After a 1 ms idle the clock path drifts by about 12 codes, and a 6-bit line had no room
+       to follow.
+     - 7-bit line, range of one UI plus twice the drift, training keeps the window farthest from
+       both ends, outward search on resume.
+     - deskew bench (``range_ps``); the lane bench keeps the code farthest from both ends. The
+       resume rows are open until the model and logic exist.
+   * - R5
+     - major
+     - A repair map known only to the receiving die left the sending die on the dead lane.
+     - Sideband message port with acknowledgement and time-out, one logic instance per die in
+       the bench.
+     - Open, the logic is not built.
+   * - R6
+     - critical
+     - At sf_cold a pair whose gates sit at the 0.6 V line common mode has no gain or no tail
+       voltage.
+     - Every stage at the line common mode shifts its inputs up first, and each bench prints
+       the tail Vds and gm/Id of its input pairs.
+     - driver_dc, rx_offset and deskew benches print the tail Vds and gm/Id lines.
+   * - R7
+     - major
+     - The common-mode loop with slow poles missed Scc11 at tt and ff_cold.
+     - Gm 30 to 50 mS with a constant-gm bias, non-dominant poles at 2.7 GHz or above, fast
+       trim sources beside the main sources.
+     - driver_ac bench, row scc11.
+   * - R8
+     - major
+     - A 6-bit line could not give both the ss_hot step and the ff_cold range.
+     - 7 code bits.
+     - deskew bench, rows deskew_step and deskew_range.
+   * - R9
+     - major
+     - The logic-analog boundaries had no defined edges.
+     - ser8 captures one ck250 period after the logic launches, the demultiplexer changes on the
+       falling edge of rck250, por resets txclk and the demultiplexer divider.
+     - lane bench (the logic's launch and capture flip-flops are standard cells on those edges).
+       The slack rows are open until the flow exists.
+   * - R10
+     - major
+     - The CPU budget counted only the lane.
+     - Lane runs start from the operating point, rx_offset bisects, and CPU seconds are recorded
+       for every bench.
+     - README, table of CPU seconds.
+   * - R11
+     - major
+     - The swing was sized for a channel resistance that a 2 dB line cannot have.
+     - The channel's R and C are settled first (25 ohm per line) and the driver current is set
+       for 150 mV on the resulting 60 ohm load.
+     - channel bench (rows channel_loss and channel_pulse); driver_dc and lane (vod).
+   * - R12
+     - major
+     - One driver deck could not give both Scc11 and the mismatch rows.
+     - Two decks, driver_dc with the lane's load and driver_ac with 50 ohm ports at 0.6 V.
+     - driver_dc and driver_ac benches.
+   * - R13
+     - minor
+     - The timing budget left out the forwarded clock's DCD and one edge of the offset.
+     - Budget rewritten.
+     - Open, the margin row needs the model.
+   * - R14
+     - minor
+     - Wake raised an enable that no block had.
+     - Each block's own ``en`` is driven by the logic.
+     - Every cell has its own ``en`` port. The idle and resume cases are open until the logic
+       exists.
+   * - S1
+     - major
+     - Each lane finds its bit slip from one training word, which fixes its position only within
+       16 bits. Two lanes can lock a whole word apart while every per-lane PRBS check passes.
+     - After bit slip, one marker word is sent on all lanes together and each receive FIFO's
+       read position is set so that the markers coincide. The logic bench compares whole
+       16-lane words after training, repair and resume.
+     - Open, the logic is not built. Listed in ``signoff/pending`` as
+       ``word_alignment_across_lanes``.
+   * - S2
+     - major
+     - With a separate oscillator on each die the receive FIFO gains or loses a word every 80 us
+       at 100 ppm and overflows after about 0.3 ms.
+     - Both dies' 1 GHz clocks must come from one reference. The datasheet states it together
+       with the phase wander that the FIFO absorbs, and the two-die bench runs with an arbitrary
+       phase and that wander.
+     - Open, the logic is not built. Listed as ``common_clock_reference``.
+   * - S3
+     - major
+     - The resume budget had no time for sideband messages, and no message ended the training
+       pattern, so the first data words could be lost.
+     - A maximum sideband latency is specified and counted in the resume rows. One wake message
+       starts an agreed schedule on both dies, and an in-band marker precedes the first data
+       word.
+     - Open, the logic and model are not built. Listed as ``sideband_latency_in_resume``.

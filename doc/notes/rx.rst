@@ -1,0 +1,126 @@
+Receiver front end and slicers
+==============================
+
+Each lane receives through one ``rxfe`` and two ``slicer`` cells. The front end terminates the line, lifts its common mode and amplifies the difference. The two slicers share the preamp outputs. Each one is a StrongARM latch fired by the rising edge of its own deskew chain, followed by an SR stage that holds the decision until the next rising edge.
+
+Front end
+---------
+
+Two 50 ohm rppd halves terminate the line. Their centre tap goes only to a 2 pF cap_cmim to ground (80 ohm at 1 GHz), so the transmitter sets the DC common mode of the line and the tap loads the common mode at high frequency only.
+
+At sf_cold the NMOS threshold is close to the 0.6 V line common mode, so each pad reaches its preamp gate through a divider to vdd. The gate sits 0.45 of the way from the pad to vdd, which is 0.86 V for a 0.6 V line at 1.2 V. The divider sources 20 uA into each pad, under 1 % of the driver current, and the driver's CMFB absorbs it. A 216 fF cap_cmim across the lower resistor and 30 fF from the gate to ground keep the high-frequency ratio equal to the DC ratio. The gate capacitance of the pair, with its Miller part, belongs to the lower arm of this capacitive divider, so you must retune the two capacitors whenever you resize the pair or its loads.
+
+The divider passes 0.55 of the pad signal, so every offset behind it counts 1.8 times at the pad. For this reason the input pair is large (32 um by 0.35 um per side). The kit's mismatch model spreads L by 2 nm and W by 4 nm per device, and at minimum L that spread alone dominated the offset (see the design notes below).
+
+The preamp is an NMOS pair with a 450 uA tail and 1.8 kohm rppd loads. The tail is a 10:1 mirror of a 45 uA reference set by vdd less one Vgs across a 14 kohm rppd resistor, so the load drop of about 0.42 V follows the rppd corner. The outputs sit at 0.74 to 0.78 V, which suits the slicers' NMOS input pair. The cell does not use ``vref``. The port stays in place for the block table, and it draws no current.
+
+When ``en`` is low, an inverter opens the PMOS switch above both dividers and the switch of the reference, and pulls the mirror gate to ground. The supply current is then 8 nA at tt, and the pads are left to the termination alone.
+
+Slicer
+------
+
+The latch has a clocked NMOS tail, an NMOS input pair (8 um by 0.15 um), cross-coupled NMOS and PMOS pairs and precharge devices on both the output and the inner nodes. While ``clk`` is low, all four nodes are precharged to vdd. The cross-coupled NMOS pair is wide (8 um) because the latch regenerates slowly at ss_hot. There both latch outputs first fall together to a level where the cross-coupled pairs are barely on, and the latch dwells there before it resolves. The wide NMOS pair shortens that dwell.
+
+The output stage does not load the latch outputs with the SR feedback. ``xn`` low pulls ``qp`` up through a PMOS, and an inverter of ``xn`` pulls ``qn`` down, and the other side does the reverse. In the reset phase every driver is off and a weak cross-coupled keeper holds ``qp`` and ``qn``. Both outputs are complementary CMOS and hold for the whole cycle.
+
+Ports
+-----
+
+rxfe:
+
+==============  =========  ===============================================================
+Port            Direction  As built
+==============  =========  ===============================================================
+``padp padn``   in         line at 0.6 V common mode, 100 ohm differential termination,
+                           111 fF per pad at 1 GHz including 10 fF of route
+``en``          in         CMOS, high enables, 8 nA when low
+``vref``        in         not connected inside
+``outp outn``   out        0.74 to 0.78 V common mode, 6.8 dB above the pad and 3.1 GHz
+                           bandwidth at tt, ``outp`` rises with ``padp``
+``vdd vss``     supply     0.66 mW at tt
+==============  =========  ===============================================================
+
+slicer:
+
+==============  =========  ===============================================================
+Port            Direction  As built
+==============  =========  ===============================================================
+``inp inn``     in         preamp outputs, 0.74 to 0.78 V common mode
+``clk``         in         CMOS at 1 GHz, decides on the rising edge, precharges while low,
+                           about 20 fF of switched gate
+``qp qn``       out        complementary CMOS, ``qp`` high when ``inp`` was above ``inn``,
+                           valid 134 to 139 ps after the clock at tt and 186 to 196 ps
+                           at ss_hot, held until the next rising edge
+``vdd vss``     supply     0.11 mW at tt with data that changes every cycle
+==============  =========  ===============================================================
+
+Offset bench
+------------
+
+``benches/rx_offset.spice`` holds ``rxfe`` and both slicers as transistors. A 0.6 V common mode source drives each pad through 50 ohm, ``vref`` comes through 3 kohm, ``en`` comes from ``sg13g2_tiehi``, and each slicer is clocked at 1 GHz by its own ``sg13g2_buf_4``. Each slicer output drives a ``sg13g2_dfrbpq_1`` D input and 5 fF. The channel is left out, because the test is at DC and the offset is read at the pads.
+
+For each slicer the deck halves a differential source span of plus and minus 50 mV nine times with ``alterparam``. Every step is a 0.7 ns transient from the operating point, in which the slicer under test fires first and the other one fires 500 ps later. The decision is read from the held outputs at 0.7 ns. The trip point is then applied once more, and ``offset_mv`` is the absolute pad voltage in an operating point. The deck prints it once for the even slicer and once for the odd one, and it prints the preamp tail Vds and gm/Id of the input pair at the operating point.
+
+To run the bench at tt without and with the 30 mismatch samples, enter::
+
+    signoff sim signoff/phy.toml rx_offset --corner tt --samples 0
+    signoff sim signoff/phy.toml rx_offset --corner tt -j 1
+
+By default ``signoff sim`` runs the samples on every core, so give ``-j 1`` on a shared machine.
+
+Results
+-------
+
+All figures come from the schematics. The ``rx_offset`` rows come from ``signoff sim signoff/phy.toml rx_offset``. The other figures come from hand runs of a scratch deck that holds ``rxfe``, both slicers, the demux flop loads and the channel model with its pads from ``benches/lib/channel.spice``, driven by 50 ohm per side from a 0.6 V common mode. In the transient runs the source swings plus and minus 125 mV (about 100 mV peak at the pad) with 1 ns bits, and both slicers run at 1 GHz, 500 ps apart.
+
+===================================  =========  =========  =========  =========  =========  ====================
+Figure                               tt         ss_hot     ff_cold    sf_cold    fs_hot     Run
+===================================  =========  =========  =========  =========  =========  ====================
+``offset_mv``, worst of 30 samples   10.5 mV    12.3 mV    10.2 mV    10.3 mV    11.8 mV    rx_offset, samples
+``offset_mv``, no mismatch           0.34 mV    0.35 mV    0.24 mV    0.15 mV    0.44 mV    rx_offset
+``preamp_tail_vds_mv``               397 mV     379 mV     433 mV     343 mV     429 mV     rx_offset
+``preamp_gm_id``                     12.3 /V    11.0 /V    12.7 /V    14.3 /V    10.4 /V    rx_offset
+CPU time of one run                  18 s       12 s       14 s       14 s       12 s       rx_offset
+CPU time of 30 samples               582 s      443 s      528 s      548 s      578 s      rx_offset, samples
+Gain, pad to preamp output           6.8 dB     4.8 dB     8.0 dB     7.3 dB     4.8 dB     hand ac
+Bandwidth (-3 dB)                    3.1 GHz    3.1 GHz    2.9 GHz    3.0 GHz    3.2 GHz    hand ac
+Delay, pad to preamp output          62 ps      75 ps      54 ps      62 ps      67 ps      hand transient
+Clock to ``qp``, rising / falling    134/139    186/196    99/102     156/166    150/153    hand transient
+rxfe power                           0.66 mW    0.49 mW    0.89 mW    0.57 mW    0.58 mW    hand transient
+Slicer power, one slicer             0.11 mW    0.10 mW    0.13 mW    0.10 mW    0.11 mW    hand transient
+===================================  =========  =========  =========  =========  =========  ====================
+
+Clock-to-``qp`` times are in ps, from the clock crossing vdd/2 at the slicer pin to ``qp`` crossing vdd/2, with about 100 mV at the pad. The worst sample of the offset row was sample 23 at tt, 19 at ss_hot, sf_cold and fs_hot, and 13 at ff_cold. The budgets at tt are 1.5 mW for ``rxfe`` and 0.25 mW for each slicer. The rxfe power includes the 40 uA of the dividers, which flows into the line.
+
+The sampling instant is found by moving a single data edge until the even slicer's decision flips, 10 halvings of a 600 ps window. At the flip, the data crosses zero at the slicer input 34.5 ps after the clock crosses vdd/2 at the slicer pin, and at the pad 24.3 ps before it (tt, rising and falling data within 0.01 ps). With no driver attached, the dividers pull both pads to vdd (1.2 V at tt) through 29 kohm.
+
+Near its trip point a slicer's decision also depends on the other slicer. The clocks are complementary, so one slicer samples while the other resets, and the reset kicks the shared preamp outputs with the other slicer's last decision. In a hand run of the offset deck with both slicers clocked for 6 ns at tt, the two slicers decided opposite values in every cycle for a source voltage from -2.5 mV to +0.5 mV (about -1.3 to +0.3 mV at the pad), and equal values at -5 mV and +3 mV. The bench finds both trip points at -0.5 mV at the source, because each of its steps starts from reset. Each slicer therefore leans away from the other's last decision by about 1 mV at the pad, which the offset row does not include and which is small against the 200 mV eye.
+
+What the neighbours must provide
+--------------------------------
+
+- The transmitter must hold the line common mode while the receiver sources 20 uA into each pad. A pad left open floats to vdd.
+- The lane and the model should place the sample with the front end's delay from the pad to the preamp output and with the sampling instant above. Both move with the corner.
+- The demux samples ``qp`` on the falling edge of the slicer clock, 500 ps after the rising edge. ``qp`` is valid 196 ps after the rising edge at ss_hot for 100 mV at the pad, and later for data close to the trip point.
+- Each slicer clock pin switches about 20 fF (23 fF in the hand transient deck, which has the demux flop's clock inverter on the same net).
+
+Design notes
+------------
+
+The failures met while the blocks were designed are listed in the order in which they were found.
+
+#. SR latch on the latch outputs. In the first cut a NAND SR latch sat directly on ``xn`` and ``xp``. A hand run of the offset deck at tt with 20 mV at the source showed the odd slicer deciding high and then turning low 200 ps later. The SR latch started from its balanced operating point, and its output swing coupled back through the NAND input capacitance into the latch outputs while they were still close together. The SR stage now hangs behind inverters and PMOS drivers, and a weak keeper holds the state.
+
+#. Slow slicer. The same first cut needed 335 ps from clock to ``qp`` at tt for 10 mV at the pad. A NOR SR latch behind skewed inverters was no faster. The PMOS and NMOS output drivers with a keeper brought it to 140 to 160 ps at tt, and the final sizes give 134 to 139 ps (hand transient runs).
+
+#. Offset of the first cut. A 30-sample run of ``rx_offset`` at tt was stopped after 6 samples that gave 1.2 to 17.6 mV. A hand operating-point run of ``rxfe`` alone over 10 mismatch seeds gave 8.9 mV rms at the pad. The pair was 10 um by 0.13 um, where the 2 nm spread of L alone gives 1.5 % of current per device, and the 1 um wide loads had 1 % of width spread each. The divider's attenuation multiplies all of it by 1.8. The pair became 32 um by 0.35 um and the loads 4 um wide, which gave 3.7 mV rms at the pad over 20 seeds in the same hand run. Of that, 2.5 mV comes from the pair and 1.2 mV from the divider resistors.
+
+#. Low preamp gain. The first cut gave 2.0 dB from pad to preamp output (hand ac run, tt). With 250 uA per side at minimum L the pair ran at a gm/Id of 10 or less, and the 0.3 V load drop left little gain after the divider. Lower current per width, longer L and 0.42 V of load drop raised it to 6.8 dB with 3.1 GHz of bandwidth.
+
+#. Divider compensation. With 78 fF across the lower resistor, the pad-to-gate ratio drooped 1 dB at 1 GHz, because the gate capacitance was larger than estimated once the Miller part was counted. 216 fF holds the ratio within 0.1 dB of its DC value up to 1 GHz (hand ac run, tt).
+
+#. Stale decisions at ss_hot. A mismatch run of ``rx_offset`` at ss_hot, stopped after 17 of its 30 samples, gave 26 mV for three of them, which is the end of the search span, and the log showed the even slicer deciding high for every step. The bench read the decision 330 ps after the clock edge, and near the trip point the latch had not resolved by then, so the read returned the state that the operating point left in the keeper. Two changes fixed it. The latch's cross-coupled NMOS pair grew from 3 um to 8 um, which cut the time from the clock edge to the resolved latch at ss_hot for 1.7 mV at the pad from 244 ps to 169 ps (hand transient runs). The bench now fires the slicer under test first and reads at 0.7 ns, after its clock has fallen.
+
+#. Larger slicer pair. A 12 um input pair in the slicers cut the front end's bandwidth from 3.6 to 2.6 GHz and added 15 ps of delay for little gain in speed. The pair is 8 um wide.
+
+#. Bench errors. ``meas`` at the exact end of a transient fails as out of interval, so the deck reads the last point of the vector instead. ``if $side eq e`` compared with the constant e, so the loop runs over numbers. Vectors made in an operating-point plot vanished after ``destroy all``, so the search keeps its state in the ``const`` plot.

@@ -1,0 +1,161 @@
+"""Lane decks"""
+
+import os
+from pathlib import Path
+
+from rawhide import stimulus
+from rawhide.spice import ROOT
+
+BLOCK_SUPPLIES = ["txclk", "ser8", "txdrv", "rxfe", "slicer", "demux", "clkrx", "deskew"]
+NEIGHBOURS = 16
+
+
+def stdcell_library():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+        "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    return path
+
+
+def includes(corner, netlist_text=None):
+    """Header, cells, standard cells and bench libraries of a lane-level deck."""
+    lines = [f".include {corner.header}"]
+    if netlist_text is None:
+        lines.append(f".include {corner.netlist}")
+    else:
+        lines.append(netlist_text)
+    lines += [f".include {stdcell_library()}",
+              f".include {ROOT / 'benches' / 'lib' / 'channel.spice'}",
+              f".include {ROOT / 'benches' / 'lib' / 'deskew_load.spice'}"]
+    return "\n".join(lines)
+
+
+def clock_sources(vdd, por_release=3e-9):
+    """Chip-side clock, reset, reference and enable, each through a real source impedance."""
+    return f"""
+* local clock and reset
+vck1g_src ck1g_src 0 pulse(0 {vdd} 200p 40p 40p 460p 1n)
+vck1gb_src ck1gb_src 0 pulse(0 {vdd} 700p 40p 40p 460p 1n)
+xck1g ck1g ck1g_src vdd_bench 0 sg13g2_buf_4
+xck1gb ck1gb ck1gb_src vdd_bench 0 sg13g2_buf_4
+vpor_src por_src 0 pwl(0 {vdd} {por_release:.4e} {vdd} {por_release + 50e-12:.4e} 0)
+xpor por por_src vdd_bench 0 sg13g2_buf_2
+
+* reference and enables
+vvref_src vref_src 0 0.6
+rvref vref_src vref 5k
+cvref vref 0 2p
+xtie_one one vdd_bench 0 sg13g2_tiehi
+xtie_zero zero vdd_bench 0 sg13g2_tielo
+xtie_en en vdd_bench 0 sg13g2_tiehi
+"""
+
+
+def supplies(vdd):
+    lines = ["* block supplies"]
+    for name in BLOCK_SUPPLIES + ["fwd", "bench"]:
+        lines.append(f"vsup_{name} vdd_{name} 0 {vdd}")
+    return "\n".join(lines)
+
+
+def txclk_deck(corner, stop=24e-9, netlist_text=None):
+    """txclk alone with the lane's sources, to find the word clock's edges."""
+    vdd = corner.vdd
+    return f"""* rawhide-bond txclk phase at {corner.name}
+{includes(corner, netlist_text)}
+{supplies(vdd)}
+{clock_sources(vdd)}
+xtxclk ck1g ck1gb por ck500 ck500b ck250 ck250b ck125 vdd_txclk 0 txclk
+xtree125 ck125_tree ck125 vdd_bench 0 sg13g2_buf_4
+.save v(ck250) v(ck125)
+.tran 10p {stop:.4e}
+.control
+run
+write txclk_phase.raw
+.endc
+.end
+"""
+
+
+def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=20e-12):
+    """The whole transistor lane: data path, forwarded clock path and 16 neighbour loads."""
+    vdd = corner.vdd
+    out = [f"* rawhide-bond lane at {corner.name}", includes(corner, netlist_text),
+           supplies(vdd), clock_sources(vdd)]
+
+    out.append("""
+* transmit clock
+xtxclk ck1g ck1gb por ck500 ck500b ck250 ck250b ck125 vdd_txclk 0 txclk
+xtree125 ck125_tree ck125 vdd_bench 0 sg13g2_buf_4
+cw_ck125 ck125 0 50f
+
+* logic words""")
+    for bit in range(stimulus.WORD_BITS):
+        pwl = stimulus.word_pwl(sequence, bit, launch_edges, vdd)
+        out.append(f"vword{bit} word{bit}_src 0 pwl({pwl})")
+        out.append(f"xword{bit} d{bit} word{bit}_src vdd_bench 0 sg13g2_buf_2")
+        out.append(f"cw_d{bit} d{bit} 0 20f")
+
+    data_bits = " ".join(f"d{bit}" for bit in range(stimulus.WORD_BITS))
+    clock_bits = " ".join("one" if bit % 2 == 0 else "zero" for bit in range(stimulus.WORD_BITS))
+    out.append(f"""
+* data serialiser and driver
+xser8 {data_bits} ck1g ck1gb ck500 ck500b ck250 ck250b ser_p ser_n vdd_ser8 0 ser8
+xtxdrv ser_p ser_n en vref txp txn vdd_txdrv 0 txdrv
+
+* forwarded clock serialiser and driver
+xser8_fwd {clock_bits} ck1g ck1gb ck500 ck500b ck250 ck250b fser_p fser_n vdd_fwd 0 ser8
+xtxdrv_fwd fser_p fser_n en vref ftxp ftxn vdd_fwd 0 txdrv
+
+* channels and pads
+xpad_tx txp txn pads
+xchannel txp txn rxp rxn channel
+xpad_rx rxp rxn pads
+xpad_ftx ftxp ftxn pads
+xchannel_fwd ftxp ftxn frxp frxn channel
+xpad_frx frxp frxn pads
+
+* receiver
+xrxfe rxp rxn en vref fe_p fe_n vdd_rxfe 0 rxfe
+xslicer_e fe_p fe_n clke qe qe_b vdd_slicer 0 slicer
+xslicer_o fe_p fe_n clko qo qo_b vdd_slicer 0 slicer
+xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
+
+* clock receiver and neighbour lanes
+xclkrx frxp frxn en vref ckp ckn vdd_clkrx 0 clkrx""")
+    for index in range(NEIGHBOURS):
+        out.append(f"xneighbour{index} ckp ckn vdd_bench 0 deskew_load")
+
+    # Estimate the clock spine to 17 lanes as 1 mm of wire on each output
+    out.append("cw_spine_p ckp 0 150f\ncw_spine_n ckn 0 150f")
+
+    code_bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(7))
+    out.append(f"""
+* deskew line at code {code}
+xdeskew ckp ckn {code_bits} en clke clko vdd_deskew 0 deskew
+
+* logic capture
+xcapture_ck rck_logic rck250 vdd_bench 0 sg13g2_buf_4
+cw_rck250 rck250 0 30f""")
+
+    # Load each demultiplexer output with a flip-flop's D input; the bench samples them itself
+    for bit in range(stimulus.WORD_BITS):
+        out.append(f"xcapture{bit} r{bit}_load r{bit} vdd_bench 0 sg13g2_inv_1")
+        out.append(f"cw_r{bit} r{bit} 0 10f")
+
+    saves = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ftxp)", "v(ftxn)", "v(frxp)", "v(frxn)",
+             "v(clke)", "v(clko)", "v(qe)", "v(qo)", "v(rck250)", "v(rck_logic)", "v(ck250)",
+             "v(vref)"]
+    saves += [f"v(r{bit})" for bit in range(stimulus.WORD_BITS)]
+    saves += [f"i(vsup_{name})" for name in BLOCK_SUPPLIES + ["fwd"]]
+    out.append(f"""
+.save {' '.join(saves)}
+.tran 10p {stop:.4e} 0 {tmax:.3e}
+.control
+run
+write lane.raw
+.endc
+.end
+""")
+    return "\n".join(out)

@@ -1,0 +1,205 @@
+"""ngspice runs for command benches"""
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines in an ngspice log that void a run
+ERROR_PATTERNS = [
+    re.compile(r"^\s*Error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"Simulation interrupted due to error", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"Unknown model type", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str
+
+
+def corner_from_env():
+    """Read the corner that signoff hands to a command bench."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                           "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(k)]
+    if missing:
+        raise SpiceError("not run by signoff: missing " + ", ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SpiceError(f"missing file {path}")
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        process=os.environ.get("SIGNOFF_PROCESS", ""),
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        header=header,
+        netlist=netlist,
+        workdir=Path(os.environ["SIGNOFF_DIR"]),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+    )
+
+
+def spiceinit_text():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["* ngspice set-up for SG13G2 runs",
+             "set num_threads=1"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = osdi / model
+        if not path.is_file():
+            raise SpiceError(f"missing model binary {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def run_deck(deck_text, workdir, name, timeout=3600):
+    """Write DECK_TEXT as NAME.sp in WORKDIR, run ngspice in batch, return (log, cpu_seconds).
+
+    Raises SpiceError on a non-zero exit, an error line or a time-out.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit_text())
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    wall = time.time()
+    cpu_before = _child_cpu()
+    try:
+        with open(log, "w") as out:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                  stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
+    cpu = _child_cpu() - cpu_before
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    for pattern in ERROR_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            line = text[match.start():text.find("\n", match.start())]
+            raise SpiceError(f"{name}: {line.strip()} (see {log})")
+    return text, cpu, time.time() - wall
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii). Return {name: np.ndarray}.
+
+    Complex data come back as complex arrays; the scale (time or frequency) is under its own name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing raw file {path}")
+    data = path.read_bytes()
+    plots = []
+    pos = 0
+    while pos < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.find(b"\n", pos)
+            if end < 0:
+                raise SpiceError(f"{path}: header cut short")
+            line = data[pos:end].decode("latin-1")
+            pos = end + 1
+            if line.startswith("Binary:") or line.startswith("Values:"):
+                kind = line[:-1].lower()
+                break
+            if ":" in line and not line.startswith("\t"):
+                key, _, value = line.partition(":")
+                header[key.strip().lower()] = value.strip()
+            elif line.startswith("\t") and "no. variables" in header:
+                parts = line.split()
+                if len(parts) < 2:
+                    raise SpiceError(f"{path}: bad variable line {line!r}")
+                names.append(parts[1].lower())
+        try:
+            nvars = int(header["no. variables"])
+            npoints = int(header["no. points"])
+        except (KeyError, ValueError) as exc:
+            raise SpiceError(f"{path}: header lacks variable or point count") from exc
+        if len(names) != nvars:
+            raise SpiceError(f"{path}: {len(names)} names for {nvars} variables")
+        complex_data = "complex" in header.get("flags", "")
+        if kind == "binary":
+            dtype = np.complex128 if complex_data else np.float64
+            count = nvars * npoints
+            size = count * np.dtype(dtype).itemsize
+            if pos + size > len(data):
+                raise SpiceError(f"{path}: data cut short")
+            values = np.frombuffer(data, dtype=dtype, count=count, offset=pos)
+            pos += size
+            values = values.reshape(npoints, nvars)
+        else:
+            rows = []
+            if not data.endswith(b"\n"):
+                raise SpiceError(f"{path}: data cut short")
+            text = data[pos:].decode("latin-1").split()
+            index = 0
+            try:
+                for _ in range(npoints):
+                    row = []
+                    index += 1
+                    for _ in range(nvars):
+                        token = text[index]
+                        index += 1
+                        if complex_data:
+                            real, imag = token.split(",")
+                            row.append(complex(float(real), float(imag)))
+                        else:
+                            row.append(float(token))
+                    rows.append(row)
+            except IndexError as exc:
+                raise SpiceError(f"{path}: data cut short") from exc
+            except ValueError as exc:
+                raise SpiceError(f"{path}: bad value in data ({exc})") from exc
+            values = np.array(rows)
+            pos = len(data)
+        plot = {name: values[:, i].copy() for i, name in enumerate(names)}
+        if not complex_data:
+            plot = {k: np.real(v) for k, v in plot.items()}
+        plots.append(plot)
+        while pos < len(data) and data[pos:pos + 1] in (b"\n", b"\r"):
+            pos += 1
+    if not plots:
+        raise SpiceError(f"{path}: no plot")
+    return plots[-1]
+
+
+def parse_figures(log_text):
+    """Collect 'name = number' lines printed by echo."""
+    figures = {}
+    for match in re.finditer(r"^([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE):
+        figures[match.group(1)] = float(match.group(2))
+    return figures

@@ -1,0 +1,509 @@
+"""Lane measurement tests"""
+
+import numpy as np
+import pytest
+
+from rawhide import measure
+
+UI = 500e-12
+PS = 1e-12
+MV = 1e-3
+STEP = 1e-12
+
+
+def nrz(levels, edges=None, rise=40e-12, ui=UI):
+    """Trapezoidal NRZ on a 1 ps grid, one level a bit, edge k centred at edges[k - 1]."""
+    levels = np.asarray(levels, dtype=float)
+    count = levels.size
+    if edges is None:
+        edges = ui * np.arange(1, count)
+    knot_times = [0.0]
+    knot_values = [levels[0]]
+    for k in range(1, count):
+        if levels[k] != levels[k - 1]:
+            knot_times += [edges[k - 1] - rise / 2, edges[k - 1] + rise / 2]
+            knot_values += [levels[k - 1], levels[k]]
+    knot_times.append(count * ui)
+    knot_values.append(levels[-1])
+    t = np.arange(int(round(count * ui / STEP)) + 1) * STEP
+    return t, np.interp(t, knot_times, knot_values)
+
+
+def jittered_edges(bits, offset, pattern_ps=(0, 30, -30, 10, -20, 20, -10), ui=UI):
+    """Edge times with a fixed jitter pattern applied over the transitions in turn."""
+    edges = ui * np.arange(1, len(bits)) + offset
+    transitions = np.flatnonzero(np.diff(bits))
+    for n, k in enumerate(transitions):
+        edges[k] += pattern_ps[n % len(pattern_ps)] * PS
+    return edges
+
+
+def prbs_eye(offset, swing=0.15, pattern_ps=(0, 30, -30, 10, -20, 20, -10)):
+    bits = measure.prbs7(130)
+    edges = jittered_edges(bits, offset, pattern_ps)
+    return nrz(np.where(bits == 1, swing, -swing), edges)
+
+
+def circular_distance(a, b, period=UI):
+    d = abs(a - b) % period
+    return min(d, period - d)
+
+
+# PRBS7
+
+def test_prbs7_first_bits():
+    bits = measure.prbs7(28)
+    print("first bits", "".join(map(str, bits)))
+    assert "".join(map(str, bits)) == "0000001000001100001010001111"
+
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(3 * 127)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert np.array_equal(bits[:127], bits[254:])
+    assert np.count_nonzero(bits[:127]) == 64
+    assert np.count_nonzero(bits[:127] == 0) == 63
+
+    # Check every non-zero 7-bit word appears once a period
+    cyclic = np.concatenate((bits[:127], bits[:6]))
+    words = {tuple(cyclic[k:k + 7]) for k in range(127)}
+    assert len(words) == 127 and (0,) * 7 not in words
+
+
+def test_prbs7_seed_sets_phase():
+    reference = measure.prbs7(254)
+    other = measure.prbs7(127, seed=0x01)
+    assert not np.array_equal(other, reference[:127])
+    shifts = [s for s in range(127) if np.array_equal(reference[s:s + 127], other)]
+    assert len(shifts) == 1
+
+
+@pytest.mark.parametrize("seed", [0, 0x80, -1])
+def test_prbs7_bad_seed(seed):
+    with pytest.raises(ValueError, match="seed"):
+        measure.prbs7(10, seed=seed)
+
+
+@pytest.mark.parametrize("count", [0, -5, 2.5])
+def test_prbs7_bad_count(count):
+    with pytest.raises(ValueError, match="count"):
+        measure.prbs7(count)
+
+
+# Uniform grid
+
+def test_uniform_linear_with_repeated_breakpoint():
+    t = np.array([0.0, 0.3, 1.0, 1.0, 2.2, 4.0]) * 1e-12 * 100
+    v = 2.0 * t / 1e-9 + 0.1
+    grid, values = measure.uniform(t, v, 1e-12)
+    print("grid points", grid.size)
+    assert grid.size == 401
+    assert grid[0] == 0.0
+    assert grid[-1] == pytest.approx(400e-12, abs=1e-18)
+    assert np.allclose(np.diff(grid), 1e-12, rtol=0, atol=1e-21)
+    assert np.allclose(values, 2.0 * grid / 1e-9 + 0.1, rtol=0, atol=1e-12)
+
+    coarse, _ = measure.uniform(t, v, 2e-12)
+    assert coarse.size == 201
+
+
+def test_uniform_keeps_value_after_breakpoint():
+    t = np.array([0.0, 1.0, 1.0, 2.0]) * 1e-9
+    v = np.array([0.0, 0.0, 1.0, 1.0])
+    grid, values = measure.uniform(t, v, 0.5e-9)
+    assert np.allclose(values, [0.0, 0.5, 1.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("t, v, step, message", [
+    ([], [], 1e-12, "empty"),
+    ([0.0, 1e-9], [0.0], 1e-12, "points for"),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1e-12, "decreases"),
+    ([0.0, np.nan, 2e-9], [0.0, 1.0, 2.0], 1e-12, "non-finite"),
+    ([0.0, 1e-9, 2e-9], [0.0, np.inf, 2.0], 1e-12, "non-finite"),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 0.0, "positive"),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 5e-9, "shorter"),
+    ([1e-9, 1e-9], [0.0, 1.0], 1e-12, "two distinct"),
+])
+def test_uniform_bad_input(t, v, step, message):
+    with pytest.raises(ValueError, match=message):
+        measure.uniform(t, v, step)
+
+
+# Crossings
+
+def test_crossings_of_a_sine():
+    t = np.arange(3001) * STEP
+    v = np.sin(2 * np.pi * 1e9 * t)
+    times, directions = measure.crossings(t, v, start=0.1e-9, stop=2.9e-9)
+    print("crossings", times / PS)
+    assert np.allclose(times, [0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9], rtol=0, atol=0.01 * PS)
+    assert directions.tolist() == [-1, 1, -1, 1, -1]
+
+
+def test_crossings_of_a_level():
+    t = np.arange(1001) * STEP
+    v = np.sin(2 * np.pi * 1e9 * t)
+    times, directions = measure.crossings(t, v, level=0.5, start=0.0, stop=1e-9)
+    assert np.allclose(times, [1e-9 / 12, 5e-9 / 12], rtol=0, atol=0.05 * PS)
+    assert directions.tolist() == [1, -1]
+
+
+def test_crossings_window_is_half_open():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([-1.0, 1.0, -1.0, 1.0, -1.0])
+    times, _ = measure.crossings(t, v, start=0.5e-9, stop=2.5e-9)
+    assert np.allclose(times, [0.5e-9, 1.5e-9])
+    times, _ = measure.crossings(t, v, start=0.6e-9, stop=3.5e-9)
+    assert np.allclose(times, [1.5e-9, 2.5e-9])
+
+
+def test_crossings_on_exact_samples():
+    t = np.arange(7) * 1e-9
+    times, directions = measure.crossings(t, [-1.0, 0.0, 0.0, 1.0, 0.0, 1.0, -1.0])
+    assert np.allclose(times, [1.5e-9, 5.5e-9])
+    assert directions.tolist() == [1, -1]
+
+    # Touching the level without passing it is no crossing
+    times, _ = measure.crossings(t, [-1.0, 0.0, -1.0, -2.0, 0.0, -1.0, -1.0])
+    assert times.size == 0
+
+
+def test_crossings_window_outside_data():
+    t = np.arange(10) * 1e-9
+    with pytest.raises(ValueError, match="outside"):
+        measure.crossings(t, np.sin(t * 1e9), start=-1e-9)
+    with pytest.raises(ValueError, match="not before"):
+        measure.crossings(t, np.sin(t * 1e9), start=5e-9, stop=5e-9)
+
+
+# Eye
+
+def test_eye_of_jittered_prbs():
+    t, v = prbs_eye(offset=100 * PS)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    print("eye", result["width_s"] / PS, "ps", result["height_v"] / MV, "mV",
+          result["centre_s"] / PS, "ps")
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=1 * MV)
+    assert result["centre_s"] == pytest.approx(350 * PS, abs=1 * PS)
+
+
+def test_eye_of_ideal_prbs_is_one_ui():
+    t, v = prbs_eye(offset=0.0, pattern_ps=(0,))
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    assert result["width_s"] == pytest.approx(UI, abs=1 * PS)
+    assert circular_distance(result["centre_s"], 250 * PS) < 1 * PS
+
+
+def test_eye_crossings_straddle_fold():
+    t, v = prbs_eye(offset=0.0)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
+    assert result["centre_s"] == pytest.approx(250 * PS, abs=1 * PS)
+
+
+def test_eye_gap_wraps_around_fold():
+    t, v = prbs_eye(offset=200 * PS)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    print("wrapped centre", result["centre_s"] / PS, "ps")
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
+    assert result["centre_s"] == pytest.approx(450 * PS, abs=1 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=1 * MV)
+
+
+@pytest.mark.parametrize("shift, centre", [(UI / 4, 375 * PS), (-UI / 4, 125 * PS)])
+def test_eye_centre_follows_shift(shift, centre):
+    t, v = prbs_eye(offset=shift)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    print("shift", shift / PS, "ps, centre", result["centre_s"] / PS, "ps")
+    assert result["centre_s"] == pytest.approx(centre, abs=1 * PS)
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("weak_high_bit, weak_low_bit", [(20, 60), (60, 20)])
+@pytest.mark.parametrize("high, low", [(0.11, -0.13), (0.13, -0.11)])
+def test_eye_height_takes_the_worst_bits(weak_high_bit, weak_low_bit, high, low):
+    bits = measure.prbs7(130)
+    levels = np.where(bits == 1, 0.15, -0.15)
+    ones = np.flatnonzero(bits == 1)
+    zeros = np.flatnonzero(bits == 0)
+    levels[ones[np.argmin(abs(ones - weak_high_bit))]] = high
+    levels[zeros[np.argmin(abs(zeros - weak_low_bit))]] = low
+    t, v = nrz(levels, UI * np.arange(1, bits.size) + 100 * PS)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    print("height", result["height_v"] / MV, "mV")
+    assert result["height_v"] == pytest.approx(240 * MV, abs=1 * MV)
+
+
+def test_eye_closed_at_centre_reads_zero_height():
+    bits = measure.prbs7(130)
+    levels = np.where(bits == 1, 0.15, -0.15)
+    levels[np.flatnonzero(bits == 1)[20]] = 0.0
+    t, v = nrz(levels)
+    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
+    assert result["height_v"] == 0.0
+
+
+def test_eye_needs_eight_uis():
+    t, v = prbs_eye(offset=100 * PS)
+    with pytest.raises(ValueError, match="8"):
+        measure.eye(t, v, UI, 2 * UI, 9.5 * UI)
+
+
+def test_eye_needs_a_crossing():
+    t = np.arange(20001) * STEP
+    with pytest.raises(ValueError, match="no zero crossing"):
+        measure.eye(t, np.full(t.size, 0.1), UI, 0.0, 10e-9)
+
+
+def test_eye_rejects_garbled_waveform():
+    t, v = prbs_eye(offset=100 * PS)
+    with pytest.raises(ValueError, match="points for"):
+        measure.eye(t, v[:-1], UI, 2 * UI, 126 * UI)
+    with pytest.raises(ValueError, match="ui"):
+        measure.eye(t, v, 0.0, 2 * UI, 126 * UI)
+    v[5000] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.eye(t, v, UI, 2 * UI, 126 * UI)
+
+
+# Settled levels, VOD and common mode
+
+RUN_BITS = [1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+
+
+def run_levels(run_values, short_value):
+    """Per-bit levels of RUN_BITS with one value for each long run and one for short runs."""
+    levels = np.full(len(RUN_BITS), short_value, dtype=float)
+    for value, (first, last) in zip(run_values, [(0, 3), (4, 8), (11, 14), (15, 18)]):
+        levels[first:last + 1] = value
+    return levels
+
+
+def test_settled_levels_sample_the_right_instant():
+    t = np.arange(20001) * STEP
+    v = t / 1e-9
+    t0 = 0.3e-9
+    values = measure.settled_levels(t, v, RUN_BITS, t0, UI)
+    print("settled", values)
+    expected = (t0 + (np.array([3, 8, 14, 18]) + 0.8) * UI) / 1e-9
+    assert np.allclose(values, expected, rtol=0, atol=1e-9)
+
+    values = measure.settled_levels(t, v, RUN_BITS, t0, UI, min_run=2, at=0.5)
+    expected = (t0 + (np.array([3, 8, 14, 18]) + 0.5) * UI) / 1e-9
+    assert np.allclose(values, expected, rtol=0, atol=1e-9)
+
+    values = measure.settled_levels(t, v, [0, 0, 1, 0, 1, 1, 1], t0, UI, min_run=2)
+    assert np.allclose(values, (t0 + (np.array([1, 6]) + 0.8) * UI) / 1e-9, rtol=0, atol=1e-9)
+
+
+def test_settled_levels_run_outside_data():
+    t = np.arange(5001) * STEP
+    with pytest.raises(ValueError, match="outside"):
+        measure.settled_levels(t, t / 1e-9, RUN_BITS, 0.0, UI)
+    with pytest.raises(ValueError, match="outside"):
+        measure.settled_levels(t, t / 1e-9, RUN_BITS[:4], -3e-9, UI)
+
+
+def test_settled_levels_bad_input():
+    t = np.arange(20001) * STEP
+    with pytest.raises(ValueError, match="no run"):
+        measure.settled_levels(t, t, [0, 1, 0, 1, 1, 0, 0, 1], 0.0, UI)
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.settled_levels(t, t, [0, 2, 2, 2, 2], 0.0, UI)
+    with pytest.raises(ValueError, match="empty"):
+        measure.settled_levels(t, t, [], 0.0, UI)
+    with pytest.raises(ValueError, match="at must"):
+        measure.settled_levels(t, t, RUN_BITS, 0.0, UI, at=1.5)
+
+
+@pytest.mark.parametrize("runs", [
+    [0.16, -0.15, 0.14, -0.155],
+    [0.14, -0.155, 0.16, -0.15],
+    [0.15, -0.14, 0.155, -0.16],
+    [0.155, -0.16, 0.15, -0.14],
+])
+def test_vod_smallest_and_largest(runs):
+    levels = run_levels(runs, 0.0)
+    levels[[9, 10, 19, 20]] = [0.05, -0.05, 0.05, -0.05]
+    t, v = nrz(levels)
+    smallest, largest = measure.vod(t, v, RUN_BITS, 0.0, UI)
+    print("vod", smallest / MV, largest / MV, "mV")
+    assert smallest == pytest.approx(140 * MV, abs=0.1 * MV)
+    assert largest == pytest.approx(160 * MV, abs=0.1 * MV)
+
+
+def test_vod_rejects_swapped_polarity_and_misaligned_bits():
+    levels = run_levels([0.15, -0.15, 0.15, -0.15], 0.0)
+    levels[[9, 10, 19, 20]] = [0.15, -0.15, 0.15, -0.15]
+    t, v = nrz(levels)
+    with pytest.raises(ValueError, match="wrong sign"):
+        measure.vod(t, -v, RUN_BITS, 0.0, UI)
+    with pytest.raises(ValueError, match="wrong sign"):
+        measure.vod(t, v, RUN_BITS, UI, UI)
+
+
+@pytest.mark.parametrize("runs, vref, expected", [
+    ([0.62, 0.565, 0.61, 0.59], 0.6, 0.035),
+    ([0.59, 0.61, 0.565, 0.62], 0.6, 0.035),
+    ([0.635, 0.58, 0.61, 0.59], 0.6, 0.035),
+    ([0.59, 0.61, 0.58, 0.635], 0.6, 0.035),
+    ([0.62, 0.565, 0.61, 0.59], 0.55, 0.07),
+])
+def test_vcm_error_largest_distance(runs, vref, expected):
+    t, v = nrz(run_levels(runs, 0.7))
+    error = measure.vcm_error(t, v, RUN_BITS, 0.0, UI, vref=vref)
+    print("vcm error", error / MV, "mV")
+    assert error == pytest.approx(expected, abs=0.1 * MV)
+
+
+def test_vcm_error_default_reference():
+    t, v = nrz(run_levels([0.62, 0.59, 0.61, 0.6], 0.6))
+    assert measure.vcm_error(t, v, RUN_BITS, 0.0, UI) == pytest.approx(0.02, abs=0.1 * MV)
+
+
+# Duty cycle
+
+def square(high, low, periods=10, rise=40e-12):
+    """1010 wave starting low, with the given high and low widths."""
+    edges = []
+    time = low
+    for _ in range(periods):
+        edges += [time, time + high]
+        time += high + low
+    levels = np.tile([-0.15, 0.15], periods + 1)[:len(edges) + 1]
+    knot_times = [0.0]
+    knot_values = [levels[0]]
+    for k, edge in enumerate(edges):
+        knot_times += [edge - rise / 2, edge + rise / 2]
+        knot_values += [levels[k], levels[k + 1]]
+    knot_times.append(time)
+    knot_values.append(levels[len(edges)])
+    t = np.arange(int(round(time / STEP)) + 1) * STEP
+    return t, np.interp(t, knot_times, knot_values)
+
+
+@pytest.mark.parametrize("high, low, sign", [(520 * PS, 480 * PS, 1), (480 * PS, 520 * PS, -1)])
+def test_dcd_of_square_wave(high, low, sign):
+    t, v = square(high, low)
+    signed = measure.dcd_signed(t, v, 1.3e-9, 8.7e-9)
+    print("dcd", signed / PS, "ps")
+    assert signed == pytest.approx(sign * 40 * PS, abs=0.5 * PS)
+    assert measure.dcd(t, v, 1.3e-9, 8.7e-9) == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+def test_dcd_ignores_partial_intervals():
+    t, v = square(700 * PS, 300 * PS)
+    assert measure.dcd_signed(t, v, 0.35e-9, 3.25e-9) == pytest.approx(400 * PS, abs=0.5 * PS)
+
+
+def test_dcd_needs_whole_intervals():
+    t, v = square(520 * PS, 480 * PS)
+    with pytest.raises(ValueError, match="crossings"):
+        measure.dcd(t, v, 0.4e-9, 1.2e-9)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.dcd(t, np.where(t > 2e-9, np.nan, v), 0.0, 5e-9)
+
+
+# Energy
+
+def supply_powers():
+    t = np.linspace(0.0, 10e-9, 1001)
+    return t, {"txdrv": np.full(t.size, 2e-3), "rx": 1e-3 * t / 1e-9}
+
+
+def test_energy_breakdown_and_per_bit():
+    t, powers = supply_powers()
+    start, stop = 2.00053e-9, 8.00021e-9
+    parts = measure.energy_breakdown(t, powers, start, stop)
+    print("energy", {name: value / 1e-12 for name, value in parts.items()}, "pJ")
+    assert parts["txdrv"] == pytest.approx(2e-3 * (stop - start), rel=1e-9, abs=0)
+    assert parts["rx"] == pytest.approx(1e-3 * (stop ** 2 - start ** 2) / 2 / 1e-9, rel=1e-9, abs=0)
+    per_bit = measure.energy(t, powers, start, stop, 12)
+    assert per_bit == pytest.approx(sum(parts.values()) / 12, rel=1e-12, abs=0)
+    assert per_bit == pytest.approx(3.5e-12, rel=1e-3, abs=0)
+
+
+def test_energy_bad_input():
+    t, powers = supply_powers()
+    with pytest.raises(ValueError, match="non-empty"):
+        measure.energy(t, {}, 2e-9, 8e-9, 12)
+    with pytest.raises(ValueError, match="points for"):
+        measure.energy(t, {"rx": powers["rx"][:-1]}, 2e-9, 8e-9, 12)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.energy(t, {"rx": np.where(t > 5e-9, np.nan, 1e-3)}, 2e-9, 8e-9, 12)
+    with pytest.raises(ValueError, match="bits"):
+        measure.energy(t, powers, 2e-9, 8e-9, 0)
+    with pytest.raises(ValueError, match="outside"):
+        measure.energy(t, powers, 2e-9, 11e-9, 12)
+    with pytest.raises(ValueError, match="sign"):
+        measure.energy(t, {name: -p for name, p in powers.items()}, 2e-9, 8e-9, 12)
+
+
+# Received bit streams
+
+def test_words_to_bits_d0_first():
+    words = np.zeros((2, 8), dtype=int)
+    words[0, 0] = 1
+    words[1, 7] = 1
+    words[1, 1] = 1
+    bits = measure.words_to_bits(words)
+    assert bits.tolist() == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1]
+
+
+def test_words_to_bits_bad_input():
+    with pytest.raises(ValueError, match="shape"):
+        measure.words_to_bits(np.zeros((3, 7)))
+    with pytest.raises(ValueError, match="shape"):
+        measure.words_to_bits(np.zeros(8))
+    with pytest.raises(ValueError, match="empty"):
+        measure.words_to_bits(np.zeros((0, 8)))
+    with pytest.raises(ValueError, match="0 and 1"):
+        measure.words_to_bits(np.full((1, 8), 3))
+
+
+def test_swap_pairs():
+    bits = [1, 0, 0, 0, 1, 1, 0, 1]
+    assert measure.swap_pairs(bits).tolist() == [0, 1, 0, 0, 1, 1, 1, 0]
+    assert measure.swap_pairs(measure.swap_pairs(bits)).tolist() == bits
+    with pytest.raises(ValueError, match="odd"):
+        measure.swap_pairs([1, 0, 1])
+
+
+def test_find_marker():
+    stream = np.concatenate(([1, 1, 0], measure.prbs7(127)))
+    marker = measure.prbs7(60)[40:52]
+    assert measure.find_marker(stream, marker) == 43
+    assert measure.find_marker(stream, stream[:10]) == 0
+
+
+def test_find_marker_absent_or_ambiguous():
+    with pytest.raises(ValueError, match="not found"):
+        measure.find_marker(measure.prbs7(127), np.zeros(7, dtype=int))
+    with pytest.raises(ValueError, match="2 times"):
+        measure.find_marker(measure.prbs7(254), measure.prbs7(60)[40:52])
+    with pytest.raises(ValueError, match="longer"):
+        measure.find_marker([1, 0], [1, 0, 1])
+    with pytest.raises(ValueError, match="empty"):
+        measure.find_marker([1, 0, 1], [])
+
+
+def test_compare_counts_errors():
+    tx = measure.prbs7(127)
+    rx = np.concatenate(([0] * 9, tx, [1] * 4))
+    rx[[9, 50, 135]] ^= 1
+    errors, compared = measure.compare(rx, tx, 9)
+    print("errors", errors, "of", compared)
+    assert (errors, compared) == (3, 127)
+    errors, _ = measure.compare(rx, tx, 10)
+    assert errors > 20
+
+
+def test_compare_short_stream():
+    tx = measure.prbs7(127)
+    with pytest.raises(ValueError, match="are needed"):
+        measure.compare(tx[:130 - 5], tx, 0)
+    with pytest.raises(ValueError, match="are needed"):
+        measure.compare(np.concatenate((tx, tx[:3])), tx, 4)
+    with pytest.raises(ValueError, match="start"):
+        measure.compare(tx, tx, -1)

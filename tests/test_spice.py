@@ -1,0 +1,164 @@
+"""Raw file and figure parsing tests"""
+
+import numpy as np
+import pytest
+
+from rawhide.spice import SpiceError, parse_figures, read_raw
+
+TIME = np.array([0.0, 1e-12, 3e-12, 3e-12, 7e-12])
+VA = np.array([0.0, 0.1, 0.3, 0.35, 1.2])
+VB = np.array([1.2, 1.1, 0.9, 0.85, -0.25])
+
+
+def header(names, points, plotname="Transient Analysis", flags="real", kinds=None):
+    """Raw file header laid out as ngspice 45 writes it."""
+    kinds = kinds or ["time"] + ["voltage"] * (len(names) - 1)
+    lines = ["Title: tiny raw",
+             "Date: Thu Jan  1 00:00:00  1970",
+             f"Plotname: {plotname}",
+             f"Flags: {flags}",
+             f"No. Variables: {len(names)}",
+             f"No. Points: {points}",
+             "Variables:"]
+    lines += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(zip(names, kinds))]
+    return "\n".join(lines) + "\n"
+
+
+def ascii_raw(names, columns, **options):
+    rows = np.column_stack(columns)
+    text = header(names, len(rows), **options) + "Values:\n"
+    for index, row in enumerate(rows):
+        cells = [f"{x.real:.15e},{x.imag:.15e}" if np.iscomplexobj(rows) else f"{x:.15e}" for x in row]
+        text += f" {index}\t" + "\n\t".join(cells) + "\n\n"
+    return text.encode("latin-1")
+
+
+def binary_raw(names, columns, **options):
+    rows = np.column_stack(columns)
+    dtype = np.complex128 if np.iscomplexobj(rows) else np.float64
+    return (header(names, len(rows), **options) + "Binary:\n").encode("latin-1") + rows.astype(dtype).tobytes()
+
+
+def write(tmp_path, name, data):
+    path = tmp_path / name
+    path.write_bytes(data)
+    return path
+
+
+# Well-formed files
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_transient(tmp_path, make):
+    path = write(tmp_path, "tran.raw", make(["time", "V(a)", "v(b)"], [TIME, VA, VB]))
+    plot = read_raw(path)
+    print("read", sorted(plot), "from", path.name)
+    assert sorted(plot) == ["time", "v(a)", "v(b)"]
+    assert np.array_equal(plot["time"], TIME)
+    assert np.allclose(plot["v(a)"], VA, rtol=1e-14, atol=0)
+    assert np.allclose(plot["v(b)"], VB, rtol=1e-14, atol=0)
+    assert plot["v(a)"].dtype == np.float64
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_complex(tmp_path, make):
+    frequency = np.array([1e6, 1e9]) + 0j
+    gain = np.array([0.5 - 0.25j, -0.125 + 2j])
+    data = make(["frequency", "v(out)"], [frequency, gain], plotname="AC Analysis", flags="complex",
+                kinds=["frequency", "voltage"])
+    plot = read_raw(write(tmp_path, "ac.raw", data))
+    assert np.iscomplexobj(plot["v(out)"])
+    assert np.allclose(plot["v(out)"], gain, rtol=1e-14, atol=0)
+    assert np.allclose(plot["frequency"].real, [1e6, 1e9], rtol=1e-14, atol=0)
+
+
+def test_read_raw_keeps_last_plot(tmp_path):
+    first = binary_raw(["v(x)"], [np.array([1.0, 2.0])], plotname="Operating Point", kinds=["voltage"])
+    second = binary_raw(["time", "v(a)"], [TIME, VA])
+    plot = read_raw(write(tmp_path, "two.raw", first + second))
+    assert sorted(plot) == ["time", "v(a)"]
+    assert np.array_equal(plot["v(a)"], VA)
+
+
+# Missing, cut short or garbled files
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(SpiceError, match="missing"):
+        read_raw(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_header_cut_short(tmp_path, make):
+    data = make(["time", "v(a)"], [TIME, VA])
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "cut.raw", data[:60]))
+
+
+def test_read_raw_binary_cut_short(tmp_path):
+    data = binary_raw(["time", "v(a)", "v(b)"], [TIME, VA, VB])
+    for cut in (8, 24, 100):
+        print("binary cut by", cut, "bytes")
+        with pytest.raises(SpiceError, match="cut short"):
+            read_raw(write(tmp_path, "cut.raw", data[:-cut]))
+
+
+def test_read_raw_ascii_cut_between_rows(tmp_path):
+    data = ascii_raw(["time", "v(a)", "v(b)"], [TIME, VA, VB])
+    cut = data[:data.index(b" 3\t")]
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "cut.raw", cut))
+
+
+def test_read_raw_ascii_cut_inside_last_number(tmp_path):
+    data = ascii_raw(["time", "v(a)", "v(b)"], [TIME, VA, VB])
+    cut = data[:data.rindex(b"e-01")]
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "cut.raw", cut))
+
+
+def test_read_raw_ascii_garbled_number(tmp_path):
+    data = ascii_raw(["time", "v(a)", "v(b)"], [TIME, VA, VB]).replace(b"3.500000000000000e-01", b"3.5000#0x0000e-01")
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "garbled.raw", data))
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_garbled_header(tmp_path, make):
+    data = make(["time", "v(a)", "v(b)"], [TIME, VA, VB])
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "points.raw", data.replace(b"No. Points: 5", b"No. Points: five")))
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "variables.raw", data.replace(b"No. Variables: 3", b"No. Variables: 4")))
+    with pytest.raises(SpiceError):
+        read_raw(write(tmp_path, "empty.raw", b""))
+
+
+# Figures from a log
+
+LOG = """Circuit: eye bench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+eye_width = 4.123000e+02
+eye_height = 1.875e2
+vcm = -3.5
+note: eye_width printed in ps
+Error-free run
+dcd = 12.5
+dcd = 13.25
+"""
+
+
+def test_parse_figures():
+    figures = parse_figures(LOG)
+    print("figures", figures)
+    assert figures == {"eye_width": 412.3, "eye_height": 187.5, "vcm": -3.5, "dcd": 13.25}
+
+
+def test_parse_figures_skips_lines_with_trailing_text():
+    figures = parse_figures("tdelay = 1.5e-10 targ= 2e-9 trig= 1.85e-9\nvod = 150\n")
+    assert figures == {"vod": 150.0}
+
+
+def test_parse_figures_does_not_turn_failures_into_numbers():
+    figures = parse_figures("vod = nan\nvcm = \neye_width = 401\n")
+    assert figures == {"eye_width": 401.0}
+    with pytest.raises((ValueError, SpiceError)):
+        parse_figures("vod = 1.2.3\n")
