@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test check signoff pending bench-% corners-%
+.PHONY: all lane test check signoff pending demux-check bench-%
 
 # Run the lane at one corner
 all: lane
@@ -14,6 +14,10 @@ lane:
 # Run one bench at one corner, for example make bench-driver_ac CORNER=ss_hot
 bench-%:
 	signoff sim signoff/phy.toml $* --corner $(CORNER) --samples 0
+
+# Run the demultiplexer's word check, which no locked row uses
+demux-check:
+	signoff sim benches/checks.toml demux_check --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -184,7 +184,6 @@ def main():
     parser = argparse.ArgumentParser(description="whole transistor lane at one corner")
     parser.add_argument("--standin", default="", help="comma-separated cells replaced by stand-ins")
     parser.add_argument("--code", type=int, help="deskew code instead of the computed one")
-    parser.add_argument("--eye-plot", help="write the receiver pad eye to this PNG")
     args = parser.parse_args()
 
     corner = spice.corner_from_env()
@@ -196,13 +195,15 @@ def main():
         log("stand-ins: " + ", ".join(standins))
     cpu_total = 0.0
 
-    # Measure the clock path at every code
-    log("clock path: pad to slicer clock at every code")
-    path = clockpath.measure_clock_path(corner, workdir / "clockpath", netlist_text=netlist_text)
-    delay_e = np.asarray(path["delay_e_ps"]) * 1e-12
-    delay_o = np.asarray(path["delay_o_ps"]) * 1e-12
-    cpu_total += path.get("cpu_s", 0.0)
-    log(f"cpu: clock path run {path.get('cpu_s', 0.0):.1f} s")
+    # Measure the clock path at every sixteenth code
+    # The top codes stay out of the coarse table, because at ss_hot the line loses its clock
+    # above code 125, and the choice keeps away from the ends of the range anyway.
+    coarse = list(range(0, clockpath.CODES, 16))
+    log(f"clock path: pad to slicer clock at {len(coarse)} coarse codes")
+    path = clockpath.measure_clock_path(corner, workdir / "clockpath_coarse", netlist_text=netlist_text,
+                                        codes=coarse)
+    cpu_total += path["cpu_s"]
+    log(f"cpu: coarse clock path run {path['cpu_s']:.1f} s")
 
     # Measure the sampling instant
     log("data path: slicer sampling instant referred to the pad")
@@ -211,14 +212,29 @@ def main():
     log(f"cpu: sampling instant runs {cpu:.1f} s")
     print(f"sampling_instant_ps = {instant * 1e12:.2f}")
 
-    # Choose the deskew code
-    code, error_e, error_o = choose_code(delay_e, delay_o, instant)
-    if args.code is not None:
-        code = args.code
-        log(f"deskew code {code} given on the command line")
+    # Choose the deskew code on the coarse table, then again on the codes around it
+    every = np.arange(coarse[-1] + 1)
+    estimate_e = np.interp(every, coarse, np.asarray(path["delay_e_ps"]) * 1e-12)
+    estimate_o = np.interp(every, coarse, np.asarray(path["delay_o_ps"]) * 1e-12)
+    guess, _, _ = choose_code(estimate_e, estimate_o, instant)
+    fine = list(range(max(0, guess - 5), min(coarse[-1] + 1, guess + 6)))
+    log(f"clock path: codes {fine[0]} to {fine[-1]} around code {guess}")
+    path = clockpath.measure_clock_path(corner, workdir / "clockpath_fine", netlist_text=netlist_text,
+                                        codes=fine)
+    cpu_total += path["cpu_s"]
+    log(f"cpu: fine clock path run {path['cpu_s']:.1f} s")
+    delay_e = np.asarray(path["delay_e_ps"]) * 1e-12
+    delay_o = np.asarray(path["delay_o_ps"]) * 1e-12
+    index, error_e, error_o = choose_code(delay_e, delay_o, instant)
+    code = fine[index]
     print(f"deskew_code = {code}")
+    print(f"clock_path_e_ps = {delay_e[index] * 1e12:.2f}")
+    print(f"clock_path_o_ps = {delay_o[index] * 1e12:.2f}")
     print(f"planned_offset_e_ps = {error_e * 1e12:.2f}")
     print(f"planned_offset_o_ps = {error_o * 1e12:.2f}")
+    if args.code is not None:
+        code = args.code
+        log(f"deskew code {code} given on the command line, planned offsets do not apply")
 
     # Run the whole lane
     sequence = stimulus.lane_sequence()
@@ -289,9 +305,8 @@ def main():
         offset = (sample - eye["centre_s"] + UI / 2) % UI - UI / 2
         print(f"sample_offset_{name}_ps = {np.mean(offset) * 1e12:.2f}")
 
-    if args.eye_plot:
-        plot_eye(args.eye_plot, time, rx_diff, eye_start, eye_stop, eye["centre_s"])
-        log(f"eye plot written to {args.eye_plot}")
+    plot_eye(workdir / "eye.png", time, rx_diff, eye_start, eye_stop, eye["centre_s"])
+    log(f"eye plot written to {workdir / 'eye.png'}")
 
     log(f"cpu: lane bench total {cpu_total:.1f} s")
     return 0
@@ -300,6 +315,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, ValueError, FileNotFoundError) as error:
+    except (spice.SpiceError, clockpath.ClockPathError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -24,11 +24,11 @@ xser8 d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b outp outn vdd
 xck125 ck125_tree ck125 vdd 0 sg13g2_buf_4
 cw_ck125 ck125 0 50f
 
-* Logic launch flops on a buffered ck250. Their D inputs change to 10101010 at 4.2 ns, in the
+* Logic launch flops on a buffered ck250. Their D inputs change to 10101010 at 4.6 ns, in the
 * middle of the first low phase of ck250 after reset.
 xtie one vdd 0 sg13g2_tiehi
 xbck250 ck250_logic ck250 vdd 0 sg13g2_buf_2
-vw0 w0 0 pwl(0 0 4.2n 0 4.25n {vdd})
+vw0 w0 0 pwl(0 0 4.6n 0 4.65n {vdd})
 vw1 w1 0 0
 xl0 d0 ck250_logic w0 one vdd 0 sg13g2_dfrbpq_1
 xl1 d1 ck250_logic w1 one vdd 0 sg13g2_dfrbpq_1
@@ -51,7 +51,7 @@ xchannel padp padn farp farn channel
 xpadfar farp farn pads
 xrfarp farp tap 0 rppd w=8u l=1.27u b=0
 xrfarn farn tap 0 rppd w=8u l=1.27u b=0
-xctap tap 0 cap_cmim w=30u l=30u
+xctap tap 0 cap_cmim w=30u l=30u ; 1.35 pF holds the centre tap
 
 .control
 tran 10p 22n

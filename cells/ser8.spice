@@ -6,14 +6,14 @@
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b outp outn vdd vss
 
 * input register on ck250, outputs inverted
-xf0 d0 ck250 f0 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf1 d1 ck250 f1 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf2 d2 ck250 f2 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf3 d3 ck250 f3 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf4 d4 ck250 f4 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf5 d5 ck250 f5 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf6 d6 ck250 f6 vdd vss ser8_tspc wn=0.3u wp=0.45u
-xf7 d7 ck250 f7 vdd vss ser8_tspc wn=0.3u wp=0.45u
+xf0 d0 ck250 f0 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf1 d1 ck250 f1 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf2 d2 ck250 f2 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf3 d3 ck250 f3 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf4 d4 ck250 f4 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf5 d5 ck250 f5 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf6 d6 ck250 f6 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
+xf7 d7 ck250 f7 vdd vss ser8_tspc wn=0.3u wp=0.45u ; 250 MHz, near minimum size
 
 * 8:4 on ck250
 xoa f0 f4 ck250 ck250b oa vdd vss ser8_mux
@@ -26,12 +26,13 @@ xopre oa ob ck500 ck500b opre vdd vss ser8_mux
 xepre ea eb ck500 ck500b epre vdd vss ser8_mux
 
 * Retime both streams on the rising edge of ck1g, a whole ck500 half period after the
-* mux tree switched, so the divided clocks' delay sets hold margin and never setup.
-xo opre ck1g o vdd vss ser8_tspc wn=0.4u wp=0.6u
-xe epre ck1g e vdd vss ser8_tspc wn=0.4u wp=0.6u
+* mux tree switched. The same edge starts the divider, so its delay only moves the data
+* inside a 1 ns window.
+xo opre ck1g o vdd vss ser8_tspc wn=0.4u wp=0.6u ; 1 GHz, one size up from the input register
+xe epre ck1g e vdd vss ser8_tspc wn=0.4u wp=0.6u ; 1 GHz, one size up from the input register
 
 * delay the second bit by half a ck1g period, inverted
-xel e ck1gb el vdd vss ser8_tspc wn=0.4u wp=0.6u
+xel e ck1gb el vdd vss ser8_tspc wn=0.4u wp=0.6u ; 1 GHz, one size up from the input register
 
 * Drive every output mux input from a static inverter. The TSPC outputs float while ck1g
 * selects them, and the mux gates would couple clock edges onto them.

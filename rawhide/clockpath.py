@@ -106,10 +106,10 @@ def window_for(corner):
 
 
 def pad_sources(stop):
-    """PWL points of both pad sources: balanced at the operating point, then low, then a clock."""
+    """PWL points of both pad sources: padp below padn from the operating point, then a clock."""
     low = COMMON_MODE - SWING
     high = COMMON_MODE + SWING
-    points_p = [(0.0, COMMON_MODE), (0.1e-9, COMMON_MODE), (0.1e-9 + EDGE, low)]
+    points_p = [(0.0, low)]
     time = QUIET
     level = low
     while time < stop:
@@ -122,14 +122,15 @@ def pad_sources(stop):
     return points_p, points_n
 
 
-def code_source(bit, start, window, vdd):
-    """PWL points of one code bit stepping through every code."""
+def code_source(bit, start, window, vdd, codes=None):
+    """PWL points of one code bit stepping through CODES, every code by default."""
+    codes = range(CODES) if codes is None else codes
     points = [(0.0, 0.0)]
     level = 0
-    for code in range(CODES):
+    for index, code in enumerate(codes):
         value = (code >> bit) & 1
         if value != level:
-            time = start + code * window
+            time = start + index * window
             points.append((time, level * vdd))
             points.append((time + 50e-12, value * vdd))
             level = value
@@ -140,10 +141,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5g} {v:.5g}" for t, v in points) + ")"
 
 
-def build_deck(corner, window, netlist_text=None):
+def build_deck(corner, window, netlist_text=None, codes=None):
+    codes = list(range(CODES)) if codes is None else list(codes)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     start = QUIET
-    stop = start + CODES * window
+    stop = start + len(codes) * window
     source_p, source_n = pad_sources(stop)
     lines = [
         "deskew line from pad to slicer clock pin",
@@ -152,6 +154,11 @@ def build_deck(corner, window, netlist_text=None):
         f".include {corner.netlist}" if netlist_text is None else netlist_text,
         f".include {ROOT / 'benches/lib/channel.spice'}",
         f".include {ROOT / 'benches/lib/deskew_load.spice'}",
+        "",
+        "* Shunt every node by 1 Tohm",
+        "* With the code at zero every switched cap sits behind an off transmission gate, and at",
+        "* sf_cold the operating point did not converge without a path to ground.",
+        ".option rshunt=1e12",
         "",
         "* Supplies",
         "vrx vddrx 0 {vdd}",
@@ -182,7 +189,7 @@ def build_deck(corner, window, netlist_text=None):
         lines.append(f"xneighbour{k} ckp ckn vdd 0 deskew_load")
     lines += ["", "* Code through standard cells"]
     for bit in range(7):
-        lines.append(f"vcode{bit} code{bit} 0 {pwl(code_source(bit, start, window, corner.vdd))}")
+        lines.append(f"vcode{bit} code{bit} 0 {pwl(code_source(bit, start, window, corner.vdd, codes))}")
         lines.append(f"xcodebuf{bit} c{bit} code{bit} vdd 0 sg13g2_buf_1")
     lines += [
         "",
@@ -197,15 +204,6 @@ def build_deck(corner, window, netlist_text=None):
         "",
         ".control",
         "set filetype=binary",
-        "op",
-        "let tail1_vds_mv = 1000*v(xclkrx.tail1)",
-        "let tail2_vds_mv = 1000*v(xclkrx.tail2)",
-        "let pair1_gm_id = @n.xclkrx.xm1p.nsg13_lv_nmos[gm]/@n.xclkrx.xm1p.nsg13_lv_nmos[ids]",
-        "let pair2_gm_id = @n.xclkrx.xm2p.nsg13_lv_nmos[gm]/@n.xclkrx.xm2p.nsg13_lv_nmos[ids]",
-        'echo "clkrx_tail1_vds_mv = $&tail1_vds_mv"',
-        'echo "clkrx_tail2_vds_mv = $&tail2_vds_mv"',
-        'echo "clkrx_pair1_gm_id = $&pair1_gm_id"',
-        'echo "clkrx_pair2_gm_id = $&pair2_gm_id"',
         f"tran 50p {stop:.5g}",
         f"meas tran rx_current avg i(vrx) from={start:.5g} to={stop:.5g}",
         f"meas tran deskew_current avg i(vdsk) from={start:.5g} to={stop:.5g}",
@@ -220,18 +218,63 @@ def build_deck(corner, window, netlist_text=None):
     return "\n".join(lines) + "\n", start, stop
 
 
-def measure_clock_path(corner, workdir, netlist_text=None):
+def balance_deck(corner, netlist_text=None):
+    """Operating point of clkrx alone with both pads at the line common mode."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = [
+        "clock receiver at balance",
+        f".include {corner.header}",
+        f".include {pdk / STDCELLS}",
+        f".include {corner.netlist}" if netlist_text is None else netlist_text,
+        "",
+        "vrx vdd 0 {vdd}",
+        f"vline line 0 {COMMON_MODE}",
+        "rlinep line padp 50",
+        "rlinen line padn 50",
+        "vrefsrc vrefsrc 0 0.6",
+        "rref vrefsrc vref 5k",
+        "xtierx enrx vdd 0 sg13g2_tiehi",
+        "xclkrx padp padn enrx vref ckp ckn vdd 0 clkrx",
+        "",
+        ".control",
+        "op",
+        "let tail1_vds_mv = 1000*v(xclkrx.tail1)",
+        "let tail2_vds_mv = 1000*v(xclkrx.tail2)",
+        "let pair1_gm_id = @n.xclkrx.xm1p.nsg13_lv_nmos[gm]/@n.xclkrx.xm1p.nsg13_lv_nmos[ids]",
+        "let pair2_gm_id = @n.xclkrx.xm2p.nsg13_lv_nmos[gm]/@n.xclkrx.xm2p.nsg13_lv_nmos[ids]",
+        'echo "clkrx_tail1_vds_mv = $&tail1_vds_mv"',
+        'echo "clkrx_tail2_vds_mv = $&tail2_vds_mv"',
+        'echo "clkrx_pair1_gm_id = $&pair1_gm_id"',
+        'echo "clkrx_pair2_gm_id = $&pair2_gm_id"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_clock_path(corner, workdir, netlist_text=None, codes=None):
     """Run the clock path at CORNER in WORKDIR and return its delays and figures.
 
+    CODES lists the codes to step through, every code by default; the delays follow its order.
     NETLIST_TEXT, when given, replaces the corner's netlist file, so that stand-ins can be used.
     """
+    codes = list(range(CODES)) if codes is None else list(codes)
+    if not codes or min(codes) < 0 or max(codes) >= CODES:
+        raise ClockPathError(f"codes must lie in 0 to {CODES - 1}")
+
+    # Take the receiver pairs at balance
+    # The transient holds the pads apart from time zero, so that no clock net starts at mid-rail.
+    log, cpu_balance, _ = run_deck(balance_deck(corner, netlist_text), workdir, "balance")
+    balance = parse_figures(log)
+
     window = window_for(corner)
-    deck, start, stop = build_deck(corner, window, netlist_text)
-    print(f"clockpath: {corner.name}, {CODES} codes of {window * 1e9:g} ns, {stop * 1e9:.0f} ns",
+    deck, start, stop = build_deck(corner, window, netlist_text, codes)
+    print(f"clockpath: {corner.name}, {len(codes)} codes of {window * 1e9:g} ns, {stop * 1e9:.0f} ns",
           flush=True)
     log, cpu, _ = run_deck(deck, workdir, "clockpath", timeout=5400)
     print(f"clockpath: ngspice done, {cpu:.0f} CPU seconds", flush=True)
-    figures = parse_figures(log)
+    cpu += cpu_balance
+    figures = dict(balance, **parse_figures(log))
     wanted = ("clkrx_tail1_vds_mv", "clkrx_tail2_vds_mv", "clkrx_pair1_gm_id",
               "clkrx_pair2_gm_id", "clkrx_power_mw", "deskew_power_mw")
     missing = [name for name in wanted if name not in figures]
@@ -255,10 +298,10 @@ def measure_clock_path(corner, workdir, netlist_text=None):
     out_e = crossings(time, wave["v(clke)"], level, True)
     out_o = crossings(time, wave["v(clko)"], level, True)
     delay_e = code_delays(pad_rise[pad_rise > after], out_e[out_e > after], start, window,
-                          CODES)
+                          len(codes))
     delay_o = code_delays(pad_fall[pad_fall > after], out_o[out_o > after], start, window,
-                          CODES)
-    result = {"delay_e_ps": delay_e * 1e12, "delay_o_ps": delay_o * 1e12,
+                          len(codes))
+    result = {"codes": codes, "delay_e_ps": delay_e * 1e12, "delay_o_ps": delay_o * 1e12,
               "cpu_s": cpu}
     result.update(summarize(delay_e, delay_o))
     result.update({name: figures[name] for name in wanted})

@@ -40,7 +40,7 @@ cw_q q 0 5f
 cw_qo qo 0 5f
 
 .save v(rxp) v(rxn) v(clk) v(q) v(q_b)
-.tran 2p {CLOCK_EDGE + 700e-12:.5e} 0 5p
+.tran 2p {CLOCK_EDGE + 900e-12:.5e} 0 5p
 .control
 run
 write datapath.raw
@@ -61,12 +61,14 @@ def _decide(corner, step_time, workdir, netlist_text=None):
     pad_times, _ = measure.crossings(time, wave["v(rxp)"] - wave["v(rxn)"], level=0.0)
     if len(pad_times) != 1:
         raise spice.SpiceError(f"datapath: expected one pad crossing, found {len(pad_times)}")
-    settle = rising[0] + 450e-12
+    # Count a decision still open 800 ps after the edge as missed
+    # Steps within a fraction of a ps of the trip point leave the latch metastable, and the
+    # bisection only needs to know on which side of the trip point the step fell.
+    settle = rising[0] + 800e-12
     q = float(np.interp(settle, time, wave["v(q)"]))
     q_b = float(np.interp(settle, time, wave["v(q_b)"]))
-    if abs(q - q_b) < 0.5 * vdd:
-        raise spice.SpiceError(f"datapath: slicer undecided (q {q:.3f} V, q_b {q_b:.3f} V)")
-    return q > q_b, rising[0], pad_times[0], cpu
+    seen = q - q_b > 0.5 * vdd
+    return seen, rising[0], pad_times[0], cpu
 
 
 def sampling_instant(corner, workdir, netlist_text=None, steps=12):

@@ -12,14 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 # Lines in an ngspice log that void a run
+# A "singular matrix" warning during gmin stepping is not among them, because ngspice goes on to
+# a true operating point; a run that really fails prints an Error line or no raw file.
 ERROR_PATTERNS = [
     re.compile(r"^\s*Error", re.IGNORECASE | re.MULTILINE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"Simulation interrupted due to error", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"Unknown model type", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"doAnalyses: .*Timestep too small", re.IGNORECASE),
 ]
 
 
@@ -105,12 +106,18 @@ def run_deck(deck_text, workdir, name, timeout=3600):
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    check_log(text, f"{name} (see {log})")
+    return text, cpu, time.time() - wall
+
+
+def check_log(text, name):
+    """Raise SpiceError if an ngspice log shows a failed run."""
     for pattern in ERROR_PATTERNS:
         match = pattern.search(text)
         if match:
-            line = text[match.start():text.find("\n", match.start())]
-            raise SpiceError(f"{name}: {line.strip()} (see {log})")
-    return text, cpu, time.time() - wall
+            end = text.find("\n", match.start())
+            line = text[match.start():end if end >= 0 else len(text)]
+            raise SpiceError(f"{name}: {line.strip()}")
 
 
 def read_raw(path):

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from rawhide import spice
 from rawhide.spice import SpiceError, parse_figures, read_raw
 
 TIME = np.array([0.0, 1e-12, 3e-12, 3e-12, 7e-12])
@@ -162,3 +163,22 @@ def test_parse_figures_does_not_turn_failures_into_numbers():
     assert figures == {"eye_width": 401.0}
     with pytest.raises((ValueError, SpiceError)):
         parse_figures("vod = 1.2.3\n")
+
+
+# Log checks
+
+def test_check_log_passes_gmin_warning():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Warning: singular matrix:  check nodes a and b\n\nNo. of Data Rows : 18731\n")
+    spice.check_log(text, "run")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a b foo",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22",
+    "run simulation(s) aborted",
+    "Warning: Model issue on line 3 :\n Unknown model type psp103va - ignored",
+])
+def test_check_log_fails_on_errors(line):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Circuit: lane\n" + line + "\n", "run")

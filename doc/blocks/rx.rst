@@ -104,23 +104,4 @@ What the neighbours must provide
 - The demux samples ``qp`` on the falling edge of the slicer clock, 500 ps after the rising edge. ``qp`` is valid 196 ps after the rising edge at ss_hot for 100 mV at the pad, and later for data close to the trip point.
 - Each slicer clock pin switches about 20 fF (23 fF in the hand transient deck, which has the demux flop's clock inverter on the same net).
 
-Design notes
-------------
-
-The failures met while the blocks were designed are listed in the order in which they were found.
-
-#. SR latch on the latch outputs. In the first cut a NAND SR latch sat directly on ``xn`` and ``xp``. A hand run of the offset deck at tt with 20 mV at the source showed the odd slicer deciding high and then turning low 200 ps later. The SR latch started from its balanced operating point, and its output swing coupled back through the NAND input capacitance into the latch outputs while they were still close together. The SR stage now hangs behind inverters and PMOS drivers, and a weak keeper holds the state.
-
-#. Slow slicer. The same first cut needed 335 ps from clock to ``qp`` at tt for 10 mV at the pad. A NOR SR latch behind skewed inverters was no faster. The PMOS and NMOS output drivers with a keeper brought it to 140 to 160 ps at tt, and the final sizes give 134 to 139 ps (hand transient runs).
-
-#. Offset of the first cut. A 30-sample run of ``rx_offset`` at tt was stopped after 6 samples that gave 1.2 to 17.6 mV. A hand operating-point run of ``rxfe`` alone over 10 mismatch seeds gave 8.9 mV rms at the pad. The pair was 10 um by 0.13 um, where the 2 nm spread of L alone gives 1.5 % of current per device, and the 1 um wide loads had 1 % of width spread each. The divider's attenuation multiplies all of it by 1.8. The pair became 32 um by 0.35 um and the loads 4 um wide, which gave 3.7 mV rms at the pad over 20 seeds in the same hand run. Of that, 2.5 mV comes from the pair and 1.2 mV from the divider resistors.
-
-#. Low preamp gain. The first cut gave 2.0 dB from pad to preamp output (hand ac run, tt). With 250 uA per side at minimum L the pair ran at a gm/Id of 10 or less, and the 0.3 V load drop left little gain after the divider. Lower current per width, longer L and 0.42 V of load drop raised it to 6.8 dB with 3.1 GHz of bandwidth.
-
-#. Divider compensation. With 78 fF across the lower resistor, the pad-to-gate ratio drooped 1 dB at 1 GHz, because the gate capacitance was larger than estimated once the Miller part was counted. 216 fF holds the ratio within 0.1 dB of its DC value up to 1 GHz (hand ac run, tt).
-
-#. Stale decisions at ss_hot. A mismatch run of ``rx_offset`` at ss_hot, stopped after 17 of its 30 samples, gave 26 mV for three of them, which is the end of the search span, and the log showed the even slicer deciding high for every step. The bench read the decision 330 ps after the clock edge, and near the trip point the latch had not resolved by then, so the read returned the state that the operating point left in the keeper. Two changes fixed it. The latch's cross-coupled NMOS pair grew from 3 um to 8 um, which cut the time from the clock edge to the resolved latch at ss_hot for 1.7 mV at the pad from 244 ps to 169 ps (hand transient runs). The bench now fires the slicer under test first and reads at 0.7 ns, after its clock has fallen.
-
-#. Larger slicer pair. A 12 um input pair in the slicers cut the front end's bandwidth from 3.6 to 2.6 GHz and added 15 ps of delay for little gain in speed. The pair is 8 um wide.
-
-#. Bench errors. ``meas`` at the exact end of a transient fails as out of interval, so the deck reads the last point of the vector instead. ``if $side eq e`` compared with the constant e, so the loop runs over numbers. Vectors made in an operating-point plot vanished after ``destroy all``, so the search keeps its state in the ``const`` plot.
+The failures met while this block was designed are kept in the design notes.

@@ -8,7 +8,7 @@ Operation
 
 qe is sampled on the falling edge of clke and qo on the falling edge of clko, half a cycle after each slicer fired and well inside the hold time of its SR latch. The odd sample is then retimed onto the falling edge of clke. The even sample passes through one more falling-edge flip-flop so that each even bit sits beside the odd bit that followed it on the line. Each stream then runs through a 4-stage shift register on the falling edge of clke.
 
-A 2-bit Johnson counter on the falling edge of clke drives rck250 through a two-stage buffer. The output register is clocked from the rck250 pin and loads on its falling edge, which comes 240 to 480 ps after the counter stepped. The register therefore samples the shift register well after it moved, and d0..d7 change only after rck250 has fallen at the pin. The logic captures on the rising edge of rck250, 2 ns later.
+A 2-bit Johnson counter on the falling edge of clke drives rck250 through a two-stage buffer. The output register is clocked from the rck250 pin and loads on its falling edge, which comes 243 to 481 ps after the falling edge of clke that stepped the counter (edge runs below). The register therefore samples the shift register well after it moved, and d0..d7 change only after rck250 has fallen at the pin. The logic captures on the rising edge of rck250, 2 ns later.
 
 rst sets a two-stage synchroniser on the rising edge of clke, and the synchroniser holds the counter in reset. The counter is released on a rising edge and first steps on the next falling edge, so the phase of rck250 after reset is fixed by the time at which rst falls. Word alignment between lanes is left to the bit slip in the logic.
 
@@ -46,7 +46,7 @@ Word load setup to the shift register                  193 ps       268 ps      
 Word load hold to the shift register                   723 ps       612 ps       801 ps
 =====================================================  ===========  ===========  ===========
 
-qe is sampled about 350 ps after it settles and is held for about 650 ps more. The odd sample is retimed on the falling edge of clke that follows the falling edge of clko by half a cycle, so a late clko eats into its setup. At ss_hot the bench still passed with clko 300 ps late, where the odd sample settles about 8 ps after clke falls at the pin and just ahead of the internal clock, and with clko 300 ps early. These two runs were made before the counter moved to the falling edge, which does not touch this path.
+With the bench's slicer timing, qe is sampled about 350 ps after it settles and is held for about 650 ps more. The odd sample is retimed on the falling edge of clke that follows the falling edge of clko by half a cycle, so a late clko eats into its setup. At ss_hot the bench still passed with clko 300 ps late, where the odd sample settles about 8 ps after clke falls at the pin and just ahead of the internal clock, and with clko 300 ps early. These two runs were made before the counter moved to the falling edge, which does not touch this path.
 
 A much heavier load on rck250 than the bench's (sg13g2_buf_4 input and 30 fF) delays the word load toward the next shift. d changes at most 500 ps after rck250 falls, so the logic has about 1.5 ns of setup and 2.2 ns of hold at the rising edge of the pin. The clock tree latency of the logic adds to the setup and comes off the hold.
 
@@ -55,7 +55,7 @@ Testbench
 
 benches/demux_check.spice drives clke and clko through sg13g2_buf_4 cells, and qe and qo through sg13g2_buf_2 cells 150 ps after their clocks. The data are PRBS7 (x^7 + x^6 + 1, seeded with all ones), the even bits on qe and the odd bits on qo. Each d output is loaded with an sg13g2_dfrbpq_1 and 10 fF, and rck250 with an sg13g2_buf_4 and 30 fF. The buffer drives the clocks of the eight capture flops.
 
-The deck reads the capture flops 2 ns after each rising edge of the buffered rck250, from the first edge after 14 ns onwards (16 words). It aligns once on the first word and prints every word that differs from the sequence after that as a word error. It also prints the demux supply power from 10 ns, the rck250 period, the measured clko skew, and the earliest and latest change of any d output after rck250 falls. The skew of clko is set with the parameter `skew`:
+The deck reads the capture flops 2 ns after each rising edge of the buffered rck250, from the first edge after 14 ns onwards (16 or 17 words). It aligns once on the first word and prints every word that differs from the sequence after that as a word error. It also prints the demux supply power from 10 ns, the rck250 period, the measured clko skew, and the earliest and latest change of any d output after rck250 falls. The skew of clko is set with the parameter `skew`:
 
 ::
 
@@ -74,21 +74,12 @@ ss_hot      0 ps        16      0            0.174       359 ps       498 ps    
 ff_cold     0 ps        17      0            0.224       183 ps       251 ps       205
 tt          -50 ps      16      0            0.197       254 ps       353 ps       184
 tt          +50 ps      16      0            0.197       254 ps       353 ps       159
-ROWS_PENDING
+sf_cold     0 ps        16      0            0.177       271 ps       390 ps       154
+fs_hot      0 ps        16      0            0.179       298 ps       400 ps       159
 ==========  ==========  ======  ===========  ==========  ===========  ===========  ========
 
 The d delay is taken from the falling edge of rck250 at the pin to the 50 % crossing of each d output that changed. Two more runs at ss_hot with clko 300 ps late and 300 ps early, made before the counter moved to the falling edge, gave 0 word errors in 16 words each (209 and 246 CPU seconds).
 
 The power at tt is 0.197 mW against a budget of 0.5 mW. The bench has no clock jitter, no supply noise and no mismatch, and 128 bits prove no low error rate.
 
-Failures met
-------------
-
-Word load raced the shift register at ss_hot
-   The counter was first clocked on the rising edge of clke, so that rck250 would fall half a cycle away from the shift register. The edge run at ss_hot showed rck250 falling 563 ps after the rising edge, and the word register loading 194 to 200 ps after the falling edge, while the shift register moved 227 ps after it at the earliest. About 30 ps of hold was left, although every signoff run of the bench still passed. The counter now runs on the falling edge and the reset synchroniser on the rising edge, which puts the load 139 ps or more from either side of the shift at tt, ss_hot and ff_cold.
-
-Word comparison always failed
-   The first hand run at tt (30 ns) reported every word wrong although the outputs toggled correctly. ngspice reads `>` in a control line as output redirection, so `let word[0] = b0 > vh` wrote a file instead of comparing. The deck now uses `gt`, `lt`, `ge` and `ne` throughout.
-
-Bench too slow
-   The first signoff run at tt, with a 2 ps step limit and every node saved, had not finished after 10 minutes and was stopped. The same run also searched the whole sequence again for every word when the first word did not align. The step limit is now 10 ps, only the probed nodes are saved, and the alignment search runs on the first word only. The full run at tt then took 157 CPU seconds.
+The failures met while this block was designed are kept in the design notes.

@@ -143,37 +143,6 @@ Two targets of the plan are missed although the rows pass. The loop Gm is 26 to 
 
 The common mode moves a little under switching. In the transient check the pad common mode sat 8 mV above its static value, so a lane run will show slightly more VCM error than ``driver_dc``.
 
-Design notes
-------------
-
-These are the failures met while the block was designed, with the run that showed each.
-
-- The trim feeds had no bias. ``cmfb.spice`` used ``ref_n`` without a port of that name, so the feeds floated, the trims were nearly off and the common mode was held by the main sources alone (hand ``driver_dc`` at tt, trims at 3 and 20 uA). The port was added.
-- Resistive trim loads with cancelling current sources left the trims far from their DC values. The cancelling sources and the input devices sat at different Vds, so 30 to 50 uA flowed through the 1.2 kohm loads and the trims were pushed off, with loop Gm of 16 mS at 10 MHz (hand ``driver_ac`` at tt). The input stage became three devices with diode loads that are fingers of the trims, so the nodes subtract exact copies.
-- The reference copy sat 23 mV low, because its PMOS source ran at 0.38 V of Vsd against 0.6 V in the reference branch (hand ``driver_dc`` at tt, vcm error 16 mV). The shift resistor now sits above the reference resistor, so every copy runs at the same Vsd.
-- The reference amplifier had 7 mV of systematic offset from DIBL in 2 um loads with 0.3 V of Vds difference (hand ``driver_dc`` at tt, x at 607 mV). The loads are now 6 um long.
-- The level-shift sinks ran in triode at the low PMOS gate level, so the PMOS gate swing was 0.25 V and the off switch leaked 10 % (hand ``driver_dc`` at tt, VOD 132 mV). The sinks got their own long, low-overdrive diode.
-- Minimum-length input and fold devices loaded the trim nodes with their output resistance, and the loop Gm fell to 11 mS (hand ``driver_ac`` at tt). Both are now 0.26 um long.
-- At fs_hot the tap-side input device went into triode, because the fold diode needed 0.67 V of Vsg at 1.14 V. Gm fell to 5.6 mS and the common mode was 64 mV off (hand ``driver_dc`` and ``driver_ac`` at fs_hot). The fold devices were widened and the input shift cut from 0.25 to 0.15 V.
-- A separate copy of the reference branch for the OTA added the mismatch of one more source, and vcm_mismatch missed with 31.5 mV (``driver_dc`` at tt, sample 22). The OTA now takes its reference from the reference branch itself.
-- At the start of a PRBS the pad common mode drifted 30 mV up over 30 ns, because the top node kicked the upper source gate through Cgd and the 1 uA reference amplifier could not pull it back (hand ``driver_tran`` at tt). The upper source gate got its own filter.
-- In idle the driver drew 32 uA, and it did not wake within 400 ns. The clamped ``ref_p`` fed the amplifier's loads backwards through the input device, and the 1 uA amplifier slewed its 5 pF output for microseconds (hand idle and wake deck at tt). A switch now opens the loads in idle, and the amplifier runs at 10 uA with the OTA reference capacitor moved behind 20 kohm, out of the loop. The faster amplifier left its tail 140 mV at sf_cold, so the pair was made three times wider.
-
-Return loss at ss_hot
----------------------
-
-The scc11 row was missed at ss_hot through three changes before it was met. Each line is a ``driver_ac`` run at ss_hot after the change named.
-
-==========================================================  ==================
-Change                                                      Worst Scc11
-==========================================================  ==================
-Tap 11 pF, trim diodes fed 100 uA                           -8.8 dB
-Trim diodes fed 150 uA, trims 1.5 times wider, rebalanced   -9.4 dB
-Constant-gm unit made one finger of the input devices       -9.6 dB
-4 pF on the OTA reference gates, reverted                   -9.6 dB
-Tap 12 pF                                                   -10.1 dB
-==========================================================  ==================
-
 Requirements on neighbours
 --------------------------
 
@@ -181,3 +150,5 @@ Requirements on neighbours
 - The far end must terminate in 100 ohm of rppd with a floating common mode, as the receiver does. A grounded or lower termination changes VOD and moves the common mode away from the loop's sense.
 - vref must be 0.6 V. The driver loads it with one gate only.
 - After ``en`` rises, the logic must wait at least 400 ns before it counts on the common mode.
+
+The failures met while this block was designed are kept in the design notes.

@@ -13,7 +13,7 @@ por high holds every flop at zero. After por falls the counter starts on the nex
 Serialiser
 ----------
 
-ser8 captures d0..d7 in eight TSPC flip-flops on the rising edge of ck250. Two levels of static select muxes (cells/ser8/mux.spice) then pick two bits in each ck1g cycle, on ck250 and then on ck500. Both streams are retimed by TSPC flip-flops on the rising edge of ck1g, one whole ck500 half period after the muxes switched. The divided clocks' own delay therefore shortens hold margin only, and setup keeps the rest of the 1 ns. The second bit of each pair is delayed half a cycle by a TSPC flip-flop on ck1gb.
+ser8 captures d0..d7 in eight TSPC flip-flops on the rising edge of ck250. Two levels of static select muxes (cells/ser8/mux.spice) then pick two bits in each ck1g cycle, on ck250 and then on ck500. Both streams are retimed by TSPC flip-flops on the rising edge of ck1g, one whole ck500 half period after the muxes switched. The same ck1g edge starts the divider, so the divider delay only moves the data inside a 1 ns window. A slow corner costs setup and a fast corner costs hold, and neither comes near zero. The second bit of each pair is delayed half a cycle by a TSPC flip-flop on ck1gb.
 
 The last stage is two identical clocked-inverter muxes (cells/ser8/clockmux.spice), one for outp and one for outn. In each mux, ck1g and ck1gb each drive one NMOS and one PMOS, so both clock phases see the same load. The first bit of each pair is sent while ck1g is low and the second while it is high. With a 1010 pattern the data inputs are static and the pad edges come from the clocks alone. A rising differential edge then uses the ck1g NMOS path of outp and the ck1gb PMOS path of outn, and a falling edge the two others, so NMOS against PMOS skew cancels in the differential output. ck1gb carries dummy gates equal to the one retiming flop that only ck1g clocks.
 
@@ -61,6 +61,8 @@ Edge                                                         tt         ss_hot  
 ===========================================================  =========  =========  =========
 d0..d7 settled before ck250 rises                            3714 ps    3603 ps    3794 ps
 d0..d7 changed after ck250 rises (logic buffer and flop)     276 ps     385 ps     202 ps
+ck500 rises after ck1g rises                                 266 ps     378 ps     190 ps
+ck250 rises after ck1g rises                                 297 ps     420 ps     212 ps
 Mux tree settled before the retiming ck1g edge               431 ps     188 ps     590 ps
 Mux tree changed after the retiming ck1g edge                310 ps     439 ps     219 ps
 Latency, capturing ck250 edge to the pad crossing of d0      1.41 ns    1.33 ns    1.47 ns
@@ -71,23 +73,23 @@ The retiming setup shrinks at ss_hot and its hold shrinks at ff_cold, because bo
 Results
 -------
 
-All figures are from the schematic, with txclk and ser8 as transistors, the real channel model and the txdrv netlist in cells/txdrv.spice as it stood during these runs. Each run is `signoff sim signoff/phy.toml tx_dcd`.
+All figures are from the schematic, with txclk and ser8 as transistors, the channel model of benches/lib/channel.spice and the txdrv netlist of cells/txdrv.spice as it stood during these runs. The CPU time of the mismatch row is the sum over its 20 runs. Each run is `signoff sim signoff/phy.toml tx_dcd`.
 
 ==========================================  ==========  ===========  ===========  ========
 Figure                                      Corner      Value        Limit        CPU
 ==========================================  ==========  ===========  ===========  ========
-dcd_ps                                      tt          1.71 ps      25 ps        50 s
-dcd_ps                                      ss_hot      1.06 ps      25 ps        56 s
-dcd_ps                                      ff_cold     0.55 ps      25 ps        54 s
-dcd_ps                                      sf_cold     1.90 ps      25 ps        49 s
-dcd_ps                                      fs_hot      0.14 ps      25 ps        46 s
-dcd_ps, 20 mismatch samples (max)           tt          21.2 ps      25 ps        20 runs
+dcd_ps                                      tt          1.71 ps      25 ps        43 s
+dcd_ps                                      ss_hot      1.06 ps      25 ps        44 s
+dcd_ps                                      ff_cold     0.55 ps      25 ps        63 s
+dcd_ps                                      sf_cold     1.90 ps      25 ps        62 s
+dcd_ps                                      fs_hot      0.14 ps      25 ps        54 s
+dcd_ps, 20 mismatch samples (max)           tt          21.2 ps      25 ps        958 s
 dcd_ps, 20 mismatch samples (sigma)         tt          5.47 ps
 txclk_power_mw                              tt          0.110 mW     0.6 mW
 ser8_power_mw                               tt          0.142 mW     1.0 mW
 ==========================================  ==========  ===========  ===========  ========
 
-The mismatch figure includes the two sg13g2_buf_4 clock buffers of the bench and txdrv, so part of it belongs to the local clock and the driver. The nominal DCD is close to zero, and the spread comes from mismatch alone.
+The mismatch samples vary the two sg13g2_buf_4 clock buffers of the bench and txdrv as well as txclk and ser8. The nominal DCD is below 2 ps at every corner, so the spread comes from mismatch. The worst of the 20 samples leaves 3.8 ps of margin, and a larger sample count may well exceed the row.
 
 Requirements on neighbours
 --------------------------
@@ -97,19 +99,4 @@ Requirements on neighbours
 - The logic must change d0..d7 no earlier than 31 ps after ck250 rises at the ser8 pin and settle them 52 ps before the next rising edge. The bench logic (sg13g2_buf_2 clock buffer and sg13g2_dfrbpq_1) changed them 202 ps after the edge at ff_cold.
 - txdrv sees rail-to-rail complementary inputs from inverters of 2.4/4.8 um. Its input was assumed to be about 30 fF.
 
-Failures met
-------------
-
-**DCD window paired the wrong crossings.** The first tx_dcd scratch run (tt, stand-in driver) printed 2001 ps, because the window began on a falling crossing and each high width was taken from a fall to the rise before it. The window now starts 200 ps before the first rising crossing after 12 ns.
-
-**Bench too slow.** With a 2 ps time step over 26 ns the deck took 156 s of CPU at tt, too long for 20 mismatch samples. The step is now 10 ps, the window 8 periods (16 bits) and the run 22 ns, which takes 46 to 56 s at every corner.
-
-**Measured crossings printed as figures.** signoff listed every meas result (crossing times in seconds) as a figure of the bench. Every meas line now sends its output to /dev/null and only the echo lines print.
-
-**Latch closing on its own input.** The first ser8 held the second bit in a latch closed by the rising edge of ck1g, whose input came from a flop on the same edge. The PRBS scratch run showed the input moving 37 ps after the closing edge at tt and 28 ps at ff_cold. The latch was replaced by a TSPC flop on ck1gb, which samples that input 500 ps after it moves.
-
-**Mismatch window ran past the end of the run.** Two mismatch runs at tt gave 116 to 137 ps in some samples and no value in others. Mismatch moved the pad crossings a few ps later, so the ninth rising crossing of the window fell after the 21 ns end of the run, and the measure kept the previous value. The run now ends at 22 ns, and the 20-sample run has no such value.
-
-**TSPC outputs float while selected.** The dumps for the case above showed the output of the retiming flop floating at 1.33 V while the output mux used it, and the output mux upsized for mismatch couples clock edges onto its gates. Every input of the output mux is now driven by a static inverter. The change was made while the previous failure was still unexplained. It stays because it removes the coupling.
-
-**TSPC output dip.** An input flop that keeps a one dips to about 0.6 V for some 30 ps after each rising edge of ck250, and floats up to 1.34 V while ck250 is low. A clock-to-output criterion read the dip as a 50 ps capture, so setup and hold are judged on the settled value instead. The dip reaches the mux tree only about 400 ps before the retiming edge, and the PRBS runs show no error from it.
+The failures met while this block was designed are kept in the design notes.
