@@ -44,6 +44,42 @@ Clock path too slow for every lane run
    it measures every sixteenth code, picks the code from that table, and measures the eleven
    codes around it again before it settles.
 
+Lane failures at three corners in the first sign-off run
+   The first whole sign-off run (all five corners) failed the lane at three corners before any
+   bit was sent. At sf_cold the sampling instant search stopped because a step close to the trip
+   point left the slicer undecided 450 ps after its clock edge, which the search took as an error.
+   It now reads the decision 800 ps after the edge and counts an open decision as a miss, which is
+   all that the bisection needs (hand run at sf_cold afterwards: -3.8 ps). At ss_hot the coarse
+   clock path table held code 127, where the line loses its clock at that corner (see the deskew
+   notes), so the coarse table now stops at code 112. At ff_cold the lane deck ran to its end, but
+   ngspice had printed "singular matrix" during gmin stepping on its way to the operating point,
+   and the runner took that warning as a failure. Only Error lines, aborted runs and unknown
+   models now void a run.
+
+No operating point for the whole lane at sf_cold
+   In the sign-off run in a fresh clone the lane passed at tt, ss_hot, ff_cold and fs_hot, but at
+   sf_cold ngspice stopped at the initial time point ("timestep too small", trouble at the local
+   clock buffer ``xck1g``) after gmin and source stepping failed. The clock path runs at the same
+   corner converged only after ``.option rshunt=1e12`` was added to them (deskew notes), which
+   points at nodes held only by off devices. This is open, and the lane rows stay pending at that
+   corner.
+
+Sampling point away from the planned one
+   The lane bench plans each slicer's sample from its block runs and then measures where the
+   transistor lane really samples against the eye centre. In the first sign-off run the plan was
+   within 3 ps of the centre at tt and fs_hot, while the lane sampled 33 ps (tt) and 53 ps
+   (fs_hot) after the centre. The clock path runs drive the clock receiver from a source behind
+   50 ohm with 60 ps edges, not from the forwarded clock's own serialiser and driver, so the
+   receiver's delay in those runs differs from the lane's. This is open. The eye is 0.95 UI wide
+   or more at both corners, so no bit was lost, but the model's sampling phase (review finding R1)
+   must take the clock receiver's delay with the lane's own pad waveform.
+
+CPU lines of the deskew parts
+   The four parallel parts of the deskew bench each print the CPU time of their ngspice run, but
+   the time is taken from the children's total, so each part's line also counts the parts that
+   finished before it. The bench's own total (``deskew: ngspice took N CPU seconds``) is right.
+   The per-part lines are left as they are until the runner reads each child's own usage.
+
 Damaged raw files read without error
    The tests of ``rawhide.spice.read_raw`` showed that an ascii raw file cut short or with a
    garbled number raised the wrong error, and one cut inside its last number was read without

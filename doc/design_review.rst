@@ -27,9 +27,11 @@ or a large rework; minor means a budget or a description was wrong.
      - The lane bench measures the clock path from the pad to each slicer clock pin at every
        code, and the slicer's sampling instant referred to the pad by bisection, then prints
        where each slicer samples against the measured eye centre.
-     - lane bench, figures ``sampling_instant_ps``, ``planned_offset_e_ps``,
-       ``sample_offset_e_ps`` and ``sample_offset_o_ps``. The model's prediction beside them is
-       open until the model exists.
+     - lane bench at every corner, figures ``sampling_instant_ps``, ``planned_offset_e_ps``,
+       ``sample_offset_e_ps`` and ``sample_offset_o_ps``. In the first sign-off run the lane
+       sampled 33 ps (tt) and 53 ps (fs_hot) after the eye centre against a plan within 3 ps,
+       which is open (design notes). The model's prediction beside them is open until the model
+       exists.
    * - R2
      - major
      - The model had no pad waveform, so its eye width could not be compared with the transistor
@@ -42,7 +44,8 @@ or a large rework; minor means a budget or a description was wrong.
      - major
      - Two slicers on opposite edges of one clock drift apart with the PMOS and NMOS edge skew.
      - Two matched deskew chains under one code, each slicer on the rising edge of its own chain.
-     - deskew bench, figure ``residual_ps``; lane bench at tt.
+     - deskew bench, figure ``residual_ps`` (5.0 to 6.0 ps at tt, ff_cold, sf_cold and fs_hot in
+       the first sign-off run; ss_hot is open with the line); lane bench.
    * - R4
      - critical
      - After a 1 ms idle the clock path drifts by about 12 codes, and a 6-bit line had no room
@@ -69,12 +72,15 @@ or a large rework; minor means a budget or a description was wrong.
      - The common-mode loop with slow poles missed Scc11 at tt and ff_cold.
      - Gm 30 to 50 mS with a constant-gm bias, non-dominant poles at 2.7 GHz or above, fast
        trim sources beside the main sources.
-     - driver_ac bench, row scc11.
+     - driver_ac bench, row scc11 (met at all five corners, -10.16 dB at ss_hot). The loop itself
+       misses the plan's budget: Gm 26 to 53 mS and 56 to 96 degrees of lag at 1 GHz, with a
+       12 pF tap (block document of txdrv).
    * - R8
      - major
      - A 6-bit line could not give both the ss_hot step and the ff_cold range.
      - 7 code bits.
-     - deskew bench, rows deskew_step and deskew_range.
+     - deskew bench, rows deskew_step and deskew_range, met at four corners. At ss_hot the line
+       loses its clock above code 123, which is open.
    * - R9
      - major
      - The logic-analog boundaries had no defined edges.
@@ -87,7 +93,8 @@ or a large rework; minor means a budget or a description was wrong.
      - The CPU budget counted only the lane.
      - Lane runs start from the operating point, rx_offset bisects, and CPU seconds are recorded
        for every bench.
-     - README, table of CPU seconds.
+     - README, table of CPU seconds and the wall time of CI. The lane costs about 7 CPU seconds a
+       bit rather than one, and the deskew bench 40 to 50 CPU minutes a corner.
    * - R11
      - major
      - The swing was sized for a channel resistance that a 2 dB line cannot have.

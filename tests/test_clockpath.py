@@ -135,3 +135,18 @@ def test_falling_delay_shows_as_negative_step():
     figures = clockpath.summarize(even, even)
     assert figures["step_min_ps"] == pytest.approx(-5.0)
     assert figures["step_ps"] == pytest.approx(15.0)
+
+
+def test_code_source_follows_a_code_list():
+    codes = [0, 16, 32, 48]
+    start, window, vdd = 6e-9, 5e-9, 1.2
+    bit4 = clockpath.code_source(4, start, window, vdd, codes)
+    bit5 = clockpath.code_source(5, start, window, vdd, codes)
+
+    # Bit 4 rises at the second window, falls at the third and rises at the fourth
+    assert [t for t, v in bit4[1:]] == pytest.approx([start + window, start + window + 50e-12,
+                                                     start + 2 * window, start + 2 * window + 50e-12,
+                                                     start + 3 * window, start + 3 * window + 50e-12])
+    assert [v for t, v in bit4[1:]] == [0.0, vdd, vdd, 0.0, 0.0, vdd]
+    assert [v for t, v in bit5[1:]] == [0.0, vdd]
+    assert bit5[1][0] == pytest.approx(start + 2 * window)
