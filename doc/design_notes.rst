@@ -61,8 +61,11 @@ No operating point for the whole lane at sf_cold
    sf_cold ngspice stopped at the initial time point ("timestep too small", trouble at the local
    clock buffer ``xck1g``) after gmin and source stepping failed. The clock path runs at the same
    corner converged only after ``.option rshunt=1e12`` was added to them (deskew notes), which
-   points at nodes held only by off devices. This is open, and the lane rows stay pending at that
-   corner.
+   points at nodes held only by off devices. Three hand runs of the same lane deck at sf_cold,
+   stopped after the operating point, did not converge either: with ``.option rshunt=1e12``, with
+   ``itl1=2000 gminsteps=200 srcsteps=200``, and with ``noopiter gminsteps=200``. Each printed
+   NaN for every node and the same trouble node. This is open, the lane deck is unchanged, and the
+   lane rows stay pending at that corner.
 
 Sampling point away from the planned one
    The lane bench plans each slicer's sample from its block runs and then measures where the
