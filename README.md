@@ -4,8 +4,9 @@ rawhide-bond is a die-to-die PHY slice for chiplets on a silicon interposer: 16 
 spare, each 2 Gb/s differential NRZ, with one 1 GHz half-rate forwarded clock, in 1.2 V IHP SG13G2
 CMOS. Every analog and mixed-signal block is a hand-written ngspice subcircuit on the kit's own
 devices (sg13_lv MOS, rppd, cap_cmim). This release holds one data lane and its clock path as
-first-cut transistors at the typical corner. The logic, the lane model and the driver layout are
-not built yet (see Open items).
+first-cut transistors. The whole lane carries a PRBS7 without error at tt, ss_hot, ff_cold and
+fs_hot, and does not start at sf_cold (see Results). The logic, the lane model and the driver
+layout are not built yet (see Open items).
 
 ## Block diagram
 
