@@ -6,21 +6,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import os  # noqa: E402
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 import numpy as np  # noqa: E402
 
 from rawhide.clockpath import CODES, ClockPathError, measure_clock_path, summarize  # noqa: E402
-from rawhide.spice import SpiceError, corner_from_env  # noqa: E402
+from rawhide.spice import SpiceError, child_cpu, corner_from_env  # noqa: E402
 
 # Split the codes over parallel runs, because one run of all 128 codes takes up to an hour
 PARTS = 4
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def measure_in_parts(corner):

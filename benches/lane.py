@@ -197,7 +197,7 @@ def main():
 
     # Measure the clock path at every sixteenth code
     # The top codes stay out of the coarse table, because at ss_hot the line loses its clock
-    # above code 125, and the choice keeps away from the ends of the range anyway.
+    # above code 123, and the choice keeps away from the ends of the range anyway.
     coarse = list(range(0, clockpath.CODES, 16))
     log(f"clock path: pad to slicer clock at {len(coarse)} coarse codes")
     path = clockpath.measure_clock_path(corner, workdir / "clockpath_coarse", netlist_text=netlist_text,

@@ -77,7 +77,8 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def _child_cpu():
+def child_cpu():
+    """CPU seconds of every finished child process so far."""
     usage = os.times()
     return usage.children_user + usage.children_system
 
@@ -95,14 +96,14 @@ def run_deck(deck_text, workdir, name, timeout=3600):
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     wall = time.time()
-    cpu_before = _child_cpu()
+    cpu_before = child_cpu()
     try:
         with open(log, "w") as out:
             proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
                                   stderr=subprocess.STDOUT, env=env, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
-    cpu = _child_cpu() - cpu_before
+    cpu = child_cpu() - cpu_before
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
