@@ -3,11 +3,26 @@
 import os
 from pathlib import Path
 
-from rawhide import stimulus
+from rawhide import clockpath, stimulus
 from rawhide.spice import ROOT
 
 BLOCK_SUPPLIES = ["txclk", "ser8", "txdrv", "rxfe", "slicer", "demux", "clkrx", "deskew"]
 NEIGHBOURS = 16
+CODE_BITS = 7
+
+# Start every lane-level deck from a supply-ramped transient operating point
+# Nodes held only by leakage (ser8's dynamic nodes, unselected deskew loads, the slicer tails)
+# left gmin and source stepping without a solution at sf_cold. A 400 ns transient with a 100 ns
+# supply ramp and no stepping finds the same physical power-up at every corner.
+POWER_UP = "optran 0 0 0 1n 400n 100n"
+
+# Pad source of the coarse clock path run
+# Shaped roughly like the forwarded clock at the receiver pads (about 95 mV peak, slow edges).
+# With 60 ps edges and 150 mV peak, clkrx was 45 ps faster than on the forwarded clock at tt,
+# and with this source 24 ps, which keeps the best code inside the fine window.
+SOURCE_SWING = 0.12
+SOURCE_EDGE = 200e-12
+SOURCE_LEAD = 2e-9
 
 
 def stdcell_library():
@@ -35,8 +50,9 @@ def clock_sources(vdd, por_release=3e-9):
     """Chip-side clock, reset, reference and enable, each through a real source impedance."""
     return f"""
 * local clock and reset
+* ck1gb starts high, so that no flop of ser8 sees both clocks low at the operating point.
 vck1g_src ck1g_src 0 pulse(0 {vdd} 200p 40p 40p 460p 1n)
-vck1gb_src ck1gb_src 0 pulse(0 {vdd} 700p 40p 40p 460p 1n)
+vck1gb_src ck1gb_src 0 pulse({vdd} 0 200p 40p 40p 460p 1n)
 xck1g ck1g ck1g_src vdd_bench 0 sg13g2_buf_4
 xck1gb ck1gb ck1gb_src vdd_bench 0 sg13g2_buf_4
 vpor_src por_src 0 pwl(0 {vdd} {por_release:.4e} {vdd} {por_release + 50e-12:.4e} 0)
@@ -59,6 +75,70 @@ def supplies(vdd):
     return "\n".join(lines)
 
 
+def transmit_clock():
+    return """
+* transmit clock
+xtxclk ck1g ck1gb por ck500 ck500b ck250 ck250b ck125 vdd_txclk 0 txclk
+xtree125 ck125_tree ck125 vdd_bench 0 sg13g2_buf_4
+cw_ck125 ck125 0 50f"""
+
+
+def forwarded_clock():
+    clock_bits = " ".join("one" if bit % 2 == 0 else "zero" for bit in range(stimulus.WORD_BITS))
+    return f"""
+* forwarded clock serialiser, driver and channel
+xser8_fwd {clock_bits} ck1g ck1gb ck500 ck500b ck250 ck250b fser_p fser_n vdd_fwd 0 ser8
+xtxdrv_fwd fser_p fser_n en vref ftxp ftxn vdd_fwd 0 txdrv
+xpad_ftx ftxp ftxn pads
+xchannel_fwd ftxp ftxn frxp frxn channel
+xpad_frx frxp frxn pads"""
+
+
+def forwarded_source(vdd, start):
+    """Forwarded clock from a pulse source behind 50 ohm, frxp below frxn until START."""
+    low, high = 0.6 - SOURCE_SWING, 0.6 + SOURCE_SWING
+    width = 0.5e-9 - SOURCE_EDGE
+    return f"""
+* forwarded clock from a bench source and the channel
+vfsrc_p fsrc_p 0 pulse({low} {high} {start:.5e} {SOURCE_EDGE} {SOURCE_EDGE} {width:.5e} 1n)
+vfsrc_n fsrc_n 0 pulse({high} {low} {start:.5e} {SOURCE_EDGE} {SOURCE_EDGE} {width:.5e} 1n)
+rfsrc_p fsrc_p ftxp 50
+rfsrc_n fsrc_n ftxn 50
+xpad_ftx ftxp ftxn pads
+xchannel_fwd ftxp ftxn frxp frxn channel
+xpad_frx frxp frxn pads"""
+
+
+def clock_receiver():
+    lines = ["", "* clock receiver and neighbour lanes",
+             "xclkrx frxp frxn en vref ckp ckn vdd_clkrx 0 clkrx"]
+    for index in range(NEIGHBOURS):
+        lines.append(f"xneighbour{index} ckp ckn vdd_bench 0 deskew_load")
+
+    # Estimate the clock spine to 17 lanes as 1 mm of wire on each output
+    lines += ["cw_spine_p ckp 0 150f", "cw_spine_n ckn 0 150f"]
+    return "\n".join(lines)
+
+
+def receiver():
+    lines = ["""
+* receiver
+xrxfe rxp rxn en vref fe_p fe_n vdd_rxfe 0 rxfe
+xslicer_e fe_p fe_n clke qe qe_b vdd_slicer 0 slicer
+xslicer_o fe_p fe_n clko qo qo_b vdd_slicer 0 slicer
+xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
+
+* logic capture
+xcapture_ck rck_logic rck250 vdd_bench 0 sg13g2_buf_4
+cw_rck250 rck250 0 30f"""]
+
+    # Load each demultiplexer output with a flip-flop's D input; the bench samples them itself
+    for bit in range(stimulus.WORD_BITS):
+        lines.append(f"xcapture{bit} r{bit}_load r{bit} vdd_bench 0 sg13g2_inv_1")
+        lines.append(f"cw_r{bit} r{bit} 0 10f")
+    return "\n".join(lines)
+
+
 def txclk_deck(corner, stop=24e-9, netlist_text=None):
     """txclk alone with the lane's sources, to find the word clock's edges."""
     vdd = corner.vdd
@@ -66,11 +146,11 @@ def txclk_deck(corner, stop=24e-9, netlist_text=None):
 {includes(corner, netlist_text)}
 {supplies(vdd)}
 {clock_sources(vdd)}
-xtxclk ck1g ck1gb por ck500 ck500b ck250 ck250b ck125 vdd_txclk 0 txclk
-xtree125 ck125_tree ck125 vdd_bench 0 sg13g2_buf_4
+{transmit_clock()}
 .save v(ck250) v(ck125)
 .tran 10p {stop:.4e}
 .control
+{POWER_UP}
 run
 write txclk_phase.raw
 .endc
@@ -82,15 +162,7 @@ def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tma
     """The whole transistor lane: data path, forwarded clock path and 16 neighbour loads."""
     vdd = corner.vdd
     out = [f"* rawhide-bond lane at {corner.name}", includes(corner, netlist_text),
-           supplies(vdd), clock_sources(vdd)]
-
-    out.append("""
-* transmit clock
-xtxclk ck1g ck1gb por ck500 ck500b ck250 ck250b ck125 vdd_txclk 0 txclk
-xtree125 ck125_tree ck125 vdd_bench 0 sg13g2_buf_4
-cw_ck125 ck125 0 50f
-
-* logic words""")
+           supplies(vdd), clock_sources(vdd), transmit_clock(), "", "* logic words"]
     for bit in range(stimulus.WORD_BITS):
         pwl = stimulus.word_pwl(sequence, bit, launch_edges, vdd)
         out.append(f"vword{bit} word{bit}_src 0 pwl({pwl})")
@@ -98,51 +170,19 @@ cw_ck125 ck125 0 50f
         out.append(f"cw_d{bit} d{bit} 0 20f")
 
     data_bits = " ".join(f"d{bit}" for bit in range(stimulus.WORD_BITS))
-    clock_bits = " ".join("one" if bit % 2 == 0 else "zero" for bit in range(stimulus.WORD_BITS))
     out.append(f"""
-* data serialiser and driver
+* data serialiser, driver and channel
 xser8 {data_bits} ck1g ck1gb ck500 ck500b ck250 ck250b ser_p ser_n vdd_ser8 0 ser8
 xtxdrv ser_p ser_n en vref txp txn vdd_txdrv 0 txdrv
-
-* forwarded clock serialiser and driver
-xser8_fwd {clock_bits} ck1g ck1gb ck500 ck500b ck250 ck250b fser_p fser_n vdd_fwd 0 ser8
-xtxdrv_fwd fser_p fser_n en vref ftxp ftxn vdd_fwd 0 txdrv
-
-* channels and pads
 xpad_tx txp txn pads
 xchannel txp txn rxp rxn channel
-xpad_rx rxp rxn pads
-xpad_ftx ftxp ftxn pads
-xchannel_fwd ftxp ftxn frxp frxn channel
-xpad_frx frxp frxn pads
+xpad_rx rxp rxn pads""")
+    out += [forwarded_clock(), receiver(), clock_receiver()]
 
-* receiver
-xrxfe rxp rxn en vref fe_p fe_n vdd_rxfe 0 rxfe
-xslicer_e fe_p fe_n clke qe qe_b vdd_slicer 0 slicer
-xslicer_o fe_p fe_n clko qo qo_b vdd_slicer 0 slicer
-xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
-
-* clock receiver and neighbour lanes
-xclkrx frxp frxn en vref ckp ckn vdd_clkrx 0 clkrx""")
-    for index in range(NEIGHBOURS):
-        out.append(f"xneighbour{index} ckp ckn vdd_bench 0 deskew_load")
-
-    # Estimate the clock spine to 17 lanes as 1 mm of wire on each output
-    out.append("cw_spine_p ckp 0 150f\ncw_spine_n ckn 0 150f")
-
-    code_bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(7))
+    code_bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(CODE_BITS))
     out.append(f"""
 * deskew line at code {code}
-xdeskew ckp ckn {code_bits} en clke clko vdd_deskew 0 deskew
-
-* logic capture
-xcapture_ck rck_logic rck250 vdd_bench 0 sg13g2_buf_4
-cw_rck250 rck250 0 30f""")
-
-    # Load each demultiplexer output with a flip-flop's D input; the bench samples them itself
-    for bit in range(stimulus.WORD_BITS):
-        out.append(f"xcapture{bit} r{bit}_load r{bit} vdd_bench 0 sg13g2_inv_1")
-        out.append(f"cw_r{bit} r{bit} 0 10f")
+xdeskew ckp ckn {code_bits} en clke clko vdd_deskew 0 deskew""")
 
     saves = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ftxp)", "v(ftxn)", "v(frxp)", "v(frxn)",
              "v(clke)", "v(clko)", "v(qe)", "v(qo)", "v(rck250)", "v(rck_logic)", "v(ck250)",
@@ -153,9 +193,60 @@ cw_rck250 rck250 0 30f""")
 .save {' '.join(saves)}
 .tran 10p {stop:.4e} 0 {tmax:.3e}
 .control
+{POWER_UP}
 run
 write lane.raw
 .endc
 .end
 """)
     return "\n".join(out)
+
+
+def clock_path_deck(corner, codes, start, window, netlist_text=None, drive="transmitter", tmax=20e-12):
+    """Forwarded clock from pad to both slicer clock pins, loaded as in the lane, one code a window.
+
+    DRIVE "transmitter" sends the clock through its own ser8, txdrv and channel, and "source"
+    drives the channel from a pulse source that starts SOURCE_LEAD before START.
+    """
+    vdd = corner.vdd
+    stop = start + len(codes) * window
+    out = [f"* rawhide-bond clock path at {corner.name}", includes(corner, netlist_text),
+           supplies(vdd), clock_sources(vdd)]
+    if drive == "transmitter":
+        out += [transmit_clock(), forwarded_clock()]
+    elif drive == "source":
+        out.append(forwarded_source(vdd, start - SOURCE_LEAD))
+    else:
+        raise ValueError(f"unknown clock path drive {drive!r}")
+
+    # Hold the data pads apart, as a settled bit of the channel would
+    out.append(f"""
+* data pads at a settled bit
+vdsrc_p dsrc_p 0 {0.6 + SOURCE_SWING}
+vdsrc_n dsrc_n 0 {0.6 - SOURCE_SWING}
+rdsrc_p dsrc_p rxp 100
+rdsrc_n dsrc_n rxn 100
+xpad_rx rxp rxn pads""")
+    out += [receiver(), clock_receiver(), "", "* deskew line, one code a window"]
+
+    # Hold the first code from time zero
+    # With every switched load behind an off gate from code 0, the fine run found no operating
+    # point at sf_cold, while the lane, whose code is tied, did.
+    for bit in range(CODE_BITS):
+        points = clockpath.code_source(bit, start, window, vdd, codes)
+        if (codes[0] >> bit) & 1:
+            points = [(0.0, vdd)] + [(time, level) for time, level in points[3:]]
+        out.append(f"vcode{bit} code{bit}_src 0 {clockpath.pwl(points)}")
+        out.append(f"xcode{bit} c{bit} code{bit}_src vdd_bench 0 sg13g2_buf_1")
+    out.append("xdeskew ckp ckn c0 c1 c2 c3 c4 c5 c6 en clke clko vdd_deskew 0 deskew")
+    out.append(f"""
+.save v(frxp) v(frxn) v(clke) v(clko)
+.tran 10p {stop:.5e} 0 {tmax:.3e}
+.control
+{POWER_UP}
+run
+write clockpath.raw
+.endc
+.end
+""")
+    return "\n".join(out), stop

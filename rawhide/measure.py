@@ -145,44 +145,74 @@ def crossings(t, v, level=0.0, start=None, stop=None):
 
 # Eye
 
-def eye(t, v, ui, start, stop):
-    """Width, height and centre phase of a differential eye in [start, stop).
+def eye(t, v, bits, arrival, ui, step=None):
+    """Width, inner height and centre of the eye of v against the bits that were sent.
 
-    Crossing times are folded modulo ui from time zero, so centre_s is a phase in [0, ui).
+    Bit k of bits is taken to start at arrival + k * ui. Each bit is sampled from half a UI
+    before its start to half a UI after its end, so the arrival time may be off by less than
+    half a UI. The width is the widest span of phases in which every bit has its sent sign, and
+    the height is the lowest one (one_v) less the highest zero (zero_v) at the middle of that
+    span, which is returned as centre_s for the first bit. A closed eye has zero width, and its
+    height is taken against 0 V where the eye is least closed: the lowest one, if below 0 V, less
+    the highest zero, if above it.
     """
     time, (value,) = _waveform(t, {"v": v})
+    bits = _bits("bits", bits)
+    arrival = _number("arrival", arrival)
     ui = _number("ui", ui, positive=True)
-    start, stop = _window(time, start, stop)
-    whole = int(np.floor((stop - start) / ui * (1 + 1e-12)))
-    if whole < 8:
-        raise ValueError(f"window holds {whole} whole UIs, at least 8 are needed")
+    step = ui / 1000 if step is None else _number("step", step, positive=True)
+    if step > ui / 50:
+        raise ValueError(f"step {step} s is coarser than a fiftieth of a UI")
+    if bits.size < 8:
+        raise ValueError(f"{bits.size} bits given, at least 8 are needed")
+    if bits.min() == bits.max():
+        raise ValueError(f"all {bits.size} bits are {bits[0]}, both values are needed")
 
-    times, _ = crossings(time, value, 0.0, start, stop)
-    if times.size == 0:
-        raise ValueError(f"no zero crossing in [{start}, {stop}) s")
+    # Scan two UIs around every bit
+    phases = -0.5 * ui + step * np.arange(int(np.floor(2 * ui / step * (1 + 1e-12))) + 1)
+    first = arrival + phases[0]
+    last = arrival + (bits.size - 1) * ui + phases[-1]
+    if first < time[0] or last > time[-1]:
+        raise ValueError(f"the bits need data over [{first}, {last}] s, "
+                         f"outside the data [{time[0]}, {time[-1]}] s")
 
-    # Find the widest crossing-free gap on the circle
-    phases = np.sort(np.mod(times, ui))
-    gaps = np.append(np.diff(phases), phases[0] + ui - phases[-1])
-    widest = int(np.argmax(gaps))
-    width = gaps[widest]
-    centre = float(np.mod(phases[widest] + 0.5 * width, ui))
-    if centre >= ui:
-        centre -= ui
+    # Track the lowest one and the highest zero at every phase
+    lowest_one = np.full(phases.size, np.inf)
+    highest_zero = np.full(phases.size, -np.inf)
+    for chunk in range(0, bits.size, 256):
+        index = np.arange(chunk, min(chunk + 256, bits.size))
+        samples = np.interp(arrival + index[:, None] * ui + phases, time, value)
+        ones = bits[index] == 1
+        if np.any(ones):
+            lowest_one = np.minimum(lowest_one, samples[ones].min(axis=0))
+        if np.any(~ones):
+            highest_zero = np.maximum(highest_zero, samples[~ones].max(axis=0))
+    margin = np.minimum(lowest_one, -highest_zero)
 
-    # Sample every whole UI at the centre phase
-    first = np.ceil((start - centre) / ui)
-    instants = centre + ui * np.arange(first, first + whole + 1)
-    instants = instants[(instants >= start) & (instants < start + whole * ui)]
-    samples = np.interp(instants, time, value)
+    # Measure a closed eye against 0 V, where it is least closed
+    # An eye open at some other level must not read a positive height with zero width.
+    is_open = margin > 0
+    if not np.any(is_open):
+        closure = np.minimum(lowest_one, 0.0) - np.maximum(highest_zero, 0.0)
+        best = int(np.argmax(closure))
+        return {"width_s": 0.0, "height_v": float(closure[best]), "centre_s": float(arrival + phases[best]),
+                "one_v": float(lowest_one[best]), "zero_v": float(highest_zero[best])}
+    if is_open[0] or is_open[-1]:
+        raise ValueError("the eye opening reaches the end of the scan, "
+                         "so the arrival time is off by half a UI or more")
 
-    # Count a sample on zero as both levels so that a closed eye reads zero
-    high = samples[samples >= 0]
-    low = samples[samples <= 0]
-    if high.size == 0 or low.size == 0:
-        raise ValueError("eye centre samples are all of one sign")
-    height = float(high.min() - low.max())
-    return {"width_s": float(width), "height_v": height, "centre_s": centre}
+    # Interpolate both ends of every opening at 0 V
+    changes = np.diff(is_open.astype(int))
+    rises = np.flatnonzero(changes == 1)
+    falls = np.flatnonzero(changes == -1)
+    left = phases[rises] + step * margin[rises] / (margin[rises] - margin[rises + 1])
+    right = phases[falls] + step * margin[falls] / (margin[falls] - margin[falls + 1])
+    widest = int(np.argmax(right - left))
+    centre = 0.5 * (left[widest] + right[widest])
+    one = float(np.interp(centre, phases, lowest_one))
+    zero = float(np.interp(centre, phases, highest_zero))
+    return {"width_s": float(right[widest] - left[widest]), "height_v": one - zero,
+            "centre_s": float(arrival + centre), "one_v": one, "zero_v": zero}
 
 
 # Settled levels

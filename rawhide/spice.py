@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # A "singular matrix" warning during gmin stepping is not among them, because ngspice goes on to
 # a true operating point; a run that really fails prints an Error line or no raw file.
 ERROR_PATTERNS = [
-    re.compile(r"^\s*Error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"^[ \t]*Error", re.IGNORECASE | re.MULTILINE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"Simulation interrupted due to error", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
@@ -78,15 +78,16 @@ def spiceinit_text():
 
 
 def child_cpu():
-    """CPU seconds of every finished child process so far."""
+    """CPU seconds of every child process of this one reaped so far."""
     usage = os.times()
     return usage.children_user + usage.children_system
 
 
-def run_deck(deck_text, workdir, name, timeout=3600):
-    """Write DECK_TEXT as NAME.sp in WORKDIR, run ngspice in batch, return (log, cpu_seconds).
+def run_deck(deck_text, workdir, name):
+    """Write deck_text as NAME.sp in workdir and run ngspice on it in batch.
 
-    Raises SpiceError on a non-zero exit, an error line or a time-out.
+    Returns the log text, the CPU seconds of this ngspice process alone and the wall seconds.
+    Raises SpiceError on a non-zero exit or an error line in the log.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -95,20 +96,31 @@ def run_deck(deck_text, workdir, name, timeout=3600):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    wall = time.time()
-    cpu_before = child_cpu()
-    try:
-        with open(log, "w") as out:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                  stderr=subprocess.STDOUT, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
-    cpu = child_cpu() - cpu_before
+    wall = time.monotonic()
+
+    # Reap the child with wait4 to get its own usage
+    # The totals of os.times() would also count every other child reaped meanwhile, for example
+    # the other parts of a bench that runs several decks side by side.
+    with open(log, "w") as out:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                       stderr=subprocess.STDOUT, env=env)
+        except FileNotFoundError as exc:
+            raise SpiceError(f"{name}: ngspice is not on PATH") from exc
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
     text = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    if process.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {process.returncode}; see {log}")
     check_log(text, f"{name} (see {log})")
-    return text, cpu, time.time() - wall
+    return text, cpu, time.monotonic() - wall
 
 
 def check_log(text, name):

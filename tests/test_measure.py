@@ -44,10 +44,6 @@ def prbs_eye(offset, swing=0.15, pattern_ps=(0, 30, -30, 10, -20, 20, -10)):
     return nrz(np.where(bits == 1, swing, -swing), edges)
 
 
-def circular_distance(a, b, period=UI):
-    d = abs(a - b) % period
-    return min(d, period - d)
-
 
 # PRBS7
 
@@ -178,93 +174,222 @@ def test_crossings_window_outside_data():
 
 # Eye
 
+JUDGED = slice(2, 126)
+
+
+def judge(t, v, offset, bits=None, error=0.0, **options):
+    """Eye of v against PRBS bits 2 to 125, whose first edge sits at offset."""
+    bits = measure.prbs7(130) if bits is None else bits
+    arrival = offset + 2 * UI + error
+    return measure.eye(t, v, bits[JUDGED], arrival, UI, **options)
+
+
+def show(result):
+    print(f"eye {result['width_s'] / PS:.2f} ps, {result['height_v'] / MV:.2f} mV "
+          f"({result['zero_v'] / MV:.1f} to {result['one_v'] / MV:.1f} mV), "
+          f"centre {result['centre_s'] / PS:.2f} ps")
+
+
+def weak_bits(weak):
+    """PRBS levels of 150 mV with the given bits set to other levels."""
+    bits = measure.prbs7(130)
+    levels = np.where(bits == 1, 0.15, -0.15)
+    for index, level in weak.items():
+        levels[index] = level
+    return bits, levels
+
+
+def isolated(bits, value, near):
+    """Index of a bit of the given value between two bits of the other value."""
+    candidates = [k for k in range(3, 124)
+                  if bits[k] == value and bits[k - 1] != value and bits[k + 1] != value]
+    return min(candidates, key=lambda k: abs(k - near))
+
+
 def test_eye_of_jittered_prbs():
     t, v = prbs_eye(offset=100 * PS)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    print("eye", result["width_s"] / PS, "ps", result["height_v"] / MV, "mV",
-          result["centre_s"] / PS, "ps")
-    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
-    assert result["height_v"] == pytest.approx(300 * MV, abs=1 * MV)
-    assert result["centre_s"] == pytest.approx(350 * PS, abs=1 * PS)
+    result = judge(t, v, 100 * PS)
+    show(result)
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=0.05 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=0.5 * MV)
+    assert result["one_v"] == pytest.approx(150 * MV, abs=0.5 * MV)
+    assert result["zero_v"] == pytest.approx(-150 * MV, abs=0.5 * MV)
+    assert result["centre_s"] == pytest.approx(1350 * PS, abs=0.05 * PS)
 
 
 def test_eye_of_ideal_prbs_is_one_ui():
     t, v = prbs_eye(offset=0.0, pattern_ps=(0,))
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    assert result["width_s"] == pytest.approx(UI, abs=1 * PS)
-    assert circular_distance(result["centre_s"], 250 * PS) < 1 * PS
+    result = judge(t, v, 0.0)
+    show(result)
+    assert result["width_s"] == pytest.approx(UI, abs=0.5 * PS)
+    assert result["centre_s"] == pytest.approx(1250 * PS, abs=0.5 * PS)
 
 
-def test_eye_crossings_straddle_fold():
-    t, v = prbs_eye(offset=0.0)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
-    assert result["centre_s"] == pytest.approx(250 * PS, abs=1 * PS)
+@pytest.mark.parametrize("pattern, width, centre", [
+    ((0, 0, 30, 0, -10), 460 * PS, 1360 * PS),
+    ((0, 0, -30, 0, 10), 460 * PS, 1340 * PS),
+    ((0, 0, 40), 460 * PS, 1370 * PS),
+    ((0, 0, -40), 460 * PS, 1330 * PS),
+])
+def test_eye_width_from_latest_and_earliest_edges(pattern, width, centre):
+    t, v = prbs_eye(offset=100 * PS, pattern_ps=pattern)
+    result = judge(t, v, 100 * PS, error=37.3 * PS)
+    show(result)
+    assert result["width_s"] == pytest.approx(width, abs=0.05 * PS)
+    assert result["centre_s"] == pytest.approx(centre, abs=0.05 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=0.5 * MV)
 
 
-def test_eye_gap_wraps_around_fold():
-    t, v = prbs_eye(offset=200 * PS)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    print("wrapped centre", result["centre_s"] / PS, "ps")
-    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
-    assert result["centre_s"] == pytest.approx(450 * PS, abs=1 * PS)
-    assert result["height_v"] == pytest.approx(300 * MV, abs=1 * MV)
+@pytest.mark.parametrize("error", [-241.3 * PS, -99.7 * PS, 100.2 * PS, 237.9 * PS])
+def test_eye_does_not_depend_on_arrival_error(error):
+    t, v = prbs_eye(offset=100 * PS)
+    result = judge(t, v, 100 * PS, error=error)
+    show(result)
+    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=0.05 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=0.5 * MV)
+    assert result["centre_s"] == pytest.approx(1350 * PS, abs=0.05 * PS)
 
 
-@pytest.mark.parametrize("shift, centre", [(UI / 4, 375 * PS), (-UI / 4, 125 * PS)])
-def test_eye_centre_follows_shift(shift, centre):
-    t, v = prbs_eye(offset=shift)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    print("shift", shift / PS, "ps, centre", result["centre_s"] / PS, "ps")
-    assert result["centre_s"] == pytest.approx(centre, abs=1 * PS)
-    assert result["width_s"] == pytest.approx(UI - 60 * PS, abs=1 * PS)
+def test_eye_of_unequal_levels():
+    bits = measure.prbs7(130)
+    t, v = nrz(np.where(bits == 1, 0.2, -0.1))
+    result = judge(t, v, 0.0, bits)
+    show(result)
+
+    # Each zero crossing sits a third of the way into its 40 ps edge
+    assert result["width_s"] == pytest.approx(UI - 40 * PS / 3, abs=0.05 * PS)
+    assert result["height_v"] == pytest.approx(300 * MV, abs=0.5 * MV)
+    assert result["one_v"] == pytest.approx(200 * MV, abs=0.5 * MV)
+    assert result["zero_v"] == pytest.approx(-100 * MV, abs=0.5 * MV)
+    assert result["centre_s"] == pytest.approx(1250 * PS, abs=0.5 * PS)
 
 
 @pytest.mark.parametrize("weak_high_bit, weak_low_bit", [(20, 60), (60, 20)])
 @pytest.mark.parametrize("high, low", [(0.11, -0.13), (0.13, -0.11)])
 def test_eye_height_takes_the_worst_bits(weak_high_bit, weak_low_bit, high, low):
     bits = measure.prbs7(130)
-    levels = np.where(bits == 1, 0.15, -0.15)
     ones = np.flatnonzero(bits == 1)
     zeros = np.flatnonzero(bits == 0)
-    levels[ones[np.argmin(abs(ones - weak_high_bit))]] = high
-    levels[zeros[np.argmin(abs(zeros - weak_low_bit))]] = low
+    _, levels = weak_bits({ones[np.argmin(abs(ones - weak_high_bit))]: high,
+                           zeros[np.argmin(abs(zeros - weak_low_bit))]: low})
     t, v = nrz(levels, UI * np.arange(1, bits.size) + 100 * PS)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    print("height", result["height_v"] / MV, "mV")
-    assert result["height_v"] == pytest.approx(240 * MV, abs=1 * MV)
+    result = judge(t, v, 100 * PS, bits)
+    show(result)
+    assert result["height_v"] == pytest.approx(240 * MV, abs=0.5 * MV)
+    assert result["one_v"] == pytest.approx(min(high, 0.15), abs=0.5 * MV)
+    assert result["zero_v"] == pytest.approx(low, abs=0.5 * MV)
 
 
-def test_eye_closed_at_centre_reads_zero_height():
+@pytest.mark.parametrize("one_level, zero_level, height", [
+    (-0.07, 0.07, -140 * MV),
+    (-0.05, 0.07, -120 * MV),
+    (-0.07, 0.05, -120 * MV),
+    (0.0, -0.15, 0.0),
+    (0.15, 0.0, 0.0),
+])
+def test_eye_with_wrong_sign_bits_is_closed(one_level, zero_level, height):
     bits = measure.prbs7(130)
-    levels = np.where(bits == 1, 0.15, -0.15)
-    levels[np.flatnonzero(bits == 1)[20]] = 0.0
+    one = isolated(bits, 1, 40)
+    zero = isolated(bits, 0, 90)
+    _, levels = weak_bits({one: one_level, zero: zero_level})
     t, v = nrz(levels)
-    result = measure.eye(t, v, UI, 2 * UI, 126 * UI)
-    assert result["height_v"] == 0.0
+    result = judge(t, v, 0.0, bits)
+    show(result)
+    assert result["width_s"] == 0.0
+    assert result["height_v"] == pytest.approx(height, abs=0.5 * MV)
 
 
-def test_eye_needs_eight_uis():
+@pytest.mark.parametrize("under_pulse, height", [
+    ((1, 0, 0, 1), -300 * MV),
+    ((1, 1, 1, 0), -150 * MV),
+])
+def test_eye_of_a_pad_stuck_low_with_one_pulse(under_pulse, height):
+    bits = measure.prbs7(130)
+    first = next(k for k in range(10, 120) if tuple(bits[k:k + 4]) == under_pulse)
+    levels = np.full(bits.size, -0.15)
+    levels[first:first + 4] = 0.15
+    t, v = nrz(levels)
+    result = judge(t, v, 0.0, bits)
+    show(result)
+
+    # A sent zero at the end of the pulse crosses 0 V at the bit edge, which halves the closure
+    assert result["width_s"] == 0.0
+    assert result["height_v"] == pytest.approx(height, abs=0.5 * MV)
+
+
+def test_eye_of_swapped_polarity_is_closed():
     t, v = prbs_eye(offset=100 * PS)
-    with pytest.raises(ValueError, match="8"):
-        measure.eye(t, v, UI, 2 * UI, 9.5 * UI)
+    result = judge(t, -v, 100 * PS)
+    show(result)
+    assert result["width_s"] == 0.0
+    assert result["height_v"] == pytest.approx(-300 * MV, abs=0.5 * MV)
 
 
-def test_eye_needs_a_crossing():
-    t = np.arange(20001) * STEP
-    with pytest.raises(ValueError, match="no zero crossing"):
-        measure.eye(t, np.full(t.size, 0.1), UI, 0.0, 10e-9)
+def test_eye_two_uis_off_is_closed():
+    t, v = prbs_eye(offset=100 * PS)
+    result = judge(t, v, 100 * PS, error=2 * UI)
+    show(result)
+    assert result["width_s"] == 0.0
+    assert result["height_v"] < -250 * MV
+
+
+@pytest.mark.parametrize("error", [-UI, UI])
+def test_eye_one_ui_off_is_refused(error):
+    t, v = prbs_eye(offset=100 * PS)
+    with pytest.raises(ValueError, match="arrival time is off"):
+        judge(t, v, 100 * PS, error=error)
+
+
+def test_eye_keeps_the_widest_opening():
+    bits = measure.prbs7(130)
+    t, v = nrz(np.where(bits == 1, 0.15, -0.15))
+
+    # Pull one isolated one below 0 V for 100 ps, 150 ps into the bit
+    one = isolated(bits, 1, 64)
+    glitch = (t > one * UI + 150 * PS) & (t < one * UI + 250 * PS)
+    v[glitch] = -0.05
+    result = judge(t, v, 0.0, bits)
+    show(result)
+    assert result["width_s"] == pytest.approx(250 * PS, abs=1 * PS)
+    assert result["centre_s"] == pytest.approx(1375 * PS, abs=1 * PS)
+
+
+def test_eye_needs_data_for_every_bit():
+    t, v = prbs_eye(offset=100 * PS)
+    bits = measure.prbs7(130)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.eye(t, v, bits[2:130], 1100 * PS, UI)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.eye(t, v, bits[:12], 100 * PS, UI)
+    assert measure.eye(t, v, bits[2:128], 1100 * PS, UI)["width_s"] > 400 * PS
+
+
+@pytest.mark.parametrize("bits, message", [
+    ([1, 0, 1, 1, 0, 0, 1], "at least 8"),
+    ([1] * 20, "both values"),
+    ([1, 0, 2, 1, 0, 0, 1, 0], "0 and 1"),
+    ([], "empty"),
+])
+def test_eye_rejects_bad_bits(bits, message):
+    t, v = prbs_eye(offset=100 * PS)
+    with pytest.raises(ValueError, match=message):
+        measure.eye(t, v, bits, 1100 * PS, UI)
 
 
 def test_eye_rejects_garbled_waveform():
     t, v = prbs_eye(offset=100 * PS)
+    bits = measure.prbs7(130)[JUDGED]
     with pytest.raises(ValueError, match="points for"):
-        measure.eye(t, v[:-1], UI, 2 * UI, 126 * UI)
+        measure.eye(t, v[:-1], bits, 1100 * PS, UI)
     with pytest.raises(ValueError, match="ui"):
-        measure.eye(t, v, 0.0, 2 * UI, 126 * UI)
+        measure.eye(t, v, bits, 1100 * PS, 0.0)
+    with pytest.raises(ValueError, match="arrival"):
+        measure.eye(t, v, bits, np.nan, UI)
+    with pytest.raises(ValueError, match="step"):
+        measure.eye(t, v, bits, 1100 * PS, UI, step=20 * PS)
     v[5000] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
-        measure.eye(t, v, UI, 2 * UI, 126 * UI)
+        measure.eye(t, v, bits, 1100 * PS, UI)
 
 
 # Settled levels, VOD and common mode

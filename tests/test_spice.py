@@ -1,4 +1,10 @@
-"""Raw file and figure parsing tests"""
+"""ngspice runner, raw file and figure parsing tests"""
+
+import inspect
+import os
+import sys
+import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -182,3 +188,109 @@ def test_check_log_passes_gmin_warning():
 def test_check_log_fails_on_errors(line):
     with pytest.raises(spice.SpiceError):
         spice.check_log("Circuit: lane\n" + line + "\n", "run")
+
+
+def test_check_log_names_the_error_line_after_a_blank_line():
+    with pytest.raises(spice.SpiceError, match="Error: unknown subckt"):
+        spice.check_log("Circuit: lane\n\n  Error: unknown subckt: x1 a b foo\n", "run")
+
+
+# Runs of a stand-in ngspice
+
+FAKE = Path(__file__).resolve().parent / "cases" / "fake_ngspice.py"
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """Put the stand-in first on PATH and a kit with empty model binaries under PDK_ROOT."""
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        (osdi / model).write_bytes(b"")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    command = tools / "ngspice"
+    command.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{FAKE}" "$@"\n')
+    command.chmod(0o755)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def deck(*directives):
+    return "\n".join(["stand-in deck"] + [f"* fake {line}" for line in directives] + [".end"]) + "\n"
+
+
+def own_usage(log):
+    figures = parse_figures(log)
+    return figures["fake_user"], figures["fake_system"]
+
+
+def test_run_deck_writes_deck_and_set_up(fake_ngspice):
+    workdir = fake_ngspice / "run"
+    log, cpu, wall = spice.run_deck(deck("say eye = 1"), workdir, "first")
+    print("cpu", cpu, "wall", wall)
+    assert (workdir / "first.sp").read_text().startswith("stand-in deck")
+    assert "set num_threads=1" in (workdir / ".spiceinit").read_text()
+    assert (workdir / "first.log").read_text() == log
+    assert parse_figures(log)["eye"] == 1.0
+    assert 0 < cpu < 5 and wall > 0
+
+
+def test_run_deck_counts_user_and_system_time(fake_ngspice):
+    log, cpu, _ = spice.run_deck(deck("burn 2000000", "read 3000"), fake_ngspice / "run", "busy")
+    user, system = own_usage(log)
+    print(f"child reports {user:.3f} s user and {system:.3f} s system, runner {cpu:.3f} s")
+    assert user > 0.1 and system > 0.1
+    assert user + system - 0.02 <= cpu <= user + system + 0.5
+
+
+def test_run_deck_does_not_count_other_children(fake_ngspice):
+    release = fake_ngspice / "release"
+    results = {}
+
+    # Hold one run open while another is run and reaped beside it
+    def waiting_run():
+        results["waiting"] = spice.run_deck(deck(f"wait {release}"), fake_ngspice / "waiting", "waiting")
+
+    thread = threading.Thread(target=waiting_run)
+    thread.start()
+    try:
+        busy_log, busy_cpu, _ = spice.run_deck(deck("burn 4000000"), fake_ngspice / "busy", "busy")
+    finally:
+        release.write_text("")
+        thread.join()
+    waiting_log, waiting_cpu, _ = results["waiting"]
+    print(f"busy run {busy_cpu:.3f} s, waiting run {waiting_cpu:.3f} s")
+    busy_user, busy_system = own_usage(busy_log)
+    waiting_user, waiting_system = own_usage(waiting_log)
+    assert busy_cpu >= busy_user + busy_system - 0.02
+    assert busy_cpu > 0.3
+    assert waiting_cpu <= waiting_user + waiting_system + 0.2
+    assert waiting_cpu < busy_cpu / 2
+
+
+def test_run_deck_has_no_time_out():
+    assert list(inspect.signature(spice.run_deck).parameters) == ["deck_text", "workdir", "name"]
+
+
+def test_run_deck_fails_on_exit_code(fake_ngspice):
+    with pytest.raises(SpiceError, match="exited 3"):
+        spice.run_deck(deck("exit 3"), fake_ngspice / "run", "broken")
+
+
+def test_run_deck_fails_on_error_line(fake_ngspice):
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        spice.run_deck(deck("say Error: unknown subckt: x1 a b foo"), fake_ngspice / "run", "broken")
+
+
+def test_run_deck_without_ngspice(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_ngspice / "empty"))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        spice.run_deck(deck("say hello"), fake_ngspice / "run", "lost")
+
+
+def test_run_deck_without_models(fake_ngspice):
+    (fake_ngspice / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi").unlink()
+    with pytest.raises(SpiceError, match="r3_cmc"):
+        spice.run_deck(deck("say hello"), fake_ngspice / "run", "bare")
