@@ -30,25 +30,35 @@ xmb bias bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; reference diode, long L fo
 xmoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the tails off when disabled
 
 * First gain stage
-xmt1 tail1 bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4  ; 6 times the diode, 240 uA
-xm1p s1n gp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4    ; gm/Id near 10 at 120 uA
+xmt1 tail1 bias vss vss sg13_lv_nmos w=9u l=0.5u ng=3   ; 4.5 times the diode, 180 uA
+xm1p s1n gp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4    ; gm/Id near 11 at 90 uA
 xm1n s1p gn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4    ; matches xm1p
-xr1p s1n vdd vss rppd w=1u l=10.2u b=0                 ; 2.7 k, gain about 3
-xr1n s1p vdd vss rppd w=1u l=10.2u b=0                 ; 2.7 k
+xr1p s1n vdd vss rppd w=1u l=13.6u b=0                 ; 3.6 k, gain about 3
+xr1n s1p vdd vss rppd w=1u l=13.6u b=0                 ; 3.6 k
 cw_s1p s1p vss 3f                                      ; local wire
 cw_s1n s1n vss 3f                                      ; local wire
 
 * Second gain stage
-xmt2 tail2 bias vss vss sg13_lv_nmos w=12u l=0.5u ng=4  ; 6 times the diode, 240 uA
+xmt2 tail2 bias vss vss sg13_lv_nmos w=9u l=0.5u ng=3   ; 4.5 times the diode, 180 uA
 xm2p s2p s1n tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4   ; same as the first pair
 xm2n s2n s1p tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4   ; matches xm2p
-xr2p s2p vdd vss rppd w=1u l=10.2u b=0                 ; 2.7 k, 0.65 V peak to peak a side
-xr2n s2n vdd vss rppd w=1u l=10.2u b=0                 ; 2.7 k
+xr2p s2p vdd vss rppd w=1u l=13.6u b=0                 ; 3.6 k, 0.65 V peak to peak a side
+xr2n s2n vdd vss rppd w=1u l=13.6u b=0                 ; 3.6 k
 cw_s2p s2p vss 3f                                      ; local wire
 cw_s2n s2n vss 3f                                      ; local wire
 
 * CML to CMOS
-xoutp s2p s2n bias en ckp vdd vss clkrx_output  ; high when padp is above padn
-xoutn s2n s2p bias en ckn vdd vss clkrx_output  ; same circuit, inputs swapped
+xconvp s2p s2n bias en convp railp vdd vss clkrx_converter  ; railp high when padp is above padn
+xconvn s2n s2p bias en convn railn vdd vss clkrx_converter  ; same circuit, inputs swapped
+
+* Keepers between the two sides
+* Each weak cross-coupled pair pulls the two sides back to complementary edges, which cancels the
+* converters' shared duty error. A 1 um pair at conv held both converters still at ss_hot.
+xkeepconv convp convn en vdd vss clkrx_keeper wn=0.4u wp=0.8u wf=2u  ; weak against the 60 uA converters
+xkeeprail railp railn en vdd vss clkrx_keeper wn=1u wp=2u wf=4u    ; half the strength of the enable gates
+
+* Output drivers
+xdrvp railp ckp vdd vss clkrx_driver  ; high when padp is above padn
+xdrvn railn ckn vdd vss clkrx_driver  ; matches xdrvp
 
 .ends clkrx

@@ -10,17 +10,40 @@ from rawhide.spice import ROOT, SpiceError, parse_figures, read_raw, run_deck
 CODES = 128
 PERIOD = 1e-9
 EDGE = 60e-12
-QUIET = 6e-9
-SETTLE = 0.3e-9
+QUIET = 2e-9
+WARMUP = 4e-9
+SETTLE = 0.6e-9
 SWING = 0.19
 COMMON_MODE = 0.6
+NEIGHBOURS = 16
 
-# Code windows by process
-# A window must hold the settling of the code, the longest delay of the path and one clock period,
-# because an edge still inside the line when the code changes sees two codes.
-WINDOW = {"tt": 5e-9, "ff": 4e-9, "ss": 6.5e-9, "sf": 6e-9, "fs": 6e-9}
+# Code windows
+# After a code change only an edge that reaches the first load of the highest changed bit after
+# SETTLE sees the new code everywhere, so a window holds SETTLE, one clock period for an edge of
+# each chain to arrive and the stages behind that load. STAGE_DELAY is the slowest loaded stage
+# of each process with some margin. Without the transistor line the entry points are unknown,
+# and every window holds the whole path, PATH_DELAY.
+STAGE_DELAY = {"tt": 90e-12, "ff": 65e-12, "ss": 140e-12, "sf": 120e-12, "fs": 120e-12}
+PATH_DELAY = {"tt": 3.6e-9, "ff": 2.6e-9, "ss": 5.2e-9, "sf": 4.6e-9, "fs": 4.6e-9}
+MARGIN = 0.05e-9
+
+# Input node of the first stage that carries each code bit in both chains of the line, and the
+# time after a code pin edge that an edge must wait before it meets that load
+# At ss_hot the select lines reach 10 % of their step in 190 ps (c0) to 450 ps (c6). An edge that
+# met the c3 loads 0.3 ns after the change came out 20 ps early, because the cap that has just been
+# joined still shares its charge with the node, so each time holds 150 ps more.
+ENTRY_NODES = {6: 0, 5: 16, 4: 24, 3: 28, 2: 30, 1: 30, 0: 30}
+ENTRY_SETTLE = {6: 0.6e-9, 5: 0.55e-9, 4: 0.55e-9, 3: 0.45e-9, 2: 0.4e-9, 1: 0.35e-9, 0: 0.35e-9}
+LINE_STAGES = 33
+CHAINS = {"clke": "xeven", "clko": "xodd"}
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Operating point figures of the receiver's input pairs
+PAIRS = {"pair1": ("tail1", "xm1p"), "pair2": ("tail2", "xm2p"),
+         "converter": ("xconvp.tail", "xconvp.xm1")}
+BALANCE_FIGURES = tuple(f"clkrx_{pair}_{kind}" for pair in PAIRS for kind in ("tail_vds_mv", "gm_id"))
+POWER_FIGURES = ("clkrx_power_mw", "deskew_power_mw")
 
 
 class ClockPathError(RuntimeError):
@@ -42,13 +65,26 @@ def crossings(time, wave, level, rising):
     return time[index] - offset[index] * (time[index + 1] - time[index]) / span
 
 
+def window_bounds(start, window, count):
+    """Start of each of COUNT code windows and the end of the last, for one window or a list."""
+    widths = np.full(count, float(window)) if np.ndim(window) == 0 else np.asarray(window, dtype=float)
+    if widths.shape != (count,):
+        raise ClockPathError(f"{widths.size} windows for {count} codes")
+    return start + np.concatenate([[0.0], np.cumsum(widths)])
+
+
 def code_delays(pad_times, out_times, start, window, codes=CODES, settle=SETTLE,
-                period=PERIOD):
+                period=PERIOD, entry_times=None):
     """Average delay of every code window, pairing the n-th output edge with the n-th pad edge.
 
-    Both edge lists must begin after the line has settled from its operating point. Only edges
-    that enter after SETTLE and leave before the window ends are averaged.
+    CODES is the number of windows, or the list of codes stepped through, which then names them
+    in errors. WINDOW and SETTLE are one value or a list of values, one for each code. Both edge
+    lists must begin after the line has settled from its operating point. Only edges that enter
+    after SETTLE and leave before the window ends are averaged. An edge enters at its pad time, or
+    at the time given for it in the row of ENTRY_TIMES that belongs to the code.
     """
+    labels = list(range(codes)) if np.ndim(codes) == 0 else list(codes)
+    bounds = window_bounds(start, window, len(labels))
     pad_times = np.asarray(pad_times, dtype=float)
     out_times = np.asarray(out_times, dtype=float)
     if len(out_times) > len(pad_times):
@@ -57,26 +93,181 @@ def code_delays(pad_times, out_times, start, window, codes=CODES, settle=SETTLE,
     delays = out_times - pad_times[:count]
     if count and delays.min() <= 0:
         raise ClockPathError("an output edge precedes its pad edge")
-    result = np.empty(codes)
-    for code in range(codes):
-        begin = start + code * window
-        end = begin + window
-        chosen = (pad_times[:count] >= begin + settle) & (out_times < end)
+    if entry_times is None:
+        entry_times = np.tile(pad_times, (len(labels), 1))
+    entry_times = np.asarray(entry_times, dtype=float)
+    if entry_times.shape != (len(labels), len(pad_times)):
+        raise ClockPathError("entry times need one row for each code and one column for each pad edge")
+    if np.any(entry_times[:, :count] > out_times):
+        raise ClockPathError("an edge reaches a load of the line after it left the line")
+    settles = np.broadcast_to(np.asarray(settle, dtype=float), (len(labels),))
+    result = np.empty(len(labels))
+    for index, code in enumerate(labels):
+        begin, end = bounds[index], bounds[index + 1]
+        chosen = (entry_times[index, :count] >= begin + settles[index]) & (out_times < end)
         if not chosen.any():
             raise ClockPathError(f"code {code}: no edge crosses the line within its window")
         spread = np.ptp(delays[chosen])
         if spread > 0.25 * period:
             raise ClockPathError(f"code {code}: delays spread over {spread * 1e12:.0f} ps")
-        result[code] = delays[chosen].mean()
+        result[index] = delays[chosen].mean()
 
     # Reject a lost or extra edge
     # A missing output edge at a window boundary shifts every later pairing by one period
     # without spreading any single window, so look for the jump between codes.
     jumps = np.abs(np.diff(result))
     if jumps.size and jumps.max() > 0.5 * period:
-        code = int(jumps.argmax()) + 1
+        code = labels[int(jumps.argmax()) + 1]
         raise ClockPathError(f"code {code}: delay jumps by {jumps.max() * 1e12:.0f} ps, an edge was lost")
     return result
+
+
+def entry_node(previous, code):
+    """Index of the chain node at which an edge meets the first load that a code change moved."""
+    changed = previous ^ code
+    return ENTRY_NODES[changed.bit_length() - 1] if changed else ENTRY_NODES[0]
+
+
+def code_settle(previous, code):
+    """Settling time of the select lines after a change from PREVIOUS to CODE."""
+    changed = previous ^ code
+    return ENTRY_SETTLE[changed.bit_length() - 1] if changed else ENTRY_SETTLE[0]
+
+
+def code_settles(codes):
+    return np.array([code_settle(codes[index - 1] if index else 0, code) for index, code in enumerate(codes)])
+
+
+def code_windows(process, codes, entry=True):
+    """Width of the window of each code. The line runs at code 0 before the first window."""
+    try:
+        stage = STAGE_DELAY[process]
+        path = PATH_DELAY[process]
+    except KeyError as exc:
+        raise ClockPathError(f"no code window for process {process!r}") from exc
+    widths = []
+    for index, code in enumerate(codes):
+        previous = codes[index - 1] if index else 0
+        if entry:
+            widths.append(code_settle(previous, code) + PERIOD + MARGIN
+                          + stage * (LINE_STAGES - entry_node(previous, code)))
+        else:
+            widths.append(SETTLE + PERIOD + MARGIN + path)
+    return np.array(widths)
+
+
+def entry_probes():
+    """Chain nodes that the entry times are read from."""
+    nodes = sorted(set(ENTRY_NODES.values()))
+    return [f"xdeskew.{chain}.n{node}" for chain in CHAINS.values() for node in nodes]
+
+
+def entry_times(wave, time, chain, pad_times, codes, after, level):
+    """Time at which each pad edge reaches the first load moved by each code's change.
+
+    Every probed node falls once for each relevant pad edge, so the n-th fall after AFTER belongs
+    to the n-th pad edge. Edges that never reach the node get an infinite time.
+    """
+    rows = []
+    arrivals = {}
+    for index, code in enumerate(codes):
+        previous = codes[index - 1] if index else 0
+        node = entry_node(previous, code)
+        if node not in arrivals:
+            falls = crossings(time, waveform(wave, f"v(xdeskew.{CHAINS[chain]}.n{node})"), level, False)
+            falls = falls[falls > after][:len(pad_times)]
+            if np.any(falls < pad_times[:len(falls)]):
+                raise ClockPathError(f"{chain}: node n{node} falls before its pad edge")
+            arrivals[node] = np.concatenate([falls, np.full(len(pad_times) - len(falls), np.inf)])
+        rows.append(arrivals[node])
+    return np.array(rows)
+
+
+def waveform(wave, name):
+    try:
+        return np.asarray(wave[name], dtype=float)
+    except KeyError as exc:
+        raise ClockPathError(f"the raw file holds no {name}") from exc
+
+
+def chain_delays(wave, start, window, codes, level, entry=False, warmup=0.0):
+    """Delays of both chains for every code window of a clock path run.
+
+    WAVE holds time, v(padp), v(padn), v(clke) and v(clko), and with ENTRY the probes of
+    entry_probes. The clock starts WARMUP before the first window. The even chain is timed from
+    the rising pad crossing and the odd chain from the falling one.
+    """
+    time = waveform(wave, "time")
+    pad = waveform(wave, "v(padp)") - waveform(wave, "v(padn)")
+    clke = waveform(wave, "v(clke)")
+    clko = waveform(wave, "v(clko)")
+    after = start - warmup - 0.1e-9
+
+    # Check the polarity before the clock starts
+    # With padp held below padn, clke must be low and clko high. An inverted path would
+    # otherwise pass as a delay half a period longer.
+    before = int(np.searchsorted(time, start - warmup - 0.2e-9))
+    if before >= time.size or clke[before] > level or clko[before] < level:
+        raise ClockPathError("clke must be low and clko high while padp is below padn")
+
+    pad_rise = crossings(time, pad, 0.0, True)
+    pad_fall = crossings(time, pad, 0.0, False)
+    pad_rise = pad_rise[pad_rise > after]
+    pad_fall = pad_fall[pad_fall > after]
+    out_e = crossings(time, clke, level, True)
+    out_o = crossings(time, clko, level, True)
+    entry_e = entry_o = None
+    if entry:
+        entry_e = entry_times(wave, time, "clke", pad_rise, codes, after, level)
+        entry_o = entry_times(wave, time, "clko", pad_fall, codes, after, level)
+    settle = code_settles(codes) if entry else SETTLE
+    delay_e = code_delays(pad_rise, out_e[out_e > after], start, window, codes, settle, entry_times=entry_e)
+    delay_o = code_delays(pad_fall, out_o[out_o > after], start, window, codes, settle, entry_times=entry_o)
+    return delay_e, delay_o
+
+
+def phase_widths(time, wave, level, begin, end):
+    """High and low times of the whole pulses of WAVE that lie between BEGIN and END."""
+    rises = crossings(time, wave, level, True)
+    falls = crossings(time, wave, level, False)
+    rises = rises[(rises >= begin) & (rises <= end)]
+    falls = falls[(falls >= begin) & (falls <= end)]
+    highs = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
+    lows = [rise - fall for fall in falls for rise in rises[rises > fall][:1]]
+    return np.array(highs), np.array(lows)
+
+
+def duty_cycle(time, wave, level, begin, end):
+    """Share of the period that WAVE spends above LEVEL between BEGIN and END, in percent."""
+    highs, lows = phase_widths(time, wave, level, begin, end)
+    if not highs.size or not lows.size:
+        raise ClockPathError(f"no whole clock period between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return 100.0 * highs.mean() / (highs.mean() + lows.mean())
+
+
+def clock_figures(wave, start, window, codes, level, entry=False, warmup=0.0):
+    """Duty of ckp and ckn, and the shortest high phase of each slicer clock at every code."""
+    time = waveform(wave, "time")
+    bounds = window_bounds(start, window, len(codes))
+    delay_e, delay_o = chain_delays(wave, start, window, codes, level, entry, warmup)
+
+    # Take the receiver duty from the first window on
+    figures = {}
+    for name in ("ckp", "ckn"):
+        figures[f"{name}_duty_pct"] = duty_cycle(time, waveform(wave, f"v({name})"), level,
+                                                 bounds[0], bounds[-1])
+
+    # Take the slicer clock pulses that crossed the whole line at one code
+    for index, code in enumerate(codes):
+        for chain, delays in (("clke", delay_e), ("clko", delay_o)):
+            highs, _ = phase_widths(time, waveform(wave, f"v({chain})"), level,
+                                    bounds[index] + SETTLE + delays[index] - EDGE, bounds[index + 1])
+            if not highs.size:
+                raise ClockPathError(f"code {code}: no whole high pulse of {chain} within its window")
+            figures[f"{chain}_high_ps_{code}"] = float(highs.min() * 1e12)
+    figures["delay_e_ps"] = delay_e * 1e12
+    figures["delay_o_ps"] = delay_o * 1e12
+    return figures
 
 
 def summarize(delay_e, delay_o):
@@ -98,13 +289,6 @@ def summarize(delay_e, delay_o):
     }
 
 
-def window_for(corner):
-    try:
-        return WINDOW[corner.process or corner.name[:2]]
-    except KeyError as exc:
-        raise ClockPathError(f"no code window for process {corner.process!r}") from exc
-
-
 def pad_sources(stop):
     """PWL points of both pad sources: padp below padn from the operating point, then a clock."""
     low = COMMON_MODE - SWING
@@ -123,14 +307,18 @@ def pad_sources(stop):
 
 
 def code_source(bit, start, window, vdd, codes=None):
-    """PWL points of one code bit stepping through CODES, every code by default."""
+    """PWL points of one code bit stepping through CODES, every code by default.
+
+    WINDOW is one width or a list of widths, one for each code.
+    """
     codes = range(CODES) if codes is None else codes
+    bounds = window_bounds(start, window, len(codes))
     points = [(0.0, 0.0)]
     level = 0
     for index, code in enumerate(codes):
         value = (code >> bit) & 1
         if value != level:
-            time = start + index * window
+            time = bounds[index]
             points.append((time, level * vdd))
             points.append((time + 50e-12, value * vdd))
             level = value
@@ -141,12 +329,14 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5g} {v:.5g}" for t, v in points) + ")"
 
 
-def build_deck(corner, window, netlist_text=None, codes=None):
+def build_deck(corner, window, netlist_text=None, codes=None, probes=()):
+    """Transient deck of the clock path, with PROBES saved beside the pads and slicer clocks."""
     codes = list(range(CODES)) if codes is None else list(codes)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    start = QUIET
-    stop = start + len(codes) * window
+    start = QUIET + WARMUP
+    stop = window_bounds(start, window, len(codes))[-1]
     source_p, source_n = pad_sources(stop)
+    saved = " ".join(["padp", "padn", "clke", "clko", *probes, "vrx#branch", "vdsk#branch"])
     lines = [
         "deskew line from pad to slicer clock pin",
         f".include {corner.header}",
@@ -181,13 +371,15 @@ def build_deck(corner, window, netlist_text=None, codes=None):
         "xtiedsk endsk vdd 0 sg13g2_tiehi",
         "",
         "* Receiver, spine and neighbour lines",
+        "* The neighbour inputs are one instance of 16 parallel devices, because identical copies",
+        "* without mismatch only repeat the same solution.",
         "xclkrx padp padn enrx vref ckp ckn vddrx 0 clkrx",
         "cw_spinep ckp 0 150f",
         "cw_spinen ckn 0 150f",
+        f"xneighbours ckp ckn vdd 0 deskew_load lines={NEIGHBOURS}",
+        "",
+        "* Code through standard cells",
     ]
-    for k in range(16):
-        lines.append(f"xneighbour{k} ckp ckn vdd 0 deskew_load")
-    lines += ["", "* Code through standard cells"]
     for bit in range(7):
         lines.append(f"vcode{bit} code{bit} 0 {pwl(code_source(bit, start, window, corner.vdd, codes))}")
         lines.append(f"xcodebuf{bit} c{bit} code{bit} vdd 0 sg13g2_buf_1")
@@ -204,6 +396,8 @@ def build_deck(corner, window, netlist_text=None, codes=None):
         "",
         ".control",
         "set filetype=binary",
+        f"save {saved}",
+        "optran 0 0 0 1n 400n 100n",
         f"tran 50p {stop:.5g}",
         f"meas tran rx_current avg i(vrx) from={start:.5g} to={stop:.5g}",
         f"meas tran deskew_current avg i(vdsk) from={start:.5g} to={stop:.5g}",
@@ -211,7 +405,7 @@ def build_deck(corner, window, netlist_text=None, codes=None):
         f"let deskew_mw = -1000*{corner.vdd:g}*deskew_current",
         'echo "clkrx_power_mw = $&clkrx_mw"',
         'echo "deskew_power_mw = $&deskew_mw"',
-        "write clockpath.raw v(padp) v(padn) v(clke) v(clko)",
+        "write clockpath.raw " + " ".join(f"v({node})" for node in ["padp", "padn", "clke", "clko", *probes]),
         ".endc",
         ".end",
     ]
@@ -228,28 +422,68 @@ def balance_deck(corner, netlist_text=None):
         f".include {corner.netlist}" if netlist_text is None else netlist_text,
         "",
         "vrx vdd 0 {vdd}",
-        f"vline line 0 {COMMON_MODE}",
-        "rlinep line padp 50",
-        "rlinen line padn 50",
+        "",
+        "* Hold the pads 1 mV apart",
+        "* At exact balance the keepers sit at their metastable point, where no operating point",
+        "* was found at ff_hot_low.",
+        f"vlinep linep 0 {COMMON_MODE + 0.5e-3}",
+        f"vlinen linen 0 {COMMON_MODE - 0.5e-3}",
+        "rlinep linep padp 50",
+        "rlinen linen padn 50",
         "vrefsrc vrefsrc 0 0.6",
         "rref vrefsrc vref 5k",
         "xtierx enrx vdd 0 sg13g2_tiehi",
         "xclkrx padp padn enrx vref ckp ckn vdd 0 clkrx",
         "",
         ".control",
+        "optran 0 0 0 1n 400n 100n",
         "op",
-        "let tail1_vds_mv = 1000*v(xclkrx.tail1)",
-        "let tail2_vds_mv = 1000*v(xclkrx.tail2)",
-        "let pair1_gm_id = @n.xclkrx.xm1p.nsg13_lv_nmos[gm]/@n.xclkrx.xm1p.nsg13_lv_nmos[ids]",
-        "let pair2_gm_id = @n.xclkrx.xm2p.nsg13_lv_nmos[gm]/@n.xclkrx.xm2p.nsg13_lv_nmos[ids]",
-        'echo "clkrx_tail1_vds_mv = $&tail1_vds_mv"',
-        'echo "clkrx_tail2_vds_mv = $&tail2_vds_mv"',
-        'echo "clkrx_pair1_gm_id = $&pair1_gm_id"',
-        'echo "clkrx_pair2_gm_id = $&pair2_gm_id"',
-        ".endc",
-        ".end",
     ]
+    for pair, (tail, device) in PAIRS.items():
+        model = f"@n.xclkrx.{device}.nsg13_lv_nmos"
+        lines += [
+            f"let {pair}_vds = 1000*v(xclkrx.{tail})",
+            f"let {pair}_gm_id = {model}[gm]/{model}[ids]",
+            f'echo "clkrx_{pair}_tail_vds_mv = ${pair}_vds"'.replace("$", "$&"),
+            f'echo "clkrx_{pair}_gm_id = ${pair}_gm_id"'.replace("$", "$&"),
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_balance(corner, workdir, netlist_text=None):
+    """Tail voltage and gm/Id of every clkrx input pair, and the CPU seconds of that run."""
+    log, cpu, _ = run_deck(balance_deck(corner, netlist_text), workdir, "balance")
+    figures = parse_figures(log)
+    missing = [name for name in BALANCE_FIGURES if name not in figures]
+    if missing:
+        raise SpiceError("ngspice printed no " + ", ".join(missing))
+    return {name: figures[name] for name in BALANCE_FIGURES}, cpu
+
+
+def run_transient(corner, workdir, window, netlist_text, codes, probes=()):
+    """Run the clock path deck and return its waveforms, power figures, start and CPU seconds."""
+    deck, start, stop = build_deck(corner, window, netlist_text, codes, probes)
+    print(f"clockpath: {corner.name}, {len(codes)} codes, windows of {np.min(window) * 1e9:.2f} to "
+          f"{np.max(window) * 1e9:.2f} ns, {stop * 1e9:.0f} ns", flush=True)
+    log, cpu, _ = run_deck(deck, workdir, "clockpath")
+    print(f"clockpath: ngspice done, {cpu:.0f} CPU seconds", flush=True)
+    figures = parse_figures(log)
+    missing = [name for name in POWER_FIGURES if name not in figures]
+    if missing:
+        raise SpiceError("ngspice printed no " + ", ".join(missing))
+    wave = read_raw(Path(workdir) / "clockpath.raw")
+    return wave, {name: figures[name] for name in POWER_FIGURES}, start, cpu
+
+
+def transistor_line(corner, netlist_text=None):
+    """True when the netlist holds the transistor deskew line, whose chain nodes can be probed."""
+    text = corner.netlist.read_text() if netlist_text is None else netlist_text
+    return ".subckt deskew_chain" in text.lower()
+
+
+def process_of(corner):
+    return corner.process or corner.name[:2]
 
 
 def measure_clock_path(corner, workdir, netlist_text=None, codes=None):
@@ -264,45 +498,33 @@ def measure_clock_path(corner, workdir, netlist_text=None, codes=None):
 
     # Take the receiver pairs at balance
     # The transient holds the pads apart from time zero, so that no clock net starts at mid-rail.
-    log, cpu_balance, _ = run_deck(balance_deck(corner, netlist_text), workdir, "balance")
-    balance = parse_figures(log)
+    balance, cpu_balance = run_balance(corner, workdir, netlist_text)
 
-    window = window_for(corner)
-    deck, start, stop = build_deck(corner, window, netlist_text, codes)
-    print(f"clockpath: {corner.name}, {len(codes)} codes of {window * 1e9:g} ns, {stop * 1e9:.0f} ns",
-          flush=True)
-    log, cpu, _ = run_deck(deck, workdir, "clockpath", timeout=5400)
-    print(f"clockpath: ngspice done, {cpu:.0f} CPU seconds", flush=True)
-    cpu += cpu_balance
-    figures = dict(balance, **parse_figures(log))
-    wanted = ("clkrx_tail1_vds_mv", "clkrx_tail2_vds_mv", "clkrx_pair1_gm_id",
-              "clkrx_pair2_gm_id", "clkrx_power_mw", "deskew_power_mw")
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise SpiceError("ngspice printed no " + ", ".join(missing))
-    wave = read_raw(Path(workdir) / "clockpath.raw")
-    time = wave["time"]
-    pad = wave["v(padp)"] - wave["v(padn)"]
-    level = corner.vdd / 2
-    after = start - 0.1e-9
-
-    # Check the polarity before the clock starts
-    # With padp held below padn, clke must be low and clko high. An inverted path would
-    # otherwise pass as a delay half a period longer.
-    before = int(np.searchsorted(time, start - 0.2e-9))
-    if wave["v(clke)"][before] > level or wave["v(clko)"][before] < level:
-        raise ClockPathError("clke must be low and clko high while padp is below padn")
-
-    pad_rise = crossings(time, pad, 0.0, True)
-    pad_fall = crossings(time, pad, 0.0, False)
-    out_e = crossings(time, wave["v(clke)"], level, True)
-    out_o = crossings(time, wave["v(clko)"], level, True)
-    delay_e = code_delays(pad_rise[pad_rise > after], out_e[out_e > after], start, window,
-                          len(codes))
-    delay_o = code_delays(pad_fall[pad_fall > after], out_o[out_o > after], start, window,
-                          len(codes))
+    entry = transistor_line(corner, netlist_text)
+    window = code_windows(process_of(corner), codes, entry)
+    probes = entry_probes() if entry else ()
+    wave, power, start, cpu = run_transient(corner, workdir, window, netlist_text, codes, probes)
+    delay_e, delay_o = chain_delays(wave, start, window, codes, corner.vdd / 2, entry, WARMUP)
     result = {"codes": codes, "delay_e_ps": delay_e * 1e12, "delay_o_ps": delay_o * 1e12,
-              "cpu_s": cpu}
+              "cpu_s": cpu + cpu_balance, "cpu_transient_s": cpu, "cpu_balance_s": cpu_balance}
     result.update(summarize(delay_e, delay_o))
-    result.update({name: figures[name] for name in wanted})
+    result.update(balance)
+    result.update(power)
+    return result
+
+
+def measure_clock_duty(corner, workdir, netlist_text=None, codes=(0, CODES - 1)):
+    """Duty of ckp and ckn and the high phase of both slicer clocks at each of CODES."""
+    codes = list(codes)
+    balance, cpu_balance = run_balance(corner, workdir, netlist_text)
+
+    # Hold the whole path in each window and one period more, so that two pulses or more cross
+    # the line at each code
+    window = code_windows(process_of(corner), codes, entry=False) + PERIOD
+    wave, power, start, cpu = run_transient(corner, workdir, window, netlist_text, codes, ("ckp", "ckn"))
+    result = clock_figures(wave, start, window, codes, corner.vdd / 2, warmup=WARMUP)
+    result.update(balance)
+    result.update(power)
+    result.update({"codes": codes, "cpu_s": cpu + cpu_balance, "cpu_transient_s": cpu,
+                   "cpu_balance_s": cpu_balance})
     return result
