@@ -105,6 +105,34 @@ foreach side 0 1
   echo "offset_mv = $&offset_mv"
   destroy all
 end
+
+* Print both slicer pairs as they start to integrate
+* The slicer tail is a clock switch and its pair is off in reset, so read them in a transient
+* at the instant the slicer's own clock passes 90 % of vdd and the switch is fully on.
+alterparam vdiff = 0
+alterparam even_delay = 0.05n
+alterparam odd_delay = 0.55n
+reset
+save all @n.xeven.xminp.nsg13_lv_nmos[gm] @n.xeven.xminp.nsg13_lv_nmos[ids]
++ @n.xodd.xminp.nsg13_lv_nmos[gm] @n.xodd.xminp.nsg13_lv_nmos[ids]
+tran 10p 1.2n
+let vclock = 0.9 * v(vdd)[0]
+meas tran even_start when v(clke)=$&vclock rise=1 > /dev/null
+meas tran odd_start when v(clko)=$&vclock rise=1 > /dev/null
+meas tran even_tail find v(xeven.tail) at=$&even_start > /dev/null
+meas tran odd_tail find v(xodd.tail) at=$&odd_start > /dev/null
+meas tran even_gm find @n.xeven.xminp.nsg13_lv_nmos[gm] at=$&even_start > /dev/null
+meas tran even_ids find @n.xeven.xminp.nsg13_lv_nmos[ids] at=$&even_start > /dev/null
+meas tran odd_gm find @n.xodd.xminp.nsg13_lv_nmos[gm] at=$&odd_start > /dev/null
+meas tran odd_ids find @n.xodd.xminp.nsg13_lv_nmos[ids] at=$&odd_start > /dev/null
+let even_tail_vds_mv = 1000 * even_tail
+let odd_tail_vds_mv = 1000 * odd_tail
+let even_gm_id = even_gm / even_ids
+let odd_gm_id = odd_gm / odd_ids
+echo "slicer_even_tail_vds_mv = $&even_tail_vds_mv"
+echo "slicer_even_gm_id = $&even_gm_id"
+echo "slicer_odd_tail_vds_mv = $&odd_tail_vds_mv"
+echo "slicer_odd_gm_id = $&odd_gm_id"
 .endc
 
 .end

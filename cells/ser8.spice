@@ -45,6 +45,19 @@ xm6 on o vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; twice the nmos
 xm7 op on vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; drives one mux half
 xm8 op on vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; twice the nmos
 
+* Hold the retiming outputs
+* Each TSPC output floats while its clock is low, and at power-up both clocks may be low.
+* Weak keepers hold o, e and el so that no node is left to leakage. They are long enough that
+* the flop overrides them within a few ps, and the pad edges come from the output mux clocks.
+xm15 o on vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ; keeper, about a tenth of the flop pull-down
+xm16 o on vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; keeper, weaker still than the nmos
+xm17 el ep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ; keeper, as for o
+xm18 el ep vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; keeper, as for o
+xm19 e_inverted e vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum inverter, e has no static inverter of its own
+xm20 e_inverted e vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; twice the nmos
+xm21 e e_inverted vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ; keeper, as for o
+xm22 e e_inverted vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; keeper, as for o
+
 * 2:1 on both phases of ck1g
 xmp ep op ck1g ck1gb mp vdd vss ser8_clockmux
 xmn en on ck1g ck1gb mn vdd vss ser8_clockmux

@@ -7,6 +7,11 @@ xmtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; strong tail, the latch 
 xminp dn inp tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; 1.2 um2 for offset, short L for latch current
 xminn dp inn tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; matched to xminp
 
+* Bleed the tail
+* With the clock low the tail is otherwise set by the leakage of the off switch against the
+* pair's subthreshold current, which gives the operating point nothing to hold at cold corners.
+xmbleed tail vdd vss vss sg13_lv_nmos w=0.15u l=8u ng=1 ; about 2 uA, common to both sides so no offset
+
 * Regenerative latch
 xmnn xn xp dn vss sg13_lv_nmos w=8u l=0.13u ng=4 ; cross-coupled, wide so the latch regenerates fast at ss_hot
 xmnp xp xn dp vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matched to xmnn

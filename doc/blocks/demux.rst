@@ -82,4 +82,33 @@ The d delay is taken from the falling edge of rck250 at the pin to the 50 % cros
 
 The power at tt is 0.197 mW against a budget of 0.5 mW. The bench has no clock jitter, no supply noise and no mismatch, and 128 bits prove no low error rate.
 
+Crossings
+~~~~~~~~~
+
+The specification holds over its whole range, so the bench was also run once at the crossings of process, supply and temperature in ``signoff/crossed.toml``:
+
+::
+
+   signoff sim signoff/crossed.toml demux_check --corner ss_cold --samples 0
+
+Neither the demux nor its bench holds an rppd or a cap_cmim, so a crossing that differs from another only in its passives gives the same run. ss_hot_rwcs_cbcs stands for ss_hot_rbcs_cwcs, ss_cold for ss_cold_rwcs_cbcs and ss_cold_rbcs_cwcs, and the tt run above for tt_rwcs_cbcs and tt_rbcs_cwcs.
+
+===================  =====  ======  =========  ===========  ===========  =======  ======
+Corner               Words  Errors  Power      d delay min  d delay max  rck250   CPU
+===================  =====  ======  =========  ===========  ===========  =======  ======
+ss_cold              16     0       0.173 mW   351 ps       498 ps       4000 ps  340 s
+ss_hot_high          16     0       0.214 mW   290 ps       402 ps       4000 ps  340 s
+ff_hot_low           16     0       0.186 mW   228 ps       310 ps       4000 ps  292 s
+ff_hot_high          17     0       0.230 mW   193 ps       261 ps       4000 ps  310 s
+ff_cold_low          16     0       0.182 mW   223 ps       309 ps       4000 ps  356 s
+tt_hot_high          16     0       0.221 mW   238 ps       326 ps       4000 ps  336 s
+sf_hot_low           16     0       0.179 mW   275 ps       390 ps       4000 ps  316 s
+fs_cold_low          16     0       0.177 mW   291 ps       401 ps       4000 ps  327 s
+ss_hot_rwcs_cbcs     16     0       0.174 mW   359 ps       498 ps       4000 ps  329 s
+===================  =====  ======  =========  ===========  ===========  =======  ======
+
+sf_hot_high and fs_cold_high have not been run yet.
+
+Every run checked its words without error. The latest d change is 498 ps after rck250 falls (ss_cold and ss_hot_rwcs_cbcs), at the end of the range given in the port table.
+
 The failures met while this block was designed are kept in the design notes.

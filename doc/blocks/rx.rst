@@ -21,6 +21,8 @@ Slicer
 
 The latch has a clocked NMOS tail, an NMOS input pair (8 um by 0.15 um), cross-coupled NMOS and PMOS pairs and precharge devices on both the output and the inner nodes. While ``clk`` is low, all four nodes are precharged to vdd. The cross-coupled NMOS pair is wide (8 um) because the latch regenerates slowly at ss_hot. There both latch outputs first fall together to a level where the cross-coupled pairs are barely on, and the latch dwells there before it resolves. The wide NMOS pair shortens that dwell.
 
+While the clock is low the tail switch is off, and without help the tail would sit where the pair's subthreshold current meets the switch's leakage (about 0.7 V). A 0.15 um by 8 um NMOS with its gate at vdd bleeds about 2 uA from the tail, so a real current sets it (0.43 V at tt). The bleed is shared by both sides, so it adds no offset, and the integration starts about 6 ps sooner because the tail has less to fall.
+
 The output stage does not load the latch outputs with the SR feedback. ``xn`` low pulls ``qp`` up through a PMOS, and an inverter of ``xn`` pulls ``qn`` down, and the other side does the reverse. In the reset phase every driver is off and a weak cross-coupled keeper holds ``qp`` and ``qn``. Both outputs are complementary CMOS and hold for the whole cycle.
 
 Ports
@@ -61,6 +63,8 @@ Offset bench
 
 For each slicer the deck halves a differential source span of plus and minus 50 mV nine times with ``alterparam``. Every step is a 0.7 ns transient from the operating point, in which the slicer under test fires first and the other one fires 500 ps later. The decision is read from the held outputs at 0.7 ns. The trip point is then applied once more, and ``offset_mv`` is the absolute pad voltage in an operating point. The deck prints it once for the even slicer and once for the odd one, and it prints the preamp tail Vds and gm/Id of the input pair at the operating point.
 
+The slicer pairs cannot be read at the operating point, because their tail switch is off while the clock is low. The deck therefore runs one more transient with no input signal and reads each slicer's tail voltage and the gm/Id of its ``xminp`` at the instant that slicer's clock passes 90 % of vdd, where the switch is fully on and the integration starts. The switch runs in triode there by design, so its Vds (58 to 118 mV over the corners and crossings) is not held to the 0.15 V that the preamp's current-source tail must keep. The gm/Id of 5.9 to 9.9 /V at the same instant shows that the pair carries its current at every crossing.
+
 To run the bench at tt without and with the 30 mismatch samples, enter::
 
     signoff sim signoff/phy.toml rx_offset --corner tt --samples 0
@@ -76,12 +80,14 @@ All figures come from the schematics. The ``rx_offset`` rows come from ``signoff
 ===================================  =========  =========  =========  =========  =========  ====================
 Figure                               tt         ss_hot     ff_cold    sf_cold    fs_hot     Run
 ===================================  =========  =========  =========  =========  =========  ====================
-``offset_mv``, worst of 30 samples   10.5 mV    12.3 mV    10.2 mV    10.3 mV    11.8 mV    rx_offset, samples
+``offset_mv``, worst of 30 samples   10.7 mV    12.3 mV    10.2 mV    10.3 mV    11.8 mV    rx_offset, samples
 ``offset_mv``, no mismatch           0.34 mV    0.35 mV    0.24 mV    0.15 mV    0.44 mV    rx_offset
 ``preamp_tail_vds_mv``               397 mV     379 mV     433 mV     343 mV     429 mV     rx_offset
 ``preamp_gm_id``                     12.3 /V    11.0 /V    12.7 /V    14.3 /V    10.4 /V    rx_offset
-CPU time of one run                  18 s       12 s       14 s       14 s       12 s       rx_offset
-CPU time of 30 samples               582 s      443 s      528 s      548 s      578 s      rx_offset, samples
+Slicer tail Vds, even / odd          70/82 mV   77/88 mV   73/89 mV   64/76 mV   79/90 mV   rx_offset
+Slicer pair gm/Id, even / odd        8.1/7.7    7.8/7.4    8.0/7.4    9.5/8.9    7.3/7.0    rx_offset
+CPU time of one run                  26 s       24 s       29 s       27 s       26 s       rx_offset
+CPU time of 30 samples               764 s      443 s      528 s      548 s      578 s      rx_offset, samples
 Gain, pad to preamp output           6.8 dB     4.8 dB     8.0 dB     7.3 dB     4.8 dB     hand ac
 Bandwidth (-3 dB)                    3.1 GHz    3.1 GHz    2.9 GHz    3.0 GHz    3.2 GHz    hand ac
 Delay, pad to preamp output          62 ps      75 ps      54 ps      62 ps      67 ps      hand transient
@@ -90,7 +96,42 @@ rxfe power                           0.66 mW    0.49 mW    0.89 mW    0.57 mW   
 Slicer power, one slicer             0.11 mW    0.10 mW    0.13 mW    0.10 mW    0.11 mW    hand transient
 ===================================  =========  =========  =========  =========  =========  ====================
 
-Clock-to-``qp`` times are in ps, from the clock crossing vdd/2 at the slicer pin to ``qp`` crossing vdd/2, with about 100 mV at the pad. The worst sample of the offset row was sample 23 at tt, 19 at ss_hot, sf_cold and fs_hot, and 13 at ff_cold. The budgets at tt are 1.5 mW for ``rxfe`` and 0.25 mW for each slicer. The rxfe power includes the 40 uA of the dividers, which flows into the line.
+Clock-to-``qp`` times are in ps, from the clock crossing vdd/2 at the slicer pin to ``qp`` crossing vdd/2, with about 100 mV at the pad. The worst sample of the offset row was sample 7 at tt, 19 at ss_hot, sf_cold and fs_hot, and 13 at ff_cold. The tt samples, the runs without mismatch and the slicer rows come from runs with the tail bleed in place. They take longer than before, because the bench now runs one more transient and the machine was shared with other runs. The other sample runs and the hand runs in the table were made before the bleed, which shortens the latch decision by about 6 ps. The budgets at tt are 1.5 mW for ``rxfe`` and 0.25 mW for each slicer. The rxfe power includes the 40 uA of the dividers, which flows into the line.
+
+Crossings
+~~~~~~~~~
+
+The specification holds over its whole range, not only at the five corners. The bench was run once without mismatch at every crossing of process, supply, temperature and passives in ``signoff/crossed.toml``:
+
+::
+
+    signoff sim signoff/crossed.toml rx_offset --corner ss_cold --samples 0
+
+Both slicers gave the same trip point at every crossing, so the table gives one offset. The slicer columns give the even slicer first.
+
+===================  ==========  ===========  ===========  ==============  ============  ======
+Crossing             Offset      Preamp       Preamp       Slicer tail     Slicer        CPU
+                                 tail Vds     gm/Id        Vds, e/o        gm/Id, e/o
+===================  ==========  ===========  ===========  ==============  ============  ======
+ss_cold              0.15 mV     327 mV       14.9 /V      58/71 mV        9.9/9.2       21 s
+ss_hot_high          0.46 mV     414 mV       10.4 /V      82/95 mV        7.0/6.6       27 s
+ff_hot_low           0.61 mV     442 mV       10.0 /V      91/106 mV       7.0/6.6       30 s
+ff_hot_high          0.42 mV     478 mV       9.5 /V       99/118 mV       6.4/5.9       26 s
+ff_cold_low          0.33 mV     395 mV       13.5 /V      67/81 mV        8.8/8.3       29 s
+tt_hot_high          0.54 mV     447 mV       9.9 /V       88/103 mV       6.7/6.3       27 s
+sf_hot_low           0.44 mV     393 mV       10.6 /V      85/100 mV       7.5/7.1       27 s
+sf_hot_high          0.54 mV     429 mV       10.0 /V      91/109 mV       6.7/6.3       28 s
+fs_cold_low          0.24 mV     380 mV       14.1 /V      59/68 mV        9.2/8.8       26 s
+fs_cold_high         0.34 mV     418 mV       13.2 /V      64/75 mV        8.3/7.8       27 s
+tt_rwcs_cbcs         0.35 mV     402 mV       12.6 /V      66/78 mV        8.3/7.8       26 s
+tt_rbcs_cwcs         0.33 mV     392 mV       12.0 /V      73/86 mV        8.0/7.5       29 s
+ss_cold_rwcs_cbcs    0.15 mV     327 mV       14.9 /V      58/71 mV        9.9/9.2       33 s
+ss_cold_rbcs_cwcs    0.24 mV     318 mV       14.2 /V      64/79 mV        9.5/8.9       27 s
+ss_hot_rwcs_cbcs     0.35 mV     379 mV       11.0 /V      77/88 mV        7.8/7.4       24 s
+ss_hot_rbcs_cwcs     0.51 mV     368 mV       10.5 /V      85/97 mV        7.6/7.2       25 s
+===================  ==========  ===========  ===========  ==============  ============  ======
+
+The largest offset without mismatch is 0.61 mV (ff_hot_low) and the smallest preamp tail Vds is 318 mV (ss_cold_rbcs_cwcs). Every crossing leaves ample margin, so none has a row of its own.
 
 The sampling instant is found by moving a single data edge until the even slicer's decision flips, 10 halvings of a 600 ps window. At the flip, the data crosses zero at the slicer input 34.5 ps after the clock crosses vdd/2 at the slicer pin, and at the pad 24.3 ps before it (tt, rising and falling data within 0.01 ps). With no driver attached, the dividers pull both pads to vdd (1.2 V at tt) through 29 kohm.
 

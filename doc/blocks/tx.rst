@@ -15,6 +15,8 @@ Serialiser
 
 ser8 captures d0..d7 in eight TSPC flip-flops on the rising edge of ck250. Two levels of static select muxes (cells/ser8/mux.spice) then pick two bits in each ck1g cycle, on ck250 and then on ck500. Both streams are retimed by TSPC flip-flops on the rising edge of ck1g, one whole ck500 half period after the muxes switched. The same ck1g edge starts the divider, so the divider delay only moves the data inside a 1 ns window. A slow corner costs setup and a fast corner costs hold, and neither comes near zero. The second bit of each pair is delayed half a cycle by a TSPC flip-flop on ck1gb.
 
+A TSPC output floats while its clock is low, and at power-up ck1g and ck1gb can both be low. The three retiming outputs (``o``, ``e`` and ``el``) therefore each carry a weak keeper of 0.15 um by 1 um. ``o`` and ``el`` are held through the static inverters that already drive the output mux, and ``e`` has a minimum inverter of its own (``e_inverted``). Without the keepers these nodes are set by leakage alone, and the tx_dcd deck found no operating point at the ss_cold crossing. The flops override the keepers within a few ps, and the keepers do not touch the output mux, so the pad edges and DCD are unchanged.
+
 The last stage is two identical clocked-inverter muxes (cells/ser8/clockmux.spice), one for outp and one for outn. In each mux, ck1g and ck1gb each drive one NMOS and one PMOS, so both clock phases see the same load. The first bit of each pair is sent while ck1g is low and the second while it is high. With a 1010 pattern the data inputs are static and the pad edges come from the clocks alone. A rising differential edge then uses the ck1g NMOS path of outp and the ck1gb PMOS path of outn, and a falling edge the two others, so NMOS against PMOS skew cancels in the differential output. ck1gb carries dummy gates equal to the one retiming flop that only ck1g clocks.
 
 Ports
@@ -78,7 +80,7 @@ All figures are from the schematic, with txclk and ser8 as transistors, the chan
 ==========================================  ==========  ===========  ===========  ========
 Figure                                      Corner      Value        Limit        CPU
 ==========================================  ==========  ===========  ===========  ========
-dcd_ps                                      tt          1.71 ps      25 ps        43 s
+dcd_ps                                      tt          1.72 ps      25 ps        90 s
 dcd_ps                                      ss_hot      1.06 ps      25 ps        44 s
 dcd_ps                                      ff_cold     0.55 ps      25 ps        63 s
 dcd_ps                                      sf_cold     1.90 ps      25 ps        62 s
@@ -89,7 +91,58 @@ txclk_power_mw                              tt          0.110 mW     0.6 mW
 ser8_power_mw                               tt          0.142 mW     1.0 mW
 ==========================================  ==========  ===========  ===========  ========
 
-The mismatch samples vary the two sg13g2_buf_4 clock buffers of the bench and txdrv as well as txclk and ser8. The nominal DCD is below 2 ps at every corner, so the spread comes from mismatch. The worst of the 20 samples leaves 3.8 ps of margin, and a larger sample count may well exceed the row.
+The tt run without mismatch was repeated with the retiming keepers in place (1.72 ps against 1.71 ps before, ser8 power unchanged). The other corner runs and the 20 mismatch samples come from ser8 before the keepers. The mismatch samples vary the two sg13g2_buf_4 clock buffers of the bench and txdrv as well as txclk and ser8. The nominal DCD is below 2 ps at every corner, so the spread comes from mismatch. The worst of the 20 samples leaves 3.8 ps of margin, and a larger sample count may well exceed the row.
+
+Crossings
+~~~~~~~~~
+
+The specification holds over its whole range, so tx_dcd was also run once without mismatch at every crossing of process, supply, temperature and passives in ``signoff/crossed.toml``, with the retiming keepers in place and txdrv as committed:
+
+::
+
+    signoff sim signoff/crossed.toml tx_dcd --corner ss_cold --samples 0
+
+===================  =========  ===========  ==========  ======
+Corner               dcd_ps     txclk power  ser8 power  CPU
+===================  =========  ===========  ==========  ======
+ss_cold              1.50 ps    0.097 mW     0.123 mW    106 s
+ss_hot_high          2.73 ps    0.119 mW     0.154 mW    102 s
+ff_hot_low           0.63 ps    0.104 mW     0.138 mW    102 s
+ff_hot_high          1.97 ps    0.128 mW     0.167 mW    111 s
+ff_cold_low          0.46 ps    0.101 mW     0.133 mW    109 s
+tt_hot_high          1.25 ps    0.123 mW     0.161 mW    106 s
+sf_hot_low           2.31 ps    0.100 mW     0.131 mW    97 s
+sf_hot_high          7.41 ps    0.124 mW     0.158 mW    96 s
+fs_cold_low          0.83 ps    0.099 mW     0.127 mW    97 s
+fs_cold_high         0.54 ps    0.121 mW     0.157 mW    107 s
+tt_rwcs_cbcs         2.39 ps    0.110 mW     0.142 mW    106 s
+tt_rbcs_cwcs         0.56 ps    0.110 mW     0.142 mW    108 s
+ss_cold_rwcs_cbcs    2.19 ps    0.097 mW     0.123 mW    117 s
+ss_cold_rbcs_cwcs    1.23 ps    0.097 mW     0.123 mW    112 s
+ss_hot_rwcs_cbcs     1.75 ps    0.097 mW     0.125 mW    87 s
+ss_hot_rbcs_cwcs     1.01 ps    0.097 mW     0.125 mW    95 s
+===================  =========  ===========  ==========  ======
+
+Before the keepers the deck found no operating point at ss_cold, so that crossing has its own row (``dcd_crossed`` in ``signoff/crossed/receiver.toml``). Every other crossing leaves more than 10 % of margin to the 25 ps row. The largest figure is 7.41 ps at sf_hot_high, where the committed driver is known to lose its common mode and most of its swing, so it should be read again once txdrv is redesigned.
+
+Sources of the DCD spread
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To find which devices spread DCD under mismatch, hand runs of the tx_dcd deck at tt kept the kit's mismatch models in one group of devices and set ``mm_ok=0`` on every other device. The kit draws no random number for a device with ``mm_ok=0``, so equal seeds in different groups are different draws. Nominal DCD is 1.71 ps.
+
+====================================================  ========  ========  ========
+Mismatch kept in                                      Seed 1    Seed 2    Seed 3
+====================================================  ========  ========  ========
+txdrv predriver                                       0.71 ps   12.46 ps  1.95 ps
+txdrv output stage                                    5.41 ps
+txdrv bias, termination, CMFB, far-end termination    1.25 ps
+txdrv apart from the predriver                        6.64 ps
+ser8                                                  3.45 ps   0.05 ps
+Bench clock buffers (two ``sg13g2_buf_4``)            3.60 ps
+txclk                                                 1.07 ps
+====================================================  ========  ========  ========
+
+The predriver moves DCD most, by up to 11 ps, and the rest of txdrv (mostly its output stage) by up to 5 ps. ser8 and the bench clock buffers move it by about 2 ps and txclk by under 1 ps, because a 1010 pattern holds the data inputs of the output mux still and every pad edge comes from ck1g and ck1gb through the output mux alone. ser8 and txclk were therefore not resized for DCD.
 
 Requirements on neighbours
 --------------------------
@@ -98,5 +151,6 @@ Requirements on neighbours
 - ck1g and ck1gb each carry about 11.5 um of gate width (2.7 um in txclk and 8.8 um in ser8) plus the route.
 - The logic must change d0..d7 no earlier than 31 ps after ck250 rises at the ser8 pin and settle them 52 ps before the next rising edge. The bench logic (sg13g2_buf_2 clock buffer and sg13g2_dfrbpq_1) changed them 202 ps after the edge at ff_cold.
 - txdrv sees rail-to-rail complementary inputs from inverters of 2.4/4.8 um. Its input was assumed to be about 30 fF.
+- The largest DCD moves under mismatch came from txdrv's predriver and output stage (see Sources of the DCD spread), so the margin of the dcd_mismatch row rests mainly on them.
 
 The failures met while this block was designed are kept in the design notes.
