@@ -45,6 +45,7 @@ let cmfb_tail_vds_mv = 1000*v(xdut.xcmfb.pair_source)
 let cmfb_pair_gm_over_id = @n.xdut.xcmfb.xm_pair_tap.nsg13_lv_nmos[gm]/abs(@n.xdut.xcmfb.xm_pair_tap.nsg13_lv_nmos[ids])
 let reference_tail_vsd_mv = 1000*(v(vdd) - v(xdut.xbias.amp_source))
 let reference_pair_gm_over_id = @n.xdut.xbias.xm_amp_ref.nsg13_lv_pmos[gm]/abs(@n.xdut.xbias.xm_amp_ref.nsg13_lv_pmos[ids])
+let reference_pair_vsd_mv = 1000*(v(xdut.xbias.amp_source) - max(v(xdut.xbias.amp_mirror), v(xdut.xbias.amp_out)))
 echo "tap_mv = $&tap_mv"
 echo "pad_common_mv = $&pad_common_mv"
 echo "sense_offset_mv = $&sense_offset_mv"
@@ -58,6 +59,7 @@ echo "cmfb_tail_vds_mv = $&cmfb_tail_vds_mv"
 echo "cmfb_pair_gm_over_id = $&cmfb_pair_gm_over_id"
 echo "reference_tail_vsd_mv = $&reference_tail_vsd_mv"
 echo "reference_pair_gm_over_id = $&reference_pair_gm_over_id"
+echo "reference_pair_vsd_mv = $&reference_pair_vsd_mv"
 
 ac dec 40 10meg 1g
 

@@ -77,10 +77,12 @@ let cmfb_tail_vds_mv = 1000*v(xdut_one.xcmfb.pair_source)
 let cmfb_pair_gm_over_id = @n.xdut_one.xcmfb.xm_pair_tap.nsg13_lv_nmos[gm]/abs(@n.xdut_one.xcmfb.xm_pair_tap.nsg13_lv_nmos[ids])
 let reference_tail_vsd_mv = 1000*(v(vdd) - v(xdut_one.xbias.amp_source))
 let reference_pair_gm_over_id = @n.xdut_one.xbias.xm_amp_ref.nsg13_lv_pmos[gm]/abs(@n.xdut_one.xbias.xm_amp_ref.nsg13_lv_pmos[ids])
+let reference_pair_vsd_mv = 1000*(v(xdut_one.xbias.amp_source) - max(v(xdut_one.xbias.amp_mirror), v(xdut_one.xbias.amp_out)))
 echo "cmfb_tail_vds_mv = $&cmfb_tail_vds_mv"
 echo "cmfb_pair_gm_over_id = $&cmfb_pair_gm_over_id"
 echo "reference_tail_vsd_mv = $&reference_tail_vsd_mv"
 echo "reference_pair_gm_over_id = $&reference_pair_gm_over_id"
+echo "reference_pair_vsd_mv = $&reference_pair_vsd_mv"
 
 * Supply current
 let supply_ma = -1000*i(vsup)/2

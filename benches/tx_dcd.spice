@@ -8,7 +8,7 @@ vser8 vdd_ser8 0 {vdd}
 
 * local 1 GHz clock, exactly 50 % duty
 vck ck_src 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
-vckb ckb_src 0 pulse(0 {vdd} 0.7n 40p 40p 460p 1n)
+vckb ckb_src 0 pulse({vdd} 0 0.2n 40p 40p 460p 1n)
 xbck ck1g ck_src vdd 0 sg13g2_buf_4
 xbckb ck1gb ckb_src vdd 0 sg13g2_buf_4
 
@@ -76,7 +76,28 @@ while k <= 8
   let k = k + 1
 end
 let dcd = abs(high - low) / 8 * 1e12
+let dcd_signed = (high - low) / 8 * 1e12
 echo "dcd_ps = $&dcd"
+echo "dcd_signed_ps = $&dcd_signed"
+
+* Same average at the serialiser outputs, the driver's own input
+let vin = v(outp) - v(outn)
+meas tran first_in when vin=0 rise=1 td=12n > /dev/null
+let start_in = first_in - 200e-12
+let k = 1
+let high_in = 0
+let low_in = 0
+while k <= 8
+  let kn = k + 1
+  meas tran rise_a when vin=0 rise=$&k td=$&start_in > /dev/null
+  meas tran fall_a when vin=0 fall=$&k td=$&start_in > /dev/null
+  meas tran rise_b when vin=0 rise=$&kn td=$&start_in > /dev/null
+  let high_in = high_in + fall_a - rise_a
+  let low_in = low_in + rise_b - fall_a
+  let k = k + 1
+end
+let dcd_in = (high_in - low_in) / 8 * 1e12
+echo "input_dcd_signed_ps = $&dcd_in"
 
 * supply power over the same window
 meas tran i_txclk avg i(vtxclk) from=12n to=20n > /dev/null

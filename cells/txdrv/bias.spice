@@ -24,24 +24,27 @@ xm_start_pull start en vss vss sg13_lv_nmos w=0.3u l=5u ng=1 ; weak, about 1 uA
 xm_start_off start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds start-up off while idle
 
 * Compare vref with the reference resistor
-xm_amp_tail amp_source gm_p vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ; about 10 uA slews ref_p through wake in about 200 ns
-xm_amp_ref ref_p vref amp_source amp_source sg13_lv_pmos w=60u l=1u ng=12 ; weak inversion keeps the tail above 0.15 V at sf_cold
-xm_amp_sense amp_mirror x amp_source amp_source sg13_lv_pmos w=60u l=1u ng=12 ; matched to amp_ref
-xm_amp_load1 amp_mirror amp_mirror amp_ground vss sg13_lv_nmos w=1u l=6u ng=1 ; very long, so the 0.3 V Vds difference to amp_load2 costs under 2 mV
-xm_amp_load2 ref_p amp_mirror amp_ground vss sg13_lv_nmos w=1u l=6u ng=1 ; matched to amp_load1
+xm_amp_tail amp_source gm_p vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 ; about 8 uA from the constant-gm core
+xm_amp_ref amp_mirror vref amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; deep weak inversion keeps the tail above 0.15 V at ss_cold
+xm_amp_sense amp_out x amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; matched to amp_ref
+xm_amp_load1 amp_mirror amp_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, about the current density of amp_drive
+xm_amp_load2 amp_out amp_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 ; matched to amp_load1
+xc_amp amp_out vss cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the reference loop
 
-* Open the load in idle, because the clamped ref_p would otherwise feed the loads
-* backwards through amp_ref.
-xm_amp_switch amp_ground en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 mV drop at 1 uA
-xc_amp ref_p vdd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the reference loop
+* Turn the amplifier output into ref_p
+* The amplifier drives an NMOS gate and ref_p hangs on a PMOS diode, so both pair drains sit
+* one NMOS Vgs above ground. With ref_p on the pair itself, ref_p rose with the supply until
+* the input device lost its Vds at 110 C and 1.26 V.
+xm_amp_drive ref_p amp_out vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 10 uA, two loads wide
+xm_amp_diode ref_p ref_p vdd vdd sg13_lv_pmos w=1.6u l=0.3u ng=1 ; a fifth of the reference unit
 
 * Drive vref across rppd
 * Place the shift resistor above the reference resistor, so that this source sits at the
 * same Vsd as the tap shift source and the CMFB takes its reference input from here.
 * A copy of this branch would add the mismatch of one more source to the common mode.
 xm_ref ref_top ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; unit source, 50 uA
-xr_ref_shift ref_top x vss rppd w=1u l=11.4u b=0 ; 3 kohm, 0.15 V shift at 50 uA
-xr_ref x vss vss rppd w=1u l=46.4u b=0 ; 12 kohm, 50 uA at 0.6 V
+xr_ref_shift ref_top x vss rppd w=1u l=3.6u b=0 ; 1 kohm, 50 mV shift
+xr_ref x vss vss rppd w=1u l=45.8u b=0 ; 11.9 kohm, 50 uA at 0.6 V
 
 * Filter the OTA reference
 * Hold the OTA reference gates with a capacitor behind a resistor, so that the capacitor
@@ -59,4 +62,5 @@ xm_off_gm_n gm_core enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp on
 xm_off_ref_p ref_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_ref_n ref_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_tail gm_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_amp amp_out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only, keeps ref_p off the diode in idle
 .ends

@@ -3,9 +3,11 @@
 .subckt txdrv_cmfb tap ref_shifted en enable_n ref_p ref_n gm_n trim_p trim_n vdd vss
 
 * Shift tap up
+* Keep the shift at 50 mV. With 0.15 V the pair source rose until pair_ref_n, whose drain sits
+* at one NMOS Vgs, left saturation at ff and 1.26 V, and the trim currents grew with it.
 xm_shift_tap sense_tap ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; reference unit, 50 uA
-xr_shift_tap sense_tap tap vss rppd w=1u l=11.4u b=0 ; 3 kohm, same as the reference shift
-xc_shift_tap sense_tap tap cap_cmim w=25.8u l=25.8u ; 1 pF bypass keeps the shift flat past the pair gate load
+xr_shift_tap sense_tap tap vss rppd w=1u l=3.6u b=0 ; 1 kohm, same as the reference shift
+xc_shift_tap sense_tap tap cap_cmim w=51.6u l=51.6u ; 4 pF bypass passes 96 % of the tap to the pair gate at 1 GHz
 
 * Compare tap and reference
 * Run two reference-side devices so that each trim node subtracts an exact copy of the
@@ -13,7 +15,7 @@ xc_shift_tap sense_tap tap cap_cmim w=25.8u l=25.8u ; 1 pF bypass keeps the shif
 xm_pair_tap fold sense_tap pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; 0.45 mA at gm/Id 15, 0.26 um for output resistance
 xm_pair_ref_p trim_p ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
 xm_pair_ref_n trim_n ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
-xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=160u l=0.5u ng=40 ; 40 long units, 1.4 mA
+xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=152u l=0.5u ng=38 ; 38 long units, 1.3 mA
 
 * Fold the tap side
 xm_fold fold fold vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; 0.45 mA, wide so the tap device keeps its Vds at fs_hot

@@ -1,7 +1,7 @@
 Transmitter driver
 ==================
 
-``txdrv`` is the lane's current-steering driver. A PMOS upper source and an NMOS lower source feed a PMOS and an NMOS switch pair, and a CML predriver holds all four switches in saturation, so the off switch stays barely on. A 100 ohm rppd source termination sits between the pads, and its centre tap carries a 12 pF cap_cmim. A symmetrical OTA compares the tap with the 0.6 V reference and drives small fast trim sources beside both main sources. The main sources are mirrors of vref over an rppd resistor, so the swing tracks the rppd sheet resistance of the terminations.
+``txdrv`` is the lane's current-steering driver. A PMOS upper source and an NMOS lower source feed a PMOS and an NMOS switch pair, and a CML predriver holds all four switches in saturation, so the off switch stays barely on. A 100 ohm rppd source termination sits between the pads, and its centre tap carries 20 pF of cap_cmim. A symmetrical OTA compares the tap with the reference branch and drives small fast trim sources beside both main sources. The main sources are mirrors of vref over an rppd resistor, so the swing tracks the rppd sheet resistance of the terminations.
 
 The block is a schematic in ``cells/txdrv.spice``, with one file for each part under ``cells/txdrv/``: ``predriver.spice``, ``output_stage.spice``, ``termination.spice``, ``cmfb.spice`` and ``bias.spice``.
 
@@ -13,20 +13,18 @@ Port       Direction  Level and timing as built
 =========  =========  =============================================================
 ``inp``    in         CMOS 0 to vdd from the serialiser's 2:1 mux, 2 Gb/s, 30 to 50 ps edges. High makes ``padp`` higher than ``padn``. Load is one 8 um NMOS gate.
 ``inn``    in         Complement of ``inp`` with the same edges and load
-``en``     in         CMOS, high enables. Low turns every current off (0.13 uA left at tt). VOD is within 10 % of its final value 190 ns after ``en`` rises, and the common mode is within 5 mV 345 ns after.
-``vref``   in         0.6 V, one PMOS gate of 60 um by 1 um, no DC current
+``en``     in         CMOS, high enables. Low turns every current off (0.12 uA left at tt). After a supply ramp of 100 ns and ``en`` rising 50 ns later, the pad common mode is within 5 mV of its final value 250 to 460 ns after ``en`` (``driver_tran`` at the crossed corners).
+``vref``   in         0.6 V, one PMOS gate of 120 um by 0.5 um, no DC current
 ``padp``   out        0.6 V common mode, 150 mV differential peak into the lane load
 ``padn``   out        As ``padp``
-``vdd``    supply     1.2 V plus or minus 5 %, 5.44 mA static at tt
+``vdd``    supply     1.2 V plus or minus 5 %, 5.29 mA static at tt
 ``vss``    supply     Ground
 =========  =========  =============================================================
-
-The idle and wake figures come from a hand deck at tt that steps ``en`` through an sg13g2_buf_2 at 20 ns with the lane load. That deck is not part of the project.
 
 Output stage
 ------------
 
-The upper source is 44 reference units (352 um by 0.3 um) and the lower source 35 units. Each runs at about 0.24 V of Vds at tt, so both were counted against a 0.6 V reference Vds and carry about 10 % less than the unit ratio. The gate of the upper source is fed through a 20 kohm, 1.5 pF filter. Every edge kicks the ``top`` node into that gate through Cgd, and without the filter the slow reference amplifier carried the charge for tens of ns (see the notes below).
+The upper source is 44 reference units (352 um by 0.3 um) and the lower source 35 units. Each runs at about 0.24 V of Vds at tt, so both were counted against a 0.6 V reference Vds and carry about 10 % less than the unit ratio. The gate of the upper source is fed through a 20 kohm, 1.5 pF filter. Every edge kicks the ``top`` node into that gate through Cgd, and without the filter the reference amplifier carried the charge for tens of ns.
 
 The switches are minimum length. The PMOS pair is 80 um and the NMOS pair 60 um, each for 2.5 mA at about 0.7 V of gate drive. The trim sources are 90 um PMOS and 67.5 um NMOS at minimum length. They are mirrors of one finger of the CMFB's diode loads, so their DC currents are set by the reference and only their changes come from the loop.
 
@@ -35,120 +33,141 @@ Predriver
 
 A CML pair of 8 um NMOS devices steers 0.45 mA between two 820 ohm loads under a common 130 ohm resistor. The load nodes drive the NMOS switch gates. A 3 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.4 pF cap_cmim across it passes the edges. The sinks under the level shift have their own long diode, because they must stay saturated at 0.15 V when the PMOS gate is low at 1.14 V.
 
-The gate levels at tt are 0.61 to 0.96 V on the NMOS switches and 0.18 to 0.47 V on the PMOS switches. All levels follow vdd, so the split of the stack moves little with supply.
-
 Common-mode feedback
 --------------------
 
-The OTA input devices cannot take the 0.6 V line common mode at sf_cold, so both inputs are shifted up by 0.15 V before they reach the gates. The shift is a reference current through an rppd resistor: the tap input is a 50 uA reference copy through 3 kohm into the tap, and the reference input is the node above the reference resistor, which carries the same current through the same 3 kohm. A divider to vdd was not used, because vref must not draw DC current. The reference input reaches the OTA through a 20 kohm, 2 pF filter, which keeps the capacitor out of the reference loop.
+Both OTA inputs are shifted up by 50 mV before they reach the gates. The tap input is a reference copy through 1 kohm into the tap, and the reference input is the node above the reference resistor, which carries the same current through the same 1 kohm. A 4 pF cap_cmim across the tap's shift resistor passes 96 % of the tap voltage to the input gate at 1 GHz. The reference input reaches the OTA through a 20 kohm, 2 pF filter, which keeps the capacitor out of the reference loop.
 
-The input stage has one tap-side device and two reference-side devices on one 1.4 mA tail, all three 84 um by 0.26 um. The tap-side current is folded by a PMOS mirror into both trim nodes, and each trim node also carries one reference-side device. Each node therefore receives the difference of the two currents, which is zero at balance by construction. A diode-connected finger of the trim device (fed 150 uA from the reference) sets the node's DC level and impedance, so the trim's DC current is a ratio of the reference current.
+The shift is kept small on purpose. The input stage has one tap-side device and two reference-side devices on one 1.3 mA tail, all three 84 um by 0.26 um, and ``pair_ref_n`` drains into the lower trim diode, one NMOS Vgs above ground. With a 0.15 V shift that device was left with 154 mV of Vds at ff, 110 C and 1.26 V, the two reference-side currents parted by 150 uA, and both trims grew with the difference. The OTA tail keeps at least 177 mV of Vds with the 50 mV shift (ss_cold_rbcs_cwcs).
 
-The tap capacitor is 12 pF, which is above the 10 pF of the plan. The loop lags more than the planned 35 degrees at 1 GHz (56 to 96 degrees, see the table), and with 11 pF the return loss missed at ss_hot (-9.4 dB). The tail current follows a constant-gm bias whose unit is one finger of the input devices over a 1.9 kohm rppd resistor, so gm tracks 1/R of the rppd halves.
+The tap-side current is folded by a PMOS mirror into both trim nodes, and each trim node also carries one reference-side device. Each node therefore receives the difference of the two currents. A diode-connected finger of the trim device (fed 150 uA from the reference) sets the node's DC level and impedance, so the trim's DC current is a ratio of the reference current. The tail follows a constant-gm bias whose unit is one finger of the input devices over a 1.9 kohm rppd resistor, so gm tracks 1/R of the rppd halves.
+
+The tap capacitor is 20 pF. The loop's own response still lags 59 to 134 degrees at 1 GHz, because the trim nodes reach their poles near 1.5 GHz, and the larger tap carries the match where the loop falls off.
 
 Bias and reference
 ------------------
 
-A PMOS pair in weak inversion (60 um by 1 um, 10 uA tail) compares vref with the top of a 12 kohm rppd resistor and drives the gate of a unit PMOS source, so the unit carries vref/R = 50 uA. The pair's tail keeps at least 0.18 V at every corner. Its loads are 6 um long, so the 0.3 V difference of their Vds costs under 2 mV of offset. A 2 pF capacitor on the amplifier output sets the dominant pole.
+A PMOS pair in weak inversion (120 um by 0.5 um, about 8 uA tail at tt) compares vref with the top of an 11.9 kohm rppd resistor. The pair's output drives the gate of an NMOS (2 um by 4 um, 10 uA), and ``ref_p`` is a PMOS diode of a fifth of the reference unit on that NMOS. The loop sets the unit source to vref/R = 50 uA. The pair's loads are 1 um by 4 um NMOS devices at about the current density of the driving NMOS, so both pair drains sit one NMOS Vgs above ground at every supply and temperature. A 2 pF capacitor on the pair's output sets the dominant pole. A 10 mV step on vref overshoots by 16 to 22 % at the corners checked (tt, ss_hot, ss_cold, fs_cold_low, sf_hot_high, ff_hot_high, scratch deck).
 
-In idle, clamps pull the PMOS bias gates to vdd and the NMOS ones to ground, and a switch opens the amplifier load. Without that switch the clamped ``ref_p`` fed the load backwards through the input device (32 uA idle, see below).
+Do not hang ``ref_p`` on the pair itself. ``ref_p`` sits one PMOS Vsg below vdd and rises with the supply, while the pair's sources fall when hot, and in the first design the input device was left with 5 to 47 mV of Vsd at 110 C and 1.26 V. Its gain collapsed, the reference node fell below vref and the CMFB pulled the common mode down by up to 417 mV.
+
+In idle, clamps pull the PMOS bias gates to vdd, the NMOS ones and the pair's output to ground.
 
 Headroom
 --------
 
-The table gives each device's share of the stack in the ``driver_dc`` bench with a static one, at each corner (schematic, ``signoff sim signoff/phy.toml driver_dc --corner C --samples 0``). The pads sit at 0.6 V plus or minus half the VOD.
+The table gives each device's share of the stack in the ``driver_dc`` bench with a static one (schematic, ``signoff sim signoff/phy.toml driver_dc --corner C --samples 0`` and ``signoff sim signoff/crossed.toml driver_dc --corner C``). The pads sit at 0.6 V plus or minus half the VOD. Leak is the off switch's current as a share of the on switch's.
 
-=========  ======  ==========  ==========  ==========  ==========  ===========  ===========
-Corner     vdd     Upper src   PMOS sw     NMOS sw     Lower src   PMOS leak    NMOS leak
-=========  ======  ==========  ==========  ==========  ==========  ===========  ===========
-tt         1.20 V  235 mV      295 mV      272 mV      248 mV      6.8 %        0.5 %
-ss_hot     1.14 V  189 mV      289 mV      328 mV      208 mV      11.0 %       1.0 %
-ff_cold    1.26 V  290 mV      294 mV      210 mV      295 mV      5.4 %        0.3 %
-sf_cold    1.14 V  222 mV      245 mV      357 mV      176 mV      7.0 %        0.3 %
-fs_hot     1.14 V  207 mV      274 mV      274 mV      247 mV      14.5 %       1.3 %
-=========  ======  ==========  ==========  ==========  ==========  ===========  ===========
+=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
+Corner             vdd     Upper src   PMOS sw     NMOS sw     Lower src   PMOS leak    NMOS leak
+=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
+tt                 1.20 V  234 mV      298 mV      271 mV      250 mV      6.7 %        0.5 %
+ss_hot             1.14 V  187 mV      291 mV      327 mV      209 mV      10.8 %       1.0 %
+ff_cold            1.26 V  288 mV      297 mV      208 mV      297 mV      5.2 %        0.3 %
+sf_cold            1.14 V  218 mV      251 mV      354 mV      178 mV      6.8 %        0.3 %
+fs_hot             1.14 V  206 mV      273 mV      274 mV      250 mV      14.1 %       1.3 %
+ss_cold_rbcs_cwcs  1.14 V  136 mV      346 mV      370 mV      166 mV      5.5 %        0.3 %
+ff_hot_low         1.14 V  261 mV      212 mV      273 mV      247 mV      19.7 %       1.9 %
+ff_hot_high        1.26 V  314 mV      274 mV      189 mV      312 mV      11.5 %       2.1 %
+=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
 
-Leak is the off switch's current as a share of the on switch's. The PMOS off switch leaks most at fs_hot, where the slow PMOS needs more gate drive than the 0.27 V of swing gives.
+The upper source is tightest at ss_cold_rbcs_cwcs. The PMOS off switch leaks most at ff_hot_low, where the PMOS gate swing is smallest against a low threshold.
 
-Swing budget
-------------
+Swing
+-----
 
-About 2.6 mA steered into the 100 ohm source termination, against about 150 ohm through the line and the far-end termination, gives 150 mV. The terms below move it. The channel term uses the channel bench's line (25 ohm) with 23 and 26 ohm, and the far-end term holds the driver's own rppd at typical.
-
-=================================  ===================  =====================================================
-Term                               Size                 Source
-=================================  ===================  =====================================================
-Reference and rppd sheet           -1.2 to +1.5 %       vref/R against both terminations, wcs and bcs, by hand
-Mirror mismatch                    sigma 2.5 %          ``driver_dc`` tt, 30 samples, sigma 3.7 mV
-Off-side leakage                   -5.7 to -15.8 %      ``leak_p_pct`` plus ``leak_n_pct`` at ff_cold and fs_hot
-Channel resistance                 -1.1 to +0.5 %       23 and 26 ohm per line, by hand
-CMFB trim current                  -11 to +15 %         lower trim 0.87 mA (ss_hot) and 1.58 mA (ff_cold) against 1.17 mA at tt
-Far-end rppd spread                -2.8 to +2.6 %       100 ohm plus or minus 10 % with the near end fixed
-=================================  ===================  =====================================================
-
-Together they span 126 to 172 mV without mismatch (-16 to +15 % about 149 mV) and 121 to 183 mV with it, inside the plus or minus 25 % of the plan. The leakage and the trim current are the large terms, and both are process terms that move together: the slow corners leak more and carry less trim current.
+About 2.6 mA steered into the 100 ohm source termination, against about 150 ohm through the line and the far-end termination, gives 150 mV. Over the 21 corners VOD runs from 121.2 mV (ss_hot_rbcs_cwcs) to 171.1 mV (ff_hot_high). The largest term is the trims' DC current, which at ff_hot_high is about twice its value at tt. The trim devices are minimum length and their diodes sit at a different Vds, and the OTA's reference-side currents still part by 120 uA at that corner. The second term is the off-switch leakage, 3.4 to 19.7 % on the PMOS side. The reference resistor (11.9 kohm) was chosen to centre the spread between 121 and 171 mV.
 
 Benches
 -------
 
-``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the headroom and leakage figures above, the tail Vds and gm/Id of the OTA and reference pairs, and the supply current of one driver.
+``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the headroom and leakage figures above, the tail Vds and gm/Id of the OTA and reference pairs, the smaller Vsd of the two reference pair devices (``reference_pair_vsd_mv``) and the supply current of one driver.
 
-``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop (tap, trim nodes and currents, input offset, tails) it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current.
+``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current.
 
-``benches/driver_tran.spice`` is a hand check and is not a signoff bench. A PRBS7 from standard-cell flops at 2 GHz drives the driver through the channel into the far-end termination, and the deck writes the pad waveforms for an eye script. To run it by hand, put the corner's model lines and ``cells/txdrv.spice`` behind its title, as signoff's ``header.spice`` does.
+``benches/driver_tran.spice`` powers the driver up with the lane load and a static one. The supply and vref ramp from zero in 100 ns and ``en`` rises at 150 ns. The deck first solves the operating point from the same netlist, then runs 2 us from zero with ``uic``, and prints the final VOD and common mode, their distance from the operating point (``powerup_vod_shift_mv``, ``powerup_vcm_shift_mv``, and the same for ``ref_p`` and the trim nodes) and ``settle_ns``, the time from the start of the ramp until the common mode stays within 5 mV of the operating point. The bench runs only in ``signoff/crossed.toml``.
+
+``benches/tx_dcd.spice`` (txclk, ser8, this driver, the channel and a far-end termination sending 1010) prints ``dcd_ps`` at the pads and, for diagnosis, the signed DCD at the pads (``dcd_signed_ps``) and at the serialiser outputs (``input_dcd_signed_ps``). The difference of the two signed figures is the driver's own share.
+
+``signoff/crossed/driver.toml`` holds the rows of this block at the crossed corners:
+
+=======================  =======================================  ==============
+Row                      Figure                                   Limit
+=======================  =======================================  ==============
+crossed_scc11            ``driver_ac.scc11_db``                   at most -10 dB
+crossed_vcm              ``driver_dc.vcm_error_mv``               at most 30 mV
+crossed_vod              ``driver_dc.vod_mv``                     110 to 190 mV
+crossed_powerup_vcm      ``driver_tran.vcm_error_mv``             at most 30 mV
+crossed_powerup_vod      ``driver_tran.vod_mv``                   110 to 190 mV
+crossed_powerup_state    ``driver_tran.powerup_vcm_shift_mv``     at most 1 mV
+=======================  =======================================  ==============
+
+To run one of them:
+
+.. code-block:: none
+
+    signoff sim signoff/crossed.toml driver_ac --corner ss_cold_rwcs_cbcs
 
 Results
 -------
 
-All figures are from the schematic with estimated junction areas and no wire loads, run with ``signoff sim signoff/phy.toml BENCH --corner C``. CPU seconds are user time of the whole command.
+All figures are from the schematic with estimated junction areas and no wire loads. The locked corners were run with ``signoff sim signoff/phy.toml BENCH --corner C --samples 0`` and the crossed corners with ``signoff sim signoff/crossed.toml BENCH --corner C``. Scc11 is the worst value from 10 MHz to 1 GHz, Gm is ``cmfb_gm_ms`` and the phase is that of the loop Gm at 1 GHz.
 
-==========  =======  ============  ==============  ========  =========  ===============  ===========  =======
-Corner      VOD      VCM error     VOD, 30 smp     VCM, 30   Scc11      Gm at 10 MHz     Phase 1 GHz  Supply
-==========  =======  ============  ==============  ========  =========  ===============  ===========  =======
-tt          149 mV   4.9 mV        141 to 158 mV   14.8 mV   -11.1 dB   39.0 mS          -70 deg      5.44 mA
-ss_hot      126 mV   0.9 mV        121 to 132 mV   10.2 mV   -10.2 dB   26.1 mS          -96 deg      4.71 mA
-ff_cold     172 mV   9.7 mV        162 to 183 mV   19.8 mV   -11.8 dB   52.9 mS          -56 deg      6.49 mA
-sf_cold     140 mV   2.9 mV        132 to 148 mV   9.9 mV    -10.7 dB   36.1 mS          -75 deg      4.95 mA
-fs_hot      138 mV   9.8 mV        134 to 144 mV   19.2 mV   -11.1 dB   26.4 mS          -64 deg      5.70 mA
-==========  =======  ============  ==============  ========  =========  ===============  ===========  =======
+=================  ========================  ========  =========  =========  ========  ===========  =======  ========
+Corner             Process, vdd, temp, R/C   VOD       VCM error  Scc11      Gm        Phase 1 GHz  Supply   DCD
+=================  ========================  ========  =========  =========  ========  ===========  =======  ========
+tt                 tt 1.20 V 27 C            147.9 mV  5.1 mV     -14.34 dB  39.1 mS   -84 deg      5.29 mA  0.53 ps
+ss_hot             ss 1.14 V 110 C wcs/wcs   126.0 mV  0.9 mV     -12.72 dB  27.5 mS   -134 deg     4.58 mA  0.38 ps
+ff_cold            ff 1.26 V -20 C bcs/bcs   169.7 mV  10.2 mV    -15.22 dB  52.8 mS   -63 deg      6.29 mA  0.53 ps
+sf_cold            sf 1.14 V -20 C           138.5 mV  2.0 mV     -13.99 dB  36.1 mS   -94 deg      4.80 mA  1.76 ps
+fs_hot             fs 1.14 V 110 C           137.1 mV  8.1 mV     -14.44 dB  32.2 mS   -91 deg      5.53 mA  0.33 ps
+ss_cold            ss 1.14 V -20 C wcs/wcs   124.3 mV  1.2 mV     -12.75 dB  28.7 mS   -131 deg     3.95 mA  1.58 ps
+ss_hot_high        ss 1.26 V 110 C wcs/wcs   143.9 mV  8.2 mV     -13.53 dB  33.8 mS   -109 deg     5.00 mA  2.12 ps
+ff_hot_low         ff 1.14 V 110 C bcs/bcs   146.9 mV  7.0 mV     -14.80 dB  39.2 mS   -65 deg      6.68 mA  0.24 ps
+ff_hot_high        ff 1.26 V 110 C bcs/bcs   171.1 mV  13.6 mV    -15.55 dB  46.5 mS   -59 deg      7.22 mA  0.56 ps
+ff_cold_low        ff 1.14 V -20 C bcs/bcs   151.9 mV  4.0 mV     -14.66 dB  44.9 mS   -68 deg      5.84 mA  0.41 ps
+tt_hot_high        tt 1.26 V 110 C           157.9 mV  10.2 mV    -14.59 dB  40.0 mS   -80 deg      6.01 mA  0.77 ps
+sf_hot_low         sf 1.14 V 110 C           136.4 mV  1.1 mV     -14.20 dB  33.9 mS   -95 deg      5.52 mA  0.90 ps
+sf_hot_high        sf 1.26 V 110 C           157.3 mV  7.0 mV     -14.45 dB  40.5 mS   -82 deg      5.98 mA  1.14 ps
+fs_cold_low        fs 1.14 V -20 C           138.6 mV  5.1 mV     -14.17 dB  36.1 mS   -90 deg      4.82 mA  1.16 ps
+fs_cold_high       fs 1.26 V -20 C           153.9 mV  10.9 mV    -14.40 dB  43.4 mS   -79 deg      5.23 mA  0.45 ps
+tt_rwcs_cbcs       tt 1.20 V 27 C wcs/bcs    148.5 mV  5.8 mV     -12.68 dB  37.1 mS   -89 deg      4.87 mA  1.94 ps
+tt_rbcs_cwcs       tt 1.20 V 27 C bcs/wcs    147.3 mV  4.5 mV     -15.47 dB  41.0 mS   -79 deg      5.79 mA  0.39 ps
+ss_cold_rwcs_cbcs  ss 1.14 V -20 C wcs/bcs   124.3 mV  1.2 mV     -11.62 dB  28.0 mS   -118 deg     3.95 mA  2.17 ps
+ss_cold_rbcs_cwcs  ss 1.14 V -20 C bcs/wcs   122.3 mV  2.6 mV     -14.49 dB  30.2 mS   -109 deg     4.67 mA  1.30 ps
+ss_hot_rwcs_cbcs   ss 1.14 V 110 C wcs/bcs   126.0 mV  0.9 mV     -11.70 dB  26.8 mS   -119 deg     4.58 mA  1.16 ps
+ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   121.2 mV  1.4 mV     -13.99 dB  28.1 mS   -112 deg     5.34 mA  0.67 ps
+=================  ========================  ========  =========  =========  ========  ===========  =======  ========
 
-Rows vod_mismatch, vcm_mismatch and scc11 are met at all five corners. The mismatch columns give the range over both bits of 30 samples. A ``driver_dc`` run takes about 2 CPU seconds without mismatch and 30 to 43 CPU seconds with 30 samples, and a ``driver_ac`` run about 2 CPU seconds.
+Every row of ``driver_dc`` and ``driver_ac`` holds at every corner, with at least 1.6 dB of Scc11 margin and at least 9.9 % of VOD margin (171.1 mV at ff_hot_high against 190 mV). The worst Scc11 is -11.62 dB (ss_cold_rwcs_cbcs), where the resistors are slow and the tap capacitor fast. DCD is ``tx_dcd.dcd_ps`` without mismatch.
 
-The OTA input devices keep 280 to 348 mV of tail Vds at gm/Id 11.2 (fs_hot) to 17.5 (sf_cold). The reference pair keeps 180 mV (sf_cold) to 307 mV (ff_cold) at gm/Id 18.6 to 27.3.
+Under mismatch at tt (``signoff sim signoff/phy.toml driver_dc --corner tt --samples 30``) VOD is 140.8 to 157.0 mV and the VCM error at most 8.9 mV over both bits of 30 samples. ``tx_dcd`` with 20 samples at tt (``signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20``) gives 0.84 to 23.98 ps, which meets the 25 ps row with 4 % of margin (see What is not met). A ``driver_dc`` run takes about 2.5 CPU seconds without mismatch and 49 with 30 samples, a ``driver_ac`` run about 2.5, a ``driver_tran`` run about 4, and a ``tx_dcd`` run about 100.
 
-The static power at tt is 6.53 mW against 6.5 mW in the plan.
+The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 285 mV (ff_hot_low) of tail Vds at gm/Id 11.0 to 19.8. The reference pair keeps 163 mV (ss_cold_rbcs_cwcs) to 474 mV (ff_hot_high) of tail Vsd at gm/Id 22.2 to 35.9, and each of its devices keeps at least 176 mV of Vsd (sf_hot_low).
 
-Transient check
----------------
+The static power at tt is 6.35 mW (5.29 mA at 1.2 V) against 6.5 mW in the plan.
 
-A hand run of ``benches/driver_tran.spice`` at tt sent one PRBS7 period (127 bits, 64 transitions) at 2 Gb/s through the channel into the far-end termination, after 10 ns of bias settling. An eye script in the scratch area measured the differential waveforms from 10 ns to 73.5 ns. The run took 414 CPU seconds. ngspice's devices are silent in transient, so the eye holds no noise.
+Power-up
+--------
 
-==========================  ==============  ==============
-Figure                      Driver pads     Far-end pads
-==========================  ==============  ==============
-Eye height at the centre    254 mV          169 mV
-Eye width at zero           0.969 UI        0.969 UI
-Crossing spread             15.6 ps         15.7 ps
-Duty-cycle distortion       0.0 to 2.1 ps   0.0 to 2.2 ps
-==========================  ==============  ==============
+At every crossed corner the power-up run ends within 0.0001 mV of the operating point for the pad common mode, VOD, ``ref_p`` and both trim nodes. The common mode stays within 5 mV of its final value from 399 ns (ff_hot_high) to 608 ns (ss_cold) after the start of the supply ramp, which is 250 to 460 ns after ``en`` rises.
 
-The pad common mode averaged 603 mV with 12 mV peak to peak, against 595 mV in the static bench, and the driver drew 6.64 mW over the pattern. The inputs came from two flops on one clock edge through sg13g2_buf_4 cells, so the duty-cycle figure holds no skew from the serialiser.
+Resistor warnings
+-----------------
 
-The same run at ss_hot (372 CPU seconds) gave an eye of 217 mV and 0.971 UI at the driver pads and 148 mV and 0.971 UI at the far end, with 6.1 ps of duty-cycle distortion, of which the inputs already carried 2.6 ps. The pad common mode averaged 611 mV, and the driver drew 5.44 mW. The standard-cell pattern generator made only 58 transitions in that run, so it did not run a clean PRBS7 at 2 GHz at that corner.
+ngspice can print "V(i2,c) voltage is greater than specified by vmax" for rppd devices of this block (the gate filter, the reference branch, the predriver loads). The r3_cmc model warns when a resistor end is more than vmax from its substrate terminal, vmax defaults to 9.9e9 V in ``r3_cmc.va``, and the kit's rppd card does not set it. Only the far iterates of the operating-point search reach such voltages, and the warning appears in some corner runs and not in others for the same netlist. You can ignore it. Every converged node of the block lies between 0 and vdd.
 
 What is not met
 ---------------
 
-Two targets of the plan are missed although the rows pass. The loop Gm is 26 to 53 mS instead of 30 to 50 mS, low at the hot corners and high at ff_cold. The loop lags 56 to 96 degrees at 1 GHz instead of at most 35, because the trim nodes carry about 100 fF of trim gate, input drain and fold drain and reach their poles near 1.5 GHz. The larger tap capacitor makes up for both at every corner, with 0.16 dB of margin at ss_hot.
+Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 26.8 to 52.8 mS instead of 30 to 50 mS, low at the slow corners and high at ff_cold. The loop lags 59 to 134 degrees at 1 GHz instead of at most 35, because the trim nodes carry the trim gates and the drains of the wide input and fold devices and reach their poles near 1.5 GHz. The 20 pF tap makes up for both, at the cost of 13,300 um2 of cap_cmim, twice the 10 pF of the plan.
 
-The common mode moves a little under switching. In the transient check the pad common mode sat 8 mV above its static value, so a lane run will show slightly more VCM error than ``driver_dc``.
+VOD sits at the edge of its 10 % margin at both ends (121.2 and 171.1 mV against 121 and 171 mV). The spread comes from the trims' DC current, see Swing.
+
+The dcd_mismatch row is met with 4 % of margin instead of 10 %. Nominal DCD is below 2.2 ps at every corner, but under mismatch the driver adds up to 18 ps of its own to the serialiser's DCD (signed figures of ten samples at tt). Making the predriver's load and level-shift resistors and the level-shift sinks four times larger in area did not reduce that share (largest 17 ps in the same ten samples), and neither did an input pair of four times the area. The devices that set it were not isolated.
 
 Requirements on neighbours
 --------------------------
 
 - The serialiser must deliver ``inp`` and ``inn`` as complementary full-swing CMOS with matched edges. The driver's duty-cycle distortion follows their skew one for one.
 - The far end must terminate in 100 ohm of rppd with a floating common mode, as the receiver does. A grounded or lower termination changes VOD and moves the common mode away from the loop's sense.
-- vref must be 0.6 V. The driver loads it with one gate only.
-- After ``en`` rises, the logic must wait at least 400 ns before it counts on the common mode.
-
-The failures met while this block was designed are kept in the design notes.
