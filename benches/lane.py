@@ -107,7 +107,7 @@ def main():
     cpu_total = 0.0
 
     # Measure the clock path at coarse codes from a bench source
-    # Codes above 112 stay out, because at ss_hot the line loses its clock above code 123. The
+    # Codes above 112 stay out, because the code is kept away from the ends of the range. The
     # codes lie 24 apart, at most 400 ps at ss_hot, because the edge pairing takes a jump of
     # half a period or more between codes for a lost edge.
     coarse = list(COARSE_CODES)

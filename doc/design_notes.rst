@@ -203,3 +203,209 @@ Pulse loss at ss_hot, second line
 Operating point at sf_cold
    The 16-code hand run at sf_cold stopped before the transient, because ngspice found no operating point ("Timestep too small", gmin and source stepping failed). Holding the pads apart from time zero did not help. With the code at zero, every switched cap sits behind an off transmission gate, and at sf_cold the leakage alone does not define those nodes. The bench now adds ``.option rshunt=1e12`` (1 Tohm from every node to ground), and the same hand run then passed. The gm/Id and tail voltage of the ``clkrx`` pairs now come from a separate operating point of ``clkrx`` alone with both pads at 0.6 V behind 50 ohm, so that the transient can start with the pads apart and no clock net at mid-rail.
 
+
+Every row at every corner
+-------------------------
+
+The notes below come from the second pass over the lane, which took the rows to every corner and
+to the crossings of ``signoff/crossed.toml``. "Sweep" means ``signoff sim signoff/phy.toml BENCH
+--corner C --samples 0`` at the five locked corners and ``signoff sim signoff/crossed.toml BENCH
+--corner C`` at the sixteen crossings. Every figure is from the schematic.
+
+Driver reference out of headroom when hot
+   The common mode fell 417 mV and VOD to 8.7 mV at sf, 110 C, 1.26 V (``driver_dc`` at
+   sf_hot_high, first cells), and 296 mV with 34.8 mV of VOD at ff_hot_high. The amplifier's
+   output was ``ref_p``, one PMOS Vsg below vdd, which rises with the supply, while the PMOS
+   pair's sources sit one weak-inversion Vsg above 0.6 V, which falls when hot. The input device
+   was left with 5 to 47 mV of Vsd, the gain collapsed, ``x`` fell below vref, and the CMFB,
+   which takes its reference from the same branch, pulled the tap down with it. The amplifier now
+   drives the gate of an NMOS and ``ref_p`` hangs on a PMOS diode a fifth of the reference unit,
+   so both pair drains sit one NMOS Vgs above ground. The pair became 120 um by 0.5 um on an
+   8 uA tail, because the wider old tail left only 122 mV at ss_cold. Sweep: VOD 170.2 mV and
+   14.2 mV of error at ff_hot_high, 155.8 mV and 7.9 mV at sf_hot_high. A 2 us power-up from
+   zero (``driver_tran`` at every crossing) ends within 0.0001 mV of the operating point.
+
+Return loss without margin
+   Scc11 was -10.16 dB at ss_hot and -8.91 dB at ss_cold_rwcs_cbcs (``driver_ac``, first cells),
+   with a loop Gm of 26 to 28 mS at 10 MHz and 8 to 10 mS at 1 GHz at the slow corners. The 1 pF
+   bypass across the tap sense shift passed only 86 % of the tap to the OTA gate at 1 GHz, and
+   the trim nodes have their poles near 1.5 GHz, so the tap capacitor alone set the dip at 0.4 to
+   0.9 GHz. Each line below is the worst of a ``driver_ac`` sweep of the slow and crossed corners.
+
+   ==========================================================  ===================
+   Change                                                      Worst Scc11
+   ==========================================================  ===================
+   New reference, tap 12 pF                                    -8.9 dB
+   Tap 20 pF                                                   -10.66 dB
+   Tap 20 pF, sense bypass 2 pF                                -11.61 dB
+   Tap 20 pF, input and fold devices two thirds as wide        -8.86 dB (Gm 20 mS)
+   Tap 20 pF, sense bypass 4 pF                                -11.93 dB
+   Tap 20 pF, sense bypass 4 pF, OTA tail 48 units             -12.36 dB, 0.34 mW
+   Fold devices 0.5 um long                                    -8.71 dB
+   Tap 12 pF with the final loop                               -8.67 dB
+   Tap 12 pF with the final loop, OTA tail 48 units            -9.00 dB
+   ==========================================================  ===================
+
+   The tap stays at 20 pF with the 4 pF bypass and a 38-unit tail: worst -11.74 dB at
+   ss_cold_rwcs_cbcs and -12.86 dB at ss_hot after the predriver change below. This is twice the
+   "about 10 pF" of the specification, and the loop still misses the plan's Gm of 30 to 50 mS
+   (26.8 to 52.8 mS) and lags 59 to 134 degrees at 1 GHz, so both stand in ``signoff/pending``.
+   Moving the trim-node poles to 2.7 GHz is the fix that would bring the tap back.
+
+VOD spread at the crossings
+   Once the reference held, VOD spanned 121.7 to 174.8 mV. Most of the spread was the trims' DC
+   current: at ff_hot_high the upper trim carried 1361 uA against 673 uA at tt, because the
+   OTA's reference-side device on the lower trim diode was left with 154 mV of Vds. The OTA's
+   input shift went from 0.15 V to 50 mV and the reference resistor to 11.9 kohm. Five more
+   changes (longer input devices, trim feeds of 100 uA, wider level-shift sinks, 70 um NMOS
+   switches, 100 um PMOS switches) moved the ends by 1 to 8 mV the wrong way or raised the DCD.
+   With the final cells VOD spans 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high), 8 % and
+   10 % inside the limits.
+
+Duty-cycle distortion under mismatch
+   With the new reference and loop, ``tx_dcd`` at tt with 20 samples gave 23.98 ps worst, and
+   after the ser8 keepers and the driver's wire loads 34.8 ps (two samples over 25 ps), with a
+   signed spread of 12 ps rms. Sensitivity runs of the nominal deck at tt showed the cause: a 1 %
+   longer predriver load resistor moved the signed DCD by 5.6 ps, a 1 % longer level-shift
+   resistor by 3.3 ps, and 2 nm more length on an input device by 0.5 ps. The 820 ohm loads and
+   about 0.3 pF on each load node gave edges so slow that every millivolt of offset became
+   picoseconds at the pads. Four times the resistor area had given no clear gain. The predriver
+   now runs 0.9 mA into 410 ohm loads of twice the width, the same swing at twice the edge rate.
+   The 20-sample run then gave 18.12 ps worst (1.03 to 18.12 ps, signed spread 6.9 ps rms), and
+   the driver's static supply at tt rose from 5.29 to 5.68 mA (6.8 mW against the plan's 6.5 mW).
+
+Resistor vmax warnings
+   ngspice prints "voltage is greater than specified by vmax" for some rppd resistors. The kit's
+   rppd card does not set vmax, so the r3_cmc default of 9.9e9 V holds, and the warning comes only
+   from far-off Newton iterates of the operating-point search. Every converged rppd voltage to the
+   substrate is below 1.26 V. It is harmless and nothing was changed.
+
+Clock receiver duty
+   The first ``clkrx`` gave 41.7 % duty on ``ckp`` at ss_hot and 45.5 % at tt. The mirror-load
+   converter's output stayed high about 54 % of the time at every corner, and the enable gate's
+   series NMOS pair drove the 6 um / 12 um output inverter with slow edges, a skew that changed
+   sign between sf and fs. Cross-coupled inverters on the outputs, wider enable gates, separate
+   keepers, a three-inverter driver and two two-inverter drivers of other ratios each left 2 to
+   6 % of error at one corner or another (hand runs at code 0 with the full load). The design
+   kept has the enable gate right after each converter, footed cross-coupled keepers between the
+   converter outputs and between the rails, and a two-inverter driver at equal fan-out from each
+   rail, whose PMOS and NMOS skews cancel. Duty is 49.1 to 51.6 % at every corner and crossing.
+   The keepers first drew 0.5 to 0.67 mA in idle against the enable gate, and got NMOS footers on
+   ``en``. With ``en`` low both outputs are now held high.
+
+Deskew failure at ss_hot, "code 28" in CI
+   ``code_delays`` named a failing window by its index in the list of codes it was given. The
+   fourth of the four parallel parts held codes 96 to 127, so its window 28 was code 124, where
+   the landing's own run lost the clock because of the receiver's duty. Both runs stopped at the
+   same place. Errors now name the code itself.
+
+Select lines too slow for short code windows
+   The deskew bench ran 128 windows of 5 to 6.5 ns and cost 35 to 45 CPU minutes a corner. No
+   step limit shortened the run, and ``reltol=1e-3`` or ``trtol=20`` moved the steps by 2 to
+   30 ps (hand runs at tt). The bench now keeps, after each code change, only the edges that
+   reach the first moved load after that bit's select lines have settled, so most windows are 1.6
+   to 1.9 ns. The c6 select gates then took 1.3 ns to settle at ss_hot behind the line's one
+   0.5 um inverter, so every bit got its own two inverters (10 % of the step within 0.45 ns). A
+   first full run at ss_hot still gave a false 39.7 ps step at code 72, because one edge met the
+   c3 loads 0.3 ns after the change, and the bench now waits for each bit by its own settling
+   time plus 150 ps. The bench costs 876 to 1091 CPU seconds a corner against an aim of about
+   720.
+
+Balance deck at ff_hot_low
+   The clock bench's balance operating point failed at ff_hot_low with both pads at exactly
+   0.6 V, where the new keepers sit at their metastable point. The pads are now held 1 mV apart.
+
+Receiver power
+   With the duty fixed, ``clkrx`` drew 2.39 mW at tt. Tails of 180 uA with 3.6 kohm loads and
+   60 uA converters brought it to 2.19 mW with the duty moved by under 0.1 %. The rest is mostly
+   the 17 line inputs and the spine switched at 1 GHz, so the 2.0 mW budget is not met.
+
+No operating point for tx_dcd at ss_cold
+   The first ``tx_dcd`` run at ss_cold stopped before the transient, every node NaN. Both bench
+   clocks started low, which left ser8's retiming outputs ``o``, ``e`` and ``el`` held by leakage
+   alone. ser8 now has 0.15 um by 1 um keepers on the three nodes, and the bench's clocks start
+   complementary. The first version named the new inverter's output ``eb``, which is already the
+   8:4 mux output, and shorted the two nets. A 1010 pattern cannot show that in DCD, and it was
+   found because ser8 drew 203 uW instead of 138 uW. The net is now ``e_inverted``.
+
+Slicer tail held by leakage
+   With the clock low the slicer tail sat where the subthreshold current of the pair met the
+   leakage of the off tail switch (0.71 V at tt). A 0.15 um by 8 um NMOS with its gate at vdd now
+   bleeds about 2 uA from the tail (0.43 V at tt, 0.35 V at sf, -20 C), which also lets the latch
+   decide about 6 ps sooner. A hand operating point of the slicer alone at sf, -20 C converged
+   both before and after, so the failure reported for it was not reproduced.
+
+Eye taken by the sign of the samples
+   ``measure.eye`` split the samples at the eye centre by their sign, not by the bit sent, so
+   the height could never be negative. PRBS7 at 150 mV with one 1 at -70 mV and one 0 at +70 mV
+   read 140 mV and 0.971 UI. The eye now takes the sent bits and their arrival time, scans every
+   bit over two UIs on a 0.5 ps grid, and keeps the lowest one and the highest zero at each
+   phase. The same case now reads 0 UI and -140 mV. On the lane at tt the old and new routines
+   agree (164.5 mV, 0.9554 UI), and the same pad with the pair swapped reads 0 UI and -199.9 mV.
+
+Bits that were never compared
+   ``bits`` printed the length of the sent PRBS, and burst errors were only logged. An unsettled
+   bit counted as an error only where a 0 had been sent. The compare now covers the burst and the
+   PRBS (159 bits), an unsettled or missing bit is an error and is not counted as compared, and
+   ``bits`` is the number of settled bits compared.
+
+Tests that could not fail
+   The old compare test placed one unknown bit under a 1 and one under a 0, which gives two
+   errors with either mapping, and the origin test used a marker edge exactly on time. Every
+   function of ``rawhide/lanemeasure.py`` now has tests with unequal cases in both orders, and
+   each of the seven one-line changes found in review makes a test fail, as do 64 further changes
+   of the measurement code, 20 of the clock path code and about 20 of the sampling plan.
+
+Run time-outs and CPU seconds
+   Every ngspice run had its own 3600 s wall-clock time-out, which stopped the lane in CI on a
+   loaded machine, and CPU seconds came from the children's totals, so overlapping runs counted
+   each other. ``run_deck`` has no time-out (signoff's ``minutes`` bounds a bench) and reaps each
+   child with ``os.wait4``. An Error line after a blank line also gave an empty message, because
+   ``^\s*Error`` spanned the newline.
+
+No operating point for the whole lane at sf_cold
+   ck1g and ck1gb both started low in the bench, which left both serialisers' retiming flops
+   floating, and the unselected deskew loads and the slicer tails were held by leakage. ck1gb now
+   starts high, and every lane-level deck (lane, txclk phase, clock path, sampling instants) runs
+   ``optran 0 0 0 1n 400n 100n`` before its transient, so the lane starts from the same
+   supply-ramped power-up at every corner. The fine clock path run then still failed at sf_cold,
+   because its code pins started at zero and every switched load sat behind an off gate during
+   the ramp. The code pins now hold the first code from time zero. The lane at sf_cold then met
+   every row (0 errors in 159 bits, eye 153.4 mV and 0.956 UI, hand run of the bench).
+
+Sampling point away from the plan
+   The lane sampled 33 ps after the eye centre at tt against a plan of -3 ps. In the lane, clke
+   rose 2300.8 ps after the forwarded clock's pad crossing, against 2256.7 ps in the clock path
+   run behind the plan, which drove clkrx from a 50 ohm source with 60 ps edges and 150 mV peak.
+   The forwarded clock arrives at about 95 mV peak with slower edges, and clkrx is 44 ps slower on
+   it. The data eye centre lay 8.3 ps after the forwarded edge plus half a UI, and 44 - 8.3 - 3
+   gives the 33 ps measured. The fine clock path run now sends the forwarded clock through its
+   own ser8, txdrv and channel with the lane's loads, and matches the lane within 0.3 ps. The
+   old sampling instant (9.8 ps) came from one slicer, one edge and a standard-cell clock; through
+   the deskew line both slicers and both edges give 15 to 18 ps at tt. What is left between plan
+   and lane is the data eye's own offset, about 8 ps at tt and sf_cold.
+
+Clock edges moving with the data at fs_hot
+   The first lane bench run at fs_hot stopped in the sampling instant search with "the clock
+   edges moved with the data". The search placed its test edges against the clock edges of a run
+   with the data held low, and refused a run whose edges moved by more than 2 ps. The slicer's
+   clock pin load depends on the data that it holds, so the edges move by a few ps with the test
+   edges. Each instant is taken from the run's own clock edge, so the move only shifts where the
+   next test edge is placed, and the bound is now 10 ps.
+
+No operating point for the whole lane at ff_cold, first cells
+   The first lane bench run at ff_cold with the new start failed in the lane deck ("Transient op
+   failed, timestep too small", first trouble node in the por buffer) with the first clkrx and
+   deskew cells and the driver half changed. The same deck with the final cells reached its
+   operating point in 137 CPU seconds (hand run, 2 ns after the operating point). The sign-off
+   run covers it at every corner.
+
+Lane CPU time
+   A profile of the lane deck at tt gave 15 CPU seconds a ns (6788 equations, 87 % in device
+   evaluation), and the 20 ps step limit does not bind. ``reltol=1e-3`` halved the run and kept
+   errors, DCD, energy and the eye, but moved VOD by 3.8 mV, the common mode by 3 mV and the
+   clock path by 9.5 ps, so the lane keeps 1e-4. One neighbour load instance with the subcircuit
+   multiplier ``m=4`` drew 72 uA against 134 uA for four copies, because the multiplier does not
+   reach the kit's MOS models. The 16 neighbour loads in the lane stay as copies (the deskew
+   bench passes ``m`` to the kit's devices themselves, which does work). The plan's fine run
+   through the forwarded clock's transmitter made the whole bench about 620 CPU seconds longer.

@@ -142,3 +142,110 @@ or a large rework; minor means a budget or a description was wrong.
        starts an agreed schedule on both dies, and an in-band marker precedes the first data
        word.
      - Open, the logic and model are not built. Listed as ``sideband_latency_in_resume``.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed after it landed, with decks and scripts written apart
+from the project's benches. Its findings are kept here with the fix and the run that covers each
+now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
+``signoff/crossed.toml`` as ``.ci/run`` calls them in a fresh clone (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - critical
+     - The driver's reference amplifier lost its headroom when hot: 296 mV of common-mode error
+       and 35 mV of VOD at ff, 110 C, 1.26 V, and 417 mV with 9 mV at sf, 110 C, 1.26 V. No
+       locked corner combines hot with the high supply.
+     - The amplifier drives an NMOS gate and ``ref_p`` hangs on a PMOS diode, so both pair
+       drains sit one NMOS Vgs above ground at every supply and temperature.
+     - Rows ``crossed_vcm``, ``crossed_vod``, ``crossed_powerup_vcm``, ``crossed_powerup_vod``
+       and ``crossed_powerup_state`` of ``signoff/crossed.toml`` at 16 crossings; rows vcm, vod,
+       vcm_mismatch and vod_mismatch of ``signoff/phy.toml``.
+   * - L2
+     - major
+     - Scc11 was -10.16 dB at ss_hot and -8.91 dB with rppd at wcs and cap_cmim at bcs, with no
+       margin for the layout's wiring.
+     - Tap capacitor 20 pF, 4 pF across the tap sense shift so that the OTA sees the tap at
+       1 GHz. Worst -11.7 dB at the crossings and -12.7 dB at the locked corners (schematic).
+       The loop's own Gm and phase still miss the plan, and the tap is twice the specification's
+       "about 10 pF" (``signoff/pending``).
+     - Row scc11 of ``signoff/phy.toml``, row ``crossed_scc11`` of ``signoff/crossed.toml``;
+       ``scc11_extracted`` once the driver is drawn.
+   * - L3
+     - critical
+     - clkrx gave 41.7 % duty at ss_hot, and the deskew line lost the slicer clock from code
+       124 up, with a 37 ps step at code 119 to 120.
+     - The enable gate sits after each converter, footed keepers make the two converters and
+       the two rails complementary, and each output is driven by two inverters at equal
+       fan-out. Duty 49.1 to 51.6 % and a high phase of 505 ps or more at code 127 at every
+       corner and crossing.
+     - Rows deskew_step and deskew_range of ``signoff/phy.toml`` at the five corners; rows
+       ``clock_ckp_duty``, ``clock_ckn_duty``, ``clock_clke_high``, ``clock_clko_high``,
+       ``crossed_deskew_range`` and ``crossed_deskew_carry_step`` of ``signoff/crossed.toml``.
+   * - L4
+     - critical
+     - The whole lane found no operating point at sf_cold and only by source stepping at tt,
+       because nodes held only by leakage stopped gmin and source stepping.
+     - Complementary bench clocks, a supply-ramped transient operating point (``optran``) ahead
+       of every lane-level deck at every corner, code pins held from time zero, keepers on
+       ser8's retiming outputs and a bleed on the slicer tail.
+     - Lane rows at sf_cold in the sign-off run; row ``dcd_crossed`` at ss_cold, where tx_dcd
+       had no operating point before the ser8 keepers.
+   * - L5
+     - critical
+     - The eye routine split samples by their sign, so a closed eye passed both eye rows.
+     - ``rawhide.measure.eye`` takes the sent bits and their arrival time, and a closed eye
+       reads zero width and a height of zero or less.
+     - ``tests/test_measure.py`` (wrong-sign bits, a stuck pad, an arrival off by half a UI or
+       more); rows eye_height and eye_width.
+   * - L6
+     - major
+     - ``bits`` always printed 127 and errors in the 1010 burst were not counted.
+     - The compare covers the burst and the PRBS (159 bits), counts an unsettled or missing
+       bit as an error and prints the settled bits compared.
+     - ``tests/test_lane.py``; rows prbs and prbs_bits.
+   * - L7
+     - major
+     - Seven one-line changes of the lane bench and the clock path code passed the whole test
+       suite, and two tests could not fail.
+     - A test that fails on each of the seven, the two tests replaced, and further one-line
+       changes tried on every measurement (more than a hundred in all) each caught.
+     - ``tests/test_lane.py``, ``tests/test_clockpath.py``, ``tests/test_measure.py``,
+       ``tests/test_spice.py``, ``tests/test_datapath.py``, ``tests/test_lanecode.py``.
+   * - L8
+     - major
+     - The sampling point was planned from one slicer and one edge and a bench clock source, and
+       the lane sampled 31 to 57 ps after the eye centre against a plan within 3 ps.
+     - The fine clock path run sends the forwarded clock through its own ser8, txdrv and
+       channel with the lane's loads, and the instants come from both slicers and both edges
+       clocked through the deskew line. The cause of the old difference was the receiver's
+       delay on the real pad waveform (44 ps) less the data eye's own offset (8 ps).
+     - Lane bench figures ``sample_plan_error_e_ps`` and ``sample_plan_error_o_ps`` (within
+       10 ps at tt and sf_cold in hand runs of the bench, every corner in the sign-off run).
+   * - L9
+     - minor
+     - CI took 51 minutes, the deskew bench 35 to 45 CPU minutes a corner and the lane 7 CPU
+       seconds a bit.
+     - The deskew bench runs one ngspice at a time with per-bit code windows (15 to 18 CPU
+       minutes a corner). The lane's plan costs more than before (the forwarded clock's own
+       transmitter in the fine run), and the lane transient stays near 9 CPU seconds a bit.
+     - README, CPU table and the wall time of CI. The 30-minute aim is not met
+       (``signoff/pending``, ``cpu_aims``).
+   * - L10
+     - critical
+     - CI ended SIGNOFF FAIL in a fresh clone on another machine: the project's own 3600 s
+       wall-clock time-out stopped the lane while the deskew bench ran four ngspice processes
+       inside one signoff job. The deskew bench at ss_hot stopped at "code 28".
+     - No wall-clock time-out of the project's own, one ngspice process per bench job, each
+       run's CPU from its own child. "Code 28" was code 124, window 28 of the fourth part, the
+       same loss of the clock as L3; errors now name the code itself.
+     - ``.ci/run`` in a fresh clone; ``tests/test_spice.py`` and ``tests/test_clockpath.py``.

@@ -17,6 +17,12 @@ CLOCK_RUN = 9e-9
 EARLY = 200e-12
 LATE = -100e-12
 
+# Largest move of a slicer clock edge between runs
+# The slicer's clock pin load depends on the data it holds, so its edges move by a few ps with
+# the test edges. Each instant is taken from the run's own clock edge, and the move only shifts
+# where the bisection places the next test edge.
+CLOCK_MOVE = 10e-12
+
 # Test edges in time order, each with the slicer that it is placed against
 TESTS = (("e", "rise"), ("o", "fall"), ("o", "rise"), ("e", "fall"))
 
@@ -259,8 +265,9 @@ def sampling_instants(corner, workdir, code, netlist_text=None, steps=8, log=pri
         cpu_total += cpu
         time = wave["time"]
         run_edges = clock_edges(time, wave, vdd)
-        if np.max(np.abs(run_edges - edges)) > 2e-12:
-            raise SamplingError("the clock edges moved with the data")
+        moved = np.max(np.abs(run_edges - edges))
+        if moved > CLOCK_MOVE:
+            raise SamplingError(f"the clock edges moved with the data by {moved * 1e12:.1f} ps")
         crossings = pad_crossings(time, wave["v(rxp)"] - wave["v(rxn)"], len(TESTS))
         flags = seen(TESTS, decisions(time, wave, vdd, run_edges))
         for index, flag in enumerate(flags):

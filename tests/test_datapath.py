@@ -129,10 +129,19 @@ def test_extra_pad_crossing_fails(monkeypatch, tmp_path):
 
 
 def test_clock_moving_with_the_data_fails(monkeypatch, tmp_path):
-    print("instants: clock edges differ between runs")
-    monkeypatch.setattr(datapath, "_run", FakeLane(clock_shift=5 * PS))
-    with pytest.raises(datapath.SamplingError, match="moved"):
+    print("instants: clock edges differ between runs by more than the allowed move")
+    monkeypatch.setattr(datapath, "_run", FakeLane(clock_shift=15 * PS))
+    with pytest.raises(datapath.SamplingError, match="moved with the data by 15.0 ps"):
         datapath.sampling_instants(Corner(), tmp_path, 50, steps=4, log=lambda text: None)
+
+
+@pytest.mark.parametrize("shift", [6 * PS, -6 * PS])
+def test_instants_from_the_runs_own_clock_edges(monkeypatch, tmp_path, shift):
+    print(f"instants: clock edges move by {shift / PS:.0f} ps once the test edges are placed")
+    monkeypatch.setattr(datapath, "_run", FakeLane(clock_shift=shift))
+    result, _, _ = datapath.sampling_instants(Corner(), tmp_path, 50, steps=10, log=lambda text: None)
+    for test, flip in FLIPS.items():
+        assert result[test] == pytest.approx(flip, abs=0.5 * PS), test
 
 
 def test_stopped_clock_fails():
