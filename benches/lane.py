@@ -107,13 +107,17 @@ def main():
     cpu_total = 0.0
 
     # Measure the clock path at coarse codes from a bench source
-    # Codes above 112 stay out, because the code is kept away from the ends of the range. The
-    # codes lie 24 apart, at most 400 ps at ss_hot, because the edge pairing takes a jump of
-    # half a period or more between codes for a lost edge.
+    # The deskew bench's own run keeps only the edges that see a settled code, because a code
+    # step of 400 ps at ss_hot swallowed a slicer clock pulse and shifted the edge pairing of a
+    # run that paired edges in order. Codes above 112 stay out, because the code is kept away
+    # from the ends of the range.
     coarse = list(COARSE_CODES)
     log(f"clock path: pad to slicer clock at coarse codes {coarse}, bench source")
-    coarse_e, coarse_o, _, cpu = datapath.clock_path(corner, workdir / "clockpath_coarse", coarse,
-                                                     netlist_text, drive="source")
+    path = clockpath.measure_clock_path(corner, workdir / "clockpath_coarse", netlist_text=netlist_text,
+                                        codes=coarse)
+    coarse_e = np.asarray(path["delay_e_ps"]) * 1e-12
+    coarse_o = np.asarray(path["delay_o_ps"]) * 1e-12
+    cpu = path["cpu_s"]
     cpu_total += cpu
     log(f"cpu: coarse clock path run {cpu:.1f} s")
     log("clock path: even " + ", ".join(f"{d * 1e12:.0f}" for d in coarse_e) + " ps, odd "
@@ -138,8 +142,8 @@ def main():
         fine = list(range(max(0, guess - FINE_SPAN), min(clockpath.CODES - 1, guess + FINE_SPAN) + 1))
         log(f"clock path: codes {fine[0]} to {fine[-1]} through ser8, txdrv and the channel")
         delay_e, delay_o, clock_rise, cpu = datapath.clock_path(
-            corner, workdir / f"clockpath_fine{attempt}", fine, netlist_text, drive="transmitter",
-            estimates=(estimate_e[fine], estimate_o[fine]))
+            corner, workdir / f"clockpath_fine{attempt}", fine, (estimate_e[fine], estimate_o[fine]),
+            netlist_text)
         cpu_total += cpu
         log(f"cpu: fine clock path run {cpu:.1f} s")
         log("clock path: even " + ", ".join(f"{d * 1e12:.1f}" for d in delay_e) + " ps, odd "

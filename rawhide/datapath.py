@@ -34,7 +34,6 @@ FORWARDED_START = 10e-9
 
 # Coarse code windows by process
 # A window holds the settling of the code, the longest delay up to code 112 and one period.
-COARSE_WINDOW = {"tt": 5e-9, "ff": 4e-9, "ss": 6.5e-9, "sf": 6e-9, "fs": 6e-9}
 
 
 class SamplingError(spice.SpiceError):
@@ -85,45 +84,34 @@ def folded_delays(pad_times, out_times, start, window, estimates, settle=PATH_SE
     return result
 
 
-def clock_path(corner, workdir, codes, netlist_text=None, drive="transmitter", estimates=None):
+def clock_path(corner, workdir, codes, estimates, netlist_text=None):
     """Delay from the forwarded clock's pad edges to each slicer clock pin at every code of CODES.
 
-    The coarse run ("source" drive) pairs edges in order from a quiet start. The fine run
-    ("transmitter" drive) needs the coarse estimates of its codes to unwrap its delays.
-    ESTIMATES holds the estimated delays of the even and the odd chain. Returns the delays of
-    both chains, their mean 20 to 80 % rise times and the CPU seconds.
+    The forwarded clock is sent through its own ser8, txdrv and channel. ESTIMATES holds the
+    estimated delays of the even and the odd chain at every code, which unwrap the measured
+    delays. Returns the delays of both chains, their mean 20 to 80 % rise times and the CPU
+    seconds.
     """
     vdd = corner.vdd
     codes = list(codes)
-    if drive == "source":
-        try:
-            window = COARSE_WINDOW[corner.process or corner.name[:2]]
-        except KeyError as exc:
-            raise SamplingError(f"no coarse code window for process {corner.process!r}") from exc
-        start = lanedeck.SOURCE_LEAD + 4e-9
-    else:
-        if estimates is None or any(len(chain) != len(codes) for chain in estimates):
-            raise SamplingError("a fine clock path run needs an estimate of both chains at every code")
-        start, window = FORWARDED_START, fine_window(np.concatenate(estimates))
-    deck, stop = lanedeck.clock_path_deck(corner, codes, start, window, netlist_text, drive)
+    if estimates is None or any(len(chain) != len(codes) for chain in estimates):
+        raise SamplingError("a fine clock path run needs an estimate of both chains at every code")
+    start, window = FORWARDED_START, fine_window(np.concatenate(estimates))
+    deck, stop = lanedeck.clock_path_deck(corner, codes, start, window, netlist_text)
     _, cpu, _ = spice.run_deck(deck, workdir, "clockpath")
     wave = spice.read_raw(workdir / "clockpath.raw")
     time = wave["time"]
     pad = wave["v(frxp)"] - wave["v(frxn)"]
     level = vdd / 2
-    first = start - lanedeck.SOURCE_LEAD - 0.1e-9 if drive == "source" else start - 2e-9
+    first = start - 2e-9
     pad_rise = clockpath.crossings(time, pad, 0.0, True)
     pad_fall = clockpath.crossings(time, pad, 0.0, False)
     out_e = clockpath.crossings(time, wave["v(clke)"], level, True)
     out_o = clockpath.crossings(time, wave["v(clko)"], level, True)
     pad_rise, pad_fall = pad_rise[pad_rise > first], pad_fall[pad_fall > first]
     out_e, out_o = out_e[out_e > first], out_o[out_o > first]
-    if drive == "source":
-        delay_e = clockpath.code_delays(pad_rise, out_e, start, window, len(codes), PATH_SETTLE, PERIOD)
-        delay_o = clockpath.code_delays(pad_fall, out_o, start, window, len(codes), PATH_SETTLE, PERIOD)
-    else:
-        delay_e = folded_delays(pad_rise, out_e, start, window, estimates[0])
-        delay_o = folded_delays(pad_fall, out_o, start, window, estimates[1])
+    delay_e = folded_delays(pad_rise, out_e, start, window, estimates[0])
+    delay_o = folded_delays(pad_fall, out_o, start, window, estimates[1])
     rise = [clock_rise_time(time, wave[f"v(clk{name})"], vdd, start=start) for name in ("e", "o")]
     return delay_e, delay_o, rise, cpu
 

@@ -16,13 +16,8 @@ CODE_BITS = 7
 # supply ramp and no stepping finds the same physical power-up at every corner.
 POWER_UP = "optran 0 0 0 1n 400n 100n"
 
-# Pad source of the coarse clock path run
-# Shaped roughly like the forwarded clock at the receiver pads (about 95 mV peak, slow edges).
-# With 60 ps edges and 150 mV peak, clkrx was 45 ps faster than on the forwarded clock at tt,
-# and with this source 24 ps, which keeps the best code inside the fine window.
+# Data pads of the clock path run, held at a settled bit of the channel
 SOURCE_SWING = 0.12
-SOURCE_EDGE = 200e-12
-SOURCE_LEAD = 2e-9
 
 
 def stdcell_library():
@@ -89,21 +84,6 @@ def forwarded_clock():
 * forwarded clock serialiser, driver and channel
 xser8_fwd {clock_bits} ck1g ck1gb ck500 ck500b ck250 ck250b fser_p fser_n vdd_fwd 0 ser8
 xtxdrv_fwd fser_p fser_n en vref ftxp ftxn vdd_fwd 0 txdrv
-xpad_ftx ftxp ftxn pads
-xchannel_fwd ftxp ftxn frxp frxn channel
-xpad_frx frxp frxn pads"""
-
-
-def forwarded_source(vdd, start):
-    """Forwarded clock from a pulse source behind 50 ohm, frxp below frxn until START."""
-    low, high = 0.6 - SOURCE_SWING, 0.6 + SOURCE_SWING
-    width = 0.5e-9 - SOURCE_EDGE
-    return f"""
-* forwarded clock from a bench source and the channel
-vfsrc_p fsrc_p 0 pulse({low} {high} {start:.5e} {SOURCE_EDGE} {SOURCE_EDGE} {width:.5e} 1n)
-vfsrc_n fsrc_n 0 pulse({high} {low} {start:.5e} {SOURCE_EDGE} {SOURCE_EDGE} {width:.5e} 1n)
-rfsrc_p fsrc_p ftxp 50
-rfsrc_n fsrc_n ftxn 50
 xpad_ftx ftxp ftxn pads
 xchannel_fwd ftxp ftxn frxp frxn channel
 xpad_frx frxp frxn pads"""
@@ -202,22 +182,16 @@ write lane.raw
     return "\n".join(out)
 
 
-def clock_path_deck(corner, codes, start, window, netlist_text=None, drive="transmitter", tmax=20e-12):
+def clock_path_deck(corner, codes, start, window, netlist_text=None, tmax=20e-12):
     """Forwarded clock from pad to both slicer clock pins, loaded as in the lane, one code a window.
 
-    DRIVE "transmitter" sends the clock through its own ser8, txdrv and channel, and "source"
-    drives the channel from a pulse source that starts SOURCE_LEAD before START.
+    The clock is sent through its own ser8, txdrv and channel.
     """
     vdd = corner.vdd
     stop = start + len(codes) * window
     out = [f"* rawhide-bond clock path at {corner.name}", includes(corner, netlist_text),
            supplies(vdd), clock_sources(vdd)]
-    if drive == "transmitter":
-        out += [transmit_clock(), forwarded_clock()]
-    elif drive == "source":
-        out.append(forwarded_source(vdd, start - SOURCE_LEAD))
-    else:
-        raise ValueError(f"unknown clock path drive {drive!r}")
+    out += [transmit_clock(), forwarded_clock()]
 
     # Hold the data pads apart, as a settled bit of the channel would
     out.append(f"""
