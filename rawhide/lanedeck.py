@@ -13,8 +13,10 @@ CODE_BITS = 7
 # Start every lane-level deck from a supply-ramped transient operating point
 # Nodes held only by leakage (ser8's dynamic nodes, unselected deskew loads, the slicer tails)
 # left gmin and source stepping without a solution at sf_cold. A 400 ns transient with a 100 ns
-# supply ramp and no stepping finds the same physical power-up at every corner.
-POWER_UP = "optran 0 0 0 1n 400n 100n"
+# supply ramp and no stepping finds the same physical power-up at every corner. Its first step
+# is 100 ps, because with 1 ns the fine clock path run at sf_cold stopped with "timestep too
+# small" once the clock receiver had its keepers.
+POWER_UP = "optran 0 0 0 100p 400n 100n"
 
 # Data pads of the clock path run, held at a settled bit of the channel
 SOURCE_SWING = 0.12
