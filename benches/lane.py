@@ -21,6 +21,12 @@ FINE_SPAN = 3
 # Measured between 17 and 21 ps at tt, it only sets the centre of the fine code window.
 INSTANT_PRIOR = 20e-12
 
+# Clock receiver delay on the forwarded clock less that on the coarse run's bench source
+# The bench source has 60 ps edges and 0.19 V a side, and the fine runs through the forwarded
+# clock's own transmitter measured 41 to 64 ps more at the five corners. It only places the fine
+# code window.
+SOURCE_OFFSET = 52e-12
+
 
 def log(message):
     print(message, flush=True)
@@ -115,8 +121,8 @@ def main():
     log(f"clock path: pad to slicer clock at coarse codes {coarse}, bench source")
     path = clockpath.measure_clock_path(corner, workdir / "clockpath_coarse", netlist_text=netlist_text,
                                         codes=coarse)
-    coarse_e = np.asarray(path["delay_e_ps"]) * 1e-12
-    coarse_o = np.asarray(path["delay_o_ps"]) * 1e-12
+    coarse_e = np.asarray(path["delay_e_ps"]) * 1e-12 + SOURCE_OFFSET
+    coarse_o = np.asarray(path["delay_o_ps"]) * 1e-12 + SOURCE_OFFSET
     cpu = path["cpu_s"]
     cpu_total += cpu
     log(f"cpu: coarse clock path run {cpu:.1f} s")
