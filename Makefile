@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test check signoff pending demux-check bench-%
+.PHONY: all lane test check signoff pending demux-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -14,6 +14,10 @@ lane:
 # Run one bench at one corner, for example make bench-driver_ac CORNER=ss_hot
 bench-%:
 	signoff sim signoff/phy.toml $* --corner $(CORNER) --samples 0
+
+# Run one bench at one crossing, for example make crossed-driver_ac CORNER=ss_cold_rwcs_cbcs
+crossed-%:
+	signoff sim signoff/crossed.toml $* --corner $(CORNER)
 
 # Run the demultiplexer's word check, which no locked row uses
 demux-check:

@@ -393,12 +393,28 @@ Clock edges moving with the data at fs_hot
    edges. Each instant is taken from the run's own clock edge, so the move only shifts where the
    next test edge is placed, and the bound is now 10 ps.
 
-No operating point for the whole lane at ff_cold, first cells
-   The first lane bench run at ff_cold with the new start failed in the lane deck ("Transient op
-   failed, timestep too small", first trouble node in the por buffer) with the first clkrx and
-   deskew cells and the driver half changed. The same deck with the final cells reached its
-   operating point in 137 CPU seconds (hand run, 2 ns after the operating point). The sign-off
-   run covers it at every corner.
+Coarse clock path run losing an edge at ss_hot
+   The first lane bench runs with the final cells at ss_hot stopped in the coarse clock path run
+   ("delay jumps by 1393 ps, an edge was lost"). That run paired the n-th slicer clock edge with
+   the n-th pad edge. Its codes lie 24 apart, about 400 ps at ss_hot, and at the step from code
+   48 to 72 a 2 ns gap in clke showed that a pulse was swallowed while an edge was inside the
+   line. The coarse table now comes from the deskew bench's own run (``measure_clock_path``),
+   which keeps only the edges that reach the moved loads after their select lines settled. The
+   same six codes then gave 2660 to 4535 ps at ss_hot in 104 CPU seconds. Its source is faster
+   than the forwarded clock, and the fine runs measured 41 to 64 ps more at the five corners, so
+   the coarse table is moved by 52 ps before the fine window is placed, and the fine run measures
+   the real delays.
+
+Operating point of the fine clock path run at every corner
+   In the first sign-off run with the final cells, the fine clock path run found no operating
+   point at sf_cold ("Transient op failed, timestep too small"), and the second fine run did not
+   at ss_hot and ff_cold, while the first fine run at those corners did. Each of the old clkrx,
+   the old txdrv or the old deskew line alone let the sf_cold deck converge, so no single block
+   was the cause. The same sf_cold deck converged with the first step of ``optran`` at 100 ps in
+   place of 1 ns, and so did the failing decks of ss_hot and ff_cold, the first fine decks of tt,
+   ss_hot, ff_cold and fs_hot, and the whole lane deck at all five corners (hand runs, 1 to 2 ns
+   after the operating point). Every lane-level deck now takes a 100 ps first step. The first
+   lane bench run at ff_cold with the old clock cells had failed the same way in its lane deck.
 
 Lane CPU time
    A profile of the lane deck at tt gave 15 CPU seconds a ns (6788 equations, 87 % in device

@@ -4,9 +4,9 @@ rawhide-bond is a die-to-die PHY slice for chiplets on a silicon interposer: 16 
 spare, each 2 Gb/s differential NRZ, with one 1 GHz half-rate forwarded clock, in 1.2 V IHP SG13G2
 CMOS. Every analog and mixed-signal block is a hand-written ngspice subcircuit on the kit's own
 devices (sg13_lv MOS, rppd, cap_cmim). This release holds one data lane and its clock path as
-first-cut transistors. The whole lane carries a PRBS7 without error at tt, ss_hot, ff_cold and
-fs_hot, and does not start at sf_cold (see Results). The logic, the lane model and the driver
-layout are not built yet (see Open items).
+transistors, with the driver, receiver and clock rows held at the five corners of the
+specification and at sixteen crossings of process, supply, temperature and passives. The logic,
+the lane model and the driver layout are not built yet (see Open items).
 
 ## Block diagram
 
@@ -30,6 +30,13 @@ logic 8b @ 250 MHz -> [ser8] -> [txdrv] -> pad -> 3 mm channel -> pad -> [rxfe] 
 | deskew | cells/deskew.spice | Two matched switched-capacitor delay chains, 128 codes |
 
 The channel (benches/lib/channel.spice) is a bench model of the 3 mm interposer pair, not IP.
+
+Two configurations sign the blocks off. `signoff/phy.toml` holds the specification's locked rows at
+its five corners (tt, ss_hot, ff_cold, sf_cold, fs_hot). `signoff/crossed.toml` runs the short
+block benches at sixteen crossings inside the specification's range (1.14 to 1.26 V, -20 to
+110 C, rppd and cap_cmim each at its own corner), listed in `signoff/crossed/corners.toml`, and
+holds the specification's limits there together with the clock receiver's duty and the slicer
+clock's high phase that the deskew line needs.
 
 ## Set-up
 
@@ -55,13 +62,15 @@ everything that failed is on the open list in `signoff/pending`, which is the st
 release.
 
 To run one bench at one corner while you work, use `make bench-NAME CORNER=ss_hot` (for example
-`make bench-driver_ac`), which runs `signoff sim signoff/phy.toml NAME --corner CORNER`.
+`make bench-driver_ac`), which runs `signoff sim signoff/phy.toml NAME --corner CORNER`. For a
+crossing, use `make crossed-NAME CORNER=ss_cold_rwcs_cbcs`, which runs the bench of
+`signoff/crossed.toml`.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) in the run named
-beside it. "Sign-off run" means `signoff run signoff/phy.toml` as `make check` calls it, which runs
-each bench at the five corners of the specification (tt, ss_hot, ff_cold, sf_cold, fs_hot) and the
+Every figure below comes from the schematic netlists (no block is drawn yet). "Sign-off run"
+means `.ci/run` in a fresh clone, which calls `signoff run signoff/crossed.toml` and `signoff run
+signoff/phy.toml`. The second runs each bench at the five corners of the specification and the
 rows with samples under fixed-seed mismatch at tt.
 
 ### Lane at tt
@@ -70,42 +79,35 @@ The lane bench (`benches/lane.py`) runs the whole lane as transistors: the data 
 the channel with pads at both ends, rxfe, both slicers and demux, and the forwarded clock through
 its own ser8, txdrv and channel into clkrx, loaded by 16 neighbour deskew inputs and the clock
 spine, then the lane's deskew line. txclk clocks both serialisers. Bench sources reach the blocks
-through standard cells: the local 1 GHz clock, por, the logic's words (changing 200 ps after each
-rising edge of ck250) and the code pins. The deskew code comes from the bench's own clock path
-runs (pad to each slicer clock pin at every sixteenth code, then at the eleven codes around the
-chosen one) and the slicer's sampling instant found by bisection. The sequence is 16 idle bits, a
-16-bit marker, a 32-bit 1010 burst, one PRBS7 period and a 1010 flush, 208 bits in all, and the
-latency is found once from the marker.
+through standard cells: the local 1 GHz clock and its complement (which start complementary),
+por, the logic's words (changing 200 ps after each rising edge of ck250) and the code pins. Every
+lane-level deck starts from a supply-ramped transient operating point (ngspice `optran`, 100 ns
+ramp), the same at every corner.
+
+The deskew code comes from the bench's own sampling plan. A coarse clock path run from a bench
+source at six codes places a window of seven codes, which is then measured with the forwarded
+clock sent through its own ser8, txdrv and channel and the lane's loads. The sampling instants of
+both slicers for rising and falling data come from a bisection with the slicer clocks through the
+deskew line. The sequence is 16 idle bits, a 16-bit marker, a 32-bit 1010 burst, one PRBS7 period
+and a 1010 flush, 208 bits in all. The latency is found once from the marker, and every bit of
+the burst and the PRBS is compared with the bit sent (an unsettled bit is an error). The eye is
+taken against the sent PRBS bits at their arrival time.
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
-| PRBS errors | 0 in 127 PRBS7 bits | 0 | prbs_tt, prbs_bits |
-| Eye height at the receiver pad | 166.8 mV | at least 120 mV | eye_height |
-| Eye width at the receiver pad | 0.955 UI | at least 0.65 UI | eye_width |
-| Output common mode error | 2.7 mV | at most 30 mV | vcm |
-| Differential output, settled peak | 143.7 to 150.7 mV | 110 to 190 mV | vod |
-| Duty-cycle distortion at the pads | 1.06 ps | at most 25 ps | dcd |
-| Energy, transmit plus receive | 5.92 pJ/bit | at most 16 pJ/bit | energy |
-| Deskew code chosen | 50 |  |  |
+| PRBS errors | {{tt.errors}} in {{tt.bits}} settled bits | 0 | prbs_tt, prbs, prbs_bits |
+| Eye height at the receiver pad | {{tt.eye_height_mv}} mV | at least 120 mV | eye_height |
+| Eye width at the receiver pad | {{tt.eye_width_ui}} UI | at least 0.65 UI | eye_width |
+| Output common mode error | {{tt.vcm_error_mv}} mV | at most 30 mV | vcm |
+| Differential output, settled peak | {{tt.vod_mv}} mV | 110 to 190 mV | vod |
+| Duty-cycle distortion at the pads | {{tt.dcd_ps}} ps | at most 25 ps | dcd |
+| Energy, transmit plus receive | {{tt.energy_pj_per_bit}} pJ/bit | at most 16 pJ/bit | energy |
+| Deskew code chosen | {{tt.deskew_code}} |  |  |
+| Sample against the plan, even and odd slicer | {{tt.plan}} ps | within 10 ps (plan) |  |
 
 Power per block over the PRBS at tt (lane bench):
 
-| Block | Power | Budget |
-|---|---|---|
-| txclk | 0.122 mW | 0.6 mW |
-| ser8 | 0.113 mW | 1.0 mW |
-| txdrv | 6.537 mW | 6.5 mW |
-| rxfe | 0.664 mW | 1.5 mW |
-| slicer (two slicers) | 0.204 mW | 0.5 mW |
-| demux | 0.196 mW | 0.5 mW |
-| clkrx | 2.205 mW | 2.0 mW |
-| deskew | 1.800 mW | 3.0 mW |
-
-Where the lane samples: the bench predicts each slicer's sampling point from its block runs and
-prints where the transistor lane really samples against the measured eye centre. At tt the code
-was planned 3 ps from the centre, and the lane sampled 33 ps from it. The difference is an
-open item of the clock path measurement (see the design notes); the eye is wide enough that no
-bit was lost.
+{{tt.power}}
 
 ![Receiver pad eye at tt](doc/img/lane_eye_tt.png)
 
@@ -115,75 +117,54 @@ comes from the tt run of the sign-off run. The channel plots in `doc/img/` are g
 
 ### Rows at every corner
 
-The lane bench at each corner, from the sign-off run in a fresh clone (schematic):
+The lane bench at each corner, from the sign-off run (schematic):
 
-| Corner | PRBS errors | Eye height | Eye width | VOD | VCM error | DCD | Energy | Sample from eye centre |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 127 | 166.8 mV | 0.955 UI | 143.7 to 150.7 mV | 2.7 mV | 1.06 ps | 5.92 pJ/bit | 33 ps |
-| ss_hot | 0 of 127 | 143.4 mV | 0.956 UI | 118.9 to 127.2 mV | 8.4 mV | 1.24 ps | 4.91 pJ/bit | 57 ps |
-| ff_cold | 0 of 127 | 188.6 mV | 0.958 UI | 168.3 to 174.0 mV | 7.4 mV | 0.80 ps | 7.34 pJ/bit | 31 ps |
-| sf_cold | no run | | | | | | | |
-| fs_hot | 0 of 127 | 158.1 mV | 0.966 UI | 134.1 to 139.1 mV | 5.2 mV | 0.19 ps | 5.70 pJ/bit | 53 ps |
+{{corners}}
 
-At sf_cold ngspice finds no operating point for the whole lane ("timestep too small" at the
-local clock buffer), so the lane rows stay open at that corner. The energy row is judged at tt
-only.
+The energy row is judged at tt only. "Plan" is where each slicer samples in the lane less where
+the plan put it, even and odd.
 
 Rows on blocks, from the same run:
 
-| Row | Result |
-|---|---|
-| scc11 | met at all five corners, worst -10.16 dB at ss_hot, best -11.81 dB |
-| vcm_mismatch | met, at most 14.8 mV over 30 samples at tt |
-| vod_mismatch | met, 141.3 to 157.8 mV over 30 samples at tt |
-| dcd_mismatch | met, at most 21.2 ps over 20 samples at tt |
-| rx_offset | met, at most 10.5 mV over 30 samples at tt, both slicers |
-| deskew_step, deskew_range | met at tt (17.8 ps, 1409 ps), ff_cold (13.6 ps, 944 ps), sf_cold (24.2 ps, 1551 ps) and fs_hot (20.9 ps, 1626 ps); open at ss_hot, where the line loses its clock above code 123 |
-| channel_loss, channel_pulse | met, 2.000 dB and 0.12 % |
-| model_eye_width, resume_full, resume_half, logic and flow rows | open, the model, the logic and the flow are not built |
+{{blockrows}}
+
+### Crossed corners
+
+`signoff run signoff/crossed.toml` in the sign-off run ended SIGNOFF PASS, every row at every
+crossing (schematic):
+
+{{crossed}}
 
 ### Block benches
 
-| Bench | What it runs | Figures at tt |
-|---|---|---|
-| channel | `benches/channel.py`: the channel's S21 between 100 ohm ports and its pulse response against the inverse FFT of the same S21 | loss 2.000 dB at 1 GHz, pulse error 0.12 %, 25 ohm per line |
-| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities | VOD 141.3 to 157.8 mV and VCM error up to 14.8 mV over 30 mismatch samples |
-| driver_ac | `benches/driver_ac.spice`: txdrv with a static bit, 50 ohm ports held at 0.6 V, .ac of the common-mode port | worst Scc11 from 10 MHz to 1 GHz of -11.07 dB |
-| tx_dcd | `benches/tx_dcd.spice`: txclk, ser8, txdrv, channel and far-end termination sending 1010 | DCD 1.71 ps, 21.2 ps worst over 20 mismatch samples |
-| rx_offset | `benches/rx_offset.spice`: rxfe and both slicers, trip point of each slicer by bisection | 0.34 mV, 10.5 mV worst over 30 mismatch samples |
-| deskew | `benches/deskew.py`: clkrx with its 17-line load and the deskew line, every code, both chains | step 17.8 ps, range 1409 ps, residual between chains 5.0 ps |
-| demux_check | `benches/demux_check.spice` (`make demux-check`, outside sign-off): PRBS7 bits into the demultiplexer | 0 word errors in 16 words |
+| Bench | What it runs |
+|---|---|
+| channel | `benches/channel.py`: the channel's S21 between 100 ohm ports and its pulse response against the inverse FFT of the same S21 |
+| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities |
+| driver_ac | `benches/driver_ac.spice`: txdrv with a static bit, 50 ohm ports held at 0.6 V, .ac of the common-mode port |
+| driver_tran | `benches/driver_tran.spice` (crossings only): txdrv powered up from zero with the lane load, against its operating point |
+| tx_dcd | `benches/tx_dcd.spice`: txclk, ser8, txdrv, channel and far-end termination sending 1010 |
+| rx_offset | `benches/rx_offset.spice`: rxfe and both slicers, trip point of each slicer by bisection |
+| deskew | `benches/deskew.py`: clkrx with its 17-line load and the deskew line, every code, both chains, one ngspice run |
+| clock | `benches/clock.py` (crossings only): clkrx and the line at codes 0, 119, 120 and 127, duty, high phase, range and the carry step |
+| demux_check | `benches/demux_check.spice` (`make demux-check`, outside sign-off): PRBS7 bits into the demultiplexer |
 
-The channel figures come from the sign-off run. The other block figures at tt come from the sign-off
-run as well, except the nominal tx_dcd and rx_offset figures, which come from `signoff sim` runs of
-those benches at tt without mismatch, and demux_check, which is not part of sign-off. The block
-documents in `doc/blocks/` give the design of each cell, its ports as built and its figures at
-every corner.
+The block documents in `doc/blocks/` give the design of each cell, its ports as built and its
+figures at every corner and crossing.
 
 ### CPU time
 
-The CPU seconds below come from the sign-off run in a fresh clone (lane and deskew, as the
-benches print them) and from `signoff sim` runs of each deck at tt while the blocks were designed
-(the decks print no CPU time of their own). The whole `.ci/run` took 3049 s of wall time on
-8 cores, against the aim of about 30 minutes.
-
-| Bench | CPU seconds for one run |
-|---|---|
-| lane (whole bench at tt: clock path, sampling instant, txclk phase and lane) | 1820 at tt, 1460 at ss_hot, 2076 at ff_cold, 1651 at fs_hot |
-| lane transient alone (208 bits) | 1491 at tt, 7.2 s a bit |
-| deskew (four parts side by side) | 2315 at tt, 2171 at ff_cold, 2741 at sf_cold, 2054 at fs_hot |
-| tx_dcd | 43 to 63 a corner, 958 for 20 mismatch samples |
-| rx_offset | 12 to 18 a corner, 443 to 582 for 30 mismatch samples |
-| driver_dc | about 2, 29 to 43 for 30 mismatch samples |
-| driver_ac | about 2 |
-| channel | 3.4 |
-| demux_check | 154 to 205 |
+{{cpu}}
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the specification that is
-not built yet. In short: the lane rows, open at sf_cold only, the deskew line at ss_hot, the lane model, the logic and its OpenROAD flow, the 1 Gb/s mode, idle and resume, the
-txdrv layout and the four planted faults. The stretch row margin_1e12 needs the model.
+not built yet: the lane model, the logic and its OpenROAD flow, the 1 Gb/s mode, idle and resume,
+the txdrv layout and three of the four planted faults. The stretch row margin_1e12 needs the
+model. It also lists what the design misses against its own plan: the driver's tap holds 20 pF
+against the specification's "about 10 pF", because the common-mode loop's trim nodes have their
+poles near 1.5 GHz; the loop's Gm and phase miss the plan's budget; txdrv (about 6.8 mW) and
+clkrx (2.19 mW) are over their power budgets; and CI and the lane take longer than their aims.
 
 ## Documents
 
