@@ -17,7 +17,7 @@ Port       Direction  Level and timing as built
 ``vref``   in         0.6 V, one PMOS gate of 120 um by 0.5 um, no DC current
 ``padp``   out        0.6 V common mode, 150 mV differential peak into the lane load
 ``padn``   out        As ``padp``
-``vdd``    supply     1.2 V plus or minus 5 %, 5.29 mA static at tt
+``vdd``    supply     1.2 V plus or minus 5 %, 5.68 mA static at tt
 ``vss``    supply     Ground
 =========  =========  =============================================================
 
@@ -31,7 +31,7 @@ The switches are minimum length. The PMOS pair is 80 um and the NMOS pair 60 um,
 Predriver
 ---------
 
-A CML pair of 8 um NMOS devices steers 0.45 mA between two 820 ohm loads under a common 130 ohm resistor. The load nodes drive the NMOS switch gates. A 3 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.4 pF cap_cmim across it passes the edges. The sinks under the level shift have their own long diode, because they must stay saturated at 0.15 V when the PMOS gate is low at 1.14 V.
+A CML pair of 8 um NMOS devices steers 0.9 mA between two 410 ohm loads under a common 130 ohm resistor. The load nodes drive the NMOS switch gates. The loads are low on purpose: with 820 ohm and 0.45 mA the edges at these nodes were so slow that a 1 % error in one load resistor moved the DCD at the pads by 5.6 ps, and ``dcd_mismatch`` missed its row (see What is not met). A 3 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.4 pF cap_cmim across it passes the edges. The sinks under the level shift have their own long diode, because they must stay saturated at 0.15 V when the PMOS gate is low at 1.14 V.
 
 Common-mode feedback
 --------------------
@@ -111,7 +111,7 @@ To run one of them:
 Results
 -------
 
-All figures are from the schematic with estimated junction areas and no wire loads. The locked corners were run with ``signoff sim signoff/phy.toml BENCH --corner C --samples 0`` and the crossed corners with ``signoff sim signoff/crossed.toml BENCH --corner C``. Scc11 is the worst value from 10 MHz to 1 GHz, Gm is ``cmfb_gm_ms`` and the phase is that of the loop Gm at 1 GHz.
+The table below was run before the predriver was made twice as fast and before the estimated wire loads (8 fF on each switch gate, 15 fF on each pad strap, 10 fF on the tap) were added. The runs after those changes are given under it. The locked corners were run with ``signoff sim signoff/phy.toml BENCH --corner C --samples 0`` and the crossed corners with ``signoff sim signoff/crossed.toml BENCH --corner C``. Scc11 is the worst value from 10 MHz to 1 GHz, Gm is ``cmfb_gm_ms`` and the phase is that of the loop Gm at 1 GHz.
 
 =================  ========================  ========  =========  =========  ========  ===========  =======  ========
 Corner             Process, vdd, temp, R/C   VOD       VCM error  Scc11      Gm        Phase 1 GHz  Supply   DCD
@@ -145,7 +145,9 @@ Under mismatch at tt (``signoff sim signoff/phy.toml driver_dc --corner tt --sam
 
 The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 285 mV (ff_hot_low) of tail Vds at gm/Id 11.0 to 19.8. The reference pair keeps 163 mV (ss_cold_rbcs_cwcs) to 474 mV (ff_hot_high) of tail Vsd at gm/Id 22.2 to 35.9, and each of its devices keeps at least 176 mV of Vsd (sf_hot_low).
 
-The static power at tt is 6.35 mW (5.29 mA at 1.2 V) against 6.5 mW in the plan.
+With the final predriver and the wire loads, the same sweeps gave a worst Scc11 of -11.74 dB (ss_cold_rwcs_cbcs) and -12.86 dB at ss_hot, VOD from 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high) and a VCM error of at most 14.2 mV (ff_hot_high). ``tx_dcd`` at tt gave 0.76 ps without mismatch and 1.03 to 18.12 ps over 20 samples, and ``driver_dc`` over 30 samples gave VOD from 138.8 to 156.0 mV and a VCM error of at most 9.9 mV. The sign-off run (README, Results) holds the figures of record.
+
+The static power at tt is 6.82 mW (5.68 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA.
 
 Power-up
 --------
@@ -162,9 +164,9 @@ What is not met
 
 Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 26.8 to 52.8 mS instead of 30 to 50 mS, low at the slow corners and high at ff_cold. The loop lags 59 to 134 degrees at 1 GHz instead of at most 35, because the trim nodes carry the trim gates and the drains of the wide input and fold devices and reach their poles near 1.5 GHz. The 20 pF tap makes up for both, at the cost of 13,300 um2 of cap_cmim, twice the 10 pF of the plan.
 
-VOD sits at the edge of its 10 % margin at both ends (121.2 and 171.1 mV against 121 and 171 mV). The spread comes from the trims' DC current, see Swing.
+VOD leaves 8 % of margin at the low end (118.8 mV at ss_cold_rbcs_cwcs) and 10 % at the high end (170.2 mV at ff_hot_high). The spread comes from the trims' DC current, see Swing.
 
-The dcd_mismatch row is met with 4 % of margin instead of 10 %. Nominal DCD is below 2.2 ps at every corner, but under mismatch the driver adds up to 18 ps of its own to the serialiser's DCD (signed figures of ten samples at tt). Making the predriver's load and level-shift resistors and the level-shift sinks four times larger in area did not reduce that share (largest 17 ps in the same ten samples), and neither did an input pair of four times the area. The devices that set it were not isolated.
+Under mismatch the driver added up to 18 ps of its own to the serialiser's DCD, and with the 820 ohm predriver ``dcd_mismatch`` gave 23.98 ps and then 34.8 ps over 20 samples at tt. Making the predriver's resistors and sinks four times larger in area, or the input pair four times larger, did not reduce that share. Runs of the nominal deck with one device changed at a time found the cause: 1 % more resistance in one load resistor moved the signed DCD by 5.6 ps, 1 % in one level-shift resistor by 3.3 ps, and 2 nm more length on one input device by 0.5 ps. Twice the current into half the load gives the same swing at twice the edge rate, and the 20-sample run then gave 18.12 ps, 28 % inside the row, at 0.47 mW more than the plan's power.
 
 Requirements on neighbours
 --------------------------
