@@ -166,7 +166,7 @@ Two targets of the plan are still missed although every row passes. The loop Gm 
 
 VOD leaves 8 % of margin at the low end (118.8 mV at ss_cold_rbcs_cwcs) and 10 % at the high end (170.2 mV at ff_hot_high). The spread comes from the trims' DC current, see Swing.
 
-Under mismatch the driver added up to 18 ps of its own to the serialiser's DCD, and with the 820 ohm predriver ``dcd_mismatch`` gave 23.98 ps and then 34.8 ps over 20 samples at tt. Making the predriver's resistors and sinks four times larger in area, or the input pair four times larger, did not reduce that share. Runs of the nominal deck with one device changed at a time found the cause: 1 % more resistance in one load resistor moved the signed DCD by 5.6 ps, 1 % in one level-shift resistor by 3.3 ps, and 2 nm more length on one input device by 0.5 ps. Twice the current into half the load gives the same swing at twice the edge rate, and the 20-sample run then gave 18.12 ps, 28 % inside the row, at 0.47 mW more than the plan's power.
+Under mismatch the driver added up to 18 ps of its own to the serialiser's DCD, and with the 820 ohm predriver ``dcd_mismatch`` gave 23.98 ps and then 34.8 ps over 20 samples at tt. Making the predriver's resistors and sinks four times larger in area, or the input pair four times larger, did not reduce that share. Runs of the nominal deck with one device changed at a time found the cause: 1 % more resistance in one load resistor moved the signed DCD by 5.6 ps, 1 % in one level-shift resistor by 3.3 ps, and 2 nm more length on one input device by 0.5 ps. Twice the current into half the load gives the same swing at twice the edge rate, and the 20-sample run then gave 18.12 ps, 28 % inside the row, for 0.47 mW more power.
 
 Requirements on neighbours
 --------------------------
