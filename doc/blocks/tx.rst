@@ -91,7 +91,7 @@ txclk_power_mw                              tt          0.110 mW     0.6 mW
 ser8_power_mw                               tt          0.142 mW     1.0 mW
 ==========================================  ==========  ===========  ===========  ========
 
-The tt run without mismatch was repeated with the retiming keepers in place (1.72 ps against 1.71 ps before, ser8 power unchanged). The other corner runs and the 20 mismatch samples come from ser8 before the keepers. The mismatch samples vary the two sg13g2_buf_4 clock buffers of the bench and txdrv as well as txclk and ser8. The nominal DCD is below 2 ps at every corner, so the spread comes from mismatch. The worst of the 20 samples leaves 3.8 ps of margin, and a larger sample count may well exceed the row.
+The tt run without mismatch was repeated with the retiming keepers in place (1.72 ps against 1.71 ps before, ser8 power unchanged). The other corner runs and the 20 mismatch samples come from ser8 before the keepers. The mismatch samples vary the two sg13g2_buf_4 clock buffers of the bench and txdrv as well as txclk and ser8. The nominal DCD is below 2 ps at every corner, so the spread comes from mismatch. The worst of the 20 samples left 3.8 ps of margin with the first driver. The spread is the predriver's (see the table below and the txdrv block document), and with the faster predriver the 20 samples give 18.12 ps at most.
 
 Crossings
 ~~~~~~~~~
@@ -123,7 +123,7 @@ ss_hot_rwcs_cbcs     1.75 ps    0.097 mW     0.125 mW    87 s
 ss_hot_rbcs_cwcs     1.01 ps    0.097 mW     0.125 mW    95 s
 ===================  =========  ===========  ==========  ======
 
-Before the keepers the deck found no operating point at ss_cold, so that crossing has its own row (``dcd_crossed`` in ``signoff/crossed/receiver.toml``). Every other crossing leaves more than 10 % of margin to the 25 ps row. The largest figure is 7.41 ps at sf_hot_high, where the committed driver is known to lose its common mode and most of its swing, so it should be read again once txdrv is redesigned.
+Before the keepers the deck found no operating point at ss_cold, so that crossing has its own row (``dcd_crossed`` in ``signoff/crossed/receiver.toml``). Every other crossing leaves more than 10 % of margin to the 25 ps row. The largest figure is 7.41 ps at sf_hot_high, measured with the first driver, which lost its common mode and most of its swing there. With the redesigned driver the crossed sign-off run judges only ss_cold (``dcd_crossed``), and the driver's own DCD at the other crossings is given in the txdrv block document.
 
 Sources of the DCD spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~
