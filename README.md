@@ -195,7 +195,10 @@ figures at every corner and crossing.
 
 ### CPU time
 
-The lane bench's CPU seconds come from the CI of this release on 8 busy cores. The deskew figures
+The whole `.ci/run` of this release took 4624 s of wall time on 8 cores (crossed configuration
+474 s, phy rows 4129 s), against the aim of about 30 minutes. It ended SIGNOFF PASS for
+`signoff/crossed.toml` and SIGNOFF OPEN for `signoff/phy.toml`, with 18 of 28 rows met, the other
+10 on the open list, and the planted fault caught. The lane bench's CPU seconds come from that run. The deskew figures
 come from its runs at the five corners with the final cells.
 
 | Bench | CPU seconds for one run |
