@@ -32,9 +32,6 @@ PATH_SETTLE = 0.3e-9
 FINE_MARGIN = 1.2e-9
 FORWARDED_START = 10e-9
 
-# Coarse code windows by process
-# A window holds the settling of the code, the longest delay up to code 112 and one period.
-
 
 class SamplingError(spice.SpiceError):
     pass
