@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rawhide.clockpath import BALANCE_FIGURES, ClockPathError, measure_clock_path  # noqa: E402
+from rawhide.modelparams import ParamsError, rule_error  # noqa: E402
 from rawhide.spice import SpiceError, corner_from_env  # noqa: E402
 
 FIGURES = ("step_ps", "range_ps", "residual_ps", "delay_min_ps", "delay_max_ps", "step_min_ps",
@@ -25,6 +26,17 @@ def main():
     # Print the figures
     for name in FIGURES:
         print(f"{name} = {result[name]:.3f}")
+
+    # Compare the model's code rule with every measured code
+    # The rule takes code 0 plus the weight of each set bit, weighed at codes 0 and 2**k.
+    try:
+        errors = {chain: rule_error(result["codes"], result[f"delay_{chain}_ps"]) for chain in ("e", "o")}
+    except ParamsError as exc:
+        print(f"deskew: {exc}", file=sys.stderr)
+        return 1
+    for chain, (error, code) in errors.items():
+        print(f"deskew: rule error of the {'even' if chain == 'e' else 'odd'} chain {error:.2f} ps at code {code}")
+    print(f"rule_error_ps = {max(error for error, _ in errors.values()):.3f}")
     print(f"deskew: balance run took {result['cpu_balance_s']:.1f} CPU seconds")
     print(f"deskew: clock path run took {result['cpu_transient_s']:.1f} CPU seconds")
 

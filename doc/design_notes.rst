@@ -425,3 +425,136 @@ Lane CPU time
    reach the kit's MOS models. The 16 neighbour loads in the lane stay as copies (the deskew
    bench passes ``m`` to the kit's devices themselves, which does work). The plan's fine run
    through the forwarded clock's transmitter made the whole bench about 620 CPU seconds longer.
+
+Logic
+-----
+
+Runs named here are Icarus or Verilator runs of the two-die testbench (``tb/bond_tb.sv``) on
+``model/params/tt.txt`` or on the synthetic params of ``tests/cases/``, seed 1, unless a scratch
+testbench with simple replaying lanes is named.
+
+Every lane failed its sweep
+   The first runs of the two-die testbench ended every training case with ``error_code`` 0x34
+   (too many dead lanes), every lane reading code 0 and a window of 0 to 0. The testbench's clock
+   generator toggled clk125 on every other rising edge of clk250, so the word clock ran at
+   62.5 MHz, the gearbox repeated bytes and the line no longer carried a PRBS. clk125 now toggles
+   on every rising edge of clk250.
+
+Sweep windows one code off
+   The scan collected each code's words a fixed delay after the code changed. The change reaches
+   the checker 7 or 8 word clocks later depending on the lane's FIFO phase, so windows came out
+   one code off in the scratch testbench. Collection starts 6 word clocks after the change
+   (register SCAN) and each slot begins with guard words that cover the spread.
+
+Windows joined across a bit boundary
+   On the synthetic params lane 10 read a window of 0 to 85 codes, about two UI, and was repaired
+   although healthy. A sample fails only within about 5 ps of a data crossing there, less than a
+   code step, so no code failed at the boundary between two bits and the self-synchronising
+   checker saw both bits' codes as one window. The bit that is dropped or repeated as the sample
+   crosses the boundary shows only in the words right after the code change, which were guard
+   words. Errors in the guard between two passing codes now split the window. The model's tt
+   params fail two codes at each boundary (a sweep at skew -20 ps failed codes 44, 45, 89 and 90
+   only), so the split is what keeps the window inside one bit where no code fails.
+
+Half-speed resume fell back to a full sweep
+   At half speed the marker (four ones and four zeros after the repetition is taken out) also
+   occurs in PRBS7 about every 16 words. Such a false marker next to a code change was taken out
+   of the checked stream and broke the check of the following probes. A marker is now taken out
+   only when the word without it checks clean.
+
+Resume aligned two bits off
+   In the full-rate resume cases on the lane model die B never found the end marker after
+   PATTERN_END and timed out in DATA_START (``STATUS`` 0x162f), and every lane's slip came out
+   two bits above its trained slip. The alignment took each lane's marker at a probe code of the
+   search. The demultiplexer's divider drops an edge when a step down in delay would leave a
+   1 GHz cycle shorter than 500 ps, which moves the word boundary by two bits, and the search
+   steps back from its last upper probe to the kept code by 462 to 500 ps in the cold table at
+   tt. The slips found during the search therefore did not hold at the final codes. This was
+   inferred from the slips and the table, not traced in the model. The alignment now stays off
+   during the search, and after PATTERN_END die B waits for the final codes to reach the
+   checkers and aligns from the marker frames that die A still sends. The scratch testbench
+   with simple lanes had no divider and never showed it.
+
+Half-speed resume found no lower edge
+   At half speed the eye reaches below code 0 on 11 lanes at tt, so their windows start at
+   code 0. After a drift every lower probe passed, or lay below code 0 and counted as a failure,
+   and the search fell back to a full sweep (2975 word clocks). Lower probes are now held at
+   code 0, and a run of passing probes that reaches code 0 puts the lower edge there.
+
+Half-speed alignment after resume never completed
+   At half speed the alignment waits for the same slip in two marker frames, to keep out a
+   PRBS7 word that looks like the marker. After a resume the frames stop when die A takes
+   PATTERN_END, and ALIGN timed out (``STATUS`` 0x152f). After a resume the first checked marker
+   counts, because a marker is only taken when the stream checks clean without it. No case aims
+   a false marker right after a resume.
+
+Lane model
+----------
+
+Package calls in Icarus
+   ``lane_params::load(path);`` as a statement and an assignment to a package variable are syntax
+   errors in Icarus 13, and a string in a case expression compared wrongly. ``load`` and
+   ``set_temperature`` return an int, and names are matched with ``==`` in a loop.
+
+Model too slow in Icarus
+   The first model superposed the steps for every sample and drew Box-Muller Gaussians: 112 CPU
+   seconds for 17 lanes over 128 codes of 24 words. The pad voltage is now tabulated once at load
+   for every pattern of the bits that still move (one lookup and an interpolation per sample) and
+   the Gaussians come from a table, 20 CPU seconds in Icarus and 0.2 s in Verilator.
+
+rck250 lost after an idle
+   The first capture after an idle with every enable low took the whole gap as the word period,
+   so rck250 would have stayed low for the length of the idle. Only captures within 1.5 periods
+   of the previous one set the period now, and a test runs an idle with every enable low.
+
+Unequal step swings
+   The first step run let the rising and the falling step end 0.73 mV apart. Over a PRBS7 that
+   drifted the level by about 23 mV a period, spread the superposed crossings over 137 ps and gave
+   a margin of 0.23 UI at tt. The step run now holds each level for 8 ns, keeps 6.3 ns of each
+   step, bends the last nanosecond to the mean swing so that both end equal, and fails if they
+   end more than 1 mV apart. The budget builds its waveform by the model's own rule (settled
+   level of the oldest bit plus the moving steps).
+
+Temperature of a block run
+   signoff's header ends in its own ``.temp``. A second ``.temp`` after the header's include wins,
+   while ``.options temp=`` does not override it (one NMOS at 0.6 V: 245.7 uA at 27 C,
+   251.2 uA with ``.temp 110`` after the header, 245.7 uA with ``.options temp=110``). Each block
+   run at -20 C or 110 C includes a small header of its own, and the model bench fails if the
+   clock path's delay at code 0 does not grow from cold to hot.
+
+Clock path runs with far-apart codes
+   The clock path run pairs output edges with pad edges in order and takes a jump of more than
+   half a period between adjacent codes for a lost edge. Code 64 to 127 jumped 696 ps at tt, and
+   64 to 96 jumped 526 ps at ss, -20 C, both true delays. The codes are now 16 or fewer apart
+   above code 32 (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127).
+
+Forwarded clock against the bench source
+   The clock path runs use a bench source, which differs from the forwarded clock's own pad
+   waveform. A deck with a loaded clkrx on the forwarded clock's own ser8, txdrv and channel
+   against one on the bench source gave 46.2 ps at tt, and a second deck gave the
+   demultiplexer's load on the line's last stage, 4.1 ps. Their sum, 50.3 ps, puts code 68 at
+   2767.0 ps (even) and 2767.8 ps (odd), against 2766.9 and 2767.0 ps in the lane bench's fine
+   run at tt. A deck with both whole paths spent more than six CPU minutes in its operating
+   point and was dropped.
+
+Sampling instants
+   A scan of data edges against slicer clocks with the clock path run's edges (55 ps, 20 to
+   80 %) gave instants 3 to 4 ps above the lane bench's bisection, whose slicer clocks came
+   through the line with the demultiplexer on them (68 ps). With the lane's own clock edges
+   from the second offset deck the scan is within 2.1 ps of the lane bench's sample delay at tt.
+
+Noise read as a square
+   ngspice's ``onoise_total`` is the integrated rms voltage, not its square. Read as a square it
+   gave 13.8 mV at the receiver pad. Integrating the spectrum squared gives 0.918 mV at the
+   preamp output, which equals ``onoise_total``, and 0.42 mV at the pad.
+
+Code rule
+   The model builds every code from the delay at code 0 plus the weight of each set bit, each
+   weight measured at code 2**k. Against the deskew bench's full sweep the rule is off by up to
+   40.6 ps at code 127 at tt, 68.5 ps at ss_hot and 31.3 ps at ff_cold, because a loaded stage
+   slows the edge into the next loaded stage and the loads do not add. The error grows with the
+   number of set bits (mean 2.6 ps for two bits and 13 ps for four at tt), and the rule puts a
+   false 38.6 ps step between codes 63 and 64 at tt, which the budget counts as quantisation.
+   A term for each pair of set bits would cut the worst error to 7 to 25 ps. It is not built,
+   and the rule's error is printed by the deskew bench (``rule_error_ps``) and by the model
+   bench at codes 48, 80, 96, 112 and 127.

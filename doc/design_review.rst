@@ -27,19 +27,24 @@ or a large rework; minor means a budget or a description was wrong.
      - The lane bench measures the clock path from the pad to each slicer clock pin at every
        code, and the slicer's sampling instant referred to the pad by bisection, then prints
        where each slicer samples against the measured eye centre.
-     - lane bench at every corner, figures ``sampling_instant_ps``, ``planned_offset_e_ps``,
-       ``sample_offset_e_ps`` and ``sample_offset_o_ps``. In the first sign-off run the lane
-       sampled 33 ps (tt) and 53 ps (fs_hot) after the eye centre against a plan within 3 ps,
-       which is open (design notes). The model's prediction beside them is open until the model
-       exists.
+     - lane bench at every corner, figures ``sample_plan_error_e_ps`` and
+       ``sample_plan_error_o_ps`` (within 6.2 ps at every corner in the sign-off run). The model
+       bench measures the same parts at -20 C, the corner's temperature and 110 C (clock path
+       with its 16 neighbour loads at 13 codes, the forwarded clock against the bench source,
+       sampling instants of both slicers) and prints ``sample_delay_e_ps_68``; at tt the model's
+       sample delay at code 68 lies within 1.3 ps of the lane bench's. The lane does not yet run
+       with the code trained on the model (``signoff/pending``, ``lane_trained_code``).
    * - R2
      - major
      - The model had no pad waveform, so its eye width could not be compared with the transistor
        eye.
-     - The model will superpose measured step responses on a 1 ps grid and use the same eye
-       routine (``rawhide.measure.eye``) as the lane bench.
-     - Open. The eye routine is in place and tested (``tests/test_measure.py``); the model is
-       not built.
+     - The model superposes the measured rising and falling steps on a 1 ps grid
+       (``model/pad_wave_tb.sv``, ``rawhide/padwave.py``) and measures the waveform with the
+       same eye routine (``rawhide.measure.eye``) as the lane bench.
+     - ``tests/test_model.py`` (a lone edge returns the step, a 1010 pattern crosses one UI
+       apart, swapped steps are caught). The model's PRBS7 pad eye at tt is 0.992 UI against
+       the transistor lane's 0.975 UI, from hand runs. Row model_eye_width stays open until the
+       lane bench prints the comparison (``signoff/pending``).
    * - R3
      - major
      - Two slicers on opposite edges of one clock drift apart with the PMOS and NMOS edge skew.
@@ -52,14 +57,16 @@ or a large rework; minor means a budget or a description was wrong.
        to follow.
      - 7-bit line, range of one UI plus twice the drift, training keeps the window farthest from
        both ends, outward search on resume.
-     - deskew bench (``range_ps``); the lane bench keeps the code farthest from both ends. The
-       resume rows are open until the model and logic exist.
+     - deskew bench (``range_ps``); the logic bench's resume cases (full and half rate, drift
+       from -20 to 110 C and back over a 1 ms idle) and the model bench's rows resume_full and
+       resume_half at every corner, with the drift measured at that corner.
    * - R5
      - major
      - A repair map known only to the receiving die left the sending die on the dead lane.
      - Sideband message port with acknowledgement and time-out, one logic instance per die in
        the bench.
-     - Open, the logic is not built.
+     - logic bench (``benches/logic.py``), cases dead_lane, narrow_lane, two_bad_lanes,
+       lost_repair and spare_fails; rows logic_failures and logic_cases.
    * - R6
      - critical
      - At sf_cold a pair whose gates sit at the 0.6 V line common mode has no gain or no tail
@@ -110,13 +117,17 @@ or a large rework; minor means a budget or a description was wrong.
      - minor
      - The timing budget left out the forwarded clock's DCD and one edge of the offset.
      - Budget rewritten.
-     - Open, the margin row needs the model.
+     - ``rawhide/budget.py`` counts the offset on both edges of the eye, the forwarded clock's
+       DCD (25 ps, the specification's limit), the deskew quantisation, the chains' residual and
+       an assumed 30 ps of slicer aperture; stretch row margin_1e12 from the model bench at every
+       corner.
    * - R14
      - minor
      - Wake raised an enable that no block had.
      - Each block's own ``en`` is driven by the logic.
-     - Every cell has its own ``en`` port. The idle and resume cases are open until the logic
-       exists.
+     - Every cell has its own ``en`` port, and the logic drives ``txdrv_en``, ``fwd_en``,
+       ``rx_en`` and ``clkrx_en``. The logic bench's resume cases check that every enable is low
+       and every code unchanged through the idle.
    * - S1
      - major
      - Each lane finds its bit slip from one training word, which fixes its position only within
@@ -124,8 +135,9 @@ or a large rework; minor means a budget or a description was wrong.
      - After bit slip, one marker word is sent on all lanes together and each receive FIFO's
        read position is set so that the markers coincide. The logic bench compares whole
        16-lane words after training, repair and resume.
-     - Open, the logic is not built. Listed in ``signoff/pending`` as
-       ``word_alignment_across_lanes``.
+     - logic bench: every training and resume case compares whole 16-lane words (every lane the
+       same word in the same word clock), and case divider_phase starts the lanes' dividers out
+       of phase.
    * - S2
      - major
      - With a separate oscillator on each die the receive FIFO gains or loses a word every 80 us
@@ -133,7 +145,9 @@ or a large rework; minor means a budget or a description was wrong.
      - Both dies' 1 GHz clocks must come from one reference. The datasheet states it together
        with the phase wander that the FIFO absorbs, and the two-die bench runs with an arbitrary
        phase and that wander.
-     - Open, the logic is not built. Listed as ``common_clock_reference``.
+     - logic bench: die B's clocks run at a seeded phase to die A's with 250 ps of wander in every
+       case, and case fifo_wander runs the 4 ns that the logic's block document states, every word
+       of one wander period compared.
    * - S3
      - major
      - The resume budget had no time for sideband messages, and no message ended the training
@@ -141,7 +155,9 @@ or a large rework; minor means a budget or a description was wrong.
      - A maximum sideband latency is specified and counted in the resume rows. One wake message
        starts an agreed schedule on both dies, and an in-band marker precedes the first data
        word.
-     - Open, the logic and model are not built. Listed as ``sideband_latency_in_resume``.
+     - The logic's block document states a maximum one-way sideband latency of 16 word clocks.
+       The resume cases run with it in both directions and count from the wake message, and case
+       sideband_latency checks it after a repair.
 
 Review of the first lane
 ------------------------

@@ -121,6 +121,27 @@ cw_rck250 rck250 0 30f"""]
     return "\n".join(lines)
 
 
+
+def driven_receiver(points_p, points_n):
+    """rxfe, both slicers and the demultiplexer driven through the channel from PWL points."""
+    return f"""* data edges behind 50 ohm per side and the channel
+vsrc_p src_p 0 {clockpath.pwl(points_p)}
+vsrc_n src_n 0 {clockpath.pwl(points_n)}
+rsrc_p src_p txp 50
+rsrc_n src_n txn 50
+xpad_tx txp txn pads
+xchannel txp txn rxp rxn channel
+xpad_rx rxp rxn pads
+
+* receiver, slicers and demultiplexer as in the lane
+xrxfe rxp rxn en vref fe_p fe_n vdd_rxfe 0 rxfe
+xslicer_e fe_p fe_n clke qe qe_b vdd_slicer 0 slicer
+xslicer_o fe_p fe_n clko qo qo_b vdd_slicer 0 slicer
+xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
+
+.save v(rxp) v(rxn) v(clke) v(clko) v(qe) v(qe_b) v(qo) v(qo_b)"""
+
+
 def txclk_deck(corner, stop=24e-9, netlist_text=None):
     """txclk alone with the lane's sources, to find the word clock's edges."""
     vdd = corner.vdd

@@ -350,7 +350,7 @@ def test_transmit_origin_needs_edges():
 # Eye plot
 
 def test_plot_eye_writes_a_png(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401  (a missing package fails the test)
     bits = measure.prbs7(40)
     time = np.arange(0.0, 40 * UI, 1e-12)
     wave = np.interp(time, UI * np.arange(40) + UI / 2, np.where(bits == 1, 0.15, -0.15))

@@ -1,0 +1,260 @@
+Link logic
+==========
+
+``bond_logic`` is the synthesisable SystemVerilog of one die. It runs on the 125 MHz word clock
+(clk125) for 16 data lanes and the spare (lane 16). Each die holds a sending side and a receiving
+side, and each side is enabled by its own control bit. The receiving side leads: it trains the
+lanes, decides the repair and drives idle and resume. The sending side follows the sideband
+messages and answers each one with an acknowledgement. The sources are in ``logic/``, one module
+a file, and ``logic/files.f`` lists them in compile order.
+
+Data path
+---------
+
+On the sending side each logical lane has its own PRBS generator (PRBS7, PRBS15 or PRBS31,
+Fibonacci form, lane-dependent seed), and the spare has one more. A lane word is the PRBS, the
+marker word 0x00FF or user data. At half speed each word carries 8 new bits, each sent twice, so
+a 16-bit user word takes two word clocks: tx_user is taken on the first and its upper byte is
+held for the second. The repair mux then places the logical lane of a repaired lane on the spare,
+and a gearbox per lane sends bits 0 to 7 of the word on the clk250 edge between two clk125 edges
+and bits 8 to 15 on the next one.
+
+On the receiving side each lane captures des_d on the rising edge of its rck250, pairs two bytes
+into one 16-bit entry and writes it into a 16-entry FIFO with Gray pointers. The clk125 side
+starts reading once it sees two entries and then reads one entry every word clock. At half speed
+one of the two samples of each bit is kept (the sample choice), which leaves 8 bits a word. The
+last two words form a window from which the aligned word is taken at the lane's bit slip (0 to 15,
+0 to 7 at half speed). A self-synchronising PRBS checker and a marker detector at every slip
+work on the same window.
+
+Word alignment makes every used lane deliver the same word in the same word clock: each lane's
+slip is set from the marker, and the early lanes skip FIFO reads until their markers coincide with
+the latest lane's. The receive repair mux then returns the spare's word to the logical lane that
+it replaces, and rx_user_valid marks every word clock (every second one at half speed) that
+carries a whole 16-lane user word.
+
+Training
+--------
+
+You start training by setting CTRL.tx_enable on the sending die and CTRL.rx_enable on the
+receiving die. The receiving die then runs through the states below on its own. half_speed and
+prbs_select are taken from the receiving die's CTRL when training starts and passed on in
+PATTERN_START.
+
+=====  ============  ========================================================================
+State  Name          What happens
+=====  ============  ========================================================================
+0      off           Enables low. Leaves when rx_enable is set.
+1      wake          rx_en and clkrx_en rise, WAKE is sent. Waits for the ACK and for SETTLE
+                     word clocks after the WAKE.
+2      clock check   PATTERN_START without markers is sent. A lane whose rck250 does not move
+                     within 32 word clocks (seen through the FIFO's synchronised write pointer)
+                     counts as dead, and two such lanes end in link_error.
+3      sweep         All lanes step through the 128 codes together. Each code is held for the
+                     guard plus the checked words of the SWEEP register. A code passes when the
+                     checked words have no PRBS error and at least one transition. Errors in the
+                     guard between two passing codes mark a bit boundary (the sample moved to
+                     the next bit, which drops or repeats one bit), and a window ends there. Each
+                     lane keeps its passing window of at least 4 codes whose centre lies
+                     farthest from both ends of the range and takes the centre. At half speed
+                     both sample choices are checked at once and the better window decides the
+                     choice. One more slot at the chosen codes fills the ERRORS registers.
+4      repair        A lane with no window, no clock or errors at its chosen code is dead. One
+                     dead data lane goes to the spare. REPAIR_MAP is always sent (valid 0 when
+                     nothing is repaired). Two dead data lanes, or one and a dead spare, end in
+                     link_error.
+5      align         PATTERN_START with markers is sent. Each used lane takes its slip from the
+                     first marker around which the PRBS checks without error (at half speed the
+                     same slip must come again one frame, 8 words, later), and the early lanes
+                     skip reads until all markers coincide.
+6      data start    PATTERN_END is sent. The state ends on the word clock in which every used
+                     lane delivers the marker outside the frame position, and user data follow.
+7      active        link_up and rx_user_valid. Setting idle_request starts idle.
+8      idle          IDLE is sent. After its ACK rx_en and clkrx_en fall and STATUS.idle is set.
+                     The codes stay on ``code``. Clearing idle_request starts resume.
+9      resume        See below.
+15     failed        link_error is set and error_code holds the reason and the state.
+=====  ============  ========================================================================
+
+Writing CTRL.retrain or clearing rx_enable returns the receiving side to state 0 from any state,
+clears link_error and, with rx_enable set, starts a full training.
+
+The sending side follows these messages:
+
+====  =============  ===================================================================
+Type  Message        Sending side
+====  =============  ===================================================================
+1     WAKE           Raises fwd_en and txdrv_en and sends marker frames with the last
+                     PRBS and speed
+2     IDLE           Drops fwd_en and txdrv_en
+3     PATTERN_START  Payload [1:0] PRBS, [2] half speed, [3] marker frames. Restarts the
+                     PRBS from its seed
+4     PATTERN_END    Sends one marker word at the next frame position other than 0, then
+                     user data
+5     REPAIR_MAP     Payload [4:0] lane, [5] valid. Committed at the next frame marker
+6     ACK            Payload [3:0] the type acknowledged, sent for every message above
+====  =============  ===================================================================
+
+A marker frame is 8 words: the marker at frame position 0 and PRBS in the other seven. The PRBS
+generator holds during a marker, so the receiving side can take the marker out of the checked
+stream without a gap in the sequence. A marker pattern is taken out only when the plain reading
+of the two words that hold it breaks the PRBS and the word without it does not, because at half
+speed the pattern (4 ones, then 4 zeros) also occurs inside PRBS7.
+
+The leading side waits for the ACK of each message for SB_TIMEOUT word clocks after the sideband
+took it, resends it SB_RETRIES times, and then ends in link_error. The sideband's one-way latency
+must be 16 word clocks or less, which SB_TIMEOUT (64) covers with margin. SETTLE is counted from
+the WAKE message, so it must cover that latency as well as the lanes' own settling.
+
+Resume
+------
+
+On resume the receiving side raises its enables and sends WAKE. The sending side raises its enables
+and sends marker frames with the trained PRBS and speed, so no other message is needed before
+alignment. After SETTLE word clocks every lane searches for the edges of its drifted window,
+starting from the kept window. The probes are pipelined: each probe holds one code per lane for a
+slot of 5 word clocks at full rate (6 at half speed with PRBS7), and its result is taken from the
+checked words at the end of the slot, SCAN (6) word clocks later, which leaves a guard for the code
+change, the checker's history and a spread of two word clocks in the lanes' latency. Each slot
+checks one word at full rate and two at half speed.
+
+======  =======================================================  ==================
+Batch   Probes                                                   Slots
+======  =======================================================  ==================
+0       every 4 codes from 20 below to 24 above the kept upper    12
+        edge
+1       2 above the coarse upper edge (full rate), then every 4   6 (5 at half
+        codes from 8 above to 8 below the kept lower edge moved   speed)
+        by the upper edge's drift
+2       2 below the coarse lower edge (full rate only)            1
+======  =======================================================  ==================
+
+Each coarse search keeps the first run of passing probes in its own order, which ends at a failing
+probe or at a bit boundary, so that the new window lies within one bit. The search covers a drift
+of up to 20 codes and a change of the window's width of up to 8 codes. At half speed the windows
+are wide, so the coarse edges are kept. Lower probes that would lie below code 0 are held at code
+0. At half speed the eye can reach below the code range, so a run of passing lower probes that
+reaches code 0 puts the lower edge there. When every used lane has found both edges, the new
+centres are applied and PATTERN_END is sent at once. The word alignment starts again SCAN + 4 word
+clocks later, when the new codes have reached the checkers, and takes its slips and read skips from
+the marker frames that the sending side keeps up until PATTERN_END arrives. At half speed it takes
+each lane's first checked marker without waiting for a second one, because the frames end with
+PATTERN_END. Markers seen during the search are not used, for two reasons. A probe in the
+neighbouring bit delivers the marker one bit off. A step down of the delay by more than half a 1
+GHz cycle drops an edge of the demux divider, which moves the word boundary by two bits, and the
+return from the last upper probe to the kept code after batch 0 can be such a step. If any used
+lane fails, the logic falls back to a full training from the clock check, and RESUME[16] is set.
+The fallback does not set link_error.
+
+The table gives the word clocks of each step from the WAKE message to link_up, with the sideband
+at 16 word clocks each way, SETTLE at 64 and PRBS7. A batch lasts its slots, the 6 word clocks by
+which the results follow the codes, and one or two word clocks of hand-over. The step after the
+search covers PATTERN_END on the sideband, the wait for a frame position other than 0, and the
+latency of the lanes and of the receive FIFO.
+
+=====================================  ===========  ===========
+Step                                   Full rate    Half speed
+=====================================  ===========  ===========
+Settling (SETTLE and hand-over)        66           66
+Batch 0, 12 slots                      69           81
+Batch 1, 6 slots (5 at half speed)     39           39
+Batch 2, 1 slot                        14           0
+PATTERN_END to link_up                 33           33
+Total                                  221          219
+=====================================  ===========  ===========
+
+The table gives the steps as designed. The RESUME register gives the count of each resume, and
+the model bench measures it on the lane model against the specification's 256 word clocks. On
+the two-die testbench with the tt params every resume case counts 215 word clocks from the wake
+message to the first of 64 good words (logic bench, Verilator). At half speed the resume after a
+drift from 110 C to -20 C does not yet hold at the other four corners (``signoff/pending``).
+
+Registers
+---------
+
+The registers sit on APB at clk125. pready is always high, and pslverr is set for an address
+outside the map.
+
+===========  ==========  ==================================================================
+Address      Name        Bits
+===========  ==========  ==================================================================
+0x000        CTRL        [0] rx_enable, [1] tx_enable, [2] half_speed, [3] idle_request,
+                         [5:4] prbs_select (0 PRBS7, 1 PRBS15, 2 PRBS31), [8] retrain
+                         (write 1)
+0x004        STATUS      [3:0] state, [4] link_up, [5] link_error, [6] repaired, [7] idle,
+                         [15:8] error_code (read only)
+0x008        REPAIR      [4:0] physical lane on the spare, [5] valid (read only)
+0x00C        SETTLE      Word clocks from WAKE to the first check, reset value 64
+0x010        TIMEOUT     Word clocks allowed in each training state, reset value 8192
+0x014        SB_TIMEOUT  Word clocks to wait for an ACK, reset value 64
+0x018        SB_RETRIES  [3:0] resends before a missing ACK is an error, reset value 1
+0x01C        SWEEP       [7:0] checked words per code (reset 16), [15:8] guard words per
+                         code (reset 4, at least 2 for the bit boundary check)
+0x020        RESUME      [15:0] word clocks from the last resume's WAKE to link_up, [16] the
+                         last resume fell back to full training (read only)
+0x024        IRQ         [0] link came up, [1] link error; write 1 to clear. irq is their OR
+0x028        SCAN        [3:0] word clocks from a code change to the first word collected
+                         for it, reset value 6
+0x100 + 4*n  LANE        [6:0] code, [14:8] window low code, [22:16] window high code,
+                         [24] half-speed sample choice, [31:28] bit slip (read only)
+0x200 + 4*n  ERRORS      PRBS errors counted at the chosen code in the last training
+                         (read only)
+===========  ==========  ==================================================================
+
+error_code is {reason, state}, where the reason is one of these:
+
+======  ============================================================================
+Reason  Meaning
+======  ============================================================================
+1       The state ran for TIMEOUT word clocks
+2       No ACK after SB_RETRIES resends
+3       Two dead data lanes, or one and a dead spare
+4       No rck250 on two or more lanes
+5       A used lane's FIFO left its range while active
+======  ============================================================================
+
+Ports
+-----
+
+==============  =========  ===========================================================
+Port            Direction  Use
+==============  =========  ===========================================================
+clk125          in         Word clock
+clk250          in         Gearbox clock, rises with clk125 on every other edge
+rst_n           in         Asserted asynchronously, released inside in each clock
+APB             in, out    psel, penable, pwrite, paddr, pwdata in, the rest out
+ser_d[16:0]     out        To ser8 d0..d7, d0 first, launched on the rising edge of clk250
+txdrv_en[16:0]  out        High while the sending side drives
+fwd_en          out        Forwarded clock enable, same as txdrv_en
+rck250[16:0]    in         Each lane's demux clock
+des_d[16:0]     in         From the demux, changes on the falling edge of rck250
+rx_en[16:0]     out        rxfe and deskew line enables
+clkrx_en        out        Clock receiver enable
+code[16:0]      out        Deskew codes, kept through idle
+sb_tx_*         out/in     Sideband messages out, taken when valid and ready
+sb_rx_*         in         Sideband messages in, one-cycle pulse
+tx_user         in         16 logical lanes of 16 bits
+rx_user         out        16 logical lanes of 16 bits, valid with rx_user_valid
+link_up         out        Receiving side active, or sending side sending user data
+link_error      out        Sticky until retrain, rx_enable low or reset
+irq             out        OR of the IRQ register
+==============  =========  ===========================================================
+
+Clocking
+--------
+
+Both dies' clocks must come from one reference, because the receive FIFO only absorbs a phase
+difference, not a frequency difference. The FIFO starts reading two entries behind the write
+pointer as seen through the synchroniser and leaves its range when the seen level reaches 0 or
+exceeds 13 entries. A slow wander of the receive clocks of up to 4 ns either way from their phase
+at training is absorbed. clk125 and clk250 must rise in the same simulation step, and clk125
+flops must not update before the clk250 flops sample in that step.
+
+Verification
+------------
+
+``tests/test_logic_lint.py`` runs Verilator lint with every warning enabled on the whole logic and
+a yosys synthesis through ``read_slang``, and fails on any message, error or latch. Two small
+inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail. The
+two-die testbench of the project exercises training, repair, the error cases and resume on the
+lane model.

@@ -1,0 +1,162 @@
+Lane model
+==========
+
+The lane model stands in for one data lane and its share of the clock path when the logic trains, idles and resumes. It is written in real-number SystemVerilog. ``model/lane_params.sv`` holds the package ``lane_params`` with the tables of the corner, and ``model/lane_model.sv`` holds the module ``lane_model``, one instance per physical lane, between die A's transmit boundary and die B's receive boundary. Every figure in it comes from the params file of the corner, which ``benches/model.py`` writes from block runs of the transistor cells. ``rawhide/padwave.py`` builds the model's pad waveform for the comparison with the transistor lane, and ``rawhide/budget.py`` turns the same file into a statistical eye and a timing margin.
+
+Sampling
+--------
+
+The forwarded clock leaves die A through the same kind of ser8 and txdrv as the data, so its crossings at the receiver pad coincide with the data's bit boundaries. Word *w* captured by ser8 at time *c(w)* puts its first bit boundary, and a rising crossing of the forwarded clock, at the pad at
+
+::
+
+   p(w) = c(w) + lane_latency_ps
+
+and the clock crosses again every 500 ps, rising at the start of each even bit. The data of a lane arrives ``SKEW_PS`` later than the clock. At temperature *T* and code *n* the two slicers sample at
+
+::
+
+   t_e = p_rise + clock_e(n, T) - instant_e(T)
+   t_o = p_fall + clock_o(n, T) - instant_o(T)
+
+where ``p_rise`` and ``p_fall`` are the forwarded clock's pad crossings and each table is interpolated linearly in temperature between the cold, corner and hot figures. Every clock edge carries its own seeded Gaussian jitter of ``jitter_rms_ps``.
+
+The pad voltage at a sample time *t* is the settled level of the bit before the steps that are still moving, plus the measured step of every transition since then:
+
+::
+
+   v(t) = level(b[k0 - 1]) + sum over k >= k0 with b[k] != b[k - 1] of step_b[k](t - t_k)
+
+where *t_k* is the crossing of bit *k*, ``step_1`` is ``step_rise_mv`` and ``step_0`` is ``step_fall_mv``. A step is 0 before its first point and holds its last value after its end. ``level(0)`` is ``level_low_mv`` and ``level(1)`` is ``level_low_mv`` plus the settled rising step. The decision is the sign of
+
+::
+
+   v(t) + offset + noise_rms_mv * g
+
+with ``offset_e_mv`` or ``offset_o_mv`` and a seeded unit Gaussian *g*.
+
+Because every bit crossing lies on the steps' 1 ps grid, *v* depends only on the last few bits and the phase after the newest step began. At load the package tabulates *v* for every pattern of those bits (as many as the steps need to settle within 0.01 mV, 10 at most) and every integer phase, and checks the table against direct superposition at 997 points of a PRBS7. A sample then costs one table lookup and a linear interpolation.
+
+Clock, words and codes
+----------------------
+
+The deskewed clock runs while ``clock_on`` and ``rx_on`` are both high, because ``rx_on`` also enables the lane's deskew line. ``rck250`` rises on every fourth even edge, at the divider's phase ``DIVIDER_PHASE`` counted in 1 GHz cycles from the word boundary of die A. Each edge of ``rck250`` comes 840 ps after the even slicer clock that steps the divider, which is half a cycle to the falling edge of ``clke`` plus the demux's 340 ps at tt. ``des_d`` changes on the falling edge of ``rck250`` and holds 4 even and 4 odd decisions in time order, ``d0`` first.
+
+The model works word by word. At each rising edge of ``rck250`` it reads ``code`` and ``lane_params::temperature_c`` and places the edges and samples of the next word, and at the next falling edge, when every one of them lies in the past, it makes the word's 8 decisions. A code change therefore acts one word later, and it lengthens or shortens one ``rck250`` period by the change in delay. A step down that would leave a 1 GHz cycle shorter than 500 ps drops that edge from the divider, so that period gains 1000 ps and the word boundary slips by two bits.
+
+Enables, settling and faults
+----------------------------
+
+========  ===========================================================================
+Input     Effect
+========  ===========================================================================
+tx_on     Words captured while it is low carry 0 (no drive)
+clock_on  ``rck250`` is held low while it is low
+rx_on     ``rck250`` is held low while it is low
+fault     0 none, 1 dead lane (the driver sends 0), 2 narrow eye
+========  ===========================================================================
+
+Until ``settle_ns`` after ``tx_on``, ``clock_on`` and ``rx_on`` are all high, ``des_d`` carries seeded random words. A narrow lane (fault 2) moves each sample early or late at random by half of the noiseless PRBS7 eye width less 1.5 mean code steps, which leaves 1 to 3 passing codes. While ``tx_on`` and ``clock_on`` are both low nothing is captured, so a long idle costs almost nothing.
+
+Assertions stop the simulation when the tables are used before ``load``, when ``code`` is unknown at a word, when a sample needs a bit that ser8 has not captured yet or one older than the 64 words kept, when an edge or a wait would lie in the past, and when the temperature leaves the range of the tables. The loader stops on a missing file, an unknown or repeated name, a wrong count, a missing or garbled number, a missing table, a step that does not rise or fall, and temperatures out of order.
+
+Use in a testbench
+------------------
+
+Compile ``model/files.f`` ahead of the logic. Icarus 13 needs ``-g2012``, Verilator 5 needs ``--timing``, and the two give the same words bit for bit. Icarus 13 does not accept a package-scoped call or assignment as a statement, so ``load`` and ``set_temperature`` return an int:
+
+::
+
+   int params_ok;
+   initial params_ok = lane_params::load(params_path);
+   ...
+   params_ok = lane_params::set_temperature(110.0);
+
+Alternatively, import the package and assign ``temperature_c`` directly.
+
+Parameters
+----------
+
+The params file is plain text, one table a line (``NAME COUNT V1 ... VCOUNT``), with comment lines that name the generator and the source of each figure. ``tests/cases/lane_params_synthetic.txt`` is a synthetic tt file for tests. The committed table of the logic bench is ``model/params/tt.txt``, written by ``python3 benches/model.py --write-params model/params/tt.txt`` under signoff.
+
+==================================  =====  ===================================================================
+Name                                Count  Block run in ``benches/model.py``
+==================================  =====  ===================================================================
+temperatures_c                      3      -20 C, the corner's own temperature and 110 C
+clock_e_ps_*, clock_o_ps_*          128    clkrx with 16 neighbour loads and the spine, both deskew chains, at
+                                           each temperature, plus the forwarded clock's own path at code 0
+instant_e_ps, instant_o_ps          3      data edge through the channel scanned against the slicer clocks,
+                                           rxfe, both slicers and the demux
+step_start_ps, step_rise_mv,        1, N   ser8, txdrv and channel into rxfe with both slicers as load, one
+step_fall_mv, level_low_mv          N, 1   rising and one falling step on a 1 ps grid
+offset_e_mv, offset_o_mv            1, 1   assumed from the rx_offset row under mismatch
+noise_rms_mv                        1      rxfe .noise with the slicer's noise assumed, in quadrature
+jitter_rms_ps                       1      clkrx output noise over its slew
+settle_ns                           1      wake runs of txdrv, rxfe, clkrx and the deskew line
+lane_latency_ps                     1      the step run, ser8's capture edge to the bit boundary at the pad
+==================================  =====  ===================================================================
+
+The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 64, 96 and 127. Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The deskew bench prints how far this rule lies from its own full sweep as ``rule_error_ps``.
+
+Pad waveform
+------------
+
+``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.0 mV high.
+
+Budget
+------
+
+``rawhide/budget.py`` builds the pad voltage of a repeated PRBS7 by the same rule as the model (the settled level of the oldest bit plus the steps that still move), samples every bit at every phase on a 1 ps grid and averages the error probability over the bits. A test checks it against the model's own pad waveform. Noise and offset act on the voltage, random jitter is convolved over phase, and the deterministic timing terms are placed half early and half late, the worse counting at each phase. The slicer offset is taken with either sign and the narrower eye counts, because training centres the sample in the slicer's own eye. The margin is the width of the bathtub at a BER of 1e-12. Run it as ``python3 -m rawhide.budget PARAMS --plot bathtub.png``, or from a bench as ``budget.margin_from_file(params, workdir)``.
+
+=============================  ===================================================================
+Term                           Source
+=============================  ===================================================================
+ISI                            PRBS7 over the measured steps
+Noise                          ``noise_rms_mv``
+Random jitter                  ``jitter_rms_ps``
+Offset                         the larger of 20 mV (the specification's rx_offset limit) and the
+                               params' offsets
+Deskew quantisation            half the largest code step of the corner tables
+Residual between the chains    largest difference of ``clock_o - instant_o`` and
+                               ``clock_e - instant_e`` over the codes
+Forwarded clock DCD            25 ps, the specification's dcd limit
+=============================  ===================================================================
+
+==========================  ===============  =========================
+Term                        Synthetic file   ``model/params/tt.txt``
+==========================  ===============  =========================
+Noise                       1 mV rms         0.65 mV rms
+Random jitter               2 ps rms         0.61 ps rms
+Offset, either sign         20 mV            20 mV
+Deskew quantisation         6.0 ps           19.3 ps
+Residual between chains     1.8 ps           6.3 ps
+Forwarded clock DCD         25 ps            25 ps
+Opening at 1e-12            426.0 ps         401.8 ps
+Margin                      0.852 UI         0.804 UI
+==========================  ===============  =========================
+
+Each margin is an estimate from these figures, not a measured error rate. In the tt table the largest code step (38.6 ps, code 63 to 64) comes from the rule for codes between the measured ones, so the quantisation term there is larger than the deskew bench's own steps would give.
+
+What the model leaves out
+-------------------------
+
+- Supply noise, crosstalk and mismatch between lanes, apart from each lane's skew.
+- The slicer's aperture and metastability, because each decision is taken at one instant.
+- Data-dependent jitter of the clock path and any correlation of jitter between edges.
+- The forwarded clock's duty-cycle error, which the budget assumes and the model does not apply.
+- Any non-linearity of the pad waveform. Steps add linearly, and a transition starts from the
+  settled level of the bit before the moving steps.
+- The tails of steps that need more than 10 bits to settle within 0.01 mV, which the loader cuts
+  and reports.
+- Gaussian tails beyond about 3.5 sigma, because noise and jitter are drawn from a table of 4096
+  values. A model run proves no low error rate.
+
+Tests
+-----
+
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, both faults, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, and missing or garbled files.
+
+Speed
+-----
+
+On this machine a 17-lane run of 128 codes with 24 words each (about 3200 words a lane) costs the model about 20 CPU seconds in Icarus 13 and 0.3 s in Verilator 5, whose compile of that testbench takes about 50 s. A 1 ms idle with every enable low costs the model under 1 CPU second in Icarus. The testbench's own clocks and pattern generators cost more than that during an idle.

@@ -1,0 +1,2 @@
+model/lane_params.sv
+model/lane_model.sv

@@ -1,0 +1,231 @@
+"""Logic testbench runs"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TB_FILES = ["tb/die_clocks.sv", "tb/apb_master.sv", "tb/sideband_channel.sv", "tb/bond_tb.sv"]
+FILE_LISTS = ["model/files.f", "logic/files.f"]
+SIMULATORS = ("icarus", "verilator")
+
+LAST_LINE = re.compile(r"^case (\S+): (PASS|FAIL)(?: (.*))?$")
+CHECK_LINE = re.compile(r"^check (\S+): (ok|FAIL), ?(.*)$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) *=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ASSERTION_LINE = re.compile(r"^(ERROR|FATAL):|^\[\d+\] %Error|^%Error")
+
+# Lines that the simulators add after the bench's own last line
+SIMULATOR_NOTICE = re.compile(r"^- \S+:\d+: Verilog \$finish$|^- S i m u l a t i o n|^- Verilator:")
+
+
+class LogicSimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Build:
+    simulator: str
+    executable: Path
+    workdir: Path
+    cpu: float
+
+
+@dataclass
+class CaseResult:
+    name: str
+    passed: bool
+    reason: str
+    checks: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+    cpu: float = 0.0
+    log: Path = None
+
+
+def read_file_list(path, root=ROOT):
+    """Source files of a files.f, in order, relative to the project's root or to the list."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicSimError(f"missing file list {path}")
+    files = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("//")[0].split("#")[0].strip()
+        if not line:
+            continue
+        if line.startswith(("+", "-")):
+            raise LogicSimError(f"{path}:{number}: option {line!r} is not supported, list files only")
+        for candidate in (Path(root) / line, path.parent / line):
+            if candidate.is_file():
+                files.append(candidate.resolve())
+                break
+        else:
+            raise LogicSimError(f"{path}:{number}: missing source {line}")
+    if not files:
+        raise LogicSimError(f"{path} lists no sources")
+    return files
+
+
+def bench_sources(root=ROOT):
+    """The model's and the logic's sources in their own order, then the testbench."""
+    files = []
+    for name in FILE_LISTS:
+        files += read_file_list(Path(root) / name, root)
+    for name in TB_FILES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise LogicSimError(f"missing testbench file {path}")
+        files.append(path)
+    return files
+
+
+def run_tool(command, workdir, log):
+    """Run one tool to completion and return its exit code and CPU seconds."""
+    with open(log, "w") as out:
+        try:
+            process = subprocess.Popen(command, cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+        except FileNotFoundError as exc:
+            raise LogicSimError(f"{command[0]} is not on PATH") from exc
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def tail(path, lines=15):
+    text = Path(path).read_text(errors="replace").splitlines()
+    return "\n".join(text[-lines:])
+
+
+def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None):
+    """Compile the testbench into workdir. Raises LogicSimError on any compile error."""
+    if simulator not in SIMULATORS:
+        raise LogicSimError(f"unknown simulator {simulator!r}, use one of {', '.join(SIMULATORS)}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = [str(Path(s).resolve()) for s in (sources if sources is not None else bench_sources())]
+    parameters = parameters or {}
+    log = workdir / "compile.log"
+
+    # Build the simulator's command
+    # An executable left by an earlier compile is removed first, so that it is never run.
+    if simulator == "icarus":
+        executable = workdir / "bench.vvp"
+        executable.unlink(missing_ok=True)
+        command = ["iverilog", "-g2012", "-o", str(executable), "-s", top]
+        command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    else:
+        objects = workdir / "obj"
+        if objects.exists():
+            shutil.rmtree(objects)
+        executable = objects / f"V{top}"
+        command = ["verilator", "--binary", "--timing", "--top-module", top, "-Mdir", str(objects),
+                   "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+        command += [f"-G{name}={value}" for name, value in parameters.items()]
+    command += sources
+
+    code, cpu = run_tool(command, workdir, log)
+    if code != 0 or not executable.is_file():
+        raise LogicSimError(f"{simulator} compile failed (exit {code}), see {log}:\n{tail(log)}")
+    return Build(simulator, executable, workdir, cpu)
+
+
+def run_case(build, case, params_path=None, workdir=None, plusargs=None):
+    """Run one case of a compiled bench and return its parsed result.
+
+    Raises LogicSimError when the simulation crashes or its log cannot be read.
+    """
+    workdir = Path(workdir or build.workdir / case).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"{case}.log"
+    arguments = [f"+case={case}"]
+    if params_path is not None:
+        params_path = Path(params_path).resolve()
+        if not params_path.is_file():
+            raise LogicSimError(f"missing params file {params_path}")
+        arguments.append(f"+params={params_path}")
+
+    if build.simulator == "icarus":
+        command = ["vvp", "-n", str(build.executable)]
+    else:
+        command = [str(build.executable), "+verilator+quiet", "+verilator+error+limit+100000"]
+    command += arguments + list(plusargs or [])
+
+    code, cpu = run_tool(command, workdir, log)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise LogicSimError(f"case {case}: {build.simulator} exited {code}, see {log}:\n{tail(log)}")
+    result = parse_log(text, case)
+    result.cpu = cpu
+    result.log = log
+    return result
+
+
+def parse_figure(name, value, where):
+    value = value.strip()
+    if not NUMBER.match(value):
+        raise LogicSimError(f"{where}: figure {name} has no number: {value!r}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise LogicSimError(f"{where}: figure {name} is not finite: {value!r}")
+    return number
+
+
+def parse_log(text, case, where=None):
+    """Read a case's log: checks, figures, assertion messages and the last line."""
+    where = where or f"case {case}"
+    lines = [line.rstrip() for line in text.splitlines()]
+    lines = [line for line in lines if line.strip() and not SIMULATOR_NOTICE.match(line)]
+    if not lines:
+        raise LogicSimError(f"{where}: empty log")
+
+    # The last line names the case and its verdict
+    last = LAST_LINE.match(lines[-1])
+    if not last:
+        raise LogicSimError(f"{where}: missing last line 'case {case}: PASS|FAIL', got {lines[-1]!r}")
+    if last.group(1) != case:
+        raise LogicSimError(f"{where}: last line names case {last.group(1)}, not {case}")
+
+    checks = []
+    figures = {}
+    assertions = []
+    for line in lines[:-1]:
+        if LAST_LINE.match(line):
+            raise LogicSimError(f"{where}: verdict before the end: {line!r}")
+        check = CHECK_LINE.match(line)
+        if check:
+            checks.append((check.group(1), check.group(2) == "ok", check.group(3)))
+            continue
+        if line.startswith("check "):
+            raise LogicSimError(f"{where}: unparsed check line {line!r}")
+        figure = FIGURE_LINE.match(line)
+        if figure:
+            name = figure.group(1)
+            if name in figures:
+                raise LogicSimError(f"{where}: figure {name} printed twice")
+            figures[name] = parse_figure(name, figure.group(2), where)
+            continue
+        if ASSERTION_LINE.match(line):
+            assertions.append(line.strip())
+
+    # Any failed check or assertion fails the case, whatever the last line says
+    failed = [name for name, ok, _ in checks if not ok]
+    passed = last.group(2) == "PASS" and not failed and not assertions
+    if passed:
+        reason = ""
+    elif last.group(2) == "FAIL":
+        reason = last.group(3) or "failed"
+    elif failed:
+        reason = f"check {failed[0]} failed under a PASS line"
+    else:
+        reason = f"assertion: {assertions[0]}"
+    if last.group(2) == "FAIL" and not failed and not assertions:
+        raise LogicSimError(f"{where}: FAIL line without a failed check")
+    return CaseResult(case, passed, reason, checks, figures)

@@ -1,0 +1,703 @@
+// Two-die logic testbench
+`timescale 1ps/1fs
+
+module bond_tb #(
+  parameter int SEED = 1
+);
+  import lane_params::*;
+
+  localparam int LANES = 17;
+  localparam int DATA_LANES = 16;
+  localparam int SPARE = 16;
+  localparam real WORD_PS = 8000.0;
+
+  // Register addresses
+  localparam logic [11:0] CTRL = 12'h000;
+  localparam logic [11:0] STATUS = 12'h004;
+  localparam logic [11:0] REPAIR = 12'h008;
+  localparam logic [11:0] SETTLE = 12'h00C;
+  localparam logic [11:0] TIMEOUT = 12'h010;
+  localparam logic [11:0] SB_TIMEOUT = 12'h014;
+
+  // Control bits
+  localparam logic [31:0] RX_ENABLE = 32'h001;
+  localparam logic [31:0] TX_ENABLE = 32'h002;
+  localparam logic [31:0] HALF_SPEED = 32'h004;
+  localparam logic [31:0] IDLE_REQUEST = 32'h008;
+
+  // Sideband message types
+  localparam logic [3:0] WAKE = 4'd1;
+  localparam logic [3:0] REPAIR_MAP = 4'd5;
+  localparam logic [3:0] ACK = 4'd6;
+
+  localparam real COLD_C = -20.0;
+  localparam real HOT_C = 110.0;
+  localparam real IDLE_PS = 1.0e9;
+  localparam int IDLE_STEPS = 1000;
+  localparam int RESUME_LIMIT = 256;
+  localparam int RESUME_RUN = 64;
+  localparam int COMPARE_WORDS = 256;
+  localparam int SEARCH_DEPTH = 1024;
+
+  // Phase wander of die B against die A
+  localparam real WANDER_PS = 250.0;
+  localparam real WANDER_PERIOD_PS = 1.0e8;
+  localparam real LARGE_WANDER_PS = 4000.0;
+  localparam real LARGE_WANDER_PERIOD_PS = 2.0e7;
+
+  // Seeded lane spread
+  function automatic int mix(input int seed, input int index);
+    int x;
+    x = seed * 1103515245 + index * 12345 + 1013904223;
+    x = x ^ (x >>> 13);
+    x = x * 1664525 + 1013904223;
+    return x ^ (x >>> 16);
+  endfunction
+
+  function automatic int spread(input int seed, input int index, input int span);
+    int r;
+    r = mix(seed, index) % span;
+    return r < 0 ? r + span : r;
+  endfunction
+
+  // Extreme lanes alternate the skew limits and step the divider phase, the spare last
+  function automatic int skew_of(input int lane, input bit extreme);
+    if (extreme) return lane % 2 == 0 ? 60 : -60;
+    return spread(SEED, lane, 121) - 60;
+  endfunction
+
+  function automatic int divider_phase_of(input int lane, input bit extreme);
+    if (extreme) return lane == SPARE ? 3 : lane % 4;
+    return spread(SEED + 7, lane, 4);
+  endfunction
+
+  // Known user pattern, different on every lane and in every word clock
+  function automatic logic [15:0] user_word(input int unsigned count, input int lane);
+    logic [31:0] x;
+    x = count * 32'h9E3779B1 + lane * 32'h7F4A7C15 + 32'h1234567;
+    x = x ^ (x >> 15);
+    x = x * 32'h2C1B3C6D;
+    x = x ^ (x >> 12);
+    return x[15:0];
+  endfunction
+
+  // Clocks, reset and faults
+  logic clk125_a, clk250_a, clk125_b, clk250_b;
+  logic rst_n_a;
+  logic rst_n_b;
+  logic clock_blocked = 1'b0;
+  logic [LANES-1:0][1:0] fault = '0;
+
+  die_clocks #(.PHASE_PS(0.0)) clocks_a (.clk125(clk125_a), .clk250(clk250_a));
+  localparam real PHASE_B_PS = 1.0 * spread(SEED + 3, 0, 8000);
+
+  die_clocks #(.PHASE_PS(PHASE_B_PS)) clocks_b (
+    .clk125(clk125_b), .clk250(clk250_b));
+
+  // Die A, transmitting
+  logic psel_a, penable_a, pwrite_a, pready_a, pslverr_a;
+  logic [11:0] paddr_a;
+  logic [31:0] pwdata_a, prdata_a;
+  logic [LANES-1:0][7:0] ser_d_a, des_d_a;
+  logic [LANES-1:0] txdrv_en_a, rck250_a, rx_en_a;
+  logic [LANES-1:0][6:0] code_a;
+  logic fwd_en_a, clkrx_en_a;
+  logic sb_tx_valid_a, sb_tx_ready_a, sb_rx_valid_a;
+  logic [15:0] sb_tx_data_a, sb_rx_data_a;
+  logic [15:0][15:0] tx_user_a, rx_user_a;
+  logic rx_user_valid_a, link_up_a, link_error_a, irq_a;
+
+  assign rck250_a = '0;
+  assign des_d_a = '0;
+
+  apb_master apb_a (
+    .clk(clk125_a), .psel(psel_a), .penable(penable_a), .pwrite(pwrite_a), .paddr(paddr_a),
+    .pwdata(pwdata_a), .prdata(prdata_a), .pready(pready_a), .pslverr(pslverr_a));
+
+  bond_logic #(.LANES(LANES)) die_a (
+    .clk125(clk125_a), .clk250(clk250_a), .rst_n(rst_n_a),
+    .psel(psel_a), .penable(penable_a), .pwrite(pwrite_a), .paddr(paddr_a), .pwdata(pwdata_a),
+    .prdata(prdata_a), .pready(pready_a), .pslverr(pslverr_a),
+    .ser_d(ser_d_a), .txdrv_en(txdrv_en_a), .fwd_en(fwd_en_a),
+    .rck250(rck250_a), .des_d(des_d_a), .rx_en(rx_en_a), .clkrx_en(clkrx_en_a), .code(code_a),
+    .sb_tx_valid(sb_tx_valid_a), .sb_tx_data(sb_tx_data_a), .sb_tx_ready(sb_tx_ready_a),
+    .sb_rx_valid(sb_rx_valid_a), .sb_rx_data(sb_rx_data_a),
+    .tx_user(tx_user_a), .rx_user(rx_user_a), .rx_user_valid(rx_user_valid_a),
+    .link_up(link_up_a), .link_error(link_error_a), .irq(irq_a));
+
+  // Die B, receiving and leading
+  logic psel_b, penable_b, pwrite_b, pready_b, pslverr_b;
+  logic [11:0] paddr_b;
+  logic [31:0] pwdata_b, prdata_b;
+  logic [LANES-1:0][7:0] ser_d_b, des_d_b;
+  logic [LANES-1:0] txdrv_en_b, rck250_b, rx_en_b;
+  logic [LANES-1:0][6:0] code_b;
+  logic fwd_en_b, clkrx_en_b;
+  logic sb_tx_valid_b, sb_tx_ready_b, sb_rx_valid_b;
+  logic [15:0] sb_tx_data_b, sb_rx_data_b;
+  logic [15:0][15:0] tx_user_b, rx_user_b;
+  logic rx_user_valid_b, link_up_b, link_error_b, irq_b;
+
+  assign tx_user_b = '0;
+
+  apb_master apb_b (
+    .clk(clk125_b), .psel(psel_b), .penable(penable_b), .pwrite(pwrite_b), .paddr(paddr_b),
+    .pwdata(pwdata_b), .prdata(prdata_b), .pready(pready_b), .pslverr(pslverr_b));
+
+  bond_logic #(.LANES(LANES)) die_b (
+    .clk125(clk125_b), .clk250(clk250_b), .rst_n(rst_n_b),
+    .psel(psel_b), .penable(penable_b), .pwrite(pwrite_b), .paddr(paddr_b), .pwdata(pwdata_b),
+    .prdata(prdata_b), .pready(pready_b), .pslverr(pslverr_b),
+    .ser_d(ser_d_b), .txdrv_en(txdrv_en_b), .fwd_en(fwd_en_b),
+    .rck250(rck250_b), .des_d(des_d_b), .rx_en(rx_en_b), .clkrx_en(clkrx_en_b), .code(code_b),
+    .sb_tx_valid(sb_tx_valid_b), .sb_tx_data(sb_tx_data_b), .sb_tx_ready(sb_tx_ready_b),
+    .sb_rx_valid(sb_rx_valid_b), .sb_rx_data(sb_rx_data_b),
+    .tx_user(tx_user_b), .rx_user(rx_user_b), .rx_user_valid(rx_user_valid_b),
+    .link_up(link_up_b), .link_error(link_error_b), .irq(irq_b));
+
+  // Sideband, one channel each way
+  sideband_channel #(.NAME("sideband a>b")) sideband_ab (
+    .tx_clk(clk125_a), .tx_valid(sb_tx_valid_a), .tx_data(sb_tx_data_a), .tx_ready(sb_tx_ready_a),
+    .rx_clk(clk125_b), .rx_valid(sb_rx_valid_b), .rx_data(sb_rx_data_b));
+
+  sideband_channel #(.NAME("sideband b>a")) sideband_ba (
+    .tx_clk(clk125_b), .tx_valid(sb_tx_valid_b), .tx_data(sb_tx_data_b), .tx_ready(sb_tx_ready_b),
+    .rx_clk(clk125_a), .rx_valid(sb_rx_valid_a), .rx_data(sb_rx_data_a));
+
+  // Lanes, a seeded set and an extreme set
+  // Both sets are built so that one compiled bench serves every case. The set that a case does
+  // not use has its enables held low and stays idle.
+  logic extreme = 1'b0;
+  logic clock_on;
+  logic [LANES-1:0] rck250_seeded, rck250_extreme;
+  logic [LANES-1:0][7:0] des_d_seeded, des_d_extreme;
+
+  assign clock_on = fwd_en_a & clkrx_en_b & ~clock_blocked;
+  assign rck250_b = extreme ? rck250_extreme : rck250_seeded;
+  assign des_d_b = extreme ? des_d_extreme : des_d_seeded;
+
+  for (genvar i = 0; i < LANES; i++) begin : lane
+    lane_model #(
+      .LANE(i),
+      .SKEW_PS(1.0 * skew_of(i, 1'b0)),
+      .DIVIDER_PHASE(divider_phase_of(i, 1'b0)),
+      .SEED(SEED * 100 + i + 1)
+    ) model (
+      .ck250_tx(clk250_a), .ser_d(ser_d_a[i]), .tx_on(txdrv_en_a[i] & ~extreme),
+      .clock_on(clock_on & ~extreme), .rx_on(rx_en_b[i] & ~extreme), .code(code_b[i]),
+      .fault(fault[i]), .rck250(rck250_seeded[i]), .des_d(des_d_seeded[i]));
+
+    lane_model #(
+      .LANE(i),
+      .SKEW_PS(1.0 * skew_of(i, 1'b1)),
+      .DIVIDER_PHASE(divider_phase_of(i, 1'b1)),
+      .SEED(SEED * 100 + i + 51)
+    ) extreme_model (
+      .ck250_tx(clk250_a), .ser_d(ser_d_a[i]), .tx_on(txdrv_en_a[i] & extreme),
+      .clock_on(clock_on & extreme), .rx_on(rx_en_b[i] & extreme), .code(code_b[i]),
+      .fault(fault[i]), .rck250(rck250_extreme[i]), .des_d(des_d_extreme[i]));
+  end
+
+  // User pattern on die A
+  // tx_count moves after each word clock edge, so die A samples the word of the old count.
+  int unsigned tx_count = 0;
+
+  always @(posedge clk125_a) tx_count <= tx_count + 1;
+
+  for (genvar i = 0; i < DATA_LANES; i++) begin : pattern
+    assign tx_user_a[i] = user_word(tx_count, i);
+  end
+
+  // Word clocks of die B
+  int unsigned clock_b = 0;
+
+  always @(posedge clk125_b) clock_b <= clock_b + 1;
+
+  // Compare whole 16-lane words on die B
+  // A word is good when every lane holds the pattern of one count, and that count follows the
+  // last good word's by the stride. Any valid word that fails counts as bad, so markers or
+  // training words delivered as user data show up too. At half speed a word takes two word
+  // clocks on the lane, so die A takes every other tx_user word and die B delivers one valid
+  // word every other clock.
+  int unsigned stride = 1;
+  bit locked = 1'b0;
+  int unsigned expected_count = 0;
+  int unsigned good_words = 0;
+  int unsigned bad_words = 0;
+  int unsigned valid_drops = 0;
+  int unsigned good_run = 0;
+  int unsigned run_start = 0;
+  int unsigned run_found_at = 0;
+  bit run_found = 1'b0;
+  int reported = 0;
+  int unsigned last_valid_at = 0;
+  bit seen_valid = 1'b0;
+
+  function automatic bit word_matches(input int unsigned count);
+    for (int i = 0; i < DATA_LANES; i++)
+      if (rx_user_b[i] !== user_word(count, i)) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  always @(posedge clk125_b) begin
+    bit good;
+    int unsigned found;
+
+    if (rx_user_valid_b === 1'b1) begin
+      good = 1'b0;
+      if (seen_valid && clock_b - last_valid_at > stride) valid_drops++;
+      seen_valid = 1'b1;
+      last_valid_at = clock_b;
+      if (locked && word_matches(expected_count)) begin
+        good = 1'b1;
+        found = expected_count;
+      end else begin
+        for (int unsigned back = 0; back < SEARCH_DEPTH && !good; back++) begin
+          if (rx_user_b[0] === user_word(tx_count - back, 0) && word_matches(tx_count - back)) begin
+            good = 1'b1;
+            found = tx_count - back;
+          end
+        end
+      end
+
+      if (good) begin
+        good_words++;
+        if (!locked || found != expected_count) good_run = 0;
+        if (good_run == 0) run_start = clock_b;
+        good_run++;
+        if (good_run == RESUME_RUN && !run_found) begin
+          run_found = 1'b1;
+          run_found_at = run_start;
+        end
+        locked = 1'b1;
+        expected_count = found + stride;
+      end else begin
+        bad_words++;
+        good_run = 0;
+        locked = 1'b0;
+        if (reported < 4) begin
+          reported++;
+          $display("bad word at word clock %0d: lane 0 0x%04h, lane 15 0x%04h", clock_b,
+                   rx_user_b[0], rx_user_b[15]);
+        end
+      end
+    end else if (clock_b - last_valid_at > stride) begin
+      good_run = 0;
+      locked = 1'b0;
+    end
+  end
+
+  task automatic clear_compare();
+    good_words = 0;
+    bad_words = 0;
+    valid_drops = 0;
+    seen_valid = 1'b0;
+    run_found = 1'b0;
+    reported = 0;
+  endtask
+
+  // Wake message leaving die B
+  bit wake_seen = 1'b0;
+  int unsigned wake_at = 0;
+
+  always @(posedge clk125_b)
+    if (sb_tx_valid_b === 1'b1 && sb_tx_ready_b === 1'b1 && sb_tx_data_b[15:12] == WAKE &&
+        !wake_seen) begin
+      wake_seen = 1'b1;
+      wake_at = clock_b;
+    end
+
+  // Acknowledgement of the repair map reaching die B
+  bit repair_acked = 1'b0;
+
+  always @(posedge clk125_b)
+    if (sb_rx_valid_b === 1'b1 && sb_rx_data_b[15:12] == ACK && sb_rx_data_b[3:0] == REPAIR_MAP)
+      repair_acked = 1'b1;
+
+  // Checks and the case verdict
+  string case_name;
+  int failures = 0;
+  string first_failure = "";
+
+  task automatic check(input string name, input bit ok, input string detail);
+    if (ok) $display("check %s: ok, %s", name, detail);
+    else $display("check %s: FAIL, %s", name, detail);
+    if (!ok) begin
+      failures++;
+      if (first_failure == "") first_failure = name;
+    end
+  endtask
+
+  task automatic finish_case();
+    if (apb_a.errors + apb_b.errors != 0) check("apb", 1'b0, "transfers without pready or with pslverr");
+    if (failures == 0) $display("case %s: PASS", case_name);
+    else $display("case %s: FAIL %0d checks, first %s", case_name, failures, first_failure);
+    $finish(0);
+  endtask
+
+  // Register values read after reset, in word clocks
+  int settle_clocks, timeout_clocks, sideband_timeout_clocks;
+
+  task automatic reset_dies();
+    logic [31:0] value;
+    bit known;
+
+    rst_n_a = 1'b0;
+    rst_n_b = 1'b0;
+    repeat (8) @(posedge clk125_b);
+    rst_n_a = 1'b1;
+    rst_n_b = 1'b1;
+    repeat (4) @(posedge clk125_b);
+
+    apb_b.read(SETTLE, value);
+    known = !$isunknown(value);
+    settle_clocks = value;
+    apb_b.read(TIMEOUT, value);
+    known &= !$isunknown(value);
+    timeout_clocks = value;
+    apb_b.read(SB_TIMEOUT, value);
+    known &= !$isunknown(value);
+    sideband_timeout_clocks = value;
+    check("reset_registers", known && settle_clocks == 64 && sideband_timeout_clocks == 64 &&
+          timeout_clocks > 0,
+          $sformatf("SETTLE %0d, TIMEOUT %0d, SB_TIMEOUT %0d", settle_clocks, timeout_clocks,
+                    sideband_timeout_clocks));
+  endtask
+
+  // Word clocks that training may take, each state bounded by its own time-out
+  function automatic int training_bound();
+    return settle_clocks + 3 * timeout_clocks + 4 * sideband_timeout_clocks + 4 * 16;
+  endfunction
+
+  logic [31:0] ctrl_b = '0;
+
+  task automatic enable_dies(input bit half, input logic [1:0] prbs);
+    logic [31:0] speed;
+
+    speed = half ? HALF_SPEED : 32'h0;
+    stride = half ? 2 : 1;
+    ctrl_b = RX_ENABLE | speed | {26'h0, prbs, 4'h0};
+    apb_a.write(CTRL, TX_ENABLE | speed);
+    apb_b.write(CTRL, ctrl_b);
+  endtask
+
+  // Wait for training, bounded
+  task automatic wait_trained(output bit trained, output int clocks);
+    int limit;
+
+    limit = training_bound();
+    trained = 1'b0;
+    for (clocks = 0; clocks < limit; clocks++) begin
+      @(posedge clk125_b);
+      if (link_error_a === 1'b1 || link_error_b === 1'b1) break;
+      if (link_up_a === 1'b1 && link_up_b === 1'b1 && rx_user_valid_b === 1'b1) begin
+        trained = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // Print each lane's registers on die B
+  task automatic print_lanes();
+    logic [31:0] lane_value, errors;
+
+    for (int i = 0; i < LANES; i++) begin
+      apb_b.read(12'h100 + 12'(4 * i), lane_value);
+      apb_b.read(12'h200 + 12'(4 * i), errors);
+      $display("die B lane %0d: code %0d, window %0d to %0d, sample %0d, slip %0d, errors %0d", i,
+               lane_value[6:0], lane_value[14:8], lane_value[22:16], lane_value[24],
+               lane_value[31:28], errors);
+    end
+  endtask
+
+  task automatic train(input string name, input bit half, input logic [1:0] prbs, output bit trained);
+    int clocks;
+    logic [31:0] status_a, status_b;
+
+    enable_dies(half, prbs);
+    wait_trained(trained, clocks);
+    apb_a.read(STATUS, status_a);
+    apb_b.read(STATUS, status_b);
+    check(name, trained, $sformatf("%0d word clocks, STATUS 0x%04h on die A, 0x%04h on die B",
+                                   clocks, status_a[15:0], status_b[15:0]));
+    print_lanes();
+    $display("%s_word_clocks = %0d", name, clocks);
+  endtask
+
+  // Compare a number of whole words, bounded
+  task automatic compare_words(input string name, input int words);
+    int clocks;
+
+    clear_compare();
+    for (clocks = 0; clocks < (stride + 1) * words + 64; clocks++) begin
+      @(posedge clk125_b);
+      if (good_words + bad_words >= words) break;
+    end
+    check(name, good_words == words && bad_words == 0 && valid_drops == 0,
+          $sformatf("%0d good and %0d bad words of %0d, %0d drops of rx_user_valid", good_words,
+                    bad_words, words, valid_drops));
+  endtask
+
+  task automatic check_repair(input int expected_lane);
+    logic [31:0] repair_a, repair_b;
+
+    apb_a.read(REPAIR, repair_a);
+    apb_b.read(REPAIR, repair_b);
+    if (expected_lane < 0)
+      check("no_repair", repair_a[5] === 1'b0 && repair_b[5] === 1'b0,
+            $sformatf("REPAIR 0x%02h on die A, 0x%02h on die B", repair_a[5:0], repair_b[5:0]));
+    else
+      check("repair_map", repair_a[5:0] === {1'b1, 5'(expected_lane)} &&
+            repair_b[5:0] === {1'b1, 5'(expected_lane)},
+            $sformatf("lane %0d expected, REPAIR 0x%02h on die A, 0x%02h on die B", expected_lane,
+                      repair_a[5:0], repair_b[5:0]));
+  endtask
+
+  // Wait for the error flag after a fault, bounded
+  real error_ps = 0.0;
+
+  task automatic expect_error(input int limit);
+    int clocks;
+    logic [31:0] status;
+
+    for (clocks = 0; clocks < limit; clocks++) begin
+      @(posedge clk125_b);
+      if (link_error_b === 1'b1) break;
+    end
+    error_ps = $realtime;
+    $display("error_word_clocks = %0d", clocks);
+    check("link_error", link_error_b === 1'b1,
+          $sformatf("%0d word clocks against %0d", clocks, limit));
+    apb_b.read(STATUS, status);
+    check("error_status", status[5] === 1'b1 && status[4] === 1'b0 && status[15:8] != 0 &&
+          !$isunknown(status[15:8]),
+          $sformatf("STATUS 0x%04h", status[15:0]));
+
+    // Check that the flag is sticky
+    repeat (64) @(posedge clk125_b);
+    check("error_sticky", link_error_b === 1'b1 && link_up_b === 1'b0,
+          $sformatf("link_error %b, link_up %b", link_error_b, link_up_b));
+  endtask
+
+  // Idle for 1 ms while the temperature moves, then wake and count
+  task automatic idle_and_resume(input real from_c, input real to_c, input int clock_limit);
+    logic [31:0] status;
+    logic [LANES-1:0][6:0] kept;
+    int clocks;
+    bit idle;
+    int resume_clocks;
+
+    kept = code_b;
+    apb_b.write(CTRL, ctrl_b | IDLE_REQUEST);
+
+    // Wait for idle and dropped enables
+    idle = 1'b0;
+    for (clocks = 0; clocks < clock_limit && !idle; clocks += 8) begin
+      repeat (8) @(posedge clk125_b);
+      idle = rx_en_b === '0 && clkrx_en_b === 1'b0 && txdrv_en_a === '0 && fwd_en_a === 1'b0;
+    end
+    apb_b.read(STATUS, status);
+    check("idle_entered", idle && status[7] === 1'b1,
+          $sformatf("%0d word clocks, STATUS 0x%04h, rx_en %h, txdrv_en %h", clocks, status[15:0],
+                    rx_en_b, txdrv_en_a));
+
+    // Move the temperature linearly across the idle time
+    for (int step = 1; step <= IDLE_STEPS; step++) begin
+      #(IDLE_PS / IDLE_STEPS);
+      temperature_c = from_c + (to_c - from_c) * step / IDLE_STEPS;
+    end
+    check("codes_kept", code_b === kept && rx_en_b === '0 && fwd_en_a === 1'b0,
+          "codes unchanged and enables low through idle");
+    $display("idle of %0.1f us ended at %0.1f C", IDLE_PS / 1.0e6, lane_params::temperature_c);
+
+    // Wake and count from the wake message
+    // The wait covers a fallback to a full training, so that a count above the limit is printed.
+    wake_seen = 1'b0;
+    clear_compare();
+    apb_b.write(CTRL, ctrl_b);
+    for (clocks = 0; clocks < training_bound() && !run_found && link_error_b !== 1'b1; clocks++)
+      @(posedge clk125_b);
+    check("wake_message", wake_seen, "WAKE sent by die B");
+    if (wake_seen && run_found && run_found_at < wake_at) begin
+      check("resume", 1'b0, "user words before the wake message");
+    end else if (wake_seen && run_found) begin
+      resume_clocks = run_found_at - wake_at;
+      $display("resume_word_clocks = %0d", resume_clocks);
+      check("resume", resume_clocks <= RESUME_LIMIT,
+            $sformatf("%0d word clocks from the wake message against %0d", resume_clocks,
+                      RESUME_LIMIT));
+    end else begin
+      apb_b.read(STATUS, status);
+      check("resume", 1'b0, $sformatf("no %0d good words in %0d word clocks, STATUS 0x%04h",
+                                      RESUME_RUN, clocks, status[15:0]));
+    end
+    print_lanes();
+  endtask
+
+  // Cases
+  task automatic run_train(input bit half);
+    bit trained;
+
+    train("training", half, half ? 2'd1 : 2'd2, trained);
+    if (trained) begin
+      check_repair(-1);
+      compare_words("user_words", COMPARE_WORDS);
+    end
+  endtask
+
+  task automatic run_repair(input int bad_lane, input logic [1:0] kind);
+    bit trained;
+
+    fault[bad_lane] = kind;
+    train("training", 1'b0, 2'd0, trained);
+    check_repair(bad_lane);
+    if (trained) compare_words("user_words", COMPARE_WORDS);
+  endtask
+
+  // Start with a fault and expect the error within the time-outs of the states passed
+  task automatic run_start_error(input int states);
+    enable_dies(1'b0, 2'd0);
+    expect_error(settle_clocks + states * timeout_clocks + 2 * sideband_timeout_clocks + 64);
+  endtask
+
+  // The error must follow the last lost message by the acknowledgement time-out
+  task automatic check_lost_message_error();
+    real after;
+
+    after = (error_ps - sideband_ba.last_drop_ps) / WORD_PS;
+    check("error_after_lost_message", sideband_ba.dropped > 0 &&
+          after <= sideband_timeout_clocks + 32,
+          $sformatf("%0d REPAIR_MAP dropped, link_error %0.0f word clocks after the last against %0d",
+                    sideband_ba.dropped, after, sideband_timeout_clocks + 32));
+  endtask
+
+  task automatic run_spare_fails(input int bad_lane);
+    int clocks;
+
+    fault[bad_lane] = 2'd1;
+    enable_dies(1'b0, 2'd0);
+    for (clocks = 0; clocks < training_bound() && !repair_acked && link_error_b !== 1'b1; clocks++)
+      @(posedge clk125_b);
+    check("repair_acknowledged", repair_acked, $sformatf("%0d word clocks", clocks));
+    fault[SPARE] = 2'd1;
+    expect_error(2 * timeout_clocks + 2 * sideband_timeout_clocks + 64);
+  endtask
+
+  task automatic run_resume(input bit half, input real from_c, input real to_c);
+    bit trained;
+
+    temperature_c = from_c;
+    $display("training at %0.1f C", lane_params::temperature_c);
+    train("training", half, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words", RESUME_RUN);
+    idle_and_resume(from_c, to_c, 256);
+    compare_words("user_words_after_resume", COMPARE_WORDS);
+  endtask
+
+  task automatic run_repair_and_resume(input int bad_lane);
+    bit trained;
+
+    fault[bad_lane] = 2'd1;
+    train("training", 1'b0, 2'd0, trained);
+    check_repair(bad_lane);
+    if (!trained) return;
+    compare_words("user_words", COMPARE_WORDS);
+    idle_and_resume(temperature_c, temperature_c, 256);
+    compare_words("user_words_after_resume", COMPARE_WORDS);
+  endtask
+
+  task automatic run_fifo_wander();
+    bit trained;
+    int words;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+
+    // Wander either way from the phase at training, over one whole period
+    clocks_b.set_wander(LARGE_WANDER_PS, LARGE_WANDER_PERIOD_PS);
+    $display("wander %0.1f ps over %0.1f us from the phase at training", LARGE_WANDER_PS,
+             LARGE_WANDER_PERIOD_PS / 1.0e6);
+    words = LARGE_WANDER_PERIOD_PS / WORD_PS;
+    compare_words("user_words_over_wander", words);
+  endtask
+
+  // Case limit in word clocks
+  // Every wait in a case is bounded by count; this is the last stop if one is not.
+  int case_limit;
+
+  // Assert both resets at time 0 as an event, so that flops with an asynchronous reset see it
+  initial begin
+    rst_n_a = 1'b0;
+    rst_n_b = 1'b0;
+  end
+
+  initial begin
+    string params_path;
+    int loaded;
+
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params=PATH");
+    loaded = lane_params::load(params_path);
+    $display("case %s, seed %0d, params %s", case_name, SEED, params_path);
+    $display("die B phase %0.1f ps, wander %0.1f ps over %0.1f us", PHASE_B_PS, WANDER_PS,
+             WANDER_PERIOD_PS / 1.0e6);
+    extreme = case_name == "divider_phase";
+    for (int i = 0; i < LANES; i++)
+      $display("lane %0d: skew %0d ps, divider phase %0d", i, skew_of(i, extreme),
+               divider_phase_of(i, extreme));
+
+    clocks_b.set_wander(WANDER_PS, WANDER_PERIOD_PS);
+    if (case_name.substr(0, 6) == "resume_" || case_name == "sideband_latency" ||
+        case_name == "divider_phase") begin
+      sideband_ab.configure(16, 0, 0);
+      sideband_ba.configure(16, 0, 0);
+    end else begin
+      sideband_ab.configure(1 + spread(SEED + 5, 0, 16), 0, 0);
+      sideband_ba.configure(1 + spread(SEED + 5, 1, 16), 0, 0);
+    end
+    $display("sideband latency %0d word clocks a>b, %0d b>a", sideband_ab.latency,
+             sideband_ba.latency);
+
+    reset_dies();
+    case_limit = 2 * training_bound() + 4 * COMPARE_WORDS + 4096;
+    if (case_name.substr(0, 6) == "resume_" || case_name == "sideband_latency" ||
+        case_name == "divider_phase")
+      case_limit += IDLE_PS / WORD_PS;
+    if (case_name == "fifo_wander") case_limit += 2 * LARGE_WANDER_PERIOD_PS / WORD_PS;
+    fork
+      begin
+        repeat (case_limit) @(posedge clk125_b);
+        check("case_limit", 1'b0, $sformatf("%0d word clocks", case_limit));
+        finish_case();
+      end
+    join_none
+
+    if (case_name == "train_full") run_train(1'b0);
+    else if (case_name == "train_half") run_train(1'b1);
+    else if (case_name == "dead_lane") run_repair(5, 2'd1);
+    else if (case_name == "narrow_lane") run_repair(11, 2'd2);
+    else if (case_name == "no_clock") begin
+      clock_blocked = 1'b1;
+      run_start_error(1);
+    end else if (case_name == "two_bad_lanes") begin
+      fault[3] = 2'd1;
+      fault[12] = 2'd1;
+      run_start_error(2);
+    end else if (case_name == "lost_repair") begin
+      fault[7] = 2'd1;
+      sideband_ba.configure(sideband_ba.latency, REPAIR_MAP, 0);
+      run_start_error(3);
+      check_lost_message_error();
+    end else if (case_name == "spare_fails") run_spare_fails(9);
+    else if (case_name == "resume_full_hot") run_resume(1'b0, HOT_C, COLD_C);
+    else if (case_name == "resume_full_cold") run_resume(1'b0, COLD_C, HOT_C);
+    else if (case_name == "resume_half_hot") run_resume(1'b1, HOT_C, COLD_C);
+    else if (case_name == "resume_half_cold") run_resume(1'b1, COLD_C, HOT_C);
+    else if (case_name == "divider_phase") run_repair_and_resume(2);
+    else if (case_name == "fifo_wander") run_fifo_wander();
+    else if (case_name == "sideband_latency") run_repair_and_resume(14);
+    else check("case_name", 1'b0, {"unknown case ", case_name});
+    finish_case();
+  end
+endmodule

@@ -1,0 +1,245 @@
+"""Logic testbench runner tests"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rawhide import logicsim
+from rawhide.logicsim import LogicSimError, parse_log
+
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD_LOG = (CASES / "logic_resume_full_hot_log.txt").read_text()
+TINY_TB = CASES / "logicsim_tiny_tb.sv"
+BROKEN_TB = CASES / "logicsim_broken_tb.sv"
+
+
+def without(text, line_start):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(line_start)) + "\n"
+
+
+def replaced(text, old, new):
+    assert old in text
+    return text.replace(old, new)
+
+
+# Good log
+
+def test_good_log_passes_with_its_figures_and_checks():
+    result = parse_log(GOOD_LOG, "resume_full_hot")
+    assert result.passed
+    assert result.reason == ""
+    assert result.figures == {"training_word_clocks": 2210.0, "resume_word_clocks": 181.0}
+    assert len(result.checks) == 8
+    assert all(ok for _, ok, _ in result.checks)
+    assert result.checks[0] == ("reset_registers", True, "SETTLE 64, TIMEOUT 4096, SB_TIMEOUT 64")
+    assert ("resume", True, "181 word clocks from the wake message against 256") in result.checks
+
+
+def test_good_log_without_the_simulator_notice_passes():
+    text = without(GOOD_LOG, "- /")
+    assert parse_log(text, "resume_full_hot").passed
+
+
+def test_figure_forms_are_read():
+    text = replaced(GOOD_LOG, "resume_word_clocks = 181", "resume_word_clocks = -1.5e2")
+    assert parse_log(text, "resume_full_hot").figures["resume_word_clocks"] == -150.0
+    text = replaced(GOOD_LOG, "resume_word_clocks = 181", "resume_word_clocks=0.25")
+    assert parse_log(text, "resume_full_hot").figures["resume_word_clocks"] == 0.25
+
+
+# Missing or wrong last line
+
+def test_missing_last_line_fails():
+    text = without(GOOD_LOG, "case resume_full_hot:")
+    with pytest.raises(LogicSimError, match="missing last line"):
+        parse_log(text, "resume_full_hot")
+
+
+def test_log_cut_short_fails():
+    text = GOOD_LOG.split("check codes_kept")[0]
+    with pytest.raises(LogicSimError, match="missing last line"):
+        parse_log(text, "resume_full_hot")
+
+
+def test_last_line_of_another_case_fails():
+    with pytest.raises(LogicSimError, match="names case resume_full_hot"):
+        parse_log(GOOD_LOG, "resume_full_cold")
+
+
+def test_text_after_the_last_line_fails():
+    with pytest.raises(LogicSimError, match="missing last line"):
+        parse_log(GOOD_LOG + "sideband a>b: ACK 0x001 at 9.0 ns\n", "resume_full_hot")
+
+
+def test_other_dashed_line_after_the_last_line_fails():
+    with pytest.raises(LogicSimError, match="missing last line"):
+        parse_log(GOOD_LOG + "- lane 3 lost its clock\n", "resume_full_hot")
+
+
+def test_verdict_printed_twice_fails():
+    text = replaced(GOOD_LOG, "check wake_message", "case resume_full_hot: PASS\ncheck wake_message")
+    with pytest.raises(LogicSimError, match="verdict before the end"):
+        parse_log(text, "resume_full_hot")
+
+
+def test_empty_log_fails():
+    with pytest.raises(LogicSimError, match="empty log"):
+        parse_log("\n- bench.sv:1: Verilog $finish\n", "train_full")
+
+
+# Garbled figures
+
+@pytest.mark.parametrize("value", ["x", " X", "12abc", "", "nan", "inf", "1e999", "1.2.3", "0x1f",
+                                   "181 word clocks"])
+def test_garbled_figure_fails(value):
+    text = replaced(GOOD_LOG, "resume_word_clocks = 181", f"resume_word_clocks ={value}")
+    with pytest.raises(LogicSimError, match="resume_word_clocks"):
+        parse_log(text, "resume_full_hot")
+
+
+@pytest.mark.parametrize("line", ["check training: maybe, 12 word clocks", "check training ok",
+                                  "check : ok, empty name"])
+def test_garbled_check_line_fails(line):
+    text = replaced(GOOD_LOG, "check wake_message", line + "\ncheck wake_message")
+    with pytest.raises(LogicSimError, match="unparsed check line"):
+        parse_log(text, "resume_full_hot")
+
+
+def test_figure_printed_twice_fails():
+    text = replaced(GOOD_LOG, "training_word_clocks = 2210", "training_word_clocks = 2210\ntraining_word_clocks = 2210")
+    with pytest.raises(LogicSimError, match="printed twice"):
+        parse_log(text, "resume_full_hot")
+
+
+# Failing cases
+
+def test_failing_case_fails_with_its_reason():
+    text = replaced(GOOD_LOG, "check resume: ok, 181", "check resume: FAIL, 301")
+    text = replaced(text, "case resume_full_hot: PASS", "case resume_full_hot: FAIL 1 checks, first resume")
+    result = parse_log(text, "resume_full_hot")
+    assert not result.passed
+    assert result.reason == "1 checks, first resume"
+    assert ("resume", False, "301 word clocks from the wake message against 256") in result.checks
+    assert result.figures["resume_word_clocks"] == 181.0
+
+
+def test_failed_check_under_a_pass_line_fails():
+    text = replaced(GOOD_LOG, "check codes_kept: ok", "check codes_kept: FAIL")
+    result = parse_log(text, "resume_full_hot")
+    assert not result.passed
+    assert "codes_kept" in result.reason
+
+
+def test_assertion_under_a_pass_line_fails():
+    for line in ("ERROR: model/lane_model.sv:120: bit used before it was sent",
+                 "[5000] %Error: lane_model.sv:120: Assertion failed in bond_tb.lane[3].model"):
+        text = replaced(GOOD_LOG, "check wake_message", line + "\ncheck wake_message")
+        result = parse_log(text, "resume_full_hot")
+        assert not result.passed
+        assert result.reason.startswith("assertion: ")
+        assert line.strip() in result.reason
+
+
+def test_fail_line_without_a_failed_check_fails():
+    text = replaced(GOOD_LOG, "case resume_full_hot: PASS", "case resume_full_hot: FAIL 1 checks")
+    with pytest.raises(LogicSimError, match="without a failed check"):
+        parse_log(text, "resume_full_hot")
+
+
+# File lists
+
+def test_file_list_keeps_its_order_and_reads_comments(tmp_path):
+    for name in ("b.sv", "a.sv"):
+        (tmp_path / name).write_text("module m; endmodule\n")
+    listing = tmp_path / "files.f"
+    listing.write_text("# order matters\nb.sv\n\n// package first\na.sv  // trailing\n")
+    assert logicsim.read_file_list(listing, root=tmp_path / "elsewhere") == [tmp_path / "b.sv", tmp_path / "a.sv"]
+
+
+def test_file_list_with_a_missing_source_fails(tmp_path):
+    listing = tmp_path / "files.f"
+    listing.write_text("missing.sv\n")
+    with pytest.raises(LogicSimError, match="missing source missing.sv"):
+        logicsim.read_file_list(listing, root=tmp_path)
+
+
+def test_missing_or_empty_file_list_fails(tmp_path):
+    with pytest.raises(LogicSimError, match="missing file list"):
+        logicsim.read_file_list(tmp_path / "files.f", root=tmp_path)
+    (tmp_path / "files.f").write_text("# nothing\n")
+    with pytest.raises(LogicSimError, match="lists no sources"):
+        logicsim.read_file_list(tmp_path / "files.f", root=tmp_path)
+
+
+def test_file_list_option_fails(tmp_path):
+    (tmp_path / "files.f").write_text("+incdir+logic\n")
+    with pytest.raises(LogicSimError, match="not supported"):
+        logicsim.read_file_list(tmp_path / "files.f", root=tmp_path)
+
+
+# Runs in Icarus
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH, and the runner's tests need it")
+    return logicsim.compile_bench(tmp_path_factory.mktemp("tiny"), "icarus", top="tiny_tb",
+                                  sources=[TINY_TB])
+
+
+def test_icarus_run_passes(tiny, tmp_path):
+    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=pass"])
+    assert result.passed
+    assert result.figures == {"count_words": 12.0}
+    assert result.log == tmp_path / "tiny.log"
+    assert result.cpu >= 0
+
+
+def test_icarus_failing_case(tiny, tmp_path):
+    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=fail"])
+    assert not result.passed
+    assert result.reason == "1 checks, first second"
+
+
+def test_icarus_assertion_fails_the_case(tiny, tmp_path):
+    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=assert"])
+    assert not result.passed
+    assert "assertion on purpose" in result.reason
+
+
+def test_icarus_crash_fails(tiny, tmp_path):
+    with pytest.raises(LogicSimError, match="exited 1"):
+        logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=crash"])
+
+
+def test_icarus_unknown_figure_fails(tiny, tmp_path):
+    with pytest.raises(LogicSimError, match="count_words"):
+        logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=garbled"])
+
+
+def test_icarus_missing_last_line_fails(tiny, tmp_path):
+    with pytest.raises(LogicSimError, match="missing last line"):
+        logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=silent"])
+
+
+def test_missing_params_file_fails(tiny, tmp_path):
+    with pytest.raises(LogicSimError, match="missing params file"):
+        logicsim.run_case(tiny, "tiny", params_path=tmp_path / "none.txt", workdir=tmp_path)
+
+
+def test_compile_error_fails(tmp_path):
+    with pytest.raises(LogicSimError, match="icarus compile failed"):
+        logicsim.compile_bench(tmp_path, "icarus", top="broken_tb", sources=[BROKEN_TB])
+
+
+def test_failed_compile_leaves_no_old_bench(tmp_path):
+    logicsim.compile_bench(tmp_path, "icarus", top="tiny_tb", sources=[TINY_TB])
+    with pytest.raises(LogicSimError, match="icarus compile failed"):
+        logicsim.compile_bench(tmp_path, "icarus", top="broken_tb", sources=[BROKEN_TB])
+    assert not (tmp_path / "bench.vvp").exists()
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(LogicSimError, match="unknown simulator"):
+        logicsim.compile_bench(tmp_path, "xcelium", top="tiny_tb", sources=[TINY_TB])

@@ -1,0 +1,402 @@
+# Lane model parameters
+
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rawhide import datapath, modelparams
+from rawhide.modelparams import ParamsError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def good_params():
+    codes = np.arange(modelparams.CODES)
+    params = {"temperatures_c": [-20, 27, 110]}
+    for chain, skew in (("e", 0.0), ("o", 1.5)):
+        for name, scale in zip(modelparams.TEMPERATURE_NAMES, (0.92, 1.0, 1.08)):
+            params[f"clock_{chain}_ps_{name}"] = scale * (2000.0 + 10.5 * codes) + skew
+    params["instant_e_ps"] = [16.0, 17.5, 19.0]
+    params["instant_o_ps"] = [15.0, 16.0, 17.0]
+    grid = np.arange(600)
+    params["step_start_ps"] = -100
+    params["step_rise_mv"] = 220.0 / (1 + np.exp(-(grid - 100) / 20.0))
+    params["step_fall_mv"] = -210.0 / (1 + np.exp(-(grid - 102) / 21.0))
+    params["level_low_mv"] = -110.0
+    params["offset_e_mv"] = 2.5
+    params["offset_o_mv"] = -3.0
+    params["noise_rms_mv"] = 0.8
+    params["jitter_rms_ps"] = 1.2
+    params["settle_ns"] = 350.0
+    params["lane_latency_ps"] = 3100.0
+    return params
+
+
+def sources():
+    return {name: f"source of {name}" for name in modelparams.NAMES}
+
+
+def write_good(path):
+    modelparams.write_params(path, good_params(), "tt", "tests/test_modelparams.py", sources())
+    return path
+
+
+def edit_line(path, name, change):
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.split(" ", 1)[0] == name:
+            lines[index] = change(line)
+            break
+    else:
+        raise AssertionError(f"no line {name}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_round_trip(tmp_path):
+    print("params: write and read back")
+    path = write_good(tmp_path / "params.txt")
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("#") and "tt" in first and "tests/test_modelparams.py" in first
+    params = modelparams.read_params(path)
+    for name, values in good_params().items():
+        assert np.allclose(params[name], np.atleast_1d(values), rtol=1e-5, atol=1e-4), name
+    assert params["step_rise_mv"].size == 600
+
+
+def test_every_line_has_its_source(tmp_path):
+    text = write_good(tmp_path / "params.txt").read_text().splitlines()
+    for name in modelparams.NAMES:
+        index = next(i for i, line in enumerate(text) if line.startswith(name + " "))
+        assert text[index - 1] == f"# source of {name}"
+
+
+def test_writer_needs_every_source(tmp_path):
+    incomplete = sources()
+    del incomplete["jitter_rms_ps"]
+    with pytest.raises(ParamsError, match="jitter_rms_ps"):
+        modelparams.write_params(tmp_path / "p.txt", good_params(), "tt", "test", incomplete)
+
+
+def test_missing_name_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("settle_ns ")) + "\n")
+    with pytest.raises(ParamsError, match="missing settle_ns"):
+        modelparams.read_params(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="missing params file"):
+        modelparams.read_params(tmp_path / "none.txt")
+
+
+def test_wrong_count_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "clock_o_ps_hot", lambda line: re.sub(r" 128 ", " 127 ", line, count=1))
+    with pytest.raises(ParamsError, match="count says 127"):
+        modelparams.read_params(path)
+
+
+def test_short_table_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "instant_e_ps", lambda line: "instant_e_ps 2 16 17.5")
+    with pytest.raises(ParamsError, match="instant_e_ps holds 2 numbers, 3 expected"):
+        modelparams.read_params(path)
+
+
+def test_garbled_number_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "clock_e_ps_corner", lambda line: line.replace(" 2021", " 2O21", 1))
+    with pytest.raises(ParamsError, match="garbled number"):
+        modelparams.read_params(path)
+
+
+def test_not_a_number_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "noise_rms_mv", lambda line: "noise_rms_mv 1 nan")
+    with pytest.raises(ParamsError, match="not finite"):
+        modelparams.read_params(path)
+
+
+def test_unit_in_name_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "settle_ns", lambda line: line.replace("settle_ns", "settle_us"))
+    with pytest.raises(ParamsError, match="wrong unit, settle_ns expected"):
+        modelparams.read_params(path)
+
+
+def test_delays_in_ns_fail(tmp_path):
+    params = good_params()
+    params["clock_e_ps_cold"] = params["clock_e_ps_cold"] * 1e-3
+    path = tmp_path / "params.txt"
+    with pytest.raises(ParamsError, match="clock_e_ps_cold lies outside"):
+        modelparams.write_params(path, params, "tt", "test", sources())
+
+
+def test_steps_in_volts_fail(tmp_path):
+    params = good_params()
+    params["step_rise_mv"] = params["step_rise_mv"] * 1e-3
+    params["step_fall_mv"] = params["step_fall_mv"] * 1e-3
+    with pytest.raises(ParamsError, match="settles below"):
+        modelparams.check_params(params)
+
+
+def test_fall_step_in_volts_fails():
+    params = good_params()
+    params["step_fall_mv"] = params["step_fall_mv"] * 1e-3
+    with pytest.raises(ParamsError, match="settles below"):
+        modelparams.check_params(params)
+
+
+def test_swapped_steps_fail():
+    params = good_params()
+    params["step_rise_mv"], params["step_fall_mv"] = params["step_fall_mv"], params["step_rise_mv"]
+    with pytest.raises(ParamsError, match="wrong unit or sign"):
+        modelparams.check_params(params)
+
+
+def test_temperatures_out_of_order_fail():
+    params = good_params()
+    params["temperatures_c"] = [110, 27, -20]
+    with pytest.raises(ParamsError, match="cold to hot"):
+        modelparams.check_params(params)
+
+
+def test_name_given_twice_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    path.write_text(path.read_text() + "offset_e_mv 1 0\n")
+    with pytest.raises(ParamsError, match="given twice"):
+        modelparams.read_params(path)
+
+
+def test_synthetic_file_of_the_model_reads():
+    params = modelparams.read_params(CASES / "lane_params_synthetic.txt")
+    assert params["clock_e_ps_corner"].size == 128
+
+
+def test_sample_delay_interpolates_in_temperature():
+    params = good_params()
+    corner = modelparams.sample_delay(params, "e", 10, 27)
+    assert corner == pytest.approx(2105.0 - 17.5)
+    hot = modelparams.sample_delay(params, "e", 10, 110)
+    assert hot == pytest.approx(1.08 * 2105.0 - 19.0)
+    middle = modelparams.sample_delay(params, "o", 0, 68.5)
+    assert middle == pytest.approx(0.5 * ((2001.5 - 16.0) + (1.08 * 2000 + 1.5 - 17.0)))
+
+
+def test_sample_delay_with_the_corner_at_an_end():
+    params = good_params()
+    params["temperatures_c"] = [-20, -20, 110]
+    value = modelparams.sample_delay(params, "e", 0, 45)
+    assert value == pytest.approx(0.5 * ((0.92 * 2000 - 16.0) + (1.08 * 2000 - 19.0)))
+
+
+# Code rule
+
+def test_rule_from_bit_weights():
+    weights = np.array([10.0, 21.0, 40.0, 83.0, 160.0, 330.0, 650.0])
+    base = 2000.0
+    codes = list(modelparams.RULE_CODES)
+    delays = [base + sum(weights[bit] for bit in range(7) if (code >> bit) & 1) for code in codes]
+    found_base, found = modelparams.bit_weights(codes, delays)
+    assert found_base == base
+    assert np.allclose(found, weights)
+    table = modelparams.rule_delays(found_base, found)
+    assert table[0] == base and table[5] == base + 10 + 40 and table[127] == base + weights.sum()
+    assert table[96] == base + 330 + 650
+
+
+def test_rule_needs_every_bit():
+    with pytest.raises(ParamsError, match="64"):
+        modelparams.bit_weights([0, 1, 2, 4, 8, 16, 32], np.arange(7.0))
+
+
+def test_rule_error_finds_the_worst_code():
+    codes = np.arange(128)
+    delays = 2000.0 + 10.0 * codes
+    bent = delays.copy()
+    bent[3] += 4.0
+    bent[100] -= 7.0
+    assert modelparams.rule_error(codes, bent) == (pytest.approx(7.0), 100)
+    bent[3] += 6.0
+    assert modelparams.rule_error(codes, bent) == (pytest.approx(10.0), 3)
+    assert modelparams.rule_error(codes, delays)[0] == pytest.approx(0.0)
+
+
+def test_temperature_header(tmp_path):
+    @dataclasses.dataclass
+    class Simple:
+        name: str
+        header: Path
+        temp: float
+    base = Simple("tt", tmp_path / "header.spice", 27.0)
+    moved = modelparams.at_temperature(base, -20, tmp_path)
+    lines = moved.header.read_text().splitlines()
+    assert lines[1] == f".include {base.header}"
+    assert lines[2] == ".temp -20"
+    assert moved.temp == -20.0 and base.temp == 27.0
+
+
+# Measurements
+
+def test_flip_point_known_answer():
+    offsets = np.arange(-10, 30, 2) * 1e-12
+    seen = offsets > 13e-12
+    assert modelparams.flip_point(offsets, seen, "t") == pytest.approx(13e-12, abs=1e-16)
+    order = np.arange(len(offsets))[::-1]
+    assert modelparams.flip_point(offsets[order], seen[order], "t") == pytest.approx(13e-12, abs=1e-16)
+
+
+def test_flip_point_fails_outside_the_scan():
+    offsets = np.arange(5) * 1e-12
+    with pytest.raises(datapath.SamplingError, match="took every step"):
+        modelparams.flip_point(offsets, np.ones(5, bool), "t")
+    with pytest.raises(datapath.SamplingError, match="missed every step"):
+        modelparams.flip_point(offsets, np.zeros(5, bool), "t")
+    with pytest.raises(datapath.SamplingError, match="more than once"):
+        modelparams.flip_point(offsets, np.array([0, 1, 0, 1, 1], bool), "t")
+
+
+def test_scan_plan_places_each_edge_by_its_offset():
+    offsets = np.array([-4e-12, 0.0, 6e-12])
+    sources, tests = modelparams.scan_plan(offsets, start=5e-9)
+    assert len(tests) == 12 and len(sources) == 12
+    assert [test[:2] for test in tests[:2]] == [("e", "rise"), ("o", "fall")]
+    assert [test[:2] for test in tests[6:8]] == [("o", "rise"), ("e", "fall")]
+    for source, (_, _, clock, offset) in zip(sources, tests):
+        assert clock - source == pytest.approx(offset + modelparams.SOURCE_LEAD, abs=1e-16)
+    assert tests[1][2] - tests[0][2] == pytest.approx(0.5e-9)
+    assert np.all(np.diff(sources) > 0)
+
+
+def test_edge_time_of_a_ramp():
+    time = np.arange(0, 4e-9, 1e-12)
+    vdd = 1.2
+    ramp = 100e-12
+    wave = np.clip((time - 1e-9) / ramp, 0, 1) * vdd - np.clip((time - 2.5e-9) / (2 * ramp), 0, 1) * vdd
+    assert modelparams.edge_time(time, wave, vdd, 0.0) == pytest.approx(60e-12, abs=1e-12)
+    assert modelparams.edge_time(time, wave, vdd, 0.0, rising=False) == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_crossing_slew():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = 0.3 * np.sin(2 * np.pi * 1e9 * time + 0.1)
+    slew = modelparams.crossing_slew(time, wave, 0.0)
+    assert slew == pytest.approx(0.3 * 2 * np.pi * 1e9, rel=1e-3)
+
+
+def synthetic_steps(fall_swing):
+    time = np.arange(0, 22e-9, 1e-12)
+    boundary = 5e-9
+    spacing = 16 * modelparams.UI
+    rise_at, fall_at = boundary + 4e-12, boundary + spacing - 4e-12
+
+    def edge(at):
+        return 0.5 * (1 + np.tanh((time - at) / 30e-12))
+    diff = -0.1 + 0.2 * edge(rise_at) - fall_swing * edge(fall_at)
+    return time, diff, rise_at, fall_at, spacing, boundary
+
+
+def test_step_responses_known_answer():
+    time, diff, rise_at, fall_at, spacing, boundary = synthetic_steps(0.1996)
+    steps, levels, found, mismatch = modelparams.step_responses(time, diff, rise_at, fall_at, spacing)
+    assert found == pytest.approx(boundary, abs=1e-15)
+    assert levels["rise"] == pytest.approx(-0.1, abs=1e-6)
+    assert levels["fall"] == pytest.approx(0.1, abs=1e-6)
+    assert mismatch == pytest.approx(0.0004, abs=1e-6)
+    start = int(round(-modelparams.STEP_START / 1e-12))
+    assert steps["rise"][start + 4] == pytest.approx(0.1, abs=1e-4)
+    assert steps["fall"][start - 4] == pytest.approx(-0.0998, abs=1e-4)
+    assert steps["rise"][-1] == pytest.approx(0.1998, abs=1e-6)
+    assert steps["fall"][-1] == pytest.approx(-0.1998, abs=1e-6)
+    assert steps["rise"][-modelparams.STEP_BEND - 1] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_step_swings_far_apart_fail():
+    time, diff, rise_at, fall_at, spacing, _ = synthetic_steps(0.19)
+    with pytest.raises(datapath.SamplingError, match="apart in swing"):
+        modelparams.step_responses(time, diff, rise_at, fall_at, spacing)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    start = 20e-9
+    wave = 0.6 - 0.1 * np.exp(-np.clip(time - start, 0, None) / 50e-9)
+    found = modelparams.settle_time(time, wave, 10e-3, start=start)
+    assert 50e-9 * np.log(10) <= found < 50e-9 * np.log(10) + 0.1e-9
+    rising = 0.6 + 0.1 * np.exp(-np.clip(time - start, 0, None) / 100e-9)
+    found = modelparams.settle_time(time, rising, 10e-3, start=start)
+    assert 100e-9 * np.log(10) <= found < 100e-9 * np.log(10) + 0.1e-9
+
+
+def test_settle_time_fails_while_moving():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(datapath.SamplingError, match="still moves"):
+        modelparams.settle_time(time, time * 1e5, 10e-3)
+
+
+def square_clock(time, edges_up, edges_down, vdd, ramp=40e-12):
+    """A clock from lists of rising and falling 50 % times, with linear ramps."""
+    wave = np.zeros_like(time)
+    for up in edges_up:
+        wave += np.clip((time - up) / ramp + 0.5, 0, 1)
+    for down in edges_down:
+        wave -= np.clip((time - down) / ramp + 0.5, 0, 1)
+    return wave * vdd
+
+
+def test_folded_delay_known_answer():
+    time = np.arange(0, 12e-9, 1e-12)
+    vdd = 1.2
+    pad = np.sin(2 * np.pi * 1e9 * time)
+    rises = np.arange(1, 11) * 1e-9 + 2.3e-9
+    clock = square_clock(time, rises, rises + 0.5e-9, vdd)
+    assert modelparams.folded_delay(time, pad, clock, vdd, 3e-9, True) == pytest.approx(0.3e-9, abs=1e-12)
+    assert modelparams.folded_delay(time, pad, clock, vdd, 3e-9, False) == pytest.approx(0.8e-9, abs=1e-12)
+
+
+def test_folded_delay_fails_on_a_moving_clock():
+    time = np.arange(0, 12e-9, 1e-12)
+    vdd = 1.2
+    pad = np.sin(2 * np.pi * 1e9 * time)
+    rises = np.arange(1, 11) * 1e-9 + 0.3e-9 + np.arange(10) * 5e-12
+    clock = square_clock(time, rises, rises + 0.5e-9, vdd)
+    with pytest.raises(datapath.SamplingError, match="spread"):
+        modelparams.folded_delay(time, pad, clock, vdd, 0.5e-9, True)
+
+
+def test_wrapped():
+    assert modelparams.wrapped(0.95e-9) == pytest.approx(-0.05e-9)
+    assert modelparams.wrapped(0.05e-9) == pytest.approx(0.05e-9)
+    assert modelparams.wrapped(-0.3e-9) == pytest.approx(-0.3e-9)
+
+
+def test_clock_settle_time():
+    time = np.arange(0, 30e-9, 2e-12)
+    vdd = 1.2
+    start = 5e-9
+    pad = np.sin(2 * np.pi * 1e9 * (time - 0.25e-9))
+    pad_rises = np.arange(1, 29) * 1e-9 + 0.25e-9
+    delays = np.where(pad_rises < 12e-9, 0.45e-9, 0.40e-9)
+    rises = pad_rises + delays
+    rises = rises[pad_rises > 7e-9]
+    clock = square_clock(time, rises, rises + 0.5e-9, vdd)
+    found = modelparams.clock_settle_time(time, pad, clock, vdd, True, start=start)
+    assert found == pytest.approx(12.25e-9 - start, abs=5e-12)
+
+
+def test_clock_settle_time_fails_without_a_clock():
+    time = np.arange(0, 30e-9, 2e-12)
+    pad = np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(datapath.SamplingError, match="does not run"):
+        modelparams.clock_settle_time(time, pad, np.zeros_like(time), 1.2, True, start=5e-9)
+
+
+def test_unit_swapped_names():
+    assert modelparams._unit_swapped("settle_us") == "settle_ns"
+    assert modelparams._unit_swapped("clock_e_ns_cold") == "clock_e_ps_cold"
+    assert modelparams._unit_swapped("noise_rms_uv") == "noise_rms_mv"
+    assert modelparams._unit_swapped("unknown_thing") is None

@@ -5,8 +5,13 @@ spare, each 2 Gb/s differential NRZ, with one 1 GHz half-rate forwarded clock, i
 CMOS. Every analog and mixed-signal block is a hand-written ngspice subcircuit on the kit's own
 devices (sg13_lv MOS, rppd, cap_cmim). This release holds one data lane and its clock path as
 transistors, with the driver, receiver and clock rows held at the five corners of the
-specification and at sixteen crossings of process, supply, temperature and passives. The logic,
-the lane model and the driver layout are not built yet (see Open items).
+specification and at sixteen crossings of process, supply, temperature and passives. The logic
+of one die (SystemVerilog: PRBS, gearbox, capture FIFOs, word alignment, lane repair, training
+sequencer, registers and sideband port) trains, repairs, idles and resumes 16 lanes and the spare
+on a real-number SystemVerilog model of the lane, whose every figure comes from block runs of the
+transistor cells at the same corner. The driver layout and the logic's OpenROAD flow are not
+built yet, and the transistor lane does not yet run with the code that the logic finds on the
+model (see Open items).
 
 ## Block diagram
 
@@ -16,6 +21,12 @@ logic 8b @ 250 MHz -> [ser8] -> [txdrv] -> pad -> 3 mm channel -> pad -> [rxfe] 
                      [txclk] <- local 1 GHz clock, por                      [deskew] (two chains, one 7-bit code)
                                                                                 ^ ckp, ckn
 10101010 -> [ser8] -> [txdrv] -> pad -> 3 mm channel -> pad -> [clkrx] -> 17 deskew lines
+```
+
+```
+die A: bond_logic (TX side) -- ser_d, txdrv_en, fwd_en --> lane_model x 17 --> rck250, des_d --> bond_logic (RX side) :die B
+                 ^                                              ^ code, rx_en, clkrx_en                  |
+                 +------------------------------- sideband (WAKE, IDLE, PATTERN_START/END, REPAIR_MAP, ACK) +
 ```
 
 | Cell | File | Function |
@@ -30,6 +41,14 @@ logic 8b @ 250 MHz -> [ser8] -> [txdrv] -> pad -> 3 mm channel -> pad -> [rxfe] 
 | deskew | cells/deskew.spice | Two matched switched-capacitor delay chains, 128 codes |
 
 The channel (benches/lib/channel.spice) is a bench model of the 3 mm interposer pair, not IP.
+
+| Part | Files | Function |
+|---|---|---|
+| Logic | logic/*.sv (top `bond_logic`, compile order logic/files.f) | One die's TX and RX sides on the 125 MHz word clock, training sequencer, APB registers, sideband port (doc/blocks/logic.rst) |
+| Lane model | model/lane_params.sv, model/lane_model.sv | Real-number lane between die A's ser8 inputs and die B's demux outputs, from the params file of a corner (doc/model.rst) |
+| Model parameters | rawhide/modelparams.py, benches/model.py | Block runs of the transistor cells at -20 C, the corner's temperature and 110 C, written as a params file |
+| Budget | rawhide/budget.py | Statistical eye and timing margin at 1e-12 from the same params file |
+| Two-die testbench | tb/*.sv, rawhide/logicsim.py, benches/logic.py | Both dies joined only by the lane models, the forwarded clock and a sideband channel |
 
 Two configurations sign the blocks off. `signoff/phy.toml` holds the specification's locked rows at
 its five corners (tt, ss_hot, ff_cold, sf_cold, fs_hot). `signoff/crossed.toml` runs the short
@@ -215,12 +234,16 @@ come from its runs at the five corners with the final cells.
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the specification that is
-not built yet: the lane model, the logic and its OpenROAD flow, the 1 Gb/s mode, idle and resume,
-the txdrv layout and three of the four planted faults. The stretch row margin_1e12 needs the
-model. It also lists what the design misses against its own plan: the driver's tap holds 20 pF
-against the specification's "about 10 pF", because the common-mode loop's trim nodes have their
-poles near 1.5 GHz; the loop's Gm and phase miss the plan's budget; txdrv (about 6.8 mW) and
-clkrx (2.19 mW) are over their power budgets; and CI and the lane take longer than their aims.
+not built yet. The transistor lane still takes its deskew code from its own clock-path runs, so
+row model_eye_width is open and the lane does not yet run with the code that the logic finds on
+the model. The half-rate resume after a drift from 110 C to -20 C falls back to a full sweep at
+four corners (row resume_half). The logic's OpenROAD flow, the txdrv layout, the datasheet with
+the half-speed, idle and wake figures, the planted fault that moves a model row (its patch is
+written) and the layout fault are not built. It also lists what the design misses against its
+own plan: the model's code rule and its assumed slicer figures, the driver's 20 pF tap against
+the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles near
+1.5 GHz), the loop's Gm and phase, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW) against
+their budgets, and CI and the benches taking longer than their aims.
 
 ## Documents
 
