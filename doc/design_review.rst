@@ -100,8 +100,11 @@ or a large rework; minor means a budget or a description was wrong.
      - The CPU budget counted only the lane.
      - Lane runs start from the operating point, rx_offset bisects, and CPU seconds are recorded
        for every bench.
-     - README, table of CPU seconds and the wall time of CI. The lane costs about 7 CPU seconds a
-       bit rather than one, and the deskew bench 40 to 50 CPU minutes a corner.
+     - README, table of CPU seconds and the wall time of CI. The lane costs about 9 CPU seconds a
+       bit rather than one, the deskew bench 15 to 18 CPU minutes a corner, and the model bench's
+       block runs about 2000 CPU seconds a corner at tt (less at the corners whose temperature is
+       one of the ends). The long logic and model runs use Verilator, and no planted fault reruns
+       the transistor lane.
    * - R11
      - major
      - The swing was sized for a channel resistance that a 2 dB line cannot have.
