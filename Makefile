@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test check signoff pending demux-check bench-% crossed-%
+.PHONY: all lane test check signoff pending demux-check model-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -22,6 +22,10 @@ crossed-%:
 # Run the demultiplexer's word check, which no locked row uses
 demux-check:
 	signoff sim benches/checks.toml demux_check --corner $(CORNER)
+
+# Run the model bench (block runs, resume cases and budget), kept out of CI for its length
+model-check:
+	signoff sim benches/checks.toml model --corner $(CORNER) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

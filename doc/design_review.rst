@@ -59,7 +59,8 @@ or a large rework; minor means a budget or a description was wrong.
        both ends, outward search on resume.
      - deskew bench (``range_ps``); the logic bench's resume cases (full and half rate, drift
        from -20 to 110 C and back over a 1 ms idle) and the model bench's rows resume_full and
-       resume_half at every corner, with the drift measured at that corner.
+       resume_half at every corner, with the drift measured at that corner (``make model-check``,
+       outside CI for its length; the resume rows stay on the open list until it is in CI).
    * - R5
      - major
      - A repair map known only to the receiving die left the sending die on the dead lane.
@@ -123,7 +124,7 @@ or a large rework; minor means a budget or a description was wrong.
      - ``rawhide/budget.py`` counts the offset on both edges of the eye, the forwarded clock's
        DCD (25 ps, the specification's limit), the deskew quantisation, the chains' residual and
        an assumed 30 ps of slicer aperture; stretch row margin_1e12 from the model bench at every
-       corner.
+       corner (``make model-check``, outside CI for its length).
    * - R14
      - minor
      - Wake raised an enable that no block had.

@@ -173,7 +173,7 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 | rx_offset | at most 10.68 mV over 30 samples at tt, both slicers | `signoff sim signoff/phy.toml rx_offset --corner tt --samples 30`, with the slicer tail bleed |
 | deskew_step, deskew_range | step 17.6, 28.4, 11.3, 21.5 and 19.0 ps, range 1414, 2131, 947, 1553 and 1628 ps at tt, ss_hot, ff_cold, sf_cold and fs_hot | `signoff sim signoff/phy.toml deskew` at each corner, final clkrx and deskew line |
 | channel_loss, channel_pulse | 2.000 dB and 0.12 % | channel bench, unchanged |
-| resume_full, resume_half, margin_1e12 | see Lane model at every corner | model bench |
+| resume_full, resume_half, margin_1e12 | see Lane model at every corner | model bench, outside CI (`make model-check`) |
 | logic_failures, logic_cases, reset_unknown | 0 failures in 15 cases, 0 unknown outputs | logic bench |
 | model_eye_width, flow rows | open, the lane bench does not run the model yet and the flow is not built | |
 
@@ -209,7 +209,11 @@ bench named above.
 
 The model bench (`benches/model.py`, signoff bench `model`) runs the block runs of the
 transistor cells at -20 C, the corner's temperature and 110 C, writes the params file, then the
-four resume cases and the budget. Figures from hand runs of the model bench
+four resume cases and the budget. It costs about 2000 CPU seconds of block runs a corner, which
+would take CI past its time, so it is kept out of `signoff/phy.toml` and run by
+`make model-check CORNER=NAME` (`benches/checks.toml`); its rows resume_full and resume_half stay
+on the open list until it is short enough, and the stretch row margin_1e12 is reported as not
+measured in CI. Figures from hand runs of the model bench
 (`signoff sim signoff/phy.toml model --corner C --samples 0` for the block runs, then
 `benches/model.py --params` for the resume cases on the committed logic; schematic for the
 block runs, model for the rest):
@@ -307,8 +311,10 @@ come from its runs at the five corners with the final cells.
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The transistor lane still takes its deskew code from its own clock-path runs, so
 row model_eye_width is open and the lane does not yet run with the code that the logic finds on
-the model. The half-rate resume after a drift from 110 C to -20 C falls back to a full sweep at
-four corners (row resume_half). The logic's OpenROAD flow, the txdrv layout, the datasheet with
+the model. The model bench, which judges the resume rows at every corner, is kept out of CI
+for its length (about 2000 CPU seconds of block runs a corner), so row resume_full is open
+although hand runs meet it at all five corners, and the half-rate resume after a drift from
+110 C to -20 C falls back to a full sweep at four corners (row resume_half). The logic's OpenROAD flow, the txdrv layout, the datasheet with
 the half-speed, idle and wake figures, the planted fault that moves a model row (its patch is
 written) and the layout fault are not built. It also lists what the design misses against its
 own plan: the model's code rule and its assumed slicer figures, the driver's 20 pF tap against
