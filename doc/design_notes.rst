@@ -558,3 +558,15 @@ Code rule
    A term for each pair of set bits would cut the worst error to 7 to 25 ps. It is not built,
    and the rule's error is printed by the deskew bench (``rule_error_ps``) and by the model
    bench at codes 48, 80, 96, 112 and 127.
+
+Model bench too long for CI
+   The model bench's block runs cost 1925 to 2073 CPU seconds a corner in hand runs (clock path
+   at 13 codes and the sampling-instant scan at each temperature, two decks for the forwarded
+   clock against the bench source whose supply-ramped operating points take most of their 478
+   CPU seconds, the steps, the wake and the noise runs), against the plan's 600, and the
+   Verilator compile of the two-die testbench adds about 335. signoff runs the rows in the
+   order of the specification's table, so the five model benches start after the lanes and the
+   deskew sweeps. An estimate from the progress of the first fresh-clone CI with them put the
+   whole run near two hours, the limit of CI's time. The run at the corner's own temperature is now taken once where it
+   is one of the ends, and the model bench is kept out of ``signoff/phy.toml`` and run by
+   ``make model-check``. Its rows stay on the open list until the block runs are short enough.
