@@ -570,3 +570,18 @@ Model bench too long for CI
    whole run near two hours, the limit of CI's time. The run at the corner's own temperature is now taken once where it
    is one of the ends, and the model bench is kept out of ``signoff/phy.toml`` and run by
    ``make model-check``. Its rows stay on the open list until the block runs are short enough.
+
+Half-rate resume at the other corners
+   With the block-run params of ss_hot, sf_cold and fs_hot the half-rate resume from 110 C to
+   -20 C never reached 64 good words (DATA_START time-out), and with those of ff_cold it fell
+   back to a full sweep. At half speed a PRBS7 word just before a marker can equal the marker
+   (0x0F after the repetition is taken out, about once in 127 frames a lane), and taking it out
+   also leaves a clean stream, so one frame cannot tell the two positions apart. The check of a
+   second marker one frame later had been switched off after a resume. It is on again, a second
+   marker one word later than a frame also confirms the lane, and PATTERN_END leaves once every
+   lane has its first marker. At ff_cold the trained half-speed windows start at code 0 and every
+   lower probe passed, so a window that starts at code 0 now puts its lower edge at the last
+   probe when all lower probes pass. The half-rate counts are 228 to 235 word clocks at the five
+   corners, less than 10 % under the specification's 256 at tt and ff_cold. Keeping one marker a
+   lane and settling the one-word doubt from the marker position seen during the search is not
+   tried.

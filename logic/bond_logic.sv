@@ -121,6 +121,7 @@ module bond_logic #(parameter int LANES = 17) (
   logic                   align_apply;
   logic                   align_twice;
   logic                   align_done;
+  logic                   align_seen;
   logic [2:0]             frame_position;
   logic [DATA_LANES-1:0][15:0] rx_logical;
   logic [DATA_LANES-1:0][7:0]  low_half;
@@ -338,6 +339,7 @@ module bond_logic #(parameter int LANES = 17) (
     .slip(slip),
     .stall(stall),
     .done(align_done),
+    .all_seen(align_seen),
     .frame_position(frame_position)
   );
 
@@ -374,6 +376,7 @@ module bond_logic #(parameter int LANES = 17) (
     .align_apply(align_apply),
     .align_twice(align_twice),
     .align_done(align_done),
+    .align_seen(align_seen),
     .frame_position(frame_position),
     .rx_en(rx_en),
     .clkrx_en(clkrx_en),

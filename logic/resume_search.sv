@@ -101,9 +101,12 @@ module resume_search (
       end
     end
     // Lower probes below code 0 are held at code 0. A run that passes down to code 0 ends there,
-    // because the eye reaches below the code range.
+    // because the eye reaches below the code range. A run that passes on every probe ends at the
+    // last one when the kept window already started at code 0. Its edge was never inside the
+    // range, so the drift of the upper edge says nothing about it, and an upper edge held at the
+    // top of the range understates the drift.
     lower_step = wide(held_low) + drift + 10'(LOWER_FROM) - count({1'b0, lower_index}) * 10'sd4;
-    lower_found = ended || (started && lower_step <= 10'sd0);
+    lower_found = ended || (started && (lower_step <= 10'sd0 || held_low == '0));
 
     upper_edge = upper_step;
     lower_edge = lower_step;

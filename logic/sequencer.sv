@@ -38,7 +38,7 @@ module sequencer #(parameter int LANES = 17) (
   output logic                   align_enable,
   output logic                   align_apply,
   output logic                   align_twice,
-  input  logic                   align_done,
+  input  logic                   align_done, align_seen,
   input  logic [2:0]             frame_position,
   // lane control
   output logic [LANES-1:0]       rx_en,
@@ -693,6 +693,15 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd3;
               end
               default: begin
+                // Send PATTERN_END after a half-speed resume once every lane has a first marker.
+                // Its second marker comes one frame later, well before the end marker.
+                if (resuming && !end_sent && align_seen) begin
+                  lead_send <= 1'b1;
+                  lead_type <= MSG_PATTERN_END;
+                  lead_payload <= '0;
+                  acked <= 1'b0;
+                  end_sent <= 1'b1;
+                end
                 if (align_done) begin
                   state <= DATA_START;
                   state_timer <= '0;
@@ -823,13 +832,16 @@ module sequencer #(parameter int LANES = 17) (
                       trained[i] <= middle(search_low[i], search_high[i]);
                     end
                   end
-                  // End the pattern now, the alignment at the final codes is done before the
-                  // end marker arrives
-                  lead_send <= 1'b1;
-                  lead_type <= MSG_PATTERN_END;
-                  lead_payload <= '0;
-                  acked <= 1'b0;
-                  end_sent <= 1'b1;
+                  // End the pattern now at full rate, the alignment at the final codes is done
+                  // before the end marker arrives. At half speed the alignment needs two frames,
+                  // so PATTERN_END waits for the first marker of every lane.
+                  if (!half_speed) begin
+                    lead_send <= 1'b1;
+                    lead_type <= MSG_PATTERN_END;
+                    lead_payload <= '0;
+                    acked <= 1'b0;
+                  end
+                  end_sent <= !half_speed;
                   counter <= '0;
                   resuming <= 1'b1;
                   state <= ALIGN;
@@ -854,9 +866,9 @@ module sequencer #(parameter int LANES = 17) (
     end
   end
 
-  // At half speed a marker is confirmed one frame later, except after resume, where the frames
-  // stop with PATTERN_END and the search has already checked every lane's window
-  assign align_twice = half_speed && !resuming;
+  // Confirm every marker one frame later at half speed. A PRBS word equal to the marker right
+  // before the real one also reads as a clean marker there, one word early.
+  assign align_twice = half_speed;
 
   assign link_up = state == ACTIVE;
   assign idle = state == IDLE && step == 4'd2;

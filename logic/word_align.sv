@@ -17,6 +17,7 @@ module word_align #(parameter int LANES = 17) (
   output logic [LANES-1:0][3:0] slip,
   output logic [LANES-1:0]      stall,
   output logic                  done,
+  output logic                  all_seen,       // every used lane has a first checked marker
   output logic [2:0]            frame_position  // 0 in the word clocks that carry frame markers
 );
 
@@ -24,6 +25,7 @@ module word_align #(parameter int LANES = 17) (
   logic [2:0]            cycle;
   logic [LANES-1:0]      seen;
   logic [LANES-1:0]      confirmed;
+  logic [LANES-1:0]      late;
   logic [LANES-1:0][3:0] first_slip;
   logic [LANES-1:0][2:0] since;
   logic [LANES-1:0][2:0] phase;
@@ -60,6 +62,7 @@ module word_align #(parameter int LANES = 17) (
     end
 
     all_confirmed = (confirmed & used) == used;
+    all_seen = ((seen | confirmed) & used) == used;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -67,6 +70,7 @@ module word_align #(parameter int LANES = 17) (
       cycle <= '0;
       seen <= '0;
       confirmed <= '0;
+      late <= '0;
       first_slip <= '0;
       since <= '0;
       phase <= '0;
@@ -82,6 +86,7 @@ module word_align #(parameter int LANES = 17) (
         slip <= '0;
         seen <= '0;
         confirmed <= '0;
+        late <= '0;
         to_stall <= '0;
         stalling <= 1'b0;
         done <= 1'b0;
@@ -92,6 +97,7 @@ module word_align #(parameter int LANES = 17) (
             if (!seen[i]) begin
               if (marker_hit[i] && marker_checked[i]) begin
                 seen[i] <= 1'b1;
+                late[i] <= 1'b0;
                 first_slip[i] <= marker_slip[i];
                 since[i] <= '0;
                 if (!twice) begin
@@ -100,12 +106,17 @@ module word_align #(parameter int LANES = 17) (
                 end
               end
             end else if (since[i] == 3'd7) begin
+              // A first marker one word early was a PRBS word equal to the marker, so the same
+              // slip one word later confirms the real one
               if (marker_hit[i] && marker_checked[i] && marker_slip[i] == first_slip[i]) begin
                 confirmed[i] <= 1'b1;
                 phase[i] <= cycle;
               end else if (marker_hit[i] && marker_checked[i]) begin
                 first_slip[i] <= marker_slip[i];
                 since[i] <= '0;
+                late[i] <= 1'b0;
+              end else if (!late[i]) begin
+                late[i] <= 1'b1;
               end else begin
                 seen[i] <= 1'b0;
               end

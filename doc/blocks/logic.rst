@@ -65,8 +65,8 @@ State  Name          What happens
                      link_error.
 5      align         PATTERN_START with markers is sent. Each used lane takes its slip from the
                      first marker around which the PRBS checks without error (at half speed the
-                     same slip must come again one frame, 8 words, later), and the early lanes
-                     skip reads until all markers coincide.
+                     same slip must come again 8 or 9 words later), and the early lanes skip
+                     reads until all markers coincide.
 6      data start    PATTERN_END is sent. The state ends on the word clock in which every used
                      lane delivers the marker outside the frame position, and user data follow.
 7      active        link_up and rx_user_valid. Setting idle_request starts idle.
@@ -134,12 +134,19 @@ probe or at a bit boundary, so that the new window lies within one bit. The sear
 of up to 20 codes and a change of the window's width of up to 8 codes. At half speed the windows
 are wide, so the coarse edges are kept. Lower probes that would lie below code 0 are held at code
 0. At half speed the eye can reach below the code range, so a run of passing lower probes that
-reaches code 0 puts the lower edge there. When every used lane has found both edges, the new
-centres are applied and PATTERN_END is sent at once. The word alignment starts again SCAN + 4 word
-clocks later, when the new codes have reached the checkers, and takes its slips and read skips from
-the marker frames that the sending side keeps up until PATTERN_END arrives. At half speed it takes
-each lane's first checked marker without waiting for a second one, because the frames end with
-PATTERN_END. Markers seen during the search are not used, for two reasons. A probe in the
+reaches code 0 puts the lower edge there. When the kept window starts at code 0, a run that
+passes on every lower probe ends at its last probe, because the kept lower edge was never inside
+the range and an upper edge held at the top of the range understates the drift.
+
+When every used lane has found both edges, the new centres are applied. The word alignment starts
+again SCAN + 4 word clocks later, when the new codes have reached the checkers, and takes its slips
+and read skips from the marker frames that the sending side keeps up until PATTERN_END arrives. At
+full rate PATTERN_END is sent as soon as the search ends. At half speed the alignment must find
+each marker again one frame later, as in training, because a PRBS word equal to the marker just
+before the real one also checks clean when it is taken out, one word early. In that case the
+second marker comes one word later than a frame and confirms the real one. PATTERN_END is then
+sent when every used lane has its first marker, so that the second marker and the read skips are
+done before the end marker arrives. Markers seen during the search are not used, for two reasons. A probe in the
 neighbouring bit delivers the marker one bit off. A step down of the delay by more than half a 1
 GHz cycle drops an edge of the demux divider, which moves the word boundary by two bits, and the
 return from the last upper probe to the kept code after batch 0 can be such a step. If any used
@@ -150,7 +157,9 @@ The table gives the word clocks of each step from the WAKE message to link_up, w
 at 16 word clocks each way, SETTLE at 64 and PRBS7. A batch lasts its slots, the 6 word clocks by
 which the results follow the codes, and one or two word clocks of hand-over. The step after the
 search covers PATTERN_END on the sideband, the wait for a frame position other than 0, and the
-latency of the lanes and of the receive FIFO.
+latency of the lanes and of the receive FIFO. At half speed the wait for the first marker of
+every lane depends on the phase of the marker frames and is given as measured with the ss_hot and
+ff_cold params.
 
 =====================================  ===========  ===========
 Step                                   Full rate    Half speed
@@ -159,15 +168,19 @@ Settling (SETTLE and hand-over)        66           66
 Batch 0, 12 slots                      69           81
 Batch 1, 6 slots (5 at half speed)     39           39
 Batch 2, 1 slot                        14           0
+First marker of every lane             0            16 to 21
 PATTERN_END to link_up                 33           33
-Total                                  221          219
+Total                                  221          235 to 240
 =====================================  ===========  ===========
 
 The table gives the steps as designed. The RESUME register gives the count of each resume, and
 the model bench measures it on the lane model against the specification's 256 word clocks. On
-the two-die testbench with the tt params every resume case counts 215 word clocks from the wake
-message to the first of 64 good words (logic bench, Verilator). At half speed the resume after a
-drift from 110 C to -20 C does not yet hold at the other four corners (``signoff/pending``).
+the two-die testbench the full-rate cases count 215 word clocks from the wake message to the
+first of 64 good words with the tt params (logic bench, Verilator). The half-speed cases count 230
+word clocks with the params of ss_hot, sf_cold and fs_hot and 235 with those of tt and ff_cold,
+where some lanes miss the first marker frame after the alignment starts and wait for the next.
+The count at half speed depends on the phase of the marker frames, which can cost up to one more
+frame.
 
 Registers
 ---------

@@ -185,16 +185,16 @@ sideband channel, on the committed tt params (`model/params/tt.txt`, generated b
 `benches/model.py` at tt). Die B's clocks run at a seeded phase to die A's with 250 ps of
 wander over 100 us, each lane has a seeded skew within 60 ps and a seeded divider phase, and the
 sideband takes up to 16 word clocks each way. Every case checks itself and compares whole
-16-lane user words. Figures from `python3 benches/logic.py --jobs 2` on the logic of this
-release before its last comment edit (model, Verilator except no_clock and the reset test, which
-run in Icarus, 594 CPU s of which 315 are the Verilator compile):
+16-lane user words. Figures from `python3 benches/logic.py --jobs 2` on the final logic of this
+release (model, Verilator except no_clock and the reset test, which run in Icarus, 501 CPU s of
+which 276 are the Verilator compile):
 
 | Case | What it checks | Result |
 |---|---|---|
 | train_full, train_half | training at 2 and 1 Gb/s, 256 whole words compared | pass |
 | dead_lane, narrow_lane | a lane with no transitions, a lane with an eye narrower than 4 codes, each moved to the spare | pass |
 | no_clock, two_bad_lanes, lost_repair, spare_fails | link_error within the state's time-out | pass |
-| resume_full_hot, resume_full_cold, resume_half_hot, resume_half_cold | 1 ms idle with the drift from -20 to 110 C or back, 215 word clocks from wake to the first of 64 good words | pass |
+| resume_full_hot, resume_full_cold, resume_half_hot, resume_half_cold | 1 ms idle with the drift from -20 to 110 C or back, 215 (full rate) and 235 (half rate) word clocks from wake to the first of 64 good words | pass |
 | divider_phase, fifo_wander, sideband_latency | lanes' dividers out of phase (S1), 4 ns of FIFO wander (S2), the sideband at 16 word clocks (S3) | pass |
 | reset test (Icarus) | outputs unknown after reset | 0 |
 
@@ -220,15 +220,19 @@ block runs, model for the rest):
 
 | Corner | Clock drift at code 0, -20 to 110 C | Sample delay at code 68 | Wake settling | Noise | Random jitter | Margin at 1e-12 (estimate) | Full-rate resume | Half-rate resume |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.65 mV | 0.61 ps | 0.745 UI | 215 | 215 |
-| ss_hot | 60.5 ps | 3822.1 ps | 440 ns | 0.74 mV | 0.73 ps | 0.639 UI | 215 | no 64 good words (hot to cold) |
-| ff_cold | 72.5 ps | 2035.4 ps | 264 ns | 0.61 mV | 0.55 ps | 0.779 UI | 215 | 2976, a full sweep (hot to cold) |
-| sf_cold | 39.4 ps | 3019.0 ps | 352 ns | 0.63 mV | 0.62 ps | 0.734 UI | 215 | no 64 good words (hot to cold) |
-| fs_hot | 52.1 ps | 3076.1 ps | 350 ns | 0.73 mV | 0.68 ps | 0.736 UI | 215 | no 64 good words (hot to cold) |
+| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.65 mV | 0.61 ps | 0.745 UI | 215 | 235 |
+| ss_hot | 60.5 ps | 3822.1 ps | 440 ns | 0.74 mV | 0.73 ps | 0.639 UI | 215 | 230 |
+| ff_cold | 72.5 ps | 2035.4 ps | 264 ns | 0.61 mV | 0.55 ps | 0.779 UI | 215 | 235 |
+| sf_cold | 39.4 ps | 3019.0 ps | 352 ns | 0.63 mV | 0.62 ps | 0.734 UI | 215 | 230 |
+| fs_hot | 52.1 ps | 3076.1 ps | 350 ns | 0.73 mV | 0.68 ps | 0.736 UI | 215 | 230 |
 
 The resume counts are word clocks from the wake message to the first of 64 good 16-lane words,
 the worse of the two drift directions, against the specification's 256. The tt counts come from
-the logic bench on the same tt params.
+the logic bench on the same tt params. The full-rate counts at the other corners were run on the
+logic before its last half-speed change, which leaves full rate alone; the half-rate counts on
+the final logic. The half-rate resume keeps less than 10 % of margin at tt and ff_cold, because
+at half speed the alignment waits for a second marker frame to keep out a PRBS7 word that equals
+the marker.
 
 At tt the model's sample delay at code 68 (clock path less sampling instant) lies within 1.3 ps
 of the lane bench's fine plan (2749.3 ps even, 2750.8 ps odd). The model's PRBS7 pad eye is
@@ -304,7 +308,7 @@ come from its runs at the five corners with the final cells.
 | driver_dc, driver_ac, driver_tran | about 2.5, 2.5 and 4 |
 | model, block runs | 2073 at tt, 1925 at ss_hot, 2025 at ff_cold, 2009 at sf_cold, 2006 at fs_hot (hand runs measuring three temperatures at every corner; the committed bench measures the corner's own temperature once where it is one of the ends) |
 | model, Verilator compile and four resume cases | about 335 and 29 to 40 a case |
-| logic (15 cases and the reset test) | 594, of which 315 are the Verilator compile; the resume cases 31 to 41 each, the others 2 to 14 |
+| logic (15 cases and the reset test) | 501 on the final logic, of which 276 are the Verilator compile (594 and 315 on the logic before the half-speed change) |
 
 ## Open items
 
@@ -312,9 +316,9 @@ come from its runs at the five corners with the final cells.
 not built yet. The transistor lane still takes its deskew code from its own clock-path runs, so
 row model_eye_width is open and the lane does not yet run with the code that the logic finds on
 the model. The model bench, which judges the resume rows at every corner, is kept out of CI
-for its length (about 2000 CPU seconds of block runs a corner), so row resume_full is open
-although hand runs meet it at all five corners, and the half-rate resume after a drift from
-110 C to -20 C falls back to a full sweep at four corners (row resume_half). The logic's OpenROAD flow, the txdrv layout, the datasheet with
+for its length (about 2000 CPU seconds of block runs a corner), so rows resume_full and
+resume_half are open although hand runs meet both at all five corners (the half-rate count with
+less than 10 % of margin at tt and ff_cold). The logic's OpenROAD flow, the txdrv layout, the datasheet with
 the half-speed, idle and wake figures, the planted fault that moves a model row (its patch is
 written) and the layout fault are not built. It also lists what the design misses against its
 own plan: the model's code rule and its assumed slicer figures, the driver's 20 pF tap against
