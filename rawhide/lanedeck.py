@@ -121,7 +121,6 @@ cw_rck250 rck250 0 30f"""]
     return "\n".join(lines)
 
 
-
 def driven_receiver(points_p, points_n):
     """rxfe, both slicers and the demultiplexer driven through the channel from PWL points."""
     return f"""* data edges behind 50 ohm per side and the channel
