@@ -61,8 +61,11 @@ module bond_tb #(
   endfunction
 
   // Extreme lanes alternate the skew limits and step the divider phase, the spare last
+  // Seeded lane 0 has no skew: it is the lane that the transistor lane bench models, whose
+  // trained code that bench runs.
   function automatic int skew_of(input int lane, input bit extreme);
     if (extreme) return lane % 2 == 0 ? 60 : -60;
+    if (lane == 0) return 0;
     return spread(SEED, lane, 121) - 60;
   endfunction
 
