@@ -120,6 +120,8 @@ module bond_logic #(parameter int LANES = 17) (
   logic                   align_enable;
   logic                   align_apply;
   logic                   align_twice;
+  logic                   align_resume;
+  logic                   align_known;
   logic                   align_done;
   logic                   align_seen;
   logic [2:0]             frame_position;
@@ -336,10 +338,12 @@ module bond_logic #(parameter int LANES = 17) (
     .marker_slip(marker_slip),
     .marker_checked(marker_checked),
     .twice(align_twice),
+    .resume(align_resume),
     .slip(slip),
     .stall(stall),
     .done(align_done),
     .all_seen(align_seen),
+    .all_known(align_known),
     .frame_position(frame_position)
   );
 
@@ -375,8 +379,10 @@ module bond_logic #(parameter int LANES = 17) (
     .align_enable(align_enable),
     .align_apply(align_apply),
     .align_twice(align_twice),
+    .align_resume(align_resume),
     .align_done(align_done),
     .align_seen(align_seen),
+    .align_known(align_known),
     .frame_position(frame_position),
     .rx_en(rx_en),
     .clkrx_en(clkrx_en),

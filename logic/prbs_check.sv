@@ -18,48 +18,50 @@ module prbs_check (
   output logic        transitions    // the last word changed level at least once
 );
 
-  // history[0] is the latest bit received before this word
+  // Bits before this word in arrival order, history[30] the latest. Whole-word shifts keep the
+  // checker free of bit loops, which Verilator would unroll in every lane.
   logic [30:0] history;
   logic [30:0] plain_history;
   logic [30:0] free_history;
   logic [31:0] plain_wrong;
-  logic [31:0] free_wrong;
+  logic [15:0] free_wrong;
   logic [15:0] toggled;
+  logic [15:0] in_word;
+  logic [15:0] counted;
+  logic [15:0] checked_word;
   logic        marker_real;
   logic [4:0]  count;
-  logic [4:0]  width;
 
   // Compare every bit with the prediction from the bits before it
   function automatic logic [31:0] wrong_bits(input logic [30:0] past, input logic [31:0] bits,
                                              input logic [1:0] mode);
     logic [62:0] stream;
-    logic        predicted;
-    for (int j = 0; j < 31; j++)
-      stream[30 - j] = past[j];
-    stream[62:31] = bits;
-    for (int k = 0; k < 32; k++) begin
-      case (mode)
-        2'd0:    predicted = stream[31 + k - 7] ^ stream[31 + k - 6];
-        2'd1:    predicted = stream[31 + k - 15] ^ stream[31 + k - 14];
-        default: predicted = stream[31 + k - 31] ^ stream[31 + k - 28];
-      endcase
-      wrong_bits[k] = predicted != stream[31 + k];
-    end
+    logic [31:0] predicted;
+    stream = {bits, past};
+    case (mode)
+      2'd0:    predicted = 32'(stream >> 24) ^ 32'(stream >> 25);
+      2'd1:    predicted = 32'(stream >> 16) ^ 32'(stream >> 17);
+      default: predicted = 32'(stream) ^ 32'(stream >> 3);
+    endcase
+    return predicted ^ bits;
   endfunction
 
   // History after a word of 8 or 16 bits
   function automatic logic [30:0] after(input logic [30:0] past, input logic [15:0] bits,
                                         input logic half);
-    logic [46:0] stream;
-    for (int j = 0; j < 31; j++)
-      stream[30 - j] = past[j];
-    stream[46:31] = bits;
-    for (int j = 0; j < 31; j++)
-      after[j] = half ? stream[38 - j] : stream[46 - j];
+    return half ? 31'({bits, past} >> 8) : 31'({bits, past} >> 16);
+  endfunction
+
+  function automatic logic [4:0] ones(input logic [15:0] value);
+    logic [4:0] total;
+    total = '0;
+    for (int k = 0; k < 16; k++)
+      total = total + {4'd0, value[k]};
+    return total;
   endfunction
 
   always @(*) begin
-    width = half_speed ? 5'd8 : 5'd16;
+    in_word = half_speed ? 16'h00FF : 16'hFFFF;
 
     // Take the marker as real only if the plain reading of both words breaks the sequence and
     // the word without the marker does not
@@ -67,7 +69,7 @@ module prbs_check (
       plain_wrong = wrong_bits(history, {16'd0, next_word[7:0], word[7:0]}, select);
     else
       plain_wrong = wrong_bits(history, {next_word, word}, select);
-    free_wrong = wrong_bits(history, {16'd0, marker_free}, select);
+    free_wrong = 16'(wrong_bits(history, {16'd0, marker_free}, select));
     if (half_speed)
       marker_real = marker_seen && plain_wrong[15:0] != '0 && free_wrong[7:0] == '0;
     else
@@ -76,16 +78,11 @@ module prbs_check (
     plain_history = after(history, word, half_speed);
     free_history = after(history, marker_free, half_speed);
 
-    count = '0;
-    for (int k = 0; k < 16; k++)
-      if (k < int'(width))
-        count = count + {4'd0, marker_real ? free_wrong[k] : plain_wrong[k]};
+    counted = (marker_real ? free_wrong : plain_wrong[15:0]) & in_word;
+    count = ones(counted);
 
-    toggled = '0;
-    for (int k = 1; k < 16; k++)
-      if (k < int'(width))
-        toggled[k] = marker_real ? marker_free[k] != marker_free[k - 1] : word[k] != word[k - 1];
-    toggled[0] = (marker_real ? marker_free[0] : word[0]) != history[0];
+    checked_word = marker_real ? marker_free : word;
+    toggled = (checked_word ^ {checked_word[14:0], history[30]}) & in_word;
   end
 
   assign skip_next = valid && marker_real;

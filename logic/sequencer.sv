@@ -38,7 +38,8 @@ module sequencer #(parameter int LANES = 17) (
   output logic                   align_enable,
   output logic                   align_apply,
   output logic                   align_twice,
-  input  logic                   align_done, align_seen,
+  output logic                   align_resume,
+  input  logic                   align_done, align_seen, align_known,
   input  logic [2:0]             frame_position,
   // lane control
   output logic [LANES-1:0]       rx_en,
@@ -832,16 +833,17 @@ module sequencer #(parameter int LANES = 17) (
                       trained[i] <= middle(search_low[i], search_high[i]);
                     end
                   end
-                  // End the pattern now at full rate, the alignment at the final codes is done
-                  // before the end marker arrives. At half speed the alignment needs two frames,
-                  // so PATTERN_END waits for the first marker of every lane.
-                  if (!half_speed) begin
+                  // End the pattern now, the alignment at the final codes is done before the end
+                  // marker arrives. At half speed that needs the marker position of every lane
+                  // from the search, otherwise the alignment needs two frames and PATTERN_END
+                  // waits for the first marker of every lane.
+                  if (!half_speed || align_known) begin
                     lead_send <= 1'b1;
                     lead_type <= MSG_PATTERN_END;
                     lead_payload <= '0;
                     acked <= 1'b0;
                   end
-                  end_sent <= !half_speed;
+                  end_sent <= !half_speed || align_known;
                   counter <= '0;
                   resuming <= 1'b1;
                   state <= ALIGN;
@@ -869,6 +871,9 @@ module sequencer #(parameter int LANES = 17) (
   // Confirm every marker one frame later at half speed. A PRBS word equal to the marker right
   // before the real one also reads as a clean marker there, one word early.
   assign align_twice = half_speed;
+
+  // Note the marker positions in the resume search and settle the doubt with them
+  assign align_resume = state == RESUME || resuming;
 
   assign link_up = state == ACTIVE;
   assign idle = state == IDLE && step == 4'd2;

@@ -9,6 +9,7 @@ module word_align #(parameter int LANES = 17) (
   input  logic                  enable,
   input  logic                  apply,          // slips and stalls may change the words now
   input  logic                  twice,          // find each marker twice, one frame apart
+  input  logic                  resume,         // note the marker positions before the alignment, use them in it
   input  logic [LANES-1:0]      used,
   input  logic [LANES-1:0]      word_valid,
   input  logic [LANES-1:0]      marker_hit,
@@ -18,6 +19,7 @@ module word_align #(parameter int LANES = 17) (
   output logic [LANES-1:0]      stall,
   output logic                  done,
   output logic                  all_seen,       // every used lane has a first checked marker
+  output logic                  all_known,      // every used lane has a noted marker position
   output logic [2:0]            frame_position  // 0 in the word clocks that carry frame markers
 );
 
@@ -36,6 +38,20 @@ module word_align #(parameter int LANES = 17) (
   logic signed [3:0]     latest;
   logic                  stalling;
   logic                  all_confirmed;
+  logic [LANES-1:0]      heard;
+  logic [LANES-1:0]      known;
+  logic [LANES-1:0][5:0] heard_position;
+  logic [LANES-1:0][5:0] known_position;
+  logic [LANES-1:0][5:0] marker_at;
+
+  // Bit of the frame at half speed, 8 words of 8 bits
+  function automatic logic [5:0] position(input logic [2:0] word_cycle, input logic [2:0] bit_slip);
+    return {word_cycle, bit_slip};
+  endfunction
+
+  function automatic logic signed [5:0] distance(input logic [5:0] to, input logic [5:0] from);
+    return signed'(to - from);
+  endfunction
 
   // Delay every lane to the latest one, phases taken within half a frame
   always @(*) begin
@@ -63,6 +79,13 @@ module word_align #(parameter int LANES = 17) (
 
     all_confirmed = (confirmed & used) == used;
     all_seen = ((seen | confirmed) & used) == used;
+    all_known = (known & used) == used;
+  end
+
+  // Position in the frame of each lane's marker
+  always @(*) begin
+    for (int i = 0; i < LANES; i++)
+      marker_at[i] = position(cycle, 3'(marker_slip[i]));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -79,8 +102,32 @@ module word_align #(parameter int LANES = 17) (
       stalling <= 1'b0;
       done <= 1'b0;
       frame_start <= '0;
+      heard <= '0;
+      known <= '0;
+      heard_position <= '0;
+      known_position <= '0;
     end else begin
       cycle <= cycle + 1'b1;
+
+      // Note the marker positions on resume until the alignment starts. A position counts once two
+      // checked markers in a row agree within 2 bits, because a PRBS word equal to the marker lies
+      // a whole word early and seldom in two frames in a row (never at PRBS7).
+      if (resume && start && !enable) begin
+        heard <= '0;
+        known <= '0;
+      end else if (resume && !enable) begin
+        for (int i = 0; i < LANES; i++) begin
+          if (word_valid[i] && marker_hit[i] && marker_checked[i]) begin
+            heard[i] <= 1'b1;
+            heard_position[i] <= marker_at[i];
+            if (heard[i] && distance(marker_at[i], heard_position[i]) >= -6'sd2
+                && distance(marker_at[i], heard_position[i]) <= 6'sd2) begin
+              known[i] <= 1'b1;
+              known_position[i] <= marker_at[i];
+            end
+          end
+        end
+      end
 
       if (start) begin
         slip <= '0;
@@ -103,6 +150,15 @@ module word_align #(parameter int LANES = 17) (
                 if (!twice) begin
                   confirmed[i] <= 1'b1;
                   phase[i] <= cycle;
+                end else if (resume && known[i]) begin
+                  // A marker between 5 and 12 bits before the noted position is the PRBS word
+                  // before the real marker, which then follows one word later at the same slip
+                  confirmed[i] <= 1'b1;
+                  if (distance(marker_at[i], known_position[i]) >= -6'sd12
+                      && distance(marker_at[i], known_position[i]) <= -6'sd5)
+                    phase[i] <= cycle + 1'b1;
+                  else
+                    phase[i] <= cycle;
                 end
               end
             end else if (since[i] == 3'd7) begin

@@ -14,6 +14,11 @@ TB_FILES = ["tb/die_clocks.sv", "tb/apb_master.sv", "tb/sideband_channel.sv", "t
 FILE_LISTS = ["model/files.f", "logic/files.f"]
 SIMULATORS = ("icarus", "verilator")
 
+# C++ optimisation of the Verilator build
+# -O1 builds the two-die testbench in less time than Verilator's default -Os, and its cases run in
+# two thirds of the time. Never add -march=native, which gcc 12.2 miscompiles on some hosts.
+VERILATOR_MAKE = ("OPT_FAST=-O1", "OPT_GLOBAL=-O1")
+
 LAST_LINE = re.compile(r"^case (\S+): (PASS|FAIL)(?: (.*))?$")
 CHECK_LINE = re.compile(r"^check (\S+): (ok|FAIL), ?(.*)$")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) *=(.*)$")
@@ -128,6 +133,7 @@ def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, s
         executable = objects / f"V{top}"
         command = ["verilator", "--binary", "--timing", "--top-module", top, "-Mdir", str(objects),
                    "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+        command += [option for flag in VERILATOR_MAKE for option in ("-MAKEFLAGS", flag)]
         command += [f"-G{name}={value}" for name, value in parameters.items()]
     command += sources
 

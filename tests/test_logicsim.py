@@ -243,3 +243,51 @@ def test_failed_compile_leaves_no_old_bench(tmp_path):
 def test_unknown_simulator_fails(tmp_path):
     with pytest.raises(LogicSimError, match="unknown simulator"):
         logicsim.compile_bench(tmp_path, "xcelium", top="tiny_tb", sources=[TINY_TB])
+
+
+# Runs in Verilator
+
+@pytest.fixture(scope="module")
+def tiny_verilator(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH, and the runner's tests need it")
+    return logicsim.compile_bench(tmp_path_factory.mktemp("tiny_verilator"), "verilator",
+                                  top="tiny_tb", sources=[TINY_TB])
+
+
+def test_verilator_build_is_optimised_at_o1(tiny_verilator):
+    log = (tiny_verilator.workdir / "compile.log").read_text()
+    compiles = [line.split() for line in log.splitlines() if line.startswith(("c++ ", "g++ "))]
+    # Verilator puts a small design in one __ALL.cpp and splits a large one into vm_classes
+    generated = [words for words in compiles if words[-1].endswith(("__ALL.cpp", "vm_classes_0.cpp"))]
+    assert generated, "no compile of the generated classes in the build log"
+    assert all("-O1" in words and "-Os" not in words for words in generated)
+    assert not any("-march=native" in words for words in compiles)
+
+
+def test_verilator_run_passes(tiny_verilator, tmp_path):
+    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=pass"])
+    assert result.passed
+    assert result.figures == {"count_words": 12.0}
+
+
+def test_verilator_failing_case(tiny_verilator, tmp_path):
+    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=fail"])
+    assert not result.passed
+    assert result.reason == "1 checks, first second"
+
+
+def test_verilator_assertion_fails_the_case(tiny_verilator, tmp_path):
+    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=assert"])
+    assert not result.passed
+    assert "assertion on purpose" in result.reason
+
+
+def test_verilator_crash_fails(tiny_verilator, tmp_path):
+    with pytest.raises(LogicSimError, match="exited 1"):
+        logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=crash"])
+
+
+def test_verilator_compile_error_fails(tmp_path):
+    with pytest.raises(LogicSimError, match="verilator compile failed"):
+        logicsim.compile_bench(tmp_path, "verilator", top="broken_tb", sources=[BROKEN_TB])

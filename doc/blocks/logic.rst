@@ -140,26 +140,32 @@ the range and an upper edge held at the top of the range understates the drift.
 
 When every used lane has found both edges, the new centres are applied. The word alignment starts
 again SCAN + 4 word clocks later, when the new codes have reached the checkers, and takes its slips
-and read skips from the marker frames that the sending side keeps up until PATTERN_END arrives. At
-full rate PATTERN_END is sent as soon as the search ends. At half speed the alignment must find
-each marker again one frame later, as in training, because a PRBS word equal to the marker just
-before the real one also checks clean when it is taken out, one word early. In that case the
-second marker comes one word later than a frame and confirms the real one. PATTERN_END is then
-sent when every used lane has its first marker, so that the second marker and the read skips are
-done before the end marker arrives. Markers seen during the search are not used, for two reasons. A probe in the
-neighbouring bit delivers the marker one bit off. A step down of the delay by more than half a 1
-GHz cycle drops an edge of the demux divider, which moves the word boundary by two bits, and the
-return from the last upper probe to the kept code after batch 0 can be such a step. If any used
-lane fails, the logic falls back to a full training from the clock check, and RESUME[16] is set.
-The fallback does not set link_error.
+and read skips from the marker frames that the sending side keeps up until PATTERN_END arrives.
+PATTERN_END is sent as soon as the search ends, and the alignment at the final codes is done
+before the end marker arrives. The slips are not taken from markers seen during the search, for
+two reasons. A probe in the neighbouring bit delivers the marker one bit off. A step down of the
+delay by more than half a 1 GHz cycle drops an edge of the demux divider, which moves the word
+boundary by two bits, and the return from the last upper probe to the kept code after batch 0 can
+be such a step. If any used lane fails, the logic falls back to a full training from the clock
+check, and RESUME[16] is set. The fallback does not set link_error.
+
+At half speed one marker leaves a doubt of one word. A PRBS word equal to the marker just before
+the real one also checks clean when it is taken out, so training finds each marker again one frame
+later. A resume settles the doubt from the search instead. From the WAKE to the end of the search
+each lane notes where its checked markers lie in the frame (the word clock modulo 8 and the slip,
+64 bits), and a position is kept once two checked markers in a row agree within 2 bits. The PRBS
+word lies a whole word early and does not recur in the next frame, so its position is not kept. At
+the final codes the first checked marker of a lane is taken as real, unless it lies 5 to 12 bits
+before the kept position. It is then the PRBS word, and the real marker follows one word later at
+the same slip. The positions seen during the search spread over 3 bits on a lane. If a used lane
+has no kept position when a half-speed search ends, that resume aligns as training does, and
+PATTERN_END waits until every used lane has its first marker.
 
 The table gives the word clocks of each step from the WAKE message to link_up, with the sideband
 at 16 word clocks each way, SETTLE at 64 and PRBS7. A batch lasts its slots, the 6 word clocks by
 which the results follow the codes, and one or two word clocks of hand-over. The step after the
 search covers PATTERN_END on the sideband, the wait for a frame position other than 0, and the
-latency of the lanes and of the receive FIFO. At half speed the wait for the first marker of
-every lane depends on the phase of the marker frames and is given as measured with the ss_hot and
-ff_cold params.
+latency of the lanes and of the receive FIFO.
 
 =====================================  ===========  ===========
 Step                                   Full rate    Half speed
@@ -168,19 +174,16 @@ Settling (SETTLE and hand-over)        66           66
 Batch 0, 12 slots                      69           81
 Batch 1, 6 slots (5 at half speed)     39           39
 Batch 2, 1 slot                        14           0
-First marker of every lane             0            16 to 21
 PATTERN_END to link_up                 33           33
-Total                                  221          235 to 240
+Total                                  221          219
 =====================================  ===========  ===========
 
 The table gives the steps as designed. The RESUME register gives the count of each resume, and
 the model bench measures it on the lane model against the specification's 256 word clocks. On
-the two-die testbench the full-rate cases count 215 word clocks from the wake message to the
-first of 64 good words with the tt params (logic bench, Verilator). The half-speed cases count 230
-word clocks with the params of ss_hot, sf_cold and fs_hot and 235 with those of tt and ff_cold,
-where some lanes miss the first marker frame after the alignment starts and wait for the next.
-The count at half speed depends on the phase of the marker frames, which can cost up to one more
-frame.
+the two-die testbench (Verilator) both rates count 214 or 215 word clocks from the wake message to
+the first of 64 good words with the params of each of the five corners, resuming from 110 C to
+-20 C and back. A lane without a kept position at half speed adds the wait for its first marker,
+up to 21 word clocks.
 
 Registers
 ---------
