@@ -188,29 +188,34 @@ def tiny(tmp_path_factory):
                                   sources=[TINY_TB])
 
 
-def test_icarus_run_passes(tiny, tmp_path):
-    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=pass"])
+@pytest.fixture(params=["tiny", "tiny_verilator"])
+def built(request):
+    return request.getfixturevalue(request.param)
+
+
+def test_run_passes(built, tmp_path):
+    result = logicsim.run_case(built, "tiny", workdir=tmp_path, plusargs=["+mode=pass"])
     assert result.passed
     assert result.figures == {"count_words": 12.0}
     assert result.log == tmp_path / "tiny.log"
     assert result.cpu >= 0
 
 
-def test_icarus_failing_case(tiny, tmp_path):
-    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=fail"])
+def test_failing_case(built, tmp_path):
+    result = logicsim.run_case(built, "tiny", workdir=tmp_path, plusargs=["+mode=fail"])
     assert not result.passed
     assert result.reason == "1 checks, first second"
 
 
-def test_icarus_assertion_fails_the_case(tiny, tmp_path):
-    result = logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=assert"])
+def test_assertion_fails_the_case(built, tmp_path):
+    result = logicsim.run_case(built, "tiny", workdir=tmp_path, plusargs=["+mode=assert"])
     assert not result.passed
     assert "assertion on purpose" in result.reason
 
 
-def test_icarus_crash_fails(tiny, tmp_path):
+def test_crash_fails(built, tmp_path):
     with pytest.raises(LogicSimError, match="exited 1"):
-        logicsim.run_case(tiny, "tiny", workdir=tmp_path, plusargs=["+mode=crash"])
+        logicsim.run_case(built, "tiny", workdir=tmp_path, plusargs=["+mode=crash"])
 
 
 def test_icarus_unknown_figure_fails(tiny, tmp_path):
@@ -263,29 +268,6 @@ def test_verilator_build_is_optimised_at_o1(tiny_verilator):
     assert generated, "no compile of the generated classes in the build log"
     assert all("-O1" in words and "-Os" not in words for words in generated)
     assert not any("-march=native" in words for words in compiles)
-
-
-def test_verilator_run_passes(tiny_verilator, tmp_path):
-    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=pass"])
-    assert result.passed
-    assert result.figures == {"count_words": 12.0}
-
-
-def test_verilator_failing_case(tiny_verilator, tmp_path):
-    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=fail"])
-    assert not result.passed
-    assert result.reason == "1 checks, first second"
-
-
-def test_verilator_assertion_fails_the_case(tiny_verilator, tmp_path):
-    result = logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=assert"])
-    assert not result.passed
-    assert "assertion on purpose" in result.reason
-
-
-def test_verilator_crash_fails(tiny_verilator, tmp_path):
-    with pytest.raises(LogicSimError, match="exited 1"):
-        logicsim.run_case(tiny_verilator, "tiny", workdir=tmp_path, plusargs=["+mode=crash"])
 
 
 def test_verilator_compile_error_fails(tmp_path):
