@@ -582,6 +582,30 @@ Half-rate resume at the other corners
    lane has its first marker. At ff_cold the trained half-speed windows start at code 0 and every
    lower probe passed, so a window that starts at code 0 now puts its lower edge at the last
    probe when all lower probes pass. The half-rate counts are 228 to 235 word clocks at the five
-   corners, less than 10 % under the specification's 256 at tt and ff_cold. Keeping one marker a
-   lane and settling the one-word doubt from the marker position seen during the search is not
-   tried.
+   corners, less than 10 % under the specification's 256 at tt and ff_cold.
+
+Half-rate resume margin
+   The 16 to 21 word clocks between full and half rate were the wait for a second marker frame
+   and for the first marker of every lane before PATTERN_END. Each lane now notes where its
+   checked markers lie in the frame (word clock modulo 8 and slip) from the WAKE to the end of the
+   search, and keeps a position once two markers in a row agree within 2 bits. A PRBS7 word equal
+   to the marker lies 8 bits early and does not repeat in the next frame, so it is never kept. At
+   the final codes the first checked marker is taken, or the one a word later when it lies 5 to
+   12 bits before the kept position, and PATTERN_END leaves at the end of the search as at full
+   rate. A lane with no kept position falls back to the two-frame alignment. On each corner's
+   params (``benches/model.py --params``, Verilator) half rate takes 214 to 215 word clocks, the
+   same as full rate. A build with a print of each decision found every lane's first marker at
+   its kept position in all 170 lane alignments of the ten half-rate resumes. The one-word-early
+   path did not occur in those runs, so a private build stretched the settle time at ss_hot to put
+   a known early word at the alignment of lanes 1, 9 and 13; each was taken one word later and
+   the user words after the resume compared clean.
+
+Verilator build of the two-die testbench
+   The build cost about 200 to 335 CPU seconds for 54 MB of C++, 37 MB of it in the receive
+   lanes, because the PRBS checker's bit loops were unrolled into each of the 68 checkers. The
+   checker now predicts a whole word with two shifts and an XOR on a history kept in arrival order
+   (23 MB of C++), and the generated code is built at -O1 instead of Verilator's -Os. The new
+   checker matched the old one over 400 000 random word clocks (PRBS7, 15 and 31, both speeds,
+   with errors and markers; a private Verilator bench of both modules). In the logic bench the
+   build fell from 257 to 138 CPU seconds and the cases from 157 to 107. -O0 built in 104 seconds
+   but ran the cases six times slower.
