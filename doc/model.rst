@@ -80,7 +80,7 @@ Parameters
 The params file is plain text, one table a line (``NAME COUNT V1 ... VCOUNT``), with comment lines that name the generator and the source of each figure. ``tests/cases/lane_params_synthetic.txt`` is a synthetic tt file for tests. The committed table of the logic bench is ``model/params/tt.txt``, written by ``python3 benches/model.py --write-params model/params/tt.txt`` under signoff.
 
 ==================================  =====  ===================================================================
-Name                                Count  Block run in ``benches/model.py``
+Name                                Count  Block run in ``rawhide/modelruns.py``
 ==================================  =====  ===================================================================
 temperatures_c                      3      -20 C, the corner's own temperature and 110 C
 clock_e_ps_*, clock_o_ps_*          128    clkrx with 16 neighbour loads and the spine, both deskew chains, at
@@ -96,7 +96,32 @@ settle_ns                           1      wake runs of txdrv, rxfe, clkrx and t
 lane_latency_ps                     1      the step run, ser8's capture edge to the bit boundary at the pad
 ==================================  =====  ===================================================================
 
-The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 64, 96 and 127. Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The deskew bench prints how far this rule lies from its own full sweep as ``rule_error_ps``.
+The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``). Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The model bench prints the rule's error at codes 48, 80, 96, 112 and 127 as ``rule_error_CODE_CHAIN_ps_TEMPERATURE``, and the deskew bench prints how far the rule lies from its own full sweep as ``rule_error_ps``.
+
+Block runs
+----------
+
+``modelruns.block_runs(corner, workdir, netlist_text)`` makes every block run of a corner and returns the params, the source of each figure and the CPU seconds of each run. The model bench and the lane bench both call it. The clock path and the sampling-instant scan run at -20 C, at the corner's own temperature and at 110 C, and where the corner's temperature is one of the ends that run is taken once. Every other run is made at the corner's temperature.
+
+Every block deck starts from a supply-ramped transient operating point with a 1 ns first step, ``optran 0 0 0 1n 400n 100n`` (``modelparams.POWER_UP``). The lane decks keep the 100 ps first step of ``lanedeck.POWER_UP``, which the fine clock path run needs at sf_cold. On the block decks the 100 ps step cost up to 60 CPU seconds a deck and gave the same params.
+
+==============================  ==================================================================  ============
+Run                             Deck and measured span                                              CPU s at tt
+==============================  ==================================================================  ============
+clock path, each temperature    clockpath deck at the 13 rule codes, 37 ns at tt                    119 to 128 each
+source offset                   forwarded clock against the bench source, edges from 9 to 14 ns,    144
+                                lane and bench lines at code 127, edges from 5 to 10 ns
+sampling instants, each         data edge against the slicer clocks at offsets of -9 to 45 ps in    90 to 103
+temperature                     3 ps steps, two tests a nanosecond
+steps                           txclk phase, then ser8 to rxfe with one rising and one falling      75
+                                step, 35 ns
+wake                            driver and receiver 1 us, clock path 20 ns                          62
+noise                           .ac and two .noise runs                                             5
+==============================  ==================================================================  ============
+
+A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
+
+Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and three temperatures. A flip outside the scan fails it, so widen ``INSTANT_LOW`` or ``INSTANT_HIGH`` when a changed cell moves the flips. The instant is the mean of the rising and the falling flip, each taken midway between two offsets 3 ps apart. A test that lies within a fraction of a picosecond of the slicer's threshold can fall either way when anything in the run changes, so two otherwise equal runs can differ by 1.5 ps in an instant.
 
 Pad waveform
 ------------

@@ -23,6 +23,12 @@ TEMPERATURE_NAMES = ("cold", "corner", "hot")
 # 32 codes at ss, -20 C add about 530 ps.
 RULE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 
+# Start every block deck from a supply-ramped transient operating point with a 1 ns first step
+# The lane decks keep the 100 ps first step of lanedeck.POWER_UP, which the fine clock path run
+# needs at sf_cold. On these decks it cost up to 60 CPU seconds a deck, and 1 ns gave the same
+# params at the five corners.
+POWER_UP = "optran 0 0 0 1n 400n 100n"
+
 
 class ParamsError(ValueError):
     pass
@@ -255,10 +261,14 @@ def clock_path_run(corner, workdir, netlist_text=None, codes=RULE_CODES):
 
 # Lane clock path against the clock path run
 
-OFFSET_STOP = 17e-9
-OFFSET_FROM = 10e-9
-LOAD_STOP = 13e-9
-LOAD_FROM = 7e-9
+# Measured spans of the receiver and the load decks
+# The bench source's receiver settles within 0.1 ps about 7 ns after its clock starts at 2 ns.
+# The load deck's lane and bench lines come from the same clock buffers, and their difference
+# holds within 0.3 ps from the third period on.
+OFFSET_STOP = 14e-9
+OFFSET_FROM = 9e-9
+LOAD_STOP = 10e-9
+LOAD_FROM = 5e-9
 OFFSET_SPREAD = 10e-12
 
 
@@ -291,7 +301,7 @@ cw_bspine_n bckn 0 150f
 .save v(frxp) v(frxn) v(ckp) v(ckn) v(brxp) v(brxn) v(bckp) v(bckn)
 .tran 10p {OFFSET_STOP:.4e} 0 20e-12
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write receiver.raw
 .endc
@@ -339,7 +349,7 @@ rdatan datan fe_n 1k
 .save v(ckp) v(ckn) v(clke) v(clko) v(bclke) v(bclko)
 .tran 10p {LOAD_STOP:.4e} 0 20e-12
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write load.raw
 .endc
@@ -406,9 +416,14 @@ def source_offset(corner, workdir, netlist_text=None):
 # Sampling instants by a scan of the data edge
 
 INSTANT_STEP = 3e-12
-INSTANT_LOW = -15e-12
-INSTANT_HIGH = 57e-12
-INSTANT_START = 6e-9
+# Scanned offsets
+# At the five corners and three temperatures every slicer flipped between offsets of 6 and 36 ps.
+# The scan keeps five steps below, because a test in the first three periods after the clocks
+# start can decide differently, and three above. A flip outside it fails the scan. The offsets stay
+# on the 3 ps grid from -15 ps of the earlier, wider scan, so that the instants do not move.
+INSTANT_LOW = -9e-12
+INSTANT_HIGH = 45e-12
+INSTANT_START = 4e-9
 INSTANT_READ = 700e-12
 SOURCE_LEAD = 65e-12
 DATA_SWING = 0.15
@@ -473,7 +488,7 @@ def instant_deck(corner, sources, clocks, stop, netlist_text=None):
 {lanedeck.supplies(vdd)}
 
 * reset, reference and enable
-vpor_src por_src 0 pwl(0 {vdd} 3e-9 {vdd} 3.05e-9 0)
+vpor_src por_src 0 pwl(0 {vdd} {INSTANT_START - 2e-9:.4e} {vdd} {INSTANT_START - 1.95e-9:.4e} 0)
 xpor por por_src vdd_bench 0 sg13g2_buf_2
 vvref_src vref_src 0 0.6
 rvref vref_src vref 5k
@@ -489,7 +504,7 @@ rclko clko_src clko {CLOCK_RESISTANCE}
 {lanedeck.driven_receiver(points_p, points_n)}
 .tran 5p {stop:.5e} 0 20p
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write scan.raw
 .endc
@@ -575,9 +590,17 @@ LEVEL_SPAN = 1.0e-9
 CAPTURE_MOVE = 150e-12
 
 
+def txclk_phase_deck(corner, netlist_text=None):
+    """The lane's txclk deck with the block decks' operating point."""
+    deck = lanedeck.txclk_deck(corner, netlist_text=netlist_text)
+    if deck.count(lanedeck.POWER_UP) != 1:
+        raise spice.SpiceError("the txclk deck has no single operating point line to replace")
+    return deck.replace(lanedeck.POWER_UP, POWER_UP)
+
+
 def txclk_edges(corner, workdir, netlist_text, count):
     """Rising edges of ck250 from a short txclk run, as the lane bench places its words."""
-    _, cpu, _ = spice.run_deck(lanedeck.txclk_deck(corner, netlist_text=netlist_text), workdir, "txclk_phase")
+    _, cpu, _ = spice.run_deck(txclk_phase_deck(corner, netlist_text), workdir, "txclk_phase")
     wave = spice.read_raw(Path(workdir) / "txclk_phase.raw")
     times, directions = measure.crossings(wave["time"], wave["v(ck250)"], level=corner.vdd / 2)
     rising = times[directions > 0]
@@ -618,7 +641,7 @@ xslicer_o fe_p fe_n zero qo qo_b vdd_slicer 0 slicer
 .save v(rxp) v(rxn) v(ck250)
 .tran 5p {stop:.4e} 0 10e-12
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write step.raw
 .endc
@@ -707,9 +730,12 @@ def step_run(corner, workdir, netlist_text=None):
 
 # Wake settling
 
+# Wake run lengths
+# The driver's common mode settled within 440 ns at the five corners (ss_hot the longest) and the
+# slicer clocks within 6.1 ns. The clock check needs five settled edges before the end.
 WAKE_ENABLE = 5e-9
-WAKE_DRIVER_STOP = 2.0e-6
-WAKE_CLOCK_STOP = 25e-9
+WAKE_DRIVER_STOP = 1.0e-6
+WAKE_CLOCK_STOP = 20e-9
 WAKE_TOLERANCE = 10e-3
 WAKE_FINAL = 100e-9
 CLOCK_TOLERANCE = 5e-12
@@ -747,7 +773,7 @@ xslicer_o fe_p fe_n zero qo qo_b vdd_slicer 0 slicer
 .save v(txp) v(txn) v(fe_p) v(fe_n)
 .tran 1n {WAKE_DRIVER_STOP:.4e} 0 1n
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write wake_driver.raw
 .endc
@@ -792,7 +818,7 @@ xslicer_o zero one clko qo qo_b vdd_slicer 0 slicer
 .save v(padp) v(padn) v(clke) v(clko)
 .tran 10p {WAKE_CLOCK_STOP:.4e} 0 20e-12
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 run
 write wake_clock.raw
 .endc
@@ -901,7 +927,7 @@ xclkrx frxp frxn en vref ckp ckn vdd_clkrx 0 clkrx
 xlines ckp ckn vdd_bench 0 deskew_load lines=17
 
 .control
-{lanedeck.POWER_UP}
+{POWER_UP}
 ac dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
 let rx_gain = abs(v(fe_p, fe_n) / v(rxp, rxn))
 meas ac rx_gain_low find rx_gain at={NOISE_START:.3g}
