@@ -2,6 +2,8 @@
 # Lane bench
 
 import argparse
+import contextlib
+import io
 import re
 import sys
 from pathlib import Path
@@ -10,22 +12,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawhide import clockpath, datapath, lanedeck, lanemeasure, measure, spice, stimulus  # noqa: E402
+from rawhide import datapath, lanedeck, lanemeasure, logicsim, measure, modelparams, modelruns  # noqa: E402
+from rawhide import padwave, spice, stimulus, trainplot  # noqa: E402
 
 UI = stimulus.UI
 STANDIN_DIR = Path(__file__).resolve().parent / "standin"
-COARSE_CODES = (0, 24, 48, 72, 96, 112)
-FINE_SPAN = 3
+GENERATOR = "benches/lane.py"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*\S")
 
-# Sampling instant assumed before it is measured
-# Measured between 17 and 21 ps at tt, it only sets the centre of the fine code window.
-INSTANT_PRIOR = 20e-12
+# Training on the model
+# Lane 0 of the two-die testbench has no skew at this seed, so it stands for the transistor lane.
+TRAINING_CASE = "train_full"
+TRAINING_SEED = 1
 
-# Clock receiver delay on the forwarded clock less that on the coarse run's bench source
-# The bench source has 60 ps edges and 0.19 V a side, and the fine runs through the forwarded
-# clock's own transmitter measured 41 to 64 ps more at the five corners. It only places the fine
-# code window.
-SOURCE_OFFSET = 52e-12
+# Figures printed more than once on purpose, the lower and the upper settled peak
+REPEATED_FIGURES = ("vod_mv",)
 
 
 def log(message):
@@ -44,41 +45,154 @@ def netlist_with_standins(corner, names):
     return text
 
 
-def planned_offsets(delay_e, delay_o, instant_e, instant_o):
-    """Sample of each slicer less the middle of its bit at every code, and the copy of each code.
+class TrainingError(RuntimeError):
+    pass
+
+
+class FigureNames:
+    """Names printed as figures, so that no name reaches signoff twice by accident."""
+
+    def __init__(self, repeated=()):
+        self.repeated = set(repeated)
+        self.seen = set()
+
+    def add(self, name):
+        if name in self.seen and name not in self.repeated:
+            raise ValueError(f"figure {name} printed twice")
+        self.seen.add(name)
+
+    def scan(self, text):
+        for line in text.splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                self.add(match.group(1))
+
+    def figure(self, name, value, digits=2):
+        self.add(name)
+        print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+class Tee(io.TextIOBase):
+    """Copy of everything written to a stream, kept as text."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.parts = []
+
+    def write(self, text):
+        self.stream.write(text)
+        self.parts.append(text)
+        return len(text)
+
+    def flush(self):
+        self.stream.flush()
+
+    def text(self):
+        return "".join(self.parts)
+
+
+def trained_code(log_path, lane=0):
+    """Trained code and passing window of one lane from a training case's log."""
+    try:
+        windows = trainplot.read_windows(log_path)
+    except trainplot.TrainPlotError as error:
+        raise TrainingError(str(error)) from error
+    if lane not in windows:
+        raise TrainingError(f"{log_path}: no report of lane {lane}")
+    code, low, high = windows[lane]
+    if not low <= code <= high:
+        raise TrainingError(f"{log_path}: lane {lane} code {code} lies outside its window {low} to {high}")
+    return code, low, high
+
+
+def at_temperature(params, values, temperature):
+    """Figure at TEMPERATURE, linear between the cold, corner and hot figures.
+
+    Where the corner's temperature is one of the ends, its figure is the same run's, and only the
+    ends are used, as in modelparams.sample_delay.
+    """
+    temperatures = np.asarray(params["temperatures_c"], dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise ValueError("a figure needs one finite value at each of three temperatures")
+    if not temperatures[0] <= temperature <= temperatures[2]:
+        raise ValueError(f"{temperature:g} C lies outside the params' {temperatures[0]:g} to {temperatures[2]:g} C")
+    keep = [0, 2] if temperatures[1] in (temperatures[0], temperatures[2]) else [0, 1, 2]
+    return float(np.interp(temperature, temperatures[keep], values[keep]))
+
+
+def planned_offsets(sample_e, sample_o):
+    """Sample of each slicer less the middle of its bit, from clock path less sampling instant.
 
     A data edge crosses the pad together with the forwarded clock's edge, so a slicer samples the
     middle of its bit when its clock path less its sampling instant is half a UI, modulo one UI.
-    Both slicers of a code are referred to the same copy.
+    Both slicers are referred to the same copy.
     """
-    delay_e = np.asarray(delay_e, dtype=float)
-    delay_o = np.asarray(delay_o, dtype=float)
-    if delay_e.ndim != 1 or delay_e.shape != delay_o.shape or delay_e.size < 2:
-        raise ValueError("the two chains need one delay for each code")
-    if not (np.all(np.isfinite(delay_e)) and np.all(np.isfinite(delay_o))):
-        raise ValueError("a clock path delay is not a number")
-    sample_e = delay_e - instant_e - UI / 2
-    sample_o = delay_o - instant_o - UI / 2
-    copy = np.round(0.5 * (sample_e + sample_o) / UI).astype(int)
-    return sample_e - copy * UI, sample_o - copy * UI, copy
+    sample_e = float(sample_e)
+    sample_o = float(sample_o)
+    if not (np.isfinite(sample_e) and np.isfinite(sample_o)):
+        raise ValueError("a sample delay is not a number")
+    copy = round(0.5 * (sample_e + sample_o - UI) / UI)
+    return sample_e - UI / 2 - copy * UI, sample_o - UI / 2 - copy * UI
 
 
-def choose_code(delay_e, delay_o, instant_e, instant_o):
-    """Index of the code whose worse slicer samples nearest the middle of its bit.
+def model_sampling(params, code, temperature):
+    """Clock path, sampling instant, sample delay and planned offset of each slicer on the model, in s."""
+    if not 0 <= code < modelparams.CODES:
+        raise ValueError(f"code {code} lies outside 0 to {modelparams.CODES - 1}")
+    result = {}
+    for chain in "eo":
+        tables = [params[f"clock_{chain}_ps_{name}"][code] for name in modelparams.TEMPERATURE_NAMES]
+        clock = at_temperature(params, tables, temperature) * 1e-12
+        instant = at_temperature(params, params[f"instant_{chain}_ps"], temperature) * 1e-12
+        sample = modelparams.sample_delay(params, chain, code, temperature) * 1e-12
+        if abs(clock - instant - sample) > 0.01e-12:
+            raise ValueError(f"chain {chain}: clock path less instant differs from the sample delay")
+        result[chain] = {"clock": clock, "instant": instant, "sample": sample}
+    offsets = planned_offsets(result["e"]["sample"], result["o"]["sample"])
+    for chain, offset in zip("eo", offsets):
+        result[chain]["offset"] = offset
+    return result
 
-    Where the line spans more than one UI, each copy one UI apart has its own best code, and of
-    those within one step of the best, the copy farthest from both ends of the range is kept.
-    """
-    error_e, error_o, copy = planned_offsets(delay_e, delay_o, instant_e, instant_o)
-    worst = np.maximum(np.abs(error_e), np.abs(error_o))
-    step = np.max(np.abs(np.diff(delay_e)))
 
-    # Best code of each copy, then the copy farthest from the ends among the good ones
-    best_codes = [int(np.flatnonzero(copy == k)[np.argmin(worst[copy == k])]) for k in np.unique(copy)]
-    good = [code for code in best_codes if worst[code] <= worst.min() + step]
-    last = len(worst) - 1
-    code = max(good, key=lambda c: min(c, last - c))
-    return code, float(error_e[code]), float(error_o[code])
+def eye_width_error_pct(model_width, lane_width):
+    """Model's eye width against the transistor lane's, in percent of the lane's."""
+    model_width = float(model_width)
+    lane_width = float(lane_width)
+    if not (np.isfinite(model_width) and np.isfinite(lane_width)):
+        raise ValueError("an eye width is not a number")
+    if lane_width <= 0 or model_width < 0:
+        raise ValueError(f"eye widths {model_width:g} (model) and {lane_width:g} (lane) cannot be compared")
+    return 100 * abs(model_width - lane_width) / lane_width
+
+
+def params_from_blocks(corner, workdir, netlist_text, names):
+    """Block runs of the corner written as its params file, the file's path and the CPU seconds."""
+    tee = Tee(sys.stdout)
+    with contextlib.redirect_stdout(tee):
+        params, sources, cpu = modelruns.block_runs(corner, workdir / "blocks", netlist_text)
+    names.scan(tee.text())
+    path = workdir / "params.txt"
+    modelparams.write_params(path, params, corner.name, GENERATOR, sources)
+    for name, seconds in cpu.items():
+        log(f"cpu: {name} {seconds:.1f} s")
+    log(f"cpu: block runs {sum(cpu.values()):.1f} s, params written to {path}")
+    return path, sum(cpu.values())
+
+
+def train(params_path, workdir, names):
+    """Trained code and window of lane 0 from case train_full on the model, and the CPU seconds."""
+    log("training: compiling the two-die testbench in Verilator")
+    build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": TRAINING_SEED})
+    log(f"cpu: Verilator compile {build.cpu:.1f} s")
+    result = logicsim.run_case(build, TRAINING_CASE, params_path=params_path, workdir=workdir)
+    log(f"cpu: case {TRAINING_CASE} {result.cpu:.1f} s")
+    if not result.passed:
+        raise TrainingError(f"case {TRAINING_CASE} failed on the model: {result.reason}, see {result.log}")
+    code, low, high = trained_code(result.log)
+    if "training_word_clocks" in result.figures:
+        names.figure("training_word_clocks", result.figures["training_word_clocks"], 0)
+    return code, low, high, build.cpu + result.cpu
 
 
 def launch_edges(corner, workdir, netlist_text, count):
@@ -98,9 +212,11 @@ def launch_edges(corner, workdir, netlist_text, count):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="whole transistor lane at one corner")
+    parser = argparse.ArgumentParser(description="whole transistor lane at one corner on the code trained on the model")
     parser.add_argument("--standin", default="", help="comma-separated cells replaced by stand-ins")
-    parser.add_argument("--code", type=int, help="deskew code instead of the computed one")
+    parser.add_argument("--code", type=int, help="deskew code instead of the trained one")
+    parser.add_argument("--params", metavar="PATH", type=Path,
+                        help="take the params from PATH instead of the block runs, outside sign-off")
     args = parser.parse_args()
 
     corner = spice.corner_from_env()
@@ -110,99 +226,51 @@ def main():
     log(f"lane at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C")
     if standins:
         log("stand-ins: " + ", ".join(standins))
+    if args.code is not None and not 0 <= args.code < modelparams.CODES:
+        raise ValueError(f"--code must lie in 0 to {modelparams.CODES - 1}")
+    names = FigureNames(REPEATED_FIGURES)
+    figure = names.figure
     cpu_total = 0.0
 
-    # Measure the clock path at coarse codes from a bench source
-    # The deskew bench's own run keeps only the edges that see a settled code, because a code
-    # step of 400 ps at ss_hot swallowed a slicer clock pulse and shifted the edge pairing of a
-    # run that paired edges in order. Codes above 112 stay out, because the code is kept away
-    # from the ends of the range.
-    coarse = list(COARSE_CODES)
-    log(f"clock path: pad to slicer clock at coarse codes {coarse}, bench source")
-    path = clockpath.measure_clock_path(corner, workdir / "clockpath_coarse", netlist_text=netlist_text,
-                                        codes=coarse)
-    coarse_e = np.asarray(path["delay_e_ps"]) * 1e-12 + SOURCE_OFFSET
-    coarse_o = np.asarray(path["delay_o_ps"]) * 1e-12 + SOURCE_OFFSET
-    cpu = path["cpu_s"]
-    cpu_total += cpu
-    log(f"cpu: coarse clock path run {cpu:.1f} s")
-    log("clock path: even " + ", ".join(f"{d * 1e12:.0f}" for d in coarse_e) + " ps, odd "
-        + ", ".join(f"{d * 1e12:.0f}" for d in coarse_o) + " ps")
-
-    # Choose the code on the coarse table
-    every = np.arange(clockpath.CODES)
-    estimate_e = np.interp(every, coarse, coarse_e)
-    estimate_o = np.interp(every, coarse, coarse_o)
-    if args.code is None:
-        guess, _, _ = choose_code(estimate_e[:coarse[-1] + 1], estimate_o[:coarse[-1] + 1], INSTANT_PRIOR,
-                                  INSTANT_PRIOR)
+    # Run the blocks and write the params
+    # The block runs print figures of their own, which are checked against the lane's names.
+    if args.params:
+        params_path = args.params.resolve()
+        log(f"params from {params_path}, no block runs")
     else:
-        if not 0 <= args.code < clockpath.CODES:
-            raise ValueError(f"--code must lie in 0 to {clockpath.CODES - 1}")
-        guess = args.code
-
-    # Measure the codes around it through the forwarded clock's own transmitter
-    # When the best code falls on the edge of the window, the coarse table is moved by the mean
-    # difference that the run found and the code is chosen again, at most twice.
-    for attempt in range(3):
-        fine = list(range(max(0, guess - FINE_SPAN), min(clockpath.CODES - 1, guess + FINE_SPAN) + 1))
-        log(f"clock path: codes {fine[0]} to {fine[-1]} through ser8, txdrv and the channel")
-        delay_e, delay_o, clock_rise, cpu = datapath.clock_path(
-            corner, workdir / f"clockpath_fine{attempt}", fine, (estimate_e[fine], estimate_o[fine]),
-            netlist_text)
+        params_path, cpu = params_from_blocks(corner, workdir, netlist_text, names)
         cpu_total += cpu
-        log(f"cpu: fine clock path run {cpu:.1f} s")
-        log("clock path: even " + ", ".join(f"{d * 1e12:.1f}" for d in delay_e) + " ps, odd "
-            + ", ".join(f"{d * 1e12:.1f}" for d in delay_o) + " ps")
-        print(f"clock_path_shift_e_ps = {np.mean(delay_e - estimate_e[fine]) * 1e12:.2f}")
-        print(f"clock_path_shift_o_ps = {np.mean(delay_o - estimate_o[fine]) * 1e12:.2f}")
-        index, _, _ = choose_code(delay_e, delay_o, INSTANT_PRIOR, INSTANT_PRIOR)
-        if args.code is not None or 0 < index < len(fine) - 1 or fine[index] in (0, coarse[-1]):
-            break
-        estimate_e = estimate_e + np.mean(delay_e - estimate_e[fine])
-        estimate_o = estimate_o + np.mean(delay_o - estimate_o[fine])
-        guess, _, _ = choose_code(estimate_e[:coarse[-1] + 1], estimate_o[:coarse[-1] + 1], INSTANT_PRIOR,
-                                  INSTANT_PRIOR)
-    else:
-        raise datapath.SamplingError("the best code stays on the edge of the fine window")
+    params = modelparams.read_params(params_path)
+    if params["temperatures_c"][1] != corner.temp:
+        raise ValueError(f"the params are for {params['temperatures_c'][1]:g} C, the corner runs at {corner.temp:g} C")
 
-    # Measure the sampling instants of both slicers for both edges
-    # The slicer clocks come through the deskew line at the code chosen so far, whose output
-    # edge is the lane's. The code is then chosen again among the fine codes.
-    provisional = fine[index] if args.code is None else args.code
-    log(f"data path: sampling instants referred to the pad, clocked through the deskew line at code {provisional}")
-    instants, instant_rise, cpu = datapath.sampling_instants(corner, workdir / "instants", provisional,
-                                                              netlist_text, log=log)
-    cpu_total += cpu
-    log(f"cpu: sampling instant runs {cpu:.1f} s")
-    for (name, direction), value in instants.items():
-        print(f"sampling_instant_{name}_{direction}_ps = {value * 1e12:.2f}")
-    instant_e = 0.5 * (instants[("e", "rise")] + instants[("e", "fall")])
-    instant_o = 0.5 * (instants[("o", "rise")] + instants[("o", "fall")])
-    print(f"sampling_instant_e_ps = {instant_e * 1e12:.2f}")
-    print(f"sampling_instant_o_ps = {instant_o * 1e12:.2f}")
-
-    # Print the plan of the code that the lane will run
+    # Train the logic on the model
     if args.code is None:
-        index, _, _ = choose_code(delay_e, delay_o, instant_e, instant_o)
-        code = fine[index]
+        code, low, high, cpu = train(params_path, workdir / "training", names)
+        cpu_total += cpu
+        log(f"training: lane 0 trained to code {code}, window {low} to {high}")
+        figure("deskew_window_low", low, 0)
+        figure("deskew_window_high", high, 0)
     else:
         code = args.code
-        index = fine.index(code)
-        log(f"deskew code {code} given on the command line")
-    planned_e, planned_o, _ = planned_offsets(delay_e, delay_o, instant_e, instant_o)
-    print(f"deskew_code = {code}")
-    print(f"clock_path_e_ps = {delay_e[index] * 1e12:.2f}")
-    print(f"clock_path_o_ps = {delay_o[index] * 1e12:.2f}")
-    print(f"planned_offset_e_ps = {planned_e[index] * 1e12:.2f}")
-    print(f"planned_offset_o_ps = {planned_o[index] * 1e12:.2f}")
-    print(f"clock_rise_e_ps = {clock_rise[0] * 1e12:.2f}")
-    print(f"clock_rise_o_ps = {clock_rise[1] * 1e12:.2f}")
-    print(f"instant_clock_rise_e_ps = {instant_rise['e'] * 1e12:.2f}")
-    print(f"instant_clock_rise_o_ps = {instant_rise['o'] * 1e12:.2f}")
+        log(f"deskew code {code} given on the command line, no training")
+    figure("deskew_code", code, 0)
+
+    # Place the model's samples at that code
+    model = model_sampling(params, code, corner.temp)
+    for chain in "eo":
+        figure(f"model_clock_path_{chain}_ps", model[chain]["clock"] * 1e12)
+        figure(f"model_instant_{chain}_ps", model[chain]["instant"] * 1e12)
+        figure(f"model_sample_delay_{chain}_ps", model[chain]["sample"] * 1e12)
+        figure(f"model_sample_offset_{chain}_ps", model[chain]["offset"] * 1e12)
+
+    # Measure the model's eye over the PRBS of the lane sequence
+    sequence = stimulus.lane_sequence()
+    model_eye = padwave.model_eye(params_path, workdir / "padwave", sequence)
+    figure("model_eye_width_ui", model_eye["width_s"] / UI, 4)
+    figure("model_eye_height_mv", model_eye["height_v"] * 1e3)
 
     # Run the whole lane
-    sequence = stimulus.lane_sequence()
     words = len(sequence.words)
     edges, cpu = launch_edges(corner, workdir / "txclk", netlist_text, words + 8)
     cpu_total += cpu
@@ -212,7 +280,7 @@ def main():
     _, cpu, wall = spice.run_deck(deck, workdir, "lane")
     cpu_total += cpu
     log(f"cpu: lane run {cpu:.1f} s ({wall:.1f} s wall) for {len(sequence.bits)} bits")
-    print(f"lane_cpu_s_per_bit = {cpu / len(sequence.bits):.2f}")
+    figure("lane_cpu_s_per_bit", cpu / len(sequence.bits))
     wave = spice.read_raw(workdir / "lane.raw")
     time = wave["time"]
     vdd = corner.vdd
@@ -222,10 +290,10 @@ def main():
     errors, compared = lanemeasure.compare_stream("demultiplexer", words_in, sequence)
     slicer_bits, _ = lanemeasure.slicer_stream(time, wave, vdd)
     slicer_errors, slicer_compared = lanemeasure.compare_stream("slicers", slicer_bits, sequence)
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"slicer_errors = {slicer_errors}")
-    print(f"slicer_bits = {slicer_compared}")
+    figure("errors", errors, 0)
+    figure("bits", compared, 0)
+    figure("slicer_errors", slicer_errors, 0)
+    figure("slicer_bits", slicer_compared, 0)
 
     # Measure at the transmitter pads
     tx_diff = wave["v(txp)"] - wave["v(txn)"]
@@ -240,10 +308,10 @@ def main():
     burst_start = origin + (sequence.burst_start + 1) * UI
     burst_stop = origin + (sequence.burst_start + sequence.burst_length - 1) * UI
     dcd = measure.dcd(time, tx_diff, burst_start, burst_stop)
-    print(f"vod_mv = {vod_low * 1e3:.2f}")
-    print(f"vod_mv = {vod_high * 1e3:.2f}")
-    print(f"vcm_error_mv = {vcm_error * 1e3:.2f}")
-    print(f"dcd_ps = {dcd * 1e12:.2f}")
+    figure("vod_mv", vod_low * 1e3)
+    figure("vod_mv", vod_high * 1e3)
+    figure("vcm_error_mv", vcm_error * 1e3)
+    figure("dcd_ps", dcd * 1e12)
 
     # Measure the energy over the PRBS
     prbs_start = origin + sequence.prbs_start * UI
@@ -251,46 +319,54 @@ def main():
     powers = {name: -vdd * wave[f"i(vsup_{name})"] for name in lanedeck.BLOCK_SUPPLIES}
     breakdown = measure.energy_breakdown(time, powers, prbs_start, prbs_stop)
     energy = measure.energy(time, powers, prbs_start, prbs_stop, sequence.prbs_length)
-    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    figure("energy_pj_per_bit", energy * 1e12, 3)
     for name, joules in breakdown.items():
-        print(f"power_{name}_mw = {joules / (prbs_stop - prbs_start) * 1e3:.3f}")
+        figure(f"power_{name}_mw", joules / (prbs_stop - prbs_start) * 1e3, 3)
 
     # Measure the eye at the receiver pads
     rx_diff = wave["v(rxp)"] - wave["v(rxn)"]
     rx_times, rx_directions = measure.crossings(time, rx_diff, level=0.0, start=capture)
     delay = rx_times[rx_directions > 0][0] - (origin + sequence.marker_start * UI)
-    print(f"channel_delay_ps = {delay * 1e12:.2f}")
+    figure("channel_delay_ps", delay * 1e12)
     eye_start = prbs_start + delay + UI
     eye_stop = prbs_stop + delay
     prbs_sent = sequence.bits[sequence.prbs_start:sequence.prbs_start + sequence.prbs_length]
     eye = measure.eye(time, rx_diff, prbs_sent, prbs_start + delay, UI)
-    print(f"eye_height_mv = {eye['height_v'] * 1e3:.2f}")
-    print(f"eye_width_ui = {eye['width_s'] / UI:.4f}")
-    print(f"eye_one_mv = {eye['one_v'] * 1e3:.2f}")
-    print(f"eye_zero_mv = {eye['zero_v'] * 1e3:.2f}")
+    figure("eye_height_mv", eye["height_v"] * 1e3)
+    figure("eye_width_ui", eye["width_s"] / UI, 4)
+    figure("eye_one_mv", eye["one_v"] * 1e3)
+    figure("eye_zero_mv", eye["zero_v"] * 1e3)
 
-    # Compare the sampling point with the eye centre
-    # The lane's own clock path and the data eye's place against the forwarded clock split any
-    # difference from the plan into its clock and its data part.
+    # Compare the eye width with the model's
+    log(f"eye width: model {model_eye['width_s'] / UI:.4f} UI, transistors {eye['width_s'] / UI:.4f} UI")
+    figure("eye_width_error_pct", eye_width_error_pct(model_eye["width_s"], eye["width_s"]))
+
+    # Compare the sampling point with the model's
+    # The lane's slicers are taken to sample the model's instant after their clock edge, because
+    # the instants of the params come from the transistor scans of the same corner. The lane's own
+    # clock path and the data eye's place against the forwarded clock split any difference into
+    # its clock and its data part.
     forwarded = wave["v(frxp)"] - wave["v(frxn)"]
     pad_times, pad_directions = measure.crossings(time, forwarded, level=0.0, start=eye_start - 3e-9, stop=eye_stop)
     skew = (eye["centre_s"] - pad_times) % UI - UI / 2
-    print(f"eye_centre_skew_ps = {np.mean(skew) * 1e12:.2f}")
-    plan = {"e": (instant_e, planned_e[index], delay_e[index], 1),
-            "o": (instant_o, planned_o[index], delay_o[index], -1)}
-    for name, (instant, planned, planned_delay, direction) in plan.items():
+    figure("eye_centre_skew_ps", np.mean(skew) * 1e12)
+    for name, direction in (("e", 1), ("o", -1)):
         clock_times, directions = measure.crossings(time, wave[f"v(clk{name})"], level=vdd / 2,
                                                     start=eye_start, stop=eye_stop)
         rising = clock_times[directions > 0]
         if len(rising) == 0:
             raise datapath.SamplingError(f"clk{name} does not run in the eye window")
-        sample = rising - instant
+        sample = rising - model[name]["instant"]
         offset = float(np.mean((sample - eye["centre_s"] + UI / 2) % UI - UI / 2))
         lane_delay = datapath.folded_delays(pad_times[pad_directions == direction], rising, eye_start,
-                                            eye_stop - eye_start, [planned_delay], settle=0.0)[0]
-        print(f"sample_offset_{name}_ps = {offset * 1e12:.2f}")
-        print(f"lane_clock_path_{name}_ps = {lane_delay * 1e12:.2f}")
-        print(f"sample_plan_error_{name}_ps = {(offset - planned) * 1e12:.2f}")
+                                            eye_stop - eye_start, [model[name]["clock"]], settle=0.0)[0]
+        log(f"slicer {name}: clock path {model[name]['clock'] * 1e12:.1f} ps on the model, "
+            f"{lane_delay * 1e12:.1f} ps in the lane; sample against the bit's middle "
+            f"{model[name]['offset'] * 1e12:.1f} ps on the model, {offset * 1e12:.1f} ps in the lane")
+        figure(f"lane_clock_path_{name}_ps", lane_delay * 1e12)
+        figure(f"clock_path_model_error_{name}_ps", (model[name]["clock"] - lane_delay) * 1e12)
+        figure(f"sample_offset_{name}_ps", offset * 1e12)
+        figure(f"sample_model_error_{name}_ps", (model[name]["offset"] - offset) * 1e12)
 
     lanemeasure.plot_eye(workdir / "eye.png", time, rx_diff, eye_start, eye_stop, eye["centre_s"], eye)
     log(f"eye plot written to {workdir / 'eye.png'}")
@@ -302,6 +378,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, clockpath.ClockPathError, ValueError, FileNotFoundError) as error:
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

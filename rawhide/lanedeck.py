@@ -18,9 +18,6 @@ CODE_BITS = 7
 # small" once the clock receiver had its keepers.
 POWER_UP = "optran 0 0 0 100p 400n 100n"
 
-# Data pads of the clock path run, held at a settled bit of the channel
-SOURCE_SWING = 0.12
-
 
 def stdcell_library():
     path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
@@ -202,47 +199,3 @@ write lane.raw
 .end
 """)
     return "\n".join(out)
-
-
-def clock_path_deck(corner, codes, start, window, netlist_text=None, tmax=20e-12):
-    """Forwarded clock from pad to both slicer clock pins, loaded as in the lane, one code a window.
-
-    The clock is sent through its own ser8, txdrv and channel.
-    """
-    vdd = corner.vdd
-    stop = start + len(codes) * window
-    out = [f"* rawhide-bond clock path at {corner.name}", includes(corner, netlist_text),
-           supplies(vdd), clock_sources(vdd)]
-    out += [transmit_clock(), forwarded_clock()]
-
-    # Hold the data pads apart, as a settled bit of the channel would
-    out.append(f"""
-* data pads at a settled bit
-vdsrc_p dsrc_p 0 {0.6 + SOURCE_SWING}
-vdsrc_n dsrc_n 0 {0.6 - SOURCE_SWING}
-rdsrc_p dsrc_p rxp 100
-rdsrc_n dsrc_n rxn 100
-xpad_rx rxp rxn pads""")
-    out += [receiver(), clock_receiver(), "", "* deskew line, one code a window"]
-
-    # Hold the first code from time zero
-    # With every switched load behind an off gate from code 0, the fine run found no operating
-    # point at sf_cold, while the lane, whose code is tied, did.
-    for bit in range(CODE_BITS):
-        points = clockpath.code_source(bit, start, window, vdd, codes)
-        if (codes[0] >> bit) & 1:
-            points = [(0.0, vdd)] + [(time, level) for time, level in points[3:]]
-        out.append(f"vcode{bit} code{bit}_src 0 {clockpath.pwl(points)}")
-        out.append(f"xcode{bit} c{bit} code{bit}_src vdd_bench 0 sg13g2_buf_1")
-    out.append("xdeskew ckp ckn c0 c1 c2 c3 c4 c5 c6 en clke clko vdd_deskew 0 deskew")
-    out.append(f"""
-.save v(frxp) v(frxn) v(clke) v(clko)
-.tran 10p {stop:.5e} 0 {tmax:.3e}
-.control
-{POWER_UP}
-run
-write clockpath.raw
-.endc
-.end
-""")
-    return "\n".join(out), stop

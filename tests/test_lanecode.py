@@ -1,6 +1,8 @@
-# Deskew code choice
+# Lane bench: trained code, model sampling and comparison
 
 import importlib.util
+import io
+import re
 import sys
 from pathlib import Path
 
@@ -10,10 +12,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawhide import lanedeck, stimulus  # noqa: E402
+from rawhide import lanedeck, modelparams, stimulus  # noqa: E402
 
 UI = stimulus.UI
 PS = 1e-12
+CASES = ROOT / "tests" / "cases"
+SYNTHETIC = CASES / "lane_params_synthetic.txt"
 
 
 def load_lane():
@@ -26,93 +30,277 @@ def load_lane():
 lane = load_lane()
 
 
-def test_choose_code_centres_the_sample():
-    print("choose: 7 ps a code, equal chains and instants")
-    delay = 300 * PS + 7 * PS * np.arange(128)
-    code, error_e, error_o = lane.choose_code(delay, delay, 20 * PS, 20 * PS)
-    assert abs(error_e) <= 3.5 * PS
-    assert error_e == error_o
+# Trained code
 
-    # The sample must land half a UI after the pad edge, modulo one UI
-    phase = (delay[code] - 20 * PS - UI / 2) % UI
-    assert min(phase, UI - phase) == pytest.approx(abs(error_e), abs=1e-16)
+def test_trained_code_of_lane_0():
+    print("training log: lane 0 at code 41, lane 5 at code 46")
+    assert lane.trained_code(CASES / "train_lanes_log.txt") == (41, 20, 62)
+    assert lane.trained_code(CASES / "train_lanes_log.txt", lane=5) == (46, 25, 67)
+
+
+def test_trained_code_outside_its_window_fails():
+    print("training log: lane 0 at code 70 in a window of 20 to 62")
+    with pytest.raises(lane.TrainingError, match="outside its window"):
+        lane.trained_code(CASES / "train_lanes_outside_log.txt")
+
+
+def test_trained_code_missing_or_garbled_fails(tmp_path):
+    print("training log: missing, garbled, cut short, no lane report")
+    with pytest.raises(lane.TrainingError, match="missing"):
+        lane.trained_code(tmp_path / "none.txt")
+    with pytest.raises(lane.TrainingError, match="garbled"):
+        lane.trained_code(CASES / "train_lanes_garbled_log.txt")
+    lines = (CASES / "train_lanes_log.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:11]) + "\n")
+    with pytest.raises(lane.TrainingError, match="stops after 10 lanes"):
+        lane.trained_code(short)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("case train_full: FAIL 1 checks, first training\n")
+    with pytest.raises(lane.TrainingError, match="no lane report"):
+        lane.trained_code(empty)
+
+
+def fake_logicsim(monkeypatch, log_path, passed=True, reason=""):
+    """Stand-ins for the Verilator compile and the case run that return LOG_PATH as the case log."""
+    def compile_bench(workdir, simulator="icarus", parameters=None):
+        assert simulator == "verilator" and parameters == {"SEED": 1}
+        return lane.logicsim.Build(simulator, Path("bench"), workdir, 200.0)
+
+    def run_case(build, case, params_path=None, workdir=None):
+        assert case == "train_full"
+        return lane.logicsim.CaseResult(case, passed, reason, figures={"training_word_clocks": 2819.0},
+                                        cpu=2.5, log=log_path)
+
+    monkeypatch.setattr(lane.logicsim, "compile_bench", compile_bench)
+    monkeypatch.setattr(lane.logicsim, "run_case", run_case)
+
+
+def test_train_takes_lane_0(monkeypatch, tmp_path, capsys):
+    print("training: a passing case, lane 0 at code 41")
+    fake_logicsim(monkeypatch, CASES / "train_lanes_log.txt")
+    code, low, high, cpu = lane.train(SYNTHETIC, tmp_path, lane.FigureNames())
+    assert (code, low, high) == (41, 20, 62)
+    assert cpu == pytest.approx(202.5)
+    assert "training_word_clocks = 2819" in capsys.readouterr().out
+
+
+def test_failed_or_silent_training_fails(monkeypatch, tmp_path):
+    print("training: a failed case, and a passing case without a lane report")
+    fake_logicsim(monkeypatch, CASES / "train_lanes_log.txt", passed=False, reason="training timed out")
+    with pytest.raises(lane.TrainingError, match="training timed out"):
+        lane.train(SYNTHETIC, tmp_path, lane.FigureNames())
+    silent = tmp_path / "silent.txt"
+    silent.write_text("case train_full: PASS\n")
+    fake_logicsim(monkeypatch, silent)
+    with pytest.raises(lane.TrainingError, match="no lane report"):
+        lane.train(SYNTHETIC, tmp_path, lane.FigureNames())
+
+
+# Model sampling
+
+PARAMS_TT = {"temperatures_c": np.array([-20.0, 27.0, 110.0])}
+PARAMS_HOT = {"temperatures_c": np.array([-20.0, 110.0, 110.0])}
+
+
+def test_at_temperature_known_answer():
+    print("temperature: between cold and corner, between corner and hot, at the ends")
+    values = [100.0, 147.0, 300.0]
+    assert lane.at_temperature(PARAMS_TT, values, 3.5) == pytest.approx(123.5)
+    assert lane.at_temperature(PARAMS_TT, values, 68.5) == pytest.approx(223.5)
+    assert lane.at_temperature(PARAMS_TT, values, -20.0) == pytest.approx(100.0)
+    assert lane.at_temperature(PARAMS_TT, values, 110.0) == pytest.approx(300.0)
+
+
+def test_at_temperature_corner_at_an_end():
+    print("temperature: corner at 110 C, only the ends used, as modelparams.sample_delay does")
+    assert lane.at_temperature(PARAMS_HOT, [100.0, 280.0, 290.0], 110.0) == pytest.approx(290.0)
+    assert lane.at_temperature(PARAMS_HOT, [100.0, 280.0, 290.0], 45.0) == pytest.approx(195.0)
+
+
+def test_at_temperature_garbled_fails():
+    print("temperature: outside the tables, a missing or broken figure")
+    with pytest.raises(ValueError, match="outside"):
+        lane.at_temperature(PARAMS_TT, [1.0, 2.0, 3.0], 125.0)
+    with pytest.raises(ValueError, match="outside"):
+        lane.at_temperature(PARAMS_TT, [1.0, 2.0, 3.0], -40.0)
+    with pytest.raises(ValueError, match="three"):
+        lane.at_temperature(PARAMS_TT, [1.0, 2.0], 27.0)
+    with pytest.raises(ValueError, match="three"):
+        lane.at_temperature(PARAMS_TT, [1.0, np.nan, 3.0], 27.0)
 
 
 def test_planned_offsets_known_answer():
-    print("plan: two codes, known delays and instants")
-    delay_e = np.array([1.100, 1.120]) * 1e-9
-    delay_o = np.array([1.110, 1.130]) * 1e-9
-    error_e, error_o, copy = lane.planned_offsets(delay_e, delay_o, 15 * PS, -5 * PS)
-
-    # 1100 - 15 - 250 = 835 ps, which is 165 ps before the middle of the bit two UIs on
-    assert error_e == pytest.approx([-165 * PS, -145 * PS], abs=1e-16)
-    assert error_o == pytest.approx([-135 * PS, -115 * PS], abs=1e-16)
-    assert list(copy) == [2, 2]
+    print("plan: sample delays 1085 and 1115 ps")
+    # 1085 - 250 = 835 ps, which is 165 ps before the middle of the bit two UIs on
+    error_e, error_o = lane.planned_offsets(1085 * PS, 1115 * PS)
+    assert error_e == pytest.approx(-165 * PS, abs=1e-16)
+    assert error_o == pytest.approx(-135 * PS, abs=1e-16)
+    error_e, error_o = lane.planned_offsets(1115 * PS, 1085 * PS)
+    assert error_e == pytest.approx(-135 * PS, abs=1e-16)
+    assert error_o == pytest.approx(-165 * PS, abs=1e-16)
 
 
 def test_planned_offsets_sign():
     print("plan: a late clock gives a positive offset")
-    delay = np.array([0.760, 0.770]) * 1e-9
-    error_e, error_o, _ = lane.planned_offsets(delay, delay, 0.0, 0.0)
-    assert error_e == pytest.approx([10 * PS, 20 * PS], abs=1e-16)
-    assert error_o == pytest.approx([10 * PS, 20 * PS], abs=1e-16)
-
-
-def test_choose_code_prefers_the_middle():
-    print("choose: three copies one UI apart, the middle one kept")
-    delay = 11 * PS * np.arange(128)
-    code, error_e, _ = lane.choose_code(delay, delay, 0.0, 0.0)
-    assert code == 68
-    assert error_e == pytest.approx(-2 * PS, abs=1e-16)
+    error_e, error_o = lane.planned_offsets(760 * PS, 770 * PS)
+    assert error_e == pytest.approx(10 * PS, abs=1e-16)
+    assert error_o == pytest.approx(20 * PS, abs=1e-16)
 
 
 def test_planned_offsets_share_one_copy():
     print("plan: slicers 40 ps apart on both sides of a copy boundary")
-    delay_e = np.array([490, 500]) * PS
-    delay_o = np.array([530, 540]) * PS
-    error_e, error_o, copy = lane.planned_offsets(delay_e, delay_o, 0.0, 0.0)
-    assert error_e[0] == pytest.approx(-260 * PS, abs=1e-16)
-    assert error_o[0] == pytest.approx(-220 * PS, abs=1e-16)
-    assert list(copy) == [1, 1]
+    error_e, error_o = lane.planned_offsets(490 * PS, 530 * PS)
+    assert error_e == pytest.approx(-260 * PS, abs=1e-16)
+    assert error_o == pytest.approx(-220 * PS, abs=1e-16)
 
 
-@pytest.mark.parametrize("order", ["even late", "odd late"])
-def test_choose_code_takes_the_worse_chain(order):
-    print(f"choose: chains 40 ps apart, {order}")
-    early = 300 * PS + 7 * PS * np.arange(128)
-    late = early + 40 * PS
-    delay_e, delay_o = (late, early) if order == "even late" else (early, late)
-    code, error_e, error_o = lane.choose_code(delay_e, delay_o, 0.0, 0.0)
-
-    # Split the 40 ps evenly, within half a step
-    assert abs(error_e) <= 24 * PS and abs(error_o) <= 24 * PS
-    assert abs(error_e - error_o) == pytest.approx(40 * PS, abs=1e-15)
-    assert (error_e > error_o) == (order == "even late")
-
-
-@pytest.mark.parametrize("order", ["even", "odd"])
-def test_choose_code_uses_each_instant(order):
-    print(f"choose: the {order} slicer samples 30 ps earlier")
-    delay = 300 * PS + 7 * PS * np.arange(128)
-    instant_e, instant_o = (30 * PS, 0.0) if order == "even" else (0.0, 30 * PS)
-    code, error_e, error_o = lane.choose_code(delay, delay, instant_e, instant_o)
-    assert error_o - error_e == pytest.approx(instant_e - instant_o, abs=1e-15)
-    assert max(abs(error_e), abs(error_o)) <= 18.5 * PS
-
-
-def test_choose_code_garbled_input():
-    print("choose: unequal lengths, one code, a missing delay")
-    delay = 7 * PS * np.arange(10)
-    with pytest.raises(ValueError, match="one delay"):
-        lane.choose_code(delay, delay[:-1], 0.0, 0.0)
-    with pytest.raises(ValueError, match="one delay"):
-        lane.choose_code(delay[:1], delay[:1], 0.0, 0.0)
-    broken = delay.copy()
-    broken[4] = np.nan
+def test_planned_offsets_garbled_fails():
+    print("plan: a sample delay that is not a number")
     with pytest.raises(ValueError, match="not a number"):
-        lane.choose_code(broken, delay, 0.0, 0.0)
+        lane.planned_offsets(np.nan, 500 * PS)
     with pytest.raises(ValueError, match="not a number"):
-        lane.choose_code(delay, broken, 0.0, 0.0)
+        lane.planned_offsets(500 * PS, np.inf)
+
+
+def test_model_sampling_on_the_synthetic_file():
+    print("model: synthetic tables at code 2, 27 C and 68.5 C")
+    params = modelparams.read_params(SYNTHETIC)
+    model = lane.model_sampling(params, 2, 27.0)
+    assert model["e"]["clock"] == pytest.approx(2043.75 * PS, abs=0.01 * PS)
+    assert model["o"]["clock"] == pytest.approx(2042.75 * PS, abs=0.01 * PS)
+    assert model["e"]["instant"] == pytest.approx(17.61 * PS, abs=0.01 * PS)
+    assert model["o"]["instant"] == pytest.approx(16.21 * PS, abs=0.01 * PS)
+    assert model["e"]["sample"] == pytest.approx(2026.14 * PS, abs=0.01 * PS)
+    assert model["o"]["sample"] == pytest.approx(2026.54 * PS, abs=0.01 * PS)
+
+    # 2026.14 - 250 less four UIs
+    assert model["e"]["offset"] == pytest.approx(-223.86 * PS, abs=0.01 * PS)
+    assert model["o"]["offset"] == pytest.approx(-223.46 * PS, abs=0.01 * PS)
+
+    hot = lane.model_sampling(params, 2, 68.5)
+    assert hot["e"]["clock"] == pytest.approx(2125.5 * PS, abs=0.01 * PS)
+    assert hot["e"]["instant"] == pytest.approx(18.315 * PS, abs=0.01 * PS)
+
+
+def test_model_sampling_code_outside_fails():
+    print("model: codes -1 and 128")
+    params = modelparams.read_params(SYNTHETIC)
+    for code in (-1, 128):
+        with pytest.raises(ValueError, match="outside"):
+            lane.model_sampling(params, code, 27.0)
+
+
+# Eye width comparison
+
+def test_eye_width_error_known_answer():
+    print("eye width: 0.992 UI on the model, 0.975 UI in the lane")
+    assert lane.eye_width_error_pct(0.992 * UI, 0.975 * UI) == pytest.approx(1.7436, abs=1e-4)
+
+
+def test_eye_width_error_both_orders():
+    print("eye width: model narrower and wider, referred to the lane")
+    assert lane.eye_width_error_pct(0.9 * UI, 1.0 * UI) == pytest.approx(10.0)
+    assert lane.eye_width_error_pct(1.0 * UI, 0.9 * UI) == pytest.approx(11.111, abs=1e-3)
+    assert lane.eye_width_error_pct(1.1 * UI, 1.0 * UI) == pytest.approx(10.0)
+
+
+def test_eye_width_error_garbled_fails():
+    print("eye width: a closed lane eye, a negative or missing width")
+    with pytest.raises(ValueError, match="cannot be compared"):
+        lane.eye_width_error_pct(0.9 * UI, 0.0)
+    with pytest.raises(ValueError, match="cannot be compared"):
+        lane.eye_width_error_pct(-0.1 * UI, 0.9 * UI)
+    with pytest.raises(ValueError, match="not a number"):
+        lane.eye_width_error_pct(np.nan, 0.9 * UI)
+
+
+# Figure names
+
+def test_figure_printed_twice_fails(capsys):
+    print("figures: a name twice, and the one name that may repeat")
+    names = lane.FigureNames(("vod_mv",))
+    names.figure("vod_mv", 140.0)
+    names.figure("vod_mv", 150.0)
+    names.figure("errors", 0, 0)
+    with pytest.raises(ValueError, match="errors printed twice"):
+        names.figure("errors", 1, 0)
+    assert capsys.readouterr().out.splitlines()[-3:] == ["vod_mv = 140.00", "vod_mv = 150.00", "errors = 0"]
+
+
+def test_figure_names_scanned_from_block_runs():
+    print("figures: block run output, then a lane figure of the same name")
+    names = lane.FigureNames()
+    stream = io.StringIO()
+    tee = lane.Tee(stream)
+    tee.write("clock path at -20 C: codes [0, 1]\nlevel_low_mv = -110.20\n  rx_gain = 3.1\ncpu: noise 2.0 s\n")
+    assert stream.getvalue() == tee.text()
+    names.scan(tee.text())
+    assert names.seen == {"level_low_mv", "rx_gain"}
+    with pytest.raises(ValueError, match="level_low_mv printed twice"):
+        names.figure("level_low_mv", -110.0)
+
+
+class BlockCorner:
+    name = "tt"
+
+
+def fake_block_runs(printed):
+    """Stand-in for modelruns.block_runs: prints PRINTED and returns the synthetic params."""
+    def block_runs(corner, workdir, netlist_text):
+        params = modelparams.read_params(SYNTHETIC)
+        sources = {name: f"synthetic {name}" for name in modelparams.NAMES}
+        print(printed)
+        return params, sources, {"clock_path_cold": 300.0, "steps": 40.5}
+    return block_runs
+
+
+def test_params_from_blocks_written_and_scanned(monkeypatch, tmp_path, capsys):
+    print("block runs: params file written by the lane bench, figures taken into the names")
+    monkeypatch.setattr(lane.modelruns, "block_runs", fake_block_runs("level_low_mv = -110.00\nrx_gain = 3.000"))
+    names = lane.FigureNames()
+    path, cpu = lane.params_from_blocks(BlockCorner(), tmp_path, "", names)
+    assert path == tmp_path / "params.txt"
+    assert cpu == pytest.approx(340.5)
+    assert path.read_text().splitlines()[0] == "# corner tt, written by benches/lane.py"
+    written = modelparams.read_params(path)
+    synthetic = modelparams.read_params(SYNTHETIC)
+    assert np.allclose(written["clock_e_ps_hot"], synthetic["clock_e_ps_hot"], rtol=1e-5)
+    assert names.seen == {"level_low_mv", "rx_gain"}
+    assert "rx_gain = 3.000" in capsys.readouterr().out
+
+
+def test_params_from_blocks_repeated_name_fails(monkeypatch, tmp_path):
+    print("block runs: a figure of the block runs printed twice")
+    monkeypatch.setattr(lane.modelruns, "block_runs", fake_block_runs("errors = 0\nerrors = 0"))
+    with pytest.raises(ValueError, match="errors printed twice"):
+        lane.params_from_blocks(BlockCorner(), tmp_path, "", lane.FigureNames())
+
+
+def figure_patterns(path):
+    """Figure names that a source prints through figure(), as patterns with any field a wildcard."""
+    text = Path(path).read_text()
+    patterns = []
+    for template in re.findall(r"figure\(\s*f?\"([A-Za-z_{][^\"]*)\"", text):
+        pattern = "".join(".+" if part.startswith("{") else re.escape(part)
+                          for part in re.split(r"(\{[^}]*\})", template) if part)
+        patterns.append(pattern)
+    return patterns
+
+
+def test_lane_figures_apart_from_block_run_figures():
+    print("figures: names of the block runs against the lane bench's own")
+    blocks = figure_patterns(ROOT / "rawhide" / "modelruns.py")
+    ours = figure_patterns(ROOT / "benches" / "lane.py")
+    assert len(blocks) > 10 and len(ours) > 30
+    samples = {re.sub(r"\.\+", "x", pattern).replace("\\", "") for pattern in ours}
+    samples |= {re.sub(r"\.\+", code, pattern).replace("\\", "") for pattern in ours for code in ("e", "o", "cold")}
+    clashes = [(name, pattern) for name in samples for pattern in blocks if re.fullmatch(pattern, name)]
+    assert clashes == []
+    for row in ("errors", "bits", "eye_height_mv", "eye_width_ui", "vcm_error_mv", "vod_mv", "dcd_ps",
+                "energy_pj_per_bit", "eye_width_error_pct"):
+        assert re.escape(row) in ours
+        assert not any(re.fullmatch(pattern, row) for pattern in blocks)
 
 
 # Decks
@@ -122,27 +310,6 @@ class DeckCorner:
     vdd = 1.2
     header = Path("header.spice")
     netlist = Path("cells.spice")
-
-
-def pwl_points(deck, source):
-    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
-    values = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
-    return list(zip(values[0::2], values[1::2]))
-
-
-def test_clock_path_deck_holds_the_first_code():
-    print("deck: code 71 (1000111) from time zero, then 72 (1001000)")
-    deck, stop = lanedeck.clock_path_deck(DeckCorner(), [71, 72], 10e-9, 4e-9, netlist_text="")
-    assert stop == pytest.approx(18e-9)
-    assert lanedeck.POWER_UP in deck
-    for bit, first, second in ((0, 1, 0), (3, 0, 1), (6, 1, 1), (4, 0, 0)):
-        points = pwl_points(deck, f"vcode{bit}")
-        assert points[0] == (0.0, first * 1.2)
-        assert points[-1][1] == pytest.approx(second * 1.2)
-        if first != second:
-            assert points[-1][0] == pytest.approx(14e-9 + 50e-12)
-        else:
-            assert len(points) == 1
 
 
 def test_complementary_bench_clocks_start_apart():
