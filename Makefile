@@ -23,9 +23,9 @@ crossed-%:
 demux-check:
 	signoff sim benches/checks.toml demux_check --corner $(CORNER)
 
-# Run the model bench (block runs, resume cases and budget), kept out of CI for its length
+# Run the model bench (block runs, resume cases and budget) at one corner
 model-check:
-	signoff sim benches/checks.toml model --corner $(CORNER) --samples 0
+	signoff sim signoff/phy.toml model --corner $(CORNER) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -559,17 +559,45 @@ Code rule
    and the rule's error is printed by the deskew bench (``rule_error_ps``) and by the model
    bench at codes 48, 80, 96, 112 and 127.
 
+Lane on the trained code
+   The lane bench no longer plans its own code from a coarse and a fine clock path run and a
+   sampling-instant search. It makes the model's block runs, trains the two-die testbench on the
+   params (case train_full) and runs the transistor lane at lane 0's code, the seeded lane that
+   the testbench now gives no skew. In hand runs at the five corners every lane row held at the
+   trained code (0 errors in 159 bits, eye width 0.971 to 0.977 UI) and the model's eye width lay
+   1.43 to 1.92 % above the lane's. The model's clock path at the trained code lay within 4.7 ps
+   of the lane's at tt, ss_hot and fs_hot, but 14.4 ps short at ff_cold (code 31) and 11.3 ps
+   short at sf_cold (code 46). At ff_cold the deskew bench measures codes 0, 1, 16, 32 and 64 on
+   the params table less the constant lane offset, and code 31 13.8 ps longer than the sum of its
+   bits' weights, so the difference is the code rule's (``model_code_rule``), not the offset. The
+   slicers still sample within 10.1 ps of the lane's eye centre there. Each block run's figure is
+   printed once, and the bench fails if any figure name it prints appears twice.
+
 Model bench too long for CI
-   The model bench's block runs cost 1925 to 2073 CPU seconds a corner in hand runs (clock path
-   at 13 codes and the sampling-instant scan at each temperature, two decks for the forwarded
-   clock against the bench source whose supply-ramped operating points take most of their 478
-   CPU seconds, the steps, the wake and the noise runs), against the plan's 600, and the
-   Verilator compile of the two-die testbench adds about 335. signoff runs the rows in the
-   order of the specification's table, so the five model benches start after the lanes and the
-   deskew sweeps. An estimate from the progress of the first fresh-clone CI with them put the
-   whole run near two hours, the limit of CI's time. The run at the corner's own temperature is now taken once where it
-   is one of the ends, and the model bench is kept out of ``signoff/phy.toml`` and run by
-   ``make model-check``. Its rows stay on the open list until the block runs are short enough.
+   The model bench's block runs cost 1925 to 2073 CPU seconds a corner in the first hand runs
+   (clock path at 13 codes and the sampling-instant scan at each temperature, two decks for the
+   forwarded clock against the bench source, the steps, the wake and the noise runs), against the
+   plan's 600, and the Verilator compile of the two-die testbench added about 335. An estimate
+   from the progress of the first fresh-clone CI with them put the whole run near two hours, the
+   limit of CI's time, so the model bench was taken out of ``signoff/phy.toml`` for a while.
+
+   Most of the cost was the supply-ramped operating point. Every block deck started with the lane
+   decks' ``optran`` with a 100 ps first step, which took 50 of the 108 CPU seconds of the
+   receiver deck at sf_cold (op-only hand run). A 1 ns first step gave the same node voltages
+   within 2 uV in 15 seconds, while a 60 ns or 120 ns ramp left the forwarded clock's pads 0.27 V
+   off, because the driver settles slowly. The block decks now take their own ``optran 0 0 0 1n
+   400n 100n``, and the lane decks keep theirs. The measured spans of the offset decks and the
+   wake runs were cut to what the reference waveforms showed settled, and the sampling-instant
+   scan covers -9 to 45 ps (19 offsets on the same 3 ps grid) instead of -15 to 57 ps, because
+   every flip at the five corners and three temperatures lay between 6 and 36 ps. A first scan of
+   0 to 45 ps moved two instants by exactly one step (1.5 ps in the mean of both edges), because
+   a test within the first three periods after the clocks start decided the other way. The
+   final block runs (private script around ``modelruns.block_runs`` at every corner) move no
+   clock delay by more than 0.46 ps and no instant by more than 0.05 ps from the earlier params,
+   and cost 667 to 757 CPU seconds at the corners with two temperatures and 939 at tt (1437 for
+   the earlier decks at tt on the same machine in the same hour). The three clock path runs alone
+   take 369 seconds at tt. They use the deskew bench's own windows and warm-up, which were not
+   changed, so the aim of 600 seconds is still missed (``cpu_aims``).
 
 Half-rate resume at the other corners
    With the block-run params of ss_hot, sf_cold and fs_hot the half-rate resume from 110 C to

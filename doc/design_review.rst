@@ -24,16 +24,18 @@ or a large rework; minor means a budget or a description was wrong.
        receiver under its 17-line load, the slicer's sampling instant and the separate edges of
        the two slicers were missing, so a code centred in the model sampled at the edge of the
        transistor eye.
-     - The lane bench measures the clock path from the pad to each slicer clock pin at every
-       code, and the slicer's sampling instant referred to the pad by bisection, then prints
-       where each slicer samples against the measured eye centre.
-     - lane bench at every corner, figures ``sample_plan_error_e_ps`` and
-       ``sample_plan_error_o_ps`` (within 6.2 ps at every corner in the sign-off run). The model
-       bench measures the same parts at -20 C, the corner's temperature and 110 C (clock path
-       with its 16 neighbour loads at 13 codes, the forwarded clock against the bench source,
-       sampling instants of both slicers) and prints ``sample_delay_e_ps_68``; at tt the model's
-       sample delay at code 68 lies within 1.3 ps of the lane bench's. The lane does not yet run
-       with the code trained on the model (``signoff/pending``, ``lane_trained_code``).
+     - The model's block runs (``rawhide/modelruns.py``) measure the clock path from the pad to
+       each slicer clock pin, with the receiver's load and the forwarded clock's own
+       transmitter, and both slicers' sampling instants referred to the pad for both edges, at
+       -20 C, the corner's temperature and 110 C. The logic trains on that model and the
+       transistor lane runs at the trained code.
+     - lane bench at every corner: the model's clock path and sample
+       (``model_clock_path_e_ps``, ``model_sample_offset_e_ps``) beside the lane's
+       (``lane_clock_path_e_ps``, ``sample_offset_e_ps``) and their differences
+       (``clock_path_model_error_e_ps``, ``sample_model_error_e_ps``). In hand runs at the five
+       corners the model's clock path lies within 4.7 ps of the lane's at tt, ss_hot and fs_hot
+       and 11 to 14 ps short at sf_cold and ff_cold (``model_code_rule``), and every slicer
+       samples within 10.1 ps of the lane's eye centre.
    * - R2
      - major
      - The model had no pad waveform, so its eye width could not be compared with the transistor
@@ -43,8 +45,9 @@ or a large rework; minor means a budget or a description was wrong.
        same eye routine (``rawhide.measure.eye``) as the lane bench.
      - ``tests/test_model.py`` (a lone edge returns the step, a 1010 pattern crosses one UI
        apart, swapped steps are caught). The model's PRBS7 pad eye at tt is 0.992 UI against
-       the transistor lane's 0.975 UI, from hand runs. Row model_eye_width stays open until the
-       lane bench prints the comparison (``signoff/pending``).
+       the transistor lane's 0.975 UI. The lane bench prints the model's eye width on the same
+       bits beside the lane's and ``eye_width_error_pct`` (row model_eye_width), 1.43 to 1.92 %
+       at the five corners in hand runs.
    * - R3
      - major
      - Two slicers on opposite edges of one clock drift apart with the PMOS and NMOS edge skew.
@@ -59,8 +62,8 @@ or a large rework; minor means a budget or a description was wrong.
        both ends, outward search on resume.
      - deskew bench (``range_ps``); the logic bench's resume cases (full and half rate, drift
        from -20 to 110 C and back over a 1 ms idle) and the model bench's rows resume_full and
-       resume_half at every corner, with the drift measured at that corner (``make model-check``,
-       outside CI for its length; the resume rows stay on the open list until it is in CI).
+       resume_half at every corner, with the drift measured at that corner (214 to 215 word
+       clocks at both rates in hand runs of the model bench).
    * - R5
      - major
      - A repair map known only to the receiving die left the sending die on the dead lane.
@@ -102,10 +105,10 @@ or a large rework; minor means a budget or a description was wrong.
      - Lane runs start from the operating point, rx_offset bisects, and CPU seconds are recorded
        for every bench.
      - README, table of CPU seconds and the wall time of CI. The lane costs about 9 CPU seconds a
-       bit rather than one, the deskew bench 15 to 18 CPU minutes a corner, and the model bench's
-       block runs about 2000 CPU seconds a corner at tt (less at the corners whose temperature is
-       one of the ends). The long logic and model runs use Verilator, and no planted fault reruns
-       the transistor lane.
+       bit rather than one, the deskew bench 15 to 18 CPU minutes a corner, and the block runs of
+       the model and lane benches 667 to 939 CPU seconds a corner against the aim of about 600.
+       The long logic and model runs use Verilator, and no planted fault reruns the transistor
+       lane.
    * - R11
      - major
      - The swing was sized for a channel resistance that a 2 dB line cannot have.
@@ -124,7 +127,7 @@ or a large rework; minor means a budget or a description was wrong.
      - ``rawhide/budget.py`` counts the offset on both edges of the eye, the forwarded clock's
        DCD (25 ps, the specification's limit), the deskew quantisation, the chains' residual and
        an assumed 30 ps of slicer aperture; stretch row margin_1e12 from the model bench at every
-       corner (``make model-check``, outside CI for its length).
+       corner in the model bench.
    * - R14
      - minor
      - Wake raised an enable that no block had.
@@ -245,12 +248,15 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
      - major
      - The sampling point was planned from one slicer and one edge and a bench clock source, and
        the lane sampled 31 to 57 ps after the eye centre against a plan within 3 ps.
-     - The fine clock path run sends the forwarded clock through its own ser8, txdrv and
-       channel with the lane's loads, and the instants come from both slicers and both edges
+     - A fine clock path run sent the forwarded clock through its own ser8, txdrv and
+       channel with the lane's loads (now the model's block runs do), and the instants come from both slicers and both edges
        clocked through the deskew line. The cause of the old difference was the receiver's
        delay on the real pad waveform (44 ps) less the data eye's own offset (8 ps).
-     - Lane bench figures ``sample_plan_error_e_ps`` and ``sample_plan_error_o_ps`` (within
-       10 ps at tt and sf_cold in hand runs of the bench, every corner in the sign-off run).
+     - The lane now runs at the code trained on the model, whose block runs measure the clock
+       path through the forwarded clock's own transmitter and both slicers' instants. Lane
+       bench figures ``sample_model_error_e_ps`` and ``sample_model_error_o_ps``, and each
+       slicer's ``sample_offset`` from the eye centre (within 10.1 ps at every corner in hand
+       runs).
    * - L9
      - minor
      - CI took 51 minutes, the deskew bench 35 to 45 CPU minutes a corner and the lane 7 CPU

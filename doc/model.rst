@@ -103,7 +103,7 @@ Block runs
 
 ``modelruns.block_runs(corner, workdir, netlist_text)`` makes every block run of a corner and returns the params, the source of each figure and the CPU seconds of each run. The model bench and the lane bench both call it. The clock path and the sampling-instant scan run at -20 C, at the corner's own temperature and at 110 C, and where the corner's temperature is one of the ends that run is taken once. Every other run is made at the corner's temperature.
 
-Every block deck starts from a supply-ramped transient operating point with a 1 ns first step, ``optran 0 0 0 1n 400n 100n`` (``modelparams.POWER_UP``). The lane decks keep the 100 ps first step of ``lanedeck.POWER_UP``, which the fine clock path run needs at sf_cold. On the block decks the 100 ps step cost up to 60 CPU seconds a deck and gave the same params.
+Every block deck starts from a supply-ramped transient operating point with a 1 ns first step, ``optran 0 0 0 1n 400n 100n`` (``modelparams.POWER_UP``). The lane decks keep the 100 ps first step of ``lanedeck.POWER_UP``, with which the lane's clock path runs first found their operating point at sf_cold. On the block decks the 100 ps step cost up to 60 CPU seconds a deck and gave the same params.
 
 ==============================  ==================================================================  ============
 Run                             Deck and measured span                                              CPU s at tt
