@@ -599,6 +599,17 @@ Model bench too long for CI
    take 369 seconds at tt. They use the deskew bench's own windows and warm-up, which were not
    changed, so the aim of 600 seconds is still missed (``cpu_aims``).
 
+Planted deskew fault stopped the model bench
+   The fault that builds the c5 loads from 2 units instead of 4 was entered against row
+   resume_full. In the fresh-clone CI the patched model bench missed the row at tt (2952 word
+   clocks, a fall-back to a full sweep), resumed normally at ff_cold (215, its window of 0 to 63
+   stays below the false steps) and stopped in the clock path run at ss_hot: "code 64: delay
+   jumps by 558 ps, an edge was lost". With half the c5 load, code 48 is that much shorter than
+   code 64 at ss, so the jump is true, but the check takes any jump over half a period for a
+   lost edge. signoff counts a stopped run as no catch, so the fault was not caught and the entry
+   was taken out. A clock path run that places each code's window from the bit weights already
+   measured would follow such a jump.
+
 Half-rate resume at the other corners
    With the block-run params of ss_hot, sf_cold and fs_hot the half-rate resume from 110 C to
    -20 C never reached 64 good words (DATA_START time-out), and with those of ff_cold it fell

@@ -291,11 +291,14 @@ figures at every corner and crossing.
 
 ### CPU time
 
-The last `.ci/run` that finished, on the release before this one (model bench out of
-`signoff/phy.toml`), took 4888 s of wall time on 8 cores, against the aim of about 30 minutes.
-This release puts the model bench back at five corners and adds its planted fault, which reruns
-the model bench at every corner. The deskew figures come from runs at the five corners with the
-final cells.
+A fresh-clone `.ci/run` of this release with the model bench in `signoff/phy.toml` and a planted
+deskew fault aimed at row resume_full took 6411 s of wall time on 8 cores, against the aim of
+about 30 minutes: tests 206 s, crossed rows 366 s, phy rows 3388 s and faults 2442 s (the fault
+reruns the model bench at five corners, two at a time). Every row but the four flow rows was
+met, and the lane figures at all five corners equal the tables above. It ended SIGNOFF FAIL only
+because that fault stopped the model bench at ss_hot instead of failing a row, so its entry was
+taken out again (``fault_circuit_model`` in Open items). The deskew figures come from runs at the
+five corners with the final cells.
 
 | Bench | CPU seconds for one run |
 |---|---|
