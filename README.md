@@ -297,7 +297,7 @@ about 30 minutes: tests 206 s, crossed rows 366 s, phy rows 3388 s and faults 24
 reruns the model bench at five corners, two at a time). Every row but the four flow rows was
 met, and the lane figures at all five corners equal the tables above. It ended SIGNOFF FAIL only
 because that fault stopped the model bench at ss_hot instead of failing a row, so its entry was
-taken out again (``fault_circuit_model`` in Open items). The deskew figures come from runs at the
+taken out again (`fault_circuit_model` in Open items). The deskew figures come from runs at the
 five corners with the final cells.
 
 | Bench | CPU seconds for one run |
@@ -318,7 +318,9 @@ five corners with the final cells.
 
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
-datasheet with the half-speed, idle and wake figures and the layout fault are not built. It also
+datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
+planted deskew fault (its patch is written) is caught at tt but stops the model bench at ss_hot,
+so it has no entry yet. It also
 lists what the design misses against its own plan: the model's code rule (up to 14 ps short of
 the lane at the trained code at ff_cold) and its assumed slicer figures, the driver's 20 pF tap
 against the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles
