@@ -195,22 +195,6 @@ def train(params_path, workdir, names):
     return code, low, high, build.cpu + result.cpu
 
 
-def launch_edges(corner, workdir, netlist_text, count):
-    """Rising edges of the logic's word clock from a short txclk run, and its CPU seconds."""
-    _, cpu, _ = spice.run_deck(lanedeck.txclk_deck(corner, netlist_text=netlist_text), workdir, "txclk_phase")
-    log(f"cpu: txclk phase run {cpu:.1f} s")
-    wave = spice.read_raw(workdir / "txclk_phase.raw")
-    times, directions = measure.crossings(wave["time"], wave["v(ck250)"], level=corner.vdd / 2)
-    rising = times[directions > 0]
-    rising = rising[rising > 6e-9]
-    if len(rising) < 3:
-        raise spice.SpiceError("txclk phase: the word clock does not run")
-    period = np.diff(rising)
-    if np.any(np.abs(period - stimulus.WORD_PERIOD) > 20e-12):
-        raise spice.SpiceError(f"txclk phase: ck250 period {period * 1e9} ns")
-    return rising[0] + stimulus.WORD_PERIOD * np.arange(count), cpu
-
-
 def main():
     parser = argparse.ArgumentParser(description="whole transistor lane at one corner on the code trained on the model")
     parser.add_argument("--standin", default="", help="comma-separated cells replaced by stand-ins")
@@ -272,7 +256,8 @@ def main():
 
     # Run the whole lane
     words = len(sequence.words)
-    edges, cpu = launch_edges(corner, workdir / "txclk", netlist_text, words + 8)
+    edges, cpu = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, words + 8)
+    log(f"cpu: txclk phase run {cpu:.1f} s")
     cpu_total += cpu
     stop = edges[words] + 4 * stimulus.WORD_PERIOD
     log(f"lane: {len(sequence.bits)} bits, {words} words, {stop * 1e9:.1f} ns")

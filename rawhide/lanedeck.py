@@ -3,7 +3,9 @@
 import os
 from pathlib import Path
 
-from rawhide import clockpath, stimulus
+import numpy as np
+
+from rawhide import clockpath, measure, spice, stimulus
 from rawhide.spice import ROOT
 
 BLOCK_SUPPLIES = ["txclk", "ser8", "txdrv", "rxfe", "slicer", "demux", "clkrx", "deskew"]
@@ -138,7 +140,7 @@ xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
 .save v(rxp) v(rxn) v(clke) v(clko) v(qe) v(qe_b) v(qo) v(qo_b)"""
 
 
-def txclk_deck(corner, stop=24e-9, netlist_text=None):
+def txclk_deck(corner, stop=24e-9, netlist_text=None, power_up=POWER_UP):
     """txclk alone with the lane's sources, to find the word clock's edges."""
     vdd = corner.vdd
     return f"""* rawhide-bond txclk phase at {corner.name}
@@ -149,12 +151,28 @@ def txclk_deck(corner, stop=24e-9, netlist_text=None):
 .save v(ck250) v(ck125)
 .tran 10p {stop:.4e}
 .control
-{POWER_UP}
+{power_up}
 run
 write txclk_phase.raw
 .endc
 .end
 """
+
+
+def word_clock_edges(corner, workdir, netlist_text, count, power_up=POWER_UP):
+    """Rising edges of the logic's word clock from a short txclk run, and its CPU seconds."""
+    _, cpu, _ = spice.run_deck(txclk_deck(corner, netlist_text=netlist_text, power_up=power_up), workdir,
+                               "txclk_phase")
+    wave = spice.read_raw(Path(workdir) / "txclk_phase.raw")
+    times, directions = measure.crossings(wave["time"], wave["v(ck250)"], level=corner.vdd / 2)
+    rising = times[directions > 0]
+    rising = rising[rising > 6e-9]
+    if len(rising) < 3:
+        raise spice.SpiceError("txclk phase: the word clock does not run")
+    period = np.diff(rising)
+    if np.any(np.abs(period - stimulus.WORD_PERIOD) > 20e-12):
+        raise spice.SpiceError(f"txclk phase: ck250 period {period * 1e9} ns")
+    return rising[0] + stimulus.WORD_PERIOD * np.arange(count), cpu
 
 
 def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=20e-12):

@@ -25,8 +25,8 @@ RULE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 
 # Start every block deck from a supply-ramped transient operating point with a 1 ns first step
 # The lane decks keep the 100 ps first step of lanedeck.POWER_UP, with which the lane's clock
-# path runs first found their operating point at sf_cold. On these decks it cost up to 60 CPU seconds a deck, and 1 ns gave the same
-# params at the five corners.
+# path runs first found their operating point at sf_cold. On these decks it cost up to 60 CPU
+# seconds a deck, and 1 ns gave the same params at the five corners.
 POWER_UP = "optran 0 0 0 1n 400n 100n"
 
 
@@ -590,26 +590,6 @@ LEVEL_SPAN = 1.0e-9
 CAPTURE_MOVE = 150e-12
 
 
-def txclk_phase_deck(corner, netlist_text=None):
-    """The lane's txclk deck with the block decks' operating point."""
-    deck = lanedeck.txclk_deck(corner, netlist_text=netlist_text)
-    if deck.count(lanedeck.POWER_UP) != 1:
-        raise spice.SpiceError("the txclk deck has no single operating point line to replace")
-    return deck.replace(lanedeck.POWER_UP, POWER_UP)
-
-
-def txclk_edges(corner, workdir, netlist_text, count):
-    """Rising edges of ck250 from a short txclk run, as the lane bench places its words."""
-    _, cpu, _ = spice.run_deck(txclk_phase_deck(corner, netlist_text), workdir, "txclk_phase")
-    wave = spice.read_raw(Path(workdir) / "txclk_phase.raw")
-    times, directions = measure.crossings(wave["time"], wave["v(ck250)"], level=corner.vdd / 2)
-    rising = times[directions > 0]
-    rising = rising[rising > 6e-9]
-    if len(rising) < 3 or np.any(np.abs(np.diff(rising) - stimulus.WORD_PERIOD) > 20e-12):
-        raise spice.SpiceError("txclk phase: the word clock does not run at 250 MHz")
-    return rising[0] + stimulus.WORD_PERIOD * np.arange(count), cpu
-
-
 def step_sequence():
     bits = np.array([(word >> np.arange(8)) & 1 for word in STEP_WORDS]).reshape(-1)
     return stimulus.Sequence(bits=bits, marker_start=0, burst_start=0, burst_length=0, prbs_start=0,
@@ -687,7 +667,7 @@ def step_run(corner, workdir, netlist_text=None):
     """Steps at the receiver pad, settled low level and the lane latency at the corner."""
     workdir = Path(workdir)
     words = len(STEP_WORDS)
-    launch, cpu_txclk = txclk_edges(corner, workdir / "txclk", netlist_text, words + 2)
+    launch, cpu_txclk = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, words + 2, POWER_UP)
     stop = launch[STEP_FALL_WORD + 1] + 8e-9
     _, cpu, _ = spice.run_deck(step_deck(corner, launch, stop, netlist_text), workdir, "step")
     wave = spice.read_raw(workdir / "step.raw")

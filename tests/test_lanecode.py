@@ -305,13 +305,6 @@ def test_lane_figures_apart_from_block_run_figures():
 
 # Decks
 
-class DeckCorner:
-    name = "tt"
-    vdd = 1.2
-    header = Path("header.spice")
-    netlist = Path("cells.spice")
-
-
 def test_complementary_bench_clocks_start_apart():
     print("deck: ck1g starts low and ck1gb high, edges together")
     text = lanedeck.clock_sources(1.2)
@@ -322,12 +315,12 @@ def test_complementary_bench_clocks_start_apart():
     assert ck1g.split("200p")[1] == ck1gb.split("200p")[1]
 
 
-def test_lane_and_txclk_decks_start_by_power_up():
+def test_lane_and_txclk_decks_start_by_power_up(deck_corner):
     print("deck: lane at code 50 (0110010) and txclk phase, both from the power-up")
     sequence = stimulus.lane_sequence()
     edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sequence.words) + 8)
-    deck = lanedeck.lane_deck(DeckCorner(), sequence, edges, 50, 20e-9, netlist_text="")
+    deck = lanedeck.lane_deck(deck_corner, sequence, edges, 50, 20e-9, netlist_text="")
     assert lanedeck.POWER_UP in deck
-    assert lanedeck.POWER_UP in lanedeck.txclk_deck(DeckCorner(), netlist_text="")
+    assert lanedeck.POWER_UP in lanedeck.txclk_deck(deck_corner, netlist_text="")
     line = next(line for line in deck.splitlines() if line.startswith("xdeskew "))
     assert line.split()[3:10] == ["zero", "one", "zero", "zero", "one", "one", "zero"]

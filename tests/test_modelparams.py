@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rawhide import datapath, lanedeck, modelparams, spice
+from rawhide import datapath, lanedeck, modelparams
 from rawhide.modelparams import ParamsError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -404,15 +404,7 @@ def test_unit_swapped_names():
 
 # Block decks
 
-class DeckCorner:
-    name = "tt"
-    vdd = 1.2
-    header = Path("header.spice")
-    netlist = Path("cells.spice")
-
-
-def block_decks():
-    corner = DeckCorner()
+def block_decks(corner):
     sources, tests = modelparams.scan_plan(modelparams.scan_offsets())
     clock = modelparams.clock_pwl(modelparams.INSTANT_START, 4, 1.2, 60e-12, 60e-12, False)
     launch = 8e-9 + 4e-9 * np.arange(8)
@@ -420,7 +412,7 @@ def block_decks():
         "receiver": modelparams.receiver_deck(corner, ""),
         "load": modelparams.load_deck(corner, ""),
         "scan": modelparams.instant_deck(corner, sources, (clock, clock), 40e-9, ""),
-        "txclk": modelparams.txclk_phase_deck(corner, ""),
+        "txclk": lanedeck.txclk_deck(corner, netlist_text="", power_up=modelparams.POWER_UP),
         "step": modelparams.step_deck(corner, launch, 40e-9, ""),
         "wake driver": modelparams.wake_driver_deck(corner, ""),
         "wake clock": modelparams.wake_clock_deck(corner, ""),
@@ -428,19 +420,13 @@ def block_decks():
     }
 
 
-def test_block_decks_start_from_their_own_operating_point():
+def test_block_decks_start_from_their_own_operating_point(deck_corner):
     assert modelparams.POWER_UP != lanedeck.POWER_UP
-    for name, deck in block_decks().items():
+    for name, deck in block_decks(deck_corner).items():
         print(f"deck: {name}")
         lines = [line.strip() for line in deck.splitlines()]
         assert lines.count(modelparams.POWER_UP) == 1, name
         assert not any(line.startswith("optran") and line != modelparams.POWER_UP for line in lines), name
-
-
-def test_txclk_deck_without_its_operating_point_fails(monkeypatch):
-    monkeypatch.setattr(lanedeck, "txclk_deck", lambda corner, netlist_text=None: "* txclk\n.tran 10p 24n\n.end\n")
-    with pytest.raises(spice.SpiceError, match="operating point"):
-        modelparams.txclk_phase_deck(DeckCorner(), "")
 
 
 def test_scan_covers_the_flips_on_the_earlier_grid():
@@ -452,8 +438,8 @@ def test_scan_covers_the_flips_on_the_earlier_grid():
     assert offsets[0] <= 6.0 - 5 * 3.0 and offsets[-1] >= 36.0 + 3 * 3.0
 
 
-def test_scan_deck_releases_reset_before_the_first_clock():
-    deck = block_decks()["scan"]
+def test_scan_deck_releases_reset_before_the_first_clock(deck_corner):
+    deck = block_decks(deck_corner)["scan"]
     line = next(line for line in deck.splitlines() if line.startswith("vpor_src"))
     times = [float(value) for value in re.findall(r"[-\d.e]+", line.split("pwl(")[1])[0::2]]
     print(f"scan: reset released at {times[-1] * 1e9:.2f} ns, first clock at {modelparams.INSTANT_START * 1e9:.2f} ns")
