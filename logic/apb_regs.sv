@@ -34,10 +34,12 @@ module apb_regs #(parameter int LANES = 17) (
   input  logic [3:0]             state,
   input  logic                   link_up,
   input  logic                   link_error,
-  input  logic                   repaired,
   input  logic                   idle,
   input  logic [7:0]             error_code,
-  input  logic [4:0]             repair_lane,
+  input  logic                   rx_map_valid,
+  input  logic [4:0]             rx_map_lane,
+  input  logic                   tx_map_valid,
+  input  logic [4:0]             tx_map_lane,
   input  logic [LANES-1:0][6:0]  code,
   input  logic [LANES-1:0][6:0]  window_low,
   input  logic [LANES-1:0][6:0]  window_high,
@@ -68,11 +70,13 @@ module apb_regs #(parameter int LANES = 17) (
   logic       link_error_last;
   logic [4:0] lane;
   logic       lane_ok;
+  logic       repaired;
 
   assign write = psel && penable && pwrite;
   assign pready = 1'b1;
   assign lane = paddr[6:2];
   assign lane_ok = paddr[7] == 1'b0 && lane < 5'(LANES) && paddr[1:0] == 2'b00;
+  assign repaired = rx_map_valid || tx_map_valid;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -148,7 +152,7 @@ module apb_regs #(parameter int LANES = 17) (
       case (paddr)
         CTRL: prdata = {23'd0, 1'b0, 2'd0, prbs_select, idle_request, half_speed, tx_enable, rx_enable};
         STATUS: prdata = {16'd0, error_code, idle, repaired, link_error, link_up, state};
-        REPAIR: prdata = {26'd0, repaired, repair_lane};
+        REPAIR: prdata = {18'd0, tx_map_valid, tx_map_lane, 2'd0, rx_map_valid, rx_map_lane};
         SETTLE: prdata = {16'd0, settle};
         TIMEOUT: prdata = {16'd0, timeout};
         SB_TIMEOUT: prdata = {16'd0, sb_timeout};

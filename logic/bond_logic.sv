@@ -172,10 +172,12 @@ module bond_logic #(parameter int LANES = 17) (
     .state(state),
     .link_up(link_up),
     .link_error(link_error),
-    .repaired(rx_enable ? rx_map_valid : tx_map_valid),
     .idle(idle),
     .error_code(error_code),
-    .repair_lane(rx_enable ? rx_map_lane : tx_map_lane),
+    .rx_map_valid(rx_map_valid),
+    .rx_map_lane(rx_map_lane),
+    .tx_map_valid(tx_map_valid),
+    .tx_map_lane(tx_map_lane),
     .code(code),
     .window_low(window_low),
     .window_high(window_high),
@@ -266,11 +268,13 @@ module bond_logic #(parameter int LANES = 17) (
   assign tx_spare = tx_words[LANES-1];
 
   repair_mux #(.LANES(LANES)) repair (
-    .map_valid(rx_enable ? rx_map_valid : tx_map_valid),
-    .map_lane(rx_enable ? rx_map_lane : tx_map_lane),
+    .tx_map_valid(tx_map_valid),
+    .tx_map_lane(tx_map_lane),
     .tx_logical(tx_logical),
     .tx_spare(tx_spare),
     .tx_physical(tx_physical),
+    .rx_map_valid(rx_map_valid),
+    .rx_map_lane(rx_map_lane),
     .rx_physical(word),
     .rx_logical(rx_logical)
   );
