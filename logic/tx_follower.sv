@@ -37,9 +37,6 @@ module tx_follower (
   logic [2:0] frame;
   logic       frames_on;
   logic       end_pending;
-  logic       map_pending;
-  logic       pending_valid;
-  logic [4:0] pending_lane;
   logic       user_next;
 
   // Marker at frame position 0 in marker frames, and once more ahead of user data
@@ -68,9 +65,6 @@ module tx_follower (
       end_pending <= 1'b0;
       sending_user <= 1'b0;
       upper_half <= 1'b0;
-      map_pending <= 1'b0;
-      pending_valid <= 1'b0;
-      pending_lane <= '0;
       map_valid <= 1'b0;
       map_lane <= '0;
     end else begin
@@ -88,13 +82,6 @@ module tx_follower (
       if (user_next) begin
         end_pending <= 1'b0;
         sending_user <= 1'b1;
-      end
-
-      // Commit a new repair map at the frame boundary
-      if (map_pending && frame == 3'd7) begin
-        map_pending <= 1'b0;
-        map_valid <= pending_valid;
-        map_lane <= pending_lane;
       end
 
       if (!enable) begin
@@ -131,10 +118,11 @@ module tx_follower (
             if (!sending_user)
               end_pending <= 1'b1;
           end
+          // Commit the map at once, ahead of its ACK. The lanes carry plain PRBS in the repair
+          // step, and the receiving side asks for marker frames only after the ACK.
           REPAIR_MAP: begin
-            map_pending <= 1'b1;
-            pending_valid <= message_payload[5];
-            pending_lane <= message_payload[4:0];
+            map_valid <= message_payload[5];
+            map_lane <= message_payload[4:0];
           end
           default: ack_send <= 1'b0;
         endcase
