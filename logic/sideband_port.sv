@@ -39,11 +39,18 @@ module sideband_port (
   logic [11:0] held_payload;
   logic [15:0] timer;
   logic [3:0]  tries;
+  logic        stale;
+  logic [3:0]  stale_type;
   logic        taken;
   logic        ack_in;
+  logic        lead_out;
 
   assign taken = sb_tx_valid && sb_tx_ready;
   assign ack_in = sb_rx_valid && sb_rx_data[15:12] == ACK;
+
+  // The held message is with the sideband or the partner, and its ACK has not come
+  assign lead_out = (lead_waiting && !(ack_in && sb_rx_data[3:0] == held_type))
+                    || (sb_tx_valid && sending_lead);
 
   // Decode received messages
   assign message_valid = sb_rx_valid && sb_rx_data[15:12] != ACK;
@@ -61,6 +68,8 @@ module sideband_port (
       held_payload <= '0;
       timer <= '0;
       tries <= '0;
+      stale <= 1'b0;
+      stale_type <= '0;
       lead_done <= 1'b0;
       lead_failed <= 1'b0;
       sb_tx_valid <= 1'b0;
@@ -73,6 +82,21 @@ module sideband_port (
       if (ack_send) begin
         ack_pending <= 1'b1;
         ack_pending_type <= ack_type;
+      end
+
+      // Keep the type of a message given up after it went out. Its ACK still comes and must not
+      // be taken for the next message's, so the next message waits for it or for the time-out.
+      if ((lead_send || lead_cancel) && lead_out) begin
+        stale <= 1'b1;
+        stale_type <= held_type;
+        timer <= '0;
+      end else if (stale) begin
+        if (ack_in && sb_rx_data[3:0] == stale_type)
+          stale <= 1'b0;
+        else if (timer >= ack_timeout)
+          stale <= 1'b0;
+        else if (!sb_tx_valid)
+          timer <= timer + 1'b1;
       end
 
       // Take a new leading message
@@ -105,6 +129,10 @@ module sideband_port (
         end
       end
 
+      // A message given up while the sideband holds it no longer stands for the held one
+      if (lead_send || lead_cancel)
+        sending_lead <= 1'b0;
+
       // Hand the next message to the sideband, acknowledgements first
       if (taken) begin
         sb_tx_valid <= 1'b0;
@@ -119,7 +147,7 @@ module sideband_port (
           sb_tx_data <= {ACK, 8'd0, ack_pending_type};
           sending_lead <= 1'b0;
           ack_pending <= 1'b0;
-        end else if (lead_pending && !lead_send && !lead_cancel) begin
+        end else if (lead_pending && !lead_send && !lead_cancel && !stale) begin
           sb_tx_valid <= 1'b1;
           sb_tx_data <= {held_type, held_payload};
           sending_lead <= 1'b1;
