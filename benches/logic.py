@@ -36,6 +36,9 @@ CASES = [
     ("divider_phase", "verilator"),
     ("fifo_wander", "verilator"),
     ("sideband_latency", "verilator"),
+    ("both_sides", "verilator"),
+    ("retrain_pending", "verilator"),
+    ("lane_and_spare_dead", "verilator"),
 ]
 
 SEED = 1

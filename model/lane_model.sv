@@ -227,6 +227,10 @@ module lane_model #(
         assert (slot <= newest)
           else $fatal(1, "lane_model %0d: sample at %.1f ps needs a bit not sent yet", LANE, sample_ps[current][k]);
         since = sample_ps[current][k] - origin_ps[slot & KEPT];
+
+        // Take a sample just past a word's 8 UI as the start of the next word. A transmit clock
+        // that wanders spaces the words a little more than 8 UI apart (under 0.1 ps here).
+        if (position > 7 && since < 0.0 && since > -1.0) since = 0.0;
         position = $rtoi(since / UI_PS);
         assert (since >= 0.0 && position <= 7 && slot > newest - HISTORY)
           else $fatal(1, "lane_model %0d: sample at %.1f ps lies outside the bits kept", LANE, sample_ps[current][k]);

@@ -24,6 +24,7 @@ module bond_tb #(
   localparam logic [31:0] TX_ENABLE = 32'h002;
   localparam logic [31:0] HALF_SPEED = 32'h004;
   localparam logic [31:0] IDLE_REQUEST = 32'h008;
+  localparam logic [31:0] RETRAIN = 32'h100;
 
   // Sideband message types
   localparam logic [3:0] WAKE = 4'd1;
@@ -38,6 +39,8 @@ module bond_tb #(
   localparam int RESUME_RUN = 64;
   localparam int COMPARE_WORDS = 256;
   localparam int SEARCH_DEPTH = 1024;
+  localparam logic [3:0] STATE_REPAIR = 4'd4;
+  localparam int REPAIR_ERROR_LIMIT = 2;
 
   // Phase wander of die B against die A
   localparam real WANDER_PS = 250.0;
@@ -72,6 +75,15 @@ module bond_tb #(
   function automatic int divider_phase_of(input int lane, input bit extreme);
     if (extreme) return lane == SPARE ? 3 : lane % 4;
     return spread(SEED + 7, lane, 4);
+  endfunction
+
+  // Lanes from die B to die A have their own seeded spread
+  function automatic int reverse_skew_of(input int lane);
+    return spread(SEED + 9, lane, 121) - 60;
+  endfunction
+
+  function automatic int reverse_divider_phase_of(input int lane);
+    return spread(SEED + 11, lane, 4);
   endfunction
 
   // Known user pattern, different on every lane and in every word clock
@@ -110,9 +122,6 @@ module bond_tb #(
   logic [15:0][15:0] tx_user_a, rx_user_a;
   logic rx_user_valid_a, link_up_a, link_error_a, irq_a;
 
-  assign rck250_a = '0;
-  assign des_d_a = '0;
-
   apb_master apb_a (
     .clk(clk125_a), .psel(psel_a), .penable(penable_a), .pwrite(pwrite_a), .paddr(paddr_a),
     .pwdata(pwdata_a), .prdata(prdata_a), .pready(pready_a), .pslverr(pslverr_a));
@@ -141,8 +150,6 @@ module bond_tb #(
   logic [15:0][15:0] tx_user_b, rx_user_b;
   logic rx_user_valid_b, link_up_b, link_error_b, irq_b;
 
-  assign tx_user_b = '0;
-
   apb_master apb_b (
     .clk(clk125_b), .psel(psel_b), .penable(penable_b), .pwrite(pwrite_b), .paddr(paddr_b),
     .pwdata(pwdata_b), .prdata(prdata_b), .pready(pready_b), .pslverr(pslverr_b));
@@ -166,6 +173,26 @@ module bond_tb #(
   sideband_channel #(.NAME("sideband b>a")) sideband_ba (
     .tx_clk(clk125_b), .tx_valid(sb_tx_valid_b), .tx_data(sb_tx_data_b), .tx_ready(sb_tx_ready_b),
     .rx_clk(clk125_a), .rx_valid(sb_rx_valid_a), .rx_data(sb_rx_data_a));
+
+  // Messages of each die against the ACKs that answer them
+  lead_watch lead_a (
+    .clk(clk125_a), .tx_valid(sb_tx_valid_a), .tx_ready(sb_tx_ready_a), .tx_data(sb_tx_data_a),
+    .rx_valid(sb_rx_valid_a), .rx_data(sb_rx_data_a), .lead_done(die_a.sideband.lead_done),
+    .held({die_a.sideband.held_type, die_a.sideband.held_payload}));
+
+  lead_watch lead_b (
+    .clk(clk125_b), .tx_valid(sb_tx_valid_b), .tx_ready(sb_tx_ready_b), .tx_data(sb_tx_data_b),
+    .rx_valid(sb_rx_valid_b), .rx_data(sb_rx_data_b), .lead_done(die_b.sideband.lead_done),
+    .held({die_b.sideband.held_type, die_b.sideband.held_payload}));
+
+  // Spare of each sending die against its data lanes
+  spare_watch #(.LANES(LANES)) spare_a (
+    .clk125(clk125_a), .clk250(clk250_a), .sb_rx_valid(sb_rx_valid_a), .sb_rx_data(sb_rx_data_a),
+    .ser_d(ser_d_a));
+
+  spare_watch #(.LANES(LANES)) spare_b (
+    .clk125(clk125_b), .clk250(clk250_b), .sb_rx_valid(sb_rx_valid_b), .sb_rx_data(sb_rx_data_b),
+    .ser_d(ser_d_b));
 
   // Lanes, a seeded set and an extreme set
   // Both sets are built so that one compiled bench serves every case. The set that a case does
@@ -201,6 +228,25 @@ module bond_tb #(
       .fault(fault[i]), .rck250(rck250_extreme[i]), .des_d(des_d_extreme[i]));
   end
 
+  // Lanes from die B to die A, idle unless both sides of both dies are enabled
+  logic reverse = 1'b0;
+  logic reverse_clock_on;
+  logic [LANES-1:0][1:0] reverse_fault = '0;
+
+  assign reverse_clock_on = fwd_en_b & clkrx_en_a & reverse;
+
+  for (genvar i = 0; i < LANES; i++) begin : reverse_lane
+    lane_model #(
+      .LANE(i),
+      .SKEW_PS(1.0 * reverse_skew_of(i)),
+      .DIVIDER_PHASE(reverse_divider_phase_of(i)),
+      .SEED(SEED * 100 + i + 71)
+    ) model (
+      .ck250_tx(clk250_b), .ser_d(ser_d_b[i]), .tx_on(txdrv_en_b[i] & reverse),
+      .clock_on(reverse_clock_on), .rx_on(rx_en_a[i] & reverse), .code(code_a[i]),
+      .fault(reverse_fault[i]), .rck250(rck250_a[i]), .des_d(des_d_a[i]));
+  end
+
   // User pattern on die A
   // tx_count moves after each word clock edge, so die A samples the word of the old count.
   int unsigned tx_count = 0;
@@ -215,6 +261,11 @@ module bond_tb #(
   int unsigned clock_b = 0;
 
   always @(posedge clk125_b) clock_b <= clock_b + 1;
+
+  // User pattern on die B, other words than die A's
+  for (genvar i = 0; i < DATA_LANES; i++) begin : reverse_pattern
+    assign tx_user_b[i] = user_word(clock_b, DATA_LANES + i);
+  end
 
   // Compare whole 16-lane words on die B
   // A word is good when every lane holds the pattern of one count, and that count follows the
@@ -298,6 +349,50 @@ module bond_tb #(
     run_found = 1'b0;
     reported = 0;
   endtask
+
+  // Compare whole 16-lane words on die A, sent by die B
+  // Once locked, a word must carry the count that follows the last good word's, so a word
+  // repeated or skipped counts as bad.
+  int unsigned reverse_good = 0;
+  int unsigned reverse_bad = 0;
+  int unsigned reverse_drops = 0;
+  int unsigned reverse_expected = 0;
+  int unsigned reverse_last_at = 0;
+  bit reverse_locked = 1'b0;
+  bit reverse_seen = 1'b0;
+
+  function automatic bit reverse_matches(input int unsigned count);
+    for (int i = 0; i < DATA_LANES; i++)
+      if (rx_user_a[i] !== user_word(count, DATA_LANES + i)) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  always @(posedge clk125_a) begin
+    bit good;
+
+    if (rx_user_valid_a === 1'b1) begin
+      if (reverse_seen && tx_count - reverse_last_at > stride) reverse_drops++;
+      reverse_seen = 1'b1;
+      reverse_last_at = tx_count;
+      good = reverse_locked && reverse_matches(reverse_expected);
+      for (int unsigned back = 0; back < SEARCH_DEPTH && !reverse_locked && !good; back++) begin
+        if (reverse_matches(clock_b - back)) begin
+          good = 1'b1;
+          reverse_expected = clock_b - back;
+        end
+      end
+      if (good) begin
+        reverse_good++;
+        reverse_expected += stride;
+      end else begin
+        reverse_bad++;
+        if (reverse_bad <= 4)
+          $display("bad word on die A at word clock %0d: lane 0 0x%04h, lane 15 0x%04h", clock_b,
+                   rx_user_a[0], rx_user_a[15]);
+      end
+      reverse_locked = good;
+    end
+  end
 
   // Wake message leaving die B
   bit wake_seen = 1'b0;
@@ -441,19 +536,38 @@ module bond_tb #(
                     bad_words, words, valid_drops));
   endtask
 
+  // Die A's send map and die B's receive map
   task automatic check_repair(input int expected_lane);
     logic [31:0] repair_a, repair_b;
 
     apb_a.read(REPAIR, repair_a);
     apb_b.read(REPAIR, repair_b);
-    if (expected_lane < 0)
-      check("no_repair", repair_a[5] === 1'b0 && repair_b[5] === 1'b0,
-            $sformatf("REPAIR 0x%02h on die A, 0x%02h on die B", repair_a[5:0], repair_b[5:0]));
-    else
-      check("repair_map", repair_a[5:0] === {1'b1, 5'(expected_lane)} &&
+    if (expected_lane < 0) begin
+      check("no_repair", repair_a[13] === 1'b0 && repair_b[5] === 1'b0,
+            $sformatf("REPAIR 0x%04h on die A, 0x%04h on die B", repair_a[15:0], repair_b[15:0]));
+    end else begin
+      check("repair_map", repair_a[13:8] === {1'b1, 5'(expected_lane)} &&
             repair_b[5:0] === {1'b1, 5'(expected_lane)},
-            $sformatf("lane %0d expected, REPAIR 0x%02h on die A, 0x%02h on die B", expected_lane,
-                      repair_a[5:0], repair_b[5:0]));
+            $sformatf("lane %0d expected, REPAIR 0x%04h on die A, 0x%04h on die B", expected_lane,
+                      repair_a[15:0], repair_b[15:0]));
+      // The spare carries the repaired lane's bits from the first marker frames on
+      check("spare_follows", spare_a.edges > 0 && spare_a.differ[expected_lane] == 0,
+            $sformatf("die A's spare differs from lane %0d on %0d of %0d ck250 edges",
+                      expected_lane, spare_a.differ[expected_lane], spare_a.edges));
+    end
+  endtask
+
+  // Every message sent has its ACK, and no ACK was taken for another message
+  task automatic check_sideband_order();
+    check("sideband_order", lead_a.wrong == 0 && lead_b.wrong == 0 && lead_b.done > 0 &&
+          lead_a.sent == lead_a.answered && lead_b.sent == lead_b.answered &&
+          lead_a.received == lead_a.acks_sent && lead_b.received == lead_b.acks_sent,
+          {$sformatf("die B sent %0d, %0d answered, %0d reported, %0d wrong; ", lead_b.sent,
+                     lead_b.answered, lead_b.done, lead_b.wrong),
+           $sformatf("die A sent %0d, %0d answered, %0d wrong; ", lead_a.sent, lead_a.answered,
+                     lead_a.wrong),
+           $sformatf("ACKs sent %0d of %0d by die A, %0d of %0d by die B", lead_a.acks_sent,
+                     lead_a.received, lead_b.acks_sent, lead_b.received)});
   endtask
 
   // Wait for the error flag after a fault, bounded
@@ -625,6 +739,142 @@ module bond_tb #(
     compare_words("user_words_over_wander", words);
   endtask
 
+  // Both sides of both dies enabled, each die leading the training of its receiving side
+  task automatic run_both_sides(input int bad_ab, input int bad_ba);
+    int clocks;
+    bit trained;
+    logic [31:0] status_a, status_b, repair_a, repair_b;
+
+    fault[bad_ab] = 2'd1;
+    reverse_fault[bad_ba] = 2'd1;
+    stride = 1;
+    ctrl_b = RX_ENABLE | TX_ENABLE;
+    apb_a.write(CTRL, RX_ENABLE | TX_ENABLE);
+    apb_b.write(CTRL, ctrl_b);
+
+    // Wait for user words in both directions, bounded
+    trained = 1'b0;
+    for (clocks = 0; clocks < training_bound() && !trained; clocks++) begin
+      @(posedge clk125_b);
+      if (link_error_a === 1'b1 || link_error_b === 1'b1) break;
+      trained = rx_user_valid_a === 1'b1 && rx_user_valid_b === 1'b1;
+    end
+    apb_a.read(STATUS, status_a);
+    apb_b.read(STATUS, status_b);
+    check("training", trained, $sformatf("%0d word clocks, STATUS 0x%04h on die A, 0x%04h on die B",
+                                         clocks, status_a[15:0], status_b[15:0]));
+    $display("training_word_clocks = %0d", clocks);
+
+    // Each die's send map against its partner's receive map
+    apb_a.read(REPAIR, repair_a);
+    apb_b.read(REPAIR, repair_b);
+    check("repair_maps", repair_a[13:8] === {1'b1, 5'(bad_ab)} &&
+          repair_b[5:0] === {1'b1, 5'(bad_ab)} && repair_b[13:8] === {1'b1, 5'(bad_ba)} &&
+          repair_a[5:0] === {1'b1, 5'(bad_ba)},
+          $sformatf("lanes %0d and %0d, REPAIR 0x%04h on die A, 0x%04h on die B", bad_ab, bad_ba,
+                    repair_a[15:0], repair_b[15:0]));
+    check("spare_follows", spare_a.edges > 0 && spare_a.differ[bad_ab] == 0 &&
+          spare_b.edges > 0 && spare_b.differ[bad_ba] == 0,
+          {$sformatf("die A's spare differs from lane %0d on %0d of %0d ck250 edges, ", bad_ab,
+                     spare_a.differ[bad_ab], spare_a.edges),
+           $sformatf("die B's from lane %0d on %0d of %0d", bad_ba, spare_b.differ[bad_ba],
+                     spare_b.edges)});
+
+    // Compare whole words in both directions, bounded
+    if (trained) begin
+      clear_compare();
+      reverse_good = 0;
+      reverse_bad = 0;
+      reverse_drops = 0;
+      reverse_seen = 1'b0;
+      for (clocks = 0; clocks < 2 * COMPARE_WORDS + 64; clocks++) begin
+        @(posedge clk125_b);
+        if (good_words + bad_words >= COMPARE_WORDS && reverse_good + reverse_bad >= COMPARE_WORDS)
+          break;
+      end
+      check("user_words", good_words >= COMPARE_WORDS && bad_words == 0 && valid_drops == 0 &&
+            reverse_good >= COMPARE_WORDS && reverse_bad == 0 && reverse_drops == 0,
+            {$sformatf("die B %0d good and %0d bad words, die A %0d good and %0d bad, of %0d, ",
+                       good_words, bad_words, reverse_good, reverse_bad, COMPARE_WORDS),
+             $sformatf("%0d and %0d drops of rx_user_valid", valid_drops, reverse_drops)});
+    end
+    check_sideband_order();
+  endtask
+
+  // Retrain die B once its message of a type is on the sideband, and note what the retrain gave up
+  task automatic retrain_when_sent(input string name, input logic [3:0] kind);
+    int clocks;
+    bit sent;
+    bit waiting;
+    logic [3:0] held;
+
+    sent = 1'b0;
+    for (clocks = 0; clocks < training_bound() && !sent && link_error_b !== 1'b1; clocks++) begin
+      @(posedge clk125_b);
+      sent = sb_tx_valid_b === 1'b1 && sb_tx_ready_b === 1'b1 && sb_tx_data_b[15:12] == kind;
+    end
+    apb_b.write(CTRL, ctrl_b | RETRAIN);
+
+    // The port sees the cancel a few word clocks after the write
+    waiting = 1'b0;
+    held = '0;
+    for (int wait_clocks = 0; wait_clocks < 8; wait_clocks++) begin
+      @(posedge clk125_b);
+      if (die_b.sideband.lead_cancel === 1'b1) begin
+        waiting = die_b.sideband.lead_waiting === 1'b1;
+        held = die_b.sideband.held_type;
+        break;
+      end
+    end
+    check(name, sent && waiting && held == kind,
+          $sformatf("type %0d sent after %0d word clocks, cancel found waiting %b with type %0d",
+                    kind, clocks, waiting, held));
+  endtask
+
+  task automatic run_retrain_pending(input int bad_lane);
+    bit trained;
+
+    fault[bad_lane] = 2'd1;
+    enable_dies(1'b0, 2'd0);
+    retrain_when_sent("retrain_in_wake", WAKE);
+    retrain_when_sent("retrain_in_repair", REPAIR_MAP);
+    train("training", 1'b0, 2'd0, trained);
+    check_repair(bad_lane);
+    if (trained) compare_words("user_words", COMPARE_WORDS);
+    check_sideband_order();
+  endtask
+
+  // A dead data lane and a dead spare end in link_error in the repair state
+  task automatic run_lane_and_spare_dead(input int bad_lane);
+    int clocks;
+    logic [31:0] status;
+
+    fault[bad_lane] = 2'd1;
+    fault[SPARE] = 2'd1;
+    enable_dies(1'b0, 2'd0);
+    for (clocks = 0; clocks < training_bound() && die_b.control.state !== STATE_REPAIR &&
+         link_error_b !== 1'b1; clocks++)
+      @(posedge clk125_b);
+    check("repair_entered", die_b.control.state === STATE_REPAIR,
+          $sformatf("%0d word clocks", clocks));
+
+    // Count from the entry, which the loop above sees one word clock late
+    for (clocks = 0; clocks < REPAIR_ERROR_LIMIT && link_error_b !== 1'b1; clocks++)
+      @(posedge clk125_b);
+    $display("error_word_clocks = %0d", clocks);
+    check("link_error", link_error_b === 1'b1,
+          $sformatf("%0d word clocks from the entry of the repair state against %0d", clocks,
+                    REPAIR_ERROR_LIMIT));
+    apb_b.read(STATUS, status);
+    check("error_code", status[5] === 1'b1 && status[4] === 1'b0 &&
+          status[15:8] === {4'd3, STATE_REPAIR},
+          $sformatf("STATUS 0x%04h, error_code 0x%02h expected", status[15:0],
+                    {4'd3, STATE_REPAIR}));
+    repeat (64) @(posedge clk125_b);
+    check("error_sticky", link_error_b === 1'b1 && link_up_b === 1'b0,
+          $sformatf("link_error %b, link_up %b", link_error_b, link_up_b));
+  endtask
+
   // Case limit in word clocks
   // Every wait in a case is bounded by count; this is the last stop if one is not.
   int case_limit;
@@ -649,10 +899,15 @@ module bond_tb #(
     for (int i = 0; i < LANES; i++)
       $display("lane %0d: skew %0d ps, divider phase %0d", i, skew_of(i, extreme),
                divider_phase_of(i, extreme));
+    reverse = case_name == "both_sides";
+    if (reverse)
+      for (int i = 0; i < LANES; i++)
+        $display("lane %0d from die B to die A: skew %0d ps, divider phase %0d", i,
+                 reverse_skew_of(i), reverse_divider_phase_of(i));
 
     clocks_b.set_wander(WANDER_PS, WANDER_PERIOD_PS);
     if (case_name.substr(0, 6) == "resume_" || case_name == "sideband_latency" ||
-        case_name == "divider_phase") begin
+        case_name == "divider_phase" || case_name == "retrain_pending") begin
       sideband_ab.configure(16, 0, 0);
       sideband_ba.configure(16, 0, 0);
     end else begin
@@ -700,7 +955,86 @@ module bond_tb #(
     else if (case_name == "divider_phase") run_repair_and_resume(2);
     else if (case_name == "fifo_wander") run_fifo_wander();
     else if (case_name == "sideband_latency") run_repair_and_resume(14);
+    else if (case_name == "both_sides") run_both_sides(5, 9);
+    else if (case_name == "retrain_pending") run_retrain_pending(5);
+    else if (case_name == "lane_and_spare_dead") run_lane_and_spare_dead(6);
     else check("case_name", 1'b0, {"unknown case ", case_name});
     finish_case();
   end
+endmodule
+
+// Leading messages of one die against the ACKs that answer them
+// The sideband keeps the order of its messages, so the n-th ACK that reaches a die answers the
+// n-th message it sent. When the port reports an ACK, the ACKs received must match the messages
+// sent, and the last message sent must be the one that the port holds.
+module lead_watch (
+  input logic        clk,
+  input logic        tx_valid,
+  input logic        tx_ready,
+  input logic [15:0] tx_data,
+  input logic        rx_valid,
+  input logic [15:0] rx_data,
+  input logic        lead_done,
+  input logic [15:0] held
+);
+  localparam logic [3:0] ACK = 4'd6;
+
+  int unsigned sent = 0;
+  int unsigned answered = 0;
+  int unsigned received = 0;
+  int unsigned acks_sent = 0;
+  int unsigned done = 0;
+  int unsigned wrong = 0;
+  logic [15:0] last_sent = '0;
+
+  always @(posedge clk) begin
+    if (lead_done === 1'b1) begin
+      done++;
+      if (answered != sent || last_sent !== held) begin
+        wrong++;
+        $display("%m: ACK %0d reported after %0d messages, last 0x%04h, held 0x%04h at %0.1f ns",
+                 answered, sent, last_sent, held, $realtime / 1000.0);
+      end
+    end
+    if (tx_valid === 1'b1 && tx_ready === 1'b1) begin
+      if (tx_data[15:12] == ACK) begin
+        acks_sent++;
+      end else begin
+        sent++;
+        last_sent = tx_data;
+      end
+    end
+    if (rx_valid === 1'b1) begin
+      if (rx_data[15:12] == ACK) answered++;
+      else received++;
+    end
+  end
+endmodule
+
+// The spare's bits against each data lane's on one sending die, from the first marker frames on
+module spare_watch #(parameter int LANES = 17) (
+  input logic                  clk125,
+  input logic                  clk250,
+  input logic                  sb_rx_valid,
+  input logic [15:0]           sb_rx_data,
+  input logic [LANES-1:0][7:0] ser_d
+);
+  localparam logic [3:0] PATTERN_START = 4'd3;
+
+  bit          watching = 1'b0;
+  int unsigned edges = 0;
+  int unsigned differ[LANES-1];
+
+  initial foreach (differ[i]) differ[i] = 0;
+
+  always @(posedge clk125)
+    if (sb_rx_valid === 1'b1 && sb_rx_data[15:12] == PATTERN_START && sb_rx_data[3] === 1'b1)
+      watching = 1'b1;
+
+  always @(posedge clk250)
+    if (watching) begin
+      edges++;
+      for (int i = 0; i < LANES - 1; i++)
+        if (ser_d[LANES-1] !== ser_d[i]) differ[i]++;
+    end
 endmodule
