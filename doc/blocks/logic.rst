@@ -15,9 +15,9 @@ On the sending side each logical lane has its own PRBS generator (PRBS7, PRBS15 
 Fibonacci form, lane-dependent seed), and the spare has one more. A lane word is the PRBS, the
 marker word 0x00FF or user data. At half speed each word carries 8 new bits, each sent twice, so
 a 16-bit user word takes two word clocks: tx_user is taken on the first and its upper byte is
-held for the second. The repair mux then places the logical lane of a repaired lane on the spare,
-and a gearbox per lane sends bits 0 to 7 of the word on the clk250 edge between two clk125 edges
-and bits 8 to 15 on the next one.
+held for the second. The transmit repair mux then places the logical lane named by the sending
+side's map on the spare, and a gearbox per lane sends bits 0 to 7 of the word on the clk250 edge
+between two clk125 edges and bits 8 to 15 on the next one.
 
 On the receiving side each lane captures des_d on the rising edge of its rck250, pairs two bytes
 into one 16-bit entry and writes it into a 16-entry FIFO with Gray pointers. The clk125 side
@@ -29,9 +29,9 @@ work on the same window.
 
 Word alignment makes every used lane deliver the same word in the same word clock: each lane's
 slip is set from the marker, and the early lanes skip FIFO reads until their markers coincide with
-the latest lane's. The receive repair mux then returns the spare's word to the logical lane that
-it replaces, and rx_user_valid marks every word clock (every second one at half speed) that
-carries a whole 16-lane user word.
+the latest lane's. The receive repair mux then returns the spare's word to the logical lane named
+by the receiving side's map, and rx_user_valid marks every word clock (every second one at half
+speed) that carries a whole 16-lane user word.
 
 Training
 --------
@@ -60,9 +60,9 @@ State  Name          What happens
                      both sample choices are checked at once and the better window decides the
                      choice. One more slot at the chosen codes fills the ERRORS registers.
 4      repair        A lane with no window, no clock or errors at its chosen code is dead. One
-                     dead data lane goes to the spare. REPAIR_MAP is always sent (valid 0 when
-                     nothing is repaired). Two dead data lanes, or one and a dead spare, end in
-                     link_error.
+                     dead data lane goes to the spare in the receive map, set on entry.
+                     REPAIR_MAP is always sent (valid 0 when nothing is repaired). Two dead data
+                     lanes, or one and a dead spare, end in link_error in the first word clock.
 5      align         PATTERN_START with markers is sent. Each used lane takes its slip from the
                      first marker around which the PRBS checks without error (at half speed the
                      same slip must come again 8 or 9 words later), and the early lanes skip
@@ -77,7 +77,12 @@ State  Name          What happens
 =====  ============  ========================================================================
 
 Writing CTRL.retrain or clearing rx_enable returns the receiving side to state 0 from any state,
-clears link_error and, with rx_enable set, starts a full training.
+clears link_error and, with rx_enable set, starts a full training. The message that the receiving
+side was waiting on is given up. If the sideband had already taken it, its ACK still comes back,
+so the port holds the next message until that ACK arrives or SB_TIMEOUT runs out, and the ACK is
+never taken for the next message's. A message given up while the sideband still holds it is sent
+as it is and no longer stands for the next one, which follows it. The first WAKE after such a
+retrain therefore waits up to one round trip of the sideband.
 
 The sending side follows these messages:
 
@@ -91,7 +96,8 @@ Type  Message        Sending side
                      PRBS from its seed
 4     PATTERN_END    Sends one marker word at the next frame position other than 0, then
                      user data
-5     REPAIR_MAP     Payload [4:0] lane, [5] valid. Committed at the next frame marker
+5     REPAIR_MAP     Payload [4:0] lane, [5] valid. Committed to the send map at once,
+                     ahead of its ACK
 6     ACK            Payload [3:0] the type acknowledged, sent for every message above
 ====  =============  ===================================================================
 
@@ -105,6 +111,27 @@ The leading side waits for the ACK of each message for SB_TIMEOUT word clocks af
 took it, resends it SB_RETRIES times, and then ends in link_error. The sideband's one-way latency
 must be 16 word clocks or less, which SB_TIMEOUT (64) covers with margin. SETTLE is counted from
 the WAKE message, so it must cover that latency as well as the lanes' own settling.
+
+Lane repair
+-----------
+
+Each die holds two repair maps. The receive map belongs to the receiving side, which sets it on
+entering the repair state, and names the lane whose words come from the spare. The send map
+belongs to the sending side, which takes it from REPAIR_MAP, and names the lane whose words the
+spare sends. A die with both sides enabled sends and receives through its own maps, so the two
+directions of a pair of dies can repair different lanes.
+
+Neither map changes at a marked word, and neither needs to. While the receiving side is in the
+repair state, the lanes carry the plain PRBS of the sweep without markers, the receiving side uses
+none of the checked words, and rx_user_valid stays low until the active state. The receive map acts
+only on the logical words, which nothing reads before the active state. The sending side commits the
+send map in the word clock in which REPAIR_MAP arrives, before it queues the ACK. The receiving side
+sends PATTERN_START with marker frames only after that ACK, and the sideband keeps the order of its
+messages, so the spare carries the repaired lane before the first marker frame and every user word.
+A REPAIR_MAP resent after a lost ACK carries the same map. A send map kept from an earlier training,
+or a REPAIR_MAP given up by a retrain that still reaches the sending side, leaves a data lane's PRBS
+on the spare during the next clock check and sweep. The self-synchronising checker takes it like the
+spare's own, and the next REPAIR_MAP sets the map again.
 
 Resume
 ------
@@ -197,9 +224,10 @@ Address      Name        Bits
 0x000        CTRL        [0] rx_enable, [1] tx_enable, [2] half_speed, [3] idle_request,
                          [5:4] prbs_select (0 PRBS7, 1 PRBS15, 2 PRBS31), [8] retrain
                          (write 1)
-0x004        STATUS      [3:0] state, [4] link_up, [5] link_error, [6] repaired, [7] idle,
-                         [15:8] error_code (read only)
-0x008        REPAIR      [4:0] physical lane on the spare, [5] valid (read only)
+0x004        STATUS      [3:0] state, [4] link_up, [5] link_error, [6] repaired (a lane on
+                         the spare in either map), [7] idle, [15:8] error_code (read only)
+0x008        REPAIR      Receive map [4:0] lane taken from the spare, [5] valid. Send map
+                         [12:8] lane sent on the spare, [13] valid (read only)
 0x00C        SETTLE      Word clocks from WAKE to the first check, reset value 64
 0x010        TIMEOUT     Word clocks allowed in each training state, reset value 8192
 0x014        SB_TIMEOUT  Word clocks to wait for an ACK, reset value 64
@@ -273,4 +301,60 @@ Verification
 a yosys synthesis through ``read_slang``, and fails on any message, error or latch. Two small
 inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail. The
 two-die testbench of the project exercises training, repair, the error cases and resume on the
-lane model.
+lane model. These of its cases cover the repair maps and the sideband:
+
+===================  ==========================================================================
+Case                 What it checks
+===================  ==========================================================================
+both_sides           CTRL 0x3 on both dies, each die leading the training of its own receiving
+                     side. A second set of 17 lane models with their own seeded skews carries
+                     die B's lanes to die A. Lane 5 is dead from A to B and lane 9 from B to A.
+                     Each die's send map must match its partner's receive map, and 256 whole
+                     user words are compared in each direction.
+retrain_pending      The sideband at 16 word clocks each way. Die B retrains while its WAKE
+                     waits for the ACK, and again while its REPAIR_MAP does, then trains with
+                     lane 5 dead. Each ACK that a port reports must answer the last message sent,
+                     that message must be the one the port holds, and every message must have
+                     its ACK.
+lane_and_spare_dead  Lane 6 and the spare dead from the start. link_error must follow within 2
+                     word clocks of the entry of the repair state, with error_code 0x34.
+===================  ==========================================================================
+
+Every case that repairs a lane also checks that die A's spare carries the repaired lane's bits on
+every ck250 edge from the arrival of the first marker frames (check spare_follows). It would fail
+if the send map were committed after the markers had started.
+
+The figures below come from ``python3 benches/logic.py --jobs 2`` (Verilator, tt params) on this
+logic. All 18 cases passed and the reset test found 0 unknown outputs, with 215.6 CPU s for the
+Verilator compile and 202.1 CPU s for the cases.
+
+===================  =============================================================  ========
+Case                 Figure                                                         CPU s
+===================  =============================================================  ========
+both_sides           User words in both directions 2820 word clocks after CTRL      3.9
+                     was written, 0 bad words of 256 each way
+retrain_pending      Trained 2833 word clocks after the second retrain. Die B sent  5.4
+                     9 messages and got 9 ACKs. Its port reported 7, and the
+                     other two answered the messages given up
+lane_and_spare_dead  link_error 1 word clock after the entry of the repair state,   3.2
+                     STATUS 0x342f
+===================  =============================================================  ========
+
+``tests/cases/mutations`` holds deliberate test bugs of the repair maps, each a patch to apply to
+a copy of the logic. The table gives the cases that failed on each in runs of the same bench, all
+18 cases for the first patch and the six repair cases for the second.
+
+=======================  ===============================  =========================================
+Patch                    Bug                              Failing cases
+=======================  ===============================  =========================================
+repair_map_shared.patch  Both repair muxes of a die take  both_sides alone, with 123 of 137 and 129
+                         one map, the receive map when    of 143 ck250 edges of the spares wrong and
+                         rx_enable is set                 256 bad words of 256 each way
+repair_map_late.patch    The send map is committed at     dead_lane, narrow_lane, divider_phase,
+                         the PATTERN_START that starts    sideband_latency and both_sides, check
+                         the marker frames                spare_follows with 1 edge wrong each
+=======================  ===============================  =========================================
+
+With the sideband port as it was before the hold on a given-up message's ACK, retrain_pending
+failed its check sideband_order in an Icarus run: the ACK of the first WAKE was reported for the
+WAKE sent after the retrain.
