@@ -115,7 +115,8 @@ module sequencer #(parameter int LANES = 17) (
 
   // Scan engine: each slot holds one code per lane for scan_length word clocks, and its results
   // are collected scan_delay word clocks later. The first scan_guard words of a slot decide
-  // nothing but a bit boundary.
+  // nothing but a bit boundary. The window trackers take the last slot's result on the edge that
+  // raises scan_done, so the sweep reads them on scan_taken, one word clock later.
   logic                   scan_start;
   logic [1:0]             scan_kind;
   logic [1:0]             scan_batch;
@@ -132,6 +133,7 @@ module sequencer #(parameter int LANES = 17) (
   logic                   slot_result;
   logic [6:0]             result_slot;
   logic                   scan_done;
+  logic                   scan_taken;
   logic [LANES-1:0]       any_word;
   logic [LANES-1:0]       any_error;
   logic [LANES-1:0]       any_transition;
@@ -271,6 +273,7 @@ module sequencer #(parameter int LANES = 17) (
       slot_result <= 1'b0;
       result_slot <= '0;
       scan_done <= 1'b0;
+      scan_taken <= 1'b0;
       any_word <= '0;
       any_error <= '0;
       any_transition <= '0;
@@ -284,6 +287,7 @@ module sequencer #(parameter int LANES = 17) (
     end else begin
       slot_result <= 1'b0;
       scan_done <= 1'b0;
+      scan_taken <= scan_done;
 
       if (slot_result) begin
         last_pass <= pass;
@@ -580,7 +584,7 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd1;
               end
               4'd1: begin
-                if (scan_done) begin
+                if (scan_taken) begin
                   for (int i = 0; i < LANES; i++) begin
                     if (half_speed && other_found[i] && (!found[i] || other_score[i] > found_score[i])) begin
                       choice[i] <= 1'b1;
