@@ -25,6 +25,8 @@ CASES = [
     ("train_half", "verilator"),
     ("dead_lane", "verilator"),
     ("narrow_lane", "verilator"),
+    ("window_three_codes", "verilator"),
+    ("window_four_codes", "verilator"),
     ("no_clock", "icarus"),
     ("two_bad_lanes", "verilator"),
     ("lost_repair", "verilator"),

@@ -61,6 +61,7 @@ module lane_model #(
   real    last_even_ps[2];
   real    second_even_ps[2];
   real    sample_ps[2][8];
+  int     word_code[2];
   bit     current = 0;
 
   // Seeded generator, the same sequence in every simulator
@@ -171,6 +172,7 @@ module lane_model #(
 
     next = !current;
     word_index[next] = start;
+    word_code[next] = int'(used_code);
     jitter_ps = lane_params::jitter_rms_ps;
     for (int k = 0; k < 8; k += 2) begin
       gaussian_state = gaussian_state * 1664525 + 1013904223;
@@ -194,6 +196,10 @@ module lane_model #(
   // Icarus spends about a microsecond on every statement here.
   function automatic logic [7:0] decide_word();
     logic [7:0]      word;
+    logic [7:0]      sent;
+    int              sent_index[8];
+    int              shown;
+    int              noted;
     longint unsigned value;
     int              newest;
     int              slot;
@@ -238,7 +244,27 @@ module lane_model #(
       word[k] = lane_params::pattern_table[entry] +
                 (phase - whole) * (lane_params::pattern_table[entry + 1] - lane_params::pattern_table[entry]) +
                 offset_mv[k] + lane_params::noise_rms_mv * lane_params::gaussian_table[gaussian_state >> 20] > 0.0;
+
+      // Keep the bit whose eye holds the sample, from its step's zero crossing on
+      if (lane_params::sweep_recording) begin
+        shown = position + $rtoi($floor((phase + lane_params::step_start_ps) / UI_PS));
+        sent[k] = history_bits[slot & KEPT][7 - shown];
+        sent_index[k] = 8 * slot + shown;
+      end
     end
+
+    // Decide at random outside the band of a banded lane (fault 3)
+    if (fault === 2'd3 && (word_code[current] < lane_params::band_low[LANE] ||
+                           word_code[current] >= lane_params::band_low[LANE] + lane_params::band_codes[LANE])) begin
+      value = next_random();
+      word = value[63:56];
+    end
+
+    // Note the decisions of a recorded sweep
+    if (lane_params::sweep_recording)
+      for (int k = 0; k < 8; k++)
+        noted = lane_params::note_sweep(LANE, word_code[current], k % 2, word[k], sent[k],
+                                        sent_index[k], word_index[current] + k / 2);
     return word;
   endfunction
 

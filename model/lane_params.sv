@@ -530,4 +530,58 @@ package lane_params;
     foreach (gaussian_table[i]) gaussian_table[i] /= square;
   endfunction
 
+  // Banded lanes and the sweep record of the testbench
+  // A lane with fault 3 decides at random at every code outside its band of band_codes codes
+  // from band_low. While sweep_recording is set, each lane notes every decision against the bit
+  // that was sent, by code and slicer (0 even, 1 odd). A lag is the index of the bit sent less
+  // the sample's own count, in bits for full rate and in bit pairs for half speed. It moves by
+  // one where the sample crosses into the neighbouring bit.
+  localparam int RECORD_LANES = 17;
+
+  int band_low[RECORD_LANES];
+  int band_codes[RECORD_LANES];
+  bit sweep_recording = 0;
+  int sweep_decisions[RECORD_LANES][2][CODES];
+  int sweep_wrong[RECORD_LANES][2][CODES];
+  int sweep_ones[RECORD_LANES][2][CODES];
+  int sweep_bit_lag[RECORD_LANES][2][CODES];
+  int sweep_pair_lag[RECORD_LANES][2][CODES];
+  bit sweep_bit_lag_moved[RECORD_LANES][2][CODES];
+  bit sweep_pair_lag_moved[RECORD_LANES][2][CODES];
+
+  function automatic int clear_sweep();
+    for (int lane = 0; lane < RECORD_LANES; lane++)
+      for (int slicer = 0; slicer < 2; slicer++)
+        for (int code = 0; code < CODES; code++) begin
+          sweep_decisions[lane][slicer][code] = 0;
+          sweep_wrong[lane][slicer][code] = 0;
+          sweep_ones[lane][slicer][code] = 0;
+          sweep_bit_lag_moved[lane][slicer][code] = 0;
+          sweep_pair_lag_moved[lane][slicer][code] = 0;
+        end
+    return 1;
+  endfunction
+
+  // Note one decision, the bit sent being number sent_index and the sample lying in 1 GHz
+  // cycle number cycle
+  function automatic int note_sweep(int lane, int code, int slicer, bit decided, bit sent,
+                                    int sent_index, int cycle);
+    int bits;
+    int pairs;
+
+    if (lane < 0 || lane >= RECORD_LANES) $fatal(1, "lane_params: lane %0d has no record", lane);
+    bits = sent_index - (2 * cycle + slicer);
+    pairs = (sent_index >>> 1) - cycle;
+    if (sweep_decisions[lane][slicer][code] == 0) begin
+      sweep_bit_lag[lane][slicer][code] = bits;
+      sweep_pair_lag[lane][slicer][code] = pairs;
+    end
+    if (bits != sweep_bit_lag[lane][slicer][code]) sweep_bit_lag_moved[lane][slicer][code] = 1;
+    if (pairs != sweep_pair_lag[lane][slicer][code]) sweep_pair_lag_moved[lane][slicer][code] = 1;
+    sweep_decisions[lane][slicer][code]++;
+    if (decided != sent) sweep_wrong[lane][slicer][code]++;
+    if (decided) sweep_ones[lane][slicer][code]++;
+    return 1;
+  endfunction
+
 endpackage

@@ -24,6 +24,7 @@ module bond_tb #(
   localparam logic [31:0] TX_ENABLE = 32'h002;
   localparam logic [31:0] HALF_SPEED = 32'h004;
   localparam logic [31:0] IDLE_REQUEST = 32'h008;
+  localparam logic [31:0] RETRAIN = 32'h100;
 
   // Sideband message types
   localparam logic [3:0] WAKE = 4'd1;
@@ -425,6 +426,7 @@ module bond_tb #(
                                    clocks, status_a[15:0], status_b[15:0]));
     print_lanes();
     $display("%s_word_clocks = %0d", name, clocks);
+    if (trained) check_model_windows(half);
   endtask
 
   // Compare a number of whole words, bounded
@@ -535,6 +537,234 @@ module bond_tb #(
                                       RESUME_RUN, clocks, status[15:0]));
     end
     print_lanes();
+  endtask
+
+  // Windows of the model's sweep
+  // The lane models note every decision of die B's sweep against the bit that was sent. A code
+  // passes on the model when the slicers in use decided at it, every decision matched its bit,
+  // both levels came up and the lag did not move within the code. A move of the lag between two
+  // passing codes is a bit boundary. The logic's own rule then picks the model's window, of at
+  // least 4 codes with its centre farthest from both ends, and the better slicer at half speed.
+  localparam logic [3:0] SWEEP_STATE = 4'd3;
+  localparam int MIN_WINDOW = 4;
+  localparam int MOST_WINDOWS = 8;
+
+  // A code at a window's edge sees errors only while its sample lies within a few picoseconds of
+  // the crossings (their spread, jitter and noise), less than a code step. The model's decisions
+  // and the logic's checked words can therefore disagree on one code at each edge, and two
+  // windows whose scores lie within twice that at both edges can swap.
+  localparam int EDGE_TOLERANCE = 1;
+  localparam int SCORE_TOLERANCE = 4;
+
+  // Record the lanes' decisions through each sweep of die B
+  int recorded = 0;
+
+  always @(posedge clk125_b) begin
+    if (die_b.control.state == SWEEP_STATE && !sweep_recording) recorded = lane_params::clear_sweep();
+    sweep_recording = die_b.control.state == SWEEP_STATE;
+  end
+
+  // Windows of each lane on the model, with the index of the best
+  int model_count[LANES];
+  int model_best[LANES];
+  int model_low[LANES][MOST_WINDOWS];
+  int model_high[LANES][MOST_WINDOWS];
+  int model_choice[LANES][MOST_WINDOWS];
+  int model_score[LANES][MOST_WINDOWS];
+
+  function automatic bit slicer_passes(input int lane, input int slicer, input int code,
+                                       input bit half);
+    int decided;
+
+    decided = sweep_decisions[lane][slicer][code];
+    return decided > 0 && sweep_wrong[lane][slicer][code] == 0 && sweep_ones[lane][slicer][code] > 0 &&
+           sweep_ones[lane][slicer][code] < decided &&
+           !(half ? sweep_pair_lag_moved[lane][slicer][code] : sweep_bit_lag_moved[lane][slicer][code]);
+  endfunction
+
+  // The lag moved from the code below
+  function automatic bit slicer_crossed(input int lane, input int slicer, input int code,
+                                        input bit half);
+    if (half) return sweep_pair_lag[lane][slicer][code] != sweep_pair_lag[lane][slicer][code - 1];
+    return sweep_bit_lag[lane][slicer][code] != sweep_bit_lag[lane][slicer][code - 1];
+  endfunction
+
+  function automatic bit code_passes(input int lane, input int code);
+    return slicer_passes(lane, 0, code, 1'b0) && slicer_passes(lane, 1, code, 1'b0);
+  endfunction
+
+  task automatic add_model_window(input int lane, input int choice, input int low, input int high);
+    int twice;
+
+    if (high - low < MIN_WINDOW - 1) return;
+    if (model_count[lane] == MOST_WINDOWS) begin
+      check("model_windows", 1'b0, $sformatf("lane %0d has more than %0d windows", lane, MOST_WINDOWS));
+      return;
+    end
+    twice = low + high;
+    model_low[lane][model_count[lane]] = low;
+    model_high[lane][model_count[lane]] = high;
+    model_choice[lane][model_count[lane]] = choice;
+    model_score[lane][model_count[lane]] = twice < CODES - 1 ? twice : 2 * (CODES - 1) - twice;
+    if (model_best[lane] < 0 ||
+        model_score[lane][model_count[lane]] > model_score[lane][model_best[lane]])
+      model_best[lane] = model_count[lane];
+    model_count[lane]++;
+  endtask
+
+  // Find every window of a lane, slicer 0 first, each in rising codes
+  task automatic find_model_windows(input int lane, input bit half);
+    bit in_run;
+    bit pass;
+    bit split;
+    int start;
+
+    model_count[lane] = 0;
+    model_best[lane] = -1;
+    for (int choice = 0; choice < (half ? 2 : 1); choice++) begin
+      in_run = 1'b0;
+      start = 0;
+      for (int code = 0; code < CODES; code++) begin
+        if (half) begin
+          pass = slicer_passes(lane, choice, code, 1'b1);
+          split = pass && in_run && slicer_crossed(lane, choice, code, 1'b1);
+        end else begin
+          pass = code_passes(lane, code);
+          split = pass && in_run && (slicer_crossed(lane, 0, code, 1'b0) ||
+                                     slicer_crossed(lane, 1, code, 1'b0));
+        end
+        if (in_run && (!pass || split)) add_model_window(lane, choice, start, code - 1);
+        if (pass && (!in_run || split)) start = code;
+        in_run = pass;
+      end
+      if (in_run) add_model_window(lane, choice, start, CODES - 1);
+    end
+  endtask
+
+  function automatic int distance(input int a, input int b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  // Compare die B's LANE registers with the model's windows
+  // A lane without a window on the model must be the lane on the spare. Every other lane must
+  // hold one of the model's best windows within the tolerance, and that window's slicer.
+  task automatic check_model_windows(input bit half);
+    logic [31:0] lane_value, repair_b;
+    int code, low, high, best, matched, mismatches, ties;
+    bit choice, repaired, ok;
+    string first;
+
+    apb_b.read(REPAIR, repair_b);
+    mismatches = 0;
+    ties = 0;
+    first = "";
+    for (int i = 0; i < LANES; i++) begin
+      find_model_windows(i, half);
+      apb_b.read(12'h100 + 12'(4 * i), lane_value);
+      code = lane_value[6:0];
+      low = lane_value[14:8];
+      high = lane_value[22:16];
+      choice = lane_value[24];
+      repaired = i != SPARE && repair_b[5:0] === {1'b1, 5'(i)};
+      best = model_best[i];
+      if (best < 0) begin
+        $display("model lane %0d: no window", i);
+        ok = repaired;
+      end else begin
+        $display("model lane %0d: code %0d, window %0d to %0d, sample %0d", i,
+                 (model_low[i][best] + model_high[i][best]) / 2, model_low[i][best],
+                 model_high[i][best], model_choice[i][best]);
+        matched = -1;
+        for (int w = 0; w < model_count[i]; w++)
+          if (model_score[i][w] + SCORE_TOLERANCE >= model_score[i][best] &&
+              model_choice[i][w] == choice && distance(low, model_low[i][w]) <= EDGE_TOLERANCE &&
+              distance(high, model_high[i][w]) <= EDGE_TOLERANCE &&
+              distance(code, (model_low[i][w] + model_high[i][w]) / 2) <= EDGE_TOLERANCE &&
+              (matched < 0 || w == best))
+            matched = w;
+        ok = matched >= 0 && !repaired;
+        if (ok && matched != best) ties++;
+      end
+      if (!ok) begin
+        mismatches++;
+        if (first == "")
+          first = $sformatf("lane %0d with code %0d, window %0d to %0d, sample %0d%s", i, code, low,
+                            high, choice, repaired ? ", repaired" : "");
+      end
+    end
+    if (mismatches == 0)
+      check("model_windows", 1'b1,
+            $sformatf("%0d lanes within %0d code of the model's windows, %0d on a near tie", LANES,
+                      EDGE_TOLERANCE, ties));
+    else
+      check("model_windows", 1'b0,
+            $sformatf("%0d lanes off the model's windows, first %s", mismatches, first));
+  endtask
+
+  // Train again on die B's retrain bit, bounded
+  task automatic retrain(input string name, output bit trained);
+    int clocks;
+
+    apb_b.write(CTRL, ctrl_b | RETRAIN);
+    for (clocks = 0; clocks < 64 && link_up_b === 1'b1; clocks++)
+      @(posedge clk125_b);
+    check("retrain_started", link_up_b === 1'b0,
+          $sformatf("link_up low %0d word clocks after retrain", clocks));
+    wait_trained(trained, clocks);
+    check(name, trained, $sformatf("%0d word clocks", clocks));
+    print_lanes();
+    $display("%s_word_clocks = %0d", name, clocks);
+    if (trained) check_model_windows(1'b0);
+  endtask
+
+  // Train, then again with one lane passing only a band of codes inside its eye
+  // The band is centred on the lane's code on the model's first sweep, half a window away from
+  // either edge of the eye, so every code of the band passes and every other code decides at
+  // random.
+  task automatic run_band(input int lane, input int codes);
+    bit trained;
+    int centre, passing, first_code, last_code;
+    logic [31:0] lane_value;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    if (model_best[lane] < 0) begin
+      check("band", 1'b0, $sformatf("lane %0d has no window on the model", lane));
+      return;
+    end
+    centre = (model_low[lane][model_best[lane]] + model_high[lane][model_best[lane]]) / 2;
+    band_low[lane] = centre - (codes - 1) / 2;
+    band_codes[lane] = codes;
+    fault[lane] = 2'd3;
+    $display("lane %0d passes codes %0d to %0d only", lane, band_low[lane], band_low[lane] + codes - 1);
+    retrain("retraining", trained);
+
+    // Count the codes that passed on the model
+    passing = 0;
+    first_code = -1;
+    last_code = -1;
+    for (int code = 0; code < CODES; code++)
+      if (code_passes(lane, code)) begin
+        passing++;
+        if (first_code < 0) first_code = code;
+        last_code = code;
+      end
+    check("band", passing == codes && first_code == band_low[lane] &&
+          last_code == band_low[lane] + codes - 1,
+          $sformatf("%0d codes passed on the model, %0d to %0d", passing, first_code, last_code));
+
+    if (codes < MIN_WINDOW) begin
+      check_repair(lane);
+    end else begin
+      check_repair(-1);
+      apb_b.read(12'h100 + 12'(4 * lane), lane_value);
+      check("band_window", lane_value[14:8] == band_low[lane] &&
+            lane_value[22:16] == band_low[lane] + codes - 1 &&
+            lane_value[6:0] == band_low[lane] + (codes - 1) / 2,
+            $sformatf("lane %0d code %0d, window %0d to %0d", lane, lane_value[6:0], lane_value[14:8],
+                      lane_value[22:16]));
+    end
+    if (trained) compare_words("user_words", COMPARE_WORDS);
   endtask
 
   // Cases
@@ -680,6 +910,8 @@ module bond_tb #(
     else if (case_name == "train_half") run_train(1'b1);
     else if (case_name == "dead_lane") run_repair(5, 2'd1);
     else if (case_name == "narrow_lane") run_repair(11, 2'd2);
+    else if (case_name == "window_three_codes") run_band(4, 3);
+    else if (case_name == "window_four_codes") run_band(10, 4);
     else if (case_name == "no_clock") begin
       clock_blocked = 1'b1;
       run_start_error(1);
