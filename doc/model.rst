@@ -53,10 +53,12 @@ Input     Effect
 tx_on     Words captured while it is low carry 0 (no drive)
 clock_on  ``rck250`` is held low while it is low
 rx_on     ``rck250`` is held low while it is low
-fault     0 none, 1 dead lane (the driver sends 0), 2 narrow eye
+fault     0 none, 1 dead lane (the driver sends 0), 2 narrow eye, 3 banded lane
 ========  ===========================================================================
 
 Until ``settle_ns`` after ``tx_on``, ``clock_on`` and ``rx_on`` are all high, ``des_d`` carries seeded random words. A narrow lane (fault 2) moves each sample early or late at random by half of the noiseless PRBS7 eye width less 1.5 mean code steps, which leaves 1 to 3 passing codes. While ``tx_on`` and ``clock_on`` are both low nothing is captured, so a long idle costs almost nothing.
+
+A banded lane (fault 3) decides at random at every code outside its band, ``lane_params::band_codes`` codes from ``lane_params::band_low`` (both indexed by ``LANE``), so that exactly the band passes when it lies inside the eye. While ``lane_params::sweep_recording`` is set, every lane notes each decision against the bit whose eye holds the sample. The ``sweep_*`` tables of ``lane_params`` hold, by code and slicer, the counts of decisions, of wrong ones and of ones, the sample's lag in bits and in bit pairs, and a flag for a lag that moved within the code. The lag is the index of that bit less the sample's own count, so it moves by one where the sample crosses into the next bit. The two-die testbench works out its own training windows from these tables.
 
 Assertions stop the simulation when the tables are used before ``load``, when ``code`` is unknown at a word, when a sample needs a bit that ser8 has not captured yet or one older than the 64 words kept, when an edge or a wait would lie in the past, and when the temperature leaves the range of the tables. The loader stops on a missing file, an unknown or repeated name, a wrong count, a missing or garbled number, a missing table, a step that does not rise or fall, and temperatures out of order.
 
@@ -179,7 +181,7 @@ What the model leaves out
 Tests
 -----
 
-``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, both faults, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, and missing or garbled files.
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, and missing or garbled files.
 
 Speed
 -----

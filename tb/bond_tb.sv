@@ -687,9 +687,11 @@ module bond_tb #(
       end
       if (!ok) begin
         mismatches++;
-        if (first == "")
-          first = $sformatf("lane %0d with code %0d, window %0d to %0d, sample %0d%s", i, code, low,
-                            high, choice, repaired ? ", repaired" : "");
+        if (first == "") begin
+          first = $sformatf("lane %0d with code %0d, window %0d to %0d, sample %0d", i, code, low,
+                            high, choice);
+          if (repaired) first = {first, ", on the spare"};
+        end
       end
     end
     if (mismatches == 0)

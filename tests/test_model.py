@@ -331,6 +331,82 @@ def sweep_errors(output, per_code):
     return result
 
 
+RECORD_FIELDS = ("decisions", "wrong", "ones", "bit_lag", "pair_lag", "bit_moved", "pair_moved")
+
+
+def parse_record(output):
+    """The lane's own record of a sweep, by code and slicer."""
+    record = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "record":
+            code, slicer, *values = (int(field) for field in fields[1:])
+            record[code, slicer] = dict(zip(RECORD_FIELDS, values, strict=True))
+    return record
+
+
+def crossings_passed(params, slicer, skew, first, last, celsius=27.0):
+    """Data crossings that a slicer's sample passes between two codes."""
+    if slicer == 0:
+        after = interpolate(params, "clock_e_ps", celsius) - interpolate(params, "instant_e_ps", celsius)[0]
+    else:
+        after = UI + interpolate(params, "clock_o_ps", celsius) - interpolate(params, "instant_o_ps", celsius)[0]
+    after -= skew
+    return int(np.floor(after[last] / UI) - np.floor(after[first] / UI))
+
+
+def test_sweep_record_fails_the_codes_at_a_crossing(tmp_path):
+    params = modelparams.read_params(SYNTHETIC)
+    output = simulate(tmp_path, SYNTHETIC, "record", "sweep_first=20", "sweep_last=100", "per_code=24",
+                      skew=-20.0)
+    record = parse_record(output)
+    assert sorted(record) == [(code, slicer) for code in range(20, 101) for slicer in (0, 1)]
+    # Each code holds 24 words of 4 samples a slicer, and the first and last codes gain or lose
+    # the two words by which a code change acts late
+    assert all(88 <= entry["decisions"] <= 104 for entry in record.values())
+    assert sum(entry["decisions"] for entry in record.values()) == 81 * 2 * 96
+
+    # A code fails where a sample meets a crossing, as the received stream's own check says
+    failing = {code for (code, _), entry in record.items() if entry["wrong"] or entry["bit_moved"]}
+    certain = {code for code in crossing_codes(params, -20.0, 27.0, 3.0) if 20 <= code <= 100}
+    possible = {code for code in crossing_codes(params, -20.0, 27.0, 8.0) if 20 <= code <= 100}
+    checked = {code for code, count in sweep_errors(output, 24).items() if count > 0}
+    log(f"record fails {sorted(failing)}, the stream {sorted(checked)}, within 3 ps {sorted(certain)}")
+    assert certain and certain <= failing <= possible
+    assert checked <= failing
+
+    # Each slicer's lag moves on by one bit at each crossing that its sample passes, on the code at
+    # the crossing or the one after it
+    for slicer in (0, 1):
+        lags = np.array([record[code, slicer]["bit_lag"] for code in range(20, 101)])
+        moves = {code for code in range(21, 101) if lags[code - 20] != lags[code - 21]}
+        pair_moves = {code for code in range(21, 101)
+                      if record[code, slicer]["pair_lag"] != record[code - 1, slicer]["pair_lag"]}
+        log(f"slicer {slicer}: lag {lags[0]} to {lags[-1]}, moves at {sorted(moves)}")
+        assert set(np.diff(lags)) <= {0, 1}
+        assert lags[-1] - lags[0] == crossings_passed(params, slicer, -20.0, 20, 100) > 0
+        assert all(code in possible or code - 1 in possible for code in moves)
+        assert pair_moves <= moves
+
+    # The odd sample of a cycle takes the bit after the even sample's, so away from the crossings
+    # both slicers have the same lag
+    clear = [code for code in range(20, 101) if code not in possible and code - 1 not in possible]
+    assert len(clear) > 70
+    assert all(record[code, 0]["bit_lag"] == record[code, 1]["bit_lag"] for code in clear)
+
+
+def test_banded_lane_passes_only_its_band(tmp_path):
+    params = modelparams.read_params(SYNTHETIC)
+    assert not set(range(55, 68)) & crossing_codes(params, 0.0, 27.0, 20.0)
+    output = simulate(tmp_path, SYNTHETIC, "fault=3", "band_low=60", "band_codes=3", "record",
+                      "sweep_first=50", "sweep_last=72", "per_code=24")
+    record = parse_record(output)
+    passing = [code for code in range(50, 73) if record[code, 0]["wrong"] == record[code, 1]["wrong"] == 0]
+    checked = [code for code, count in sorted(sweep_errors(output, 24).items()) if count == 0]
+    log(f"banded lane: record passes {passing}, the stream {checked}")
+    assert passing == checked == [60, 61, 62]
+
+
 @pytest.mark.parametrize("celsius", [-20.0, 5.0, 27.0, 70.0, 110.0])
 def test_errors_appear_exactly_where_a_sample_meets_a_crossing(tmp_path, celsius):
     params = modelparams.read_params(SYNTHETIC)

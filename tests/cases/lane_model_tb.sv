@@ -5,6 +5,7 @@ module lane_model_tb #(
   parameter real SKEW_PS = 0.0,
   parameter int  DIVIDER_PHASE = 0
 );
+  import lane_params::*;
 
   logic       ck250_tx = 1'b0;
   logic [7:0] ser_d = 8'h00;
@@ -56,6 +57,8 @@ module lane_model_tb #(
     if ($value$plusargs("celsius=%f", celsius)) status = lane_params::set_temperature(celsius);
     if ($value$plusargs("code=%d", value)) code = value;
     if ($value$plusargs("fault=%d", value)) fault = value;
+    if ($value$plusargs("band_low=%d", value)) band_low[0] = value;
+    if ($value$plusargs("band_codes=%d", value)) band_codes[0] = value;
     if (!$value$plusargs("words=%d", words)) words = 200;
     if ($test$plusargs("code_x")) code = 'x;
 
@@ -70,11 +73,23 @@ module lane_model_tb #(
       if (!$value$plusargs("sweep_last=%d", last)) last = 127;
       if (!$value$plusargs("per_code=%d", per_code)) per_code = 24;
       #(400 * 4000);
+      status = clear_sweep();
+      sweep_recording = $test$plusargs("record");
       for (int c = first; c <= last; c++) begin
         code = c;
         $display("code %0d %.3f", c, $realtime);
         #(per_code * 4000);
       end
+      sweep_recording = 1'b0;
+
+      // Print the lane's own record of the sweep
+      for (int c = first; c <= last; c++)
+        for (int slicer = 0; slicer < 2; slicer++)
+          if (sweep_decisions[0][slicer][c] > 0)
+            $display("record %0d %0d %0d %0d %0d %0d %0d %0d %0d", c, slicer,
+                     sweep_decisions[0][slicer][c], sweep_wrong[0][slicer][c], sweep_ones[0][slicer][c],
+                     sweep_bit_lag[0][slicer][c], sweep_pair_lag[0][slicer][c],
+                     sweep_bit_lag_moved[0][slicer][c], sweep_pair_lag_moved[0][slicer][c]);
     end else begin
       repeat (words / 2) @(posedge ck250_tx);
       if ($value$plusargs("step_to=%d", value)) begin
