@@ -274,3 +274,76 @@ a yosys synthesis through ``read_slang``, and fails on any message, error or lat
 inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail. The
 two-die testbench of the project exercises training, repair, the error cases and resume on the
 lane model.
+
+Windows on the model
+^^^^^^^^^^^^^^^^^^^^
+
+The testbench works out every lane's window from the lane model, apart from the logic. While die
+B is in the sweep, each lane model notes every decision against the bit that was sent, by code
+and slicer, with the sample's lag. The lag is the index of the bit sent less the sample's own
+count of bits (of bit pairs at half speed), so it moves by one where the sample crosses into the
+next bit. A code passes on the model when every decision at it matched its bit, both levels came
+up and the lag stayed put, and a move of the lag between two passing codes is a bit boundary. The
+logic's own rule applied to that record gives each lane's window, sample choice and code. After
+every training the testbench compares them with the LANE registers in the check
+``model_windows``. The sample choice must be the same, and the window's edges and the code must
+lie within one code of the model's. A lane without a window on the model must be the lane on the
+spare.
+
+The tolerance of one code comes from the model's noise. A code at a window's edge sees errors
+only while its sample lies within a few picoseconds of the crossings, less than a code step. At tt
+the crossings spread over 3.7 ps (a PRBS7 pad eye of 496.3 ps), with 0.61 ps of random jitter and
+0.65 mV of noise. The model counts every decision of a slot and the logic only its 16 checked
+words, so the two can disagree on that one code at each edge. Two windows whose scores differ by 4
+or less can then swap, and the check accepts either of them. In the runs at tt every lane matched
+the model's best window.
+
+The check found that the sweep read the window trackers on the same edge on which they took the
+result of code 127, so a window that closed at the last code was left out of the choice. At half
+speed from 110 C, lanes 2, 5 and 14 kept the first sample's window 0 to 81 while the other
+sample's window 40 to 126 was better. The sweep now reads the trackers one word clock later.
+
+Two cases check the 4-code rule with a banded lane (fault 3 of the lane model), which decides at
+random at every code outside its band. Each case trains once, places the band in the middle of
+the lane's window on the model, trains again through CTRL.retrain and compares 256 whole user
+words. The case also checks that exactly the band passed on the model.
+
+==================  ====  =====  ==========================================================
+Case                Lane  Codes  Result
+==================  ====  =====  ==========================================================
+window_three_codes  4     3      The lane goes to the spare
+window_four_codes   10    4      The lane is kept, with the band as its window and the
+                                 band's centre as its code
+==================  ====  =====  ==========================================================
+
+Planted bugs
+^^^^^^^^^^^^
+
+``tests/test_logic_mutations.py`` applies each patch of ``tests/cases/mutations`` with ``git
+apply`` to a copy of ``logic/``, ``model/``, ``tb/``, ``rawhide/`` and ``benches/logic.py``. It
+then runs the logic bench in the copy on the cases that the test names for that patch, and the
+patch counts as caught when the bench reports a failure. A patch that does not apply, a case that
+the bench does not know, patched sources that do not compile and a bench output without its
+figures fail the test. A patch that the bench misses stays in the test's list of misses with its
+reason and is reported as an expected failure. The patches run in parallel, at most
+``MUTATION_JOBS`` at once (the number of CPUs unless set), and each bench runs one case at a time
+with one Verilator build job.
+
+=====================  ==========================================  ==================  ===================
+Patch                  Planted bug                                 Cases               Result
+=====================  ==========================================  ==================  ===================
+window_width           A window of any width is kept (MIN_WIDTH    window_three_codes  caught by
+                       of 1)                                                           model_windows and
+                                                                                       repair_map
+sample_choice          The half-speed sample choice is inverted    train_half          caught by
+                                                                                       model_windows
+search_result_dropped  A resume drops its search's result          resume_full_hot,    missed, 215 and 214
+                                                                   resume_half_hot     word clocks
+=====================  ==========================================  ==================  ===================
+
+All four resume cases pass with search_result_dropped (215 word clocks at full rate and 214 at
+half speed), because the model's drift leaves every kept code inside its window. Two patches at a
+time, the test took 335 s and 516 CPU s, each patch 162 to 182 s, most of it the Verilator
+compile. On a busier machine the same run took 460 s and 702 CPU s. The mutation builds keep the
+bench's -O1. At -O0 the bench compiles in 85 CPU s instead of 148 but runs its cases five to six
+times slower (train_full 15.1 CPU s against 2.7, resume_full_hot 119 against 19).
