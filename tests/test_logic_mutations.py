@@ -24,6 +24,8 @@ FIRST_LINE = "Deliberate test bug"
 
 # Cases that each patch must fail
 CASES = {
+    "repair_map_shared": ["both_sides"],
+    "repair_map_late": ["dead_lane"],
     "window_width": ["window_three_codes"],
     "sample_choice": ["train_half"],
     "search_result_dropped": ["resume_full_hot", "resume_half_hot"],
