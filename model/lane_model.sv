@@ -40,6 +40,9 @@ module lane_model #(
   int              captured = 0;
   real             capture_period_ps = 4000.0;
 
+  // Skew added at run time, taken by the words captured after it is set
+  real extra_skew_ps = 0.0;
+
   // Enables
   bit  all_on = 0;
   real all_on_ps = 0.0;
@@ -103,7 +106,7 @@ module lane_model #(
     if (captured > 0 && $realtime - capture_ps[(captured - 1) & KEPT] < 1.5 * capture_period_ps)
       capture_period_ps = $realtime - capture_ps[(captured - 1) & KEPT];
     capture_ps[slot] = $realtime;
-    origin_ps[slot] = $realtime + lane_params::lane_latency_ps + SKEW_PS + lane_params::step_start_ps;
+    origin_ps[slot] = $realtime + lane_params::lane_latency_ps + SKEW_PS + extra_skew_ps + lane_params::step_start_ps;
     history_bits[slot] = (history_bits[(captured - 1) & KEPT] << 8) |
                          64'({word[0], word[1], word[2], word[3], word[4], word[5], word[6], word[7]});
     clocked[slot] = clock_on === 1'b1;

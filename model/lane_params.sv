@@ -9,6 +9,12 @@ package lane_params;
   // Moved by the testbench, read by every lane on each word
   real temperature_c = 27.0;
 
+  // Drift scale of every temperature figure about the temperature drift_from_c
+  // A case that needs more drift than the tables give sets both after training, so that the
+  // lanes see no step at the training temperature. A scale of 1 leaves the tables as they are.
+  real drift_scale = 1.0;
+  real drift_from_c = 27.0;
+
   // Tables of the params file
   real temperatures_c[3];
   real clock_e_ps[3][CODES];
@@ -222,7 +228,7 @@ package lane_params;
   endfunction
 
   // Interpolate linearly in temperature
-  function automatic real across_temperature(real cold, real corner, real hot, real celsius);
+  function automatic real table_at(real cold, real corner, real hot, real celsius);
     if (!loaded) $fatal(1, "lane_params: tables used before load");
     if (celsius < temperatures_c[0] - 1e-9 || celsius > temperatures_c[2] + 1e-9)
       $fatal(1, "lane_params: temperature %.3f C lies outside %.1f to %.1f C", celsius,
@@ -232,6 +238,15 @@ package lane_params;
       return corner + (cold - corner) * (temperatures_c[1] - celsius) / (temperatures_c[1] - temperatures_c[0]);
     end
     return corner + (hot - corner) * (celsius - temperatures_c[1]) / (temperatures_c[2] - temperatures_c[1]);
+  endfunction
+
+  // Scale the drift about drift_from_c
+  function automatic real across_temperature(real cold, real corner, real hot, real celsius);
+    real reference;
+
+    if (drift_scale == 1.0) return table_at(cold, corner, hot, celsius);
+    reference = table_at(cold, corner, hot, drift_from_c);
+    return reference + drift_scale * (table_at(cold, corner, hot, celsius) - reference);
   endfunction
 
   function automatic real clock_e(int code, real celsius);
