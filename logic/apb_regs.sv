@@ -24,7 +24,7 @@ module apb_regs #(parameter int LANES = 17) (
   output logic [1:0]             prbs_select,
   output logic                   retrain,
   output logic [15:0]            settle,
-  output logic [15:0]            timeout,
+  output logic [7:0][15:0]       timeout,        // wake, clock check, sweep, repair, align, data start, idle, resume
   output logic [15:0]            sb_timeout,
   output logic [3:0]             sb_retries,
   output logic [7:0]             sweep_check,
@@ -54,13 +54,27 @@ module apb_regs #(parameter int LANES = 17) (
   localparam logic [11:0] STATUS = 12'h004;
   localparam logic [11:0] REPAIR = 12'h008;
   localparam logic [11:0] SETTLE = 12'h00C;
-  localparam logic [11:0] TIMEOUT = 12'h010;
   localparam logic [11:0] SB_TIMEOUT = 12'h014;
   localparam logic [11:0] SB_RETRIES = 12'h018;
   localparam logic [11:0] SWEEP = 12'h01C;
   localparam logic [11:0] RESUME = 12'h020;
   localparam logic [11:0] IRQ = 12'h024;
   localparam logic [11:0] SCAN = 12'h028;
+  localparam logic [6:0]  TIMEOUTS = 7'h02;   // 0x040 to 0x05C, paddr[11:5]
+
+  // Reset time-outs of the states in word clocks
+  // Each covers the state's own work at both rates with SWEEP and SETTLE at their reset values,
+  // and every state that waits for an acknowledgement also outlasts the sideband's resends, so
+  // that a lost message ends as NO_ACK. The resume's lies inside the specification's 256 word
+  // clocks from the wake message to error-free data.
+  localparam logic [15:0] WAKE_LIMIT = 16'd256;
+  localparam logic [15:0] CHECK_LIMIT = 16'd256;
+  localparam logic [15:0] SWEEP_LIMIT = 16'd4096;
+  localparam logic [15:0] REPAIR_LIMIT = 16'd256;
+  localparam logic [15:0] ALIGN_LIMIT = 16'd256;
+  localparam logic [15:0] START_LIMIT = 16'd256;
+  localparam logic [15:0] IDLE_LIMIT = 16'd256;
+  localparam logic [15:0] RESUME_LIMIT = 16'd248;
 
   logic       write;
   logic [1:0] events;
@@ -68,11 +82,13 @@ module apb_regs #(parameter int LANES = 17) (
   logic       link_error_last;
   logic [4:0] lane;
   logic       lane_ok;
+  logic       timeout_ok;
 
   assign write = psel && penable && pwrite;
   assign pready = 1'b1;
   assign lane = paddr[6:2];
   assign lane_ok = paddr[7] == 1'b0 && lane < 5'(LANES) && paddr[1:0] == 2'b00;
+  assign timeout_ok = paddr[11:5] == TIMEOUTS && paddr[1:0] == 2'b00;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -83,7 +99,8 @@ module apb_regs #(parameter int LANES = 17) (
       prbs_select <= '0;
       retrain <= 1'b0;
       settle <= 16'd64;
-      timeout <= 16'd8192;
+      timeout <= {RESUME_LIMIT, IDLE_LIMIT, START_LIMIT, ALIGN_LIMIT, REPAIR_LIMIT, SWEEP_LIMIT,
+                  CHECK_LIMIT, WAKE_LIMIT};
       sb_timeout <= 16'd64;
       sb_retries <= 4'd1;
       sweep_check <= 8'd16;
@@ -114,7 +131,6 @@ module apb_regs #(parameter int LANES = 17) (
             retrain <= pwdata[8];
           end
           SETTLE: settle <= pwdata[15:0];
-          TIMEOUT: timeout <= pwdata[15:0];
           SB_TIMEOUT: sb_timeout <= pwdata[15:0];
           SB_RETRIES: sb_retries <= pwdata[3:0];
           SWEEP: begin
@@ -123,7 +139,10 @@ module apb_regs #(parameter int LANES = 17) (
           end
           IRQ: events <= events & ~pwdata[1:0];
           SCAN: scan_delay <= pwdata[3:0];
-          default: ;
+          default: begin
+            if (timeout_ok)
+              timeout[paddr[4:2]] <= pwdata[15:0];
+          end
         endcase
       end
     end
@@ -144,13 +163,17 @@ module apb_regs #(parameter int LANES = 17) (
         prdata = {16'd0, lane_errors[lane]};
       else
         pslverr = psel;
+    end else if (paddr[11:5] == TIMEOUTS) begin
+      if (timeout_ok)
+        prdata = {16'd0, timeout[paddr[4:2]]};
+      else
+        pslverr = psel;
     end else begin
       case (paddr)
         CTRL: prdata = {23'd0, 1'b0, 2'd0, prbs_select, idle_request, half_speed, tx_enable, rx_enable};
         STATUS: prdata = {16'd0, error_code, idle, repaired, link_error, link_up, state};
         REPAIR: prdata = {26'd0, repaired, repair_lane};
         SETTLE: prdata = {16'd0, settle};
-        TIMEOUT: prdata = {16'd0, timeout};
         SB_TIMEOUT: prdata = {16'd0, sb_timeout};
         SB_RETRIES: prdata = {28'd0, sb_retries};
         SWEEP: prdata = {16'd0, sweep_settle, sweep_check};

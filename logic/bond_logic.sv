@@ -54,7 +54,7 @@ module bond_logic #(parameter int LANES = 17) (
   logic [1:0]             prbs_select;
   logic                   retrain;
   logic [15:0]            settle;
-  logic [15:0]            timeout;
+  logic [7:0][15:0]       timeout;
   logic [15:0]            sb_timeout;
   logic [3:0]             sb_retries;
   logic [7:0]             sweep_check;

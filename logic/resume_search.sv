@@ -26,14 +26,17 @@ module resume_search (
   output logic [6:0] high
 );
 
-  // Batch 0: 12 probes 4 codes apart, from 20 below the kept upper edge to 24 above it
-  localparam int UPPER_FROM = -20;
-  localparam int UPPER_PROBES = 12;
-  // Batch 1: a bisection probe 2 above the upper coarse edge (full rate), then 5 probes 4 codes
-  // apart around the kept lower edge moved by the drift of the upper edge
-  localparam int LOWER_FROM = 8;
-  localparam int LOWER_PROBES = 5;
+  // Batch 0: 12 probes a step apart, from 28 below the kept upper edge at full rate, 43 below
+  // at half speed
+  // Batch 1: a bisection probe 2 above the upper coarse edge (full rate), then 5 probes a step
+  // apart from two steps above the kept lower edge moved by the drift of the upper edge. An
+  // upper edge held at the top of the range understates the drift, so they start five steps
+  // above then, unless the kept window started at code 0.
   // Batch 2: a bisection probe 2 below the lower coarse edge (full rate)
+  // The step is 5 codes at full rate and 8 at half speed, where the windows are twice as wide
+  // and only the coarse edges are taken.
+  localparam int UPPER_PROBES = 12;
+  localparam int LOWER_PROBES = 5;
 
   logic [UPPER_PROBES-1:0] upper_coarse;
   logic [LOWER_PROBES-1:0] lower_coarse;
@@ -55,6 +58,10 @@ module resume_search (
   logic [3:0]              lower_first;
   logic [6:0]              held_low;
   logic [6:0]              held_high;
+  logic signed [9:0]       step;
+  logic signed [9:0]       upper_from;
+  logic signed [9:0]       lower_from;
+  logic                    upper_held;
 
   function automatic logic signed [9:0] wide(input logic [6:0] value);
     return signed'({3'd0, value});
@@ -64,49 +71,61 @@ module resume_search (
     return signed'({6'd0, value});
   endfunction
 
-  // Each coarse search keeps the first run of passing probes, which ends at a failing probe or
-  // at a bit boundary, so that the window never spans two bits
+  // Probe spacing of the rate
+  assign step = coarse_only ? 10'sd8 : 10'sd5;
+  assign upper_from = coarse_only ? -10'sd43 : -10'sd28;
+
+  // A run of passing probes ends at a failing probe or at a bit boundary, so that the window
+  // never spans two bits. The upper edge is the end of a run nearest the kept upper edge. After a
+  // drift of more than half a UI that is the neighbouring bit's window, and the word alignment
+  // after the search finds the new bit boundary. A run that reaches the top of the range is held
+  // there only when no run ends inside the range, because its edge and drift are unknown.
   always @(*) begin
-    logic started;
-    logic ended;
-    started = 1'b0;
-    ended = 1'b0;
+    logic              ended;
+    logic              top;
+    logic signed [9:0] reach;
+    logic signed [9:0] nearest;
+    upper_found = 1'b0;
+    upper_held = 1'b0;
     upper_index = '0;
-    for (int j = 0; j < UPPER_PROBES; j++) begin
-      if (!ended) begin
-        if (upper_coarse[j] && !(started && upper_split[j])) begin
-          started = 1'b1;
-          upper_index = 4'(j);
-        end else if (started) begin
-          ended = 1'b1;
-        end
+    nearest = '0;
+    for (int j = 0; j < UPPER_PROBES - 1; j++) begin
+      reach = upper_from + count(4'(j)) * step;
+      if (reach < 10'sd0)
+        reach = -reach;
+      top = wide(held_high) + upper_from + count(4'(j + 1)) * step > 10'sd127;
+      if (upper_coarse[j] && (top ? !upper_found : (!upper_coarse[j + 1] || upper_split[j + 1])
+                                                   && (!upper_found || reach < nearest))) begin
+        upper_found = 1'b1;
+        upper_held = top;
+        upper_index = 4'(j);
+        nearest = reach;
       end
     end
-    upper_found = ended;
 
-    upper_step = wide(held_high) + 10'(UPPER_FROM) + count(upper_index) * 10'sd4;
+    upper_step = wide(held_high) + upper_from + count(upper_index) * step;
     drift = upper_step - wide(held_high);
+    lower_from = (upper_held && held_low != '0 ? 10'sd5 : 10'sd2) * step;
 
-    started = 1'b0;
+    // The lower run starts at the first lower probe, which lies inside the window below its upper
+    // edge. A run that starts further down belongs to the bit before.
     ended = 1'b0;
     lower_index = '0;
-    for (int j = 0; j < LOWER_PROBES; j++) begin
+    for (int j = 1; j < LOWER_PROBES; j++) begin
       if (!ended) begin
-        if (lower_coarse[j] && !(started && lower_split[j])) begin
-          started = 1'b1;
+        if (lower_coarse[j] && !lower_split[j])
           lower_index = 3'(j);
-        end else if (started) begin
+        else
           ended = 1'b1;
-        end
       end
     end
     // Lower probes below code 0 are held at code 0. A run that passes down to code 0 ends there,
     // because the eye reaches below the code range. A run that passes on every probe ends at the
-    // last one when the kept window already started at code 0. Its edge was never inside the
-    // range, so the drift of the upper edge says nothing about it, and an upper edge held at the
-    // top of the range understates the drift.
-    lower_step = wide(held_low) + drift + 10'(LOWER_FROM) - count({1'b0, lower_index}) * 10'sd4;
-    lower_found = ended || (started && (lower_step <= 10'sd0 || held_low == '0));
+    // last one when the kept window already started at code 0 or the upper edge is held at the
+    // top. The kept lower edge was then never inside the range, or the drift of the upper edge is
+    // understated, so the window is taken no wider than the probes show.
+    lower_step = wide(held_low) + drift + lower_from - count({1'b0, lower_index}) * step;
+    lower_found = lower_coarse[0] && (ended || lower_step <= 10'sd0 || held_low == '0 || upper_held);
 
     upper_edge = upper_step;
     lower_edge = lower_step;
@@ -124,13 +143,13 @@ module resume_search (
 
   always @(*) begin
     if (issue_batch == 2'd0)
-      code = wide(held_high) + 10'(UPPER_FROM) + count(issue_slot) * 10'sd4;
+      code = wide(held_high) + upper_from + count(issue_slot) * step;
     else if (issue_batch == 2'd2)
       code = lower_step - 10'sd2;
     else if (issue_slot < lower_first)
       code = upper_step + 10'sd2;
     else
-      code = wide(held_low) + drift + 10'(LOWER_FROM) - (count(issue_slot) - count(lower_first)) * 10'sd4;
+      code = wide(held_low) + drift + lower_from - (count(issue_slot) - count(lower_first)) * step;
     if (issue_batch == 2'd1 && issue_slot >= lower_first && code < 10'sd0)
       code = '0;
     probe_in_range = code >= 10'sd0 && code <= 10'sd127;

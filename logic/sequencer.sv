@@ -12,7 +12,7 @@ module sequencer #(parameter int LANES = 17) (
   input  logic                   idle_request,
   input  logic                   retrain,
   input  logic [15:0]            settle,
-  input  logic [15:0]            timeout,
+  input  logic [7:0][15:0]       timeout,        // in the order of the TIMEOUT registers
   input  logic [7:0]             sweep_check,
   input  logic [7:0]             sweep_settle,
   input  logic [3:0]             scan_delay,     // word clocks from a code change to its checker result
@@ -98,6 +98,20 @@ module sequencer #(parameter int LANES = 17) (
   localparam logic [1:0] SCAN_CONFIRM = 2'd1;
   localparam logic [1:0] SCAN_RESUME = 2'd2;
 
+  // A resume runs on PRBS7 whatever pattern was trained, because its probes are only as short as
+  // the checker's history allows
+  localparam logic [1:0] RESUME_PATTERN = 2'd0;
+
+  // TIMEOUT registers, one a state
+  localparam int WAKE_TIME = 0;
+  localparam int CHECK_TIME = 1;
+  localparam int SWEEP_TIME = 2;
+  localparam int REPAIR_TIME = 3;
+  localparam int ALIGN_TIME = 4;
+  localparam int START_TIME = 5;
+  localparam int IDLE_TIME = 6;
+  localparam int RESUME_TIME = 7;
+
   localparam int CLOCK_WINDOW = 32;
   localparam int SPARE = LANES - 1;
 
@@ -106,6 +120,11 @@ module sequencer #(parameter int LANES = 17) (
   logic                   resuming;
   logic                   end_sent;
   logic [15:0]            state_timer;
+  logic [15:0]            state_limit;
+  logic                   timed;
+  logic                   resume_late;
+  logic                   search_failed;
+  logic [1:0]             pattern;
   logic [15:0]            counter;
   logic                   counting_resume;
   logic [LANES-1:0]       clock_seen;
@@ -193,6 +212,33 @@ module sequencer #(parameter int LANES = 17) (
   function automatic logic [6:0] middle(input logic [6:0] low, input logic [6:0] high);
     return 7'(({1'b0, low} + {1'b0, high}) >> 1);
   endfunction
+
+  // Time-out of the present state
+  // Off, active, failed and a held idle have none. A resume is timed from its wake message to
+  // link_up over the states that it passes through, and a resume that is late or finds no window
+  // on a used lane falls back to a full training.
+  always @(*) begin
+    timed = 1'b1;
+    case (state)
+      WAKE: state_limit = timeout[WAKE_TIME];
+      CLOCK_CHECK: state_limit = timeout[CHECK_TIME];
+      SWEEP: state_limit = timeout[SWEEP_TIME];
+      REPAIR: state_limit = timeout[REPAIR_TIME];
+      ALIGN: state_limit = timeout[ALIGN_TIME];
+      DATA_START: state_limit = timeout[START_TIME];
+      IDLE: begin
+        state_limit = timeout[IDLE_TIME];
+        timed = step != 4'd2;
+      end
+      default: begin
+        state_limit = '0;
+        timed = 1'b0;
+      end
+    endcase
+    resume_late = state != FAILED && counting_resume && !resume_fallback
+                  && resume_words >= timeout[RESUME_TIME];
+    search_failed = state == RESUME && step >= 4'd8 && (search_ok & used) != used;
+  end
 
   // Window of every lane in the sweep
   for (genvar i = 0; i < LANES; i++) begin : lane_search
@@ -422,6 +468,7 @@ module sequencer #(parameter int LANES = 17) (
       lane_run <= 1'b0;
       half_speed <= 1'b0;
       select <= '0;
+      pattern <= '0;
       marker_frames <= 1'b0;
       used <= '0;
       map_valid <= 1'b0;
@@ -489,8 +536,17 @@ module sequencer #(parameter int LANES = 17) (
         state <= FAILED;
         link_error <= 1'b1;
         error_code <= {NO_ACK, state};
-      end else if (state != FAILED && state != OFF && state != ACTIVE && !(state == IDLE && step == 4'd2)
-                   && state_timer >= timeout) begin
+      end else if (resume_late || search_failed) begin
+        // Fall back to a full training from the clock check on the trained pattern
+        resuming <= 1'b0;
+        end_sent <= 1'b0;
+        resume_fallback <= 1'b1;
+        align_enable <= 1'b0;
+        select <= pattern;
+        state <= CLOCK_CHECK;
+        state_timer <= '0;
+        step <= '0;
+      end else if (timed && state_timer >= state_limit) begin
         state <= FAILED;
         link_error <= 1'b1;
         error_code <= {STATE_TIMEOUT, state};
@@ -508,6 +564,7 @@ module sequencer #(parameter int LANES = 17) (
               resuming <= 1'b0;
               end_sent <= 1'b0;
               half_speed <= half_speed_request;
+              pattern <= prbs_request == 2'd3 ? 2'd2 : prbs_request;
               select <= prbs_request == 2'd3 ? 2'd2 : prbs_request;
             end
           end
@@ -521,7 +578,7 @@ module sequencer #(parameter int LANES = 17) (
                 lane_run <= 1'b1;
                 lead_send <= 1'b1;
                 lead_type <= MSG_WAKE;
-                lead_payload <= '0;
+                lead_payload <= {10'd0, select};
                 acked <= 1'b0;
                 counter <= '0;
                 step <= 4'd1;
@@ -783,7 +840,8 @@ module sequencer #(parameter int LANES = 17) (
                 lane_run <= 1'b1;
                 lead_send <= 1'b1;
                 lead_type <= MSG_WAKE;
-                lead_payload <= '0;
+                lead_payload <= {10'd0, RESUME_PATTERN};
+                select <= RESUME_PATTERN;
                 acked <= 1'b0;
                 counter <= '0;
                 resume_words <= '0;
@@ -825,35 +883,27 @@ module sequencer #(parameter int LANES = 17) (
                   step <= 4'd8;
               end
               default: begin
-                if ((search_ok & used) == used) begin
-                  for (int i = 0; i < LANES; i++) begin
-                    if (search_ok[i]) begin
-                      window_low[i] <= search_low[i];
-                      window_high[i] <= search_high[i];
-                      trained[i] <= middle(search_low[i], search_high[i]);
-                    end
+                for (int i = 0; i < LANES; i++) begin
+                  if (search_ok[i]) begin
+                    window_low[i] <= search_low[i];
+                    window_high[i] <= search_high[i];
+                    trained[i] <= middle(search_low[i], search_high[i]);
                   end
-                  // End the pattern now, the alignment at the final codes is done before the end
-                  // marker arrives. At half speed that needs the marker position of every lane
-                  // from the search, otherwise the alignment needs two frames and PATTERN_END
-                  // waits for the first marker of every lane.
-                  if (!half_speed || align_known) begin
-                    lead_send <= 1'b1;
-                    lead_type <= MSG_PATTERN_END;
-                    lead_payload <= '0;
-                    acked <= 1'b0;
-                  end
-                  end_sent <= !half_speed || align_known;
-                  counter <= '0;
-                  resuming <= 1'b1;
-                  state <= ALIGN;
-                end else begin
-                  resuming <= 1'b0;
-                  end_sent <= 1'b0;
-                  resume_fallback <= 1'b1;
-                  align_enable <= 1'b0;
-                  state <= CLOCK_CHECK;
                 end
+                // End the pattern now, the alignment at the final codes is done before the end
+                // marker arrives. At half speed that needs the marker position of every lane
+                // from the search, otherwise the alignment needs two frames and PATTERN_END
+                // waits for the first marker of every lane.
+                if (!half_speed || align_known) begin
+                  lead_send <= 1'b1;
+                  lead_type <= MSG_PATTERN_END;
+                  lead_payload <= '0;
+                  acked <= 1'b0;
+                end
+                end_sent <= !half_speed || align_known;
+                counter <= '0;
+                resuming <= 1'b1;
+                state <= ALIGN;
                 state_timer <= '0;
                 step <= '0;
               end

@@ -106,9 +106,10 @@ module tx_follower (
         ack_send <= 1'b1;
         ack_type <= message_type;
         case (message_type)
-          // Wake starts the marker frames with the last pattern
+          // Wake starts the marker frames with the pattern that it names
           WAKE: begin
             drive <= 1'b1;
+            select <= message_payload[1:0] == 2'd3 ? 2'd2 : message_payload[1:0];
             frames_on <= 1'b1;
             end_pending <= 1'b0;
             sending_user <= 1'b0;
