@@ -36,6 +36,35 @@ CASES = [
     ("divider_phase", "verilator"),
     ("fifo_wander", "verilator"),
     ("sideband_latency", "verilator"),
+    ("timeout_wake", "verilator"),
+    ("timeout_clock_check", "verilator"),
+    ("timeout_sweep", "verilator"),
+    ("timeout_repair", "verilator"),
+    ("timeout_align", "verilator"),
+    ("timeout_data_start", "verilator"),
+    ("timeout_idle", "verilator"),
+    ("timeout_resume", "verilator"),
+    ("resume_prbs15_full", "verilator"),
+    ("resume_prbs15_half", "verilator"),
+    ("resume_prbs31_full", "verilator"),
+    ("resume_prbs31_half", "verilator"),
+    ("resume_drift_full_hot", "verilator"),
+    ("resume_drift_full_cold", "verilator"),
+    ("resume_drift_half_hot", "verilator"),
+    ("resume_drift_half_cold", "verilator"),
+    ("resume_skew_step", "verilator"),
+    ("lane_dies_in_idle", "verilator"),
+    ("half_then_full", "verilator"),
+]
+
+# Resume cases whose worst count is held to the specification's 256 word clocks: PRBS7, 15 and
+# 31 at both rates, both drift directions, and the forced drift of the clock path and of one
+# lane's skew
+RESUME_SET = [
+    "resume_full_hot", "resume_full_cold", "resume_half_hot", "resume_half_cold",
+    "resume_prbs15_full", "resume_prbs15_half", "resume_prbs31_full", "resume_prbs31_half",
+    "resume_drift_full_hot", "resume_drift_full_cold", "resume_drift_half_hot",
+    "resume_drift_half_cold", "resume_skew_step",
 ]
 
 SEED = 1
@@ -158,6 +187,10 @@ def main():
     for name, _ in cases:
         if name in results and "resume_word_clocks" in results[name].figures:
             log(f"resume_word_clocks_{name} = {results[name].figures['resume_word_clocks']:.0f}")
+    try:
+        log(f"resume_worst_word_clocks = {logicsim.worst_resume(results, RESUME_SET):.0f}")
+    except LogicSimError as exc:
+        log(f"logic: resume_worst_word_clocks not printed, {exc}")
     log(f"failures = {failures}")
     log(f"cases = {len(results)}")
     if unknown_outputs is not None:

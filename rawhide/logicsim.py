@@ -235,3 +235,24 @@ def parse_log(text, case, where=None):
     if last.group(2) == "FAIL" and not failed and not assertions:
         raise LogicSimError(f"{where}: FAIL line without a failed check")
     return CaseResult(case, passed, reason, checks, figures)
+
+
+def worst_resume(results, names, figure="resume_word_clocks"):
+    """Worst resume count over the named cases.
+
+    Raises LogicSimError when the set is empty or a case of it did not run, failed or printed no
+    count, because the worst of the others would then pass for the whole set.
+    """
+    if not names:
+        raise LogicSimError("no resume cases to take the worst of")
+    counts = []
+    for name in names:
+        result = results.get(name)
+        if result is None:
+            raise LogicSimError(f"case {name} did not run")
+        if not result.passed:
+            raise LogicSimError(f"case {name} failed ({result.reason})")
+        if figure not in result.figures:
+            raise LogicSimError(f"case {name} printed no {figure}")
+        counts.append(result.figures[figure])
+    return max(counts)

@@ -16,23 +16,51 @@ module bond_tb #(
   localparam logic [11:0] STATUS = 12'h004;
   localparam logic [11:0] REPAIR = 12'h008;
   localparam logic [11:0] SETTLE = 12'h00C;
-  localparam logic [11:0] TIMEOUT = 12'h010;
   localparam logic [11:0] SB_TIMEOUT = 12'h014;
+  localparam logic [11:0] SB_RETRIES = 12'h018;
+  localparam logic [11:0] SWEEP = 12'h01C;
+  localparam logic [11:0] RESUME = 12'h020;
+  localparam logic [11:0] TIMEOUTS = 12'h040;
 
   // Control bits
   localparam logic [31:0] RX_ENABLE = 32'h001;
   localparam logic [31:0] TX_ENABLE = 32'h002;
   localparam logic [31:0] HALF_SPEED = 32'h004;
   localparam logic [31:0] IDLE_REQUEST = 32'h008;
+  localparam logic [31:0] RETRAIN = 32'h100;
+
+  // States of the receiving side and the reasons of error_code
+  localparam logic [3:0] STATE_WAKE = 4'd1;
+  localparam logic [3:0] STATE_CLOCK_CHECK = 4'd2;
+  localparam logic [3:0] STATE_SWEEP = 4'd3;
+  localparam logic [3:0] STATE_REPAIR = 4'd4;
+  localparam logic [3:0] STATE_ALIGN = 4'd5;
+  localparam logic [3:0] STATE_DATA_START = 4'd6;
+  localparam logic [3:0] STATE_IDLE = 4'd8;
+  localparam logic [3:0] STATE_RESUME = 4'd9;
+  localparam logic [3:0] STATE_FAILED = 4'd15;
+  localparam logic [3:0] STATE_TIMEOUT = 4'd1;
+  localparam logic [3:0] NO_ACK = 4'd2;
+  localparam logic [3:0] TOO_MANY_DEAD = 4'd3;
+  localparam logic [3:0] NO_CLOCK = 4'd4;
+
+  // Word clocks that a time-out may fire after its bound
+  localparam int TIMEOUT_SLACK = 4;
+
+  // Longest one-way latency of the sideband channel
+  localparam int LONGEST_LATENCY = 16;
 
   // Sideband message types
   localparam logic [3:0] WAKE = 4'd1;
+  localparam logic [3:0] IDLE = 4'd2;
+  localparam logic [3:0] PATTERN_START = 4'd3;
   localparam logic [3:0] REPAIR_MAP = 4'd5;
   localparam logic [3:0] ACK = 4'd6;
 
   localparam real COLD_C = -20.0;
   localparam real HOT_C = 110.0;
   localparam real IDLE_PS = 1.0e9;
+  localparam real SHORT_IDLE_PS = 1.0e8;
   localparam int IDLE_STEPS = 1000;
   localparam int RESUME_LIMIT = 256;
   localparam int RESUME_RUN = 64;
@@ -310,6 +338,26 @@ module bond_tb #(
       wake_at = clock_b;
     end
 
+  // State of die B and the word clock at which it was entered
+  // The state is read through the hierarchy one word clock late, which leaves the durations exact.
+  logic [3:0] state_b = '0;
+  logic [3:0] left_state = '0;
+  int unsigned left_after = 0;
+  int unsigned entered_at[16];
+
+  initial foreach (entered_at[i]) entered_at[i] = 0;
+
+  always @(posedge clk125_b) begin
+    if (die_b.control.state !== state_b) begin
+      left_state = state_b;
+      left_after = clock_b - entered_at[state_b];
+      $display("die B state %0d after %0d word clocks in state %0d", die_b.control.state, left_after,
+               state_b);
+      state_b = die_b.control.state;
+      entered_at[state_b] = clock_b;
+    end
+  end
+
   // Acknowledgement of the repair map reaching die B
   bit repair_acked = 1'b0;
 
@@ -339,7 +387,10 @@ module bond_tb #(
   endtask
 
   // Register values read after reset, in word clocks
-  int settle_clocks, timeout_clocks, sideband_timeout_clocks;
+  // state_timeouts holds the TIMEOUT registers: wake, clock check, sweep, repair, align, data
+  // start, idle and resume.
+  int settle_clocks, sideband_timeout_clocks, sideband_retries;
+  int state_timeouts[8];
 
   task automatic reset_dies();
     logic [31:0] value;
@@ -355,21 +406,47 @@ module bond_tb #(
     apb_b.read(SETTLE, value);
     known = !$isunknown(value);
     settle_clocks = value;
-    apb_b.read(TIMEOUT, value);
-    known &= !$isunknown(value);
-    timeout_clocks = value;
     apb_b.read(SB_TIMEOUT, value);
     known &= !$isunknown(value);
     sideband_timeout_clocks = value;
+    apb_b.read(SB_RETRIES, value);
+    known &= !$isunknown(value);
+    sideband_retries = value;
+    foreach (state_timeouts[k]) begin
+      apb_b.read(TIMEOUTS + 12'(4 * k), value);
+      known &= !$isunknown(value) && value > 0;
+      state_timeouts[k] = value;
+    end
     check("reset_registers", known && settle_clocks == 64 && sideband_timeout_clocks == 64 &&
-          timeout_clocks > 0,
-          $sformatf("SETTLE %0d, TIMEOUT %0d, SB_TIMEOUT %0d", settle_clocks, timeout_clocks,
-                    sideband_timeout_clocks));
+          state_timeouts[7] <= RESUME_LIMIT,
+          $sformatf("SETTLE %0d, TIMEOUT %0d %0d %0d %0d %0d %0d %0d %0d, SB_TIMEOUT %0d",
+                    settle_clocks, state_timeouts[0], state_timeouts[1], state_timeouts[2],
+                    state_timeouts[3], state_timeouts[4], state_timeouts[5], state_timeouts[6],
+                    state_timeouts[7], sideband_timeout_clocks));
   endtask
+
+  // Time-out register of a state
+  function automatic int timeout_of(input logic [3:0] state);
+    case (state)
+      STATE_WAKE: return state_timeouts[0];
+      STATE_CLOCK_CHECK: return state_timeouts[1];
+      STATE_SWEEP: return state_timeouts[2];
+      STATE_REPAIR: return state_timeouts[3];
+      STATE_ALIGN: return state_timeouts[4];
+      STATE_DATA_START: return state_timeouts[5];
+      STATE_IDLE: return state_timeouts[6];
+      STATE_RESUME: return state_timeouts[7];
+      default: return 0;
+    endcase
+  endfunction
 
   // Word clocks that training may take, each state bounded by its own time-out
   function automatic int training_bound();
-    return settle_clocks + 3 * timeout_clocks + 4 * sideband_timeout_clocks + 4 * 16;
+    int bound;
+
+    bound = 64;
+    for (int k = 0; k < 6; k++) bound += state_timeouts[k];
+    return bound;
   endfunction
 
   logic [31:0] ctrl_b = '0;
@@ -456,25 +533,29 @@ module bond_tb #(
                       repair_a[5:0], repair_b[5:0]));
   endtask
 
-  // Wait for the error flag after a fault, bounded
+  // Wait for the error after a fault, bounded, and time it from the entry of the state that
+  // raised it. A time-out passes between its bound and TIMEOUT_SLACK word clocks after it.
   real error_ps = 0.0;
 
-  task automatic expect_error(input int limit);
+  task automatic expect_error(input logic [3:0] reason, input logic [3:0] raised_in,
+                              input int earliest, input int latest);
     int clocks;
     logic [31:0] status;
 
-    for (clocks = 0; clocks < limit; clocks++) begin
-      @(posedge clk125_b);
-      if (link_error_b === 1'b1) break;
-    end
+    for (clocks = 0; clocks < training_bound() && state_b != STATE_FAILED; clocks++)
+      @(negedge clk125_b);
     error_ps = $realtime;
-    $display("error_word_clocks = %0d", clocks);
-    check("link_error", link_error_b === 1'b1,
-          $sformatf("%0d word clocks against %0d", clocks, limit));
+    $display("error_word_clocks = %0d", left_after);
+    check("link_error", link_error_b === 1'b1 && state_b == STATE_FAILED && left_state == raised_in,
+          $sformatf("state %0d left for %0d after %0d word clocks, state %0d expected", left_state,
+                    state_b, left_after, raised_in));
+    check("error_time", left_after >= earliest && left_after <= latest,
+          $sformatf("%0d word clocks in state %0d against %0d to %0d", left_after, left_state,
+                    earliest, latest));
     apb_b.read(STATUS, status);
-    check("error_status", status[5] === 1'b1 && status[4] === 1'b0 && status[15:8] != 0 &&
-          !$isunknown(status[15:8]),
-          $sformatf("STATUS 0x%04h", status[15:0]));
+    check("error_status", status[5] === 1'b1 && status[4] === 1'b0 &&
+          status[15:8] === {reason, raised_in},
+          $sformatf("STATUS 0x%04h, error_code 0x%02h expected", status[15:0], {reason, raised_in}));
 
     // Check that the flag is sticky
     repeat (64) @(posedge clk125_b);
@@ -482,18 +563,19 @@ module bond_tb #(
           $sformatf("link_error %b, link_up %b", link_error_b, link_up_b));
   endtask
 
-  // Idle for 1 ms while the temperature moves, then wake and count
-  task automatic idle_and_resume(input real from_c, input real to_c, input int clock_limit);
+  // Idle while the temperature moves, then wake and count
+  // Cases beyond the specification's own idle the shorter idle_ps, one period of die B's wander.
+  real idle_ps = IDLE_PS;
+  logic [LANES-1:0][6:0] idle_codes;
+
+  // Ask for idle and wait for the enables to drop, bounded
+  task automatic enter_idle(input int clock_limit);
     logic [31:0] status;
-    logic [LANES-1:0][6:0] kept;
     int clocks;
     bit idle;
-    int resume_clocks;
 
-    kept = code_b;
+    idle_codes = code_b;
     apb_b.write(CTRL, ctrl_b | IDLE_REQUEST);
-
-    // Wait for idle and dropped enables
     idle = 1'b0;
     for (clocks = 0; clocks < clock_limit && !idle; clocks += 8) begin
       repeat (8) @(posedge clk125_b);
@@ -503,24 +585,36 @@ module bond_tb #(
     check("idle_entered", idle && status[7] === 1'b1,
           $sformatf("%0d word clocks, STATUS 0x%04h, rx_en %h, txdrv_en %h", clocks, status[15:0],
                     rx_en_b, txdrv_en_a));
+  endtask
 
-    // Move the temperature linearly across the idle time
+  // Move the temperature linearly across the idle time
+  task automatic hold_idle(input real from_c, input real to_c);
     for (int step = 1; step <= IDLE_STEPS; step++) begin
-      #(IDLE_PS / IDLE_STEPS);
+      #(idle_ps / IDLE_STEPS);
       temperature_c = from_c + (to_c - from_c) * step / IDLE_STEPS;
     end
-    check("codes_kept", code_b === kept && rx_en_b === '0 && fwd_en_a === 1'b0,
+    check("codes_kept", code_b === idle_codes && rx_en_b === '0 && fwd_en_a === 1'b0,
           "codes unchanged and enables low through idle");
-    $display("idle of %0.1f us ended at %0.1f C", IDLE_PS / 1.0e6, lane_params::temperature_c);
+    $display("idle of %0.1f us ended at %0.1f C", idle_ps / 1.0e6, lane_params::temperature_c);
+  endtask
 
-    // Wake and count from the wake message
-    // The wait covers a fallback to a full training, so that a count above the limit is printed.
+  // Wake and wait for 64 good words, bounded by a fall-back to a full training
+  task automatic wake_dies(output int clocks);
     wake_seen = 1'b0;
     clear_compare();
     apb_b.write(CTRL, ctrl_b);
     for (clocks = 0; clocks < training_bound() && !run_found && link_error_b !== 1'b1; clocks++)
       @(posedge clk125_b);
     check("wake_message", wake_seen, "WAKE sent by die B");
+  endtask
+
+  // Count the resume from the wake message to the first of 64 good words
+  task automatic count_resume();
+    logic [31:0] status, resume;
+    int clocks;
+    int resume_clocks;
+
+    wake_dies(clocks);
     if (wake_seen && run_found && run_found_at < wake_at) begin
       check("resume", 1'b0, "user words before the wake message");
     end else if (wake_seen && run_found) begin
@@ -534,7 +628,21 @@ module bond_tb #(
       check("resume", 1'b0, $sformatf("no %0d good words in %0d word clocks, STATUS 0x%04h",
                                       RESUME_RUN, clocks, status[15:0]));
     end
+    apb_b.read(RESUME, resume);
+    check("resume_register", resume[16] === 1'b0,
+          $sformatf("RESUME 0x%05h, %0d word clocks to link_up", resume[16:0], resume[15:0]));
+    if (resume[16] === 1'b1)
+      for (int i = 0; i < LANES; i++)
+        if (die_b.control.search_ok[i] !== 1'b1)
+          $display("lane %0d: no window in the resume search, edges %0d and %0d", i,
+                   die_b.control.search_low[i], die_b.control.search_high[i]);
     print_lanes();
+  endtask
+
+  task automatic idle_and_resume(input real from_c, input real to_c, input int clock_limit);
+    enter_idle(clock_limit);
+    hold_idle(from_c, to_c);
+    count_resume();
   endtask
 
   // Cases
@@ -557,11 +665,21 @@ module bond_tb #(
     if (trained) compare_words("user_words", COMPARE_WORDS);
   endtask
 
-  // Start with a fault and expect the error within the time-outs of the states passed
-  task automatic run_start_error(input int states);
+  // Start with a fault and expect the error
+  task automatic run_start_error(input logic [3:0] reason, input logic [3:0] raised_in, input int latest);
     enable_dies(1'b0, 2'd0);
-    expect_error(settle_clocks + states * timeout_clocks + 2 * sideband_timeout_clocks + 64);
+    expect_error(reason, raised_in, 0, latest);
   endtask
+
+  // Word clocks from sending a message to giving it up after every resend
+  function automatic int give_up_bound();
+    return (sideband_retries + 1) * (sideband_timeout_clocks + 4) + 8;
+  endfunction
+
+  // Word clocks from sending a message to its acknowledgement, both ways at the longest latency
+  function automatic int round_trip_bound();
+    return 2 * LONGEST_LATENCY + 8;
+  endfunction
 
   // The error must follow the last lost message by the acknowledgement time-out
   task automatic check_lost_message_error();
@@ -583,15 +701,20 @@ module bond_tb #(
       @(posedge clk125_b);
     check("repair_acknowledged", repair_acked, $sformatf("%0d word clocks", clocks));
     fault[SPARE] = 2'd1;
-    expect_error(2 * timeout_clocks + 2 * sideband_timeout_clocks + 64);
+    expect_error(STATE_TIMEOUT, STATE_ALIGN, timeout_of(STATE_ALIGN),
+                 timeout_of(STATE_ALIGN) + TIMEOUT_SLACK);
   endtask
 
   task automatic run_resume(input bit half, input real from_c, input real to_c);
+    run_resume_on(half, 2'd0, from_c, to_c);
+  endtask
+
+  task automatic run_resume_on(input bit half, input logic [1:0] prbs, input real from_c, input real to_c);
     bit trained;
 
     temperature_c = from_c;
     $display("training at %0.1f C", lane_params::temperature_c);
-    train("training", half, 2'd0, trained);
+    train("training", half, prbs, trained);
     if (!trained) return;
     compare_words("user_words", RESUME_RUN);
     idle_and_resume(from_c, to_c, 256);
@@ -623,6 +746,262 @@ module bond_tb #(
              LARGE_WANDER_PERIOD_PS / 1.0e6);
     words = LARGE_WANDER_PERIOD_PS / WORD_PS;
     compare_words("user_words_over_wander", words);
+  endtask
+
+  // Stall a state so that its own time-out ends it
+  // A held message is dropped once or every time, and the acknowledgement time-out is raised so
+  // that no resend comes before the state's time-out.
+  localparam int HELD_ACK_TIMEOUT = 4096;
+
+  task automatic hold_message(input logic [3:0] kind, input int nth);
+    apb_b.write(SB_TIMEOUT, HELD_ACK_TIMEOUT);
+    sideband_ba.configure(sideband_ba.latency, kind, nth);
+    $display("message type %0d held back, SB_TIMEOUT %0d", kind, HELD_ACK_TIMEOUT);
+  endtask
+
+  // Stop the forwarded clock when die B enters a state, bounded
+  task automatic block_clock_in(input logic [3:0] stalled);
+    for (int clocks = 0; clocks < training_bound() && state_b != stalled; clocks++)
+      @(negedge clk125_b);
+    clock_blocked = 1'b1;
+    $display("forwarded clock stopped in state %0d", state_b);
+  endtask
+
+  task automatic run_training_timeout(input logic [3:0] stalled);
+    case (stalled)
+      STATE_WAKE: apb_b.write(SETTLE, timeout_of(STATE_WAKE) + 256);
+      STATE_CLOCK_CHECK: hold_message(PATTERN_START, 1);
+      STATE_SWEEP: apb_b.write(SWEEP, 32'h0000_0440);
+      STATE_REPAIR: hold_message(REPAIR_MAP, 0);
+      default: fork block_clock_in(stalled); join_none
+    endcase
+    enable_dies(1'b0, 2'd0);
+    expect_error(STATE_TIMEOUT, stalled, timeout_of(stalled), timeout_of(stalled) + TIMEOUT_SLACK);
+  endtask
+
+  task automatic run_idle_timeout();
+    bit trained;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    hold_message(IDLE, 0);
+    apb_b.write(CTRL, ctrl_b | IDLE_REQUEST);
+    expect_error(STATE_TIMEOUT, STATE_IDLE, timeout_of(STATE_IDLE),
+                 timeout_of(STATE_IDLE) + TIMEOUT_SLACK);
+  endtask
+
+  // A resume whose wake message is lost falls back to a full training at its time-out
+  task automatic run_resume_timeout();
+    bit trained;
+    int clocks;
+    int after;
+    logic [31:0] resume;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words", RESUME_RUN);
+    idle_ps = SHORT_IDLE_PS;
+    enter_idle(256);
+    hold_message(WAKE, 2);
+    hold_idle(temperature_c, temperature_c);
+    wake_dies(clocks);
+    after = entered_at[STATE_CLOCK_CHECK] - entered_at[STATE_RESUME];
+    $display("resume_timeout_word_clocks = %0d", after);
+    check("resume_timeout", entered_at[STATE_CLOCK_CHECK] > entered_at[STATE_RESUME] &&
+          after >= timeout_of(STATE_RESUME) && after <= timeout_of(STATE_RESUME) + TIMEOUT_SLACK,
+          $sformatf("clock check %0d word clocks after the resume began, against %0d to %0d", after,
+                    timeout_of(STATE_RESUME), timeout_of(STATE_RESUME) + TIMEOUT_SLACK));
+    apb_b.read(RESUME, resume);
+    check("resume_fallback", resume[16] === 1'b1 && link_error_b === 1'b0 && run_found,
+          $sformatf("RESUME 0x%05h, link_error %b, %0d good words", resume[16:0], link_error_b,
+                    good_words));
+    compare_words("user_words_after_fallback", COMPARE_WORDS);
+  endtask
+
+  // Kept codes and windows of die B, and the shift in codes that each window edge should take
+  int kept_code[LANES];
+  int kept_low[LANES];
+  int kept_high[LANES];
+  real low_shift[LANES];
+  real high_shift[LANES];
+
+  task automatic note_kept_windows();
+    logic [31:0] value;
+
+    for (int i = 0; i < LANES; i++) begin
+      apb_b.read(12'h100 + 12'(4 * i), value);
+      kept_code[i] = value[6:0];
+      kept_low[i] = value[14:8];
+      kept_high[i] = value[22:16];
+    end
+  endtask
+
+  // Even clock path from the pad to the slicer's sampling instant
+  function automatic real path_ps(input int code, input real celsius);
+    return clock_e(code, celsius) - instant_e(celsius);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Each data lane's resumed code must move from its kept code toward the centre of the nearest
+  // new window, by at least three quarters of the way, and lie 2 codes or more inside it. The new
+  // windows are the kept one with each edge shifted as expected, and its neighbours one UI of
+  // codes below and above, each cut to the code range. A window whose centre lies within 2 codes
+  // of the nearest one counts as nearest too, since a shift of half a UI leaves two.
+  task automatic check_tracking(input real unit_ps, input real celsius);
+    logic [31:0] value;
+    real period;
+    real low[3];
+    real high[3];
+    real centre[3];
+    real nearest;
+    real target;
+    int moved;
+    int tracked;
+    int outside;
+    bit covered;
+    bit good;
+
+    period = unit_ps / mean_step_ps(celsius);
+    tracked = 0;
+    outside = 0;
+    for (int i = 0; i < DATA_LANES; i++) begin
+      nearest = 1.0e9;
+      covered = 1'b0;
+      for (int n = 0; n < 3; n++) begin
+        low[n] = kept_low[i] + low_shift[i] + (n - 1) * period;
+        high[n] = kept_high[i] + high_shift[i] + (n - 1) * period;
+        if (kept_code[i] >= low[n] && kept_code[i] <= high[n]) covered = 1'b1;
+        low[n] = low[n] < 0.0 ? 0.0 : low[n];
+        high[n] = high[n] > 127.0 ? 127.0 : high[n];
+        centre[n] = 0.5 * (low[n] + high[n]);
+        if (high[n] - low[n] >= 4.0 && magnitude(centre[n] - kept_code[i]) < nearest)
+          nearest = magnitude(centre[n] - kept_code[i]);
+      end
+      if (!covered) outside++;
+      apb_b.read(12'h100 + 12'(4 * i), value);
+      moved = int'(value[6:0]) - kept_code[i];
+      good = 1'b0;
+      for (int n = 0; n < 3; n++) begin
+        target = centre[n] - kept_code[i];
+        if (high[n] - low[n] >= 4.0 && magnitude(target) <= nearest + 2.0 &&
+            (magnitude(target) < 2.0 ? moved >= -3 && moved <= 3 :
+             moved * target > 0.0 && magnitude(moved) >= 0.75 * magnitude(target)) &&
+            value[6:0] >= low[n] + 2.0 && value[6:0] <= high[n] - 2.0)
+          good = 1'b1;
+      end
+      if (good)
+        tracked++;
+      else
+        $display("lane %0d: kept %0d in %0d to %0d, resumed %0d, new windows %0.1f to %0.1f, %0.1f to %0.1f, %0.1f to %0.1f",
+                 i, kept_code[i], kept_low[i], kept_high[i], value[6:0], low[0], high[0], low[1],
+                 high[1], low[2], high[2]);
+    end
+    $display("kept code outside every new window on %0d of %0d lanes", outside, DATA_LANES);
+    check("tracking", tracked == DATA_LANES,
+          $sformatf("%0d of %0d lanes moved toward the centre of the nearest new window, UI %0.1f codes",
+                    tracked, DATA_LANES, period));
+  endtask
+
+  // Resume after an idle in which the clock path at lane 0's kept code moves by FORCED_DRIFT_PS
+  localparam real FORCED_DRIFT_PS = 280.0;
+
+  task automatic run_forced_drift(input bit half, input real from_c, input real to_c);
+    bit trained;
+    real unscaled_ps;
+
+    temperature_c = from_c;
+    $display("training at %0.1f C", lane_params::temperature_c);
+    train("training", half, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words", RESUME_RUN);
+    note_kept_windows();
+    unscaled_ps = path_ps(kept_code[0], to_c) - path_ps(kept_code[0], from_c);
+    drift_from_c = from_c;
+    drift_scale = FORCED_DRIFT_PS / magnitude(unscaled_ps);
+    for (int i = 0; i < LANES; i++) begin
+      low_shift[i] = (path_ps(kept_low[i], from_c) - path_ps(kept_low[i], to_c)) / mean_step_ps(to_c);
+      high_shift[i] = (path_ps(kept_high[i], from_c) - path_ps(kept_high[i], to_c)) / mean_step_ps(to_c);
+    end
+    $display("drift scaled by %0.3f: lane 0's clock path at code %0d moves by %0.1f ps, %0.1f codes",
+             drift_scale, kept_code[0], path_ps(kept_code[0], to_c) - path_ps(kept_code[0], from_c),
+             (path_ps(kept_code[0], from_c) - path_ps(kept_code[0], to_c)) / mean_step_ps(to_c));
+    idle_ps = SHORT_IDLE_PS;
+    idle_and_resume(from_c, to_c, 256);
+    check_tracking(half ? 1000.0 : 500.0, to_c);
+    compare_words("user_words_after_resume", COMPARE_WORDS);
+  endtask
+
+  // Resume after one lane's skew steps in the idle
+  localparam int SKEW_STEP_LANE = 6;
+  localparam real SKEW_STEP_PS = 250.0;
+
+  task automatic run_skew_step();
+    bit trained;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words", RESUME_RUN);
+    note_kept_windows();
+    foreach (low_shift[i]) low_shift[i] = 0.0;
+    foreach (high_shift[i]) high_shift[i] = 0.0;
+    low_shift[SKEW_STEP_LANE] = SKEW_STEP_PS / mean_step_ps(temperature_c);
+    high_shift[SKEW_STEP_LANE] = low_shift[SKEW_STEP_LANE];
+    idle_ps = SHORT_IDLE_PS;
+    enter_idle(256);
+    lane[SKEW_STEP_LANE].model.extra_skew_ps = SKEW_STEP_PS;
+    $display("lane %0d: skew stepped by %0.1f ps in the idle, %0.1f codes", SKEW_STEP_LANE,
+             SKEW_STEP_PS, low_shift[SKEW_STEP_LANE]);
+    hold_idle(temperature_c, temperature_c);
+    count_resume();
+    check_tracking(500.0, temperature_c);
+    compare_words("user_words_after_resume", COMPARE_WORDS);
+  endtask
+
+  // A lane that dies in the idle is repaired by the resume's fall-back to a full training
+  task automatic run_lane_dies_in_idle(input int dead_lane);
+    bit trained;
+    int clocks;
+    logic [31:0] resume;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    check_repair(-1);
+    compare_words("user_words", RESUME_RUN);
+    idle_ps = SHORT_IDLE_PS;
+    enter_idle(256);
+    fault[dead_lane] = 2'd1;
+    $display("lane %0d died in the idle", dead_lane);
+    hold_idle(temperature_c, temperature_c);
+    wake_dies(clocks);
+    apb_b.read(RESUME, resume);
+    check("resume_fallback", resume[16] === 1'b1 && link_error_b === 1'b0,
+          $sformatf("RESUME 0x%05h, link_error %b", resume[16:0], link_error_b));
+    if (wake_seen && run_found && run_found_at > wake_at)
+      $display("fallback_word_clocks = %0d", run_found_at - wake_at);
+    check("fallback", wake_seen && run_found && run_found_at > wake_at,
+          $sformatf("%0d word clocks from the wake message to the first of %0d good words, beside the %0d of a resume, which a fall-back is not held to",
+                    run_found_at - wake_at, RESUME_RUN, RESUME_LIMIT));
+    check_repair(dead_lane);
+    compare_words("user_words_after_fallback", COMPARE_WORDS);
+  endtask
+
+  // Train at half speed, then again at full rate
+  task automatic run_half_then_full();
+    bit trained;
+    int clocks;
+
+    train("training_half", 1'b1, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words_half", COMPARE_WORDS);
+    enable_dies(1'b0, 2'd0);
+    apb_b.write(CTRL, ctrl_b | RETRAIN);
+    for (clocks = 0; clocks < 64 && link_up_b !== 1'b0; clocks++) @(posedge clk125_b);
+    check("retrain", link_up_b === 1'b0, $sformatf("link_up low %0d word clocks after the write", clocks));
+    train("training_full", 1'b0, 2'd0, trained);
+    if (trained) compare_words("user_words_full", COMPARE_WORDS);
   endtask
 
   // Case limit in word clocks
@@ -668,6 +1047,8 @@ module bond_tb #(
         case_name == "divider_phase")
       case_limit += IDLE_PS / WORD_PS;
     if (case_name == "fifo_wander") case_limit += 2 * LARGE_WANDER_PERIOD_PS / WORD_PS;
+    if (case_name == "lane_dies_in_idle" || case_name == "timeout_resume")
+      case_limit += IDLE_PS / WORD_PS;
     fork
       begin
         repeat (case_limit) @(posedge clk125_b);
@@ -682,15 +1063,15 @@ module bond_tb #(
     else if (case_name == "narrow_lane") run_repair(11, 2'd2);
     else if (case_name == "no_clock") begin
       clock_blocked = 1'b1;
-      run_start_error(1);
+      run_start_error(NO_CLOCK, STATE_CLOCK_CHECK, round_trip_bound() + 32);
     end else if (case_name == "two_bad_lanes") begin
       fault[3] = 2'd1;
       fault[12] = 2'd1;
-      run_start_error(2);
+      run_start_error(TOO_MANY_DEAD, STATE_REPAIR, 4);
     end else if (case_name == "lost_repair") begin
       fault[7] = 2'd1;
       sideband_ba.configure(sideband_ba.latency, REPAIR_MAP, 0);
-      run_start_error(3);
+      run_start_error(NO_ACK, STATE_REPAIR, give_up_bound());
       check_lost_message_error();
     end else if (case_name == "spare_fails") run_spare_fails(9);
     else if (case_name == "resume_full_hot") run_resume(1'b0, HOT_C, COLD_C);
@@ -700,6 +1081,25 @@ module bond_tb #(
     else if (case_name == "divider_phase") run_repair_and_resume(2);
     else if (case_name == "fifo_wander") run_fifo_wander();
     else if (case_name == "sideband_latency") run_repair_and_resume(14);
+    else if (case_name == "timeout_wake") run_training_timeout(STATE_WAKE);
+    else if (case_name == "timeout_clock_check") run_training_timeout(STATE_CLOCK_CHECK);
+    else if (case_name == "timeout_sweep") run_training_timeout(STATE_SWEEP);
+    else if (case_name == "timeout_repair") run_training_timeout(STATE_REPAIR);
+    else if (case_name == "timeout_align") run_training_timeout(STATE_ALIGN);
+    else if (case_name == "timeout_data_start") run_training_timeout(STATE_DATA_START);
+    else if (case_name == "timeout_idle") run_idle_timeout();
+    else if (case_name == "timeout_resume") run_resume_timeout();
+    else if (case_name == "resume_prbs15_full") run_resume_on(1'b0, 2'd1, HOT_C, COLD_C);
+    else if (case_name == "resume_prbs15_half") run_resume_on(1'b1, 2'd1, COLD_C, HOT_C);
+    else if (case_name == "resume_prbs31_full") run_resume_on(1'b0, 2'd2, COLD_C, HOT_C);
+    else if (case_name == "resume_prbs31_half") run_resume_on(1'b1, 2'd2, HOT_C, COLD_C);
+    else if (case_name == "resume_drift_full_hot") run_forced_drift(1'b0, HOT_C, COLD_C);
+    else if (case_name == "resume_drift_full_cold") run_forced_drift(1'b0, COLD_C, HOT_C);
+    else if (case_name == "resume_drift_half_hot") run_forced_drift(1'b1, HOT_C, COLD_C);
+    else if (case_name == "resume_drift_half_cold") run_forced_drift(1'b1, COLD_C, HOT_C);
+    else if (case_name == "resume_skew_step") run_skew_step();
+    else if (case_name == "lane_dies_in_idle") run_lane_dies_in_idle(4);
+    else if (case_name == "half_then_full") run_half_then_full();
     else check("case_name", 1'b0, {"unknown case ", case_name});
     finish_case();
   end
