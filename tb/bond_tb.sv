@@ -860,27 +860,21 @@ module bond_tb #(
     real target;
     int moved;
     int tracked;
-    int outside;
-    bit covered;
     bit good;
 
     period = unit_ps / mean_step_ps(celsius);
     tracked = 0;
-    outside = 0;
     for (int i = 0; i < DATA_LANES; i++) begin
       nearest = 1.0e9;
-      covered = 1'b0;
       for (int n = 0; n < 3; n++) begin
         low[n] = kept_low[i] + low_shift[i] + (n - 1) * period;
         high[n] = kept_high[i] + high_shift[i] + (n - 1) * period;
-        if (kept_code[i] >= low[n] && kept_code[i] <= high[n]) covered = 1'b1;
         low[n] = low[n] < 0.0 ? 0.0 : low[n];
         high[n] = high[n] > 127.0 ? 127.0 : high[n];
         centre[n] = 0.5 * (low[n] + high[n]);
         if (high[n] - low[n] >= 4.0 && magnitude(centre[n] - kept_code[i]) < nearest)
           nearest = magnitude(centre[n] - kept_code[i]);
       end
-      if (!covered) outside++;
       apb_b.read(12'h100 + 12'(4 * i), value);
       moved = int'(value[6:0]) - kept_code[i];
       good = 1'b0;
@@ -899,7 +893,6 @@ module bond_tb #(
                  i, kept_code[i], kept_low[i], kept_high[i], value[6:0], low[0], high[0], low[1],
                  high[1], low[2], high[2]);
     end
-    $display("kept code outside every new window on %0d of %0d lanes", outside, DATA_LANES);
     check("tracking", tracked == DATA_LANES,
           $sformatf("%0d of %0d lanes moved toward the centre of the nearest new window, UI %0.1f codes",
                     tracked, DATA_LANES, period));
