@@ -84,8 +84,8 @@ The sending side follows these messages:
 ====  =============  ===================================================================
 Type  Message        Sending side
 ====  =============  ===================================================================
-1     WAKE           Raises fwd_en and txdrv_en and sends marker frames with the last
-                     PRBS and speed
+1     WAKE           Payload [1:0] PRBS. Raises fwd_en and txdrv_en and sends marker
+                     frames with that PRBS and the last speed
 2     IDLE           Drops fwd_en and txdrv_en
 3     PATTERN_START  Payload [1:0] PRBS, [2] half speed, [3] marker frames. Restarts the
                      PRBS from its seed
@@ -106,37 +106,88 @@ took it, resends it SB_RETRIES times, and then ends in link_error. The sideband'
 must be 16 word clocks or less, which SB_TIMEOUT (64) covers with margin. SETTLE is counted from
 the WAKE message, so it must cover that latency as well as the lanes' own settling.
 
+Time-outs
+---------
+
+Every state but off, active and failed has a time-out register of its own, and idle has one only
+until the enables have dropped. A state fails with reason 1 one word clock after it has run for
+its register's value, which is the bound in the table. The reset values cover each state's own
+work at both rates with SWEEP and SETTLE at their reset values, and every state that waits for an
+ACK also outlasts the sideband's resends (144 word clocks at the reset SB_TIMEOUT and
+SB_RETRIES), so that a lost message ends with reason 2. A larger SWEEP or SETTLE needs a larger
+TIMEOUT 2 or TIMEOUT 0. The work column gives the word clocks that each state took in the logic
+bench at tt (cases train_full, train_half and the resume cases).
+
+==========  ==================  =====  =====  ===============================  ==========
+State       Register            Reset  Bound  Work, measured                   Reason
+==========  ==================  =====  =====  ===============================  ==========
+wake        TIMEOUT 0, 0x040    256    257    ACK and SETTLE after WAKE, 66    1
+clock       TIMEOUT 1, 0x044    256    257    ACK and 32 word clocks, 37-42    1, 4
+check
+sweep       TIMEOUT 2, 0x048    4096   4097   129 slots of 20 word clocks,     1
+                                              2599
+repair      TIMEOUT 3, 0x04C    256    257    REPAIR_MAP ACK, 38-43            1, 2, 3
+align       TIMEOUT 4, 0x050    256    257    ACK and markers, 19-62           1
+data start  TIMEOUT 5, 0x054    256    257    PATTERN_END and end marker,      1
+                                              5-30
+idle        TIMEOUT 6, 0x058    256    257    IDLE ACK, at most 48             1
+resume      TIMEOUT 7, 0x05C    248    250    WAKE to link_up, 215-218         fall-back
+==========  ==================  =====  =====  ===============================  ==========
+
+The resume is timed from its WAKE message to link_up with the count of the RESUME register, over
+the resume state and the alignment and data start that follow it. A resume that is not up when
+the count reaches TIMEOUT 7 falls back to a full training from the clock check, two word clocks
+later, instead of ending in link_error, and sets RESUME[16], as a resume does whose search finds
+no window on a used lane. A resume that is up by then has its first good word within the
+specification's 256 word clocks of the WAKE message, because the RESUME count runs one or two word
+clocks ahead of that count (217 against 215 in case resume_full_hot). Every other time-out ends in
+link_error.
+
 Resume
 ------
 
-On resume the receiving side raises its enables and sends WAKE. The sending side raises its enables
-and sends marker frames with the trained PRBS and speed, so no other message is needed before
-alignment. After SETTLE word clocks every lane searches for the edges of its drifted window,
-starting from the kept window. The probes are pipelined: each probe holds one code per lane for a
-slot of 5 word clocks at full rate (6 at half speed with PRBS7), and its result is taken from the
-checked words at the end of the slot, SCAN (6) word clocks later, which leaves a guard for the code
-change, the checker's history and a spread of two word clocks in the lanes' latency. Each slot
-checks one word at full rate and two at half speed.
+On resume the receiving side raises its enables and sends WAKE with PRBS7 in its payload. The
+sending side raises its enables and sends marker frames with PRBS7 and the trained speed, so no
+other message is needed before alignment. A resume runs on PRBS7 whatever pattern was trained,
+because a probe must hold the checker's history on top of its checked words: with PRBS31 at half
+speed that history is four words, and a resume took 265 word clocks. A fall-back to full training
+returns to the trained pattern.
+
+After SETTLE word clocks every lane searches for the edges of its drifted window, starting from
+the kept window. The probes are pipelined: each probe holds one code per lane for a slot of 5 word
+clocks at full rate and 6 at half speed, and its result is taken from the checked words at the end
+of the slot, SCAN (6) word clocks later, which leaves a guard for the code change, the checker's
+history and a spread of two word clocks in the lanes' latency. Each slot checks one word at full
+rate and two at half speed. The probes lie a step apart, 5 codes at full rate and 8 at half speed,
+where the windows are twice as wide and only the coarse edges are taken.
 
 ======  =======================================================  ==================
 Batch   Probes                                                   Slots
 ======  =======================================================  ==================
-0       every 4 codes from 20 below to 24 above the kept upper    12
-        edge
-1       2 above the coarse upper edge (full rate), then every 4   6 (5 at half
-        codes from 8 above to 8 below the kept lower edge moved   speed)
-        by the upper edge's drift
+0       every step from 28 below the kept upper edge (43 below    12
+        at half speed)
+1       2 above the coarse upper edge (full rate), then every     6 (5 at half
+        step from two steps above to two steps below the kept     speed)
+        lower edge moved by the upper edge's drift
 2       2 below the coarse lower edge (full rate only)            1
 ======  =======================================================  ==================
 
-Each coarse search keeps the first run of passing probes in its own order, which ends at a failing
-probe or at a bit boundary, so that the new window lies within one bit. The search covers a drift
-of up to 20 codes and a change of the window's width of up to 8 codes. At half speed the windows
-are wide, so the coarse edges are kept. Lower probes that would lie below code 0 are held at code
-0. At half speed the eye can reach below the code range, so a run of passing lower probes that
-reaches code 0 puts the lower edge there. When the kept window starts at code 0, a run that
-passes on every lower probe ends at its last probe, because the kept lower edge was never inside
-the range and an upper edge held at the top of the range understates the drift.
+A run of passing probes ends at a failing probe or at a bit boundary, so that a window never spans
+two bits. The upper edge is the end of a run nearest the kept upper edge, found from 28 codes below
+to 26 above it at full rate and from 43 below to 44 above at half speed. A drift of more than half a
+UI leaves the neighbouring bit's window nearer, and the search takes that one, because the word
+alignment after the search finds the new bit boundary. A run that ends only because the next probe
+lies above code 127 counts when no run ends inside the range. The upper edge is then held at the
+top and understates the drift, so the lower probes start five steps above the moved lower edge
+instead of two, unless the kept window started at code 0.
+
+The lower run must start at its first probe, which lies inside the window below its upper edge. A
+run that starts further down belongs to the bit before, and the lane then has no window. The lower
+search covers a change of the window's width of up to about two steps. Lower probes that would lie
+below code 0 are held at code 0. At half speed the eye can reach below the code range, so a run of
+passing lower probes that reaches code 0 puts the lower edge there. When the kept window starts at
+code 0 or the upper edge is held at the top, a run that passes on every lower probe ends at its
+last probe, because the kept lower edge was never inside the range or the drift is understated.
 
 When every used lane has found both edges, the new centres are applied. The word alignment starts
 again SCAN + 4 word clocks later, when the new codes have reached the checkers, and takes its slips
@@ -162,7 +213,7 @@ has no kept position when a half-speed search ends, that resume aligns as traini
 PATTERN_END waits until every used lane has its first marker.
 
 The table gives the word clocks of each step from the WAKE message to link_up, with the sideband
-at 16 word clocks each way, SETTLE at 64 and PRBS7. A batch lasts its slots, the 6 word clocks by
+at 16 word clocks each way and SETTLE at 64. A batch lasts its slots, the 6 word clocks by
 which the results follow the codes, and one or two word clocks of hand-over. The step after the
 search covers PATTERN_END on the sideband, the wait for a frame position other than 0, and the
 latency of the lanes and of the receive FIFO.
@@ -180,10 +231,11 @@ Total                                  221          219
 
 The table gives the steps as designed. The RESUME register gives the count of each resume, and
 the model bench measures it on the lane model against the specification's 256 word clocks. On
-the two-die testbench (Verilator) both rates count 214 or 215 word clocks from the wake message to
-the first of 64 good words with the params of each of the five corners, resuming from 110 C to
--20 C and back. A lane without a kept position at half speed adds the wait for its first marker,
-up to 21 word clocks.
+the two-die testbench with the tt params (Verilator) every resume case counts 214 to 216 word
+clocks from the wake message to the first of 64 good words, at both rates, after training on
+PRBS7, PRBS15 or PRBS31, resuming from 110 C to -20 C and back, and with the forced drift and the
+skew step of the Verification section. A lane without a kept position at half speed adds the wait
+for its first marker, up to 21 word clocks.
 
 Registers
 ---------
@@ -201,16 +253,19 @@ Address      Name        Bits
                          [15:8] error_code (read only)
 0x008        REPAIR      [4:0] physical lane on the spare, [5] valid (read only)
 0x00C        SETTLE      Word clocks from WAKE to the first check, reset value 64
-0x010        TIMEOUT     Word clocks allowed in each training state, reset value 8192
 0x014        SB_TIMEOUT  Word clocks to wait for an ACK, reset value 64
 0x018        SB_RETRIES  [3:0] resends before a missing ACK is an error, reset value 1
 0x01C        SWEEP       [7:0] checked words per code (reset 16), [15:8] guard words per
                          code (reset 4, at least 2 for the bit boundary check)
 0x020        RESUME      [15:0] word clocks from the last resume's WAKE to link_up, [16] the
-                         last resume fell back to full training (read only)
+                         last resume fell back to full training, late or without a window
+                         (read only)
 0x024        IRQ         [0] link came up, [1] link error; write 1 to clear. irq is their OR
 0x028        SCAN        [3:0] word clocks from a code change to the first word collected
                          for it, reset value 6
+0x040 + 4*k  TIMEOUT     [15:0] word clocks allowed in a state, k from 0 to 7 for wake, clock
+                         check, sweep, repair, align, data start, idle and resume (see
+                         Time-outs)
 0x100 + 4*n  LANE        [6:0] code, [14:8] window low code, [22:16] window high code,
                          [24] half-speed sample choice, [31:28] bit slip (read only)
 0x200 + 4*n  ERRORS      PRBS errors counted at the chosen code in the last training
@@ -222,7 +277,7 @@ error_code is {reason, state}, where the reason is one of these:
 ======  ============================================================================
 Reason  Meaning
 ======  ============================================================================
-1       The state ran for TIMEOUT word clocks
+1       The state ran for the word clocks of its time-out register
 2       No ACK after SB_RETRIES resends
 3       Two dead data lanes, or one and a dead spare
 4       No rck250 on two or more lanes
@@ -274,3 +329,84 @@ a yosys synthesis through ``read_slang``, and fails on any message, error or lat
 inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail. The
 two-die testbench of the project exercises training, repair, the error cases and resume on the
 lane model.
+
+Each error case of the logic bench (``benches/logic.py``) times its error from the entry of the
+state that raised it, which the testbench reads through die B's hierarchy, and checks the reason
+and the state in STATUS.error_code. A time-out passes between its register's value and 4 word
+clocks more. Each state times out once in a case of its own, stalled by a longer SETTLE or SWEEP,
+a message held back with SB_TIMEOUT raised to 4096 so that no resend comes first, or the
+forwarded clock stopped on entry. The product is never changed for a case.
+
+=====================  ===========================================================================
+Case                   What it checks
+=====================  ===========================================================================
+no_clock               reason 4 in the clock check within the ACK round trip and 32 word clocks
+two_bad_lanes          reason 3 in repair within 4 word clocks of its entry
+lost_repair            reason 2 in repair within the sideband's resends (144 word clocks)
+spare_fails            the spare dies after the repair, reason 1 in align at its bound
+timeout_wake           SETTLE above TIMEOUT 0, reason 1 in wake
+timeout_clock_check    the first PATTERN_START held back, reason 1 in the clock check
+timeout_sweep          SWEEP at 64 checked words a code, reason 1 in the sweep
+timeout_repair         REPAIR_MAP held back, reason 1 in repair
+timeout_align          forwarded clock stopped in align, reason 1 in align
+timeout_data_start     forwarded clock stopped in data start, reason 1 in data start
+timeout_idle           IDLE held back, reason 1 in idle
+timeout_resume         the resume's WAKE held back, full training from the clock check at the
+                       bound, RESUME[16] set, no link_error, whole words compared
+resume_prbs15_full,    training on PRBS15 and PRBS31 at both rates, then a 1 ms idle with the
+resume_prbs15_half,    model's drift, held to 256 word clocks like the four resume cases on PRBS7
+resume_prbs31_full,
+resume_prbs31_half
+resume_drift_full_hot  the model's drift scaled so that lane 0's clock path at its kept code moves
+and _full_cold,        by 280 ps over the idle, at both rates and in both directions
+resume_drift_half_hot
+and _half_cold
+resume_skew_step       lane 6's skew stepped by 250 ps (half a UI) in the idle
+lane_dies_in_idle      lane 4 dies in the idle, the resume falls back to full training and repairs
+                       it, RESUME[16] set, count printed beside the budget of 256
+half_then_full         training at half speed, whole words, retraining at full rate, whole words
+=====================  ===========================================================================
+
+In a run of the whole logic bench on this logic (``python3 benches/logic.py --jobs 2``, tt
+params, Verilator compile 245 CPU s, the 34 cases 214 CPU s) every case passes with 0 unknown
+outputs in the reset test. Each state's time-out fires 257 word clocks after its entry (4097 in the
+sweep), and the late resume falls back 250 word clocks after the resume began. no_clock fails 37
+word clocks into the clock check, two_bad_lanes 1 into repair and lost_repair 138. Every resume
+case counts 214 to 216 word clocks, so ``resume_worst_word_clocks`` is 216. The forced drift
+scales the model's drift by 3.03 to 3.65, and lane_dies_in_idle delivers good words again 2933
+word clocks after the wake message.
+
+The forced drift uses ``drift_scale`` and ``drift_from_c`` of ``model/lane_params.sv``, which
+scale every temperature figure of the model about the training temperature, and the skew step
+uses ``extra_skew_ps`` of ``model/lane_model.sv``. These cases idle for 100 us, one period of die
+B's clock wander, with the same temperature swing. Each of them checks that every data lane's
+resumed code moved from its kept code toward the centre of the nearest new window, by at least
+three quarters of the way, and lies 2 codes or more inside it. The new windows are the kept one
+with each edge shifted by the model's drift at that edge over its mean code step, and its
+neighbours one UI away, cut to the code range.
+
+The bench prints ``resume_worst_word_clocks``, the worst resume over the four PRBS7 cases, the
+PRBS15 and PRBS31 cases and the forced cases (``rawhide.logicsim.worst_resume``, tested in
+``tests/test_resume_worst.py``). A case of that set that did not run, failed or printed no count
+leaves the figure out, so that row resume_worst cannot pass.
+
+``tests/test_resume_search.py`` runs ``logic/resume_search.sv`` on its own in Icarus
+(``tests/cases/resume_search_tb.sv``) through scenarios of known windows and neighbours, each with
+its expected edges or no window, and shows that four one-line changes of the search each fail a
+scenario.
+
+``tests/cases/mutations/`` holds deliberate test bugs of the logic, each a patch with its purpose
+in its first lines. ``prbs31_history.patch`` resumes on PRBS31, ``search_result_dropped.patch``
+drops the search's result and ``timeout_width.patch`` compares a state's time-out with twice its
+value. The planted fault ``tests/faults/state_timeout_width.patch`` compares the low 8 bits of the
+state timer.
+
+Each patch applied to a copy of the logic fails cases of the bench. With
+``prbs31_history.patch`` resume_half_hot and resume_prbs31_half miss their time-out and fall back
+(3024 word clocks), while resume_full_hot passes at 234. With ``search_result_dropped.patch`` the
+four forced drift cases fail their tracking check and resume_skew_step falls back (3015 word
+clocks), while resume_full_hot passes at 215. After 280 ps of drift the kept codes still carried
+error-free words once the word alignment had found the neighbouring bit, so the skew step of half
+a UI is the case in which the kept code fails outright. With ``timeout_width.patch`` spare_fails,
+timeout_wake, timeout_align and timeout_idle fail after 513 word clocks and timeout_sweep without
+an error, and with the planted fault spare_fails, timeout_wake and timeout_align fail.
