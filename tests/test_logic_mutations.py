@@ -28,15 +28,13 @@ CASES = {
     "repair_map_late": ["dead_lane"],
     "window_width": ["window_three_codes"],
     "sample_choice": ["train_half"],
-    "search_result_dropped": ["resume_full_hot", "resume_half_hot"],
+    "search_result_dropped": ["resume_skew_step", "resume_drift_full_hot"],
+    "prbs31_history": ["resume_prbs31_half"],
+    "timeout_width": ["timeout_wake"],
 }
 
 # Patches that the bench does not catch yet, with the reason
-MISSES = {
-    "search_result_dropped": "the model's drift leaves every kept code inside its window, so all "
-                             "four resume cases pass without the search's result (215 word clocks "
-                             "at full rate, 214 at half speed)",
-}
+MISSES = {}
 
 # Patches run at once, each bench with one case at a time and one build job
 JOBS = int(os.environ.get("MUTATION_JOBS", os.cpu_count() or 1))
