@@ -488,6 +488,59 @@ Half-speed alignment after resume never completed
    counts, because a marker is only taken when the stream checks clean without it. No case aims
    a false marker right after a resume.
 
+Window closing at code 127 left out
+   The check model_windows, which works out every lane's window from the lane model's record of
+   the sweep, disagreed with die B's LANE registers in resume_half_hot (training at 110 C): lanes
+   2, 5 and 14 kept the first sample's window of 0 to 81 while the other sample's window of 40 to
+   126 scored higher. The sweep read the window trackers on the edge on which they took the result
+   of code 127, so a window that closed at the last code never took part in the choice. The sweep
+   now reads them one word clock later (scan_taken). The resume timing is unchanged.
+
+Old ACK taken for the next message after a retrain
+   With the sideband at 16 word clocks, a retrain while die B's WAKE waited for its ACK let that
+   ACK arrive after the new WAKE was sent, and the port reported it as the new one's (case
+   retrain_pending, check sideband_order, Icarus). The port now keeps the type of a message given
+   up after it went out and holds the next message until that ACK or SB_TIMEOUT.
+
+Lane model sample past the kept bits
+   In both_sides the lanes from die B to die A are sampled on die B's wandering clock, and a
+   sample landed a fraction of a picosecond past a word's 8 UI, which stopped the model on its
+   assertion that the bit was not kept. Such a sample is now taken as the start of the next word.
+
+Forced drift that leaves the kept code working
+   With the model's drift scaled to 280 ps at lane 0's kept code, the kept codes still carried
+   clean words at full rate once the word alignment found the neighbouring bit, because the eye
+   is about 90 % of a UI wide. The drift cases therefore check that the resumed code moved toward
+   the new window's centre, and resume_skew_step (a skew step of half a UI) is the case in which
+   the kept code fails outright. With the search's result dropped, all four drift cases fail
+   that check and resume_skew_step falls back to full training. To reach such drifts the search's
+   probes are 5 codes apart at full rate and 8 at half speed, with the same slot counts, so the
+   resume takes the same time and the upper edge is known to 2 codes instead of 1.
+
+Spare check across a retrain
+   window_three_codes trains once, then retrains with a banded lane, which goes to the spare. The
+   spare check counted from the first marker frames of the first training, when the spare still
+   carried its own PRBS, and failed on 5865 of 6391 edges. It now counts again from each
+   PATTERN_START with markers. lane_dies_in_idle, whose fallback repairs a lane, failed the same
+   way and passes with the same change.
+
+Fallback held back by the resent WAKE
+   timeout_resume held back the resume's WAKE with SB_TIMEOUT raised to 4096 word clocks. After
+   the sideband port learnt to hold the next message until a given-up message's ACK or its
+   time-out, the fallback's PATTERN_START waited those 4096 word clocks and the clock check timed
+   out. The case now loses the WAKE once at the reset SB_TIMEOUT, whose resend makes the resume
+   late.
+
+Testbench build doubled by task inlining
+   With 39 cases the Verilator build of the two-die testbench took 444 CPU seconds, of which most
+   went into one 146 000-line C++ function, the coroutine of the initial block that runs the
+   case. Verilator inlines a task at every call, so a run task called from six places was built
+   six times with every task under it. Verilator's no_inline_task does not take tasks that use
+   the module's variables, and splitting the cases over eight initial blocks built in 591 against
+   666 CPU seconds on the same loaded machine. Each run task is now called from one place with
+   the case's arguments: the largest file went from 11.5 to 5.1 MB and the build to 318 CPU
+   seconds.
+
 Lane model
 ----------
 

@@ -275,3 +275,92 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
        run's CPU from its own child. "Code 28" was code 124, window 28 of the fourth part, the
        same loss of the clock as L3; errors now name the code itself.
      - ``.ci/run`` in a fresh clone; ``tests/test_spice.py`` and ``tests/test_clockpath.py``.
+
+Review of the logic
+-------------------
+
+The logic and the lane model were reviewed after they landed. The RTL was read and run in a copy
+with one-line changes and with cases added to the two-die testbench. The findings on the logic
+are kept here with the fix and the case of the logic bench (``benches/logic.py``) that covers
+each. Each planted bug named below is a patch in ``tests/cases/mutations``, which
+``tests/test_logic_mutations.py`` applies to a copy of the logic before it runs the named cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - major
+     - A die with both sides enabled fed one repair map to both muxes, the receive map when
+       rx_enable was set. After REPAIR_MAP for lane 5 it kept sending the spare's own PRBS, and
+       the partner delivered wrong data on lane 5 with no error.
+     - Each die holds a send map, committed when REPAIR_MAP arrives, and a receive map, set in
+       the repair state. REPAIR shows both.
+     - Case both_sides (both sides of both dies enabled, a second set of lane models from die B
+       to die A, lane 5 dead one way and lane 9 the other, whole words compared both ways);
+       check spare_follows in every repair case. Planted bugs repair_map_shared (caught by
+       both_sides) and repair_map_late (caught by spare_follows).
+   * -
+     - minor
+     - With G1: the receiving die set its map before REPAIR_MAP was sent, and the sending die
+       committed at frame position 7 with marker frames off. A retrain while a message waited
+       could let the old message's ACK stand for the next one.
+     - The send map is committed as REPAIR_MAP arrives, ahead of its ACK and so ahead of the
+       marker frames; the block document states why neither map needs a marked word. The
+       sideband port holds the next message until a given-up message's ACK or its time-out.
+     - Check spare_follows; case retrain_pending with check sideband_order.
+   * - G2
+     - major
+     - Resume took 265 word clocks at half speed with PRBS31, because each probe slot held four
+       words of checker history.
+     - Every resume runs on PRBS7, named in the WAKE message; a fallback returns to the trained
+       pattern.
+     - Cases resume_prbs15_full, resume_prbs15_half, resume_prbs31_full and
+       resume_prbs31_half beside the four PRBS7 cases, and row ``resume_worst`` on
+       ``resume_worst_word_clocks``. Planted bug prbs31_history (caught by
+       resume_prbs31_half).
+   * - G3
+     - major
+     - The error cases allowed twice TIMEOUT and more, so a time-out compared with twice its
+       value passed. One TIMEOUT served every state, only the alignment's ever fired, and resume
+       could run 8192 word clocks.
+     - Eight TIMEOUT registers, one a state, with a stated bound; the resume's (248 word
+       clocks, counted from its WAKE) falls back to full training. The testbench times each
+       error from the entry of the state that raised it and checks its reason and state.
+     - Cases timeout_wake, timeout_clock_check, timeout_sweep, timeout_repair, timeout_align,
+       timeout_data_start, timeout_idle and timeout_resume; the tighter bounds of no_clock,
+       two_bad_lanes, lost_repair, spare_fails and lane_and_spare_dead. Planted bug
+       timeout_width (caught by timeout_wake) and the planted fault state_timeout_width of
+       ``signoff/benches/faults.toml``.
+   * - G4
+     - major
+     - narrow_lane left no passing code at all, so a window of any width passed every case.
+     - Fault 3 of the lane model lets exactly a band of codes pass.
+     - Cases window_three_codes (repaired) and window_four_codes (kept, the band as its
+       window). Planted bug window_width (caught by window_three_codes).
+   * - G5
+     - minor
+     - Inverting the half-speed sample choice passed train_half and resume_half.
+     - The testbench works out every lane's window, sample choice and code from the lane
+       model's record of the sweep and compares them with the LANE registers. The check found
+       that the sweep read the window trackers one word clock early, which left out a window
+       that closed at code 127; the sweep now reads them after the last result.
+     - Check model_windows after every training. Planted bug sample_choice (caught by
+       train_half).
+   * - M2
+     - critical
+     - The resume search was never needed: the model's drift kept every code 8 to 19 codes
+       inside its window, and with the search's result dropped every resume case passed.
+     - The search reaches 28 codes below to 26 above the kept upper edge at full rate (43 and
+       44 at half speed) and takes the run nearest the kept edge.
+     - Cases resume_drift_full_hot, resume_drift_full_cold, resume_drift_half_hot and
+       resume_drift_half_cold (the model's drift scaled to 280 ps at lane 0's kept code) and
+       resume_skew_step (a lane's skew stepped by half a UI in idle), each checking that the
+       resumed code moved toward the new window's centre; case lane_dies_in_idle;
+       ``tests/test_resume_search.py``. Planted bug search_result_dropped (caught by
+       resume_skew_step and resume_drift_full_hot).

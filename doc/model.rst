@@ -60,6 +60,8 @@ Until ``settle_ns`` after ``tx_on``, ``clock_on`` and ``rx_on`` are all high, ``
 
 A banded lane (fault 3) decides at random at every code outside its band, ``lane_params::band_codes`` codes from ``lane_params::band_low`` (both indexed by ``LANE``), so that exactly the band passes when it lies inside the eye. While ``lane_params::sweep_recording`` is set, every lane notes each decision against the bit whose eye holds the sample. The ``sweep_*`` tables of ``lane_params`` hold, by code and slicer, the counts of decisions, of wrong ones and of ones, the sample's lag in bits and in bit pairs, and a flag for a lag that moved within the code. The lag is the index of that bit less the sample's own count, so it moves by one where the sample crosses into the next bit. The two-die testbench works out its own training windows from these tables.
 
+Two settings serve the logic's forced-drift cases and leave the model as it is at their defaults. ``lane_params::drift_scale`` (default 1) scales every temperature figure about its value at ``lane_params::drift_from_c``, the training temperature, and ``extra_skew_ps`` of a lane model (default 0) adds to that lane's skew from the moment the testbench sets it.
+
 Assertions stop the simulation when the tables are used before ``load``, when ``code`` is unknown at a word, when a sample needs a bit that ser8 has not captured yet or one older than the 64 words kept, when an edge or a wait would lie in the past, and when the temperature leaves the range of the tables. The loader stops on a missing file, an unknown or repeated name, a wrong count, a missing or garbled number, a missing table, a step that does not rise or fall, and temperatures out of order.
 
 Use in a testbench

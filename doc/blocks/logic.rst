@@ -354,70 +354,15 @@ Verification
 
 ``tests/test_logic_lint.py`` runs Verilator lint with every warning enabled on the whole logic and
 a yosys synthesis through ``read_slang``, and fails on any message, error or latch. Two small
-inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail. The
-two-die testbench of the project exercises training, repair, the error cases and resume on the
-lane model.
+inputs in ``tests/cases`` (an unused input and a latch) show that each check can fail.
 
-Repair maps and the sideband
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-These cases cover the repair maps and the sideband:
-
-===================  ==========================================================================
-Case                 What it checks
-===================  ==========================================================================
-both_sides           CTRL 0x3 on both dies, each die leading the training of its own receiving
-                     side. A second set of 17 lane models with their own seeded skews carries
-                     die B's lanes to die A. Lane 5 is dead from A to B and lane 9 from B to A.
-                     Each die's send map must match its partner's receive map, and 256 whole
-                     user words are compared in each direction.
-retrain_pending      The sideband at 16 word clocks each way. Die B retrains while its WAKE
-                     waits for the ACK, and again while its REPAIR_MAP does, then trains with
-                     lane 5 dead. Each ACK that a port reports must answer the last message sent,
-                     that message must be the one the port holds, and every message must have
-                     its ACK.
-lane_and_spare_dead  Lane 6 and the spare dead from the start. link_error must follow within 2
-                     word clocks of the entry of the repair state, with error_code 0x34.
-===================  ==========================================================================
-
-Every case that repairs a lane also checks that die A's spare carries the repaired lane's bits on
-every ck250 edge from the arrival of the first marker frames (check spare_follows). It would fail
-if the send map were committed after the markers had started.
-
-The figures below come from ``python3 benches/logic.py --jobs 2`` (Verilator, tt params) on this
-logic. All 18 cases passed and the reset test found 0 unknown outputs, with 215.6 CPU s for the
-Verilator compile and 202.1 CPU s for the cases.
-
-===================  =============================================================  ========
-Case                 Figure                                                         CPU s
-===================  =============================================================  ========
-both_sides           User words in both directions 2820 word clocks after CTRL      3.9
-                     was written, 0 bad words of 256 each way
-retrain_pending      Trained 2833 word clocks after the second retrain. Die B sent  5.4
-                     9 messages and got 9 ACKs. Its port reported 7, and the
-                     other two answered the messages given up
-lane_and_spare_dead  link_error 1 word clock after the entry of the repair state,   3.2
-                     STATUS 0x342f
-===================  =============================================================  ========
-
-``tests/cases/mutations`` holds deliberate test bugs of the repair maps, each a patch to apply to
-a copy of the logic. The table gives the cases that failed on each in runs of the same bench, all
-18 cases for the first patch and the six repair cases for the second.
-
-=======================  ===============================  =========================================
-Patch                    Bug                              Failing cases
-=======================  ===============================  =========================================
-repair_map_shared.patch  Both repair muxes of a die take  both_sides alone, with 123 of 137 and 129
-                         one map, the receive map when    of 143 ck250 edges of the spares wrong and
-                         rx_enable is set                 256 bad words of 256 each way
-repair_map_late.patch    The send map is committed at     dead_lane, narrow_lane, divider_phase,
-                         the PATTERN_START that starts    sideband_latency and both_sides, check
-                         the marker frames                spare_follows with 1 edge wrong each
-=======================  ===============================  =========================================
-
-With the sideband port as it was before the hold on a given-up message's ACK, retrain_pending
-failed its check sideband_order in an Icarus run: the ACK of the first WAKE was reported for the
-WAKE sent after the retrain.
+The two-die testbench (``tb/bond_tb.sv``) exercises training, repair, the error cases and resume
+on the lane model, and the logic bench (``benches/logic.py``) runs its cases. Every case compares
+whole 16-lane user words against the pattern that was sent. Every case that repairs a lane also
+checks that die A's spare carries the repaired lane's bits on every ck250 edge from the arrival
+of the marker frames of the last training (check spare_follows), which fails if the send map is
+committed after the markers have started. A second set of 17 lane models with their own seeded
+skews carries die B's lanes to die A for the case both_sides and stays idle otherwise.
 
 Windows on the model
 ^^^^^^^^^^^^^^^^^^^^
@@ -452,45 +397,11 @@ random at every code outside its band. Each case trains once, places the band in
 the lane's window on the model, trains again through CTRL.retrain and compares 256 whole user
 words. The case also checks that exactly the band passed on the model.
 
-==================  ====  =====  ==========================================================
-Case                Lane  Codes  Result
-==================  ====  =====  ==========================================================
-window_three_codes  4     3      The lane goes to the spare
-window_four_codes   10    4      The lane is kept, with the band as its window and the
-                                 band's centre as its code
-==================  ====  =====  ==========================================================
+The cases are window_three_codes (lane 4, 3 codes, moved to the spare) and window_four_codes
+(lane 10, 4 codes, kept with the band as its window and the band's centre as its code).
 
-Planted bugs
-^^^^^^^^^^^^
-
-``tests/test_logic_mutations.py`` applies each patch of ``tests/cases/mutations`` with ``git
-apply`` to a copy of ``logic/``, ``model/``, ``tb/``, ``rawhide/`` and ``benches/logic.py``. It
-then runs the logic bench in the copy on the cases that the test names for that patch, and the
-patch counts as caught when the bench reports a failure. A patch that does not apply, a case that
-the bench does not know, patched sources that do not compile and a bench output without its
-figures fail the test. A patch that the bench misses stays in the test's list of misses with its
-reason and is reported as an expected failure. The patches run in parallel, at most
-``MUTATION_JOBS`` at once (the number of CPUs unless set), and each bench runs one case at a time
-with one Verilator build job.
-
-=====================  ==========================================  ==================  ===================
-Patch                  Planted bug                                 Cases               Result
-=====================  ==========================================  ==================  ===================
-window_width           A window of any width is kept (MIN_WIDTH    window_three_codes  caught by
-                       of 1)                                                           model_windows and
-                                                                                       repair_map
-sample_choice          The half-speed sample choice is inverted    train_half          caught by
-                                                                                       model_windows
-search_result_dropped  A resume drops its search's result          resume_full_hot,    missed, 215 and 214
-                                                                   resume_half_hot     word clocks
-=====================  ==========================================  ==================  ===================
-
-All four resume cases pass with search_result_dropped (215 word clocks at full rate and 214 at
-half speed), because the model's drift leaves every kept code inside its window. Two patches at a
-time, the test took 335 s and 516 CPU s, each patch 162 to 182 s, most of it the Verilator
-compile. On a busier machine the same run took 460 s and 702 CPU s. The mutation builds keep the
-bench's -O1. At -O0 the bench compiles in 85 CPU s instead of 148 but runs its cases five to six
-times slower (train_full 15.1 CPU s against 2.7, resume_full_hot 119 against 19).
+Errors and time-outs
+^^^^^^^^^^^^^^^^^^^^
 
 Each error case of the logic bench (``benches/logic.py``) times its error from the entry of the
 state that raised it, which the testbench reads through die B's hierarchy, and checks the reason
@@ -513,8 +424,9 @@ timeout_repair         REPAIR_MAP held back, reason 1 in repair
 timeout_align          forwarded clock stopped in align, reason 1 in align
 timeout_data_start     forwarded clock stopped in data start, reason 1 in data start
 timeout_idle           IDLE held back, reason 1 in idle
-timeout_resume         the resume's WAKE held back, full training from the clock check at the
-                       bound, RESUME[16] set, no link_error, whole words compared
+timeout_resume         the resume's WAKE lost once, so that its resend at the reset SB_TIMEOUT
+                       makes the resume late, full training from the clock check at the bound,
+                       RESUME[16] set, no link_error, whole words compared
 resume_prbs15_full,    training on PRBS15 and PRBS31 at both rates, then a 1 ms idle with the
 resume_prbs15_half,    model's drift, held to 256 word clocks like the four resume cases on PRBS7
 resume_prbs31_full,
@@ -572,3 +484,127 @@ error-free words once the word alignment had found the neighbouring bit, so the 
 a UI is the case in which the kept code fails outright. With ``timeout_width.patch`` spare_fails,
 timeout_wake, timeout_align and timeout_idle fail after 513 word clocks and timeout_sweep without
 an error, and with the planted fault spare_fails, timeout_wake and timeout_align fail.
+
+=====================  ===========================================================================
+Case                   What it checks
+=====================  ===========================================================================
+no_clock               reason 4 in the clock check within the ACK round trip and 32 word clocks
+two_bad_lanes          reason 3 in repair within 4 word clocks of its entry
+lost_repair            reason 2 in repair within the sideband's resends (144 word clocks)
+spare_fails            the spare dies after the repair, reason 1 in align at its bound
+timeout_wake           SETTLE above TIMEOUT 0, reason 1 in wake
+timeout_clock_check    the first PATTERN_START held back, reason 1 in the clock check
+timeout_sweep          SWEEP at 64 checked words a code, reason 1 in the sweep
+timeout_repair         REPAIR_MAP held back, reason 1 in repair
+timeout_align          forwarded clock stopped in align, reason 1 in align
+timeout_data_start     forwarded clock stopped in data start, reason 1 in data start
+timeout_idle           IDLE held back, reason 1 in idle
+timeout_resume         the resume's WAKE lost once, so that its resend at the reset SB_TIMEOUT
+                       makes the resume late, full training from the clock check at the bound,
+                       RESUME[16] set, no link_error, whole words compared
+resume_prbs15_full,    training on PRBS15 and PRBS31 at both rates, then a 1 ms idle with the
+resume_prbs15_half,    model's drift, held to 256 word clocks like the four resume cases on PRBS7
+resume_prbs31_full,
+resume_prbs31_half
+resume_drift_full_hot  the model's drift scaled so that lane 0's clock path at its kept code moves
+and _full_cold,        by 280 ps over the idle, at both rates and in both directions
+resume_drift_half_hot
+and _half_cold
+resume_skew_step       lane 6's skew stepped by 250 ps (half a UI) in the idle
+lane_dies_in_idle      lane 4 dies in the idle, the resume falls back to full training and repairs
+                       it, RESUME[16] set, count printed beside the budget of 256
+half_then_full         training at half speed, whole words, retraining at full rate, whole words
+=====================  ===========================================================================
+
+Repair maps and the sideband
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+===================  ==========================================================================
+Case                 What it checks
+===================  ==========================================================================
+both_sides           CTRL 0x3 on both dies, each die leading the training of its own receiving
+                     side. Lane 5 is dead from A to B and lane 9 from B to A. Each die's send
+                     map must match its partner's receive map, and 256 whole user words are
+                     compared in each direction.
+retrain_pending      The sideband at 16 word clocks each way. Die B retrains while its WAKE
+                     waits for the ACK, and again while its REPAIR_MAP does, then trains with
+                     lane 5 dead. Each ACK that a port reports must answer the last message
+                     sent, that message must be the one the port holds, and every message must
+                     have its ACK (check sideband_order).
+lane_and_spare_dead  Lane 6 and the spare dead from the start. link_error must follow within 2
+                     word clocks of the entry of the repair state, with error_code 0x34.
+===================  ==========================================================================
+
+Resume
+^^^^^^
+
+The forced drift uses ``drift_scale`` and ``drift_from_c`` of ``model/lane_params.sv``, which
+scale every temperature figure of the model about the training temperature, and the skew step
+uses ``extra_skew_ps`` of ``model/lane_model.sv``. These cases idle for 100 us, one period of die
+B's clock wander, with the same temperature swing. Each of them checks that every data lane's
+resumed code moved from its kept code toward the centre of the nearest new window, by at least
+three quarters of the way, and lies 2 codes or more inside it. The new windows are the kept one
+with each edge shifted by the model's drift at that edge over its mean code step, and its
+neighbours one UI away, cut to the code range.
+
+The bench prints ``resume_worst_word_clocks``, the worst resume over the four PRBS7 cases, the
+PRBS15 and PRBS31 cases and the forced cases (``rawhide.logicsim.worst_resume``, tested in
+``tests/test_resume_worst.py``). A case of that set that did not run, failed or printed no count
+leaves the figure out, so that row resume_worst cannot pass.
+
+``tests/test_resume_search.py`` runs ``logic/resume_search.sv`` on its own in Icarus
+(``tests/cases/resume_search_tb.sv``) through scenarios of known windows and neighbours, each with
+its expected edges or no window, and shows that four one-line changes of the search each fail a
+scenario.
+
+Results
+^^^^^^^
+
+In the run of the whole logic bench on the logic of this release (``python3 benches/logic.py
+--jobs 6``, tt params, Verilator compile 318 CPU s, the 39 cases 425 CPU s) every case passed and
+the reset test found 0 unknown outputs. Each state's time-out fired 257 word clocks after its
+entry (4097 in the sweep), and the late resume fell back 250 word clocks after the resume began.
+Every resume case counted 214 or 215 word clocks, so ``resume_worst_word_clocks`` was 215, and
+lane_dies_in_idle delivered 64 good words again 2935 word clocks after the wake message. The four
+resume cases and the two training cases that the model and lane benches run passed with the
+params of each of the other four corners (214 to 215 word clocks), in hand runs of the same
+compiled bench on the params that the model bench's block runs of this release wrote.
+
+Planted bugs
+^^^^^^^^^^^^
+
+``tests/test_logic_mutations.py`` applies each patch of ``tests/cases/mutations`` with ``git
+apply`` to a copy of ``logic/``, ``model/``, ``tb/``, ``rawhide/`` and ``benches/logic.py``. It
+then runs the logic bench in the copy on the cases that the test names for that patch, and the
+patch counts as caught when the bench reports a failure. A patch that does not apply, a case that
+the bench does not know, patched sources that do not compile and a bench output without its
+figures fail the test. A patch that the bench misses stays in the test's list of misses with its
+reason and is reported as an expected failure. The patches run in parallel, at most
+``MUTATION_JOBS`` at once (the number of CPUs unless set), and each bench runs one case at a time
+with one Verilator build job.
+
+=====================  ==========================================  =====================  =========
+Patch                  Planted bug                                 Cases                  Result
+=====================  ==========================================  =====================  =========
+repair_map_shared      Both repair muxes of a die take one map,    both_sides             caught
+                       the receive map when rx_enable is set
+repair_map_late        The send map is committed at the            dead_lane              caught
+                       PATTERN_START that starts the marker
+                       frames
+window_width           A window of any width is kept (MIN_WIDTH    window_three_codes     caught
+                       of 1)
+sample_choice          The half-speed sample choice is inverted    train_half             caught
+search_result_dropped  A resume drops its search's result          resume_skew_step,      caught
+                                                                   resume_drift_full_hot
+prbs31_history         Every resume runs on PRBS31                 resume_prbs31_half     caught
+timeout_width          A state's time-out is compared with twice   timeout_wake           caught
+                       its value
+=====================  ==========================================  =====================  =========
+
+In the run of ``python3 -m pytest -q tests/test_logic_mutations.py`` on the logic of this
+release every patch was caught by the cases in the table. The seven patches ran at once on 8
+cores in 457 s and 3020 CPU s, each 416 to 453 CPU s, most of it its Verilator build.
+
+The planted fault of the sign-off configuration, ``tests/faults/state_timeout_width.patch``,
+compares the low 8 bits of the state timer, so that no state with a time-out above 255 word
+clocks ever times out, and row logic_failures must fail on it.
