@@ -323,14 +323,17 @@ figures at every corner and crossing.
 
 ### CPU time
 
-A fresh-clone `.ci/run` of this release with the model bench in `signoff/phy.toml` and a planted
-deskew fault aimed at row resume_full took 6411 s of wall time on 8 cores, against the aim of
-about 30 minutes: tests 206 s, crossed rows 366 s, phy rows 3388 s and faults 2442 s (the fault
-reruns the model bench at five corners, two at a time). Every row but the four flow rows was
-met, and the lane figures at all five corners equal the tables above. It ended SIGNOFF FAIL only
-because that fault stopped the model bench at ss_hot instead of failing a row, so its entry was
-taken out again (`fault_circuit_model` in Open items). The deskew figures come from runs at the
-five corners with the final cells.
+A fresh-clone `.ci/run` of this release (commit 63be6a5, with `../shared` beside it and an empty
+HOME) took 6075 s of wall time on 8 cores, against the aim of about 30 minutes and the 7200 s
+limit of a landing: tests 756 s (448 passed, of which the seven patched logic builds of
+`tests/test_logic_mutations.py` took about 460 s), crossed rows 412 s (SIGNOFF PASS), phy rows
+4352 s and faults 546 s (both planted faults caught). `signoff run signoff/phy.toml` ended
+SIGNOFF OPEN with 25 of 29 rows met and only the four flow rows open, and the lane figures at
+all five corners equal the tables above. The phy rows took about 960 s longer than in the
+previous release's CI, mostly because the two-die testbench's Verilator build, which the logic,
+model and lane benches each make, grew from about 140 to about 320 CPU s with the new cases, and
+the model benches started only when the lane benches left room. The deskew figures come from
+runs at the five corners with the final cells.
 
 | Bench | CPU seconds for one run |
 |---|---|
