@@ -144,7 +144,8 @@ def main():
         try:
             builds[simulator] = logicsim.compile_bench(workdir / simulator, simulator,
                                                        parameters={"SEED": SEED})
-            log(f"logic: compiled for {simulator} in {builds[simulator].cpu:.1f} CPU s")
+            cached = " (build cache)" if builds[simulator].cached else ""
+            log(f"logic: compiled for {simulator} in {builds[simulator].cpu:.1f} CPU s{cached}")
         except LogicSimError as exc:
             builds[simulator] = exc
             log(f"logic: compile for {simulator} ERROR {exc}")

@@ -60,7 +60,10 @@ def resume_counts(params_path, workdir):
     except ModuleNotFoundError as exc:
         raise SamplingError("the resume cases need rawhide/logicsim.py, which is not there") from exc
     log("resume cases: compiling the two-die testbench in Verilator")
-    build = logicsim.compile_bench(workdir / "build", simulator="verilator")
+
+    # Seed 1 is the testbench's default and the lane and logic benches' seed, so all three share one build
+    build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": 1})
+    log(f"resume cases: Verilator compile {build.cpu:.1f} CPU seconds{' (build cache)' if build.cached else ''}")
     for rate, cases in RESUME_CASES.items():
         counts = []
         for case in cases:

@@ -15,10 +15,17 @@ CODE_BITS = 7
 # Start every lane-level deck from a supply-ramped transient operating point
 # Nodes held only by leakage (ser8's dynamic nodes, unselected deskew loads, the slicer tails)
 # left gmin and source stepping without a solution at sf_cold. A 400 ns transient with a 100 ns
-# supply ramp and no stepping finds the same physical power-up at every corner. Its first step
-# is 100 ps, because with 1 ns the fine clock path run at sf_cold stopped with "timestep too
-# small" once the clock receiver had its keepers.
-POWER_UP = "optran 0 0 0 100p 400n 100n"
+# supply ramp and no stepping finds the same physical power-up at every corner. Its step is
+# 200 ps: with 1 ns the lane at tt stopped with "timestep too small", and 200 ps costs about
+# two thirds of the iterations of 100 ps for the same operating point.
+POWER_UP = "optran 0 0 0 200p 400n 100n"
+
+# Solver and longest step of the lane transient
+# KLU gives the same waveforms as the default solver and factors the lane's 6943 equations faster
+# (the lane has no .noise and no HBT). The header's reltol=1e-4 stays: 1e-3 moved the output
+# common mode by 5 % and the slicer clocks by 8 ps.
+LANE_OPTIONS = ".options klu"
+LANE_TMAX = 20e-12
 
 
 def stdcell_library():
@@ -140,7 +147,7 @@ xdemux qe qo clke clko por r0 r1 r2 r3 r4 r5 r6 r7 rck250 vdd_demux 0 demux
 .save v(rxp) v(rxn) v(clke) v(clko) v(qe) v(qe_b) v(qo) v(qo_b)"""
 
 
-def txclk_deck(corner, stop=24e-9, netlist_text=None, power_up=POWER_UP):
+def txclk_deck(corner, stop=24e-9, netlist_text=None, power_up=None):
     """txclk alone with the lane's sources, to find the word clock's edges."""
     vdd = corner.vdd
     return f"""* rawhide-bond txclk phase at {corner.name}
@@ -151,7 +158,7 @@ def txclk_deck(corner, stop=24e-9, netlist_text=None, power_up=POWER_UP):
 .save v(ck250) v(ck125)
 .tran 10p {stop:.4e}
 .control
-{power_up}
+{power_up or POWER_UP}
 run
 write txclk_phase.raw
 .endc
@@ -159,7 +166,7 @@ write txclk_phase.raw
 """
 
 
-def word_clock_edges(corner, workdir, netlist_text, count, power_up=POWER_UP):
+def word_clock_edges(corner, workdir, netlist_text, count, power_up=None):
     """Rising edges of the logic's word clock from a short txclk run, and its CPU seconds."""
     _, cpu, _ = spice.run_deck(txclk_deck(corner, netlist_text=netlist_text, power_up=power_up), workdir,
                                "txclk_phase")
@@ -175,7 +182,7 @@ def word_clock_edges(corner, workdir, netlist_text, count, power_up=POWER_UP):
     return rising[0] + stimulus.WORD_PERIOD * np.arange(count), cpu
 
 
-def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=20e-12):
+def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=None):
     """The whole transistor lane: data path, forwarded clock path and 16 neighbour loads."""
     vdd = corner.vdd
     out = [f"* rawhide-bond lane at {corner.name}", includes(corner, netlist_text),
@@ -207,8 +214,9 @@ xdeskew ckp ckn {code_bits} en clke clko vdd_deskew 0 deskew""")
     saves += [f"v(r{bit})" for bit in range(stimulus.WORD_BITS)]
     saves += [f"i(vsup_{name})" for name in BLOCK_SUPPLIES + ["fwd"]]
     out.append(f"""
+{LANE_OPTIONS}
 .save {' '.join(saves)}
-.tran 10p {stop:.4e} 0 {tmax:.3e}
+.tran 10p {stop:.4e} 0 {tmax or float(LANE_TMAX):.3e}
 .control
 {POWER_UP}
 run

@@ -1,5 +1,7 @@
 """Logic testbench runs"""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -9,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CACHE = ROOT / "build" / "verilator"
 
 TB_FILES = ["tb/die_clocks.sv", "tb/apb_master.sv", "tb/sideband_channel.sv", "tb/bond_tb.sv"]
 FILE_LISTS = ["model/files.f", "logic/files.f"]
@@ -39,6 +42,7 @@ class Build:
     executable: Path
     workdir: Path
     cpu: float
+    cached: bool = False
 
 
 @dataclass
@@ -109,8 +113,88 @@ def tail(path, lines=15):
     return "\n".join(text[-lines:])
 
 
-def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None):
-    """Compile the testbench into workdir. Raises LogicSimError on any compile error."""
+def tool_versions(compiler=None):
+    """Version and set-up of Verilator and of the C++ compiler that its makefiles call."""
+    compiler = compiler or os.environ.get("CXX", "c++")
+    text = []
+    for command in (["verilator", "-V"], [compiler, "--version"]):
+        try:
+            done = subprocess.run(command, capture_output=True, text=True)
+        except FileNotFoundError as exc:
+            raise LogicSimError(f"{command[0]} is not on PATH") from exc
+        if done.returncode != 0:
+            raise LogicSimError(f"{' '.join(command)} exited {done.returncode}")
+        text.append(done.stdout)
+    return "\n".join(text)
+
+
+def build_key(options, sources, versions):
+    """Hash of everything that a Verilator build depends on.
+
+    Sources count by their name, order and contents, not by their folder, so that a copy of the
+    project finds the builds of its original.
+    """
+    digest = hashlib.sha256()
+    digest.update(versions.encode())
+    for option in options:
+        digest.update(b"option\0" + option.encode() + b"\0")
+    for source in sources:
+        source = Path(source)
+        digest.update(b"source\0" + source.name.encode() + b"\0")
+        digest.update(hashlib.sha256(source.read_bytes()).digest())
+    return digest.hexdigest()[:40]
+
+
+def verilator_build(options, sources, top, log, cache):
+    """Executable of a Verilator build from the cache, built into it when missing.
+
+    Returns the executable, the CPU seconds spent here and whether the cache held the build. A
+    lock file per key lets concurrent benches build each key once: the others wait for it.
+    """
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = build_key(options, sources, tool_versions())
+    entry = cache / key
+    executable = entry / f"V{top}"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+
+        # Take a finished build
+        # The marker is written last, so an entry without it is a build that was cut short.
+        if (entry / "done").is_file() and executable.is_file():
+            shutil.copyfile(entry / "compile.log", log)
+            with open(log, "a") as out:
+                out.write(f"build cache: {entry} (key {key})\n")
+            return executable, 0.0, True
+
+        # Build into a fresh folder, then keep only the executable and the log
+        partial = cache / f"{key}.partial"
+        for folder in (entry, partial):
+            if folder.exists():
+                shutil.rmtree(folder)
+        objects = partial / "obj"
+        objects.mkdir(parents=True)
+        command = ["verilator", *options, "-Mdir", str(objects), *sources]
+        code, cpu = run_tool(command, partial.parent, log)
+        if code != 0 or not (objects / f"V{top}").is_file():
+            shutil.rmtree(partial, ignore_errors=True)
+            raise LogicSimError(f"verilator compile failed (exit {code}), see {log}:\n{tail(log)}")
+        (objects / f"V{top}").rename(partial / f"V{top}")
+        shutil.rmtree(objects)
+        shutil.copyfile(log, partial / "compile.log")
+        (partial / "done").write_text(key + "\n")
+        partial.rename(entry)
+    with open(log, "a") as out:
+        out.write(f"build cache: {entry} (key {key}), built in {cpu:.1f} CPU s\n")
+    return executable, cpu, False
+
+
+def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, cache=None):
+    """Compile the testbench into workdir. Raises LogicSimError on any compile error.
+
+    A Verilator build is taken from the build cache (CACHE unless given) when one of the same
+    sources, parameters, options and tools is there, and made there otherwise.
+    """
     if simulator not in SIMULATORS:
         raise LogicSimError(f"unknown simulator {simulator!r}, use one of {', '.join(SIMULATORS)}")
     workdir = Path(workdir).resolve()
@@ -119,24 +203,25 @@ def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, s
     parameters = parameters or {}
     log = workdir / "compile.log"
 
-    # Build the simulator's command
-    # An executable left by an earlier compile is removed first, so that it is never run.
-    if simulator == "icarus":
-        executable = workdir / "bench.vvp"
-        executable.unlink(missing_ok=True)
-        command = ["iverilog", "-g2012", "-o", str(executable), "-s", top]
-        command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    else:
-        objects = workdir / "obj"
-        if objects.exists():
-            shutil.rmtree(objects)
-        executable = objects / f"V{top}"
-        command = ["verilator", "--binary", "--timing", "--top-module", top, "-Mdir", str(objects),
-                   "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
-        command += [option for flag in VERILATOR_MAKE for option in ("-MAKEFLAGS", flag)]
-        command += [f"-G{name}={value}" for name, value in parameters.items()]
-    command += sources
+    # Build in Verilator through the cache
+    if simulator == "verilator":
+        options = ["--binary", "--timing", "--top-module", top, "--build-jobs", "1",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+        options += [option for flag in VERILATOR_MAKE for option in ("-MAKEFLAGS", flag)]
+        options += [f"-G{name}={value}" for name, value in parameters.items()]
+        missing = [source for source in sources if not Path(source).is_file()]
+        if missing:
+            raise LogicSimError(f"missing source {missing[0]}")
+        executable, cpu, cached = verilator_build(options, sources, top, log, cache or CACHE)
+        return Build(simulator, executable, workdir, cpu, cached)
 
+    # Build in Icarus
+    # An executable left by an earlier compile is removed first, so that it is never run.
+    executable = workdir / "bench.vvp"
+    executable.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-o", str(executable), "-s", top]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    command += sources
     code, cpu = run_tool(command, workdir, log)
     if code != 0 or not executable.is_file():
         raise LogicSimError(f"{simulator} compile failed (exit {code}), see {log}:\n{tail(log)}")

@@ -24,7 +24,7 @@ TEMPERATURE_NAMES = ("cold", "corner", "hot")
 RULE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
 
 # Start every block deck from a supply-ramped transient operating point with a 1 ns first step
-# The lane decks keep the 100 ps first step of lanedeck.POWER_UP, with which the lane's clock
+# The lane decks keep the shorter step of lanedeck.POWER_UP, with which the lane's clock
 # path runs first found their operating point at sf_cold. On these decks it cost up to 60 CPU
 # seconds a deck, and 1 ns gave the same params at the five corners.
 POWER_UP = "optran 0 0 0 1n 400n 100n"

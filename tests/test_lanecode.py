@@ -324,3 +324,16 @@ def test_lane_and_txclk_decks_start_by_power_up(deck_corner):
     assert lanedeck.POWER_UP in lanedeck.txclk_deck(deck_corner, netlist_text="")
     line = next(line for line in deck.splitlines() if line.startswith("xdeskew "))
     assert line.split()[3:10] == ["zero", "one", "zero", "zero", "one", "one", "zero"]
+
+
+def test_lane_deck_keeps_the_header_tolerance(deck_corner):
+    print("deck: lane solver options after the header, reltol and 20 ps longest step kept")
+    sequence = stimulus.lane_sequence()
+    edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sequence.words) + 8)
+    lines = lanedeck.lane_deck(deck_corner, sequence, edges, 50, 20e-9, netlist_text="").splitlines()
+    header = lines.index(f".include {deck_corner.header}")
+    options = [number for number, line in enumerate(lines) if line.startswith(".option")]
+    tran = next(number for number, line in enumerate(lines) if line.startswith(".tran"))
+    assert options and all(header < number < tran for number in options)
+    assert all("reltol" not in lines[number] for number in options)
+    assert lines[tran].split()[-1] == "2.000e-11"

@@ -1,6 +1,8 @@
 """Logic testbench runner tests"""
 
 import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -273,3 +275,138 @@ def test_verilator_build_is_optimised_at_o1(tiny_verilator):
 def test_verilator_compile_error_fails(tmp_path):
     with pytest.raises(LogicSimError, match="verilator compile failed"):
         logicsim.compile_bench(tmp_path, "verilator", top="broken_tb", sources=[BROKEN_TB])
+
+
+# Verilator build cache
+
+COUNT_TB = CASES / "logicsim_count_tb.sv"
+
+
+def count_build(workdir, cache, sources=None, parameters=None):
+    return logicsim.compile_bench(workdir, "verilator", top="count_tb", sources=sources or [COUNT_TB],
+                                  parameters=parameters, cache=cache)
+
+
+def test_edited_source_misses_the_cache(tmp_path):
+    source = tmp_path / "count_tb.sv"
+    shutil.copy(COUNT_TB, source)
+    first = count_build(tmp_path / "first", tmp_path / "cache", [source])
+    again = count_build(tmp_path / "again", tmp_path / "cache", [source])
+    assert not first.cached and first.cpu > 0
+    assert again.cached and again.cpu == 0 and again.executable == first.executable
+    assert "build cache" in (tmp_path / "again" / "compile.log").read_text()
+    assert logicsim.run_case(again, "count", workdir=tmp_path / "run_first").figures["count_words"] == 12
+
+    source.write_text(replaced(source.read_text(), "WORDS = 12", "WORDS = 13"))
+    second = count_build(tmp_path / "second", tmp_path / "cache", [source])
+    assert not second.cached
+    assert second.executable != first.executable
+    assert logicsim.run_case(second, "count", workdir=tmp_path / "run_second").figures["count_words"] == 13
+
+
+class FakeVerilator:
+    """Stand-in for Verilator's build that records each build and can fail."""
+
+    def __init__(self, fail=False, seconds=0.0):
+        self.builds = []
+        self.fail = fail
+        self.seconds = seconds
+
+    def __call__(self, command, workdir, log):
+        assert command[0] == "verilator"
+        objects = Path(command[command.index("-Mdir") + 1])
+        top = command[command.index("--top-module") + 1]
+        self.builds.append(command)
+        time.sleep(self.seconds)
+        Path(log).write_text("fake build\n")
+        if self.fail:
+            return 1, 0.5
+        (objects / f"V{top}").write_text(f"build {len(self.builds)}\n")
+        return 0, 2.5
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    verilator = FakeVerilator()
+    monkeypatch.setattr(logicsim, "run_tool", verilator)
+    monkeypatch.setattr(logicsim, "tool_versions", lambda: "Verilator 5.046\nc++ 12.4.0\n")
+    return verilator
+
+
+def test_second_build_comes_from_the_cache(tmp_path, fake):
+    first = count_build(tmp_path / "first", tmp_path / "cache")
+    second = count_build(tmp_path / "second", tmp_path / "cache")
+    assert len(fake.builds) == 1
+    assert (first.cached, first.cpu) == (False, 2.5)
+    assert (second.cached, second.cpu) == (True, 0.0)
+    assert second.executable == first.executable
+    assert second.workdir == tmp_path / "second"
+    assert second.executable.read_text() == "build 1\n"
+    assert not (second.executable.parent / "obj").exists()
+
+
+def test_copied_source_hits_the_cache(tmp_path, fake):
+    first = count_build(tmp_path / "first", tmp_path / "cache")
+    (tmp_path / "copy").mkdir()
+    source = tmp_path / "copy" / COUNT_TB.name
+    shutil.copy(COUNT_TB, source)
+    assert count_build(tmp_path / "second", tmp_path / "cache", [source]).executable == first.executable
+    assert len(fake.builds) == 1
+
+
+def test_renamed_or_reordered_sources_miss_the_cache(tmp_path, fake):
+    renamed = tmp_path / "other_tb.sv"
+    shutil.copy(COUNT_TB, renamed)
+    count_build(tmp_path / "first", tmp_path / "cache", [COUNT_TB, TINY_TB])
+    count_build(tmp_path / "second", tmp_path / "cache", [TINY_TB, COUNT_TB])
+    count_build(tmp_path / "third", tmp_path / "cache", [renamed, TINY_TB])
+    assert len(fake.builds) == 3
+
+
+def test_parameter_misses_the_cache(tmp_path, fake):
+    count_build(tmp_path / "first", tmp_path / "cache")
+    second = count_build(tmp_path / "second", tmp_path / "cache", parameters={"WORDS": 5})
+    third = count_build(tmp_path / "third", tmp_path / "cache", parameters={"WORDS": 6})
+    assert not second.cached and not third.cached
+    assert "-GWORDS=5" in fake.builds[1] and "-GWORDS=6" in fake.builds[2]
+
+
+def test_new_tool_version_misses_the_cache(tmp_path, fake, monkeypatch):
+    first = count_build(tmp_path / "first", tmp_path / "cache")
+    monkeypatch.setattr(logicsim, "tool_versions", lambda: "Verilator 5.046\nc++ 14.3.0\n")
+    second = count_build(tmp_path / "second", tmp_path / "cache")
+    assert not second.cached
+    assert second.executable != first.executable
+
+
+def test_build_cut_short_is_made_again(tmp_path, fake):
+    first = count_build(tmp_path / "first", tmp_path / "cache")
+    (first.executable.parent / "done").unlink()
+    second = count_build(tmp_path / "second", tmp_path / "cache")
+    assert not second.cached
+    assert second.executable.read_text() == "build 2\n"
+
+
+def test_concurrent_builds_make_one(tmp_path, fake):
+    fake.seconds = 0.5
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        builds = list(pool.map(lambda index: count_build(tmp_path / f"bench{index}", tmp_path / "cache"),
+                               range(3)))
+    assert len(fake.builds) == 1
+    assert sorted(build.cached for build in builds) == [False, True, True]
+    assert len({build.executable for build in builds}) == 1
+
+
+def test_failed_build_leaves_no_entry(tmp_path, fake):
+    fake.fail = True
+    with pytest.raises(LogicSimError, match="verilator compile failed"):
+        count_build(tmp_path / "bench", tmp_path / "cache")
+    assert [path.name for path in (tmp_path / "cache").iterdir() if path.is_dir()] == []
+    fake.fail = False
+    assert not count_build(tmp_path / "bench", tmp_path / "cache").cached
+
+
+def test_missing_source_fails(tmp_path, fake):
+    with pytest.raises(LogicSimError, match="missing source"):
+        count_build(tmp_path / "bench", tmp_path / "cache", [tmp_path / "none.sv"])
+    assert fake.builds == []
