@@ -17,8 +17,8 @@ CODE_BITS = 7
 # left gmin and source stepping without a solution at sf_cold. A 400 ns transient with a 100 ns
 # supply ramp and no stepping finds the same physical power-up at every corner. Its step is
 # 200 ps: with 1 ns the lane at tt stopped with "timestep too small", and 200 ps takes two thirds
-# of the iterations of 100 ps and reaches the same operating point within 1 mV, apart from one
-# dynamic node of ser8.
+# of the iterations of 100 ps and reaches the same operating point within 2 mV at the five
+# corners, apart from one dynamic node of ser8.
 POWER_UP = "optran 0 0 0 200p 400n 100n"
 
 # Solver and longest step of the lane transient
