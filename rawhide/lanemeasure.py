@@ -3,6 +3,7 @@
 import numpy as np
 
 from rawhide import measure, stimulus
+from rawhide.spice import SpiceError
 
 UI = stimulus.UI
 
@@ -17,15 +18,42 @@ def log(message):
     print(message, flush=True)
 
 
-def trace(wave, name):
+# Trace checks
+# A NaN would read as a settled 0 and a short trace would be padded by interpolation, so both
+# stop the bench.
+
+def time_axis(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise SpiceError(f"the time axis needs at least two points, it has shape {time.shape}")
+    if not np.all(np.isfinite(time)):
+        raise SpiceError("the time axis holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        first = int(np.argmax(np.diff(time) < 0))
+        raise SpiceError(f"the time axis decreases after point {first} ({time[first]:g} s)")
+    return time
+
+
+def checked(name, values, size):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size,):
+        raise SpiceError(f"trace {name} has shape {values.shape} for {size} time points")
+    bad = np.count_nonzero(~np.isfinite(values))
+    if bad:
+        raise SpiceError(f"trace {name} holds {bad} non-finite values")
+    return values
+
+
+def trace(wave, name, size):
     if name not in wave:
-        raise ValueError(f"the waveform has no trace {name}")
-    return np.asarray(wave[name], dtype=float)
+        raise SpiceError(f"the waveform has no trace {name}")
+    return checked(name, wave[name], size)
 
 
 def sample_levels(time, wave, at, vdd):
     """Logic levels of wave at the instants at, with -1 for a level inside the unknown band."""
-    time = np.asarray(time, dtype=float)
+    time = time_axis(time)
+    wave = checked("sampled", wave, time.size)
     at = np.asarray(at, dtype=float)
     if at.size and (at.min() < time[0] or at.max() > time[-1]):
         raise ValueError(f"sampling instants reach outside the data [{time[0]}, {time[-1]}] s")
@@ -41,7 +69,8 @@ def received_words(time, wave, vdd, window=200e-12):
     A bit that is not settled for window on both sides of the edge counts as unknown, which
     stands for the setup and hold times of the logic's flip-flops.
     """
-    clock_times, directions = measure.crossings(time, trace(wave, "v(rck_logic)"), level=vdd / 2)
+    time = time_axis(time)
+    clock_times, directions = measure.crossings(time, trace(wave, "v(rck_logic)", time.size), level=vdd / 2)
     rising = clock_times[directions > 0]
     rising = rising[(rising - window > time[0]) & (rising + window < time[-1])]
     if rising.size == 0:
@@ -50,7 +79,7 @@ def received_words(time, wave, vdd, window=200e-12):
     # Mark a bit unknown if it moves inside the setup or hold window
     columns = []
     for bit in range(stimulus.WORD_BITS):
-        output = trace(wave, f"v(r{bit})")
+        output = trace(wave, f"v(r{bit})", time.size)
         setup, edge, hold = (sample_levels(time, output, rising + shift, vdd)
                              for shift in (-window, 0.0, window))
         column = edge.copy()
@@ -61,12 +90,13 @@ def received_words(time, wave, vdd, window=200e-12):
 
 def slicer_stream(time, wave, vdd):
     """Bits straight from the two slicers in time order, with the time of each clock edge."""
+    time = time_axis(time)
     samples = []
     for clock, output in (("v(clke)", "v(qe)"), ("v(clko)", "v(qo)")):
-        clock_times, directions = measure.crossings(time, trace(wave, clock), level=vdd / 2)
+        clock_times, directions = measure.crossings(time, trace(wave, clock, time.size), level=vdd / 2)
         rising = clock_times[directions > 0]
         rising = rising[rising + SLICER_READ_DELAY < time[-1]]
-        levels = sample_levels(time, trace(wave, output), rising + SLICER_READ_DELAY, vdd)
+        levels = sample_levels(time, trace(wave, output, time.size), rising + SLICER_READ_DELAY, vdd)
         samples += list(zip(rising, levels))
     if not samples:
         raise ValueError("the slicer clocks have no rising edge inside the data")

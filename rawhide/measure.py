@@ -2,17 +2,24 @@
 
 import numpy as np
 
+from rawhide.spice import SpiceError
+
 
 # Input checks
+# A trace that cannot be measured raises SpiceError, as a failed run does, so that every bench
+# stops on it with its own message.
 
 def _series(name, values):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise SpiceError(f"{name} is not a trace of numbers ({exc})") from exc
     if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+        raise SpiceError(f"{name} must be one-dimensional, got shape {array.shape}")
     if array.size == 0:
-        raise ValueError(f"{name} is empty")
+        raise SpiceError(f"{name} is empty")
     if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds {np.count_nonzero(~np.isfinite(array))} non-finite values")
+        raise SpiceError(f"{name} holds {np.count_nonzero(~np.isfinite(array))} non-finite values")
     return array
 
 
@@ -54,7 +61,7 @@ def _waveform(t, signals):
     for name, signal in signals.items():
         array = _series(name, signal)
         if array.size != time.size:
-            raise ValueError(f"{name} has {array.size} points for {time.size} time points")
+            raise SpiceError(f"{name} has {array.size} points for {time.size} time points")
         arrays.append(array)
 
     # Keep the last copy of each repeated time point
@@ -63,10 +70,10 @@ def _waveform(t, signals):
     arrays = [array[keep] for array in arrays]
 
     if time.size < 2:
-        raise ValueError("t needs at least two distinct time points")
+        raise SpiceError("t needs at least two distinct time points")
     if np.any(np.diff(time) <= 0):
         first = int(np.argmax(np.diff(time) <= 0))
-        raise ValueError(f"t decreases after index {first} ({time[first]!r} s)")
+        raise SpiceError(f"t decreases after index {first} ({time[first]!r} s)")
     return time, arrays
 
 

@@ -28,6 +28,24 @@ class SpiceError(RuntimeError):
     pass
 
 
+class Waveform(dict):
+    """Traces of one raw file, which raise SpiceError for a missing or non-finite trace."""
+
+    def __init__(self, path, traces):
+        super().__init__(traces)
+        self.path = path
+
+    def __missing__(self, name):
+        raise SpiceError(f"{self.path}: no trace {name}")
+
+    def __getitem__(self, name):
+        values = super().__getitem__(name)
+        bad = np.count_nonzero(~np.isfinite(values))
+        if bad:
+            raise SpiceError(f"{self.path}: trace {name} holds {bad} non-finite values")
+        return values
+
+
 @dataclass
 class Corner:
     name: str
@@ -171,6 +189,8 @@ def read_raw(path):
             raise SpiceError(f"{path}: header lacks variable or point count") from exc
         if len(names) != nvars:
             raise SpiceError(f"{path}: {len(names)} names for {nvars} variables")
+        if nvars < 1 or npoints < 1:
+            raise SpiceError(f"{path}: {nvars} variables and {npoints} points, the run wrote no data")
         complex_data = "complex" in header.get("flags", "")
         if kind == "binary":
             dtype = np.complex128 if complex_data else np.float64
@@ -214,12 +234,29 @@ def read_raw(path):
             pos += 1
     if not plots:
         raise SpiceError(f"{path}: no plot")
-    return plots[-1]
+
+    # Check the time axis of a transient
+    plot = plots[-1]
+    if "time" in plot:
+        time = plot["time"]
+        if not np.all(np.isfinite(time)):
+            raise SpiceError(f"{path}: the time axis holds non-finite values")
+        if np.any(np.diff(time) < 0):
+            first = int(np.argmax(np.diff(time) < 0))
+            raise SpiceError(f"{path}: the time axis decreases after point {first} ({time[first]:g} s)")
+    return Waveform(path, plot)
 
 
 def parse_figures(log_text):
-    """Collect 'name = number' lines printed by echo."""
+    """Collect 'name = number' lines printed by echo.
+
+    A line whose value is not a number, such as nan from a failed measure, is left out, so the
+    caller finds the figure missing.
+    """
     figures = {}
     for match in re.finditer(r"^([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE):
-        figures[match.group(1)] = float(match.group(2))
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError as exc:
+            raise SpiceError(f"figure {match.group(1)} has a garbled number {match.group(2)!r}") from exc
     return figures

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rawhide import lanemeasure, measure, stimulus  # noqa: E402
+from rawhide.spice import SpiceError  # noqa: E402
 
 UI = stimulus.UI
 
@@ -247,7 +248,7 @@ def test_received_words_need_every_trace():
     words = measure.prbs7(80).reshape(10, 8)
     time, wave = logic_wave(words)
     del wave["v(r6)"]
-    with pytest.raises(ValueError, match="v\\(r6\\)"):
+    with pytest.raises(SpiceError, match="v\\(r6\\)"):
         lanemeasure.received_words(time, wave, VDD)
     with pytest.raises(ValueError, match="rising edge"):
         lanemeasure.received_words(time, dict(wave, **{"v(rck_logic)": np.zeros(time.size)}), VDD)
@@ -288,7 +289,7 @@ def test_slicer_stream_needs_clocks():
     with pytest.raises(ValueError, match="rising edge"):
         lanemeasure.slicer_stream(time, wave, VDD)
     del wave["v(qo)"]
-    with pytest.raises(ValueError, match="qo"):
+    with pytest.raises(SpiceError, match="qo"):
         lanemeasure.slicer_stream(time, wave, VDD)
 
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rawhide import measure
+from rawhide.spice import SpiceError
 
 UI = 500e-12
 PS = 1e-12
@@ -110,18 +111,20 @@ def test_uniform_keeps_value_after_breakpoint():
     assert np.allclose(values, [0.0, 0.5, 1.0, 1.0, 1.0])
 
 
-@pytest.mark.parametrize("t, v, step, message", [
-    ([], [], 1e-12, "empty"),
-    ([0.0, 1e-9], [0.0], 1e-12, "points for"),
-    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1e-12, "decreases"),
-    ([0.0, np.nan, 2e-9], [0.0, 1.0, 2.0], 1e-12, "non-finite"),
-    ([0.0, 1e-9, 2e-9], [0.0, np.inf, 2.0], 1e-12, "non-finite"),
-    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 0.0, "positive"),
-    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 5e-9, "shorter"),
-    ([1e-9, 1e-9], [0.0, 1.0], 1e-12, "two distinct"),
+@pytest.mark.parametrize("t, v, step, error, message", [
+    ([], [], 1e-12, SpiceError, "empty"),
+    ([0.0, 1e-9], [0.0], 1e-12, SpiceError, "points for"),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1e-12, SpiceError, "decreases"),
+    ([0.0, np.nan, 2e-9], [0.0, 1.0, 2.0], 1e-12, SpiceError, "non-finite"),
+    ([0.0, 1e-9, 2e-9], [0.0, np.inf, 2.0], 1e-12, SpiceError, "non-finite"),
+    ([0.0, 1e-9, 2e-9], ["0.0", "one", "2.0"], 1e-12, SpiceError, "not a trace"),
+    ([0.0, 1e-9, 2e-9], [[0.0, 1.0, 2.0]], 1e-12, SpiceError, "one-dimensional"),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 0.0, ValueError, "positive"),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 5e-9, ValueError, "shorter"),
+    ([1e-9, 1e-9], [0.0, 1.0], 1e-12, SpiceError, "two distinct"),
 ])
-def test_uniform_bad_input(t, v, step, message):
-    with pytest.raises(ValueError, match=message):
+def test_uniform_bad_input(t, v, step, error, message):
+    with pytest.raises(error, match=message):
         measure.uniform(t, v, step)
 
 
@@ -379,7 +382,7 @@ def test_eye_rejects_bad_bits(bits, message):
 def test_eye_rejects_garbled_waveform():
     t, v = prbs_eye(offset=100 * PS)
     bits = measure.prbs7(130)[JUDGED]
-    with pytest.raises(ValueError, match="points for"):
+    with pytest.raises(SpiceError, match="points for"):
         measure.eye(t, v[:-1], bits, 1100 * PS, UI)
     with pytest.raises(ValueError, match="ui"):
         measure.eye(t, v, bits, 1100 * PS, 0.0)
@@ -388,7 +391,7 @@ def test_eye_rejects_garbled_waveform():
     with pytest.raises(ValueError, match="step"):
         measure.eye(t, v, bits, 1100 * PS, UI, step=20 * PS)
     v[5000] = np.nan
-    with pytest.raises(ValueError, match="non-finite"):
+    with pytest.raises(SpiceError, match="non-finite"):
         measure.eye(t, v, bits, 1100 * PS, UI)
 
 
@@ -526,7 +529,7 @@ def test_dcd_needs_whole_intervals():
     t, v = square(520 * PS, 480 * PS)
     with pytest.raises(ValueError, match="crossings"):
         measure.dcd(t, v, 0.4e-9, 1.2e-9)
-    with pytest.raises(ValueError, match="non-finite"):
+    with pytest.raises(SpiceError, match="non-finite"):
         measure.dcd(t, np.where(t > 2e-9, np.nan, v), 0.0, 5e-9)
 
 
@@ -553,9 +556,9 @@ def test_energy_bad_input():
     t, powers = supply_powers()
     with pytest.raises(ValueError, match="non-empty"):
         measure.energy(t, {}, 2e-9, 8e-9, 12)
-    with pytest.raises(ValueError, match="points for"):
+    with pytest.raises(SpiceError, match="points for"):
         measure.energy(t, {"rx": powers["rx"][:-1]}, 2e-9, 8e-9, 12)
-    with pytest.raises(ValueError, match="non-finite"):
+    with pytest.raises(SpiceError, match="non-finite"):
         measure.energy(t, {"rx": np.where(t > 5e-9, np.nan, 1e-3)}, 2e-9, 8e-9, 12)
     with pytest.raises(ValueError, match="bits"):
         measure.energy(t, powers, 2e-9, 8e-9, 0)

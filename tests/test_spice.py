@@ -139,6 +139,39 @@ def test_read_raw_garbled_header(tmp_path, make):
         read_raw(write(tmp_path, "empty.raw", b""))
 
 
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_without_points(tmp_path, make):
+    data = make(["time", "v(a)"], [TIME[:0], VA[:0]])
+    print("header of a run with no points:", data.splitlines()[5])
+    with pytest.raises(SpiceError, match="2 variables and 0 points"):
+        read_raw(write(tmp_path, "empty.raw", data))
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_time_running_back(tmp_path, make):
+    back = TIME.copy()
+    back[[1, 2]] = back[[2, 1]]
+    with pytest.raises(SpiceError, match="decreases after point 1"):
+        read_raw(write(tmp_path, "back.raw", make(["time", "v(a)"], [back, VA])))
+    broken = TIME.copy()
+    broken[2] = np.nan
+    with pytest.raises(SpiceError, match="time axis holds non-finite"):
+        read_raw(write(tmp_path, "nan.raw", make(["time", "v(a)"], [broken, VA])))
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_traces_missing_or_not_finite(tmp_path, make):
+    spoiled = VB.copy()
+    spoiled[3] = np.inf
+    plot = read_raw(write(tmp_path, "nan.raw", make(["time", "v(a)", "v(b)"], [TIME, VA, spoiled])))
+    assert np.array_equal(plot["v(a)"], VA)
+    with pytest.raises(SpiceError, match=r"nan.raw: trace v\(b\) holds 1 non-finite"):
+        plot["v(b)"]
+    with pytest.raises(SpiceError, match=r"nan.raw: no trace v\(c\)"):
+        plot["v(c)"]
+    assert "v(c)" not in plot
+
+
 # Figures from a log
 
 LOG = """Circuit: eye bench
@@ -167,8 +200,10 @@ def test_parse_figures_skips_lines_with_trailing_text():
 def test_parse_figures_does_not_turn_failures_into_numbers():
     figures = parse_figures("vod = nan\nvcm = \neye_width = 401\n")
     assert figures == {"eye_width": 401.0}
-    with pytest.raises((ValueError, SpiceError)):
+    with pytest.raises(SpiceError, match="vod has a garbled number '1.2.3'"):
         parse_figures("vod = 1.2.3\n")
+    with pytest.raises(SpiceError, match="eye_width"):
+        parse_figures("vcm = 3\neye_width = 4-1\n")
 
 
 # Log checks
