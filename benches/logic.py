@@ -95,6 +95,30 @@ def run_reset(workdir):
     return int(result.figures["unknown_outputs"]), build.cpu + result.cpu, result
 
 
+def bench_figures(cases, results, errors, reset=None):
+    """Figures of the bench as (name, value) pairs in the order printed.
+
+    A failed reset test counts as a failure besides its unknown outputs. The worst resume count
+    is left out when a case of the resume set did not pass or printed no count, so its row fails.
+    """
+    figures = []
+    for name, _ in cases:
+        if name in results and "resume_word_clocks" in results[name].figures:
+            figures.append((f"resume_word_clocks_{name}", results[name].figures["resume_word_clocks"]))
+    try:
+        figures.append(("resume_worst_word_clocks", logicsim.worst_resume(results, RESUME_SET)))
+    except LogicSimError as exc:
+        log(f"logic: resume_worst_word_clocks not printed, {exc}")
+    failures = sum(1 for result in results.values() if not result.passed) + len(errors)
+    if reset is not None and not reset.passed:
+        failures += 1
+    figures.append(("failures", failures))
+    figures.append(("cases", len(results)))
+    if reset is not None:
+        figures.append(("unknown_outputs", int(reset.figures["unknown_outputs"])))
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Two-die logic bench and the reset test")
     parser.add_argument("--cases", help="comma-separated cases (default: every case)")
@@ -128,7 +152,7 @@ def main():
     cpu = {}
 
     # Reset test
-    unknown_outputs = None
+    reset = None
     try:
         unknown_outputs, reset_cpu, reset = run_reset(workdir)
         log(f"logic: reset test {'PASS' if reset.passed else 'FAIL'}, {unknown_outputs} unknown "
@@ -188,18 +212,8 @@ def main():
             log(f"logic: train_full windows ERROR {exc}")
 
     # Figures
-    failures = sum(1 for result in results.values() if not result.passed) + len(errors)
-    for name, _ in cases:
-        if name in results and "resume_word_clocks" in results[name].figures:
-            log(f"resume_word_clocks_{name} = {results[name].figures['resume_word_clocks']:.0f}")
-    try:
-        log(f"resume_worst_word_clocks = {logicsim.worst_resume(results, RESUME_SET):.0f}")
-    except LogicSimError as exc:
-        log(f"logic: resume_worst_word_clocks not printed, {exc}")
-    log(f"failures = {failures}")
-    log(f"cases = {len(results)}")
-    if unknown_outputs is not None:
-        log(f"unknown_outputs = {unknown_outputs}")
+    for name, value in bench_figures(cases, results, errors, reset):
+        log(f"{name} = {value:.0f}")
     log(f"logic: {sum(cpu.values()):.1f} CPU s in the cases")
     if errors:
         log(f"logic: {len(errors)} simulations could not run")
