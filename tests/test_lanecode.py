@@ -1,6 +1,5 @@
 # Lane bench: trained code, model sampling and comparison
 
-import importlib.util
 import io
 import re
 import sys
@@ -12,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from conftest import load_bench  # noqa: E402
 from rawhide import lanedeck, modelparams, stimulus  # noqa: E402
 
 UI = stimulus.UI
@@ -20,14 +20,7 @@ CASES = ROOT / "tests" / "cases"
 SYNTHETIC = CASES / "lane_params_synthetic.txt"
 
 
-def load_lane():
-    spec = importlib.util.spec_from_file_location("lane_bench_code", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-lane = load_lane()
+lane = load_bench("lane")
 
 
 # Trained code

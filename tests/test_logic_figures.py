@@ -1,6 +1,5 @@
 # Logic bench figures from case results
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -9,20 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from conftest import load_bench  # noqa: E402
 from rawhide.logicsim import Build, CaseResult, LogicSimError, parse_log  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RESUME_LOG = (CASES / "logic_resume_full_hot_log.txt").read_text()
 
 
-def load_logic():
-    spec = importlib.util.spec_from_file_location("logic_bench_code", ROOT / "benches" / "logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load_logic()
+logic = load_bench("logic")
 
 
 def case(name, count=None, passed=True):
