@@ -332,7 +332,7 @@ def test_transmit_origin_from_the_burst(marker_shift, burst_shift, expected):
     time, wave = transmit_wave(sequence, start, marker_shift, burst_shift)
     origin = lanemeasure.transmit_origin(time, wave, sequence, start + 2 * UI)
     print(f"origin {(origin - start) * 1e12:.2f} ps from the true start")
-    assert origin - start == pytest.approx(expected, abs=1e-12)
+    assert origin - start == pytest.approx(expected, abs=0.05e-12)
 
 
 def test_transmit_origin_needs_edges():

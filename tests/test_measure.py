@@ -54,6 +54,11 @@ def test_prbs7_first_bits():
     assert "".join(map(str, bits)) == "0000001000001100001010001111"
 
 
+def test_prbs7_single_bit():
+    assert measure.prbs7(1).tolist() == [0]
+    assert measure.prbs7(1, seed=0x40).tolist() == [1]
+
+
 def test_prbs7_period_and_balance():
     bits = measure.prbs7(3 * 127)
     assert np.array_equal(bits[:127], bits[127:254])
@@ -111,10 +116,21 @@ def test_uniform_keeps_value_after_breakpoint():
     assert np.allclose(values, [0.0, 0.5, 1.0, 1.0, 1.0])
 
 
+def test_uniform_from_a_late_start():
+    print("grid: data from 0.2 to 0.9 ns, where 0.7 ns over 0.1 ns rounds below 7")
+    t = np.array([0.2e-9, 0.5e-9, 0.9e-9])
+    v = np.array([1.0, 4.0, 0.0])
+    grid, values = measure.uniform(t, v, 0.1e-9)
+    assert grid.size == 8
+    assert np.allclose(grid, 0.2e-9 + 0.1e-9 * np.arange(8), rtol=0, atol=1e-21)
+    assert np.allclose(values, [1.0, 2.0, 3.0, 4.0, 3.0, 2.0, 1.0, 0.0], rtol=0, atol=1e-9)
+
+
 @pytest.mark.parametrize("t, v, step, error, message", [
     ([], [], 1e-12, SpiceError, "empty"),
     ([0.0, 1e-9], [0.0], 1e-12, SpiceError, "points for"),
-    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1e-12, SpiceError, "decreases"),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1e-12, SpiceError, "decreases after index 1"),
+    ([0.0, 1e-9, 3e-9, 2e-9], [0.0, 1.0, 2.0, 3.0], 1e-12, SpiceError, "decreases after index 2"),
     ([0.0, np.nan, 2e-9], [0.0, 1.0, 2.0], 1e-12, SpiceError, "non-finite"),
     ([0.0, 1e-9, 2e-9], [0.0, np.inf, 2.0], 1e-12, SpiceError, "non-finite"),
     ([0.0, 1e-9, 2e-9], ["0.0", "one", "2.0"], 1e-12, SpiceError, "not a trace"),
@@ -165,6 +181,15 @@ def test_crossings_on_exact_samples():
     # Touching the level without passing it is no crossing
     times, _ = measure.crossings(t, [-1.0, 0.0, -1.0, -2.0, 0.0, -1.0, -1.0])
     assert times.size == 0
+
+
+def test_crossings_of_two_points():
+    times, directions = measure.crossings([0.0, 1e-9], [-1.0, 3.0])
+    assert times.tolist() == pytest.approx([0.25e-9], abs=1e-21)
+    assert directions.tolist() == [1]
+    times, directions = measure.crossings([0.0, 1e-9, 2e-9], [1.0, 0.0, -1.0])
+    assert times.tolist() == pytest.approx([1e-9], abs=1e-21)
+    assert directions.tolist() == [-1]
 
 
 def test_crossings_window_outside_data():
@@ -343,18 +368,56 @@ def test_eye_one_ui_off_is_refused(error):
         judge(t, v, 100 * PS, error=error)
 
 
-def test_eye_keeps_the_widest_opening():
+@pytest.mark.parametrize("glitch_start, centre", [(150 * PS, 1375 * PS), (250 * PS, 1125 * PS)])
+def test_eye_keeps_the_widest_opening(glitch_start, centre):
     bits = measure.prbs7(130)
     t, v = nrz(np.where(bits == 1, 0.15, -0.15))
 
-    # Pull one isolated one below 0 V for 100 ps, 150 ps into the bit
+    # Pull one isolated one below 0 V for 100 ps inside the bit
     one = isolated(bits, 1, 64)
-    glitch = (t > one * UI + 150 * PS) & (t < one * UI + 250 * PS)
+    glitch = (t > one * UI + glitch_start) & (t < one * UI + glitch_start + 100 * PS)
     v[glitch] = -0.05
     result = judge(t, v, 0.0, bits)
     show(result)
     assert result["width_s"] == pytest.approx(250 * PS, abs=1 * PS)
-    assert result["centre_s"] == pytest.approx(1375 * PS, abs=1 * PS)
+    assert result["centre_s"] == pytest.approx(centre, abs=1 * PS)
+
+
+def test_closed_eye_centre_where_it_is_least_closed():
+    print("eye: jittered edges and one isolated one below 0 V, least low 300 ps into its bit")
+    bits = measure.prbs7(130)
+    t, v = nrz(np.where(bits == 1, 0.15, -0.15), jittered_edges(bits, 0.0))
+    one = isolated(bits, 1, 70)
+    inside = (t >= one * UI) & (t < (one + 1) * UI)
+    v[inside] = -0.05 - 0.1 * np.abs(t[inside] - one * UI - 300 * PS) / (250 * PS)
+    result = judge(t, v, 0.0, bits)
+    show(result)
+    assert result["width_s"] == 0.0
+    assert result["centre_s"] == pytest.approx(2 * UI + 300 * PS, abs=1 * PS)
+    assert result["height_v"] == pytest.approx(-50 * MV, abs=0.5 * MV)
+    assert result["one_v"] == pytest.approx(-50 * MV, abs=0.5 * MV)
+    assert result["zero_v"] == pytest.approx(-150 * MV, abs=0.5 * MV)
+
+
+def test_eye_finds_a_weak_bit_after_the_first_256():
+    bits = measure.prbs7(400)
+    levels = np.where(bits == 1, 0.15, -0.15)
+    one = next(k for k in range(300, 390) if bits[k] == 1)
+    levels[one] = 0.04
+    t, v = nrz(levels)
+    result = measure.eye(t, v, bits[2:396], 2 * UI, UI)
+    show(result)
+    assert result["one_v"] == pytest.approx(40 * MV, abs=0.5 * MV)
+    assert result["height_v"] == pytest.approx(190 * MV, abs=0.5 * MV)
+
+
+def test_eye_step_limit():
+    t, v = prbs_eye(offset=100 * PS)
+    bits = measure.prbs7(130)[JUDGED]
+    fine = measure.eye(t, v, bits, 1100 * PS, UI, step=UI / 60)
+    assert fine["width_s"] == pytest.approx(measure.eye(t, v, bits, 1100 * PS, UI)["width_s"], abs=UI / 60)
+    with pytest.raises(ValueError, match="coarser than a fiftieth"):
+        measure.eye(t, v, bits, 1100 * PS, UI, step=UI / 40)
 
 
 def test_eye_needs_data_for_every_bit():
@@ -367,11 +430,29 @@ def test_eye_needs_data_for_every_bit():
     assert measure.eye(t, v, bits[2:128], 1100 * PS, UI)["width_s"] > 400 * PS
 
 
+@pytest.mark.parametrize("short, refused", [(0.0, False), (0.25 * PS, True)])
+def test_eye_needs_data_to_the_end_of_the_scan(short, refused):
+    print(f"eye: data end {short / PS} ps before the last bit's scan ends")
+    bits = measure.prbs7(40)
+    t, v = nrz(np.where(bits == 1, 0.15, -0.15))
+
+    # The scan of bit k reaches 1.5 UI past its start
+    end = 2 * UI + (len(bits[2:30]) - 1) * UI + 1.5 * UI - short
+    keep = t < end
+    t, v = np.append(t[keep], end), np.append(v[keep], np.interp(end, t, v))
+    if refused:
+        with pytest.raises(ValueError, match="outside the data"):
+            measure.eye(t, v, bits[2:30], 2 * UI, UI)
+    else:
+        assert measure.eye(t, v, bits[2:30], 2 * UI, UI)["width_s"] > 400 * PS
+
+
 @pytest.mark.parametrize("bits, message", [
     ([1, 0, 1, 1, 0, 0, 1], "at least 8"),
     ([1] * 20, "both values"),
     ([1, 0, 2, 1, 0, 0, 1, 0], "0 and 1"),
     ([], "empty"),
+    ([[1, 0, 1, 1, 0, 0, 1, 0]], "one-dimensional"),
 ])
 def test_eye_rejects_bad_bits(bits, message):
     t, v = prbs_eye(offset=100 * PS)
@@ -386,8 +467,10 @@ def test_eye_rejects_garbled_waveform():
         measure.eye(t, v[:-1], bits, 1100 * PS, UI)
     with pytest.raises(ValueError, match="ui"):
         measure.eye(t, v, bits, 1100 * PS, 0.0)
-    with pytest.raises(ValueError, match="arrival"):
+    with pytest.raises(ValueError, match="arrival is not finite"):
         measure.eye(t, v, bits, np.nan, UI)
+    with pytest.raises(ValueError, match="arrival is not finite"):
+        measure.eye(t, v, bits, np.inf, UI)
     with pytest.raises(ValueError, match="step"):
         measure.eye(t, v, bits, 1100 * PS, UI, step=20 * PS)
     v[5000] = np.nan
@@ -425,9 +508,25 @@ def test_settled_levels_sample_the_right_instant():
     assert np.allclose(values, (t0 + (np.array([1, 6]) + 0.8) * UI) / 1e-9, rtol=0, atol=1e-9)
 
 
+def test_settled_levels_of_every_bit():
+    t = np.arange(20001) * STEP
+    values = measure.settled_levels(t, t / 1e-9, [0, 1, 1, 0], 0.0, UI, min_run=1, at=0.5)
+    assert np.allclose(values, [0.25, 1.25, 1.75], rtol=0, atol=1e-9)
+
+
+def test_settled_levels_in_the_last_interval():
+    print("settled: the last run is sampled at 9400.5 ps, data end at 9401 ps")
+    t = np.arange(9402) * STEP
+    values = measure.settled_levels(t, t / 1e-9, RUN_BITS, 0.5e-12, UI)
+    assert values[-1] == pytest.approx(9.4005, abs=1e-9)
+
+
 def test_settled_levels_run_outside_data():
     t = np.arange(5001) * STEP
     with pytest.raises(ValueError, match="outside"):
+        measure.settled_levels(t, t / 1e-9, RUN_BITS, 0.0, UI)
+    t = np.arange(9001) * STEP
+    with pytest.raises(ValueError, match="run ending at bit 18 is sampled"):
         measure.settled_levels(t, t / 1e-9, RUN_BITS, 0.0, UI)
     with pytest.raises(ValueError, match="outside"):
         measure.settled_levels(t, t / 1e-9, RUN_BITS[:4], -3e-9, UI)
@@ -465,7 +564,7 @@ def test_vod_rejects_swapped_polarity_and_misaligned_bits():
     levels = run_levels([0.15, -0.15, 0.15, -0.15], 0.0)
     levels[[9, 10, 19, 20]] = [0.15, -0.15, 0.15, -0.15]
     t, v = nrz(levels)
-    with pytest.raises(ValueError, match="wrong sign"):
+    with pytest.raises(ValueError, match="4 settled levels have the wrong sign, the first is .* for a run of 1s"):
         measure.vod(t, -v, RUN_BITS, 0.0, UI)
     with pytest.raises(ValueError, match="wrong sign"):
         measure.vod(t, v, RUN_BITS, UI, UI)
@@ -552,6 +651,16 @@ def test_energy_breakdown_and_per_bit():
     assert per_bit == pytest.approx(3.5e-12, rel=1e-3, abs=0)
 
 
+def test_energy_follows_the_trace_inside_the_window():
+    print("energy: a 4 mW triangle from 3 to 7 ns inside a window of 2 to 8 ns")
+    t = np.linspace(0.0, 10e-9, 101)
+    power = np.interp(t, [0.0, 3e-9, 5e-9, 7e-9, 10e-9], [0.0, 0.0, 4e-3, 0.0, 0.0])
+    parts = measure.energy_breakdown(t, {"pulse": power}, 2e-9, 8e-9)
+    assert parts["pulse"] == pytest.approx(8e-12, rel=1e-9)
+    parts = measure.energy_breakdown(t, {"pulse": power}, 4e-9, 5e-9)
+    assert parts["pulse"] == pytest.approx(3e-12, rel=1e-9)
+
+
 def test_energy_bad_input():
     t, powers = supply_powers()
     with pytest.raises(ValueError, match="non-empty"):
@@ -594,6 +703,7 @@ def test_swap_pairs():
     bits = [1, 0, 0, 0, 1, 1, 0, 1]
     assert measure.swap_pairs(bits).tolist() == [0, 1, 0, 0, 1, 1, 1, 0]
     assert measure.swap_pairs(measure.swap_pairs(bits)).tolist() == bits
+    assert measure.swap_pairs([1, 0, 0, 0, 1, 1]).tolist() == [0, 1, 0, 0, 1, 1]
     with pytest.raises(ValueError, match="odd"):
         measure.swap_pairs([1, 0, 1])
 
@@ -629,7 +739,7 @@ def test_compare_counts_errors():
 
 def test_compare_short_stream():
     tx = measure.prbs7(127)
-    with pytest.raises(ValueError, match="are needed"):
+    with pytest.raises(ValueError, match="rx_bits has 125 bits, 127 are needed"):
         measure.compare(tx[:130 - 5], tx, 0)
     with pytest.raises(ValueError, match="are needed"):
         measure.compare(np.concatenate((tx, tx[:3])), tx, 4)

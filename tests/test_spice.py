@@ -78,6 +78,15 @@ def test_read_raw_complex(tmp_path, make):
     assert np.allclose(plot["frequency"].real, [1e6, 1e9], rtol=1e-14, atol=0)
 
 
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_operating_point(tmp_path, make):
+    data = make(["v(x)", "i(vdd)"], [np.array([0.6]), np.array([-2.5e-3])], plotname="Operating Point",
+                kinds=["voltage", "current"])
+    plot = read_raw(write(tmp_path, "op.raw", data))
+    assert plot["v(x)"].tolist() == [0.6]
+    assert plot["i(vdd)"].tolist() == [-2.5e-3]
+
+
 def test_read_raw_keeps_last_plot(tmp_path):
     first = binary_raw(["v(x)"], [np.array([1.0, 2.0])], plotname="Operating Point", kinds=["voltage"])
     second = binary_raw(["time", "v(a)"], [TIME, VA])
@@ -133,7 +142,7 @@ def test_read_raw_garbled_header(tmp_path, make):
     data = make(["time", "v(a)", "v(b)"], [TIME, VA, VB])
     with pytest.raises(SpiceError):
         read_raw(write(tmp_path, "points.raw", data.replace(b"No. Points: 5", b"No. Points: five")))
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match="3 names for 4 variables"):
         read_raw(write(tmp_path, "variables.raw", data.replace(b"No. Variables: 3", b"No. Variables: 4")))
     with pytest.raises(SpiceError):
         read_raw(write(tmp_path, "empty.raw", b""))
@@ -230,6 +239,39 @@ def test_check_log_names_the_error_line_after_a_blank_line():
         spice.check_log("Circuit: lane\n\n  Error: unknown subckt: x1 a b foo\n", "run")
 
 
+@pytest.mark.parametrize("tail", ["\nDoing analysis at TEMP = 27\n", ""])
+def test_check_log_names_only_the_error_line(tail):
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.check_log("Circuit: lane\nError: no such vector v(x)" + tail, "run")
+    assert str(caught.value) == "run: Error: no such vector v(x)"
+
+
+# Corner from signoff
+
+SIGNOFF_ENV = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "110",
+               "SIGNOFF_PROCESS": "ss", "SIGNOFF_SEED": "7"}
+
+
+def test_corner_from_env(tmp_path, monkeypatch):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    corner = spice.corner_from_env()
+    assert (corner.name, corner.process, corner.vdd, corner.temp, corner.seed) == ("ss_hot", "ss", 1.14, 110.0, "7")
+    assert corner.workdir == tmp_path / "run"
+
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(SpiceError, match="missing file .*cells.spice"):
+        spice.corner_from_env()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SpiceError, match="not run by signoff: missing SIGNOFF_TEMP"):
+        spice.corner_from_env()
+
+
 # Runs of a stand-in ngspice
 
 FAKE = Path(__file__).resolve().parent / "cases" / "fake_ngspice.py"
@@ -269,7 +311,8 @@ def test_run_deck_writes_deck_and_set_up(fake_ngspice):
     assert "set num_threads=1" in (workdir / ".spiceinit").read_text()
     assert (workdir / "first.log").read_text() == log
     assert parse_figures(log)["eye"] == 1.0
-    assert 0 < cpu < 5 and wall > 0
+    assert 0 < cpu < 5 and 0 < wall < 60
+    assert (workdir / ".spiceinit").read_text().endswith("\n")
 
 
 def test_run_deck_counts_user_and_system_time(fake_ngspice):
