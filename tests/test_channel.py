@@ -138,3 +138,104 @@ def test_garbled_grids_raise():
         pulse_error_pct(freq, np.zeros(freq.size), freq, np.ones(freq.size))
     with pytest.raises(ChannelError, match="no step"):
         rise_time(freq, np.ones(freq.size))
+
+
+def test_differential_s21_between_unequal_ports():
+    print("S21: 0.2 V out of a 0.8 V source, 100 ohm source into 50 ohm")
+    assert differential_s21(np.array([0.2]), np.array([0.8]), 100.0, 50.0) == pytest.approx([0.70711], abs=1e-5)
+    assert differential_s21(np.array([0.2]), np.array([0.8]), 50.0, 100.0) == pytest.approx([0.35355], abs=1e-5)
+    with pytest.raises(ChannelError, match="zero"):
+        differential_s21(np.array([0.2, 0.1]), np.array([0.8, 0.0]))
+
+
+def test_input_shapes_and_ports_checked():
+    print("two-dimensional values, unequal voltages, a negative port")
+    freq = np.linspace(1e6, 2e9, 10)
+    with pytest.raises(ChannelError, match="one-dimensional"):
+        insertion_loss_db(freq, np.ones((10, 1)), 1e9)
+    with pytest.raises(ChannelError, match="equal shape"):
+        differential_s21(np.ones(3), np.ones(4))
+    with pytest.raises(ChannelError, match="equal shape"):
+        differential_s21(np.ones(0), np.ones(0))
+    with pytest.raises(ChannelError, match="positive"):
+        differential_s21(np.ones(3), np.ones(3), z_source=100.0, z_load=-50.0)
+    with pytest.raises(ChannelError, match="positive"):
+        differential_s21(np.ones(3), np.ones(3), z_source=-100.0, z_load=50.0)
+
+
+@pytest.mark.parametrize("freq", [[2e9, 1e9], [1e6, 1e9, 1e9], [1e6, 3e9, 2e9, 4e9]])
+def test_frequencies_must_rise(freq):
+    with pytest.raises(ChannelError, match="rise strictly"):
+        insertion_loss_db(freq, np.ones(len(freq)), 1.5e9)
+
+
+def test_loss_between_the_last_two_frequencies():
+    freq = np.array([1e6, 1e9, 2e9])
+    s21 = np.array([1.0, 0.5, 0.25])
+    assert insertion_loss_db(freq, s21, 1.5e9) == pytest.approx(9.0309, abs=1e-4)
+
+
+@pytest.mark.parametrize("rise, width", [(0.0, WIDTH), (-RISE, WIDTH), (WIDTH, WIDTH), (2 * WIDTH, WIDTH)])
+def test_trapezoid_needs_a_rise_below_its_width(rise, width):
+    with pytest.raises(ChannelError, match="0 < rise < width"):
+        trapezoid_spectrum(grid(top=10e9), 1.0, DELAY, rise, width)
+
+
+def test_inverse_fft_grid_and_length():
+    print("inverse FFT: 3 frequencies to 2 GHz, then 501 to 50 GHz")
+    time, waveform = response_from_spectrum([0.0, 1e9, 2e9], np.ones(3), np.array([1.0, 0.0, 0.0]))
+    assert time.tolist() == pytest.approx([0.0, 0.25e-9, 0.5e-9, 0.75e-9], abs=1e-21)
+    assert waveform.tolist() == pytest.approx([1e9] * 4, rel=1e-12)
+    freq = grid(top=50e9)
+    time, _ = response_from_spectrum(freq, np.ones(freq.size), np.ones(freq.size))
+    assert time.size == 1000
+    assert time[1] == pytest.approx(1 / 100e9, rel=1e-12)
+    with pytest.raises(ChannelError, match="three"):
+        response_from_spectrum([0.0, 1e9], np.ones(2), np.ones(2))
+
+
+def test_inverse_fft_grid_must_be_uniform_to_a_millionth():
+    freq = grid(top=10e9)
+    uneven = freq.copy()
+    uneven[5] += 1.5e-6 * 100e6
+    with pytest.raises(ChannelError, match="uniform"):
+        response_from_spectrum(uneven, np.ones(freq.size), np.ones(freq.size))
+    uneven[5] = freq[5] + 0.5e-6 * 100e6
+    response_from_spectrum(uneven, np.ones(freq.size), np.ones(freq.size))
+
+
+def test_pulse_error_at_the_ends_of_the_transient():
+    print("pulse error: the IFFT off by 1 % at the last transient sample only, and two samples of overlap")
+    time = np.linspace(0.0, 1e-9, 11)
+    transient = np.full(11, 2.0)
+    ifft = np.full(11, 2.0)
+    ifft[-1] = 2.02
+    assert pulse_error_pct(time, transient, time, ifft) == pytest.approx(1.0, rel=1e-9)
+    late = np.array([0.9e-9, 1.0e-9, 1.1e-9])
+    assert pulse_error_pct(time, transient, late, np.array([2.0, 2.04, 5.0])) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(ChannelError, match="does not overlap"):
+        pulse_error_pct(time, transient, late[1:], np.ones(2))
+
+
+def test_step_swing_from_the_last_sample():
+    time = np.linspace(0.0, 1e-9, 11)
+    step = np.array([0.0, 0.2, 0.4, 0.6, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 1.6])
+    assert crossing_time(time, step, 0.25) == pytest.approx(0.2e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("fraction", [0.0, -0.1, 1.5])
+def test_crossing_outside_the_step_fails(fraction):
+    time = np.linspace(0, 1e-9, 101)
+    step = 1.0 - np.exp(-time / TAU)
+    with pytest.raises(ChannelError, match="no crossing"):
+        crossing_time(time, step, fraction)
+
+
+def test_trapezoid_spectrum_known_answer():
+    print("trapezoid: 0.3 V for 500 ps, its area at 0 Hz and a zero at 1/width")
+    spectrum = trapezoid_spectrum(np.array([0.0, 2e9]), 0.3, DELAY, RISE, WIDTH)
+    assert spectrum[0] == pytest.approx(0.3 * WIDTH, rel=1e-12)
+    assert abs(spectrum[1]) == pytest.approx(0.0, abs=1e-20)
+    later = trapezoid_spectrum(np.array([1e9]), 0.3, DELAY + 100e-12, RISE, WIDTH)
+    earlier = trapezoid_spectrum(np.array([1e9]), 0.3, DELAY, RISE, WIDTH)
+    assert np.angle(later[0] / earlier[0]) == pytest.approx(-2 * np.pi * 1e9 * 100e-12, abs=1e-9)

@@ -41,6 +41,11 @@ def test_source_points_alternate():
         datapath.source_points([2 * NS, 1 * NS], 0.45, 0.75)
 
 
+def test_source_points_take_the_bench_edge():
+    points = datapath.source_points([1 * NS], 0.45, 0.75)
+    assert points[-1] == (pytest.approx(1.06 * NS, abs=1e-18), 0.75)
+
+
 def test_pad_crossings_must_alternate():
     print("pad crossings: a falling crossing first")
     time = np.arange(0.0, 3 * NS, STEP)
@@ -49,6 +54,15 @@ def test_pad_crossings_must_alternate():
         datapath.pad_crossings(time, pad, 2)
     pad = ramp_wave(time, [1 * NS, 2 * NS], [-0.1, 0.1, -0.1])
     assert datapath.pad_crossings(time, pad, 2) == pytest.approx([1 * NS, 2 * NS], abs=0.1 * PS)
+
+
+def test_pad_crossings_four_edges_and_a_wrong_count():
+    time = np.arange(0.0, 5 * NS, STEP)
+    edges = [1 * NS, 2 * NS, 3 * NS, 4 * NS]
+    pad = ramp_wave(time, edges, [-0.1, 0.1, -0.1, 0.1, -0.1])
+    assert datapath.pad_crossings(time, pad, 4) == pytest.approx(edges, abs=0.1 * PS)
+    with pytest.raises(datapath.SamplingError, match="4 pad crossings for 3 test edges"):
+        datapath.pad_crossings(time, pad, 3)
 
 
 # Clock path delays
@@ -92,6 +106,45 @@ def test_folded_delays_garbled_input():
     inside = out[(out - delays[0] >= 10 * NS + window + datapath.PATH_SETTLE) & (out < 10 * NS + 2 * window)]
     with pytest.raises(datapath.SamplingError, match="window 1"):
         datapath.folded_delays(pad, np.setdiff1d(out, inside), 10 * NS, window, delays)
+
+
+def test_folded_delays_from_the_nearest_pad_edge():
+    print("folded delays: pad edges 40 ps late every other period")
+    delays = np.full(2, 1.25 * NS)
+    pad, out = clock_path_edges(delays, WINDOW, 10 * NS, 2)
+    pad = pad + np.where(np.arange(pad.size) % 2 == 1, 40 * PS, 0.0)
+    out = pad + delays[0]
+    measured = datapath.folded_delays(pad, out, 10 * NS, WINDOW, delays)
+    assert measured == pytest.approx(delays, abs=0.01 * PS)
+
+
+def test_folded_delays_leave_out_edges_launched_while_settling():
+    print("folded delays: the first output edge of window 1 was launched 100 ps after it began")
+    delays = np.array([1.2, 1.5]) * NS
+    pad, out = clock_path_edges(delays, WINDOW, 10 * NS, 2)
+    launched = np.argmax(pad >= 10 * NS + WINDOW)
+    pad = pad - (pad[launched] - (10 * NS + WINDOW + 100 * PS))
+    out = pad + delays[((pad - 10 * NS) // WINDOW).clip(0, 1).astype(int)]
+    out[launched] = pad[launched] + 1.2 * NS
+    measured = datapath.folded_delays(pad, out, 10 * NS, WINDOW, delays)
+    assert measured == pytest.approx(delays, abs=0.01 * PS)
+
+
+def test_folded_delays_input_checks():
+    delays = np.full(3, 1.2 * NS)
+    pad, out = clock_path_edges(delays, WINDOW, 10 * NS, 3)
+    with pytest.raises(datapath.SamplingError, match="too few"):
+        datapath.folded_delays(pad[None, :], out, 10 * NS, WINDOW, delays)
+    with pytest.raises(datapath.SamplingError, match="too few"):
+        datapath.folded_delays(pad, out[:0], 10 * NS, WINDOW, delays)
+    assert datapath.folded_delays(pad[:3], pad[:3] + 0.5 * NS, pad[0] - 0.5 * NS, 2 * NS, [0.5 * NS]) == \
+        pytest.approx([0.5 * NS], abs=0.01 * PS)
+    uneven = pad.copy()
+    uneven[4:] += 0.15 * NS
+    with pytest.raises(datapath.SamplingError, match="not one period apart"):
+        datapath.folded_delays(uneven, out, 10 * NS, WINDOW, delays)
+    with pytest.raises(datapath.SamplingError, match="before the first pad edge"):
+        datapath.folded_delays(pad[pad > 11.6 * NS], out, 10 * NS, WINDOW, delays)
 
 
 def test_folded_delays_spread_fails():

@@ -37,6 +37,11 @@ def test_trained_code_outside_its_window_fails():
         lane.trained_code(CASES / "train_lanes_outside_log.txt")
 
 
+def test_trained_code_of_a_lane_without_a_report_fails():
+    with pytest.raises(lane.TrainingError, match="no report of lane 17"):
+        lane.trained_code(CASES / "train_lanes_log.txt", lane=17)
+
+
 def test_trained_code_missing_or_garbled_fails(tmp_path):
     print("training log: missing, garbled, cut short, no lane report")
     with pytest.raises(lane.TrainingError, match="missing"):
@@ -58,6 +63,7 @@ def fake_logicsim(monkeypatch, log_path, passed=True, reason=""):
     """Stand-ins for the Verilator compile and the case run that return LOG_PATH as the case log."""
     def compile_bench(workdir, simulator="icarus", parameters=None):
         assert simulator == "verilator" and parameters == {"SEED": 1}
+        assert Path(workdir).name == "build"
         return lane.logicsim.Build(simulator, Path("bench"), workdir, 200.0)
 
     def run_case(build, case, params_path=None, workdir=None):
@@ -109,6 +115,13 @@ def test_at_temperature_corner_at_an_end():
     print("temperature: corner at 110 C, only the ends used, as modelparams.sample_delay does")
     assert lane.at_temperature(PARAMS_HOT, [100.0, 280.0, 290.0], 110.0) == pytest.approx(290.0)
     assert lane.at_temperature(PARAMS_HOT, [100.0, 280.0, 290.0], 45.0) == pytest.approx(195.0)
+
+
+def test_at_temperature_corner_at_the_cold_end():
+    print("temperature: corner at -20 C, only the ends used")
+    params = {"temperatures_c": np.array([-20.0, -20.0, 110.0])}
+    assert lane.at_temperature(params, [100.0, 999.0, 360.0], 45.0) == pytest.approx(230.0)
+    assert lane.at_temperature(params, [100.0, 999.0, 360.0], -20.0) == pytest.approx(100.0)
 
 
 def test_at_temperature_garbled_fails():
@@ -180,8 +193,19 @@ def test_model_sampling_code_outside_fails():
     print("model: codes -1 and 128")
     params = modelparams.read_params(SYNTHETIC)
     for code in (-1, 128):
-        with pytest.raises(ValueError, match="outside"):
+        with pytest.raises(ValueError, match=f"code {code} lies outside 0 to 127"):
             lane.model_sampling(params, code, 27.0)
+
+
+@pytest.mark.parametrize("error", [0.015 * PS, -0.015 * PS])
+def test_model_sampling_checks_its_sample_delay(monkeypatch, error):
+    print(f"model: the sample delay {error / PS:+.3f} ps off the clock path less the instant")
+    params = modelparams.read_params(SYNTHETIC)
+    exact = modelparams.sample_delay
+    monkeypatch.setattr(lane.modelparams, "sample_delay",
+                        lambda params, chain, code, temperature: exact(params, chain, code, temperature) + error / PS)
+    with pytest.raises(ValueError, match="chain e: clock path less instant differs"):
+        lane.model_sampling(params, 2, 27.0)
 
 
 # Eye width comparison
@@ -241,6 +265,7 @@ class BlockCorner:
 def fake_block_runs(printed):
     """Stand-in for modelruns.block_runs: prints PRINTED and returns the synthetic params."""
     def block_runs(corner, workdir, netlist_text):
+        assert Path(workdir).name == "blocks"
         params = modelparams.read_params(SYNTHETIC)
         sources = {name: f"synthetic {name}" for name in modelparams.NAMES}
         print(printed)

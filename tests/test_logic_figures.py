@@ -140,11 +140,16 @@ def fake_runs(monkeypatch, tmp_path):
     counts = {name: 214 for name in logic.RESUME_SET}
     broken = set()
     plots = []
+    folders = {}
 
     def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None):
+        if simulator in broken:
+            raise LogicSimError(f"{simulator} compile failed (exit 1)")
+        folders[f"compile {simulator}"] = Path(workdir)
         return Build(simulator, Path("bench"), Path(workdir), 100.0)
 
     def run_case(build, name, params_path=None, workdir=None, plusargs=None):
+        folders[name] = Path(workdir)
         if name in broken:
             raise LogicSimError(f"case {name}: {build.simulator} exited 1")
         if name == "train_full":
@@ -163,12 +168,12 @@ def fake_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(logic.logicsim, "compile_bench", compile_bench)
     monkeypatch.setattr(logic.logicsim, "run_case", run_case)
     monkeypatch.setattr(logic, "run_reset", run_reset)
-    monkeypatch.setattr(logic.trainplot, "plot_windows", lambda windows, path, title: plots.append(len(windows)))
-    return {"counts": counts, "broken": broken, "plots": plots, "workdir": tmp_path / "run"}
+    monkeypatch.setattr(logic.trainplot, "plot_windows", lambda windows, path, title: plots.append((len(windows), path)))
+    return {"counts": counts, "broken": broken, "plots": plots, "folders": folders, "workdir": tmp_path / "run"}
 
 
-def run_main(monkeypatch, capsys, workdir):
-    monkeypatch.setattr(sys, "argv", ["logic.py", "--workdir", str(workdir)])
+def run_main(monkeypatch, capsys, workdir, *arguments):
+    monkeypatch.setattr(sys, "argv", ["logic.py", *(["--workdir", str(workdir)] if workdir else []), *arguments])
     code = logic.main()
     out = capsys.readouterr().out
     figures = {}
@@ -188,7 +193,44 @@ def test_bench_prints_its_figures(fake_runs, monkeypatch, capsys):
     assert figures["resume_worst_word_clocks"] == 233
     assert figures["resume_word_clocks_resume_drift_half_hot"] == 233
     assert (figures["failures"], figures["cases"], figures["unknown_outputs"]) == (0, 39, 0)
-    assert fake_runs["plots"] == [17]
+    workdir = fake_runs["workdir"]
+    assert fake_runs["plots"] == [(17, workdir / "training_windows.png")]
+    assert fake_runs["folders"]["compile verilator"] == workdir / "verilator"
+    assert fake_runs["folders"]["compile icarus"] == workdir / "icarus"
+    assert fake_runs["folders"]["dead_lane"] == workdir / "cases" / "dead_lane"
+
+
+def test_bench_runs_in_the_signoff_folder(fake_runs, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    code, figures, _ = run_main(monkeypatch, capsys, None, "--cases", "train_full,resume_full_hot")
+    assert code == 0
+    assert fake_runs["folders"]["resume_full_hot"] == tmp_path / "signoff" / "cases" / "resume_full_hot"
+    code, _, _ = run_main(monkeypatch, capsys, fake_runs["workdir"], "--cases", "train_full")
+    assert fake_runs["folders"]["train_full"] == fake_runs["workdir"] / "cases" / "train_full"
+
+
+def test_bench_runs_only_the_named_cases(fake_runs, monkeypatch, capsys):
+    code, figures, out = run_main(monkeypatch, capsys, fake_runs["workdir"], "--cases", "resume_half_cold,train_full")
+    assert code == 0
+    assert figures["cases"] == 2
+    assert figures["resume_word_clocks_resume_half_cold"] == 214
+    assert "resume_worst_word_clocks" not in figures
+    assert set(fake_runs["folders"]) == {"compile verilator", "train_full", "resume_half_cold"}
+
+
+def test_bench_refuses_an_unknown_case(fake_runs, monkeypatch, capsys):
+    code, figures, out = run_main(monkeypatch, capsys, fake_runs["workdir"], "--cases", "train_full,train_quarter")
+    assert code == 2
+    assert "logic: unknown cases train_quarter" in out
+    assert figures == {}
+
+
+def test_bench_counts_every_case_of_a_failed_compile(fake_runs, monkeypatch, capsys):
+    fake_runs["broken"].add("icarus")
+    code, figures, out = run_main(monkeypatch, capsys, fake_runs["workdir"])
+    assert code == 1
+    assert (figures["failures"], figures["cases"]) == (1, 38)
+    assert "case no_clock: ERROR not compiled" in out
 
 
 def test_bench_counts_a_case_that_could_not_run(fake_runs, monkeypatch, capsys):
