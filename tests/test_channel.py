@@ -173,6 +173,8 @@ def test_loss_between_the_last_two_frequencies():
     freq = np.array([1e6, 1e9, 2e9])
     s21 = np.array([1.0, 0.5, 0.25])
     assert insertion_loss_db(freq, s21, 1.5e9) == pytest.approx(9.0309, abs=1e-4)
+    with pytest.raises(ChannelError, match="zero"):
+        insertion_loss_db(freq, np.array([1.0, 0.0, 0.25]), 1.5e9)
 
 
 @pytest.mark.parametrize("rise, width", [(0.0, WIDTH), (-RISE, WIDTH), (WIDTH, WIDTH), (2 * WIDTH, WIDTH)])

@@ -119,13 +119,13 @@ def test_folded_delays_from_the_nearest_pad_edge():
 
 
 def test_folded_delays_leave_out_edges_launched_while_settling():
-    print("folded delays: the first output edge of window 1 was launched 100 ps after it began")
+    print("folded delays: the first pad edge of window 1 comes 100 ps after it began, its output edge halfway")
     delays = np.array([1.2, 1.5]) * NS
     pad, out = clock_path_edges(delays, WINDOW, 10 * NS, 2)
     launched = np.argmax(pad >= 10 * NS + WINDOW)
     pad = pad - (pad[launched] - (10 * NS + WINDOW + 100 * PS))
     out = pad + delays[((pad - 10 * NS) // WINDOW).clip(0, 1).astype(int)]
-    out[launched] = pad[launched] + 1.2 * NS
+    out[launched] = pad[launched] + 1.45 * NS
     measured = datapath.folded_delays(pad, out, 10 * NS, WINDOW, delays)
     assert measured == pytest.approx(delays, abs=0.01 * PS)
 
@@ -135,6 +135,8 @@ def test_folded_delays_input_checks():
     pad, out = clock_path_edges(delays, WINDOW, 10 * NS, 3)
     with pytest.raises(datapath.SamplingError, match="too few"):
         datapath.folded_delays(pad[None, :], out, 10 * NS, WINDOW, delays)
+    with pytest.raises(datapath.SamplingError, match="too few"):
+        datapath.folded_delays(pad, out[:, None], 10 * NS, WINDOW, delays)
     with pytest.raises(datapath.SamplingError, match="too few"):
         datapath.folded_delays(pad, out[:0], 10 * NS, WINDOW, delays)
     assert datapath.folded_delays(pad[:3], pad[:3] + 0.5 * NS, pad[0] - 0.5 * NS, 2 * NS, [0.5 * NS]) == \

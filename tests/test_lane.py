@@ -295,9 +295,10 @@ def test_slicer_stream_needs_clocks():
 
 # Transmit origin
 
-def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12, rise=30e-12):
+def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12, rise=30e-12, shifts=None):
     """Trapezoidal pad voltage of the sequence from start, with the marker's rising edge and the
-    burst's edges moved by the given times."""
+    burst's edges moved by the given times, and the edge of bit k by shifts[k] besides."""
+    shifts = shifts or {}
     bits = sequence.bits
     burst = range(sequence.burst_start, sequence.burst_start + sequence.burst_length + 1)
     knot_times = [0.0]
@@ -312,6 +313,7 @@ def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12
             edge += marker_shift
         elif k in burst:
             edge += burst_shift
+        edge += shifts.get(k, 0.0)
         knot_times += [edge - rise / 2, edge + rise / 2]
         knot_values += [level, value]
         level = value
@@ -333,6 +335,18 @@ def test_transmit_origin_from_the_burst(marker_shift, burst_shift, expected):
     origin = lanemeasure.transmit_origin(time, wave, sequence, start + 2 * UI)
     print(f"origin {(origin - start) * 1e12:.2f} ps from the true start")
     assert origin - start == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_transmit_origin_from_the_burst_edges_inside_it():
+    print("origin: the burst's first edge 20 ps late, its second and last 31 ps late")
+    sequence = stimulus.lane_sequence()
+    start = 5e-9
+    first = sequence.burst_start
+    shifts = {first: 20e-12, first + 1: 31e-12, first + sequence.burst_length - 1: 31e-12}
+    time, wave = transmit_wave(sequence, start, shifts=shifts)
+    origin = lanemeasure.transmit_origin(time, wave, sequence, start + 2 * UI)
+    print(f"origin {(origin - start) * 1e12:.3f} ps from the true start")
+    assert origin - start == pytest.approx(2e-12, abs=0.05e-12)
 
 
 def test_transmit_origin_needs_edges():

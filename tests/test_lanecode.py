@@ -63,7 +63,7 @@ def fake_logicsim(monkeypatch, log_path, passed=True, reason=""):
     """Stand-ins for the Verilator compile and the case run that return LOG_PATH as the case log."""
     def compile_bench(workdir, simulator="icarus", parameters=None):
         assert simulator == "verilator" and parameters == {"SEED": 1}
-        assert Path(workdir).name == "build"
+        assert Path(workdir).is_absolute() and Path(workdir).name == "build"
         return lane.logicsim.Build(simulator, Path("bench"), workdir, 200.0)
 
     def run_case(build, case, params_path=None, workdir=None):
@@ -265,7 +265,7 @@ class BlockCorner:
 def fake_block_runs(printed):
     """Stand-in for modelruns.block_runs: prints PRINTED and returns the synthetic params."""
     def block_runs(corner, workdir, netlist_text):
-        assert Path(workdir).name == "blocks"
+        assert Path(workdir).is_absolute() and Path(workdir).name == "blocks"
         params = modelparams.read_params(SYNTHETIC)
         sources = {name: f"synthetic {name}" for name in modelparams.NAMES}
         print(printed)

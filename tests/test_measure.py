@@ -471,6 +471,8 @@ def test_eye_rejects_garbled_waveform():
         measure.eye(t, v, bits, np.nan, UI)
     with pytest.raises(ValueError, match="arrival is not finite"):
         measure.eye(t, v, bits, np.inf, UI)
+    with pytest.raises(ValueError, match="arrival must be a number, got 'late'"):
+        measure.eye(t, v, bits, "late", UI)
     with pytest.raises(ValueError, match="step"):
         measure.eye(t, v, bits, 1100 * PS, UI, step=20 * PS)
     v[5000] = np.nan
@@ -741,7 +743,7 @@ def test_compare_short_stream():
     tx = measure.prbs7(127)
     with pytest.raises(ValueError, match="rx_bits has 125 bits, 127 are needed"):
         measure.compare(tx[:130 - 5], tx, 0)
-    with pytest.raises(ValueError, match="are needed"):
+    with pytest.raises(ValueError, match="rx_bits has 130 bits, 131 are needed"):
         measure.compare(np.concatenate((tx, tx[:3])), tx, 4)
     with pytest.raises(ValueError, match="start"):
         measure.compare(tx, tx, -1)

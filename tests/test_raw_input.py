@@ -144,6 +144,11 @@ def test_slicer_edges_read_after_the_data_are_left_out():
     assert bits.tolist() == SLICER_BITS[:15]
     assert edges[-1] == pytest.approx(7.525e-9, abs=0.1e-12)
 
+    # The last even read at 7.975 ns lies between the last two points
+    wave = cut(read("lane_words.raw"), 0.0, 7.99e-9)
+    bits, edges = lanemeasure.slicer_stream(wave["time"], wave, VDD)
+    assert bits.tolist() == SLICER_BITS[:15]
+
 
 def test_word_clock_read_at_half_the_supply():
     print("words: rck_logic rises over 1 ns and r4 settles 150 ps after the clock reaches vdd/2")

@@ -142,6 +142,8 @@ def test_read_raw_garbled_header(tmp_path, make):
     data = make(["time", "v(a)", "v(b)"], [TIME, VA, VB])
     with pytest.raises(SpiceError):
         read_raw(write(tmp_path, "points.raw", data.replace(b"No. Points: 5", b"No. Points: five")))
+    with pytest.raises(SpiceError, match="bad variable line"):
+        read_raw(write(tmp_path, "names.raw", data.replace(b"\t1\tv(a)\tvoltage", b"\t1")))
     with pytest.raises(SpiceError, match="3 names for 4 variables"):
         read_raw(write(tmp_path, "variables.raw", data.replace(b"No. Variables: 3", b"No. Variables: 4")))
     with pytest.raises(SpiceError):
