@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rawhide import lanemeasure, measure, stimulus  # noqa: E402
+from rawhide.spice import SpiceError  # noqa: E402
 
 UI = stimulus.UI
 
@@ -247,7 +248,7 @@ def test_received_words_need_every_trace():
     words = measure.prbs7(80).reshape(10, 8)
     time, wave = logic_wave(words)
     del wave["v(r6)"]
-    with pytest.raises(ValueError, match="v\\(r6\\)"):
+    with pytest.raises(SpiceError, match="v\\(r6\\)"):
         lanemeasure.received_words(time, wave, VDD)
     with pytest.raises(ValueError, match="rising edge"):
         lanemeasure.received_words(time, dict(wave, **{"v(rck_logic)": np.zeros(time.size)}), VDD)
@@ -288,15 +289,16 @@ def test_slicer_stream_needs_clocks():
     with pytest.raises(ValueError, match="rising edge"):
         lanemeasure.slicer_stream(time, wave, VDD)
     del wave["v(qo)"]
-    with pytest.raises(ValueError, match="qo"):
+    with pytest.raises(SpiceError, match="qo"):
         lanemeasure.slicer_stream(time, wave, VDD)
 
 
 # Transmit origin
 
-def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12, rise=30e-12):
+def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12, rise=30e-12, shifts=None):
     """Trapezoidal pad voltage of the sequence from start, with the marker's rising edge and the
-    burst's edges moved by the given times."""
+    burst's edges moved by the given times, and the edge of bit k by shifts[k] besides."""
+    shifts = shifts or {}
     bits = sequence.bits
     burst = range(sequence.burst_start, sequence.burst_start + sequence.burst_length + 1)
     knot_times = [0.0]
@@ -311,6 +313,7 @@ def transmit_wave(sequence, start, marker_shift=0.0, burst_shift=0.0, step=1e-12
             edge += marker_shift
         elif k in burst:
             edge += burst_shift
+        edge += shifts.get(k, 0.0)
         knot_times += [edge - rise / 2, edge + rise / 2]
         knot_values += [level, value]
         level = value
@@ -331,7 +334,19 @@ def test_transmit_origin_from_the_burst(marker_shift, burst_shift, expected):
     time, wave = transmit_wave(sequence, start, marker_shift, burst_shift)
     origin = lanemeasure.transmit_origin(time, wave, sequence, start + 2 * UI)
     print(f"origin {(origin - start) * 1e12:.2f} ps from the true start")
-    assert origin - start == pytest.approx(expected, abs=1e-12)
+    assert origin - start == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_transmit_origin_from_the_burst_edges_inside_it():
+    print("origin: the burst's first edge 20 ps late, its second and last 31 ps late")
+    sequence = stimulus.lane_sequence()
+    start = 5e-9
+    first = sequence.burst_start
+    shifts = {first: 20e-12, first + 1: 31e-12, first + sequence.burst_length - 1: 31e-12}
+    time, wave = transmit_wave(sequence, start, shifts=shifts)
+    origin = lanemeasure.transmit_origin(time, wave, sequence, start + 2 * UI)
+    print(f"origin {(origin - start) * 1e12:.3f} ps from the true start")
+    assert origin - start == pytest.approx(2e-12, abs=0.05e-12)
 
 
 def test_transmit_origin_needs_edges():
