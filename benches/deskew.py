@@ -14,6 +14,18 @@ FIGURES = ("step_ps", "range_ps", "residual_ps", "delay_min_ps", "delay_max_ps",
            *BALANCE_FIGURES, "clkrx_power_mw", "deskew_power_mw")
 
 
+def rule_figures(result):
+    """Worst error of the model's code rule, built from this run's own delays at the rule codes.
+
+    The error is also given in the run's largest step, step_ps.
+    """
+    chains = {chain: rule_error(result["codes"], result[f"delay_{chain}_ps"]) for chain in ("e", "o")}
+    worst = max(error for error, _ in chains.values())
+    if not result["step_ps"] > 0:
+        raise ParamsError(f"a largest step of {result['step_ps']} ps gives no scale for the rule error")
+    return {"chains": chains, "rule_error_ps": worst, "rule_error_steps": worst / result["step_ps"]}
+
+
 def main():
     try:
         corner = corner_from_env()
@@ -28,15 +40,15 @@ def main():
         print(f"{name} = {result[name]:.3f}")
 
     # Compare the model's code rule with every measured code
-    # The rule takes code 0 plus the weight of each set bit, weighed at codes 0 and 2**k.
     try:
-        errors = {chain: rule_error(result["codes"], result[f"delay_{chain}_ps"]) for chain in ("e", "o")}
+        rule = rule_figures(result)
     except ParamsError as exc:
         print(f"deskew: {exc}", file=sys.stderr)
         return 1
-    for chain, (error, code) in errors.items():
+    for chain, (error, code) in rule["chains"].items():
         print(f"deskew: rule error of the {'even' if chain == 'e' else 'odd'} chain {error:.2f} ps at code {code}")
-    print(f"rule_error_ps = {max(error for error, _ in errors.values()):.3f}")
+    print(f"rule_error_ps = {rule['rule_error_ps']:.3f}")
+    print(f"rule_error_steps = {rule['rule_error_steps']:.4f}")
     print(f"deskew: balance run took {result['cpu_balance_s']:.1f} CPU seconds")
     print(f"deskew: clock path run took {result['cpu_transient_s']:.1f} CPU seconds")
 

@@ -602,15 +602,25 @@ Noise read as a square
    preamp output, which equals ``onoise_total``, and 0.42 mV at the pad.
 
 Code rule
-   The model builds every code from the delay at code 0 plus the weight of each set bit, each
-   weight measured at code 2**k. Against the deskew bench's full sweep the rule is off by up to
-   40.6 ps at code 127 at tt, 68.5 ps at ss_hot and 31.3 ps at ff_cold, because a loaded stage
-   slows the edge into the next loaded stage and the loads do not add. The error grows with the
-   number of set bits (mean 2.6 ps for two bits and 13 ps for four at tt), and the rule puts a
-   false 38.6 ps step between codes 63 and 64 at tt, which the budget counts as quantisation.
-   A term for each pair of set bits would cut the worst error to 7 to 25 ps. It is not built,
-   and the rule's error is printed by the deskew bench (``rule_error_ps``) and by the model
-   bench at codes 48, 80, 96, 112 and 127.
+   The model built every code from the delay at code 0 plus the weight of each set bit, each
+   weight measured at code 2**k. Against the deskew bench's full sweep that rule was off by up
+   to 40.6 ps at code 127 at tt, 68.5 ps at ss_hot and 31.3 ps at ff_cold, because a loaded stage
+   slows the edge into the next loaded stage and the loads do not add. It also put a false
+   38.6 ps step between codes 63 and 64 at tt, which the budget counted as quantisation. Pair
+   terms fitted from six two-bit codes still missed by 11.9 ps at ss_hot in an offline fit,
+   because three set bits add less than their three pairs. Fitted offline on the recorded sweeps
+   of the five corners, the rule of this release takes every multiple of 16 as measured, scales
+   one term for the pairs of set low bits to code 15, and takes the term of bits 3 and 4 together
+   from codes 112 and 127. It costs one more window (code 15) and lies within 0.28 of the largest
+   measured step at every corner (``doc/model.rst``).
+
+True jump taken for a lost edge
+   With the planted fault of half the c5 units, bit 5 weighs about as much as bit 4, and at
+   ss_hot the delay rises by 558 ps from code 48 to code 64 of the clock path run. The run took
+   any jump of more than half a period between adjacent codes for a lost edge and stopped the
+   model bench. Each code is now checked against the delay that the codes measured before it
+   give, a bit not yet measured counting its unit count times the median weight per unit of the
+   measured bits, so the true jump is followed and a shift of a whole period still stops the run.
 
 Lane on the trained code
    The lane bench no longer plans its own code from a coarse and a fine clock path run and a

@@ -39,6 +39,12 @@ CHAINS = {"clke": "xeven", "clko": "xodd"}
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# Solve the transient decks with KLU
+# At tt it took 7 to 10 % less CPU than the default sparse solver on the clock path, source offset
+# and sampling scan decks, with every delay within 0.25 ps. Keep it out of .noise decks, which it
+# breaks.
+SOLVER = ".option klu"
+
 # Operating point figures of the receiver's input pairs
 PAIRS = {"pair1": ("tail1", "xm1p"), "pair2": ("tail2", "xm2p"),
          "converter": ("xconvp.tail", "xconvp.xm1")}
@@ -114,12 +120,31 @@ def code_delays(pad_times, out_times, start, window, codes=CODES, settle=SETTLE,
 
     # Reject a lost or extra edge
     # A missing output edge at a window boundary shifts every later pairing by one period
-    # without spreading any single window, so look for the jump between codes.
-    jumps = np.abs(np.diff(result))
-    if jumps.size and jumps.max() > 0.5 * period:
-        code = labels[int(jumps.argmax()) + 1]
-        raise ClockPathError(f"code {code}: delay jumps by {jumps.max() * 1e12:.0f} ps, an edge was lost")
+    # without spreading any single window, so compare each code with what the codes before it
+    # give. A true jump of more than half a period, such as a weight that is far off, is followed.
+    for index, code in enumerate(labels[1:], start=1):
+        expected = expected_delay(labels[:index], result[:index], code)
+        if abs(result[index] - expected) > 0.5 * period:
+            raise ClockPathError(f"code {code}: delay {result[index] * 1e12:.0f} ps lies "
+                                 f"{(result[index] - expected) * 1e12:.0f} ps from the {expected * 1e12:.0f} ps "
+                                 "that the codes before it give, an edge was lost")
     return result
+
+
+def expected_delay(codes, delays, code):
+    """Delay of CODE from the delays already measured at CODES, to tell a true jump from a lost edge.
+
+    With code 0 and some codes 2**k measured, a bit counts its measured weight, and a bit not yet
+    measured counts its unit count times the median weight per unit of the measured bits. Without
+    them the last delay stands.
+    """
+    table = dict(zip((int(label) for label in codes), np.asarray(delays, dtype=float)))
+    bits = range(max(CODES - 1, int(code)).bit_length())
+    weights = {bit: table[1 << bit] - table[0] for bit in bits if 0 in table and (1 << bit) in table}
+    if not weights:
+        return float(delays[-1])
+    unit = float(np.median([weight / (1 << bit) for bit, weight in weights.items()]))
+    return table[0] + sum(weights.get(bit, unit * (1 << bit)) for bit in bits if (int(code) >> bit) & 1)
 
 
 def entry_node(previous, code):
@@ -349,6 +374,7 @@ def build_deck(corner, window, netlist_text=None, codes=None, probes=()):
         "* With the code at zero every switched cap sits behind an off transmission gate, and at",
         "* sf_cold the operating point did not converge without a path to ground.",
         ".option rshunt=1e12",
+        SOLVER,
         "",
         "* Supplies",
         "vrx vddrx 0 {vdd}",

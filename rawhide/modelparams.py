@@ -16,12 +16,10 @@ HOT_C = 110.0
 TEMPERATURE_NAMES = ("cold", "corner", "hot")
 
 # Codes of the clock path runs
-# Every code between them is the delay at code 0 plus the weight of each set bit, a weight being
-# the delay at code 2**k less that at code 0. Codes 48, 80, 96, 112 and 127 check that rule.
-# They also split the steps from 32 to 127 into 16 codes or fewer, because the run pairs edges in
-# order and takes a jump of more than half a period between adjacent codes for a lost edge, and
-# 32 codes at ss, -20 C add about 530 ps.
-RULE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
+# The rule of code_rule builds every other code from them. Codes 16 to 112 also split the steps
+# from 0 to 127 into 16 codes or fewer, so that the edges stay in order between adjacent windows.
+RULE_CODES = (0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112, 127)
+LOW_BITS = 4
 
 # Start every block deck from a supply-ramped transient operating point with a 1 ns first step
 # The lane decks keep the 100 ps first step of lanedeck.POWER_UP, with which the lane's clock
@@ -162,30 +160,49 @@ def sample_delay(params, chain, code, temperature):
 
 # Code rule
 
-def bit_weights(codes, delays):
-    """Delay at code 0 and the weight of each code bit, from the delays at codes 0 and 2**k."""
-    table = dict(zip((int(code) for code in codes), np.asarray(delays, dtype=float)))
-    needed = [0] + [1 << bit for bit in range(CODE_BITS)]
-    missing = [code for code in needed if code not in table]
+def code_rule(codes, delays):
+    """Delay of every code from the delays at RULE_CODES, which CODES must hold.
+
+    Each multiple of 16 is taken as measured. The low four bits add their weights, each the delay
+    at code 2**k less that at code 0, and every pair of set low bits adds a term in proportion to
+    the product of their unit counts (1, 2, 4 and 8), scaled so that code 15 is met. Bit 3 adds
+    once more, when bit 4 is set, what code 127 takes beyond code 112 and the low bits at code 15.
+    """
+    table = {int(code): float(delay) for code, delay in zip(codes, np.asarray(delays, dtype=float))}
+    missing = [code for code in RULE_CODES if code not in table]
     if missing:
         raise ParamsError("the rule needs codes " + ", ".join(str(code) for code in missing))
-    base = table[0]
-    return base, np.array([table[1 << bit] - base for bit in range(CODE_BITS)])
+    if not all(np.isfinite(table[code]) for code in RULE_CODES):
+        raise ParamsError("a delay of the rule's codes is not a number")
+    every = np.arange(CODES)
+    bits = (every[:, None] >> np.arange(LOW_BITS)) & 1
+    low = every % 16
 
+    # Weights and pair terms of the low bits
+    # The loads of bits 0 to 3 sit on the line's last four stages and those of bit 4 on the four
+    # stages before (cells/deskew/parts.spice). A loaded stage slows the edge into the next one,
+    # so the loads of neighbouring stages do not add.
+    weights = np.array([table[1 << bit] - table[0] for bit in range(LOW_BITS)])
+    units = 2.0 ** np.arange(LOW_BITS)
+    pairs = low ** 2 - bits @ units ** 2
+    pair = (table[15] - table[0] - weights.sum()) / pairs[15]
+    lows = bits @ weights + pair * pairs
 
-def rule_delays(base, weights, codes=None):
-    """Delay of every code by the rule: code 0 plus the weights of the set bits."""
-    codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
-    bits = (codes[:, None] >> np.arange(CODE_BITS)) & 1
-    return base + bits @ np.asarray(weights, dtype=float)
+    # Bits 3 and 4 together
+    both = (table[127] - table[112]) - (table[15] - table[0])
+    highs = np.array([table[code - code % 16] for code in every])
+    return highs + lows + both * bits[:, 3] * ((every >> 4) & 1)
 
 
 def rule_error(codes, delays):
     """Worst absolute difference between the rule and the measured delays, and its code."""
-    base, weights = bit_weights(codes, delays)
-    error = np.asarray(delays, dtype=float) - rule_delays(base, weights, codes)
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != codes.shape or not np.all(np.isfinite(delays)):
+        raise ParamsError("the rule error needs one finite delay for each code")
+    error = delays - code_rule(codes, delays)[codes]
     worst = int(np.argmax(np.abs(error)))
-    return float(abs(error[worst])), int(np.asarray(codes)[worst])
+    return float(abs(error[worst])), int(codes[worst])
 
 
 # Decks at another temperature
@@ -264,10 +281,11 @@ def clock_path_run(corner, workdir, netlist_text=None, codes=RULE_CODES):
 # Measured spans of the receiver and the load decks
 # The bench source's receiver settles within 0.1 ps about 7 ns after its clock starts at 2 ns.
 # The load deck's lane and bench lines come from the same clock buffers, and their difference
-# holds within 0.3 ps from the third period on.
-OFFSET_STOP = 14e-9
+# holds within 0.3 ps from the third period on. Each span holds three edges, which at tt gave
+# offsets within 0.04 ps of five edges.
+OFFSET_STOP = 12.5e-9
 OFFSET_FROM = 9e-9
-LOAD_STOP = 10e-9
+LOAD_STOP = 8.5e-9
 LOAD_FROM = 5e-9
 OFFSET_SPREAD = 10e-12
 
@@ -300,6 +318,7 @@ cw_bspine_n bckn 0 150f
 
 .save v(frxp) v(frxn) v(ckp) v(ckn) v(brxp) v(brxn) v(bckp) v(bckn)
 .tran 10p {OFFSET_STOP:.4e} 0 20e-12
+{clockpath.SOLVER}
 .control
 {POWER_UP}
 run
@@ -348,6 +367,7 @@ rdatan datan fe_n 1k
 
 .save v(ckp) v(ckn) v(clke) v(clko) v(bclke) v(bclko)
 .tran 10p {LOAD_STOP:.4e} 0 20e-12
+{clockpath.SOLVER}
 .control
 {POWER_UP}
 run
@@ -503,6 +523,7 @@ rclko clko_src clko {CLOCK_RESISTANCE}
 
 {lanedeck.driven_receiver(points_p, points_n)}
 .tran 5p {stop:.5e} 0 20p
+{clockpath.SOLVER}
 .control
 {POWER_UP}
 run

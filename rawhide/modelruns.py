@@ -61,17 +61,13 @@ def block_runs(corner, workdir, netlist_text):
             raise SamplingError(f"clock path {chain} does not move with temperature: "
                                 + ", ".join(f"{value * 1e12:.1f}" for value in base) + " ps")
 
-    # Build every code by the rule and check it at the other measured codes
+    # Build every code by the rule from the measured codes
     tables = {}
-    checks = [code for code in modelparams.RULE_CODES if code & (code - 1)]
     for name, path in zip(modelparams.TEMPERATURE_NAMES, paths):
         for chain in "eo":
-            base, weights = modelparams.bit_weights(path["codes"], path[f"delay_{chain}"])
-            table = modelparams.rule_delays(base, weights)
-            for code in checks:
-                error = table[code] - path[f"delay_{chain}"][path["codes"].index(code)]
-                figure(f"rule_error_{code}_{chain}_ps_{name}", error * 1e12)
-            log(f"bit weights {chain} at {name}: " + ", ".join(f"{w * 1e12:.1f}" for w in weights) + " ps")
+            table = modelparams.code_rule(path["codes"], path[f"delay_{chain}"])
+            steps = np.diff(table) * 1e12
+            log(f"rule table {chain} at {name}: steps of {steps.min():.1f} to {steps.max():.1f} ps")
             tables[(chain, name)] = table
 
     # Measure the lane's clock path against the clock path run at the corner
@@ -159,10 +155,12 @@ def block_runs(corner, workdir, netlist_text):
     codes = ", ".join(str(code) for code in modelparams.RULE_CODES)
     clock_source = (
         "clock path runs of clkrx with 16 neighbour loads, the spine and both deskew chains from a bench source,\n"
-        f"codes {codes}; every other code is the delay at code 0 plus the weights of its set bits, a weight\n"
-        "being the delay at code 2**k less that at code 0; the lane's delay at code 0 (forwarded clock through\n"
-        "its own ser8, txdrv and channel, receiver and demultiplexer on the slicer clocks) less the clock path\n"
-        "run's, measured at the corner's temperature, is added at every temperature")
+        f"codes {codes}; every other code is the measured multiple of 16 below it plus the weights of its\n"
+        "low four bits (the delay at code 2**k less that at code 0), a term for each pair of set low bits scaled\n"
+        "to meet code 15 and a term for bits 3 and 4 together from code 127 (modelparams.code_rule); the lane's\n"
+        "delay at code 0 (forwarded clock through its own ser8, txdrv and channel, receiver and demultiplexer on\n"
+        "the slicer clocks) less the clock path run's, measured at the corner's temperature, is added at every\n"
+        "temperature")
     sources = {"temperatures_c": "-20 C, the corner's own temperature and 110 C"}
     for chain in "eo":
         for name in modelparams.TEMPERATURE_NAMES:

@@ -438,3 +438,60 @@ def test_slicer_clock_pulses_right_after_a_code_change_are_left_out():
     wave = clock_run(shrink_e=(0.0, 30 * PS), mixed_shrink=100 * PS)
     figures = clockpath.clock_figures(wave, RUN_START, RUN_WINDOW, RUN_CODES, VDD / 2)
     assert figures["clke_high_ps_127"] == pytest.approx(470.0, abs=0.5)
+
+
+# Clock path run that follows a true jump
+# Weights of a line whose bit 5 weighs as much as bit 4, as with half the c5 units at ss_hot, so
+# that the delay jumps by 558 ps from code 48 to code 64.
+JUMP_CODES = [0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112, 127]
+JUMP_WEIGHTS = np.array([12.7, 26.7, 56.2, 120.2, 256.0, 256.0, 1070.0]) * PS
+JUMP_BASE = 1500 * PS
+JUMP_WINDOW = 6e-9
+
+
+def jump_delays():
+    return np.array([JUMP_BASE + sum(JUMP_WEIGHTS[bit] for bit in range(7) if (code >> bit) & 1)
+                     for code in JUMP_CODES])
+
+
+def jump_edges(delays):
+    pad = START + PERIOD * np.arange(len(JUMP_CODES) * int(JUMP_WINDOW / PERIOD))
+    code = ((pad - START) // JUMP_WINDOW).astype(int)
+    return pad, pad + delays[code]
+
+
+def test_true_jump_of_558_ps_is_followed():
+    print("true jump: code 48 to 64 adds 558 ps, every edge kept")
+    delays = jump_delays()
+    assert delays[9] - delays[8] == pytest.approx(558 * PS)
+    pad, out = jump_edges(delays)
+    measured = clockpath.code_delays(pad, out, START, JUMP_WINDOW, codes=JUMP_CODES)
+    assert measured == pytest.approx(delays, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("window, code", [(9, 64), (11, 96)])
+def test_lost_edge_at_or_after_the_jump_raises(window, code):
+    print(f"true jump with the first output edge of code {code} lost")
+    pad, out = jump_edges(jump_delays())
+    first = int(np.nonzero(pad >= START + window * JUMP_WINDOW)[0][0])
+    with pytest.raises(ClockPathError, match=f"code {code}: .*an edge was lost"):
+        clockpath.code_delays(pad, np.delete(out, first), START, JUMP_WINDOW, codes=JUMP_CODES)
+
+
+def test_window_without_an_edge_raises():
+    print("jump run with every output edge of code 80 missing")
+    pad, out = jump_edges(jump_delays())
+    kept = (pad < START + 10 * JUMP_WINDOW) | (pad >= START + 11 * JUMP_WINDOW)
+    with pytest.raises(ClockPathError, match="code 80"):
+        clockpath.code_delays(pad, out[kept], START, JUMP_WINDOW, codes=JUMP_CODES)
+
+
+def test_expected_delay_from_measured_weights():
+    print("expected delay: measured weights, then the median weight per unit for bit 6")
+    delays = jump_delays()
+    expected = clockpath.expected_delay(JUMP_CODES[:9], delays[:9], 64)
+    units = [weight / (1 << bit) for bit, weight in enumerate(JUMP_WEIGHTS[:6])]
+    assert expected == pytest.approx(JUMP_BASE + 64 * np.median(units))
+    assert expected == pytest.approx(JUMP_BASE + 64 * 13.7 * PS)
+    assert clockpath.expected_delay(JUMP_CODES[:10], delays[:10], 80) == pytest.approx(delays[10])
+    assert clockpath.expected_delay([119, 120], [3000 * PS, 3025 * PS], 127) == pytest.approx(3025 * PS)

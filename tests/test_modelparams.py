@@ -1,13 +1,14 @@
 # Lane model parameters
 
 import dataclasses
+import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rawhide import datapath, lanedeck, modelparams
+from rawhide import clockpath, datapath, lanedeck, modelparams
 from rawhide.modelparams import ParamsError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -196,34 +197,132 @@ def test_sample_delay_with_the_corner_at_an_end():
 
 # Code rule
 
-def test_rule_from_bit_weights():
-    weights = np.array([10.0, 21.0, 40.0, 83.0, 160.0, 330.0, 650.0])
-    base = 2000.0
-    codes = list(modelparams.RULE_CODES)
-    delays = [base + sum(weights[bit] for bit in range(7) if (code >> bit) & 1) for code in codes]
-    found_base, found = modelparams.bit_weights(codes, delays)
-    assert found_base == base
-    assert np.allclose(found, weights)
-    table = modelparams.rule_delays(found_base, found)
-    assert table[0] == base and table[5] == base + 10 + 40 and table[127] == base + weights.sum()
-    assert table[96] == base + 330 + 650
-
-
-def test_rule_needs_every_bit():
-    with pytest.raises(ParamsError, match="64"):
-        modelparams.bit_weights([0, 1, 2, 4, 8, 16, 32], np.arange(7.0))
-
-
-def test_rule_error_finds_the_worst_code():
+def rule_line(both=23.0, pair=0.05, triple=0.0):
+    """Delays of a line that the rule holds exactly, plus TRIPLE ps wherever bits 0, 1 and 2 are all set."""
     codes = np.arange(128)
-    delays = 2000.0 + 10.0 * codes
+    highs = np.array([2000.0, 2170.0, 2345.0, 2530.0, 2700.0, 2880.0, 3050.0, 3230.0])
+    weights = np.array([10.0, 19.0, 41.0, 80.0])
+    bits = (codes[:, None] >> np.arange(4)) & 1
+    low = codes % 16
+    pairs = low ** 2 - bits @ np.array([1.0, 4.0, 16.0, 64.0])
+    delays = highs[codes // 16] + bits @ weights + pair * pairs + both * bits[:, 3] * ((codes >> 4) & 1)
+    return delays + triple * (bits[:, :3].sum(axis=1) == 3)
+
+
+def test_rule_meets_a_line_of_its_own_form():
+    print("rule: a line with pair terms and a bit 3 and 4 term, built from the rule codes in run order")
+    delays = rule_line()
+    codes = list(modelparams.RULE_CODES)
+    table = modelparams.code_rule(codes, delays[codes])
+    assert table == pytest.approx(delays, abs=1e-9)
+    assert table[3] == pytest.approx(2000.0 + 10.0 + 19.0 + 0.05 * 4)
+    assert table[24] == pytest.approx(2170.0 + 80.0 + 23.0)
+    assert table[8] == pytest.approx(2080.0)
+    assert table[57] == pytest.approx(2530.0 + 10.0 + 80.0 + 0.05 * 16 + 23.0)
+    assert table[127] == pytest.approx(delays[127])
+    shuffled = codes[::-1]
+    assert modelparams.code_rule(shuffled, delays[shuffled]) == pytest.approx(delays, abs=1e-9)
+
+
+def test_rule_error_of_a_known_miss():
+    print("rule error: 6 ps more wherever bits 0, 1 and 2 are set, which only code 15 of the rule holds")
+    delays = rule_line(triple=6.0)
+    error, code = modelparams.rule_error(np.arange(128), delays)
+
+    # Spread the 6 ps of code 15 over its 140 unit products
+    # Code 7 holds 28 of them and misses the rest.
+    assert code == 7
+    assert error == pytest.approx(6.0 - 6.0 * 28 / 140)
+    assert modelparams.rule_error(np.arange(128), rule_line())[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_rule_error_picks_the_worst_in_both_orders():
+    print("rule error: a miss of 4 ps at code 37 and of 9 ps at code 90, then swapped")
+    delays = rule_line()
     bent = delays.copy()
-    bent[3] += 4.0
-    bent[100] -= 7.0
-    assert modelparams.rule_error(codes, bent) == (pytest.approx(7.0), 100)
-    bent[3] += 6.0
-    assert modelparams.rule_error(codes, bent) == (pytest.approx(10.0), 3)
-    assert modelparams.rule_error(codes, delays)[0] == pytest.approx(0.0)
+    bent[37] += 4.0
+    bent[90] -= 9.0
+    assert modelparams.rule_error(np.arange(128), bent) == (pytest.approx(9.0), 90)
+    bent[37] += 8.0
+    assert modelparams.rule_error(np.arange(128), bent) == (pytest.approx(12.0), 37)
+
+
+def test_rule_needs_every_rule_code():
+    delays = rule_line()
+    codes = [code for code in modelparams.RULE_CODES if code != 15]
+    with pytest.raises(ParamsError, match="15"):
+        modelparams.code_rule(codes, delays[codes])
+    codes = list(modelparams.RULE_CODES)
+    garbled = delays[codes]
+    garbled[6] = np.nan
+    with pytest.raises(ParamsError, match="not a number"):
+        modelparams.code_rule(codes, garbled)
+
+
+def read_sweep(name):
+    path = CASES / name
+    rows = [line.split(",") for line in path.read_text().splitlines()[2:]]
+    table = np.array([[float(field) for field in row] for row in rows])
+    assert table.shape == (128, 3) and np.array_equal(table[:, 0], np.arange(128))
+    return table[:, 1], table[:, 2]
+
+
+@pytest.mark.parametrize("name, worst, code, step", [
+    ("deskew_delays_tt.csv", 3.31, 27, 17.59),
+    ("deskew_delays_ss_hot.csv", 7.93, 107, 28.16),
+])
+def test_rule_against_a_recorded_sweep(name, worst, code, step):
+    print(f"rule: every code of the deskew bench's sweep in {name} from the rule codes")
+    even, odd = read_sweep(name)
+    errors = [modelparams.rule_error(np.arange(128), delays) for delays in (even, odd)]
+    found = max(errors)
+    assert found[0] == pytest.approx(worst, abs=0.01)
+    assert found[1] == code
+    largest = max(np.abs(np.diff(even)).max(), np.abs(np.diff(odd)).max())
+    assert largest == pytest.approx(step, abs=0.01)
+    assert found[0] / largest < 0.5
+
+    # The sum of the bit weights alone misses by 40 ps and more at code 127
+    weights = np.array([even[1 << bit] - even[0] for bit in range(7)])
+    summed = even[0] + ((np.arange(128)[:, None] >> np.arange(7)) & 1) @ weights
+    assert np.abs(summed - even)[127] > 40.0
+
+
+def deskew_bench():
+    spec = importlib.util.spec_from_file_location("deskew_bench", CASES.parent.parent / "benches" / "deskew.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sweep_result(even, odd):
+    result = {"codes": list(range(128)), "delay_e_ps": even, "delay_o_ps": odd}
+    result.update(clockpath.summarize(even * 1e-12, odd * 1e-12))
+    return result
+
+
+def test_deskew_bench_rule_figures_of_a_recorded_sweep():
+    print("deskew bench: rule error of the recorded tt sweep in ps and in its largest step, both orders")
+    bench = deskew_bench()
+    even, odd = read_sweep("deskew_delays_tt.csv")
+    for first, second, chain in ((even, odd, "e"), (odd, even, "o")):
+        figures = bench.rule_figures(sweep_result(first, second))
+        assert figures["rule_error_ps"] == pytest.approx(3.31, abs=0.01)
+        assert figures["chains"][chain][1] == 27
+        assert figures["rule_error_steps"] == pytest.approx(3.31 / 17.59, abs=0.001)
+
+
+def test_deskew_bench_rule_figures_fail_on_a_garbled_sweep():
+    bench = deskew_bench()
+    even, odd = read_sweep("deskew_delays_tt.csv")
+    garbled = even.copy()
+    garbled[40] = np.nan
+    with pytest.raises(ParamsError):
+        bench.rule_figures({**sweep_result(even, odd), "delay_e_ps": garbled})
+    with pytest.raises(ParamsError, match="15"):
+        bench.rule_figures({**sweep_result(even[:15], odd[:15]), "codes": list(range(15))})
+    with pytest.raises(ParamsError, match="no scale"):
+        bench.rule_figures({**sweep_result(even, odd), "step_ps": 0.0})
 
 
 def test_temperature_header(tmp_path):
