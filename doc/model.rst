@@ -104,7 +104,7 @@ The clock path is simulated at codes 0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 
 
 Against the deskew bench's full sweeps of the five corners (schematic, the recorded runs of the last sign-off run, refitted offline), the rule lies within 3.3, 7.9, 1.8, 3.3 and 3.8 ps of every code at tt, ss_hot, ff_cold, sf_cold and fs_hot. That is 0.15 to 0.28 of the largest measured step, where the sum of the bit weights alone missed by up to 69.7 ps at code 127. The deskew bench builds the rule from its own delays at the rule codes and prints the worst error as ``rule_error_ps`` and in its own largest step as ``rule_error_steps``, which the project's own row ``deskew_rule_error`` holds to 0.5. The model bench logs the range of the steps of each table it builds.
 
-A block run follows a true jump of the delay between two codes. ``clockpath.code_delays`` compares each code's delay with the one that the codes measured before it give (their bit weights, and for a bit not yet measured its unit count times the median weight per unit), and only a difference of more than half a period counts as a lost edge. A window without an edge is an error as before.
+A block run follows a true jump of the delay between two codes. ``clockpath.code_delays`` compares each code's delay with the one that the codes measured before it give (their bit weights, and for a bit not yet measured its unit count times the median weight per unit), and only a difference of more than half a period counts as a lost edge. On the recorded sweeps of the five corners (all 128 codes in order, and the rule codes alone) every code lies within 134 ps of that expected delay, the largest at code 64 at ss_hot. A window without an edge is an error as before.
 
 Block runs
 ----------

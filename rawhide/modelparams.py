@@ -15,9 +15,7 @@ COLD_C = -20.0
 HOT_C = 110.0
 TEMPERATURE_NAMES = ("cold", "corner", "hot")
 
-# Codes of the clock path runs
-# The rule of code_rule builds every other code from them. Codes 16 to 112 also split the steps
-# from 0 to 127 into 16 codes or fewer, so that the edges stay in order between adjacent windows.
+# Codes of the clock path runs, from which code_rule builds every other code
 RULE_CODES = (0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112, 127)
 LOW_BITS = 4
 

@@ -267,11 +267,11 @@ def read_sweep(name):
     return table[:, 1], table[:, 2]
 
 
-@pytest.mark.parametrize("name, worst, code, step", [
-    ("deskew_delays_tt.csv", 3.31, 27, 17.59),
-    ("deskew_delays_ss_hot.csv", 7.93, 107, 28.16),
+@pytest.mark.parametrize("name, worst, code, step, table_step", [
+    ("deskew_delays_tt.csv", 3.31, 27, 17.59, 18.66),
+    ("deskew_delays_ss_hot.csv", 7.93, 107, 28.16, 32.91),
 ])
-def test_rule_against_a_recorded_sweep(name, worst, code, step):
+def test_rule_against_a_recorded_sweep(name, worst, code, step, table_step):
     print(f"rule: every code of the deskew bench's sweep in {name} from the rule codes")
     even, odd = read_sweep(name)
     errors = [modelparams.rule_error(np.arange(128), delays) for delays in (even, odd)]
@@ -281,6 +281,11 @@ def test_rule_against_a_recorded_sweep(name, worst, code, step):
     largest = max(np.abs(np.diff(even)).max(), np.abs(np.diff(odd)).max())
     assert largest == pytest.approx(step, abs=0.01)
     assert found[0] / largest < 0.5
+
+    # The budget's quantisation comes from the largest step of the rule's table
+    codes = list(modelparams.RULE_CODES)
+    tables = [modelparams.code_rule(codes, delays[codes]) for delays in (even, odd)]
+    assert max(np.abs(np.diff(table)).max() for table in tables) == pytest.approx(table_step, abs=0.01)
 
     # The sum of the bit weights alone misses by 40 ps and more at code 127
     weights = np.array([even[1 << bit] - even[0] for bit in range(7)])
