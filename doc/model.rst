@@ -116,10 +116,10 @@ Every block deck starts from a supply-ramped transient operating point with a 1 
 ==============================  ==================================================================  ============
 Run                             Deck and measured span                                              CPU s at tt
 ==============================  ==================================================================  ============
-clock path, each temperature    clockpath deck at the 13 rule codes, 37 ns at tt                    119 to 128 each
-source offset                   forwarded clock against the bench source, edges from 9 to 14 ns,    144
-                                lane and bench lines at code 127, edges from 5 to 10 ns
-sampling instants, each         data edge against the slicer clocks at offsets of -9 to 45 ps in    90 to 103
+clock path, each temperature    clockpath deck at the 14 rule codes, 39 ns at tt                    139 to 161 each
+source offset                   forwarded clock against the bench source, edges from 9 to 12.5 ns,  165
+                                lane and bench lines at code 127, edges from 5 to 8.5 ns
+sampling instants, each         data edge against the slicer clocks at offsets of -9 to 45 ps in    117 to 125
 temperature                     3 ps steps, two tests a nanosecond
 steps                           txclk phase, then ser8 to rxfe with one rising and one falling      75
                                 step, 35 ns
@@ -128,6 +128,8 @@ noise                           .ac and two .noise runs                         
 ==============================  ==================================================================  ============
 
 A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
+
+The clock path, source offset and sampling scan decks run on the KLU solver (``clockpath.SOLVER``). In runs of the same decks one after the other at tt it took the clock path run at the earlier 13 codes from 158 to 143 CPU seconds, the source offset from 193 to 180 and a sampling scan from 130 to 121, with every delay within 0.25 ps and the instants unchanged. The source offset's spans were then cut to three edges each, which moved its figures by 0.04 ps or less. The CPU column for these three runs comes from the model bench at tt on a machine loaded with about 13 runs on 8 cores, in which the steps and wake runs, which did not change, took 17 to 19 % more than in the last sign-off run (124 and 97 against 104 and 83 CPU seconds).
 
 Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and three temperatures. A flip outside the scan fails it, so widen ``INSTANT_LOW`` or ``INSTANT_HIGH`` when a changed cell moves the flips. The instant is the mean of the rising and the falling flip, each taken midway between two offsets 3 ps apart. A test that lies within a fraction of a picosecond of the slicer's threshold can fall either way when anything in the run changes, so two otherwise equal runs can differ by 1.5 ps in an instant.
 
@@ -168,7 +170,7 @@ Opening at 1e-12            426.0 ps         401.8 ps
 Margin                      0.852 UI         0.804 UI
 ==========================  ===============  =========================
 
-Each margin is an estimate from these figures, not a measured error rate. In the tt table the largest code step (38.6 ps, code 63 to 64) comes from the rule for codes between the measured ones, so the quantisation term there is larger than the deskew bench's own steps would give.
+Each margin is an estimate from these figures, not a measured error rate. The committed ``model/params/tt.txt`` was written with the earlier rule, whose largest code step (38.6 ps, code 63 to 64) lay between measured codes, so its quantisation term is larger than the deskew bench's own steps would give. With the rule of this release the model bench at tt (schematic block runs) built tables whose largest step is 18.3 ps, against 17.6 ps in the deskew bench's sweep, and gave a quantisation term of 9.2 ps and a margin of 0.773 UI.
 
 What the model leaves out
 -------------------------
