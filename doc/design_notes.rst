@@ -612,7 +612,9 @@ Code rule
    of the five corners, the rule of this release takes every multiple of 16 as measured, scales
    one term for the pairs of set low bits to code 15, and takes the term of bits 3 and 4 together
    from codes 112 and 127. It costs one more window (code 15) and lies within 0.28 of the largest
-   measured step at every corner (``doc/model.rst``).
+   measured step at every corner (``doc/model.rst``). At the codes that the logic trained on the
+   model in the lane bench's hand runs, the sweeps put the old rule 13.8 ps short at ff_cold (code
+   31) and 11.9 ps short at sf_cold (code 46), and the new one within 1.7 ps at all five corners.
 
 True jump taken for a lost edge
    With the planted fault of half the c5 units, bit 5 weighs about as much as bit 4, and at
