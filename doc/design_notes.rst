@@ -617,12 +617,13 @@ Code rule
    31) and 11.9 ps short at sf_cold (code 46), and the new one within 1.7 ps at all five corners.
 
 True jump taken for a lost edge
-   With the planted fault of half the c5 units, bit 5 weighs about as much as bit 4, and at
-   ss_hot the delay rises by 558 ps from code 48 to code 64 of the clock path run. The run took
-   any jump of more than half a period between adjacent codes for a lost edge and stopped the
-   model bench. Each code is now checked against the delay that the codes measured before it
+   With the planted fault of half the c5 units, bit 5 weighs less than bit 4, and at ss_hot the
+   delay of the clock path run at 110 C rises by 569 ps from code 48 to code 64 (model bench on
+   the patched copy, schematic). The run took any jump of more than half a period between
+   adjacent codes for a lost edge and stopped the model bench. Each code is now checked against the delay that the codes measured before it
    give, a bit not yet measured counting its unit count times the median weight per unit of the
    measured bits, so the true jump is followed and a shift of a whole period still stops the run.
+   On the patched copy the model bench now runs to its end at all five corners.
 
 Lane on the trained code
    The lane bench no longer plans its own code from a coarse and a fine clock path run and a
