@@ -102,7 +102,7 @@ lane_latency_ps                     1      the step run, ser8's capture edge to 
 
 The clock path is simulated at codes 0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``), and ``modelparams.code_rule`` builds every other code from them. A code starts from the measured multiple of 16 below it, and its low four bits add their weights, a weight being the delay at code 2\ :sup:`k` less that at code 0. Each pair of set low bits adds a term in proportion to the product of their unit counts (1, 2, 4 and 8), scaled so that code 15 is met, and bit 3 adds one more term when bit 4 is set, taken from codes 112 and 127. The terms are needed because a loaded stage slows the edge into the next loaded stage, so the loads of bits 3 and 4, which sit on neighbouring stages, and those of bits 0 to 2, which share the last two stages, do not add.
 
-Against the deskew bench's full sweeps of the five corners (schematic, the recorded runs of the last sign-off run, refitted offline), the rule lies within 3.3, 7.9, 1.8, 3.3 and 3.8 ps of every code at tt, ss_hot, ff_cold, sf_cold and fs_hot. That is 0.15 to 0.28 of the largest measured step, where the sum of the bit weights alone missed by up to 69.7 ps at code 127. The deskew bench builds the rule from its own delays at the rule codes and prints the worst error as ``rule_error_ps`` and in its own largest step as ``rule_error_steps``, which the project's own row ``deskew_rule_error`` holds to 0.5. The model bench logs the range of the steps of each table it builds.
+Against the deskew bench's full sweeps of the five corners (schematic, the recorded runs of the last sign-off run, refitted offline), the rule lies within 3.3, 7.9, 1.8, 3.3 and 3.8 ps of every code at tt, ss_hot, ff_cold, sf_cold and fs_hot. That is 0.15 to 0.28 of the largest measured step, where the sum of the bit weights alone missed by up to 69.7 ps at code 127. The deskew bench builds the rule from its own delays at the rule codes and prints the worst error as ``rule_error_ps`` and in its own largest step as ``rule_error_steps``, which the project's own row ``deskew_rule_error`` holds to 0.5. A deskew bench run at tt with this release (schematic) gave 3.44 ps at code 75 and 0.197 steps of its 17.49 ps largest step. The model bench logs the range of the steps of each table it builds.
 
 A block run follows a true jump of the delay between two codes. ``clockpath.code_delays`` compares each code's delay with the one that the codes measured before it give (their bit weights, and for a bit not yet measured its unit count times the median weight per unit), and only a difference of more than half a period counts as a lost edge. On the recorded sweeps of the five corners (all 128 codes in order, and the rule codes alone) every code lies within 134 ps of that expected delay, the largest at code 64 at ss_hot. A window without an edge is an error as before.
 
