@@ -100,7 +100,11 @@ settle_ns                           1      wake runs of txdrv, rxfe, clkrx and t
 lane_latency_ps                     1      the step run, ser8's capture edge to the bit boundary at the pad
 ==================================  =====  ===================================================================
 
-The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``). Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The model bench prints the rule's error at codes 48, 80, 96, 112 and 127 as ``rule_error_CODE_CHAIN_ps_TEMPERATURE``, and the deskew bench prints how far the rule lies from its own full sweep as ``rule_error_ps``.
+The clock path is simulated at codes 0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``), and ``modelparams.code_rule`` builds every other code from them. A code starts from the measured multiple of 16 below it, and its low four bits add their weights, a weight being the delay at code 2\ :sup:`k` less that at code 0. Each pair of set low bits adds a term in proportion to the product of their unit counts (1, 2, 4 and 8), scaled so that code 15 is met, and bit 3 adds one more term when bit 4 is set, taken from codes 112 and 127. The terms are needed because a loaded stage slows the edge into the next loaded stage, so the loads of bits 3 and 4, which sit on neighbouring stages, and those of bits 0 to 2, which share the last two stages, do not add.
+
+Against the deskew bench's full sweeps of the five corners (schematic, the recorded runs of the last sign-off run, refitted offline), the rule lies within 3.3, 7.9, 1.8, 3.3 and 3.8 ps of every code at tt, ss_hot, ff_cold, sf_cold and fs_hot. That is 0.15 to 0.28 of the largest measured step, where the sum of the bit weights alone missed by up to 69.7 ps at code 127. The deskew bench builds the rule from its own delays at the rule codes and prints the worst error as ``rule_error_ps`` and in its own largest step as ``rule_error_steps``, which the project's own row ``deskew_rule_error`` holds to 0.5. A deskew bench run at tt with this release (schematic) gave 3.44 ps at code 75 and 0.197 steps of its 17.49 ps largest step. The model bench logs the range of the steps of each table it builds.
+
+A block run follows a true jump of the delay between two codes. ``clockpath.code_delays`` compares each code's delay with the one that the codes measured before it give (their bit weights, and for a bit not yet measured its unit count times the median weight per unit), and only a difference of more than half a period counts as a lost edge. On the recorded sweeps of the five corners (all 128 codes in order, and the rule codes alone) every code lies within 134 ps of that expected delay, the largest at code 64 at ss_hot. A window without an edge is an error as before.
 
 Block runs
 ----------
@@ -112,10 +116,10 @@ Every block deck starts from a supply-ramped transient operating point with a 1 
 ==============================  ==================================================================  ============
 Run                             Deck and measured span                                              CPU s at tt
 ==============================  ==================================================================  ============
-clock path, each temperature    clockpath deck at the 13 rule codes, 37 ns at tt                    119 to 128 each
-source offset                   forwarded clock against the bench source, edges from 9 to 14 ns,    144
-                                lane and bench lines at code 127, edges from 5 to 10 ns
-sampling instants, each         data edge against the slicer clocks at offsets of -9 to 45 ps in    90 to 103
+clock path, each temperature    clockpath deck at the 14 rule codes, 39 ns at tt                    139 to 161 each
+source offset                   forwarded clock against the bench source, edges from 9 to 12.5 ns,  165
+                                lane and bench lines at code 127, edges from 5 to 8.5 ns
+sampling instants, each         data edge against the slicer clocks at offsets of -9 to 45 ps in    117 to 125
 temperature                     3 ps steps, two tests a nanosecond
 steps                           txclk phase, then ser8 to rxfe with one rising and one falling      75
                                 step, 35 ns
@@ -124,6 +128,8 @@ noise                           .ac and two .noise runs                         
 ==============================  ==================================================================  ============
 
 A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
+
+The clock path, source offset and sampling scan decks run on the KLU solver (``clockpath.SOLVER``). In runs of the same decks one after the other at tt it took the clock path run at the earlier 13 codes from 158 to 143 CPU seconds, the source offset from 193 to 180 and a sampling scan from 130 to 121, with every delay within 0.25 ps and the instants unchanged. The source offset's spans were then cut to three edges each, which moved its figures by 0.04 ps or less. The CPU column for these three runs comes from the model bench at tt on a machine loaded with about 13 runs on 8 cores, in which the steps and wake runs, which did not change, took 17 to 19 % more than in the last sign-off run (124 and 97 against 104 and 83 CPU seconds).
 
 Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and three temperatures. A flip outside the scan fails it, so widen ``INSTANT_LOW`` or ``INSTANT_HIGH`` when a changed cell moves the flips. The instant is the mean of the rising and the falling flip, each taken midway between two offsets 3 ps apart. A test that lies within a fraction of a picosecond of the slicer's threshold can fall either way when anything in the run changes, so two otherwise equal runs can differ by 1.5 ps in an instant.
 
@@ -164,7 +170,7 @@ Opening at 1e-12            426.0 ps         401.8 ps
 Margin                      0.852 UI         0.804 UI
 ==========================  ===============  =========================
 
-Each margin is an estimate from these figures, not a measured error rate. In the tt table the largest code step (38.6 ps, code 63 to 64) comes from the rule for codes between the measured ones, so the quantisation term there is larger than the deskew bench's own steps would give.
+Each margin is an estimate from these figures, not a measured error rate. The committed ``model/params/tt.txt`` was written with the earlier rule, whose largest code step (38.6 ps, code 63 to 64) lay between measured codes, so its quantisation term is larger than the deskew bench's own steps would give. With the rule of this release the model bench at tt (schematic block runs) built tables whose largest step is 18.3 ps, against 17.6 ps in the deskew bench's sweep, and gave a quantisation term of 9.2 ps and a margin of 0.773 UI.
 
 What the model leaves out
 -------------------------
