@@ -2,6 +2,7 @@
 # Lane bench
 
 import argparse
+import concurrent.futures
 import contextlib
 import io
 import re
@@ -12,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawhide import datapath, lanedeck, lanemeasure, logicsim, measure, modelparams, modelruns  # noqa: E402
-from rawhide import padwave, spice, stimulus, trainplot  # noqa: E402
+from rawhide import datapath, lanecompare, lanedeck, lanemeasure, logicsim, measure, modelparams  # noqa: E402
+from rawhide import modelruns, padwave, spice, stimulus, trainplot  # noqa: E402
 
 UI = stimulus.UI
 STANDIN_DIR = Path(__file__).resolve().parent / "standin"
@@ -27,6 +28,11 @@ TRAINING_SEED = 1
 
 # Figures printed more than once on purpose, the lower and the upper settled peak
 REPEATED_FIGURES = ("vod_mv",)
+
+# Window-edge runs in sign-off
+# The other corners run them by hand (make lane-edges), because each corner would add four runs.
+EDGE_CORNER = "tt"
+EDGE_JOBS = 2
 
 
 def log(message):
@@ -166,6 +172,53 @@ def eye_width_error_pct(model_width, lane_width):
     return 100 * abs(model_width - lane_width) / lane_width
 
 
+def run_decks(runs, jobs):
+    """Run the decks side by side, JOBS at a time, as {name: (CPU s, wall s)}.
+
+    RUNS holds (name, workdir, deck text), and each deck writes lane.raw into its own workdir.
+    Every run is waited for before the first failure is raised.
+    """
+    results = {}
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(spice.run_deck, deck, folder, "lane"): name for name, folder, deck in runs}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                _, cpu, wall = future.result()
+            except (spice.SpiceError, OSError) as error:
+                log(f"run {name} failed: {error}")
+                failures.append(error)
+                continue
+            log(f"cpu: run {name} {cpu:.1f} s ({wall:.1f} s wall)")
+            results[name] = (cpu, wall)
+    if failures:
+        raise failures[0]
+    return results
+
+
+def edge_results(plan, workdir, edge_sequence, capture, phases, vdd, names):
+    """Errors of each window-edge run read as on the window, and the count of runs against the model."""
+    first = edge_sequence.prbs_start
+    last = first + edge_sequence.prbs_length
+    results = []
+    for code, edge, outside in plan:
+        wave = spice.read_raw(workdir / f"code{code}" / "lane.raw")
+        time = lanecompare.wave_trace(wave, "time")
+        rx_diff = lanecompare.wave_trace(wave, "v(rxp)") - lanecompare.wave_trace(wave, "v(rxn)")
+        arrival = lanecompare.rx_arrival(time, rx_diff, edge_sequence, capture)
+        decisions = lanecompare.slicer_decisions(time, wave, vdd)
+        errors, settled, moves = lanecompare.window_errors(decisions, phases, edge_sequence, arrival, first, last)
+        side = "outside" if outside else "inside"
+        agrees = outside == (errors > 0)
+        log(f"window edges: code {code}, {side} the {edge} edge, samples moved {moves['e'] * 1e12:.1f} and "
+            f"{moves['o'] * 1e12:.1f} ps from the trained code, {errors} errors and {settled} settled bits "
+            f"of {last - first}, {'as the model has it' if agrees else 'against the model'}")
+        names.figure(f"window_edge_errors_code{code}", errors, 0)
+        results.append((code, outside, errors))
+    return lanecompare.window_edge_misses(results)
+
+
 def params_from_blocks(corner, workdir, netlist_text, names):
     """Block runs of the corner written as its params file, the file's path and the CPU seconds."""
     tee = Tee(sys.stdout)
@@ -201,6 +254,10 @@ def main():
     parser.add_argument("--code", type=int, help="deskew code instead of the trained one")
     parser.add_argument("--params", metavar="PATH", type=Path,
                         help="take the params from PATH instead of the block runs, outside sign-off")
+    parser.add_argument("--edges", action="store_true",
+                        help=f"run the window-edge runs at any corner, not only at {EDGE_CORNER}")
+    parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
+                        help="window-edge runs side by side with the lane run")
     args = parser.parse_args()
 
     corner = spice.corner_from_env()
@@ -212,6 +269,8 @@ def main():
         log("stand-ins: " + ", ".join(standins))
     if args.code is not None and not 0 <= args.code < modelparams.CODES:
         raise ValueError(f"--code must lie in 0 to {modelparams.CODES - 1}")
+    if args.edge_jobs < 1:
+        raise ValueError("--edge-jobs must be at least 1")
     names = FigureNames(REPEATED_FIGURES)
     figure = names.figure
     cpu_total = 0.0
@@ -240,6 +299,17 @@ def main():
         log(f"deskew code {code} given on the command line, no training")
     figure("deskew_code", code, 0)
 
+    # Plan the window-edge runs
+    edge_plan = []
+    if args.code is not None:
+        log("window edges: no trained window, so no edge runs")
+    elif corner.name == EDGE_CORNER or args.edges:
+        edge_plan = lanecompare.edge_codes(low, high)
+        log("window edges: codes " + ", ".join(f"{c} ({'outside' if o else 'inside'} the {e} edge)"
+                                               for c, e, o in edge_plan))
+    else:
+        log(f"window edges: run in sign-off at {EDGE_CORNER}, here by make lane-edges CORNER={corner.name}")
+
     # Place the model's samples at that code
     model = model_sampling(params, code, corner.temp)
     for chain in "eo":
@@ -250,21 +320,37 @@ def main():
 
     # Measure the model's eye over the PRBS of the lane sequence
     sequence = stimulus.lane_sequence()
-    model_eye = padwave.model_eye(params_path, workdir / "padwave", sequence)
+    model_time, model_volts = padwave.pad_waveform(sequence.bits, params_path, workdir / "padwave")
+    model_eye = padwave.sequence_eye(model_time, model_volts, sequence)
     figure("model_eye_width_ui", model_eye["width_s"] / UI, 4)
     figure("model_eye_height_mv", model_eye["height_v"] * 1e3)
 
-    # Run the whole lane
+    # Run the whole lane, and the window-edge runs beside it
+    # The edge runs send a shorter sequence whose bits leave with the lane run's, and only their
+    # slicers are read, so they stop two words after their last word.
     words = len(sequence.words)
     edges, cpu = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, words + 8)
     log(f"cpu: txclk phase run {cpu:.1f} s")
     cpu_total += cpu
     stop = edges[words] + 4 * stimulus.WORD_PERIOD
     log(f"lane: {len(sequence.bits)} bits, {words} words, {stop * 1e9:.1f} ns")
-    deck = lanedeck.lane_deck(corner, sequence, edges, code, stop, netlist_text=netlist_text)
-    _, cpu, wall = spice.run_deck(deck, workdir, "lane")
-    cpu_total += cpu
+    runs = [("lane", workdir, lanedeck.lane_deck(corner, sequence, edges, code, stop, netlist_text=netlist_text))]
+    edge_sequence = stimulus.edge_sequence()
+    if edge_plan:
+        edge_words = len(edge_sequence.words)
+        edge_stop = edges[edge_words] + 2 * stimulus.WORD_PERIOD
+        log(f"window edges: {len(edge_sequence.bits)} bits, {edge_words} words, {edge_stop * 1e9:.1f} ns each, "
+            f"{args.edge_jobs} at a time beside the lane run")
+        for edge_code, _, _ in edge_plan:
+            deck = lanedeck.lane_deck(corner, edge_sequence, edges, edge_code, edge_stop, netlist_text=netlist_text)
+            runs.append((f"code{edge_code}", workdir / "edges" / f"code{edge_code}", deck))
+    timings = run_decks(runs, 1 + args.edge_jobs if edge_plan else 1)
+    cpu, wall = timings["lane"]
+    cpu_total += sum(seconds for seconds, _ in timings.values())
     log(f"cpu: lane run {cpu:.1f} s ({wall:.1f} s wall) for {len(sequence.bits)} bits")
+    if edge_plan:
+        edge_cpu = sum(timings[name][0] for name, _, _ in runs[1:])
+        log(f"cpu: window-edge runs {edge_cpu:.1f} s, the longest {max(timings[name][1] for name, _, _ in runs[1:]):.1f} s wall")
     figure("lane_cpu_s_per_bit", cpu / len(sequence.bits))
     wave = spice.read_raw(workdir / "lane.raw")
     time = wave["time"]
@@ -322,15 +408,37 @@ def main():
     figure("eye_one_mv", eye["one_v"] * 1e3)
     figure("eye_zero_mv", eye["zero_v"] * 1e3)
 
-    # Compare the eye width with the model's
+    # Compare the eye with the model's
     log(f"eye width: model {model_eye['width_s'] / UI:.4f} UI, transistors {eye['width_s'] / UI:.4f} UI")
     figure("eye_width_error_pct", eye_width_error_pct(model_eye["width_s"], eye["width_s"]))
+    log(f"eye height: model {model_eye['height_v'] * 1e3:.2f} mV, transistors {eye['height_v'] * 1e3:.2f} mV")
+    figure("model_eye_height_error_pct", lanecompare.eye_height_error_pct(model_eye["height_v"], eye["height_v"]))
 
-    # Compare the sampling point with the model's
-    # The lane's slicers are taken to sample the model's instant after their clock edge, because
-    # the instants of the params come from the transistor scans of the same corner. The lane's own
-    # clock path and the data eye's place against the forwarded clock split any difference into
-    # its clock and its data part.
+    # Compare the pad waveform with the model's over the burst and the PRBS
+    # Both are placed by the bits sent, the lane's by the marker's arrival at its receiver pads.
+    arrival = lanecompare.rx_arrival(time, rx_diff, sequence, capture)
+    rms_pct, rms, swing = lanecompare.wave_rms_pct(model_time, model_volts, time, rx_diff, sequence.bits,
+                                                   sequence.burst_start, sequence.prbs_start + sequence.prbs_length,
+                                                   arrival)
+    log(f"pad waveform: model against transistors {rms * 1e3:.2f} mV rms over bits {sequence.burst_start} to "
+        f"{sequence.prbs_start + sequence.prbs_length - 1}, the lane's settled swing {swing * 1e3:.1f} mV")
+    figure("model_wave_rms_pct", rms_pct)
+
+    # Run the lane at the model's window edges
+    # The lane run at the trained code gives the bit that each slicer reads on the window.
+    if edge_plan:
+        phases = lanecompare.read_phases(lanecompare.slicer_decisions(time, wave, vdd), sequence, arrival)
+        for chain, (phase, _) in phases.items():
+            log(f"window edges: slicer {chain} clocked {phase * 1e12:.1f} ps after the start of its bit "
+                f"at the trained code")
+        misses = edge_results(edge_plan, workdir / "edges", edge_sequence, capture, phases, vdd, names)
+        figure("window_edge_runs", len(edge_plan), 0)
+        figure("window_edge_misses", misses, 0)
+
+    # Place the lane's clock edges against the eye
+    # The lane's sample is taken as its clock edge less the model's instant, so the log line below
+    # holds the model's instant on both sides and compares only the clock paths and the eye's
+    # place. The window-edge runs test the sampling point on transistors.
     forwarded = wave["v(frxp)"] - wave["v(frxn)"]
     pad_times, pad_directions = measure.crossings(time, forwarded, level=0.0, start=eye_start - 3e-9, stop=eye_stop)
     skew = (eye["centre_s"] - pad_times) % UI - UI / 2
@@ -351,7 +459,8 @@ def main():
         figure(f"lane_clock_path_{name}_ps", lane_delay * 1e12)
         figure(f"clock_path_model_error_{name}_ps", (model[name]["clock"] - lane_delay) * 1e12)
         figure(f"sample_offset_{name}_ps", offset * 1e12)
-        figure(f"sample_model_error_{name}_ps", (model[name]["offset"] - offset) * 1e12)
+        log(f"slicer {name}: planned offset less the lane's, both with the model's instant, "
+            f"{(model[name]['offset'] - offset) * 1e12:.2f} ps")
 
     lanemeasure.plot_eye(workdir / "eye.png", time, rx_diff, eye_start, eye_stop, eye["centre_s"], eye)
     log(f"eye plot written to {workdir / 'eye.png'}")

@@ -100,6 +100,11 @@ def model_eye(params, workdir, sequence=None):
     """Eye of the model's pad waveform over the PRBS7 of the lane sequence, as measure.eye gives it."""
     sequence = stimulus.lane_sequence() if sequence is None else sequence
     time, volts = pad_waveform(sequence.bits, params, workdir)
+    return sequence_eye(time, volts, sequence)
+
+
+def sequence_eye(time, volts, sequence):
+    """Eye of a pad waveform of the model over the PRBS7 of SEQUENCE."""
     prbs = sequence.bits[sequence.prbs_start:sequence.prbs_start + sequence.prbs_length]
     eye = measure.eye(time, volts, prbs, sequence.prbs_start * UI, UI)
     log(f"padwave: eye {eye['width_s'] / UI:.4f} UI wide, {eye['height_v'] * 1e3:.1f} mV high")

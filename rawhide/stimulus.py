@@ -67,3 +67,19 @@ def word_pwl(sequence, bit, launch_edges, vdd, delay=200e-12, edge=50e-12):
         points.append((time + edge, value * vdd))
         level = value
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def edge_sequence(idle_words=2, prbs_bits=64, flush_words=1):
+    """Idle zeros, marker, the first PRBS_BITS of PRBS7, then a 1010 flush, in whole words.
+
+    With the same idle as lane_sequence(), its marker is sent with that sequence's marker. It
+    has no 1010 burst, so the burst is empty and starts where the PRBS does.
+    """
+    idle = np.zeros(idle_words * WORD_BITS, dtype=int)
+    prbs = measure.prbs7(prbs_bits)
+    fill = (-(len(idle) + len(MARKER) + len(prbs))) % WORD_BITS
+    flush = np.resize([1, 0], flush_words * WORD_BITS + fill)
+    bits = np.concatenate([idle, MARKER, prbs, flush]).astype(int)
+    prbs_start = len(idle) + len(MARKER)
+    return Sequence(bits=bits, marker_start=len(idle), burst_start=prbs_start, burst_length=0,
+                    prbs_start=prbs_start, prbs_length=len(prbs))

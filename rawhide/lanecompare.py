@@ -1,0 +1,255 @@
+"""Lane model against the transistor lane"""
+
+import numpy as np
+
+from rawhide import lanemeasure, measure, modelparams, stimulus
+
+UI = stimulus.UI
+GRID = 1e-12
+
+# Window-edge runs lie this many codes outside and inside each edge of the trained window
+EDGE_DISTANCE = 2
+
+# Bits of a run of this length or longer give the settled levels of a swing
+SETTLED_RUN = 4
+
+
+class CompareError(ValueError):
+    pass
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def finite_trace(name, values):
+    """One-dimensional, non-empty and finite trace, or CompareError."""
+    if values is None:
+        raise CompareError(f"trace {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise CompareError(f"trace {name} holds {array.size} points, at least two are needed")
+    bad = np.count_nonzero(~np.isfinite(array))
+    if bad:
+        raise CompareError(f"trace {name} holds {bad} values that are not finite")
+    return array
+
+
+def wave_trace(wave, name):
+    """Trace NAME of a raw file's waveforms, checked as finite_trace does."""
+    if name not in wave:
+        raise CompareError(f"the waveform has no trace {name}")
+    return finite_trace(name, wave[name])
+
+
+def finite_number(name, value):
+    numeric = isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+    if not numeric or not np.isfinite(value):
+        raise CompareError(f"{name} is not a finite number: {value!r}")
+    return float(value)
+
+
+# Pad waveform
+
+def rx_arrival(time, rx_diff, sequence, capture):
+    """Time at which bit 0 of the sequence would arrive at the receiver pads.
+
+    The marker's first rising crossing after its word's capture edge is the arrival of its first
+    bit, since only zeros come before it.
+    """
+    time = finite_trace("time", time)
+    rx_diff = finite_trace("rx_diff", rx_diff)
+    if time.size != rx_diff.size:
+        raise CompareError(f"rx_diff has {rx_diff.size} points for {time.size} time points")
+    times, directions = measure.crossings(time, rx_diff, level=0.0, start=capture)
+    rising = times[directions > 0]
+    if rising.size == 0:
+        raise CompareError("no marker edge at the receiver pads")
+    return float(rising[0]) - sequence.marker_start * UI
+
+
+def settled_swing(time, volts, bits, start):
+    """Settled one less settled zero of VOLTS, bit k of BITS starting at START + k UI.
+
+    Each level is the mean over runs of SETTLED_RUN or more equal bits, read in the middle of the
+    run's last bit.
+    """
+    bits = np.asarray(bits, dtype=int)
+    levels = measure.settled_levels(time, volts, bits, start, UI, min_run=SETTLED_RUN, at=0.5)
+    boundaries = np.flatnonzero(np.diff(bits)) + 1
+    runs = [run for run in np.split(bits, boundaries) if run.size >= SETTLED_RUN]
+    values = np.array([run[0] for run in runs])
+    if levels.size != values.size:
+        raise CompareError(f"{levels.size} settled levels for {values.size} runs")
+    if np.all(values == 1) or np.all(values == 0):
+        raise CompareError(f"the runs of {SETTLED_RUN} or more bits are all {values[0]}s, both levels are needed")
+    swing = float(levels[values == 1].mean() - levels[values == 0].mean())
+    if swing <= 0:
+        raise CompareError(f"the settled one lies {-swing * 1e3:.1f} mV below the settled zero")
+    return swing
+
+
+def wave_rms_pct(model_time, model_volts, lane_time, lane_volts, bits, first, last, arrival):
+    """RMS difference of the model's pad waveform from the lane's over bits FIRST to LAST.
+
+    Bit k of the model crosses at k UI, and bit k of the lane arrives at ARRIVAL + k UI, so the
+    two are aligned by what was sent. The result is in percent of the lane's settled swing over
+    the same bits, with the RMS difference and the swing in volts.
+    """
+    model_time = finite_trace("model time", model_time)
+    model_volts = finite_trace("model waveform", model_volts)
+    lane_time = finite_trace("lane time", lane_time)
+    lane_volts = finite_trace("lane waveform", lane_volts)
+    arrival = finite_number("arrival", arrival)
+    for name, time, volts in (("model", model_time, model_volts), ("lane", lane_time, lane_volts)):
+        if time.size != volts.size:
+            raise CompareError(f"{name} waveform has {volts.size} points for {time.size} time points")
+        if np.any(np.diff(time) < 0):
+            raise CompareError(f"{name} time runs backwards")
+    if not 0 <= first < last <= len(bits):
+        raise CompareError(f"bits {first} to {last} do not lie in the {len(bits)} bits sent")
+
+    # Sample both on one grid of the model's time
+    grid = first * UI + GRID * np.arange(int(round((last - first) * UI / GRID)))
+    if grid[0] < model_time[0] or grid[-1] > model_time[-1]:
+        raise CompareError(f"the model waveform covers {model_time[0]:.4e} to {model_time[-1]:.4e} s, "
+                           f"bits {first} to {last} need {grid[0]:.4e} to {grid[-1]:.4e} s")
+    if grid[0] + arrival < lane_time[0] or grid[-1] + arrival > lane_time[-1]:
+        raise CompareError(f"the lane waveform does not cover bits {first} to {last}")
+    model = np.interp(grid, model_time, model_volts)
+    lane = np.interp(grid + arrival, lane_time, lane_volts)
+
+    rms = float(np.sqrt(np.mean((model - lane) ** 2)))
+    swing = settled_swing(lane_time, lane_volts, bits[first:last], arrival + first * UI)
+    return 100 * rms / swing, rms, swing
+
+
+def eye_height_error_pct(model_height, lane_height):
+    """Model's eye height against the lane's, in percent of the lane's."""
+    model_height = finite_number("model eye height", model_height)
+    lane_height = finite_number("lane eye height", lane_height)
+    if lane_height <= 0:
+        raise CompareError(f"the lane's eye is closed ({lane_height * 1e3:.1f} mV), no height to compare with")
+    return 100 * abs(model_height - lane_height) / lane_height
+
+
+# Window edges
+
+def edge_codes(low, high, codes=modelparams.CODES):
+    """Codes of the window-edge runs as (code, edge, outside), outside runs expecting errors.
+
+    An edge whose outside code would leave the code range has no outside run.
+    """
+    if not 0 <= low <= high < codes:
+        raise CompareError(f"window {low} to {high} does not lie in 0 to {codes - 1}")
+    plan = []
+    for edge, step in (("low", -1), ("high", 1)):
+        at = low if edge == "low" else high
+        for outside in (True, False):
+            code = at + step * EDGE_DISTANCE * (1 if outside else -1)
+            if not 0 <= code < codes:
+                log(f"window edges: the {edge} edge at code {at} has no code {code}, "
+                    f"that run is left out")
+                continue
+            plan.append((code, edge, outside))
+    return plan
+
+
+def slicer_decisions(time, wave, vdd):
+    """Clock edge times and read levels of each slicer, as {chain: (times, levels)}."""
+    decisions = {}
+    for chain in "eo":
+        clock = wave_trace(wave, f"v(clk{chain})")
+        output = wave_trace(wave, f"v(q{chain})")
+        edges, directions = measure.crossings(time, clock, level=vdd / 2)
+        edges = edges[(directions > 0) & (edges + lanemeasure.SLICER_READ_DELAY < time[-1])]
+        if edges.size == 0:
+            raise CompareError(f"clk{chain} has no rising edge inside the data")
+        reads = lanemeasure.sample_levels(time, output, edges + lanemeasure.SLICER_READ_DELAY, vdd)
+        decisions[chain] = (edges, reads)
+    return decisions
+
+
+def read_phases(decisions, sequence, arrival):
+    """Each slicer's clock edge against the start of the bit that it reads, in a run on the window.
+
+    The marker gives the bit of every decision. A slicer reads every other bit, so each is
+    returned as (phase, parity): its clock edges lie PHASE after the arrival of the bits of that
+    parity.
+    """
+    chains = sorted(decisions)
+    times = np.concatenate([decisions[chain][0] for chain in chains])
+    levels = np.concatenate([decisions[chain][1] for chain in chains])
+    owner = np.concatenate([np.full(decisions[chain][0].size, index) for index, chain in enumerate(chains)])
+    order = np.argsort(times, kind="stable")
+    latency = lanemeasure.find_latency(levels[order], sequence)
+    bit = np.empty(times.size, dtype=int)
+    bit[order] = np.arange(times.size) - latency
+
+    # Fit each slicer over the bits from the marker on
+    first = sequence.marker_start
+    last = sequence.prbs_start + sequence.prbs_length
+    phases = {}
+    for index, chain in enumerate(chains):
+        mine = (owner == index) & (bit >= first) & (bit < last)
+        if np.count_nonzero(mine) < 8:
+            raise CompareError(f"slicer {chain} reads {np.count_nonzero(mine)} of the sent bits")
+        parity = np.unique(bit[mine] % 2)
+        if parity.size != 1:
+            raise CompareError(f"slicer {chain} reads bits of both parities, a clock edge is missing")
+        phase = times[mine] - arrival - bit[mine] * UI
+        if np.ptp(phase) > UI / 4:
+            raise CompareError(f"slicer {chain}'s edges spread by {np.ptp(phase) * 1e12:.1f} ps against the bits")
+        phases[chain] = (float(np.median(phase)), int(parity[0]))
+    return phases
+
+
+def window_errors(decisions, phases, sequence, arrival, first, last):
+    """Errors and settled bits over sent bits FIRST to LAST, each read as on the window.
+
+    Each decision is given the bit of the slicer's parity nearest to its place in the run on the
+    window, so a sample that has moved into a neighbouring bit reads that bit as an error. The
+    scheme follows a move of up to one UI. A sent bit that no decision reads counts as an error.
+    Returns errors, settled bits and the move of each slicer's sample in seconds.
+    """
+    reads = {}
+    moves = {}
+    for chain, (times, levels) in decisions.items():
+        if chain not in phases:
+            raise CompareError(f"slicer {chain} has no phase on the window")
+        phase, parity = phases[chain]
+        place = (times - arrival - phase) / UI
+        bit = parity + 2 * np.round((place - parity) / 2).astype(int)
+        span = (bit >= first) & (bit < last)
+        if not np.any(span):
+            raise CompareError(f"slicer {chain} reads none of bits {first} to {last}")
+        moves[chain] = float(np.median(place[span] - bit[span]) * UI)
+        if abs(moves[chain]) > 0.9 * UI:
+            raise CompareError(f"slicer {chain}'s sample moved {moves[chain] * 1e12:.0f} ps, "
+                               f"more than the reading can follow")
+        for index, level in zip(bit[span], levels[span]):
+            if index in reads:
+                raise CompareError(f"bit {index} is read twice")
+            reads[int(index)] = int(level)
+
+    errors = 0
+    settled = 0
+    for index in range(first, last):
+        level = reads.get(index, -1)
+        if level >= 0:
+            settled += 1
+        if level != sequence.bits[index]:
+            errors += 1
+    return errors, settled, moves
+
+
+def window_edge_misses(results):
+    """Runs that disagree with the model's window: an outside run without errors or an inside
+    run with errors. RESULTS holds (code, outside, errors)."""
+    misses = 0
+    for code, outside, errors in results:
+        if isinstance(errors, bool) or not isinstance(errors, (int, np.integer)) or errors < 0:
+            raise CompareError(f"code {code}: error count {errors!r} is not a count")
+        if bool(outside) == (errors == 0):
+            misses += 1
+    return misses

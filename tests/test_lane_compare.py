@@ -1,0 +1,440 @@
+# Lane model against the transistor lane
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rawhide import lanecompare, measure, stimulus  # noqa: E402
+from rawhide.lanecompare import CompareError  # noqa: E402
+
+UI = stimulus.UI
+PS = 1e-12
+VDD = 1.2
+CASES = ROOT / "tests" / "cases"
+
+# Trapezoid pad waveform: levels of plus and minus LEVEL, ramps of RISE centred on each boundary
+LEVEL = 0.1
+RISE = 100 * PS
+
+
+def trapezoid(bits, start, step=1 * PS, level=LEVEL, rise=RISE, tail=2):
+    """Pad voltage with bit k crossing at START + k UI and a long zero before bit 0."""
+    knot_times = [start - 10 * UI]
+    knot_values = [-level]
+    previous = 0
+    for k, bit in enumerate(bits):
+        if bit != previous:
+            edge = start + k * UI
+            knot_times += [edge - rise / 2, edge + rise / 2]
+            knot_values += [knot_values[-1], level if bit else -level]
+            previous = bit
+    time = start - 2 * UI + step * np.arange(int(round((len(bits) + tail + 2) * UI / step)))
+    return time, np.interp(time, knot_times, knot_values)
+
+
+def stretch(bits):
+    """Bits 40 to 100 of the lane sequence's PRBS moved to boundaries without an edge."""
+    first, last = 40, 100
+    while bits[first] != bits[first - 1]:
+        first += 1
+    while bits[last] != bits[last - 1]:
+        last -= 1
+    return first, last
+
+
+def edges_inside(bits, first, last):
+    return int(np.count_nonzero(bits[first + 1:last] != bits[first:last - 1]))
+
+
+# Waveform difference
+
+ARRIVAL = 12.0 * 1e-9
+
+
+def pair(shift=0.0, model_scale=1.0, model_offset=0.0):
+    """Model on its own bit grid and a lane that arrives SHIFT after ARRIVAL."""
+    bits = stimulus.lane_sequence().bits
+    model_time, model = trapezoid(bits, 0.0)
+    lane_time, lane = trapezoid(bits, ARRIVAL + shift)
+    return bits, model_time, model_scale * model + model_offset, lane_time, lane
+
+
+def test_rms_of_a_known_offset():
+    bits, model_time, model, lane_time, lane = pair(model_offset=0.010)
+    first, last = stretch(bits)
+    pct, rms, swing = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+    print(f"10 mV offset: {rms * 1e3:.3f} mV rms, swing {swing * 1e3:.1f} mV, {pct:.3f} %")
+    assert rms == pytest.approx(0.010, rel=1e-6)
+    assert swing == pytest.approx(2 * LEVEL, rel=1e-6)
+    assert pct == pytest.approx(5.0, rel=1e-5)
+
+
+def test_rms_of_a_halved_copy():
+    bits, model_time, model, lane_time, lane = pair(model_scale=0.5)
+    first, last = stretch(bits)
+    pct, rms, swing = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+
+    # A ramp of RISE spends its time at v squared of a third of the level's square
+    ramps = edges_inside(bits, first, last)
+    lane_rms = LEVEL * np.sqrt(1 - (2 / 3) * ramps * RISE / ((last - first) * UI))
+    print(f"halved copy: {ramps} ramps, {rms * 1e3:.3f} mV rms against {lane_rms * 0.5e3:.3f} mV, {pct:.3f} %")
+    assert rms == pytest.approx(0.5 * lane_rms, rel=2e-3)
+    assert pct == pytest.approx(100 * 0.5 * lane_rms / (2 * LEVEL), rel=2e-3)
+
+
+@pytest.mark.parametrize("shift", [20 * PS, -20 * PS, 50 * PS])
+def test_rms_of_a_shifted_copy(shift):
+    bits, model_time, model, lane_time, lane = pair(shift=shift)
+    first, last = stretch(bits)
+    pct, rms, swing = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+
+    # Two ramps of RISE apart by d differ by a trapezoid of height 2 LEVEL d / RISE
+    ramps = edges_inside(bits, first, last)
+    delay = abs(shift)
+    height = 2 * LEVEL * delay / RISE
+    expected = np.sqrt(ramps * height ** 2 * (RISE - delay / 3) / ((last - first) * UI))
+    print(f"lane {shift / PS:+.0f} ps late: {rms * 1e3:.3f} mV rms against {expected * 1e3:.3f} mV, {pct:.3f} %")
+    assert rms == pytest.approx(expected, rel=5e-3)
+    assert swing == pytest.approx(2 * LEVEL, rel=1e-6)
+
+
+def test_rms_is_aligned_by_the_arrival_and_not_by_the_waveforms():
+    bits, model_time, model, lane_time, lane = pair(shift=30 * PS)
+    first, last = stretch(bits)
+    told, _, _ = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+    true, _, _ = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL + 30 * PS)
+    print(f"arrival 30 ps early: {told:.3f} %, on time: {true:.4f} %")
+    assert true == pytest.approx(0.0, abs=1e-6)
+    assert told > 5.0
+
+
+def test_rms_of_an_inverted_model():
+    bits, model_time, model, lane_time, lane = pair(model_scale=-1.0)
+    first, last = stretch(bits)
+    pct, _, _ = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+    ramps = edges_inside(bits, first, last)
+    lane_rms = LEVEL * np.sqrt(1 - (2 / 3) * ramps * RISE / ((last - first) * UI))
+    print(f"inverted model: {pct:.2f} %")
+    assert pct == pytest.approx(100 * 2 * lane_rms / (2 * LEVEL), rel=2e-3)
+
+
+def test_swing_needs_both_levels_and_the_right_sign():
+    bits = np.array([0] * 6 + [1, 0] * 6)
+    time, volts = trapezoid(bits, 1e-9)
+    with pytest.raises(CompareError, match="both levels"):
+        lanecompare.settled_swing(time, volts, bits, 1e-9)
+    bits = np.array([0] * 5 + [1] * 5 + [0, 1] * 4)
+    time, volts = trapezoid(bits, 1e-9)
+    assert lanecompare.settled_swing(time, volts, bits, 1e-9) == pytest.approx(2 * LEVEL, rel=1e-6)
+    with pytest.raises(CompareError, match="below"):
+        lanecompare.settled_swing(time, -volts, bits, 1e-9)
+
+
+def test_rms_fails_on_missing_nan_or_short_waveforms():
+    bits, model_time, model, lane_time, lane = pair()
+    first, last = stretch(bits)
+    spoiled = lane.copy()
+    spoiled[lane.size // 2] = np.nan
+    print("NaN in the lane, NaN in the model, no lane, a lane cut short, bits out of range")
+    with pytest.raises(CompareError, match="not finite"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time, spoiled, bits, first, last, ARRIVAL)
+    with pytest.raises(CompareError, match="not finite"):
+        lanecompare.wave_rms_pct(model_time, np.where(model > 0, np.nan, model), lane_time, lane, bits, first, last,
+                                 ARRIVAL)
+    with pytest.raises(CompareError, match="missing"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time, None, bits, first, last, ARRIVAL)
+    cut = lane_time < ARRIVAL + 60 * UI
+    with pytest.raises(CompareError, match="does not cover"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time[cut], lane[cut], bits, first, last, ARRIVAL)
+    with pytest.raises(CompareError, match="do not lie"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, len(bits) + 1, ARRIVAL)
+    with pytest.raises(CompareError, match="arrival is not a finite number"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, float("nan"))
+
+
+def read_case():
+    lines = (CASES / "lane_tt_pad.csv").read_text().splitlines()
+    fields = lines[1][2:].split()
+    header = {fields[k]: float(fields[k + 1]) for k in range(0, len(fields), 2)}
+    values = np.loadtxt(CASES / "lane_tt_pad.csv", delimiter=",", comments="#")
+    time = header["start_ps"] * PS + header["step_ps"] * PS * np.arange(len(values))
+    return header, time, values[:, 0] * 1e-3, values[:, 1] * 1e-3
+
+
+def test_rms_on_a_recorded_tt_stretch():
+    header, time, model, lane = read_case()
+    bits = stimulus.lane_sequence().bits
+    first, last = int(header["first_bit"]), int(header["last_bit"])
+    arrival = header["arrival_ps"] * PS
+
+    # The lane's samples sit on the model's grid moved by the arrival
+    def pct(model_volts, moved=0.0):
+        return lanecompare.wave_rms_pct(time, model_volts, time + arrival, lane, bits, first, last, arrival + moved)
+
+    aligned, rms, swing = pct(model)
+    late, _, _ = pct(model, 20 * PS)
+    early, _, _ = pct(model, -20 * PS)
+    halved, _, _ = pct(0.5 * model)
+    print(f"recorded tt: {aligned:.2f} % ({rms * 1e3:.2f} mV of {swing * 1e3:.1f} mV), "
+          f"arrival 20 ps late {late:.2f} %, 20 ps early {early:.2f} %, halved model {halved:.2f} %")
+    assert swing == pytest.approx(0.1951, abs=0.0005)
+    assert aligned == pytest.approx(1.09, abs=0.03)
+    assert late == pytest.approx(4.97, abs=0.05)
+    assert early == pytest.approx(3.63, abs=0.05)
+    assert halved == pytest.approx(23.25, abs=0.05)
+
+
+# Arrival
+
+def test_arrival_from_the_marker():
+    sequence = stimulus.edge_sequence()
+    start = 3.1e-9
+    time, volts = trapezoid(sequence.bits, start, step=2 * PS)
+    arrival = lanecompare.rx_arrival(time, volts, sequence, start + 4 * UI)
+    print(f"arrival {arrival * 1e9:.4f} ns for {start * 1e9:.4f} ns")
+    assert arrival == pytest.approx(start, abs=0.01 * PS)
+    with pytest.raises(CompareError, match="no marker edge"):
+        lanecompare.rx_arrival(time, np.full(time.size, -LEVEL), sequence, start)
+    with pytest.raises(CompareError, match="not finite"):
+        lanecompare.rx_arrival(time, np.where(time > start, np.nan, volts), sequence, start)
+
+
+# Eye height
+
+@pytest.mark.parametrize("model, lane, expected", [
+    (0.17934, 0.17988, 0.3002),
+    (0.17988, 0.17934, 0.3011),
+    (0.09, 0.18, 50.0),
+    (0.27, 0.18, 50.0),
+    (0.18, 0.09, 100.0),
+])
+def test_eye_height_error(model, lane, expected):
+    error = lanecompare.eye_height_error_pct(model, lane)
+    print(f"model {model * 1e3:.2f} mV, lane {lane * 1e3:.2f} mV: {error:.4f} %")
+    assert error == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("model, lane, message", [
+    (0.18, 0.0, "closed"),
+    (0.18, -0.02, "closed"),
+    (float("nan"), 0.18, "not a finite number"),
+    (0.18, float("nan"), "not a finite number"),
+    (None, 0.18, "not a finite number"),
+])
+def test_eye_height_error_fails(model, lane, message):
+    with pytest.raises(CompareError, match=message):
+        lanecompare.eye_height_error_pct(model, lane)
+
+
+# Window-edge plan and count
+
+def test_edge_codes_of_a_middle_window():
+    plan = lanecompare.edge_codes(48, 90)
+    print("window 48 to 90:", plan)
+    assert plan == [(46, "low", True), (50, "low", False), (92, "high", True), (88, "high", False)]
+
+
+@pytest.mark.parametrize("low, high, codes", [
+    (0, 63, [2, 65, 61]),
+    (1, 63, [3, 65, 61]),
+    (64, 127, [62, 66, 125]),
+    (0, 127, [2, 125]),
+    (2, 125, [0, 4, 127, 123]),
+])
+def test_edge_codes_at_the_ends_of_the_range(low, high, codes, capsys):
+    plan = lanecompare.edge_codes(low, high)
+    print(f"window {low} to {high}:", plan)
+    assert [code for code, _, _ in plan] == codes
+    left_out = 4 - len(codes)
+    assert capsys.readouterr().out.count("is left out") == left_out
+
+
+def test_edge_codes_need_a_window():
+    with pytest.raises(CompareError):
+        lanecompare.edge_codes(90, 48)
+    with pytest.raises(CompareError):
+        lanecompare.edge_codes(10, 128)
+
+
+AGREED = [(46, True, 31), (50, False, 0), (92, True, 12), (88, False, 0)]
+
+
+def test_no_misses_where_every_run_agrees():
+    assert lanecompare.window_edge_misses(AGREED) == 0
+    assert lanecompare.window_edge_misses(AGREED[::-1]) == 0
+
+
+@pytest.mark.parametrize("changed, misses", [
+    ({46: 0}, 1),
+    ({50: 3}, 1),
+    ({92: 0, 88: 1}, 2),
+    ({88: 1}, 1),
+    ({46: 0, 50: 2, 92: 0, 88: 64}, 4),
+])
+def test_misses_counted_in_both_orders(changed, misses):
+    results = [(code, outside, changed.get(code, errors)) for code, outside, errors in AGREED]
+    print("runs", results)
+    assert lanecompare.window_edge_misses(results) == misses
+    assert lanecompare.window_edge_misses(results[::-1]) == misses
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1, 2.0, None, True])
+def test_misses_need_counts(bad):
+    with pytest.raises(CompareError, match="not a count"):
+        lanecompare.window_edge_misses([(46, True, bad)])
+
+
+# Reading the edge runs as on the window
+
+PHASE = 267 * PS
+INSTANT = 17 * PS
+
+
+def slicer_run(bits, arrival, move=0.0, step=5 * PS, drop=None):
+    """Slicer clocks and outputs of a lane whose clock edges lie PHASE + MOVE after the start of
+    their bit, each slicer reading the bit under its edge less INSTANT.
+
+    DROP leaves one pulse of clke out.
+    """
+    time = np.arange(0.0, arrival + (len(bits) + 6) * UI, step)
+    wave = {"time": time}
+    for chain, parity in (("e", 0), ("o", 1)):
+        starts = np.arange(parity - 4, len(bits) + 2, 2)
+        edges = arrival + starts * UI + PHASE + move
+        if drop is not None and chain == "e":
+            edges = np.delete(edges, drop)
+        read = np.floor((edges - INSTANT - arrival) / UI).astype(int)
+        values = np.where((read >= 0) & (read < len(bits)), bits[np.clip(read, 0, len(bits) - 1)], 0)
+        clock = np.zeros(time.size)
+        output = np.full(time.size, VDD / 2)
+        for edge, value in zip(edges, values):
+            clock[(time >= edge) & (time < edge + 500 * PS)] = VDD
+            output[(time >= edge + 300 * PS) & (time < edge + 600 * PS)] = value * VDD
+        wave[f"v(clk{chain})"] = clock
+        wave[f"v(q{chain})"] = output
+    return wave
+
+
+def reference_phases(arrival=3e-9):
+    sequence = stimulus.lane_sequence()
+    wave = slicer_run(sequence.bits, arrival)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    return lanecompare.read_phases(decisions, sequence, arrival)
+
+
+def test_phases_of_the_run_on_the_window():
+    phases = reference_phases()
+    print({chain: (phase / PS, parity) for chain, (phase, parity) in phases.items()})
+    assert phases["e"][1] == 0 and phases["o"][1] == 1
+    for chain in "eo":
+        assert phases[chain][0] == pytest.approx(PHASE, abs=0.5 * PS)
+
+
+def edge_errors(move, arrival=4e-9, phases=None):
+    sequence = stimulus.edge_sequence()
+    wave = slicer_run(sequence.bits, arrival, move)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    first = sequence.prbs_start
+    last = first + sequence.prbs_length
+    phases = reference_phases() if phases is None else phases
+    return lanecompare.window_errors(decisions, phases, sequence, arrival, first, last)
+
+
+@pytest.mark.parametrize("move", [0.0, 100 * PS, -200 * PS, 220 * PS])
+def test_edge_run_inside_the_bit_has_no_errors(move):
+    errors, settled, moves = edge_errors(move)
+    print(f"samples moved {move / PS:+.0f} ps: {errors} errors, {settled} settled, moves {moves}")
+    assert (errors, settled) == (0, 64)
+    for chain in "eo":
+        assert moves[chain] == pytest.approx(move, abs=1 * PS)
+
+
+@pytest.mark.parametrize("move, neighbour", [(300 * PS, 1), (-300 * PS, -1), (420 * PS, 1), (-420 * PS, -1)])
+def test_edge_run_in_the_next_bit_reads_errors(move, neighbour):
+    sequence = stimulus.edge_sequence()
+    first = sequence.prbs_start
+    index = np.arange(first, first + sequence.prbs_length)
+    expected = int(np.count_nonzero(sequence.bits[index] != sequence.bits[index + neighbour]))
+    errors, settled, moves = edge_errors(move)
+    print(f"samples moved {move / PS:+.0f} ps: {errors} errors, {expected} bits differ from their neighbour")
+    assert expected > 20
+    assert (errors, settled) == (expected, 64)
+
+
+def test_edge_run_cut_short_counts_missing_bits():
+    sequence = stimulus.edge_sequence()
+    arrival = 4e-9
+    wave = slicer_run(sequence.bits, arrival)
+    keep = wave["time"] < arrival + (sequence.prbs_start + 50) * UI + PHASE
+    wave = {name: values[keep] for name, values in wave.items()}
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival,
+                                                   sequence.prbs_start, sequence.prbs_start + 64)
+    print(f"run cut after 50 PRBS bits: {errors} errors, {settled} settled")
+    assert settled < 64
+    assert errors == 64 - settled
+
+
+def test_unsettled_reads_are_errors():
+    sequence = stimulus.edge_sequence()
+    arrival = 4e-9
+    wave = slicer_run(sequence.bits, arrival)
+    edge = arrival + (sequence.prbs_start + 10) * UI + PHASE
+    wave["v(qe)"][(wave["time"] >= edge) & (wave["time"] < edge + 1e-9)] = VDD / 2
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival,
+                                                   sequence.prbs_start, sequence.prbs_start + 64)
+    assert (errors, settled) == (1, 63)
+
+
+def test_reference_with_a_lost_clock_edge_fails():
+    sequence = stimulus.lane_sequence()
+    arrival = 3e-9
+    wave = slicer_run(sequence.bits, arrival, drop=60)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    with pytest.raises(CompareError, match="both parities"):
+        lanecompare.read_phases(decisions, sequence, arrival)
+
+
+def test_slicer_traces_missing_or_nan_fail():
+    sequence = stimulus.edge_sequence()
+    wave = slicer_run(sequence.bits, 4e-9)
+    missing = dict(wave)
+    del missing["v(qo)"]
+    with pytest.raises(CompareError, match="no trace v\\(qo\\)"):
+        lanecompare.slicer_decisions(wave["time"], missing, VDD)
+    spoiled = dict(wave)
+    spoiled["v(clke)"] = wave["v(clke)"].copy()
+    spoiled["v(clke)"][100] = np.nan
+    with pytest.raises(CompareError, match="not finite"):
+        lanecompare.slicer_decisions(wave["time"], spoiled, VDD)
+    stopped = dict(wave)
+    stopped["v(clko)"] = np.zeros(wave["time"].size)
+    with pytest.raises(CompareError, match="no rising edge"):
+        lanecompare.slicer_decisions(wave["time"], stopped, VDD)
+
+
+def test_window_errors_need_every_phase():
+    sequence = stimulus.edge_sequence()
+    wave = slicer_run(sequence.bits, 4e-9)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    phases = reference_phases()
+    del phases["o"]
+    with pytest.raises(CompareError, match="no phase"):
+        lanecompare.window_errors(decisions, phases, sequence, 4e-9, sequence.prbs_start, sequence.prbs_start + 64)
+
+
+def test_edge_sequence_sends_its_marker_with_the_lane_sequence():
+    lane = stimulus.lane_sequence()
+    edge = stimulus.edge_sequence()
+    print("edge sequence", len(edge.bits), "bits")
+    assert edge.marker_start == lane.marker_start
+    assert np.array_equal(edge.bits[:edge.prbs_start], lane.bits[:lane.burst_start])
+    assert np.array_equal(edge.bits[edge.prbs_start:edge.prbs_start + edge.prbs_length], measure.prbs7(64))
+    assert len(edge.bits) % stimulus.WORD_BITS == 0
+    assert edge.prbs_length >= 64
