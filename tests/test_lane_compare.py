@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from rawhide import lanecompare, measure, stimulus  # noqa: E402
 from rawhide.lanecompare import CompareError  # noqa: E402
+from test_spice import fake_ngspice  # noqa: E402,F401
 
 UI = stimulus.UI
 PS = 1e-12
@@ -245,6 +246,7 @@ def test_edge_codes_of_a_middle_window():
     (64, 127, [62, 66, 125]),
     (0, 127, [2, 125]),
     (2, 125, [0, 4, 127, 123]),
+    (3, 126, [1, 5, 124]),
 ])
 def test_edge_codes_at_the_ends_of_the_range(low, high, codes, capsys):
     plan = lanecompare.edge_codes(low, high)
@@ -438,3 +440,75 @@ def test_edge_sequence_sends_its_marker_with_the_lane_sequence():
     assert np.array_equal(edge.bits[edge.prbs_start:edge.prbs_start + edge.prbs_length], measure.prbs7(64))
     assert len(edge.bits) % stimulus.WORD_BITS == 0
     assert edge.prbs_length >= 64
+
+
+# Bench wiring
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("lane_bench_compare", ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def edge_wave(move, arrival=4e-9):
+    """Slicers and receiver pads of an edge run whose samples moved by MOVE."""
+    sequence = stimulus.edge_sequence()
+    wave = slicer_run(sequence.bits, arrival, move)
+    pads = np.interp(wave["time"], *trapezoid(sequence.bits, arrival, step=5 * PS))
+    wave["v(rxp)"] = 0.6 + pads / 2
+    wave["v(rxn)"] = 0.6 - pads / 2
+    return wave
+
+
+@pytest.mark.parametrize("moves, misses", [
+    ({46: -300, 50: -150, 92: 300, 88: 150}, 0),
+    ({46: -200, 50: -150, 92: 300, 88: 150}, 1),
+    ({46: -300, 50: -150, 92: 300, 88: 280}, 1),
+    ({46: -300, 50: -280, 92: 200, 88: 150}, 2),
+])
+def test_bench_counts_edge_runs_against_the_model(moves, misses, monkeypatch, tmp_path):
+    bench = load_bench()
+    waves = {tmp_path / f"code{code}" / "lane.raw": edge_wave(move * PS) for code, move in moves.items()}
+    monkeypatch.setattr(bench.spice, "read_raw", lambda path: waves[Path(path)])
+    names = bench.FigureNames()
+    plan = lanecompare.edge_codes(48, 90)
+    counted = bench.edge_results(plan, tmp_path, stimulus.edge_sequence(), 3e-9, reference_phases(), VDD, names)
+    print("moves", moves, "misses", counted)
+    assert counted == misses
+    assert names.seen == {f"window_edge_errors_code{code}" for code in moves}
+
+
+def test_bench_edge_run_with_a_nan_trace_fails(monkeypatch, tmp_path):
+    bench = load_bench()
+    wave = edge_wave(0.0)
+    wave["v(rxn)"] = np.where(wave["time"] > 20e-9, np.nan, wave["v(rxn)"])
+    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+    with pytest.raises(CompareError, match="not finite"):
+        bench.edge_results([(46, "low", True)], tmp_path, stimulus.edge_sequence(), 3e-9, reference_phases(),
+                           VDD, bench.FigureNames())
+
+
+def stand_in_deck(*directives):
+    return "\n".join(["stand-in deck"] + [f"* fake {line}" for line in directives] + [".end"]) + "\n"
+
+
+def test_bench_runs_every_deck_and_then_raises_a_failure(fake_ngspice):
+    from rawhide import spice
+    bench = load_bench()
+    runs = [("lane", fake_ngspice / "lane", stand_in_deck("burn 300000", "say lane done")),
+            ("code46", fake_ngspice / "code46", stand_in_deck("exit 1")),
+            ("code50", fake_ngspice / "code50", stand_in_deck("say code50 done"))]
+    timings = bench.run_decks([runs[0], runs[2]], 2)
+    print("timings", timings)
+    assert set(timings) == {"lane", "code50"}
+    assert all(cpu >= 0 and wall > 0 for cpu, wall in timings.values())
+
+    # A failed run is raised once the runs beside it have finished
+    for folder in ("lane", "code50"):
+        (fake_ngspice / folder / "lane.log").unlink()
+    with pytest.raises(spice.SpiceError, match="exited 1"):
+        bench.run_decks(runs, 1)
+    for folder in ("lane", "code50"):
+        assert "done" in (fake_ngspice / folder / "lane.log").read_text()
