@@ -132,6 +132,65 @@ Pad waveform
 
 ``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.0 mV high.
 
+Against the transistor lane
+---------------------------
+
+The lane bench compares the model with the transistor lane of the same corner in four ways. The eye width alone cannot fail an open model: at 0 V every open eye is close to 1 UI wide, and in a hand check on the lane run at tt a model with half the swing gave the same 0.9925 UI as the full model. The waveform and the eye height see the swing and the edges, and the window-edge runs test where the slicers sample on transistors.
+
+==============================  ======================  =====  ==========================================================
+Figure                          Row                     Limit  Measured over
+==============================  ======================  =====  ==========================================================
+``eye_width_error_pct``         model_eye_width         20 %   eye width at 0 V over the PRBS7, in percent of the lane's
+``model_eye_height_error_pct``  model_eye_height        1 %    inner eye height at the eye centre, in percent of the lane's
+``model_wave_rms_pct``          model_wave              3 %    RMS difference of the pad waveforms over the 1010 burst and
+                                                               the PRBS7 (bits 32 to 190), in percent of the lane's swing
+``window_edge_misses``          window_edges (tt only)  0      lane runs at the trained window's edges that disagree with
+                                                               the model
+==============================  ======================  =====  ==========================================================
+
+The two waveforms are placed by the bits that were sent. Bit *k* of the model crosses at *k* UI. The marker's first bit is bit 16, so bit *k* of the lane arrives at the receiver pads (*k* - 16) UI after the marker's first rising crossing there. Neither waveform is shifted to fit the other. The lane's swing is its settled one less its settled zero, each the mean over the middles of the last bits of runs of four or more equal bits. ``rawhide/lanecompare.py`` holds these measurements.
+
+The window-edge runs go beside the lane run, two at a time, at the codes two outside and two inside each edge of the window that training found on the model. Each sends 104 bits (the lane sequence's idle and marker, the first 64 bits of PRBS7 and one word of 1010) and reads only the slicers, so it stops two words after its last word. The lane run at the trained code gives each slicer's clock edge against the start of the bit that it reads. An edge run's decision is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside run without errors, or an inside run with any, counts as a miss. Where an outside code would leave 0 to 127 the run is left out and the log says so.
+
+The figures at the five corners below come from this code on the lane runs of the fresh-clone CI of commit 63be6a5 (schematic lane, model waveform from the params of the same run; the cells are unchanged since), and at tt also from a hand run of the bench (``benches/lane.py --params`` with the same params, trained code 69), which gave the same figures. The limits of the two new rows keep more than 10 % margin over the worst corner, 2.19 % at ss_hot for the waveform and 0.46 % at ff_cold for the height.
+
+========  ====================================  ========================  ============
+Corner    Waveform RMS (of the lane's swing)    Eye height, model, lane   Height error
+========  ====================================  ========================  ============
+tt        1.53 % (3.01 mV of 196.0 mV)          179.34, 179.88 mV         0.30 %
+ss_hot    2.19 % (3.69 mV of 168.5 mV)          155.29, 154.84 mV         0.29 %
+ff_cold   1.33 % (2.93 mV of 220.4 mV)          199.13, 200.05 mV         0.46 %
+sf_cold   1.54 % (2.85 mV of 184.3 mV)          169.45, 169.82 mV         0.22 %
+fs_hot    1.64 % (2.99 mV of 182.6 mV)          171.06, 171.51 mV         0.26 %
+========  ====================================  ========================  ============
+
+Hand copies of the tt params, each measured against the same tt lane run, show what the rows catch. The copies are files edited by hand, not settings of the model.
+
+=============================  =========  ===========  ============  ============
+Params                         Eye width  Width error  Height error  Waveform RMS
+=============================  =========  ===========  ============  ============
+as written by the block runs   0.9925 UI  1.80 %       0.30 %        1.53 %
+steps and low level halved     0.9925 UI  1.80 %       50.15 %       22.53 %
+steps three times slower       0.9216 UI  5.48 %       34.24 %       14.64 %
+=============================  =========  ===========  ============  ============
+
+At ss_hot the halved copy gives 49.9 % and 22.17 %.
+
+The window-edge runs of the tt hand run, at the window 48 to 90 trained on the model:
+
+====  ==========================  ====================  =============  =========
+Code  Place                       Sample moved (e, o)   Errors of 64   Model
+====  ==========================  ====================  =============  =========
+46    two outside the low edge    -258.8, -259.0 ps     28             agrees
+50    two inside the low edge     -211.2, -211.3 ps     0              agrees
+88    two inside the high edge    207.9, 207.7 ps       0              agrees
+92    two outside the high edge   254.3, 254.1 ps       12             agrees
+====  ==========================  ====================  =============  =========
+
+Each edge run cost 1194 to 1260 CPU seconds (66.6 ns each), against 2074 for the lane run. Two at a time beside the lane run on a machine loaded with about twelve runs, the second pair ended about 500 s after the lane run.
+
+Sign-off runs the edges at tt only, because each corner would add four lane runs. Run them at another corner with ``make lane-edges CORNER=ss_hot``, which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
+
 Budget
 ------
 

@@ -23,6 +23,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--first", type=int, default=74)
     parser.add_argument("--last", type=int, default=98)
+    parser.add_argument("--label", default="", help="what the run was, for the file's first line")
     args = parser.parse_args()
 
     # Read both waveforms of the lane sequence
@@ -44,7 +45,7 @@ def main():
     grid = start + STEP * np.arange(int(round((args.last - args.first + 2) * UI / STEP)))
     model = np.interp(grid, model_time, model_volts)
     lane = np.interp(grid + arrival, time, rx_diff)
-    lines = [f"# Recorded by tests/cases/record_lane_pad.py from the lane bench run {args.run.name}",
+    lines = [f"# Recorded by tests/cases/record_lane_pad.py from a lane bench run, {args.label or args.run.name}",
              f"# first_bit {args.first} last_bit {args.last} start_ps {start * 1e12:.1f} step_ps {STEP * 1e12:.1f} "
              f"arrival_ps {arrival * 1e12:.3f}",
              "# model_mv,lane_mv"]
