@@ -187,7 +187,7 @@ Code  Place                       Sample moved (e, o)   Errors of 64   Model
 92    two outside the high edge   254.3, 254.1 ps       12             agrees
 ====  ==========================  ====================  =============  =========
 
-A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, because the copy's own lane run could not finish in the time. At code 55, two codes outside the copy's low edge, the lane read all 64 bits without an error, so the copy misses at that edge, while code 59 read none wrong as the copy has it.
+A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, which lies inside both windows, because the copy's own lane run at code 77 was stopped before its end. At code 55, two codes outside the copy's low edge, the lane read all 64 bits without an error, so the copy misses at that edge, while code 59 read none wrong as the copy has it.
 
 Each edge run cost 1194 to 1260 CPU seconds (66.6 ns each), against 2074 for the lane run. Two at a time beside the lane run on a machine loaded with about twelve runs, the second pair ended about 500 s after the lane run.
 
