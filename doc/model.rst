@@ -187,7 +187,7 @@ Code  Place                       Sample moved (e, o)   Errors of 64   Model
 92    two outside the high edge   254.3, 254.1 ps       12             agrees
 ====  ==========================  ====================  =============  =========
 
-A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, which lies inside both windows, because the copy's own lane run at code 77 was stopped before its end. At code 55, two codes outside the copy's low edge, the lane read all 64 bits without an error, so the copy misses at that edge, while code 59 read none wrong as the copy has it.
+A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, which lies inside both windows, because the copy's own lane run at code 77 was stopped before its end. The lane read all 64 bits without an error at code 55, two codes outside the copy's low edge, and 29 wrong at code 96, two codes inside its high edge, so ``window_edge_misses`` is 2. Codes 59 (no errors) and 100 (29 errors) agreed with the copy. The four runs cost 952 to 1120 CPU seconds each, on KLU.
 
 Each edge run cost 1194 to 1260 CPU seconds (66.6 ns each), against 2074 for the lane run. Two at a time beside the lane run on a machine loaded with about twelve runs, the second pair ended about 500 s after the lane run.
 
