@@ -31,8 +31,9 @@ REPEATED_FIGURES = ("vod_mv",)
 
 # Window-edge runs in sign-off
 # The other corners run them by hand (make lane-edges), because each corner would add four runs.
+# All four run beside the lane run, so that they add no wall time to the longest bench.
 EDGE_CORNER = "tt"
-EDGE_JOBS = 2
+EDGE_JOBS = 4
 
 
 def log(message):
