@@ -32,10 +32,9 @@ or a large rework; minor means a budget or a description was wrong.
      - lane bench at every corner: the model's clock path and sample
        (``model_clock_path_e_ps``, ``model_sample_offset_e_ps``) beside the lane's
        (``lane_clock_path_e_ps``, ``sample_offset_e_ps``) and their differences
-       (``clock_path_model_error_e_ps``, ``sample_model_error_e_ps``). In hand runs at the five
-       corners the model's clock path lies within 4.7 ps of the lane's at tt, ss_hot and fs_hot
-       and 11 to 14 ps short at sf_cold and ff_cold (``model_code_rule``), and every slicer
-       samples within 10.1 ps of the lane's eye centre.
+       (``clock_path_model_error_e_ps``). The sample difference uses the model's own instant on
+       both sides, so it is a log line and no check (M3 below); row ``window_edges`` compares
+       the sampling point on transistors.
    * - R2
      - major
      - The model had no pad waveform, so its eye width could not be compared with the transistor
@@ -253,10 +252,8 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
        clocked through the deskew line. The cause of the old difference was the receiver's
        delay on the real pad waveform (44 ps) less the data eye's own offset (8 ps).
      - The lane now runs at the code trained on the model, whose block runs measure the clock
-       path through the forwarded clock's own transmitter and both slicers' instants. Lane
-       bench figures ``sample_model_error_e_ps`` and ``sample_model_error_o_ps``, and each
-       slicer's ``sample_offset`` from the eye centre (within 10.1 ps at every corner in hand
-       runs).
+       path through the forwarded clock's own transmitter and both slicers' instants. Each
+       slicer's ``sample_offset`` from the eye centre, and row ``window_edges`` (M3 below).
    * - L9
      - minor
      - CI took 51 minutes, the deskew bench 35 to 45 CPU minutes a corner and the lane 7 CPU
@@ -364,3 +361,118 @@ each. Each planted bug named below is a patch in ``tests/cases/mutations``, whic
        resumed code moved toward the new window's centre; case lane_dies_in_idle;
        ``tests/test_resume_search.py``. Planted bug search_result_dropped (caught by
        resume_skew_step and resume_drift_full_hot).
+
+
+Review of the lane model
+------------------------
+
+The lane model was reviewed after it landed. The model was run with edited params files, 73
+one-line changes were made to the measurement code, and ``.ci/run`` was run in a fresh clone.
+The findings are kept here with the fix and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - major
+     - The eye-width comparison could not fail. At 0 V the pad eye is near 1 UI for any open
+       eye, so a model with half the swing gave the same 0.9925 UI (1.79 % from the lane's
+       0.975 UI).
+     - The lane bench compares the model's pad waveform with the lane's over the 1010 burst and
+       the PRBS7, lined up by the bits sent and the marker's measured arrival, as the RMS
+       difference in percent of the lane's settled swing, and compares the inner eye heights.
+     - Rows ``model_wave`` (at most 3 %) and ``model_eye_height`` (at most 1 %) at every
+       corner beside the locked ``model_eye_width``. On the lane runs of the five corners they
+       read 1.33 to 2.19 % and 0.22 to 0.46 %. A copy of the tt params with half the swing
+       reads 22.53 % and 50.15 %, one with three times slower steps 14.64 % and 34.24 %
+       (``rawhide/lanecompare.py`` on the tt lane run). ``tests/test_lane_compare.py``.
+   * - M3
+     - critical
+     - The lane's sampling point was formed as its clock edge less the model's own sampling
+       instant, so the instant cancelled: moving the model's instants by +100 or -150 ps left
+       ``sample_model_error`` at 8.02 ps.
+     - At tt the lane bench runs the transistor lane two codes outside and two codes inside
+       each edge of the window trained on the model (104-bit runs, 64 PRBS7 bits each, beside
+       the lane run), reads every bit as its slicer reads it at the trained code and counts the
+       runs that disagree with the model. ``make lane-edges CORNER=...`` runs them at another
+       corner. The old sample difference is a log line.
+     - Row ``window_edges`` (0 misses, tt). In a hand run at tt (window 48 to 90) codes 46 and
+       92 read 28 and 12 errors of 64, codes 50 and 88 none. A copy of the params with both
+       instants moved by +100 ps trained to the window 57 to 98 and gave 2 misses (code 55
+       with no errors, code 96 with 29). ``tests/test_lane_compare.py``.
+   * - M4
+     - major
+     - Figures of the params file were constants where block runs were claimed: the
+       demultiplexer's timing (840 ps at every corner), the slicer's noise (0.5 mV) and offsets
+       (plus and minus 10.7 mV for every lane and corner), the jitter of clkrx alone and the
+       wake settling at code 64 only.
+     - The demultiplexer's word clock delay, the slicer's noise (.noise of its input pair and
+       tail weighted by its measured integration window), a deskew line stage's jitter and the
+       wake of the line at code 127 come from block runs at the corner; the slicer's measured
+       integration time is the budget's aperture. The offsets are the worst magnitudes of the
+       rx_offset row's 30 mismatch samples at tt with signs seeded per lane, and the 500 ps
+       edge-swallow rule is stated as an assumption, both in the model document.
+     - The model bench's figures at each corner; ``tests/test_modelruns.py``,
+       ``tests/test_modelparams.py``, ``tests/test_model.py``.
+   * - M5
+     - minor
+     - The committed ``model/params/tt.txt`` held 11 rule codes where the generator wrote 13,
+       and the README said that the lane did not yet run on the trained code.
+     - The file is written again by the model bench at tt, and the README corrected.
+     - ``tests/test_modelruns.py`` checks that the committed file holds every name and rule
+       code that the generator writes; the logic bench runs on it.
+   * - M6
+     - major
+     - The model built every code as code 0 plus the weights of its set bits, up to 69.7 ps off
+       the deskew sweep (code 127 at ss_hot), with a false 38.6 ps step from code 63 to 64 at
+       tt that the budget charged as quantisation, and the model's clock path 11 to 14 ps short
+       of the lane at sf_cold and ff_cold. A true jump of 558 ps of the planted deskew fault
+       was taken for a lost edge and stopped the model bench at ss_hot.
+     - The rule takes each multiple of 16 as measured, adds the low bits' weights, a pair term
+       scaled to meet code 15 and a term for bits 3 and 4 together from codes 112 and 127
+       (``modelparams.code_rule``, code 15 added to the clock path runs). The clock path run
+       compares each code with the delay that the codes measured before it give, so a true jump
+       is followed and only an edge missing from its window is an error.
+     - Row ``deskew_rule_error`` (the rule built from the deskew bench's own sweep, at most 0.5
+       of the largest step; 0.197 at tt in a deskew bench run, 0.15 to 0.28 offline on the
+       five recorded sweeps). The planted fault ``deskew_c5_half_units`` of
+       ``signoff/benches/faults.toml``, which fails row resume_half at tt, ss_hot, sf_cold and
+       fs_hot in hand runs of the patched model bench, none of them stopped.
+       ``tests/test_modelparams.py``, ``tests/test_clockpath.py``.
+   * - T1
+     - major
+     - The model bench added a failing resume case's count to ``resume_*_word_clocks``, and
+       taking the least count instead of the worst passed every test.
+     - A failing case or one without a count leaves its rate's figure out, so the row fails,
+       and the greatest count is taken (``logicsim.worst_resume``).
+     - ``tests/test_modelruns.py`` on trimmed case logs in both orders, with a failing case, a
+       missing count and unequal counts.
+   * - T2
+     - major
+     - Twenty of 73 one-line changes of the measurement code passed the whole suite, four tests
+       could not fail, and nothing ran the figure code of the lane, model and logic benches.
+     - The block runs' reductions are plain functions with known-answer tests, the four tests
+       are rewritten, the logic bench's figures come from one tested function, and the new
+       comparison code has its own tests.
+     - A sweep of 1137 one-line changes of ``measure``, ``lanemeasure``, ``spice``,
+       ``padwave``, ``datapath``, ``channel`` and the figure code of the lane and logic
+       benches left 57 survivors (227 before), each in a message, a plot, unused code, a
+       rounding guard or a default folder. 21 changes of the block runs' reductions, 24 of the
+       comparison code and the changes of the code rule listed in the design notes are each
+       caught by a named test.
+   * - T3
+     - major
+     - NaN in the lane's data traces read as a settled 0, and a raw file with no points raised
+       IndexError instead of the bench's own error.
+     - ``spice.read_raw`` refuses a file with no points, a cut-short file and a time axis that
+       runs back, and a missing or non-finite trace raises ``SpiceError``; the lane
+       measurements check every trace they use. Every bench catches the error and exits with
+       its own message.
+     - ``tests/test_raw_input.py`` on recorded raw files in ``tests/cases/raw``,
+       ``tests/test_spice.py``, ``tests/test_measure.py``.
