@@ -49,11 +49,24 @@ def print_params(params):
                 figure(f"{name}_{label}", value)
 
 
+def resume_figures(results, cases=RESUME_CASES):
+    """Worst resume count of each rate, or None where a case of the rate failed or printed no count."""
+    from rawhide import logicsim
+    worst = {}
+    for rate, names in cases.items():
+        try:
+            worst[rate] = logicsim.worst_resume(results, names)
+        except logicsim.LogicSimError as exc:
+            log(f"resume_{rate}_word_clocks not printed: {exc}")
+            worst[rate] = None
+    return worst
+
+
 def resume_counts(params_path, workdir):
     """Print the worst resume count of each rate from the two-die testbench.
 
-    A case that ends without 64 good words prints no count, so its rate's figure is left out and
-    its row is not met. A simulation that cannot run raises.
+    A case that fails or prints no count leaves its rate's figure out, so that its row is not
+    met. A simulation that cannot run raises.
     """
     try:
         logicsim = importlib.import_module("rawhide.logicsim")
@@ -61,23 +74,21 @@ def resume_counts(params_path, workdir):
         raise SamplingError("the resume cases need rawhide/logicsim.py, which is not there") from exc
     log("resume cases: compiling the two-die testbench in Verilator")
     build = logicsim.compile_bench(workdir / "build", simulator="verilator")
-    for rate, cases in RESUME_CASES.items():
-        counts = []
+    results = {}
+    for cases in RESUME_CASES.values():
         for case in cases:
             result = logicsim.run_case(build, case, params_path=params_path, workdir=workdir / case)
+            results[case] = result
             status = "PASS" if result.passed else f"FAIL {result.reason}"
             if "resume_word_clocks" not in result.figures:
                 log(f"resume case {case}: no 64 good words after the wake, {status}, {result.cpu:.1f} CPU seconds")
-                counts.append(None)
                 continue
             count = result.figures["resume_word_clocks"]
             log(f"resume case {case}: {count:.0f} word clocks, {status}, {result.cpu:.1f} CPU seconds")
             figure(f"{case}_word_clocks", count, 0)
-            counts.append(count)
-        if None in counts:
-            log(f"resume_{rate}_word_clocks not printed: a {rate}-rate case never reached 64 good words")
-        else:
-            figure(f"resume_{rate}_word_clocks", max(counts), 0)
+    for rate, worst in resume_figures(results).items():
+        if worst is not None:
+            figure(f"resume_{rate}_word_clocks", worst, 0)
 
 
 def margin(params_path, workdir):

@@ -1,7 +1,7 @@
 Lane model
 ==========
 
-The lane model stands in for one data lane and its share of the clock path when the logic trains, idles and resumes. It is written in real-number SystemVerilog. ``model/lane_params.sv`` holds the package ``lane_params`` with the tables of the corner, and ``model/lane_model.sv`` holds the module ``lane_model``, one instance per physical lane, between die A's transmit boundary and die B's receive boundary. Every figure in it comes from the params file of the corner, which ``benches/model.py`` writes from block runs of the transistor cells. ``rawhide/padwave.py`` builds the model's pad waveform for the comparison with the transistor lane, and ``rawhide/budget.py`` turns the same file into a statistical eye and a timing margin.
+The lane model stands in for one data lane and its share of the clock path when the logic trains, idles and resumes. It is written in real-number SystemVerilog. ``model/lane_params.sv`` holds the package ``lane_params`` with the tables of the corner, and ``model/lane_model.sv`` holds the module ``lane_model``, one instance per physical lane, between die A's transmit boundary and die B's receive boundary. Every figure in it comes from the params file of the corner, which ``benches/model.py`` writes from block runs of the transistor cells, except the few that the table of parameters marks as assumptions, each with its source. ``rawhide/padwave.py`` builds the model's pad waveform for the comparison with the transistor lane, and ``rawhide/budget.py`` turns the same file into a statistical eye and a timing margin.
 
 Sampling
 --------
@@ -33,16 +33,16 @@ where *t_k* is the crossing of bit *k*, ``step_1`` is ``step_rise_mv`` and ``ste
 
    v(t) + offset + noise_rms_mv * g
 
-with ``offset_e_mv`` or ``offset_o_mv`` and a seeded unit Gaussian *g*.
+with the lane's offset of that slicer and a seeded unit Gaussian *g*. The params give each slicer's offset as a magnitude (``offset_e_mv``, ``offset_o_mv``), and each lane model draws a sign for each slicer from its ``SEED`` and ``LANE``, apart from its noise generator, so the lanes of a testbench carry offsets of both signs.
 
 Because every bit crossing lies on the steps' 1 ps grid, *v* depends only on the last few bits and the phase after the newest step began. At load the package tabulates *v* for every pattern of those bits (as many as the steps need to settle within 0.01 mV, 10 at most) and every integer phase, and checks the table against direct superposition at 997 points of a PRBS7. A sample then costs one table lookup and a linear interpolation.
 
 Clock, words and codes
 ----------------------
 
-The deskewed clock runs while ``clock_on`` and ``rx_on`` are both high, because ``rx_on`` also enables the lane's deskew line. ``rck250`` rises on every fourth even edge, at the divider's phase ``DIVIDER_PHASE`` counted in 1 GHz cycles from the word boundary of die A. Each edge of ``rck250`` comes 840 ps after the even slicer clock that steps the divider, which is half a cycle to the falling edge of ``clke`` plus the demux's 340 ps at tt. ``des_d`` changes on the falling edge of ``rck250`` and holds 4 even and 4 odd decisions in time order, ``d0`` first.
+The deskewed clock runs while ``clock_on`` and ``rx_on`` are both high, because ``rx_on`` also enables the lane's deskew line. ``rck250`` rises on every fourth even edge, at the divider's phase ``DIVIDER_PHASE`` counted in 1 GHz cycles from the word boundary of die A. Each edge of ``rck250`` comes ``rck250_after_even_ps`` after the rising edge of the even slicer clock whose falling edge steps the divider, as the demultiplexer run measures it at the corner. ``des_d`` changes on the falling edge of ``rck250`` and holds 4 even and 4 odd decisions in time order, ``d0`` first.
 
-The model works word by word. At each rising edge of ``rck250`` it reads ``code`` and ``lane_params::temperature_c`` and places the edges and samples of the next word, and at the next falling edge, when every one of them lies in the past, it makes the word's 8 decisions. A code change therefore acts one word later, and it lengthens or shortens one ``rck250`` period by the change in delay. A step down that would leave a 1 GHz cycle shorter than 500 ps drops that edge from the divider, so that period gains 1000 ps and the word boundary slips by two bits.
+The model works word by word. At each rising edge of ``rck250`` it reads ``code`` and ``lane_params::temperature_c`` and places the edges and samples of the next word, and at the next falling edge, when every one of them lies in the past, it makes the word's 8 decisions. A code change therefore acts one word later, and it lengthens or shortens one ``rck250`` period by the change in delay. A step down that would leave a 1 GHz cycle shorter than 500 ps drops that edge from the divider, so that period gains 1000 ps and the word boundary slips by two bits. The 500 ps (``SHORTEST_CYCLE_PS`` in ``model/lane_model.sv``) is an assumption, not a block run. It is the high phase of the 1 GHz clock: a step down of more than that brings a rising edge ahead of the falling edge before it, so the line would merge the two pulses, while a smaller step only shortens one cycle. No block run steps the code inside a transient. The crossed configuration's rows on the shortest high phase of each slicer clock at code 127 (limit 400 ps) show that pulses of half a cycle pass the line. The rule only decides whether a word slips by two bits after a large step down, such as the move from the end of a sweep to the trained code.
 
 Enables, settling and faults
 ----------------------------
@@ -83,22 +83,33 @@ Parameters
 
 The params file is plain text, one table a line (``NAME COUNT V1 ... VCOUNT``), with comment lines that name the generator and the source of each figure. ``tests/cases/lane_params_synthetic.txt`` is a synthetic tt file for tests. The committed table of the logic bench is ``model/params/tt.txt``, written by ``python3 benches/model.py --write-params model/params/tt.txt`` under signoff.
 
-==================================  =====  ===================================================================
-Name                                Count  Block run in ``rawhide/modelruns.py``
-==================================  =====  ===================================================================
+Every figure of the file is a block run of ``rawhide/modelruns.py`` at the corner (its process, supply and temperature) or an assumption with its source, and the comment above each line in the file says which.
+
+==================================  =====  =======================================================================
+Name                                Count  Source
+==================================  =====  =======================================================================
 temperatures_c                      3      -20 C, the corner's own temperature and 110 C
-clock_e_ps_*, clock_o_ps_*          128    clkrx with 16 neighbour loads and the spine, both deskew chains, at
-                                           each temperature, plus the forwarded clock's own path at code 0
-instant_e_ps, instant_o_ps          3      data edge through the channel scanned against the slicer clocks,
-                                           rxfe, both slicers and the demux
-step_start_ps, step_rise_mv,        1, N   ser8, txdrv and channel into rxfe with both slicers as load, one
-step_fall_mv, level_low_mv          N, 1   rising and one falling step on a 1 ps grid
-offset_e_mv, offset_o_mv            1, 1   assumed from the rx_offset row under mismatch
-noise_rms_mv                        1      rxfe .noise with the slicer's noise assumed, in quadrature
-jitter_rms_ps                       1      clkrx output noise over its slew
-settle_ns                           1      wake runs of txdrv, rxfe, clkrx and the deskew line
-lane_latency_ps                     1      the step run, ser8's capture edge to the bit boundary at the pad
-==================================  =====  ===================================================================
+clock_e_ps_*, clock_o_ps_*          128    block run (clock path): clkrx with 16 neighbour loads and the spine,
+                                           both deskew chains, at each temperature, plus block run (source
+                                           offset) for the forwarded clock's own path at code 0
+instant_e_ps, instant_o_ps          3      block run (sampling instants): data edge through the channel scanned
+                                           against the slicer clocks, rxfe, both slicers and the demux
+step_start_ps, step_rise_mv,        1, N   block run (steps): ser8, txdrv and channel into rxfe with both
+step_fall_mv, level_low_mv          N, 1   slicers as load, one rising and one falling step on a 1 ps grid
+offset_e_mv, offset_o_mv            1, 1   assumption (rx_offset row): the largest magnitude of each slicer's
+                                           offset over the row's 30 fixed-seed mismatch samples at tt, 8.67 mV
+                                           even and 10.68 mV odd, with a sign drawn by each lane
+noise_rms_mv                        1      block run (noise): rxfe and the slicer's input pair from .noise, in
+                                           quadrature
+jitter_rms_ps                       1      block run (noise): clkrx's second stage and the deskew line's stages
+                                           from .noise over their slews, in quadrature
+settle_ns                           1      block run (wake): txdrv, rxfe, clkrx and the deskew line at code 127
+lane_latency_ps                     1      block run (steps): ser8's capture edge to the bit boundary at the pad
+rck250_after_even_ps                1      block run (demultiplexer): rising edge of ``clke`` to the rising edge
+                                           of ``rck250`` that its falling edge makes, on the lane line's edges
+==================================  =====  =======================================================================
+
+Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. A params file without ``rck250_after_even_ps`` or with a signed offset is refused by both loaders, so that a file written before the figure existed fails rather than reads as zero.
 
 The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``). Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The model bench prints the rule's error at codes 48, 80, 96, 112 and 127 as ``rule_error_CODE_CHAIN_ps_TEMPERATURE``, and the deskew bench prints how far the rule lies from its own full sweep as ``rule_error_ps``.
 

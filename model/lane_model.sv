@@ -22,13 +22,9 @@ module lane_model #(
   localparam int  HISTORY = 64;
   localparam int  KEPT = HISTORY - 1;
 
-  // Demux timing at tt
-  // rck250 follows the falling edge of clke that steps the divider by 340 ps, and that edge
-  // comes half a 1 GHz cycle after the rising edge that fired the even slicer.
-  localparam real RCK250_AFTER_EVEN_PS = 500.0 + 340.0;
-
   // A step down of the delay that would leave a 1 GHz cycle of the deskewed clock shorter than
-  // this swallows that edge in the line, so the divider never sees it.
+  // this swallows that edge in the line, so the divider never sees it. The figure is assumed, and
+  // doc/model.rst gives its reason.
   localparam real SHORTEST_CYCLE_PS = 500.0;
 
   // Words captured by ser8
@@ -58,6 +54,11 @@ module lane_model #(
   real        narrow_ps;
   real        offset_mv[8];
 
+  // Slicer offset signs of this lane, drawn from its seed apart from the noise generator
+  longint unsigned offset_draw;
+  real             offset_e_sign;
+  real             offset_o_sign;
+
   // Edges and samples of the word being received and of the next one
   // Samples are kept in time order, even first, in two buffers that swap at each word.
   int     word_index[2];
@@ -83,6 +84,12 @@ module lane_model #(
     if (DIVIDER_PHASE < 0 || DIVIDER_PHASE > 3) $fatal(1, "lane_model %0d: DIVIDER_PHASE %0d is not 0..3", LANE, DIVIDER_PHASE);
     random_state = 64'h9e3779b97f4a7c15 * (longint'(SEED) * 131 + longint'(LANE) + 1);
     gaussian_state = random_state[63:32];
+    offset_draw = 64'h9e3779b97f4a7c15 * (longint'(SEED) * 257 + longint'(LANE) * 17 + 5);
+    offset_draw = (offset_draw ^ (offset_draw >> 30)) * 64'hbf58476d1ce4e5b9;
+    offset_draw = (offset_draw ^ (offset_draw >> 27)) * 64'h94d049bb133111eb;
+    offset_draw = offset_draw ^ (offset_draw >> 31);
+    offset_e_sign = offset_draw[63] ? -1.0 : 1.0;
+    offset_o_sign = offset_draw[62] ? -1.0 : 1.0;
     foreach (history_bits[i]) history_bits[i] = 0;
   end
 
@@ -151,8 +158,8 @@ module lane_model #(
     narrow_ps = 0.5 * (lane_params::eye_width_ps - 1.5 * lane_params::mean_step_ps(used_celsius));
     if (narrow_ps < 0.0) narrow_ps = 0.0;
     for (int k = 0; k < 8; k += 2) begin
-      offset_mv[k] = lane_params::offset_e_mv;
-      offset_mv[k + 1] = lane_params::offset_o_mv;
+      offset_mv[k] = offset_e_sign * lane_params::offset_e_mv;
+      offset_mv[k + 1] = offset_o_sign * lane_params::offset_o_mv;
     end
   endfunction
 
@@ -309,12 +316,12 @@ module lane_model #(
       plan_word(4 * captured + DIVIDER_PHASE, -1e30);
       current = !current;
       forever begin
-        wait_until(second_even_ps[current] + RCK250_AFTER_EVEN_PS);
+        wait_until(second_even_ps[current] + lane_params::rck250_after_even_ps);
         if (clock_on !== 1'b1 || rx_on !== 1'b1) break;
         rck250 = 1'b1;
         plan_word(word_index[current] + 4, last_even_ps[current]);
 
-        wait_until(last_even_ps[current] + RCK250_AFTER_EVEN_PS);
+        wait_until(last_even_ps[current] + lane_params::rck250_after_even_ps);
         if (clock_on !== 1'b1 || rx_on !== 1'b1 || !word_clocked()) break;
         des_d = decide_word();
         rck250 = 1'b0;

@@ -31,6 +31,7 @@ package lane_params;
   real jitter_rms_ps;
   real settle_ns;
   real lane_latency_ps;
+  real rck250_after_even_ps;
 
   // Figures derived at load
   real level_high_mv;
@@ -57,7 +58,7 @@ package lane_params;
   real gaussian_table[1 << GAUSSIAN_BITS];
 
   // Name the tables and their counts
-  localparam int NAMES = 19;
+  localparam int NAMES = 20;
 
   function automatic string index_name(int index);
     case (index)
@@ -80,6 +81,7 @@ package lane_params;
       16: return "jitter_rms_ps";
       17: return "settle_ns";
       18: return "lane_latency_ps";
+      19: return "rck250_after_even_ps";
       default: return "?";
     endcase
   endfunction
@@ -120,6 +122,7 @@ package lane_params;
       16: jitter_rms_ps = value;
       17: settle_ns = value;
       18: lane_latency_ps = value;
+      19: rck250_after_even_ps = value;
       default: ;
     endcase
   endfunction
@@ -152,7 +155,8 @@ package lane_params;
         while (character >= 0 && character != "\n") character = $fgetc(file);
         continue;
       end
-      if (character == " " || character == "\t" || character == "\n" || character == "\r") continue;
+      // Icarus 13 reads "\r" as a plain r, so the carriage return is given by its code
+      if (character == " " || character == "\t" || character == "\n" || character == 13) continue;
       void'($ungetc(character, file));
 
       // Read the name and the count
@@ -221,6 +225,9 @@ package lane_params;
     if (noise_rms_mv < 0.0 || jitter_rms_ps < 0.0 || settle_ns < 0.0)
       $fatal(1, "lane_params: %s: noise, jitter and settling must not be negative", path);
     if (lane_latency_ps <= 0.0) $fatal(1, "lane_params: %s: lane_latency_ps must be positive", path);
+    if (rck250_after_even_ps <= 0.0) $fatal(1, "lane_params: %s: rck250_after_even_ps must be positive", path);
+    if (offset_e_mv < 0.0 || offset_o_mv < 0.0)
+      $fatal(1, "lane_params: %s: slicer offsets are magnitudes, each lane draws their signs", path);
     for (int t = 0; t < 3; t++)
       for (int c = 0; c < CODES; c++)
         if (clock_e_ps[t][c] <= 0.0 || clock_o_ps[t][c] <= 0.0)

@@ -38,6 +38,7 @@ class ParamsError(ValueError):
 
 # Name, count (None for the step length) and the range that a figure in the name's unit can take
 # The ranges reject a figure written in another unit, for example a delay in ns or a step in V.
+# The slicer offsets are magnitudes, because each lane of the model draws their signs.
 FORMAT = [
     ("temperatures_c", 3, (-60.0, 200.0)),
     *[(f"clock_{chain}_ps_{name}", CODES, (50.0, 50000.0)) for chain in "eo" for name in TEMPERATURE_NAMES],
@@ -47,12 +48,13 @@ FORMAT = [
     ("step_rise_mv", None, (-2000.0, 2000.0)),
     ("step_fall_mv", None, (-2000.0, 2000.0)),
     ("level_low_mv", 1, (-1000.0, -5.0)),
-    ("offset_e_mv", 1, (-200.0, 200.0)),
-    ("offset_o_mv", 1, (-200.0, 200.0)),
+    ("offset_e_mv", 1, (0.0, 200.0)),
+    ("offset_o_mv", 1, (0.0, 200.0)),
     ("noise_rms_mv", 1, (0.0, 100.0)),
     ("jitter_rms_ps", 1, (0.0, 200.0)),
     ("settle_ns", 1, (1.0, 1e6)),
     ("lane_latency_ps", 1, (100.0, 1e6)),
+    ("rck250_after_even_ps", 1, (100.0, 5000.0)),
 ]
 NAMES = [name for name, _, _ in FORMAT]
 UNITS = ("c", "ps", "ns", "us", "s", "mv", "v", "uv")
@@ -708,6 +710,90 @@ def step_run(corner, workdir, netlist_text=None):
     }
 
 
+# Demultiplexer timing
+
+# Span of the demultiplexer run
+# The reset is released at 3 ns and synchronised by two falling edges, so the divider runs from
+# the third cycle. The delay is averaged over the rck250 edges after DEMUX_FROM.
+DEMUX_RESET = 3e-9
+DEMUX_START = 4e-9
+DEMUX_CYCLES = 13
+DEMUX_FROM = 8e-9
+DEMUX_SPREAD = 2e-12
+
+
+def demux_deck(corner, clock_edges, stop, netlist_text=None):
+    """Both slicers, the demultiplexer and the logic's load, slicer clocks with the line's edges.
+
+    The receiver is left out of the lane's receiver and the slicers' inputs are held apart,
+    because it plays no part in the word clock and took a quarter of the run's time.
+    """
+    vdd = corner.vdd
+    clock_e = clock_pwl(DEMUX_START, DEMUX_CYCLES, vdd, clock_edges["rise_e"], clock_edges["fall_e"], False)
+    clock_o = clock_pwl(DEMUX_START + 0.5e-9, DEMUX_CYCLES, vdd, clock_edges["rise_o"], clock_edges["fall_o"], True)
+    receiver = "\n".join(line for line in lanedeck.receiver().splitlines() if not line.startswith("xrxfe "))
+    return f"""* rawhide-bond demultiplexer timing at {corner.name}
+{lanedeck.includes(corner, netlist_text)}
+{lanedeck.supplies(vdd)}
+
+* reset and slicer inputs held apart
+vpor_src por_src 0 pwl(0 {vdd} {DEMUX_RESET:.4e} {vdd} {DEMUX_RESET + 50e-12:.4e} 0)
+xpor por por_src vdd_bench 0 sg13g2_buf_2
+vfe_p fe_p 0 0.81
+vfe_n fe_n 0 0.79
+
+* slicer clocks with the deskew line's edges, behind {CLOCK_RESISTANCE} ohm
+vclke_src clke_src 0 {clockpath.pwl(clock_e)}
+vclko_src clko_src 0 {clockpath.pwl(clock_o)}
+rclke clke_src clke {CLOCK_RESISTANCE}
+rclko clko_src clko {CLOCK_RESISTANCE}
+{receiver}
+
+.save v(clke) v(rck250)
+.tran 5p {stop:.4e} 0 10e-12
+.control
+{POWER_UP}
+run
+write demux.raw
+.endc
+.end
+"""
+
+
+def rck250_delay(time, clke, rck250, vdd, start):
+    """Mean time from the rising edge of clke to the rising edge of rck250 that its falling edge makes.
+
+    The divider steps on the falling edge of clke, so each rck250 edge is paired with the last
+    falling edge before it and that edge's own rising edge.
+    """
+    rises = clockpath.crossings(time, clke, vdd / 2, True)
+    falls = clockpath.crossings(time, clke, vdd / 2, False)
+    outputs = clockpath.crossings(time, rck250, vdd / 2, True)
+    delays = []
+    for edge in outputs[outputs > start]:
+        fall = falls[falls < edge]
+        if not len(fall):
+            continue
+        rise = rises[rises < fall[-1]]
+        if not len(rise):
+            continue
+        delays.append(edge - rise[-1])
+    spread = float(np.ptp(delays)) if delays else 0.0
+    if len(delays) < 2 or spread > DEMUX_SPREAD:
+        raise datapath.SamplingError(f"rck250 does not run steadily in the demultiplexer run: {len(delays)} "
+                                     f"edges spread over {spread * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+def demux_run(corner, workdir, clock_edges, netlist_text=None):
+    """Delay from the even slicer clock's rising edge to rck250's rising edge, with the lane's loads."""
+    stop = DEMUX_START + (DEMUX_CYCLES + 1) * 1e-9
+    _, cpu, _ = spice.run_deck(demux_deck(corner, clock_edges, stop, netlist_text), workdir, "demux")
+    wave = spice.read_raw(Path(workdir) / "demux.raw")
+    delay = rck250_delay(wave["time"], wave["v(clke)"], wave["v(rck250)"], corner.vdd, DEMUX_FROM)
+    return {"rck250_after_even": delay, "cpu_s": cpu}
+
+
 # Wake settling
 
 # Wake run lengths
@@ -719,7 +805,12 @@ WAKE_CLOCK_STOP = 20e-9
 WAKE_TOLERANCE = 10e-3
 WAKE_FINAL = 100e-9
 CLOCK_TOLERANCE = 5e-12
-WAKE_CODE = 64
+
+# Code of the deskew line in the clock wake run
+# Code 127 switches in every load of the line and settled last in a run of lines at codes 0, 64
+# and 127 at tt. The three lines cost 221 CPU seconds in that run, and the slicer clocks settle
+# within 6 ns where the driver takes 320 ns, so one line is run.
+WAKE_CODES = (127,)
 
 
 def enable_source(name, vdd):
@@ -761,11 +852,19 @@ write wake_driver.raw
 """
 
 
-def wake_clock_deck(corner, netlist_text=None):
-    """Clock receiver, neighbour loads and the deskew line, enabled after the operating point."""
+def wake_clock_deck(corner, netlist_text=None, codes=WAKE_CODES):
+    """Clock receiver, neighbour loads and a deskew line at each code, enabled after the operating point."""
     vdd = corner.vdd
     source_p, source_n = clockpath.pad_sources(WAKE_CLOCK_STOP)
-    code_bits = " ".join("one" if (WAKE_CODE >> bit) & 1 else "zero" for bit in range(CODE_BITS))
+    lines = []
+    saves = ["v(padp)", "v(padn)"]
+    for code in codes:
+        code_bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(CODE_BITS))
+        lines.append(f"xdeskew_{code} ckp ckn {code_bits} en_dsk clke_{code} clko_{code} vdd_deskew 0 deskew")
+        lines.append(f"xslicer_e_{code} zero one clke_{code} qe_{code} qe_b_{code} vdd_slicer 0 slicer")
+        lines.append(f"xslicer_o_{code} zero one clko_{code} qo_{code} qo_b_{code} vdd_slicer 0 slicer")
+        saves += [f"v(clke_{code})", f"v(clko_{code})"]
+    body = "\n".join(lines)
     return f"""* rawhide-bond clock path wake at {corner.name}
 {lanedeck.includes(corner, netlist_text)}
 {lanedeck.supplies(vdd)}
@@ -786,16 +885,14 @@ xpad_tx txp txn pads
 xchannel txp txn padp padn channel
 xpad_rx padp padn pads
 
-* receiver, neighbour lines, deskew line and slicers
+* receiver, neighbour lines, deskew lines and slicers
 xclkrx padp padn en_clk vref ckp ckn vdd_clkrx 0 clkrx
-xneighbours ckp ckn vdd_bench 0 deskew_load lines=16
+xneighbours ckp ckn vdd_bench 0 deskew_load lines={17 - len(codes)}
 cw_spine_p ckp 0 150f
 cw_spine_n ckn 0 150f
-xdeskew ckp ckn {code_bits} en_dsk clke clko vdd_deskew 0 deskew
-xslicer_e zero one clke qe qe_b vdd_slicer 0 slicer
-xslicer_o zero one clko qo qo_b vdd_slicer 0 slicer
+{body}
 
-.save v(padp) v(padn) v(clke) v(clko)
+.save {" ".join(saves)}
 .tran 10p {WAKE_CLOCK_STOP:.4e} 0 20e-12
 .control
 {POWER_UP}
@@ -848,8 +945,8 @@ def clock_settle_time(time, pad, clock, vdd, rising_pad, start=WAKE_ENABLE):
     return float(pad_times[bad[-1] + 1] - start)
 
 
-def wake_run(corner, workdir, netlist_text=None):
-    """Settling times of the driver's common mode, the receiver and both slicer clocks."""
+def wake_run(corner, workdir, netlist_text=None, codes=WAKE_CODES):
+    """Settling times of the driver's common mode, the receiver and both slicer clocks at each code."""
     workdir = Path(workdir)
     vdd = corner.vdd
     _, cpu_driver, _ = spice.run_deck(wake_driver_deck(corner, netlist_text), workdir, "wake_driver")
@@ -859,12 +956,13 @@ def wake_run(corner, workdir, netlist_text=None):
         "driver": settle_time(time, 0.5 * (wave["v(txp)"] + wave["v(txn)"]), WAKE_TOLERANCE),
         "receiver": settle_time(time, 0.5 * (wave["v(fe_p)"] + wave["v(fe_n)"]), WAKE_TOLERANCE),
     }
-    _, cpu_clock, _ = spice.run_deck(wake_clock_deck(corner, netlist_text), workdir, "wake_clock")
+    _, cpu_clock, _ = spice.run_deck(wake_clock_deck(corner, netlist_text, codes), workdir, "wake_clock")
     wave = spice.read_raw(workdir / "wake_clock.raw")
     time = wave["time"]
     pad = wave["v(padp)"] - wave["v(padn)"]
-    result["clock_e"] = clock_settle_time(time, pad, wave["v(clke)"], vdd, True)
-    result["clock_o"] = clock_settle_time(time, pad, wave["v(clko)"], vdd, False)
+    for code in codes:
+        result[f"clock_e_{code}"] = clock_settle_time(time, pad, wave[f"v(clke_{code})"], vdd, True)
+        result[f"clock_o_{code}"] = clock_settle_time(time, pad, wave[f"v(clko_{code})"], vdd, False)
     result["cpu_s"] = cpu_driver + cpu_clock
     return result
 
@@ -874,10 +972,55 @@ def wake_run(corner, workdir, netlist_text=None):
 NOISE_START = 10e6
 NOISE_STOP = 20e9
 
+# Slicer and line noise
+# The slicer's pair is copied out of the cell with its drains held, because the whole slicer
+# has no operating point that .noise can use: in reset it passes no signal and in evaluate it
+# regenerates. Its input noise is weighted by the integration window, from the clock edge until
+# the drains' common mode has fallen by INTEGRATION_DROP, about the threshold at which the
+# latch's NMOS pair takes over. A loaded line stage is copied likewise and biased at its own trip
+# point, and its output noise over its slew at the crossing gives each stage's jitter.
+SLICER_PAIR = ("xmtail", "xminp", "xminn", "xmbleed")
+LINE_STAGE = ("xi2", "xs2")
+LINE_STAGES = 34
+INTEGRATION_DROP = 0.35
+SLICER_NOISE_STOP = 200e9
+NOISE_CLOCK = 2e-9
+NOISE_TRAN_STOP = 4.2e-9
+
+
+def subckt_devices(netlist_text, subckt, names):
+    """The lines of the named devices inside one subcircuit of a netlist, in the order of NAMES."""
+    lines = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == subckt
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0] in names:
+            lines[fields[0]] = line.split(";")[0].strip()
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise spice.SpiceError(f"subcircuit {subckt} has no " + ", ".join(missing))
+    return [lines[name] for name in names]
+
+
+def renamed(line, name, nodes):
+    """A device line under a new name with its first nodes replaced."""
+    fields = line.split()
+    return " ".join([name, *nodes, *fields[1 + len(nodes):]])
+
 
 def noise_deck(corner, netlist_text=None):
-    """Receiver and clock receiver at balance, output noise and low-frequency gain of each."""
+    """Receiver, slicer pair, clock receiver and a line stage at balance, and the slicer and line transients."""
     vdd = corner.vdd
+    text = corner.netlist.read_text() if netlist_text is None else netlist_text
+    pair = "\n".join(subckt_devices(text, "slicer", SLICER_PAIR))
+    stage, load = subckt_devices(text, "deskew_chain", LINE_STAGE)
+    ones = " ".join(["en"] * CODE_BITS)
     return f"""* rawhide-bond receiver noise at {corner.name}
 {lanedeck.includes(corner, netlist_text)}
 {lanedeck.supplies(vdd)}
@@ -906,8 +1049,39 @@ xpad_frx frxp frxn pads
 xclkrx frxp frxn en vref ckp ckn vdd_clkrx 0 clkrx
 xlines ckp ckn vdd_bench 0 deskew_load lines=17
 
+* slicer pair in evaluate, its gates set to the receiver's output after the first operating point
+.subckt noise_slicer_pair inp inn clk dn dp vdd vss
+{pair}
+.ends noise_slicer_pair
+vbias_p bias_p 0 0.6
+vbias_n bias_n 0 0.6
+vsig pair_p bias_p dc 0 ac 1
+vhold hold 0 {vdd - INTEGRATION_DROP / 2:.4f}
+vsense_n hold pair_dn 0
+vsense_p hold pair_dp 0
+xpair pair_p bias_n vdd_slicer pair_dn pair_dp vdd_slicer 0 noise_slicer_pair
+hsense_n sense_n 0 vsense_n 1k
+hsense_p sense_p 0 vsense_p 1k
+
+* line stage at the trip point of its own copy, with its load switched in and the next stage
+xtrip trip trip vdd_deskew 0 {" ".join(stage.split()[5:])}
+vtrip trip_dc 0 0.6
+vstage stage_in trip_dc dc 0 ac 1
+{renamed(stage, "xstage", ["stage_in", "stage_out", "vdd_deskew", "0"])}
+{renamed(load, "xstage_load", ["stage_out", "en", "zero", "vdd_deskew", "0"])}
+{renamed(stage, "xstage_next", ["stage_out", "stage_next", "vdd_deskew", "0"])}
+
 .control
 {POWER_UP}
+op
+let bias_p_dc = v(fe_p)
+let bias_n_dc = v(fe_n)
+let trip_v = v(trip)
+echo "slicer_bias_p_v = $&bias_p_dc"
+echo "slicer_bias_n_v = $&bias_n_dc"
+alter vbias_p = $&bias_p_dc
+alter vbias_n = $&bias_n_dc
+alter vtrip = $&trip_v
 ac dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
 let rx_gain = abs(v(fe_p, fe_n) / v(rxp, rxn))
 meas ac rx_gain_low find rx_gain at={NOISE_START:.3g}
@@ -918,27 +1092,133 @@ echo "rx_output_noise_v = $&onoise_total"
 noise v(xclkrx.s2p, xclkrx.s2n) vcp dec 20 {NOISE_START:.3g} {NOISE_STOP:.3g}
 setplot noise4
 echo "clock_stage_noise_v = $&onoise_total"
+noise v(sense_p, sense_n) vsig dec 20 {NOISE_START:.3g} {SLICER_NOISE_STOP:.3g}
+setplot noise5
+wrdata slicer_noise.txt inoise_spectrum
+noise v(stage_out) vstage dec 20 {NOISE_START:.3g} {SLICER_NOISE_STOP:.3g}
+setplot noise8
+echo "line_stage_noise_v = $&onoise_total"
 .endc
 .end
 """
 
 
+def edges_deck(corner, bias_p, bias_n, netlist_text=None):
+    """A slicer clocked on the receiver's balanced output, and a line at code 127 on a 1 GHz clock."""
+    vdd = corner.vdd
+    ones = " ".join(["en"] * CODE_BITS)
+    return f"""* rawhide-bond slicer integration and line edges at {corner.name}
+{lanedeck.includes(corner, netlist_text)}
+{lanedeck.supplies(vdd)}
+xtie_en en vdd_bench 0 sg13g2_tiehi
+
+* slicer on the receiver's output common mode
+vbias_p bias_p 0 {bias_p:.6f}
+vbias_n bias_n 0 {bias_n:.6f}
+vclk_t clk_t_src 0 pulse(0 {vdd} {NOISE_CLOCK:.4e} 30p 30p 470p 1n)
+xclk_t clk_t clk_t_src vdd_bench 0 sg13g2_buf_4
+xslicer_t bias_p bias_n clk_t qt qt_b vdd_slicer 0 slicer
+
+* line at code 127
+vline_p line_p_src 0 pulse(0 {vdd} {NOISE_CLOCK:.4e} 40p 40p 460p 1n)
+vline_n line_n_src 0 pulse({vdd} 0 {NOISE_CLOCK:.4e} 40p 40p 460p 1n)
+xline_p line_p line_p_src vdd_bench 0 sg13g2_buf_4
+xline_n line_n line_n_src vdd_bench 0 sg13g2_buf_4
+xline_t line_p line_n {ones} en line_e line_o vdd_deskew 0 deskew
+
+.save v(clk_t) v(xslicer_t.dn) v(xslicer_t.dp) v(xline_t.xeven.n16)
+.tran 5p {NOISE_TRAN_STOP:.4e} 0 10e-12
+.control
+{POWER_UP}
+run
+write edges.raw
+.endc
+.end
+"""
+
+
+def integration_time(time, clock, drain_n, drain_p, vdd, drop=INTEGRATION_DROP, start=NOISE_CLOCK):
+    """Time from the slicer clock's first rising edge to the drains' common mode falling by DROP."""
+    time = np.asarray(time, dtype=float)
+    edges = clockpath.crossings(time, clock, vdd / 2, True)
+    edges = edges[edges >= start - 0.2e-9]
+    if not len(edges):
+        raise datapath.SamplingError("the slicer clock never rises in the noise run")
+    common = 0.5 * (np.asarray(drain_n, dtype=float) + np.asarray(drain_p, dtype=float))
+    level = float(np.interp(edges[0], time, common))
+    ends = clockpath.crossings(time, common, level - drop, False)
+    ends = ends[ends > edges[0]]
+    if not len(ends):
+        raise datapath.SamplingError(f"the slicer's drains never fall by {drop} V")
+    return float(ends[0] - edges[0])
+
+
+def window_noise(frequency, density, window):
+    """Rms of a noise density (V per root Hz) seen through an integrator of WINDOW seconds, normalised to unity gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise spice.SpiceError("the noise spectrum is empty, out of order or not finite")
+    weight = np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
+
+
+def read_spectrum(path):
+    """Frequency and value columns of an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"missing noise spectrum {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise spice.SpiceError(f"garbled noise spectrum {path}: {exc}") from exc
+    if data.shape[1] < 2 or data.shape[0] < 2:
+        raise spice.SpiceError(f"noise spectrum {path} holds no columns")
+    return data[:, 0], data[:, 1]
+
+
 def noise_run(corner, workdir, netlist_text=None):
-    """Input-referred noise of the receiver and output noise of the clock receiver's second stage, in V rms.
+    """Noise of the receiver, the slicer, the clock receiver's second stage and a line stage, in V rms.
 
     ngspice gives onoise_total as the rms voltage integrated over the sweep, not its square.
     """
+    workdir = Path(workdir)
     log, cpu, _ = spice.run_deck(noise_deck(corner, netlist_text), workdir, "noise")
     figures = spice.parse_figures(log)
-    needed = ("rx_output_noise_v", "rx_gain", "clock_stage_noise_v")
+    needed = ("rx_output_noise_v", "rx_gain", "clock_stage_noise_v", "line_stage_noise_v", "slicer_bias_p_v",
+              "slicer_bias_n_v")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise spice.SpiceError("the noise run printed no " + ", ".join(missing))
     if figures["rx_gain"] <= 0.5:
         raise spice.SpiceError(f"receiver gain {figures['rx_gain']:.3g} at {NOISE_START:.3g} Hz")
+
+    # Slicer noise over its integration window, referred to the pad
+    deck = edges_deck(corner, figures["slicer_bias_p_v"], figures["slicer_bias_n_v"], netlist_text)
+    _, edges_cpu, _ = spice.run_deck(deck, workdir, "edges")
+    wave = spice.read_raw(workdir / "edges.raw")
+    time = wave["time"]
+    window = integration_time(time, wave["v(clk_t)"], wave["v(xslicer_t.dn)"], wave["v(xslicer_t.dp)"], corner.vdd)
+    frequency, density = read_spectrum(workdir / "slicer_noise.txt")
+    slicer_input = window_noise(frequency, density, window)
+
+    # Line stage jitter over the stage's slew at mid-supply
+    slew = mid_supply_slew(time, wave["v(xline_t.xeven.n16)"], corner.vdd)
+    stage_jitter = figures["line_stage_noise_v"] / slew
     return {
         "rx_input_rms": figures["rx_output_noise_v"] / figures["rx_gain"],
         "rx_gain": figures["rx_gain"],
         "clock_stage_rms": figures["clock_stage_noise_v"],
-        "cpu_s": cpu,
+        "slicer_input_rms": slicer_input,
+        "slicer_pad_rms": slicer_input / figures["rx_gain"],
+        "integration_time": window,
+        "line_stage_rms": figures["line_stage_noise_v"],
+        "line_slew": slew,
+        "line_jitter": stage_jitter * np.sqrt(LINE_STAGES),
+        "cpu_s": cpu + edges_cpu,
     }
+
+
+def mid_supply_slew(time, wave, vdd, start=NOISE_CLOCK):
+    """Mean absolute slope of a rail-to-rail wave at mid-supply after START, in V/s."""
+    return crossing_slew(time, np.asarray(wave, dtype=float) - vdd / 2, start)

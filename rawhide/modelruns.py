@@ -1,4 +1,4 @@
-# Block runs of the lane model: every transistor run that the model's params come from
+# Block runs of the lane model
 
 import math
 
@@ -7,14 +7,14 @@ import numpy as np
 from rawhide import modelparams
 from rawhide.datapath import SamplingError
 
-# Slicer figures that no run of this module measures
-# The slicer is a clocked regenerative stage, which .noise cannot treat, and ngspice's transient
-# noise cannot be seeded. Its noise is assumed from kT/C of its 10 fF integration nodes
-# (0.64 mV) over the pair's gain of about 3 during integration and the preamp's gain, about 0.1 mV
-# at the pad, rounded up to 0.5 mV. The offset is the worst of 30 mismatch samples of both
-# slicers at tt in the rx_offset row (10.68 mV), given the two slicers with opposite signs.
-SLICER_NOISE_MV = 0.5
-SLICER_OFFSET_MV = 10.7
+# Slicer offsets under mismatch
+# No block run of a corner draws mismatch, so each slicer's offset is the largest magnitude of
+# its 30 fixed-seed samples at tt in the rx_offset row (even 8.67 mV in sample 10, odd 10.68 mV
+# in sample 7). The params carry the magnitude and each lane of the model gives it a sign of its
+# own from the lane's seed.
+SLICER_OFFSET_E_MV = 8.67
+SLICER_OFFSET_O_MV = 10.68
+SLICER_OFFSET_RUN = "signoff sim signoff/phy.toml rx_offset --corner tt --samples 30"
 
 
 def log(message):
@@ -24,6 +24,150 @@ def log(message):
 def figure(name, value, digits=2):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
+
+# Reductions of the run results
+
+def check_temperature(paths):
+    """Drift of each chain's delay at code 0 from cold to hot, after checking that the runs felt it.
+
+    Every header sets its own .temp after signoff's, so the delay at code 0 must grow from cold to
+    hot with the corner between.
+    """
+    if len(paths) != 3:
+        raise SamplingError(f"{len(paths)} clock path runs, three temperatures expected")
+    drift = {}
+    for chain in "eo":
+        base = [float(path[f"delay_{chain}"][0]) for path in paths]
+        if not all(math.isfinite(value) for value in base):
+            raise SamplingError(f"clock path {chain} holds a delay that is not finite")
+        if not base[0] < base[2] or not base[0] <= base[1] <= base[2]:
+            raise SamplingError(f"clock path {chain} does not move with temperature: "
+                                + ", ".join(f"{value * 1e12:.1f}" for value in base) + " ps")
+        drift[chain] = base[2] - base[0]
+    return drift
+
+
+def rule_tables(paths):
+    """Delay of every code by the rule at each temperature and chain, and the rule's error at the checked codes."""
+    tables = {}
+    errors = {}
+    checks = [code for code in modelparams.RULE_CODES if code & (code - 1)]
+    for name, path in zip(modelparams.TEMPERATURE_NAMES, paths):
+        for chain in "eo":
+            base, weights = modelparams.bit_weights(path["codes"], path[f"delay_{chain}"])
+            table = modelparams.rule_delays(base, weights)
+            for code in checks:
+                errors[(code, chain, name)] = table[code] - path[f"delay_{chain}"][list(path["codes"]).index(code)]
+            tables[(chain, name)] = table
+    return tables, errors
+
+
+def settle_worst(wake):
+    """Latest settling time of every part of the wake runs, in s."""
+    times = {name: value for name, value in wake.items() if name != "cpu_s"}
+    if not times:
+        raise SamplingError("the wake runs gave no settling time")
+    bad = [name for name, value in times.items() if not math.isfinite(value) or value < 0]
+    if bad:
+        raise SamplingError("wake settling not measured for " + ", ".join(sorted(bad)))
+    return max(times.values())
+
+
+def noise_sum(rx_input_rms, slicer_pad_rms):
+    """Receiver and slicer noise at the pad, in quadrature."""
+    for name, value in (("receiver", rx_input_rms), ("slicer", slicer_pad_rms)):
+        if not math.isfinite(value) or value <= 0:
+            raise SamplingError(f"{name} noise {value} is not a positive figure")
+    return math.hypot(rx_input_rms, slicer_pad_rms)
+
+
+def jitter_sum(clock_stage_rms, stage_slew, line_jitter):
+    """Clock receiver jitter (its output noise over its slew) and the line's, in quadrature, in s."""
+    for name, value in (("clock stage noise", clock_stage_rms), ("clock stage slew", stage_slew),
+                        ("line jitter", line_jitter)):
+        if not math.isfinite(value) or value <= 0:
+            raise SamplingError(f"{name} {value} is not a positive figure")
+    return math.hypot(clock_stage_rms / stage_slew, line_jitter)
+
+
+def slicer_offsets(even_mv=SLICER_OFFSET_E_MV, odd_mv=SLICER_OFFSET_O_MV):
+    """Offset magnitude of the even and the odd slicer, in mV."""
+    for name, value in (("even", even_mv), ("odd", odd_mv)):
+        if not math.isfinite(value) or value < 0:
+            raise SamplingError(f"{name} slicer offset {value} mV is not a magnitude")
+    return {"offset_e_mv": float(even_mv), "offset_o_mv": float(odd_mv)}
+
+
+def assemble_params(temperatures, tables, offset, instants, step, demux, noise, jitter, settle):
+    """The params of the model from the reduced run results, each in the params file's unit."""
+    params = {"temperatures_c": list(temperatures)}
+    for chain in "eo":
+        for name in modelparams.TEMPERATURE_NAMES:
+            params[f"clock_{chain}_ps_{name}"] = (np.asarray(tables[(chain, name)]) + offset[f"offset_{chain}"]) * 1e12
+        params[f"instant_{chain}_ps"] = np.asarray(instants[chain]) * 1e12
+    params.update({
+        "step_start_ps": modelparams.STEP_START * 1e12,
+        "step_rise_mv": np.asarray(step["step_rise"]) * 1e3,
+        "step_fall_mv": np.asarray(step["step_fall"]) * 1e3,
+        "level_low_mv": step["level_low"] * 1e3,
+        **slicer_offsets(),
+        "noise_rms_mv": noise * 1e3,
+        "jitter_rms_ps": jitter * 1e12,
+        "settle_ns": settle * 1e9,
+        "lane_latency_ps": step["latency"] * 1e12,
+        "rck250_after_even_ps": demux["rck250_after_even"] * 1e12,
+    })
+    modelparams.check_params(params)
+    return params
+
+
+def params_sources(noise_run):
+    """The source of every params figure, as the params file's comments give it."""
+    codes = ", ".join(str(code) for code in modelparams.RULE_CODES)
+    clock_source = (
+        "clock path runs of clkrx with 16 neighbour loads, the spine and both deskew chains from a bench source,\n"
+        f"codes {codes}; every other code is the delay at code 0 plus the weights of its set bits, a weight\n"
+        "being the delay at code 2**k less that at code 0; the lane's delay at code 0 (forwarded clock through\n"
+        "its own ser8, txdrv and channel, receiver and demultiplexer on the slicer clocks) less the clock path\n"
+        "run's, measured at the corner's temperature, is added at every temperature")
+    sources = {"temperatures_c": "-20 C, the corner's own temperature and 110 C"}
+    for chain in "eo":
+        for name in modelparams.TEMPERATURE_NAMES:
+            label = "even" if chain == "e" else "odd"
+            sources[f"clock_{chain}_ps_{name}"] = clock_source if (chain, name) == ("e", "cold") else \
+                f"{label} chain of the clock path run at the {name} temperature, built as clock_e_ps_cold"
+        sources[f"instant_{chain}_ps"] = (
+            "scan of a data edge through the channel against slicer clocks with the lane line's measured edges,\n"
+            "rxfe, both slicers and the demultiplexer, mean of the rising and the falling edge")
+    codes = " and ".join(str(code) for code in modelparams.WAKE_CODES)
+    sources.update({
+        "step_start_ps": "first step sample against the mean of both steps' bit boundaries",
+        "step_rise_mv": "ser8, txdrv, channel and rxfe with both slicers as load, one rising and one falling step,\n"
+                        "differential receiver pad voltage on a 1 ps grid less the level before each step",
+        "step_fall_mv": "the same run as step_rise_mv",
+        "level_low_mv": "the same run, mean over the nanosecond before the rising step",
+        "offset_e_mv": "assumption: largest even slicer offset magnitude of 30 fixed-seed mismatch samples at tt\n"
+                       f"({SLICER_OFFSET_RUN}); each lane of the model draws its sign from its seed",
+        "offset_o_mv": "assumption: the same for the odd slicer, its sign drawn apart from the even one's",
+        "noise_rms_mv": f"rxfe from .noise ({noise_run['rx_input_rms'] * 1e3:.3f} mV at the pad) and the slicer's pair in\n"
+                        "evaluate from .noise, weighted by its integration window of "
+                        f"{noise_run['integration_time'] * 1e12:.1f} ps and referred to the pad\n"
+                        f"by the receiver's gain ({noise_run['slicer_pad_rms'] * 1e3:.3f} mV), in quadrature",
+        "jitter_rms_ps": "clkrx second stage output noise from .noise over its slew at the crossing in the clock\n"
+                         "path run, and a loaded line stage at its trip point from .noise over the stage's slew,\n"
+                         f"times the root of {modelparams.LINE_STAGES} stages, in quadrature",
+        "settle_ns": "wake runs: enables of txdrv, rxfe, clkrx and the deskew line rising after the operating point,\n"
+                     "the latest of the driver's common mode and the receiver output within 10 mV and both slicer\n"
+                     f"clocks within 5 ps of their final delay, the line at code {codes}",
+        "lane_latency_ps": "the step run, ser8's capture edge of the rising step's word to its bit boundary at the pad",
+        "rck250_after_even_ps": "demultiplexer run on slicer clocks with the lane line's measured edges, rxfe, both\n"
+                                "slicers and the logic's load, rising edge of clke to the rising edge of rck250 that\n"
+                                "its falling edge makes",
+    })
+    return sources
+
+
+# Runs
 
 def block_runs(corner, workdir, netlist_text):
     """Every block run at the corner, and the params with the source of each."""
@@ -52,27 +196,13 @@ def block_runs(corner, workdir, netlist_text):
         figure(f"clock_rise_o_ps_{name}", path["rise_o"] * 1e12)
 
     # Check that the temperature reached the runs
-    # Every header sets its own .temp after signoff's, so the delay at code 0 must grow from
-    # cold to hot, the corner lying between.
-    for chain in "eo":
-        base = [path[f"delay_{chain}"][0] for path in paths]
-        figure(f"clock_drift_{chain}_ps", (base[2] - base[0]) * 1e12)
-        if not base[0] < base[2] or not base[0] <= base[1] <= base[2]:
-            raise SamplingError(f"clock path {chain} does not move with temperature: "
-                                + ", ".join(f"{value * 1e12:.1f}" for value in base) + " ps")
+    for chain, drift in check_temperature(paths).items():
+        figure(f"clock_drift_{chain}_ps", drift * 1e12)
 
     # Build every code by the rule and check it at the other measured codes
-    tables = {}
-    checks = [code for code in modelparams.RULE_CODES if code & (code - 1)]
-    for name, path in zip(modelparams.TEMPERATURE_NAMES, paths):
-        for chain in "eo":
-            base, weights = modelparams.bit_weights(path["codes"], path[f"delay_{chain}"])
-            table = modelparams.rule_delays(base, weights)
-            for code in checks:
-                error = table[code] - path[f"delay_{chain}"][path["codes"].index(code)]
-                figure(f"rule_error_{code}_{chain}_ps_{name}", error * 1e12)
-            log(f"bit weights {chain} at {name}: " + ", ".join(f"{w * 1e12:.1f}" for w in weights) + " ps")
-            tables[(chain, name)] = table
+    tables, errors = rule_tables(paths)
+    for (code, chain, name), error in errors.items():
+        figure(f"rule_error_{code}_{chain}_ps_{name}", error * 1e12)
 
     # Measure the lane's clock path against the clock path run at the corner
     log(f"lane clock path against the clock path run at {corner.temp:g} C: receiver and line load")
@@ -108,6 +238,12 @@ def block_runs(corner, workdir, netlist_text):
         for slicer in "eo":
             instants[slicer].append(0.5 * (found[(slicer, "rise")] + found[(slicer, "fall")]))
 
+    # Measure the demultiplexer's word clock on the lane line's edges
+    log(f"demultiplexer at {corner.temp:g} C: rck250 against the even slicer clock")
+    demux = modelparams.demux_run(corner, workdir / "demux", {edge: offset[edge] for edge in edges}, netlist_text)
+    cpu["demux"] = demux["cpu_s"]
+    figure("rck250_after_even_ps", demux["rck250_after_even"] * 1e12)
+
     # Measure the steps at the receiver pad
     log(f"steps at the receiver pad at {corner.temp:g} C")
     step = modelparams.step_run(corner, workdir / "step", netlist_text)
@@ -118,75 +254,34 @@ def block_runs(corner, workdir, netlist_text):
     figure("step_crossing_skew_ps", step["crossing_skew"] * 1e12)
 
     # Measure the wake settling
-    log(f"wake at {corner.temp:g} C: enables rise {modelparams.WAKE_ENABLE * 1e9:.0f} ns into the run")
+    log(f"wake at {corner.temp:g} C: enables rise {modelparams.WAKE_ENABLE * 1e9:.0f} ns into the run, "
+        f"lines at codes {list(modelparams.WAKE_CODES)}")
     wake = modelparams.wake_run(corner, workdir / "wake", netlist_text)
     cpu["wake"] = wake["cpu_s"]
-    for name in ("driver", "receiver", "clock_e", "clock_o"):
-        figure(f"wake_{name}_ns", wake[name] * 1e9)
-    settle = max(wake["driver"], wake["receiver"], wake["clock_e"], wake["clock_o"])
+    for name, value in wake.items():
+        if name != "cpu_s":
+            figure(f"wake_{name}_ns", value * 1e9)
+    settle = settle_worst(wake)
 
-    # Measure the noise of the receiver and the clock receiver
+    # Measure the noise of the receiver, the slicer, the clock receiver and a line stage
     log(f"noise at {corner.temp:g} C")
     noise = modelparams.noise_run(corner, workdir / "noise", netlist_text)
     cpu["noise"] = noise["cpu_s"]
-    rx_noise = noise["rx_input_rms"]
-    total_noise = math.hypot(rx_noise, SLICER_NOISE_MV * 1e-3)
+    total_noise = noise_sum(noise["rx_input_rms"], noise["slicer_pad_rms"])
     corner_slew = paths[1]["stage_slew"]
-    jitter = noise["clock_stage_rms"] / corner_slew
-    figure("rx_noise_mv", rx_noise * 1e3, 4)
+    jitter = jitter_sum(noise["clock_stage_rms"], corner_slew, noise["line_jitter"])
+    figure("rx_noise_mv", noise["rx_input_rms"] * 1e3, 4)
     figure("rx_gain", noise["rx_gain"], 3)
+    figure("slicer_noise_input_mv", noise["slicer_input_rms"] * 1e3, 4)
+    figure("slicer_noise_pad_mv", noise["slicer_pad_rms"] * 1e3, 4)
+    figure("slicer_integration_ps", noise["integration_time"] * 1e12, 1)
     figure("clock_stage_noise_mv", noise["clock_stage_rms"] * 1e3, 4)
     figure("clock_stage_slew_v_per_ns", corner_slew * 1e-9, 3)
+    figure("clock_receiver_jitter_ps", noise["clock_stage_rms"] / corner_slew * 1e12, 4)
+    figure("line_stage_noise_mv", noise["line_stage_rms"] * 1e3, 4)
+    figure("line_stage_slew_v_per_ns", noise["line_slew"] * 1e-9, 3)
+    figure("line_jitter_ps", noise["line_jitter"] * 1e12, 4)
 
     # Collect the params
-    params = {"temperatures_c": list(temperatures)}
-    for chain in "eo":
-        for name in modelparams.TEMPERATURE_NAMES:
-            params[f"clock_{chain}_ps_{name}"] = (tables[(chain, name)] + offset[f"offset_{chain}"]) * 1e12
-        params[f"instant_{chain}_ps"] = np.array(instants[chain]) * 1e12
-    params.update({
-        "step_start_ps": modelparams.STEP_START * 1e12,
-        "step_rise_mv": step["step_rise"] * 1e3,
-        "step_fall_mv": step["step_fall"] * 1e3,
-        "level_low_mv": step["level_low"] * 1e3,
-        "offset_e_mv": SLICER_OFFSET_MV,
-        "offset_o_mv": -SLICER_OFFSET_MV,
-        "noise_rms_mv": total_noise * 1e3,
-        "jitter_rms_ps": jitter * 1e12,
-        "settle_ns": settle * 1e9,
-        "lane_latency_ps": step["latency"] * 1e12,
-    })
-    codes = ", ".join(str(code) for code in modelparams.RULE_CODES)
-    clock_source = (
-        "clock path runs of clkrx with 16 neighbour loads, the spine and both deskew chains from a bench source,\n"
-        f"codes {codes}; every other code is the delay at code 0 plus the weights of its set bits, a weight\n"
-        "being the delay at code 2**k less that at code 0; the lane's delay at code 0 (forwarded clock through\n"
-        "its own ser8, txdrv and channel, receiver and demultiplexer on the slicer clocks) less the clock path\n"
-        "run's, measured at the corner's temperature, is added at every temperature")
-    sources = {"temperatures_c": "-20 C, the corner's own temperature and 110 C"}
-    for chain in "eo":
-        for name in modelparams.TEMPERATURE_NAMES:
-            label = "even" if chain == "e" else "odd"
-            sources[f"clock_{chain}_ps_{name}"] = clock_source if (chain, name) == ("e", "cold") else \
-                f"{label} chain of the clock path run at the {name} temperature, built as clock_e_ps_cold"
-        sources[f"instant_{chain}_ps"] = (
-            "scan of a data edge through the channel against slicer clocks with the lane line's measured edges,\n"
-            "rxfe, both slicers and the demultiplexer, mean of the rising and the falling edge")
-    sources.update({
-        "step_start_ps": "first step sample against the mean of both steps' bit boundaries",
-        "step_rise_mv": "ser8, txdrv, channel and rxfe with both slicers as load, one rising and one falling step,\n"
-                        "differential receiver pad voltage on a 1 ps grid less the level before each step",
-        "step_fall_mv": "the same run as step_rise_mv",
-        "level_low_mv": "the same run, mean over the nanosecond before the rising step",
-        "offset_e_mv": "assumed: worst slicer offset of the rx_offset row at tt over 30 mismatch samples, 10.68 mV",
-        "offset_o_mv": "assumed: the same figure with the opposite sign",
-        "noise_rms_mv": f"rxfe from .noise ({rx_noise * 1e3:.3f} mV at the pad) with the slicer assumed at "
-                        f"{SLICER_NOISE_MV} mV, added in quadrature",
-        "jitter_rms_ps": "clkrx second stage output noise from .noise over its slew at the crossing in the clock\n"
-                         "path run, the deskew chains left out",
-        "settle_ns": "wake runs: enables of txdrv, rxfe, clkrx and the deskew line rising after the operating point,\n"
-                     "the latest of the driver's common mode and the receiver output within 10 mV and both slicer\n"
-                     "clocks within 5 ps of their final delay",
-        "lane_latency_ps": "the step run, ser8's capture edge of the rising step's word to its bit boundary at the pad",
-    })
-    return params, sources, cpu
+    params = assemble_params(temperatures, tables, offset, instants, step, demux, total_noise, jitter, settle)
+    return params, params_sources(noise), cpu

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SYNTHETIC = ROOT / "tests" / "cases" / "lane_params_synthetic.txt"
 UI = 500.0
 
+# Margin of the synthetic file at 1e-12, from a run of the budget
+SYNTHETIC_MARGIN_UI = 0.792
+
 # Q(x) = 1e-12 at x = 7.0345
 Q_1E12 = float(np.sqrt(2.0) * special.erfcinv(2e-12))
 
@@ -172,9 +175,31 @@ def test_clock_terms_of_the_synthetic_tables():
     # Codes 70 and 71 of the odd chain are the largest step, 12.0 ps
     assert step == pytest.approx(12.0, abs=1e-6)
 
-    # At code 71 the odd chain is 0.3 ps late and its instant 1.4 ps early
-    assert residual == pytest.approx(max(abs((params["clock_o_ps_corner"] - 16.21) - (params["clock_e_ps_corner"] - 17.61))))
-    assert 1.0 < residual < 3.0
+    # The largest residual of the synthetic tables, from a run of the budget on them
+    assert residual == pytest.approx(1.8, abs=0.01)
+
+
+def matched_chains(odd_late_ps):
+    """Synthetic params whose odd chain and instant equal the even ones, the odd chain then moved late."""
+    params = modelparams.read_params(SYNTHETIC)
+    for name in ("cold", "corner", "hot"):
+        params[f"clock_o_ps_{name}"] = params[f"clock_e_ps_{name}"] + odd_late_ps
+    params["instant_o_ps"] = params["instant_e_ps"].copy()
+    return params
+
+
+@pytest.mark.parametrize("late", [20.0, -20.0])
+def test_residual_between_the_chains_comes_off_the_width(tmp_path, late):
+    assert budget.clock_terms(matched_chains(0.0))[1] == pytest.approx(0.0, abs=1e-9)
+    assert budget.clock_terms(matched_chains(late))[1] == pytest.approx(20.0, abs=1e-9)
+    widths = []
+    for shift in (0.0, late):
+        path = tmp_path / f"chains_{shift:g}.txt"
+        modelparams.write_params(path, matched_chains(shift), "tt", "tests/test_budget.py",
+                                 {name: "test input" for name in modelparams.NAMES})
+        widths.append(budget.budget(path).width_ps)
+    log(f"odd chain {late:+g} ps: width {widths[0]:.2f} against {widths[1]:.2f} ps")
+    assert widths[0] - widths[1] == pytest.approx(20.0, abs=0.3)
 
 
 def test_budget_of_the_synthetic_file(tmp_path, capsys):
@@ -183,12 +208,14 @@ def test_budget_of_the_synthetic_file(tmp_path, capsys):
     output = capsys.readouterr().out
     log(output)
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-    assert float(figures["margin_ui"]) == pytest.approx(result.margin_ui, abs=1e-4)
+
+    # The margin of the synthetic file from a run of the budget, and the file's own figures
+    assert float(figures["margin_ui"]) == pytest.approx(SYNTHETIC_MARGIN_UI, abs=2e-3)
     assert float(figures["budget_jitter_rms_ps"]) == 2.0
     assert float(figures["budget_noise_rms_mv"]) == 1.0
-    assert float(figures["budget_offset_mv"]) == budget.OFFSET_MV
-    assert float(figures["budget_dcd_ps"]) == budget.DCD_PS
-    assert 0.7 < result.margin_ui < 0.95
+    assert float(figures["budget_offset_mv"]) == 20.0
+    assert float(figures["budget_dcd_ps"]) == 25.0
+    assert float(figures["budget_residual_ps"]) == pytest.approx(1.8, abs=0.01)
     assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
     # Every assumed figure is printed with its source
@@ -203,7 +230,7 @@ def test_budget_of_the_synthetic_file(tmp_path, capsys):
 def test_model_offset_above_the_assumed_one_is_used(tmp_path):
     path = tmp_path / "offset.txt"
     params = modelparams.read_params(SYNTHETIC)
-    params["offset_o_mv"] = np.array([-30.0])
+    params["offset_o_mv"] = np.array([30.0])
     modelparams.write_params(path, params, "tt", "tests/test_budget.py", {name: "test input" for name in modelparams.NAMES})
     result = budget.budget(path)
     assert result.terms[3].value == 30.0
@@ -255,6 +282,5 @@ def test_budget_wave_matches_the_model_pad_waveform(tmp_path):
 def test_aperture_comes_off_the_width_once():
     result = budget.budget(SYNTHETIC)
     without = budget.budget(SYNTHETIC, aperture_ps=0.0)
-    assert budget.APERTURE_PS == 30.0
-    assert (without.width_ps - result.width_ps) == pytest.approx(budget.APERTURE_PS, abs=0.3)
+    assert (without.width_ps - result.width_ps) == pytest.approx(30.0, abs=0.3)
     assert any(term.name == "slicer aperture" and term.value == 30.0 for term in result.terms)

@@ -15,7 +15,6 @@ SYNTHETIC = CASES / "lane_params_synthetic.txt"
 MODEL = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "lane_model.sv"]
 TESTBENCH = CASES / "lane_model_tb.sv"
 UI = 500.0
-RCK250_AFTER_EVEN = 840.0
 
 
 def log(message):
@@ -58,19 +57,20 @@ def _tool(name):
     return path
 
 
-def compile_bench(workdir, skew=0.0, phase=0):
-    binary = Path(workdir) / f"lane_{skew:g}_{phase}.vvp"
+def compile_bench(workdir, skew=0.0, phase=0, seed=3):
+    binary = Path(workdir) / f"lane_{skew:g}_{phase}_{seed}.vvp"
     if not binary.exists():
         command = [_tool("iverilog"), "-g2012", "-o", str(binary), f"-Plane_model_tb.SKEW_PS={skew}",
-                   f"-Plane_model_tb.DIVIDER_PHASE={phase}", *map(str, MODEL), str(TESTBENCH)]
+                   f"-Plane_model_tb.DIVIDER_PHASE={phase}", f"-Plane_model_tb.SEED={seed}", *map(str, MODEL),
+                   str(TESTBENCH)]
         result = subprocess.run(command, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
     return binary
 
 
-def simulate(workdir, params, *plusargs, skew=0.0, phase=0, expect_fail=False):
+def simulate(workdir, params, *plusargs, skew=0.0, phase=0, seed=3, expect_fail=False):
     """Run the lane testbench and return its output, failing unless it ends as expected."""
-    binary = compile_bench(workdir, skew, phase)
+    binary = compile_bench(workdir, skew, phase, seed)
     command = [_tool("vvp"), "-n", str(binary)]
     if params is not None:
         command.append(f"+params={params}")
@@ -117,7 +117,7 @@ def predicted_bits(params, records, code, skew, celsius=27.0):
     """Sent bit and phase in UI of every received bit, from the model's equations and the logged edges.
 
     The word shown at a rising edge of rck250 was sampled by the even clock edges 5 to 2 cycles
-    before the edge that raised rck250 840 ps earlier.
+    before the edge that raised rck250 rck250_after_even_ps earlier.
     """
     clock_e = interpolate(params, "clock_e_ps", celsius)[code]
     clock_o = interpolate(params, "clock_o_ps", celsius)[code]
@@ -128,7 +128,7 @@ def predicted_bits(params, records, code, skew, celsius=27.0):
     tx_words = [word for _, word in records["tx"]]
     expected = []
     for rise, _ in records["rx"]:
-        first_even = rise - RCK250_AFTER_EVEN - 5 * 1000.0
+        first_even = rise - params["rck250_after_even_ps"][0] - 5 * 1000.0
         bits = []
         for k in range(8):
             cycle = first_even + 1000.0 * (k // 2)
@@ -189,7 +189,7 @@ def test_loader_rejects_a_faulty_file(tmp_path, change, message):
     path.write_text(change(SYNTHETIC.read_text()))
     output = simulate(tmp_path, path, "words=8", expect_fail=message is not None)
     if message is None:
-        assert "19 tables" in output
+        assert "20 tables" in output
     else:
         assert message in output
 
@@ -269,14 +269,20 @@ def test_samples_just_past_a_crossing_take_the_new_bit(tmp_path, quiet):
     assert errors == 0
 
 
-def test_each_slicer_adds_its_own_offset(tmp_path):
-    # Just past a crossing the pad is within 5 mV of 0 V, so an even offset of +50 mV reads a 1
-    # wherever either bit around the crossing is 1, and an odd offset of -50 mV only where both are
+@pytest.mark.parametrize("seed, signs", [(3, (-1, 1)), (1, (1, -1))])
+def test_each_slicer_adds_its_own_offset_with_a_seeded_sign(tmp_path, seed, signs):
+    # Just past a crossing the pad is within 5 mV of 0 V, so an offset of +50 mV reads a 1
+    # wherever either bit around the crossing is 1, and one of -50 mV only where both are
     params = modelparams.read_params(SYNTHETIC)
     path = write_variant(tmp_path / "offset.txt", noise_rms_mv=0.0, jitter_rms_ps=0.0, offset_e_mv=50.0,
-                         offset_o_mv=-50.0)
+                         offset_o_mv=50.0)
     skew = round(params["clock_e_ps_corner"][42] - params["instant_e_ps"][1] - 2500.5, 3)
-    records, marks = parse(simulate(tmp_path, path, "code=42", "words=240", skew=skew))
+    output = simulate(tmp_path, path, "code=42", "words=240", skew=skew, seed=seed)
+    drawn = next(tuple(int(value) for value in line.split()[1:]) for line in output.splitlines()
+                 if line.startswith("offset_signs "))
+    log(f"seed {seed}: offset signs {drawn}")
+    assert drawn == signs
+    records, marks = parse(output)
     after = predicted_bits(params, records, 42, skew)
     before = predicted_bits(params, records, 42, skew + UI)
     settled = marks["on"] + 1000.0 * params["settle_ns"][0]
@@ -287,7 +293,8 @@ def test_each_slicer_adds_its_own_offset(tmp_path):
         for k in range(8):
             either = new[k][0] | old[k][0]
             both = new[k][0] & old[k][0]
-            assert (word >> k) & 1 == (either if k % 2 == 0 else both)
+            sign = signs[k % 2]
+            assert (word >> k) & 1 == (either if sign > 0 else both)
             compared += 1
     assert compared > 300
 

@@ -27,11 +27,12 @@ def good_params():
     params["step_fall_mv"] = -210.0 / (1 + np.exp(-(grid - 102) / 21.0))
     params["level_low_mv"] = -110.0
     params["offset_e_mv"] = 2.5
-    params["offset_o_mv"] = -3.0
+    params["offset_o_mv"] = 3.0
     params["noise_rms_mv"] = 0.8
     params["jitter_rms_ps"] = 1.2
     params["settle_ns"] = 350.0
     params["lane_latency_ps"] = 3100.0
+    params["rck250_after_even_ps"] = 943.0
     return params
 
 
@@ -80,11 +81,13 @@ def test_writer_needs_every_source(tmp_path):
         modelparams.write_params(tmp_path / "p.txt", good_params(), "tt", "test", incomplete)
 
 
-def test_missing_name_fails(tmp_path):
+# A file written before the demultiplexer's figure existed must fail
+@pytest.mark.parametrize("name", ["settle_ns", "rck250_after_even_ps"])
+def test_missing_name_fails(tmp_path, name):
     path = write_good(tmp_path / "params.txt")
     path.write_text("\n".join(line for line in path.read_text().splitlines()
-                              if not line.startswith("settle_ns ")) + "\n")
-    with pytest.raises(ParamsError, match="missing settle_ns"):
+                              if not line.startswith(name + " ")) + "\n")
+    with pytest.raises(ParamsError, match=f"missing {name}"):
         modelparams.read_params(path)
 
 
@@ -188,10 +191,16 @@ def test_sample_delay_interpolates_in_temperature():
 
 
 def test_sample_delay_with_the_corner_at_an_end():
+    # The corner's table lies 30 ps off the line from cold to hot, so that a delay taken from it
+    # or through it differs from the line's by 15 ps or more
     params = good_params()
     params["temperatures_c"] = [-20, -20, 110]
-    value = modelparams.sample_delay(params, "e", 0, 45)
-    assert value == pytest.approx(0.5 * ((0.92 * 2000 - 16.0) + (1.08 * 2000 - 19.0)))
+    params["clock_e_ps_corner"] = params["clock_e_ps_corner"] + 30.0
+    for celsius in (45.0, 80.0):
+        value = modelparams.sample_delay(params, "e", 0, celsius)
+        share = (celsius + 20.0) / 130.0
+        expected = (0.92 * 2000 - 16.0) + share * ((1.08 * 2000 - 19.0) - (0.92 * 2000 - 16.0))
+        assert value == pytest.approx(expected, abs=1e-9)
 
 
 # Code rule
@@ -416,8 +425,37 @@ def block_decks(corner):
         "step": modelparams.step_deck(corner, launch, 40e-9, ""),
         "wake driver": modelparams.wake_driver_deck(corner, ""),
         "wake clock": modelparams.wake_clock_deck(corner, ""),
-        "noise": modelparams.noise_deck(corner, ""),
+        "noise": modelparams.noise_deck(corner, cell_text()),
+        "edges": modelparams.edges_deck(corner, 0.78, 0.78, ""),
+        "demux": modelparams.demux_deck(corner, {edge: 50e-12 for edge in ("rise_e", "fall_e", "rise_o", "fall_o")},
+                                        20e-9, ""),
     }
+
+
+def cell_text():
+    """The slicer and the deskew chain's parts, from which the noise deck copies its devices."""
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    return (cells / "slicer.spice").read_text() + (cells / "deskew" / "parts.spice").read_text()
+
+
+def test_noise_deck_copies_the_cells_devices(deck_corner):
+    deck = modelparams.noise_deck(deck_corner, cell_text())
+    lines = deck.splitlines()
+    assert "xminp dn inp tail vss sg13_lv_nmos w=8u l=0.15u ng=4" in lines
+    assert "xstage stage_in stage_out vdd_deskew 0 deskew_inverter wn=0.9u wp=1.8u" in lines
+    assert "xstage_load stage_out en zero vdd_deskew 0 deskew_switched units=4" in lines
+    with pytest.raises(Exception, match="subcircuit slicer has no"):
+        modelparams.noise_deck(deck_corner, cell_text().replace("xminn", "xmother"))
+
+
+def test_wake_deck_holds_a_line_at_each_code(deck_corner):
+    deck = modelparams.wake_clock_deck(deck_corner, "", (0, 64, 127))
+    for code in (0, 64, 127):
+        bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(7))
+        assert f"xdeskew_{code} ckp ckn {bits} en_dsk clke_{code} clko_{code} vdd_deskew 0 deskew" in deck
+    assert "deskew_load lines=14" in deck
+    deck = modelparams.wake_clock_deck(deck_corner, "")
+    assert "xdeskew_127 ckp ckn one one one one one one one en_dsk" in deck and "lines=16" in deck
 
 
 def test_block_decks_start_from_their_own_operating_point(deck_corner):
@@ -444,3 +482,101 @@ def test_scan_deck_releases_reset_before_the_first_clock(deck_corner):
     times = [float(value) for value in re.findall(r"[-\d.e]+", line.split("pwl(")[1])[0::2]]
     print(f"scan: reset released at {times[-1] * 1e9:.2f} ns, first clock at {modelparams.INSTANT_START * 1e9:.2f} ns")
     assert 0 < times[-1] <= modelparams.INSTANT_START - 1e-9
+
+
+def test_signed_offset_fails():
+    params = good_params()
+    params["offset_o_mv"] = -3.0
+    with pytest.raises(ParamsError, match="offset_o_mv lies outside"):
+        modelparams.check_params(params)
+
+
+def test_committed_params_hold_what_the_generator_writes():
+    path = Path(__file__).resolve().parent.parent / "model" / "params" / "tt.txt"
+    first = path.read_text().splitlines()[0]
+    print(f"committed params: {first}")
+    assert first.startswith("# corner tt, written by benches/model.py")
+    params = modelparams.read_params(path)
+    assert sorted(params) == sorted(modelparams.NAMES)
+    codes = ", ".join(str(code) for code in modelparams.RULE_CODES)
+    assert f"# codes {codes}; " in path.read_text()
+
+
+# Demultiplexer and slicer measurements
+
+def test_rck250_delay_pairs_each_edge_with_the_falling_clock_before_it():
+    # clke rises every ns from 2 ns with a 480 ps high phase, and the divider's output rises 443 ps
+    # after every fourth falling edge
+    time = np.arange(0, 22e-9, 1e-12)
+    vdd = 1.2
+    rises = 2e-9 + np.arange(19) * 1e-9
+    clke = square_clock(time, rises, rises + 0.48e-9, vdd)
+    outputs = rises[3::4] + 0.48e-9 + 0.443e-9
+    rck250 = square_clock(time, outputs, outputs + 2e-9, vdd)
+    delay = modelparams.rck250_delay(time, clke, rck250, vdd, 5e-9)
+    print(f"rck250 delay {delay * 1e12:.2f} ps")
+    assert delay == pytest.approx(923e-12, abs=1e-13)
+
+
+def test_rck250_delay_fails_on_a_stopped_or_moving_divider():
+    time = np.arange(0, 22e-9, 1e-12)
+    vdd = 1.2
+    rises = 2e-9 + np.arange(19) * 1e-9
+    clke = square_clock(time, rises, rises + 0.5e-9, vdd)
+    with pytest.raises(datapath.SamplingError, match="does not run"):
+        modelparams.rck250_delay(time, clke, np.zeros_like(time), vdd, 5e-9)
+    outputs = rises[3::4] + 0.9e-9 + np.arange(len(rises[3::4])) * 5e-12
+    rck250 = square_clock(time, outputs, outputs + 2e-9, vdd)
+    with pytest.raises(datapath.SamplingError, match="spread"):
+        modelparams.rck250_delay(time, clke, rck250, vdd, 5e-9)
+
+
+def test_integration_time_of_falling_drains():
+    # The drains fall at 12 mV/ps from 30 ps after the clock's mid-point, so their common mode
+    # has fallen by 0.35 V 29.17 ps later
+    time = np.arange(0, 4e-9, 0.5e-12)
+    vdd = 1.2
+    clock = square_clock(time, [2e-9], [2.5e-9], vdd)
+    falling = np.clip(vdd - 12e-3 * (time - 2.03e-9) / 1e-12, 0, vdd)
+    found = modelparams.integration_time(time, clock, falling, falling + 0.01, vdd)
+    assert found == pytest.approx(30e-12 + 0.35 / 12e-3 * 1e-12, abs=0.2e-12)
+
+
+def test_integration_time_fails_without_a_decision():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = square_clock(time, [2e-9], [2.5e-9], 1.2)
+    with pytest.raises(datapath.SamplingError, match="never fall"):
+        modelparams.integration_time(time, clock, np.full_like(time, 1.2), np.full_like(time, 1.2), 1.2)
+
+
+def test_window_noise_of_a_white_density():
+    # A box integrator of T seconds passes white noise over 1 / 2T of bandwidth
+    frequency = np.logspace(6, 13, 4000)
+    density = np.full_like(frequency, 4e-9)
+    window = 30e-12
+    found = modelparams.window_noise(frequency, density, window)
+    assert found == pytest.approx(4e-9 * np.sqrt(1 / (2 * window)), rel=0.01)
+    assert modelparams.window_noise(frequency, density, 2 * window) == pytest.approx(found / np.sqrt(2), rel=0.01)
+
+
+def test_window_noise_and_spectrum_fail_on_bad_input(tmp_path):
+    with pytest.raises(Exception, match="not finite"):
+        modelparams.window_noise([1e6, 2e6], [1e-9, float("nan")], 30e-12)
+    with pytest.raises(Exception, match="missing noise spectrum"):
+        modelparams.read_spectrum(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e7 6.8e-08\n 1.1e7 six\n")
+    with pytest.raises(Exception, match="garbled"):
+        modelparams.read_spectrum(garbled)
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.00000000e+07  6.82727097e-08 \n 1.12201845e+07  6.08612938e-08 \n")
+    frequency, density = modelparams.read_spectrum(good)
+    assert frequency[1] == pytest.approx(1.12201845e7) and density[0] == pytest.approx(6.82727097e-08)
+
+
+def test_mid_supply_slew_of_a_ramp():
+    time = np.arange(0, 6e-9, 1e-12)
+    vdd = 1.2
+    ramp = 0.1e-9
+    wave = (np.clip((time - 3e-9) / ramp, 0, 1) - np.clip((time - 4e-9) / (2 * ramp), 0, 1)) * vdd
+    assert modelparams.mid_supply_slew(time, wave, vdd) == pytest.approx(0.75 * vdd / ramp, rel=0.02)

@@ -3,7 +3,8 @@
 
 module lane_model_tb #(
   parameter real SKEW_PS = 0.0,
-  parameter int  DIVIDER_PHASE = 0
+  parameter int  DIVIDER_PHASE = 0,
+  parameter int  SEED = 3
 );
   import lane_params::*;
 
@@ -17,7 +18,7 @@ module lane_model_tb #(
   wire        rck250;
   wire  [7:0] des_d;
 
-  lane_model #(.LANE(0), .SKEW_PS(SKEW_PS), .DIVIDER_PHASE(DIVIDER_PHASE), .SEED(3)) lane (
+  lane_model #(.LANE(0), .SKEW_PS(SKEW_PS), .DIVIDER_PHASE(DIVIDER_PHASE), .SEED(SEED)) lane (
     .ck250_tx(ck250_tx), .ser_d(ser_d), .tx_on(tx_on), .clock_on(clock_on), .rx_on(rx_on),
     .code(code), .fault(fault), .rck250(rck250), .des_d(des_d));
 
@@ -37,6 +38,7 @@ module lane_model_tb #(
   end
 
   always @(posedge rck250) $display("rx %.3f %02h", $realtime, des_d);
+  initial #1 $display("offset_signs %0d %0d", int'(lane.offset_e_sign), int'(lane.offset_o_sign));
   always @(negedge rck250) $display("fall %.3f", $realtime);
 
   // Run the case chosen by plusargs
