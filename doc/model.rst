@@ -136,6 +136,17 @@ noise                           .ac and two .noise runs                         
 
 A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
 
+The figures are reduced by plain functions of ``rawhide/modelruns.py`` that take the run results, so that each can be tested on recorded inputs: ``check_temperature`` (the delay at code 0 must grow from cold to hot with the corner between, in both chains), ``rule_tables``, ``settle_worst`` (the latest part of the wake runs), ``noise_sum``, ``jitter_sum``, ``slicer_offsets`` and ``assemble_params``.
+
+Noise, jitter and the word clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver's noise is its output noise from .noise over 10 MHz to 20 GHz, referred to the pad by its gain at 10 MHz. The slicer cannot be run in .noise as it is, because in reset it passes no signal and in evaluate it regenerates. The noise deck therefore copies the slicer's tail, input pair and bleed from the cell, holds the pair's drains at the supply less half of 0.35 V, sets its gates to the receiver's output common mode from a first operating point, and takes the input-referred noise density of the pair's differential drain current from 10 MHz to 200 GHz. A slicer integrates its input from the clock edge until its drains' common mode has fallen by about the threshold of the latch's NMOS pair, 0.35 V (``modelparams.INTEGRATION_DROP``), which a short transient of the whole slicer on the receiver's common mode measures. The density is weighted by the box window of that integration time, |sinc(f T)|\ :sup:`2`, which passes white noise over 1/2T, and the result is referred to the pad by the receiver's gain. The model's ``noise_rms_mv`` is the receiver's and the slicer's noise in quadrature.
+
+The jitter is the clock receiver's second stage output noise over its slew at the crossing in the clock path run, as before, and the deskew line's own jitter in quadrature. The line's jitter is taken as that of one loaded stage times the root of the line's 34 inverting stages. The stage is copied from the cell with its switched load on, as at code 127 where the line is slowest, and biased at the trip point of its own copy with input and output joined, and its output noise over 10 MHz to 200 GHz is divided by the slew of a stage in the middle of a line at code 127 at mid-supply. A stage held at its trip point integrates its noise for longer than a switching edge does, so this figure bounds the line's jitter from above.
+
+The word clock's figure ``rck250_after_even_ps`` comes from a run of both slicers, the demultiplexer and the logic's load on slicer clocks with the lane line's measured edges (from the source offset run), the slicers' inputs held apart. The demultiplexer's divider steps on the falling edge of ``clke``, so each rising edge of ``rck250`` after 8 ns is paired with the last falling edge of ``clke`` before it and that edge's own rising edge.
+
 Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and three temperatures. A flip outside the scan fails it, so widen ``INSTANT_LOW`` or ``INSTANT_HIGH`` when a changed cell moves the flips. The instant is the mean of the rising and the falling flip, each taken midway between two offsets 3 ps apart. A test that lies within a fraction of a picosecond of the slicer's threshold can fall either way when anything in the run changes, so two otherwise equal runs can differ by 1.5 ps in an instant.
 
 Pad waveform
@@ -194,7 +205,7 @@ What the model leaves out
 Tests
 -----
 
-``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, and missing or garbled files.
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, and missing or garbled files. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
 
 Speed
 -----

@@ -84,12 +84,15 @@ module lane_model #(
     if (DIVIDER_PHASE < 0 || DIVIDER_PHASE > 3) $fatal(1, "lane_model %0d: DIVIDER_PHASE %0d is not 0..3", LANE, DIVIDER_PHASE);
     random_state = 64'h9e3779b97f4a7c15 * (longint'(SEED) * 131 + longint'(LANE) + 1);
     gaussian_state = random_state[63:32];
+
+    // Draw this lane's offset signs
     offset_draw = 64'h9e3779b97f4a7c15 * (longint'(SEED) * 257 + longint'(LANE) * 17 + 5);
     offset_draw = (offset_draw ^ (offset_draw >> 30)) * 64'hbf58476d1ce4e5b9;
     offset_draw = (offset_draw ^ (offset_draw >> 27)) * 64'h94d049bb133111eb;
     offset_draw = offset_draw ^ (offset_draw >> 31);
     offset_e_sign = offset_draw[63] ? -1.0 : 1.0;
     offset_o_sign = offset_draw[62] ? -1.0 : 1.0;
+
     foreach (history_bits[i]) history_bits[i] = 0;
   end
 

@@ -160,9 +160,9 @@ def params_sources(noise_run):
                      "the latest of the driver's common mode and the receiver output within 10 mV and both slicer\n"
                      f"clocks within 5 ps of their final delay, the line at code {codes}",
         "lane_latency_ps": "the step run, ser8's capture edge of the rising step's word to its bit boundary at the pad",
-        "rck250_after_even_ps": "demultiplexer run on slicer clocks with the lane line's measured edges, rxfe, both\n"
-                                "slicers and the logic's load, rising edge of clke to the rising edge of rck250 that\n"
-                                "its falling edge makes",
+        "rck250_after_even_ps": "demultiplexer run on slicer clocks with the lane line's measured edges, both slicers\n"
+                                "with their inputs held apart and the logic's load, rising edge of clke to the rising\n"
+                                "edge of rck250 that its falling edge makes",
     })
     return sources
 

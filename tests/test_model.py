@@ -253,6 +253,12 @@ def test_every_bit_is_the_one_under_its_sample(tmp_path, quiet, skew, code):
     # The samples must sit clear of the crossings for this to mean anything
     assert 0.06 < min(phases) and max(phases) < 0.94
 
+    # rck250 falls as long after the last even edge of a word as it rose after the second
+    rises = np.array([time for time, _ in records["rx"]])
+    falls = np.array(records["fall"])
+    highs = np.array([fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)])
+    assert highs.size > 100 and np.all(np.abs(highs - 2000.0) < 0.01)
+
 
 def test_samples_just_past_a_crossing_take_the_new_bit(tmp_path, quiet):
     # A skew that puts the even sample 0.5 ps after a data crossing at code 42, where the odd
