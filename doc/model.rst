@@ -130,9 +130,14 @@ sampling instants, each         data edge against the slicer clocks at offsets o
 temperature                     3 ps steps, two tests a nanosecond
 steps                           txclk phase, then ser8 to rxfe with one rising and one falling      75
                                 step, 35 ns
-wake                            driver and receiver 1 us, clock path 20 ns                          62
-noise                           .ac and two .noise runs                                             5
+demultiplexer                   both slicers, demux and the logic's load on slicer clocks, 18 ns    45
+wake                            driver and receiver 1 us, clock path 20 ns with the line at code    82
+                                127
+noise                           .ac and four .noise runs, then a slicer and a line at code 127      26
+                                over 5 ns
 ==============================  ==================================================================  ============
+
+The demultiplexer, wake and noise rows come from the model bench's run at tt of this release (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic, on a machine loaded with other runs), in which all block runs took 1338 CPU seconds. At ss_hot the three runs took 49, 71 and 33 CPU seconds and all block runs 972.
 
 A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
 
@@ -143,7 +148,26 @@ Noise, jitter and the word clock
 
 The receiver's noise is its output noise from .noise over 10 MHz to 20 GHz, referred to the pad by its gain at 10 MHz. The slicer cannot be run in .noise as it is, because in reset it passes no signal and in evaluate it regenerates. The noise deck therefore copies the slicer's tail, input pair and bleed from the cell, holds the pair's drains at the supply less half of 0.35 V, sets its gates to the receiver's output common mode from a first operating point, and takes the input-referred noise density of the pair's differential drain current from 10 MHz to 200 GHz. A slicer integrates its input from the clock edge until its drains' common mode has fallen by about the threshold of the latch's NMOS pair, 0.35 V (``modelparams.INTEGRATION_DROP``), which a short transient of the whole slicer on the receiver's common mode measures. The density is weighted by the box window of that integration time, |sinc(f T)|\ :sup:`2`, which passes white noise over 1/2T, and the result is referred to the pad by the receiver's gain. The model's ``noise_rms_mv`` is the receiver's and the slicer's noise in quadrature.
 
-The jitter is the clock receiver's second stage output noise over its slew at the crossing in the clock path run, as before, and the deskew line's own jitter in quadrature. The line's jitter is taken as that of one loaded stage times the root of the line's 34 inverting stages. The stage is copied from the cell with its switched load on, as at code 127 where the line is slowest, and biased at the trip point of its own copy with input and output joined, and its output noise over 10 MHz to 200 GHz is divided by the slew of a stage in the middle of a line at code 127 at mid-supply. A stage held at its trip point integrates its noise for longer than a switching edge does, so this figure bounds the line's jitter from above.
+The jitter is the clock receiver's second stage output noise over its slew at the crossing in the clock path run, as before, and the deskew line's own jitter in quadrature. The line's jitter is taken as that of one loaded stage times the root of the line's 34 inverting stages. The stage is copied from the cell with its switched load on, as at code 127 where the line is slowest, and biased at the trip point of its own copy with input and output joined, and its output noise over 10 MHz to 200 GHz is divided by the slew at mid-supply of the eighth stage of a line at code 127, which switches at least twice within the 5 ns transient at ss_hot. A stage held at its trip point integrates its noise for longer than a switching edge does, so this figure bounds the line's jitter from above.
+
+The model bench's runs at tt and ss_hot of this release (schematic) gave these figures, against the 840 ps that the model used for the word clock at every corner and the 0.5 mV that it assumed for the slicer:
+
+==============================  ==========  ==========
+Figure                          tt          ss_hot
+==============================  ==========  ==========
+rck250_after_even_ps            950.0 ps    1137.1 ps
+Receiver noise at the pad       0.419 mV    0.538 mV
+Slicer integration time         29.0 ps     40.6 ps
+Slicer noise at the pad         0.179 mV    0.257 mV
+noise_rms_mv                    0.455 mV    0.597 mV
+Clock receiver jitter           0.613 ps    0.732 ps
+Deskew line jitter              0.803 ps    1.279 ps
+jitter_rms_ps                   1.010 ps    1.474 ps
+settle_ns                       319.9 ns    440.2 ns
+Margin at 1e-12                 0.738 UI    0.626 UI
+==============================  ==========  ==========
+
+The clock wake run holds one deskew line, at code 127, where every switched load is on. In a hand run of ``modelparams.wake_run`` with lines at codes 0, 64 and 127 at tt (schematic, 221 CPU seconds), the slicer clocks settled 3.6 to 4.1 ns after the enables at code 0, 4.1 to 4.6 ns at code 64 and 5.1 to 5.6 ns at code 127, against 319.9 ns for the driver's common mode, so ``settle_ns`` does not depend on the code at which a lane wakes.
 
 The word clock's figure ``rck250_after_even_ps`` comes from a run of both slicers, the demultiplexer and the logic's load on slicer clocks with the lane line's measured edges (from the source offset run), the slicers' inputs held apart. The demultiplexer's divider steps on the falling edge of ``clke``, so each rising edge of ``rck250`` after 8 ns is paired with the last falling edge of ``clke`` before it and that edge's own rising edge.
 
@@ -152,7 +176,7 @@ Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and 
 Pad waveform
 ------------
 
-``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.0 mV high.
+``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.3 mV high (model, this release).
 
 Budget
 ------
@@ -176,15 +200,18 @@ Forwarded clock DCD            25 ps, the specification's dcd limit
 ==========================  ===============  =========================
 Term                        Synthetic file   ``model/params/tt.txt``
 ==========================  ===============  =========================
-Noise                       1 mV rms         0.65 mV rms
-Random jitter               2 ps rms         0.61 ps rms
+Noise                       1 mV rms         0.455 mV rms
+Random jitter               2 ps rms         1.010 ps rms
 Offset, either sign         20 mV            20 mV
 Deskew quantisation         6.0 ps           19.3 ps
 Residual between chains     1.8 ps           6.3 ps
 Forwarded clock DCD         25 ps            25 ps
-Opening at 1e-12            426.0 ps         401.8 ps
-Margin                      0.852 UI         0.804 UI
+Slicer aperture             30 ps            30 ps
+Opening at 1e-12            396.0 ps         369.0 ps
+Margin                      0.792 UI         0.738 UI
 ==========================  ===============  =========================
+
+Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model), the tt file written by the model bench at tt.
 
 Each margin is an estimate from these figures, not a measured error rate. In the tt table the largest code step (38.6 ps, code 63 to 64) comes from the rule for codes between the measured ones, so the quantisation term there is larger than the deskew bench's own steps would give.
 

@@ -798,7 +798,8 @@ def demux_run(corner, workdir, clock_edges, netlist_text=None):
 
 # Wake run lengths
 # The driver's common mode settled within 440 ns at the five corners (ss_hot the longest) and the
-# slicer clocks within 6.1 ns. The clock check needs five settled edges before the end.
+# slicer clocks at code 127 within 8.1 ns at tt and ss_hot. The clock check needs five settled
+# edges before the end.
 WAKE_ENABLE = 5e-9
 WAKE_DRIVER_STOP = 1.0e-6
 WAKE_CLOCK_STOP = 20e-9
@@ -808,8 +809,8 @@ CLOCK_TOLERANCE = 5e-12
 
 # Code of the deskew line in the clock wake run
 # Code 127 switches in every load of the line and settled last in a run of lines at codes 0, 64
-# and 127 at tt. The three lines cost 221 CPU seconds in that run, and the slicer clocks settle
-# within 6 ns where the driver takes 320 ns, so one line is run.
+# and 127 at tt. The three lines cost 221 CPU seconds in that run, and the slicer clocks settled
+# within 8.1 ns at tt and ss_hot where the driver took 320 and 440 ns, so one line is run.
 WAKE_CODES = (127,)
 
 
@@ -981,11 +982,15 @@ NOISE_STOP = 20e9
 # point, and its output noise over its slew at the crossing gives each stage's jitter.
 SLICER_PAIR = ("xmtail", "xminp", "xminn", "xmbleed")
 LINE_STAGE = ("xi2", "xs2")
+
+# Inverting stages of a chain: the input gate, 32 loaded stages and the output driver
 LINE_STAGES = 34
 INTEGRATION_DROP = 0.35
 SLICER_NOISE_STOP = 200e9
 NOISE_CLOCK = 2e-9
-NOISE_TRAN_STOP = 4.2e-9
+# The line's eighth stage switches at least twice within 5 ns at ss_hot, where the sixteenth had
+# switched once by 4.2 ns.
+NOISE_TRAN_STOP = 5e-9
 
 
 def subckt_devices(netlist_text, subckt, names):
@@ -1126,7 +1131,7 @@ xline_p line_p line_p_src vdd_bench 0 sg13g2_buf_4
 xline_n line_n line_n_src vdd_bench 0 sg13g2_buf_4
 xline_t line_p line_n {ones} en line_e line_o vdd_deskew 0 deskew
 
-.save v(clk_t) v(xslicer_t.dn) v(xslicer_t.dp) v(xline_t.xeven.n16)
+.save v(clk_t) v(xslicer_t.dn) v(xslicer_t.dp) v(xline_t.xeven.n8)
 .tran 5p {NOISE_TRAN_STOP:.4e} 0 10e-12
 .control
 {POWER_UP}
@@ -1203,7 +1208,7 @@ def noise_run(corner, workdir, netlist_text=None):
     slicer_input = window_noise(frequency, density, window)
 
     # Line stage jitter over the stage's slew at mid-supply
-    slew = mid_supply_slew(time, wave["v(xline_t.xeven.n16)"], corner.vdd)
+    slew = mid_supply_slew(time, wave["v(xline_t.xeven.n8)"], corner.vdd)
     stage_jitter = figures["line_stage_noise_v"] / slew
     return {
         "rx_input_rms": figures["rx_output_noise_v"] / figures["rx_gain"],
