@@ -32,6 +32,7 @@ package lane_params;
   real settle_ns;
   real lane_latency_ps;
   real rck250_after_even_ps;
+  real aperture_ps;
 
   // Figures derived at load
   real level_high_mv;
@@ -58,7 +59,7 @@ package lane_params;
   real gaussian_table[1 << GAUSSIAN_BITS];
 
   // Name the tables and their counts
-  localparam int NAMES = 20;
+  localparam int NAMES = 21;
 
   function automatic string index_name(int index);
     case (index)
@@ -82,6 +83,7 @@ package lane_params;
       17: return "settle_ns";
       18: return "lane_latency_ps";
       19: return "rck250_after_even_ps";
+      20: return "aperture_ps";
       default: return "?";
     endcase
   endfunction
@@ -123,6 +125,7 @@ package lane_params;
       17: settle_ns = value;
       18: lane_latency_ps = value;
       19: rck250_after_even_ps = value;
+      20: aperture_ps = value;
       default: ;
     endcase
   endfunction
@@ -226,6 +229,7 @@ package lane_params;
       $fatal(1, "lane_params: %s: noise, jitter and settling must not be negative", path);
     if (lane_latency_ps <= 0.0) $fatal(1, "lane_params: %s: lane_latency_ps must be positive", path);
     if (rck250_after_even_ps <= 0.0) $fatal(1, "lane_params: %s: rck250_after_even_ps must be positive", path);
+    if (aperture_ps <= 0.0) $fatal(1, "lane_params: %s: aperture_ps must be positive", path);
     if (offset_e_mv < 0.0 || offset_o_mv < 0.0)
       $fatal(1, "lane_params: %s: slicer offsets are magnitudes, each lane draws their signs", path);
     for (int t = 0; t < 3; t++)

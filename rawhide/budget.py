@@ -23,12 +23,7 @@ OFFSET_MV = 20.0
 OFFSET_SOURCE = "the specification's limit on slicer offset under mismatch (rx_offset row)"
 DCD_PS = 25.0
 DCD_SOURCE = "the specification's limit on duty-cycle distortion at the pads (dcd row), taken for the forwarded clock"
-
-# Slicer aperture and setup
-# The model's slicer decides at one instant, so its aperture is assumed from the timing budget of
-# the architecture document (Budgets, Timing at 2 Gb/s).
-APERTURE_PS = 30.0
-APERTURE_SOURCE = "assumed: slicer aperture and setup of the architecture's timing budget"
+APERTURE_SOURCE = "params aperture_ps, the slicer's integration time from the noise run"
 
 
 class BudgetError(ValueError):
@@ -222,9 +217,17 @@ def clock_terms(params):
     return step, residual
 
 
-def budget(params_path, offset_mv=OFFSET_MV, dcd_ps=DCD_PS, aperture_ps=APERTURE_PS, target=TARGET_BER):
-    """Statistical eye and timing margin at the corner of a params file."""
+def budget(params_path, offset_mv=OFFSET_MV, dcd_ps=DCD_PS, aperture_ps=None, target=TARGET_BER):
+    """Statistical eye and timing margin at the corner of a params file.
+
+    aperture_ps replaces the params' aperture for a hand study only.
+    """
     params = modelparams.read_params(params_path)
+    aperture_source = APERTURE_SOURCE
+    if aperture_ps is None:
+        aperture_ps = float(params["aperture_ps"][0])
+    else:
+        aperture_source = "given by hand in place of the params' aperture_ps"
     step, residual = clock_terms(params)
     noise = float(params["noise_rms_mv"][0])
     jitter = float(params["jitter_rms_ps"][0])
@@ -240,7 +243,7 @@ def budget(params_path, offset_mv=OFFSET_MV, dcd_ps=DCD_PS, aperture_ps=APERTURE
         Term("residual between the chains", residual, "ps",
              "largest clock_o less instant_o against clock_e less instant_e over the codes, corner tables"),
         Term("forwarded clock DCD", dcd_ps, "ps", DCD_SOURCE),
-        Term("slicer aperture", aperture_ps, "ps", APERTURE_SOURCE),
+        Term("slicer aperture", aperture_ps, "ps", aperture_source),
     ]
     spread = step / 2 + residual + dcd_ps + aperture_ps
     phases, ber, width, centre = worse_offset(params, offset, target, noise_mv=noise, jitter_ps=jitter,

@@ -55,6 +55,7 @@ FORMAT = [
     ("settle_ns", 1, (1.0, 1e6)),
     ("lane_latency_ps", 1, (100.0, 1e6)),
     ("rck250_after_even_ps", 1, (100.0, 5000.0)),
+    ("aperture_ps", 1, (1.0, 500.0)),
 ]
 NAMES = [name for name, _, _ in FORMAT]
 UNITS = ("c", "ps", "ns", "us", "s", "mv", "v", "uv")

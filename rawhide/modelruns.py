@@ -98,7 +98,7 @@ def slicer_offsets(even_mv=SLICER_OFFSET_E_MV, odd_mv=SLICER_OFFSET_O_MV):
     return {"offset_e_mv": float(even_mv), "offset_o_mv": float(odd_mv)}
 
 
-def assemble_params(temperatures, tables, offset, instants, step, demux, noise, jitter, settle):
+def assemble_params(temperatures, tables, offset, instants, step, demux, noise, jitter, settle, aperture):
     """The params of the model from the reduced run results, each in the params file's unit."""
     params = {"temperatures_c": list(temperatures)}
     for chain in "eo":
@@ -116,6 +116,7 @@ def assemble_params(temperatures, tables, offset, instants, step, demux, noise, 
         "settle_ns": settle * 1e9,
         "lane_latency_ps": step["latency"] * 1e12,
         "rck250_after_even_ps": demux["rck250_after_even"] * 1e12,
+        "aperture_ps": aperture * 1e12,
     })
     modelparams.check_params(params)
     return params
@@ -163,6 +164,9 @@ def params_sources(noise_run):
         "rck250_after_even_ps": "demultiplexer run on slicer clocks with the lane line's measured edges, both slicers\n"
                                 "with their inputs held apart and the logic's load, rising edge of clke to the rising\n"
                                 "edge of rck250 that its falling edge makes",
+        "aperture_ps": "noise run: transient of the whole slicer on the receiver's output common mode, its clock edge\n"
+                       f"to its drains' common mode fallen by {modelparams.INTEGRATION_DROP:g} V, the slicer's integration time;\n"
+                       "the budget charges it as the slicer's aperture",
     })
     return sources
 
@@ -283,5 +287,6 @@ def block_runs(corner, workdir, netlist_text):
     figure("line_jitter_ps", noise["line_jitter"] * 1e12, 4)
 
     # Collect the params
-    params = assemble_params(temperatures, tables, offset, instants, step, demux, total_noise, jitter, settle)
+    params = assemble_params(temperatures, tables, offset, instants, step, demux, total_noise, jitter, settle,
+                             noise["integration_time"])
     return params, params_sources(noise), cpu

@@ -215,6 +215,7 @@ def test_budget_of_the_synthetic_file(tmp_path, capsys):
     assert float(figures["budget_noise_rms_mv"]) == 1.0
     assert float(figures["budget_offset_mv"]) == 20.0
     assert float(figures["budget_dcd_ps"]) == 25.0
+    assert float(figures["budget_aperture_ps"]) == 30.0
     assert float(figures["budget_residual_ps"]) == pytest.approx(1.8, abs=0.01)
     assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
@@ -284,3 +285,36 @@ def test_aperture_comes_off_the_width_once():
     without = budget.budget(SYNTHETIC, aperture_ps=0.0)
     assert (without.width_ps - result.width_ps) == pytest.approx(30.0, abs=0.3)
     assert any(term.name == "slicer aperture" and term.value == 30.0 for term in result.terms)
+
+
+def write_aperture(tmp_path, aperture_ps):
+    path = tmp_path / f"aperture_{aperture_ps:g}.txt"
+    params = modelparams.read_params(SYNTHETIC)
+    params["aperture_ps"] = np.array([aperture_ps])
+    modelparams.write_params(path, params, "tt", "tests/test_budget.py", {name: "test input" for name in modelparams.NAMES})
+    return path
+
+
+def test_aperture_comes_from_the_params(tmp_path):
+    # The integration times of the noise runs at tt and ss_hot
+    short = budget.budget(write_aperture(tmp_path, 29.0))
+    long = budget.budget(write_aperture(tmp_path, 40.6))
+    log(f"aperture 29.0 ps: width {short.width_ps:.2f} ps, 40.6 ps: {long.width_ps:.2f} ps")
+    assert short.width_ps - long.width_ps == pytest.approx(11.6, abs=0.3)
+    assert short.centre_ps == pytest.approx(long.centre_ps, abs=0.3)
+    aperture = [term for term in long.terms if term.name == "slicer aperture"]
+    assert len(aperture) == 1 and aperture[0].value == 40.6 and "aperture_ps" in aperture[0].source
+
+    # A hand study replaces the params' figure and says so
+    study = budget.budget(write_aperture(tmp_path, 40.6), aperture_ps=29.0)
+    assert study.width_ps == pytest.approx(short.width_ps, abs=1e-6)
+    assert "by hand" in study.terms[7].source
+
+
+def test_params_without_the_aperture_fail(tmp_path):
+    path = tmp_path / "no_aperture.txt"
+    path.write_text("".join(line for line in SYNTHETIC.read_text().splitlines(keepends=True)
+                            if not line.startswith("aperture_ps ")))
+    with pytest.raises(modelparams.ParamsError, match="missing aperture_ps"):
+        budget.budget(path)
+    assert budget.main([str(path)]) == 1

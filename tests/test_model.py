@@ -177,6 +177,8 @@ def test_synthetic_file_reads_back():
     (lambda text: text.replace("noise_rms_mv 1 1", "noise_rms_mv 1 1x"), "no count after 'x'"),
     (lambda text: text.replace("lane_latency_ps 1 3000", "lane_latency_ps 1"), "missing or not a number"),
     (lambda text: text.replace("offset_o_mv 1 0\n", ""), "'offset_o_mv' is missing"),
+    (lambda text: text.replace("aperture_ps 1 30\n", ""), "'aperture_ps' is missing"),
+    (lambda text: text.replace("aperture_ps 1 30", "aperture_ps 1 0"), "aperture_ps must be positive"),
     (lambda text: text.replace("instant_e_ps 3 ", "instant_e_ps 2 "), "has count 2, expected 3"),
     (lambda text: text.replace("settle_ns 1 300", "settle_ns 2 300 300"), "has count 2, expected 1"),
     (lambda text: text.replace("jitter_rms_ps", "jitter_rms_ns"), "unknown name 'jitter_rms_ns'"),
@@ -189,7 +191,7 @@ def test_loader_rejects_a_faulty_file(tmp_path, change, message):
     path.write_text(change(SYNTHETIC.read_text()))
     output = simulate(tmp_path, path, "words=8", expect_fail=message is not None)
     if message is None:
-        assert "20 tables" in output
+        assert "21 tables" in output
     else:
         assert message in output
 

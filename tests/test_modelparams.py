@@ -33,6 +33,7 @@ def good_params():
     params["settle_ns"] = 350.0
     params["lane_latency_ps"] = 3100.0
     params["rck250_after_even_ps"] = 943.0
+    params["aperture_ps"] = 29.0
     return params
 
 
@@ -81,8 +82,8 @@ def test_writer_needs_every_source(tmp_path):
         modelparams.write_params(tmp_path / "p.txt", good_params(), "tt", "test", incomplete)
 
 
-# A file written before the demultiplexer's figure existed must fail
-@pytest.mark.parametrize("name", ["settle_ns", "rck250_after_even_ps"])
+# A file written before a figure existed must fail
+@pytest.mark.parametrize("name", ["settle_ns", "rck250_after_even_ps", "aperture_ps"])
 def test_missing_name_fails(tmp_path, name):
     path = write_good(tmp_path / "params.txt")
     path.write_text("\n".join(line for line in path.read_text().splitlines()

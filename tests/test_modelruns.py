@@ -172,7 +172,7 @@ def small_runs():
 def test_params_carry_every_figure_in_its_unit():
     tables, offset, instants, step, demux = small_runs()
     params = modelruns.assemble_params((-20.0, 27.0, 110.0), tables, offset, instants, step, demux,
-                                       0.455e-3, 1.0e-12, 352e-9)
+                                       0.455e-3, 1.0e-12, 352e-9, 29.05e-12)
     assert sorted(params) == sorted(modelparams.NAMES)
     assert params["clock_e_ps_corner"][0] == pytest.approx(2035.0 + 12.0)
     assert params["clock_o_ps_cold"][3] == pytest.approx(2003.0 + 0.95 * 33.5 - 7.0)
@@ -184,6 +184,7 @@ def test_params_carry_every_figure_in_its_unit():
     assert params["settle_ns"] == pytest.approx(352.0)
     assert params["lane_latency_ps"] == pytest.approx(3100.0)
     assert params["rck250_after_even_ps"] == pytest.approx(943.0)
+    assert params["aperture_ps"] == pytest.approx(29.05)
     assert params["offset_e_mv"] == 8.67 and params["offset_o_mv"] == 10.68
 
 
@@ -194,6 +195,7 @@ def test_every_params_figure_has_a_source():
         assert sources[name].startswith("assumption")
     assert "rx_offset" in sources["offset_e_mv"]
     assert "the line at code 127" in sources["settle_ns"]
+    assert "integration time" in sources["aperture_ps"] and "0.35 V" in sources["aperture_ps"]
 
 
 # Resume figures of the model bench
