@@ -107,9 +107,11 @@ settle_ns                           1      block run (wake): txdrv, rxfe, clkrx 
 lane_latency_ps                     1      block run (steps): ser8's capture edge to the bit boundary at the pad
 rck250_after_even_ps                1      block run (demultiplexer): rising edge of ``clke`` to the rising edge
                                            of ``rck250`` that its falling edge makes, on the lane line's edges
+aperture_ps                         1      block run (noise): the slicer's integration time, from its clock edge
+                                           until its drains' common mode has fallen by 0.35 V
 ==================================  =====  =======================================================================
 
-Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. A params file without ``rck250_after_even_ps`` or with a signed offset is refused by both loaders, so that a file written before the figure existed fails rather than reads as zero.
+Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. The lane model reads ``aperture_ps`` but does not use it, because each decision is taken at one instant, and the budget charges it as the slicer's aperture. A params file without ``rck250_after_even_ps`` or ``aperture_ps``, or with a signed offset, is refused by both loaders, so that a file written before a figure existed fails rather than reads as zero.
 
 The clock path is simulated at codes 0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``). Every other code is the delay at code 0 plus the weights of its set bits, a weight being the delay at code 2\ :sup:`k` less that at code 0. The model bench prints the rule's error at codes 48, 80, 96, 112 and 127 as ``rule_error_CODE_CHAIN_ps_TEMPERATURE``, and the deskew bench prints how far the rule lies from its own full sweep as ``rule_error_ps``.
 
@@ -195,6 +197,7 @@ Deskew quantisation            half the largest code step of the corner tables
 Residual between the chains    largest difference of ``clock_o - instant_o`` and
                                ``clock_e - instant_e`` over the codes
 Forwarded clock DCD            25 ps, the specification's dcd limit
+Slicer aperture                ``aperture_ps``, the slicer's integration time at the corner
 =============================  ===================================================================
 
 ==========================  ===============  =========================
@@ -206,12 +209,12 @@ Offset, either sign         20 mV            20 mV
 Deskew quantisation         6.0 ps           19.3 ps
 Residual between chains     1.8 ps           6.3 ps
 Forwarded clock DCD         25 ps            25 ps
-Slicer aperture             30 ps            30 ps
-Opening at 1e-12            396.0 ps         369.0 ps
-Margin                      0.792 UI         0.738 UI
+Slicer aperture             30 ps            29.0 ps
+Opening at 1e-12            396.0 ps         369.9 ps
+Margin                      0.792 UI         0.740 UI
 ==========================  ===============  =========================
 
-Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model), the tt file written by the model bench at tt.
+Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model). The tt file was written by the model bench's run at tt (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic, 1265 CPU seconds for all block runs on a loaded machine), whose own budget printed the same margin. Its figures are those of the run before it, apart from the new ``aperture_ps``, and the 1 ps less of aperture than the 30 ps assumed before widens the opening by 0.9 ps.
 
 Each margin is an estimate from these figures, not a measured error rate. In the tt table the largest code step (38.6 ps, code 63 to 64) comes from the rule for codes between the measured ones, so the quantisation term there is larger than the deskew bench's own steps would give.
 
@@ -219,7 +222,8 @@ What the model leaves out
 -------------------------
 
 - Supply noise, crosstalk and mismatch between lanes, apart from each lane's skew.
-- The slicer's aperture and metastability, because each decision is taken at one instant.
+- The slicer's aperture and metastability, because each decision is taken at one instant. The
+  budget charges the aperture, the model does not.
 - Data-dependent jitter of the clock path and any correlation of jitter between edges.
 - The forwarded clock's duty-cycle error, which the budget assumes and the model does not apply.
 - Any non-linearity of the pad waveform. Steps add linearly, and a transition starts from the
@@ -232,7 +236,7 @@ What the model leaves out
 Tests
 -----
 
-``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, and missing or garbled files. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, the aperture taken from the params (files of 29.0 and 40.6 ps give openings 11.6 ps apart), and missing or garbled files, among them one without ``aperture_ps``. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
 
 Speed
 -----
