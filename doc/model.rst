@@ -166,8 +166,10 @@ Clock receiver jitter           0.613 ps    0.732 ps
 Deskew line jitter              0.803 ps    1.279 ps
 jitter_rms_ps                   1.010 ps    1.474 ps
 settle_ns                       319.9 ns    440.2 ns
-Margin at 1e-12                 0.738 UI    0.626 UI
+Margin at 1e-12                 0.740 UI    0.605 UI
 ==============================  ==========  ==========
+
+The margins come from the model bench's runs at tt and ss_hot with ``aperture_ps`` in the params (schematic, 1265 and 706 CPU seconds for the block runs), whose other figures match the table. At ss_hot the slicer integrates for 40.6 ps, so the budget charges 10.6 ps more than the 30 ps assumed before, and a hand run of ``budget.budget`` on the same file with ``aperture_ps=30.0`` gives 0.626 UI.
 
 The clock wake run holds one deskew line, at code 127, where every switched load is on. In a hand run of ``modelparams.wake_run`` with lines at codes 0, 64 and 127 at tt (schematic, 221 CPU seconds), the slicer clocks settled 3.6 to 4.1 ns after the enables at code 0, 4.1 to 4.6 ns at code 64 and 5.1 to 5.6 ns at code 127, against 319.9 ns for the driver's common mode, so ``settle_ns`` does not depend on the code at which a lane wakes.
 
