@@ -1,7 +1,7 @@
 Lane model
 ==========
 
-The lane model stands in for one data lane and its share of the clock path when the logic trains, idles and resumes. It is written in real-number SystemVerilog. ``model/lane_params.sv`` holds the package ``lane_params`` with the tables of the corner, and ``model/lane_model.sv`` holds the module ``lane_model``, one instance per physical lane, between die A's transmit boundary and die B's receive boundary. Every figure in it comes from the params file of the corner, which ``benches/model.py`` writes from block runs of the transistor cells. ``rawhide/padwave.py`` builds the model's pad waveform for the comparison with the transistor lane, and ``rawhide/budget.py`` turns the same file into a statistical eye and a timing margin.
+The lane model stands in for one data lane and its share of the clock path when the logic trains, idles and resumes. It is written in real-number SystemVerilog. ``model/lane_params.sv`` holds the package ``lane_params`` with the tables of the corner, and ``model/lane_model.sv`` holds the module ``lane_model``, one instance per physical lane, between die A's transmit boundary and die B's receive boundary. Every figure in it comes from the params file of the corner, which ``benches/model.py`` writes from block runs of the transistor cells, except the few that the table of parameters marks as assumptions, each with its source. ``rawhide/padwave.py`` builds the model's pad waveform for the comparison with the transistor lane, and ``rawhide/budget.py`` turns the same file into a statistical eye and a timing margin.
 
 Sampling
 --------
@@ -33,16 +33,16 @@ where *t_k* is the crossing of bit *k*, ``step_1`` is ``step_rise_mv`` and ``ste
 
    v(t) + offset + noise_rms_mv * g
 
-with ``offset_e_mv`` or ``offset_o_mv`` and a seeded unit Gaussian *g*.
+with the lane's offset of that slicer and a seeded unit Gaussian *g*. The params give each slicer's offset as a magnitude (``offset_e_mv``, ``offset_o_mv``), and each lane model draws a sign for each slicer from its ``SEED`` and ``LANE``, apart from its noise generator, so the lanes of a testbench carry offsets of both signs.
 
 Because every bit crossing lies on the steps' 1 ps grid, *v* depends only on the last few bits and the phase after the newest step began. At load the package tabulates *v* for every pattern of those bits (as many as the steps need to settle within 0.01 mV, 10 at most) and every integer phase, and checks the table against direct superposition at 997 points of a PRBS7. A sample then costs one table lookup and a linear interpolation.
 
 Clock, words and codes
 ----------------------
 
-The deskewed clock runs while ``clock_on`` and ``rx_on`` are both high, because ``rx_on`` also enables the lane's deskew line. ``rck250`` rises on every fourth even edge, at the divider's phase ``DIVIDER_PHASE`` counted in 1 GHz cycles from the word boundary of die A. Each edge of ``rck250`` comes 840 ps after the even slicer clock that steps the divider, which is half a cycle to the falling edge of ``clke`` plus the demux's 340 ps at tt. ``des_d`` changes on the falling edge of ``rck250`` and holds 4 even and 4 odd decisions in time order, ``d0`` first.
+The deskewed clock runs while ``clock_on`` and ``rx_on`` are both high, because ``rx_on`` also enables the lane's deskew line. ``rck250`` rises on every fourth even edge, at the divider's phase ``DIVIDER_PHASE`` counted in 1 GHz cycles from the word boundary of die A. Each edge of ``rck250`` comes ``rck250_after_even_ps`` after the rising edge of the even slicer clock whose falling edge steps the divider, as the demultiplexer run measures it at the corner. ``des_d`` changes on the falling edge of ``rck250`` and holds 4 even and 4 odd decisions in time order, ``d0`` first.
 
-The model works word by word. At each rising edge of ``rck250`` it reads ``code`` and ``lane_params::temperature_c`` and places the edges and samples of the next word, and at the next falling edge, when every one of them lies in the past, it makes the word's 8 decisions. A code change therefore acts one word later, and it lengthens or shortens one ``rck250`` period by the change in delay. A step down that would leave a 1 GHz cycle shorter than 500 ps drops that edge from the divider, so that period gains 1000 ps and the word boundary slips by two bits.
+The model works word by word. At each rising edge of ``rck250`` it reads ``code`` and ``lane_params::temperature_c`` and places the edges and samples of the next word, and at the next falling edge, when every one of them lies in the past, it makes the word's 8 decisions. A code change therefore acts one word later, and it lengthens or shortens one ``rck250`` period by the change in delay. A step down that would leave a 1 GHz cycle shorter than 500 ps drops that edge from the divider, so that period gains 1000 ps and the word boundary slips by two bits. The 500 ps (``SHORTEST_CYCLE_PS`` in ``model/lane_model.sv``) is an assumption, not a block run. It is the high phase of the 1 GHz clock: a step down of more than that brings a rising edge ahead of the falling edge before it, so the line would merge the two pulses, while a smaller step only shortens one cycle. No block run steps the code inside a transient. The crossed configuration's rows on the shortest high phase of each slicer clock at code 127 (limit 400 ps) show that pulses of half a cycle pass the line. The rule only decides whether a word slips by two bits after a large step down, such as the move from the end of a sweep to the trained code.
 
 Enables, settling and faults
 ----------------------------
@@ -83,22 +83,35 @@ Parameters
 
 The params file is plain text, one table a line (``NAME COUNT V1 ... VCOUNT``), with comment lines that name the generator and the source of each figure. ``tests/cases/lane_params_synthetic.txt`` is a synthetic tt file for tests. The committed table of the logic bench is ``model/params/tt.txt``, written by ``python3 benches/model.py --write-params model/params/tt.txt`` under signoff.
 
-==================================  =====  ===================================================================
-Name                                Count  Block run in ``rawhide/modelruns.py``
-==================================  =====  ===================================================================
+Every figure of the file is a block run of ``rawhide/modelruns.py`` at the corner (its process, supply and temperature) or an assumption with its source, and the comment above each line in the file says which.
+
+==================================  =====  =======================================================================
+Name                                Count  Source
+==================================  =====  =======================================================================
 temperatures_c                      3      -20 C, the corner's own temperature and 110 C
-clock_e_ps_*, clock_o_ps_*          128    clkrx with 16 neighbour loads and the spine, both deskew chains, at
-                                           each temperature, plus the forwarded clock's own path at code 0
-instant_e_ps, instant_o_ps          3      data edge through the channel scanned against the slicer clocks,
-                                           rxfe, both slicers and the demux
-step_start_ps, step_rise_mv,        1, N   ser8, txdrv and channel into rxfe with both slicers as load, one
-step_fall_mv, level_low_mv          N, 1   rising and one falling step on a 1 ps grid
-offset_e_mv, offset_o_mv            1, 1   assumed from the rx_offset row under mismatch
-noise_rms_mv                        1      rxfe .noise with the slicer's noise assumed, in quadrature
-jitter_rms_ps                       1      clkrx output noise over its slew
-settle_ns                           1      wake runs of txdrv, rxfe, clkrx and the deskew line
-lane_latency_ps                     1      the step run, ser8's capture edge to the bit boundary at the pad
-==================================  =====  ===================================================================
+clock_e_ps_*, clock_o_ps_*          128    block run (clock path): clkrx with 16 neighbour loads and the spine,
+                                           both deskew chains, at each temperature, plus block run (source
+                                           offset) for the forwarded clock's own path at code 0
+instant_e_ps, instant_o_ps          3      block run (sampling instants): data edge through the channel scanned
+                                           against the slicer clocks, rxfe, both slicers and the demux
+step_start_ps, step_rise_mv,        1, N   block run (steps): ser8, txdrv and channel into rxfe with both
+step_fall_mv, level_low_mv          N, 1   slicers as load, one rising and one falling step on a 1 ps grid
+offset_e_mv, offset_o_mv            1, 1   assumption (rx_offset row): the largest magnitude of each slicer's
+                                           offset over the row's 30 fixed-seed mismatch samples at tt, 8.67 mV
+                                           even and 10.68 mV odd, with a sign drawn by each lane
+noise_rms_mv                        1      block run (noise): rxfe and the slicer's input pair from .noise, in
+                                           quadrature
+jitter_rms_ps                       1      block run (noise): clkrx's second stage and the deskew line's stages
+                                           from .noise over their slews, in quadrature
+settle_ns                           1      block run (wake): txdrv, rxfe, clkrx and the deskew line at code 127
+lane_latency_ps                     1      block run (steps): ser8's capture edge to the bit boundary at the pad
+rck250_after_even_ps                1      block run (demultiplexer): rising edge of ``clke`` to the rising edge
+                                           of ``rck250`` that its falling edge makes, on the lane line's edges
+aperture_ps                         1      block run (noise): the slicer's integration time, from its clock edge
+                                           until its drains' common mode has fallen by 0.35 V
+==================================  =====  =======================================================================
+
+Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. The lane model reads ``aperture_ps`` but does not use it, because each decision is taken at one instant, and the budget charges it as the slicer's aperture. A params file without ``rck250_after_even_ps`` or ``aperture_ps``, or with a signed offset, is refused by both loaders, so that a file written before a figure existed fails rather than reads as zero.
 
 The clock path is simulated at codes 0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``), and ``modelparams.code_rule`` builds every other code from them. A code starts from the measured multiple of 16 below it, and its low four bits add their weights, a weight being the delay at code 2\ :sup:`k` less that at code 0. Each pair of set low bits adds a term in proportion to the product of their unit counts (1, 2, 4 and 8), scaled so that code 15 is met, and bit 3 adds one more term when bit 4 is set, taken from codes 112 and 127. The terms are needed because a loaded stage slows the edge into the next loaded stage, so the loads of bits 3 and 4, which sit on neighbouring stages, and those of bits 0 to 2, which share the last two stages, do not add.
 
@@ -123,20 +136,57 @@ sampling instants, each         data edge against the slicer clocks at offsets o
 temperature                     3 ps steps, two tests a nanosecond
 steps                           txclk phase, then ser8 to rxfe with one rising and one falling      75
                                 step, 35 ns
-wake                            driver and receiver 1 us, clock path 20 ns                          62
-noise                           .ac and two .noise runs                                             5
+demultiplexer                   both slicers, demux and the logic's load on slicer clocks, 18 ns    45
+wake                            driver and receiver 1 us, clock path 20 ns with the line at code    82
+                                127
+noise                           .ac and four .noise runs, then a slicer and a line at code 127      26
+                                over 5 ns
 ==============================  ==================================================================  ============
+
+The demultiplexer, wake and noise rows come from the model bench's run at tt of this release (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic, on a machine loaded with other runs), in which all block runs took 1338 CPU seconds. At ss_hot the three runs took 49, 71 and 33 CPU seconds and all block runs 972.
 
 A corner with two temperatures costs 667 to 757 CPU seconds and tt 939, in hand runs of the block runs alone in which the earlier decks took 1437 s at tt. The clock path runs are the largest part, and their windows are set by ``clockpath.code_windows``.
 
 The clock path, source offset and sampling scan decks run on the KLU solver (``clockpath.SOLVER``). In runs of the same decks one after the other at tt it took the clock path run at the earlier 13 codes from 158 to 143 CPU seconds, the source offset from 193 to 180 and a sampling scan from 130 to 121, with every delay within 0.25 ps and the instants unchanged. The source offset's spans were then cut to three edges each, which moved its figures by 0.04 ps or less. The CPU column for these three runs comes from the model bench at tt on a machine loaded with about 13 runs on 8 cores, in which the steps and wake runs, which did not change, took 17 to 19 % more than in the last sign-off run (124 and 97 against 104 and 83 CPU seconds).
+
+The figures are reduced by plain functions of ``rawhide/modelruns.py`` that take the run results, so that each can be tested on recorded inputs: ``check_temperature`` (the delay at code 0 must grow from cold to hot with the corner between, in both chains), ``rule_tables``, ``settle_worst`` (the latest part of the wake runs), ``noise_sum``, ``jitter_sum``, ``slicer_offsets`` and ``assemble_params``.
+
+Noise, jitter and the word clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver's noise is its output noise from .noise over 10 MHz to 20 GHz, referred to the pad by its gain at 10 MHz. The slicer cannot be run in .noise as it is, because in reset it passes no signal and in evaluate it regenerates. The noise deck therefore copies the slicer's tail, input pair and bleed from the cell, holds the pair's drains at the supply less half of 0.35 V, sets its gates to the receiver's output common mode from a first operating point, and takes the input-referred noise density of the pair's differential drain current from 10 MHz to 200 GHz. A slicer integrates its input from the clock edge until its drains' common mode has fallen by about the threshold of the latch's NMOS pair, 0.35 V (``modelparams.INTEGRATION_DROP``), which a short transient of the whole slicer on the receiver's common mode measures. The density is weighted by the box window of that integration time, |sinc(f T)|\ :sup:`2`, which passes white noise over 1/2T, and the result is referred to the pad by the receiver's gain. The model's ``noise_rms_mv`` is the receiver's and the slicer's noise in quadrature.
+
+The jitter is the clock receiver's second stage output noise over its slew at the crossing in the clock path run, as before, and the deskew line's own jitter in quadrature. The line's jitter is taken as that of one loaded stage times the root of the line's 34 inverting stages. The stage is copied from the cell with its switched load on, as at code 127 where the line is slowest, and biased at the trip point of its own copy with input and output joined, and its output noise over 10 MHz to 200 GHz is divided by the slew at mid-supply of the eighth stage of a line at code 127, which switches at least twice within the 5 ns transient at ss_hot. A stage held at its trip point integrates its noise for longer than a switching edge does, so this figure bounds the line's jitter from above.
+
+The model bench's runs at tt and ss_hot of this release (schematic) gave these figures, against the 840 ps that the model used for the word clock at every corner and the 0.5 mV that it assumed for the slicer:
+
+==============================  ==========  ==========
+Figure                          tt          ss_hot
+==============================  ==========  ==========
+rck250_after_even_ps            950.0 ps    1137.1 ps
+Receiver noise at the pad       0.419 mV    0.538 mV
+Slicer integration time         29.0 ps     40.6 ps
+Slicer noise at the pad         0.179 mV    0.257 mV
+noise_rms_mv                    0.455 mV    0.597 mV
+Clock receiver jitter           0.613 ps    0.732 ps
+Deskew line jitter              0.803 ps    1.279 ps
+jitter_rms_ps                   1.010 ps    1.474 ps
+settle_ns                       319.9 ns    440.2 ns
+Margin at 1e-12                 0.740 UI    0.605 UI
+==============================  ==========  ==========
+
+The margins come from the model bench's runs at tt and ss_hot with ``aperture_ps`` in the params (schematic, 1265 and 706 CPU seconds for the block runs), whose other figures match the table. At ss_hot the slicer integrates for 40.6 ps, so the budget charges 10.6 ps more than the 30 ps assumed before, and a hand run of ``budget.budget`` on the same file with ``aperture_ps=30.0`` gives 0.626 UI.
+
+The clock wake run holds one deskew line, at code 127, where every switched load is on. In a hand run of ``modelparams.wake_run`` with lines at codes 0, 64 and 127 at tt (schematic, 221 CPU seconds), the slicer clocks settled 3.6 to 4.1 ns after the enables at code 0, 4.1 to 4.6 ns at code 64 and 5.1 to 5.6 ns at code 127, against 319.9 ns for the driver's common mode, so ``settle_ns`` does not depend on the code at which a lane wakes.
+
+The word clock's figure ``rck250_after_even_ps`` comes from a run of both slicers, the demultiplexer and the logic's load on slicer clocks with the lane line's measured edges (from the source offset run), the slicers' inputs held apart. The demultiplexer's divider steps on the falling edge of ``clke``, so each rising edge of ``rck250`` after 8 ns is paired with the last falling edge of ``clke`` before it and that edge's own rising edge.
 
 Each slicer flipped between scan offsets of 6 and 36 ps at the five corners and three temperatures. A flip outside the scan fails it, so widen ``INSTANT_LOW`` or ``INSTANT_HIGH`` when a changed cell moves the flips. The instant is the mean of the rising and the falling flip, each taken midway between two offsets 3 ps apart. A test that lies within a fraction of a picosecond of the slicer's threshold can fall either way when anything in the run changes, so two otherwise equal runs can differ by 1.5 ps in an instant.
 
 Pad waveform
 ------------
 
-``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.0 mV high.
+``model/pad_wave_tb.sv`` writes the model's noiseless pad waveform of a bit sequence on the 1 ps grid, taken straight from the pattern table, with bit *k* crossing at *k* UI and a long 0 before bit 0. ``rawhide.padwave.pad_waveform(bits, params, workdir)`` runs it in Icarus and returns time and voltage, and ``rawhide.padwave.model_eye(params, workdir)`` measures it over the PRBS7 of ``stimulus.lane_sequence()`` with ``measure.eye``, the routine that measures the transistor lane. On the synthetic file the eye is 1.000 UI wide and 219.8 mV high, and on ``model/params/tt.txt`` it is 0.992 UI wide and 179.3 mV high (model, this release).
 
 Against the transistor lane
 ---------------------------
@@ -216,28 +266,33 @@ Deskew quantisation            half the largest code step of the corner tables
 Residual between the chains    largest difference of ``clock_o - instant_o`` and
                                ``clock_e - instant_e`` over the codes
 Forwarded clock DCD            25 ps, the specification's dcd limit
+Slicer aperture                ``aperture_ps``, the slicer's integration time at the corner
 =============================  ===================================================================
 
 ==========================  ===============  =========================
 Term                        Synthetic file   ``model/params/tt.txt``
 ==========================  ===============  =========================
-Noise                       1 mV rms         0.65 mV rms
-Random jitter               2 ps rms         0.61 ps rms
+Noise                       1 mV rms         0.455 mV rms
+Random jitter               2 ps rms         1.010 ps rms
 Offset, either sign         20 mV            20 mV
 Deskew quantisation         6.0 ps           19.3 ps
 Residual between chains     1.8 ps           6.3 ps
 Forwarded clock DCD         25 ps            25 ps
-Opening at 1e-12            426.0 ps         401.8 ps
-Margin                      0.852 UI         0.804 UI
+Slicer aperture             30 ps            29.0 ps
+Opening at 1e-12            396.0 ps         369.9 ps
+Margin                      0.792 UI         0.740 UI
 ==========================  ===============  =========================
 
-Each margin is an estimate from these figures, not a measured error rate. The committed ``model/params/tt.txt`` was written with the earlier rule, whose largest code step (38.6 ps, code 63 to 64) lay between measured codes, so its quantisation term is larger than the deskew bench's own steps would give. With the rule of this release the model bench at tt (schematic block runs) built tables whose largest step is 18.3 ps, against 17.6 ps in the deskew bench's sweep, and gave a quantisation term of 9.2 ps and a margin of 0.773 UI.
+Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model). The tt file was written by the model bench's run at tt (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic, 1265 CPU seconds for all block runs on a loaded machine), whose own budget printed the same margin. Its figures are those of the run before it, apart from the new ``aperture_ps``, and the 1 ps less of aperture than the 30 ps assumed before widens the opening by 0.9 ps.
+
+Each margin is an estimate from these figures, not a measured error rate. With the code rule of this release the model bench at tt (schematic block runs) built tables whose largest step is 18.3 ps, against 17.6 ps in the deskew bench's sweep, and gave a quantisation term of 9.2 ps, where the earlier rule's false step of 38.6 ps (code 63 to 64) gave 19.3 ps.
 
 What the model leaves out
 -------------------------
 
 - Supply noise, crosstalk and mismatch between lanes, apart from each lane's skew.
-- The slicer's aperture and metastability, because each decision is taken at one instant.
+- The slicer's aperture and metastability, because each decision is taken at one instant. The
+  budget charges the aperture, the model does not.
 - Data-dependent jitter of the clock path and any correlation of jitter between edges.
 - The forwarded clock's duty-cycle error, which the budget assumes and the model does not apply.
 - Any non-linearity of the pad waveform. Steps add linearly, and a transition starts from the
@@ -250,7 +305,7 @@ What the model leaves out
 Tests
 -----
 
-``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, and missing or garbled files.
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, the aperture taken from the params (files of 29.0 and 40.6 ps give openings 11.6 ps apart), and missing or garbled files, among them one without ``aperture_ps``. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
 
 Speed
 -----
