@@ -1,5 +1,6 @@
 # Block runs of the lane model
 
+import concurrent.futures
 import math
 
 import numpy as np
@@ -15,6 +16,12 @@ from rawhide.datapath import SamplingError
 SLICER_OFFSET_E_MV = 8.67
 SLICER_OFFSET_O_MV = 10.68
 SLICER_OFFSET_RUN = "signoff sim signoff/phy.toml rx_offset --corner tt --samples 30"
+
+
+# Block runs side by side
+# Each run is one ngspice process with one thread, so a corner's block runs take about a third
+# of their CPU seconds in wall time where cores are free.
+BLOCK_JOBS = 3
 
 
 def log(message):
@@ -169,24 +176,46 @@ def params_sources(noise_run):
 
 # Runs
 
-def block_runs(corner, workdir, netlist_text):
+def block_runs(corner, workdir, netlist_text, jobs=None):
     """Every block run at the corner, and the params with the source of each."""
+    jobs = BLOCK_JOBS if jobs is None else jobs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        return _block_runs(pool, corner, workdir, netlist_text)
+
+
+def _block_runs(pool, corner, workdir, netlist_text):
     temperatures = modelparams.temperatures_of(corner)
     cpu = {}
 
-    # Measure the clock path at the rule's codes at each temperature
-    # At every corner but tt the corner's own temperature is one of the ends, and that run is
-    # taken once.
-    paths = []
-    for index, (name, temperature) in enumerate(zip(modelparams.TEMPERATURE_NAMES, temperatures)):
-        if temperature in temperatures[:index]:
-            paths.append(paths[temperatures.index(temperature)])
-            log(f"clock path at {temperature:g} C: the run above")
-        else:
+    # Start the runs that need no other run's result, the longest first
+    # At every corner but tt the corner's own temperature is one of the ends, and that clock
+    # path run is taken once.
+    clock_jobs = {}
+    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+        if temperature not in clock_jobs:
             temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"clock_{name}")
             log(f"clock path at {temperature:g} C: codes {list(modelparams.RULE_CODES)}, bench source")
-            paths.append(modelparams.clock_path_run(temp_corner, workdir / f"clock_{name}", netlist_text))
+            clock_jobs[temperature] = (name, pool.submit(modelparams.clock_path_run, temp_corner,
+                                                         workdir / f"clock_{name}", netlist_text))
+    log(f"lane clock path against the clock path run at {corner.temp:g} C: receiver and line load")
+    offset_job = pool.submit(modelparams.source_offset, corner, workdir / "offset", netlist_text)
+    log(f"steps at the receiver pad at {corner.temp:g} C")
+    step_job = pool.submit(modelparams.step_run, corner, workdir / "step", netlist_text)
+    log(f"wake at {corner.temp:g} C: enables rise {modelparams.WAKE_ENABLE * 1e9:.0f} ns into the run, "
+        f"lines at codes {list(modelparams.WAKE_CODES)}")
+    wake_job = pool.submit(modelparams.wake_run, corner, workdir / "wake", netlist_text)
+    log(f"noise at {corner.temp:g} C")
+    noise_job = pool.submit(modelparams.noise_run, corner, workdir / "noise", netlist_text)
+
+    # Measure the clock path at the rule's codes at each temperature
+    paths = []
+    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+        first, job = clock_jobs[temperature]
+        paths.append(job.result())
+        if first == name:
             cpu[f"clock_path_{name}"] = paths[-1]["cpu_s"]
+        else:
+            log(f"clock path at {temperature:g} C: the {first} run")
         path = paths[-1]
         for chain in "eo":
             log(f"clock path {chain} at {temperature:g} C: " + ", ".join(
@@ -206,8 +235,7 @@ def block_runs(corner, workdir, netlist_text):
         log(f"rule table {chain} at {name}: steps of {steps.min():.1f} to {steps.max():.1f} ps")
 
     # Measure the lane's clock path against the clock path run at the corner
-    log(f"lane clock path against the clock path run at {corner.temp:g} C: receiver and line load")
-    offset = modelparams.source_offset(corner, workdir / "offset", netlist_text)
+    offset = offset_job.result()
     cpu["source_offset"] = offset["cpu_s"]
     for chain in "eo":
         figure(f"receiver_offset_{chain}_ps", offset[f"receiver_{chain}"] * 1e12)
@@ -220,34 +248,37 @@ def block_runs(corner, workdir, netlist_text):
     # the corner's temperature, scaled by the clock path runs to the other temperatures.
     instants = {"e": [], "o": []}
     edges = ("rise_e", "fall_e", "rise_o", "fall_o")
-    scans = {}
+    scan_jobs = {}
     for name, temperature, path in zip(modelparams.TEMPERATURE_NAMES, temperatures, paths):
-        if temperature in scans:
-            found = scans[temperature]
-            log(f"sampling instants at {temperature:g} C: the scan above")
-        else:
+        if temperature not in scan_jobs:
             clock_edges = {edge: offset[edge] * path[edge] / paths[1][edge] for edge in edges}
             temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"scan_{name}")
             log(f"sampling instants at {temperature:g} C: data edge scanned against slicer clocks of "
                 + ", ".join(f"{edge} {clock_edges[edge] * 1e12:.1f}" for edge in edges) + " ps (20 to 80 %)")
-            found, scan_cpu = modelparams.sampling_scan(temp_corner, workdir / f"scan_{name}", clock_edges,
-                                                        netlist_text)
+            scan_jobs[temperature] = (name, pool.submit(modelparams.sampling_scan, temp_corner,
+                                                        workdir / f"scan_{name}", clock_edges, netlist_text))
+    log(f"demultiplexer at {corner.temp:g} C: rck250 against the even slicer clock")
+    demux_job = pool.submit(modelparams.demux_run, corner, workdir / "demux",
+                            {edge: offset[edge] for edge in edges}, netlist_text)
+    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+        first, job = scan_jobs[temperature]
+        found, scan_cpu = job.result()
+        if first == name:
             cpu[f"instants_{name}"] = scan_cpu
-            scans[temperature] = found
+        else:
+            log(f"sampling instants at {temperature:g} C: the {first} scan")
         for (slicer, direction), value in sorted(found.items()):
             figure(f"instant_{slicer}_{direction}_ps_{name}", value * 1e12)
         for slicer in "eo":
             instants[slicer].append(0.5 * (found[(slicer, "rise")] + found[(slicer, "fall")]))
 
     # Measure the demultiplexer's word clock on the lane line's edges
-    log(f"demultiplexer at {corner.temp:g} C: rck250 against the even slicer clock")
-    demux = modelparams.demux_run(corner, workdir / "demux", {edge: offset[edge] for edge in edges}, netlist_text)
+    demux = demux_job.result()
     cpu["demux"] = demux["cpu_s"]
     figure("rck250_after_even_ps", demux["rck250_after_even"] * 1e12)
 
     # Measure the steps at the receiver pad
-    log(f"steps at the receiver pad at {corner.temp:g} C")
-    step = modelparams.step_run(corner, workdir / "step", netlist_text)
+    step = step_job.result()
     cpu["steps"] = step["cpu_s"]
     figure("level_low_mv", step["level_low"] * 1e3)
     figure("level_high_mv", step["level_high"] * 1e3)
@@ -255,9 +286,7 @@ def block_runs(corner, workdir, netlist_text):
     figure("step_crossing_skew_ps", step["crossing_skew"] * 1e12)
 
     # Measure the wake settling
-    log(f"wake at {corner.temp:g} C: enables rise {modelparams.WAKE_ENABLE * 1e9:.0f} ns into the run, "
-        f"lines at codes {list(modelparams.WAKE_CODES)}")
-    wake = modelparams.wake_run(corner, workdir / "wake", netlist_text)
+    wake = wake_job.result()
     cpu["wake"] = wake["cpu_s"]
     for name, value in wake.items():
         if name != "cpu_s":
@@ -265,8 +294,7 @@ def block_runs(corner, workdir, netlist_text):
     settle = settle_worst(wake)
 
     # Measure the noise of the receiver, the slicer, the clock receiver and a line stage
-    log(f"noise at {corner.temp:g} C")
-    noise = modelparams.noise_run(corner, workdir / "noise", netlist_text)
+    noise = noise_job.result()
     cpu["noise"] = noise["cpu_s"]
     total_noise = noise_sum(noise["rx_input_rms"], noise["slicer_pad_rms"])
     corner_slew = paths[1]["stage_slew"]
