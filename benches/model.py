@@ -73,7 +73,7 @@ def resume_counts(params_path, workdir):
     except ModuleNotFoundError as exc:
         raise SamplingError("the resume cases need rawhide/logicsim.py, which is not there") from exc
     log("resume cases: compiling the two-die testbench in Verilator")
-    # Build at seed 1, the testbench's default and the lane and logic benches' seed, to share one build
+    # Build at seed 1, the testbench's default and the lane and logic benches' seed
     build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": 1})
     log(f"resume cases: Verilator compile {build.cpu:.1f} CPU seconds{' (build cache)' if build.cached else ''}")
     results = {}

@@ -11,7 +11,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CACHE = ROOT / "build" / "verilator"
 
 TB_FILES = ["tb/die_clocks.sv", "tb/apb_master.sv", "tb/sideband_channel.sv", "tb/bond_tb.sv"]
 FILE_LISTS = ["model/files.f", "logic/files.f"]
@@ -192,8 +191,10 @@ def verilator_build(options, sources, top, log, cache):
 def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, cache=None):
     """Compile the testbench into workdir. Raises LogicSimError on any compile error.
 
-    A Verilator build is taken from the build cache (CACHE unless given) when one of the same
-    sources, parameters, options and tools is there, and made there otherwise.
+    A Verilator build is taken from the build cache (workdir/cache unless given) when one of the
+    same sources, parameters, options and tools is there, and made there otherwise. The default
+    cache lies in the caller's own folder, so benches share no builds and only a second compile
+    in the same folder finds one.
     """
     if simulator not in SIMULATORS:
         raise LogicSimError(f"unknown simulator {simulator!r}, use one of {', '.join(SIMULATORS)}")
@@ -212,7 +213,7 @@ def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, s
         missing = [source for source in sources if not Path(source).is_file()]
         if missing:
             raise LogicSimError(f"missing source {missing[0]}")
-        executable, cpu, cached = verilator_build(options, sources, top, log, cache or CACHE)
+        executable, cpu, cached = verilator_build(options, sources, top, log, cache or workdir / "cache")
         return Build(simulator, executable, workdir, cpu, cached)
 
     # Build in Icarus

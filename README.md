@@ -8,10 +8,11 @@ transistors, with the driver, receiver and clock rows held at the five corners o
 specification and at sixteen crossings of process, supply, temperature and passives. The logic
 of one die (SystemVerilog: PRBS, gearbox, capture FIFOs, word alignment, lane repair, training
 sequencer, registers and sideband port) trains, repairs, idles and resumes 16 lanes and the spare
-on a real-number SystemVerilog model of the lane, whose every figure comes from block runs of the
-transistor cells at the same corner. The driver layout and the logic's OpenROAD flow are not
-built yet, and the transistor lane does not yet run with the code that the logic finds on the
-model (see Open items).
+on a real-number SystemVerilog model of the lane, whose figures come from block runs of the
+transistor cells at the same corner, apart from the slicer offsets (the rx_offset row's mismatch
+samples at tt) and the 500 ps edge-swallow rule, which `doc/model.rst` states as assumptions. The
+transistor lane runs on the deskew code that the logic finds on the model at the same corner. The
+driver layout and the logic's OpenROAD flow are not built yet (see Open items).
 
 ## Block diagram
 
@@ -172,11 +173,13 @@ which at tt and ss_hot gave the same code and figures. Every lane row is met at 
 The energy row is judged at tt only. The width error is the model's eye width less the lane's, in
 percent of the lane's (row model_eye_width, at most 20 %).
 
-The model's clock path at the trained code lies within 4.7 ps of the lane's at tt, ss_hot and
-fs_hot, but 14.4 ps short at ff_cold (code 31) and 11.3 ps short at sf_cold (code 46). The
-model builds a code from the weights of its bits (`model_code_rule` in Open items), and the
-deskew bench at ff_cold measures code 31 13.8 ps longer than that rule. Each slicer then samples
-within 10.1 ps of the lane's eye centre at every corner.
+These rows come from the lane runs of the previous release, whose lane cells are those of this
+release. In them the model built each code from the weights of its bits, which left its clock
+path 14.4 ps short of the lane's at ff_cold (code 31) and 11.3 ps at sf_cold (code 46). The code
+rule of this release takes each measured multiple of 16 and adds the low bits with a pair term
+(`modelparams.code_rule`, `doc/model.rst`). On the deskew bench's sweeps of the five corners it
+lies within 0.15 to 0.28 of the largest step (offline) and within 1.7 ps at those trained codes,
+and the deskew bench prints its error, held by the row `deskew_rule_error`.
 
 Rows on blocks, each from the run named beside it (final cells unless stated):
 
@@ -355,10 +358,9 @@ runs at the five corners with the final cells.
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
 datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
-planted deskew fault (its patch is written) is caught at tt but stops the model bench at ss_hot,
-so it has no entry yet. It also
-lists what the design misses against its own plan: the model's code rule (up to 14 ps short of
-the lane at the trained code at ff_cold) and its assumed slicer figures, the driver's 20 pF tap
+window-edge runs of the lane bench run in sign-off at tt only, and `make lane-edges` has not yet
+been run at the other corners. It also lists what the design misses against its own plan: the
+driver's 20 pF tap
 against the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles
 near 1.5 GHz), the loop's Gm and phase, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
 against their budgets, and CI and the benches taking longer than their aims.
