@@ -236,9 +236,10 @@ def params_from_blocks(corner, workdir, netlist_text, names):
 
 def train(params_path, workdir, names):
     """Trained code and window of lane 0 from case train_full on the model, and the CPU seconds."""
-    log("training: compiling the two-die testbench in Verilator")
-    build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": TRAINING_SEED})
-    log(f"cpu: Verilator compile {build.cpu:.1f} s")
+    # Train in Icarus, whose compile costs a second where Verilator's costs about 300 CPU s for one case
+    log("training: compiling the two-die testbench in Icarus")
+    build = logicsim.compile_bench(workdir / "build", simulator="icarus", parameters={"SEED": TRAINING_SEED})
+    log(f"cpu: Icarus compile {build.cpu:.1f} s")
     result = logicsim.run_case(build, TRAINING_CASE, params_path=params_path, workdir=workdir)
     log(f"cpu: case {TRAINING_CASE} {result.cpu:.1f} s")
     if not result.passed:

@@ -441,10 +441,10 @@ The findings are kept here with the fix and the run or test that covers each.
        is followed and only an edge missing from its window is an error.
      - Row ``deskew_rule_error`` (the rule built from the deskew bench's own sweep, at most 0.5
        of the largest step; 0.197 at tt in a deskew bench run, 0.15 to 0.28 offline on the
-       five recorded sweeps). The planted fault ``deskew_c5_half_units`` of
-       ``signoff/benches/faults.toml``, which fails row resume_half at tt, ss_hot, sf_cold and
-       fs_hot in hand runs of the patched model bench, none of them stopped.
-       ``tests/test_modelparams.py``, ``tests/test_clockpath.py``.
+       five recorded sweeps). The planted fault ``tests/faults/deskew_c5_half_units.patch`` fails
+       row resume_half at tt, ss_hot, sf_cold and fs_hot in hand runs of the patched model
+       bench, none of them stopped; its ``[[fault]]`` entry is open for CI time
+       (``signoff/pending``). ``tests/test_modelparams.py``, ``tests/test_clockpath.py``.
    * - T1
      - major
      - The model bench added a failing resume case's count to ``resume_*_word_clocks``, and

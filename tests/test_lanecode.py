@@ -62,7 +62,7 @@ def test_trained_code_missing_or_garbled_fails(tmp_path):
 def fake_logicsim(monkeypatch, log_path, passed=True, reason=""):
     """Stand-ins for the Verilator compile and the case run that return LOG_PATH as the case log."""
     def compile_bench(workdir, simulator="icarus", parameters=None):
-        assert simulator == "verilator" and parameters == {"SEED": 1}
+        assert simulator == "icarus" and parameters == {"SEED": 1}
         assert Path(workdir).is_absolute() and Path(workdir).name == "build"
         return lane.logicsim.Build(simulator, Path("bench"), workdir, 200.0)
 

@@ -107,7 +107,7 @@ ramp), the same at every corner.
 
 The deskew code is the one that the logic finds on the model. The bench first makes the model's
 block runs at the corner (`rawhide/modelruns.py`, the same runs as the model bench) and writes the
-params file, then trains the two-die testbench on it (case train_full, Verilator) and takes the
+params file, then trains the two-die testbench on it (case train_full, Icarus) and takes the
 code of lane 0, the seeded lane without skew, which stands for this lane. It also builds the
 model's pad waveform for the same bits (`rawhide/padwave.py`) and measures it with the same eye
 routine, so that the model's eye width and sampling point can be read beside the transistor
