@@ -195,6 +195,9 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 | logic_failures, logic_cases, reset_unknown | 0 failures in 39 cases, 0 unknown outputs | logic bench |
 | resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench |
 | model_eye_width | 1.43 to 1.92 % | lane bench, see Rows at every corner |
+| model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % | the comparison code of this release on the lane runs of the five corners of the previous CI (schematic lane, model waveform) |
+| window_edges (own row, tt) | 0 misses: codes 46 and 92 read 28 and 12 errors of 64, codes 50 and 88 none (window 48 to 90) | lane bench hand run at tt on the previous release's params (schematic) |
+| deskew_rule_error (own row) | 0.197 of the largest step at tt (3.44 ps at code 75) | `signoff sim signoff/phy.toml deskew --corner tt` |
 | flow rows | open, the flow is not built | |
 
 ### Logic on the lane model
@@ -263,23 +266,30 @@ in its sign-off form (`make model-check CORNER=C`, which is `signoff sim signoff
 
 | Corner | Clock drift at code 0, -20 to 110 C | Sample delay at code 68 | Wake settling | Noise | Random jitter | Margin at 1e-12 (estimate) | Full-rate resume | Half-rate resume |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.65 mV | 0.61 ps | 0.745 UI | 215 | 214 |
-| ss_hot | 60.5 ps | 3822.2 ps | 440 ns | 0.74 mV | 0.73 ps | 0.640 UI | 215 | 214 |
+| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.455 mV | 1.01 ps | 0.740 UI | 215 | 214 |
+| ss_hot | 60.5 ps | 3822.2 ps | 440 ns | 0.597 mV | 1.47 ps | 0.605 UI | 215 | 214 |
 | ff_cold | 72.5 ps | 2035.5 ps | 264 ns | 0.61 mV | 0.54 ps | 0.779 UI | 215 | 214 |
 | sf_cold | 39.4 ps | 3019.1 ps | 352 ns | 0.63 mV | 0.62 ps | 0.734 UI | 215 | 214 |
 | fs_hot | 52.1 ps | 3076.1 ps | 350 ns | 0.73 mV | 0.68 ps | 0.736 UI | 215 | 214 |
 
-The resume counts come from the four resume cases on the logic of this release, run by hand
+The tt and ss_hot rows come from the model bench's runs of this release, with the slicer's noise,
+the deskew line's jitter, the demultiplexer's word clock and the slicer's aperture from block runs
+(`doc/model.rst`); their clock drift and sample delay are those of the earlier runs, which the
+new runs left unchanged. The ff_cold, sf_cold and fs_hot rows come from the model bench's runs of
+the previous release, which assumed 0.5 mV of slicer noise, left out the line's jitter and charged
+30 ps of aperture; they have not been run again. The resume counts come from the four resume cases on the logic of this release, run by hand
 in the compiled two-die testbench on each corner's params as the model bench's block runs of
 this release wrote them (tt: the logic bench run named under Logic on the lane model). They are
 word clocks from the wake message to the first of 64 good 16-lane words,
 the worse of the two drift directions, against the specification's 256.
 
 The budget (`rawhide/budget.py`) gives the timing margin at a BER of 1e-12 as an estimate from
-the model. It assumes 20 mV of offset on both edges (the rx_offset limit), 25 ps of forwarded
-clock DCD (the dcd limit) and 30 ps of slicer aperture (the architecture's timing budget), and
-takes the noise, random jitter, code step and the chains' residual from the params file. At tt it
-gives 0.745 UI (`python3 -m rawhide.budget model/params/tt.txt`).
+the model. It assumes 20 mV of offset on both edges (the rx_offset limit) and 25 ps of forwarded
+clock DCD (the dcd limit), and takes the noise, random jitter, code step, the chains' residual and
+the slicer's aperture (its measured integration time, `aperture_ps`) from the params file. At tt
+it gives 0.740 UI (`python3 -m rawhide.budget model/params/tt.txt` on the file of the model
+bench's run at tt of this release, before the params were written again with code 15 of the new
+code rule; model).
 
 ![Lane model bathtub at tt](doc/img/bathtub_tt.png)
 
