@@ -275,15 +275,15 @@ Term                        Synthetic file   ``model/params/tt.txt``
 Noise                       1 mV rms         0.455 mV rms
 Random jitter               2 ps rms         1.010 ps rms
 Offset, either sign         20 mV            20 mV
-Deskew quantisation         6.0 ps           19.3 ps
-Residual between chains     1.8 ps           6.3 ps
+Deskew quantisation         6.0 ps           9.2 ps
+Residual between chains     1.8 ps           2.2 ps
 Forwarded clock DCD         25 ps            25 ps
 Slicer aperture             30 ps            29.0 ps
-Opening at 1e-12            396.0 ps         369.9 ps
-Margin                      0.792 UI         0.740 UI
+Opening at 1e-12            396.0 ps         384.1 ps
+Margin                      0.792 UI         0.768 UI
 ==========================  ===============  =========================
 
-Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model). The tt file was written by the model bench's run at tt (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic, 1265 CPU seconds for all block runs on a loaded machine), whose own budget printed the same margin. Its figures are those of the run before it, apart from the new ``aperture_ps``, and the 1 ps less of aperture than the 30 ps assumed before widens the opening by 0.9 ps.
+Both columns come from ``python3 -m rawhide.budget`` on the two files of this release (model). The tt file was written by the model bench's run at tt with the code rule of this release (``signoff sim signoff/phy.toml model --corner tt --samples 0``, schematic), whose own budget printed the same margin. In the earlier run at tt with the sum of the bits' weights as the code rule, the quantisation term was 19.3 ps, the residual 6.3 ps and the margin 0.740 UI.
 
 Each margin is an estimate from these figures, not a measured error rate. With the code rule of this release the model bench at tt (schematic block runs) built tables whose largest step is 18.3 ps, against 17.6 ps in the deskew bench's sweep, and gave a quantisation term of 9.2 ps, where the earlier rule's false step of 38.6 ps (code 63 to 64) gave 19.3 ps.
 

@@ -266,13 +266,14 @@ in its sign-off form (`make model-check CORNER=C`, which is `signoff sim signoff
 
 | Corner | Clock drift at code 0, -20 to 110 C | Sample delay at code 68 | Wake settling | Noise | Random jitter | Margin at 1e-12 (estimate) | Full-rate resume | Half-rate resume |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.455 mV | 1.01 ps | 0.740 UI | 215 | 214 |
+| tt | 69.8 ps | 2750.6 ps | 320 ns | 0.455 mV | 1.01 ps | 0.768 UI | 215 | 214 |
 | ss_hot | 60.5 ps | 3822.2 ps | 440 ns | 0.597 mV | 1.47 ps | 0.605 UI | 215 | 214 |
 | ff_cold | 72.5 ps | 2035.5 ps | 264 ns | 0.61 mV | 0.54 ps | 0.779 UI | 215 | 214 |
 | sf_cold | 39.4 ps | 3019.1 ps | 352 ns | 0.63 mV | 0.62 ps | 0.734 UI | 215 | 214 |
 | fs_hot | 52.1 ps | 3076.1 ps | 350 ns | 0.73 mV | 0.68 ps | 0.736 UI | 215 | 214 |
 
-The tt and ss_hot rows come from the model bench's runs of this release, with the slicer's noise,
+The tt and ss_hot rows come from the model bench's runs of this release (ss_hot before code 15 of
+the new code rule, 0.605 UI; tt with it, 0.768 UI against 0.740 UI before), with the slicer's noise,
 the deskew line's jitter, the demultiplexer's word clock and the slicer's aperture from block runs
 (`doc/model.rst`); their clock drift and sample delay are those of the earlier runs, which the
 new runs left unchanged. The ff_cold, sf_cold and fs_hot rows come from the model bench's runs of
@@ -287,9 +288,8 @@ The budget (`rawhide/budget.py`) gives the timing margin at a BER of 1e-12 as an
 the model. It assumes 20 mV of offset on both edges (the rx_offset limit) and 25 ps of forwarded
 clock DCD (the dcd limit), and takes the noise, random jitter, code step, the chains' residual and
 the slicer's aperture (its measured integration time, `aperture_ps`) from the params file. At tt
-it gives 0.740 UI (`python3 -m rawhide.budget model/params/tt.txt` on the file of the model
-bench's run at tt of this release, before the params were written again with code 15 of the new
-code rule; model).
+it gives 0.768 UI (`python3 -m rawhide.budget model/params/tt.txt`, the file of the model bench's
+run at tt of this release; model).
 
 ![Lane model bathtub at tt](doc/img/bathtub_tt.png)
 
