@@ -714,3 +714,33 @@ Verilator build of the two-die testbench
    with errors and markers; a private Verilator bench of both modules). In the logic bench the
    build fell from 257 to 138 CPU seconds and the cases from 157 to 107. -O0 built in 104 seconds
    but ran the cases six times slower.
+
+CI beyond an hour
+   The fresh-clone CI of the previous release took 6075 s, and this release adds the lane's four
+   window-edge runs at tt (about 1200 CPU seconds each), block runs for the demultiplexer, the
+   slicer's and the line's noise and a wake line at code 127, and code 15 in every clock path
+   run. The attempts at cutting it, each measured on the schematic at tt:
+
+   - The lane deck on the KLU solver with a 200 ps first step of its power-up took the 208-bit
+     lane from 1880 to 1775 CPU seconds with every figure within 0.06 ps or 0.01 mV. Model
+     evaluation is 85 to 90 % of the run at the header's reltol of 1e-4. Reltol 1e-3 halved
+     the Newton iterations (836 CPU seconds) but moved the output common mode by 5 % and the
+     slicer clocks by 8 ps, so it was not taken.
+   - KLU in the clock path, source offset and sampling scan decks cut each by 7 to 10 % with
+     delays within 0.25 ps.
+   - A build cache of the two-die testbench shared by the lane, model and logic benches, and a
+     cache of ngspice runs keyed by the deck's contents, which let the lane and model benches
+     make their common block runs once (about 1000 CPU seconds a corner), both worked in hand
+     runs. Benches share no results in this project, so neither is used across benches: the
+     Verilator cache lies in each bench's own folder, and the run cache was not merged.
+   - The lane bench trains in Icarus (about 80 to 100 CPU seconds for case train_full, the same
+     code and window as Verilator at tt, 68 and 47 to 89) instead of a Verilator build of about
+     330 CPU seconds for one case.
+   - The block runs of a corner run three at a time, which does not cut their CPU but lets a
+     bench use free cores, as in the faults phase.
+
+   The estimate from the previous CI's phases is still well over an hour (``cpu_aims``). The
+   planted deskew fault's ``[[fault]]`` entry reruns the model bench at all five corners, about
+   9000 CPU seconds, which with the window-edge runs would bring CI near its 7200 s limit, so the
+   entry waits (``fault_circuit_model``). Its catch is recorded from hand runs of the patched
+   model bench (resume_half fails at tt, ss_hot, sf_cold and fs_hot).
