@@ -744,3 +744,13 @@ CI beyond an hour
    9000 CPU seconds, which with the window-edge runs would bring CI near its 7200 s limit, so the
    entry waits (``fault_circuit_model``). Its catch is recorded from hand runs of the patched
    model bench (resume_half fails at tt, ss_hot, sf_cold and fs_hot).
+
+Tracking check at the top of the code range
+   On the params of this release's code rule, case resume_drift_half_hot failed its tracking
+   check on 7 of 16 lanes: each kept code near 82 resumed 9 codes up, where the check asked for
+   three quarters of the way to the centre of the new window, 95, taken with its upper edge cut
+   at code 127. The resume search finds an upper edge only at a probe, 8 codes apart at half
+   speed from 43 below the kept upper edge, so a window that runs past the top of the range ends
+   at the last probe below code 128 (120 to 122 for these lanes), as the search's description
+   says. The check now cuts such a window at that probe instead of at code 127, and the lanes'
+   resumed codes (90 to 92) lie three quarters of the way or more to that centre.

@@ -1332,7 +1332,9 @@ module bond_tb #(
   // new window, by at least three quarters of the way, and lie 2 codes or more inside it. The new
   // windows are the kept one with each edge shifted as expected, and its neighbours one UI of
   // codes below and above, each cut to the code range. A window whose centre lies within 2 codes
-  // of the nearest one counts as nearest too, since a shift of half a UI leaves two.
+  // of the nearest one counts as nearest too, since a shift of half a UI leaves two. The search
+  // probes the upper edge from 28 codes below the kept one, 5 codes apart (43 and 8 at half
+  // speed), so a window cut at the top of the range reaches only the last probe below code 128.
   task automatic check_tracking(input real unit_ps, input real celsius);
     logic [31:0] value;
     real period;
@@ -1341,19 +1343,25 @@ module bond_tb #(
     real centre[3];
     real nearest;
     real target;
+    int probe_step;
+    int probe;
     int moved;
     int tracked;
     bit good;
 
     period = unit_ps / mean_step_ps(celsius);
+    probe_step = unit_ps > 750.0 ? 8 : 5;
     tracked = 0;
     for (int i = 0; i < DATA_LANES; i++) begin
+      probe = kept_high[i] - (unit_ps > 750.0 ? 43 : 28);
+      while (probe + probe_step <= 127)
+        probe += probe_step;
       nearest = 1.0e9;
       for (int n = 0; n < 3; n++) begin
         low[n] = kept_low[i] + low_shift[i] + (n - 1) * period;
         high[n] = kept_high[i] + high_shift[i] + (n - 1) * period;
         low[n] = low[n] < 0.0 ? 0.0 : low[n];
-        high[n] = high[n] > 127.0 ? 127.0 : high[n];
+        high[n] = high[n] > 127.0 ? probe : high[n];
         centre[n] = 0.5 * (low[n] + high[n]);
         if (high[n] - low[n] >= 4.0 && magnitude(centre[n] - kept_code[i]) < nearest)
           nearest = magnitude(centre[n] - kept_code[i]);
