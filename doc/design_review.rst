@@ -402,10 +402,12 @@ The findings are kept here with the fix and the run or test that covers each.
        the lane run), reads every bit as its slicer reads it at the trained code and counts the
        runs that disagree with the model. ``make lane-edges CORNER=...`` runs them at another
        corner. The old sample difference is a log line.
-     - Row ``window_edges`` (0 misses, tt). In a hand run at tt (window 48 to 90) codes 46 and
-       92 read 28 and 12 errors of 64, codes 50 and 88 none. A copy of the params with both
-       instants moved by +100 ps trained to the window 57 to 98 and gave 2 misses (code 55
-       with no errors, code 96 with 29). ``tests/test_lane_compare.py``.
+     - Row ``window_edges`` (0 misses, tt). On the previous release's params (window 48 to 90)
+       codes 46 and 92 read 28 and 12 errors of 64 and codes 50 and 88 none. A copy of those
+       params with both instants moved by +100 ps trained to the window 57 to 98 and gave 2
+       misses (code 55 with no errors, code 96 with 29). On the params of this release (window
+       47 to 89) code 91 reads no errors, so the row reads 1 miss and is open: the model's upper
+       edge lies about 2 codes early (``signoff/pending``). ``tests/test_lane_compare.py``.
    * - M4
      - major
      - Figures of the params file were constants where block runs were claimed: the

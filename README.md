@@ -195,8 +195,8 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 | logic_failures, logic_cases, reset_unknown | 0 failures in 39 cases, 0 unknown outputs | logic bench |
 | resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench |
 | model_eye_width | 1.43 to 1.92 % | lane bench, see Rows at every corner |
-| model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % | the comparison code of this release on the lane runs of the five corners of the previous CI (schematic lane, model waveform) |
-| window_edges (own row, tt) | 0 misses: codes 46 and 92 read 28 and 12 errors of 64, codes 50 and 88 none (window 48 to 90) | lane bench hand run at tt on the previous release's params (schematic) |
+| model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % (1.48 % and 0.30 % at tt on this release's params) | the comparison code of this release on the lane runs of the five corners of the previous CI, and the lane bench hand run at tt (schematic lane, model waveform) |
+| window_edges (own row, tt) | 1 miss, open: on this release's params (window 47 to 89) codes 45, 49, 87 and 91 read 28, 0, 0 and 0 errors of 64, so code 91, two codes outside, passes; on the previous release's params (window 48 to 90) codes 46, 50, 88 and 92 read 28, 0, 0 and 12 | lane bench hand runs at tt (schematic lane, model window) |
 | deskew_rule_error (own row) | 0.197 of the largest step at tt (3.44 ps at code 75) | `signoff sim signoff/phy.toml deskew --corner tt` |
 | flow rows | open, the flow is not built | |
 
