@@ -754,3 +754,14 @@ Tracking check at the top of the code range
    at the last probe below code 128 (120 to 122 for these lanes), as the search's description
    says. The check now cuts such a window at that probe instead of at code 127, and the lanes'
    resumed codes (90 to 92) lie three quarters of the way or more to that centre.
+
+Window-edge miss at tt
+   On the params of this release the lane bench at tt trained lane 0 to code 68 in the window 47
+   to 89, and of its four window-edge runs code 91, two codes above the window, read no error in
+   64 settled PRBS7 bits, so row window_edges reads one miss. On the previous release's params
+   (window 48 to 90) code 92 read 12 errors. The model's lane 0 carries the slicer offsets of the
+   worst rx_offset mismatch samples (8.67 and 10.68 mV) with seeded signs, while the transistor
+   lane in the bench has no mismatch. With both offsets at 0.001 mV the same params train lane 0
+   to the window 46 to 90 (Icarus, case train_full), one code wider at each edge. The fix, not
+   made yet, gives the model's lane in the comparison the transistor lane's own offsets; the row
+   stays open until it is made and run.
