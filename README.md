@@ -116,9 +116,10 @@ and a 1010 flush, 208 bits in all. The latency is found once from the marker, an
 the burst and the PRBS is compared with the bit sent (an unsettled bit is an error). The eye is
 taken against the sent PRBS bits at their arrival time.
 
-The table comes from a hand run of the bench at tt in its sign-off form
+The table comes from a hand run of the bench at tt in its sign-off form on this release
 (`signoff sim signoff/phy.toml lane --corner tt --samples 0`, schematic; the model figures from
-the model).
+the model; the training ran in Verilator in that run, which gave the same code and window as
+Icarus, in which the bench now trains).
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
@@ -126,13 +127,16 @@ the model).
 | Eye height at the receiver pad | 179.9 mV | at least 120 mV | eye_height |
 | Eye width at the receiver pad | 0.975 UI | at least 0.65 UI | eye_width |
 | Output common mode error | 5.6 mV | at most 30 mV | vcm |
-| Differential output, settled peak | 147.1 to 148.9 mV | 110 to 190 mV | vod |
-| Duty-cycle distortion at the pads | 1.06 ps | at most 25 ps | dcd |
-| Energy, transmit plus receive | 6.15 pJ/bit | at most 16 pJ/bit | energy |
-| Eye width of the model on the same bits | 0.9925 UI against 0.9750 UI, 1.80 % apart | at most 20 % | model_eye_width |
-| Deskew code trained on the model (window) | 69 (48 to 90) |  |  |
-| Clock path, model and lane, even slicer | 2776.6 and 2778.6 ps |  |  |
-| Sample from the eye centre, even and odd slicer | 7.5 and 7.5 ps |  |  |
+| Differential output, settled peak | 147.0 to 148.8 mV | 110 to 190 mV | vod |
+| Duty-cycle distortion at the pads | 1.08 ps | at most 25 ps | dcd |
+| Energy, transmit plus receive | 6.14 pJ/bit | at most 16 pJ/bit | energy |
+| Eye width of the model on the same bits | 0.9925 UI against 0.9751 UI, 1.78 % apart | at most 20 % | model_eye_width |
+| Pad waveform of the model against the lane's | 1.48 % rms of the 196.0 mV swing | at most 3 % | model_wave (own) |
+| Eye height of the model against the lane's | 179.3 mV against 179.9 mV, 0.30 % | at most 1 % | model_eye_height (own) |
+| Window-edge runs disagreeing with the model | 1 of 4 (code 91 passes, open) | 0 | window_edges (own) |
+| Deskew code trained on the model (window) | 68 (47 to 89) |  |  |
+| Clock path, model and lane, even slicer | 2766.6 and 2767.1 ps |  |  |
+| Sample from the eye centre, even and odd slicer | -4.0 and -4.0 ps |  |  |
 
 Power per block over the PRBS at tt (lane bench):
 
@@ -145,7 +149,7 @@ Power per block over the PRBS at tt (lane bench):
 | slicer (two slicers) | 0.211 mW | 0.5 mW |
 | demux | 0.196 mW | 0.5 mW |
 | clkrx | 2.193 mW | 2.0 mW |
-| deskew | 2.022 mW | 3.0 mW |
+| deskew | 2.010 mW | 3.0 mW |
 
 ![Receiver pad eye at tt](doc/img/lane_eye_tt.png)
 
