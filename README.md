@@ -352,20 +352,19 @@ model and lane benches each make, grew from about 140 to about 320 CPU s with th
 the model benches started only when the lane benches left room. The deskew figures come from
 runs at the five corners with the final cells.
 
-| Bench | CPU seconds for one run |
+| Bench | CPU seconds for one run (this release, hand runs unless stated) |
 |---|---|
-| lane, whole bench | 3409 at tt and 2869 at ss_hot in hand runs of the sign-off form (3700 at tt in the earlier CI, with its own clock path and sampling-instant runs) |
-| lane transient alone (208 bits) | 1708 at tt (8.2 a bit) and 1302 to 1992 at the five corners in hand runs |
-| lane, block runs, Verilator compile, training | 1472, 210 and 2.5 at tt, 1109, 164 and 2.5 at ss_hot, on a machine loaded with eight runs |
-| deskew (one run of 128 codes) | 1090 at tt, 876 at ss_hot, 1068 at ff_cold, 1091 at sf_cold, 1043 at fs_hot |
-| clock (crossings) | 150 to 220 a crossing |
-| tx_dcd | 87 to 117 a corner on a loaded machine |
-| rx_offset | 21 to 33 a corner, 764 for 30 samples |
-| driver_dc, driver_ac, driver_tran | about 2.5, 2.5 and 4 |
-| model, block runs | 939 at tt, 667 at ss_hot, 757 at ff_cold, 739 at sf_cold, 725 at fs_hot (a script around the block runs, three runs at a time); 838 to 1163 in the model bench's hand runs on a machine loaded with eight runs |
-| model, Verilator compile and four resume cases | 318 (logic bench build of this release) and 20 to 22 a case in hand runs at the four other corners |
-| logic (39 cases and the reset test) | 743 on the logic of this release, of which 318 are the Verilator compile |
-| tests/test_logic_mutations.py (seven patched builds, in the tests) | 3020 CPU s, 457 s of wall time on 8 cores |
+| lane, whole bench at tt | 6959: block runs 1195 (three at a time, about 8 minutes of wall), Verilator compile 330 for training (the bench now trains in Icarus, 100 to 115), txclk phase run 14, lane transient 1732 for 208 bits (8.3 a bit, KLU and a 200 ps first step of the power-up, against 1880 in the previous CI), four window-edge runs 3685 (905 to 928 each, side by side with the lane run) |
+| lane transient at the other corners | 1440 to 2102 in the previous CI; 1866 at sf_cold with KLU |
+| model, block runs | 1195 to 1338 at tt and 706 to 972 at ss_hot on a machine loaded with other runs (clock path runs 150 to 165 each, source offset 170, scans 100 to 125 each, steps 98, wake 78, demultiplexer 43, noise 29 at tt) |
+| model, Verilator compile and four resume cases | 330 to 400, and about 22 a case |
+| deskew (one run of 128 codes) | 838 at tt with KLU (810 in the previous CI) |
+| clock (crossings) | 157 at ss_hot_rwcs_cbcs with KLU (161 in the previous CI) |
+| tx_dcd | 2094 for 20 samples in the previous CI |
+| rx_offset | 851 for 30 samples in the previous CI |
+| logic (39 cases and the reset test) | about 700, of which 330 to 380 are the Verilator compile |
+| tests without tests/test_logic_mutations.py | 276 s of wall time (663 passed) |
+| tests/test_logic_mutations.py (seven patched builds) | 3078 CPU s, 465 s of wall time in the previous CI |
 
 ## Open items
 
