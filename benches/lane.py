@@ -29,10 +29,9 @@ TRAINING_SEED = 1
 # Figures printed more than once on purpose, the lower and the upper settled peak
 REPEATED_FIGURES = ("vod_mv",)
 
-# Window-edge runs in sign-off
-# The other corners run them by hand (make lane-edges), because each corner would add four runs.
-# All four run beside the lane run, so that they add no wall time to the longest bench.
-EDGE_CORNER = "tt"
+# Window-edge runs
+# They run with --edges (make lane-edges) only, because four runs cost about 3700 CPU s at tt,
+# which sign-off cannot carry yet within its time. All four run beside the lane run.
 EDGE_JOBS = 4
 
 
@@ -257,7 +256,7 @@ def main():
     parser.add_argument("--params", metavar="PATH", type=Path,
                         help="take the params from PATH instead of the block runs, outside sign-off")
     parser.add_argument("--edges", action="store_true",
-                        help=f"run the window-edge runs at any corner, not only at {EDGE_CORNER}")
+                        help="run the window-edge runs beside the lane run")
     parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
                         help="window-edge runs side by side with the lane run")
     args = parser.parse_args()
@@ -305,12 +304,12 @@ def main():
     edge_plan = []
     if args.code is not None:
         log("window edges: no trained window, so no edge runs")
-    elif corner.name == EDGE_CORNER or args.edges:
+    elif args.edges:
         edge_plan = lanecompare.edge_codes(low, high)
         log("window edges: codes " + ", ".join(f"{c} ({'outside' if o else 'inside'} the {e} edge)"
                                                for c, e, o in edge_plan))
     else:
-        log(f"window edges: run in sign-off at {EDGE_CORNER}, here by make lane-edges CORNER={corner.name}")
+        log(f"window edges: not run, make lane-edges CORNER={corner.name} runs them")
 
     # Place the model's samples at that code
     model = model_sampling(params, code, corner.temp)

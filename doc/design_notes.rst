@@ -741,8 +741,11 @@ CI beyond an hour
 
    The estimate from the previous CI's phases is still well over an hour (``cpu_aims``). The
    planted deskew fault's ``[[fault]]`` entry reruns the model bench at all five corners, about
-   9000 CPU seconds, which with the window-edge runs would bring CI near its 7200 s limit, so the
-   entry waits (``fault_circuit_model``). Its catch is recorded from hand runs of the patched
+   9000 CPU seconds, which would bring CI near its 7200 s limit, so the entry waits
+   (``fault_circuit_model``). The fresh-clone CI started on this release with the window-edge
+   runs at tt had not finished its phy rows 48 minutes into them, with the lane benches still in
+   their transients, so the edge runs were taken out of sign-off as well and are made by
+   ``make lane-edges``. Its catch is recorded from hand runs of the patched
    model bench (resume_half fails at tt, ss_hot, sf_cold and fs_hot).
 
 Tracking check at the top of the code range

@@ -397,11 +397,11 @@ The findings are kept here with the fix and the run or test that covers each.
      - The lane's sampling point was formed as its clock edge less the model's own sampling
        instant, so the instant cancelled: moving the model's instants by +100 or -150 ps left
        ``sample_model_error`` at 8.02 ps.
-     - At tt the lane bench runs the transistor lane two codes outside and two codes inside
+     - The lane bench runs the transistor lane two codes outside and two codes inside
        each edge of the window trained on the model (104-bit runs, 64 PRBS7 bits each, beside
        the lane run), reads every bit as its slicer reads it at the trained code and counts the
-       runs that disagree with the model. ``make lane-edges CORNER=...`` runs them at another
-       corner. The old sample difference is a log line.
+       runs that disagree with the model. ``make lane-edges CORNER=...`` runs them; sign-off
+       does not yet, for CI time. The old sample difference is a log line.
      - Row ``window_edges`` (0 misses, tt). On the previous release's params (window 48 to 90)
        codes 46 and 92 read 28 and 12 errors of 64 and codes 50 and 88 none. A copy of those
        params with both instants moved by +100 ps trained to the window 57 to 98 and gave 2

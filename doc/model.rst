@@ -206,7 +206,7 @@ Figure                          Row                     Limit  Measured over
 
 The two waveforms are placed by the bits that were sent. Bit *k* of the model crosses at *k* UI. The marker's first bit is bit 16, so bit *k* of the lane arrives at the receiver pads (*k* - 16) UI after the marker's first rising crossing there. Neither waveform is shifted to fit the other. The lane's swing is its settled one less its settled zero, each the mean over the middles of the last bits of runs of four or more equal bits. ``rawhide/lanecompare.py`` holds these measurements.
 
-The window-edge runs go beside the lane run, two at a time, at the codes two outside and two inside each edge of the window that training found on the model. Each sends 104 bits (the lane sequence's idle and marker, the first 64 bits of PRBS7 and one word of 1010) and reads only the slicers, so it stops two words after its last word. The lane run at the trained code gives each slicer's clock edge against the start of the bit that it reads. An edge run's decision is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside run without errors, or an inside run with any, counts as a miss. Where an outside code would leave 0 to 127 the run is left out and the log says so.
+The window-edge runs go beside the lane run, all four at once, at the codes two outside and two inside each edge of the window that training found on the model. Each sends 104 bits (the lane sequence's idle and marker, the first 64 bits of PRBS7 and one word of 1010) and reads only the slicers, so it stops two words after its last word. The lane run at the trained code gives each slicer's clock edge against the start of the bit that it reads. An edge run's decision is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside run without errors, or an inside run with any, counts as a miss. Where an outside code would leave 0 to 127 the run is left out and the log says so.
 
 The figures at the five corners below come from this code on the lane runs of the fresh-clone CI of commit 63be6a5 (schematic lane, model waveform from the params of the same run; the cells are unchanged since), and at tt also from a hand run of the bench (``benches/lane.py --params`` with the same params, trained code 69), which gave the same figures. The limits of the two new rows keep more than 10 % margin over the worst corner, 2.19 % at ss_hot for the waveform and 0.46 % at ff_cold for the height.
 
@@ -247,7 +247,7 @@ A hand copy of the tt params with both sampling instants moved by +100 ps traine
 
 Each edge run cost 1194 to 1260 CPU seconds (66.6 ns each), against 2074 for the lane run. Two at a time beside the lane run on a machine loaded with about twelve runs, the second pair ended about 500 s after the lane run.
 
-Sign-off runs the edges at tt only, because each corner would add four lane runs. Run them at another corner with ``make lane-edges CORNER=ss_hot``, which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
+The row ``window_edges`` is judged at tt. The edge runs are not made in sign-off, because their 3700 CPU seconds at tt would bring CI near its limit, so the row stays open. Run them with ``make lane-edges CORNER=tt`` (or any corner), which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
 
 Budget
 ------

@@ -371,8 +371,9 @@ runs at the five corners with the final cells.
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
 datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
-window-edge runs of the lane bench run in sign-off at tt only, and `make lane-edges` has not yet
-been run at the other corners. It also lists what the design misses against its own plan: the
+lane bench's window-edge runs are made by `make lane-edges` only, because CI cannot carry them
+yet, and they found the model's window one code narrower at each edge than the transistor lane's
+at tt, from the model lane's mismatch offsets (row window_edges). It also lists what the design misses against its own plan: the
 driver's 20 pF tap
 against the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles
 near 1.5 GHz), the loop's Gm and phase, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
