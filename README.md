@@ -340,17 +340,16 @@ figures at every corner and crossing.
 
 ### CPU time
 
-A fresh-clone `.ci/run` of this release (commit 63be6a5, with `../shared` beside it and an empty
-HOME) took 6075 s of wall time on 8 cores, against the aim of about 30 minutes and the 7200 s
-limit of a landing: tests 756 s (448 passed, of which the seven patched logic builds of
-`tests/test_logic_mutations.py` took about 460 s), crossed rows 412 s (SIGNOFF PASS), phy rows
-4352 s and faults 546 s (both planted faults caught). `signoff run signoff/phy.toml` ended
-SIGNOFF OPEN with 25 of 29 rows met and only the four flow rows open, and the lane figures at
-all five corners equal the tables above. The phy rows took about 960 s longer than in the
-previous release's CI, mostly because the two-die testbench's Verilator build, which the logic,
-model and lane benches each make, grew from about 140 to about 320 CPU s with the new cases, and
-the model benches started only when the lane benches left room. The deskew figures come from
-runs at the five corners with the final cells.
+A fresh-clone `.ci/run` of the previous release (commit 63be6a5, with `../shared` beside it and
+an empty HOME) took 6075 s of wall time on 8 cores: tests 756 s, crossed rows 412 s, phy rows
+4352 s and faults 546 s. A fresh-clone `.ci/run` of this release's commit 359fb8f (with the
+window-edge runs at tt still in sign-off) spent 794 s in the tests (690 passed, the seven patched
+logic builds among them) and 533 s in the crossed rows (SIGNOFF PASS), and its phy rows were not
+finished 58 minutes in, when the lane benches at ss_hot, sf_cold and fs_hot had ended (0 errors
+in 159 bits each, every lane row met, model_wave 1.53 to 2.18 %, model_eye_height 0.26 to
+0.29 %) and tt and ff_cold were still in their transients. The window-edge runs were then taken
+out of sign-off (`make lane-edges` makes them), and no CI of the final commit has been run. CI
+stays well over its aims (`cpu_aims`).
 
 | Bench | CPU seconds for one run (this release, hand runs unless stated) |
 |---|---|
