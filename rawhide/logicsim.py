@@ -131,7 +131,7 @@ def build_key(options, sources, versions):
     """Hash of everything that a Verilator build depends on.
 
     Sources count by their name, order and contents, not by their folder, so that a copy of the
-    project finds the builds of its original.
+    sources in another folder gives the same key.
     """
     digest = hashlib.sha256()
     digest.update(versions.encode())
