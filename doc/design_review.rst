@@ -478,5 +478,5 @@ The findings are kept here with the fix and the run or test that covers each.
        runs back, and a missing or non-finite trace raises ``SpiceError``; the lane
        measurements check every trace they use. Every bench catches the error and exits with
        its own message.
-     - ``tests/test_raw_input.py`` on recorded raw files in ``tests/cases/raw``,
+     - ``tests/test_raw_input.py`` on raw files that ``tests/cases/make_lane_raw.py`` writes for it,
        ``tests/test_spice.py``, ``tests/test_measure.py``.

@@ -1,5 +1,6 @@
 # Recorded raw files through the raw reader and the lane's bit measurements
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -15,10 +16,11 @@ sys.path.insert(0, str(ROOT))
 from rawhide import lanemeasure, spice  # noqa: E402
 from rawhide.spice import SpiceError  # noqa: E402
 
-RAW = ROOT / "tests" / "cases" / "raw"
+GENERATOR = ROOT / "tests" / "cases" / "make_lane_raw.py"
+RAW = None
 VDD = 1.2
 
-# Words and slicer bits that tests/cases/make_lane_raw.py recorded
+# Words and slicer bits that tests/cases/make_lane_raw.py writes
 WORDS = [
     [1, 0, 1, 0, 0, 1, 0, 1],
     [0, 0, 1, 1, 1, 1, 0, 0],
@@ -27,6 +29,18 @@ WORDS = [
 ]
 SLICER_BITS = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
 TRACES = ["time", "v(rck_logic)"] + [f"v(r{bit})" for bit in range(8)] + ["v(clke)", "v(qe)", "v(clko)", "v(qo)"]
+
+
+# Write the raw files once for the module, so that no waveform is kept in the repository
+@pytest.fixture(autouse=True, scope="module")
+def raw_files(tmp_path_factory):
+    global RAW
+    spec = importlib.util.spec_from_file_location("make_lane_raw", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    RAW = tmp_path_factory.mktemp("raw")
+    generator.main(RAW)
+    return RAW
 
 
 def read(name):
