@@ -739,6 +739,17 @@ CI beyond an hour
    - The block runs of a corner run three at a time, which does not cut their CPU but lets a
      bench use free cores, as in the faults phase.
 
+   - The lane transient's longest step from 20 to 50 ps: over a 20 ns lane run at tt (40 bits,
+     code 68) the transient took 181 CPU seconds against 247, with every slicer clock, word clock
+     and ck250 edge within 0.46 ps and the driver's common mode within 0.01 mV. In the same
+     comparison trtol=14 (141 CPU seconds) moved the slicer clocks by up to 3.7 ps, and a sine
+     bench clock (165) moved the lane's phase, so neither was taken. The power-up (about 180 CPU
+     seconds of the 430 of that run) is unchanged. One instance of the deskew load with lines=16
+     in place of sixteen instances left the run's CPU unchanged (437 against 433 seconds).
+   - ``make check`` runs the tests and the crossed configuration at the lowest priority beside
+     the phy configuration, which in the previous CI left most cores idle for its last 1500 s
+     (its lane benches' transients and the model benches), instead of before it.
+
    The estimate from the previous CI's phases is still well over an hour (``cpu_aims``). The
    planted deskew fault's ``[[fault]]`` entry reruns the model bench at all five corners, about
    9000 CPU seconds, which would bring CI near its 7200 s limit, so the entry waits

@@ -24,9 +24,12 @@ POWER_UP = "optran 0 0 0 200p 400n 100n"
 # Solver and longest step of the lane transient
 # KLU gives the same waveforms as the default solver and factors the lane's 6943 equations faster
 # (the lane has no .noise and no HBT). The header's reltol=1e-4 stays: 1e-3 moved the output
-# common mode by 5 % and the slicer clocks by 8 ps.
+# common mode by 5 % and the slicer clocks by 8 ps. The longest step is 50 ps: the step control
+# keeps the steps near the edges far shorter, and over a 20 ns run at tt (40 bits) it took the
+# transient from 247 to 181 CPU seconds with every slicer clock, word clock and ck250 edge within
+# 0.46 ps and the driver's common mode within 0.01 mV of 20 ps.
 LANE_OPTIONS = ".options klu"
-LANE_TMAX = 20e-12
+LANE_TMAX = 50e-12
 
 
 def stdcell_library():

@@ -345,7 +345,7 @@ def test_lane_and_txclk_decks_start_by_power_up(deck_corner):
 
 
 def test_lane_deck_keeps_the_header_tolerance(deck_corner):
-    print("deck: lane solver options after the header, reltol and 20 ps longest step kept")
+    print("deck: lane solver options after the header, reltol and 50 ps longest step kept")
     sequence = stimulus.lane_sequence()
     edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sequence.words) + 8)
     lines = lanedeck.lane_deck(deck_corner, sequence, edges, 50, 20e-9, netlist_text="").splitlines()
@@ -354,4 +354,4 @@ def test_lane_deck_keeps_the_header_tolerance(deck_corner):
     tran = next(number for number, line in enumerate(lines) if line.startswith(".tran"))
     assert options and all(header < number < tran for number in options)
     assert all("reltol" not in lines[number] for number in options)
-    assert lines[tran].split()[-1] == "2.000e-11"
+    assert lines[tran].split()[-1] == "5.000e-11"

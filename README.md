@@ -76,8 +76,11 @@ Run the tests and the sign-off of every configuration in `signoff/`:
 make check
 ```
 
-`make check` prints the open items, runs `python3 -m pytest -q tests`, then `signoff run` on each
-configuration. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+`make check` prints the open items, then runs `python3 -m pytest -q tests` and `signoff run` on
+each configuration: the tests and every configuration but phy at the lowest priority (`nice -n 19`)
+beside `signoff run signoff/phy.toml`, whose lane benches leave cores idle in their long
+transients. Their logs are printed when all have ended, phy's last, and any part that fails fails
+the check. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list in `signoff/pending`, which is the state of this
 release.
 
