@@ -44,20 +44,19 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 
-# The whole check: the tests and every configuration but phy run at the lowest priority beside
-# phy, whose lane benches leave cores idle in their long transients, and each log is printed
-# when all have ended, phy's last, so that the last line is phy's verdict.
+# The whole check: the tests and every configuration but phy run beside phy, whose lane benches
+# leave cores idle in their long transients, and each log is printed when all have ended, phy's
+# last, so that the last line is phy's verdict. They run at phy's priority: signoff bounds each
+# bench by its minutes, and at the lowest priority the crossed clock benches got too little CPU
+# beside phy's and ran out of theirs.
 check: pending
 	@rm -rf build/check && mkdir -p build/check; \
-	( nice -n 19 $(PYTHON) -m pytest -q tests > build/check/test.log 2>&1; echo $$? > build/check/test.rc ) & \
-	( status=0; for config in $(filter-out signoff/phy.toml,$(CONFIGS)); do \
-	    echo "signoff run $$config"; \
-	    nice -n 19 signoff run $$config || { status=1; break; }; \
-	done > build/check/others.log 2>&1; echo $$status > build/check/others.rc ) & \
+	( $(MAKE) --no-print-directory test > build/check/test.log 2>&1; echo $$? > build/check/test.rc ) & \
+	( $(MAKE) --no-print-directory signoff CONFIGS="$(filter-out signoff/phy.toml,$(CONFIGS))" \
+	    > build/check/others.log 2>&1; echo $$? > build/check/others.rc ) & \
 	signoff run signoff/phy.toml > build/check/phy.log 2>&1; echo $$? > build/check/phy.rc; \
 	wait; \
-	echo "python3 -m pytest -q tests"; cat build/check/test.log; \
-	cat build/check/others.log; \
+	cat build/check/test.log build/check/others.log; \
 	echo "signoff run signoff/phy.toml"; cat build/check/phy.log; \
 	for part in test others phy; do \
 	    [ "$$(cat build/check/$$part.rc 2>/dev/null)" = 0 ] || { echo "check: $$part failed"; exit 1; }; \

@@ -22,7 +22,8 @@ GENERATOR = "benches/lane.py"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*\S")
 
 # Training on the model
-# Lane 0 of the two-die testbench has no skew at this seed, so it stands for the transistor lane.
+# Lane 0 of the two-die testbench has no skew at this seed, and it trains on params with no
+# slicer offset, noise or jitter, so it stands for the transistor lane.
 TRAINING_CASE = "train_full"
 TRAINING_SEED = 1
 
@@ -30,7 +31,7 @@ TRAINING_SEED = 1
 REPEATED_FIGURES = ("vod_mv",)
 
 # Window-edge runs
-# They run with --edges (make lane-edges) only, because four runs cost about 3700 CPU s at tt,
+# They run with --edges (make lane-edges) only, because four runs cost about 5000 CPU s at tt,
 # which sign-off cannot carry yet within its time. All four run beside the lane run.
 EDGE_JOBS = 4
 
@@ -235,11 +236,18 @@ def params_from_blocks(corner, workdir, netlist_text, names):
 
 def train(params_path, workdir, names):
     """Trained code and window of lane 0 from case train_full on the model, and the CPU seconds."""
+    # Train on a copy of the params with no slicer offset, noise or jitter, as the transistor lane's
+    # transient has none, so that the model lane's window stands for this lane's
+    workdir.mkdir(parents=True, exist_ok=True)
+    training_params = workdir / "params_training.txt"
+    modelparams.without_random_errors(params_path, training_params, GENERATOR)
+    log(f"training: on {training_params}, the params with " + ", ".join(modelparams.RANDOM_NAMES) + " set to 0")
+
     # Train in Icarus, whose compile costs a second where Verilator's costs about 300 CPU s for one case
     log("training: compiling the two-die testbench in Icarus")
     build = logicsim.compile_bench(workdir / "build", simulator="icarus", parameters={"SEED": TRAINING_SEED})
     log(f"cpu: Icarus compile {build.cpu:.1f} s")
-    result = logicsim.run_case(build, TRAINING_CASE, params_path=params_path, workdir=workdir)
+    result = logicsim.run_case(build, TRAINING_CASE, params_path=training_params, workdir=workdir)
     log(f"cpu: case {TRAINING_CASE} {result.cpu:.1f} s")
     if not result.passed:
         raise TrainingError(f"case {TRAINING_CASE} failed on the model: {result.reason}, see {result.log}")

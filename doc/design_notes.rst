@@ -746,9 +746,15 @@ CI beyond an hour
      bench clock (165) moved the lane's phase, so neither was taken. The power-up (about 180 CPU
      seconds of the 430 of that run) is unchanged. One instance of the deskew load with lines=16
      in place of sixteen instances left the run's CPU unchanged (437 against 433 seconds).
-   - ``make check`` runs the tests and the crossed configuration at the lowest priority beside
-     the phy configuration, which in the previous CI left most cores idle for its last 1500 s
-     (its lane benches' transients and the model benches), instead of before it.
+   - ``make check`` runs the tests and the crossed configuration beside the phy configuration,
+     which in the previous CI left most cores idle for its last 1500 s (its lane benches'
+     transients and the model benches), instead of before it. The first form ran them at the
+     lowest priority (``nice -n 19``), and its fresh-clone CI failed after 5760 s on the crossed
+     configuration, whose log that CI did not keep. The cause taken is the one found by reading
+     the configuration: signoff bounds each clock bench by 20 minutes of wall time, and a niced
+     bench beside phy's eight busy bench slots gets a small share of a core. Run without phy,
+     beside one lane bench, the crossed configuration passed in 795 s of wall time and 3340 CPU
+     seconds. The tests and crossed now run at phy's priority.
 
    The estimate from the previous CI's phases is still well over an hour (``cpu_aims``). The
    planted deskew fault's ``[[fault]]`` entry reruns the model bench at all five corners, about
@@ -776,6 +782,9 @@ Window-edge miss at tt
    (window 48 to 90) code 92 read 12 errors. The model's lane 0 carries the slicer offsets of the
    worst rx_offset mismatch samples (8.67 and 10.68 mV) with seeded signs, while the transistor
    lane in the bench has no mismatch. With both offsets at 0.001 mV the same params train lane 0
-   to the window 46 to 90 (Icarus, case train_full), one code wider at each edge. The fix, not
-   made yet, gives the model's lane in the comparison the transistor lane's own offsets; the row
-   stays open until it is made and run.
+   to the window 46 to 90 (Icarus, case train_full), one code wider at each edge. The lane bench
+   now trains lane 0 on a copy of the params with the slicer offsets, noise and jitter at 0, the
+   transistor lane's own, and ``make lane-edges CORNER=tt`` trained it to code 68 in the window
+   46 to 90. Codes 44, 48, 88 and 92 read 28, 0, 0 and 12 errors of 64, so the row reads 0
+   misses. The lane run cost 2198 CPU seconds and each edge run 1239 to 1293, on a machine
+   loaded with about twelve runs.

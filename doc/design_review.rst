@@ -405,11 +405,13 @@ The findings are kept here with the fix and the run or test that covers each.
      - Row ``window_edges`` (0 misses, tt). On the previous release's params (window 48 to 90)
        codes 46 and 92 read 28 and 12 errors of 64 and codes 50 and 88 none. A copy of those
        params with both instants moved by +100 ps trained to the window 57 to 98 and gave 2
-       misses (code 55 with no errors, code 96 with 29). On the params of this release (window
-       47 to 89) code 91 reads no errors, so the row reads 1 miss and is open: the model's lane 0
-       carries the seeded mismatch offsets of the slicers, which the nominal transistor lane has
-       not, and without them the same params give the window 46 to 90 (``signoff/pending``).
-       ``tests/test_lane_compare.py``.
+       misses (code 55 with no errors, code 96 with 29). Lane 0 carried the seeded mismatch
+       offsets of the slicers, which the nominal transistor lane has not, and with them the
+       window 47 to 89 let code 91 pass (1 miss). The lane bench now trains on a copy of the
+       params with the offsets, noise and jitter at 0 (``tests/test_lanecode.py``), and
+       ``make lane-edges CORNER=tt`` gave the window 46 to 90 with codes 44, 48, 88 and 92 at 28,
+       0, 0 and 12 errors, 0 misses. The row stays open while sign-off does not run the edge
+       runs. ``tests/test_lane_compare.py``.
    * - M4
      - major
      - Figures of the params file were constants where block runs were claimed: the

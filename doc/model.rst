@@ -232,22 +232,24 @@ steps three times slower       0.9216 UI  5.48 %       34.24 %       14.64 %
 
 At ss_hot the halved copy gives 49.9 % and 22.17 %.
 
-The window-edge runs of the tt hand run, at the window 48 to 90 trained on the model:
+The lane bench trains lane 0 on a copy of the params with the slicer offsets, noise and jitter at 0, because the transistor lane's transient has none of them. The window-edge runs of ``make lane-edges CORNER=tt``, at the window 46 to 90 trained on the model:
 
 ====  ==========================  ====================  =============  =========
 Code  Place                       Sample moved (e, o)   Errors of 64   Model
 ====  ==========================  ====================  =============  =========
-46    two outside the low edge    -258.8, -259.0 ps     28             agrees
-50    two inside the low edge     -211.2, -211.3 ps     0              agrees
-88    two inside the high edge    207.9, 207.7 ps       0              agrees
-92    two outside the high edge   254.3, 254.1 ps       12             agrees
+44    two outside the low edge    -271.0, -271.4 ps     28             agrees
+48    two inside the low edge     -219.8, -220.2 ps     0              agrees
+88    two inside the high edge    219.5, 219.2 ps       0              agrees
+92    two outside the high edge   265.4, 265.4 ps       12             agrees
 ====  ==========================  ====================  =============  =========
+
+With the model's seeded slicer offsets left in, the same release's params trained to the window 47 to 89, and code 91 read no errors (one miss). On the release before, with the offsets left in, the window was 48 to 90 and codes 46, 50, 88 and 92 read 28, 0, 0 and 12 errors.
 
 A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, which lies inside both windows, because the copy's own lane run at code 77 was stopped before its end. The lane read all 64 bits without an error at code 55, two codes outside the copy's low edge, and 29 wrong at code 96, two codes inside its high edge, so ``window_edge_misses`` is 2. Codes 59 (no errors) and 100 (29 errors) agreed with the copy. The four runs cost 952 to 1120 CPU seconds each, on KLU.
 
-Each edge run cost 1194 to 1260 CPU seconds (66.6 ns each), against 2074 for the lane run. Two at a time beside the lane run on a machine loaded with about twelve runs, the second pair ended about 500 s after the lane run.
+In the tt run above each edge run cost 1239 to 1293 CPU seconds (66.6 ns each), against 2198 for the lane run, all four beside the lane run on a machine loaded with about twelve runs.
 
-The row ``window_edges`` is judged at tt. The edge runs are not made in sign-off, because their 3700 CPU seconds at tt would bring CI near its limit, so the row stays open. Run them with ``make lane-edges CORNER=tt`` (or any corner), which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
+The row ``window_edges`` is judged at tt. The edge runs are not made in sign-off, because their 5000 CPU seconds at tt would bring CI past its limit, so the row stays open. Run them with ``make lane-edges CORNER=tt`` (or any corner), which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
 
 Budget
 ------

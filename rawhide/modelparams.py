@@ -124,6 +124,37 @@ def read_params(path):
     return params
 
 
+# Params with no counterpart in a transistor lane's transient, which draws no mismatch and no device noise
+RANDOM_NAMES = ("offset_e_mv", "offset_o_mv", "noise_rms_mv", "jitter_rms_ps")
+
+
+def without_random_errors(path, out_path, generator):
+    """Copy the params file PATH to OUT_PATH with RANDOM_NAMES set to zero, and return the params read back.
+
+    A model lane trained on the copy stands for a transistor lane simulated from its schematic, whose
+    transient has no slicer offset, no noise and no jitter. Each changed line keeps its source comment
+    and gains one that says what was set and by what.
+    """
+    lines = Path(path).read_text().splitlines()
+    out = []
+    seen = set()
+    for line in lines:
+        name = line.split(" ", 1)[0] if line and not line.startswith("#") else ""
+        if name in RANDOM_NAMES:
+            if name in seen:
+                raise ParamsError(f"{path}: {name} given twice")
+            seen.add(name)
+            out.append(f"# set to 0 by {generator}: the transistor lane's transient has no mismatch and no noise")
+            out.append(f"{name} 1 0")
+        else:
+            out.append(line)
+    missing = [name for name in RANDOM_NAMES if name not in seen]
+    if missing:
+        raise ParamsError(f"{path}: missing " + ", ".join(missing))
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return read_params(out_path)
+
+
 def check_params(params, where="params"):
     """Check names, counts, finite numbers and the range of each unit."""
     missing = [name for name in NAMES if name not in params]

@@ -68,11 +68,14 @@ def fake_logicsim(monkeypatch, log_path, passed=True, reason=""):
 
     def run_case(build, case, params_path=None, workdir=None):
         assert case == "train_full"
+        trained_on.append(Path(params_path))
         return lane.logicsim.CaseResult(case, passed, reason, figures={"training_word_clocks": 2819.0},
                                         cpu=2.5, log=log_path)
 
+    trained_on = []
     monkeypatch.setattr(lane.logicsim, "compile_bench", compile_bench)
     monkeypatch.setattr(lane.logicsim, "run_case", run_case)
+    return trained_on
 
 
 def test_train_takes_lane_0(monkeypatch, tmp_path, capsys):
@@ -82,6 +85,22 @@ def test_train_takes_lane_0(monkeypatch, tmp_path, capsys):
     assert (code, low, high) == (41, 20, 62)
     assert cpu == pytest.approx(202.5)
     assert "training_word_clocks = 2819" in capsys.readouterr().out
+
+
+def test_train_on_params_without_random_errors(monkeypatch, tmp_path):
+    print("training: the case runs on a copy of the params with offsets, noise and jitter at 0")
+    trained_on = fake_logicsim(monkeypatch, CASES / "train_lanes_log.txt")
+    given = tmp_path / "params.txt"
+    given.write_text(SYNTHETIC.read_text().replace("offset_e_mv 1 0\n", "offset_e_mv 1 2.5\n")
+                     .replace("offset_o_mv 1 0\n", "offset_o_mv 1 3\n"))
+    lane.train(given, tmp_path / "training", lane.FigureNames())
+    assert len(trained_on) == 1 and trained_on[0] != given
+    original = lane.modelparams.read_params(given)
+    assert all(original[name][0] > 0 for name in lane.modelparams.RANDOM_NAMES)
+    used = lane.modelparams.read_params(trained_on[0])
+    for name in lane.modelparams.RANDOM_NAMES:
+        assert used[name].tolist() == [0.0], name
+    assert used["settle_ns"].tolist() == original["settle_ns"].tolist()
 
 
 def test_failed_or_silent_training_fails(monkeypatch, tmp_path):

@@ -685,3 +685,42 @@ def test_mid_supply_slew_of_a_ramp():
     ramp = 0.1e-9
     wave = (np.clip((time - 3e-9) / ramp, 0, 1) - np.clip((time - 4e-9) / (2 * ramp), 0, 1)) * vdd
     assert modelparams.mid_supply_slew(time, wave, vdd) == pytest.approx(0.75 * vdd / ramp, rel=0.02)
+
+
+def test_without_random_errors_zeroes_only_those(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    params = modelparams.without_random_errors(path, tmp_path / "lane.txt", "tests/test_modelparams.py")
+    for name in modelparams.RANDOM_NAMES:
+        assert params[name].tolist() == [0.0], name
+    for name, values in good_params().items():
+        if name not in modelparams.RANDOM_NAMES:
+            assert np.allclose(params[name], np.atleast_1d(values), rtol=1e-5, atol=1e-4), name
+    text = (tmp_path / "lane.txt").read_text()
+    assert text.count("set to 0 by tests/test_modelparams.py") == len(modelparams.RANDOM_NAMES)
+    # the source comment of a changed line stays
+    assert "# source of offset_e_mv" in text
+    # the original is left as it was
+    assert modelparams.read_params(path)["offset_o_mv"].tolist() == [3.0]
+
+
+@pytest.mark.parametrize("name", ["offset_e_mv", "jitter_rms_ps"])
+def test_without_random_errors_missing_line_fails(tmp_path, name):
+    path = write_good(tmp_path / "params.txt")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(name + " ")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ParamsError, match=name):
+        modelparams.without_random_errors(path, tmp_path / "lane.txt", "tests")
+
+
+def test_without_random_errors_twice_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    path.write_text(path.read_text() + "noise_rms_mv 1 0.8\n")
+    with pytest.raises(ParamsError, match="twice"):
+        modelparams.without_random_errors(path, tmp_path / "lane.txt", "tests")
+
+
+def test_without_random_errors_garbled_fails(tmp_path):
+    path = write_good(tmp_path / "params.txt")
+    edit_line(path, "settle_ns", lambda line: "settle_ns 1 x")
+    with pytest.raises(ParamsError):
+        modelparams.without_random_errors(path, tmp_path / "lane.txt", "tests")

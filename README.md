@@ -77,9 +77,9 @@ make check
 ```
 
 `make check` prints the open items, then runs `python3 -m pytest -q tests` and `signoff run` on
-each configuration: the tests and every configuration but phy at the lowest priority (`nice -n 19`)
-beside `signoff run signoff/phy.toml`, whose lane benches leave cores idle in their long
-transients. Their logs are printed when all have ended, phy's last, and any part that fails fails
+each configuration: the tests and every configuration but phy beside `signoff run
+signoff/phy.toml`, whose lane benches leave cores idle in their long transients, all at the same
+priority. Their logs are printed when all have ended, phy's last, and any part that fails fails
 the check. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list in `signoff/pending`, which is the state of this
 release.
@@ -110,8 +110,9 @@ ramp), the same at every corner.
 
 The deskew code is the one that the logic finds on the model. The bench first makes the model's
 block runs at the corner (`rawhide/modelruns.py`, the same runs as the model bench) and writes the
-params file, then trains the two-die testbench on it (case train_full, Icarus) and takes the
-code of lane 0, the seeded lane without skew, which stands for this lane. It also builds the
+params file, then trains the two-die testbench on a copy of it with the slicer offsets, noise
+and jitter at zero (case train_full, Icarus), as the transistor lane's transient has none of
+them, and takes the code of lane 0, the seeded lane without skew, which stands for this lane. It also builds the
 model's pad waveform for the same bits (`rawhide/padwave.py`) and measures it with the same eye
 routine, so that the model's eye width and sampling point can be read beside the transistor
 lane's. The sequence is 16 idle bits, a 16-bit marker, a 32-bit 1010 burst, one PRBS7 period
@@ -136,8 +137,8 @@ Icarus, in which the bench now trains).
 | Eye width of the model on the same bits | 0.9925 UI against 0.9751 UI, 1.78 % apart | at most 20 % | model_eye_width |
 | Pad waveform of the model against the lane's | 1.48 % rms of the 196.0 mV swing | at most 3 % | model_wave (own) |
 | Eye height of the model against the lane's | 179.3 mV against 179.9 mV, 0.30 % | at most 1 % | model_eye_height (own) |
-| Window-edge runs disagreeing with the model | 1 of 4 (code 91 passes, open) | 0 | window_edges (own) |
-| Deskew code trained on the model (window) | 68 (47 to 89) |  |  |
+| Window-edge runs disagreeing with the model | 0 of 4 (`make lane-edges`, not in sign-off) | 0 | window_edges (own) |
+| Deskew code trained on the model (window) | 68 (46 to 90) |  |  |
 | Clock path, model and lane, even slicer | 2766.6 and 2767.1 ps |  |  |
 | Sample from the eye centre, even and odd slicer | -4.0 and -4.0 ps |  |  |
 
@@ -203,7 +204,7 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 | resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench |
 | model_eye_width | 1.43 to 1.92 % | lane bench, see Rows at every corner |
 | model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % (1.48 % and 0.30 % at tt on this release's params) | the comparison code of this release on the lane runs of the five corners of the previous CI, and the lane bench hand run at tt (schematic lane, model waveform) |
-| window_edges (own row, tt) | 1 miss, open: on this release's params (window 47 to 89) codes 45, 49, 87 and 91 read 28, 0, 0 and 0 errors of 64, so code 91, two codes outside, passes; on the previous release's params (window 48 to 90) codes 46, 50, 88 and 92 read 28, 0, 0 and 12 | lane bench hand runs at tt (schematic lane, model window) |
+| window_edges (own row, tt) | 0 misses, open only because sign-off does not run the edge runs: lane 0 trained on the params with its slicer offsets, noise and jitter at 0 to code 68 in the window 46 to 90, and codes 44, 48, 88 and 92 read 28, 0, 0 and 12 errors of 64 | `make lane-edges CORNER=tt` (schematic lane, model window) |
 | deskew_rule_error (own row) | 0.197 of the largest step at tt (3.44 ps at code 75) | `signoff sim signoff/phy.toml deskew --corner tt` |
 | flow rows | open, the flow is not built | |
 
@@ -374,8 +375,7 @@ stays well over its aims (`cpu_aims`).
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
 datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
 lane bench's window-edge runs are made by `make lane-edges` only, because CI cannot carry them
-yet, and they found the model's window one code narrower at each edge than the transistor lane's
-at tt, from the model lane's mismatch offsets (row window_edges). It also lists what the design misses against its own plan: the
+yet. At tt they agree with the model's window at all four codes (row window_edges). It also lists what the design misses against its own plan: the
 driver's 20 pF tap
 against the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles
 near 1.5 GHz), the loop's Gm and phase, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
