@@ -20,16 +20,22 @@ xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=176u l=0.5u ng=44 ; 44 long
 * Fold the tap side
 * Keep the fold mirror short. Its diode carries three gates, and at 0.26 um their pole sat at
 * 1.4 GHz in series with the trim nodes, where it set most of the loop's lag at 1 GHz.
-xm_fold fold fold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 0.47 mA, minimum length puts the fold pole near 5 GHz
+* Each diode of the loop (fold and both trims) takes its own gate through a resistor and the
+* mirror gates stay on its drain, so the diode looks inductive to the node above a few hundred
+* MHz and cancels part of the node capacitance. No DC current flows in these resistors.
+xm_fold fold fold_gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 0.47 mA, minimum length puts the fold pole near 5 GHz
+xr_peak_fold fold fold_gate vss rppd w=1u l=30.77u b=0 ; 8 kohm, half the value where ff_cold overshoots at 1 GHz
 xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; matched to fold
 xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; matched to fold
 
 * Set the upper trim level
-xm_diode_p trim_p trim_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 ; one finger of the five-finger upper trim
+xm_diode_p trim_p diode_gate_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 ; one finger of the five-finger upper trim
+xr_peak_p trim_p diode_gate_p vss rppd w=1u l=15.38u b=0 ; 4 kohm, peaks the upper trim node with the gates of five fingers
 xm_feed_p trim_p ref_n vss vss sg13_lv_nmos w=12u l=0.3u ng=3 ; three reference units, 150 uA
 
 * Set the lower trim level
-xm_diode_n trim_n trim_n vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; one finger of the nine-finger lower trim
+xm_diode_n trim_n diode_gate_n vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; one finger of the nine-finger lower trim
+xr_peak_n trim_n diode_gate_n vss rppd w=1u l=30.77u b=0 ; 8 kohm, twice the upper one for the smaller NMOS gate
 xm_feed_n trim_n ref_p vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 ; three reference units, 150 uA
 
 * Clamp in idle
