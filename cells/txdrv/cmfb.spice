@@ -15,7 +15,7 @@ xc_shift_tap sense_tap tap cap_cmim w=51.6u l=51.6u ; 4 pF bypass passes 96 % of
 xm_pair_tap fold sense_tap pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; 0.45 mA at gm/Id 15, 0.26 um for output resistance
 xm_pair_ref_p trim_p ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
 xm_pair_ref_n trim_n ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
-xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=176u l=0.5u ng=44 ; 44 long units, 1.4 mA buys back the Gm of the short fold
+xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=152u l=0.5u ng=38 ; 38 long units, 1.3 mA
 
 * Fold the tap side
 * Keep the fold mirror short. Its diode carries three gates, and at 0.26 um their pole sat at
@@ -23,10 +23,10 @@ xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=176u l=0.5u ng=44 ; 44 long
 * Each diode of the loop (fold and both trims) takes its own gate through a resistor and the
 * mirror gates stay on its drain, so the diode looks inductive to the node above a few hundred
 * MHz and cancels part of the node capacitance. No DC current flows in these resistors.
-xm_fold fold fold_gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 0.47 mA, minimum length puts the fold pole near 5 GHz
-xr_peak_fold fold fold_gate vss rppd w=1u l=30.77u b=0 ; 8 kohm, half the value where ff_cold overshoots at 1 GHz
-xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; matched to fold
-xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; matched to fold
+xm_fold fold fold_gate vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; 0.41 mA, minimum length for speed, wide so the tap device stays 60 mV above Vdsat at fs_hot
+xr_peak_fold fold fold_gate vss rppd w=1u l=23.08u b=0 ; 6 kohm, best worst case between 4 and 8 kohm
+xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
+xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
 
 * Set the upper trim level
 xm_diode_p trim_p diode_gate_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 ; one finger of the five-finger upper trim
