@@ -252,6 +252,62 @@ Return loss without margin
    (26.8 to 52.8 mS) and lags 59 to 134 degrees at 1 GHz, so both stand in ``signoff/pending``.
    Moving the trim-node poles to 2.7 GHz is the fix that would bring the tap back.
 
+Tap twice the specification
+   With the tap at the specification's 10 pF the loop of the 20 pF design gave -7.72 dB at
+   ss_cold_rwcs_cbcs and -7.93 dB at ss_hot_rwcs_cbcs. Current injected into each loop node of
+   that deck, with the tap held by a large capacitor, put the fold node's pole at 1.38 GHz and
+   the trim nodes' at 1.45 and 1.39 GHz, all in series on the tap-side path. The fold diode
+   carried three 60 um by 0.26 um gates on its 1/gm, and each trim node carries the trim gates
+   (about 120 and 95 fF) and as much again in the drains of the input, fold and feed devices.
+   Each line below is the worst of ``driver_ac`` at ss_cold_rwcs_cbcs and ss_hot_rwcs_cbcs, the
+   deck as signoff writes it run by hand on copies of the cells with the tap at 10 pF. The
+   supply is ``driver_dc`` at tt.
+
+   ==============================================================  ===================  ========
+   Change at 10 pF                                                 Worst Scc11          Supply
+   ==============================================================  ===================  ========
+   As built                                                        -7.72 dB             5.68 mA
+   Fold mirror 20 um by 0.13 um                                    -9.85 dB             5.69 mA
+   Short fold, both trim diodes two fingers, feeds doubled         -6.39 dB (14.7 mS)   5.99 mA
+   Short fold, OTA tail 57 units                                   -10.38 dB            6.28 mA
+   Short fold, OTA tail 44 units                                   -10.07 dB            5.88 mA
+   Short fold, tail 44, trim diode gates behind 4 and 8 kohm       -10.93 dB            5.88 mA
+   Same, fold diode gate behind 8 kohm                             -11.87 dB            5.88 mA
+   Fold 30 um by 0.13 um, tail 38, fold gate behind 6 kohm         -11.93 dB            5.69 mA
+   ==============================================================  ===================  ========
+
+   The short fold moved its pole to 5.1 GHz but left the trim nodes at 1.75 and 1.51 GHz and
+   cost 3 mS of Gm in its output conductance, so the slow corners fell short at low frequency as
+   well. Halving the trim ratios lifted the trim poles (about 30 degrees of lag at 1 GHz) and
+   halved the Gm, which no affordable tail buys back. Input devices 0.35 um long and a fold at
+   0.18 or 0.2 um each lost against the short fold, and 1 or 2 kohm of rppd between the feeds
+   and the trim nodes gained nothing. With the tail at 44 units the tap had to be 12 pF for
+   -11.02 dB, which stood until the peaking was found.
+
+   The fix keeps the trim ratios and the tap. Each diode of the loop now takes its gate through
+   an rppd resistor while the mirror gates stay on its drain, so above a few hundred MHz the
+   diode looks like an inductor in series with its 1/gm and cancels part of the node
+   capacitance. The resistors carry no DC current, so the trim currents are unchanged. With the
+   20 um fold a 15 kohm fold resistor overshot at 1 GHz (-12.38 dB at ff_cold, Gm at 1 GHz
+   77 mS against 52 mS at 10 MHz). That fold also left the tap-side input device at fs_hot with
+   180 mV of Vds against 189 mV of Vdsat, the trap of the first cells, so the fold became 30 um
+   wide (64 mV above Vdsat), and with it the tail needs no extra units. Its gate resistor is
+   6 kohm, where the worst case was best against 4 and 8 kohm (-11.80 and -11.86 dB).
+
+   Current injected as above now puts the trim nodes' -3 dB points at 2.33 and 2.17 GHz and the
+   fold node's at 6.25 GHz (ss_cold_rwcs_cbcs). The sweep of the final cells (``driver_ac`` at
+   every locked corner and crossing) gives -11.93 dB worst at ss_hot_rwcs_cbcs and -12.39 dB at
+   ss_hot, with 13 to 40 degrees of lag at 1 GHz. Both worst cases sit near 100 MHz, where the
+   loop Gm (24.5 and 25.1 mS at 10 MHz) is short of the plan's 30 to 50 mS. The short fold's
+   outputs copy the diode's current at another Vds, which moves the trims' DC current and the
+   loop's systematic offset: over the sweep VOD spans 117.7 to 172.6 mV (170.2 mV before at
+   ff_hot_high) and the VCM error reaches 19.5 mV at ff_hot_high (14.2 mV before). Over 30
+   mismatch samples at tt VOD spans 140.3 to 160.6 mV and the VCM error is at most 12.8 mV
+   (138.8 to 156.0 mV and 9.9 mV before). At ff_cold the same 30 samples reach 187.5 mV and
+   20.6 mV, against 179.8 and 14.5 mV with the long fold, 1.3 % inside the VOD row. A fold of
+   60 um by 0.13 um, twice the area, gave 188.2 and 27.4 mV there and -10.93 dB, so the spread
+   follows the short length rather than the area, and the 30 um fold stays (``vod_margin``).
+
 VOD spread at the crossings
    Once the reference held, VOD spanned 121.7 to 174.8 mV. Most of the spread was the trims' DC
    current: at ff_hot_high the upper trim carried 1361 uA against 673 uA at tt, because the

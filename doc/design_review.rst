@@ -196,10 +196,11 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
      - major
      - Scc11 was -10.16 dB at ss_hot and -8.91 dB with rppd at wcs and cap_cmim at bcs, with no
        margin for the layout's wiring.
-     - Tap capacitor 20 pF, 4 pF across the tap sense shift so that the OTA sees the tap at
-       1 GHz. Worst -11.7 dB at the crossings and -12.7 dB at the locked corners (schematic).
-       The loop's own Gm and phase still miss the plan, and the tap is twice the specification's
-       "about 10 pF" (``signoff/pending``).
+     - Tap capacitor 10 pF, 4 pF across the tap sense shift so that the OTA sees the tap at
+       1 GHz, a fold mirror at minimum length, and each loop diode's gate behind an rppd
+       resistor, which peaks the fold and trim nodes. Worst -11.93 dB at the crossings and
+       -12.39 dB at the locked corners (schematic). The loop's Gm at the slow corners still
+       misses the plan (``signoff/pending``).
      - Row scc11 of ``signoff/phy.toml``, row ``crossed_scc11`` of ``signoff/crossed.toml``;
        ``scc11_extracted`` once the driver is drawn.
    * - L3

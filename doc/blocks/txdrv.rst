@@ -1,7 +1,7 @@
 Transmitter driver
 ==================
 
-``txdrv`` is the lane's current-steering driver. A PMOS upper source and an NMOS lower source feed a PMOS and an NMOS switch pair, and a CML predriver holds all four switches in saturation, so the off switch stays barely on. A 100 ohm rppd source termination sits between the pads, and its centre tap carries 20 pF of cap_cmim. A symmetrical OTA compares the tap with the reference branch and drives small fast trim sources beside both main sources. The main sources are mirrors of vref over an rppd resistor, so the swing tracks the rppd sheet resistance of the terminations.
+``txdrv`` is the lane's current-steering driver. A PMOS upper source and an NMOS lower source feed a PMOS and an NMOS switch pair, and a CML predriver holds all four switches in saturation, so the off switch stays barely on. A 100 ohm rppd source termination sits between the pads, and its centre tap carries 10 pF of cap_cmim. A symmetrical OTA compares the tap with the reference branch and drives small fast trim sources beside both main sources. The main sources are mirrors of vref over an rppd resistor, so the swing tracks the rppd sheet resistance of the terminations.
 
 The block is a schematic in ``cells/txdrv.spice``, with one file for each part under ``cells/txdrv/``: ``predriver.spice``, ``output_stage.spice``, ``termination.spice``, ``cmfb.spice`` and ``bias.spice``.
 
@@ -17,7 +17,7 @@ Port       Direction  Level and timing as built
 ``vref``   in         0.6 V, one PMOS gate of 120 um by 0.5 um, no DC current
 ``padp``   out        0.6 V common mode, 150 mV differential peak into the lane load
 ``padn``   out        As ``padp``
-``vdd``    supply     1.2 V plus or minus 5 %, 5.68 mA static at tt
+``vdd``    supply     1.2 V plus or minus 5 %, 5.69 mA static at tt
 ``vss``    supply     Ground
 =========  =========  =============================================================
 
@@ -42,7 +42,9 @@ The shift is kept small on purpose. The input stage has one tap-side device and 
 
 The tap-side current is folded by a PMOS mirror into both trim nodes, and each trim node also carries one reference-side device. Each node therefore receives the difference of the two currents. A diode-connected finger of the trim device (fed 150 uA from the reference) sets the node's DC level and impedance, so the trim's DC current is a ratio of the reference current. The tail follows a constant-gm bias whose unit is one finger of the input devices over a 1.9 kohm rppd resistor, so gm tracks 1/R of the rppd halves.
 
-The tap capacitor is 20 pF. The loop's own response still lags 59 to 134 degrees at 1 GHz, because the trim nodes reach their poles near 1.5 GHz, and the larger tap carries the match where the loop falls off.
+The tap capacitor is 10 pF, and the loop must hold the tap low on its own up to where the capacitor takes over near 1 GHz. Three nodes lie in the loop's path: the fold node and the two trim nodes. Each hangs on a diode whose 1/gm sees the gates of its mirror and the drains of the devices around it. The fold mirror is 30 um by 0.13 um, so that its three gates are small and its node reaches 6.25 GHz, while the tap-side device still keeps 64 mV above Vdsat at fs_hot. Each diode takes its own gate through an rppd resistor (6 kohm on the fold, 4 kohm on the upper trim, 8 kohm on the lower), and the mirror gates stay on the diode's drain. Above a few hundred MHz the diode then looks like an inductor in series with its 1/gm and cancels part of the node capacitance. The resistors carry no DC current. With current injected into each node and the tap held by a large capacitor, the trim nodes fall by 3 dB at 2.33 and 2.17 GHz against 1.45 and 1.39 GHz in the 20 pF design (hand runs of the ``driver_ac`` deck at ss_cold_rwcs_cbcs, schematic). The loop lags 13 to 40 degrees at 1 GHz.
+
+Do not make the gate resistors larger on their own. With a 20 um fold and a 15 kohm fold resistor the loop Gm at 1 GHz rose to 77 mS against 52 mS at 10 MHz at ff_cold, and Scc11 there fell back to -12.38 dB.
 
 Bias and reference
 ------------------
@@ -111,43 +113,41 @@ To run one of them:
 Results
 -------
 
-The table below was run before the predriver was made twice as fast and before the estimated wire loads (8 fF on each switch gate, 15 fF on each pad strap, 10 fF on the tap) were added. The runs after those changes are given under it. The locked corners were run with ``signoff sim signoff/phy.toml BENCH --corner C --samples 0`` and the crossed corners with ``signoff sim signoff/crossed.toml BENCH --corner C``. Scc11 is the worst value from 10 MHz to 1 GHz, Gm is ``cmfb_gm_ms`` and the phase is that of the loop Gm at 1 GHz.
+The table below is the sweep of the current cells (schematic), ``make bench-NAME CORNER=C`` at the five locked corners and ``make crossed-NAME CORNER=C`` at the sixteen crossings, for ``driver_dc`` and ``driver_ac``. Scc11 is the worst value from 10 MHz to 1 GHz, Gm is ``cmfb_gm_ms`` and the phase is that of the loop Gm at 1 GHz.
 
-=================  ========================  ========  =========  =========  ========  ===========  =======  ========
-Corner             Process, vdd, temp, R/C   VOD       VCM error  Scc11      Gm        Phase 1 GHz  Supply   DCD
-=================  ========================  ========  =========  =========  ========  ===========  =======  ========
-tt                 tt 1.20 V 27 C            147.9 mV  5.1 mV     -14.34 dB  39.1 mS   -84 deg      5.29 mA  0.53 ps
-ss_hot             ss 1.14 V 110 C wcs/wcs   126.0 mV  0.9 mV     -12.72 dB  27.5 mS   -134 deg     4.58 mA  0.38 ps
-ff_cold            ff 1.26 V -20 C bcs/bcs   169.7 mV  10.2 mV    -15.22 dB  52.8 mS   -63 deg      6.29 mA  0.53 ps
-sf_cold            sf 1.14 V -20 C           138.5 mV  2.0 mV     -13.99 dB  36.1 mS   -94 deg      4.80 mA  1.76 ps
-fs_hot             fs 1.14 V 110 C           137.1 mV  8.1 mV     -14.44 dB  32.2 mS   -91 deg      5.53 mA  0.33 ps
-ss_cold            ss 1.14 V -20 C wcs/wcs   124.3 mV  1.2 mV     -12.75 dB  28.7 mS   -131 deg     3.95 mA  1.58 ps
-ss_hot_high        ss 1.26 V 110 C wcs/wcs   143.9 mV  8.2 mV     -13.53 dB  33.8 mS   -109 deg     5.00 mA  2.12 ps
-ff_hot_low         ff 1.14 V 110 C bcs/bcs   146.9 mV  7.0 mV     -14.80 dB  39.2 mS   -65 deg      6.68 mA  0.24 ps
-ff_hot_high        ff 1.26 V 110 C bcs/bcs   171.1 mV  13.6 mV    -15.55 dB  46.5 mS   -59 deg      7.22 mA  0.56 ps
-ff_cold_low        ff 1.14 V -20 C bcs/bcs   151.9 mV  4.0 mV     -14.66 dB  44.9 mS   -68 deg      5.84 mA  0.41 ps
-tt_hot_high        tt 1.26 V 110 C           157.9 mV  10.2 mV    -14.59 dB  40.0 mS   -80 deg      6.01 mA  0.77 ps
-sf_hot_low         sf 1.14 V 110 C           136.4 mV  1.1 mV     -14.20 dB  33.9 mS   -95 deg      5.52 mA  0.90 ps
-sf_hot_high        sf 1.26 V 110 C           157.3 mV  7.0 mV     -14.45 dB  40.5 mS   -82 deg      5.98 mA  1.14 ps
-fs_cold_low        fs 1.14 V -20 C           138.6 mV  5.1 mV     -14.17 dB  36.1 mS   -90 deg      4.82 mA  1.16 ps
-fs_cold_high       fs 1.26 V -20 C           153.9 mV  10.9 mV    -14.40 dB  43.4 mS   -79 deg      5.23 mA  0.45 ps
-tt_rwcs_cbcs       tt 1.20 V 27 C wcs/bcs    148.5 mV  5.8 mV     -12.68 dB  37.1 mS   -89 deg      4.87 mA  1.94 ps
-tt_rbcs_cwcs       tt 1.20 V 27 C bcs/wcs    147.3 mV  4.5 mV     -15.47 dB  41.0 mS   -79 deg      5.79 mA  0.39 ps
-ss_cold_rwcs_cbcs  ss 1.14 V -20 C wcs/bcs   124.3 mV  1.2 mV     -11.62 dB  28.0 mS   -118 deg     3.95 mA  2.17 ps
-ss_cold_rbcs_cwcs  ss 1.14 V -20 C bcs/wcs   122.3 mV  2.6 mV     -14.49 dB  30.2 mS   -109 deg     4.67 mA  1.30 ps
-ss_hot_rwcs_cbcs   ss 1.14 V 110 C wcs/bcs   126.0 mV  0.9 mV     -11.70 dB  26.8 mS   -119 deg     4.58 mA  1.16 ps
-ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   121.2 mV  1.4 mV     -13.99 dB  28.1 mS   -112 deg     5.34 mA  0.67 ps
-=================  ========================  ========  =========  =========  ========  ===========  =======  ========
+=================  ========================  ========  =========  =========  ========  ===========  =======
+Corner             Process, vdd, temp, R/C   VOD       VCM error  Scc11      Gm        Phase 1 GHz  Supply
+=================  ========================  ========  =========  =========  ========  ===========  =======
+tt                 tt 1.20 V 27 C            147.1 mV  5.8 mV     -18.21 dB  36.3 mS   -25 deg      5.69 mA
+ss_hot             ss 1.14 V 110 C wcs/wcs   124.4 mV  0.5 mV     -12.39 dB  25.1 mS   -36 deg      4.89 mA
+ff_cold            ff 1.26 V -20 C bcs/bcs   170.3 mV  12.9 mV    -16.77 dB  49.8 mS   -16 deg      6.80 mA
+sf_cold            sf 1.14 V -20 C           136.9 mV  2.3 mV     -17.03 dB  33.6 mS   -28 deg      5.16 mA
+fs_hot             fs 1.14 V 110 C           137.2 mV  8.6 mV     -15.76 dB  29.9 mS   -24 deg      5.94 mA
+ss_cold            ss 1.14 V -20 C wcs/wcs   120.8 mV  1.1 mV     -13.23 dB  25.8 mS   -40 deg      4.23 mA
+ss_hot_high        ss 1.26 V 110 C wcs/wcs   142.5 mV  8.5 mV     -14.94 dB  31.2 mS   -31 deg      5.36 mA
+ff_hot_low         ff 1.14 V 110 C bcs/bcs   148.8 mV  11.4 mV    -25.44 dB  37.4 mS   -16 deg      7.17 mA
+ff_hot_high        ff 1.26 V 110 C bcs/bcs   172.6 mV  19.5 mV    -22.00 dB  44.4 mS   -13 deg      7.77 mA
+ff_cold_low        ff 1.14 V -20 C bcs/bcs   152.0 mV  4.9 mV     -21.82 dB  42.2 mS   -19 deg      6.29 mA
+tt_hot_high        tt 1.26 V 110 C           158.1 mV  13.5 mV    -19.66 dB  37.6 mS   -21 deg      6.47 mA
+sf_hot_low         sf 1.14 V 110 C           136.8 mV  1.1 mV     -17.69 dB  31.9 mS   -25 deg      5.92 mA
+sf_hot_high        sf 1.26 V 110 C           157.5 mV  10.9 mV    -19.10 dB  38.1 mS   -22 deg      6.42 mA
+fs_cold_low        fs 1.14 V -20 C           136.9 mV  3.5 mV     -17.01 dB  33.0 mS   -28 deg      5.19 mA
+fs_cold_high       fs 1.26 V -20 C           153.1 mV  11.0 mV    -17.78 dB  40.2 mS   -24 deg      5.65 mA
+tt_rwcs_cbcs       tt 1.20 V 27 C wcs/bcs    148.0 mV  6.5 mV     -14.73 dB  34.6 mS   -28 deg      5.25 mA
+tt_rbcs_cwcs       tt 1.20 V 27 C bcs/wcs    145.9 mV  5.1 mV     -24.16 dB  38.0 mS   -22 deg      6.22 mA
+ss_cold_rwcs_cbcs  ss 1.14 V -20 C wcs/bcs   120.8 mV  1.1 mV     -12.30 dB  25.2 mS   -38 deg      4.23 mA
+ss_cold_rbcs_cwcs  ss 1.14 V -20 C bcs/wcs   117.7 mV  1.2 mV     -14.34 dB  27.1 mS   -31 deg      4.97 mA
+ss_hot_rwcs_cbcs   ss 1.14 V 110 C wcs/bcs   124.4 mV  0.5 mV     -11.93 dB  24.5 mS   -34 deg      4.89 mA
+ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   118.5 mV  1.0 mV     -12.89 dB  25.6 mS   -28 deg      5.69 mA
+=================  ========================  ========  =========  =========  ========  ===========  =======
 
-Every row of ``driver_dc`` and ``driver_ac`` holds at every corner, with at least 1.6 dB of Scc11 margin and at least 9.9 % of VOD margin (171.1 mV at ff_hot_high against 190 mV). The worst Scc11 is -11.62 dB (ss_cold_rwcs_cbcs), where the resistors are slow and the tap capacitor fast. DCD is ``tx_dcd.dcd_ps`` without mismatch.
+Every row of ``driver_dc``, ``driver_ac`` and ``driver_tran`` holds at every corner. The worst Scc11 is -11.93 dB (ss_hot_rwcs_cbcs), 1.93 dB inside the row and 0.93 dB beyond the -11 dB that the project keeps for layout, and the worst locked corner is ss_hot at -12.39 dB. Both sit near 100 MHz, where the loop Gm is lowest. VOD runs from 117.7 mV (ss_cold_rbcs_cwcs) to 172.6 mV (ff_hot_high), 7.0 % and 9.2 % inside the limits, and the VCM error reaches 19.5 mV at ff_hot_high.
 
-Under mismatch at tt (``signoff sim signoff/phy.toml driver_dc --corner tt --samples 30``) VOD is 140.8 to 157.0 mV and the VCM error at most 8.9 mV over both bits of 30 samples. ``tx_dcd`` with 20 samples at tt (``signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20``) gives 0.84 to 23.98 ps, which meets the 25 ps row with 4 % of margin (see What is not met). A ``driver_dc`` run takes about 2.5 CPU seconds without mismatch and 49 with 30 samples, a ``driver_ac`` run about 2.5, a ``driver_tran`` run about 4, and a ``tx_dcd`` run about 100.
+Under mismatch at tt (``signoff sim signoff/phy.toml driver_dc --corner tt --samples 30``) VOD is 140.3 to 160.6 mV and the VCM error at most 12.8 mV over both bits of 30 samples. ``tx_dcd`` at tt gives 0.78 ps without mismatch (0.76 ps with the 20 pF tap). Its 20-sample run (``signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20``) was not repeated for the current loop, and gave 1.03 to 18.12 ps with the 20 pF tap. A ``driver_dc`` run takes about 2.5 CPU seconds without mismatch and 49 with 30 samples, a ``driver_ac`` run about 2.5, a ``driver_tran`` run about 4, and a ``tx_dcd`` run about 100.
 
-The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 285 mV (ff_hot_low) of tail Vds at gm/Id 11.0 to 19.8. The reference pair keeps 163 mV (ss_cold_rbcs_cwcs) to 474 mV (ff_hot_high) of tail Vsd at gm/Id 22.2 to 35.9, and each of its devices keeps at least 176 mV of Vsd (sf_hot_low).
+The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 284 mV (ff_hot_low) of tail Vds at gm/Id 11.1 to 19.8. The reference pair keeps 163 mV (ss_cold_rbcs_cwcs) to 474 mV (ff_hot_high) of tail Vsd at gm/Id 22.2 to 35.9, and each of its devices keeps at least 176 mV of Vsd (sf_hot_low), figures from the sweep before the loop change, which left the reference alone.
 
-With the final predriver and the wire loads, the same sweeps gave a worst Scc11 of -11.74 dB (ss_cold_rwcs_cbcs) and -12.86 dB at ss_hot, VOD from 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high) and a VCM error of at most 14.2 mV (ff_hot_high). ``tx_dcd`` at tt gave 0.76 ps without mismatch and 1.03 to 18.12 ps over 20 samples, and ``driver_dc`` over 30 samples gave VOD from 138.8 to 156.0 mV and a VCM error of at most 9.9 mV. The sign-off run (README, Results) holds the figures of record.
-
-The static power at tt is 6.82 mW (5.68 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA.
+The static power at tt is 6.83 mW (5.69 mA at 1.2 V) against 6.5 mW in the plan. The loop change added 6 uA.
 
 Power-up
 --------
@@ -162,9 +162,9 @@ ngspice can print "V(i2,c) voltage is greater than specified by vmax" for rppd d
 What is not met
 ---------------
 
-Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 26.8 to 52.8 mS instead of 30 to 50 mS, low at the slow corners and high at ff_cold. The loop lags 59 to 134 degrees at 1 GHz instead of at most 35, because the trim nodes carry the trim gates and the drains of the wide input and fold devices and reach their poles near 1.5 GHz. The 20 pF tap makes up for both, at the cost of 13,300 um2 of cap_cmim, twice the 10 pF of the plan.
+Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 24.5 to 49.8 mS instead of 30 to 50 mS, low at the slow corners, and Scc11 at ss_hot_rwcs_cbcs and ss_hot is worst near 100 MHz for that reason. The loop lags up to 40 degrees at 1 GHz (ss_cold) instead of at most 35.
 
-VOD leaves 8 % of margin at the low end (118.8 mV at ss_cold_rbcs_cwcs) and 10 % at the high end (170.2 mV at ff_hot_high). The spread comes from the trims' DC current, see Swing.
+VOD leaves 7 % of margin at the low end (117.7 mV at ss_cold_rbcs_cwcs) and 9 % at the high end (172.6 mV at ff_hot_high). The spread comes from the trims' DC current, see Swing. The short fold mirror made it worse under mismatch, because each fold output's error reaches a trim diode and returns five or nine times larger. Over 30 samples at ff_cold (``signoff sim signoff/phy.toml driver_dc --corner ff_cold --samples 30``) VOD reaches 187.5 mV, 1.3 % inside the row, against 179.8 mV with the 60 um by 0.26 um fold, and the VCM error 20.6 mV against 14.5 mV.
 
 Under mismatch the driver added up to 18 ps of its own to the serialiser's DCD, and with the 820 ohm predriver ``dcd_mismatch`` gave 23.98 ps and then 34.8 ps over 20 samples at tt. Making the predriver's resistors and sinks four times larger in area, or the input pair four times larger, did not reduce that share. Runs of the nominal deck with one device changed at a time found the cause: 1 % more resistance in one load resistor moved the signed DCD by 5.6 ps, 1 % in one level-shift resistor by 3.3 ps, and 2 nm more length on one input device by 0.5 ps. Twice the current into half the load gives the same swing at twice the edge rate, and the 20-sample run then gave 18.12 ps, 28 % inside the row, for 0.47 mW more power.
 

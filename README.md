@@ -192,8 +192,8 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 
 | Row | Result | Run |
 |---|---|---|
-| scc11 | worst -12.86 dB at ss_hot, best -15.36 dB at ff_cold | `driver_ac` sweep of the final driver |
-| vcm_mismatch, vod_mismatch | at most 9.9 mV, 138.8 to 156.0 mV over 30 samples at tt | `signoff sim signoff/phy.toml driver_dc --corner tt --samples 30` |
+| scc11 | worst -12.39 dB at ss_hot, best -18.21 dB at tt, with the 10 pF tap; -11.93 dB at the worst crossing, ss_hot_rwcs_cbcs | `driver_ac` sweep of the final driver |
+| vcm_mismatch, vod_mismatch | at most 12.8 mV, 140.3 to 160.6 mV over 30 samples at tt; at most 20.6 mV, 162.4 to 187.5 mV at ff_cold | `signoff sim signoff/phy.toml driver_dc --corner C --samples 30` |
 | dcd_mismatch | 1.03 to 18.12 ps over 20 samples at tt | `signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20` |
 | rx_offset | at most 10.68 mV over 30 samples at tt, both slicers | `signoff sim signoff/phy.toml rx_offset --corner tt --samples 30`, with the slicer tail bleed |
 | deskew_step, deskew_range | step 17.6, 28.4, 11.3, 21.5 and 19.0 ps, range 1414, 2131, 947, 1553 and 1628 ps at tt, ss_hot, ff_cold, sf_cold and fs_hot | `signoff sim signoff/phy.toml deskew` at each corner, final clkrx and deskew line |
@@ -376,9 +376,7 @@ datasheet with the half-speed, idle and wake figures and the layout fault are no
 lane bench's window-edge runs are made by `make lane-edges` only, because CI cannot carry them
 yet, and they found the model's window one code narrower at each edge than the transistor lane's
 at tt, from the model lane's mismatch offsets (row window_edges). It also lists what the design misses against its own plan: the
-driver's 20 pF tap
-against the specification's "about 10 pF" (the common-mode loop's trim nodes have their poles
-near 1.5 GHz), the loop's Gm and phase, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
+common-mode loop's Gm and phase, the driver's VOD margin under mismatch at ff_cold, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
 against their budgets, and CI and the benches taking longer than their aims.
 
 ## Documents
