@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane-edges test check signoff pending demux-check model-check bench-% crossed-%
+.PHONY: all lane lane-edges test check signoff pending demux-check loop-check model-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -22,6 +22,10 @@ crossed-%:
 # Run the demultiplexer's word check, which no locked row uses
 demux-check:
 	signoff sim benches/checks.toml demux_check --corner $(CORNER)
+
+# Run the driver's common-mode loop gain, which no locked row uses
+loop-check:
+	signoff sim benches/checks.toml driver_loop --corner $(CORNER) --samples 0
 
 # Run the lane with its window-edge runs at one corner, for example make lane-edges CORNER=ss_hot
 lane-edges:

@@ -308,6 +308,13 @@ Tap twice the specification
    60 um by 0.13 um, twice the area, gave 188.2 and 27.4 mV there and -10.93 dB, so the spread
    follows the short length rather than the area, and the 30 um fold stays (``vod_margin``).
 
+Common-mode error taken for a unit slip
+   With the 12 pF step of the loop, ``driver_dc`` at ss_hot_high, ff_hot_low and tt_rwcs_cbcs
+   printed a VCM error of 0.094, 0.55 and 0.059 mV, and signoff left rows ``crossed_vcm`` and
+   ``crossed_powerup_vcm`` unmeasured, taking a figure that far below 30 mV for one printed in
+   volts. The figure is a distance from 0.6 V in mV that happens to land near zero. The
+   ``driver_dc`` and ``driver_tran`` benches now list ``vcm_error_mv`` in ``as_printed``.
+
 VOD spread at the crossings
    Once the reference held, VOD spanned 121.7 to 174.8 mV. Most of the spread was the trims' DC
    current: at ff_hot_high the upper trim carried 1361 uA against 673 uA at tt, because the

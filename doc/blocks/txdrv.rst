@@ -87,6 +87,20 @@ Benches
 
 ``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current.
 
+``benches/driver_loop.spice`` measures the common-mode loop gain itself. It connects the driver's parts as ``txdrv`` does, with the same wire loads, and with the CMFB's tap input on its own node. A 1 H inductor from the tap to that node closes the loop for the operating point, and a 1 F capacitor drives the node from the ac source. The 50 ohm ports of ``driver_ac`` load the pads. A closed-loop ``txdrv`` with the same load checks the operating point (``tap_shift_mv``). ``benches/driver_loop.py`` reads the raw file and prints the loop gain at 10 MHz (``loop_gain_db``), its highest value over the sweep (``loop_peak_db``), the gain and lag at 1 GHz (``loop_gain_at_db``, ``loop_lag_at_deg``), and the unity-gain frequency and phase margin where the gain falls through 0 dB. No row uses these figures, and ``make loop-check CORNER=C`` runs the bench at a locked corner.
+
+=======  ============  ========  ============  ===========  ================
+Corner   Gain 10 MHz   Peak      Gain 1 GHz    Lag 1 GHz    Unity, margin
+=======  ============  ========  ============  ===========  ================
+tt       -1.20 dB      -0.90 dB  -9.09 dB      104 deg      none
+ss_hot   -4.46 dB      -4.37 dB  -13.96 dB     117 deg      none
+ff_cold  1.55 dB       1.83 dB   -5.24 dB      93 deg       216 MHz, 147 deg
+sf_cold  -1.87 dB      -1.61 dB  -9.75 dB      107 deg      none
+fs_hot   -3.07 dB      -2.88 dB  -11.54 dB     106 deg      none
+=======  ============  ========  ============  ===========  ================
+
+Most of the lag at 1 GHz is the tap capacitor's pole against the termination and the ports. The peaking of the loop nodes lifts the gain by at most 0.3 dB over its 10 MHz value. Where the gain stays below 0 dB over the whole sweep the loop cannot ring, and where it crosses 0 dB (ff_cold) it keeps 147 degrees of margin (``make loop-check``, schematic).
+
 ``benches/driver_tran.spice`` powers the driver up with the lane load and a static one. The supply and vref ramp from zero in 100 ns and ``en`` rises at 150 ns. The deck first solves the operating point from the same netlist, then runs 2 us from zero with ``uic``, and prints the final VOD and common mode, their distance from the operating point (``powerup_vod_shift_mv``, ``powerup_vcm_shift_mv``, and the same for ``ref_p`` and the trim nodes) and ``settle_ns``, the time from the start of the ramp until the common mode stays within 5 mV of the operating point. The bench runs only in ``signoff/crossed.toml``.
 
 ``benches/tx_dcd.spice`` (txclk, ser8, this driver, the channel and a far-end termination sending 1010) prints ``dcd_ps`` at the pads and, for diagnosis, the signed DCD at the pads (``dcd_signed_ps``) and at the serialiser outputs (``input_dcd_signed_ps``). The difference of the two signed figures is the driver's own share.
