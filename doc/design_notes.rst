@@ -850,4 +850,8 @@ Window-edge miss at tt
    transistor lane's own, and ``make lane-edges CORNER=tt`` trained it to code 68 in the window
    46 to 90. Codes 44, 48, 88 and 92 read 28, 0, 0 and 12 errors of 64, so the row reads 0
    misses. The lane run cost 2198 CPU seconds and each edge run 1239 to 1293, on a machine
-   loaded with about twelve runs.
+   loaded with about twelve runs. The same run at ss_hot, on the driver with the 20 pF tap,
+   trained lane 0 to code 63 in the window 49 to 78, and codes 47, 51, 76 and 80 read 28, 8, 0
+   and 13 errors. Code 51, two inside the low edge, fails where the model has it pass, so the
+   model's low edge at ss_hot is optimistic by two codes or more. Its cause has not been
+   analysed, and the row's corners stay open (``window_edges_corners``).
