@@ -56,6 +56,28 @@ echo "switch_p_vsd_mv = $&switch_p_vsd_mv"
 echo "switch_n_vds_mv = $&switch_n_vds_mv"
 echo "source_n_vds_mv = $&source_n_vds_mv"
 
+* Source headroom with a one
+* Subtract each device's own vdss, the drain saturation voltage that the kit's PSP model
+* reports as a positive number for both device types, from its Vds or Vsd. The sink under the
+* low PMOS gate is the tight one of the two sinks.
+let upper_source_mv = source_p_vsd_mv - 1000*@n.xdut_one.xoutput.xm_source_p.nsg13_lv_pmos[vdss]
+let upper_trim_mv = source_p_vsd_mv - 1000*@n.xdut_one.xoutput.xm_trim_p.nsg13_lv_pmos[vdss]
+let lower_source_mv = source_n_vds_mv - 1000*@n.xdut_one.xoutput.xm_source_n.nsg13_lv_nmos[vdss]
+let lower_trim_mv = source_n_vds_mv - 1000*@n.xdut_one.xoutput.xm_trim_n.nsg13_lv_nmos[vdss]
+let sink_p_mv = 1000*(v(xdut_one.gate_pp) - @n.xdut_one.xpredriver.xm_sink_p.nsg13_lv_nmos[vdss])
+let sink_n_mv = 1000*(v(xdut_one.gate_pn) - @n.xdut_one.xpredriver.xm_sink_n.nsg13_lv_nmos[vdss])
+let headroom_upper_mv = min(upper_source_mv, upper_trim_mv)
+let headroom_lower_mv = min(lower_source_mv, lower_trim_mv)
+let headroom_sink_mv = min(sink_p_mv, sink_n_mv)
+echo "headroom_upper_mv = $&headroom_upper_mv"
+echo "headroom_lower_mv = $&headroom_lower_mv"
+echo "headroom_sink_mv = $&headroom_sink_mv"
+let reference_tail_mv = 1000*(v(vdd) - v(xdut_one.xbias.amp_source))
+let headroom_reference_tail_mv = reference_tail_mv - 1000*@n.xdut_one.xbias.xm_amp_tail.nsg13_lv_pmos[vdss]
+let reference_tail_ua = 1e6*abs(@n.xdut_one.xbias.xm_amp_tail.nsg13_lv_pmos[ids])
+echo "headroom_reference_tail_mv = $&headroom_reference_tail_mv"
+echo "reference_tail_ua = $&reference_tail_ua"
+
 * Switch gate levels
 let gate_n_high_mv = 1000*v(xdut_one.gate_nn)
 let gate_n_low_mv = 1000*v(xdut_one.gate_np)

@@ -24,7 +24,11 @@ xm_start_pull start en vss vss sg13_lv_nmos w=0.3u l=5u ng=1 ; weak, about 1 uA
 xm_start_off start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds start-up off while idle
 
 * Compare vref with the reference resistor
-xm_amp_tail amp_source gm_p vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 ; about 8 uA from the constant-gm core
+* Feed the tail from its own wide diode, because a copy of gm_p needs 0.29 to 0.42 V of Vsd
+* and the tail has only 0.16 V at ss, -20 C and 1.14 V.
+xm_amp_bias amp_bias gm_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; a quarter of the gm_n diode, 8.6 uA at tt
+xm_amp_bias_diode amp_bias amp_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low saturation voltage, small gate for a fast wake
+xm_amp_tail amp_source amp_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; matched to amp_bias_diode
 xm_amp_ref amp_mirror vref amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; deep weak inversion keeps the tail above 0.15 V at ss_cold
 xm_amp_sense amp_out x amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; matched to amp_ref
 xm_amp_load1 amp_mirror amp_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, about the current density of amp_drive
@@ -62,5 +66,6 @@ xm_off_gm_n gm_core enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp on
 xm_off_ref_p ref_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_ref_n ref_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_tail gm_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_amp_bias amp_bias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_amp amp_out enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only, keeps ref_p off the diode in idle
 .ends
