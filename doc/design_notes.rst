@@ -262,6 +262,51 @@ VOD spread at the crossings
    With the final cells VOD spans 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high), 8 % and
    10 % inside the limits.
 
+Source headroom at the crossings
+   The upper source and its trim ran in triode at five crossings, worst at ss_hot_rbcs_cwcs with
+   Vsd 105 mV short of their vdss, the sink under the low PMOS gate at nine (75 mV short at
+   ff_hot_low), the lower source at ss_hot_rbcs_cwcs (8 mV short) and the reference amplifier's
+   tail almost everywhere (128 mV short at ss_hot_rbcs_cwcs). VOD fell to 118.8 mV at
+   ss_cold_rbcs_cwcs, where the upper source gave 73 % of its current. The on PMOS switch needed
+   0.72 to 0.82 V of Vsg at 80 um, which pushed top up against the source, and the sinks ran at
+   an overdrive whose vdss reached 0.23 V at 110 C. Each line below is a ``driver_dc`` sweep of
+   all 21 corners (the eight tightest for the 240 um and third-density lines), with the smallest
+   headroom (Vds less the device's own vdss) of each part.
+
+   ==============================================================  =========  =========
+   Change                                                          Upper      Sink
+   ==============================================================  =========  =========
+   First cells                                                     -105 mV    -75 mV
+   PMOS switches 160 um                                            -37 mV     -75 mV
+   Also sinks four times the W/L                                   -31 mV     -41 mV
+   PMOS switches 240 um with the well on top                       +23 mV     -41 mV
+   Switches 320 um, shift caps 1.6 pF, own tail diode, 60 ohm      +16 mV     +18 mV
+   Upper source at a third of the unit's density, fed from ref_n   +47 mV     unchanged
+   Drain resistors under the tail and sink diodes                  worse      worse
+   PMOS switches 280 um, shift caps 0.8 pF, sinks 0.3 um long      +6.9 mV    +8.7 mV
+   ==============================================================  =========  =========
+
+   The 320 um switches with 1.6 pF shift caps slowed the pad edges from 110 to 161 ps (20 to
+   80 %) and raised the DCD at tt from 0.77 to 3.65 ps (``tx_dcd``), and 1.4 pF gave 15.9 ps at
+   ss_hot; 0.8 pF brought it back to 0.99 ps. The low-density upper source took its gate from an
+   NMOS copy of ``ref_n`` whose Vds follows the supply, and VOD then spread over 61 mV, so it was
+   not kept. The drain resistors, meant to give the diodes the Vds of their copies, widened the
+   PMOS gate level's spread from 79 to 88 mV. The sinks' vdss stays near 0.16 V at 110 C at any
+   width, and the PMOS gate level moves 90 mV between ff_hot_low and ss_cold_rbcs_cwcs at 1.14 V,
+   because the predriver's tail and sinks copy their diodes at different Vds. That spread is what
+   leaves only 6.9 mV (upper, ss_cold_rbcs_cwcs) and 8.7 mV (sink, ff_hot_low) in the final
+   cells. The fixed sources went from 44 and 35 to 38 and 26 units, which centres VOD between
+   122.7 mV (ss_cold) and 166.1 mV (ff_hot_high).
+
+Reference amplifier tail in triode
+   The tail, a copy of the constant-gm PMOS gate, needs 0.29 to 0.42 V of Vsd and had 0.16 V at
+   ss_cold_rbcs_cwcs, where it gave 5.8 uA for the 8 uA of its comment (``driver_dc``). It now
+   copies a wide PMOS diode that a quarter of the gm_n diode current feeds, in weak inversion,
+   and keeps at least 60.6 mV above its vdss at every corner with 4.5 uA (ss_cold) to 15.3 uA
+   (ff_hot_high), 8.5 uA at tt. A 40 um by 1 um diode and tail at a fifth of the current
+   delayed the power-up of ``driver_tran`` at ss_cold from 609 to 755 ns, because 4.7 uA had to
+   charge their gates first. The 20 um by 0.5 um pair at a quarter gives 681 ns.
+
 Duty-cycle distortion under mismatch
    With the new reference and loop, ``tx_dcd`` at tt with 20 samples gave 23.98 ps worst, and
    after the ser8 keepers and the driver's wire loads 34.8 ps (two samples over 25 ps), with a

@@ -26,7 +26,7 @@ xm_start_off start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds start-up 
 * Compare vref with the reference resistor
 * Feed the tail from its own wide diode, because a copy of gm_p needs 0.29 to 0.42 V of Vsd
 * and the tail has only 0.16 V at ss, -20 C and 1.14 V.
-xm_amp_bias amp_bias gm_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; a quarter of the gm_n diode, 8.6 uA at tt
+xm_amp_bias amp_bias gm_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; a quarter of the gm_n diode, 8.5 uA at tt
 xm_amp_bias_diode amp_bias amp_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low saturation voltage, small gate for a fast wake
 xm_amp_tail amp_source amp_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; matched to amp_bias_diode
 xm_amp_ref amp_mirror vref amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; deep weak inversion keeps the tail above 0.15 V at ss_cold

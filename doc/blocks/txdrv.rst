@@ -13,25 +13,25 @@ Port       Direction  Level and timing as built
 =========  =========  =============================================================
 ``inp``    in         CMOS 0 to vdd from the serialiser's 2:1 mux, 2 Gb/s, 30 to 50 ps edges. High makes ``padp`` higher than ``padn``. Load is one 8 um NMOS gate.
 ``inn``    in         Complement of ``inp`` with the same edges and load
-``en``     in         CMOS, high enables. Low turns every current off (0.12 uA left at tt). After a supply ramp of 100 ns and ``en`` rising 50 ns later, the pad common mode is within 5 mV of its final value 250 to 460 ns after ``en`` (``driver_tran`` at the crossed corners).
+``en``     in         CMOS, high enables. Low turns every current off (0.12 uA left at tt). After a supply ramp of 100 ns and ``en`` rising 50 ns later, the pad common mode is within 5 mV of its final value 256 to 531 ns after ``en`` (``driver_tran`` at the crossed corners).
 ``vref``   in         0.6 V, one PMOS gate of 120 um by 0.5 um, no DC current
 ``padp``   out        0.6 V common mode, 150 mV differential peak into the lane load
 ``padn``   out        As ``padp``
-``vdd``    supply     1.2 V plus or minus 5 %, 5.68 mA static at tt
+``vdd``    supply     1.2 V plus or minus 5 %, 5.72 mA static at tt
 ``vss``    supply     Ground
 =========  =========  =============================================================
 
 Output stage
 ------------
 
-The upper source is 44 reference units (352 um by 0.3 um) and the lower source 35 units. Each runs at about 0.24 V of Vds at tt, so both were counted against a 0.6 V reference Vds and carry about 10 % less than the unit ratio. The gate of the upper source is fed through a 20 kohm, 1.5 pF filter. Every edge kicks the ``top`` node into that gate through Cgd, and without the filter the reference amplifier carried the charge for tens of ns.
+The upper source is 38 reference units (304 um by 0.3 um) and the lower source 26 units. The upper one runs at 0.35 V of Vsd at tt and carries 1.79 mA, and the trims carry the rest of the 2.4 mA. The unit counts centre VOD in its limits over the 21 corners (see Swing). The gate of the upper source is fed through a 20 kohm, 1.5 pF filter. Every edge kicks the ``top`` node into that gate through Cgd, and without the filter the reference amplifier carried the charge for tens of ns.
 
-The switches are minimum length. The PMOS pair is 80 um and the NMOS pair 60 um, each for 2.5 mA at about 0.7 V of gate drive. The trim sources are 90 um PMOS and 67.5 um NMOS at minimum length. They are mirrors of one finger of the CMFB's diode loads, so their DC currents are set by the reference and only their changes come from the loop.
+The switches are minimum length. The PMOS pair is 280 um with its n-well tied to ``top``, which takes the body effect off and leaves 0.6 V of Vsg at 2.4 mA at tt. With 80 um the on switch needed 0.72 to 0.82 V, which pushed ``top`` so high that the upper source ran in triode at five crossings. The NMOS pair is 60 um for about 0.7 V of gate drive. The trim sources are 90 um PMOS and 67.5 um NMOS at minimum length. They are mirrors of one finger of the CMFB's diode loads, so their DC currents are set by the reference and only their changes come from the loop.
 
 Predriver
 ---------
 
-A CML pair of 8 um NMOS devices steers 0.9 mA between two 410 ohm loads under a common 130 ohm resistor. The load nodes drive the NMOS switch gates. The loads are low on purpose: with 820 ohm and 0.45 mA the edges at these nodes were so slow that a 1 % error in one load resistor moved the DCD at the pads by 5.6 ps, and ``dcd_mismatch`` missed its row (see What is not met). A 3 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.4 pF cap_cmim across it passes the edges. The sinks under the level shift have their own long diode, because they must stay saturated at 0.15 V when the PMOS gate is low at 1.14 V.
+A CML pair of 8 um NMOS devices steers 0.93 mA (tt) between two 410 ohm loads under a common 60 ohm resistor. The tail copies a long NMOS diode of its own (12 um by 1 um on a reference unit). The load nodes drive the NMOS switch gates. The loads are low on purpose: with 820 ohm and 0.45 mA the edges at these nodes were so slow that a 1 % error in one load resistor moved the DCD at the pads by 5.6 ps, and ``dcd_mismatch`` missed its row (see What is not met). A 2.9 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.8 pF cap_cmim across it passes the edges to the wider PMOS gate. Do not make that capacitor larger: 1.4 pF gave 15.9 ps of DCD at ss_hot without mismatch (``tx_dcd``). The sinks under the level shift are 72 um by 0.3 um on a diode of a third of their width, so their vdss is 0.13 V at tt and about 0.16 V at 110 C. The shift sets the low PMOS gate level between what the sink needs and what the upper source leaves, and neither side has much to spare (see Headroom).
 
 Common-mode feedback
 --------------------
@@ -47,41 +47,43 @@ The tap capacitor is 20 pF. The loop's own response still lags 59 to 134 degrees
 Bias and reference
 ------------------
 
-A PMOS pair in weak inversion (120 um by 0.5 um, about 8 uA tail at tt) compares vref with the top of an 11.9 kohm rppd resistor. The pair's output drives the gate of an NMOS (2 um by 4 um, 10 uA), and ``ref_p`` is a PMOS diode of a fifth of the reference unit on that NMOS. The loop sets the unit source to vref/R = 50 uA. The pair's loads are 1 um by 4 um NMOS devices at about the current density of the driving NMOS, so both pair drains sit one NMOS Vgs above ground at every supply and temperature. A 2 pF capacitor on the pair's output sets the dominant pole. A 10 mV step on vref overshoots by 16 to 22 % at the corners checked (tt, ss_hot, ss_cold, fs_cold_low, sf_hot_high, ff_hot_high, scratch deck).
+A PMOS pair in weak inversion (120 um by 0.5 um, 8.5 uA tail at tt) compares vref with the top of an 11.9 kohm rppd resistor. The pair's output drives the gate of an NMOS (2 um by 4 um, 10 uA), and ``ref_p`` is a PMOS diode of a fifth of the reference unit on that NMOS. The loop sets the unit source to vref/R = 50 uA. The pair's loads are 1 um by 4 um NMOS devices at about the current density of the driving NMOS, so both pair drains sit one NMOS Vgs above ground at every supply and temperature. A 2 pF capacitor on the pair's output sets the dominant pole. A 10 mV step on vref overshoots by 16 to 22 % at the corners checked (tt, ss_hot, ss_cold, fs_cold_low, sf_hot_high, ff_hot_high, scratch deck).
 
 Do not hang ``ref_p`` on the pair itself. ``ref_p`` sits one PMOS Vsg below vdd and rises with the supply, while the pair's sources fall when hot, and in the first design the input device was left with 5 to 47 mV of Vsd at 110 C and 1.26 V. Its gain collapsed, the reference node fell below vref and the CMFB pulled the common mode down by up to 417 mV.
+
+The tail is a 20 um by 0.5 um PMOS on a matched diode that a quarter of the gm_n diode current feeds. The diode sits in weak inversion, so the tail keeps at least 60.6 mV above its vdss (ss_cold_rbcs_cwcs). A copy of ``gm_p`` would need 0.29 to 0.42 V of Vsd and had 0.16 V. The tail current follows the constant-gm bias, 4.5 uA at ss_cold to 15.3 uA at ff_hot_high.
 
 In idle, clamps pull the PMOS bias gates to vdd, the NMOS ones and the pair's output to ground.
 
 Headroom
 --------
 
-The table gives each device's share of the stack in the ``driver_dc`` bench with a static one (schematic, ``signoff sim signoff/phy.toml driver_dc --corner C --samples 0`` and ``signoff sim signoff/crossed.toml driver_dc --corner C``). The pads sit at 0.6 V plus or minus half the VOD. Leak is the off switch's current as a share of the on switch's.
+``driver_dc`` prints four headroom figures with a static one: Vds (or Vsd) less the device's own ``vdss``, the drain saturation voltage of the kit's PSP model. ``headroom_upper_mv`` is the smaller of the upper source and its trim, ``headroom_lower_mv`` the same for the lower side, ``headroom_sink_mv`` the smaller of the two level-shift sinks (the one under the low PMOS gate) and ``headroom_reference_tail_mv`` the reference amplifier's tail. The table gives them at the tight corners (schematic, ``signoff sim signoff/phy.toml driver_dc --corner C --samples 0`` and ``signoff sim signoff/crossed.toml driver_dc --corner C``). Leak is the off PMOS switch's current as a share of the on switch's.
 
-=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
-Corner             vdd     Upper src   PMOS sw     NMOS sw     Lower src   PMOS leak    NMOS leak
-=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
-tt                 1.20 V  234 mV      298 mV      271 mV      250 mV      6.7 %        0.5 %
-ss_hot             1.14 V  187 mV      291 mV      327 mV      209 mV      10.8 %       1.0 %
-ff_cold            1.26 V  288 mV      297 mV      208 mV      297 mV      5.2 %        0.3 %
-sf_cold            1.14 V  218 mV      251 mV      354 mV      178 mV      6.8 %        0.3 %
-fs_hot             1.14 V  206 mV      273 mV      274 mV      250 mV      14.1 %       1.3 %
-ss_cold_rbcs_cwcs  1.14 V  136 mV      346 mV      370 mV      166 mV      5.5 %        0.3 %
-ff_hot_low         1.14 V  261 mV      212 mV      273 mV      247 mV      19.7 %       1.9 %
-ff_hot_high        1.26 V  314 mV      274 mV      189 mV      312 mV      11.5 %       2.1 %
-=================  ======  ==========  ==========  ==========  ==========  ===========  ===========
+=================  ======  ========  ========  ========  ==============  ==========
+Corner             vdd     Upper     Lower     Sink      Reference tail  PMOS leak
+=================  ======  ========  ========  ========  ==============  ==========
+tt                 1.20 V  138.9 mV  130.2 mV  121.4 mV  169.9 mV        1.9 %
+ss_hot             1.14 V  67.7 mV   66.3 mV   68.0 mV   119.1 mV        4.1 %
+ff_cold            1.26 V  218.9 mV  170.4 mV  151.8 mV  246.4 mV        1.2 %
+sf_cold            1.14 V  118.4 mV  77.0 mV   134.3 mV  125.3 mV        1.4 %
+fs_hot             1.14 V  101.4 mV  94.6 mV   21.4 mV   125.1 mV        6.4 %
+ss_cold_rbcs_cwcs  1.14 V  6.9 mV    68.6 mV   151.0 mV  60.6 mV         0.8 %
+ss_hot_rbcs_cwcs   1.14 V  30.1 mV   38.1 mV   72.6 mV   107.8 mV        4.8 %
+ff_hot_low         1.14 V  147.1 mV  82.2 mV   8.7 mV    181.6 mV        17.3 %
+=================  ======  ========  ========  ========  ==============  ==========
 
-The upper source is tightest at ss_cold_rbcs_cwcs. The PMOS off switch leaks most at ff_hot_low, where the PMOS gate swing is smallest against a low threshold.
+Every figure is above zero at all 21 corners, and rows of ``signoff/crossed/driver.toml`` hold them there. The upper source is tightest at ss_cold_rbcs_cwcs and the sink at ff_hot_low. Both depend on the low PMOS gate level, which the level shift sets. That level moves 90 mV between those two corners at 1.14 V, because the predriver's tail and sinks copy their diodes at different Vds, and the sinks' vdss does not fall below about 0.16 V at 110 C. A shift that moved 10 mV either way would put one of them in triode. The PMOS off switch leaks most at ff_hot_low.
 
 Swing
 -----
 
-About 2.6 mA steered into the 100 ohm source termination, against about 150 ohm through the line and the far-end termination, gives 150 mV. Over the 21 corners VOD runs from 121.2 mV (ss_hot_rbcs_cwcs) to 171.1 mV (ff_hot_high). The largest term is the trims' DC current, which at ff_hot_high is about twice its value at tt. The trim devices are minimum length and their diodes sit at a different Vds, and the OTA's reference-side currents still part by 120 uA at that corner. The second term is the off-switch leakage, 3.4 to 19.7 % on the PMOS side. The reference resistor (11.9 kohm) was chosen to centre the spread between 121 and 171 mV.
+About 2.4 mA steered into the 100 ohm source termination, against about 150 ohm through the line and the far-end termination, gives 146 mV at tt. Over the 21 corners VOD runs from 122.7 mV (ss_cold) to 166.1 mV (ff_hot_high), 11.5 % and 12.6 % inside the limits (``driver_dc``). The largest term of the spread is the trims' DC current, which follows the CMFB's constant-gm bias rather than the reference and at ff_hot_high is several times its value at ss_cold. The trim devices are minimum length and their diodes sit at a different Vds, and the OTA's reference-side currents still part by 120 uA at that corner. The second term is the off-switch leakage, 3.4 to 19.7 % on the PMOS side. The fixed source counts (38 and 26 units) were chosen to centre the spread between 121 and 171 mV.
 
 Benches
 -------
 
-``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the headroom and leakage figures above, the tail Vds and gm/Id of the OTA and reference pairs, the smaller Vsd of the two reference pair devices (``reference_pair_vsd_mv``) and the supply current of one driver.
+``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the headroom and leakage figures above, the tail Vds and gm/Id of the OTA and reference pairs, the smaller Vsd of the two reference pair devices (``reference_pair_vsd_mv``), the four headroom figures of Headroom with the reference tail's current (``reference_tail_ua``) and the supply current of one driver.
 
 ``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current.
 
@@ -100,6 +102,7 @@ crossed_vod              ``driver_dc.vod_mv``                     110 to 190 mV
 crossed_powerup_vcm      ``driver_tran.vcm_error_mv``             at most 30 mV
 crossed_powerup_vod      ``driver_tran.vod_mv``                   110 to 190 mV
 crossed_powerup_state    ``driver_tran.powerup_vcm_shift_mv``     at most 1 mV
+crossed_headroom_*       ``driver_dc.headroom_*_mv`` (four rows)  at least 0 mV
 =======================  =======================================  ==============
 
 To run one of them:
@@ -147,12 +150,14 @@ The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 285 mV (ff_hot_low) of 
 
 With the final predriver and the wire loads, the same sweeps gave a worst Scc11 of -11.74 dB (ss_cold_rwcs_cbcs) and -12.86 dB at ss_hot, VOD from 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high) and a VCM error of at most 14.2 mV (ff_hot_high). ``tx_dcd`` at tt gave 0.76 ps without mismatch and 1.03 to 18.12 ps over 20 samples, and ``driver_dc`` over 30 samples gave VOD from 138.8 to 156.0 mV and a VCM error of at most 9.9 mV. The sign-off run (README, Results) holds the figures of record.
 
-The static power at tt is 6.82 mW (5.68 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA.
+After the headroom changes (Headroom, and the design notes' "Source headroom at the crossings"), the same sweeps gave VOD from 122.7 mV (ss_cold) to 166.1 mV (ff_hot_high), a VCM error of at most 7.8 mV (ss_hot_rbcs_cwcs), a worst Scc11 of -11.85 dB (ss_cold_rwcs_cbcs) and every row of ``signoff/crossed/driver.toml`` met at the sixteen crossings. The reference tail's larger current when hot leaves each reference pair device at least 152.8 mV of Vsd (ff_hot_high), against 174.0 mV (sf_hot_low) before. ``tx_dcd`` without mismatch gave 0.66 ps at tt (0.77 before), 1.00 ps at ss_hot (1.58), 1.84 ps at ff_cold, 1.99 ps at sf_cold and 0.65 ps at fs_hot. The pad edges at tt (20 to 80 % of the differential swing, a hand edit of the ``tx_dcd`` deck) went from 110 to 151 ps, because the wider PMOS gates load the predriver. ``tx_dcd`` and ``driver_dc`` under mismatch were not rerun on these cells.
+
+The static power at tt is 6.87 mW (5.72 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA, and the headroom changes 0.04 mA: fewer fixed source units, and new reference-unit branches for the predriver tail and the reference tail.
 
 Power-up
 --------
 
-At every crossed corner the power-up run ends within 0.0001 mV of the operating point for the pad common mode, VOD, ``ref_p`` and both trim nodes. The common mode stays within 5 mV of its final value from 399 ns (ff_hot_high) to 608 ns (ss_cold) after the start of the supply ramp, which is 250 to 460 ns after ``en`` rises.
+At every crossed corner the power-up run ends within 0.0001 mV of the operating point for the pad common mode, VOD, ``ref_p`` and both trim nodes. The common mode stays within 5 mV of its final value from 406 ns (ff_hot_high) to 681 ns (ss_cold) after the start of the supply ramp, which is 256 to 531 ns after ``en`` rises. Before the reference tail got its own diode the slowest was 609 ns at ss_cold.
 
 Resistor warnings
 -----------------
@@ -164,7 +169,9 @@ What is not met
 
 Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 26.8 to 52.8 mS instead of 30 to 50 mS, low at the slow corners and high at ff_cold. The loop lags 59 to 134 degrees at 1 GHz instead of at most 35, because the trim nodes carry the trim gates and the drains of the wide input and fold devices and reach their poles near 1.5 GHz. The 20 pF tap makes up for both, at the cost of 13,300 um2 of cap_cmim, twice the 10 pF of the plan.
 
-VOD leaves 8 % of margin at the low end (118.8 mV at ss_cold_rbcs_cwcs) and 10 % at the high end (170.2 mV at ff_hot_high). The spread comes from the trims' DC current, see Swing.
+VOD leaves 11.5 % of margin at the low end (122.7 mV at ss_cold) and 12.6 % at the high end (166.1 mV at ff_hot_high) in ``driver_dc``. The lane's settled peak, which row ``vod`` reads, was not rerun on these cells.
+
+The upper source keeps only 6.9 mV above its vdss at ss_cold_rbcs_cwcs and the level-shift sink 8.7 mV at ff_hot_low, too little for layout and mismatch, see Headroom.
 
 Under mismatch the driver added up to 18 ps of its own to the serialiser's DCD, and with the 820 ohm predriver ``dcd_mismatch`` gave 23.98 ps and then 34.8 ps over 20 samples at tt. Making the predriver's resistors and sinks four times larger in area, or the input pair four times larger, did not reduce that share. Runs of the nominal deck with one device changed at a time found the cause: 1 % more resistance in one load resistor moved the signed DCD by 5.6 ps, 1 % in one level-shift resistor by 3.3 ps, and 2 nm more length on one input device by 0.5 ps. Twice the current into half the load gives the same swing at twice the edge rate, and the 20-sample run then gave 18.12 ps, 28 % inside the row, for 0.47 mW more power.
 
