@@ -280,7 +280,7 @@ Source headroom at the crossings
    PMOS switches 160 um                                            -37 mV     -75 mV
    Also sinks four times the W/L                                   -31 mV     -41 mV
    PMOS switches 240 um with the well on top                       +23 mV     -41 mV
-   Switches 320 um, shift caps 1.6 pF, own tail diode, 60 ohm      +16 mV     +18 mV
+   Switches 320 um, shift caps 1.6 pF, own tail diode, 63 ohm      +16 mV     +18 mV
    Upper source at a third of the unit's density, fed from ref_n   +47 mV     unchanged
    Drain resistors under the tail and sink diodes                  worse      worse
    PMOS switches 280 um, shift caps 0.8 pF, sinks 0.3 um long      +6.9 mV    +8.7 mV

@@ -10,7 +10,7 @@ xm_tail tail tail_bias vss vss sg13_lv_nmos w=216u l=1u ng=18 ; 18 tail diode un
 * Load the pair
 * Keep the load low, because the edge rate at these nodes turns every load and shift
 * resistor mismatch into duty-cycle distortion at the pads.
-xr_common vdd top vss rppd w=10u l=2.2u b=0 ; 60 ohm puts the NMOS gate high level near 1.04 V at tt
+xr_common vdd top vss rppd w=10u l=2.2u b=0 ; 63 ohm puts the NMOS gate high level near 1.04 V at tt
 xr_load_p top gate_np vss rppd w=4u l=6.05u b=0 ; 410 ohm, 0.37 V swing at 0.9 mA
 xr_load_n top gate_nn vss rppd w=4u l=6.05u b=0 ; 410 ohm, matched
 

@@ -31,7 +31,7 @@ The switches are minimum length. The PMOS pair is 280 um with its n-well tied to
 Predriver
 ---------
 
-A CML pair of 8 um NMOS devices steers 0.93 mA (tt) between two 410 ohm loads under a common 60 ohm resistor. The tail copies a long NMOS diode of its own (12 um by 1 um on a reference unit). The load nodes drive the NMOS switch gates. The loads are low on purpose: with 820 ohm and 0.45 mA the edges at these nodes were so slow that a 1 % error in one load resistor moved the DCD at the pads by 5.6 ps, and ``dcd_mismatch`` missed its row (see What is not met). A 2.9 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.8 pF cap_cmim across it passes the edges to the wider PMOS gate. Do not make that capacitor larger: 1.4 pF gave 15.9 ps of DCD at ss_hot without mismatch (``tx_dcd``). The sinks under the level shift are 72 um by 0.3 um on a diode of a third of their width, so their vdss is 0.13 V at tt and about 0.16 V at 110 C. The shift sets the low PMOS gate level between what the sink needs and what the upper source leaves, and neither side has much to spare (see Headroom).
+A CML pair of 8 um NMOS devices steers 0.93 mA (tt) between two 410 ohm loads under a common 63 ohm resistor. The tail copies a long NMOS diode of its own (12 um by 1 um on a reference unit). The load nodes drive the NMOS switch gates. The loads are low on purpose: with 820 ohm and 0.45 mA the edges at these nodes were so slow that a 1 % error in one load resistor moved the DCD at the pads by 5.6 ps, and ``dcd_mismatch`` missed its row (see What is not met). A 2.9 kohm level-shift resistor carries 0.15 mA from each load node down to the PMOS switch gate, and a 0.8 pF cap_cmim across it passes the edges to the wider PMOS gate. Do not make that capacitor larger: 1.4 pF gave 15.9 ps of DCD at ss_hot without mismatch (``tx_dcd``). The sinks under the level shift are 72 um by 0.3 um on a diode of a third of their width, so their vdss is 0.13 V at tt and about 0.16 V at 110 C. The shift sets the low PMOS gate level between what the sink needs and what the upper source leaves, and neither side has much to spare (see Headroom).
 
 Common-mode feedback
 --------------------
