@@ -150,7 +150,7 @@ The OTA input devices keep 177 mV (ss_cold_rbcs_cwcs) to 285 mV (ff_hot_low) of 
 
 With the final predriver and the wire loads, the same sweeps gave a worst Scc11 of -11.74 dB (ss_cold_rwcs_cbcs) and -12.86 dB at ss_hot, VOD from 118.8 mV (ss_cold_rbcs_cwcs) to 170.2 mV (ff_hot_high) and a VCM error of at most 14.2 mV (ff_hot_high). ``tx_dcd`` at tt gave 0.76 ps without mismatch and 1.03 to 18.12 ps over 20 samples, and ``driver_dc`` over 30 samples gave VOD from 138.8 to 156.0 mV and a VCM error of at most 9.9 mV. The sign-off run (README, Results) holds the figures of record.
 
-After the headroom changes (Headroom, and the design notes' "Source headroom at the crossings"), the same sweeps gave VOD from 122.7 mV (ss_cold) to 166.1 mV (ff_hot_high), a VCM error of at most 7.8 mV (ss_hot_rbcs_cwcs), a worst Scc11 of -11.85 dB (ss_cold_rwcs_cbcs) and every row of ``signoff/crossed/driver.toml`` met at the sixteen crossings. The reference tail's larger current when hot leaves each reference pair device at least 152.8 mV of Vsd (ff_hot_high), against 174.0 mV (sf_hot_low) before. ``tx_dcd`` without mismatch gave 0.66 ps at tt (0.77 before), 1.00 ps at ss_hot (1.58), 1.84 ps at ff_cold, 1.99 ps at sf_cold and 0.65 ps at fs_hot. The pad edges at tt (20 to 80 % of the differential swing, a hand edit of the ``tx_dcd`` deck) went from 110 to 151 ps, because the wider PMOS gates load the predriver. ``tx_dcd`` and ``driver_dc`` under mismatch were not rerun on these cells.
+After the headroom changes (Headroom, and the design notes' "Source headroom at the crossings"), the same sweeps gave VOD from 122.7 mV (ss_cold) to 166.1 mV (ff_hot_high), a VCM error of at most 7.8 mV (ss_hot_rbcs_cwcs), a worst Scc11 of -11.85 dB (ss_cold_rwcs_cbcs) and every row of ``signoff/crossed/driver.toml`` met at the sixteen crossings. The reference tail's larger current when hot leaves each reference pair device at least 152.8 mV of Vsd (ff_hot_high), against 174.0 mV (sf_hot_low) before. ``tx_dcd`` without mismatch gave 0.66 ps at tt (0.77 before), 1.00 ps at ss_hot (1.58), 1.84 ps at ff_cold, 1.99 ps at sf_cold and 0.65 ps at fs_hot. The pad edges at tt (20 to 80 % of the differential swing, a hand edit of the ``tx_dcd`` deck) went from 110 to 151 ps, because the wider PMOS gates load the predriver. Under mismatch ``tx_dcd`` with 20 samples at tt gave 0.72 to 18.05 ps (1.03 to 18.12 before), and ``driver_dc`` with 30 samples gave VOD from 140.3 to 152.8 mV at tt, 124.6 to 135.4 mV at ss_hot and 159.2 to 174.0 mV at ff_cold, with a VCM error of at most 11.4 mV. The other two locked corners were not run under mismatch.
 
 The static power at tt is 6.87 mW (5.72 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA, and the headroom changes 0.04 mA: fewer fixed source units, and new reference-unit branches for the predriver tail and the reference tail.
 
@@ -169,7 +169,7 @@ What is not met
 
 Two targets of the plan are still missed although every row passes. The loop Gm at 10 MHz is 26.8 to 52.8 mS instead of 30 to 50 mS, low at the slow corners and high at ff_cold. The loop lags 59 to 134 degrees at 1 GHz instead of at most 35, because the trim nodes carry the trim gates and the drains of the wide input and fold devices and reach their poles near 1.5 GHz. The 20 pF tap makes up for both, at the cost of 13,300 um2 of cap_cmim, twice the 10 pF of the plan.
 
-VOD leaves 11.5 % of margin at the low end (122.7 mV at ss_cold) and 12.6 % at the high end (166.1 mV at ff_hot_high) in ``driver_dc``. The lane's settled peak, which row ``vod`` reads, was not rerun on these cells.
+VOD leaves 11.5 % of margin at the low end (122.7 mV at ss_cold) and 12.6 % at the high end (166.1 mV at ff_hot_high) in ``driver_dc``. Under mismatch the high end reaches 174.0 mV at ff_cold (8.4 %, 30 samples). The lane's settled peak, which row ``vod`` reads, was not rerun on these cells.
 
 The upper source keeps only 6.9 mV above its vdss at ss_cold_rbcs_cwcs and the level-shift sink 8.7 mV at ff_hot_low, too little for layout and mismatch, see Headroom.
 
