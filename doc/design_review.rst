@@ -483,3 +483,51 @@ The findings are kept here with the fix and the run or test that covers each.
        its own message.
      - ``tests/test_raw_input.py`` on raw files that ``tests/cases/make_lane_raw.py`` writes for it,
        ``tests/test_spice.py``, ``tests/test_measure.py``.
+
+Review of the driver at the crossings
+-------------------------------------
+
+The driver's schematic was swept at the sixteen crossings before it is drawn, and three faults
+were found that the layout would freeze. Each row below gives the fix and the run that covers
+it. The figures are from ``driver_dc``, ``driver_ac`` and ``driver_tran`` run one at a time at
+the five corners and the sixteen crossings on the schematic with both fixes in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - The tap needed 20 pF against the specification's about 10 pF. With 10 pF, Scc11 was
+       -7.72 dB at ss_cold_rwcs_cbcs, because the fold mirror's pole and the trim nodes lagged
+       the loop by 109 degrees at 1 GHz.
+     - Tap at 10 pF, the fold mirror at minimum length, and each loop diode's gate behind an
+       rppd resistor. Worst Scc11 -12.85 dB (ss_cold_rwcs_cbcs), loop lag 7.9 to 37.5 degrees
+       at 1 GHz. The loop Gm at the slow corners still misses the plan (``txdrv_loop_budget``).
+     - Row scc11 of ``signoff/phy.toml`` and row ``crossed_scc11`` of
+       ``signoff/crossed.toml``. ``make loop-check`` prints the loop gain broken at the CMFB's
+       tap input (``tests/test_loopgain.py``).
+   * - D2
+     - major
+     - At ss_cold_rbcs_cwcs the upper current source and its trim ran in triode (Vsd 124 mV
+       against 204 mV of Vdsat), the predriver's sink at ss_hot too, and VOD fell to 118.8 mV.
+     - PMOS switches 280 um with their well on the source node, low-overdrive sinks, the
+       predriver tail on its own diode, and the fixed sources re-centred. VOD 121.1 to
+       169.3 mV, and at least 7.6 mV above vdss for the upper source and 8.7 mV for the sink.
+       That margin is thin for layout and mismatch (``vod_margin``).
+     - ``driver_dc`` prints ``headroom_upper_mv``, ``headroom_lower_mv``,
+       ``headroom_sink_mv`` and ``headroom_reference_tail_mv``, held at 0 or more at every
+       crossing by rows of ``signoff/crossed.toml``.
+   * - D3
+     - minor
+     - The reference amplifier's tail ran in triode (Vsd 163 mV against 286 mV at
+       ss_cold_rbcs_cwcs, 5.8 uA against its comment's 8 uA).
+     - The tail copies a weak-inversion PMOS diode. It keeps 60.6 mV above vdss at
+       ss_cold_rbcs_cwcs and carries 8.5 uA at tt.
+     - ``headroom_reference_tail_mv`` of ``driver_dc`` and its row in
+       ``signoff/crossed.toml``.

@@ -17,7 +17,7 @@ Port       Direction  Level and timing as built
 ``vref``   in         0.6 V, one PMOS gate of 120 um by 0.5 um, no DC current
 ``padp``   out        0.6 V common mode, 150 mV differential peak into the lane load
 ``padn``   out        As ``padp``
-``vdd``    supply     1.2 V plus or minus 5 %, 5.72 mA static at tt
+``vdd``    supply     1.2 V plus or minus 5 %, 5.73 mA static at tt
 ``vss``    supply     Ground
 =========  =========  =============================================================
 
@@ -135,30 +135,30 @@ The table below is the sweep of the current cells (schematic), ``make bench-NAME
 =================  ========================  ========  =========  =========  ========  ===========  =======
 Corner             Process, vdd, temp, R/C   VOD       VCM error  Scc11      Gm        Phase 1 GHz  Supply
 =================  ========================  ========  =========  =========  ========  ===========  =======
-tt                 tt 1.20 V 27 C            147.1 mV  5.8 mV     -18.21 dB  36.3 mS   -25 deg      5.69 mA
-ss_hot             ss 1.14 V 110 C wcs/wcs   124.4 mV  0.5 mV     -12.39 dB  25.1 mS   -36 deg      4.89 mA
-ff_cold            ff 1.26 V -20 C bcs/bcs   170.3 mV  12.9 mV    -16.77 dB  49.8 mS   -16 deg      6.80 mA
-sf_cold            sf 1.14 V -20 C           136.9 mV  2.3 mV     -17.03 dB  33.6 mS   -28 deg      5.16 mA
-fs_hot             fs 1.14 V 110 C           137.2 mV  8.6 mV     -15.76 dB  29.9 mS   -24 deg      5.94 mA
-ss_cold            ss 1.14 V -20 C wcs/wcs   120.8 mV  1.1 mV     -13.23 dB  25.8 mS   -40 deg      4.23 mA
-ss_hot_high        ss 1.26 V 110 C wcs/wcs   142.5 mV  8.5 mV     -14.94 dB  31.2 mS   -31 deg      5.36 mA
-ff_hot_low         ff 1.14 V 110 C bcs/bcs   148.8 mV  11.4 mV    -25.44 dB  37.4 mS   -16 deg      7.17 mA
-ff_hot_high        ff 1.26 V 110 C bcs/bcs   172.6 mV  19.5 mV    -22.00 dB  44.4 mS   -13 deg      7.77 mA
-ff_cold_low        ff 1.14 V -20 C bcs/bcs   152.0 mV  4.9 mV     -21.82 dB  42.2 mS   -19 deg      6.29 mA
-tt_hot_high        tt 1.26 V 110 C           158.1 mV  13.5 mV    -19.66 dB  37.6 mS   -21 deg      6.47 mA
-sf_hot_low         sf 1.14 V 110 C           136.8 mV  1.1 mV     -17.69 dB  31.9 mS   -25 deg      5.92 mA
-sf_hot_high        sf 1.26 V 110 C           157.5 mV  10.9 mV    -19.10 dB  38.1 mS   -22 deg      6.42 mA
-fs_cold_low        fs 1.14 V -20 C           136.9 mV  3.5 mV     -17.01 dB  33.0 mS   -28 deg      5.19 mA
-fs_cold_high       fs 1.26 V -20 C           153.1 mV  11.0 mV    -17.78 dB  40.2 mS   -24 deg      5.65 mA
-tt_rwcs_cbcs       tt 1.20 V 27 C wcs/bcs    148.0 mV  6.5 mV     -14.73 dB  34.6 mS   -28 deg      5.25 mA
-tt_rbcs_cwcs       tt 1.20 V 27 C bcs/wcs    145.9 mV  5.1 mV     -24.16 dB  38.0 mS   -22 deg      6.22 mA
-ss_cold_rwcs_cbcs  ss 1.14 V -20 C wcs/bcs   120.8 mV  1.1 mV     -12.30 dB  25.2 mS   -38 deg      4.23 mA
-ss_cold_rbcs_cwcs  ss 1.14 V -20 C bcs/wcs   117.7 mV  1.2 mV     -14.34 dB  27.1 mS   -31 deg      4.97 mA
-ss_hot_rwcs_cbcs   ss 1.14 V 110 C wcs/bcs   124.4 mV  0.5 mV     -11.93 dB  24.5 mS   -34 deg      4.89 mA
-ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   118.5 mV  1.0 mV     -12.89 dB  25.6 mS   -28 deg      5.69 mA
+tt                 tt 1.20 V 27 C            146.7 mV  0.4 mV     -19.06 dB  40.9 mS   -23 deg      5.73 mA
+ss_hot             ss 1.14 V 110 C wcs/wcs   129.3 mV  9.1 mV     -14.24 dB  29.8 mS   -33 deg      5.01 mA
+ff_cold            ff 1.26 V -20 C bcs/bcs   168.0 mV  7.9 mV     -15.44 dB  55.0 mS   -13 deg      6.81 mA
+sf_cold            sf 1.14 V -20 C           136.4 mV  6.0 mV     -17.82 dB  38.2 mS   -26 deg      5.18 mA
+fs_hot             fs 1.14 V 110 C           142.6 mV  0.8 mV     -19.70 dB  35.2 mS   -19 deg      6.05 mA
+ss_cold            ss 1.14 V -20 C wcs/wcs   121.1 mV  8.3 mV     -13.65 dB  30.5 mS   -38 deg      4.32 mA
+ss_hot_high        ss 1.26 V 110 C wcs/wcs   143.3 mV  1.1 mV     -15.56 dB  35.5 mS   -29 deg      5.43 mA
+ff_hot_low         ff 1.14 V 110 C bcs/bcs   145.2 mV  4.6 mV     -24.99 dB  43.7 mS   -10 deg      7.24 mA
+ff_hot_high        ff 1.26 V 110 C bcs/bcs   169.3 mV  12.0 mV    -18.38 dB  50.4 mS   -8 deg       7.81 mA
+ff_cold_low        ff 1.14 V -20 C bcs/bcs   152.3 mV  0.5 mV     -20.27 dB  47.7 mS   -16 deg      6.31 mA
+tt_hot_high        tt 1.26 V 110 C           158.1 mV  6.5 mV     -21.36 dB  42.3 mS   -17 deg      6.52 mA
+sf_hot_low         sf 1.14 V 110 C           137.6 mV  4.1 mV     -20.63 dB  37.0 mS   -19 deg      5.97 mA
+sf_hot_high        sf 1.26 V 110 C           156.9 mV  4.8 mV     -20.78 dB  42.7 mS   -18 deg      6.46 mA
+fs_cold_low        fs 1.14 V -20 C           136.5 mV  2.9 mV     -17.92 dB  37.8 mS   -26 deg      5.26 mA
+fs_cold_high       fs 1.26 V -20 C           149.6 mV  5.2 mV     -18.21 dB  44.9 mS   -21 deg      5.69 mA
+tt_rwcs_cbcs       tt 1.20 V 27 C wcs/bcs    146.0 mV  1.7 mV     -15.46 dB  38.6 mS   -25 deg      5.27 mA
+tt_rbcs_cwcs       tt 1.20 V 27 C bcs/wcs    147.5 mV  1.2 mV     -25.31 dB  43.4 mS   -20 deg      6.28 mA
+ss_cold_rwcs_cbcs  ss 1.14 V -20 C wcs/bcs   121.1 mV  8.3 mV     -12.85 dB  29.8 mS   -36 deg      4.32 mA
+ss_cold_rbcs_cwcs  ss 1.14 V -20 C bcs/wcs   123.8 mV  10.2 mV    -18.45 dB  33.6 mS   -28 deg      5.19 mA
+ss_hot_rwcs_cbcs   ss 1.14 V 110 C wcs/bcs   129.3 mV  9.1 mV     -13.45 dB  29.2 mS   -32 deg      5.01 mA
+ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   129.4 mV  12.7 mV    -17.51 dB  32.0 mS   -26 deg      5.94 mA
 =================  ========================  ========  =========  =========  ========  ===========  =======
 
-Every row of ``driver_dc``, ``driver_ac`` and ``driver_tran`` holds at every corner. The worst Scc11 is -11.93 dB (ss_hot_rwcs_cbcs), 1.93 dB inside the row and 0.93 dB beyond the -11 dB that the project keeps for layout, and the worst locked corner is ss_hot at -12.39 dB. Both sit near 100 MHz, where the loop Gm is lowest. VOD runs from 117.7 mV (ss_cold_rbcs_cwcs) to 172.6 mV (ff_hot_high), 7.0 % and 9.2 % inside the limits, and the VCM error reaches 19.5 mV at ff_hot_high.
+Every row of ``driver_dc``, ``driver_ac`` and ``driver_tran`` holds at every corner. The worst Scc11 is -12.85 dB (ss_cold_rwcs_cbcs), 2.85 dB inside the row and 1.85 dB beyond the -11 dB that the project keeps for layout, and the worst locked corner is ss_hot at -14.24 dB. VOD runs from 121.1 mV (ss_cold) to 169.3 mV (ff_hot_high), 10.1 % and 10.9 % inside the limits, and the VCM error reaches 12.7 mV at ss_hot_rbcs_cwcs.
 
 Under mismatch at tt (``signoff sim signoff/phy.toml driver_dc --corner tt --samples 30``) VOD is 140.3 to 160.6 mV and the VCM error at most 12.8 mV over both bits of 30 samples. ``tx_dcd`` at tt gives 0.78 ps without mismatch (0.76 ps with the 20 pF tap). Its 20-sample run (``signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20``) was not repeated for the current loop, and gave 1.03 to 18.12 ps with the 20 pF tap. A ``driver_dc`` run takes about 2.5 CPU seconds without mismatch and 49 with 30 samples, a ``driver_ac`` run about 2.5, a ``driver_tran`` run about 4, and a ``tx_dcd`` run about 100.
 
@@ -168,7 +168,9 @@ With the final predriver and the wire loads, the same sweeps gave a worst Scc11 
 
 After the headroom changes (Headroom, and the design notes' "Source headroom at the crossings"), the same sweeps gave VOD from 122.7 mV (ss_cold) to 166.1 mV (ff_hot_high), a VCM error of at most 7.8 mV (ss_hot_rbcs_cwcs), a worst Scc11 of -11.85 dB (ss_cold_rwcs_cbcs) and every row of ``signoff/crossed/driver.toml`` met at the sixteen crossings. The reference tail's larger current when hot leaves each reference pair device at least 152.8 mV of Vsd (ff_hot_high), against 174.0 mV (sf_hot_low) before. ``tx_dcd`` without mismatch gave 0.66 ps at tt (0.77 before), 1.00 ps at ss_hot (1.58), 1.84 ps at ff_cold, 1.99 ps at sf_cold and 0.65 ps at fs_hot. The pad edges at tt (20 to 80 % of the differential swing, a hand edit of the ``tx_dcd`` deck) went from 110 to 151 ps, because the wider PMOS gates load the predriver. Under mismatch ``tx_dcd`` with 20 samples at tt gave 0.72 to 18.05 ps (1.03 to 18.12 before), and ``driver_dc`` with 30 samples gave VOD from 140.3 to 152.8 mV at tt, 124.6 to 135.4 mV at ss_hot and 159.2 to 174.0 mV at ff_cold, with a VCM error of at most 11.4 mV. The other two locked corners were not run under mismatch.
 
-The static power at tt is 6.87 mW (5.72 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA, and the headroom changes 0.04 mA: fewer fixed source units, and new reference-unit branches for the predriver tail and the reference tail.
+The loop of the 10 pF tap and the repaired output stage were designed apart and then put together. On the two together ``driver_dc``, ``driver_ac`` and ``driver_tran`` at the five corners and sixteen crossings (``signoff sim``, schematic) gave VOD from 121.1 mV (ss_cold) to 169.3 mV (ff_hot_high), a VCM error of at most 12.7 mV (ss_hot_rbcs_cwcs), a worst Scc11 of -12.85 dB (ss_cold_rwcs_cbcs), a loop Gm at 10 MHz of 29.2 to 55.0 mS with a lag of 7.9 to 37.5 degrees at 1 GHz, and at least 7.6 mV above vdss for the upper source (ss_cold_rbcs_cwcs) and 8.7 mV for the level-shift sink (ff_hot_low). The supply current at tt is 5.73 mA. Mismatch runs and ``tx_dcd`` were not repeated on the two together.
+
+The static power at tt is 6.87 mW (5.73 mA at 1.2 V) against 6.5 mW in the plan. The faster predriver added 0.39 mA, and the headroom changes 0.04 mA: fewer fixed source units, and new reference-unit branches for the predriver tail and the reference tail.
 
 Power-up
 --------

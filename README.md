@@ -193,7 +193,7 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 
 | Row | Result | Run |
 |---|---|---|
-| scc11 | worst -12.39 dB at ss_hot, best -18.21 dB at tt, with the 10 pF tap; -11.93 dB at the worst crossing, ss_hot_rwcs_cbcs | `driver_ac` sweep of the final driver |
+| scc11 | worst -14.24 dB at ss_hot, best -19.70 dB at fs_hot, with the 10 pF tap; -12.85 dB at the worst crossing, ss_cold_rwcs_cbcs | `driver_ac` sweep of the final driver (schematic) |
 | vcm_mismatch, vod_mismatch | at most 12.8 mV, 140.3 to 160.6 mV over 30 samples at tt; at most 20.6 mV, 162.4 to 187.5 mV at ff_cold | `signoff sim signoff/phy.toml driver_dc --corner C --samples 30` |
 | dcd_mismatch | 1.03 to 18.12 ps over 20 samples at tt | `signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20` |
 | rx_offset | at most 10.68 mV over 30 samples at tt, both slicers | `signoff sim signoff/phy.toml rx_offset --corner tt --samples 30`, with the slicer tail bleed |
