@@ -898,5 +898,8 @@ Window-edge miss at tt
    loaded with about twelve runs. The same run at ss_hot, on the driver with the 20 pF tap,
    trained lane 0 to code 63 in the window 49 to 78, and codes 47, 51, 76 and 80 read 28, 8, 0
    and 13 errors. Code 51, two inside the low edge, fails where the model has it pass, so the
-   model's low edge at ss_hot is optimistic by two codes or more. Its cause has not been
-   analysed, and the row's corners stay open (``window_edges_corners``).
+   model's low edge at ss_hot is optimistic by two codes or more. At ff_cold, on the driver
+   with the 10 pF tap and the output stage before its headroom repair, lane 0 trained to code
+   95 in the window 64 to 127, and codes 62, 66 and 125 read 28, 7 and 0 errors, so code 66
+   misses in the same way. The cause has not been analysed, and the row's corners stay open
+   (``window_edges_corners``).
