@@ -220,11 +220,13 @@ def edge_results(plan, workdir, edge_sequence, capture, phases, vdd, names):
     return lanecompare.window_edge_misses(results)
 
 
-def params_from_blocks(corner, workdir, netlist_text, names):
-    """Block runs of the corner written as its params file, the file's path and the CPU seconds."""
+def params_from_blocks(corner, workdir, netlist_text, names, jobs=None):
+    """Block runs of the lane's run list written as its params file, the file's path and the CPU seconds."""
+    # Run only what training at the corner's temperature reads
+    # The model bench measures the drift. This file holds the corner's tables at every temperature.
     tee = Tee(sys.stdout)
     with contextlib.redirect_stdout(tee):
-        params, sources, cpu = modelruns.block_runs(corner, workdir / "blocks", netlist_text)
+        params, sources, cpu = modelruns.block_runs(corner, workdir / "blocks", netlist_text, jobs=jobs, runs="lane")
     names.scan(tee.text())
     path = workdir / "params.txt"
     modelparams.write_params(path, params, corner.name, GENERATOR, sources)
@@ -263,6 +265,8 @@ def main():
     parser.add_argument("--code", type=int, help="deskew code instead of the trained one")
     parser.add_argument("--params", metavar="PATH", type=Path,
                         help="take the params from PATH instead of the block runs, outside sign-off")
+    parser.add_argument("--block-jobs", type=int, default=modelruns.BLOCK_JOBS,
+                        help="block runs side by side")
     parser.add_argument("--edges", action="store_true",
                         help="run the window-edge runs beside the lane run")
     parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
@@ -278,8 +282,8 @@ def main():
         log("stand-ins: " + ", ".join(standins))
     if args.code is not None and not 0 <= args.code < modelparams.CODES:
         raise ValueError(f"--code must lie in 0 to {modelparams.CODES - 1}")
-    if args.edge_jobs < 1:
-        raise ValueError("--edge-jobs must be at least 1")
+    if args.edge_jobs < 1 or args.block_jobs < 1:
+        raise ValueError("--edge-jobs and --block-jobs must be at least 1")
     names = FigureNames(REPEATED_FIGURES)
     figure = names.figure
     cpu_total = 0.0
@@ -290,7 +294,7 @@ def main():
         params_path = args.params.resolve()
         log(f"params from {params_path}, no block runs")
     else:
-        params_path, cpu = params_from_blocks(corner, workdir, netlist_text, names)
+        params_path, cpu = params_from_blocks(corner, workdir, netlist_text, names, args.block_jobs)
         cpu_total += cpu
     params = modelparams.read_params(params_path)
     if params["temperatures_c"][1] != corner.temp:

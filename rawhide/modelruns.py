@@ -23,6 +23,13 @@ SLICER_OFFSET_RUN = "signoff sim signoff/phy.toml rx_offset --corner tt --sample
 # of their CPU seconds in wall time where cores are free.
 BLOCK_JOBS = 3
 
+# Run lists
+# The model bench measures the clock path and the sampling instants at all three temperatures.
+# The lane bench trains at the corner's own temperature, where the model takes the corner's
+# tables as they are, so it runs them at that temperature only and writes the same figures at
+# the ends. Its params file then holds no drift and serves no case that changes temperature.
+RUN_LISTS = ("model", "lane")
+
 
 def log(message):
     print(message, flush=True)
@@ -123,8 +130,20 @@ def assemble_params(temperatures, tables, offset, instants, step, demux, noise, 
     return params
 
 
-def params_sources(noise_run):
+def run_temperatures(corner, runs="model"):
+    """Temperature of the run behind each of the params' three temperatures, by name."""
+    if runs not in RUN_LISTS:
+        raise ValueError(f"run list {runs!r} is not one of " + ", ".join(RUN_LISTS))
+    temperatures = modelparams.temperatures_of(corner)
+    if runs == "lane":
+        return {name: temperatures[1] for name in modelparams.TEMPERATURE_NAMES}
+    return dict(zip(modelparams.TEMPERATURE_NAMES, temperatures))
+
+
+def params_sources(noise_run, runs="model"):
     """The source of every params figure, as the params file's comments give it."""
+    if runs not in RUN_LISTS:
+        raise ValueError(f"run list {runs!r} is not one of " + ", ".join(RUN_LISTS))
     codes = ", ".join(str(code) for code in modelparams.RULE_CODES)
     clock_source = (
         "clock path runs of clkrx with 16 neighbour loads, the spine and both deskew chains from a bench source,\n"
@@ -171,32 +190,46 @@ def params_sources(noise_run):
                        f"to its drains' common mode fallen by {modelparams.INTEGRATION_DROP:g} V, the slicer's integration time;\n"
                        "the budget charges it as the slicer's aperture",
     })
+    if runs == "lane":
+        sources["temperatures_c"] += (",\nof which the lane bench measures only the corner's own and writes its "
+                                      "figures at the ends, for training at the corner's temperature")
+        for chain in "eo":
+            label = "even" if chain == "e" else "odd"
+            for name in ("cold", "hot"):
+                sources[f"clock_{chain}_ps_{name}"] = (
+                    f"not measured by the lane bench: the {label} chain's table at the corner's temperature, "
+                    "so no drift")
+            sources[f"instant_{chain}_ps"] += ",\nmeasured at the corner's temperature only and written at all three"
     return sources
 
 
 # Runs
 
-def block_runs(corner, workdir, netlist_text, jobs=None):
-    """Every block run at the corner, and the params with the source of each."""
+def block_runs(corner, workdir, netlist_text, jobs=None, runs="model"):
+    """The block runs of the run list RUNS at the corner, and the params with the source of each."""
     jobs = BLOCK_JOBS if jobs is None else jobs
+    at = run_temperatures(corner, runs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        return _block_runs(pool, corner, workdir, netlist_text)
+        return _block_runs(pool, corner, workdir, netlist_text, at, runs)
 
 
-def _block_runs(pool, corner, workdir, netlist_text):
+def _block_runs(pool, corner, workdir, netlist_text, at, runs):
     temperatures = modelparams.temperatures_of(corner)
+    names = modelparams.TEMPERATURE_NAMES
     cpu = {}
 
     # Start the runs that need no other run's result, the longest first
     # At every corner but tt the corner's own temperature is one of the ends, and that clock
-    # path run is taken once.
+    # path run is taken once. Each run's folder is named for the temperature that it runs at.
     clock_jobs = {}
-    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+    for name in names:
+        temperature = at[name]
         if temperature not in clock_jobs:
-            temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"clock_{name}")
+            own = names[temperatures.index(temperature)]
+            temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"clock_{own}")
             log(f"clock path at {temperature:g} C: codes {list(modelparams.RULE_CODES)}, bench source")
-            clock_jobs[temperature] = (name, pool.submit(modelparams.clock_path_run, temp_corner,
-                                                         workdir / f"clock_{name}", netlist_text))
+            clock_jobs[temperature] = (own, pool.submit(modelparams.clock_path_run, temp_corner,
+                                                         workdir / f"clock_{own}", netlist_text))
     log(f"lane clock path against the clock path run at {corner.temp:g} C: receiver and line load")
     offset_job = pool.submit(modelparams.source_offset, corner, workdir / "offset", netlist_text)
     log(f"steps at the receiver pad at {corner.temp:g} C")
@@ -209,13 +242,14 @@ def _block_runs(pool, corner, workdir, netlist_text):
 
     # Measure the clock path at the rule's codes at each temperature
     paths = []
-    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+    for name in names:
+        temperature = at[name]
         first, job = clock_jobs[temperature]
         paths.append(job.result())
         if first == name:
             cpu[f"clock_path_{name}"] = paths[-1]["cpu_s"]
         else:
-            log(f"clock path at {temperature:g} C: the {first} run")
+            log(f"clock path for {name}: the {first} run at {temperature:g} C")
         path = paths[-1]
         for chain in "eo":
             log(f"clock path {chain} at {temperature:g} C: " + ", ".join(
@@ -225,8 +259,11 @@ def _block_runs(pool, corner, workdir, netlist_text):
         figure(f"clock_rise_o_ps_{name}", path["rise_o"] * 1e12)
 
     # Check that the temperature reached the runs
-    for chain, drift in check_temperature(paths).items():
-        figure(f"clock_drift_{chain}_ps", drift * 1e12)
+    if runs == "model":
+        for chain, drift in check_temperature(paths).items():
+            figure(f"clock_drift_{chain}_ps", drift * 1e12)
+    else:
+        log(f"clock drift: not measured, every table taken at {temperatures[1]:g} C")
 
     # Build every code by the rule from the measured codes
     tables = rule_tables(paths)
@@ -249,24 +286,27 @@ def _block_runs(pool, corner, workdir, netlist_text):
     instants = {"e": [], "o": []}
     edges = ("rise_e", "fall_e", "rise_o", "fall_o")
     scan_jobs = {}
-    for name, temperature, path in zip(modelparams.TEMPERATURE_NAMES, temperatures, paths):
+    for name, path in zip(names, paths):
+        temperature = at[name]
         if temperature not in scan_jobs:
+            own = names[temperatures.index(temperature)]
             clock_edges = {edge: offset[edge] * path[edge] / paths[1][edge] for edge in edges}
-            temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"scan_{name}")
+            temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"scan_{own}")
             log(f"sampling instants at {temperature:g} C: data edge scanned against slicer clocks of "
                 + ", ".join(f"{edge} {clock_edges[edge] * 1e12:.1f}" for edge in edges) + " ps (20 to 80 %)")
-            scan_jobs[temperature] = (name, pool.submit(modelparams.sampling_scan, temp_corner,
-                                                        workdir / f"scan_{name}", clock_edges, netlist_text))
+            scan_jobs[temperature] = (own, pool.submit(modelparams.sampling_scan, temp_corner,
+                                                        workdir / f"scan_{own}", clock_edges, netlist_text))
     log(f"demultiplexer at {corner.temp:g} C: rck250 against the even slicer clock")
     demux_job = pool.submit(modelparams.demux_run, corner, workdir / "demux",
                             {edge: offset[edge] for edge in edges}, netlist_text)
-    for name, temperature in zip(modelparams.TEMPERATURE_NAMES, temperatures):
+    for name in names:
+        temperature = at[name]
         first, job = scan_jobs[temperature]
         found, scan_cpu = job.result()
         if first == name:
             cpu[f"instants_{name}"] = scan_cpu
         else:
-            log(f"sampling instants at {temperature:g} C: the {first} scan")
+            log(f"sampling instants for {name}: the {first} scan at {temperature:g} C")
         for (slicer, direction), value in sorted(found.items()):
             figure(f"instant_{slicer}_{direction}_ps_{name}", value * 1e12)
         for slicer in "eo":
@@ -314,4 +354,4 @@ def _block_runs(pool, corner, workdir, netlist_text):
     # Collect the params
     params = assemble_params(temperatures, tables, offset, instants, step, demux, total_noise, jitter, settle,
                              noise["integration_time"])
-    return params, params_sources(noise), cpu
+    return params, params_sources(noise, runs), cpu

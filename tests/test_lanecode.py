@@ -283,8 +283,9 @@ class BlockCorner:
 
 def fake_block_runs(printed):
     """Stand-in for modelruns.block_runs: prints PRINTED and returns the synthetic params."""
-    def block_runs(corner, workdir, netlist_text):
+    def block_runs(corner, workdir, netlist_text, jobs=None, runs="model"):
         assert Path(workdir).is_absolute() and Path(workdir).name == "blocks"
+        assert runs == "lane"
         params = modelparams.read_params(SYNTHETIC)
         sources = {name: f"synthetic {name}" for name in modelparams.NAMES}
         print(printed)

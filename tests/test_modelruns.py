@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rawhide import logicsim, modelparams, modelruns
+from rawhide import logicsim, modelparams, modelruns, spice
 from rawhide.datapath import SamplingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,6 +200,107 @@ def test_every_params_figure_has_a_source():
     assert "rx_offset" in sources["offset_e_mv"]
     assert "the line at code 127" in sources["settle_ns"]
     assert "integration time" in sources["aperture_ps"] and "0.35 V" in sources["aperture_ps"]
+
+
+# Run lists
+
+class FakeRuns:
+    """Block runs with known results, each clock path 35 ps slower for every 100 C, and a record of calls."""
+
+    def __init__(self):
+        self.calls = []
+
+    def install(self, monkeypatch):
+        for name in ("clock_path_run", "source_offset", "sampling_scan", "step_run", "demux_run", "wake_run",
+                     "noise_run"):
+            monkeypatch.setattr(modelparams, name, getattr(self, name))
+
+    def clock_path_run(self, corner, workdir, netlist_text=None):
+        self.calls.append(("clock_path", corner.temp))
+        path = clock_path(2000.0 + 0.35 * corner.temp)
+        edges = {edge: 40e-12 + 0.1e-12 * corner.temp for edge in ("rise_e", "fall_e", "rise_o", "fall_o")}
+        return {**path, **edges, "stage_slew": RECORDED["stage_slew"], "cpu_s": 150.0}
+
+    def source_offset(self, corner, workdir, netlist_text=None):
+        self.calls.append(("source_offset", corner.temp))
+        result = {f"{part}_{chain}": 5e-12 for part in ("receiver", "load") for chain in "eo"}
+        result.update({f"offset_{chain}": 10e-12 for chain in "eo"})
+        result.update({edge: 40e-12 for edge in ("rise_e", "fall_e", "rise_o", "fall_o")})
+        return {**result, "cpu_s": 170.0}
+
+    def sampling_scan(self, corner, workdir, clock_edges, netlist_text=None):
+        self.calls.append(("scan", corner.temp))
+        instant = 16e-12 + 0.01e-12 * corner.temp + 0.1 * clock_edges["rise_e"]
+        return {(slicer, direction): instant for slicer in "eo" for direction in ("rise", "fall")}, 110.0
+
+    def step_run(self, corner, workdir, netlist_text=None):
+        self.calls.append(("step", corner.temp))
+        step = small_runs()[3]
+        return {**step, "level_high": 0.11, "crossing_skew": 1e-12, "cpu_s": 98.0}
+
+    def demux_run(self, corner, workdir, clock_edges, netlist_text=None):
+        self.calls.append(("demux", corner.temp))
+        return {"rck250_after_even": 943e-12, "cpu_s": 43.0}
+
+    def wake_run(self, corner, workdir, netlist_text=None):
+        self.calls.append(("wake", corner.temp))
+        return {**RECORDED["wake"], "cpu_s": 78.0}
+
+    def noise_run(self, corner, workdir, netlist_text=None):
+        self.calls.append(("noise", corner.temp))
+        return {**RECORDED["noise"], "cpu_s": 29.0}
+
+
+def fake_corner(tmp_path, name, temp):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* fake\n")
+    return spice.Corner(name, "tt", 1.2, temp, header, tmp_path / "cells.spice", tmp_path, "1")
+
+
+@pytest.mark.parametrize("name, temp, model_clock_runs", [("tt", 27.0, 3), ("ss_hot", 110.0, 2)])
+def test_lane_list_runs_the_corner_temperature_only(monkeypatch, tmp_path, name, temp, model_clock_runs):
+    log(f"run lists at {name}: the model's and the lane's")
+    results = {}
+    for runs in ("model", "lane"):
+        fake = FakeRuns()
+        fake.install(monkeypatch)
+        params, sources, cpu = modelruns.block_runs(fake_corner(tmp_path / runs, name, temp), tmp_path / runs,
+                                                    "", jobs=1, runs=runs)
+        results[runs] = (params, sources, cpu, fake.calls)
+        log(f"{runs}: {len(fake.calls)} runs, {sum(cpu.values()):.0f} CPU s")
+    model, lane = results["model"], results["lane"]
+
+    # Count the runs of each list
+    assert sum(1 for call in model[3] if call[0] == "clock_path") == model_clock_runs
+    assert sum(1 for call in model[3] if call[0] == "scan") == model_clock_runs
+    assert [call for call in lane[3] if call[0] in ("clock_path", "scan")] == [("clock_path", temp), ("scan", temp)]
+    assert sorted(set(model[3]) - set(lane[3])) == sorted(
+        {call for call in model[3] if call[0] in ("clock_path", "scan") and call[1] != temp})
+    assert sum(lane[2].values()) == pytest.approx(sum(model[2].values()) - (model_clock_runs - 1) * 260.0)
+
+    # Compare the params at the corner's temperature and the ends
+    assert lane[0]["temperatures_c"] == model[0]["temperatures_c"]
+    for chain in "eo":
+        corner_table = model[0][f"clock_{chain}_ps_corner"]
+        assert np.array_equal(lane[0][f"clock_{chain}_ps_corner"], corner_table)
+        for end in ("cold", "hot"):
+            assert np.array_equal(lane[0][f"clock_{chain}_ps_{end}"], corner_table)
+        assert np.allclose(lane[0][f"instant_{chain}_ps"], model[0][f"instant_{chain}_ps"][1])
+    assert not np.array_equal(model[0]["clock_e_ps_cold"], model[0]["clock_e_ps_hot"])
+    for other in ("step_rise_mv", "settle_ns", "aperture_ps", "rck250_after_even_ps", "noise_rms_mv"):
+        assert np.array_equal(lane[0][other], model[0][other])
+
+    # Say in the sources what was not measured
+    assert "not measured by the lane bench" in lane[1]["clock_o_ps_hot"]
+    assert "not measured" not in model[1]["clock_o_ps_hot"]
+
+
+def test_unknown_run_list_fails(tmp_path):
+    with pytest.raises(ValueError, match="run list"):
+        modelruns.run_temperatures(fake_corner(tmp_path, "tt", 27.0), "edges")
+    with pytest.raises(ValueError, match="run list"):
+        modelruns.params_sources(RECORDED["noise"], "edges")
 
 
 # Resume figures of the model bench
