@@ -109,8 +109,10 @@ lane-level deck starts from a supply-ramped transient operating point (ngspice `
 ramp), the same at every corner.
 
 The deskew code is the one that the logic finds on the model. The bench first makes the model's
-block runs at the corner (`rawhide/modelruns.py`, the same runs as the model bench) and writes the
-params file, then trains the two-die testbench on a copy of it with the slicer offsets, noise
+block runs at the corner's own temperature (`rawhide/modelruns.py`, run list `lane`: the model
+bench's runs without the clock path and sampling scans at -20 C and 110 C) and writes the params
+file with the corner's tables at all three temperatures, which is exact for training at the
+corner's temperature and holds no drift. It then trains the two-die testbench on a copy of it with the slicer offsets, noise
 and jitter at zero (case train_full, Icarus), as the transistor lane's transient has none of
 them, and takes the code of lane 0, the seeded lane without skew, which stands for this lane. It also builds the
 model's pad waveform for the same bits (`rawhide/padwave.py`) and measures it with the same eye
