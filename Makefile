@@ -27,9 +27,9 @@ demux-check:
 loop-check:
 	signoff sim benches/checks.toml driver_loop --corner $(CORNER) --samples 0
 
-# Run the lane with its window-edge runs at one corner, for example make lane-edges CORNER=ss_hot
+# Run the window-edge sweeps alone at one corner, for example make lane-edges CORNER=ss_hot
 lane-edges:
-	signoff sim benches/checks.toml lane_edges --corner $(CORNER) --samples 0
+	signoff sim signoff/phy.toml lane_edges --corner $(CORNER) --samples 0
 
 # Run the model bench (block runs, resume cases and budget) at one corner
 model-check:

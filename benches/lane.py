@@ -30,10 +30,17 @@ TRAINING_SEED = 1
 # Figures printed more than once on purpose, the lower and the upper settled peak
 REPEATED_FIGURES = ("vod_mv",)
 
-# Window-edge runs
-# They run with --edges (make lane-edges) only, because four runs cost about 5000 CPU s at tt,
-# which sign-off cannot carry yet within its time. All four run beside the lane run.
-EDGE_JOBS = 4
+# Window-edge sweeps
+# With --edges the bench makes them instead of the lane run. Each edge's codes are steps of the
+# code pins in one transient that starts at the trained code, and the two transients run side
+# by side.
+EDGE_JOBS = 2
+
+# Move the code pins this long after the word clock edge that captures a code's first settle
+# word. At tt the first bit of a word reaches the receiver pads up to 2 ns after its capture
+# edge, so the bits before the settle words are still read at the old code, and the line has
+# about 7 ns to settle before the first read bit.
+CODE_STEP_DELAY = 2.2e-9
 
 
 def log(message):
@@ -198,18 +205,47 @@ def run_decks(runs, jobs):
     return results
 
 
-def edge_results(plan, workdir, edge_sequence, capture, phases, vdd, names):
-    """Errors of each window-edge run read as on the window, and the count of runs against the model."""
-    first = edge_sequence.prbs_start
-    last = first + edge_sequence.prbs_length
+def edge_sweeps(plan):
+    """Window-edge runs of each edge in the order of the plan, as {edge: [(code, edge, outside)]}."""
+    sweeps = {}
+    for run in plan:
+        sweeps.setdefault(run[1], []).append(run)
+    return sweeps
+
+
+def sweep_results(wave, sweep, runs, step_times, capture, vdd, names):
+    """Errors of each code of one sweep read as on the window, as (code, outside, errors), and the
+    errors of the reference bits at the trained code."""
+    sequence = sweep.sequence
+    if not len(runs) == len(sweep.spans) == len(step_times):
+        raise lanecompare.CompareError(f"{len(runs)} codes, {len(sweep.spans)} spans and {len(step_times)} steps")
+    time = lanecompare.wave_trace(wave, "time")
+    rx_diff = lanecompare.wave_trace(wave, "v(rxp)") - lanecompare.wave_trace(wave, "v(rxn)")
+    arrival = lanecompare.rx_arrival(time, rx_diff, sequence, capture)
+    decisions = lanecompare.slicer_decisions(time, wave, vdd)
+
+    # Read the phases at the trained code, before the first step
+    reference = lanecompare.decisions_before(decisions, step_times[0])
+    phases = lanecompare.read_phases(reference, sequence, arrival)
+    first, last = sequence.marker_start, sequence.prbs_start + sequence.prbs_length
+    reference_errors, settled, _ = lanecompare.window_errors(reference, phases, sequence, arrival, first, last)
+    for chain, (phase, _) in phases.items():
+        log(f"window edges: slicer {chain} clocked {phase * 1e12:.1f} ps after the start of its bit "
+            f"at the trained code")
+    log(f"window edges: {reference_errors} errors and {settled} settled bits of {last - first} "
+        f"at the trained code")
+
+    # Read each code over its own bits
     results = []
-    for code, edge, outside in plan:
-        wave = spice.read_raw(workdir / f"code{code}" / "lane.raw")
-        time = lanecompare.wave_trace(wave, "time")
-        rx_diff = lanecompare.wave_trace(wave, "v(rxp)") - lanecompare.wave_trace(wave, "v(rxn)")
-        arrival = lanecompare.rx_arrival(time, rx_diff, edge_sequence, capture)
-        decisions = lanecompare.slicer_decisions(time, wave, vdd)
-        errors, settled, moves = lanecompare.window_errors(decisions, phases, edge_sequence, arrival, first, last)
+    for (code, edge, outside), (_, first, last), step in zip(runs, sweep.spans, step_times):
+        spreads = lanecompare.sample_spread(decisions, phases, arrival, first, last)
+        lead = arrival + first * UI - step
+        log(f"window edges: code {code} set {lead * 1e9:.2f} ns before its first read bit, clock edges "
+            f"spread {spreads['e'] * 1e12:.1f} and {spreads['o'] * 1e12:.1f} ps over its bits")
+        if max(spreads.values()) > lanecompare.SETTLED_SPREAD:
+            raise lanecompare.CompareError(f"code {code}: the slicer clocks have not settled over bits "
+                                           f"{first} to {last}")
+        errors, settled, moves = lanecompare.window_errors(decisions, phases, sequence, arrival, first, last)
         side = "outside" if outside else "inside"
         agrees = outside == (errors > 0)
         log(f"window edges: code {code}, {side} the {edge} edge, samples moved {moves['e'] * 1e12:.1f} and "
@@ -217,7 +253,53 @@ def edge_results(plan, workdir, edge_sequence, capture, phases, vdd, names):
             f"of {last - first}, {'as the model has it' if agrees else 'against the model'}")
         names.figure(f"window_edge_errors_code{code}", errors, 0)
         results.append((code, outside, errors))
-    return lanecompare.window_edge_misses(results)
+    return results, reference_errors
+
+
+def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names):
+    """Window-edge sweeps around the trained window and their figures, and the CPU seconds."""
+    plan = lanecompare.edge_codes(low, high)
+    log("window edges: codes " + ", ".join(f"{c} ({'outside' if o else 'inside'} the {e} edge)"
+                                           for c, e, o in plan))
+    sweeps = {edge: (runs, stimulus.sweep_sequence(len(runs))) for edge, runs in edge_sweeps(plan).items()}
+
+    # Time the sweeps from the word clock
+    longest = max(len(sweep.sequence.words) for _, sweep in sweeps.values())
+    edges, cpu_total = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, longest + 8)
+    log(f"cpu: txclk phase run {cpu_total:.1f} s")
+
+    # Write one deck for each edge
+    decks = []
+    steps = {}
+    for edge, (runs, sweep) in sweeps.items():
+        steps[edge] = [edges[step_word + 1] + CODE_STEP_DELAY for step_word, _, _ in sweep.spans]
+        words = len(sweep.sequence.words)
+        stop = edges[words] + stimulus.WORD_PERIOD
+        code_steps = [(time, run[0]) for time, run in zip(steps[edge], runs)]
+        log(f"window edges: {edge} edge, code {code} then " + ", ".join(
+            f"{value} at {time * 1e9:.2f} ns" for time, value in code_steps) +
+            f", {len(sweep.sequence.bits)} bits, {stop * 1e9:.1f} ns")
+        deck = lanedeck.lane_deck(corner, sweep.sequence, edges, code, stop, netlist_text=netlist_text,
+                                  code_steps=code_steps)
+        decks.append((f"{edge}_edge", workdir / "edges" / edge, deck))
+    timings = run_decks(decks, jobs)
+    cpu_total += sum(seconds for seconds, _ in timings.values())
+    log(f"cpu: window-edge sweeps {sum(seconds for seconds, _ in timings.values()):.1f} s, the longest "
+        f"{max(wall for _, wall in timings.values()):.1f} s wall")
+
+    # Read every sweep against the model's window
+    results = []
+    reference_errors = 0
+    for edge, (runs, sweep) in sweeps.items():
+        wave = spice.read_raw(workdir / "edges" / edge / "lane.raw")
+        capture = edges[sweep.sequence.marker_start // stimulus.WORD_BITS + 1]
+        found, errors = sweep_results(wave, sweep, runs, steps[edge], capture, corner.vdd, names)
+        results += found
+        reference_errors += errors
+    names.figure("window_edge_reference_errors", reference_errors, 0)
+    names.figure("window_edge_runs", len(results), 0)
+    names.figure("window_edge_misses", lanecompare.window_edge_misses(results), 0)
+    return cpu_total
 
 
 def params_from_blocks(corner, workdir, netlist_text, names):
@@ -264,9 +346,9 @@ def main():
     parser.add_argument("--params", metavar="PATH", type=Path,
                         help="take the params from PATH instead of the block runs, outside sign-off")
     parser.add_argument("--edges", action="store_true",
-                        help="run the window-edge runs beside the lane run")
+                        help="run the window-edge sweeps instead of the lane run")
     parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
-                        help="window-edge runs side by side with the lane run")
+                        help="window-edge sweeps side by side")
     args = parser.parse_args()
 
     corner = spice.corner_from_env()
@@ -280,6 +362,8 @@ def main():
         raise ValueError(f"--code must lie in 0 to {modelparams.CODES - 1}")
     if args.edge_jobs < 1:
         raise ValueError("--edge-jobs must be at least 1")
+    if args.edges and args.code is not None:
+        raise ValueError("--edges needs the window trained on the model, not --code")
     names = FigureNames(REPEATED_FIGURES)
     figure = names.figure
     cpu_total = 0.0
@@ -308,16 +392,11 @@ def main():
         log(f"deskew code {code} given on the command line, no training")
     figure("deskew_code", code, 0)
 
-    # Plan the window-edge runs
-    edge_plan = []
-    if args.code is not None:
-        log("window edges: no trained window, so no edge runs")
-    elif args.edges:
-        edge_plan = lanecompare.edge_codes(low, high)
-        log("window edges: codes " + ", ".join(f"{c} ({'outside' if o else 'inside'} the {e} edge)"
-                                               for c, e, o in edge_plan))
-    else:
-        log(f"window edges: not run, make lane-edges CORNER={corner.name} runs them")
+    # Run the window-edge sweeps alone
+    if args.edges:
+        cpu_total += run_edges(corner, workdir, netlist_text, code, low, high, args.edge_jobs, names)
+        log(f"cpu: window-edge bench total {cpu_total:.1f} s")
+        return 0
 
     # Place the model's samples at that code
     model = model_sampling(params, code, corner.temp)
@@ -334,9 +413,7 @@ def main():
     figure("model_eye_width_ui", model_eye["width_s"] / UI, 4)
     figure("model_eye_height_mv", model_eye["height_v"] * 1e3)
 
-    # Run the whole lane, and the window-edge runs beside it
-    # The edge runs send a shorter sequence whose bits leave with the lane run's, and only their
-    # slicers are read, so they stop two words after their last word.
+    # Run the whole lane
     words = len(sequence.words)
     edges, cpu = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, words + 8)
     log(f"cpu: txclk phase run {cpu:.1f} s")
@@ -344,22 +421,9 @@ def main():
     stop = edges[words] + 4 * stimulus.WORD_PERIOD
     log(f"lane: {len(sequence.bits)} bits, {words} words, {stop * 1e9:.1f} ns")
     runs = [("lane", workdir, lanedeck.lane_deck(corner, sequence, edges, code, stop, netlist_text=netlist_text))]
-    edge_sequence = stimulus.edge_sequence()
-    if edge_plan:
-        edge_words = len(edge_sequence.words)
-        edge_stop = edges[edge_words] + 2 * stimulus.WORD_PERIOD
-        log(f"window edges: {len(edge_sequence.bits)} bits, {edge_words} words, {edge_stop * 1e9:.1f} ns each, "
-            f"{args.edge_jobs} at a time beside the lane run")
-        for edge_code, _, _ in edge_plan:
-            deck = lanedeck.lane_deck(corner, edge_sequence, edges, edge_code, edge_stop, netlist_text=netlist_text)
-            runs.append((f"code{edge_code}", workdir / "edges" / f"code{edge_code}", deck))
-    timings = run_decks(runs, 1 + args.edge_jobs if edge_plan else 1)
-    cpu, wall = timings["lane"]
-    cpu_total += sum(seconds for seconds, _ in timings.values())
+    cpu, wall = run_decks(runs, 1)["lane"]
+    cpu_total += cpu
     log(f"cpu: lane run {cpu:.1f} s ({wall:.1f} s wall) for {len(sequence.bits)} bits")
-    if edge_plan:
-        edge_cpu = sum(timings[name][0] for name, _, _ in runs[1:])
-        log(f"cpu: window-edge runs {edge_cpu:.1f} s, the longest {max(timings[name][1] for name, _, _ in runs[1:]):.1f} s wall")
     figure("lane_cpu_s_per_bit", cpu / len(sequence.bits))
     wave = spice.read_raw(workdir / "lane.raw")
     time = wave["time"]
@@ -433,21 +497,10 @@ def main():
         f"{sequence.prbs_start + sequence.prbs_length - 1}, the lane's settled swing {swing * 1e3:.1f} mV")
     figure("model_wave_rms_pct", rms_pct)
 
-    # Run the lane at the model's window edges
-    # The lane run at the trained code gives the bit that each slicer reads on the window.
-    if edge_plan:
-        phases = lanecompare.read_phases(lanecompare.slicer_decisions(time, wave, vdd), sequence, arrival)
-        for chain, (phase, _) in phases.items():
-            log(f"window edges: slicer {chain} clocked {phase * 1e12:.1f} ps after the start of its bit "
-                f"at the trained code")
-        misses = edge_results(edge_plan, workdir / "edges", edge_sequence, capture, phases, vdd, names)
-        figure("window_edge_runs", len(edge_plan), 0)
-        figure("window_edge_misses", misses, 0)
-
     # Place the lane's clock edges against the eye
     # The lane's sample is taken as its clock edge less the model's instant, so the log line below
     # holds the model's instant on both sides and compares only the clock paths and the eye's
-    # place. The window-edge runs test the sampling point on transistors.
+    # place. The window-edge sweeps test the sampling point on transistors.
     forwarded = wave["v(frxp)"] - wave["v(frxn)"]
     pad_times, pad_directions = measure.crossings(time, forwarded, level=0.0, start=eye_start - 3e-9, stop=eye_stop)
     skew = (eye["centre_s"] - pad_times) % UI - UI / 2

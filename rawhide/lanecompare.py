@@ -10,6 +10,10 @@ GRID = 1e-12
 # Window-edge runs lie this many codes outside and inside each edge of the trained window
 EDGE_DISTANCE = 2
 
+# A code's samples count as settled when each slicer's clock edges over its read bits lie within
+# this spread of one another, about two codes of the line
+SETTLED_SPREAD = 25e-12
+
 # Bits of a run of this length or longer give the settled levels of a swing
 SETTLED_RUN = 4
 
@@ -204,6 +208,20 @@ def read_phases(decisions, sequence, arrival):
     return phases
 
 
+def placed_bits(chain, times, phases, arrival, first, last):
+    """Place of each clock edge in UI from the run on the window, the bit of the slicer's parity
+    nearest to it, and which of them lie in sent bits FIRST to LAST."""
+    if chain not in phases:
+        raise CompareError(f"slicer {chain} has no phase on the window")
+    phase, parity = phases[chain]
+    place = (times - arrival - phase) / UI
+    bit = parity + 2 * np.round((place - parity) / 2).astype(int)
+    span = (bit >= first) & (bit < last)
+    if np.count_nonzero(span) < 2:
+        raise CompareError(f"slicer {chain} reads {np.count_nonzero(span)} of bits {first} to {last}")
+    return place, bit, span
+
+
 def window_errors(decisions, phases, sequence, arrival, first, last):
     """Errors and settled bits over sent bits FIRST to LAST, each read as on the window.
 
@@ -215,14 +233,7 @@ def window_errors(decisions, phases, sequence, arrival, first, last):
     reads = {}
     moves = {}
     for chain, (times, levels) in decisions.items():
-        if chain not in phases:
-            raise CompareError(f"slicer {chain} has no phase on the window")
-        phase, parity = phases[chain]
-        place = (times - arrival - phase) / UI
-        bit = parity + 2 * np.round((place - parity) / 2).astype(int)
-        span = (bit >= first) & (bit < last)
-        if not np.any(span):
-            raise CompareError(f"slicer {chain} reads none of bits {first} to {last}")
+        place, bit, span = placed_bits(chain, times, phases, arrival, first, last)
         moves[chain] = float(np.median(place[span] - bit[span]) * UI)
         if abs(moves[chain]) > 0.9 * UI:
             raise CompareError(f"slicer {chain}'s sample moved {moves[chain] * 1e12:.0f} ps, "
@@ -241,6 +252,31 @@ def window_errors(decisions, phases, sequence, arrival, first, last):
         if level != sequence.bits[index]:
             errors += 1
     return errors, settled, moves
+
+
+def decisions_before(decisions, stop):
+    """Decisions of each slicer whose clock edge comes before STOP."""
+    stop = finite_number("stop", stop)
+    kept = {}
+    for chain, (times, levels) in decisions.items():
+        early = times < stop
+        if not np.any(early):
+            raise CompareError(f"slicer {chain} makes no decision before {stop * 1e9:.3f} ns")
+        kept[chain] = (times[early], levels[early])
+    return kept
+
+
+def sample_spread(decisions, phases, arrival, first, last):
+    """Spread of each slicer's clock edges against their bits over sent bits FIRST to LAST, in s.
+
+    Each edge is placed as window_errors places it, so a clock path that still moves after a
+    code step shows as a spread.
+    """
+    spreads = {}
+    for chain, (times, _) in decisions.items():
+        place, bit, span = placed_bits(chain, times, phases, arrival, first, last)
+        spreads[chain] = float(np.ptp(place[span] - bit[span]) * UI)
+    return spreads
 
 
 def window_edge_misses(results):

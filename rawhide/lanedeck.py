@@ -186,8 +186,42 @@ def word_clock_edges(corner, workdir, netlist_text, count, power_up=None):
     return rising[0] + stimulus.WORD_PERIOD * np.arange(count), cpu
 
 
-def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=None):
-    """The whole transistor lane: data path, forwarded clock path and 16 neighbour loads."""
+def code_pwl(code, steps, bit, vdd, edge=50e-12):
+    """PWL points of code pin BIT, starting at CODE and moving to each (time, code) of STEPS."""
+    points = [(0.0, ((code >> bit) & 1) * vdd)]
+    level = (code >> bit) & 1
+    last = 0.0
+    for time, value in steps:
+        if not 0 <= value < 2 ** CODE_BITS:
+            raise ValueError(f"code {value} lies outside 0 to {2 ** CODE_BITS - 1}")
+        if time <= last + edge:
+            raise ValueError(f"code step at {time * 1e9:.3f} ns is not after the one before")
+        last = time
+        value = (value >> bit) & 1
+        if value == level:
+            continue
+        points.append((time, level * vdd))
+        points.append((time + edge, value * vdd))
+        level = value
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def code_pins(code, steps, vdd):
+    """Deskew code pins: tie cells at CODE, or PWL sources behind buffers that step through STEPS."""
+    if not steps:
+        return "", " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(CODE_BITS))
+    lines = ["", "* deskew code steps"]
+    for bit in range(CODE_BITS):
+        lines.append(f"vcode{bit} code{bit}_src 0 pwl({code_pwl(code, steps, bit, vdd)})")
+        lines.append(f"xcode{bit} code{bit} code{bit}_src vdd_bench 0 sg13g2_buf_2")
+    return "\n".join(lines), " ".join(f"code{bit}" for bit in range(CODE_BITS))
+
+
+def lane_deck(corner, sequence, launch_edges, code, stop, netlist_text=None, tmax=None, code_steps=()):
+    """The whole transistor lane: data path, forwarded clock path and 16 neighbour loads.
+
+    CODE_STEPS holds (time, code) pairs to which the deskew code moves during the run.
+    """
     vdd = corner.vdd
     out = [f"* rawhide-bond lane at {corner.name}", includes(corner, netlist_text),
            supplies(vdd), clock_sources(vdd), transmit_clock(), "", "* logic words"]
@@ -207,9 +241,12 @@ xchannel txp txn rxp rxn channel
 xpad_rx rxp rxn pads""")
     out += [forwarded_clock(), receiver(), clock_receiver()]
 
-    code_bits = " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(CODE_BITS))
-    out.append(f"""
-* deskew line at code {code}
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise ValueError(f"code {code} lies outside 0 to {2 ** CODE_BITS - 1}")
+    sources, code_bits = code_pins(code, code_steps, vdd)
+    steps = "".join(f", {value} at {time * 1e9:.2f} ns" for time, value in code_steps)
+    out.append(f"""{sources}
+* deskew line at code {code}{steps}
 xdeskew ckp ckn {code_bits} en clke clko vdd_deskew 0 deskew""")
 
     saves = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(ftxp)", "v(ftxn)", "v(frxp)", "v(frxn)",

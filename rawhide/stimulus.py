@@ -69,17 +69,37 @@ def word_pwl(sequence, bit, launch_edges, vdd, delay=200e-12, edge=50e-12):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def edge_sequence(idle_words=2, prbs_bits=64, flush_words=1):
-    """Idle zeros, marker, the first PRBS_BITS of PRBS7, then a 1010 flush, in whole words.
+@dataclass
+class Sweep:
+    """A sequence sent while the deskew code steps.
 
-    With the same idle as lane_sequence(), its marker is sent with that sequence's marker. It
-    has no 1010 burst, so the burst is empty and starts where the PRBS does.
+    The marker and the reference bits of SEQUENCE are sent at the starting code. Each later code
+    takes effect with the settle words that begin at word STEP_WORD, and its bits FIRST to LAST
+    are read, as (step_word, first, last) in SPANS.
     """
+    sequence: Sequence
+    spans: list
+
+
+def sweep_sequence(steps, idle_words=2, reference_words=1, settle_words=2, read_words=5):
+    """Idle zeros, marker, then PRBS7 to the end: the reference words, settle and read words for
+    each of STEPS codes, and one word after the last read word."""
+    if steps < 1:
+        raise ValueError("a sweep needs at least one code step")
+    if min(idle_words, reference_words, settle_words, read_words) < 1:
+        raise ValueError("every part of a sweep needs at least one word")
     idle = np.zeros(idle_words * WORD_BITS, dtype=int)
-    prbs = measure.prbs7(prbs_bits)
-    fill = (-(len(idle) + len(MARKER) + len(prbs))) % WORD_BITS
-    flush = np.resize([1, 0], flush_words * WORD_BITS + fill)
-    bits = np.concatenate([idle, MARKER, prbs, flush]).astype(int)
+    prbs = measure.prbs7((reference_words + steps * (settle_words + read_words) + 1) * WORD_BITS)
+    bits = np.concatenate([idle, MARKER, prbs]).astype(int)
     prbs_start = len(idle) + len(MARKER)
-    return Sequence(bits=bits, marker_start=len(idle), burst_start=prbs_start, burst_length=0,
-                    prbs_start=prbs_start, prbs_length=len(prbs))
+    sequence = Sequence(bits=bits, marker_start=len(idle), burst_start=prbs_start, burst_length=0,
+                        prbs_start=prbs_start, prbs_length=reference_words * WORD_BITS)
+
+    # Place each code's settle and read words after the reference
+    spans = []
+    step_word = prbs_start // WORD_BITS + reference_words
+    for _ in range(steps):
+        first = (step_word + settle_words) * WORD_BITS
+        spans.append((step_word, first, first + read_words * WORD_BITS))
+        step_word += settle_words + read_words
+    return Sweep(sequence=sequence, spans=spans)

@@ -193,7 +193,7 @@ def test_rms_on_a_recorded_tt_stretch():
 # Arrival
 
 def test_arrival_from_the_marker():
-    sequence = stimulus.edge_sequence()
+    sequence = stimulus.sweep_sequence(2).sequence
     start = 3.1e-9
     time, volts = trapezoid(sequence.bits, start, step=2 * PS)
     arrival = lanecompare.rx_arrival(time, volts, sequence, start + 4 * UI)
@@ -291,23 +291,28 @@ def test_misses_need_counts(bad):
         lanecompare.window_edge_misses([(46, True, bad)])
 
 
-# Reading the edge runs as on the window
+# Reading the edge sweeps as on the window
 
 PHASE = 267 * PS
 INSTANT = 17 * PS
 
 
-def slicer_run(bits, arrival, move=0.0, step=5 * PS, drop=None):
+def slicer_run(bits, arrival, move=0.0, step=5 * PS, drop=None, steps=()):
     """Slicer clocks and outputs of a lane whose clock edges lie PHASE + MOVE after the start of
     their bit, each slicer reading the bit under its edge less INSTANT.
 
-    DROP leaves one pulse of clke out.
+    STEPS holds (time, move): edges due after TIME move by that MOVE instead. DROP leaves one
+    pulse of clke out.
     """
     time = np.arange(0.0, arrival + (len(bits) + 6) * UI, step)
     wave = {"time": time}
     for chain, parity in (("e", 0), ("o", 1)):
         starts = np.arange(parity - 4, len(bits) + 2, 2)
-        edges = arrival + starts * UI + PHASE + move
+        edges = arrival + starts * UI + PHASE
+        moves = np.full(edges.size, move)
+        for after, moved in steps:
+            moves[edges >= after] = moved
+        edges = edges + moves
         if drop is not None and chain == "e":
             edges = np.delete(edges, drop)
         read = np.floor((edges - INSTANT - arrival) / UI).astype(int)
@@ -337,12 +342,17 @@ def test_phases_of_the_run_on_the_window():
         assert phases[chain][0] == pytest.approx(PHASE, abs=0.5 * PS)
 
 
+def one_code():
+    """Sequence and read bits of a sweep of one code."""
+    sweep = stimulus.sweep_sequence(1)
+    _, first, last = sweep.spans[0]
+    return sweep.sequence, first, last
+
+
 def edge_errors(move, arrival=4e-9, phases=None):
-    sequence = stimulus.edge_sequence()
+    sequence, first, last = one_code()
     wave = slicer_run(sequence.bits, arrival, move)
     decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
-    first = sequence.prbs_start
-    last = first + sequence.prbs_length
     phases = reference_phases() if phases is None else phases
     return lanecompare.window_errors(decisions, phases, sequence, arrival, first, last)
 
@@ -351,47 +361,44 @@ def edge_errors(move, arrival=4e-9, phases=None):
 def test_edge_run_inside_the_bit_has_no_errors(move):
     errors, settled, moves = edge_errors(move)
     print(f"samples moved {move / PS:+.0f} ps: {errors} errors, {settled} settled, moves {moves}")
-    assert (errors, settled) == (0, 64)
+    assert (errors, settled) == (0, 40)
     for chain in "eo":
         assert moves[chain] == pytest.approx(move, abs=1 * PS)
 
 
 @pytest.mark.parametrize("move, neighbour", [(300 * PS, 1), (-300 * PS, -1), (420 * PS, 1), (-420 * PS, -1)])
 def test_edge_run_in_the_next_bit_reads_errors(move, neighbour):
-    sequence = stimulus.edge_sequence()
-    first = sequence.prbs_start
-    index = np.arange(first, first + sequence.prbs_length)
+    sequence, first, last = one_code()
+    index = np.arange(first, last)
     expected = int(np.count_nonzero(sequence.bits[index] != sequence.bits[index + neighbour]))
     errors, settled, moves = edge_errors(move)
     print(f"samples moved {move / PS:+.0f} ps: {errors} errors, {expected} bits differ from their neighbour")
-    assert expected > 20
-    assert (errors, settled) == (expected, 64)
+    assert expected > 12
+    assert (errors, settled) == (expected, 40)
 
 
 def test_edge_run_cut_short_counts_missing_bits():
-    sequence = stimulus.edge_sequence()
+    sequence, first, last = one_code()
     arrival = 4e-9
     wave = slicer_run(sequence.bits, arrival)
-    keep = wave["time"] < arrival + (sequence.prbs_start + 50) * UI + PHASE
+    keep = wave["time"] < arrival + (first + 30) * UI + PHASE
     wave = {name: values[keep] for name, values in wave.items()}
     decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
-    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival,
-                                                   sequence.prbs_start, sequence.prbs_start + 64)
-    print(f"run cut after 50 PRBS bits: {errors} errors, {settled} settled")
-    assert settled < 64
-    assert errors == 64 - settled
+    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival, first, last)
+    print(f"run cut after 30 read bits: {errors} errors, {settled} settled")
+    assert settled < 40
+    assert errors == 40 - settled
 
 
 def test_unsettled_reads_are_errors():
-    sequence = stimulus.edge_sequence()
+    sequence, first, last = one_code()
     arrival = 4e-9
     wave = slicer_run(sequence.bits, arrival)
-    edge = arrival + (sequence.prbs_start + 10) * UI + PHASE
+    edge = arrival + (first + 10) * UI + PHASE
     wave["v(qe)"][(wave["time"] >= edge) & (wave["time"] < edge + 1e-9)] = VDD / 2
     decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
-    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival,
-                                                   sequence.prbs_start, sequence.prbs_start + 64)
-    assert (errors, settled) == (1, 63)
+    errors, settled, _ = lanecompare.window_errors(decisions, reference_phases(), sequence, arrival, first, last)
+    assert (errors, settled) == (1, 39)
 
 
 def test_reference_with_a_lost_clock_edge_fails():
@@ -404,7 +411,7 @@ def test_reference_with_a_lost_clock_edge_fails():
 
 
 def test_slicer_traces_missing_or_nan_fail():
-    sequence = stimulus.edge_sequence()
+    sequence, _, _ = one_code()
     wave = slicer_run(sequence.bits, 4e-9)
     missing = dict(wave)
     del missing["v(qo)"]
@@ -422,24 +429,85 @@ def test_slicer_traces_missing_or_nan_fail():
 
 
 def test_window_errors_need_every_phase():
-    sequence = stimulus.edge_sequence()
+    sequence, first, last = one_code()
     wave = slicer_run(sequence.bits, 4e-9)
     decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
     phases = reference_phases()
     del phases["o"]
     with pytest.raises(CompareError, match="no phase"):
-        lanecompare.window_errors(decisions, phases, sequence, 4e-9, sequence.prbs_start, sequence.prbs_start + 64)
+        lanecompare.window_errors(decisions, phases, sequence, 4e-9, first, last)
+    with pytest.raises(CompareError, match="no phase"):
+        lanecompare.sample_spread(decisions, phases, 4e-9, first, last)
 
 
-def test_edge_sequence_sends_its_marker_with_the_lane_sequence():
+# Sweep sequence and its reading
+
+def test_sweep_sequence_places_every_code_after_the_reference():
+    sweep = stimulus.sweep_sequence(2)
+    sequence = sweep.sequence
     lane = stimulus.lane_sequence()
-    edge = stimulus.edge_sequence()
-    print("edge sequence", len(edge.bits), "bits")
-    assert edge.marker_start == lane.marker_start
-    assert np.array_equal(edge.bits[:edge.prbs_start], lane.bits[:lane.burst_start])
-    assert np.array_equal(edge.bits[edge.prbs_start:edge.prbs_start + edge.prbs_length], measure.prbs7(64))
-    assert len(edge.bits) % stimulus.WORD_BITS == 0
-    assert edge.prbs_length >= 64
+    print("sweep of two codes:", len(sequence.bits), "bits, spans", sweep.spans)
+    assert sequence.marker_start == lane.marker_start
+    assert np.array_equal(sequence.bits[:sequence.prbs_start], lane.bits[:lane.burst_start])
+    assert (sequence.prbs_start, sequence.prbs_length) == (32, 8)
+    assert sweep.spans == [(5, 56, 96), (12, 112, 152)]
+    assert len(sequence.bits) == 160
+    assert np.array_equal(sequence.bits[32:], measure.prbs7(128))
+
+
+@pytest.mark.parametrize("arguments", [{"steps": 0}, {"steps": 2, "settle_words": 0}, {"steps": 1, "read_words": 0}])
+def test_sweep_sequence_needs_steps_and_words(arguments):
+    with pytest.raises(ValueError):
+        stimulus.sweep_sequence(**arguments)
+
+
+def test_decisions_before_a_time():
+    sequence, _, _ = one_code()
+    wave = slicer_run(sequence.bits, 4e-9)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    stop = 4e-9 + 20 * UI
+    early = lanecompare.decisions_before(decisions, stop)
+    for chain in "eo":
+        assert np.all(early[chain][0] < stop)
+        assert early[chain][0].size == np.count_nonzero(decisions[chain][0] < stop)
+    with pytest.raises(CompareError, match="no decision before"):
+        lanecompare.decisions_before(decisions, 1e-9)
+    with pytest.raises(CompareError, match="not a finite number"):
+        lanecompare.decisions_before(decisions, np.nan)
+
+
+def sweep_wave(moves, arrival=4e-9, drift=None):
+    """Slicers and receiver pads of a sweep whose samples move by MOVES[k] from the settle words of
+    its code k on. DRIFT (code index, ps) moves the second half of that code's read bits further."""
+    sweep = stimulus.sweep_sequence(len(moves))
+    steps = []
+    for index, ((step_word, first, last), move) in enumerate(zip(sweep.spans, moves)):
+        steps.append((arrival + step_word * stimulus.WORD_BITS * UI, move * PS))
+        if drift is not None and drift[0] == index:
+            steps.append((arrival + (first + last) / 2 * UI, (move + drift[1]) * PS))
+    wave = slicer_run(sweep.sequence.bits, arrival, steps=sorted(steps))
+    pads = np.interp(wave["time"], *trapezoid(sweep.sequence.bits, arrival, step=5 * PS))
+    wave["v(rxp)"] = 0.6 + pads / 2
+    wave["v(rxn)"] = 0.6 - pads / 2
+    return wave, sweep
+
+
+def step_times(sweep, arrival=4e-9):
+    return [arrival + step_word * stimulus.WORD_BITS * UI + 1e-9 for step_word, _, _ in sweep.spans]
+
+
+@pytest.mark.parametrize("drift, spread", [(None, 0.0), ((0, 40), 40 * PS), ((1, -30), 30 * PS)])
+def test_sample_spread_of_each_code(drift, spread):
+    wave, sweep = sweep_wave([-300, -150], drift=drift)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    sequence = sweep.sequence
+    phases = lanecompare.read_phases(lanecompare.decisions_before(decisions, step_times(sweep)[0]), sequence, 4e-9)
+    found = [lanecompare.sample_spread(decisions, phases, 4e-9, first, last) for _, first, last in sweep.spans]
+    print("drift", drift, "spreads in ps", [{c: s / PS for c, s in one.items()} for one in found])
+    for index, one in enumerate(found):
+        expected = spread if drift is not None and drift[0] == index else 0.0
+        for chain in "eo":
+            assert one[chain] == pytest.approx(expected, abs=0.5 * PS)
 
 
 # Bench wiring
@@ -452,14 +520,14 @@ def load_bench():
     return module
 
 
-def edge_wave(move, arrival=4e-9):
-    """Slicers and receiver pads of an edge run whose samples moved by MOVE."""
-    sequence = stimulus.edge_sequence()
-    wave = slicer_run(sequence.bits, arrival, move)
-    pads = np.interp(wave["time"], *trapezoid(sequence.bits, arrival, step=5 * PS))
-    wave["v(rxp)"] = 0.6 + pads / 2
-    wave["v(rxn)"] = 0.6 - pads / 2
-    return wave
+def test_edge_sweeps_keep_each_edge_together():
+    bench = load_bench()
+    plan = lanecompare.edge_codes(48, 90)
+    sweeps = bench.edge_sweeps(plan)
+    print("sweeps", sweeps)
+    assert sweeps == {"low": [(46, "low", True), (50, "low", False)],
+                      "high": [(92, "high", True), (88, "high", False)]}
+    assert bench.edge_sweeps(lanecompare.edge_codes(1, 90))["low"] == [(3, "low", False)]
 
 
 @pytest.mark.parametrize("moves, misses", [
@@ -467,27 +535,40 @@ def edge_wave(move, arrival=4e-9):
     ({46: -200, 50: -150, 92: 300, 88: 150}, 1),
     ({46: -300, 50: -150, 92: 300, 88: 280}, 1),
     ({46: -300, 50: -280, 92: 200, 88: 150}, 2),
+    ({46: -150, 50: -300, 92: 150, 88: 300}, 4),
 ])
-def test_bench_counts_edge_runs_against_the_model(moves, misses, monkeypatch, tmp_path):
+def test_bench_counts_edge_sweeps_against_the_model(moves, misses):
     bench = load_bench()
-    waves = {tmp_path / f"code{code}" / "lane.raw": edge_wave(move * PS) for code, move in moves.items()}
-    monkeypatch.setattr(bench.spice, "read_raw", lambda path: waves[Path(path)])
     names = bench.FigureNames()
-    plan = lanecompare.edge_codes(48, 90)
-    counted = bench.edge_results(plan, tmp_path, stimulus.edge_sequence(), 3e-9, reference_phases(), VDD, names)
-    print("moves", moves, "misses", counted)
+    results = []
+    for runs in bench.edge_sweeps(lanecompare.edge_codes(48, 90)).values():
+        wave, sweep = sweep_wave([moves[code] for code, _, _ in runs])
+        found, reference = bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, names)
+        assert reference == 0
+        results += found
+    counted = lanecompare.window_edge_misses(results)
+    print("moves", moves, "results", results, "misses", counted)
     assert counted == misses
     assert names.seen == {f"window_edge_errors_code{code}" for code in moves}
 
 
-def test_bench_edge_run_with_a_nan_trace_fails(monkeypatch, tmp_path):
+def test_bench_sweep_that_has_not_settled_fails():
     bench = load_bench()
-    wave = edge_wave(0.0)
+    runs = [(46, "low", True), (50, "low", False)]
+    wave, sweep = sweep_wave([-300, -150], drift=(1, 40))
+    with pytest.raises(CompareError, match="code 50: the slicer clocks have not settled"):
+        bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, bench.FigureNames())
+
+
+def test_bench_sweep_with_a_nan_trace_or_a_wrong_count_fails():
+    bench = load_bench()
+    runs = [(46, "low", True), (50, "low", False)]
+    wave, sweep = sweep_wave([-300, -150])
+    with pytest.raises(CompareError, match="2 codes, 2 spans and 1 steps"):
+        bench.sweep_results(wave, sweep, runs, step_times(sweep)[:1], 3e-9, VDD, bench.FigureNames())
     wave["v(rxn)"] = np.where(wave["time"] > 20e-9, np.nan, wave["v(rxn)"])
-    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
     with pytest.raises(CompareError, match="not finite"):
-        bench.edge_results([(46, "low", True)], tmp_path, stimulus.edge_sequence(), 3e-9, reference_phases(),
-                           VDD, bench.FigureNames())
+        bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, bench.FigureNames())
 
 
 def stand_in_deck(*directives):

@@ -374,3 +374,45 @@ def test_lane_deck_keeps_the_header_tolerance(deck_corner):
     assert options and all(header < number < tran for number in options)
     assert all("reltol" not in lines[number] for number in options)
     assert lines[tran].split()[-1] == "5.000e-11"
+
+
+def test_lane_deck_steps_the_code_pins(deck_corner):
+    print("deck: lane from code 77 (1001101) to 44 (0101100) at 30 ns and 48 (0110000) at 60 ns")
+    sequence = stimulus.sweep_sequence(2).sequence
+    edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sequence.words) + 8)
+    deck = lanedeck.lane_deck(deck_corner, sequence, edges, 77, 90e-9, netlist_text="",
+                              code_steps=[(30e-9, 44), (60e-9, 48)])
+    line = next(line for line in deck.splitlines() if line.startswith("xdeskew "))
+    assert line.split()[3:10] == [f"code{bit}" for bit in range(7)]
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vcode")}
+    assert len(sources) == 7
+    for bit in range(7):
+        points = sources[f"vcode{bit}"].split("pwl(")[1].rstrip(")").split()
+        values = [float(value) for value in points[1::2]]
+        times = [float(time) for time in points[0::2]]
+        levels = [(77 >> bit) & 1, (44 >> bit) & 1, (48 >> bit) & 1]
+        expected = [(0.0, levels[0] * 1.2)]
+        for time, before, after in ((30e-9, levels[0], levels[1]), (60e-9, levels[1], levels[2])):
+            if before != after:
+                expected += [(time, before * 1.2), (time + 50e-12, after * 1.2)]
+        assert np.allclose(times, [time for time, _ in expected], rtol=0, atol=1e-15)
+        assert np.allclose(values, [value for _, value in expected], rtol=0, atol=1e-6)
+        assert f"xcode{bit} code{bit} code{bit}_src vdd_bench 0 sg13g2_buf_2" in deck
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([(30e-9, 44), (20e-9, 48)], "not after"),
+    ([(30e-9, 44), (30.01e-9, 48)], "not after"),
+    ([(30e-9, 128)], "outside"),
+    ([(30e-9, -1)], "outside"),
+])
+def test_code_steps_out_of_order_or_range_fail(steps, message):
+    with pytest.raises(ValueError, match=message):
+        lanedeck.code_pwl(77, steps, 0, 1.2)
+
+
+def test_lane_deck_refuses_a_code_outside_the_range(deck_corner):
+    sequence = stimulus.sweep_sequence(1).sequence
+    edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sequence.words) + 8)
+    with pytest.raises(ValueError, match="outside"):
+        lanedeck.lane_deck(deck_corner, sequence, edges, 128, 90e-9, netlist_text="")
