@@ -256,6 +256,13 @@ def sweep_results(wave, sweep, runs, step_times, capture, vdd, names):
     return results, reference_errors
 
 
+def code_step_times(edges, sweep):
+    """Times at which the code pins move to each code of SWEEP, from the word clock EDGES."""
+    if len(edges) < len(sweep.sequence.words) + 1:
+        raise ValueError(f"{len(edges)} word clock edges for {len(sweep.sequence.words)} words")
+    return [edges[step_word + 1] + CODE_STEP_DELAY for step_word, _, _ in sweep.spans]
+
+
 def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names):
     """Window-edge sweeps around the trained window and their figures, and the CPU seconds."""
     plan = lanecompare.edge_codes(low, high)
@@ -272,7 +279,7 @@ def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names):
     decks = []
     steps = {}
     for edge, (runs, sweep) in sweeps.items():
-        steps[edge] = [edges[step_word + 1] + CODE_STEP_DELAY for step_word, _, _ in sweep.spans]
+        steps[edge] = code_step_times(edges, sweep)
         words = len(sweep.sequence.words)
         stop = edges[words] + stimulus.WORD_PERIOD
         code_steps = [(time, run[0]) for time, run in zip(steps[edge], runs)]

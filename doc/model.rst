@@ -191,7 +191,7 @@ Pad waveform
 Against the transistor lane
 ---------------------------
 
-The lane bench compares the model with the transistor lane of the same corner in four ways. The eye width alone cannot fail an open model: at 0 V every open eye is close to 1 UI wide, and in a hand check on the lane run at tt a model with half the swing gave the same 0.9925 UI as the full model. The waveform and the eye height see the swing and the edges, and the window-edge runs test where the slicers sample on transistors.
+The lane bench and the window-edge bench compare the model with the transistor lane of the same corner in four ways. The eye width alone cannot fail an open model: at 0 V every open eye is close to 1 UI wide, and in a hand check on the lane run at tt a model with half the swing gave the same 0.9925 UI as the full model. The waveform and the eye height see the swing and the edges, and the window-edge runs test where the slicers sample on transistors.
 
 ==============================  ======================  =====  ==========================================================
 Figure                          Row                     Limit  Measured over
@@ -200,13 +200,13 @@ Figure                          Row                     Limit  Measured over
 ``model_eye_height_error_pct``  model_eye_height        1 %    inner eye height at the eye centre, in percent of the lane's
 ``model_wave_rms_pct``          model_wave              3 %    RMS difference of the pad waveforms over the 1010 burst and
                                                                the PRBS7 (bits 32 to 190), in percent of the lane's swing
-``window_edge_misses``          window_edges (tt only)  0      lane runs at the trained window's edges that disagree with
-                                                               the model
+``window_edge_misses``          window_edges (tt only)  0      codes at the trained window's edges whose errors in the
+                                                               transistor lane disagree with the model
 ==============================  ======================  =====  ==========================================================
 
 The two waveforms are placed by the bits that were sent. Bit *k* of the model crosses at *k* UI. The marker's first bit is bit 16, so bit *k* of the lane arrives at the receiver pads (*k* - 16) UI after the marker's first rising crossing there. Neither waveform is shifted to fit the other. The lane's swing is its settled one less its settled zero, each the mean over the middles of the last bits of runs of four or more equal bits. ``rawhide/lanecompare.py`` holds these measurements.
 
-The window-edge runs go beside the lane run, all four at once, at the codes two outside and two inside each edge of the window that training found on the model. Each sends 104 bits (the lane sequence's idle and marker, the first 64 bits of PRBS7 and one word of 1010) and reads only the slicers, so it stops two words after its last word. The lane run at the trained code gives each slicer's clock edge against the start of the bit that it reads. An edge run's decision is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside run without errors, or an inside run with any, counts as a miss. Where an outside code would leave 0 to 127 the run is left out and the log says so.
+The window-edge runs are steps of the deskew code inside two lane transients of their own (bench ``lane_edges``, ``benches/lane.py --edges``), one for each edge of the window that training found on the model, at the codes two outside and two inside that edge. Each transient starts at the trained code and sends the lane sequence's idle and marker, then PRBS7 to its end: one reference word at the trained code, then two settle words and five read words for each edge code, and one word after the last, 160 bits in all. The code pins come from PWL sources behind buffers and move 2.2 ns after the word clock edge that captures a code's first settle word, so the bits before the settle words are read at the old code and the line has about 7 ns to settle before the first read bit. Only the slicers are read. The marker and the reference word give each slicer's clock edge against the start of the bit that it reads at the trained code. A decision at an edge code is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside code with no error in its 40 read bits, or an inside code with any, counts as a miss. If a slicer's clock edges spread by more than 25 ps (about two codes) over a code's read bits, the line has not settled and the bench fails. Where an outside code would leave 0 to 127 it is left out and the log says so.
 
 The figures at the five corners below come from this code on the lane runs of the fresh-clone CI of commit 63be6a5 (schematic lane, model waveform from the params of the same run; the cells are unchanged since), and at tt also from a hand run of the bench (``benches/lane.py --params`` with the same params, trained code 69), which gave the same figures. The limits of the two new rows keep more than 10 % margin over the worst corner, 2.19 % at ss_hot for the waveform and 0.46 % at ff_cold for the height.
 

@@ -476,16 +476,20 @@ def test_decisions_before_a_time():
         lanecompare.decisions_before(decisions, np.nan)
 
 
-def sweep_wave(moves, arrival=4e-9, drift=None):
+def sweep_wave(moves, arrival=4e-9, drift=None, marker_at=None):
     """Slicers and receiver pads of a sweep whose samples move by MOVES[k] from the settle words of
-    its code k on. DRIFT (code index, ps) moves the second half of that code's read bits further."""
+    its code k on. DRIFT (code index, ps) moves the second half of that code's read bits further.
+    MARKER_AT makes the slicers read the marker from that bit on instead of the bits sent."""
     sweep = stimulus.sweep_sequence(len(moves))
+    received = sweep.sequence.bits.copy()
+    if marker_at is not None:
+        received[marker_at:marker_at + stimulus.MARKER.size] = stimulus.MARKER
     steps = []
     for index, ((step_word, first, last), move) in enumerate(zip(sweep.spans, moves)):
         steps.append((arrival + step_word * stimulus.WORD_BITS * UI, move * PS))
         if drift is not None and drift[0] == index:
             steps.append((arrival + (first + last) / 2 * UI, (move + drift[1]) * PS))
-    wave = slicer_run(sweep.sequence.bits, arrival, steps=sorted(steps))
+    wave = slicer_run(received, arrival, steps=sorted(steps))
     pads = np.interp(wave["time"], *trapezoid(sweep.sequence.bits, arrival, step=5 * PS))
     wave["v(rxp)"] = 0.6 + pads / 2
     wave["v(rxn)"] = 0.6 - pads / 2
@@ -530,6 +534,28 @@ def test_edge_sweeps_keep_each_edge_together():
     assert bench.edge_sweeps(lanecompare.edge_codes(1, 90))["low"] == [(3, "low", False)]
 
 
+def test_code_steps_follow_the_capture_of_each_settle_word():
+    bench = load_bench()
+    sweep = stimulus.sweep_sequence(2)
+    edges = 8e-9 + stimulus.WORD_PERIOD * np.arange(len(sweep.sequence.words) + 8)
+    times = bench.code_step_times(edges, sweep)
+    print("code steps at", [f"{time * 1e9:.2f} ns" for time in times])
+    assert times == pytest.approx([8e-9 + 6 * 4e-9 + 2.2e-9, 8e-9 + 13 * 4e-9 + 2.2e-9], abs=1e-15)
+    with pytest.raises(ValueError, match="word clock edges"):
+        bench.code_step_times(edges[:20], sweep)
+
+
+def test_bench_sweep_fails_when_one_slicer_has_not_settled():
+    bench = load_bench()
+    runs = [(46, "low", True), (50, "low", False)]
+    wave, sweep = sweep_wave([-300, -150])
+    moved, _ = sweep_wave([-300, -150], drift=(0, -40))
+    for name in ("v(clko)", "v(qo)"):
+        wave[name] = moved[name]
+    with pytest.raises(CompareError, match="code 46: the slicer clocks have not settled"):
+        bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, bench.FigureNames())
+
+
 @pytest.mark.parametrize("moves, misses", [
     ({46: -300, 50: -150, 92: 300, 88: 150}, 0),
     ({46: -200, 50: -150, 92: 300, 88: 150}, 1),
@@ -550,6 +576,29 @@ def test_bench_counts_edge_sweeps_against_the_model(moves, misses):
     print("moves", moves, "results", results, "misses", counted)
     assert counted == misses
     assert names.seen == {f"window_edge_errors_code{code}" for code in moves}
+
+
+def test_bench_takes_the_marker_before_the_first_step():
+    bench = load_bench()
+    runs = [(46, "low", True), (50, "low", False)]
+    wave, sweep = sweep_wave([-150, -150], marker_at=60)
+    found, reference = bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, bench.FigureNames())
+    expected = int(np.count_nonzero(stimulus.MARKER != sweep.sequence.bits[60:76]))
+    print("a marker read at code 46 over bits 60 to 75:", found, f"{expected} of them differ from the bits sent")
+    assert reference == 0
+    assert found == [(46, True, expected), (50, False, 0)]
+
+
+def test_sample_spread_needs_read_bits():
+    wave, sweep = sweep_wave([-150])
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    phases = lanecompare.read_phases(lanecompare.decisions_before(decisions, step_times(sweep)[0]),
+                                     sweep.sequence, 4e-9)
+    last = len(sweep.sequence.bits)
+    with pytest.raises(CompareError, match="reads 0 of bits"):
+        lanecompare.sample_spread(decisions, phases, 4e-9, last + 10, last + 20)
+    with pytest.raises(CompareError, match="reads 1 of bits"):
+        lanecompare.sample_spread(decisions, phases, 4e-9, 40, 42)
 
 
 def test_bench_sweep_that_has_not_settled_fails():
