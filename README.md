@@ -120,6 +120,13 @@ and a 1010 flush, 208 bits in all. The latency is found once from the marker, an
 the burst and the PRBS is compared with the bit sent (an unsettled bit is an error). The eye is
 taken against the sent PRBS bits at their arrival time.
 
+The window-edge bench (`lane_edges`, `benches/lane.py --edges`) makes the same block runs and
+training, and then, instead of the lane run, steps the code pins of the transistor lane through
+the codes two outside and two inside each edge of the trained window, one transient of 160 bits
+for each edge (`doc/model.rst`, Against the transistor lane). Its only row, window_edges, is
+judged at tt, so sign-off runs it at tt alone, beside the lane bench. `make lane-edges CORNER=X`
+runs it alone at any corner.
+
 The table comes from a hand run of the bench at tt in its sign-off form on this release
 (`signoff sim signoff/phy.toml lane --corner tt --samples 0`, schematic; the model figures from
 the model; the training ran in Verilator in that run, which gave the same code and window as
