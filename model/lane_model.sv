@@ -158,7 +158,7 @@ module lane_model #(
     instant_e_ps = lane_params::instant_e(used_celsius);
     even_after_pad_ps = lane_params::clock_e(int'(code), used_celsius) - instant_e_ps;
     odd_after_pad_ps = UI_PS + lane_params::clock_o(int'(code), used_celsius) - lane_params::instant_o(used_celsius);
-    narrow_ps = 0.5 * (lane_params::eye_width_ps - 1.5 * lane_params::mean_step_ps(used_celsius));
+    narrow_ps = 0.5 * (lane_params::decision_eye_ps - 1.5 * lane_params::mean_step_ps(used_celsius));
     if (narrow_ps < 0.0) narrow_ps = 0.0;
     for (int k = 0; k < 8; k += 2) begin
       offset_mv[k] = offset_e_sign * lane_params::offset_e_mv;
@@ -258,8 +258,8 @@ module lane_model #(
       whole = $rtoi(phase);
       entry = (int'(history_bits[slot & KEPT] >> (7 - position)) & lane_params::pattern_mask) * lane_params::PHASES + whole;
       gaussian_state = gaussian_state * 1664525 + 1013904223;
-      word[k] = lane_params::pattern_table[entry] +
-                (phase - whole) * (lane_params::pattern_table[entry + 1] - lane_params::pattern_table[entry]) +
+      word[k] = lane_params::decision_table[entry] +
+                (phase - whole) * (lane_params::decision_table[entry + 1] - lane_params::decision_table[entry]) +
                 offset_mv[k] + lane_params::noise_rms_mv * lane_params::gaussian_table[gaussian_state >> 20] > 0.0;
 
       // Keep the bit whose eye holds the sample, from its step's zero crossing on

@@ -37,6 +37,7 @@ package lane_params;
   // Figures derived at load
   real level_high_mv;
   real eye_width_ps;
+  real decision_eye_ps;
   bit  prbs7_bits[127];
 
   bit    loaded = 0;
@@ -50,6 +51,7 @@ package lane_params;
   int  pattern_bits;
   int  pattern_mask;
   real pattern_table[];
+  real decision_table[];
   real truncated_mv;
 
   // Gaussian table
@@ -197,12 +199,14 @@ package lane_params;
     level_high_mv = level_low_mv + step_rise_mv[step_rise_mv.size() - 1];
     build_patterns();
     check_patterns();
+    build_decisions();
     eye_width_ps = pattern_eye_width_ps();
+    decision_eye_ps = eye_width_ps > aperture_ps ? eye_width_ps - aperture_ps : 0.0;
     temperature_c = temperatures_c[1];
     source = path;
     loaded = 1;
-    $display("lane_params: %s loaded, %0d tables, steps of %0d ps over %0d bits, PRBS7 pad eye %.1f ps", path,
-             tables, step_rise_mv.size(), pattern_bits, eye_width_ps);
+    $display("lane_params: %s loaded, %0d tables, steps of %0d ps over %0d bits, PRBS7 pad eye %.1f ps, %.1f ps less the aperture",
+             path, tables, step_rise_mv.size(), pattern_bits, eye_width_ps, decision_eye_ps);
     return tables;
   endfunction
 
@@ -230,6 +234,7 @@ package lane_params;
     if (lane_latency_ps <= 0.0) $fatal(1, "lane_params: %s: lane_latency_ps must be positive", path);
     if (rck250_after_even_ps <= 0.0) $fatal(1, "lane_params: %s: rck250_after_even_ps must be positive", path);
     if (aperture_ps <= 0.0) $fatal(1, "lane_params: %s: aperture_ps must be positive", path);
+    if (aperture_ps >= UI_PS) $fatal(1, "lane_params: %s: aperture_ps must be shorter than one UI", path);
     if (offset_e_mv < 0.0 || offset_o_mv < 0.0)
       $fatal(1, "lane_params: %s: slicer offsets are magnitudes, each lane draws their signs", path);
     for (int t = 0; t < 3; t++)
@@ -448,6 +453,38 @@ package lane_params;
             if (older == 1 && newer == 0) pattern_table[p * PHASES + f] += fall_row[f];
           end
         end
+      end
+    end
+  endfunction
+
+  // Pad voltage that each decision sees over the slicer's aperture
+  // The slicer integrates for aperture_ps and its sampling instant closes that window, so a
+  // decision holds only when the pad keeps one sign over the aperture_ps before the sample. The
+  // table keeps the smaller magnitude of the window's two ends, and 0 V where they differ in sign,
+  // which leaves the decision to the slicer's offset and noise. A window that starts before the
+  // newest step reads the pattern without its newest bit, the oldest bit repeated.
+  function automatic void build_decisions();
+    int  whole;
+    real fraction;
+    int  earlier;
+    int  at;
+    real start_mv;
+    real end_mv;
+
+    decision_table = new[pattern_table.size()];
+    whole = $rtoi(aperture_ps);
+    fraction = aperture_ps - whole;
+    for (int p = 0; p <= pattern_mask; p++) begin
+      earlier = (p >> 1) | (p & (1 << (pattern_bits - 1)));
+      for (int f = 0; f < PHASES; f++) begin
+        at = f - whole - 1;
+        if (at >= 0) at += p * PHASES;
+        else at += earlier * PHASES + PHASES - 1;
+        start_mv = pattern_table[at + 1] + fraction * (pattern_table[at] - pattern_table[at + 1]);
+        end_mv = pattern_table[p * PHASES + f];
+        if ((start_mv > 0.0) != (end_mv > 0.0)) decision_table[p * PHASES + f] = 0.0;
+        else if (start_mv > end_mv == end_mv > 0.0) decision_table[p * PHASES + f] = end_mv;
+        else decision_table[p * PHASES + f] = start_mv;
       end
     end
   endfunction

@@ -23,7 +23,8 @@ OFFSET_MV = 20.0
 OFFSET_SOURCE = "the specification's limit on slicer offset under mismatch (rx_offset row)"
 DCD_PS = 25.0
 DCD_SOURCE = "the specification's limit on duty-cycle distortion at the pads (dcd row), taken for the forwarded clock"
-APERTURE_SOURCE = "params aperture_ps, the slicer's integration time from the noise run"
+APERTURE_SOURCE = ("params aperture_ps, the slicer's integration time from the noise run, a window that closes at "
+                   "the sample as in the lane model")
 
 
 class BudgetError(ValueError):
@@ -124,14 +125,16 @@ def gaussian_kernel(sigma_ps):
     return kernel / kernel.sum()
 
 
-def bathtub(params, pattern=None, offset_mv=0.0, noise_mv=0.0, jitter_ps=0.0, spread_ps=0.0):
+def bathtub(params, pattern=None, offset_mv=0.0, noise_mv=0.0, jitter_ps=0.0, spread_ps=0.0, aperture_ps=0.0):
     """BER against sampling phase (ps from the bit's own crossing), over one UI either side of the bit.
 
     offset_mv is the slicer's offset, added to the pad voltage before the decision. spread_ps is
     the sum of the deterministic timing terms, placed half early and half late, the worse of the
-    two counting at each phase.
+    two counting at each phase. aperture_ps is the slicer's window, which closes at the sample as
+    in the lane model, and a bit is an error where either end of the window would decide it wrongly.
     """
-    for name, value in (("noise_mv", noise_mv), ("jitter_ps", jitter_ps), ("spread_ps", spread_ps)):
+    for name, value in (("noise_mv", noise_mv), ("jitter_ps", jitter_ps), ("spread_ps", spread_ps),
+                        ("aperture_ps", aperture_ps)):
         if not np.isfinite(value) or value < 0:
             raise BudgetError(f"{name} must be a finite figure of 0 or more, got {value}")
     if not np.isfinite(offset_mv):
@@ -147,7 +150,15 @@ def bathtub(params, pattern=None, offset_mv=0.0, noise_mv=0.0, jitter_ps=0.0, sp
     phases = np.arange(-reach, int(UI_PS) + reach + 1)
     index = (np.arange(pattern.size)[:, None] * int(UI_PS) + phases[None, :]) % period
     ones = pattern[:, None] == 1
-    ber = bit_error(wave[index], ones, offset_mv, noise_mv).mean(axis=0)
+    errors = bit_error(wave[index], ones, offset_mv, noise_mv)
+
+    # Take the worse end of the aperture
+    # Within a window shorter than one UI the pad crosses 0 V at most once, so the end nearer the
+    # threshold holds the smallest margin.
+    if aperture_ps > 0:
+        opened = np.interp((index - aperture_ps) % period, np.arange(period), wave, period=period)
+        errors = np.maximum(errors, bit_error(opened, ones, offset_mv, noise_mv))
+    ber = errors.mean(axis=0)
 
     # Random jitter
     if jitter_ps > 0:
@@ -245,9 +256,9 @@ def budget(params_path, offset_mv=OFFSET_MV, dcd_ps=DCD_PS, aperture_ps=None, ta
         Term("forwarded clock DCD", dcd_ps, "ps", DCD_SOURCE),
         Term("slicer aperture", aperture_ps, "ps", aperture_source),
     ]
-    spread = step / 2 + residual + dcd_ps + aperture_ps
+    spread = step / 2 + residual + dcd_ps
     phases, ber, width, centre = worse_offset(params, offset, target, noise_mv=noise, jitter_ps=jitter,
-                                              spread_ps=spread)
+                                              spread_ps=spread, aperture_ps=aperture_ps)
     return Budget(margin_ui=width / UI_PS, width_ps=width, centre_ps=centre, phases_ps=phases, ber=ber,
                   terms=terms)
 

@@ -121,6 +121,18 @@ def test_spread_comes_off_the_width_once():
         assert moved == pytest.approx(centre, abs=0.3)
 
 
+def test_aperture_closes_the_eye_after_each_crossing():
+    # The window closes at the sample, so the eye opens an aperture after each crossing and ends
+    # at the next one as before
+    params = params_with(**ideal_steps())
+    base, centre = width(params, jitter_ps=4.0)
+    for aperture in (12.0, 37.5):
+        shrunk, moved = width(params, jitter_ps=4.0, aperture_ps=aperture)
+        log(f"aperture {aperture} ps: width {shrunk:.2f} ps, centre {moved:.2f} ps, against {base:.2f} and {centre:.2f}")
+        assert shrunk == pytest.approx(base - aperture, abs=0.3)
+        assert moved == pytest.approx(centre + aperture / 2, abs=0.3)
+
+
 def test_a_closed_eye_has_no_width():
     params = params_with(**ideal_steps())
     opening, _ = width(params, jitter_ps=40.0)
@@ -151,6 +163,8 @@ def test_bad_figures_fail():
         budget.bathtub(params, offset_mv=float("nan"))
     with pytest.raises(budget.BudgetError, match="spread_ps"):
         budget.bathtub(params, spread_ps=-3.0)
+    with pytest.raises(budget.BudgetError, match="aperture_ps"):
+        budget.bathtub(params, aperture_ps=float("nan"))
     with pytest.raises(budget.BudgetError, match="both 0 and 1"):
         budget.bathtub(params, pattern=[1, 1, 1])
 
@@ -281,9 +295,13 @@ def test_budget_wave_matches_the_model_pad_waveform(tmp_path):
 
 
 def test_aperture_comes_off_the_width_once():
+    # The window closes at the sample, so the eye loses its first 30 ps and its centre moves 15 ps later
     result = budget.budget(SYNTHETIC)
     without = budget.budget(SYNTHETIC, aperture_ps=0.0)
+    log(f"aperture 30 ps: width {result.width_ps:.2f} ps centre {result.centre_ps:.2f} ps, "
+        f"none: {without.width_ps:.2f} ps centre {without.centre_ps:.2f} ps")
     assert (without.width_ps - result.width_ps) == pytest.approx(30.0, abs=0.3)
+    assert (result.centre_ps - without.centre_ps) == pytest.approx(15.0, abs=0.3)
     assert any(term.name == "slicer aperture" and term.value == 30.0 for term in result.terms)
 
 
@@ -301,7 +319,7 @@ def test_aperture_comes_from_the_params(tmp_path):
     long = budget.budget(write_aperture(tmp_path, 40.6))
     log(f"aperture 29.0 ps: width {short.width_ps:.2f} ps, 40.6 ps: {long.width_ps:.2f} ps")
     assert short.width_ps - long.width_ps == pytest.approx(11.6, abs=0.3)
-    assert short.centre_ps == pytest.approx(long.centre_ps, abs=0.3)
+    assert long.centre_ps - short.centre_ps == pytest.approx(5.8, abs=0.3)
     aperture = [term for term in long.terms if term.name == "slicer aperture"]
     assert len(aperture) == 1 and aperture[0].value == 40.6 and "aperture_ps" in aperture[0].source
 

@@ -179,6 +179,9 @@ def test_synthetic_file_reads_back():
     (lambda text: text.replace("offset_o_mv 1 0\n", ""), "'offset_o_mv' is missing"),
     (lambda text: text.replace("aperture_ps 1 30\n", ""), "'aperture_ps' is missing"),
     (lambda text: text.replace("aperture_ps 1 30", "aperture_ps 1 0"), "aperture_ps must be positive"),
+    (lambda text: text.replace("aperture_ps 1 30", "aperture_ps 1 3O"), "no count after 'O'"),
+    (lambda text: text.replace("aperture_ps 1 30", "aperture_ps 1 ps"), "value 1 of 1 is missing or not a number"),
+    (lambda text: text.replace("aperture_ps 1 30", "aperture_ps 1 500"), "aperture_ps must be shorter than one UI"),
     (lambda text: text.replace("instant_e_ps 3 ", "instant_e_ps 2 "), "has count 2, expected 3"),
     (lambda text: text.replace("settle_ns 1 300", "settle_ns 2 300 300"), "has count 2, expected 1"),
     (lambda text: text.replace("jitter_rms_ps", "jitter_rms_ns"), "unknown name 'jitter_rms_ns'"),
@@ -252,8 +255,8 @@ def test_every_bit_is_the_one_under_its_sample(tmp_path, quiet, skew, code):
     assert compared > 300
     assert errors == 0
 
-    # The samples must sit clear of the crossings for this to mean anything
-    assert 0.06 < min(phases) and max(phases) < 0.94
+    # The samples and their apertures must sit clear of the crossings for this to mean anything
+    assert (params["aperture_ps"][0] + 10.0) / UI < min(phases) and max(phases) < 0.94
 
     # rck250 falls as long after the last even edge of a word as it rose after the second
     rises = np.array([time for time, _ in records["rx"]])
@@ -262,29 +265,54 @@ def test_every_bit_is_the_one_under_its_sample(tmp_path, quiet, skew, code):
     assert highs.size > 100 and np.all(np.abs(highs - 2000.0) < 0.01)
 
 
-def test_samples_just_past_a_crossing_take_the_new_bit(tmp_path, quiet):
-    # A skew that puts the even sample 0.5 ps after a data crossing at code 42, where the odd
-    # sample falls 1.65 ps after one, so each decision rests on the table's interpolation
+def slicer_errors(records, expected, after):
+    """Mismatches and compared bits of each slicer, even first, in words decided after a time."""
+    errors = [0, 0]
+    compared = [0, 0]
+    for (rise, word), bits in zip(records["rx"], expected):
+        if rise - 2000.0 < after:
+            continue
+        for k, (bit, _) in enumerate(bits):
+            if bit is not None:
+                compared[k % 2] += 1
+                errors[k % 2] += ((word >> k) & 1) != bit
+    return errors, compared
+
+
+# Even samples just before and after a crossing and just inside and outside the aperture after
+# it. At code 42 the odd sample falls 1.15 ps after the even one.
+@pytest.mark.parametrize("after", [-0.5, 0.5, -0.5 + 30.0, 0.5 + 30.0])
+def test_a_crossing_inside_the_aperture_fails_the_sample(tmp_path, quiet, after):
     params = modelparams.read_params(quiet)
-    skew = round(params["clock_e_ps_corner"][42] - params["instant_e_ps"][1] - 2500.5, 3)
+    aperture = params["aperture_ps"][0]
+    assert aperture == 30.0
+    skew = round(params["clock_e_ps_corner"][42] - params["instant_e_ps"][1] - 2500.0 - after, 3)
     records, marks = parse(simulate(tmp_path, quiet, "code=42", "words=240", skew=skew))
     expected = predicted_bits(params, records, 42, skew)
-    errors, compared = compare(records, expected, marks["on"] + 1000.0 * params["settle_ns"][0])
-    phases = np.array([phase for bits in expected for _, phase in bits]) * UI
-    log(f"skew {skew} ps: samples {phases.min():.2f} to {phases.max():.2f} ps after a crossing, {errors} errors")
-    assert 0.3 < phases.min() and phases.max() < 2.0
-    assert compared > 300
-    assert errors == 0
+    errors, compared = slicer_errors(records, expected, marks["on"] + 1000.0 * params["settle_ns"][0])
+    for slicer in (0, 1):
+        phases = np.array([bits[k][1] for bits in expected for k in range(slicer, 8, 2)]) * UI
+        since = np.where(phases < UI / 2, phases, phases - UI)
+        log(f"skew {skew} ps: slicer {slicer} samples {since.min():.2f} to {since.max():.2f} ps after a crossing, "
+            f"{errors[slicer]} errors in {compared[slicer]} bits")
+        assert since.max() - since.min() < 0.01
+        assert compared[slicer] > 150
+        inside = 0.0 <= since[0] <= aperture
+        assert min(abs(since[0]), abs(since[0] - aperture)) > 0.3
+        if inside:
+            assert errors[slicer] > compared[slicer] / 10
+        else:
+            assert errors[slicer] == 0
 
 
 @pytest.mark.parametrize("seed, signs", [(3, (-1, 1)), (1, (1, -1))])
 def test_each_slicer_adds_its_own_offset_with_a_seeded_sign(tmp_path, seed, signs):
-    # Just past a crossing the pad is within 5 mV of 0 V, so an offset of +50 mV reads a 1
-    # wherever either bit around the crossing is 1, and one of -50 mV only where both are
+    # An aperture that starts just past a crossing sees the pad within 5 mV of 0 V, so an offset of
+    # +50 mV reads a 1 wherever either bit around the crossing is 1, and one of -50 mV only where both are
     params = modelparams.read_params(SYNTHETIC)
     path = write_variant(tmp_path / "offset.txt", noise_rms_mv=0.0, jitter_rms_ps=0.0, offset_e_mv=50.0,
                          offset_o_mv=50.0)
-    skew = round(params["clock_e_ps_corner"][42] - params["instant_e_ps"][1] - 2500.5, 3)
+    skew = round(params["clock_e_ps_corner"][42] - params["instant_e_ps"][1] - 2500.5 - params["aperture_ps"][0], 3)
     output = simulate(tmp_path, path, "code=42", "words=240", skew=skew, seed=seed)
     drawn = next(tuple(int(value) for value in line.split()[1:]) for line in output.splitlines()
                  if line.startswith("offset_signs "))
@@ -321,15 +349,16 @@ def test_words_are_random_until_settled(tmp_path, quiet):
 
 
 def crossing_codes(params, skew, celsius, reach=3.0):
-    """Codes whose even or odd sample lies within reach (ps) of a data crossing."""
+    """Codes whose even or odd aperture, from aperture_ps before its sample to the sample, lies within reach (ps) of a data crossing."""
     clock_e = interpolate(params, "clock_e_ps", celsius)
     clock_o = interpolate(params, "clock_o_ps", celsius)
     instant_e = interpolate(params, "instant_e_ps", celsius)[0]
     instant_o = interpolate(params, "instant_o_ps", celsius)[0]
     codes = set()
+    aperture = params["aperture_ps"][0]
     for after in (clock_e - instant_e - skew, UI + clock_o - instant_o - skew):
-        distance = (after + UI / 2) % UI - UI / 2
-        codes |= set(np.flatnonzero(np.abs(distance) < reach).tolist())
+        distance = (after + UI / 2 - aperture / 2) % UI - UI / 2 + aperture / 2
+        codes |= set(np.flatnonzero((distance > -reach) & (distance < aperture + reach)).tolist())
     return codes
 
 
@@ -430,7 +459,8 @@ def test_errors_appear_exactly_where_a_sample_meets_a_crossing(tmp_path, celsius
     errors = sweep_errors(output, 24)
     failing = {code for code, count in errors.items() if count > 0}
 
-    # Within 3 ps of a crossing a code must fail, beyond 8 ps (4 sigma of jitter) it must pass
+    # With a crossing inside an aperture or within 3 ps of it a code must fail, beyond 8 ps (4 sigma
+    # of jitter) it must pass
     certain = {code for code in crossing_codes(params, -20.0, celsius, 3.0) if 20 <= code <= 100}
     possible = {code for code in crossing_codes(params, -20.0, celsius, 8.0) if 20 <= code <= 100}
     log(f"{celsius} C: failing codes {sorted(failing)}, within 3 ps {sorted(certain)}, within 8 ps {sorted(possible)}")
