@@ -903,3 +903,19 @@ Window-edge miss at tt
    95 in the window 64 to 127, and codes 62, 66 and 125 read 28, 7 and 0 errors, so code 66
    misses in the same way. The cause has not been analysed, and the row's corners stay open
    (``window_edges_corners``).
+
+Window narrower than the model's at ss_hot
+   The window-edge runs at ss_hot read 8 errors of 64 at code 51, two codes inside the low edge
+   of the window 49 to 78 that training found on the model, and none at code 76, two inside the
+   high edge. The transistor lane's window was narrower on its early side, which no shift of the
+   instants or clock tables gives. The rising and the falling flips of the sampling scan lie
+   within 0.02 ps of each other at all three temperatures of the ss_hot model bench run, so
+   separate instants would not narrow it either. The model decided at one point, while the
+   slicer integrates its input over a window of 40.6 ps at ss_hot (``aperture_ps``). The scan
+   run by hand with the receiver output and the slicer's drains saved puts the flip at 0.88 of
+   the integration window at ss_hot and 1.07 at tt, so the window ends at or near the instant
+   and lies before it. The model now needs one sign at the pad over ``aperture_ps`` before each
+   sample and leaves a crossing inside that window to the offset and noise, as Sampling in the
+   lane model's description gives. The budget places the aperture the same way instead of
+   half early and half late, which leaves every margin as it was and moves the eye's centre
+   later by half the aperture.

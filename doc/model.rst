@@ -27,15 +27,25 @@ The pad voltage at a sample time *t* is the settled level of the bit before the 
 
    v(t) = level(b[k0 - 1]) + sum over k >= k0 with b[k] != b[k - 1] of step_b[k](t - t_k)
 
-where *t_k* is the crossing of bit *k*, ``step_1`` is ``step_rise_mv`` and ``step_0`` is ``step_fall_mv``. A step is 0 before its first point and holds its last value after its end. ``level(0)`` is ``level_low_mv`` and ``level(1)`` is ``level_low_mv`` plus the settled rising step. The decision is the sign of
+where *t_k* is the crossing of bit *k*, ``step_1`` is ``step_rise_mv`` and ``step_0`` is ``step_fall_mv``. A step is 0 before its first point and holds its last value after its end. ``level(0)`` is ``level_low_mv`` and ``level(1)`` is ``level_low_mv`` plus the settled rising step. A slicer integrates its input from its clock edge for ``aperture_ps``, and its decision holds only when the pad keeps one sign over that window. The window closes at the sample time *t*, so the voltage that decides is
 
 ::
 
-   v(t) + offset + noise_rms_mv * g
+   u(t) = v(t - aperture_ps)  if it lies nearer 0 V than v(t), and both have one sign
+          v(t)                if it lies nearer 0 V, and both have one sign
+          0                   if the two differ in sign
 
-with the lane's offset of that slicer and a seeded unit Gaussian *g*. The params give each slicer's offset as a magnitude (``offset_e_mv``, ``offset_o_mv``), and each lane model draws a sign for each slicer from its ``SEED`` and ``LANE``, apart from its noise generator, so the lanes of a testbench carry offsets of both signs.
+and the decision is the sign of
 
-Because every bit crossing lies on the steps' 1 ps grid, *v* depends only on the last few bits and the phase after the newest step began. At load the package tabulates *v* for every pattern of those bits (as many as the steps need to settle within 0.01 mV, 10 at most) and every integer phase, and checks the table against direct superposition at 997 points of a PRBS7. A sample then costs one table lookup and a linear interpolation.
+::
+
+   u(t) + offset + noise_rms_mv * g
+
+with the lane's offset of that slicer and a seeded unit Gaussian *g*. A crossing inside the window therefore leaves the decision to the offset and the noise, and a training sweep sees an eye ``aperture_ps`` narrower than the pad's, all of it taken off the early side. Within a window shorter than one UI the pad crosses 0 V at most once, so the two ends hold the smallest margin. The params give each slicer's offset as a magnitude (``offset_e_mv``, ``offset_o_mv``), and each lane model draws a sign for each slicer from its ``SEED`` and ``LANE``, apart from its noise generator, so the lanes of a testbench carry offsets of both signs.
+
+Because every bit crossing lies on the steps' 1 ps grid, *v* depends only on the last few bits and the phase after the newest step began. At load the package tabulates *v* for every pattern of those bits (as many as the steps need to settle within 0.01 mV, 10 at most) and every integer phase, and checks the table against direct superposition at 997 points of a PRBS7. A second table holds *u* for the same patterns and phases, where a window that opens before the newest step began reads the pattern without its newest bit. A sample then costs one lookup in the second table and a linear interpolation, as before. The pad waveform testbench reads the first table, so the pad waveform does not depend on the aperture.
+
+The sampling scan finds where a transition flips the decision, not where the window lies around that point. The window's place comes from the same scan run by hand with the receiver output and the slicer's drains saved (schematic, 112 CPU seconds at ss_hot and 117 at tt). At ss_hot, on the lane line's edges from the model bench's own run, the data crosses the receiver output 49.2 ps after the slicer's clock edge at the flip, and the integration window is 56.0 ps long. At tt, on slicer clock edges of 80 ps rising and 70 ps falling set by hand, the flip came at the committed instant (16.1 ps) with the data at the receiver output 44.0 ps after the clock edge, in a window of 40.9 ps. The flip therefore lies at 0.88 and 1.07 of the window, at or near its end, and the rising and falling flips lie within 0.02 ps of each other at every temperature of the ss_hot run, so separate instants would change nothing. The slicer's clock edges in the scan are those of the lane's line (about 100 ps from 20 to 80 % at ss_hot), slower than the noise run's buffered clock, which is why the windows are longer there than ``aperture_ps`` (40.6 and 29.0 ps). The model keeps ``aperture_ps`` as the window's length and closes the window at the sample.
 
 Clock, words and codes
 ----------------------
@@ -56,7 +66,7 @@ rx_on     ``rck250`` is held low while it is low
 fault     0 none, 1 dead lane (the driver sends 0), 2 narrow eye, 3 banded lane
 ========  ===========================================================================
 
-Until ``settle_ns`` after ``tx_on``, ``clock_on`` and ``rx_on`` are all high, ``des_d`` carries seeded random words. A narrow lane (fault 2) moves each sample early or late at random by half of the noiseless PRBS7 eye width less 1.5 mean code steps, which leaves 1 to 3 passing codes. While ``tx_on`` and ``clock_on`` are both low nothing is captured, so a long idle costs almost nothing.
+Until ``settle_ns`` after ``tx_on``, ``clock_on`` and ``rx_on`` are all high, ``des_d`` carries seeded random words. A narrow lane (fault 2) moves each sample early or late at random by half of the noiseless PRBS7 eye width, less ``aperture_ps`` and less 1.5 mean code steps, which leaves 1 to 3 passing codes. While ``tx_on`` and ``clock_on`` are both low nothing is captured, so a long idle costs almost nothing.
 
 A banded lane (fault 3) decides at random at every code outside its band, ``lane_params::band_codes`` codes from ``lane_params::band_low`` (both indexed by ``LANE``), so that exactly the band passes when it lies inside the eye. While ``lane_params::sweep_recording`` is set, every lane notes each decision against the bit whose eye holds the sample. The ``sweep_*`` tables of ``lane_params`` hold, by code and slicer, the counts of decisions, of wrong ones and of ones, the sample's lag in bits and in bit pairs, and a flag for a lag that moved within the code. The lag is the index of that bit less the sample's own count, so it moves by one where the sample crosses into the next bit. The two-die testbench works out its own training windows from these tables.
 
@@ -108,10 +118,11 @@ lane_latency_ps                     1      block run (steps): ser8's capture edg
 rck250_after_even_ps                1      block run (demultiplexer): rising edge of ``clke`` to the rising edge
                                            of ``rck250`` that its falling edge makes, on the lane line's edges
 aperture_ps                         1      block run (noise): the slicer's integration time, from its clock edge
-                                           until its drains' common mode has fallen by 0.35 V
+                                           until its drains' common mode has fallen by 0.35 V, the window over
+                                           which each decision needs one sign at the pad
 ==================================  =====  =======================================================================
 
-Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. The lane model reads ``aperture_ps`` but does not use it, because each decision is taken at one instant, and the budget charges it as the slicer's aperture. A params file without ``rck250_after_even_ps`` or ``aperture_ps``, or with a signed offset, is refused by both loaders, so that a file written before a figure existed fails rather than reads as zero.
+Two figures of the model are not in the file. The 500 ps edge-swallow rule is an assumption whose reason is given under Clock, words and codes, and the slicer offsets' signs are drawn by each lane. The place of the aperture against the sampling instant is a rule of the model, whose source is given under Sampling. A params file without ``rck250_after_even_ps`` or ``aperture_ps``, or with a signed offset, is refused by both loaders, so that a file written before a figure existed fails rather than reads as zero.
 
 The clock path is simulated at codes 0, 1, 2, 4, 8, 15, 16, 32, 48, 64, 80, 96, 112 and 127 (``modelparams.RULE_CODES``), and ``modelparams.code_rule`` builds every other code from them. A code starts from the measured multiple of 16 below it, and its low four bits add their weights, a weight being the delay at code 2\ :sup:`k` less that at code 0. Each pair of set low bits adds a term in proportion to the product of their unit counts (1, 2, 4 and 8), scaled so that code 15 is met, and bit 3 adds one more term when bit 4 is set, taken from codes 112 and 127. The terms are needed because a loaded stage slows the edge into the next loaded stage, so the loads of bits 3 and 4, which sit on neighbouring stages, and those of bits 0 to 2, which share the last two stages, do not add.
 
@@ -254,7 +265,7 @@ The row ``window_edges`` is judged at tt. The edge runs are not made in sign-off
 Budget
 ------
 
-``rawhide/budget.py`` builds the pad voltage of a repeated PRBS7 by the same rule as the model (the settled level of the oldest bit plus the steps that still move), samples every bit at every phase on a 1 ps grid and averages the error probability over the bits. A test checks it against the model's own pad waveform. Noise and offset act on the voltage, random jitter is convolved over phase, and the deterministic timing terms are placed half early and half late, the worse counting at each phase. The slicer offset is taken with either sign and the narrower eye counts, because training centres the sample in the slicer's own eye. The margin is the width of the bathtub at a BER of 1e-12. Run it as ``python3 -m rawhide.budget PARAMS --plot bathtub.png``, or from a bench as ``budget.margin_from_file(params, workdir)``.
+``rawhide/budget.py`` builds the pad voltage of a repeated PRBS7 by the same rule as the model (the settled level of the oldest bit plus the steps that still move), samples every bit at every phase on a 1 ps grid and averages the error probability over the bits. A test checks it against the model's own pad waveform. Noise and offset act on the voltage, and the slicer's aperture acts as in the model: a bit counts as an error where either end of the window, which closes at the sample, would decide it wrongly. Random jitter is convolved over phase, and the other deterministic timing terms are placed half early and half late, the worse counting at each phase. The budget builds its eye from the pad waveform, not from the model's decisions, so the aperture is charged once, in the place where the model puts it. The opening is as wide as with the aperture spread half early and half late, as before (0.768 UI on ``model/params/tt.txt`` and 0.637 UI on the ss_hot params of the run below, either way), and its centre lies half the aperture later. The slicer offset is taken with either sign and the narrower eye counts, because training centres the sample in the slicer's own eye. The margin is the width of the bathtub at a BER of 1e-12. Run it as ``python3 -m rawhide.budget PARAMS --plot bathtub.png``, or from a bench as ``budget.margin_from_file(params, workdir)``.
 
 =============================  ===================================================================
 Term                           Source
@@ -268,7 +279,8 @@ Deskew quantisation            half the largest code step of the corner tables
 Residual between the chains    largest difference of ``clock_o - instant_o`` and
                                ``clock_e - instant_e`` over the codes
 Forwarded clock DCD            25 ps, the specification's dcd limit
-Slicer aperture                ``aperture_ps``, the slicer's integration time at the corner
+Slicer aperture                ``aperture_ps``, the slicer's integration time at the corner, a
+                               window that closes at the sample
 =============================  ===================================================================
 
 ==========================  ===============  =========================
@@ -293,8 +305,9 @@ What the model leaves out
 -------------------------
 
 - Supply noise, crosstalk and mismatch between lanes, apart from each lane's skew.
-- The slicer's aperture and metastability, because each decision is taken at one instant. The
-  budget charges the aperture, the model does not.
+- The slicer's metastability and the shape of its integration window. A decision needs one sign
+  over the window and is otherwise left to the offset and noise, where the slicer would weigh
+  the two parts of the window.
 - Data-dependent jitter of the clock path and any correlation of jitter between edges.
 - The forwarded clock's duty-cycle error, which the budget assumes and the model does not apply.
 - Any non-linearity of the pad waveform. Steps add linearly, and a transition starts from the
@@ -307,7 +320,7 @@ What the model leaves out
 Tests
 -----
 
-``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, the aperture taken from the params (files of 29.0 and 40.6 ps give openings 11.6 ps apart), and missing or garbled files, among them one without ``aperture_ps``. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
+``tests/test_model.py`` runs ``tests/cases/lane_model_tb.sv`` in Icarus (and once in Verilator) and checks every received bit against the bit that the equations above put under its sample, samples 0.5 ps on either side of a crossing and of the aperture's 30 ps after it (errors only where the crossing lies inside the window), the codes where errors must appear at 27 C and 110 C, settling, the three faults, the sweep record against the received stream's own PRBS check and the crossings, the ``rck250`` period after code steps, clock gaps, the divider phase, the assertions and the loader's faults, and the pad waveform against its steps. ``tests/test_budget.py`` checks the bathtub against textbook Gaussian jitter (7.03 sigma a side at 1e-12), an analytic offset case with unequal edges in both orders, the deterministic spread, the residual between the chains against matched chains moved 20 ps apart either way, the aperture on ideal steps (12 and 37.5 ps come off the width, and half of each moves the centre later) and taken from the params (files of 29.0 and 40.6 ps give openings 11.6 ps apart, centres 5.8 ps apart), and missing or garbled files, among them one without ``aperture_ps``. ``tests/test_modelruns.py`` checks each reduction of the block runs on small inputs with known answers and on figures recorded from hand runs of the wake and noise runs at tt (``tests/cases/block_runs_tt.json``), and the model bench's resume figure on case logs trimmed from a recorded resume case (``tests/cases/model_resume``): the greatest count in either order, and no figure for a rate with a failing case or a case without a count. ``tests/test_modelparams.py`` checks the demultiplexer delay, the slicer's integration time, the window's noise bandwidth and the slew on synthetic waves, and that ``model/params/tt.txt`` holds every name and the rule codes that the generator writes.
 
 Speed
 -----
