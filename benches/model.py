@@ -71,7 +71,7 @@ def resume_counts(params_path, workdir):
     try:
         logicsim = importlib.import_module("rawhide.logicsim")
     except ModuleNotFoundError as exc:
-        raise SamplingError("the resume cases need rawhide/logicsim.py, which is not there") from exc
+        raise SamplingError(f"the resume cases cannot import rawhide/logicsim.py: {exc}") from exc
     log("resume cases: compiling the two-die testbench in Verilator")
     # Build at seed 1, the testbench's default and the lane and logic benches' seed
     build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": 1})
@@ -97,7 +97,7 @@ def margin(params_path, workdir):
     try:
         budget = importlib.import_module("rawhide.budget")
     except ModuleNotFoundError as exc:
-        raise SamplingError("margin_ui needs rawhide/budget.py, which is not there") from exc
+        raise SamplingError(f"margin_ui cannot import rawhide/budget.py: {exc}") from exc
     return budget.margin_from_file(params_path, workdir=workdir)
 
 
