@@ -919,3 +919,19 @@ Window narrower than the model's at ss_hot
    lane model's description gives. The budget places the aperture the same way instead of
    half early and half late, which leaves every margin as it was and moves the eye's centre
    later by half the aperture.
+
+Sampling instants moved by 100 ps
+   The pad waveform and eye rows do not see where the model samples, so a params file with
+   ``instant_e_ps`` and ``instant_o_ps`` moved by 100 ps (0.2 UI) still met them, and prbs too,
+   because the moved model trains to a code inside the transistor lane's window. Row
+   ``window_edges`` sees it, now that sign-off runs the window-edge bench at tt. The bench was run
+   by hand at tt on the params of a ``make lane-edges CORNER=tt`` run of this release with 100 ps
+   added to, or taken from, every entry of both instants (``python3 benches/lane.py --edges
+   --params FILE`` under ``signoff sim`` from a configuration that includes ``signoff/phy.toml``,
+   schematic). The unmoved params trained lane 0 to code 68 in the window 48 to 89, and codes
+   46, 50, 87 and 91 read 20, 0, 0 and 3 errors, 0 misses. With the instants 100 ps later lane 0
+   trained to code 77 in the window 57 to 98, and codes 55, 59, 96 and 100 read 0, 0, 24 and 19
+   errors, 2 misses (code 55 passes outside the model's window and code 96 fails inside it). With
+   them 100 ps earlier it trained to code 59 in the window 39 to 80, and codes 37, 41, 78 and 82
+   read 20, 24, 0 and 0 errors, 2 misses. Either file fails the row. The two runs cost 1249 and
+   1437 CPU seconds (no block runs).
