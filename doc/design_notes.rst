@@ -873,6 +873,70 @@ CI beyond an hour
    ``make lane-edges``. Its catch is recorded from hand runs of the patched
    model bench (resume_half fails at tt, ss_hot, sf_cold and fs_hot).
 
+Simulator tolerance
+   Both configurations run every deck at ``reltol=1e-4``, a value first taken from the example
+   in the sign-off tool's help on the specification table. To see whether a looser tolerance
+   could cut CI, the lane and deskew benches were run at tt on the schematic at 1e-4, 3e-4 and
+   1e-3 (``signoff sim`` with ``--samples 0`` on copies of the phy configuration that differ
+   only in ``[spice] options``, at commit bea995c). Each figure's change is given below as a
+   multiple of a tenth of its margin to the limit at 1e-4. A setting could be taken only if no
+   figure moved by more than one tenth and training on the model found the same code and
+   window, because a different code moves every lane figure. Row window_edges (bench
+   lane_edges) was not run.
+
+   ==================  ==============  ========  =======  ========  ======  ========  ======
+   Row                 Limit           1e-4      Tenth    3e-4      Moved   1e-3      Moved
+   ==================  ==============  ========  =======  ========  ======  ========  ======
+   prbs, prbs_tt       at most 0       0         0        0         none    0         none
+   prbs_bits           at least 127    159       3.2      159       0       159       0
+   eye_height (mV)     at least 120    181.32    6.13     181.29    0.00    181.40    0.01
+   eye_width (UI)      at least 0.65   0.9761    0.0326   0.9768    0.02    0.9749    0.04
+   vcm (mV)            at most 30      0.72      2.93     0.62      0.03    0.69      0.01
+   vod, low peak       110 to 190      143.15    3.32     142.80    0.11    141.41    0.52
+   vod, high peak      110 to 190      147.80    3.78     147.86    0.02    147.84    0.01
+   dcd (ps)            at most 25      0.34      2.47     0.59      0.10    0.30      0.02
+   energy (pJ/bit)     at most 16      6.174     0.983    6.175     0.00    6.159     0.02
+   model_eye_width     at most 20 %    2.30      1.77     2.24      0.03    2.44      0.08
+   model_wave          at most 3 %     1.67      0.133    1.61      0.45    1.60      0.53
+   model_eye_height    at most 1 %     0.15      0.085    0.14      0.12    0.20      0.59
+   deskew_step (ps)    at most 35      17.49     1.75     18.20     0.40    37.51     11.4
+   deskew_range (ps)   at least 500    1414.2    91.4     1409.7    0.05    1385.5    0.31
+   deskew_rule_error   at most 0.5     0.197     0.0303   0.326     4.25    1.033     27.6
+   Trained code                        68                 68        same    65        moved
+   Trained window                      48 to 89           48 to 89  same    45 to 85  moved
+   ==================  ==============  ========  =======  ========  ======  ========  ======
+
+   The CPU seconds come from the benches' own ``cpu:`` lines, and those of each whole bench
+   from the user and system time of its ``signoff sim`` call under ``/usr/bin/time``.
+
+   =======  ==========  ========  =========  =====  =========  ======
+   reltol   Block runs  Training  Lane tran  Lane   Deskew tr  Deskew
+   =======  ==========  ========  =========  =====  =========  ======
+   1e-4     371         41        779        1208   375        377
+   3e-4     232         36        548        830    270        271
+   1e-3     214         52        484        766    183        185
+   =======  ==========  ========  =========  =====  =========  ======
+
+   At 3e-4 every lane row stayed within half a tenth of its margin and training found the same
+   code and window, but the deskew bench's rule error rose from 0.197 to 0.326 steps, 4.25
+   tenths of its margin, with the fit residual from 1.13 to 2.89 ps and the smallest step from
+   7.31 to 5.35 ps. At 1e-3 the deskew delays were no longer monotonic (smallest step -14.2 ps),
+   so rows deskew_step and deskew_rule_error both missed their limits. The lane bench's block
+   runs moved the model's clock paths by 8.5 and 12.3 ps, training found code 65 in the window
+   45 to 85, and the transistor lane's slicer clocks moved by 7.9 and 8.8 ps. The earlier record
+   that 1e-3 moved the output common mode by 5 % was not repeated, as the VCM error moved by
+   0.03 mV.
+
+   So 1e-4 stays in the phy configuration. It stays in the crossed configuration as well,
+   because its clock bench measures the same clkrx and deskew clock path in the same kind of
+   transient as the deskew bench, whose rule error is the figure that moved. Its driver and
+   receiver benches were not run at other tolerances. At 3e-4 the two benches would have saved
+   484 CPU seconds at tt (31 % of the lane bench and 28 % of the deskew bench), so the CI cut
+   must come from elsewhere. Note also that the balance operating point of the clock receiver's
+   converter stage depends on the tolerance: its tail sat at 232.4 mV at 1e-4 and 1e-3 but at
+   294.1 mV at 3e-4, because with its inputs 1 mV apart that stage sits near its metastable
+   point.
+
 Tracking check at the top of the code range
    On the params of this release's code rule, case resume_drift_half_hot failed its tracking
    check on 7 of 16 lanes: each kept code near 82 resumed 9 codes up, where the check asked for

@@ -23,11 +23,13 @@ POWER_UP = "optran 0 0 0 200p 400n 100n"
 
 # Solver and longest step of the lane transient
 # KLU gives the same waveforms as the default solver and factors the lane's 6943 equations faster
-# (the lane has no .noise and no HBT). The header's reltol=1e-4 stays: 1e-3 moved the output
-# common mode by 5 % and the slicer clocks by 8 ps. The longest step is 50 ps: the step control
-# keeps the steps near the edges far shorter, and over a 20 ns run at tt (40 bits) it took the
-# transient from 247 to 181 CPU seconds with every slicer clock, word clock and ck250 edge within
-# 0.46 ps and the driver's common mode within 0.01 mV of 20 ps.
+# (the lane has no .noise and no HBT). The header's reltol=1e-4 stays. At tt, 1e-3 moved the
+# slicer clocks by 7.9 and 8.8 ps and the trained code from 68 to 65 (the output common mode only
+# by 0.03 mV), and 3e-4 held every lane row within a tenth of its margin but moved the deskew
+# bench's rule error by 0.43 of its margin. The longest step is 50 ps: the step control keeps the
+# steps near the edges far shorter, and over a 20 ns run at tt (40 bits) it took the transient
+# from 247 to 181 CPU seconds with every slicer clock, word clock and ck250 edge within 0.46 ps
+# and the driver's common mode within 0.01 mV of 20 ps.
 LANE_OPTIONS = ".options klu"
 LANE_TMAX = 50e-12
 
