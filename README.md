@@ -370,6 +370,25 @@ every row met at every crossing (schematic, 474 s for the rows on 8 cores):
 The block documents in `doc/blocks/` give the design of each cell, its ports as built and its
 figures at every corner and crossing.
 
+### Planted faults
+
+`signoff run signoff/phy.toml` plants each fault of `signoff/benches/faults.toml` in a copy of the
+project and reruns the row that it names at that row's corners. Each patch in `tests/faults/`
+begins with a line saying that it is a deliberate test bug.
+
+| Fault | Slip | Row that must fail | Bench rerun |
+|---|---|---|---|
+| cmfb_sense_on_pad | the driver's CMFB senses padp instead of the termination's centre tap | vcm_mismatch | driver_dc with its mismatch samples at tt |
+| deskew_c5_half_units | the eight c5 loads of each deskew chain built from 2 units instead of 4 | resume_half_hot_tt | model at tt |
+| state_timeout_width | the state time-out compares only the low 8 bits of its timer | logic_failures | logic |
+
+The deskew fault moves the model through its block runs: on the params of the patched clock path
+runs at tt, case resume_half_hot took 2962 word clocks and failed, against 214 on the clean
+params (a hand run of `benches/model.py` on the patched copy's params, model; the patched block
+runs cost 633 CPU seconds). Row resume_half_hot_tt is the project's own, judged at tt alone on
+that case's count, which the bench prints even when the case fails, so that the fault reruns one
+model bench instead of five.
+
 ### CPU time
 
 The fresh-clone `.ci/run` of commit 1e09590 took 5299 s of wall time on 8 cores, with the tests
