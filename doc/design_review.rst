@@ -531,3 +531,45 @@ the five corners and the sixteen crossings on the schematic with both fixes in.
        ss_cold_rbcs_cwcs and carries 8.5 uA at tt.
      - ``headroom_reference_tail_mv`` of ``driver_dc`` and its row in
        ``signoff/crossed.toml``.
+
+Review of the model's sampling point and CI time
+------------------------------------------------
+
+The landed logic and model were reviewed again with edited params files, the window-edge runs at
+the corners and a fresh-clone ``.ci/run``. Two findings concern where the model samples, and one
+the CPU time of CI. The figures below are from the window-edge bench (``make lane-edges``) on the
+schematic lane, trained on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M6
+     - critical
+     - With ``instant_e_ps`` and ``instant_o_ps`` moved by 100 ps either way, model_wave,
+       model_eye_height and model_eye_width stayed met, because the instant never reaches the
+       pad waveform, and prbs passed, because the moved model trained to a code inside the
+       transistor lane's window. Only the window-edge runs saw the instant, and they were out of
+       sign-off.
+     - The window-edge runs are two lane transients after one power-up, each stepping the code
+       pins through the codes two outside and two inside one edge of the trained window, and
+       bench ``lane_edges`` runs in sign-off at tt.
+     - Row ``window_edges`` at tt. The bench run by hand on params with both instants 100 ps
+       later or earlier read 2 misses each (design notes, Sampling instants moved by 100 ps).
+   * - M7
+     - major
+     - At ss_hot codes 47, 51, 76 and 80 read 28, 8, 0 and 13 errors where the model's window
+       was 49 to 78, so the lane's low edge lay at least 3 codes inside the model's, which no
+       shift of the instants or clock tables can fit.
+     - The model decides over the slicer's aperture, a window of ``aperture_ps`` that closes at
+       the sampling instant, and the budget places the aperture in the same way. At ss_hot the
+       model's window became 52 to 77, and one-code steps put the lane's low edge at code 52
+       too (code 51 read 4 errors of 64, code 52 none).
+     - Row ``window_edges`` at tt, and the edge runs at all five corners recorded in the
+       README (0 misses at each). ``tests/test_model.py`` checks samples on either side of a
+       crossing and of the aperture after it.
