@@ -318,7 +318,7 @@ def test_run_deck_writes_deck_and_set_up(fake_ngspice):
 
 
 def test_run_deck_counts_user_and_system_time(fake_ngspice):
-    log, cpu, _ = spice.run_deck(deck("burn 2000000", "read 12000"), fake_ngspice / "run", "busy")
+    log, cpu, _ = spice.run_deck(deck("burn 4000000", "read 12000"), fake_ngspice / "run", "busy")
     user, system = own_usage(log)
     print(f"child reports {user:.3f} s user and {system:.3f} s system, runner {cpu:.3f} s")
     assert user > 0.1 and system > 0.1
@@ -336,7 +336,7 @@ def test_run_deck_does_not_count_other_children(fake_ngspice):
     thread = threading.Thread(target=waiting_run)
     thread.start()
     try:
-        busy_log, busy_cpu, _ = spice.run_deck(deck("burn 4000000"), fake_ngspice / "busy", "busy")
+        busy_log, busy_cpu, _ = spice.run_deck(deck("burn 12000000"), fake_ngspice / "busy", "busy")
     finally:
         release.write_text("")
         thread.join()
