@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import contextlib
 import io
+import os
 import re
 import sys
 from pathlib import Path
@@ -41,6 +42,13 @@ EDGE_JOBS = 2
 # edge, so the bits before the settle words are still read at the old code, and the line has
 # about 7 ns to settle before the first read bit.
 CODE_STEP_DELAY = 2.2e-9
+
+# One-code steps near an edge, a hand run outside sign-off
+# signoff sim passes no options to a bench, so the codes can also come from this variable, which
+# the bench reads only when it is set. Each step reads 64 bits, as the earlier one-run-a-code
+# form did, because a sample on the edge of the eye may fail on a few patterns only.
+STEP_CODES_VARIABLE = "LANE_EDGE_CODES"
+STEP_READ_WORDS = 8
 
 
 def log(message):
@@ -213,7 +221,47 @@ def edge_sweeps(plan):
     return sweeps
 
 
-def sweep_results(wave, sweep, runs, step_times, capture, vdd, names):
+def step_codes(text, codes=modelparams.CODES):
+    """Codes of the one-code steps from a comma-separated list, in the order given."""
+    found = []
+    for part in text.split(","):
+        part = part.strip()
+        if not part.isdigit():
+            raise ValueError(f"edge codes: {part!r} in {text!r} is not a code")
+        code = int(part)
+        if code >= codes:
+            raise ValueError(f"edge codes: {code} lies outside 0 to {codes - 1}")
+        if code in found:
+            raise ValueError(f"edge codes: {code} is given twice")
+        found.append(code)
+    return found
+
+
+def requested_steps(option, edges, environ=os.environ):
+    """Codes of the one-code steps from --edge-codes, else from the variable when it is set, or None."""
+    text = option if option is not None else environ.get(STEP_CODES_VARIABLE)
+    if text is None:
+        return None
+    if not edges:
+        raise ValueError(f"--edge-codes (or ${STEP_CODES_VARIABLE}) needs --edges")
+    return step_codes(text)
+
+
+def step_plan(steps, low, high):
+    """One-code steps as (code, edge, outside) against the window LOW to HIGH, each code taken at
+    the edge nearer to it, and the sweep that sends them."""
+    if not steps:
+        raise ValueError("edge codes: no code given")
+    if not low <= high:
+        raise ValueError(f"window {low} to {high} is empty")
+    plan = []
+    for code in steps:
+        edge = "low" if abs(code - low) <= abs(code - high) else "high"
+        plan.append((code, edge, not low <= code <= high))
+    return plan, stimulus.sweep_sequence(len(plan), read_words=STEP_READ_WORDS)
+
+
+def sweep_results(wave, sweep, runs, step_times, capture, vdd, names, figure="window_edge_errors"):
     """Errors of each code of one sweep read as on the window, as (code, outside, errors), and the
     errors of the reference bits at the trained code."""
     sequence = sweep.sequence
@@ -251,7 +299,7 @@ def sweep_results(wave, sweep, runs, step_times, capture, vdd, names):
         log(f"window edges: code {code}, {side} the {edge} edge, samples moved {moves['e'] * 1e12:.1f} and "
             f"{moves['o'] * 1e12:.1f} ps from the trained code, {errors} errors and {settled} settled bits "
             f"of {last - first}, {'as the model has it' if agrees else 'against the model'}")
-        names.figure(f"window_edge_errors_code{code}", errors, 0)
+        names.figure(f"{figure}_code{code}", errors, 0)
         results.append((code, outside, errors))
     return results, reference_errors
 
@@ -263,32 +311,43 @@ def code_step_times(edges, sweep):
     return [edges[step_word + 1] + CODE_STEP_DELAY for step_word, _, _ in sweep.spans]
 
 
-def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names):
-    """Window-edge sweeps around the trained window and their figures, and the CPU seconds."""
+def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps=None):
+    """Window-edge sweeps around the trained window and their figures, and the CPU seconds.
+
+    STEPS, when given, holds the codes of one more sweep of one-code steps, queued after the
+    sweeps of the two edges.
+    """
     plan = lanecompare.edge_codes(low, high)
     log("window edges: codes " + ", ".join(f"{c} ({'outside' if o else 'inside'} the {e} edge)"
                                            for c, e, o in plan))
     sweeps = {edge: (runs, stimulus.sweep_sequence(len(runs))) for edge, runs in edge_sweeps(plan).items()}
+    if steps:
+        sweeps["steps"] = step_plan(steps, low, high)
+        log("window edges: one-code steps " + ", ".join(
+            f"{c} ({'outside' if o else 'inside'} the {e} edge)" for c, e, o in sweeps["steps"][0]) +
+            f", {STEP_READ_WORDS * stimulus.WORD_BITS} bits read at each")
 
     # Time the sweeps from the word clock
     longest = max(len(sweep.sequence.words) for _, sweep in sweeps.values())
     edges, cpu_total = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, longest + 8)
     log(f"cpu: txclk phase run {cpu_total:.1f} s")
 
-    # Write one deck for each edge
+    # Write one deck for each sweep
     decks = []
-    steps = {}
-    for edge, (runs, sweep) in sweeps.items():
-        steps[edge] = code_step_times(edges, sweep)
+    step_times = {}
+    for name, (runs, sweep) in sweeps.items():
+        step_times[name] = code_step_times(edges, sweep)
         words = len(sweep.sequence.words)
         stop = edges[words] + stimulus.WORD_PERIOD
-        code_steps = [(time, run[0]) for time, run in zip(steps[edge], runs)]
-        log(f"window edges: {edge} edge, code {code} then " + ", ".join(
+        code_steps = [(time, run[0]) for time, run in zip(step_times[name], runs)]
+        label = "one-code steps" if name == "steps" else f"{name} edge"
+        log(f"window edges: {label}, code {code} then " + ", ".join(
             f"{value} at {time * 1e9:.2f} ns" for time, value in code_steps) +
             f", {len(sweep.sequence.bits)} bits, {stop * 1e9:.1f} ns")
         deck = lanedeck.lane_deck(corner, sweep.sequence, edges, code, stop, netlist_text=netlist_text,
                                   code_steps=code_steps)
-        decks.append((f"{edge}_edge", workdir / "edges" / edge, deck))
+        run_name = name if name == "steps" else f"{name}_edge"
+        decks.append((run_name, workdir / "edges" / name, deck))
     timings = run_decks(decks, jobs)
     cpu_total += sum(seconds for seconds, _ in timings.values())
     log(f"cpu: window-edge sweeps {sum(seconds for seconds, _ in timings.values()):.1f} s, the longest "
@@ -297,10 +356,15 @@ def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names):
     # Read every sweep against the model's window
     results = []
     reference_errors = 0
-    for edge, (runs, sweep) in sweeps.items():
-        wave = spice.read_raw(workdir / "edges" / edge / "lane.raw")
+    for name, (runs, sweep) in sweeps.items():
+        wave = spice.read_raw(workdir / "edges" / name / "lane.raw")
         capture = edges[sweep.sequence.marker_start // stimulus.WORD_BITS + 1]
-        found, errors = sweep_results(wave, sweep, runs, steps[edge], capture, corner.vdd, names)
+        figure = "window_edge_step_errors" if name == "steps" else "window_edge_errors"
+        found, errors = sweep_results(wave, sweep, runs, step_times[name], capture, corner.vdd, names, figure)
+        if name == "steps":
+            names.figure("window_edge_step_reference_errors", errors, 0)
+            names.figure("window_edge_step_misses", lanecompare.window_edge_misses(found), 0)
+            continue
         results += found
         reference_errors += errors
     names.figure("window_edge_reference_errors", reference_errors, 0)
@@ -360,6 +424,9 @@ def main():
                         help="run the window-edge sweeps instead of the lane run")
     parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
                         help="window-edge sweeps side by side")
+    parser.add_argument("--edge-codes", metavar="CODES",
+                        help="with --edges, one-code steps near an edge in one more transient, outside "
+                             f"sign-off, for example 48,49,50 (default ${STEP_CODES_VARIABLE} when set)")
     args = parser.parse_args()
 
     corner = spice.corner_from_env()
@@ -375,6 +442,9 @@ def main():
         raise ValueError("--edge-jobs and --block-jobs must be at least 1")
     if args.edges and args.code is not None:
         raise ValueError("--edges needs the window trained on the model, not --code")
+    steps = requested_steps(args.edge_codes, args.edges)
+    if steps is not None:
+        log(f"one-code steps at codes {', '.join(map(str, steps))}, a hand run outside sign-off")
     names = FigureNames(REPEATED_FIGURES)
     figure = names.figure
     cpu_total = 0.0
@@ -405,7 +475,7 @@ def main():
 
     # Run the window-edge sweeps alone
     if args.edges:
-        cpu_total += run_edges(corner, workdir, netlist_text, code, low, high, args.edge_jobs, names)
+        cpu_total += run_edges(corner, workdir, netlist_text, code, low, high, args.edge_jobs, names, steps)
         log(f"cpu: window-edge bench total {cpu_total:.1f} s")
         return 0
 

@@ -545,6 +545,94 @@ def test_code_steps_follow_the_capture_of_each_settle_word():
         bench.code_step_times(edges[:20], sweep)
 
 
+@pytest.mark.parametrize("text, codes", [
+    ("48,49,50,51,52", [48, 49, 50, 51, 52]),
+    (" 52, 48 ,50", [52, 48, 50]),
+    ("0,127", [0, 127]),
+])
+def test_step_codes_keep_the_order_given(text, codes):
+    bench = load_bench()
+    found = bench.step_codes(text)
+    print(f"{text!r} gives {found}")
+    assert found == codes
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a code"),
+    ("48,,50", "not a code"),
+    ("48,x", "not a code"),
+    ("-1,4", "not a code"),
+    ("48,128", "outside 0 to 127"),
+    ("48,50,48", "given twice"),
+])
+def test_step_codes_refuse_a_garbled_list(text, message):
+    bench = load_bench()
+    with pytest.raises(ValueError, match=message):
+        bench.step_codes(text)
+
+
+def test_steps_come_from_the_option_or_the_variable():
+    bench = load_bench()
+    variable = bench.STEP_CODES_VARIABLE
+    assert bench.requested_steps(None, True, {}) is None
+    assert bench.requested_steps(None, False, {"OTHER": "1"}) is None
+    assert bench.requested_steps(None, True, {variable: "50,49"}) == [50, 49]
+    assert bench.requested_steps("51", True, {variable: "50,49"}) == [51]
+    with pytest.raises(ValueError, match="needs --edges"):
+        bench.requested_steps(None, False, {variable: "50"})
+    with pytest.raises(ValueError, match="not a code"):
+        bench.requested_steps(None, True, {variable: ""})
+
+
+def test_step_plan_places_each_code_against_the_window():
+    bench = load_bench()
+    plan, sweep = bench.step_plan([48, 49, 50, 51, 52], 49, 78)
+    print("steps at the window 49 to 78:", plan, "spans", sweep.spans)
+    assert plan == [(48, "low", True), (49, "low", False), (50, "low", False), (51, "low", False),
+                    (52, "low", False)]
+    high, _ = bench.step_plan([80, 79, 78, 77], 49, 78)
+    assert high == [(80, "high", True), (79, "high", True), (78, "high", False), (77, "high", False)]
+    both, _ = bench.step_plan([63, 64, 47], 49, 78)
+    assert both == [(63, "low", False), (64, "high", False), (47, "low", True)]
+
+
+def test_step_plan_reads_64_bits_after_each_settle():
+    bench = load_bench()
+    _, sweep = bench.step_plan([48, 49, 50, 51, 52], 49, 78)
+    sequence = sweep.sequence
+    print(len(sequence.bits), "bits, spans", sweep.spans)
+    assert [last - first for _, first, last in sweep.spans] == [64] * 5
+    assert sweep.spans[0] == (5, 56, 120)
+    assert sweep.spans[4] == (45, 376, 440)
+    assert len(sequence.bits) == 448
+    assert (sequence.prbs_start, sequence.prbs_length) == (32, 8)
+    for (step_word, first, _), (_, _, last_before) in zip(sweep.spans[1:], sweep.spans):
+        assert step_word * stimulus.WORD_BITS == last_before
+        assert first - step_word * stimulus.WORD_BITS == 16
+
+
+def test_step_plan_needs_codes_and_a_window():
+    bench = load_bench()
+    with pytest.raises(ValueError, match="no code"):
+        bench.step_plan([], 49, 78)
+    with pytest.raises(ValueError, match="empty"):
+        bench.step_plan([50], 78, 49)
+
+
+def test_bench_reads_the_steps_under_their_own_names():
+    bench = load_bench()
+    runs, _ = bench.step_plan([48, 49], 49, 78)
+    wave, sweep = sweep_wave([-300, -150])
+    names = bench.FigureNames()
+    names.add("window_edge_errors_code49")
+    found, reference = bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, names,
+                                           "window_edge_step_errors")
+    print("steps", found)
+    assert reference == 0
+    assert found[1] == (49, False, 0) and found[0][:2] == (48, True) and found[0][2] > 0
+    assert {"window_edge_step_errors_code48", "window_edge_step_errors_code49"} <= names.seen
+
+
 def test_bench_sweep_fails_when_one_slicer_has_not_settled():
     bench = load_bench()
     runs = [(46, "low", True), (50, "low", False)]
