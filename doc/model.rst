@@ -243,24 +243,26 @@ steps three times slower       0.9216 UI  5.48 %       34.24 %       14.64 %
 
 At ss_hot the halved copy gives 49.9 % and 22.17 %.
 
-The lane bench trains lane 0 on a copy of the params with the slicer offsets, noise and jitter at 0, because the transistor lane's transient has none of them. The window-edge runs of ``make lane-edges CORNER=tt``, at the window 46 to 90 trained on the model:
+The lane bench trains lane 0 on a copy of the params with the slicer offsets, noise and jitter at 0, because the transistor lane's transient has none of them. The window-edge runs of ``make lane-edges CORNER=tt`` on the model with the aperture, at code 68 in the window 48 to 89 trained on the model (schematic lane):
 
 ====  ==========================  ====================  =============  =========
-Code  Place                       Sample moved (e, o)   Errors of 64   Model
+Code  Place                       Sample moved (e, o)   Errors of 40   Model
 ====  ==========================  ====================  =============  =========
-44    two outside the low edge    -271.0, -271.4 ps     28             agrees
-48    two inside the low edge     -219.8, -220.2 ps     0              agrees
-88    two inside the high edge    219.5, 219.2 ps       0              agrees
-92    two outside the high edge   265.4, 265.4 ps       12             agrees
+46    two outside the low edge    -247.6, -247.7 ps     20             agrees
+50    two inside the low edge     -199.6, -199.8 ps     0              agrees
+87    two inside the high edge    203.9, 203.8 ps       0              agrees
+91    two outside the high edge   255.5, 255.5 ps       3              agrees
 ====  ==========================  ====================  =============  =========
 
-With the model's seeded slicer offsets left in, the same release's params trained to the window 47 to 89, and code 91 read no errors (one miss). On the release before, with the offsets left in, the window was 48 to 90 and codes 46, 50, 88 and 92 read 28, 0, 0 and 12 errors.
+The runs at the other corners and the one-code steps at ss_hot are listed in the project overview (rawhide-bond, Lane at tt).
+
+Before the model took the aperture, the bench's earlier form (one lane run for each code, 64 read bits) trained to the window 46 to 90 at tt, and codes 44, 48, 88 and 92 read 28, 0, 0 and 12 errors. On those params with the model's seeded slicer offsets left in, the window was 47 to 89 and code 91 read no errors (one miss). On the release before, with the offsets left in, the window was 48 to 90 and codes 46, 50, 88 and 92 read 28, 0, 0 and 12 errors.
 
 A hand copy of the tt params with both sampling instants moved by +100 ps trained on the model to code 77, window 57 to 98. Its edge runs were read against the lane run at code 69 above, which lies inside both windows, because the copy's own lane run at code 77 was stopped before its end. The lane read all 64 bits without an error at code 55, two codes outside the copy's low edge, and 29 wrong at code 96, two codes inside its high edge, so ``window_edge_misses`` is 2. Codes 59 (no errors) and 100 (29 errors) agreed with the copy. The four runs cost 952 to 1120 CPU seconds each, on KLU.
 
-In the tt run above each edge run cost 1239 to 1293 CPU seconds (66.6 ns each), against 2198 for the lane run, all four beside the lane run on a machine loaded with about twelve runs.
+In the tt run above the two edge transients cost 584 and 590 CPU seconds (160 bits, 90.6 ns each, side by side), and the whole bench 1600 with its block runs (377) and training (40).
 
-The row ``window_edges`` is judged at tt. The edge runs are not made in sign-off, because their 5000 CPU seconds at tt would bring CI past its limit, so the row stays open. Run them with ``make lane-edges CORNER=tt`` (or any corner), which runs the whole lane bench with the edge runs through ``benches/checks.toml``.
+The row ``window_edges`` is judged at tt, where sign-off runs the bench. Run it at any corner with ``make lane-edges CORNER=X``.
 
 Budget
 ------
