@@ -129,6 +129,47 @@ for each edge (`doc/model.rst`, Against the transistor lane). Its only row, wind
 judged at tt, so sign-off runs it at tt alone, beside the lane bench. `make lane-edges CORNER=X`
 runs it alone at any corner.
 
+On the model with the slicer's aperture every corner agrees with the model at every code. Each
+row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on 624daa9 or
+later, which add only the hand-run option below and documents; the ff_cold run with its own
+output folder, `signoff sim signoff/phy.toml lane_edges --corner ff_cold --samples 0 --out
+build/edgeruns/ff_cold_out`), with the schematic lane and the window that training found on the
+model. The errors are those of each code's 40 settled read bits, and the CPU seconds are the
+bench's own total (block runs, training, txclk phase run and the two transients).
+
+| Corner | Trained code | Model window | Code: errors of 40 | Misses | CPU s | Run |
+|---|---|---|---|---|---|---|
+| tt | 68 | 48 to 89 | 46: 20, 50: 0, 87: 0, 91: 3 | 0 | 1600 | schematic |
+| ss_hot | 64 | 52 to 77 | 50: 11, 54: 0, 75: 0, 79: 8 | 0 | 1314 | schematic |
+| ff_cold | 30 | 0 to 61 | 2: 0, 59: 0, 63: 4 (no code -2) | 0 | 1700 | schematic |
+| sf_cold | 46 | 28 to 65 | 26: 17, 30: 0, 63: 0, 67: 8 | 0 | 1589 | schematic |
+| fs_hot | 81 | 63 to 99 | 61: 15, 65: 0, 97: 0, 101: 5 | 0 | 1326 | schematic |
+
+At ff_cold the model's lane 0 has a second window of nearly the same width, 65 to 127, and
+training took the lower one, whose low edge is the end of the code range. The early side of the
+eye, which the aperture moves, is therefore not tested at ff_cold by the bench's own codes.
+
+You can add one-code steps near an edge to a hand run, outside sign-off, with
+`benches/lane.py --edges --edge-codes 50,51,52,53,54`. signoff passes no options to a bench, so
+the same codes can be given through the environment, which the bench reads only when the
+variable is set: `LANE_EDGE_CODES=50,51,52,53,54 make lane-edges CORNER=ss_hot`. The steps run
+in a third transient, queued after the two edge transients, which starts at the trained code and
+gives each code two settle words and eight read words (64 bits). Their figures
+(`window_edge_step_errors_codeN`, `window_edge_step_misses`) are kept apart from the row's. Each
+code is taken at the edge of the trained window nearer to it.
+
+At ss_hot (the run above with `LANE_EDGE_CODES=50,51,52,53,54`, schematic, the same code 64 and
+window 52 to 77, 2800 CPU seconds, of which 1294 for the steps' transient of 448 bits) the lane's
+low edge lies at code 52, where the model puts it:
+
+| Code | Against the model's window | Errors of 64 | Model |
+|---|---|---|---|
+| 50 | two below the low edge | 18 | agrees |
+| 51 | one below the low edge | 4 | agrees |
+| 52 | the low edge | 0 | agrees |
+| 53 | one inside | 0 | agrees |
+| 54 | two inside | 0 | agrees |
+
 The table comes from a hand run of the bench at tt in its sign-off form on this release
 (`signoff sim signoff/phy.toml lane --corner tt --samples 0`, schematic; the model figures from
 the model; the training ran in Verilator in that run, which gave the same code and window as
@@ -146,7 +187,7 @@ Icarus, in which the bench now trains).
 | Eye width of the model on the same bits | 0.9925 UI against 0.9751 UI, 1.78 % apart | at most 20 % | model_eye_width |
 | Pad waveform of the model against the lane's | 1.48 % rms of the 196.0 mV swing | at most 3 % | model_wave (own) |
 | Eye height of the model against the lane's | 179.3 mV against 179.9 mV, 0.30 % | at most 1 % | model_eye_height (own) |
-| Window-edge runs disagreeing with the model | 0 of 4 (`make lane-edges`, not in sign-off) | 0 | window_edges (own) |
+| Window-edge runs disagreeing with the model | 0 of 4 (`make lane-edges CORNER=tt`, window 48 to 89, model with the aperture) | 0 | window_edges (own) |
 | Deskew code trained on the model (window) | 68 (46 to 90) |  |  |
 | Clock path, model and lane, even slicer | 2766.6 and 2767.1 ps |  |  |
 | Sample from the eye centre, even and odd slicer | -4.0 and -4.0 ps |  |  |
@@ -232,7 +273,7 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 | resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench |
 | model_eye_width | 1.43 to 1.92 % | lane bench, see Rows at every corner |
 | model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % (1.48 % and 0.30 % at tt on this release's params) | the comparison code of this release on the lane runs of the five corners of the previous CI, and the lane bench hand run at tt (schematic lane, model waveform) |
-| window_edges (own row, tt) | 0 misses, open only because sign-off does not run the edge runs: lane 0 trained on the params with its slicer offsets, noise and jitter at 0 to code 68 in the window 46 to 90, and codes 44, 48, 88 and 92 read 28, 0, 0 and 12 errors of 64 | `make lane-edges CORNER=tt` (schematic lane, model window) |
+| window_edges (own row, tt) | 0 misses: lane 0 trained on the params with its slicer offsets, noise and jitter at 0 to code 68 in the window 48 to 89, and codes 46, 50, 87 and 91 read 20, 0, 0 and 3 errors of 40; 0 misses at the other four corners as well (Lane at tt) | `make lane-edges CORNER=X` (schematic lane, model window, model with the aperture) |
 | deskew_rule_error (own row) | 0.197 of the largest step at tt (3.44 ps at code 75) | `signoff sim signoff/phy.toml deskew --corner tt` |
 | flow rows | open, the flow is not built | |
 
@@ -406,8 +447,8 @@ stays well over its aims (`cpu_aims`).
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
 datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
-lane bench's window-edge runs are made by `make lane-edges` only, because CI cannot carry them
-yet. At tt they agree with the model's window at all four codes (row window_edges). It also
+window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
+that training finds on the model (row window_edges). It also
 lists what the design misses against its own plan: the common-mode loop's Gm and phase, the
 driver's VOD margin under mismatch at ff_cold, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
 against their budgets, and CI and the benches taking longer than their aims.
