@@ -398,11 +398,11 @@ The findings are kept here with the fix and the run or test that covers each.
      - The lane's sampling point was formed as its clock edge less the model's own sampling
        instant, so the instant cancelled: moving the model's instants by +100 or -150 ps left
        ``sample_model_error`` at 8.02 ps.
-     - The lane bench runs the transistor lane two codes outside and two codes inside
-       each edge of the window trained on the model (104-bit runs, 64 PRBS7 bits each, beside
-       the lane run), reads every bit as its slicer reads it at the trained code and counts the
-       runs that disagree with the model. ``make lane-edges CORNER=...`` runs them; sign-off
-       does not yet, for CI time. The old sample difference is a log line.
+     - The window-edge bench steps the transistor lane's code two codes outside and two codes
+       inside each edge of the window trained on the model (one 160-bit transient for each edge,
+       40 PRBS7 bits read at each code), reads every bit as its slicer reads it at the trained
+       code and counts the codes that disagree with the model. Sign-off runs it at tt, and
+       ``make lane-edges CORNER=...`` at any corner. The old sample difference is a log line.
      - Row ``window_edges`` (0 misses, tt). On the previous release's params (window 48 to 90)
        codes 46 and 92 read 28 and 12 errors of 64 and codes 50 and 88 none. A copy of those
        params with both instants moved by +100 ps trained to the window 57 to 98 and gave 2
@@ -411,8 +411,10 @@ The findings are kept here with the fix and the run or test that covers each.
        window 47 to 89 let code 91 pass (1 miss). The lane bench now trains on a copy of the
        params with the offsets, noise and jitter at 0 (``tests/test_lanecode.py``), and
        ``make lane-edges CORNER=tt`` gave the window 46 to 90 with codes 44, 48, 88 and 92 at 28,
-       0, 0 and 12 errors, 0 misses. The row stays open while sign-off does not run the edge
-       runs. ``tests/test_lane_compare.py``.
+       0, 0 and 12 errors, 0 misses. On the model with the slicer's aperture the bench at tt
+       trained to the window 48 to 89, and codes 46, 50, 87 and 91 read 20, 0, 0 and 3 errors of
+       40, 0 misses, as did ss_hot, ff_cold, sf_cold and fs_hot (schematic).
+       ``tests/test_lane_compare.py``.
    * - M4
      - major
      - Figures of the params file were constants where block runs were claimed: the
