@@ -161,13 +161,15 @@ def main():
         errors.append(f"reset: {exc}")
         log(f"logic: reset test ERROR {exc}")
 
-    # Compile each simulator once
+    # Compile each simulator once, Verilator at the level for its number of cases
     builds = {}
     for simulator in sorted({simulator for _, simulator in cases}):
-        log(f"logic: compiling for {simulator}")
+        served = sum(1 for _, other in cases if other == simulator)
+        level = logicsim.build_level(served) if simulator == "verilator" else None
+        log(f"logic: compiling for {simulator}" + (f" at {level}" if level else ""))
         try:
             builds[simulator] = logicsim.compile_bench(workdir / simulator, simulator,
-                                                       parameters={"SEED": SEED})
+                                                       parameters={"SEED": SEED}, level=level)
             cached = " (build cache)" if builds[simulator].cached else ""
             log(f"logic: compiled for {simulator} in {builds[simulator].cpu:.1f} CPU s{cached}")
         except LogicSimError as exc:

@@ -72,22 +72,24 @@ def resume_counts(params_path, workdir):
         logicsim = importlib.import_module("rawhide.logicsim")
     except ModuleNotFoundError as exc:
         raise SamplingError("the resume cases need rawhide/logicsim.py, which is not there") from exc
-    log("resume cases: compiling the two-die testbench in Verilator")
     # Build at seed 1, the testbench's default and the lane and logic benches' seed
-    build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": 1})
+    cases = [case for names in RESUME_CASES.values() for case in names]
+    level = logicsim.build_level(len(cases))
+    log(f"resume cases: compiling the two-die testbench in Verilator at {level}")
+    build = logicsim.compile_bench(workdir / "build", simulator="verilator", parameters={"SEED": 1},
+                                   level=level)
     log(f"resume cases: Verilator compile {build.cpu:.1f} CPU seconds{' (build cache)' if build.cached else ''}")
     results = {}
-    for cases in RESUME_CASES.values():
-        for case in cases:
-            result = logicsim.run_case(build, case, params_path=params_path, workdir=workdir / case)
-            results[case] = result
-            status = "PASS" if result.passed else f"FAIL {result.reason}"
-            if "resume_word_clocks" not in result.figures:
-                log(f"resume case {case}: no 64 good words after the wake, {status}, {result.cpu:.1f} CPU seconds")
-                continue
-            count = result.figures["resume_word_clocks"]
-            log(f"resume case {case}: {count:.0f} word clocks, {status}, {result.cpu:.1f} CPU seconds")
-            figure(f"{case}_word_clocks", count, 0)
+    for case in cases:
+        result = logicsim.run_case(build, case, params_path=params_path, workdir=workdir / case)
+        results[case] = result
+        status = "PASS" if result.passed else f"FAIL {result.reason}"
+        if "resume_word_clocks" not in result.figures:
+            log(f"resume case {case}: no 64 good words after the wake, {status}, {result.cpu:.1f} CPU seconds")
+            continue
+        count = result.figures["resume_word_clocks"]
+        log(f"resume case {case}: {count:.0f} word clocks, {status}, {result.cpu:.1f} CPU seconds")
+        figure(f"{case}_word_clocks", count, 0)
     for rate, worst in resume_figures(results).items():
         if worst is not None:
             figure(f"resume_{rate}_word_clocks", worst, 0)

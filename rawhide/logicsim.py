@@ -17,9 +17,13 @@ FILE_LISTS = ["model/files.f", "logic/files.f"]
 SIMULATORS = ("icarus", "verilator")
 
 # C++ optimisation of the Verilator build
-# -O1 builds the two-die testbench in less time than Verilator's default -Os, and its cases run in
-# two thirds of the time. Never add -march=native, which gcc 12.2 miscompiles on some hosts.
-VERILATOR_MAKE = ("OPT_FAST=-O1", "OPT_GLOBAL=-O1")
+# The generated code is built at -O1 for a build that serves many cases and at -Og for one that
+# serves a few, because -Og builds faster and runs slower. The run-time library stays at -O1,
+# which costs a few seconds and speeds every case. Never add -march=native, which gcc 12.2
+# miscompiles on some hosts.
+VERILATOR_LEVELS = ("-O1", "-Og")
+VERILATOR_LIBRARY_LEVEL = "-O1"
+MANY_CASES = 20
 
 LAST_LINE = re.compile(r"^case (\S+): (PASS|FAIL)(?: (.*))?$")
 CHECK_LINE = re.compile(r"^check (\S+): (ok|FAIL), ?(.*)$")
@@ -188,13 +192,25 @@ def verilator_build(options, sources, top, log, cache):
     return executable, cpu, False
 
 
-def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, cache=None):
+def build_level(cases):
+    """C++ optimisation level of a Verilator build that serves this many cases.
+
+    Below MANY_CASES the CPU that -Og saves in the build outweighs what its slower cases cost.
+    """
+    if not isinstance(cases, int) or cases < 1:
+        raise LogicSimError(f"a Verilator build must serve at least one case, not {cases!r}")
+    return VERILATOR_LEVELS[0] if cases >= MANY_CASES else VERILATOR_LEVELS[1]
+
+
+def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, cache=None,
+                  level=VERILATOR_LEVELS[0]):
     """Compile the testbench into workdir. Raises LogicSimError on any compile error.
 
     A Verilator build is taken from the build cache (workdir/cache unless given) when one of the
     same sources, parameters, options and tools is there, and made there otherwise. The default
     cache lies in the caller's own folder, so benches share no builds and only a second compile
-    in the same folder finds one.
+    in the same folder finds one. level is the C++ optimisation of Verilator's generated code
+    (see build_level), and Icarus ignores it.
     """
     if simulator not in SIMULATORS:
         raise LogicSimError(f"unknown simulator {simulator!r}, use one of {', '.join(SIMULATORS)}")
@@ -208,7 +224,9 @@ def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, s
     if simulator == "verilator":
         options = ["--binary", "--timing", "--top-module", top, "--build-jobs", "1",
                    "-Wno-fatal", "-Wno-lint", "-Wno-style"]
-        options += [option for flag in VERILATOR_MAKE for option in ("-MAKEFLAGS", flag)]
+        if level not in VERILATOR_LEVELS:
+            raise LogicSimError(f"unknown optimisation level {level!r}, use one of {', '.join(VERILATOR_LEVELS)}")
+        options += ["-MAKEFLAGS", f"OPT_FAST={level}", "-MAKEFLAGS", f"OPT_GLOBAL={VERILATOR_LIBRARY_LEVEL}"]
         options += [f"-G{name}={value}" for name, value in parameters.items()]
         missing = [source for source in sources if not Path(source).is_file()]
         if missing:

@@ -141,11 +141,13 @@ def fake_runs(monkeypatch, tmp_path):
     broken = set()
     plots = []
     folders = {}
+    levels = {}
 
-    def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None):
+    def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, level="-O1"):
         if simulator in broken:
             raise LogicSimError(f"{simulator} compile failed (exit 1)")
         folders[f"compile {simulator}"] = Path(workdir)
+        levels[simulator] = level
         return Build(simulator, Path("bench"), Path(workdir), 100.0)
 
     def run_case(build, name, params_path=None, workdir=None, plusargs=None):
@@ -169,7 +171,8 @@ def fake_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(logic.logicsim, "run_case", run_case)
     monkeypatch.setattr(logic, "run_reset", run_reset)
     monkeypatch.setattr(logic.trainplot, "plot_windows", lambda windows, path, title: plots.append((len(windows), path)))
-    return {"counts": counts, "broken": broken, "plots": plots, "folders": folders, "workdir": tmp_path / "run"}
+    return {"counts": counts, "broken": broken, "plots": plots, "folders": folders, "levels": levels,
+            "workdir": tmp_path / "run"}
 
 
 def run_main(monkeypatch, capsys, workdir, *arguments):
@@ -216,6 +219,18 @@ def test_bench_runs_only_the_named_cases(fake_runs, monkeypatch, capsys):
     assert figures["resume_word_clocks_resume_half_cold"] == 214
     assert "resume_worst_word_clocks" not in figures
     assert set(fake_runs["folders"]) == {"compile verilator", "train_full", "resume_half_cold"}
+
+
+def test_whole_bench_builds_at_o1_and_a_few_cases_at_og(fake_runs, monkeypatch, capsys):
+    code, _, out = run_main(monkeypatch, capsys, fake_runs["workdir"])
+    assert code == 0
+    assert fake_runs["levels"] == {"icarus": None, "verilator": "-O1"}
+    assert "logic: compiling for verilator at -O1" in out
+
+    code, _, out = run_main(monkeypatch, capsys, fake_runs["workdir"], "--cases", "resume_skew_step,no_clock,dead_lane")
+    assert code == 0
+    assert fake_runs["levels"] == {"icarus": None, "verilator": "-Og"}
+    assert "logic: compiling for verilator at -Og" in out
 
 
 def test_bench_refuses_an_unknown_case(fake_runs, monkeypatch, capsys):

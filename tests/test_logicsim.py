@@ -1,5 +1,6 @@
 """Logic testbench runner tests"""
 
+import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -262,14 +263,55 @@ def tiny_verilator(tmp_path_factory):
                                   top="tiny_tb", sources=[TINY_TB])
 
 
-def test_verilator_build_is_optimised_at_o1(tiny_verilator):
-    log = (tiny_verilator.workdir / "compile.log").read_text()
+@pytest.fixture(scope="module")
+def tiny_verilator_og(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH, and the runner's tests need it")
+    return logicsim.compile_bench(tmp_path_factory.mktemp("tiny_verilator_og"), "verilator",
+                                  top="tiny_tb", sources=[TINY_TB], level="-Og")
+
+
+def build_levels(build):
+    """Optimisation flags of the generated code's and of the run-time library's compiles."""
+    log = (build.workdir / "compile.log").read_text()
     compiles = [line.split() for line in log.splitlines() if line.startswith(("c++ ", "g++ "))]
-    # Verilator puts a small design in one __ALL.cpp and splits a large one into vm_classes
-    generated = [words for words in compiles if words[-1].endswith(("__ALL.cpp", "vm_classes_0.cpp"))]
-    assert generated, "no compile of the generated classes in the build log"
-    assert all("-O1" in words and "-Os" not in words for words in generated)
     assert not any("-march=native" in words for words in compiles)
+
+    # Find the generated classes, in one __ALL.cpp for a small design or split into vm_classes
+    generated = [words for words in compiles if words[-1].endswith(("__ALL.cpp", "vm_classes_0.cpp"))]
+    library = [words for words in compiles if words[-1].endswith("/verilated.cpp")]
+    assert generated, "no compile of the generated classes in the build log"
+    assert library, "no compile of the run-time library in the build log"
+    levels = [{word for word in words if re.fullmatch(r"-O\w*", word)} for words in generated + library]
+    return levels[:len(generated)], levels[len(generated):]
+
+
+def test_verilator_build_is_optimised_at_o1_by_default(tiny_verilator):
+    print("levels: default build")
+    generated, library = build_levels(tiny_verilator)
+    assert all(levels == {"-O1"} for levels in generated), generated
+    assert all(levels == {"-O1"} for levels in library), library
+
+
+def test_verilator_build_at_og_keeps_the_library_at_o1(tiny_verilator_og):
+    print("levels: build at -Og")
+    generated, library = build_levels(tiny_verilator_og)
+    assert all(levels == {"-Og"} for levels in generated), generated
+    assert all(levels == {"-O1"} for levels in library), library
+    result = logicsim.run_case(tiny_verilator_og, "tiny", workdir=tiny_verilator_og.workdir / "run")
+    assert result.passed and result.figures == {"count_words": 12.0}
+
+
+@pytest.mark.parametrize("cases, level", [(1, "-Og"), (4, "-Og"), (19, "-Og"), (20, "-O1"), (38, "-O1")])
+def test_build_level_follows_the_cases_served(cases, level):
+    assert logicsim.MANY_CASES == 20
+    assert logicsim.build_level(cases) == level
+
+
+@pytest.mark.parametrize("cases", [0, -4, 2.5, None, "4"])
+def test_build_level_of_no_case_fails(cases):
+    with pytest.raises(LogicSimError, match="at least one case"):
+        logicsim.build_level(cases)
 
 
 def test_verilator_compile_error_fails(tmp_path):
@@ -404,6 +446,24 @@ def test_failed_build_leaves_no_entry(tmp_path, fake):
     assert [path.name for path in (tmp_path / "cache").iterdir() if path.is_dir()] == []
     fake.fail = False
     assert not count_build(tmp_path / "bench", tmp_path / "cache").cached
+
+
+def test_level_reaches_the_build_and_its_key(tmp_path, fake):
+    first = count_build(tmp_path / "first", tmp_path / "cache")
+    quick = logicsim.compile_bench(tmp_path / "quick", "verilator", top="count_tb", sources=[COUNT_TB],
+                                   cache=tmp_path / "cache", level="-Og")
+    assert not quick.cached and quick.executable != first.executable
+    flags = [[command[index + 1] for index, word in enumerate(command) if word == "-MAKEFLAGS"]
+             for command in fake.builds]
+    assert flags == [["OPT_FAST=-O1", "OPT_GLOBAL=-O1"], ["OPT_FAST=-Og", "OPT_GLOBAL=-O1"]]
+
+
+def test_unknown_level_fails(tmp_path, fake):
+    for level in ("-O3", "O1", None):
+        with pytest.raises(LogicSimError, match="unknown optimisation level"):
+            logicsim.compile_bench(tmp_path / "bench", "verilator", top="count_tb", sources=[COUNT_TB],
+                                   cache=tmp_path / "cache", level=level)
+    assert fake.builds == []
 
 
 def test_missing_source_fails(tmp_path, fake):

@@ -353,6 +353,30 @@ def test_a_case_without_a_count_leaves_its_rate_out():
     assert bench.resume_figures(results, missing) == {"half": None}
 
 
+def test_resume_cases_build_at_og(tmp_path, monkeypatch, capsys):
+    print("resume cases: four recorded logs on a stand-in build")
+    bench = model_bench()
+    builds = []
+
+    def compile_bench(workdir, simulator="icarus", top="bond_tb", parameters=None, sources=None, level="-O1"):
+        builds.append((simulator, parameters, level))
+        return logicsim.Build(simulator, Path("bench"), Path(workdir), 90.0)
+
+    def run_case(build, case, params_path=None, workdir=None, plusargs=None):
+        return recorded_results(case)[case]
+
+    monkeypatch.setattr(logicsim, "compile_bench", compile_bench)
+    monkeypatch.setattr(logicsim, "run_case", run_case)
+    bench.resume_counts(tmp_path / "params.txt", tmp_path)
+    out = capsys.readouterr().out
+    assert builds == [("verilator", {"SEED": 1}, "-Og")]
+    assert "compiling the two-die testbench in Verilator at -Og" in out
+    assert "resume_full_word_clocks = 231" in out
+    assert "resume_half_word_clocks" not in out.replace("resume_half_word_clocks not printed", "")
+    for case in ("resume_full_hot", "resume_full_cold", "resume_half_hot"):
+        assert f"resume case {case}:" in out
+
+
 def test_recorded_inputs_are_whole():
     for name in ("wake", "noise"):
         assert RECORDED[name], name
