@@ -919,3 +919,25 @@ Window narrower than the model's at ss_hot
    lane model's description gives. The budget places the aperture the same way instead of
    half early and half late, which leaves every margin as it was and moves the eye's centre
    later by half the aperture.
+
+Window edges at the corners on the model with the aperture
+   With the aperture closing at the sample, ``make lane-edges`` gave 0 misses at all five
+   corners. The trained windows moved by up to three codes on their early side (49 to 52 at
+   ss_hot, 46 to 48 at tt), and one-code steps at ss_hot (50 to 54, 64 bits each) read 18, 4, 0,
+   0 and 0 errors, so the lane's low edge there lies at code 52, the model's. At ff_cold,
+   training took the window 0 to 61 in place of 64 to 127, as the model's lane 0 has two windows
+   of nearly the same width there (the second is now 65 to 127), so the bench tested only the late
+   side of the eye. One-code steps 63 to 68 at ff_cold, read by hand against the next bit, gave
+   10, 2 and 0 errors of 64 at codes 65, 66 and 67, so the lane's low edge of the second window
+   lies at code 67, two codes (13.9 ps of sample) later than the model's, where ``aperture_ps``
+   is 21.8 ps. The attempts on ``window_edges_corners`` so far:
+
+   1. Decision at one point: code 51 at ss_hot (8 errors of 64) and code 66 at ff_cold (7)
+      missed, two codes inside the low edge (make lane-edges, earlier four-run form).
+   2. Decision over ``aperture_ps`` closing at the sample: every code of the bench agrees at
+      every corner, and the low edge agrees to one code at ss_hot, but at ff_cold the model's
+      early edge is still two codes optimistic. The bench's codes, two on either side of an
+      edge, do not see a difference of two codes.
+
+   The slicer's integration window on the lane line's edges has not been measured at ff_cold,
+   so the cause is open.

@@ -129,7 +129,8 @@ for each edge (`doc/model.rst`, Against the transistor lane). Its only row, wind
 judged at tt, so sign-off runs it at tt alone, beside the lane bench. `make lane-edges CORNER=X`
 runs it alone at any corner.
 
-On the model with the slicer's aperture every corner agrees with the model at every code. Each
+On the model with the slicer's aperture every corner agrees with the model at every code of the
+bench. Each
 row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on 624daa9 or
 later, which add only the hand-run option below and documents; the ff_cold run with its own
 output folder, `signoff sim signoff/phy.toml lane_edges --corner ff_cold --samples 0 --out
@@ -147,7 +148,8 @@ bench's own total (block runs, training, txclk phase run and the two transients)
 
 At ff_cold the model's lane 0 has a second window of nearly the same width, 65 to 127, and
 training took the lower one, whose low edge is the end of the code range. The early side of the
-eye, which the aperture moves, is therefore not tested at ff_cold by the bench's own codes.
+eye, which the aperture moves, is therefore not tested at ff_cold by the bench's own codes, and
+the one-code steps below test it on the second window.
 
 You can add one-code steps near an edge to a hand run, outside sign-off, with
 `benches/lane.py --edges --edge-codes 50,51,52,53,54`. signoff passes no options to a bench, so
@@ -169,6 +171,29 @@ low edge lies at code 52, where the model puts it:
 | 52 | the low edge | 0 | agrees |
 | 53 | one inside | 0 | agrees |
 | 54 | two inside | 0 | agrees |
+
+At ff_cold (`LANE_EDGE_CODES=63,64,65,66,67,68`, same command and output folder as the ff_cold row
+above, schematic, code 30, 3481 CPU seconds, of which 1946 for the steps' transient of 528 bits)
+the steps lie past the high edge of the trained window 0 to 61, so the bench reads each of them
+as a move into the next bit and finds 10, 13, 27, 30, 29 and 35 errors of 64, as it should for
+codes outside the trained window. The same raw file was then read by hand with the bench's own
+reading (`lanecompare.read_phases` and `window_errors` with each slicer's parity swapped), so
+that each decision is compared with the bit after the one it reads at the trained code. Against
+the model's second window, 65 to 127, the lane's low edge lies at code 67, two codes later than
+the model's, about 14 ps of sample against the aperture of 21.8 ps in the run's params:
+
+| Code | Even slicer's sample, from the trained place in the next bit | Against the model's window 65 to 127 | Errors of 64 against the next bit | Model |
+|---|---|---|---|---|
+| 63 | -252.5 ps | two below the low edge | 25 | agrees |
+| 64 | -248.0 ps | one below the low edge | 17 | agrees |
+| 65 | -241.0 ps | the low edge | 10 | disagrees |
+| 66 | -234.4 ps | one inside | 2 | disagrees |
+| 67 | -227.1 ps | two inside | 0 | agrees |
+| 68 | -220.7 ps | three inside | 0 | agrees |
+
+The bench's codes two inside and two outside an edge do not see a difference of two codes: had
+training taken the window 65 to 127, codes 63 and 67 would both have agreed. The item stays
+open as `window_edges_corners`.
 
 The table comes from a hand run of the bench at tt in its sign-off form on this release
 (`signoff sim signoff/phy.toml lane --corner tt --samples 0`, schematic; the model figures from
@@ -448,7 +473,8 @@ stays well over its aims (`cpu_aims`).
 not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
 datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
 window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
-that training finds on the model (row window_edges). It also
+that training finds on the model (row window_edges), while one-code steps at ff_cold put the low
+edge of the model's other window there two codes late (`window_edges_corners`). It also
 lists what the design misses against its own plan: the common-mode loop's Gm and phase, the
 driver's VOD margin under mismatch at ff_cold, the power of txdrv (about 6.8 mW) and clkrx (2.19 mW)
 against their budgets, and CI and the benches taking longer than their aims.
