@@ -130,21 +130,20 @@ judged at tt, so sign-off runs it at tt alone, beside the lane bench. `make lane
 runs it alone at any corner.
 
 On the model with the slicer's aperture every corner agrees with the model at every code of the
-bench. Each
-row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on 624daa9 or
-later, which add only the hand-run option below and documents; the ff_cold run with its own
-output folder, `signoff sim signoff/phy.toml lane_edges --corner ff_cold --samples 0 --out
+bench. Each row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on
+624daa9 or later, which add only the hand-run option below and documents; the ff_cold run with
+its own output folder, `signoff sim signoff/phy.toml lane_edges --corner ff_cold --samples 0 --out
 build/edgeruns/ff_cold_out`), with the schematic lane and the window that training found on the
 model. The errors are those of each code's 40 settled read bits, and the CPU seconds are the
 bench's own total (block runs, training, txclk phase run and the two transients).
 
 | Corner | Trained code | Model window | Code: errors of 40 | Misses | CPU s | Run |
 |---|---|---|---|---|---|---|
-| tt | 68 | 48 to 89 | 46: 20, 50: 0, 87: 0, 91: 3 | 0 | 1600 | schematic |
-| ss_hot | 64 | 52 to 77 | 50: 11, 54: 0, 75: 0, 79: 8 | 0 | 1314 | schematic |
-| ff_cold | 30 | 0 to 61 | 2: 0, 59: 0, 63: 4 (no code -2) | 0 | 1700 | schematic |
-| sf_cold | 46 | 28 to 65 | 26: 17, 30: 0, 63: 0, 67: 8 | 0 | 1589 | schematic |
-| fs_hot | 81 | 63 to 99 | 61: 15, 65: 0, 97: 0, 101: 5 | 0 | 1326 | schematic |
+| tt | 68 | 48 to 89 | 46: 20, 50: 0, 87: 0, 91: 3 | 0 | 1600 | `make lane-edges CORNER=tt`, schematic |
+| ss_hot | 64 | 52 to 77 | 50: 11, 54: 0, 75: 0, 79: 8 | 0 | 1314 | `make lane-edges CORNER=ss_hot`, schematic |
+| ff_cold | 30 | 0 to 61 | 2: 0, 59: 0, 63: 4 (no code -2) | 0 | 1700 | `signoff sim ... --corner ff_cold --out ...`, schematic |
+| sf_cold | 46 | 28 to 65 | 26: 17, 30: 0, 63: 0, 67: 8 | 0 | 1589 | `make lane-edges CORNER=sf_cold`, schematic |
+| fs_hot | 81 | 63 to 99 | 61: 15, 65: 0, 97: 0, 101: 5 | 0 | 1326 | `make lane-edges CORNER=fs_hot`, schematic |
 
 At ff_cold the model's lane 0 has a second window of nearly the same width, 65 to 127, and
 training took the lower one, whose low edge is the end of the code range. The early side of the
@@ -172,8 +171,7 @@ low edge lies at code 52, where the model puts it:
 | 53 | one inside | 0 | agrees |
 | 54 | two inside | 0 | agrees |
 
-At ff_cold (`LANE_EDGE_CODES=63,64,65,66,67,68`, same command and output folder as the ff_cold row
-above, schematic, code 30, 3481 CPU seconds, of which 1946 for the steps' transient of 528 bits)
+At ff_cold (`LANE_EDGE_CODES=63,64,65,66,67,68 make lane-edges CORNER=ff_cold`, schematic, code 30, 3481 CPU seconds, of which 1946 for the steps' transient of 528 bits)
 the steps lie past the high edge of the trained window 0 to 61, so the bench reads each of them
 as a move into the next bit and finds 10, 13, 27, 30, 29 and 35 errors of 64, as it should for
 codes outside the trained window. The same raw file was then read by hand with the bench's own
@@ -195,7 +193,7 @@ The bench's codes two inside and two outside an edge do not see a difference of 
 training taken the window 65 to 127, codes 63 and 67 would both have agreed. The item stays
 open as `window_edges_corners`.
 
-The table comes from a hand run of the bench at tt in its sign-off form on this release
+The table below comes from a hand run of the lane bench at tt in its sign-off form on this release
 (`signoff sim signoff/phy.toml lane --corner tt --samples 0`, schematic; the model figures from
 the model; the training ran in Verilator in that run, which gave the same code and window as
 Icarus, in which the bench now trains).
