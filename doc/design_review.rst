@@ -574,4 +574,6 @@ schematic lane, trained on the model.
        too (code 51 read 4 errors of 64, code 52 none).
      - Row ``window_edges`` at tt, and the edge runs at all five corners recorded in the
        README (0 misses at each). ``tests/test_model.py`` checks samples on either side of a
-       crossing and of the aperture after it.
+       crossing and of the aperture after it. One-code steps at ff_cold, read by hand against
+       the next bit, put the early edge of the window that training did not take there two codes
+       later than the model's, so ``window_edges_corners`` stays open.
