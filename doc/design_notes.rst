@@ -823,6 +823,104 @@ Verilator build of the two-die testbench
    build fell from 257 to 138 CPU seconds and the cases from 157 to 107. -O0 built in 104 seconds
    but ran the cases six times slower.
 
+Testbench builds in the mutation test and the model bench
+   The fresh-clone CI spent about 5000 CPU seconds in 13 Verilator builds of the two-die
+   testbench: seven in the mutation test, whose patches run one or two cases each, one in the
+   logic bench and one in the model bench at each corner for its four resume cases. A build was
+   worth its cost only in the logic bench. Each use now takes the setting that cost it the least
+   CPU in the runs below, and the generated C++ is built at -Og when a build serves fewer than
+   20 cases (``logicsim.build_level``). The logic bench still builds at -O1, the model bench's
+   resume cases build at -Og, and the mutation test builds every patched copy at -Og, since each
+   serves one or two cases. Running five of its patches in Icarus instead, and the two resume
+   patches in Verilator at -Og (the last column below), cost less again, but that change was
+   measured after this release's CI had started and is not in this release. The run-time library stays at -O1 at every level,
+   because at -O0 it made the cases 20 to 40 % slower for no saving in the build.
+
+   Every figure is the user and system CPU of one hand run on the model (``model/params/tt.txt``,
+   seed 1), one process at a time on the shared 8-core machine, with Verilator 5.046, gcc 12.4.0
+   and Icarus 13.0. The machine's load changed from 4 to 25 during the session, and the same -O1
+   build took 138 to 183 CPU seconds, so only large differences count. The fresh-clone CI
+   measured about 440 CPU seconds a build under its full load; it was not run again.
+
+   One build on the clean sources, in CPU seconds:
+
+   ==============================================  ============  ================
+   Setting                                         Front end     C++ compile
+   ==============================================  ============  ================
+   -O1, library -O1 (before)                       11.9 to 14.2  162.0 to 169.2
+   -O0, library -O0                                11.5          73.1
+   -O0, library -O1                                10.7, 14.4    72.9, 92.5
+   -Og, library -O1                                14.2          94.7
+   -O1, ``--x-initial fast``                       11.3, 11.5    149.0, 139.1
+   -O1, ``--output-split 0``                       11.3          156.8
+   Icarus, whole compile                           0.3
+   ==============================================  ============  ================
+
+   At -O1 the generated code took 127 of the 168 CPU seconds of the C++ compile, 26 of them in
+   the coroutine that runs the case. ``--x-assign fast`` is Verilator's default and left the
+   C++ unchanged. ``--x-initial fast`` replaces the 703 random resets of the constructors by the
+   zeros that the default ``+verilator+rand+reset+0`` gives anyway, but those lie in the slow
+   files, which are built without optimisation and took 11.6 CPU seconds in all. Its lower
+   builds are therefore mostly the spread between runs, and it was not taken. Turning the
+   output split off (``--output-split-cfuncs 0`` as well) saved nothing.
+
+   Cases on the clean sources, in CPU seconds. Every case passed in every build and in Icarus,
+   with the same training and resume counts:
+
+   ======================  ======  ======  ====================  ======
+   Case                    -O1     -Og     -O0, library -O1      Icarus
+   ======================  ======  ======  ====================  ======
+   both_sides              2.6     2.9     12.8                  93.1
+   dead_lane               1.8     2.2     10.4                  36.4
+   window_three_codes      3.4     4.1     18.6                  85.9
+   train_half              1.9     2.2     10.5                  46.8
+   resume_skew_step        3.6     4.2     18.0                  54.6
+   resume_drift_full_hot   3.3     4.4     18.6                  52.2
+   resume_prbs31_half      12.7    17.6    78.8                  161.3
+   timeout_wake            0.2     0.3     1.3                   7.2
+   resume_full_hot         12.6    18.0    74.5                  108.7
+   resume_full_cold        12.2    18.1    73.1                  115.9
+   resume_half_hot         12.4    17.3    73.9                  192.1
+   resume_half_cold        12.4    17.3    74.8                  143.8
+   ======================  ======  ======  ====================  ======
+
+   The mutation test was run whole with ``MUTATION_JOBS=1`` before the change and with each
+   patch in its cheaper simulator (Mixed). This release's form, every patch at -Og, took 642 CPU
+   seconds for the whole test with ``MUTATION_JOBS=4`` (a hand run on the merged sources). Each
+   patch's CPU below covers the logic bench on the patched copy (reset test, build and cases),
+   and the Icarus and -Og columns are runs of every patch in that simulator. Every patch is still
+   caught by each of its cases, which fail the same checks as before (resume, spare_follows,
+   model_windows or error_time):
+
+   =====================  ==========================================  ======  ======  ======  =====
+   Patch                  Cases                                       Before  Icarus  -Og     Mixed
+   =====================  ==========================================  ======  ======  ======  =====
+   prbs31_history         resume_prbs31_half                          162     165     135     100
+   repair_map_late        dead_lane                                   152     39      108     36
+   repair_map_shared      both_sides                                  162     72      93      66
+   sample_choice          train_half                                  145     50      92      43
+   search_result_dropped  resume_skew_step, resume_drift_full_hot     156     168     103     94
+   timeout_width          timeout_wake                                141     11      92      9
+   window_width           window_three_codes                          141     81      94      65
+   Whole test                                                         1059                    412
+   =====================  ==========================================  ======  ======  ======  =====
+
+   The other uses, in CPU seconds (build plus cases):
+
+   =================================  ========================  ========================
+   Use                                Before                    After
+   =================================  ========================  ========================
+   Model bench, four resume cases     141.8 + 48.3 at -O1       86.7 + 68.0 at -Og
+   Logic bench, 38 Verilator cases    141.6 + 190.2 at -O1      163.6 + 216.5 at -O1
+   =================================  ========================  ========================
+
+   The model bench (``benches/model.py --params model/params/tt.txt``) printed the same figures
+   before and after, among them resume counts of 215 and 215 word clocks at full rate and 214
+   and 214 at half rate. The logic bench was left at -O1 because at -Og its whole run took
+   99.1 + 259.7 CPU seconds against 141.6 + 190.2: -Og saved 42.5 seconds in the build and
+   cost 1.8 seconds a case, so it pays below about 23 cases. Its after run printed the same
+   figures as its before run, and its higher CPU came with the machine's load at 25.
+
 CI beyond an hour
    The fresh-clone CI of the previous release took 6075 s, and this release adds the lane's four
    window-edge runs at tt (about 1200 CPU seconds each), block runs for the demultiplexer, the
