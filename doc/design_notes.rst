@@ -919,3 +919,182 @@ Window narrower than the model's at ss_hot
    lane model's description gives. The budget places the aperture the same way instead of
    half early and half late, which leaves every margin as it was and moves the eye's centre
    later by half the aperture.
+
+Length of the deskew line
+-------------------------
+
+Each chain of the line has 32 loaded stages, and every stage switches on every clock edge of the
+lane transient, the deskew and clock benches and each block run that holds a line. A shorter
+line was measured as a way to cut CI time and the line's power, with the cell left as it is.
+Every figure below is from the schematic at the corner header that ``signoff sim`` writes, one
+ngspice run at a time with ``set num_threads=1``.
+
+The shorter lines were scratch copies of ``deskew_chain`` under ``build/``, put in place of the
+cell's in the netlist. Each run went through the benches' own code: ``benches/deskew.py`` and
+``benches/clock.py`` on the copy's netlist, ``modelparams.clock_path_run`` at the rule codes,
+the load and wake clock decks of ``rawhide/modelparams.py``, and ``lanedeck.lane_deck`` for a
+lane transient. ``ENTRY_NODES`` and the stage count in ``rawhide/clockpath.py`` were set to each
+copy's layout, and a stage with more than 12.8 fF of loads counted 1.4 times ``STAGE_DELAY`` in
+the code windows. Such a stage took 1.34 to 1.36 times as long as a 4-unit stage in probe runs
+at tt, ss_hot and ff_cold (codes 0 and 127, every node of the even chain saved). Run the same
+way, the 32-stage cell gave the figures of ``signoff sim signoff/phy.toml deskew --corner tt
+--samples 0`` to the last digit.
+
+==========  ======  ==============================  ==================================================
+Line        Stages  Unit                            Loads
+==========  ======  ==============================  ==================================================
+cell        32      3.2 fF, 1.4 um by 1.4 um        every stage 4 units, as in its block document
+20 stages   20      2.4 fF, 1.21 um square          c6 and c5 on 12 stages of 8 units, c4 to c0 as in
+                                                    the cell on the last 8 stages
+16 stages   16      2.4 fF, 1.21 um square          c6 on 8 stages of 8 units, c5 on 4, c4 on 2, c3 with
+                                                    4 units on each of the last two stages beside
+                                                    c2 (2 and 2), c1 (1 and 1) and c0 (1)
+==========  ======  ==============================  ==================================================
+
+The unit of the shorter lines has 0.75 of the cell's cap_cmim area (about 2.4 fF) and switches
+of 0.225 um (NMOS) and 0.34 um (PMOS), so the R times C of a unit is the cell's. The attempts
+were each run at ss_hot first, because the heaviest stage fails there:
+
+1. Both shorter lines with the cell's 3.2 fF unit, which keeps the range but puts 25.6 fF on a
+   stage. The clock bench stopped at ss_hot on both with "code 119: no edge crosses the line
+   within its window", and in the probe run at code 127 node n8 of the 16-stage line stopped
+   toggling. Such a stage is too slow for the 500 ps half period at ss_hot.
+2. The 16-stage line with a 2.8 fF unit (22.4 fF a stage) failed at ss_hot in the same way. Its
+   clock bench at ff_cold gave 871 ps of range.
+3. Both lines with a 2.4 fF unit (19.2 fF a stage) keep the clock at every corner that was run.
+   Their figures are below. The kit's MIM.a and MIM.f rules (1.14 um width, 1.3 um² area) allow
+   a unit down to about 0.66 of the cell's.
+
+Figures of the third attempt against the cell, each from the deskew bench at the corner unless
+the row names the clock bench, the block decks or the lane:
+
+===============================================  ================  ================  ================
+Figure                                           cell              20 stages         16 stages
+===============================================  ================  ================  ================
+Range at tt (ps)                                 1414              1088              1105
+Range at ss_hot (ps)                             2132              1594              1596
+Range at ff_cold (ps)                            947               728               739
+Range at ff_hot_low, clock bench (ps)            1198              not run           934
+Range at ff_hot_high, clock bench (ps)           1018              not run           795
+Range at ff_cold_low, clock bench (ps)           1160              not run           903
+Largest step at ss_hot (ps)                      28.3              40.3              32.0
+Largest step at tt (ps)                          17.5              32.0              21.5
+Rule error at tt, ss_hot, ff_cold (steps)        0.20, 0.29, 0.15  0.06, 0.38, 0.08  0.50, 0.69, 0.56
+Residual at ss_hot (ps)                          6.0               21.2              9.0
+High phase at code 127, ss_hot, clock bench      506 ps            not run           527 ps
+Line power at tt over every code (mW)            1.95              1.41              1.30
+Line supply current at tt (mA)                   1.62              1.17              1.09
+Deskew bench CPU at tt (s)                       378, 435, 364     330               305, 272
+Deskew bench CPU at ss_hot (s)                   317, 309          239               245, 213
+Deskew bench CPU at ff_cold (s)                  440, 379          294               293, 305
+Clock path at the 14 rule codes, tt, CPU (s)     63.1              not run           41.2
+Load deck of the source offset, tt, CPU (s)      36.1, 36.5        not run           28.6, 22.9
+Wake clock deck, tt, CPU (s)                     30.4, 28.7        not run           22.8, 19.1
+Clock bench CPU at the three fast crossings (s)  54.5, 58.5, 54.2  not run           41.8, 38.1, 40.6
+Lane transient of 40 bits at tt, CPU (s)         288.3             not run           252.1
+Power-up alone of that deck, CPU (s)             76.8              not run           72.2
+===============================================  ================  ================  ================
+
+Where a CPU figure has several values, the same run was repeated on the shared machine, whose
+load moved the CPU seconds by up to 15 %. The number of time points hardly changes (39823 and
+40201 at tt in the deskew bench, 4841 and 4730 in the lane), so the saving comes from the
+devices that each time point evaluates. The cell's clock bench CPU comes from ``signoff sim
+signoff/crossed.toml clock --corner C``. The lane ran the cell at code 68, the code trained at
+tt, and the 16-stage line at code 29, whose delay lies one clock period earlier. Its sequence
+was two idle words, the marker and one 1010 word, with the stop of the lane bench (42.55 ns),
+and the power-up alone is the same deck stopped 0.5 ns after it. From 10 ns to the stop the
+lane's line drew 2.01 mW and 1.01 mW at those two codes.
+
+Estimate for CI
+~~~~~~~~~~~~~~~
+
+The saving of the 16-stage line is estimated from the ratios above against the fresh-clone CI
+of the finished logic and model in Simulation time of the architecture's budgets (about 34,000
+CPU seconds, of which block runs 9,100, lane transients 7,050 and the deskew bench 4,150 over
+the five corners). The block runs' share comes
+from the lane bench's own run list at tt on the cell (``modelruns.block_runs`` with one job:
+clock path 61.3, source offset 60.7, sampling instants 46.9, steps 37.9, wake 29.3, demultiplexer
+16.5 and noise 11.1 CPU seconds), of which the decks with a line are about half. The model
+bench adds one or two clock path runs and sampling scans a corner. The clock bench's share of
+the crossed rows is taken from the 150 to 220 CPU seconds a crossing in the block document
+Clock receiver and deskew line. No shorter line was run at sf_cold or fs_hot.
+
+=========================  =========  ===================================  ==============
+Bench                      CI CPU s   Ratio measured                       Saving, CPU s
+=========================  =========  ===================================  ==============
+Deskew bench               4,150      0.73 at tt, ss_hot and ff_cold       about 1,100
+Block runs                 9,100      0.65 to 0.71 on the decks with a     about 1,450
+                                      line, 0.83 to 0.85 a run list
+Lane transients            7,050      0.86 for 208 bits, from the 40-bit   about 1,000
+                                      run and the power-up
+Clock bench, crossed       about      0.72 at the three fast crossings     about 800
+                           2,800
+Total                      34,000                                          about 4,400
+=========================  =========  ===================================  ==============
+
+The shorter line would thus give about half of the 9,000 CPU seconds that CI must lose to come
+under 25,000, and save about 0.65 mW a lane (11 mW over 17 lanes at tt). The window-edge runs
+and the model bench's fault reruns would gain too, and are outside the 34,000.
+
+What it costs
+~~~~~~~~~~~~~
+
+Neither shorter line can be taken as it stands:
+
+- The 16-stage line misses row deskew_rule_error at every corner that was run (0.50, 0.69 and
+  0.56 steps against at most 0.5). The code rule is built on the cell's layout, with the loads of
+  bits 0 to 3 on the last four stages and those of bit 4 on the four before, and in this line
+  bits 0 to 3 share two stages of 7 and 8 units. The rule, its description and its tests would
+  have to be built again for the layout, and a rule with more measured codes would take back
+  part of the block runs' saving (not measured).
+- The 20-stage line misses row deskew_step at ss_hot (40.3 ps at the carry from 63 to 64, and
+  32.0 ps at tt), because a unit on an 8-unit stage delays more than a unit on a 4-unit stage,
+  so c6 and c5 weigh more than the bits below them. Its chains also differ by 21.2 ps at ss_hot
+  and its smallest step there is negative (-4.1 ps).
+- Range at the fast corners is 739 ps at ff_cold and at least 795 ps at the fast crossings,
+  which keeps more than 10 % over the specification's 500 ps (at least 550). It misses the
+  800 ps at ff_cold (one UI and twice the drift) of Deskew and drift in the architecture's
+  budgets, and also the 760 ps that one UI and twice the largest drift of the block runs
+  (130 ps) need. With 19.2 fF the most that a stage
+  takes at ss_hot (22.4 fF failed), 800 ps at ff_cold needs about 18 such stages at the
+  measured 46 ps a stage (an estimate, not run).
+- The step at ss_hot of the 16-stage line (32.0 ps) keeps 9 % to the 35 ps limit, against
+  19 % for the cell. The crossings at ss and sf were not run on the shorter lines.
+
+These recorded inputs and constants were made on the 32-stage line and would have to be made
+again with a shorter one:
+
+- ``ENTRY_NODES``, ``LINE_STAGES``, ``STAGE_DELAY`` and ``PATH_DELAY`` in
+  ``rawhide/clockpath.py``, and ``ENTRY_SETTLE`` for the lighter select lines;
+  ``LINE_STAGES`` (the root of 34 stages in the line jitter), the stage copied into the noise
+  deck and its slew node ``n8`` in ``rawhide/modelparams.py``.
+- The tests of the code windows and entry times in ``tests/test_clockpath.py`` (3, 17 and 33
+  stages, node ``n30``).
+- ``tests/cases/deskew_delays_tt.csv`` and ``deskew_delays_ss_hot.csv`` with the known answers
+  of ``tests/test_modelparams.py`` (3.31 ps at code 27, 7.93 ps at code 107, the steps and the
+  rule table's steps).
+- ``tests/cases/block_runs_tt.json`` (wake settling with lines at codes 0, 64 and 127, the line
+  stage's noise and jitter).
+- ``model/params/tt.txt``, on which the logic bench trains.
+- ``tests/faults/deskew_c5_half_units.patch``, whose hunks are the c5 loads of stages 17 to 24,
+  and the catch figures recorded for it.
+- ``tests/cases/lane_tt_pad.csv``, ``lane_tt_slicers.csv`` and ``lane_tt_words.csv``, recorded
+  from a lane at trained code 69. They stay valid as inputs of their functions but would no
+  longer come from the product's lane.
+- The figures of the block document Clock receiver and deskew line, the README's CPU table
+  and the window-edge runs.
+
+The logic's recorded logs (``train_lanes_log.txt`` and the resume logs) test their parsers and
+stay as they are.
+
+Decision
+~~~~~~~~
+
+The line keeps its 32 stages for now, and shortening it is left for later as a design task of
+its own. The lever is real (about 4,400 CPU seconds of CI and a third of the line's power), but
+no line measured here meets every row: the 16-stage line misses the code rule row, the 20-stage
+line misses the step row, and both fall short of the 800 ps that the architecture's budgets
+give the range at ff_cold. A shorter line is worth taking once a layout of about 18 stages or
+more, with at most 19.2 fF on a stage, and a code rule that fits it give at least 800 ps at
+ff_cold, a step with margin at ss_hot and every crossing, and a rule error under 0.5 steps at
+every corner.
