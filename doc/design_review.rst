@@ -539,8 +539,8 @@ Review of the model's sampling point and CI time
 
 The landed logic and model were reviewed again with edited params files, the window-edge runs at
 the corners and a fresh-clone ``.ci/run``. Two findings concern where the model samples, and one
-the CPU time of CI. The figures below are from the window-edge bench (``make lane-edges``) on the
-schematic lane, trained on the model.
+the CPU time of CI. The figures of M6 and M7 are from the window-edge bench (``make lane-edges``)
+on the schematic lane, trained on the model.
 
 .. list-table::
    :header-rows: 1
@@ -577,3 +577,17 @@ schematic lane, trained on the model.
        crossing and of the aperture after it. One-code steps at ff_cold, read by hand against
        the next bit, put the early edge of the window that training did not take there two codes
        later than the model's, so ``window_edges_corners`` stays open.
+   * - C1
+     - major
+     - The fresh-clone CI of the previous release took 5168 s and about 34,000 CPU seconds with
+       the window-edge runs and the model's fault still left out, against a budget of 25,000
+       that must leave room for the drawn driver and the flow.
+     - The lane bench makes only the block runs that training at the corner's temperature
+       reads, the window-edge runs are two transients, the deskew fault reruns one model bench
+       through its own row at tt, and Verilator builds that serve fewer than 20 cases are made
+       at -Og. A looser simulator tolerance and a shorter deskew line were measured and not
+       taken, because each moved a deskew row (design notes, Simulator tolerance and Length of
+       the deskew line).
+     - The fresh-clone CI of this release, with the edge runs and the fault in: 3671 s and
+       21,667 CPU seconds (``/usr/bin/time``), recorded in the README with each bench's CPU at
+       every corner. Its wall time is still over the 30-minute aim (``cpu_aims``).

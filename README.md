@@ -237,17 +237,23 @@ code 68; the eye at the receiver pad does not depend on the code. The channel pl
 
 ### Sign-off run of this release
 
-The fresh-clone `.ci/run` of commit 1e09590, with the repaired driver (10 pF tap, headroom repair),
-ended SIGNOFF OPEN with only the pending rows open, in 5299 s of wall time. Its lane benches gave
-(schematic lane, code trained on the model):
+The fresh-clone `.ci/run` of commit a94730e, with the model deciding over the slicer's aperture,
+ended SIGNOFF OPEN with only the pending rows open, in 3671 s of wall time. Its lane benches gave
+(schematic lane, code trained on the model; at ff_cold training took the window 0 to 61, one UI
+earlier than the window 64 to 127 of the previous release):
 
 | Corner | Code | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 67 | 0 | 181.32 mV | 0.9763 UI | 0.79 mV | 143.11, 147.78 mV | 0.05 ps | 6.169 pJ/bit | 1.65 % | 0.14 % |
-| ss_hot | 63 | 0 | 158.99 mV | 0.9709 UI | 8.94 mV | 122.06, 130.44 mV | 0.11 ps | 5.129 pJ/bit | 1.96 % | 0.40 % |
-| ff_cold | 95 | 0 | 201.54 mV | 0.9727 UI | 6.59 mV | 165.88, 169.71 mV | 1.27 ps | 7.683 pJ/bit | 1.81 % | 0.63 % |
-| sf_cold | 45 | 0 | 170.37 mV | 0.9751 UI | 6.94 mV | 132.70, 137.88 mV | 0.75 ps | 5.243 pJ/bit | 1.92 % | 0.24 % |
-| fs_hot | 80 | 0 | 170.11 mV | 0.9724 UI | 3.12 mV | 140.19, 142.94 mV | 0.37 ps | 5.973 pJ/bit | 1.73 % | 0.21 % |
+| tt | 68 | 0 | 181.32 mV | 0.9761 UI | 0.72 mV | 143.15, 147.80 mV | 0.34 ps | 6.174 pJ/bit | 1.67 % | 0.15 % |
+| ss_hot | 64 | 0 | 158.95 mV | 0.9709 UI | 8.83 mV | 122.27, 130.49 mV | 0.08 ps | 5.135 pJ/bit | 1.94 % | 0.37 % |
+| ff_cold | 30 | 0 | 201.53 mV | 0.9726 UI | 6.70 mV | 165.90, 169.77 mV | 1.30 ps | 7.287 pJ/bit | 1.82 % | 0.62 % |
+| sf_cold | 46 | 0 | 170.36 mV | 0.9749 UI | 6.92 mV | 132.65, 137.91 mV | 0.89 ps | 5.249 pJ/bit | 1.93 % | 0.23 % |
+| fs_hot | 81 | 0 | 170.12 mV | 0.9725 UI | 3.00 mV | 140.17, 142.95 mV | 0.46 ps | 5.978 pJ/bit | 1.73 % | 0.20 % |
+
+In the same run window_edges read 0 misses at tt (window 48 to 89, codes 46, 50, 87 and 91 at 20,
+0, 0 and 3 errors of 40), all three planted faults were caught, and margin_1e12 was 0.6372 UI at
+worst (ss_hot). The fresh-clone CI of the previous release (commit 1e09590) gave the same lane
+figures within 0.5 mV, 0.4 ps and 0.4 pJ/bit at codes 67, 63, 95, 45 and 80.
 
 In the same run scc11 was -14.24 dB at worst (ss_hot), vod_mismatch 141.27 to 154.79 mV and
 vcm_mismatch at most 8.12 mV over 30 samples at tt, dcd_mismatch at most 18.11 ps, and
@@ -455,34 +461,33 @@ model bench instead of five.
 
 ### CPU time
 
-The fresh-clone `.ci/run` of commit 1e09590 took 5299 s of wall time on 8 cores, with the tests
-(712 passed, 1578 s) and the crossed rows (SIGNOFF PASS) running beside the phy rows (spec 4821 s,
-faults 474 s). Earlier runs:
+The fresh-clone `.ci/run` of commit a94730e (with `../shared` beside it and an empty HOME) ended
+with the tests passed (771), crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the pending rows
+open, in 3671 s of wall time on 8 cores and 21,667 CPU seconds (21,549 user and 119 system, from
+`/usr/bin/time -v bash .ci/run`). phy's spec check took 3258 s and its faults 411 s, and the tests
+892 s beside them. Two hand runs of one process each shared the machine during the first quarter
+hour. The figures below are each bench's own `cpu:` lines in that CI's logs (schematic):
 
-A fresh-clone `.ci/run` of the previous release (commit 63be6a5, with `../shared` beside it and
-an empty HOME) took 6075 s of wall time on 8 cores: tests 756 s, crossed rows 412 s, phy rows
-4352 s and faults 546 s. A fresh-clone `.ci/run` of this release's commit 359fb8f (with the
-window-edge runs at tt still in sign-off) spent 794 s in the tests (690 passed, the seven patched
-logic builds among them) and 533 s in the crossed rows (SIGNOFF PASS), and its phy rows were not
-finished 58 minutes in, when the lane benches at ss_hot, sf_cold and fs_hot had ended (0 errors
-in 159 bits each, every lane row met, model_wave 1.53 to 2.18 %, model_eye_height 0.26 to
-0.29 %) and tt and ff_cold were still in their transients. The window-edge runs were then taken
-out of sign-off (`make lane-edges` makes them), and no CI of the final commit has been run. CI
-stays well over its aims (`cpu_aims`).
+| Bench | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| lane, whole bench | 1442 | 1199 | 1650 | 1476 | 1321 |
+| lane, block runs of its run list | 383 | 344 | 404 | 392 | 367 |
+| lane, transient of 208 bits | 998 | 793 | 1187 | 1025 | 893 |
+| lane_edges, whole bench (tt only) | 2004 | | | | |
+| model, block runs | 644 | 498 | 604 | 576 | 552 |
+| model, Verilator compile at -Og | 127 | 135 | 119 | 116 | 121 |
+| model, four resume cases | 202 | 211 | 213 | 210 | 224 |
+| deskew, clock path run of 128 codes | 518 | 441 | 562 | 520 | 504 |
 
-| Bench | CPU seconds for one run (this release, hand runs unless stated) |
-|---|---|
-| lane, whole bench at tt | 6959: block runs 1195 (three at a time, about 8 minutes of wall), Verilator compile 330 for training (the bench now trains in Icarus, 100 to 115), txclk phase run 14, lane transient 1732 for 208 bits (8.3 a bit, KLU and a 200 ps first step of the power-up, against 1880 in the previous CI), four window-edge runs 3685 (905 to 928 each, side by side with the lane run) |
-| lane transient at the other corners | 1440 to 2102 in the previous CI; 1866 at sf_cold with KLU |
-| model, block runs | 1195 to 1338 at tt and 706 to 972 at ss_hot on a machine loaded with other runs (clock path runs 150 to 165 each, source offset 170, scans 100 to 125 each, steps 98, wake 78, demultiplexer 43, noise 29 at tt) |
-| model, Verilator compile and four resume cases | 330 to 400, and about 22 a case |
-| deskew (one run of 128 codes) | 838 at tt with KLU (810 in the previous CI) |
-| clock (crossings) | 157 at ss_hot_rwcs_cbcs with KLU (161 in the previous CI) |
-| tx_dcd | 2094 for 20 samples in the previous CI |
-| rx_offset | 851 for 30 samples in the previous CI |
-| logic (39 cases and the reset test) | about 700, of which 330 to 380 are the Verilator compile |
-| tests without tests/test_logic_mutations.py | 276 s of wall time (663 passed) |
-| tests/test_logic_mutations.py (seven patched builds) | 3078 CPU s, 465 s of wall time in the previous CI |
+The logic bench (no corner) took 222 CPU seconds for its Verilator build at -O1 and 367 for its
+cases, the channel bench 2, and the mutation test 1003 for its seven patched builds at -Og and
+their cases. The deck benches (driver_dc, driver_ac, tx_dcd, rx_offset and the crossed benches)
+print no CPU figure in their logs, so CI's own record does not split them out. One tx_dcd run
+took 32 CPU seconds at tt by hand (`signoff sim signoff/phy.toml tx_dcd --corner tt --samples
+0`), and four of its mismatch samples 151. The CI's 21,667 CPU seconds meet the budget of
+25,000, which leaves room for the drawn driver and the flow; its wall time is still twice the
+specification's aim of 30 minutes (`cpu_aims`). The cuts and the levers measured and not taken
+(the simulator tolerance, a shorter deskew line) are in `doc/design_notes.rst`.
 
 ## Open items
 
