@@ -971,6 +971,11 @@ CI beyond an hour
    ``make lane-edges``. Its catch is recorded from hand runs of the patched
    model bench (resume_half fails at tt, ss_hot, sf_cold and fs_hot).
 
+   Both came back into sign-off in the next release: the fault through its own row
+   ``resume_half_hot_tt``, which reruns the model bench at tt alone, and the edge runs as the
+   two-transient bench ``lane_edges`` at tt. With the cuts of that release its fresh-clone CI
+   took 3671 s and 21,667 CPU seconds (README, CPU time).
+
 Simulator tolerance
    Both configurations run every deck at ``reltol=1e-4``, a value first taken from the example
    in the sign-off tool's help on the specification table. To see whether a looser tolerance
