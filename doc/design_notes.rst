@@ -1303,3 +1303,19 @@ give the range at ff_cold. A shorter line is worth taking once a layout of about
 more, with at most 19.2 fF on a stage, and a code rule that fits it give at least 800 ps at
 ff_cold, a step with margin at ss_hot and every crossing, and a rule error under 0.5 steps at
 every corner.
+
+Lane common-mode error read as a missing prefix
+   The lane bench at tt printed ``vcm_error_mv = 0.72``, and signoff left row vcm unmeasured,
+   because a figure that far under its 30 mV limit looks to it like a figure without its unit's
+   prefix. The fresh-clone CI of the previous release printed 0.79 mV and passed, so the row
+   would have failed on a small move of the common mode. The lane bench now lists
+   ``vcm_error_mv`` in ``as_printed``, as the driver benches already did, and the fresh-clone CI
+   of a94730e met row vcm at 0.72 to 8.83 mV.
+
+Planted deskew fault without a figure
+   The first aim of the deskew fault was the worst half-rate resume count at tt. On the patched
+   copy case resume_half_hot fails, and the bench prints no worst count for a rate with a
+   failing case, so the row would have had no figure rather than a failing one. The fault is now
+   aimed at row ``resume_half_hot_tt``, on that case's own count, which the bench prints whether
+   the case passes or not (2962 word clocks patched, 214 clean at tt). The fresh-clone CI of
+   a94730e caught it.
