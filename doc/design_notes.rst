@@ -1315,7 +1315,8 @@ Lane common-mode error read as a missing prefix
 Planted deskew fault without a figure
    The first aim of the deskew fault was the worst half-rate resume count at tt. On the patched
    copy case resume_half_hot fails, and the bench prints no worst count for a rate with a
-   failing case, so the row would have had no figure rather than a failing one. The fault is now
+   failing case, so the patched run would have left the row without a figure instead of with
+   one over its limit, and a fault must turn a met row into a failing one. The fault is now
    aimed at row ``resume_half_hot_tt``, on that case's own count, which the bench prints whether
    the case passes or not (2962 word clocks patched, 214 clean at tt). The fresh-clone CI of
    a94730e caught it.
