@@ -23,9 +23,9 @@ crossed-%:
 demux-check:
 	signoff sim benches/checks.toml demux_check --corner $(CORNER)
 
-# Run the driver's common-mode loop gain, which no locked row uses
+# Run the driver's common-mode loop gain on the lane load at one locked corner
 loop-check:
-	signoff sim benches/checks.toml driver_loop --corner $(CORNER) --samples 0
+	signoff sim signoff/phy.toml driver_loop --corner $(CORNER) --samples 0
 
 # Run the window-edge sweeps alone at one corner, for example make lane-edges CORNER=ss_hot
 lane-edges:

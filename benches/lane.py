@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawhide import datapath, lanecompare, lanedeck, lanemeasure, logicsim, measure, modelparams  # noqa: E402
+from rawhide import lanecompare, lanedeck, lanemeasure, logicsim, measure, modelparams  # noqa: E402
 from rawhide import modelruns, padwave, spice, stimulus, trainplot  # noqa: E402
 
 UI = stimulus.UI
@@ -177,15 +177,35 @@ def model_sampling(params, code, temperature):
     return result
 
 
-def eye_width_error_pct(model_width, lane_width):
-    """Model's eye width against the transistor lane's, in percent of the lane's."""
-    model_width = float(model_width)
-    lane_width = float(lane_width)
-    if not (np.isfinite(model_width) and np.isfinite(lane_width)):
-        raise ValueError("an eye width is not a number")
-    if lane_width <= 0 or model_width < 0:
-        raise ValueError(f"eye widths {model_width:g} (model) and {lane_width:g} (lane) cannot be compared")
-    return 100 * abs(model_width - lane_width) / lane_width
+def transmit_figures(time, wave, sequence, origin, vdd):
+    """Figures at the transmitter pads and the energy over the PRBS, as (name, value, digits).
+
+    ORIGIN is the start of bit 0 at the pads. The swing and common mode are taken over the
+    marker, the burst and the PRBS, the duty distortion over the burst without its first and
+    last bit, and the energy over the PRBS.
+    """
+    tx_diff = wave["v(txp)"] - wave["v(txn)"]
+    tx_common = 0.5 * (wave["v(txp)"] + wave["v(txn)"])
+    first, last = sequence.marker_start, sequence.prbs_start + sequence.prbs_length
+    measured_bits = sequence.bits[first:last]
+    measured_origin = origin + first * UI
+    vod_low, vod_high = measure.vod(time, tx_diff, measured_bits, measured_origin, UI)
+    vcm_error = measure.vcm_error(time, tx_common, measured_bits, measured_origin, UI, vref=0.6)
+    burst_start = origin + (sequence.burst_start + 1) * UI
+    burst_stop = origin + (sequence.burst_start + sequence.burst_length - 1) * UI
+    dcd = measure.dcd(time, tx_diff, burst_start, burst_stop)
+    figures = [("vod_mv", vod_low * 1e3, 2), ("vod_mv", vod_high * 1e3, 2), ("vcm_error_mv", vcm_error * 1e3, 2),
+               ("dcd_ps", dcd * 1e12, 2)]
+
+    prbs_start = origin + sequence.prbs_start * UI
+    prbs_stop = prbs_start + sequence.prbs_length * UI
+    powers = {name: -vdd * wave[f"i(vsup_{name})"] for name in lanedeck.BLOCK_SUPPLIES}
+    breakdown = measure.energy_breakdown(time, powers, prbs_start, prbs_stop)
+    energy = measure.energy(time, powers, prbs_start, prbs_stop, sequence.prbs_length)
+    figures.append(("energy_pj_per_bit", energy * 1e12, 3))
+    for name, joules in breakdown.items():
+        figures.append((f"power_{name}_mw", joules / (prbs_stop - prbs_start) * 1e3, 3))
+    return figures
 
 
 def run_decks(runs, jobs):
@@ -512,100 +532,51 @@ def main():
 
     # Compare the bits
     words_in = lanemeasure.received_words(time, wave, vdd)
-    errors, compared = lanemeasure.compare_stream("demultiplexer", words_in, sequence)
     slicer_bits, _ = lanemeasure.slicer_stream(time, wave, vdd)
-    slicer_errors, slicer_compared = lanemeasure.compare_stream("slicers", slicer_bits, sequence)
-    figure("errors", errors, 0)
-    figure("bits", compared, 0)
-    figure("slicer_errors", slicer_errors, 0)
-    figure("slicer_bits", slicer_compared, 0)
+    for name, value in lanecompare.stream_figures(words_in, slicer_bits, sequence).items():
+        figure(name, value, 0)
 
-    # Measure at the transmitter pads
-    tx_diff = wave["v(txp)"] - wave["v(txn)"]
-    tx_common = 0.5 * (wave["v(txp)"] + wave["v(txn)"])
+    # Measure at the transmitter pads and the energy over the PRBS
     capture = edges[sequence.marker_start // stimulus.WORD_BITS + 1]
+    tx_diff = wave["v(txp)"] - wave["v(txn)"]
     origin = lanemeasure.transmit_origin(time, tx_diff, sequence, capture)
-    first, last = sequence.marker_start, sequence.prbs_start + sequence.prbs_length
-    measured_bits = sequence.bits[first:last]
-    measured_origin = origin + first * UI
-    vod_low, vod_high = measure.vod(time, tx_diff, measured_bits, measured_origin, UI)
-    vcm_error = measure.vcm_error(time, tx_common, measured_bits, measured_origin, UI, vref=0.6)
-    burst_start = origin + (sequence.burst_start + 1) * UI
-    burst_stop = origin + (sequence.burst_start + sequence.burst_length - 1) * UI
-    dcd = measure.dcd(time, tx_diff, burst_start, burst_stop)
-    figure("vod_mv", vod_low * 1e3)
-    figure("vod_mv", vod_high * 1e3)
-    figure("vcm_error_mv", vcm_error * 1e3)
-    figure("dcd_ps", dcd * 1e12)
-
-    # Measure the energy over the PRBS
-    prbs_start = origin + sequence.prbs_start * UI
-    prbs_stop = prbs_start + sequence.prbs_length * UI
-    powers = {name: -vdd * wave[f"i(vsup_{name})"] for name in lanedeck.BLOCK_SUPPLIES}
-    breakdown = measure.energy_breakdown(time, powers, prbs_start, prbs_stop)
-    energy = measure.energy(time, powers, prbs_start, prbs_stop, sequence.prbs_length)
-    figure("energy_pj_per_bit", energy * 1e12, 3)
-    for name, joules in breakdown.items():
-        figure(f"power_{name}_mw", joules / (prbs_stop - prbs_start) * 1e3, 3)
+    for name, value, digits in transmit_figures(time, wave, sequence, origin, vdd):
+        figure(name, value, digits)
 
     # Measure the eye at the receiver pads
     rx_diff = wave["v(rxp)"] - wave["v(rxn)"]
-    rx_times, rx_directions = measure.crossings(time, rx_diff, level=0.0, start=capture)
-    delay = rx_times[rx_directions > 0][0] - (origin + sequence.marker_start * UI)
-    figure("channel_delay_ps", delay * 1e12)
-    eye_start = prbs_start + delay + UI
-    eye_stop = prbs_stop + delay
-    prbs_sent = sequence.bits[sequence.prbs_start:sequence.prbs_start + sequence.prbs_length]
-    eye = measure.eye(time, rx_diff, prbs_sent, prbs_start + delay, UI)
-    figure("eye_height_mv", eye["height_v"] * 1e3)
-    figure("eye_width_ui", eye["width_s"] / UI, 4)
-    figure("eye_one_mv", eye["one_v"] * 1e3)
-    figure("eye_zero_mv", eye["zero_v"] * 1e3)
+    figures, lane = lanecompare.receiver_eye(time, rx_diff, sequence, origin, capture)
+    for name, value in figures.items():
+        figure(name, value, 4 if name.endswith("_ui") else 2)
+    eye = lane["eye"]
 
-    # Compare the eye with the model's
-    log(f"eye width: model {model_eye['width_s'] / UI:.4f} UI, transistors {eye['width_s'] / UI:.4f} UI")
-    figure("eye_width_error_pct", eye_width_error_pct(model_eye["width_s"], eye["width_s"]))
-    log(f"eye height: model {model_eye['height_v'] * 1e3:.2f} mV, transistors {eye['height_v'] * 1e3:.2f} mV")
-    figure("model_eye_height_error_pct", lanecompare.eye_height_error_pct(model_eye["height_v"], eye["height_v"]))
-
-    # Compare the pad waveform with the model's over the burst and the PRBS
+    # Compare the eye and the pad waveform with the model's over the burst and the PRBS
     # Both are placed by the bits sent, the lane's by the marker's arrival at its receiver pads.
-    arrival = lanecompare.rx_arrival(time, rx_diff, sequence, capture)
-    rms_pct, rms, swing = lanecompare.wave_rms_pct(model_time, model_volts, time, rx_diff, sequence.bits,
-                                                   sequence.burst_start, sequence.prbs_start + sequence.prbs_length,
-                                                   arrival)
+    log(f"eye width: model {model_eye['width_s'] / UI:.4f} UI, transistors {eye['width_s'] / UI:.4f} UI")
+    log(f"eye height: model {model_eye['height_v'] * 1e3:.2f} mV, transistors {eye['height_v'] * 1e3:.2f} mV")
+    figures, rms, swing = lanecompare.model_figures(model_time, model_volts, model_eye, time, rx_diff, lane, sequence)
     log(f"pad waveform: model against transistors {rms * 1e3:.2f} mV rms over bits {sequence.burst_start} to "
         f"{sequence.prbs_start + sequence.prbs_length - 1}, the lane's settled swing {swing * 1e3:.1f} mV")
-    figure("model_wave_rms_pct", rms_pct)
+    for name, value in figures.items():
+        figure(name, value)
 
     # Place the lane's clock edges against the eye
-    # The lane's sample is taken as its clock edge less the model's instant, so the log line below
-    # holds the model's instant on both sides and compares only the clock paths and the eye's
+    # The lane's sample is taken as its clock edge less the model's instant, so the log lines below
+    # hold the model's instant on both sides and compare only the clock paths and the eye's
     # place. The window-edge sweeps test the sampling point on transistors.
     forwarded = wave["v(frxp)"] - wave["v(frxn)"]
-    pad_times, pad_directions = measure.crossings(time, forwarded, level=0.0, start=eye_start - 3e-9, stop=eye_stop)
-    skew = (eye["centre_s"] - pad_times) % UI - UI / 2
-    figure("eye_centre_skew_ps", np.mean(skew) * 1e12)
-    for name, direction in (("e", 1), ("o", -1)):
-        clock_times, directions = measure.crossings(time, wave[f"v(clk{name})"], level=vdd / 2,
-                                                    start=eye_start, stop=eye_stop)
-        rising = clock_times[directions > 0]
-        if len(rising) == 0:
-            raise datapath.SamplingError(f"clk{name} does not run in the eye window")
-        sample = rising - model[name]["instant"]
-        offset = float(np.mean((sample - eye["centre_s"] + UI / 2) % UI - UI / 2))
-        lane_delay = datapath.folded_delays(pad_times[pad_directions == direction], rising, eye_start,
-                                            eye_stop - eye_start, [model[name]["clock"]], settle=0.0)[0]
-        log(f"slicer {name}: clock path {model[name]['clock'] * 1e12:.1f} ps on the model, "
-            f"{lane_delay * 1e12:.1f} ps in the lane; sample against the bit's middle "
-            f"{model[name]['offset'] * 1e12:.1f} ps on the model, {offset * 1e12:.1f} ps in the lane")
-        figure(f"lane_clock_path_{name}_ps", lane_delay * 1e12)
-        figure(f"clock_path_model_error_{name}_ps", (model[name]["clock"] - lane_delay) * 1e12)
-        figure(f"sample_offset_{name}_ps", offset * 1e12)
-        log(f"slicer {name}: planned offset less the lane's, both with the model's instant, "
-            f"{(model[name]['offset'] - offset) * 1e12:.2f} ps")
+    clocks = {chain: wave[f"v(clk{chain})"] for chain in "eo"}
+    figures, chains = lanecompare.clock_placement(time, forwarded, clocks, vdd, lane, model)
+    for name, value in figures.items():
+        figure(name, value)
+    for chain, placed in chains.items():
+        log(f"slicer {chain}: clock path {model[chain]['clock'] * 1e12:.1f} ps on the model, "
+            f"{placed['clock_path'] * 1e12:.1f} ps in the lane; sample against the bit's middle "
+            f"{model[chain]['offset'] * 1e12:.1f} ps on the model, {placed['offset'] * 1e12:.1f} ps in the lane")
+        log(f"slicer {chain}: planned offset less the lane's, both with the model's instant, "
+            f"{(model[chain]['offset'] - placed['offset']) * 1e12:.2f} ps")
 
-    lanemeasure.plot_eye(workdir / "eye.png", time, rx_diff, eye_start, eye_stop, eye["centre_s"], eye)
+    lanemeasure.plot_eye(workdir / "eye.png", time, rx_diff, lane["start"], lane["stop"], eye["centre_s"], eye)
     log(f"eye plot written to {workdir / 'eye.png'}")
 
     log(f"cpu: lane bench total {cpu_total:.1f} s")

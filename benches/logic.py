@@ -40,6 +40,7 @@ CASES = [
     ("sideband_latency", "verilator"),
     ("both_sides", "verilator"),
     ("retrain_pending", "verilator"),
+    ("retrain_in_idle", "verilator"),
     ("lane_and_spare_dead", "verilator"),
     ("timeout_wake", "verilator"),
     ("timeout_clock_check", "verilator"),
@@ -49,6 +50,8 @@ CASES = [
     ("timeout_data_start", "verilator"),
     ("timeout_idle", "verilator"),
     ("timeout_resume", "verilator"),
+    ("fallback_prbs31_half", "verilator"),
+    ("registers_in_training", "verilator"),
     ("resume_prbs15_full", "verilator"),
     ("resume_prbs15_half", "verilator"),
     ("resume_prbs31_full", "verilator"),
@@ -59,6 +62,8 @@ CASES = [
     ("resume_drift_half_cold", "verilator"),
     ("resume_skew_step", "verilator"),
     ("lane_dies_in_idle", "verilator"),
+    ("lane_dies_in_search", "verilator"),
+    ("lane15_both_sides", "verilator"),
     ("half_then_full", "verilator"),
 ]
 

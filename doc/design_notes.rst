@@ -361,6 +361,75 @@ Source headroom at the crossings
    cells. The fixed sources went from 44 and 35 to 38 and 26 units, which centres VOD between
    122.7 mV (ss_cold) and 166.1 mV (ff_hot_high).
 
+Driver headroom under mismatch and its tails
+   With the resistor level shift the upper source kept 7.6 mV above its vdss at
+   ss_cold_rbcs_cwcs and the level-shift sink 8.7 mV at ff_hot_low, and 30 mismatch samples put
+   both in triode (``driver_dc``). The CMFB OTA tail was 13.3 mV and the predriver tail 10.1 mV
+   into triode at ss_hot_rbcs_cwcs. The low PMOS gate level moved 90 mV the wrong way between the
+   two tight corners, because the resistor times the sink current does not follow the PMOS
+   switch's need. Each line below is a ``driver_dc`` sweep of the 21 corners (schematic), with the
+   smallest headroom of each part.
+
+   =========================================================  ========  ========  ==========
+   Change                                                     Upper     Sink      VOD, mV
+   =========================================================  ========  ========  ==========
+   First cells                                                7.6 mV    8.7 mV    121 to 169
+   NMOS diode shift, 0.15 mA sinks                            68.3 mV   11.8 mV   127 to 179
+   Same, 0.1 mA sinks                                         40.8 mV   45.2 mV   127 to 178
+   PMOS diode shift (well on its source)                      58.3 mV   5.1 mV    128 to 184
+   Also OTA tail on a reference unit, 8 kohm across gates     25.8 mV   75.7 mV   124 to 175
+   4.6 kohm, 0.12 mA sinks, 39 and 22 units                   46.3 mV   51.7 mV   122 to 170
+   =========================================================  ========  ========  ==========
+
+   The diode shift took away the off PMOS switch's leakage at the hot corners, which had held the
+   high end of VOD, and VOD then reached 183.6 mV at ff_hot_high with the OTA tail on a low-density
+   copy of gm_n. The OTA tail on a reference unit and a 4.6 kohm resistor across the PMOS gates
+   brought it back. The tails went to a quarter (predriver) and a third (OTA) of their density on
+   diodes of their own. The PMOS diode shift was dropped because it lowers the gate level at the
+   fs corners, where the sinks are hot.
+
+   Those cells still missed 35 mV in two places. While a 1010 burst ran (``driver_burst``), the
+   upper source kept 29.3 mV and the lower 20.1 mV at ss_hot_rbcs_cwcs, and the lower 27.4 mV at
+   sf_hot_low. Under 30 mismatch samples at ss_hot_rbcs_cwcs the lower source reached 28.3 mV
+   and the sinks 28.0 mV. The sinks' spread came mostly from the predriver tail current (its
+   gate levels moved 8 mV rms), which one reference unit fed. Each line below changes the line
+   above unless it says it was dropped. Figures are from ``driver_dc`` and ``driver_burst`` at
+   ss_hot_rbcs_cwcs and VOD at ss_cold and ff_hot_high (schematic).
+
+   ===========================================================  ============  ==========  ==========
+   Change                                                       Static, mV    Burst, mV   VOD, mV
+   ===========================================================  ============  ==========  ==========
+   First cells of this pass                                     46/39/52      29/20       122 to 170
+   Lower source on a half-density diode of its own              46/48/52      29/29       not run
+   Also 80 um NMOS switches, predriver tail on two units        46/79/52      28/56       123 to 174
+   Upper source on a half-density PMOS diode, dropped           84/71/52      68/47       not run
+   Upper diode with 56 um shift diodes, dropped                 67/78/80      44/54       120 to 185
+   Upper on ref_p, 360 um PMOS switches, 56 um shift diodes     44/76/80      not run     124 to 176
+   330 um and 70 um switches, 28 um shift, 3.5 kohm span        54/61/62      39/40       122 to 171
+   360 um PMOS switches, 3.2 kohm span                          59/60/65      44/38       122 to 171
+   Lower trim and its diode a third wider, dropped              58/70/65      43/48       124 to 174
+   380 ohm predriver loads                                      47/68/82      32/50       121 to 167
+   21 um shift diodes, 48-unit lower source                     61/69/64      49/51       122 to 168
+   52-unit lower source, its feed on one reference unit         61/70/64      49/52       124 to 170
+   ===========================================================  ============  ==========  ==========
+
+   Static gives the upper source, the lower source and the sinks, Burst the upper and lower
+   sources while data flows.
+
+   The half-density upper source copied ref_n through an NMOS feed, and that chain carried
+   2.39 mA at ff_hot_high against 2.04 mA for the ref_p copy, so VOD left its margin. Every
+   other step that widened the stack (wider switches, a higher ``bottom``) also cut the off
+   switches' leakage when hot and raised VOD at ff_hot_high. The 380 ohm loads gave that
+   leakage back by shrinking the gate swing, which compressed VOD from both ends, and the
+   narrower shift diodes returned the upper source the level that the smaller swing took. An
+   input pair of 12 um raised the predriver tail to 105 mV under mismatch but took the sinks to
+   29.4 mV, and was dropped. With the final cells every static and burst figure is at least
+   48.5 mV at the 21 corners, and under 30 samples at ss_hot_rbcs_cwcs the stack keeps 54.4 mV
+   (upper), 58.5 mV (lower) and 43.9 mV (sinks), the predriver tail 42.0 mV. ``dcd_mismatch``
+   (``tx_dcd``, 20 samples at tt) rose from 18.05 to 21.93 ps. The smaller swing probably leaves
+   each load and diode offset a larger share of the edge, which was not checked one device at a
+   time.
+
 Reference amplifier tail in triode
    The tail, a copy of the constant-gm PMOS gate, needs 0.29 to 0.42 V of Vsd and had 0.16 V at
    ss_cold_rbcs_cwcs, where it gave 5.8 uA for the 8 uA of its comment (``driver_dc``). It now
@@ -648,6 +717,47 @@ Testbench build doubled by task inlining
    666 CPU seconds on the same loaded machine. Each run task is now called from one place with
    the case's arguments: the largest file went from 11.5 to 5.1 MB and the build to 318 CPU
    seconds.
+
+FIFO range error after a retrain in idle (G6)
+   Die B was trained at full rate and asked for idle, and once its IDLE had left, CTRL was
+   written with rx_enable and retrain (case retrain_in_idle, sideband at 16 word clocks). Die B
+   started its lanes again at the WAKE while the given-up IDLE was still on its way, and the IDLE
+   then stopped die A's forwarded clock. The FIFOs drained and kept their sticky range error, and
+   one word clock after the active state die B failed with reason 5. The sequencer now holds
+   lane_run low for the first word clock of the clock check, which follows the WAKE's ACK, so
+   every FIFO starts again on a running clock. On the logic of the previous release the case
+   failed user_words_after_retrain and no_link_error with STATUS 0x572f, one word clock after
+   the active state (hand run of the present testbench on that logic, Verilator).
+
+SETTLE counted from the WAKE request
+   The wake and resume states counted SETTLE from the WAKE request, while the block guide said
+   from the WAKE message. The port holds a WAKE behind a message given up by a retrain until that
+   message's ACK or SB_TIMEOUT, so a held WAKE left the partner's lanes less settling than SETTLE,
+   and none once the hold exceeded SETTLE. A user sets SETTLE for the lanes' settling after the
+   partner wakes, so the RTL now follows the guide. The count starts again whenever the WAKE
+   leaves, resends included, at the 3 word clocks that a message takes to leave an idle port, so
+   a WAKE that is not held keeps its timing exactly. A first version that restarted the count at
+   0 made every resume 4 word clocks longer, and at that timing resume_drift_full_hot lost lane
+   15 in its search and fell back (2955 word clocks, full bench run). The search's margin at that
+   drift was not studied further.
+
+Resume late on a fast sideband
+   lane15_both_sides resumes both directions at once with the seeded sideband latencies, 11 word
+   clocks from die A to die B and 16 back. Die A's resume fell back to full training (RESUME
+   0x10bac). PATTERN_END left at the end of the search, and over a fast sideband the end marker
+   passed before the alignment at the final codes was done, so the data start state never saw
+   it. resume_full_hot with both latencies at 1, 4 and 8 word clocks fell back (2930, 2946 and
+   2962 word clocks to good words) and passed at 12 (214), in hand runs on a copy of the bench
+   with the latency as an argument. PATTERN_END now leaves once every used lane has its marker at
+   the final codes, or earlier by what the WAKE's round trip shows of the sideband's latency.
+   The count from the WAKE to its ACK less the longest one-way latency (16) and the ports' 7
+   word clocks is the least latency that PATTERN_END can meet (6, 20 and 36 word clocks passed
+   from the WAKE leaving to its ACK at latencies of 1, 8 and 16, in hand runs of the same fix
+   before the count started at 3), and PATTERN_END leaves once that latency and the word clocks since
+   the end of the search make up 16. A resume over a sideband of 16 word clocks each way keeps
+   its timing, and a shorter one waits for the markers. In the same hand runs on this logic,
+   resume_full_hot counted 217, 220, 224 and 215 word clocks with both latencies at 1, 4, 8 and
+   16, resume_half_hot 214 at 1, and lane15_both_sides passed at 1.
 
 Lane model
 ----------
@@ -1125,6 +1235,96 @@ Window edges at the corners on the model with the aperture
    The slicer's integration window on the lane line's edges has not been measured at ff_cold,
    so the cause is open.
 
+NaN past the trace readers
+   The raw reader refused a non-finite time axis and a non-finite trace only when it was looked
+   up, and the block-run reductions and the pad-waveform reader took whatever they were given.
+   On the previous release's code with the synthetic inputs of
+   ``tests/test_trace_refusal.py`` (no simulation), a wake trace NaN over its last point, its
+   last 5 ns, its second half or its whole span settled in 0 ns where the clean trace settles
+   in 116 ns, a slicer clock NaN over its second half gave a folded delay of 300 ps and an
+   rck250 NaN over its second half a delay of 923 ps, as the clean traces do, and the
+   pad-waveform reader took ``first_ps nan`` and a step of 2 ps. The cause is that a comparison
+   with NaN is false, so the samples drop out of every test that picks edges or settled
+   points. ``spice.read_raw`` now refuses a non-finite value in any trace of the file, because
+   every deck saves only the traces that its bench reads, and refuses a variable given twice
+   and a header line it cannot parse. The reductions of the block runs, the clock bench's
+   crossings and the lane comparison check their own inputs too, so that a trace built or
+   edited after the read is caught with the bench's own error, and the pad-waveform reader
+   refuses a non-finite start, a step other than 1 ps and a point count that is not whole.
+
+One-line changes that passed the tests
+   In review (T5), 21 of 110 one-line changes of the measurement code passed the tests, in the
+   lane bench's comparison (which waveforms and bits each row took, where the lane's eye was
+   placed), in the block runs (which flips gave the instant, how the scan's clock edges followed temperature,
+   which slew the jitter took), in the rck250 pairing past one period and in the comparison's
+   input checks. The comparison, the transmitter figures and those steps of the block runs
+   are now plain functions (``lanecompare.receiver_eye``, ``model_figures``,
+   ``clock_placement``, ``stream_figures``, the lane bench's ``transmit_figures``,
+   ``modelruns.scan_clock_edges`` and ``slicer_instants``). They are tested on a synthetic lane
+   run with known figures that ``tests/cases/make_lane_compare.py`` writes at test time, on the
+   recorded bit captures of the tt lane and on fake block runs with known results, and the
+   figures that the block runs print are checked line by line. On clean inputs the new code
+   gives the same figures as the old: the model and lane run lists on the fake runs at tt and
+   ss_hot, the recorded tt wake and noise, and every comparison figure of the synthetic run.
+   A sweep of 1211 one-line changes (operators, comparisons, constants doubled, names swapped,
+   a raise or a continue dropped) of ``modelruns``, ``lanecompare``, ``padwave``, ``spice``,
+   ``clockpath`` without its deck text, and the comparison and figure code of the lane and
+   model benches, each run against the tests of its file, left 334 survivors of 1212 before the
+   tests above and 139 of 1211 after them (the raw reader's header parsing was rewritten in
+   between), with 1070 changes failing a test and 2 hanging it. The 45
+   survivors outside ``clockpath`` keep the behaviour:
+
+   - messages: the ``flush`` of a log or figure line (``modelruns``, ``lanecompare``,
+     ``padwave``, the lane bench), values that reach only a log line (the rule table's steps,
+     a code's lead and its agreement in the window-edge log, the index in the raw reader's
+     message), and a whole error count printed with one decimal;
+   - defaults: ``BLOCK_JOBS`` and ``jobs`` left unset, which change only how many block runs
+     share the cores, and a default bit count of 0 or -2 where every count is at least 1;
+   - equality at a threshold, which a float time or delay meets exactly only by chance: the
+     model's sample check, the settled spread of a window-edge code, the read delay at the end
+     of the data, a spread of a quarter UI and a move of 0.9 UI;
+   - values that cannot differ: crossings whose direction is 1 or -1 taken as ``>= 0``, the
+     second bit of a run of four or more, the size of the levels for the size of the times, a
+     half UI added or taken off inside a modulo of one UI, a window length past the span's end
+     when the clock edges are already cut there, the forwarded clock's edges from 6 ns before
+     the span in place of 3 ns, -2 in place of -1 for an unread bit, ``/`` for ``//`` on a
+     field count that an odd count has already refused, a line end never found at 0 after a
+     match, a file that begins with a line end, which the raw reader refuses either way, an
+     empty slice past the data's end, the title line's first bytes, which are never read, and
+     two guards that cannot fire (the settled levels and the runs follow one rule, and the
+     marker alone gives each slicer 8 reads);
+   - resolution: the RMS on a 2 ps grid, which moves ``model_wave_rms_pct`` on the synthetic
+     run from 11.0927 to 11.0939 %, below the printed digits.
+
+   Of the 94 in ``clockpath``, 27 keep the behaviour (8 use entries that are equal or bits
+   that no code sets, 19 are equalities at a threshold). Of the other 67, two are the ``flush``
+   of the clock run's progress lines, which is a message, and 65 are now caught by tests of
+   ``tests/test_clockpath.py``:
+
+   - the polarity check is read 0.2 ns before the clock starts, so a chain output that settles
+     0.25 ns before the clock passes, one that settles 0.15 ns before fails, a glitch between
+     the reading and the first edge is left out, and a run that ends before the clock fails;
+   - the receiver duty is taken from the first code window to the last, on a run whose duty
+     differs in the warm-up and in each window;
+   - a slicer clock window opens one edge time before the first settled pulse, so a short pulse
+     whose pad edge comes 20 ps after the code settled counts, one 100 ps before does not, and a
+     window without a whole pulse fails;
+   - ``measure_clock_path`` and ``measure_clock_duty`` run with ngspice replaced by recorded
+     logs and a known waveform. The tests check their figures and CPU times, the deck text
+     (pad sources, neighbour lines, code steps, span and saved nodes), the default codes 0
+     and 127, the refusal of codes outside the line before any run and the error for a figure
+     missing from a log;
+   - the code windows and select line settling are checked against known widths for every
+     process and every code bit.
+
+   A new sweep of all 356 changes of ``clockpath`` (its deck text left out, as before) left 30
+   survivors. They were the 27 above, the ``flush`` of the clock run's two progress lines and
+   ``ENTRY_NODES[2]`` raised from 30 to 31, which the earlier count had merged with the same
+   change of the equal entries beside it. A test of the window of each code bit was added for
+   it, and the 30 were run again, so 29 remain. The two ``flush`` changes are messages and the
+   other 27 keep the behaviour as above. With the 45 outside ``clockpath``, 74 changes pass
+   the tests and none is open. The other files were not swept again.
+
 Length of the deskew line
 -------------------------
 
@@ -1320,3 +1520,47 @@ Planted deskew fault without a figure
    aimed at row ``resume_half_hot_tt``, on that case's own count, which the bench prints whether
    the case passes or not (2962 word clocks patched, 214 clean at tt). The fresh-clone CI of
    a94730e caught it.
+
+Common-mode loop margins on the lane load
+   ``driver_loop`` broke the loop with the 50 ohm ports of ``driver_ac`` on the pads, which hold
+   the common mode at 25 ohm, so it read about 0 dB of loop gain, and the block document took
+   from that that the loop could not ring. On the lane load the far end floats in common mode
+   and the loop has 31 to 42 dB at low frequency. With the bench moved to the channel, pads and
+   ``rxfe``, the driver of the first headroom pass kept 9.71 dB of gain margin at ff, 1.26 V,
+   -20 C with wcs resistors and bcs capacitors and 10.47 dB at ff_cold, against the 10 dB now
+   held as a row, and that of the second pass 10.54 and 11.24 dB. The peaking resistors of the
+   fold and lower trim diodes went from 6 and 8 kohm to 4 and 6 kohm, which gives 12.58 dB at
+   that point (now crossing ``ff_cold_rwcs_cbcs``), 13.32 dB at ff_cold and at least 72.1
+   degrees of phase margin everywhere (``driver_loop``, schematic). Scc11 lost 0.42 to 0.48 dB.
+   The bench also corrects its voltage break for the tap's impedance against the CMFB input,
+   which moved the gain margin at ff_cold from 10.78 to 10.90 dB on the driver before its
+   headroom changes.
+
+Reference amplifier overshoot
+   A 10 mV step on vref overshot node ``x`` by 31 % at ff_cold, 26 % at ff_cold_low and 25 % at
+   fs_cold_high (``reference_step``, schematic), against the 16 to 22 % the block document gave
+   from a few corners. A dominant capacitor of 3 or 4 pF instead of 2 pF still gave 23 and 20 %
+   at ff_cold. A 5 kohm rppd resistor in series with the 2 pF puts a zero near 16 MHz, and on
+   the driver of the second headroom pass the overshoot is 4.0 to 9.6 % over the locked corners
+   and crossings, against 17.9 to 33.0 % without it. The model's wake run of the driver settles
+   in 311.8 ns at tt (317.2 without it) and 370.6 ns at ss_hot (360.6).
+
+Mismatch samples follow the netlist
+   With the zero resistor added, ``vcm_mismatch`` at tt went from 6.0 to 13.9 mV over the same 30
+   samples, although the resistor carries no DC current. A resistor tied from vss to vss at the
+   same place in the bias, which the circuit cannot see, gave the same 13.92 mV, so each added
+   device changes the draws that the other devices get. A change in a mismatch row after a
+   netlist edit is therefore not by itself an effect of the edit, and such rows are compared on
+   their limit.
+
+Lane VOD at ss_hot after the headroom repair
+   In the fresh-clone CI of 41a5f55 the lane's lower settled VOD peak at ss_hot was 119.70 mV,
+   8.8 % above the 110 mV of row vod, where the previous release gave 122.27 mV. ``driver_dc`` at
+   ss_hot went from 129.3 to 127.5 mV with the repair, which moved the sources from 38 and 26 to
+   39 and 22 units and added the span resistor across the PMOS gates to hold VOD under 171 mV at
+   ff_hot_high. The lane's lower peak lies 7.8 mV below ``driver_dc`` (7.0 mV before), and its
+   two peaks differ by 8.1 mV in both releases, so most of the loss follows the static VOD.
+   Restoring the margin needs a smaller VOD spread between ss_hot and ff_hot_high rather than a
+   larger current, because the high end has 10.6 % left. It was not attempted in this release.
+   The row is met, and the shortfall against the 10 % margin is kept under ``vod_margin`` in the
+   open items.

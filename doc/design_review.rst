@@ -591,3 +591,133 @@ on the schematic lane, trained on the model.
      - The fresh-clone CI of this release, with the edge runs and the fault in: 3671 s and
        21,667 CPU seconds (``/usr/bin/time``), recorded in the README with each bench's CPU at
        every corner. Its wall time is still over the 30-minute aim (``cpu_aims``).
+
+Review of the finished logic, model and repaired driver
+-------------------------------------------------------
+
+The driver figures below are from ``driver_dc``, ``driver_ac``, ``driver_burst``, ``tx_dcd``,
+``driver_loop`` and ``reference_step`` on the schematic, at the five corners, the seventeen
+crossings and under 30 mismatch samples where named. The logic figures are from the logic
+bench and the mutation test, and those of the measurement code from its tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G6
+     - major
+     - Trained at full rate, idle requested, and CTRL written with rx_enable and retrain once the
+       IDLE had left die B. The given-up IDLE stopped die A's forwarded clock after die B's lanes
+       had started again, the FIFOs kept their range error, and die B raised link_error one word
+       clock after reaching the active state.
+     - lane_run is held low for the first word clock of the clock check, after the WAKE's ACK,
+       which clears every FIFO. SETTLE now counts from the WAKE message, so a WAKE held behind
+       the given-up IDLE leaves the lanes their whole settling.
+     - Case retrain_in_idle, which fails on the RTL without the lane_run change (design notes,
+       FIFO range error after a retrain in idle).
+   * - G7
+     - major
+     - A fallback to the resume's PRBS7 or to full rate, a search without a window that falls
+       back only at the resume's time-out, lane 15 never moved to the spare, and TIMEOUT writes
+       decoded on two address bits each passed every case. SETTLE was counted from the WAKE
+       request against the block guide.
+     - Cases fallback_prbs31_half, lane_dies_in_search (and a bound on the fallback in
+       lane_dies_in_idle), lane15_both_sides and registers_in_training. The resume in
+       lane15_both_sides showed that PATTERN_END could overtake the alignment on a sideband
+       faster than 12 word clocks, and it now waits for the markers unless the WAKE's round trip
+       shows a sideband of 16 word clocks (design notes, Resume late on a fast sideband).
+     - The five changes are patches of the mutation test, each failing its case, and the logic
+       bench passes all 44 cases.
+   * - T4
+     - major
+     - The raw reader checked only the time axis, so NaN reached the block-run reductions. The
+       wake settling time read 0 ns for a trace NaN over its last point, its last 5 ns or its
+       whole span (``settle_ns`` fell from 319.9 to 5.6 ns with the driver and receiver traces
+       NaN), the folded clock delay and the rck250 delay gave figures from half-NaN traces, and
+       the pad-waveform reader took ``first_ps nan`` and ignored a wrong ``step_ps``.
+     - ``spice.read_raw`` refuses a non-finite value in any trace, a variable given twice and a
+       header line it cannot parse. Every reduction of the block runs, the clock bench's
+       crossings, the noise spectrum reader and the lane comparison refuse non-finite input
+       with their bench's own error, and the pad-waveform reader refuses a non-finite start, a
+       step other than 1 ps and a point count that is not whole (design notes, NaN past the
+       trace readers).
+     - ``tests/test_trace_refusal.py`` (NaN over the last point, the last 5 ns, the second half
+       and the whole trace of every reduction), ``tests/test_spice.py``,
+       ``tests/test_raw_input.py``, ``tests/test_padwave.py``.
+   * - T5
+     - major
+     - 21 of 110 one-line changes of the measurement code passed the tests: the lane bench's
+       comparison (the model's eye height compared with itself, model_wave over 8 bits, the bit
+       count, the lane's eye a quarter UI late), the block runs (the instant from one flip, the
+       scan's clock edges not scaled to temperature, the cold slew for the jitter, the rck250
+       pairing past one period), the comparison's input checks, the loop-gain bench's phase
+       margin and five places that the last review named.
+     - The comparison, the transmitter figures and those steps of the block runs are plain
+       functions with known-answer tests on small generated and recorded inputs, and the block
+       runs' printed figures are checked line by line on fake runs (design notes, One-line
+       changes that passed the tests).
+     - ``tests/test_lane_compare_case.py``, ``tests/test_lane_compare.py``,
+       ``tests/test_modelruns.py``, ``tests/test_padwave.py``, ``tests/test_spice.py``,
+       ``tests/test_clockpath.py``. A sweep of 1211 one-line changes of these files left 139
+       survivors (334 before the new tests). Tests of the clock path at its bounds and on fake
+       ngspice runs then left 29 of its 356 changes, so 74 survive in all and every one keeps
+       the behaviour (design notes).
+   * - D4
+     - major
+     - The upper source kept 7.6 mV above its vdss at ss_cold_rbcs_cwcs and the level-shift
+       sink 8.7 mV at ff_hot_low, and mismatch put both in triode (-18.3 and -17.6 mV).
+     - The PMOS gates hang an NMOS diode below the predriver loads, so their low level follows
+       the NMOS threshold. The lower source runs at half density on a diode of its own, the
+       switches are wider (360 and 70 um), and 380 ohm loads with a 3.2 kohm span keep the off
+       switches leaking when hot, which holds VOD. Every stack and sink figure keeps 60.7 mV or
+       more at the 21 corners, 48.7 mV or more with data flowing, and 51.3 mV or more over 30
+       samples at ss_cold_rbcs_cwcs, ff_hot_low and ss_hot_rbcs_cwcs (fresh-clone CI of
+       41a5f55; the sample draws move with the netlist, and a hand run on the cells before the
+       loop's resistors changed gave 43.9 mV).
+     - Rows ``crossed_headroom_upper``, ``_lower`` and ``_sink`` at 35 mV, their
+       ``_mismatch`` rows and ``crossed_burst_headroom_*`` in ``signoff/crossed.toml``.
+   * - D5
+     - minor
+     - The OTA tail ran 13.3 mV and the predriver tail 10.1 mV into triode at
+       ss_hot_rbcs_cwcs.
+     - Both tails at a third and a quarter of their density on diodes of their own, the OTA
+       tail on one reference unit and the predriver tail on two. At least 48.5 mV nominal and
+       42.7 mV over 30 samples at ss_hot_rbcs_cwcs (fresh-clone CI of 41a5f55).
+     - Rows ``crossed_headroom_predriver_tail``, ``crossed_headroom_cmfb_tail`` and their
+       ``_mismatch`` rows.
+   * - D6
+     - minor
+     - ``driver_loop`` broke the loop with 50 ohm ports, which hold the common mode at 25 ohm,
+       and read about 0 dB of loop gain. On the lane load the gain margin was 10.54 dB at ff,
+       1.26 V, -20 C, wcs resistors and bcs capacitors and 11.24 dB at ff_cold (9.71 and
+       10.47 dB before the second headroom pass).
+     - The bench runs on the channel, pads and ``rxfe`` with a break corrected for the tap's
+       impedance, and the margins are plain functions in ``rawhide/loopgain.py``. Fold and
+       lower trim peaking resistors at 4 and 6 kohm. Phase margin at least 72.1 degrees and
+       gain margin at least 12.58 dB (ff_cold_rwcs_cbcs, now a crossing).
+     - Rows ``cm_loop_phase_margin`` and ``cm_loop_gain_margin`` in ``signoff/phy.toml`` and
+       ``signoff/crossed.toml``, and ``tests/test_loopgain.py``, on which every one-line change
+       of ``rawhide/loopgain.py`` fails a test or is equivalent.
+   * - D7
+     - minor
+     - A 10 mV step on vref overshot node ``x`` by 31 % at ff_cold, 26 % at ff_cold_low and
+       25 % at fs_cold_high, against the 16 to 22 % documented.
+     - A 5 kohm resistor in series with the 2 pF dominant capacitor. Overshoot 4.0 to 9.6 %,
+       and the model's wake run of the driver 311.8 ns at tt and 370.6 ns at ss_hot (317.2 and
+       360.6 before).
+     - Row ``reference_overshoot`` (at most 15 %) on ``reference_step`` in
+       ``signoff/phy.toml`` and ``signoff/crossed.toml``.
+   * - D8
+     - minor
+     - The block document said the predriver held all four switches in saturation, and the
+       comments of the start-up pull-down, ``trim_n`` and the idle current did not match the
+       devices.
+     - Comments and the block document corrected from ``driver_dc``, which prints the switch
+       and device currents and the idle current of a third driver with ``en`` low.
+     - ``switch_p_saturation_mv``, ``start_pull_ua``, ``trim_n_ma`` and ``idle_supply_ua`` of
+       ``driver_dc``, tabulated in the block document at every corner.

@@ -66,6 +66,7 @@ module bond_logic #(parameter int LANES = 17) (
   logic                   lead_cancel;
   logic [3:0]             lead_type;
   logic [11:0]            lead_payload;
+  logic                   lead_sent;
   logic                   lead_done;
   logic                   lead_failed;
   logic                   message_valid;
@@ -121,9 +122,8 @@ module bond_logic #(parameter int LANES = 17) (
   logic                   align_apply;
   logic                   align_twice;
   logic                   align_resume;
-  logic                   align_known;
   logic                   align_done;
-  logic                   align_seen;
+  logic                   align_confirmed;
   logic [2:0]             frame_position;
   logic [DATA_LANES-1:0][15:0] rx_logical;
   logic [DATA_LANES-1:0][7:0]  low_half;
@@ -198,6 +198,7 @@ module bond_logic #(parameter int LANES = 17) (
     .lead_cancel(lead_cancel),
     .lead_type(lead_type),
     .lead_payload(lead_payload),
+    .lead_sent(lead_sent),
     .lead_done(lead_done),
     .lead_failed(lead_failed),
     .message_valid(message_valid),
@@ -346,8 +347,7 @@ module bond_logic #(parameter int LANES = 17) (
     .slip(slip),
     .stall(stall),
     .done(align_done),
-    .all_seen(align_seen),
-    .all_known(align_known),
+    .all_confirmed(align_confirmed),
     .frame_position(frame_position)
   );
 
@@ -368,6 +368,7 @@ module bond_logic #(parameter int LANES = 17) (
     .lead_cancel(lead_cancel),
     .lead_type(lead_type),
     .lead_payload(lead_payload),
+    .lead_sent(lead_sent),
     .lead_done(lead_done),
     .lead_failed(lead_failed),
     .moved(moved),
@@ -385,8 +386,7 @@ module bond_logic #(parameter int LANES = 17) (
     .align_twice(align_twice),
     .align_resume(align_resume),
     .align_done(align_done),
-    .align_seen(align_seen),
-    .align_known(align_known),
+    .align_confirmed(align_confirmed),
     .frame_position(frame_position),
     .rx_en(rx_en),
     .clkrx_en(clkrx_en),

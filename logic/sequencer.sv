@@ -21,6 +21,7 @@ module sequencer #(parameter int LANES = 17) (
   output logic                   lead_cancel,
   output logic [3:0]             lead_type,
   output logic [11:0]            lead_payload,
+  input  logic                   lead_sent,
   input  logic                   lead_done,
   input  logic                   lead_failed,
   // lanes
@@ -39,7 +40,7 @@ module sequencer #(parameter int LANES = 17) (
   output logic                   align_apply,
   output logic                   align_twice,
   output logic                   align_resume,
-  input  logic                   align_done, align_seen, align_known,
+  input  logic                   align_done, align_confirmed,
   input  logic [2:0]             frame_position,
   // lane control
   output logic [LANES-1:0]       rx_en,
@@ -113,6 +114,19 @@ module sequencer #(parameter int LANES = 17) (
   localparam int RESUME_TIME = 7;
 
   localparam int CLOCK_WINDOW = 32;
+
+  // Word clocks from a request to its message leaving an idle port
+  localparam int PORT_CLOCKS = 3;
+
+  // PATTERN_END after a resume
+  // The alignment at the final codes is done before the end marker arrives when PATTERN_END
+  // leaves at the end of the search over a sideband of END_LEAD word clocks or more. The WAKE's
+  // count to its ACK less the longest one-way latency and the ports' own word clocks is the least
+  // that PATTERN_END can take, and PATTERN_END waits for the rest of END_LEAD or for every used
+  // lane's marker, whichever comes first.
+  localparam int END_LEAD = 16;
+  localparam int LONGEST_LATENCY = 16;
+  localparam int TRIP_OVERHEAD = PORT_CLOCKS + 4;
   localparam int SPARE = LANES - 1;
 
   logic [3:0]             step;
@@ -127,6 +141,8 @@ module sequencer #(parameter int LANES = 17) (
   logic [1:0]             pattern;
   logic [15:0]            counter;
   logic                   counting_resume;
+  logic [7:0]             trip;
+  logic [7:0]             end_lead;
   logic [LANES-1:0]       clock_seen;
   logic [LANES-1:0]       no_clock;
   logic [LANES-1:0]       dead;
@@ -240,6 +256,8 @@ module sequencer #(parameter int LANES = 17) (
     resume_late = state != FAILED && counting_resume && !resume_fallback
                   && resume_words >= timeout[RESUME_TIME];
     search_failed = state == RESUME && step >= 4'd8 && (search_ok & used) != used;
+    end_lead = trip > 8'(LONGEST_LATENCY + TRIP_OVERHEAD) ? trip - 8'(LONGEST_LATENCY + TRIP_OVERHEAD)
+                                                          : 8'd0;
   end
 
   // Window of every lane in the sweep
@@ -463,6 +481,7 @@ module sequencer #(parameter int LANES = 17) (
       state_timer <= '0;
       counter <= '0;
       counting_resume <= 1'b0;
+      trip <= '0;
       lead_send <= 1'b0;
       lead_cancel <= 1'b0;
       lead_type <= '0;
@@ -574,6 +593,9 @@ module sequencer #(parameter int LANES = 17) (
           end
 
           // Wake both sides, then wait SETTLE word clocks from the WAKE message
+          // The port can hold the WAKE behind a message given up by a retrain, so the count
+          // starts again each time the WAKE leaves, resends included, at the PORT_CLOCKS that a
+          // message takes to leave an idle port.
           WAKE: begin
             case (step)
               4'd0: begin
@@ -588,6 +610,8 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd1;
               end
               default: begin
+                if (lead_sent)
+                  counter <= 16'(PORT_CLOCKS);
                 if (acked && counter >= settle) begin
                   state <= CLOCK_CHECK;
                   state_timer <= '0;
@@ -597,10 +621,14 @@ module sequencer #(parameter int LANES = 17) (
             endcase
           end
 
-          // Watch every lane's demux clock and ask for the plain pattern
+          // Restart the lanes, watch every demux clock and ask for the plain pattern
+          // The WAKE's ACK shows the partner's clock running, but an IDLE given up by a retrain
+          // may have stopped it since the lanes started, and the drained FIFOs keep their range
+          // error. Holding lane_run low for this word clock clears them.
           CLOCK_CHECK: begin
             case (step)
               4'd0: begin
+                lane_run <= 1'b0;
                 lead_send <= 1'b1;
                 lead_type <= MSG_PATTERN_START;
                 lead_payload <= {8'd0, 1'b0, half_speed, select};
@@ -611,6 +639,7 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd1;
               end
               default: begin
+                lane_run <= 1'b1;
                 clock_seen <= clock_seen | moved;
                 if (acked && counter >= 16'(CLOCK_WINDOW)) begin
                   no_clock <= ~clock_seen;
@@ -723,6 +752,13 @@ module sequencer #(parameter int LANES = 17) (
 
           // Ask for marker frames unless resuming, then align every used lane
           ALIGN: begin
+            if (resuming && !end_sent && (align_confirmed || counter + 16'(end_lead) >= 16'(END_LEAD))) begin
+              lead_send <= 1'b1;
+              lead_type <= MSG_PATTERN_END;
+              lead_payload <= '0;
+              acked <= 1'b0;
+              end_sent <= 1'b1;
+            end
             case (step)
               4'd0: begin
                 // Align again once the final codes reach the checker. A step down of the delay
@@ -755,15 +791,6 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd3;
               end
               default: begin
-                // Send PATTERN_END after a half-speed resume once every lane has a first marker.
-                // Its second marker comes one frame later, well before the end marker.
-                if (resuming && !end_sent && align_seen) begin
-                  lead_send <= 1'b1;
-                  lead_type <= MSG_PATTERN_END;
-                  lead_payload <= '0;
-                  acked <= 1'b0;
-                  end_sent <= 1'b1;
-                end
                 if (align_done) begin
                   state <= DATA_START;
                   state_timer <= '0;
@@ -850,6 +877,7 @@ module sequencer #(parameter int LANES = 17) (
                 counter <= '0;
                 resume_words <= '0;
                 counting_resume <= 1'b1;
+                trip <= '0;
                 resume_fallback <= 1'b0;
                 marker_frames <= 1'b1;
                 search_start <= 1'b1;
@@ -858,6 +886,10 @@ module sequencer #(parameter int LANES = 17) (
                 step <= 4'd1;
               end
               4'd1: begin
+                if (lead_sent)
+                  counter <= 16'(PORT_CLOCKS);
+                if (lead_done)
+                  trip <= counter > 16'd255 ? 8'd255 : counter[7:0];
                 if (acked && counter >= settle)
                   step <= 4'd2;
               end
@@ -894,17 +926,13 @@ module sequencer #(parameter int LANES = 17) (
                     trained[i] <= middle(search_low[i], search_high[i]);
                   end
                 end
-                // End the pattern now, the alignment at the final codes is done before the end
-                // marker arrives. At half speed that needs the marker position of every lane
-                // from the search, otherwise the alignment needs two frames and PATTERN_END
-                // waits for the first marker of every lane.
-                if (!half_speed || align_known) begin
+                if (end_lead >= 8'(END_LEAD)) begin
                   lead_send <= 1'b1;
                   lead_type <= MSG_PATTERN_END;
                   lead_payload <= '0;
                   acked <= 1'b0;
                 end
-                end_sent <= !half_speed || align_known;
+                end_sent <= end_lead >= 8'(END_LEAD);
                 counter <= '0;
                 resuming <= 1'b1;
                 state <= ALIGN;

@@ -12,6 +12,7 @@ module sideband_port (
   input  logic        lead_cancel,
   input  logic [3:0]  lead_type,
   input  logic [11:0] lead_payload,
+  output logic        lead_sent,
   output logic        lead_done,
   output logic        lead_failed,
   // following side: messages in, acknowledgements out
@@ -47,6 +48,9 @@ module sideband_port (
 
   assign taken = sb_tx_valid && sb_tx_ready;
   assign ack_in = sb_rx_valid && sb_rx_data[15:12] == ACK;
+
+  // The held message, first or resent, leaves in this word clock
+  assign lead_sent = taken && sending_lead && !lead_send && !lead_cancel;
 
   // The held message is with the sideband or the partner, and its ACK has not come
   assign lead_out = (lead_waiting && !(ack_in && sb_rx_data[3:0] == held_type))

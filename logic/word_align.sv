@@ -18,8 +18,7 @@ module word_align #(parameter int LANES = 17) (
   output logic [LANES-1:0][3:0] slip,
   output logic [LANES-1:0]      stall,
   output logic                  done,
-  output logic                  all_seen,       // every used lane has a first checked marker
-  output logic                  all_known,      // every used lane has a noted marker position
+  output logic                  all_confirmed,  // every used lane has its marker
   output logic [2:0]            frame_position  // 0 in the word clocks that carry frame markers
 );
 
@@ -37,7 +36,6 @@ module word_align #(parameter int LANES = 17) (
   logic [2:0]            reference;
   logic signed [3:0]     latest;
   logic                  stalling;
-  logic                  all_confirmed;
   logic [LANES-1:0]      heard;
   logic [LANES-1:0]      known;
   logic [LANES-1:0][5:0] heard_position;
@@ -78,8 +76,6 @@ module word_align #(parameter int LANES = 17) (
     end
 
     all_confirmed = (confirmed & used) == used;
-    all_seen = ((seen | confirmed) & used) == used;
-    all_known = (known & used) == used;
   end
 
   // Position in the frame of each lane's marker

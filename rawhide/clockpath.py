@@ -62,6 +62,9 @@ def crossings(time, wave, level, rising):
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or time.size < 2:
         raise ClockPathError("waveform and time axis differ in length or are empty")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise ClockPathError(f"{np.count_nonzero(~np.isfinite(wave))} values of the waveform and "
+                             f"{np.count_nonzero(~np.isfinite(time))} of its time axis are not finite")
     offset = wave - level
     if rising:
         index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]

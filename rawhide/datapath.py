@@ -16,6 +16,28 @@ class SamplingError(spice.SpiceError):
     pass
 
 
+def finite_trace(name, values, size=None):
+    """A one-dimensional trace of two or more finite values, of SIZE points when given, or SamplingError."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise SamplingError(f"{name} is not a trace of numbers ({exc})") from exc
+    if array.ndim != 1 or array.size < 2:
+        raise SamplingError(f"{name} holds {array.size} points in {array.ndim} dimensions, a trace is needed")
+    if size is not None and array.size != size:
+        raise SamplingError(f"{name} holds {array.size} points for {size} time points")
+    bad = np.count_nonzero(~np.isfinite(array))
+    if bad:
+        raise SamplingError(f"{name} holds {bad} non-finite values")
+    return array
+
+
+def finite_traces(time, **traces):
+    """The time axis and each named trace on it, checked by finite_trace."""
+    time = finite_trace("time", time)
+    return (time, *[finite_trace(name, values, time.size) for name, values in traces.items()])
+
+
 # Clock path
 
 def folded_delays(pad_times, out_times, start, window, estimates, settle=PATH_SETTLE, period=PERIOD):
@@ -30,6 +52,9 @@ def folded_delays(pad_times, out_times, start, window, estimates, settle=PATH_SE
     estimates = np.asarray(estimates, dtype=float)
     if pad_times.ndim != 1 or out_times.ndim != 1 or len(pad_times) < 2 or len(out_times) == 0:
         raise SamplingError("too few pad or output edges")
+    for name, values in (("pad edges", pad_times), ("output edges", out_times), ("estimates", estimates)):
+        if not np.all(np.isfinite(values)):
+            raise SamplingError(f"the {name} hold a value that is not finite")
     if np.any(np.abs(np.diff(pad_times) - period) > 0.1 * period):
         raise SamplingError("the pad edges are not one period apart")
     result = np.empty(len(estimates))

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rawhide import lanemeasure, measure, modelparams, stimulus
+from rawhide import datapath, lanemeasure, measure, modelparams, stimulus
 
 UI = stimulus.UI
 GRID = 1e-12
@@ -16,6 +16,10 @@ SETTLED_SPREAD = 25e-12
 
 # Bits of a run of this length or longer give the settled levels of a swing
 SETTLED_RUN = 4
+
+# Take the forwarded clock's pad edges from this long before the eye's span, so that the slicer
+# clock edges at its start, about 2.7 ns behind their pad edges, find the edges that launched them
+PAD_LEAD = 3e-9
 
 
 class CompareError(ValueError):
@@ -135,6 +139,102 @@ def eye_height_error_pct(model_height, lane_height):
     if lane_height <= 0:
         raise CompareError(f"the lane's eye is closed ({lane_height * 1e3:.1f} mV), no height to compare with")
     return 100 * abs(model_height - lane_height) / lane_height
+
+
+# Lane run against the model
+
+def stream_figures(words, slicer_bits, sequence):
+    """Errors and settled bits compared, of the demultiplexer's words and of the slicers' bits."""
+    errors, compared = lanemeasure.compare_stream("demultiplexer", words, sequence)
+    slicer_errors, slicer_compared = lanemeasure.compare_stream("slicers", slicer_bits, sequence)
+    return {"errors": errors, "bits": compared, "slicer_errors": slicer_errors, "slicer_bits": slicer_compared}
+
+
+def receiver_eye(time, rx_diff, sequence, origin, capture):
+    """Eye of the PRBS at the receiver pads, and where the lane's bits arrive there.
+
+    ORIGIN is the start of bit 0 at the transmitter pads. Returns the figures and a record of
+    the arrival of bit 0, the channel delay, the eye and the span that the clock figures read,
+    from the PRBS's second bit to its end.
+    """
+    origin = finite_number("origin", origin)
+    arrival = rx_arrival(time, rx_diff, sequence, capture)
+    prbs_arrival = arrival + sequence.prbs_start * UI
+    prbs = sequence.bits[sequence.prbs_start:sequence.prbs_start + sequence.prbs_length]
+    eye = measure.eye(time, rx_diff, prbs, prbs_arrival, UI)
+    lane = {"arrival": arrival, "delay": arrival - origin, "eye": eye, "start": prbs_arrival + UI,
+            "stop": prbs_arrival + sequence.prbs_length * UI}
+    figures = {
+        "channel_delay_ps": lane["delay"] * 1e12,
+        "eye_height_mv": eye["height_v"] * 1e3,
+        "eye_width_ui": eye["width_s"] / UI,
+        "eye_one_mv": eye["one_v"] * 1e3,
+        "eye_zero_mv": eye["zero_v"] * 1e3,
+    }
+    return figures, lane
+
+
+def eye_width_error_pct(model_width, lane_width):
+    """Model's eye width against the transistor lane's, in percent of the lane's."""
+    model_width = finite_number("model eye width", model_width)
+    lane_width = finite_number("lane eye width", lane_width)
+    if lane_width <= 0 or model_width < 0:
+        raise CompareError(f"eye widths {model_width:g} (model) and {lane_width:g} (lane) cannot be compared")
+    return 100 * abs(model_width - lane_width) / lane_width
+
+
+def model_figures(model_time, model_volts, model_eye, time, rx_diff, lane, sequence):
+    """The model's eye and pad waveform against the lane's, over the burst and the PRBS.
+
+    Returns the figures and the RMS difference and settled swing in volts.
+    """
+    first, last = sequence.burst_start, sequence.prbs_start + sequence.prbs_length
+    rms_pct, rms, swing = wave_rms_pct(model_time, model_volts, time, rx_diff, sequence.bits, first, last,
+                                       lane["arrival"])
+    figures = {
+        "eye_width_error_pct": eye_width_error_pct(model_eye["width_s"], lane["eye"]["width_s"]),
+        "model_eye_height_error_pct": eye_height_error_pct(model_eye["height_v"], lane["eye"]["height_v"]),
+        "model_wave_rms_pct": rms_pct,
+    }
+    return figures, rms, swing
+
+
+def clock_placement(time, forwarded, clocks, vdd, lane, model):
+    """Eye centre against the forwarded clock, and each slicer's clock path and sample against the eye.
+
+    CLOCKS holds the slicer clock traces by chain and MODEL the model's clock path and instant of
+    each chain in s. The even chain is timed from the rising pad crossings and the odd one from the
+    falling ones. A sample is the clock edge less the model's instant. Returns the figures in ps and
+    each chain's clock path, its error against the model's and its sample's offset from the bit's
+    middle, in s.
+    """
+    forwarded = finite_trace("forwarded clock", forwarded)
+    eye, start, stop = lane["eye"], lane["start"], lane["stop"]
+    pad_times, pad_directions = measure.crossings(time, forwarded, level=0.0, start=start - PAD_LEAD, stop=stop)
+    if pad_times.size == 0:
+        raise CompareError("the forwarded clock does not cross at the receiver pads in the eye's span")
+    skew = float(np.mean((eye["centre_s"] - pad_times) % UI - UI / 2))
+    figures = {"eye_centre_skew_ps": skew * 1e12}
+    chains = {}
+    for chain, direction in (("e", 1), ("o", -1)):
+        clock = finite_trace(f"clk{chain}", clocks[chain])
+        clock_times, directions = measure.crossings(time, clock, level=vdd / 2, start=start, stop=stop)
+        rising = clock_times[directions > 0]
+        if rising.size == 0:
+            raise CompareError(f"clk{chain} does not run in the eye's span")
+        instant = finite_number(f"model instant {chain}", model[chain]["instant"])
+        estimate = finite_number(f"model clock path {chain}", model[chain]["clock"])
+        offset = float(np.mean((rising - instant - eye["centre_s"] + UI / 2) % UI - UI / 2))
+        try:
+            path = datapath.folded_delays(pad_times[pad_directions == direction], rising, start, stop - start,
+                                          [estimate], settle=0.0)[0]
+        except datapath.SamplingError as error:
+            raise CompareError(f"clk{chain}: {error}") from error
+        chains[chain] = {"clock_path": float(path), "error": estimate - float(path), "offset": offset}
+        figures[f"lane_clock_path_{chain}_ps"] = path * 1e12
+        figures[f"clock_path_model_error_{chain}_ps"] = (estimate - path) * 1e12
+        figures[f"sample_offset_{chain}_ps"] = offset * 1e12
+    return figures, chains
 
 
 # Window edges

@@ -279,8 +279,7 @@ def edge_time(time, wave, vdd, start, rising=True):
 
 def crossing_slew(time, wave, start):
     """Mean absolute slope of WAVE at its zero crossings after START, in V/s."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
+    time, wave = datapath.finite_traces(time, wave=wave)
     index = np.nonzero((np.sign(wave[:-1]) != np.sign(wave[1:])) & (time[:-1] > start))[0]
     if index.size < 2:
         raise datapath.SamplingError("too few zero crossings to take a slew")
@@ -411,6 +410,7 @@ write load.raw
 
 def folded_delay(time, pad, clock, vdd, start, rising_pad, level=0.0, period=1e-9):
     """Mean delay, modulo one period, from the crossings of PAD in one direction to the clock's rising edges."""
+    time, pad, clock = datapath.finite_traces(time, pad=pad, clock=clock)
     pad_times = clockpath.crossings(time, pad, level, rising_pad)
     out_times = clockpath.crossings(time, clock, vdd / 2, True)
     out_times = out_times[out_times > start]
@@ -569,6 +569,8 @@ def flip_point(offsets, seen, label):
     """Offset at which a slicer starts to take the new bit, from a scan that must flip once."""
     offsets = np.asarray(offsets, dtype=float)
     seen = np.asarray(seen, dtype=bool)
+    if offsets.ndim != 1 or offsets.shape != seen.shape or not np.all(np.isfinite(offsets)):
+        raise datapath.SamplingError(f"{label}: the scan's offsets are not one finite value for each step")
     order = np.argsort(offsets)
     offsets, seen = offsets[order], seen[order]
     if seen.all() or not seen.any():
@@ -690,6 +692,7 @@ def step_responses(time, diff, cross_rise, cross_fall, spacing):
     falling crossing less SPACING, the whole number of UI between the two edges, so that both
     steps keep their own delay around the same grid.
     """
+    time, diff = datapath.finite_traces(time, diff=diff)
     boundary = 0.5 * (cross_rise + cross_fall - spacing)
     grid = STEP_START + 1e-12 * np.arange(STEP_SAMPLES)
     levels = {}
@@ -817,6 +820,7 @@ def rck250_delay(time, clke, rck250, vdd, start):
     The divider steps on the falling edge of clke, so each rck250 edge is paired with the last
     falling edge before it and that edge's own rising edge.
     """
+    time, clke, rck250 = datapath.finite_traces(time, clke=clke, rck250=rck250)
     rises = clockpath.crossings(time, clke, vdd / 2, True)
     falls = clockpath.crossings(time, clke, vdd / 2, False)
     outputs = clockpath.crossings(time, rck250, vdd / 2, True)
@@ -957,8 +961,7 @@ write wake_clock.raw
 
 def settle_time(time, wave, tolerance, final_span=WAKE_FINAL, start=WAKE_ENABLE):
     """Time after START from which WAVE stays within TOLERANCE of its final mean."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
+    time, wave = datapath.finite_traces(time, wave=wave)
     tail = time >= time[-1] - final_span
     final = float(np.mean(wave[tail]))
     if np.ptp(wave[tail]) > 0.2 * tolerance:
@@ -974,6 +977,7 @@ def settle_time(time, wave, tolerance, final_span=WAKE_FINAL, start=WAKE_ENABLE)
 
 def clock_settle_time(time, pad, clock, vdd, rising_pad, start=WAKE_ENABLE):
     """Time after START from which every pad edge gives a clock edge at the final delay."""
+    time, pad, clock = datapath.finite_traces(time, pad=pad, clock=clock)
     pad_times = clockpath.crossings(time, pad, 0.0, rising_pad)
     out_times = clockpath.crossings(time, clock, vdd / 2, True)
     pad_times = pad_times[pad_times > start]
@@ -1195,7 +1199,7 @@ write edges.raw
 
 def integration_time(time, clock, drain_n, drain_p, vdd, drop=INTEGRATION_DROP, start=NOISE_CLOCK):
     """Time from the slicer clock's first rising edge to the drains' common mode falling by DROP."""
-    time = np.asarray(time, dtype=float)
+    time, clock, drain_n, drain_p = datapath.finite_traces(time, clock=clock, drain_n=drain_n, drain_p=drain_p)
     edges = clockpath.crossings(time, clock, vdd / 2, True)
     edges = edges[edges >= start - 0.2e-9]
     if not len(edges):
@@ -1213,7 +1217,7 @@ def window_noise(frequency, density, window):
     """Rms of a noise density (V per root Hz) seen through an integrator of WINDOW seconds, normalised to unity gain."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+    if frequency.size < 2 or not (np.all(np.diff(frequency) > 0) and np.all(np.isfinite(density))):
         raise spice.SpiceError("the noise spectrum is empty, out of order or not finite")
     weight = np.sinc(frequency * window) ** 2
     return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
@@ -1230,6 +1234,8 @@ def read_spectrum(path):
         raise spice.SpiceError(f"garbled noise spectrum {path}: {exc}") from exc
     if data.shape[1] < 2 or data.shape[0] < 2:
         raise spice.SpiceError(f"noise spectrum {path} holds no columns")
+    if not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"noise spectrum {path} holds {np.count_nonzero(~np.isfinite(data))} non-finite values")
     return data[:, 0], data[:, 1]
 
 

@@ -41,6 +41,8 @@ def figure(name, value, digits=2):
 
 # Reductions of the run results
 
+CLOCK_EDGES = ("rise_e", "fall_e", "rise_o", "fall_o")
+
 def check_temperature(paths):
     """Drift of each chain's delay at code 0 from cold to hot, after checking that the runs felt it.
 
@@ -79,6 +81,29 @@ def settle_worst(wake):
     if bad:
         raise SamplingError("wake settling not measured for " + ", ".join(sorted(bad)))
     return max(times.values())
+
+
+def scan_clock_edges(lane_edges, path, corner_path):
+    """Slicer clock edges of a scan: the lane's at the corner, scaled by a clock path run at the scan's
+    temperature against the one at the corner's, in s."""
+    edges = {}
+    for edge in CLOCK_EDGES:
+        values = (lane_edges[edge], path[edge], corner_path[edge])
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise SamplingError(f"clock edge {edge} is not a positive time: " + ", ".join(map(str, values)))
+        edges[edge] = lane_edges[edge] * path[edge] / corner_path[edge]
+    return edges
+
+
+def slicer_instants(found):
+    """Sampling instant of each slicer, the mean of the flips of its rising and its falling data edge, in s."""
+    instants = {}
+    for slicer in "eo":
+        flips = [found.get((slicer, direction)) for direction in ("rise", "fall")]
+        if not all(isinstance(flip, float) and math.isfinite(flip) for flip in flips):
+            raise SamplingError(f"slicer {slicer}: the scan gave no instant for both data edges")
+        instants[slicer] = 0.5 * (flips[0] + flips[1])
+    return instants
 
 
 def noise_sum(rx_input_rms, slicer_pad_rms):
@@ -284,13 +309,13 @@ def _block_runs(pool, corner, workdir, netlist_text, at, runs):
     # The slicer clocks take the edges of the lane's line, which drives the demultiplexer too, at
     # the corner's temperature, scaled by the clock path runs to the other temperatures.
     instants = {"e": [], "o": []}
-    edges = ("rise_e", "fall_e", "rise_o", "fall_o")
+    edges = CLOCK_EDGES
     scan_jobs = {}
     for name, path in zip(names, paths):
         temperature = at[name]
         if temperature not in scan_jobs:
             own = names[temperatures.index(temperature)]
-            clock_edges = {edge: offset[edge] * path[edge] / paths[1][edge] for edge in edges}
+            clock_edges = scan_clock_edges(offset, path, paths[1])
             temp_corner = modelparams.at_temperature(corner, temperature, workdir / f"scan_{own}")
             log(f"sampling instants at {temperature:g} C: data edge scanned against slicer clocks of "
                 + ", ".join(f"{edge} {clock_edges[edge] * 1e12:.1f}" for edge in edges) + " ps (20 to 80 %)")
@@ -309,8 +334,8 @@ def _block_runs(pool, corner, workdir, netlist_text, at, runs):
             log(f"sampling instants for {name}: the {first} scan at {temperature:g} C")
         for (slicer, direction), value in sorted(found.items()):
             figure(f"instant_{slicer}_{direction}_ps_{name}", value * 1e12)
-        for slicer in "eo":
-            instants[slicer].append(0.5 * (found[(slicer, "rise")] + found[(slicer, "fall")]))
+        for slicer, instant in slicer_instants(found).items():
+            instants[slicer].append(instant)
 
     # Measure the demultiplexer's word clock on the lane line's edges
     demux = demux_job.result()

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "lane_params.sv", ROOT / "model" / "pad_wave_tb.sv"]
 UI = stimulus.UI
 UI_POINTS = 500
+STEP_PS = 1.0
 
 
 class PadWaveError(RuntimeError):
@@ -79,10 +80,16 @@ def read_waveform(path, bit_count):
     try:
         header = {fields[k]: float(fields[k + 1]) for k in range(0, len(fields), 2)}
         first = header["first_ps"]
+        step = header["step_ps"]
         points = int(header["points"])
-    except (IndexError, KeyError, ValueError) as exc:
+        bits = int(header.get("bits", -1))
+    except (IndexError, KeyError, ValueError, OverflowError) as exc:
         raise PadWaveError(f"{path}: garbled header {lines[0]!r}") from exc
-    if points != bit_count * UI_POINTS or int(header.get("bits", -1)) != bit_count:
+    if len(header) != len(fields) // 2 or not np.isfinite(first) or points != header["points"]:
+        raise PadWaveError(f"{path}: garbled header {lines[0]!r}")
+    if step != STEP_PS:
+        raise PadWaveError(f"{path}: header gives a step of {step:g} ps, {STEP_PS:g} ps expected")
+    if points != bit_count * UI_POINTS or bits != bit_count:
         raise PadWaveError(f"{path}: header gives {points} points, {bit_count * UI_POINTS} expected")
     try:
         values = np.array([float(line) for line in lines[1:]])

@@ -29,7 +29,7 @@ class SpiceError(RuntimeError):
 
 
 class Waveform(dict):
-    """Traces of one raw file, which raise SpiceError for a missing or non-finite trace."""
+    """Traces of one raw file, which raise SpiceError for a missing trace."""
 
     def __init__(self, path, traces):
         super().__init__(traces)
@@ -37,13 +37,6 @@ class Waveform(dict):
 
     def __missing__(self, name):
         raise SpiceError(f"{self.path}: no trace {name}")
-
-    def __getitem__(self, name):
-        values = super().__getitem__(name)
-        bad = np.count_nonzero(~np.isfinite(values))
-        if bad:
-            raise SpiceError(f"{self.path}: trace {name} holds {bad} non-finite values")
-        return values
 
 
 @dataclass
@@ -93,12 +86,6 @@ def spiceinit_text():
             raise SpiceError(f"missing model binary {path}")
         lines.append(f"osdi '{path}'")
     return "\n".join(lines) + "\n"
-
-
-def child_cpu():
-    """CPU seconds of every child process of this one reaped so far."""
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def run_deck(deck_text, workdir, name):
@@ -174,14 +161,16 @@ def read_raw(path):
             if line.startswith("Binary:") or line.startswith("Values:"):
                 kind = line[:-1].lower()
                 break
-            if ":" in line and not line.startswith("\t"):
-                key, _, value = line.partition(":")
-                header[key.strip().lower()] = value.strip()
-            elif line.startswith("\t") and "no. variables" in header:
+            if line.startswith("\t"):
                 parts = line.split()
-                if len(parts) < 2:
+                if "no. variables" not in header or len(parts) < 3:
                     raise SpiceError(f"{path}: bad variable line {line!r}")
                 names.append(parts[1].lower())
+            elif ":" in line:
+                key, _, value = line.partition(":")
+                header[key.strip().lower()] = value.strip()
+            else:
+                raise SpiceError(f"{path}: garbled header line {line!r}")
         try:
             nvars = int(header["no. variables"])
             npoints = int(header["no. points"])
@@ -189,6 +178,8 @@ def read_raw(path):
             raise SpiceError(f"{path}: header lacks variable or point count") from exc
         if len(names) != nvars:
             raise SpiceError(f"{path}: {len(names)} names for {nvars} variables")
+        if len(set(names)) != nvars:
+            raise SpiceError(f"{path}: garbled header, a variable name is given twice")
         if nvars < 1 or npoints < 1:
             raise SpiceError(f"{path}: {nvars} variables and {npoints} points, the run wrote no data")
         complex_data = "complex" in header.get("flags", "")
@@ -235,12 +226,18 @@ def read_raw(path):
     if not plots:
         raise SpiceError(f"{path}: no plot")
 
-    # Check the time axis of a transient
+    # Refuse non-finite values in every trace
+    # Every deck saves only the traces that its bench reads, so a NaN anywhere is a failed run.
     plot = plots[-1]
+    bad = {name: np.count_nonzero(~np.isfinite(values)) for name, values in plot.items()}
+    bad = {name: count for name, count in bad.items() if count}
+    if bad:
+        raise SpiceError(f"{path}: " + ", ".join(f"trace {name} holds {count} non-finite values"
+                                                 for name, count in bad.items()))
+
+    # Check the time axis of a transient
     if "time" in plot:
         time = plot["time"]
-        if not np.all(np.isfinite(time)):
-            raise SpiceError(f"{path}: the time axis holds non-finite values")
         if np.any(np.diff(time) < 0):
             first = int(np.argmax(np.diff(time) < 0))
             raise SpiceError(f"{path}: the time axis decreases after point {first} ({time[first]:g} s)")

@@ -451,6 +451,34 @@ module bond_tb #(
     end
   end
 
+  // PATTERN_START messages reaching die A against the rate and pattern of the training
+  int unsigned pattern_starts = 0;
+  int unsigned pattern_wrong = 0;
+  logic [2:0] pattern_expected = '0;
+
+  always @(posedge clk125_a)
+    if (sb_rx_valid_a === 1'b1 && sb_rx_data_a[15:12] == PATTERN_START) begin
+      pattern_starts++;
+      if (sb_rx_data_a[2:0] !== pattern_expected) begin
+        pattern_wrong++;
+        $display("PATTERN_START 0x%03h on die A at word clock %0d, rate and pattern %0d expected",
+                 sb_rx_data_a[11:0], clock_b, pattern_expected);
+      end
+    end
+
+  task automatic expect_patterns(input bit half, input logic [1:0] prbs);
+    pattern_expected = {half, prbs};
+    pattern_starts = 0;
+    pattern_wrong = 0;
+  endtask
+
+  // Both messages of a training, the plain pattern and the marker frames, carry the trained ones
+  task automatic check_patterns(input string name);
+    check(name, pattern_starts >= 2 && pattern_wrong == 0,
+          $sformatf("%0d PATTERN_START on die A, %0d without rate and pattern %0d", pattern_starts,
+                    pattern_wrong, pattern_expected));
+  endtask
+
   // Acknowledgement of the repair map reaching die B
   bit repair_acked = 1'b0;
 
@@ -1090,11 +1118,87 @@ module bond_tb #(
     compare_words("user_words_over_wander", words);
   endtask
 
+  // Compare whole words in both directions, bounded
+  task automatic compare_both_ways(input string name);
+    int clocks;
+
+    clear_compare();
+    reverse_good = 0;
+    reverse_bad = 0;
+    reverse_drops = 0;
+    reverse_seen = 1'b0;
+    for (clocks = 0; clocks < 2 * COMPARE_WORDS + 64; clocks++) begin
+      @(posedge clk125_b);
+      if (good_words + bad_words >= COMPARE_WORDS && reverse_good + reverse_bad >= COMPARE_WORDS)
+        break;
+    end
+    check(name, good_words >= COMPARE_WORDS && bad_words == 0 && valid_drops == 0 &&
+          reverse_good >= COMPARE_WORDS && reverse_bad == 0 && reverse_drops == 0,
+          {$sformatf("die B %0d good and %0d bad words, die A %0d good and %0d bad, of %0d, ",
+                     good_words, bad_words, reverse_good, reverse_bad, COMPARE_WORDS),
+           $sformatf("%0d and %0d drops of rx_user_valid", valid_drops, reverse_drops)});
+  endtask
+
+  // Each die's send map against its partner's receive map
+  task automatic check_both_maps(input int bad_ab, input int bad_ba);
+    logic [31:0] repair_a, repair_b;
+
+    apb_a.read(REPAIR, repair_a);
+    apb_b.read(REPAIR, repair_b);
+    check("repair_maps", repair_a[13:8] === {1'b1, 5'(bad_ab)} &&
+          repair_b[5:0] === {1'b1, 5'(bad_ab)} && repair_b[13:8] === {1'b1, 5'(bad_ba)} &&
+          repair_a[5:0] === {1'b1, 5'(bad_ba)},
+          $sformatf("lanes %0d and %0d, REPAIR 0x%04h on die A, 0x%04h on die B", bad_ab, bad_ba,
+                    repair_a[15:0], repair_b[15:0]));
+  endtask
+
+  // Wait for user words in both directions, bounded
+  task automatic wait_both_ways(output bit up, output int clocks);
+    up = 1'b0;
+    for (clocks = 0; clocks < training_bound() && !up; clocks++) begin
+      @(posedge clk125_b);
+      if (link_error_a === 1'b1 || link_error_b === 1'b1) break;
+      up = rx_user_valid_a === 1'b1 && rx_user_valid_b === 1'b1;
+    end
+  endtask
+
+  // Idle both receiving sides at once, then resume both, bounded
+  task automatic idle_and_resume_both();
+    int clocks;
+    bit idle;
+    bit up;
+    logic [31:0] status_a, status_b, resume_a, resume_b;
+
+    idle_codes = code_b;
+    apb_a.write(CTRL, RX_ENABLE | TX_ENABLE | IDLE_REQUEST);
+    apb_b.write(CTRL, ctrl_b | IDLE_REQUEST);
+    idle = 1'b0;
+    for (clocks = 0; clocks < 256 && !idle; clocks += 8) begin
+      repeat (8) @(posedge clk125_b);
+      idle = rx_en_a === '0 && rx_en_b === '0 && fwd_en_a === 1'b0 && fwd_en_b === 1'b0;
+    end
+    apb_a.read(STATUS, status_a);
+    apb_b.read(STATUS, status_b);
+    check("idle_entered", idle && status_a[7] === 1'b1 && status_b[7] === 1'b1,
+          $sformatf("%0d word clocks, STATUS 0x%04h on die A, 0x%04h on die B", clocks,
+                    status_a[15:0], status_b[15:0]));
+    hold_idle(temperature_c, temperature_c);
+
+    apb_a.write(CTRL, RX_ENABLE | TX_ENABLE);
+    apb_b.write(CTRL, ctrl_b);
+    wait_both_ways(up, clocks);
+    apb_a.read(RESUME, resume_a);
+    apb_b.read(RESUME, resume_b);
+    check("resume", up && resume_a[16] === 1'b0 && resume_b[16] === 1'b0,
+          $sformatf("user words both ways after %0d word clocks, RESUME 0x%05h on die A, 0x%05h on die B",
+                    clocks, resume_a[16:0], resume_b[16:0]));
+  endtask
+
   // Both sides of both dies enabled, each die leading the training of its receiving side
-  task automatic run_both_sides(input int bad_ab, input int bad_ba);
+  task automatic run_both_sides(input int bad_ab, input int bad_ba, input bit resume);
     int clocks;
     bit trained;
-    logic [31:0] status_a, status_b, repair_a, repair_b;
+    logic [31:0] status_a, status_b;
 
     fault[bad_ab] = 2'd1;
     reverse_fault[bad_ba] = 2'd1;
@@ -1104,26 +1208,14 @@ module bond_tb #(
     apb_b.write(CTRL, ctrl_b);
 
     // Wait for user words in both directions, bounded
-    trained = 1'b0;
-    for (clocks = 0; clocks < training_bound() && !trained; clocks++) begin
-      @(posedge clk125_b);
-      if (link_error_a === 1'b1 || link_error_b === 1'b1) break;
-      trained = rx_user_valid_a === 1'b1 && rx_user_valid_b === 1'b1;
-    end
+    wait_both_ways(trained, clocks);
     apb_a.read(STATUS, status_a);
     apb_b.read(STATUS, status_b);
     check("training", trained, $sformatf("%0d word clocks, STATUS 0x%04h on die A, 0x%04h on die B",
                                          clocks, status_a[15:0], status_b[15:0]));
     $display("training_word_clocks = %0d", clocks);
 
-    // Each die's send map against its partner's receive map
-    apb_a.read(REPAIR, repair_a);
-    apb_b.read(REPAIR, repair_b);
-    check("repair_maps", repair_a[13:8] === {1'b1, 5'(bad_ab)} &&
-          repair_b[5:0] === {1'b1, 5'(bad_ab)} && repair_b[13:8] === {1'b1, 5'(bad_ba)} &&
-          repair_a[5:0] === {1'b1, 5'(bad_ba)},
-          $sformatf("lanes %0d and %0d, REPAIR 0x%04h on die A, 0x%04h on die B", bad_ab, bad_ba,
-                    repair_a[15:0], repair_b[15:0]));
+    check_both_maps(bad_ab, bad_ba);
     check("spare_follows", spare_a.edges > 0 && spare_a.differ[bad_ab] == 0 &&
           spare_b.edges > 0 && spare_b.differ[bad_ba] == 0,
           {$sformatf("die A's spare differs from lane %0d on %0d of %0d ck250 edges, ", bad_ab,
@@ -1131,23 +1223,14 @@ module bond_tb #(
            $sformatf("die B's from lane %0d on %0d of %0d", bad_ba, spare_b.differ[bad_ba],
                      spare_b.edges)});
 
-    // Compare whole words in both directions, bounded
-    if (trained) begin
-      clear_compare();
-      reverse_good = 0;
-      reverse_bad = 0;
-      reverse_drops = 0;
-      reverse_seen = 1'b0;
-      for (clocks = 0; clocks < 2 * COMPARE_WORDS + 64; clocks++) begin
-        @(posedge clk125_b);
-        if (good_words + bad_words >= COMPARE_WORDS && reverse_good + reverse_bad >= COMPARE_WORDS)
-          break;
-      end
-      check("user_words", good_words >= COMPARE_WORDS && bad_words == 0 && valid_drops == 0 &&
-            reverse_good >= COMPARE_WORDS && reverse_bad == 0 && reverse_drops == 0,
-            {$sformatf("die B %0d good and %0d bad words, die A %0d good and %0d bad, of %0d, ",
-                       good_words, bad_words, reverse_good, reverse_bad, COMPARE_WORDS),
-             $sformatf("%0d and %0d drops of rx_user_valid", valid_drops, reverse_drops)});
+    if (trained) compare_both_ways("user_words");
+
+    // Resume both directions on the kept maps
+    if (trained && resume) begin
+      idle_ps = SHORT_IDLE_PS;
+      idle_and_resume_both();
+      check_both_maps(bad_ab, bad_ba);
+      compare_both_ways("user_words_after_resume");
     end
     check_sideband_order();
   endtask
@@ -1193,6 +1276,67 @@ module bond_tb #(
     check_repair(bad_lane);
     if (trained) compare_words("user_words", COMPARE_WORDS);
     check_sideband_order();
+  endtask
+
+  // Retrain once die B's IDLE is on the sideband, with idle_request clear. The given-up IDLE still
+  // stops die A's forwarded clock after die B's lanes have started again.
+  task automatic run_retrain_in_idle();
+    bit trained;
+    int clocks;
+    logic [31:0] status;
+
+    train("training", 1'b0, 2'd0, trained);
+    if (!trained) return;
+    compare_words("user_words", RESUME_RUN);
+    apb_b.write(CTRL, ctrl_b | IDLE_REQUEST);
+    retrain_when_sent("retrain_in_idle", IDLE);
+    wait_trained(trained, clocks);
+    apb_b.read(STATUS, status);
+    check("retraining", trained, $sformatf("%0d word clocks, STATUS 0x%04h on die B", clocks,
+                                           status[15:0]));
+    $display("retraining_word_clocks = %0d", clocks);
+    if (!trained) return;
+    check_model_windows(1'b0);
+    compare_words("user_words_after_retrain", COMPARE_WORDS);
+    apb_b.read(STATUS, status);
+    check("no_link_error", link_error_b === 1'b0 && status[5] === 1'b0 && status[4] === 1'b1,
+          $sformatf("STATUS 0x%04h on die B", status[15:0]));
+    check_sideband_order();
+  endtask
+
+  // Write the rate, the pattern and every TIMEOUT register in the sweep. The training keeps the
+  // rate and pattern that it started with, and each TIMEOUT register reads back its own value.
+  task automatic run_registers_in_training();
+    bit trained;
+    int clocks;
+    bit same;
+    logic [31:0] value;
+    int written[8];
+    string detail;
+
+    expect_patterns(1'b1, 2'd2);
+    enable_dies(1'b1, 2'd2);
+    for (clocks = 0; clocks < training_bound() && state_b != STATE_SWEEP; clocks++)
+      @(posedge clk125_b);
+    apb_b.write(CTRL, RX_ENABLE);
+    foreach (written[k]) begin
+      written[k] = state_timeouts[k] + 8 * (k + 1);
+      apb_b.write(TIMEOUTS + 12'(4 * k), written[k]);
+    end
+    same = 1'b1;
+    detail = "TIMEOUT";
+    foreach (written[k]) begin
+      apb_b.read(TIMEOUTS + 12'(4 * k), value);
+      same &= value === 32'(written[k]);
+      detail = {detail, $sformatf(" %0d", value)};
+    end
+    check("timeout_registers", state_b == STATE_SWEEP && same,
+          $sformatf("written in state %0d, %s read back", state_b, detail));
+    wait_trained(trained, clocks);
+    check("training", trained, $sformatf("%0d word clocks", clocks));
+    $display("training_word_clocks = %0d", clocks);
+    check_patterns("training_pattern");
+    if (trained) compare_words("user_words", COMPARE_WORDS);
   endtask
 
   // A dead data lane and a dead spare end in link_error in the repair state
@@ -1268,18 +1412,22 @@ module bond_tb #(
                  timeout_of(STATE_IDLE) + TIMEOUT_SLACK);
   endtask
 
-  // A resume whose wake message is lost falls back to a full training at its time-out
-  task automatic run_resume_timeout();
+  // A resume whose wake message is lost falls back to a full training at its time-out, on the
+  // trained rate, pattern and repair
+  task automatic run_resume_timeout(input bit half, input logic [1:0] prbs, input int bad_lane);
     bit trained;
     int clocks;
     int after;
     logic [31:0] resume;
 
-    train("training", 1'b0, 2'd0, trained);
+    if (bad_lane >= 0) fault[bad_lane] = 2'd1;
+    train("training", half, prbs, trained);
+    check_repair(bad_lane);
     if (!trained) return;
     compare_words("user_words", RESUME_RUN);
     idle_ps = SHORT_IDLE_PS;
     enter_idle(256);
+    expect_patterns(half, prbs);
 
     // Lose the resume's WAKE once, so that its resend at SB_TIMEOUT makes the resume late. A
     // longer SB_TIMEOUT would also hold back the PATTERN_START of the fallback, because the port
@@ -1298,6 +1446,8 @@ module bond_tb #(
     check("resume_fallback", resume[16] === 1'b1 && link_error_b === 1'b0 && run_found,
           $sformatf("RESUME 0x%05h, link_error %b, %0d good words", resume[16:0], link_error_b,
                     good_words));
+    check_patterns("fallback_pattern");
+    check_repair(bad_lane);
     compare_words("user_words_after_fallback", COMPARE_WORDS);
   endtask
 
@@ -1418,6 +1568,10 @@ module bond_tb #(
     compare_words("user_words_after_resume", COMPARE_WORDS);
   endtask
 
+  // Word clocks of the resume at full rate from the end of SETTLE to the search's result: the
+  // WAKE leaving, the three probe batches with their hand-over and 3 word clocks to spare
+  localparam int SEARCH_CLOCKS = 128;
+
   // Resume after one lane's skew steps in the idle
   localparam int SKEW_STEP_LANE = 6;
   localparam real SKEW_STEP_PS = 250.0;
@@ -1444,10 +1598,24 @@ module bond_tb #(
     compare_words("user_words_after_resume", COMPARE_WORDS);
   endtask
 
-  // A lane that dies in the idle is repaired by the resume's fall-back to a full training
-  task automatic run_lane_dies_in_idle(input int dead_lane);
+  // Kill a lane once die B's resume has issued the first slot of its first probe batch, bounded
+  task automatic kill_in_search(input int dead_lane);
+    int clocks;
+
+    for (clocks = 0; clocks < training_bound() && !(die_b.control.state === STATE_RESUME &&
+         die_b.control.step === 4'd3); clocks++)
+      @(posedge clk125_b);
+    fault[dead_lane] = 2'd1;
+    $display("lane %0d died in the first probe batch, %0d word clocks into the resume", dead_lane,
+             clock_b - entered_at[STATE_RESUME]);
+  endtask
+
+  // A lane that dies in the idle or in the resume search is repaired by the resume's fall-back to
+  // a full training, which follows the end of the search
+  task automatic run_lane_dies_in_idle(input int dead_lane, input bit in_search);
     bit trained;
     int clocks;
+    int after;
     logic [31:0] resume;
 
     train("training", 1'b0, 2'd0, trained);
@@ -1456,10 +1624,21 @@ module bond_tb #(
     compare_words("user_words", RESUME_RUN);
     idle_ps = SHORT_IDLE_PS;
     enter_idle(256);
-    fault[dead_lane] = 2'd1;
-    $display("lane %0d died in the idle", dead_lane);
+    if (!in_search) begin
+      fault[dead_lane] = 2'd1;
+      $display("lane %0d died in the idle", dead_lane);
+    end
     hold_idle(temperature_c, temperature_c);
+    if (in_search) begin
+      fork kill_in_search(dead_lane); join_none
+    end
     wake_dies(clocks);
+    after = entered_at[STATE_CLOCK_CHECK] - entered_at[STATE_RESUME];
+    $display("fallback_start_word_clocks = %0d", after);
+    check("fallback_start", entered_at[STATE_CLOCK_CHECK] > entered_at[STATE_RESUME] &&
+          after <= settle_clocks + SEARCH_CLOCKS,
+          $sformatf("clock check %0d word clocks after the resume began, against SETTLE and the search, %0d",
+                    after, settle_clocks + SEARCH_CLOCKS));
     apb_b.read(RESUME, resume);
     check("resume_fallback", resume[16] === 1'b1 && link_error_b === 1'b0,
           $sformatf("RESUME 0x%05h, link_error %b", resume[16:0], link_error_b));
@@ -1527,7 +1706,7 @@ module bond_tb #(
     for (int i = 0; i < LANES; i++)
       $display("lane %0d: skew %0d ps, divider phase %0d", i, skew_of(i, extreme),
                divider_phase_of(i, extreme));
-    reverse = case_name == "both_sides";
+    reverse = case_name == "both_sides" || case_name == "lane15_both_sides";
     if (reverse)
       for (int i = 0; i < LANES; i++)
         $display("lane %0d from die B to die A: skew %0d ps, divider phase %0d", i,
@@ -1535,7 +1714,8 @@ module bond_tb #(
 
     clocks_b.set_wander(WANDER_PS, WANDER_PERIOD_PS);
     if (case_name.substr(0, 6) == "resume_" || case_name == "sideband_latency" ||
-        case_name == "divider_phase" || case_name == "retrain_pending") begin
+        case_name == "divider_phase" || case_name == "retrain_pending" ||
+        case_name == "retrain_in_idle") begin
       sideband_ab.configure(16, 0, 0);
       sideband_ba.configure(16, 0, 0);
     end else begin
@@ -1551,7 +1731,9 @@ module bond_tb #(
         case_name == "divider_phase")
       case_limit += IDLE_PS / WORD_PS;
     if (case_name == "fifo_wander") case_limit += 2 * LARGE_WANDER_PERIOD_PS / WORD_PS;
-    if (case_name == "lane_dies_in_idle" || case_name == "timeout_resume")
+    if (case_name == "lane_dies_in_idle" || case_name == "timeout_resume" ||
+        case_name == "lane_dies_in_search" || case_name == "fallback_prbs31_half" ||
+        case_name == "lane15_both_sides")
       case_limit += IDLE_PS / WORD_PS;
     fork
       begin
@@ -1567,7 +1749,8 @@ module bond_tb #(
     half = case_name == "train_half" || case_name == "resume_half_hot" ||
            case_name == "resume_half_cold" || case_name == "resume_drift_half_hot" ||
            case_name == "resume_drift_half_cold" || case_name == "resume_prbs15_half" ||
-           case_name == "resume_prbs31_half";
+           case_name == "resume_prbs31_half" || case_name == "fallback_prbs31_half" ||
+           case_name == "registers_in_training";
     hot = case_name == "resume_full_hot" || case_name == "resume_half_hot" ||
           case_name == "resume_drift_full_hot" || case_name == "resume_drift_half_hot" ||
           case_name == "resume_prbs15_full" || case_name == "resume_prbs31_half";
@@ -1600,12 +1783,18 @@ module bond_tb #(
     else if (case_name == "divider_phase" || case_name == "sideband_latency")
       run_repair_and_resume(case_name == "divider_phase" ? 2 : 14);
     else if (case_name == "fifo_wander") run_fifo_wander();
-    else if (case_name == "both_sides") run_both_sides(5, 9);
+    else if (case_name == "both_sides" || case_name == "lane15_both_sides")
+      run_both_sides(case_name == "both_sides" ? 5 : 15, case_name == "both_sides" ? 9 : 15,
+                     case_name == "lane15_both_sides");
     else if (case_name == "retrain_pending") run_retrain_pending(5);
+    else if (case_name == "retrain_in_idle") run_retrain_in_idle();
+    else if (case_name == "registers_in_training") run_registers_in_training();
     else if (case_name == "lane_and_spare_dead") run_lane_and_spare_dead(6);
     else if (stalled_state_of(case_name) != '0) run_training_timeout(stalled_state_of(case_name));
     else if (case_name == "timeout_idle") run_idle_timeout();
-    else if (case_name == "timeout_resume") run_resume_timeout();
+    else if (case_name == "timeout_resume" || case_name == "fallback_prbs31_half")
+      run_resume_timeout(half, case_name == "timeout_resume" ? 2'd0 : 2'd2,
+                         case_name == "timeout_resume" ? -1 : 8);
     else if (case_name == "resume_prbs15_full" || case_name == "resume_prbs15_half" ||
              case_name == "resume_prbs31_full" || case_name == "resume_prbs31_half")
       run_resume_on(half, case_name.substr(0, 12) == "resume_prbs15" ? 2'd1 : 2'd2, from_c, to_c);
@@ -1613,7 +1802,8 @@ module bond_tb #(
              case_name == "resume_drift_half_hot" || case_name == "resume_drift_half_cold")
       run_forced_drift(half, from_c, to_c);
     else if (case_name == "resume_skew_step") run_skew_step();
-    else if (case_name == "lane_dies_in_idle") run_lane_dies_in_idle(4);
+    else if (case_name == "lane_dies_in_idle" || case_name == "lane_dies_in_search")
+      run_lane_dies_in_idle(4, case_name == "lane_dies_in_search");
     else if (case_name == "half_then_full") run_half_then_full();
     else check("case_name", 1'b0, {"unknown case ", case_name});
     finish_case();

@@ -16,7 +16,7 @@ HEADER = [f".lib {MODELS}/cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]
 def probe_block():
     """The bench's own control lines from the stack voltages to the headroom figures."""
     text = BENCH.read_text()
-    start = text.index("* Stack headroom with a one")
+    start = text.index("* Stack voltages with a one")
     return text[start:text.index("* Switch gate levels", start)]
 
 

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rawhide import lanecompare, measure, stimulus  # noqa: E402
+from rawhide import lanecompare, lanemeasure, measure, stimulus  # noqa: E402
 from rawhide.lanecompare import CompareError  # noqa: E402
 from test_spice import fake_ngspice  # noqa: E402,F401
 
@@ -730,3 +730,253 @@ def test_bench_runs_every_deck_and_then_raises_a_failure(fake_ngspice):
         bench.run_decks(runs, 1)
     for folder in ("lane", "code50"):
         assert "done" in (fake_ngspice / folder / "lane.log").read_text()
+
+
+# Input checks of the comparison, at their bounds
+
+def test_trace_needs_two_points_in_one_dimension():
+    assert np.array_equal(lanecompare.finite_trace("x", [1.0, 2.0]), [1.0, 2.0])
+    with pytest.raises(CompareError, match="trace x holds 1 points, at least two"):
+        lanecompare.finite_trace("x", [1.0])
+    with pytest.raises(CompareError, match="trace x holds 4 points"):
+        lanecompare.finite_trace("x", [[1.0, 2.0], [3.0, 4.0]])
+
+
+def test_arrival_needs_a_trace_on_the_time_axis():
+    sequence = stimulus.lane_sequence()
+    time, volts = trapezoid(sequence.bits, 2e-9)
+    with pytest.raises(CompareError, match=f"rx_diff has {volts.size - 1} points for {time.size} time points"):
+        lanecompare.rx_arrival(time, volts[:-1], sequence, 0.0)
+
+
+def test_swing_from_runs_after_a_leading_run_of_three():
+    bits = np.array([1, 1, 1] + [0] * 4 + [1] * 4 + [0, 1] * 3)
+    time, volts = trapezoid(bits, 1e-9)
+    volts = np.where(volts > 0, 0.7 * volts, volts)
+    assert lanecompare.settled_swing(time, volts, bits, 1e-9) == pytest.approx(1.7 * LEVEL, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_swing_refuses_runs_of_one_level_in_either_order(level):
+    bits = np.array([1 - level, level, level, level, level, 1 - level, level, level, level, level, 1 - level, 1 - level])
+    time, volts = trapezoid(bits, 1e-9)
+    with pytest.raises(CompareError, match=f"all {level}s, both levels are needed"):
+        lanecompare.settled_swing(time, volts, bits, 1e-9)
+
+
+def test_swing_refuses_equal_levels():
+    bits = np.array([0] * 5 + [1] * 5 + [0, 1] * 4)
+    time, _ = trapezoid(bits, 1e-9)
+    with pytest.raises(CompareError, match="0.0 mV below"):
+        lanecompare.settled_swing(time, np.full(time.size, 0.05), bits, 1e-9)
+
+
+def test_rms_refuses_a_trace_off_its_time_axis():
+    bits, model_time, model, lane_time, lane = pair()
+    first, last = stretch(bits)
+    with pytest.raises(CompareError, match="model waveform has"):
+        lanecompare.wave_rms_pct(model_time, model[:-1], lane_time, lane, bits, first, last, ARRIVAL)
+    with pytest.raises(CompareError, match="lane waveform has"):
+        lanecompare.wave_rms_pct(model_time, model, lane_time[:-1], lane, bits, first, last, ARRIVAL)
+
+
+def test_rms_refuses_time_running_back_and_keeps_a_repeated_point():
+    bits, model_time, model, lane_time, lane = pair()
+    first, last = stretch(bits)
+    clean = lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+    back = lane_time.copy()
+    back[[500, 501]] = back[[501, 500]]
+    with pytest.raises(CompareError, match="lane time runs backwards"):
+        lanecompare.wave_rms_pct(model_time, model, back, lane, bits, first, last, ARRIVAL)
+    back = model_time.copy()
+    back[[500, 501]] = back[[501, 500]]
+    with pytest.raises(CompareError, match="model time runs backwards"):
+        lanecompare.wave_rms_pct(back, model, lane_time, lane, bits, first, last, ARRIVAL)
+
+    # A repeated time point, as ngspice writes at a breakpoint
+    repeated = np.insert(lane_time, 1000, lane_time[1000])
+    again = lanecompare.wave_rms_pct(model_time, model, repeated, np.insert(lane, 1000, lane[1000]), bits, first,
+                                     last, ARRIVAL)
+    assert again == pytest.approx(clean, rel=1e-12)
+
+
+def test_rms_bits_must_lie_in_the_bits_sent():
+    bits, model_time, model, lane_time, lane = pair()
+    count = len(bits)
+    lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, 0, 40, ARRIVAL)
+    lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, count - 120, count, ARRIVAL)
+    for first, last in ((-1, 40), (40, 40), (41, 40), (count - 120, count + 1)):
+        with pytest.raises(CompareError, match=f"bits {first} to {last} do not lie in the {count} bits sent"):
+            lanecompare.wave_rms_pct(model_time, model, lane_time, lane, bits, first, last, ARRIVAL)
+
+
+@pytest.mark.parametrize("which", ["model", "lane"])
+def test_rms_needs_waveforms_over_every_compared_point(which):
+    bits, model_time, model, lane_time, lane = pair()
+    first, last = stretch(bits)
+    count = int(round((last - first) * UI / lanecompare.GRID))
+    grid = first * UI + lanecompare.GRID * np.arange(count)
+    offset = 0.0 if which == "model" else ARRIVAL
+    source_time, source = (model_time, model) if which == "model" else (lane_time, lane)
+
+    def cut(begin, end):
+        """The waveform on the grid's own points from BEGIN to END, shifted to its time axis."""
+        points = first * UI + lanecompare.GRID * np.arange(begin, end)
+        shifted = points + offset if which == "lane" else points
+        volts = np.interp(shifted, source_time, source)
+        if which == "model":
+            return (shifted, volts, lane_time, lane)
+        return (model_time, model, shifted, volts)
+
+    assert np.array_equal(first * UI + lanecompare.GRID * np.arange(0, count), grid)
+    lanecompare.wave_rms_pct(*cut(0, count), bits, first, last, ARRIVAL)
+    message = "the model waveform covers" if which == "model" else "the lane waveform does not cover"
+    for begin, end in ((1, count), (0, count - 1)):
+        with pytest.raises(CompareError, match=message):
+            lanecompare.wave_rms_pct(*cut(begin, end), bits, first, last, ARRIVAL)
+
+
+def test_window_of_one_code_has_its_edge_runs():
+    assert lanecompare.edge_codes(50, 50) == [(48, "low", True), (52, "low", False), (52, "high", True),
+                                              (48, "high", False)]
+
+
+def slicer_clocks(time):
+    """Nine 500 ps clock pulses a chain, from 1.0 ns (even) and 1.5 ns (odd), with both outputs high."""
+    wave = {"time": time}
+    for chain, first in (("e", 1.0e-9), ("o", 1.5e-9)):
+        rises = first + 1e-9 * np.arange(9)
+        ramp = np.zeros(time.size)
+        for rise in rises:
+            ramp += np.clip((time - rise) / 60e-12 + 0.5, 0, 1) - np.clip((time - rise - 0.5e-9) / 60e-12 + 0.5, 0, 1)
+        wave[f"v(clk{chain})"] = VDD * ramp
+        wave[f"v(q{chain})"] = np.full(time.size, VDD)
+    return wave
+
+
+def test_slicer_edges_at_half_the_supply_and_inside_the_data():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = slicer_clocks(time)
+    decisions = lanecompare.slicer_decisions(time, wave, VDD)
+
+    # The last odd edge at 9.5 ns leaves 0.5 ns of data, more than the read delay, and the last even
+    # one at 9.0 ns too; an edge whose read would fall after the data is left out
+    assert decisions["e"][0] == pytest.approx(1.0e-9 + 1e-9 * np.arange(9), abs=1e-16)
+    assert decisions["o"][0] == pytest.approx(1.5e-9 + 1e-9 * np.arange(9), abs=1e-16)
+    short = {name: values[time < 9.5e-9 + lanemeasure_read_delay() - 10e-12] for name, values in wave.items()}
+    kept = lanecompare.slicer_decisions(short["time"], short, VDD)
+    assert kept["o"][0].size == 8 and kept["e"][0].size == 9
+    longer = {name: values[time < 9.5e-9 + lanemeasure_read_delay() + 10e-12] for name, values in wave.items()}
+    assert lanecompare.slicer_decisions(longer["time"], longer, VDD)["o"][0].size == 9
+
+
+def lanemeasure_read_delay():
+    return lanemeasure.SLICER_READ_DELAY
+
+
+@pytest.mark.parametrize("spread, fails", [(110 * PS, False), (140 * PS, True)])
+def test_phases_refuse_edges_spread_over_a_quarter_ui(spread, fails):
+    sequence = stimulus.lane_sequence()
+    arrival = 3e-9
+    wave = slicer_run(sequence.bits, arrival, steps=[(arrival + 100 * UI, spread)])
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    if fails:
+        with pytest.raises(CompareError, match=f"edges spread by {spread / PS:.1f} ps"):
+            lanecompare.read_phases(decisions, sequence, arrival)
+    else:
+        phases = lanecompare.read_phases(decisions, sequence, arrival)
+        assert phases["e"][1] == 0 and phases["o"][1] == 1
+
+
+@pytest.mark.parametrize("move, fails", [(430 * PS, False), (-430 * PS, False), (460 * PS, True), (-460 * PS, True)])
+def test_edge_run_refuses_a_move_past_nine_tenths_of_a_ui(move, fails):
+    if fails:
+        with pytest.raises(CompareError, match="more than the reading can follow"):
+            edge_errors(move)
+    else:
+        _, settled, moves = edge_errors(move)
+        assert settled == 40 and moves["e"] == pytest.approx(move, abs=1 * PS)
+
+
+def test_edge_run_refuses_a_bit_read_twice():
+    sequence, first, last = one_code()
+    arrival = 4e-9
+    wave = slicer_run(sequence.bits, arrival)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    times, levels = decisions["e"]
+    read = int(np.searchsorted(times, arrival + (first + 4) * UI))
+    doubled = {"e": (np.sort(np.append(times, times[read] + 1e-12)), np.insert(levels, read, levels[read])),
+               "o": decisions["o"]}
+    with pytest.raises(CompareError, match="is read twice"):
+        lanecompare.window_errors(doubled, reference_phases(), sequence, arrival, first, last)
+
+
+def test_decisions_before_a_time_leave_an_edge_at_that_time_out():
+    sequence, _, _ = one_code()
+    wave = slicer_run(sequence.bits, 4e-9)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    stop = float(decisions["e"][0][5])
+    early = lanecompare.decisions_before(decisions, stop)
+    assert early["e"][0].size == 5
+
+
+def test_bench_reference_counts_the_prbs_before_the_first_step():
+    # One reference bit of the PRBS read wrong at the trained code, after the marker and the burst
+    bench = load_bench()
+    runs = [(46, "low", True), (50, "low", False)]
+    sweep = stimulus.sweep_sequence(2)
+    sequence = sweep.sequence
+    received = sequence.bits.copy()
+    wrong = sequence.prbs_start + 5
+    received[wrong] ^= 1
+    arrival = 4e-9
+    steps = sorted((arrival + step_word * stimulus.WORD_BITS * UI, move * PS)
+                   for (step_word, _, _), move in zip(sweep.spans, (-300, -150)))
+    wave = slicer_run(received, arrival, steps=steps)
+    pads = np.interp(wave["time"], *trapezoid(sequence.bits, arrival, step=5 * PS))
+    wave["v(rxp)"] = 0.6 + pads / 2
+    wave["v(rxn)"] = 0.6 - pads / 2
+    assert wrong < sequence.prbs_start + sequence.prbs_length <= sweep.spans[0][1]
+    _, reference = bench.sweep_results(wave, sweep, runs, step_times(sweep), 3e-9, VDD, bench.FigureNames())
+    assert reference == 1
+
+
+def test_slicer_edge_read_between_the_last_two_points_is_kept():
+    time = np.append(np.arange(0, 9.9495e-9, 1e-12), 9.9505e-9)
+    wave = slicer_clocks(time)
+    assert time[-2] < 9.5e-9 + lanemeasure_read_delay() < time[-1]
+    assert lanecompare.slicer_decisions(time, wave, VDD)["o"][0].size == 9
+
+
+def test_phases_take_the_marker_first_bit_into_the_spread():
+    sequence = stimulus.lane_sequence()
+    arrival = 3e-9
+    wave = slicer_run(sequence.bits, arrival)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    times, levels = decisions["e"]
+    first = int(np.argmin(np.abs(times - (arrival + sequence.marker_start * UI + PHASE))))
+    moved = times.copy()
+    moved[first] += 130 * PS
+    with pytest.raises(CompareError, match="edges spread by 130.0 ps"):
+        lanecompare.read_phases({"e": (moved, levels), "o": decisions["o"]}, sequence, arrival)
+
+
+def test_phases_from_eight_reads_of_each_slicer():
+    # Both slicers read only the marker, eight bits each
+    sequence = stimulus.lane_sequence()
+    arrival = 3e-9
+    wave = slicer_run(sequence.bits, arrival)
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    end = arrival + (sequence.marker_start + 16) * UI + PHASE
+    short = {chain: (times[times < end], levels[times < end]) for chain, (times, levels) in decisions.items()}
+    phases = lanecompare.read_phases(short, sequence, arrival)
+    assert phases["e"][0] == pytest.approx(PHASE, abs=0.5 * PS)
+
+
+def test_sample_spread_over_two_reads_of_each_slicer():
+    wave, sweep = sweep_wave([-150])
+    decisions = lanecompare.slicer_decisions(wave["time"], wave, VDD)
+    phases = lanecompare.read_phases(lanecompare.decisions_before(decisions, step_times(sweep)[0]),
+                                     sweep.sequence, 4e-9)
+    spreads = lanecompare.sample_spread(decisions, phases, 4e-9, 40, 44)
+    assert spreads == {"e": pytest.approx(0.0, abs=0.5 * PS), "o": pytest.approx(0.0, abs=0.5 * PS)}

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from conftest import load_bench  # noqa: E402
-from rawhide import lanedeck, modelparams, stimulus  # noqa: E402
+from rawhide import lanecompare, lanedeck, modelparams, stimulus  # noqa: E402
 
 UI = stimulus.UI
 PS = 1e-12
@@ -214,6 +214,9 @@ def test_model_sampling_code_outside_fails():
     for code in (-1, 128):
         with pytest.raises(ValueError, match=f"code {code} lies outside 0 to 127"):
             lane.model_sampling(params, code, 27.0)
+    for code in (0, 127):
+        assert lane.model_sampling(params, code, 27.0)["e"]["clock"] == pytest.approx(
+            params["clock_e_ps_corner"][code] * 1e-12, abs=1e-18)
 
 
 @pytest.mark.parametrize("error", [0.015 * PS, -0.015 * PS])
@@ -231,24 +234,24 @@ def test_model_sampling_checks_its_sample_delay(monkeypatch, error):
 
 def test_eye_width_error_known_answer():
     print("eye width: 0.992 UI on the model, 0.975 UI in the lane")
-    assert lane.eye_width_error_pct(0.992 * UI, 0.975 * UI) == pytest.approx(1.7436, abs=1e-4)
+    assert lanecompare.eye_width_error_pct(0.992 * UI, 0.975 * UI) == pytest.approx(1.7436, abs=1e-4)
 
 
 def test_eye_width_error_both_orders():
     print("eye width: model narrower and wider, referred to the lane")
-    assert lane.eye_width_error_pct(0.9 * UI, 1.0 * UI) == pytest.approx(10.0)
-    assert lane.eye_width_error_pct(1.0 * UI, 0.9 * UI) == pytest.approx(11.111, abs=1e-3)
-    assert lane.eye_width_error_pct(1.1 * UI, 1.0 * UI) == pytest.approx(10.0)
+    assert lanecompare.eye_width_error_pct(0.9 * UI, 1.0 * UI) == pytest.approx(10.0)
+    assert lanecompare.eye_width_error_pct(1.0 * UI, 0.9 * UI) == pytest.approx(11.111, abs=1e-3)
+    assert lanecompare.eye_width_error_pct(1.1 * UI, 1.0 * UI) == pytest.approx(10.0)
 
 
 def test_eye_width_error_garbled_fails():
     print("eye width: a closed lane eye, a negative or missing width")
     with pytest.raises(ValueError, match="cannot be compared"):
-        lane.eye_width_error_pct(0.9 * UI, 0.0)
+        lanecompare.eye_width_error_pct(0.9 * UI, 0.0)
     with pytest.raises(ValueError, match="cannot be compared"):
-        lane.eye_width_error_pct(-0.1 * UI, 0.9 * UI)
-    with pytest.raises(ValueError, match="not a number"):
-        lane.eye_width_error_pct(np.nan, 0.9 * UI)
+        lanecompare.eye_width_error_pct(-0.1 * UI, 0.9 * UI)
+    with pytest.raises(ValueError, match="not a finite number"):
+        lanecompare.eye_width_error_pct(np.nan, 0.9 * UI)
 
 
 # Figure names
@@ -326,17 +329,24 @@ def figure_patterns(path):
     return patterns
 
 
+def lane_compare_figure_names():
+    """Names of the figures that the lane bench takes from its comparison and transmitter functions."""
+    from test_lane_compare_case import lane_figures
+    return [name for name, _, _ in lane_figures()]
+
+
 def test_lane_figures_apart_from_block_run_figures():
     print("figures: names of the block runs against the lane bench's own")
     blocks = figure_patterns(ROOT / "rawhide" / "modelruns.py")
-    ours = figure_patterns(ROOT / "benches" / "lane.py")
+    ours = figure_patterns(ROOT / "benches" / "lane.py") + [re.escape(name) for name in lane_compare_figure_names()]
     assert len(blocks) > 10 and len(ours) > 30
     samples = {re.sub(r"\.\+", "x", pattern).replace("\\", "") for pattern in ours}
     samples |= {re.sub(r"\.\+", code, pattern).replace("\\", "") for pattern in ours for code in ("e", "o", "cold")}
     clashes = [(name, pattern) for name in samples for pattern in blocks if re.fullmatch(pattern, name)]
     assert clashes == []
     for row in ("errors", "bits", "eye_height_mv", "eye_width_ui", "vcm_error_mv", "vod_mv", "dcd_ps",
-                "energy_pj_per_bit", "eye_width_error_pct"):
+                "energy_pj_per_bit", "eye_width_error_pct", "model_wave_rms_pct", "sample_offset_e_ps",
+                "power_txdrv_mw", "deskew_code"):
         assert re.escape(row) in ours
         assert not any(re.fullmatch(pattern, row) for pattern in blocks)
 

@@ -44,7 +44,7 @@ def reset_result(unknown, passed=None):
 
 def test_resume_set_holds_the_thirteen_resume_cases():
     names = [name for name, _ in logic.CASES]
-    assert len(names) == len(set(names)) == 39
+    assert len(names) == len(set(names)) == 44
     assert len(set(logic.RESUME_SET)) == 13
     assert set(logic.RESUME_SET) <= set(names)
     assert {name for name in names if name.startswith("resume_")} == set(logic.RESUME_SET)
@@ -195,7 +195,7 @@ def test_bench_prints_its_figures(fake_runs, monkeypatch, capsys):
     assert code == 0
     assert figures["resume_worst_word_clocks"] == 233
     assert figures["resume_word_clocks_resume_drift_half_hot"] == 233
-    assert (figures["failures"], figures["cases"], figures["unknown_outputs"]) == (0, 39, 0)
+    assert (figures["failures"], figures["cases"], figures["unknown_outputs"]) == (0, 44, 0)
     workdir = fake_runs["workdir"]
     assert fake_runs["plots"] == [(17, workdir / "training_windows.png")]
     assert fake_runs["folders"]["compile verilator"] == workdir / "verilator"
@@ -244,7 +244,7 @@ def test_bench_counts_every_case_of_a_failed_compile(fake_runs, monkeypatch, cap
     fake_runs["broken"].add("icarus")
     code, figures, out = run_main(monkeypatch, capsys, fake_runs["workdir"])
     assert code == 1
-    assert (figures["failures"], figures["cases"]) == (1, 38)
+    assert (figures["failures"], figures["cases"]) == (1, 43)
     assert "case no_clock: ERROR not compiled" in out
 
 
@@ -253,6 +253,6 @@ def test_bench_counts_a_case_that_could_not_run(fake_runs, monkeypatch, capsys):
     code, figures, out = run_main(monkeypatch, capsys, fake_runs["workdir"])
     print(out)
     assert code == 1
-    assert (figures["failures"], figures["cases"]) == (1, 38)
+    assert (figures["failures"], figures["cases"]) == (1, 43)
     assert "resume_worst_word_clocks" not in figures
     assert "resume_skew_step did not run" in out

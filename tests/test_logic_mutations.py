@@ -31,6 +31,11 @@ CASES = {
     "search_result_dropped": ["resume_skew_step", "resume_drift_full_hot"],
     "prbs31_history": ["resume_prbs31_half"],
     "timeout_width": ["timeout_wake"],
+    "fallback_prbs7": ["fallback_prbs31_half"],
+    "fallback_full_rate": ["fallback_prbs31_half"],
+    "fallback_late": ["lane_dies_in_search"],
+    "lane15_unrepaired": ["lane15_both_sides"],
+    "timeout_two_bits": ["registers_in_training"],
 }
 
 # Patches that the bench does not catch yet, with the reason

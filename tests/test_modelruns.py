@@ -182,6 +182,9 @@ def test_params_carry_every_figure_in_its_unit():
     assert params["clock_o_ps_cold"][3] == pytest.approx(2003.0 + 0.95 * 33.5 - 7.0)
     assert params["instant_o_ps"][2] == pytest.approx(17.0)
     assert params["step_rise_mv"][-1] == pytest.approx(220.0, abs=1e-6)
+    assert params["step_fall_mv"][-1] == pytest.approx(-220.0, abs=1e-6)
+    assert params["step_start_ps"] == pytest.approx(modelparams.STEP_START * 1e12)
+    assert params["step_start_ps"] == pytest.approx(-300.0)
     assert params["level_low_mv"] == pytest.approx(-110.0)
     assert params["noise_rms_mv"] == pytest.approx(0.455)
     assert params["jitter_rms_ps"] == pytest.approx(1.0)
@@ -204,11 +207,26 @@ def test_every_params_figure_has_a_source():
 
 # Run lists
 
+def fake_slew(temp):
+    """Clock stage slew of the fake clock path runs, 10 % lower at 110 C than at -20 C."""
+    return RECORDED["stage_slew"] * (1.0 - 0.1 * (temp + 20.0) / 130.0)
+
+
+def fake_flips(temp, clock_edges):
+    """Flips of a fake scan: the even slicer's rising edge follows the even clock's rise, each falling
+    edge flips 4 ps after the rising one and the odd slicer 3 ps after the even one."""
+    rise_e = 16e-12 + 0.01e-12 * temp + 0.1 * clock_edges["rise_e"]
+    return {("e", "rise"): rise_e, ("e", "fall"): rise_e + 4e-12,
+            ("o", "rise"): rise_e + 3e-12 + 0.1 * (clock_edges["rise_o"] - clock_edges["rise_e"]),
+            ("o", "fall"): rise_e + 7e-12}
+
+
 class FakeRuns:
     """Block runs with known results, each clock path 35 ps slower for every 100 C, and a record of calls."""
 
     def __init__(self):
         self.calls = []
+        self.clock_edges = {}
 
     def install(self, monkeypatch):
         for name in ("clock_path_run", "source_offset", "sampling_scan", "step_run", "demux_run", "wake_run",
@@ -219,7 +237,7 @@ class FakeRuns:
         self.calls.append(("clock_path", corner.temp))
         path = clock_path(2000.0 + 0.35 * corner.temp)
         edges = {edge: 40e-12 + 0.1e-12 * corner.temp for edge in ("rise_e", "fall_e", "rise_o", "fall_o")}
-        return {**path, **edges, "stage_slew": RECORDED["stage_slew"], "cpu_s": 150.0}
+        return {**path, **edges, "stage_slew": fake_slew(corner.temp), "cpu_s": 150.0}
 
     def source_offset(self, corner, workdir, netlist_text=None):
         self.calls.append(("source_offset", corner.temp))
@@ -230,8 +248,8 @@ class FakeRuns:
 
     def sampling_scan(self, corner, workdir, clock_edges, netlist_text=None):
         self.calls.append(("scan", corner.temp))
-        instant = 16e-12 + 0.01e-12 * corner.temp + 0.1 * clock_edges["rise_e"]
-        return {(slicer, direction): instant for slicer in "eo" for direction in ("rise", "fall")}, 110.0
+        self.clock_edges[corner.temp] = dict(clock_edges)
+        return fake_flips(corner.temp, clock_edges), 110.0
 
     def step_run(self, corner, workdir, netlist_text=None):
         self.calls.append(("step", corner.temp))
@@ -294,6 +312,149 @@ def test_lane_list_runs_the_corner_temperature_only(monkeypatch, tmp_path, name,
     # Say in the sources what was not measured
     assert "not measured by the lane bench" in lane[1]["clock_o_ps_hot"]
     assert "not measured" not in model[1]["clock_o_ps_hot"]
+
+
+def test_model_list_gives_the_known_figures_of_the_fake_runs(monkeypatch, tmp_path):
+    fake = FakeRuns()
+    fake.install(monkeypatch)
+    params, _, _ = modelruns.block_runs(fake_corner(tmp_path, "tt", 27.0), tmp_path, "", jobs=1, runs="model")
+
+    # Scan clocks: the lane's 40 ps edges scaled by each temperature's clock path run against the corner's
+    for temp in (-20.0, 27.0, 110.0):
+        scale = (40e-12 + 0.1e-12 * temp) / (40e-12 + 2.7e-12)
+        assert fake.clock_edges[temp]["rise_e"] == pytest.approx(40e-12 * scale, rel=1e-12)
+        assert fake.clock_edges[temp]["fall_o"] == pytest.approx(40e-12 * scale, rel=1e-12)
+
+    # Instants: the mean of the rising and the falling flip of each slicer at each temperature
+    expected_e = [16.0 + 0.01 * temp + 0.1 * 40.0 * (40.0 + 0.1 * temp) / 42.7 + 2.0 for temp in (-20.0, 27.0, 110.0)]
+    assert params["instant_e_ps"] == pytest.approx(expected_e, abs=1e-9)
+    assert params["instant_o_ps"] == pytest.approx(np.array(expected_e) + 3.0, abs=1e-9)
+
+    # Jitter over the corner run's slew, not the cold or the hot one's
+    noise = RECORDED["noise"]
+    jitter = math.hypot(noise["clock_stage_rms"] / fake_slew(27.0), noise["line_jitter"])
+    assert params["jitter_rms_ps"] == pytest.approx(jitter * 1e12, rel=1e-12)
+    assert params["noise_rms_mv"] == pytest.approx(RECORDED["noise_rms_mv"], abs=1e-6)
+    assert params["settle_ns"] == pytest.approx(RECORDED["settle_worst"] * 1e9, rel=1e-12)
+    assert params["rck250_after_even_ps"] == pytest.approx(943.0)
+    assert params["aperture_ps"] == pytest.approx(noise["integration_time"] * 1e12)
+    assert params["clock_e_ps_cold"][0] == pytest.approx(2000.0 - 7.0 + 10.0)
+    assert params["clock_o_ps_hot"][0] == pytest.approx(2000.0 + 38.5 + 3.0 + 10.0)
+
+
+class TimedRuns(FakeRuns):
+    """Fake runs whose clock path runs each take 150 CPU seconds and one more for every degree."""
+
+    def clock_path_run(self, corner, workdir, netlist_text=None):
+        return dict(super().clock_path_run(corner, workdir, netlist_text), cpu_s=150.0 + corner.temp)
+
+
+def expected_printed():
+    """Every figure that the model list prints on the fake runs at tt, as text."""
+    noise = RECORDED["noise"]
+    figures = {}
+    temperatures = dict(zip(modelparams.TEMPERATURE_NAMES, (-20.0, 27.0, 110.0)))
+    for name, temp in temperatures.items():
+        figures[f"clock_code0_e_ps_{name}"] = (2000.0 + 0.35 * temp, 2)
+        figures[f"clock_code0_o_ps_{name}"] = (2003.0 + 0.35 * temp, 2)
+        figures[f"clock_rise_e_ps_{name}"] = (40.0 + 0.1 * temp, 2)
+        figures[f"clock_rise_o_ps_{name}"] = (40.0 + 0.1 * temp, 2)
+        edges = {edge: 40e-12 * (40.0 + 0.1 * temp) / 42.7 for edge in modelruns.CLOCK_EDGES}
+        for (slicer, direction), value in fake_flips(temp, edges).items():
+            figures[f"instant_{slicer}_{direction}_ps_{name}"] = (value * 1e12, 2)
+    for chain in "eo":
+        figures[f"clock_drift_{chain}_ps"] = (0.35 * 130.0, 2)
+        figures[f"receiver_offset_{chain}_ps"] = (5.0, 2)
+        figures[f"load_offset_{chain}_ps"] = (5.0, 2)
+        figures[f"source_offset_{chain}_ps"] = (10.0, 2)
+        figures[f"lane_clock_rise_{chain}_ps"] = (40.0, 2)
+    figures.update({
+        "rck250_after_even_ps": (943.0, 2), "level_low_mv": (-110.0, 2), "level_high_mv": (110.0, 2),
+        "lane_latency_ps": (3100.0, 2), "step_crossing_skew_ps": (1.0, 2),
+        "rx_noise_mv": (noise["rx_input_rms"] * 1e3, 4), "rx_gain": (noise["rx_gain"], 3),
+        "slicer_noise_input_mv": (noise["slicer_input_rms"] * 1e3, 4),
+        "slicer_noise_pad_mv": (noise["slicer_pad_rms"] * 1e3, 4),
+        "slicer_integration_ps": (noise["integration_time"] * 1e12, 1),
+        "clock_stage_noise_mv": (noise["clock_stage_rms"] * 1e3, 4),
+        "clock_stage_slew_v_per_ns": (fake_slew(27.0) * 1e-9, 3),
+        "clock_receiver_jitter_ps": (noise["clock_stage_rms"] / fake_slew(27.0) * 1e12, 4),
+        "line_stage_noise_mv": (noise["line_stage_rms"] * 1e3, 4),
+        "line_stage_slew_v_per_ns": (noise["line_slew"] * 1e-9, 3),
+        "line_jitter_ps": (noise["line_jitter"] * 1e12, 4),
+    })
+    for name, value in RECORDED["wake"].items():
+        if name != "cpu_s":
+            figures[f"wake_{name}_ns"] = (value * 1e9, 2)
+    return {name: f"{value:.{digits}f}" for name, (value, digits) in figures.items()}
+
+
+def test_model_list_prints_the_known_figures_of_the_fake_runs(monkeypatch, tmp_path, capsys):
+    fake = TimedRuns()
+    fake.install(monkeypatch)
+    _, _, cpu = modelruns.block_runs(fake_corner(tmp_path, "tt", 27.0), tmp_path, "", jobs=1, runs="model")
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    printed = dict(line.split(" = ") for line in lines)
+    assert len(printed) == len(lines)
+    assert printed == expected_printed()
+    assert {name: cpu[name] for name in cpu if name.startswith("clock_path")} == {
+        "clock_path_cold": 130.0, "clock_path_corner": 177.0, "clock_path_hot": 260.0}
+
+
+def test_temperature_check_needs_three_runs():
+    with pytest.raises(SamplingError, match="2 clock path runs, three temperatures expected"):
+        modelruns.check_temperature(three_paths()[:2])
+    with pytest.raises(SamplingError, match="4 clock path runs"):
+        modelruns.check_temperature(three_paths() + three_paths()[:1])
+
+
+def test_temperature_check_refuses_a_nan_delay():
+    paths = three_paths()
+    paths[1]["delay_e"] = paths[1]["delay_e"].copy()
+    paths[1]["delay_e"][0] = np.nan
+    with pytest.raises(SamplingError, match="clock path e holds a delay that is not finite"):
+        modelruns.check_temperature(paths)
+
+
+def test_settle_and_offsets_take_zero():
+    assert modelruns.settle_worst({"driver": 0.0, "receiver": 0.0, "cpu_s": 4.0}) == 0.0
+    assert modelruns.slicer_offsets(0.0, 0.5) == {"offset_e_mv": 0.0, "offset_o_mv": 0.5}
+    assert modelruns.slicer_offsets(0.5, 0.0) == {"offset_e_mv": 0.5, "offset_o_mv": 0.0}
+
+
+def test_scan_clock_edges_follow_temperature():
+    lane = {"rise_e": 40e-12, "fall_e": 44e-12, "rise_o": 41e-12, "fall_o": 45e-12}
+    cold = {"rise_e": 36e-12, "fall_e": 44e-12, "rise_o": 41e-12, "fall_o": 50e-12}
+    corner = {"rise_e": 40e-12, "fall_e": 40e-12, "rise_o": 41e-12, "fall_o": 45e-12}
+    edges = modelruns.scan_clock_edges(lane, cold, corner)
+    assert edges == pytest.approx({"rise_e": 36e-12, "fall_e": 48.4e-12, "rise_o": 41e-12, "fall_o": 50e-12},
+                                  rel=1e-12)
+    assert modelruns.scan_clock_edges(lane, corner, corner) == pytest.approx(lane, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -40e-12])
+def test_scan_clock_edges_need_positive_times(bad):
+    lane = {edge: 40e-12 for edge in modelruns.CLOCK_EDGES}
+    path = dict(lane, fall_o=bad)
+    with pytest.raises(SamplingError, match="clock edge fall_o"):
+        modelruns.scan_clock_edges(lane, path, lane)
+    with pytest.raises(SamplingError, match="clock edge fall_o"):
+        modelruns.scan_clock_edges(lane, lane, path)
+    with pytest.raises(SamplingError, match="clock edge fall_o"):
+        modelruns.scan_clock_edges(path, lane, lane)
+
+
+def test_slicer_instants_take_both_flips_of_each_slicer():
+    found = {("e", "rise"): 10e-12, ("e", "fall"): 16e-12, ("o", "rise"): 21e-12, ("o", "fall"): 13e-12}
+    assert modelruns.slicer_instants(found) == pytest.approx({"e": 13e-12, "o": 17e-12}, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf")])
+def test_slicer_instants_need_both_flips(bad):
+    found = {("e", "rise"): 10e-12, ("e", "fall"): 16e-12, ("o", "rise"): 21e-12, ("o", "fall"): bad}
+    if bad is None:
+        del found[("o", "fall")]
+    with pytest.raises(SamplingError, match="slicer o: the scan gave no instant"):
+        modelruns.slicer_instants(found)
 
 
 def test_unknown_run_list_fails(tmp_path):
@@ -381,3 +542,45 @@ def test_recorded_inputs_are_whole():
     for name in ("wake", "noise"):
         assert RECORDED[name], name
         assert all(math.isfinite(value) for value in RECORDED[name].values())
+
+
+# Params figures of the model bench
+
+def distinct_params():
+    """Params whose every figure differs from the others, so that a wrong index shows."""
+    codes = np.arange(modelparams.CODES)
+    params = {"temperatures_c": np.array([-20.0, 27.0, 110.0])}
+    for chain_index, chain in enumerate("eo"):
+        for name_index, name in enumerate(modelparams.TEMPERATURE_NAMES):
+            params[f"clock_{chain}_ps_{name}"] = 2000.0 + 1000.0 * name_index + 0.5 * chain_index + codes
+    params["instant_e_ps"] = np.array([16.25, 17.5, 19.75])
+    params["instant_o_ps"] = np.array([15.0, 16.125, 17.375])
+    params["step_rise_mv"] = np.linspace(0.0, 220.1234, 600)
+    params["step_fall_mv"] = np.linspace(0.0, -210.5678, 601)
+    for index, name in enumerate(name for name in modelparams.NAMES if name not in params):
+        params[name] = 1.0 + index + 0.0625
+    return params
+
+
+def test_model_bench_prints_every_params_figure(capsys):
+    bench = model_bench()
+    params = distinct_params()
+    bench.print_params(params)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["temperatures_c_cold"] == "-20.00"
+    assert printed["temperatures_c_hot"] == "110.00"
+    for code in modelparams.RULE_CODES:
+        assert printed[f"clock_e_ps_cold_{code}"] == f"{2000.0 + code:.2f}"
+        assert printed[f"clock_o_ps_hot_{code}"] == f"{4000.5 + code:.2f}"
+    assert not any(name.startswith("clock_") and name.endswith("_3") for name in printed)
+    assert printed["instant_e_ps_corner"] == "17.50"
+    assert printed["instant_o_ps_hot"] == "17.38"
+    assert printed["step_rise_mv_final"] == "220.123"
+    assert printed["step_rise_mv_samples"] == "600"
+    assert printed["step_fall_mv_final"] == "-210.568"
+    assert printed["step_fall_mv_samples"] == "601"
+    for name in modelparams.NAMES:
+        if np.size(params[name]) == 1:
+            assert printed[name] == f"{params[name]:.3f}", name
+    singles = sum(1 for name in modelparams.NAMES if np.size(params[name]) == 1)
+    assert len(printed) == 3 + 6 * len(modelparams.RULE_CODES) + 6 + 4 + singles

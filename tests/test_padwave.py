@@ -41,12 +41,43 @@ def test_read_waveform_known_answer(tmp_path):
     ("# first_ps -100 step_ps 1 points 1000 bits 3\n" + "1.0\n" * 1000, "header gives 1000 points, 1000 expected"),
     ("# first_ps -100 step_ps 1 points 1000\n" + "1.0\n" * 1000, "header gives"),
     ("# first_ps -100 step_ps 1 points 1500 bits 2\n" + "1.0\n" * 1500, "header gives 1500 points, 1000 expected"),
+    ("# first_ps nan step_ps 1 points 1000 bits 2\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps inf step_ps 1 points 1000 bits 2\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps -100 points 1000 bits 2\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps -100 step_ps 1 points 1000 bits 2 first_ps -99\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps -100 step_ps 1 points 1000.5 bits 2\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps -100 step_ps 1 points inf bits 2\n" + "1.0\n" * 1000, "garbled header"),
+    ("# first_ps -100 step_ps nan points 1000 bits 2\n" + "1.0\n" * 1000, "step of nan ps"),
+    ("# first_ps -100 step_ps 2 points 1000 bits 2\n" + "1.0\n" * 1000, "step of 2 ps, 1 ps expected"),
+    ("# first_ps -100 step_ps 0.5 points 1000 bits 2\n" + "1.0\n" * 1000, "step of 0.5 ps"),
     (HEADER + "1.0\n" * 999 + "nan\n", "not finite"),
+    (HEADER + "1.0\n" * 995 + "nan\n" * 5, "not finite"),
+    (HEADER + "1.0\n" * 500 + "nan\n" * 500, "not finite"),
+    (HEADER + "nan\n" * 1000, "not finite"),
+    (HEADER + "1.0\n" * 999 + "-inf\n", "not finite"),
     (HEADER + "1.0\n" * 1001, "1001 values"),
 ])
 def test_read_waveform_refuses_a_bad_file(tmp_path, text, message):
     with pytest.raises(padwave.PadWaveError, match=message):
         padwave.read_waveform(write(tmp_path, text), 2)
+
+
+def test_read_waveform_needs_the_bit_count_in_its_header(tmp_path):
+    with pytest.raises(padwave.PadWaveError, match="header gives 500 points"):
+        padwave.read_waveform(write(tmp_path, "# first_ps -100 step_ps 1 points 500\n" + "1.0\n" * 500), 1)
+    time, _ = padwave.read_waveform(write(tmp_path, "# first_ps -100 step_ps 1 points 500 bits 1\n" + "1.0\n" * 500), 1)
+    assert time.size == 500
+
+
+def test_read_waveform_refuses_a_garbled_value(tmp_path):
+    with pytest.raises(padwave.PadWaveError, match="garbled value"):
+        padwave.read_waveform(write(tmp_path, HEADER + "1.0\n" * 500 + "1.0 mV\n" + "1.0\n" * 499), 2)
+
+
+@pytest.mark.parametrize("bits", [[1], [0], [0, 1, 1]])
+def test_pad_waveform_takes_good_bits_to_the_params_check(tmp_path, bits):
+    with pytest.raises(padwave.PadWaveError, match="missing params file"):
+        padwave.pad_waveform(np.array(bits), tmp_path / "absent.txt", tmp_path)
 
 
 def test_read_waveform_missing_file(tmp_path):
@@ -116,3 +147,13 @@ def test_model_eye_takes_every_prbs_bit(monkeypatch, tmp_path):
     eye = padwave.model_eye(tmp_path / "params.txt", tmp_path, sequence)
     assert eye["one_v"] == pytest.approx(0.04, abs=1e-6)
     assert eye["height_v"] == pytest.approx(0.19, abs=1e-6)
+
+    # The lane sequence when none is given
+    assert padwave.model_eye(tmp_path / "params.txt", tmp_path)["height_v"] == pytest.approx(0.19, abs=1e-6)
+
+
+def test_pad_waveform_makes_its_own_nested_folder(tmp_path):
+    params = Path(__file__).resolve().parent / "cases" / "lane_params_synthetic.txt"
+    time, volts = padwave.pad_waveform(np.array([0, 1, 1, 0]), params, tmp_path / "one" / "two")
+    assert time.size == volts.size == 4 * padwave.UI_POINTS
+    assert (tmp_path / "one" / "two" / "pad_wave.txt").is_file()

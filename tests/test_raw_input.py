@@ -75,31 +75,21 @@ def test_recorded_ascii_raw_matches_the_binary():
 
 # Spoiled files
 
-def test_nan_on_a_data_trace_fails_the_raw_lookup():
+def test_nan_on_a_data_trace_fails_the_raw_reader():
     print("raw: NaN over word 2 of r3 and over the last odd slicer reads")
-    wave = read("lane_words_nan.raw")
-    assert np.array_equal(wave["v(r2)"], read("lane_words.raw")["v(r2)"])
-    with pytest.raises(SpiceError, match=r"v\(r3\) holds 11 non-finite"):
-        lanemeasure.received_words(wave["time"], wave, VDD)
-    with pytest.raises(SpiceError, match=r"v\(qo\) holds \d+ non-finite"):
-        lanemeasure.slicer_stream(wave["time"], wave, VDD)
+    with pytest.raises(SpiceError, match=r"trace v\(r3\) holds 11 non-finite values, trace v\(qo\) holds \d+ "):
+        read("lane_words_nan.raw")
 
 
 def test_nan_on_a_data_trace_fails_the_measurement_itself():
-    print("raw: the same NaN handed over as a plain dict")
-    wave = dict(read("lane_words_nan.raw"))
-    time = wave["time"]
-    with pytest.raises(SpiceError, match=r"trace v\(r3\) holds 11 non-finite"):
-        lanemeasure.received_words(time, wave, VDD)
-    with pytest.raises(SpiceError, match=r"trace v\(qo\) holds"):
-        lanemeasure.slicer_stream(time, wave, VDD)
-
-    # NaN on the word clock and on the even slicer's output
+    print("raw: NaN put into a clean file's traces, handed over as a plain dict")
     clean = dict(read("lane_words.raw"))
-    for name, call in (("v(rck_logic)", lanemeasure.received_words), ("v(qe)", lanemeasure.slicer_stream)):
+    time = clean["time"]
+    for name, call in (("v(r3)", lanemeasure.received_words), ("v(rck_logic)", lanemeasure.received_words),
+                       ("v(qe)", lanemeasure.slicer_stream), ("v(qo)", lanemeasure.slicer_stream)):
         spoiled = dict(clean)
         spoiled[name] = np.where(time > 9e-9, np.nan, clean[name])
-        with pytest.raises(SpiceError, match="non-finite"):
+        with pytest.raises(SpiceError, match=rf"trace {re.escape(name)} holds \d+ non-finite"):
             call(time, spoiled, VDD)
 
 

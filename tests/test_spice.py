@@ -94,6 +94,10 @@ def test_read_raw_keeps_last_plot(tmp_path):
     assert sorted(plot) == ["time", "v(a)"]
     assert np.array_equal(plot["v(a)"], VA)
 
+    # Plots apart by a line end
+    plot = read_raw(write(tmp_path, "apart.raw", first + b"\n" + second))
+    assert np.array_equal(plot["v(a)"], VA)
+
 
 # Missing, cut short or garbled files
 
@@ -148,6 +152,24 @@ def test_read_raw_garbled_header(tmp_path, make):
         read_raw(write(tmp_path, "variables.raw", data.replace(b"No. Variables: 3", b"No. Variables: 4")))
     with pytest.raises(SpiceError):
         read_raw(write(tmp_path, "empty.raw", b""))
+    with pytest.raises(SpiceError, match="bad variable line '.*v.a.'$"):
+        read_raw(write(tmp_path, "short.raw", data.replace(b"\t1\tv(a)\tvoltage", b"\t1\tv(a)")))
+    with pytest.raises(SpiceError, match="garbled header line 'Flags real'"):
+        read_raw(write(tmp_path, "flags.raw", data.replace(b"Flags: real", b"Flags real")))
+    with pytest.raises(SpiceError, match="bad variable line"):
+        read_raw(write(tmp_path, "early.raw", data.replace(b"Flags: real", b"\t0\ttime\ttime")))
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+def test_read_raw_takes_a_colon_in_a_name(tmp_path, make):
+    plot = read_raw(write(tmp_path, "colon.raw", make(["time", "v(x1:int)"], [TIME, VA])))
+    assert np.array_equal(plot["v(x1:int)"], VA)
+
+
+def test_read_raw_refuses_a_run_without_variables(tmp_path):
+    data = header(["time"], 5).replace("No. Variables: 1", "No. Variables: 0").replace("\t0\ttime\ttime\n", "")
+    with pytest.raises(SpiceError, match="0 variables and 5 points"):
+        read_raw(write(tmp_path, "none.raw", (data + "Binary:\n").encode("latin-1")))
 
 
 @pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
@@ -166,21 +188,54 @@ def test_read_raw_time_running_back(tmp_path, make):
         read_raw(write(tmp_path, "back.raw", make(["time", "v(a)"], [back, VA])))
     broken = TIME.copy()
     broken[2] = np.nan
-    with pytest.raises(SpiceError, match="time axis holds non-finite"):
+    with pytest.raises(SpiceError, match="trace time holds 1 non-finite"):
         read_raw(write(tmp_path, "nan.raw", make(["time", "v(a)"], [broken, VA])))
 
 
-@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
-def test_read_raw_traces_missing_or_not_finite(tmp_path, make):
-    spoiled = VB.copy()
-    spoiled[3] = np.inf
-    plot = read_raw(write(tmp_path, "nan.raw", make(["time", "v(a)", "v(b)"], [TIME, VA, spoiled])))
+def test_read_raw_trace_missing(tmp_path):
+    plot = read_raw(write(tmp_path, "tiny.raw", binary_raw(["time", "v(a)", "v(b)"], [TIME, VA, VB])))
     assert np.array_equal(plot["v(a)"], VA)
-    with pytest.raises(SpiceError, match=r"nan.raw: trace v\(b\) holds 1 non-finite"):
-        plot["v(b)"]
-    with pytest.raises(SpiceError, match=r"nan.raw: no trace v\(c\)"):
+    with pytest.raises(SpiceError, match=r"tiny.raw: no trace v\(c\)"):
         plot["v(c)"]
     assert "v(c)" not in plot
+
+
+# A 20 ns run on a 0.1 ns grid, spoiled over the last point, the last 5 ns, half or all of it
+LONG_TIME = 1e-10 * np.arange(201)
+SPOILED = {"last point": LONG_TIME >= 20e-9 - 1e-15, "last 5 ns": LONG_TIME > 15e-9 + 1e-15,
+           "second half": LONG_TIME >= 10e-9 - 1e-15, "whole trace": LONG_TIME >= 0}
+
+
+@pytest.mark.parametrize("make", [ascii_raw, binary_raw], ids=["ascii", "binary"])
+@pytest.mark.parametrize("span, value", [(span, value) for span in SPOILED for value in (np.nan, np.inf)])
+def test_read_raw_refuses_non_finite_values(tmp_path, make, span, value):
+    clean = np.sin(LONG_TIME * 1e9)
+    spoiled = np.where(SPOILED[span], value, clean)
+    count = np.count_nonzero(SPOILED[span])
+    data = make(["time", "v(a)", "v(b)"], [LONG_TIME, clean, spoiled])
+    with pytest.raises(SpiceError, match=rf"spoiled.raw: trace v\(b\) holds {count} non-finite values$"):
+        read_raw(write(tmp_path, "spoiled.raw", data))
+
+
+def test_read_raw_names_every_spoiled_trace(tmp_path):
+    spoiled = VB.copy()
+    spoiled[3] = np.inf
+    data = binary_raw(["time", "v(a)", "v(b)"], [TIME, np.full(TIME.size, np.nan), spoiled])
+    with pytest.raises(SpiceError, match=r"trace v\(a\) holds 5 non-finite values, trace v\(b\) holds 1 "):
+        read_raw(write(tmp_path, "two.raw", data))
+
+
+def test_read_raw_refuses_a_complex_nan(tmp_path):
+    values = (VA + 1j * VB).astype(complex)
+    values[4] = complex(0.1, np.nan)
+    data = binary_raw(["frequency", "v(a)"], [TIME + 1.0, values], flags="complex", plotname="AC Analysis")
+    with pytest.raises(SpiceError, match=r"trace v\(a\) holds 1 non-finite"):
+        read_raw(write(tmp_path, "ac.raw", data))
+
+
+def test_read_raw_refuses_a_name_given_twice(tmp_path):
+    with pytest.raises(SpiceError, match="garbled header, a variable name is given twice"):
+        read_raw(write(tmp_path, "twice.raw", binary_raw(["time", "v(a)", "v(a)"], [TIME, VA, VB])))
 
 
 # Figures from a log
@@ -315,6 +370,28 @@ def test_run_deck_writes_deck_and_set_up(fake_ngspice):
     assert parse_figures(log)["eye"] == 1.0
     assert 0 < cpu < 5 and 0 < wall < 60
     assert (workdir / ".spiceinit").read_text().endswith("\n")
+
+
+def test_run_deck_runs_again_in_its_own_folder(fake_ngspice):
+    folder = fake_ngspice / "one" / "two"
+    for _ in range(2):
+        spice.run_deck(deck(), folder, "tiny")
+    assert (folder / "tiny.log").is_file()
+
+
+def test_run_deck_stops_ngspice_when_interrupted(fake_ngspice, monkeypatch):
+    started = []
+
+    def interrupted(pid, options):
+        started.append(pid)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(spice.os, "wait4", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        spice.run_deck(deck("burn 100000000"), fake_ngspice / "stopped", "long")
+    assert len(started) == 1
+    with pytest.raises(ProcessLookupError):
+        os.kill(started[0], 0)
 
 
 def test_run_deck_counts_user_and_system_time(fake_ngspice):

@@ -20,7 +20,7 @@ xr_gm gm_source vss vss rppd w=1u l=7u b=0 ; 1.9 kohm sets unit gm near 0.5 mS
 * Start the core
 xm_start gm_core start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; kicks gm_core until the core conducts
 xm_start_sense start gm_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; outruns start_pull once the core runs
-xm_start_pull start en vss vss sg13_lv_nmos w=0.3u l=5u ng=1 ; weak, about 1 uA
+xm_start_pull start en vss vss sg13_lv_nmos w=0.3u l=5u ng=1 ; weak, 9.2 uA at tt, 5.3 to 13.9 uA over the corners
 xm_start_off start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds start-up off while idle
 
 * Compare vref with the reference resistor
@@ -33,7 +33,12 @@ xm_amp_ref amp_mirror vref amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=2
 xm_amp_sense amp_out x amp_source amp_source sg13_lv_pmos w=120u l=0.5u ng=24 ; matched to amp_ref
 xm_amp_load1 amp_mirror amp_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, about the current density of amp_drive
 xm_amp_load2 amp_out amp_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 ; matched to amp_load1
-xc_amp amp_out vss cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the reference loop
+
+* Set the dominant pole
+* Put a resistor in series with the capacitor for a zero near 16 MHz. With the capacitor alone
+* a 10 mV vref step overshot node x by 33 % at ff_cold, and twice the capacitor still left 20 %.
+xc_amp amp_zero vss cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the reference loop
+xr_amp_zero amp_out amp_zero vss rppd w=1u l=19u b=0 ; 5 kohm, 3.5 kohm overshoots more when hot and 15 kohm more at ff_cold
 
 * Turn the amplifier output into ref_p
 * The amplifier drives an NMOS gate and ref_p hangs on a PMOS diode, so both pair drains sit

@@ -15,7 +15,14 @@ xc_shift_tap sense_tap tap cap_cmim w=51.6u l=51.6u ; 4 pF bypass passes 96 % of
 xm_pair_tap fold sense_tap pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; 0.45 mA at gm/Id 15, 0.26 um for output resistance
 xm_pair_ref_p trim_p ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
 xm_pair_ref_n trim_n ref_shifted pair_source vss sg13_lv_nmos w=84u l=0.26u ng=12 ; matched
-xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=152u l=0.5u ng=38 ; 38 long units, 1.3 mA
+xm_pair_tail pair_source tail_gate vss vss sg13_lv_nmos w=312u l=0.3u ng=52 ; 26 diode units, 1.3 mA at tt at a third of the old density
+
+* Bias the tail
+* Copy the tail from a reference unit rather than gm_n. With the constant-gm current the tail
+* reached 2.2 mA at ff_hot_high, and the reference-side devices' parting current raised both
+* trims until VOD left its 10 % margin.
+xm_tail_feed tail_gate ref_p vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; reference unit, 50 uA
+xm_tail_diode tail_gate tail_gate vss vss sg13_lv_nmos w=12u l=0.3u ng=2 ; low density, so the tail keeps its Vds at ss_hot_rbcs_cwcs
 
 * Fold the tap side
 * Keep the fold mirror short. Its diode carries three gates, and at 0.26 um their pole sat at
@@ -23,8 +30,10 @@ xm_pair_tail pair_source gm_n vss vss sg13_lv_nmos w=152u l=0.5u ng=38 ; 38 long
 * Each diode of the loop (fold and both trims) takes its own gate through a resistor and the
 * mirror gates stay on its drain, so the diode looks inductive to the node above a few hundred
 * MHz and cancels part of the node capacitance. No DC current flows in these resistors.
+* Do not make them larger. On the lane load the loop passes -180 degrees near 1.7 GHz, and more
+* peaking there takes away gain margin faster than it adds phase.
 xm_fold fold fold_gate vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; 0.41 mA, minimum length for speed, wide so the tap device stays 60 mV above Vdsat at fs_hot
-xr_peak_fold fold fold_gate vss rppd w=1u l=23.08u b=0 ; 6 kohm, best worst case between 4 and 8 kohm
+xr_peak_fold fold fold_gate vss rppd w=1u l=15.38u b=0 ; 4 kohm, 6 kohm left the loop on the lane load 10.5 dB of gain margin at ff_cold_rwcs_cbcs
 xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
 xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
 
@@ -35,10 +44,11 @@ xm_feed_p trim_p ref_n vss vss sg13_lv_nmos w=12u l=0.3u ng=3 ; three reference 
 
 * Set the lower trim level
 xm_diode_n trim_n diode_gate_n vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; one finger of the nine-finger lower trim
-xr_peak_n trim_n diode_gate_n vss rppd w=1u l=30.77u b=0 ; 8 kohm, twice the upper one for the smaller NMOS gate
+xr_peak_n trim_n diode_gate_n vss rppd w=1u l=23.08u b=0 ; 6 kohm, 1.5 times the upper one for the smaller NMOS gate, less peaking for gain margin
 xm_feed_n trim_n ref_p vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 ; three reference units, 150 uA
 
 * Clamp in idle
 xm_off_p trim_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clamp only
 xm_off_n trim_n enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
+xm_off_tail tail_gate enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clamp only
 .ends

@@ -47,9 +47,10 @@ State  Name          What happens
 0      off           Enables low. Leaves when rx_enable is set.
 1      wake          rx_en and clkrx_en rise, WAKE is sent. Waits for the ACK and for SETTLE
                      word clocks after the WAKE.
-2      clock check   PATTERN_START without markers is sent. A lane whose rck250 does not move
-                     within 32 word clocks (seen through the FIFO's synchronised write pointer)
-                     counts as dead, and two such lanes end in link_error.
+2      clock check   lane_run is low for the first word clock, which starts every FIFO again,
+                     and PATTERN_START without markers is sent. A lane whose rck250 does not
+                     move within 32 word clocks (seen through the FIFO's synchronised write
+                     pointer) counts as dead, and two such lanes end in link_error.
 3      sweep         All lanes step through the 128 codes together. Each code is held for the
                      guard plus the checked words of the SWEEP register. A code passes when the
                      checked words have no PRBS error and at least one transition. Errors in the
@@ -82,7 +83,9 @@ side was waiting on is given up. If the sideband had already taken it, its ACK s
 so the port holds the next message until that ACK arrives or SB_TIMEOUT runs out, and the ACK is
 never taken for the next message's. A message given up while the sideband still holds it is sent
 as it is and no longer stands for the next one, which follows it. The first WAKE after such a
-retrain therefore waits up to one round trip of the sideband.
+retrain therefore waits up to one round trip of the sideband. An IDLE given up in this way still
+stops the partner's forwarded clock after the receiving side has started its lanes, and the clock
+check starts every FIFO again once the WAKE's ACK shows the clock running.
 
 The sending side follows these messages:
 
@@ -110,7 +113,11 @@ speed the pattern (4 ones, then 4 zeros) also occurs inside PRBS7.
 The leading side waits for the ACK of each message for SB_TIMEOUT word clocks after the sideband
 took it, resends it SB_RETRIES times, and then ends in link_error. The sideband's one-way latency
 must be 16 word clocks or less, which SB_TIMEOUT (64) covers with margin. SETTLE is counted from
-the WAKE message, so it must cover that latency as well as the lanes' own settling.
+the WAKE message, so it must cover that latency as well as the lanes' own settling. The count
+starts again each time the WAKE leaves the port, a resend included, and a WAKE that the port holds
+behind a message given up by a retrain therefore still leaves the lanes the whole of SETTLE. The
+count is taken as 3 when the WAKE leaves, the word clocks that a message needs to leave an idle
+port, so SETTLE word clocks after the WAKE request are also SETTLE word clocks of the count.
 
 Lane repair
 -----------
@@ -219,8 +226,13 @@ last probe, because the kept lower edge was never inside the range or the drift 
 When every used lane has found both edges, the new centres are applied. The word alignment starts
 again SCAN + 4 word clocks later, when the new codes have reached the checkers, and takes its slips
 and read skips from the marker frames that the sending side keeps up until PATTERN_END arrives.
-PATTERN_END is sent as soon as the search ends, and the alignment at the final codes is done
-before the end marker arrives. The slips are not taken from markers seen during the search, for
+Over a sideband of 16 word clocks PATTERN_END can be sent as soon as the search ends, and the
+alignment at the final codes is done before the end marker arrives. Over a faster sideband the end
+marker would pass first, so PATTERN_END is held until every used lane has its marker at the final
+codes, or until the latency that the WAKE's round trip guarantees makes up 16 word clocks. That
+latency is the word clocks from the WAKE to its ACK less 16 (the longest one-way latency) and the
+7 word clocks of the two ports, so a sideband of 16 word clocks each way sends PATTERN_END at the
+end of the search. The slips are not taken from markers seen during the search, for
 two reasons. A probe in the neighbouring bit delivers the marker one bit off. A step down of the
 delay by more than half a 1 GHz cycle drops an edge of the demux divider, which moves the word
 boundary by two bits, and the return from the last upper probe to the kept code after batch 0 can
@@ -237,7 +249,7 @@ the final codes the first checked marker of a lane is taken as real, unless it l
 before the kept position. It is then the PRBS word, and the real marker follows one word later at
 the same slip. The positions seen during the search spread over 3 bits on a lane. If a used lane
 has no kept position when a half-speed search ends, that resume aligns as training does, and
-PATTERN_END waits until every used lane has its first marker.
+PATTERN_END waits until every used lane has its marker confirmed one frame later.
 
 The table gives the word clocks of each step from the WAKE message to link_up, with the sideband
 at 16 word clocks each way and SETTLE at 64. A batch lasts its slots, the 6 word clocks by
@@ -262,7 +274,7 @@ the two-die testbench with the tt params (Verilator) every resume case counts 21
 clocks from the wake message to the first of 64 good words, at both rates, after training on
 PRBS7, PRBS15 or PRBS31, resuming from 110 C to -20 C and back, and with the forced drift and the
 skew step of the Verification section. A lane without a kept position at half speed adds the wait
-for its first marker, up to 21 word clocks.
+for its first marker and for the second one a frame later.
 
 Registers
 ---------
@@ -427,6 +439,12 @@ timeout_idle           IDLE held back, reason 1 in idle
 timeout_resume         the resume's WAKE lost once, so that its resend at the reset SB_TIMEOUT
                        makes the resume late, full training from the clock check at the bound,
                        RESUME[16] set, no link_error, whole words compared
+fallback_prbs31_half   as timeout_resume after training at half speed on PRBS31 with lane 8
+                       dead, and each PATTERN_START of the fallback must carry half speed and
+                       PRBS31, the repair must be lane 8 again in both maps
+registers_in_training  training at half speed on PRBS31 with CTRL written to full rate and PRBS7
+                       in the sweep and every TIMEOUT register written there with a value of its
+                       own, which must read back, while the training keeps its rate and pattern
 resume_prbs15_full,    training on PRBS15 and PRBS31 at both rates, then a 1 ms idle with the
 resume_prbs15_half,    model's drift, held to 256 word clocks like the four resume cases on PRBS7
 resume_prbs31_full,
@@ -437,82 +455,10 @@ resume_drift_half_hot
 and _half_cold
 resume_skew_step       lane 6's skew stepped by 250 ps (half a UI) in the idle
 lane_dies_in_idle      lane 4 dies in the idle, the resume falls back to full training and repairs
-                       it, RESUME[16] set, count printed beside the budget of 256
-half_then_full         training at half speed, whole words, retraining at full rate, whole words
-=====================  ===========================================================================
-
-In a run of the whole logic bench on this logic (``python3 benches/logic.py --jobs 2``, tt
-params, Verilator compile 245 CPU s, the 34 cases 214 CPU s) every case passes with 0 unknown
-outputs in the reset test. Each state's time-out fires 257 word clocks after its entry (4097 in the
-sweep), and the late resume falls back 250 word clocks after the resume began. no_clock fails 37
-word clocks into the clock check, two_bad_lanes 1 into repair and lost_repair 138. Every resume
-case counts 214 to 216 word clocks, so ``resume_worst_word_clocks`` is 216. The forced drift
-scales the model's drift by 3.03 to 3.65, and lane_dies_in_idle delivers good words again 2933
-word clocks after the wake message.
-
-The forced drift uses ``drift_scale`` and ``drift_from_c`` of ``model/lane_params.sv``, which
-scale every temperature figure of the model about the training temperature, and the skew step
-uses ``extra_skew_ps`` of ``model/lane_model.sv``. These cases idle for 100 us, one period of die
-B's clock wander, with the same temperature swing. Each of them checks that every data lane's
-resumed code moved from its kept code toward the centre of the nearest new window, by at least
-three quarters of the way, and lies 2 codes or more inside it. The new windows are the kept one
-with each edge shifted by the model's drift at that edge over its mean code step, and its
-neighbours one UI away, cut to the code range.
-
-The bench prints ``resume_worst_word_clocks``, the worst resume over the four PRBS7 cases, the
-PRBS15 and PRBS31 cases and the forced cases (``rawhide.logicsim.worst_resume``, tested in
-``tests/test_resume_worst.py``). A case of that set that did not run, failed or printed no count
-leaves the figure out, so that row resume_worst cannot pass.
-
-``tests/test_resume_search.py`` runs ``logic/resume_search.sv`` on its own in Icarus
-(``tests/cases/resume_search_tb.sv``) through scenarios of known windows and neighbours, each with
-its expected edges or no window, and shows that four one-line changes of the search each fail a
-scenario.
-
-``tests/cases/mutations/`` holds deliberate test bugs of the logic, each a patch with its purpose
-in its first lines. ``prbs31_history.patch`` resumes on PRBS31, ``search_result_dropped.patch``
-drops the search's result and ``timeout_width.patch`` compares a state's time-out with twice its
-value. The planted fault ``tests/faults/state_timeout_width.patch`` compares the low 8 bits of the
-state timer.
-
-Each patch applied to a copy of the logic fails cases of the bench. With
-``prbs31_history.patch`` resume_half_hot and resume_prbs31_half miss their time-out and fall back
-(3024 word clocks), while resume_full_hot passes at 234. With ``search_result_dropped.patch`` the
-four forced drift cases fail their tracking check and resume_skew_step falls back (3015 word
-clocks), while resume_full_hot passes at 215. After 280 ps of drift the kept codes still carried
-error-free words once the word alignment had found the neighbouring bit, so the skew step of half
-a UI is the case in which the kept code fails outright. With ``timeout_width.patch`` spare_fails,
-timeout_wake, timeout_align and timeout_idle fail after 513 word clocks and timeout_sweep without
-an error, and with the planted fault spare_fails, timeout_wake and timeout_align fail.
-
-=====================  ===========================================================================
-Case                   What it checks
-=====================  ===========================================================================
-no_clock               reason 4 in the clock check within the ACK round trip and 32 word clocks
-two_bad_lanes          reason 3 in repair within 4 word clocks of its entry
-lost_repair            reason 2 in repair within the sideband's resends (144 word clocks)
-spare_fails            the spare dies after the repair, reason 1 in align at its bound
-timeout_wake           SETTLE above TIMEOUT 0, reason 1 in wake
-timeout_clock_check    the first PATTERN_START held back, reason 1 in the clock check
-timeout_sweep          SWEEP at 64 checked words a code, reason 1 in the sweep
-timeout_repair         REPAIR_MAP held back, reason 1 in repair
-timeout_align          forwarded clock stopped in align, reason 1 in align
-timeout_data_start     forwarded clock stopped in data start, reason 1 in data start
-timeout_idle           IDLE held back, reason 1 in idle
-timeout_resume         the resume's WAKE lost once, so that its resend at the reset SB_TIMEOUT
-                       makes the resume late, full training from the clock check at the bound,
-                       RESUME[16] set, no link_error, whole words compared
-resume_prbs15_full,    training on PRBS15 and PRBS31 at both rates, then a 1 ms idle with the
-resume_prbs15_half,    model's drift, held to 256 word clocks like the four resume cases on PRBS7
-resume_prbs31_full,
-resume_prbs31_half
-resume_drift_full_hot  the model's drift scaled so that lane 0's clock path at its kept code moves
-and _full_cold,        by 280 ps over the idle, at both rates and in both directions
-resume_drift_half_hot
-and _half_cold
-resume_skew_step       lane 6's skew stepped by 250 ps (half a UI) in the idle
-lane_dies_in_idle      lane 4 dies in the idle, the resume falls back to full training and repairs
-                       it, RESUME[16] set, count printed beside the budget of 256
+                       it, RESUME[16] set, count printed beside the budget of 256. The clock
+                       check must start within SETTLE and 128 word clocks of the resume
+lane_dies_in_search    as lane_dies_in_idle, with lane 4 dying once the first probe batch has
+                       started
 half_then_full         training at half speed, whole words, retraining at full rate, whole words
 =====================  ===========================================================================
 
@@ -533,6 +479,12 @@ retrain_pending      The sideband at 16 word clocks each way. Die B retrains whi
                      have its ACK (check sideband_order).
 lane_and_spare_dead  Lane 6 and the spare dead from the start. link_error must follow within 2
                      word clocks of the entry of the repair state, with error_code 0x34.
+retrain_in_idle      The sideband at 16 word clocks. After training, idle_request is set, and
+                     once die B's IDLE has left, CTRL is written with rx_enable and retrain.
+                     The retraining must pass with no link_error and 256 whole user words.
+lane15_both_sides    As both_sides with lane 15 dead in both directions, then both receiving
+                     sides idle and resume at once. Neither resume may fall back, the maps must
+                     be kept, and 256 whole words are compared in each direction again.
 ===================  ==========================================================================
 
 Resume
@@ -560,15 +512,17 @@ scenario.
 Results
 ^^^^^^^
 
-In the run of the whole logic bench on the logic of this release (``python3 benches/logic.py
---jobs 6``, tt params, Verilator compile 318 CPU s, the 39 cases 425 CPU s) every case passed and
-the reset test found 0 unknown outputs. Each state's time-out fired 257 word clocks after its
-entry (4097 in the sweep), and the late resume fell back 250 word clocks after the resume began.
-Every resume case counted 214 or 215 word clocks, so ``resume_worst_word_clocks`` was 215, and
-lane_dies_in_idle delivered 64 good words again 2935 word clocks after the wake message. The four
-resume cases and the two training cases that the model and lane benches run passed with the
-params of each of the other four corners (214 to 215 word clocks), in hand runs of the same
-compiled bench on the params that the model bench's block runs of this release wrote.
+In the run of the whole logic bench on the logic of this release (``signoff sim
+signoff/phy.toml logic -j 3``, which runs ``python3 benches/logic.py --jobs 2``, tt params,
+Verilator compile 205 CPU s, the 44 cases 364 CPU s) every case passed and the reset test found 0
+unknown outputs. Each state's time-out fired 257 word clocks after its entry (4097 in the sweep),
+and the late resume fell back 250 word clocks after the resume began, in timeout_resume and in
+fallback_prbs31_half. no_clock failed 37 word clocks into the clock check, two_bad_lanes 1 into
+repair and lost_repair 138. Every resume case counted 214 or 215 word clocks, so
+``resume_worst_word_clocks`` was 215. In lane_dies_in_idle and lane_dies_in_search the clock check
+started 189 word clocks after the resume began, and 64 good words followed 2937 word clocks after
+the wake message. The hand runs of earlier releases on the params of the other four corners were
+not repeated on this logic.
 
 Planted bugs
 ^^^^^^^^^^^^
@@ -599,11 +553,30 @@ search_result_dropped  A resume drops its search's result          resume_skew_s
 prbs31_history         Every resume runs on PRBS31                 resume_prbs31_half     caught
 timeout_width          A state's time-out is compared with twice   timeout_wake           caught
                        its value
+fallback_prbs7         A resume's fallback trains on PRBS7         fallback_prbs31_half   caught
+fallback_full_rate     A resume's fallback trains at full rate     fallback_prbs31_half   caught
+fallback_late          A search without a window on a used lane    lane_dies_in_search    caught
+                       falls back only at the resume's time-out
+lane15_unrepaired      The repair state never moves lane 15 to     lane15_both_sides      caught
+                       the spare
+timeout_two_bits       A TIMEOUT write is decoded on two address   registers_in_training  caught
+                       bits
 =====================  ==========================================  =====================  =========
 
-In the run of ``python3 -m pytest -q tests/test_logic_mutations.py`` on the logic of this
-release every patch was caught by the cases in the table. The seven patches ran at once on 8
-cores in 457 s and 3020 CPU s, each 416 to 453 CPU s, most of it its Verilator build.
+In the run of ``MUTATION_JOBS=3 python3 -m pytest -q tests/test_logic_mutations.py`` on the
+logic of this release every patch was caught by the cases in the table. The twelve patches ran
+three at once in 600 s and 1704 CPU s (``/usr/bin/time``), each 124 to 166 CPU s, most of it its
+Verilator build. The seven patches of the previous release took 908 CPU s in the same way.
+
+Each patch applied to a copy of the logic fails cases of the bench. With
+``prbs31_history.patch`` resume_half_hot and resume_prbs31_half miss their time-out and fall back
+(3024 word clocks), while resume_full_hot passes at 234. With ``search_result_dropped.patch`` the
+four forced drift cases fail their tracking check and resume_skew_step falls back (3015 word
+clocks), while resume_full_hot passes at 215. After 280 ps of drift the kept codes still carried
+error-free words once the word alignment had found the neighbouring bit, so the skew step of half
+a UI is the case in which the kept code fails outright. With ``timeout_width.patch`` spare_fails,
+timeout_wake, timeout_align and timeout_idle fail after 513 word clocks and timeout_sweep without
+an error, and with the planted fault spare_fails, timeout_wake and timeout_align fail.
 
 The planted fault of the sign-off configuration, ``tests/faults/state_timeout_width.patch``,
 compares the low 8 bits of the state timer, so that no state with a time-out above 255 word

@@ -5,7 +5,7 @@ spare, each 2 Gb/s differential NRZ, with one 1 GHz half-rate forwarded clock, i
 CMOS. Every analog and mixed-signal block is a hand-written ngspice subcircuit on the kit's own
 devices (sg13_lv MOS, rppd, cap_cmim). This release holds one data lane and its clock path as
 transistors, with the driver, receiver and clock rows held at the five corners of the
-specification and at sixteen crossings of process, supply, temperature and passives. The logic
+specification and at seventeen crossings of process, supply, temperature and passives. The logic
 of one die (SystemVerilog: PRBS, gearbox, capture FIFOs, word alignment, lane repair, training
 sequencer, registers and sideband port) trains, repairs, idles and resumes 16 lanes and the spare
 on a real-number SystemVerilog model of the lane, whose figures come from block runs of the
@@ -53,7 +53,7 @@ The channel (benches/lib/channel.spice) is a bench model of the 3 mm interposer 
 
 Two configurations sign the blocks off. `signoff/phy.toml` holds the specification's locked rows at
 its five corners (tt, ss_hot, ff_cold, sf_cold, fs_hot). `signoff/crossed.toml` runs the short
-block benches at sixteen crossings inside the specification's range (1.14 to 1.26 V, -20 to
+block benches at seventeen crossings inside the specification's range (1.14 to 1.26 V, -20 to
 110 C, rppd and cap_cmim each at its own corner), listed in `signoff/crossed/corners.toml`, and
 holds the specification's limits there together with the clock receiver's duty and the slicer
 clock's high phase that the deskew line needs.
@@ -237,28 +237,35 @@ code 68; the eye at the receiver pad does not depend on the code. The channel pl
 
 ### Sign-off run of this release
 
-The fresh-clone `.ci/run` of commit a94730e, with the model deciding over the slicer's aperture,
-ended SIGNOFF OPEN with only the pending rows open, in 3671 s of wall time. Its lane benches gave
-(schematic lane, code trained on the model; at ff_cold training took the window 0 to 61, one UI
-earlier than the window 64 to 127 of the previous release):
+The fresh-clone `.ci/run` of commit 41a5f55, with the repaired driver (headroom, tails, loop and
+reference), the repaired sequencer and the measurement code that refuses non-finite traces, ended
+crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the four flow rows open, in 3220 s of wall
+time. Its lane benches gave (schematic lane, code trained on the model; at ff_cold training took
+the window 64 to 127, where the previous release took 0 to 61, because the model's lane 0 has two
+windows there):
 
-| Corner | Code | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68 | 0 | 181.32 mV | 0.9761 UI | 0.72 mV | 143.15, 147.80 mV | 0.34 ps | 6.174 pJ/bit | 1.67 % | 0.15 % |
-| ss_hot | 64 | 0 | 158.95 mV | 0.9709 UI | 8.83 mV | 122.27, 130.49 mV | 0.08 ps | 5.135 pJ/bit | 1.94 % | 0.37 % |
-| ff_cold | 30 | 0 | 201.53 mV | 0.9726 UI | 6.70 mV | 165.90, 169.77 mV | 1.30 ps | 7.287 pJ/bit | 1.82 % | 0.62 % |
-| sf_cold | 46 | 0 | 170.36 mV | 0.9749 UI | 6.92 mV | 132.65, 137.91 mV | 0.89 ps | 5.249 pJ/bit | 1.93 % | 0.23 % |
-| fs_hot | 81 | 0 | 170.12 mV | 0.9725 UI | 3.00 mV | 140.17, 142.95 mV | 0.46 ps | 5.978 pJ/bit | 1.73 % | 0.20 % |
+| Corner | Code (window) | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height | model_eye_width |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 68 (48 to 89) | 0 of 159 | 169.79 mV | 0.9642 UI | 0.62 mV | 142.37, 148.05 mV | 0.19 ps | 6.269 pJ/bit | 1.90 % | 0.39 % | 2.97 % |
+| ss_hot | 64 (51 to 77) | 0 of 159 | 147.48 mV | 0.9607 UI | 12.00 mV | 119.70, 127.83 mV | 0.35 ps | | 2.14 % | 0.44 % | 2.50 % |
+| ff_cold | 95 (64 to 127) | 0 of 159 | 192.00 mV | 0.9662 UI | 6.92 mV | 165.47, 170.90 mV | 0.16 ps | | 1.89 % | 0.22 % | 2.76 % |
+| sf_cold | 45 (27 to 64) | 0 of 159 | 153.20 mV | 0.9609 UI | 9.27 mV | 132.14, 136.03 mV | 0.19 ps | | 2.01 % | 0.72 % | 3.05 % |
+| fs_hot | 81 (63 to 99) | 0 of 159 | 163.49 mV | 0.9641 UI | 1.47 mV | 138.03, 143.88 mV | 0.06 ps | | 1.88 % | 0.35 % | 2.90 % |
 
-In the same run window_edges read 0 misses at tt (window 48 to 89, codes 46, 50, 87 and 91 at 20,
-0, 0 and 3 errors of 40), all three planted faults were caught, and margin_1e12 was 0.6372 UI at
-worst (ss_hot). The fresh-clone CI of the previous release (commit 1e09590) gave the same lane
-figures within 0.5 mV, 0.4 ps and 0.4 pJ/bit at codes 67, 63, 95, 45 and 80.
+Energy is judged at tt only. The settled VOD peak at ss_hot (119.70 mV) leaves 8.8 % of margin
+above the row's 110 mV, less than the 10 % the design aims at (the previous release gave 122.27
+mV, and `driver_dc` gives 127.5 mV at ss_hot). It is listed under `vod_margin` in the open items.
 
-In the same run scc11 was -14.24 dB at worst (ss_hot), vod_mismatch 141.27 to 154.79 mV and
-vcm_mismatch at most 8.12 mV over 30 samples at tt, dcd_mismatch at most 18.11 ps, and
-margin_1e12 0.6372 UI at ss_hot. The tables of "Lane at tt" above and "Rows at every corner" below
-are hand runs made before the driver repair.
+In the same run window_edges read 0 misses at tt (window 48 to 89, codes 46, 50, 87 and 91 at 15,
+0, 0 and 5 errors of 40), all three planted faults were caught (401 s), margin_1e12 was 0.6105
+UI at worst (ss_hot), resume_full and resume_half took 215 and 214 word clocks at every corner,
+and the logic bench passed all 44 cases with 0 unknown outputs after reset. At the five locked
+corners scc11 was -13.78 dB at worst (ss_hot), the common-mode loop on the lane load kept 72.71
+degrees of phase margin and 13.32 dB of gain margin at worst (ff_cold), and the reference step
+overshot by 8.33 % at worst (fs_hot). Over the mismatch samples at tt vod_mismatch gave 139.65 to
+154.14 mV, vcm_mismatch at most 13.92 mV, dcd_mismatch at most 16.98 ps and rx_offset at most
+10.68 mV. The tables of "Lane at tt" above and "Rows at every corner" below are hand runs of
+earlier releases.
 
 ### Rows at every corner
 
@@ -291,15 +298,15 @@ Rows on blocks, each from the run named beside it (final cells unless stated):
 
 | Row | Result | Run |
 |---|---|---|
-| scc11 | worst -14.24 dB at ss_hot, best -19.70 dB at fs_hot, with the 10 pF tap; -12.85 dB at the worst crossing, ss_cold_rwcs_cbcs | `driver_ac` sweep of the final driver (schematic) |
-| vcm_mismatch, vod_mismatch | at most 12.8 mV, 140.3 to 160.6 mV over 30 samples at tt; at most 20.6 mV, 162.4 to 187.5 mV at ff_cold (10 pF tap before the headroom repair; at tt on the repaired driver see Sign-off run of this release) | `signoff sim signoff/phy.toml driver_dc --corner C --samples 30` |
-| dcd_mismatch | 1.03 to 18.12 ps over 20 samples at tt | `signoff sim signoff/phy.toml tx_dcd --corner tt --samples 20` |
+| scc11 | worst -13.78 dB at ss_hot, best -19.88 dB at sf_cold, with the 10 pF tap; -12.93 dB at the worst crossing, ss_hot_rwcs_cbcs | `driver_ac` in the fresh-clone CI of 41a5f55 (schematic) |
+| vcm_mismatch, vod_mismatch | at most 13.92 mV, 139.65 to 154.14 mV over 30 samples at tt; at the other locked corners from hand runs on the repaired cells: 121.8 to 131.7 mV at ss_hot and 158.7 to 176.9 mV at ff_cold (doc/blocks/txdrv.rst, Results) | CI of 41a5f55 at tt; `signoff sim signoff/phy.toml driver_dc --corner C --samples 30` elsewhere |
+| dcd_mismatch | 1.00 to 16.98 ps over 20 samples at tt | `tx_dcd` in the fresh-clone CI of 41a5f55 (a hand run on the cells before the loop's resistors changed drew other samples and gave up to 21.93 ps) |
 | rx_offset | at most 10.68 mV over 30 samples at tt, both slicers | `signoff sim signoff/phy.toml rx_offset --corner tt --samples 30`, with the slicer tail bleed |
 | deskew_step, deskew_range | step 17.6, 28.4, 11.3, 21.5 and 19.0 ps, range 1414, 2131, 947, 1553 and 1628 ps at tt, ss_hot, ff_cold, sf_cold and fs_hot | `signoff sim signoff/phy.toml deskew` at each corner, final clkrx and deskew line |
 | channel_loss, channel_pulse | 2.000 dB and 0.12 % | channel bench, unchanged |
 | resume_full, resume_half, margin_1e12 | see Lane model at every corner | model bench |
-| logic_failures, logic_cases, reset_unknown | 0 failures in 39 cases, 0 unknown outputs | logic bench |
-| resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench |
+| logic_failures, logic_cases, reset_unknown | 0 failures in 44 cases, 0 unknown outputs | logic bench |
+| resume_worst (own row) | 215 word clocks, the worst of 13 resume cases | logic bench (44 cases) |
 | model_eye_width | 1.43 to 1.92 % | lane bench, see Rows at every corner |
 | model_wave, model_eye_height (own rows) | 1.33 to 2.19 % and 0.22 to 0.46 % against 3 and 1 % (1.48 % and 0.30 % at tt on this release's params) | the comparison code of this release on the lane runs of the five corners of the previous CI, and the lane bench hand run at tt (schematic lane, model waveform) |
 | window_edges (own row, tt) | 0 misses: lane 0 trained on the params with its slicer offsets, noise and jitter at 0 to code 68 in the window 48 to 89, and codes 46, 50, 87 and 91 read 20, 0, 0 and 3 errors of 40; 0 misses at the other four corners as well (Lane at tt) | `make lane-edges CORNER=X` (schematic lane, model window, model with the aperture) |
@@ -318,9 +325,9 @@ phase, and the sideband takes up to 16 word clocks each way. Every case checks i
 compares whole 16-lane user words, every error is timed from the entry of the state that raised
 it and its reason and state are checked, and after every training the testbench compares each
 lane's window, sample choice and code with the window that it works out from the lane model's
-own record of the sweep (check model_windows). Figures from `python3 benches/logic.py --jobs 6`
-on the logic of this release (model, Verilator except no_clock and the reset test, which run in
-Icarus; 318 CPU s for the Verilator compile and 425 CPU s for the cases):
+own record of the sweep (check model_windows). Figures from `signoff sim signoff/phy.toml logic
+-j 3` on the logic of this release (model, Verilator except no_clock and the reset test, which run
+in Icarus; 205 CPU s for the Verilator compile and 364 CPU s for the 44 cases):
 
 | Case | What it checks | Result |
 |---|---|---|
@@ -330,14 +337,18 @@ Icarus; 318 CPU s for the Verilator compile and 425 CPU s for the cases):
 | no_clock, two_bad_lanes, lost_repair, spare_fails, lane_and_spare_dead | link_error with its reason and state, timed from the entry of the state that raised it | pass |
 | timeout_wake, timeout_clock_check, timeout_sweep, timeout_repair, timeout_align, timeout_data_start, timeout_idle | each state's own time-out fires once, 257 word clocks after its entry (4097 in the sweep) | pass |
 | timeout_resume | a late resume falls back to full training 250 word clocks after it began, no link_error | pass |
+| fallback_prbs31_half | as timeout_resume after training at half speed on PRBS31 with lane 8 dead: the fallback keeps the rate, the pattern and the repair | pass |
+| registers_in_training | CTRL and every TIMEOUT register written during training read back their own values while the training keeps its rate and pattern | pass |
 | resume_full_hot, resume_full_cold, resume_half_hot, resume_half_cold | 1 ms idle with the drift from 110 to -20 C or back, PRBS7, 214 to 215 word clocks from wake to the first of 64 good words | pass |
 | resume_prbs15_full, resume_prbs15_half, resume_prbs31_full, resume_prbs31_half | the same after training on PRBS15 and PRBS31, 214 to 215 word clocks | pass |
 | resume_drift_full_hot, resume_drift_full_cold, resume_drift_half_hot, resume_drift_half_cold | the model's drift scaled to 280 ps at lane 0's kept code, the resumed code moved toward the new window's centre, 214 to 215 word clocks | pass |
 | resume_skew_step | one lane's skew stepped by half a UI in idle, 215 word clocks | pass |
-| lane_dies_in_idle | a lane that dies in idle is repaired by the fallback, 2935 word clocks (not held to 256) | pass |
+| lane_dies_in_idle, lane_dies_in_search | a lane that dies in idle, or once the first probe batch has started, is repaired by the fallback, whose clock check starts 189 word clocks after the resume; 64 good words 2937 word clocks after the wake message (not held to 256) | pass |
 | half_then_full | training at half speed, then retraining at full rate, whole words at each | pass |
 | both_sides | both sides of both dies enabled, a repair in each direction, whole words both ways | pass |
 | retrain_pending | retrains while a message waits for its ACK, every ACK answering its own message | pass |
+| retrain_in_idle | a retrain written once die B's IDLE has left, with idle_request cleared: the FIFOs are cleared at the clock check and the link stays up | pass |
+| lane15_both_sides | lane 15 repaired in each direction, then an idle and a resume of both directions | pass |
 | divider_phase, fifo_wander, sideband_latency | lanes' dividers out of phase (S1), 4 ns of FIFO wander (S2), the sideband at 16 word clocks (S3) | pass |
 | reset test (Icarus) | outputs unknown after reset | 0 |
 
@@ -348,12 +359,16 @@ fails. The four PRBS7 resume cases and the two training cases also ran on this l
 params of the other four corners, written by the model bench's block runs of this release
 (hand runs of the compiled bench): 214 to 215 word clocks and every check passed at each.
 
-`tests/test_logic_mutations.py` applies seven deliberate test bugs (`tests/cases/mutations`) to
-a copy of the logic and runs the cases named for each. Every one fails the bench: one repair map
-for both directions (both_sides), the send map committed at the marker frames (dead_lane), a
+`tests/test_logic_mutations.py` applies twelve deliberate test bugs (`tests/cases/mutations`)
+to a copy of the logic and runs the cases named for each. Every one fails the bench: one repair
+map for both directions (both_sides), the send map committed at the marker frames (dead_lane), a
 window of any width (window_three_codes), the half-speed sample choice inverted (train_half),
 the resume search's result dropped (resume_skew_step and resume_drift_full_hot), resume on
-PRBS31 (resume_prbs31_half) and a time-out at twice its value (timeout_wake).
+PRBS31 (resume_prbs31_half), a time-out at twice its value (timeout_wake), a fallback on PRBS7
+or at full rate (fallback_prbs31_half), a search without a window that falls back only at its
+time-out (lane_dies_in_search), lane 15 never moved to the spare (lane15_both_sides) and TIMEOUT
+writes decoded on two address bits (registers_in_training). The table of patches and their cost
+is in `doc/blocks/logic.rst`.
 
 ![Passing windows after training at tt](doc/img/training_windows_tt.png)
 
@@ -404,33 +419,45 @@ doc/img/bathtub_tt.png`; the model bench writes the same plot for its corner int
 
 ### Crossed corners
 
-`signoff run signoff/crossed.toml` of the final cells, in a fresh clone, ended SIGNOFF PASS with
-every row met at every crossing (schematic, 474 s for the rows on 8 cores):
+`signoff run signoff/crossed.toml` in the fresh-clone CI of commit 41a5f55 ended SIGNOFF PASS with
+every row met at every crossing (schematic, 761 s for its rows on 8 cores). The worst of each row:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Common-mode return loss, 50 ohm single-ended ports, 10 MHz to 1 GHz, static bit | at most -10 | -11.738 | dB | ss_cold_rwcs_cbcs | -15.668 | -11.738 | met on the schematic |
-| Output common mode error, static bit, lane load | at most 30 | 14.165 | mV | ff_hot_high | 0.24776 | 14.165 | met on the schematic |
-| Differential output, static bit, lane load | at least 110, at most 190 | 118.75 | mV | ss_cold_rbcs_cwcs | 118.75 | 170.18 | met on the schematic |
-| Output common mode error 2 us after the supply ramps from zero, static bit, lane load | at most 30 | 14.165 | mV | ff_hot_high | 0.2479 | 14.165 | met on the schematic |
-| Differential output 2 us after the supply ramps from zero, static bit, lane load | at least 110, at most 190 | 118.75 | mV | ss_cold_rbcs_cwcs | 118.75 | 170.18 | met on the schematic |
-| Pad common mode after power-up against the operating point of the same deck | at most 1 | 4.9922e-05 | mV | fs_cold_high | 9.5631e-06 | 4.9922e-05 | met on the schematic |
-| Duty-cycle distortion at the transmitter pads, slow and cold at the low supply | at most 25 | 1.4 | ps | ss_cold | 1.4 | 1.4 | met on the schematic |
-| Duty of ckp under 17 line inputs and the spine | at least 48, at most 52 | 51.575 | % | fs_cold_high | 49.111 | 51.575 | met on the schematic |
-| Duty of ckn under 17 line inputs and the spine | at least 48, at most 52 | 51.585 | % | fs_cold_high | 49.131 | 51.585 | met on the schematic |
-| Shortest high phase of the even slicer clock at code 127 | at least 400 | 505.8 | ps | ss_hot_rwcs_cbcs | 505.8 | 521.41 | met on the schematic |
-| Shortest high phase of the odd slicer clock at code 127 | at least 400 | 505.43 | ps | ss_hot_rwcs_cbcs | 505.43 | 521.51 | met on the schematic |
-| Deskew delay range, code 127 against code 0, the specification's limit | at least 500 | 1018.1 | ps | ff_hot_high | 1018.1 | 2134.1 | met on the schematic |
-| Delay step from code 119 to code 120, the specification's limit | at most 35 | 27.253 | ps | ss_cold | 11.802 | 27.253 | met on the schematic |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| crossed_scc11 | at most -10 dB | -12.93 dB | ss_hot_rwcs_cbcs |
+| crossed_vcm, crossed_powerup_vcm | at most 30 mV | 17.80 mV | ff_hot_high |
+| crossed_vod, crossed_powerup_vod | 110 to 190 mV | 123.9 and 169.8 mV | ss_cold, ff_hot_high |
+| crossed_powerup_state | at most 1 mV | 4.9e-05 mV | sf_hot_low |
+| crossed_headroom_upper, _lower, _sink | at least 35 mV | 60.66, 69.81, 64.24 mV | ss_hot_rbcs_cwcs |
+| crossed_headroom_predriver_tail, _cmfb_tail | at least 35 mV | 52.60, 48.54 mV | ss_hot_rbcs_cwcs, ss_cold_rbcs_cwcs |
+| crossed_headroom_reference_tail | at least 0 mV | 60.59 mV | ss_cold_rbcs_cwcs |
+| the five headroom rows under 30 mismatch samples | at least 35 mV | 51.34 (upper), 60.11 (lower), 52.08 (sink), 42.66 (predriver tail), 46.71 mV (OTA tail) | ss_hot_rbcs_cwcs |
+| crossed_burst_headroom_upper, _lower | at least 35 mV | 48.78, 51.21 mV | ss_hot_rbcs_cwcs, sf_hot_low |
+| cm_loop_phase_margin | at least 60 deg | 72.10 deg | ss_cold_rwcs_cbcs |
+| cm_loop_gain_margin | at least 10 dB | 12.58 dB | ff_cold_rwcs_cbcs |
+| reference_overshoot | at most 15 % | 9.58 % | ss_hot_rbcs_cwcs |
+| dcd_crossed | at most 25 ps | 0.11 ps | ss_cold |
+| clock_ckp_duty, clock_ckn_duty | 48 to 52 % | 49.11 to 51.58 % | ss_hot_rwcs_cbcs, fs_cold_high |
+| clock_clke_high, clock_clko_high | at least 400 ps | 505.7 ps | ss_hot_rwcs_cbcs |
+| crossed_deskew_range | at least 500 ps | 947 ps | ff_cold_rwcs_cbcs |
+| crossed_deskew_carry_step | at most 35 ps | 27.25 ps | ss_cold |
+
+The mismatch rows run at ss_cold_rbcs_cwcs, ff_hot_low and ss_hot_rbcs_cwcs for the stack and the
+sinks and at ss_hot_rbcs_cwcs for the two tails. Crossing ff_cold_rwcs_cbcs (ff, 1.26 V, -20 C,
+wcs resistors, bcs capacitors) was added for the loop's gain margin, as the worst point for it
+of the grid that the driver was swept over.
 
 ### Block benches
 
 | Bench | What it runs |
 |---|---|
 | channel | `benches/channel.py`: the channel's S21 between 100 ohm ports and its pulse response against the inverse FFT of the same S21 |
-| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities |
+| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities, the headroom of every source, sink and tail, and the idle current of a third driver with `en` low |
 | driver_ac | `benches/driver_ac.spice`: txdrv with a static bit, 50 ohm ports held at 0.6 V, .ac of the common-mode port |
 | driver_tran | `benches/driver_tran.spice` (crossings only): txdrv powered up from zero with the lane load, against its operating point |
+| driver_burst | `benches/driver_burst.spice` (crossings only): txdrv sending 1010 at 2 Gb/s into the lane load, the stack's headroom over the burst |
+| driver_loop | `benches/driver_loop.spice` and `benches/driver_loop.py`: the common-mode loop broken at the CMFB's tap input on the lane load (channel, pads and rxfe), .ac, phase and gain margins |
+| reference_step | `benches/reference_step.spice`: a 10 mV step on vref with the lane load, overshoot and settling of the reference resistor's top |
 | tx_dcd | `benches/tx_dcd.spice`: txclk, ser8, txdrv, channel and far-end termination sending 1010 |
 | rx_offset | `benches/rx_offset.spice`: rxfe and both slicers, trip point of each slicer by bisection |
 | deskew | `benches/deskew.py`: clkrx with its 17-line load and the deskew line, every code, both chains, one ngspice run |
@@ -461,33 +488,40 @@ model bench instead of five.
 
 ### CPU time
 
-The fresh-clone `.ci/run` of commit a94730e (with `../shared` beside it and an empty HOME) ended
-with the tests passed (771), crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the pending rows
-open, in 3671 s of wall time on 8 cores and 21,667 CPU seconds (21,549 user and 119 system, from
-`/usr/bin/time -v bash .ci/run`). phy's spec check took 3258 s and its faults 411 s, and the tests
-892 s beside them. Two hand runs of one process each shared the machine during the first quarter
-hour. The figures below are each bench's own `cpu:` lines in that CI's logs (schematic):
+The fresh-clone `.ci/run` of commit 41a5f55 (with `../shared` beside it and an empty HOME) ended
+with the tests passed (1033), crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the flow rows
+open, in 3220 s of wall time on 8 cores and 19,527 CPU seconds (19,346 user and 181 system, from
+`/usr/bin/time -v bash .ci/run`). crossed's spec check took 761 s, phy's 2816 s and its faults
+401 s, and the tests 1005 s beside them (the mutation test among them, 1529 CPU s for its twelve
+patches). The figures below are each bench's own `cpu:` lines in that CI's logs (schematic):
 
 | Bench | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| lane, whole bench | 1442 | 1199 | 1650 | 1476 | 1321 |
-| lane, block runs of its run list | 383 | 344 | 404 | 392 | 367 |
-| lane, transient of 208 bits | 998 | 793 | 1187 | 1025 | 893 |
-| lane_edges, whole bench (tt only) | 2004 | | | | |
-| model, block runs | 644 | 498 | 604 | 576 | 552 |
-| model, Verilator compile at -Og | 127 | 135 | 119 | 116 | 121 |
-| model, four resume cases | 202 | 211 | 213 | 210 | 224 |
-| deskew, clock path run of 128 codes | 518 | 441 | 562 | 520 | 504 |
+| lane, whole bench | 1239 | 1062 | 1435 | 1161 | 1131 |
+| lane, block runs of its run list | 361 | 337 | 381 | 366 | 345 |
+| lane, transient of 208 bits | 828 | 673 | 1003 | 745 | 735 |
+| lane_edges, whole bench (tt only) | 1635 | | | | |
+| model, block runs | 579 | 405 | 489 | 496 | 453 |
+| model, Verilator compile at -Og | 109 | 123 | 107 | 104 | 100 |
+| deskew, clock path run of 128 codes | 374 | 313 | 402 | 428 | 411 |
 
-The logic bench (no corner) took 222 CPU seconds for its Verilator build at -O1 and 367 for its
-cases, the channel bench 2, and the mutation test 1003 for its seven patched builds at -Og and
-their cases. The deck benches (driver_dc, driver_ac, tx_dcd, rx_offset and the crossed benches)
-print no CPU figure in their logs, so CI's own record does not split them out. One tx_dcd run
-took 32 CPU seconds at tt by hand (`signoff sim signoff/phy.toml tx_dcd --corner tt --samples
-0`), and four of its mismatch samples 151. The CI's 21,667 CPU seconds meet the budget of
-25,000, which leaves room for the drawn driver and the flow; its wall time is still twice the
+The logic bench (no corner) took 158 CPU seconds for its Verilator build and 262 for its 44
+cases, and the channel bench 2. The deck benches (driver_dc, driver_ac, driver_loop,
+reference_step, tx_dcd, rx_offset and the crossed benches) print no CPU figure in their logs, so
+CI's own record does not split them out. By hand one run at tt took 5.7 CPU seconds for
+reference_step and 3.9 for driver_loop, driver_burst took 6.7 at tt_hot_high, and 30 samples of
+driver_dc at ff_hot_low took 44.6 (`/usr/bin/time` around `signoff sim`). The previous release's
+CI took 21,667 CPU seconds. This one took less although it added rows and tests: nothing else ran
+beside it, while the previous CI shared its first quarter hour with two hand runs, and each
+bench's own CPU figure is lower here as well. The 19,527 CPU seconds meet the budget of 25,000,
+which leaves room for the drawn driver and the flow. The wall time is still over the
 specification's aim of 30 minutes (`cpu_aims`). The cuts and the levers measured and not taken
 (the simulator tolerance, a shorter deskew line) are in `doc/design_notes.rst`.
+
+A second fresh-clone `.ci/run`, of commit aa07e92, which differs from 41a5f55 only in the tests
+and the two-die testbench (one wait task shared by two cases, behaviour unchanged), ended the
+same way: 1033 tests passed, crossed SIGNOFF PASS, phy SIGNOFF OPEN with only the flow rows open,
+3319 s of wall time and 20,257 CPU seconds (20,070 user and 187 system).
 
 ## Open items
 
