@@ -259,9 +259,123 @@ PARTS = {"output": draw_output, "predriver": draw_predriver, "cmfb": draw_cmfb, 
 # Assembly ------------------------------------------------------------------------------
 
 
+def place(top, part, x, y):
+    """Place a part's cell with its origin at (x, y) and move its stubs with it."""
+    top.insert(pya.DCellInstArray(part.cell.cell_index(), pya.DTrans(0, False, snap(x), snap(y))))
+
+    def moved(boxes):
+        return [(b[0] + x, b[1] + y, b[2] + x, b[3] + y) for b in boxes]
+
+    part.channel = {net: moved(boxes) for net, boxes in part.channel.items()}
+    part.supply = {net: moved(boxes) for net, boxes in part.supply.items()}
+    part.pins = {net: moved(boxes) for net, boxes in part.pins.items()}
+
+
+def bbox_um(cell):
+    box = cell.dbbox()
+    return box.left, box.bottom, box.right, box.top
+
+
+def ring_stack(d, x0, x1, y0, y1):
+    """Join a Metal3 stub to a TopMetal1 ring over the band y0..y1 (or x0..x1), well inside
+    the ring, so that the ring encloses the top vias."""
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        d.rect(metal, x0, y0, x1, y1)
+    fill_cuts(d, "Via3", 0.19, 0.29, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+    fill_cuts(d, "Via4", 0.19, 0.29, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+    fill_cuts(d, "TopVia1", 0.42, 0.42, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
 def assemble(layout):
     """Place the four parts, draw the channel and the rings, and label the top cell's pins."""
-    raise NotImplementedError("the assembly is drawn once the parts exist")
+    top = layout.create_cell("txdrv")
+    d = Drawer(layout, top)
+    output = draw_output(layout, False)
+    predriver = draw_predriver(layout, False)
+    cmfb = draw_cmfb(layout, False)
+    bias = draw_bias(layout, False)
+
+    # Bottom row with its top edge on y = 0
+    px0, py0, px1, py1 = bbox_um(predriver.cell)
+    place(top, predriver, 0, -py1)
+    bx0, by0, bx1, by1 = bbox_um(bias.cell)
+    place(top, bias, px0 - PART_GAP - bx1, -by1)
+    cx0, cy0, cx1, cy1 = bbox_um(cmfb.cell)
+    place(top, cmfb, px1 + PART_GAP - cx0, -cy1)
+    bottom_parts = (bias, predriver, cmfb)
+
+    # Channel tracks above it, and the output part above the channel
+    track_y = {net: PART_GAP + i * TRACK_PITCH for i, net in enumerate(CHANNEL_NETS)}
+    channel_top = PART_GAP + (len(CHANNEL_NETS) - 1) * TRACK_PITCH + TRACK_WIDTH + PART_GAP
+    ox0, oy0, ox1, oy1 = bbox_um(output.cell)
+    place(top, output, 0, channel_top - oy0)
+
+    # Draw the stubs into the channel and the tracks between them
+    reach = {}
+    for part in bottom_parts:
+        for net, boxes in part.channel.items():
+            for x0, _, x1, y1 in boxes:
+                ty = track_y[net]
+                d.rect("Metal3", x0, y1, x1, ty + TRACK_WIDTH)
+                fill_cuts(d, "Via3", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + TRACK_WIDTH - 0.05)
+                reach.setdefault(net, []).extend([x0, x1])
+    for net, boxes in output.channel.items():
+        for x0, y0, x1, _ in boxes:
+            ty = track_y[net]
+            d.rect("Metal5", x0, ty, x1, y0)
+            fill_cuts(d, "Via4", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + TRACK_WIDTH - 0.05)
+            reach.setdefault(net, []).extend([x0, x1])
+    for net, xs in reach.items():
+        if len(xs) < 4:
+            raise RuntimeError(f"net {net} reaches the channel from one stub only")
+        d.rect("Metal4", min(xs), track_y[net], max(xs), track_y[net] + TRACK_WIDTH)
+
+    # Rings around the parts: vss inside, vdd outside
+    boxes = [bbox_um(top)]
+    x0, y0, x1, y1 = boxes[0]
+    inner = (x0 - PART_GAP - RING_WIDTH, y0 - PART_GAP - RING_WIDTH, x1 + PART_GAP + RING_WIDTH, y1 + PART_GAP + RING_WIDTH)
+    outer = (inner[0] - RING_SPACE - RING_WIDTH, inner[1] - RING_SPACE - RING_WIDTH,
+             inner[2] + RING_SPACE + RING_WIDTH, inner[3] + RING_SPACE + RING_WIDTH)
+    for ring in (inner, outer):
+        rx0, ry0, rx1, ry1 = ring
+        d.rect("TopMetal1", rx0, ry0, rx1, ry0 + RING_WIDTH)
+        d.rect("TopMetal1", rx0, ry1 - RING_WIDTH, rx1, ry1)
+        d.rect("TopMetal1", rx0, ry0, rx0 + RING_WIDTH, ry1)
+        d.rect("TopMetal1", rx1 - RING_WIDTH, ry0, rx1, ry1)
+
+    # Join the supply stubs to the rings, under the inner ring to the outer one
+    def band(ring, side):
+        if side == "bottom":
+            return ring[1] + 0.5, ring[1] + RING_WIDTH - 0.5
+        return ring[3] - RING_WIDTH + 0.5, ring[3] - 0.5
+
+    for parts, side in ((bottom_parts, "bottom"), ((output,), "top")):
+        for part in parts:
+            for net, stubs in part.supply.items():
+                ring = inner if net == "vss" else outer
+                lo, hi = band(ring, side)
+                for sx0, sy0, sx1, sy1 in stubs:
+                    if side == "bottom":
+                        d.rect("Metal3", sx0, lo, sx1, sy0)
+                    else:
+                        d.rect("Metal3", sx0, sy1, sx1, hi)
+                    ring_stack(d, sx0, sx1, lo, hi)
+
+    # Take the pins out through the rings and label them
+    for parts, side in ((bottom_parts, "bottom"), ((output,), "top")):
+        for part in parts:
+            for net, stubs in part.pins.items():
+                metal = "Metal5" if net.startswith("pad") else "Metal3"
+                for sx0, sy0, sx1, sy1 in stubs:
+                    if side == "bottom":
+                        box = d.rect(metal, sx0, outer[1], sx1, sy0)
+                        d.label(metal, net, (sx0, outer[1], sx1, outer[1] + 1.0))
+                    else:
+                        box = d.rect(metal, sx0, sy1, sx1, outer[3])
+                        d.label(metal, net, (sx0, outer[3] - 1.0, sx1, outer[3]))
+    d.label("TopMetal1", "vdd", (outer[0], outer[1], outer[0] + RING_WIDTH, outer[1] + RING_WIDTH))
+    d.label("TopMetal1", "vss", (inner[0], inner[1], inner[0] + RING_WIDTH, inner[1] + RING_WIDTH))
+    return top
 
 
 def main():
