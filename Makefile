@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane-edges test check signoff pending demux-check loop-check model-check bench-% crossed-%
+.PHONY: all lane lane-edges layout layout-picture test check signoff pending demux-check loop-check model-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -35,6 +35,18 @@ lane-edges:
 model-check:
 	signoff sim signoff/phy.toml model --corner $(CORNER) --samples 0
 
+# Draw the driver from its script; the GDS is built, never committed
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/txdrv.py -rd out=build/gds/txdrv.gds
+
+# Render the committed picture of the driver layout
+layout-picture: layout
+	klayout -zz -r layout/render.py -rd gds=build/gds/txdrv.gds -rd png=doc/txdrv_layout.png \
+	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -53,7 +65,7 @@ signoff:
 # last, so that the last line is phy's verdict. They run at phy's priority: signoff bounds each
 # bench by its minutes, and at the lowest priority the crossed clock benches got too little CPU
 # beside phy's and ran out of theirs.
-check: pending
+check: pending layout
 	@rm -rf build/check && mkdir -p build/check; \
 	( $(MAKE) --no-print-directory test > build/check/test.log 2>&1; echo $$? > build/check/test.rc ) & \
 	( $(MAKE) --no-print-directory signoff CONFIGS="$(filter-out signoff/phy.toml,$(CONFIGS))" \
