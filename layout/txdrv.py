@@ -238,7 +238,118 @@ def draw_predriver(layout, labels):
 def draw_cmfb(layout, labels):
     """Common-mode feedback: txdrv_cmfb."""
     cell, d = new_part(layout, "txdrv_cmfb")
-    part = Part(cell, {}, {}, {})
+    wires = Wiring(d)
+    y_tail, y_pair, y_fold = 3.0, 24.7, 36.0
+
+    # Bands of tracks
+    band_a = wires.band("a", 12.4, [("vss", 1.2), "tail_gate", "ref_n", "diode_gate_n", "enable_n",
+                                    "trim_n", "trim_p", ("pair_source", 0.8), "fold", "sense_tap",
+                                    "ref_shifted"])
+    band_b = wires.band("b", 56.0, [("vdd", 1.0), "ref_p", "en", "tail_gate", "fold_gate", "fold",
+                                    "trim_n", "trim_p", "diode_gate_p", "sense_tap", "tap"])
+    top = snap(band_b + 2.5)
+
+    # Tail row: the diode between the two halves of the tail
+    x0 = 29.0
+    x = x0
+    row = []
+    for name, kind, w, l, ng, nets, gap, count in [
+            ("tail", "n", 156, 0.3, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
+            ("tail_diode", "n", 12, 0.3, 2, ("tail_gate", "vss", "tail_gate"), 2.2, (1, 1)),
+            ("tail", "n", 156, 0.3, 26, ("tail_gate", "vss", "pair_source"), 3.2, (3, 3)),
+            ("feed_p", "n", 12, 0.3, 3, ("ref_n", "vss", "trim_p"), 4.2, (1, 1)),
+            ("diode_n", "n", 7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n"), 4.2, (1, 1)),
+            ("off_n", "n", 0.5, 0.13, 1, ("enable_n", "vss", "trim_n"), 4.2, (1, 1)),
+            ("off_tail", "n", 0.5, 0.13, 1, ("enable_n", "vss", "tail_gate"), 4.2, (1, 1))]:
+        dev = mos(d, kind, w, l, ng, x, y_tail)
+        hook(wires, dev, nets, "a", 0, count)
+        row.append(dev)
+        x = snap(dev["box"][2] + gap)
+    row_end = x
+
+    # Pair row, common centroid: tap, ref_p, ref_n, ref_n, ref_p, tap
+    x = x0
+    sides = {"tap": ("sense_tap", "fold"), "ref_p": ("ref_shifted", "trim_p"),
+             "ref_n": ("ref_shifted", "trim_n")}
+    for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]:
+        dev = mos(d, "n", 42, 0.26, 6, x, y_pair)
+        gate_net, drain = sides[side]
+        hook(wires, dev, (gate_net, "pair_source", drain), "a", 1, (1, 1))
+        x = snap(dev["box"][2] + 2.4)
+    row_end = max(row_end, x)
+
+    # Substrate taps under the tail and the pair rows
+    for y in (1.0, 22.6):
+        strip = tap(d, "p", 0.5, y, row_end, y + 0.8)
+        via(d, "Metal1", "Metal3", 0.5, strip[1], 2.5, strip[3])
+
+    # Fold row, common centroid: fold, fold_p, fold_n, fold_n, fold_p, fold
+    x = x0
+    folds = {"fold": ("fold_gate", "fold"), "fold_p": ("fold", "trim_p"), "fold_n": ("fold", "trim_n")}
+    for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]:
+        dev = mos(d, "p", 15, 0.13, 6, x, y_fold)
+        gate_net, drain = folds[side]
+        hook(wires, dev, (gate_net, "vdd", drain), "b", 0, (1, 1))
+        x = snap(dev["box"][2] + 2.4)
+    x = snap(x + 0.8)
+
+    # References and trim levels beside the fold mirror
+    for name, w, l, ng, nets in [
+            ("shift_tap", 8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
+            ("tail_feed", 8, 0.3, 2, ("ref_p", "vdd", "tail_gate")),
+            ("feed_n", 24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
+            ("diode_p", 18, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+            ("off_p", 0.5, 0.13, 1, ("en", "vdd", "trim_p"))]:
+        dev = mos(d, "p", w, l, ng, x, y_fold)
+        hook(wires, dev, nets, "b", 0, (1, 1))
+        x = snap(dev["box"][2] + 4.2)
+    well_end = x
+    row_end = max(row_end, x)
+
+    # Well and its tap
+    d.rect("NWell", 2.9, 33.5, well_end, y_fold + 18.6)
+    strip = tap(d, "n", 3.3, 33.9, well_end - 0.4, 34.7)
+    via(d, "Metal1", "Metal3", 3.3, strip[1], 5.3, strip[3])
+
+    # Resistors: peaking of the lower trim from band a, the rest hanging from band b
+    xr = snap(row_end + 1.0)
+    resistor(d, wires, xr, 23.1, 4, 5.77, ("trim_n", "diode_gate_n"), "a", False)
+    resistor(d, wires, xr, 47.48, 2, 7.69, ("fold", "fold_gate"), "b", True)
+    resistor(d, wires, xr + 4, 47.48, 2, 7.69, ("trim_p", "diode_gate_p"), "b", True)
+    resistor(d, wires, xr + 8, 53.37, 2, 1.8, ("sense_tap", "tap"), "b", True)
+
+    # Bypass capacitor: top plate to sense_tap through a TopMetal1 arm, bottom plate to tap
+    xs = snap(xr + 11.0)
+    xp = snap(xs + 2.2)
+    xc = snap(xp + 0.6)
+    d.pcell("cmim", {"w": "51.6u", "l": "51.6u"}, xc, 5.0)
+    via(d, "Metal3", "TopMetal1", xs, 46.0, xs + 1.7, 47.7)
+    d.rect("TopMetal1", xs, 46.0, xc + 2.0, 47.7)
+    wires.riser("sense_tap", xs + 0.5, 46.85, "b")
+    via(d, "Metal3", "Metal5", xp - 1.0, 52.0, xp, 53.0)
+    d.rect("Metal5", xp - 1.0, 52.0, xc, 53.0)
+    wires.riser("tap", xp - 0.5, 52.5, "b")
+
+    # Spines: supplies down to the bottom edge, channel nets up to the top edge
+    track_b = {net: y for (band, net), (y, w) in wires.tracks.items() if band == "b"}
+    track_a = {net: y for (band, net), (y, w) in wires.tracks.items() if band == "a"}
+    supply = {"vss": [wires.spine("vss", 1.5, 0.0, 23.4, 2.0)],
+              "vdd": [wires.spine("vdd", 4.3, 0.0, track_b["vdd"] + 0.5, 2.0)]}
+    channel = {}
+    spines = ["en", "enable_n", "gm_n", "ref_shifted", "ref_n", "ref_p", "trim_n", "trim_p", "tap",
+              "fold", "sense_tap", "tail_gate"]
+    for k, net in enumerate(spines):
+        xk = snap(6.6 + 1.8 * k)
+        low = track_a.get(net, track_b.get(net, band_b + 0.25)) - 0.25
+        high = top if k < 9 else track_b[net] + 0.25
+        box = wires.spine(net, xk, snap(low), high)
+        if k < 9:
+            channel[net] = [(box[0], snap(band_b), box[2], top)]
+    wires.trunks()
+
+    for net, boxes in supply.items():
+        supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
+    part = Part(cell, channel, supply, {})
     if labels:
         label_part(d, part, "Metal3")
     return part
@@ -251,6 +362,150 @@ def draw_bias(layout, labels):
     if labels:
         label_part(d, part, "Metal3")
     return part
+
+
+# Wiring of the CMFB and the bias -------------------------------------------------------
+#
+# Both parts are rows of devices with bands of horizontal Metal4 tracks between the rows, one
+# track per net. Each terminal rises on a vertical Metal3 riser to its net's track, and nets
+# that cross from band to band or leave the part run on vertical Metal3 spines beside the rows.
+
+COLUMN = 0.8            # riser grid; rows that share a band use alternate columns
+RISER = 0.4
+SPACE = 0.21            # Metal2 to Metal4
+
+
+def overlaps(a, b, gap):
+    return a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap
+
+
+class Wiring:
+    """Tracks, risers and spines of one part, with a guard against shorts between nets."""
+
+    def __init__(self, d):
+        self.d = d
+        self.tracks = {}    # (band, net) -> (y, width)
+        self.spans = {}     # (band, net) -> [x0, x1]
+        self.drawn = []     # (layer, net, box)
+
+    def claim(self, layer, net, box):
+        for other_layer, other_net, other in self.drawn:
+            if other_layer == layer and other_net != net and overlaps(box, other, SPACE):
+                raise RuntimeError(f"{layer} of {net} at {box} runs into {other_net} at {other}")
+        self.drawn.append((layer, net, box))
+        return self.d.rect(layer, *box)
+
+    def band(self, name, y0, nets):
+        """Stack the tracks of a band from y0 up; an entry is a net or (net, width)."""
+        y = y0
+        for item in nets:
+            net, width = item if isinstance(item, tuple) else (item, 0.5)
+            self.tracks[(name, net)] = (snap(y + width / 2), width)
+            y += width + 0.3
+        return snap(y)
+
+    def reach(self, band, net, x0, x1):
+        span = self.spans.setdefault((band, net), [x0, x1])
+        span[0], span[1] = min(span[0], x0), max(span[1], x1)
+
+    def riser(self, net, x, y, band, width=RISER):
+        """A Metal3 riser from y to the net's track in band, with its via."""
+        ty, tw = self.tracks[(band, net)]
+        self.claim("Metal3", net, (x - width / 2, min(y, ty - tw / 2), x + width / 2, max(y, ty + tw / 2)))
+        via(self.d, "Metal3", "Metal4", x - width / 2, ty - tw / 2, x + width / 2, ty + tw / 2)
+        self.reach(band, net, x - width / 2, x + width / 2)
+
+    def strap(self, dev, term, net, x, band):
+        """Take strap a or b of a device up or down to the band at column x."""
+        box = dev[term]
+        self.claim("Metal2", net, box)
+        if x - RISER / 2 < box[0] or x + RISER / 2 > box[2]:
+            self.claim("Metal2", net, (min(box[0], x - RISER / 2), box[1], max(box[2], x + RISER / 2), box[3]))
+        via(self.d, "Metal2", "Metal3", x - RISER / 2, box[1], x + RISER / 2, box[3])
+        self.riser(net, x, (box[1] + box[3]) / 2, band)
+
+    def gate(self, dev, net, x, band):
+        """Take a device's gate strap to the band at column x, through a pad below the strap."""
+        box = dev["g"]
+        if x - RISER / 2 < box[0] or x + RISER / 2 > box[2]:
+            self.d.rect("Metal1", min(box[0], x - RISER / 2), box[1], max(box[2], x + RISER / 2), box[3])
+        pad = (x - RISER / 2, box[1] - 0.45, x + RISER / 2, box[3])
+        self.claim("Metal2", net, pad)
+        via(self.d, "Metal1", "Metal3", *pad)
+        self.riser(net, x, (pad[1] + pad[3]) / 2, band)
+
+    def contact(self, box, net, band):
+        """Take a Metal1 contact (resistor end, tap) to the band at the contact's centre."""
+        x = snap((box[0] + box[2]) / 2)
+        pad = (x - 0.48, box[1], x + 0.48, box[3]) if box[2] - box[0] > 0.96 else box
+        self.claim("Metal2", net, pad)
+        via(self.d, "Metal1", "Metal3", *pad)
+        self.riser(net, x, (box[1] + box[3]) / 2, band)
+
+    def spine(self, net, x, y0, y1, width=0.6):
+        """A vertical Metal3 spine, tied to the net's track in every band that has one."""
+        self.claim("Metal3", net, (x - width / 2, y0, x + width / 2, y1))
+        for (band, name), (ty, tw) in self.tracks.items():
+            if name == net and y0 <= ty - tw / 2 and ty + tw / 2 <= y1:
+                via(self.d, "Metal3", "Metal4", x - width / 2, ty - tw / 2, x + width / 2, ty + tw / 2)
+                self.reach(band, net, x - width / 2, x + width / 2)
+        return self.d.rect("Metal3", x - width / 2, y0, x + width / 2, y1)
+
+    def trunks(self):
+        """Draw every track over the span of its risers and spines."""
+        for key, (x0, x1) in self.spans.items():
+            ty, tw = self.tracks[key]
+            self.claim("Metal4", key[1], (x0, ty - tw / 2, x1, ty + tw / 2))
+
+
+def columns(x0, x1, parity):
+    """Riser columns of one parity whose risers fit between x0 and x1."""
+    first = int((x0 + RISER / 2) / COLUMN - 1e-9) + 1
+    found = []
+    for k in range(first, int((x1 - RISER / 2) / COLUMN + 1e-9) + 1):
+        if k % 2 == parity:
+            found.append(snap(k * COLUMN))
+    return found
+
+
+def hook(wires, dev, nets, band, parity, count=(1, 1)):
+    """Take a transistor's gate and straps (nets: gate, a, b) to a band. The gate rises at the
+    column nearest its centre, a single strap riser two columns to its left (a) or right (b),
+    several risers spread over the device."""
+    gate_net, a_net, b_net = nets
+    gx = (dev["g"][0] + dev["g"][2]) / 2
+    g_col = min(columns(gx - 2 * COLUMN, gx + 2 * COLUMN, parity), key=lambda c: abs(c - gx))
+    rest = [c for c in columns(dev["box"][0], dev["box"][2], parity) if abs(c - g_col) > COLUMN]
+    a_cols = [snap(g_col - 2 * COLUMN)] if count[0] == 1 else spread(rest, count[0], 0)
+    b_cols = [snap(g_col + 2 * COLUMN)] if count[1] == 1 else spread(rest, count[1], 1)
+    wires.gate(dev, gate_net, g_col, band)
+    for c in a_cols:
+        wires.strap(dev, "a", a_net, c, band)
+    for c in b_cols:
+        wires.strap(dev, "b", b_net, c, band)
+
+
+def spread(cols, count, phase):
+    """count columns spread over cols, interleaved with the other strap's by phase."""
+    step = len(cols) / (2 * count)
+    return [cols[int((2 * k + phase) * step + step / 2)] for k in range(count)]
+
+
+def resistor(d, wires, x, y, pieces, length, nets, band, hang):
+    """A resistor as an even number of series rppd pieces (w 1 um, b 0) at a 2 um pitch with
+    their bottoms at y. Both free ends face the band: the top ends if hang, else the bottom."""
+    ends = {"top": [], "bottom": []}
+    for k in range(pieces):
+        px = x + 2 * k
+        d.pcell("rppd", {"w": "1u", "l": f"{length:g}u", "b": "0"}, px, y)
+        ends["bottom"].append((snap(px + 0.02), snap(y - 0.43), snap(px + 0.98), snap(y - 0.13)))
+        ends["top"].append((snap(px + 0.02), snap(y + length + 0.13), snap(px + 0.98), snap(y + length + 0.43)))
+    free, far = ("top", "bottom") if hang else ("bottom", "top")
+    for k in range(pieces - 1):
+        row = ends[far] if k % 2 == 0 else ends[free]
+        d.rect("Metal1", row[k][0], row[k][1], row[k + 1][2], row[k + 1][3])
+    wires.contact(ends[free][0], nets[0], band)
+    wires.contact(ends[free][-1], nets[1], band)
 
 
 PARTS = {"output": draw_output, "predriver": draw_predriver, "cmfb": draw_cmfb, "bias": draw_bias}
