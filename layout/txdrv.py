@@ -358,7 +358,150 @@ def draw_cmfb(layout, labels):
 def draw_bias(layout, labels):
     """Bias and reference: txdrv_bias."""
     cell, d = new_part(layout, "txdrv_bias")
-    part = Part(cell, {}, {}, {})
+    wires = Wiring(d)
+    x0, y_low = 30.5, 3.0
+
+    # Band under the PMOS row
+    band_a = wires.band("a", 12.0, [("vss", 1.2), ("vdd", 1.0), "en", "enable_n", "gm_core", "gm_p",
+                                    "gm_n", "gm_source", "start", "amp_bias", "amp_mirror", "amp_out",
+                                    "ref_p", "ref_n", "x", "ref_top", "ref_shifted", "amp_source"])
+    well_low = snap(band_a + 0.4)
+    y_high = snap(well_low + 2.5)
+    arm = (snap(y_high + 12.1), snap(y_high + 13.8))
+    well_pair = snap(max(y_high + 12.3, arm[0]) + 0.4)
+    y_pair = snap(well_pair + 2.5)
+    band_b = wires.band("b", snap(y_pair + 6.9), [("amp_source", 0.8), "vref", "x", "amp_mirror",
+                                                  "amp_out", "amp_zero"])
+    top = snap(band_b + 2.5)
+
+    # NMOS row: logic, constant-gm core, amplifier loads and drive, reference diode
+    x = x0
+    for kind, w, l, ng, nets in [
+            ("n", 0.5, 0.13, 1, ("en", "vss", "enable_n")),
+            ("n", 0.3, 5, 1, ("en", "vss", "start")),
+            ("n", 7, 0.26, 1, ("gm_core", "vss", "gm_core")),
+            ("n", 28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
+            ("n", 4, 0.5, 1, ("gm_n", "vss", "gm_n")),
+            ("n", 1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
+            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+            ("n", 2, 4, 1, ("amp_out", "vss", "ref_p")),
+            ("n", 4, 0.3, 1, ("ref_n", "vss", "ref_n")),
+            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
+            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
+            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
+            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))]:
+        dev = mos(d, kind, w, l, ng, x, y_low)
+        hook(wires, dev, nets, "a", 0)
+        x = snap(dev["box"][2] + 4.2)
+    row_end = x
+
+    # PMOS row: logic, core mirror, start-up, amplifier tail, reference units
+    x = x0
+    for w, l, ng, nets in [
+            (1, 0.13, 1, ("en", "vdd", "enable_n")),
+            (2, 0.3, 1, ("gm_p", "vdd", "gm_core")),
+            (2, 0.3, 1, ("gm_p", "vdd", "gm_p")),
+            (2, 0.3, 1, ("gm_p", "vdd", "gm_n")),
+            (0.5, 0.13, 1, ("start", "vdd", "gm_core")),
+            (2, 0.13, 1, ("gm_p", "vdd", "start")),
+            (0.5, 0.13, 1, ("en", "vdd", "start")),
+            (20, 0.5, 2, ("amp_bias", "vdd", "amp_bias")),
+            (20, 0.5, 2, ("amp_bias", "vdd", "amp_source")),
+            (1.6, 0.3, 1, ("ref_p", "vdd", "ref_p")),
+            (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+            (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+            (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+            (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+            (0.5, 0.13, 1, ("en", "vdd", "gm_p")),
+            (0.5, 0.13, 1, ("en", "vdd", "ref_p")),
+            (0.5, 0.13, 1, ("en", "vdd", "amp_bias"))]:
+        dev = mos(d, "p", w, l, ng, x, y_high)
+        hook(wires, dev, nets, "a", 1)
+        x = snap(dev["box"][2] + 4.2)
+    d.rect("NWell", 4.4, well_low, x, snap(y_high + 10.5))
+    strip = tap(d, "n", 4.8, well_low + 0.4, x - 0.4, well_low + 1.2)
+    via(d, "Metal1", "Metal3", 4.8, strip[1], 6.8, strip[3])
+    vdd_top = strip[3]
+    row_end = max(row_end, x)
+
+    # Amplifier pair in its own well, common centroid: ref, sense, sense, ref
+    x = x0
+    for gate_net, drain in [("vref", "amp_mirror"), ("x", "amp_out"), ("x", "amp_out"), ("vref", "amp_mirror")]:
+        dev = mos(d, "p", 60, 0.5, 12, x, y_pair)
+        hook(wires, dev, (gate_net, "amp_source", drain), "b", 0)
+        x = snap(dev["box"][2] + 2.4)
+    x_source = snap(8.1 + 7 * 1.8)
+    d.rect("NWell", x_source - 1.0, well_pair, x + 0.6, snap(y_pair + 5.5))
+    strip = tap(d, "n", x_source - 0.5, well_pair + 0.4, x + 0.2, well_pair + 1.2)
+    via(d, "Metal1", "Metal3", x_source - 0.5, strip[1], x_source + 0.5, strip[3])
+
+    # Capacitors over the rows, bottom plates on vss: the filter at the left, the pole at the right
+    mim_y = snap(arm[1] + 1.4 - 36.5)
+    x_filter = snap(x0 + 1.0)
+    x_pole = snap(x_filter + 38.5)
+    for xm in (x_filter, x_pole):
+        d.pcell("cmim", {"w": "36.5u", "l": "36.5u"}, xm, mim_y)
+        ty, tw = wires.tracks[("a", "vss")]
+        via(d, "Metal4", "Metal5", xm + 2.0, ty - tw / 2, xm + 34.5, ty + tw / 2)
+        wires.reach("a", "vss", xm + 2.0, xm + 34.5)
+    x_shifted = snap(8.1 + 3 * 1.8)
+    via(d, "Metal3", "TopMetal1", x_shifted - 0.85, arm[0], x_shifted + 0.85, arm[1])
+    d.rect("TopMetal1", x_shifted - 0.85, arm[0], x_filter + 2.0, arm[1])
+    x_zero = snap(x_pole + 36.5 + 1.3)
+    via(d, "Metal3", "TopMetal1", x_zero, arm[0], x_zero + 1.7, arm[1])
+    d.rect("TopMetal1", x_pole + 34.5, arm[0], x_zero + 1.7, arm[1])
+    wires.riser("amp_zero", x_zero + 0.85, (arm[0] + arm[1]) / 2, "b")
+
+    # Resistors beside the rows
+    xr = snap(max(row_end, x_zero + 3.0))
+    y_res = snap(band_a + 0.8)
+    resistor(d, wires, xr, y_res, 4, 19.375, ("ref_top", "ref_shifted"), "a", False)
+    resistor(d, wires, xr + 8, y_res, 2, 22.9, ("x", "vss"), "a", False)
+    resistor(d, wires, xr + 12, y_res, 2, 1.8, ("ref_top", "x"), "a", False)
+    resistor(d, wires, xr + 16, y_res, 2, 3.5, ("gm_source", "vss"), "a", False)
+    resistor(d, wires, xr + 12, snap(band_b - 0.83 - 9.5), 2, 9.5, ("amp_out", "amp_zero"), "b", True)
+    ring_end = snap(xr + 21.0)
+
+    # Spines: supplies and vref down to the bottom edge, channel nets up to the top edge
+    track = {}
+    for (band, net), (y, w) in wires.tracks.items():
+        track.setdefault(net, []).append(y)
+    supply = {"vss": [wires.spine("vss", 3.0, 0.0, snap(track["vss"][0] + 0.6), 2.0)],
+              "vdd": [wires.spine("vdd", 5.8, 0.0, vdd_top, 2.0)]}
+    channel, pins = {}, {}
+    spines = ["en", "enable_n", "gm_n", "ref_shifted", "ref_n", "ref_p", "vref", "amp_source",
+              "amp_mirror", "amp_out", "x", "gm_p"]
+    for k, net in enumerate(spines):
+        xk = snap(8.1 + 1.8 * k)
+        low, high = snap(min(track[net]) - 0.5), snap(max(track[net]) + 0.5)
+        if net in ("en", "vref"):
+            low = 0.0
+            pins[net] = [(snap(xk - 0.3), 0.0, snap(xk + 0.3), 0.8)]
+        if k < 6:
+            high = top
+            channel[net] = [(snap(xk - 0.3), snap(band_b), snap(xk + 0.3), top)]
+        box = wires.spine(net, xk, low, high)
+        if net == "gm_p" and labels:
+            d.label("Metal3", "gm_p", box)
+    wires.trunks()
+
+    # Guard ring, with the corner contacts left to the horizontal sides
+    sides = [(0.5, 1.0, ring_end, 1.8), (0.5, top - 1.6, ring_end, top - 0.8),
+             (0.5, 1.0, 1.3, top - 0.8), (ring_end - 0.8, 1.0, ring_end, top - 0.8)]
+    for k, (bx0, by0, bx1, by1) in enumerate(sides):
+        d.rect("Activ", bx0, by0, bx1, by1)
+        d.rect("pSD", bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
+        d.rect("Metal1", bx0 + 0.02, by0 + 0.02, bx1 - 0.02, by1 - 0.02)
+        inset = 0.07 if k < 2 else 1.07
+        fill_cuts(d, "Cont", 0.16, 0.20, bx0 + 0.07, by0 + inset, bx1 - 0.07, by1 - inset)
+    via(d, "Metal1", "Metal3", 2.0, 1.02, 4.0, 1.78)
+
+    for net, boxes in supply.items():
+        supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
+    part = Part(cell, channel, supply, pins)
     if labels:
         label_part(d, part, "Metal3")
     return part
