@@ -239,112 +239,121 @@ def draw_cmfb(layout, labels):
     """Common-mode feedback: txdrv_cmfb."""
     cell, d = new_part(layout, "txdrv_cmfb")
     wires = Wiring(d)
-    y_tail, y_pair, y_fold = 3.0, 24.7, 36.0
+    x0, y_tail = 25.0, 3.0
 
-    # Bands of tracks
-    band_a = wires.band("a", 12.4, [("vss", 1.2), "tail_gate", "ref_n", "diode_gate_n", "enable_n",
-                                    "trim_n", "trim_p", ("pair_source", 0.8), "fold", "sense_tap",
-                                    "ref_shifted"])
-    band_b = wires.band("b", 56.0, [("vdd", 1.0), "ref_p", "en", "tail_gate", "fold_gate", "fold",
-                                    "trim_n", "trim_p", "diode_gate_p", "sense_tap", "tap"])
-    top = snap(band_b + 2.5)
+    # Tail band below the pair row, loop band between the pair and fold rows
+    band_a = wires.band("a", 11.0, [("vss", 1.2), "tail_gate", "enable_n", ("pair_source", 0.8)])
+    y_pair = snap(band_a + 2.5)
+    # Space the fold and trim tracks apart, so that their coupling stays small.
+    band_m = wires.band("m", snap(y_pair + 9.5), [
+        "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.5, 1.0), ("fold", 0.5, 1.0),
+        ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", "tap",
+        "en", "ref_p", ("vdd", 1.0)])
+    y_fold = snap(band_m + 2.9)
+    top = snap(max(y_fold + 11.5, 57.5))
 
     # Tail row: the diode between the two halves of the tail
-    x0 = 29.0
     x = x0
-    row = []
-    for name, kind, w, l, ng, nets, gap, count in [
-            ("tail", "n", 156, 0.3, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
-            ("tail_diode", "n", 12, 0.3, 2, ("tail_gate", "vss", "tail_gate"), 2.2, (1, 1)),
-            ("tail", "n", 156, 0.3, 26, ("tail_gate", "vss", "pair_source"), 3.2, (3, 3)),
-            ("feed_p", "n", 12, 0.3, 3, ("ref_n", "vss", "trim_p"), 4.2, (1, 1)),
-            ("diode_n", "n", 7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n"), 4.2, (1, 1)),
-            ("off_n", "n", 0.5, 0.13, 1, ("enable_n", "vss", "trim_n"), 4.2, (1, 1)),
-            ("off_tail", "n", 0.5, 0.13, 1, ("enable_n", "vss", "tail_gate"), 4.2, (1, 1))]:
-        dev = mos(d, kind, w, l, ng, x, y_tail)
+    for w, ng, nets, gap, count in [
+            (156, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
+            (12, 2, ("tail_gate", "vss", "tail_gate"), 2.2, (1, 1)),
+            (156, 26, ("tail_gate", "vss", "pair_source"), 3.2, (3, 3))]:
+        dev = mos(d, "n", w, 0.3, ng, x, y_tail)
         hook(wires, dev, nets, "a", 0, count)
-        row.append(dev)
         x = snap(dev["box"][2] + gap)
-    row_end = x
+    dev = mos(d, "n", 0.5, 0.13, 1, x, y_tail)
+    hook(wires, dev, ("enable_n", "vss", "tail_gate"), "a", 0)
+    row_end = snap(dev["box"][2] + 2.0)
 
-    # Pair row, common centroid: tap, ref_p, ref_n, ref_n, ref_p, tap
+    # Pair row, common centroid (tap, ref_p, ref_n, ref_n, ref_p, tap), then the lower trim
+    # level; sources go down to the tail band, gates and drains up to the loop band
     x = x0
     sides = {"tap": ("sense_tap", "fold"), "ref_p": ("ref_shifted", "trim_p"),
              "ref_n": ("ref_shifted", "trim_n")}
     for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]:
         dev = mos(d, "n", 42, 0.26, 6, x, y_pair)
         gate_net, drain = sides[side]
-        hook(wires, dev, (gate_net, "pair_source", drain), "a", 1, (1, 1))
+        hook(wires, dev, (gate_net, "pair_source", drain), ("m", "a", "m"), 1)
         x = snap(dev["box"][2] + 2.4)
+    x = snap(x + 1.8)
+    for w, l, ng, nets in [(12, 0.3, 3, ("ref_n", "vss", "trim_p")),
+                           (7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n")),
+                           (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))]:
+        dev = mos(d, "n", w, l, ng, x, y_pair)
+        hook(wires, dev, nets, ("m", "a", "m"), 1)
+        x = snap(dev["box"][2] + 4.2)
     row_end = max(row_end, x)
 
     # Substrate taps under the tail and the pair rows
-    for y in (1.0, 22.6):
+    for y in (1.0, snap(band_a + 0.4)):
         strip = tap(d, "p", 0.5, y, row_end, y + 0.8)
         via(d, "Metal1", "Metal3", 0.5, strip[1], 2.5, strip[3])
+    vss_top = strip[3]
 
-    # Fold row, common centroid: fold, fold_p, fold_n, fold_n, fold_p, fold
+    # Fold row, common centroid (fold, fold_p, fold_n, fold_n, fold_p, fold), then the upper
+    # trim level and the two reference units; all go down to the loop band
     x = x0
     folds = {"fold": ("fold_gate", "fold"), "fold_p": ("fold", "trim_p"), "fold_n": ("fold", "trim_n")}
     for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]:
         dev = mos(d, "p", 15, 0.13, 6, x, y_fold)
         gate_net, drain = folds[side]
-        hook(wires, dev, (gate_net, "vdd", drain), "b", 0, (1, 1))
+        hook(wires, dev, (gate_net, "vdd", drain), "m", 0)
         x = snap(dev["box"][2] + 2.4)
-    x = snap(x + 0.8)
-
-    # References and trim levels beside the fold mirror
-    for name, w, l, ng, nets in [
-            ("shift_tap", 8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
-            ("tail_feed", 8, 0.3, 2, ("ref_p", "vdd", "tail_gate")),
-            ("feed_n", 24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
-            ("diode_p", 18, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
-            ("off_p", 0.5, 0.13, 1, ("en", "vdd", "trim_p"))]:
+    x = snap(x + 1.8)
+    for w, l, ng, nets in [
+            (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
+            (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+            (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+            (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
+            (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
+            (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))]:
         dev = mos(d, "p", w, l, ng, x, y_fold)
-        hook(wires, dev, nets, "b", 0, (1, 1))
+        hook(wires, dev, nets, "m", 0)
         x = snap(dev["box"][2] + 4.2)
     well_end = x
     row_end = max(row_end, x)
 
     # Well and its tap
-    d.rect("NWell", 2.9, 33.5, well_end, y_fold + 18.6)
-    strip = tap(d, "n", 3.3, 33.9, well_end - 0.4, 34.7)
+    d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 9.6))
+    strip = tap(d, "n", 3.3, snap(band_m + 0.8), well_end - 0.4, snap(band_m + 1.6))
     via(d, "Metal1", "Metal3", 3.3, strip[1], 5.3, strip[3])
+    vdd_top = strip[3]
 
-    # Resistors: peaking of the lower trim from band a, the rest hanging from band b
+    # Resistors around the loop band: fold and upper trim peaking above, lower trim peaking
+    # and the tap shift below
     xr = snap(row_end + 1.0)
-    resistor(d, wires, xr, 23.1, 4, 5.77, ("trim_n", "diode_gate_n"), "a", False)
-    resistor(d, wires, xr, 47.48, 2, 7.69, ("fold", "fold_gate"), "b", True)
-    resistor(d, wires, xr + 4, 47.48, 2, 7.69, ("trim_p", "diode_gate_p"), "b", True)
-    resistor(d, wires, xr + 8, 53.37, 2, 1.8, ("sense_tap", "tap"), "b", True)
+    resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 7.69, ("fold", "fold_gate"), "m", False)
+    resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 7.69, ("trim_p", "diode_gate_p"), "m", False)
+    resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 5.77), 4, 5.77, ("trim_n", "diode_gate_n"), "m", True)
+    resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True)
 
     # Bypass capacitor: top plate to sense_tap through a TopMetal1 arm, bottom plate to tap
-    xs = snap(xr + 11.0)
+    xs = snap(xr + 12.0)
     xp = snap(xs + 2.2)
     xc = snap(xp + 0.6)
-    d.pcell("cmim", {"w": "51.6u", "l": "51.6u"}, xc, 5.0)
-    via(d, "Metal3", "TopMetal1", xs, 46.0, xs + 1.7, 47.7)
-    d.rect("TopMetal1", xs, 46.0, xc + 2.0, 47.7)
-    wires.riser("sense_tap", xs + 0.5, 46.85, "b")
-    via(d, "Metal3", "Metal5", xp - 1.0, 52.0, xp, 53.0)
-    d.rect("Metal5", xp - 1.0, 52.0, xc, 53.0)
-    wires.riser("tap", xp - 0.5, 52.5, "b")
+    d.pcell("cmim", {"w": "51.6u", "l": "51.6u"}, xc, 3.0)
+    arm = snap(band_m + 4.0)
+    wires.claim("Metal3", "sense_tap", (xs, arm, xs + 1.7, arm + 1.7))
+    via(d, "Metal3", "TopMetal1", xs, arm, xs + 1.7, arm + 1.7)
+    d.rect("TopMetal1", xs, arm, xc + 2.0, arm + 1.7)
+    wires.riser("sense_tap", xs + 0.5, arm + 0.85, "m")
+    wires.claim("Metal3", "tap", (xp - 1.0, arm - 3.0, xp, arm - 2.0))
+    via(d, "Metal3", "Metal5", xp - 1.0, arm - 3.0, xp, arm - 2.0)
+    d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
+    wires.riser("tap", xp - 0.5, arm - 2.5, "m")
 
     # Spines: supplies down to the bottom edge, channel nets up to the top edge
-    track_b = {net: y for (band, net), (y, w) in wires.tracks.items() if band == "b"}
-    track_a = {net: y for (band, net), (y, w) in wires.tracks.items() if band == "a"}
-    supply = {"vss": [wires.spine("vss", 1.5, 0.0, 23.4, 2.0)],
-              "vdd": [wires.spine("vdd", 4.3, 0.0, track_b["vdd"] + 0.5, 2.0)]}
+    supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0)],
+              "vdd": [wires.spine("vdd", 4.3, 0.0, vdd_top, 2.0)]}
     channel = {}
-    spines = ["en", "enable_n", "gm_n", "ref_shifted", "ref_n", "ref_p", "trim_n", "trim_p", "tap",
-              "fold", "sense_tap", "tail_gate"]
-    for k, net in enumerate(spines):
+    for k, net in enumerate(["gm_n", "en", "ref_p", "ref_n", "enable_n", "ref_shifted", "tail_gate",
+                             "tap", "trim_n", "trim_p"]):
         xk = snap(6.6 + 1.8 * k)
-        low = track_a.get(net, track_b.get(net, band_b + 0.25)) - 0.25
-        high = top if k < 9 else track_b[net] + 0.25
-        box = wires.spine(net, xk, snap(low), high)
-        if k < 9:
-            channel[net] = [(box[0], snap(band_b), box[2], top)]
+        ys = [y for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
+        high = top if net != "tail_gate" else max(ys) + 0.25
+        box = wires.spine(net, xk, snap(min(ys) - 0.25), high)
+        if net != "tail_gate":
+            channel[net] = [(box[0], snap(top - 2.0), box[2], top)]
     wires.trunks()
 
     for net, boxes in supply.items():
@@ -539,12 +548,13 @@ class Wiring:
         return self.d.rect(layer, *box)
 
     def band(self, name, y0, nets):
-        """Stack the tracks of a band from y0 up; an entry is a net or (net, width)."""
+        """Stack the tracks of a band from y0 up. An entry is a net, (net, width) or (net,
+        width, space), the space being that to the next track."""
         y = y0
         for item in nets:
-            net, width = item if isinstance(item, tuple) else (item, 0.5)
+            net, width, space = (tuple(item) + (0.3,))[:3] if isinstance(item, tuple) else (item, 0.5, 0.3)
             self.tracks[(name, net)] = (snap(y + width / 2), width)
-            y += width + 0.3
+            y += width + space
         return snap(y)
 
     def reach(self, band, net, x0, x1):
@@ -612,20 +622,21 @@ def columns(x0, x1, parity):
 
 
 def hook(wires, dev, nets, band, parity, count=(1, 1)):
-    """Take a transistor's gate and straps (nets: gate, a, b) to a band. The gate rises at the
-    column nearest its centre, a single strap riser two columns to its left (a) or right (b),
-    several risers spread over the device."""
+    """Take a transistor's gate and straps (nets: gate, a, b) to a band, or to three bands in
+    the same order. The gate rises at the column nearest its centre, a single strap riser two
+    columns to its left (a) or right (b), several risers spread over the device."""
     gate_net, a_net, b_net = nets
+    g_band, a_band, b_band = (band, band, band) if isinstance(band, str) else band
     gx = (dev["g"][0] + dev["g"][2]) / 2
     g_col = min(columns(gx - 2 * COLUMN, gx + 2 * COLUMN, parity), key=lambda c: abs(c - gx))
     rest = [c for c in columns(dev["box"][0], dev["box"][2], parity) if abs(c - g_col) > COLUMN]
     a_cols = [snap(g_col - 2 * COLUMN)] if count[0] == 1 else spread(rest, count[0], 0)
     b_cols = [snap(g_col + 2 * COLUMN)] if count[1] == 1 else spread(rest, count[1], 1)
-    wires.gate(dev, gate_net, g_col, band)
+    wires.gate(dev, gate_net, g_col, g_band)
     for c in a_cols:
-        wires.strap(dev, "a", a_net, c, band)
+        wires.strap(dev, "a", a_net, c, a_band)
     for c in b_cols:
-        wires.strap(dev, "b", b_net, c, band)
+        wires.strap(dev, "b", b_net, c, b_band)
 
 
 def spread(cols, count, phase):
