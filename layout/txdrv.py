@@ -241,10 +241,11 @@ def draw_cmfb(layout, labels):
     wires = Wiring(d)
     x0, y_tail = 25.0, 3.0
 
-    # Tail band below the pair row, loop band between the pair and fold rows
+    # Stack the tail band and the loop band
     band_a = wires.band("a", 11.0, [("vss", 1.2), "tail_gate", "enable_n", ("pair_source", 0.8)])
     y_pair = snap(band_a + 2.5)
-    # Space the fold and trim tracks apart, so that their coupling stays small.
+    # Space the fold and trim tracks 1 um apart. Their capacitance sets the common-mode loop's
+    # lag at 1 GHz, and most of a track's capacitance is coupling to its neighbours.
     band_m = wires.band("m", snap(y_pair + 9.5), [
         "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.5, 1.0), ("fold", 0.5, 1.0),
         ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", "tap",
@@ -252,7 +253,7 @@ def draw_cmfb(layout, labels):
     y_fold = snap(band_m + 2.9)
     top = snap(max(y_fold + 11.5, 57.5))
 
-    # Tail row: the diode between the two halves of the tail
+    # Place the tail with its diode in the middle
     x = x0
     for w, ng, nets, gap, count in [
             (156, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
@@ -265,8 +266,7 @@ def draw_cmfb(layout, labels):
     hook(wires, dev, ("enable_n", "vss", "tail_gate"), "a", 0)
     row_end = snap(dev["box"][2] + 2.0)
 
-    # Pair row, common centroid (tap, ref_p, ref_n, ref_n, ref_p, tap), then the lower trim
-    # level; sources go down to the tail band, gates and drains up to the loop band
+    # Place the pair (tap, ref_p, ref_n, ref_n, ref_p, tap) and the lower trim level
     x = x0
     sides = {"tap": ("sense_tap", "fold"), "ref_p": ("ref_shifted", "trim_p"),
              "ref_n": ("ref_shifted", "trim_n")}
@@ -284,14 +284,13 @@ def draw_cmfb(layout, labels):
         x = snap(dev["box"][2] + 4.2)
     row_end = max(row_end, x)
 
-    # Substrate taps under the tail and the pair rows
+    # Tap the substrate under both NMOS rows
     for y in (1.0, snap(band_a + 0.4)):
         strip = tap(d, "p", 0.5, y, row_end, y + 0.8)
         via(d, "Metal1", "Metal3", 0.5, strip[1], 2.5, strip[3])
     vss_top = strip[3]
 
-    # Fold row, common centroid (fold, fold_p, fold_n, fold_n, fold_p, fold), then the upper
-    # trim level and the two reference units; all go down to the loop band
+    # Place the fold mirror (fold, fold_p, fold_n, fold_n, fold_p, fold) and the PMOS sources
     x = x0
     folds = {"fold": ("fold_gate", "fold"), "fold_p": ("fold", "trim_p"), "fold_n": ("fold", "trim_n")}
     for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]:
@@ -313,21 +312,20 @@ def draw_cmfb(layout, labels):
     well_end = x
     row_end = max(row_end, x)
 
-    # Well and its tap
+    # Draw the well and its tap
     d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 9.6))
     strip = tap(d, "n", 3.3, snap(band_m + 0.8), well_end - 0.4, snap(band_m + 1.6))
     via(d, "Metal1", "Metal3", 3.3, strip[1], 5.3, strip[3])
     vdd_top = strip[3]
 
-    # Resistors around the loop band: fold and upper trim peaking above, lower trim peaking
-    # and the tap shift below
+    # Place the resistors on both sides of the loop band
     xr = snap(row_end + 1.0)
     resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 7.69, ("fold", "fold_gate"), "m", False)
     resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 7.69, ("trim_p", "diode_gate_p"), "m", False)
     resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 5.77), 4, 5.77, ("trim_n", "diode_gate_n"), "m", True)
     resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True)
 
-    # Bypass capacitor: top plate to sense_tap through a TopMetal1 arm, bottom plate to tap
+    # Connect the bypass capacitor
     xs = snap(xr + 12.0)
     xp = snap(xs + 2.2)
     xc = snap(xp + 0.6)
@@ -342,7 +340,7 @@ def draw_cmfb(layout, labels):
     d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
     wires.riser("tap", xp - 0.5, arm - 2.5, "m")
 
-    # Spines: supplies down to the bottom edge, channel nets up to the top edge
+    # Run the spines to the edges
     supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0)],
               "vdd": [wires.spine("vdd", 4.3, 0.0, vdd_top, 2.0)]}
     channel = {}
@@ -356,6 +354,7 @@ def draw_cmfb(layout, labels):
             channel[net] = [(box[0], snap(top - 2.0), box[2], top)]
     wires.trunks()
 
+    # Hand over the stubs
     for net, boxes in supply.items():
         supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
     part = Part(cell, channel, supply, {})
@@ -370,7 +369,7 @@ def draw_bias(layout, labels):
     wires = Wiring(d)
     x0, y_low = 30.5, 3.0
 
-    # Band under the PMOS row
+    # Stack the bands
     band_a = wires.band("a", 12.0, [("vss", 1.2), ("vdd", 1.0), "en", "enable_n", "gm_core", "gm_p",
                                     "gm_n", "gm_source", "start", "amp_bias", "amp_mirror", "amp_out",
                                     "ref_p", "ref_n", "x", "ref_top", "ref_shifted", "amp_source"])
@@ -383,31 +382,31 @@ def draw_bias(layout, labels):
                                                   "amp_out", "amp_zero"])
     top = snap(band_b + 2.5)
 
-    # NMOS row: logic, constant-gm core, amplifier loads and drive, reference diode
+    # Place the NMOS row, amplifier loads in common centroid
     x = x0
-    for kind, w, l, ng, nets in [
-            ("n", 0.5, 0.13, 1, ("en", "vss", "enable_n")),
-            ("n", 0.3, 5, 1, ("en", "vss", "start")),
-            ("n", 7, 0.26, 1, ("gm_core", "vss", "gm_core")),
-            ("n", 28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
-            ("n", 4, 0.5, 1, ("gm_n", "vss", "gm_n")),
-            ("n", 1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
-            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
-            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
-            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
-            ("n", 0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
-            ("n", 2, 4, 1, ("amp_out", "vss", "ref_p")),
-            ("n", 4, 0.3, 1, ("ref_n", "vss", "ref_n")),
-            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
-            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
-            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
-            ("n", 0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))]:
-        dev = mos(d, kind, w, l, ng, x, y_low)
+    for w, l, ng, nets in [
+            (0.5, 0.13, 1, ("en", "vss", "enable_n")),
+            (0.3, 5, 1, ("en", "vss", "start")),
+            (7, 0.26, 1, ("gm_core", "vss", "gm_core")),
+            (28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
+            (4, 0.5, 1, ("gm_n", "vss", "gm_n")),
+            (1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
+            (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+            (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+            (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+            (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+            (2, 4, 1, ("amp_out", "vss", "ref_p")),
+            (4, 0.3, 1, ("ref_n", "vss", "ref_n")),
+            (0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
+            (0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
+            (0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
+            (0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))]:
+        dev = mos(d, "n", w, l, ng, x, y_low)
         hook(wires, dev, nets, "a", 0)
         x = snap(dev["box"][2] + 4.2)
     row_end = x
 
-    # PMOS row: logic, core mirror, start-up, amplifier tail, reference units
+    # Place the PMOS row, reference units in common centroid
     x = x0
     for w, l, ng, nets in [
             (1, 0.13, 1, ("en", "vdd", "enable_n")),
@@ -430,24 +429,29 @@ def draw_bias(layout, labels):
         dev = mos(d, "p", w, l, ng, x, y_high)
         hook(wires, dev, nets, "a", 1)
         x = snap(dev["box"][2] + 4.2)
+
+    # Draw the well and its tap
     d.rect("NWell", 4.4, well_low, x, snap(y_high + 10.5))
     strip = tap(d, "n", 4.8, well_low + 0.4, x - 0.4, well_low + 1.2)
     via(d, "Metal1", "Metal3", 4.8, strip[1], 6.8, strip[3])
     vdd_top = strip[3]
     row_end = max(row_end, x)
 
-    # Amplifier pair in its own well, common centroid: ref, sense, sense, ref
+    # Place the amplifier pair (ref, sense, sense, ref) in its own well
     x = x0
     for gate_net, drain in [("vref", "amp_mirror"), ("x", "amp_out"), ("x", "amp_out"), ("vref", "amp_mirror")]:
         dev = mos(d, "p", 60, 0.5, 12, x, y_pair)
         hook(wires, dev, (gate_net, "amp_source", drain), "b", 0)
         x = snap(dev["box"][2] + 2.4)
+
+    # Draw the pair's well and tie it to amp_source
     x_source = snap(8.1 + 7 * 1.8)
     d.rect("NWell", x_source - 1.0, well_pair, x + 0.6, snap(y_pair + 5.5))
     strip = tap(d, "n", x_source - 0.5, well_pair + 0.4, x + 0.2, well_pair + 1.2)
     via(d, "Metal1", "Metal3", x_source - 0.5, strip[1], x_source + 0.5, strip[3])
 
-    # Capacitors over the rows, bottom plates on vss: the filter at the left, the pole at the right
+    # Put both capacitors over the rows. Their bottom plates are on vss, so they shield the
+    # top plates from the wiring below.
     mim_y = snap(arm[1] + 1.4 - 36.5)
     x_filter = snap(x0 + 1.0)
     x_pole = snap(x_filter + 38.5)
@@ -464,7 +468,7 @@ def draw_bias(layout, labels):
     d.rect("TopMetal1", x_pole + 34.5, arm[0], x_zero + 1.7, arm[1])
     wires.riser("amp_zero", x_zero + 0.85, (arm[0] + arm[1]) / 2, "b")
 
-    # Resistors beside the rows
+    # Place the resistors
     xr = snap(max(row_end, x_zero + 3.0))
     y_res = snap(band_a + 0.8)
     resistor(d, wires, xr, y_res, 4, 19.375, ("ref_top", "ref_shifted"), "a", False)
@@ -474,7 +478,7 @@ def draw_bias(layout, labels):
     resistor(d, wires, xr + 12, snap(band_b - 0.83 - 9.5), 2, 9.5, ("amp_out", "amp_zero"), "b", True)
     ring_end = snap(xr + 21.0)
 
-    # Spines: supplies and vref down to the bottom edge, channel nets up to the top edge
+    # Run the spines to the edges
     track = {}
     for (band, net), (y, w) in wires.tracks.items():
         track.setdefault(net, []).append(y)
@@ -497,7 +501,8 @@ def draw_bias(layout, labels):
             d.label("Metal3", "gm_p", box)
     wires.trunks()
 
-    # Guard ring, with the corner contacts left to the horizontal sides
+    # Draw the guard ring. The vertical sides leave their corners to the horizontal ones, so
+    # that no contacts of two sides merge into a bar.
     sides = [(0.5, 1.0, ring_end, 1.8), (0.5, top - 1.6, ring_end, top - 0.8),
              (0.5, 1.0, 1.3, top - 0.8), (ring_end - 0.8, 1.0, ring_end, top - 0.8)]
     for k, (bx0, by0, bx1, by1) in enumerate(sides):
@@ -508,6 +513,7 @@ def draw_bias(layout, labels):
         fill_cuts(d, "Cont", 0.16, 0.20, bx0 + 0.07, by0 + inset, bx1 - 0.07, by1 - inset)
     via(d, "Metal1", "Metal3", 2.0, 1.02, 4.0, 1.78)
 
+    # Hand over the stubs
     for net, boxes in supply.items():
         supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
     part = Part(cell, channel, supply, pins)
