@@ -267,21 +267,15 @@ def draw_cmfb(layout, labels):
     row_end = snap(dev["box"][2] + 2.0)
 
     # Place the pair (tap, ref_p, ref_n, ref_n, ref_p, tap) and the lower trim level
-    x = x0
-    sides = {"tap": ("sense_tap", "fold"), "ref_p": ("ref_shifted", "trim_p"),
-             "ref_n": ("ref_shifted", "trim_n")}
-    for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]:
-        dev = mos(d, "n", 42, 0.26, 6, x, y_pair)
-        gate_net, drain = sides[side]
-        hook(wires, dev, (gate_net, "pair_source", drain), ("m", "a", "m"), 1)
-        x = snap(dev["box"][2] + 2.4)
-    x = snap(x + 1.8)
-    for w, l, ng, nets in [(12, 0.3, 3, ("ref_n", "vss", "trim_p")),
-                           (7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n")),
-                           (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))]:
-        dev = mos(d, "n", w, l, ng, x, y_pair)
-        hook(wires, dev, nets, ("m", "a", "m"), 1)
-        x = snap(dev["box"][2] + 4.2)
+    sides = {"tap": ("sense_tap", "pair_source", "fold"),
+             "ref_p": ("ref_shifted", "pair_source", "trim_p"),
+             "ref_n": ("ref_shifted", "pair_source", "trim_n")}
+    units = [(42, 0.26, 6, sides[side]) for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]]
+    x = place_row(d, wires, "n", x0, y_pair, units, ("m", "a", "m"), 1, gap=2.4)
+    x = place_row(d, wires, "n", snap(x + 1.8), y_pair, [
+        (12, 0.3, 3, ("ref_n", "vss", "trim_p")),
+        (7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))], ("m", "a", "m"), 1)
     row_end = max(row_end, x)
 
     # Tap the substrate under both NMOS rows
@@ -291,26 +285,18 @@ def draw_cmfb(layout, labels):
     vss_top = strip[3]
 
     # Place the fold mirror (fold, fold_p, fold_n, fold_n, fold_p, fold) and the PMOS sources
-    x = x0
-    folds = {"fold": ("fold_gate", "fold"), "fold_p": ("fold", "trim_p"), "fold_n": ("fold", "trim_n")}
-    for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]:
-        dev = mos(d, "p", 15, 0.13, 6, x, y_fold)
-        gate_net, drain = folds[side]
-        hook(wires, dev, (gate_net, "vdd", drain), "m", 0)
-        x = snap(dev["box"][2] + 2.4)
-    x = snap(x + 1.8)
-    for w, l, ng, nets in [
-            (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
-            (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
-            (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
-            (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
-            (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
-            (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))]:
-        dev = mos(d, "p", w, l, ng, x, y_fold)
-        hook(wires, dev, nets, "m", 0)
-        x = snap(dev["box"][2] + 4.2)
-    well_end = x
-    row_end = max(row_end, x)
+    folds = {"fold": ("fold_gate", "vdd", "fold"), "fold_p": ("fold", "vdd", "trim_p"),
+             "fold_n": ("fold", "vdd", "trim_n")}
+    units = [(15, 0.13, 6, folds[side]) for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]]
+    x = place_row(d, wires, "p", x0, y_fold, units, "m", 0, gap=2.4)
+    well_end = place_row(d, wires, "p", snap(x + 1.8), y_fold, [
+        (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
+        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
+        (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
+        (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))], "m", 0)
+    row_end = max(row_end, well_end)
 
     # Draw the well and its tap
     d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 9.6))
@@ -383,52 +369,43 @@ def draw_bias(layout, labels):
     top = snap(band_b + 2.5)
 
     # Place the NMOS row, amplifier loads in common centroid
-    x = x0
-    for w, l, ng, nets in [
-            (0.5, 0.13, 1, ("en", "vss", "enable_n")),
-            (0.3, 5, 1, ("en", "vss", "start")),
-            (7, 0.26, 1, ("gm_core", "vss", "gm_core")),
-            (28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
-            (4, 0.5, 1, ("gm_n", "vss", "gm_n")),
-            (1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
-            (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
-            (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
-            (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
-            (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
-            (2, 4, 1, ("amp_out", "vss", "ref_p")),
-            (4, 0.3, 1, ("ref_n", "vss", "ref_n")),
-            (0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
-            (0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
-            (0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
-            (0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))]:
-        dev = mos(d, "n", w, l, ng, x, y_low)
-        hook(wires, dev, nets, "a", 0)
-        x = snap(dev["box"][2] + 4.2)
-    row_end = x
+    row_end = place_row(d, wires, "n", x0, y_low, [
+        (0.5, 0.13, 1, ("en", "vss", "enable_n")),
+        (0.3, 5, 1, ("en", "vss", "start")),
+        (7, 0.26, 1, ("gm_core", "vss", "gm_core")),
+        (28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
+        (4, 0.5, 1, ("gm_n", "vss", "gm_n")),
+        (1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+        (2, 4, 1, ("amp_out", "vss", "ref_p")),
+        (4, 0.3, 1, ("ref_n", "vss", "ref_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))], "a", 0)
 
     # Place the PMOS row, reference units in common centroid
-    x = x0
-    for w, l, ng, nets in [
-            (1, 0.13, 1, ("en", "vdd", "enable_n")),
-            (2, 0.3, 1, ("gm_p", "vdd", "gm_core")),
-            (2, 0.3, 1, ("gm_p", "vdd", "gm_p")),
-            (2, 0.3, 1, ("gm_p", "vdd", "gm_n")),
-            (0.5, 0.13, 1, ("start", "vdd", "gm_core")),
-            (2, 0.13, 1, ("gm_p", "vdd", "start")),
-            (0.5, 0.13, 1, ("en", "vdd", "start")),
-            (20, 0.5, 2, ("amp_bias", "vdd", "amp_bias")),
-            (20, 0.5, 2, ("amp_bias", "vdd", "amp_source")),
-            (1.6, 0.3, 1, ("ref_p", "vdd", "ref_p")),
-            (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
-            (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
-            (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
-            (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
-            (0.5, 0.13, 1, ("en", "vdd", "gm_p")),
-            (0.5, 0.13, 1, ("en", "vdd", "ref_p")),
-            (0.5, 0.13, 1, ("en", "vdd", "amp_bias"))]:
-        dev = mos(d, "p", w, l, ng, x, y_high)
-        hook(wires, dev, nets, "a", 1)
-        x = snap(dev["box"][2] + 4.2)
+    x = place_row(d, wires, "p", x0, y_high, [
+        (1, 0.13, 1, ("en", "vdd", "enable_n")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_core")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_p")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_n")),
+        (0.5, 0.13, 1, ("start", "vdd", "gm_core")),
+        (2, 0.13, 1, ("gm_p", "vdd", "start")),
+        (0.5, 0.13, 1, ("en", "vdd", "start")),
+        (20, 0.5, 2, ("amp_bias", "vdd", "amp_bias")),
+        (20, 0.5, 2, ("amp_bias", "vdd", "amp_source")),
+        (1.6, 0.3, 1, ("ref_p", "vdd", "ref_p")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+        (0.5, 0.13, 1, ("en", "vdd", "gm_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "ref_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "amp_bias"))], "a", 1)
 
     # Draw the well and its tap
     d.rect("NWell", 4.4, well_low, x, snap(y_high + 10.5))
@@ -438,11 +415,9 @@ def draw_bias(layout, labels):
     row_end = max(row_end, x)
 
     # Place the amplifier pair (ref, sense, sense, ref) in its own well
-    x = x0
-    for gate_net, drain in [("vref", "amp_mirror"), ("x", "amp_out"), ("x", "amp_out"), ("vref", "amp_mirror")]:
-        dev = mos(d, "p", 60, 0.5, 12, x, y_pair)
-        hook(wires, dev, (gate_net, "amp_source", drain), "b", 0)
-        x = snap(dev["box"][2] + 2.4)
+    ref, sense = ("vref", "amp_source", "amp_mirror"), ("x", "amp_source", "amp_out")
+    units = [(60, 0.5, 12, nets) for nets in (ref, sense, sense, ref)]
+    x = place_row(d, wires, "p", x0, y_pair, units, "b", 0, gap=2.4)
 
     # Draw the pair's well and tie it to amp_source
     x_source = snap(8.1 + 7 * 1.8)
@@ -643,6 +618,16 @@ def hook(wires, dev, nets, band, parity, count=(1, 1)):
         wires.strap(dev, "a", a_net, c, a_band)
     for c in b_cols:
         wires.strap(dev, "b", b_net, c, b_band)
+
+
+def place_row(d, wires, kind, x, y, devices, band, parity, gap=4.2):
+    """Place transistors (w, l, ng, nets) from x to the right, each hooked to the band, and
+    return the x one gap beyond the last."""
+    for w, l, ng, nets in devices:
+        dev = mos(d, kind, w, l, ng, x, y)
+        hook(wires, dev, nets, band, parity)
+        x = snap(dev["box"][2] + gap)
+    return x
 
 
 def spread(cols, count, phase):
