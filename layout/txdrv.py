@@ -238,7 +238,112 @@ def draw_predriver(layout, labels):
 def draw_cmfb(layout, labels):
     """Common-mode feedback: txdrv_cmfb."""
     cell, d = new_part(layout, "txdrv_cmfb")
-    part = Part(cell, {}, {}, {})
+    wires = Wiring(d)
+    x0, y_tail = 25.0, 3.0
+
+    # Stack the tail band and the loop band
+    band_a = wires.band("a", 11.0, [("vss", 1.2), "tail_gate", "enable_n", ("pair_source", 0.8)])
+    y_pair = snap(band_a + 2.5)
+    # Space the fold and trim tracks 1 um apart. Their capacitance sets the common-mode loop's
+    # lag at 1 GHz, and most of a track's capacitance is coupling to its neighbours.
+    band_m = wires.band("m", snap(y_pair + 9.5), [
+        "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.5, 1.0), ("fold", 0.5, 1.0),
+        ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", "tap",
+        "en", "ref_p", ("vdd", 1.0)])
+    y_fold = snap(band_m + 2.9)
+    top = snap(max(y_fold + 11.5, 57.5))
+
+    # Place the tail with its diode in the middle
+    x = x0
+    for w, ng, nets, gap, count in [
+            (156, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
+            (12, 2, ("tail_gate", "vss", "tail_gate"), 2.2, (1, 1)),
+            (156, 26, ("tail_gate", "vss", "pair_source"), 3.2, (3, 3))]:
+        dev = mos(d, "n", w, 0.3, ng, x, y_tail)
+        hook(wires, dev, nets, "a", 0, count)
+        x = snap(dev["box"][2] + gap)
+    dev = mos(d, "n", 0.5, 0.13, 1, x, y_tail)
+    hook(wires, dev, ("enable_n", "vss", "tail_gate"), "a", 0)
+    row_end = snap(dev["box"][2] + 2.0)
+
+    # Place the pair (tap, ref_p, ref_n, ref_n, ref_p, tap) and the lower trim level
+    sides = {"tap": ("sense_tap", "pair_source", "fold"),
+             "ref_p": ("ref_shifted", "pair_source", "trim_p"),
+             "ref_n": ("ref_shifted", "pair_source", "trim_n")}
+    units = [(42, 0.26, 6, sides[side]) for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]]
+    x = place_row(d, wires, "n", x0, y_pair, units, ("m", "a", "m"), 1, gap=2.4)
+    x = place_row(d, wires, "n", snap(x + 1.8), y_pair, [
+        (12, 0.3, 3, ("ref_n", "vss", "trim_p")),
+        (7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))], ("m", "a", "m"), 1)
+    row_end = max(row_end, x)
+
+    # Tap the substrate under both NMOS rows
+    for y in (1.0, snap(band_a + 0.4)):
+        strip = tap(d, "p", 0.5, y, row_end, y + 0.8)
+        via(d, "Metal1", "Metal3", 0.5, strip[1], 2.5, strip[3])
+    vss_top = strip[3]
+
+    # Place the fold mirror (fold, fold_p, fold_n, fold_n, fold_p, fold) and the PMOS sources
+    folds = {"fold": ("fold_gate", "vdd", "fold"), "fold_p": ("fold", "vdd", "trim_p"),
+             "fold_n": ("fold", "vdd", "trim_n")}
+    units = [(15, 0.13, 6, folds[side]) for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]]
+    x = place_row(d, wires, "p", x0, y_fold, units, "m", 0, gap=2.4)
+    well_end = place_row(d, wires, "p", snap(x + 1.8), y_fold, [
+        (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
+        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
+        (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
+        (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))], "m", 0)
+    row_end = max(row_end, well_end)
+
+    # Draw the well and its tap
+    d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 9.6))
+    strip = tap(d, "n", 3.3, snap(band_m + 0.8), well_end - 0.4, snap(band_m + 1.6))
+    via(d, "Metal1", "Metal3", 3.3, strip[1], 5.3, strip[3])
+    vdd_top = strip[3]
+
+    # Place the resistors on both sides of the loop band
+    xr = snap(row_end + 1.0)
+    resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 7.69, ("fold", "fold_gate"), "m", False)
+    resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 7.69, ("trim_p", "diode_gate_p"), "m", False)
+    resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 5.77), 4, 5.77, ("trim_n", "diode_gate_n"), "m", True)
+    resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True)
+
+    # Connect the bypass capacitor
+    xs = snap(xr + 12.0)
+    xp = snap(xs + 2.2)
+    xc = snap(xp + 0.6)
+    d.pcell("cmim", {"w": "51.6u", "l": "51.6u"}, xc, 3.0)
+    arm = snap(band_m + 4.0)
+    wires.claim("Metal3", "sense_tap", (xs, arm, xs + 1.7, arm + 1.7))
+    via(d, "Metal3", "TopMetal1", xs, arm, xs + 1.7, arm + 1.7)
+    d.rect("TopMetal1", xs, arm, xc + 2.0, arm + 1.7)
+    wires.riser("sense_tap", xs + 0.5, arm + 0.85, "m")
+    wires.claim("Metal3", "tap", (xp - 1.0, arm - 3.0, xp, arm - 2.0))
+    via(d, "Metal3", "Metal5", xp - 1.0, arm - 3.0, xp, arm - 2.0)
+    d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
+    wires.riser("tap", xp - 0.5, arm - 2.5, "m")
+
+    # Run the spines to the edges
+    supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0)],
+              "vdd": [wires.spine("vdd", 4.3, 0.0, vdd_top, 2.0)]}
+    channel = {}
+    for k, net in enumerate(["gm_n", "en", "ref_p", "ref_n", "enable_n", "ref_shifted", "tail_gate",
+                             "tap", "trim_n", "trim_p"]):
+        xk = snap(6.6 + 1.8 * k)
+        ys = [y for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
+        high = top if net != "tail_gate" else max(ys) + 0.25
+        box = wires.spine(net, xk, snap(min(ys) - 0.25), high)
+        if net != "tail_gate":
+            channel[net] = [(box[0], snap(top - 2.0), box[2], top)]
+    wires.trunks()
+
+    # Hand over the stubs
+    for net, boxes in supply.items():
+        supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
+    part = Part(cell, channel, supply, {})
     if labels:
         label_part(d, part, "Metal3")
     return part
@@ -247,10 +352,305 @@ def draw_cmfb(layout, labels):
 def draw_bias(layout, labels):
     """Bias and reference: txdrv_bias."""
     cell, d = new_part(layout, "txdrv_bias")
-    part = Part(cell, {}, {}, {})
+    wires = Wiring(d)
+    x0, y_low = 30.5, 3.0
+
+    # Stack the bands
+    band_a = wires.band("a", 12.0, [("vss", 1.2), ("vdd", 1.0), "en", "enable_n", "gm_core", "gm_p",
+                                    "gm_n", "gm_source", "start", "amp_bias", "amp_mirror", "amp_out",
+                                    "ref_p", "ref_n", "x", "ref_top", "ref_shifted", "amp_source"])
+    well_low = snap(band_a + 0.4)
+    y_high = snap(well_low + 2.5)
+    arm = (snap(y_high + 12.1), snap(y_high + 13.8))
+    well_pair = snap(max(y_high + 12.3, arm[0]) + 0.4)
+    y_pair = snap(well_pair + 2.5)
+    band_b = wires.band("b", snap(y_pair + 6.9), [("amp_source", 0.8), "vref", "x", "amp_mirror",
+                                                  "amp_out", "amp_zero"])
+    top = snap(band_b + 2.5)
+
+    # Place the NMOS row, amplifier loads in common centroid
+    row_end = place_row(d, wires, "n", x0, y_low, [
+        (0.5, 0.13, 1, ("en", "vss", "enable_n")),
+        (0.3, 5, 1, ("en", "vss", "start")),
+        (7, 0.26, 1, ("gm_core", "vss", "gm_core")),
+        (28, 0.26, 4, ("gm_core", "gm_source", "gm_p")),
+        (4, 0.5, 1, ("gm_n", "vss", "gm_n")),
+        (1, 0.5, 1, ("gm_n", "vss", "amp_bias")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_out")),
+        (0.5, 4, 1, ("amp_mirror", "vss", "amp_mirror")),
+        (2, 4, 1, ("amp_out", "vss", "ref_p")),
+        (4, 0.3, 1, ("ref_n", "vss", "ref_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "gm_core")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "ref_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "gm_n")),
+        (0.5, 0.13, 1, ("enable_n", "vss", "amp_out"))], "a", 0)
+
+    # Place the PMOS row, reference units in common centroid
+    x = place_row(d, wires, "p", x0, y_high, [
+        (1, 0.13, 1, ("en", "vdd", "enable_n")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_core")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_p")),
+        (2, 0.3, 1, ("gm_p", "vdd", "gm_n")),
+        (0.5, 0.13, 1, ("start", "vdd", "gm_core")),
+        (2, 0.13, 1, ("gm_p", "vdd", "start")),
+        (0.5, 0.13, 1, ("en", "vdd", "start")),
+        (20, 0.5, 2, ("amp_bias", "vdd", "amp_bias")),
+        (20, 0.5, 2, ("amp_bias", "vdd", "amp_source")),
+        (1.6, 0.3, 1, ("ref_p", "vdd", "ref_p")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_n")),
+        (4, 0.3, 1, ("ref_p", "vdd", "ref_top")),
+        (0.5, 0.13, 1, ("en", "vdd", "gm_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "ref_p")),
+        (0.5, 0.13, 1, ("en", "vdd", "amp_bias"))], "a", 1)
+
+    # Draw the well and its tap
+    d.rect("NWell", 4.4, well_low, x, snap(y_high + 10.5))
+    strip = tap(d, "n", 4.8, well_low + 0.4, x - 0.4, well_low + 1.2)
+    via(d, "Metal1", "Metal3", 4.8, strip[1], 6.8, strip[3])
+    vdd_top = strip[3]
+    row_end = max(row_end, x)
+
+    # Place the amplifier pair (ref, sense, sense, ref) in its own well
+    ref, sense = ("vref", "amp_source", "amp_mirror"), ("x", "amp_source", "amp_out")
+    units = [(60, 0.5, 12, nets) for nets in (ref, sense, sense, ref)]
+    x = place_row(d, wires, "p", x0, y_pair, units, "b", 0, gap=2.4)
+
+    # Draw the pair's well and tie it to amp_source
+    x_source = snap(8.1 + 7 * 1.8)
+    d.rect("NWell", x_source - 1.0, well_pair, x + 0.6, snap(y_pair + 5.5))
+    strip = tap(d, "n", x_source - 0.5, well_pair + 0.4, x + 0.2, well_pair + 1.2)
+    via(d, "Metal1", "Metal3", x_source - 0.5, strip[1], x_source + 0.5, strip[3])
+
+    # Put both capacitors over the rows. Their bottom plates are on vss, so they shield the
+    # top plates from the wiring below.
+    mim_y = snap(arm[1] + 1.4 - 36.5)
+    x_filter = snap(x0 + 1.0)
+    x_pole = snap(x_filter + 38.5)
+    for xm in (x_filter, x_pole):
+        d.pcell("cmim", {"w": "36.5u", "l": "36.5u"}, xm, mim_y)
+        ty, tw = wires.tracks[("a", "vss")]
+        via(d, "Metal4", "Metal5", xm + 2.0, ty - tw / 2, xm + 34.5, ty + tw / 2)
+        wires.reach("a", "vss", xm + 2.0, xm + 34.5)
+    x_shifted = snap(8.1 + 3 * 1.8)
+    via(d, "Metal3", "TopMetal1", x_shifted - 0.85, arm[0], x_shifted + 0.85, arm[1])
+    d.rect("TopMetal1", x_shifted - 0.85, arm[0], x_filter + 2.0, arm[1])
+    x_zero = snap(x_pole + 36.5 + 1.3)
+    via(d, "Metal3", "TopMetal1", x_zero, arm[0], x_zero + 1.7, arm[1])
+    d.rect("TopMetal1", x_pole + 34.5, arm[0], x_zero + 1.7, arm[1])
+    wires.riser("amp_zero", x_zero + 0.85, (arm[0] + arm[1]) / 2, "b")
+
+    # Place the resistors
+    xr = snap(max(row_end, x_zero + 3.0))
+    y_res = snap(band_a + 0.8)
+    resistor(d, wires, xr, y_res, 4, 19.375, ("ref_top", "ref_shifted"), "a", False)
+    resistor(d, wires, xr + 8, y_res, 2, 22.9, ("x", "vss"), "a", False)
+    resistor(d, wires, xr + 12, y_res, 2, 1.8, ("ref_top", "x"), "a", False)
+    resistor(d, wires, xr + 16, y_res, 2, 3.5, ("gm_source", "vss"), "a", False)
+    resistor(d, wires, xr + 12, snap(band_b - 0.83 - 9.5), 2, 9.5, ("amp_out", "amp_zero"), "b", True)
+    ring_end = snap(xr + 21.0)
+
+    # Run the spines to the edges
+    track = {}
+    for (band, net), (y, w) in wires.tracks.items():
+        track.setdefault(net, []).append(y)
+    supply = {"vss": [wires.spine("vss", 3.0, 0.0, snap(track["vss"][0] + 0.6), 2.0)],
+              "vdd": [wires.spine("vdd", 5.8, 0.0, vdd_top, 2.0)]}
+    channel, pins = {}, {}
+    spines = ["en", "enable_n", "gm_n", "ref_shifted", "ref_n", "ref_p", "vref", "amp_source",
+              "amp_mirror", "amp_out", "x", "gm_p"]
+    for k, net in enumerate(spines):
+        xk = snap(8.1 + 1.8 * k)
+        low, high = snap(min(track[net]) - 0.5), snap(max(track[net]) + 0.5)
+        if net in ("en", "vref"):
+            low = 0.0
+            pins[net] = [(snap(xk - 0.3), 0.0, snap(xk + 0.3), 0.8)]
+        if k < 6:
+            high = top
+            channel[net] = [(snap(xk - 0.3), snap(band_b), snap(xk + 0.3), top)]
+        box = wires.spine(net, xk, low, high)
+        if net == "gm_p" and labels:
+            d.label("Metal3", "gm_p", box)
+    wires.trunks()
+
+    # Draw the guard ring. The vertical sides leave their corners to the horizontal ones, so
+    # that no contacts of two sides merge into a bar.
+    sides = [(0.5, 1.0, ring_end, 1.8), (0.5, top - 1.6, ring_end, top - 0.8),
+             (0.5, 1.0, 1.3, top - 0.8), (ring_end - 0.8, 1.0, ring_end, top - 0.8)]
+    for k, (bx0, by0, bx1, by1) in enumerate(sides):
+        d.rect("Activ", bx0, by0, bx1, by1)
+        d.rect("pSD", bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
+        d.rect("Metal1", bx0 + 0.02, by0 + 0.02, bx1 - 0.02, by1 - 0.02)
+        inset = 0.07 if k < 2 else 1.07
+        fill_cuts(d, "Cont", 0.16, 0.20, bx0 + 0.07, by0 + inset, bx1 - 0.07, by1 - inset)
+    via(d, "Metal1", "Metal3", 2.0, 1.02, 4.0, 1.78)
+
+    # Hand over the stubs
+    for net, boxes in supply.items():
+        supply[net] = [(b[0], 0.0, b[2], 0.8) for b in boxes]
+    part = Part(cell, channel, supply, pins)
     if labels:
         label_part(d, part, "Metal3")
     return part
+
+
+# Wiring of the CMFB and the bias -------------------------------------------------------
+#
+# Both parts are rows of devices with bands of horizontal Metal4 tracks between the rows, one
+# track per net. Each terminal rises on a vertical Metal3 riser to its net's track, and nets
+# that cross from band to band or leave the part run on vertical Metal3 spines beside the rows.
+
+COLUMN = 0.8            # riser grid; rows that share a band use alternate columns
+RISER = 0.4
+SPACE = 0.21            # Metal2 to Metal4
+
+
+def overlaps(a, b, gap):
+    return a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap
+
+
+class Wiring:
+    """Tracks, risers and spines of one part, with a guard against shorts between nets."""
+
+    def __init__(self, d):
+        self.d = d
+        self.tracks = {}    # (band, net) -> (y, width)
+        self.spans = {}     # (band, net) -> [x0, x1]
+        self.drawn = []     # (layer, net, box)
+
+    def claim(self, layer, net, box):
+        for other_layer, other_net, other in self.drawn:
+            if other_layer == layer and other_net != net and overlaps(box, other, SPACE):
+                raise RuntimeError(f"{layer} of {net} at {box} runs into {other_net} at {other}")
+        self.drawn.append((layer, net, box))
+        return self.d.rect(layer, *box)
+
+    def band(self, name, y0, nets):
+        """Stack the tracks of a band from y0 up. An entry is a net, (net, width) or (net,
+        width, space), the space being that to the next track."""
+        y = y0
+        for item in nets:
+            net, width, space = (tuple(item) + (0.3,))[:3] if isinstance(item, tuple) else (item, 0.5, 0.3)
+            self.tracks[(name, net)] = (snap(y + width / 2), width)
+            y += width + space
+        return snap(y)
+
+    def reach(self, band, net, x0, x1):
+        span = self.spans.setdefault((band, net), [x0, x1])
+        span[0], span[1] = min(span[0], x0), max(span[1], x1)
+
+    def riser(self, net, x, y, band, width=RISER):
+        """A Metal3 riser from y to the net's track in band, with its via."""
+        ty, tw = self.tracks[(band, net)]
+        self.claim("Metal3", net, (x - width / 2, min(y, ty - tw / 2), x + width / 2, max(y, ty + tw / 2)))
+        via(self.d, "Metal3", "Metal4", x - width / 2, ty - tw / 2, x + width / 2, ty + tw / 2)
+        self.reach(band, net, x - width / 2, x + width / 2)
+
+    def strap(self, dev, term, net, x, band):
+        """Take strap a or b of a device up or down to the band at column x."""
+        box = dev[term]
+        self.claim("Metal2", net, box)
+        if x - RISER / 2 < box[0] or x + RISER / 2 > box[2]:
+            self.claim("Metal2", net, (min(box[0], x - RISER / 2), box[1], max(box[2], x + RISER / 2), box[3]))
+        via(self.d, "Metal2", "Metal3", x - RISER / 2, box[1], x + RISER / 2, box[3])
+        self.riser(net, x, (box[1] + box[3]) / 2, band)
+
+    def gate(self, dev, net, x, band):
+        """Take a device's gate strap to the band at column x, through a pad below the strap."""
+        box = dev["g"]
+        if x - RISER / 2 < box[0] or x + RISER / 2 > box[2]:
+            self.d.rect("Metal1", min(box[0], x - RISER / 2), box[1], max(box[2], x + RISER / 2), box[3])
+        pad = (x - RISER / 2, box[1] - 0.45, x + RISER / 2, box[3])
+        self.claim("Metal2", net, pad)
+        via(self.d, "Metal1", "Metal3", *pad)
+        self.riser(net, x, (pad[1] + pad[3]) / 2, band)
+
+    def contact(self, box, net, band):
+        """Take a Metal1 contact (resistor end, tap) to the band at the contact's centre."""
+        x = snap((box[0] + box[2]) / 2)
+        pad = (x - 0.48, box[1], x + 0.48, box[3]) if box[2] - box[0] > 0.96 else box
+        self.claim("Metal2", net, pad)
+        via(self.d, "Metal1", "Metal3", *pad)
+        self.riser(net, x, (box[1] + box[3]) / 2, band)
+
+    def spine(self, net, x, y0, y1, width=0.6):
+        """A vertical Metal3 spine, tied to the net's track in every band that has one."""
+        self.claim("Metal3", net, (x - width / 2, y0, x + width / 2, y1))
+        for (band, name), (ty, tw) in self.tracks.items():
+            if name == net and y0 <= ty - tw / 2 and ty + tw / 2 <= y1:
+                via(self.d, "Metal3", "Metal4", x - width / 2, ty - tw / 2, x + width / 2, ty + tw / 2)
+                self.reach(band, net, x - width / 2, x + width / 2)
+        return self.d.rect("Metal3", x - width / 2, y0, x + width / 2, y1)
+
+    def trunks(self):
+        """Draw every track over the span of its risers and spines."""
+        for key, (x0, x1) in self.spans.items():
+            ty, tw = self.tracks[key]
+            self.claim("Metal4", key[1], (x0, ty - tw / 2, x1, ty + tw / 2))
+
+
+def columns(x0, x1, parity):
+    """Riser columns of one parity whose risers fit between x0 and x1."""
+    first = int((x0 + RISER / 2) / COLUMN - 1e-9) + 1
+    found = []
+    for k in range(first, int((x1 - RISER / 2) / COLUMN + 1e-9) + 1):
+        if k % 2 == parity:
+            found.append(snap(k * COLUMN))
+    return found
+
+
+def hook(wires, dev, nets, band, parity, count=(1, 1)):
+    """Take a transistor's gate and straps (nets: gate, a, b) to a band, or to three bands in
+    the same order. The gate rises at the column nearest its centre, a single strap riser two
+    columns to its left (a) or right (b), several risers spread over the device."""
+    gate_net, a_net, b_net = nets
+    g_band, a_band, b_band = (band, band, band) if isinstance(band, str) else band
+    gx = (dev["g"][0] + dev["g"][2]) / 2
+    g_col = min(columns(gx - 2 * COLUMN, gx + 2 * COLUMN, parity), key=lambda c: abs(c - gx))
+    rest = [c for c in columns(dev["box"][0], dev["box"][2], parity) if abs(c - g_col) > COLUMN]
+    a_cols = [snap(g_col - 2 * COLUMN)] if count[0] == 1 else spread(rest, count[0], 0)
+    b_cols = [snap(g_col + 2 * COLUMN)] if count[1] == 1 else spread(rest, count[1], 1)
+    wires.gate(dev, gate_net, g_col, g_band)
+    for c in a_cols:
+        wires.strap(dev, "a", a_net, c, a_band)
+    for c in b_cols:
+        wires.strap(dev, "b", b_net, c, b_band)
+
+
+def place_row(d, wires, kind, x, y, devices, band, parity, gap=4.2):
+    """Place transistors (w, l, ng, nets) from x to the right, each hooked to the band, and
+    return the x one gap beyond the last."""
+    for w, l, ng, nets in devices:
+        dev = mos(d, kind, w, l, ng, x, y)
+        hook(wires, dev, nets, band, parity)
+        x = snap(dev["box"][2] + gap)
+    return x
+
+
+def spread(cols, count, phase):
+    """count columns spread over cols, interleaved with the other strap's by phase."""
+    step = len(cols) / (2 * count)
+    return [cols[int((2 * k + phase) * step + step / 2)] for k in range(count)]
+
+
+def resistor(d, wires, x, y, pieces, length, nets, band, hang):
+    """A resistor as an even number of series rppd pieces (w 1 um, b 0) at a 2 um pitch with
+    their bottoms at y. Both free ends face the band: the top ends if hang, else the bottom."""
+    ends = {"top": [], "bottom": []}
+    for k in range(pieces):
+        px = x + 2 * k
+        d.pcell("rppd", {"w": "1u", "l": f"{length:g}u", "b": "0"}, px, y)
+        ends["bottom"].append((snap(px + 0.02), snap(y - 0.43), snap(px + 0.98), snap(y - 0.13)))
+        ends["top"].append((snap(px + 0.02), snap(y + length + 0.13), snap(px + 0.98), snap(y + length + 0.43)))
+    free, far = ("top", "bottom") if hang else ("bottom", "top")
+    for k in range(pieces - 1):
+        row = ends[far] if k % 2 == 0 else ends[free]
+        d.rect("Metal1", row[k][0], row[k][1], row[k + 1][2], row[k + 1][3])
+    wires.contact(ends[free][0], nets[0], band)
+    wires.contact(ends[free][-1], nets[1], band)
 
 
 PARTS = {"output": draw_output, "predriver": draw_predriver, "cmfb": draw_cmfb, "bias": draw_bias}
