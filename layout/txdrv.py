@@ -229,17 +229,15 @@ def draw_output(layout, labels):
 def draw_predriver(layout, labels):
     """Predriver: txdrv_predriver.
 
-    The padp half is drawn once, in a cell of its own at x < 0, and placed twice, the second
-    time mirrored about x = 0, so every device and route of one half is the mirror image of
-    its twin. Nets that the halves share (tail, top, the two bias lines, ref_p, vdd, vss)
-    cross the axis on shapes that end exactly at x = 0 and meet their mirror images there.
-    Rows, bottom to top: the shift capacitors, the tail, the pair with its loads, shift
-    diodes and sinks, the span resistor, the feeds and the common load.
+    The padp half is drawn once, at x < 0, into a cell of its own that is placed twice, the
+    second time mirrored about x = 0, so each device and route has an exact mirror twin. Nets
+    that both halves share cross the axis on shapes that end at x = 0 and meet their images.
     """
     cell, d = new_part(layout, "txdrv_predriver")
     half = layout.create_cell("txdrv_predriver_half")
     h = Drawer(layout, half)
 
+    # Rows, bottom to top
     cap_x, cap_y, cap_side = -28.5, 3.0, 23.0
     tap_low, tap_mid = 30.5, 47.0
     tail_y = 32.6
@@ -251,27 +249,24 @@ def draw_predriver(layout, labels):
     feed_y = 67.0
     edge = 74.0
 
-    # M3 tracks of the half, (x0, x1)
-    gate_n = (-11.2, -10.6)
-    gate_p = (-6.73, -6.13)
-    tail_track = (-12.45, -11.95)
-    in_track = (-13.8, -13.2)
+    # Metal3 tracks of the half
     pin_track = (-4.0, -3.4)
     vss_axis = (-2.4, 0.0)
-    vdd_track = (-32.0, -30.0)
-    sink_bias_track = (-21.275, -20.775)
-    tail_bias_track = (-24.775, -24.275)
-    sink_vss = (-3.5, -2.9)
-    diode_vss = (-23.2, -22.6)
+    top_riser = (-3.1, -2.5)
+    gate_p = (-6.73, -6.13)
+    ref_track = (-8.7, -8.1)
+    gate_n = (-10.4, -9.8)
+    sink_vss = (-19.0, -18.4)
+    diode_vss = (-24.7, -24.1)
+    vdd_track = (-33.5, -31.5)
 
     def bus(dev, y0, y1):
-        # join a gate strap to the M2 bus below it
+        # tie a gate strap to the Metal2 bus under it
         g = dev["g"]
         h.rect("Metal1", g[0], y0, g[2], g[1])
         fill_cuts(h, "Via1", 0.19, 0.29, g[0] + 0.035, y0 + 0.05, g[2] - 0.035, y1 - 0.05)
 
     def cuts2(x, y):
-        # Via2 between a strap (y) and a track (x)
         fill_cuts(h, "Via2", 0.19, 0.29, x[0] + 0.05, y[0] + 0.05, x[1] - 0.05, y[1] - 0.05)
 
     def m3(x, y0, y1):
@@ -289,132 +284,134 @@ def draw_predriver(layout, labels):
     # Substrate taps under the tail and between the rows
     for y in (tap_low, tap_mid):
         tap(h, "p", diode_vss[0] - 0.2, y, -0.2, y + 0.6)
-        via(h, "Metal1", "Metal3", vss_axis[0] + 0.2, y + 0.02, vss_axis[1] - 0.4, y + 0.58)
-    via(h, "Metal1", "Metal3", sink_vss[0], tap_mid + 0.02, sink_vss[1], tap_mid + 0.58)
-    via(h, "Metal1", "Metal3", diode_vss[0], tap_mid + 0.02, diode_vss[1], tap_mid + 0.58)
+    via(h, "Metal1", "Metal3", vss_axis[0] + 0.2, tap_low + 0.02, vss_axis[1] - 0.4, tap_low + 0.58)
+    for x in (sink_vss, diode_vss):
+        via(h, "Metal1", "Metal3", x[0], tap_mid + 0.02, x[1], tap_mid + 0.58)
 
     # Tail half and half of its diode, sources on the lower strap
     tail = mos(h, "n", 216, 0.5, 18, -17.5, tail_y)
     tail_diode = mos(h, "n", 24, 0.5, 2, -21.0, tail_y)
     bus_tail = (tail_y - 1.0, tail_y - 0.6)
-    h.rect("Metal2", tail_bias_track[0], bus_tail[0], 0.0, bus_tail[1])
+    bias_track = (tail_diode["b"][0], tail_diode["b"][2])
+    h.rect("Metal2", -26.275, bus_tail[0], 0.0, bus_tail[1])
     bus(tail, *bus_tail)
     bus(tail_diode, *bus_tail)
-    h.rect("Metal2", tail_diode["a"][2], tail["a"][1], tail["a"][0], tail["a"][3])
-    h.rect("Metal2", tail["a"][2], tail["a"][1], 0.0, tail["a"][3])
+    h.rect("Metal2", diode_vss[0], tail["a"][1], 0.0, tail["a"][3])
     h.rect("Metal2", tail["b"][2], tail["b"][1], 0.0, tail["b"][3])
-    track = (tail_diode["b"][0], tail_diode["b"][2])
-    m3(track, bus_tail[0], tail_diode["b"][3])
-    cuts2(track, bus_tail)
-    cuts2(track, (tail_diode["b"][1], tail_diode["b"][3]))
-    cuts2(tail_bias_track, bus_tail)
+    m3(bias_track, bus_tail[0], tail_diode["b"][3])
+    cuts2(bias_track, bus_tail)
+    cuts2(bias_track, (tail_diode["b"][1], tail_diode["b"][3]))
     cuts2((vss_axis[0] + 0.2, vss_axis[1] - 0.4), (tail["a"][1], tail["a"][3]))
 
     # Sinks and half of their diode
-    sink = mos(h, "n", 60, 0.3, 5, -4.7, sink_y)
-    sink_diode = mos(h, "n", 12, 0.3, 1, -22.0, sink_y)
+    sink = mos(h, "n", 60, 0.3, 5, -20.5, sink_y)
+    sink_diode = mos(h, "n", 12, 0.3, 1, -23.5, sink_y)
     bus_sink = (sink_y - 1.0, sink_y - 0.6)
+    sink_bias = (sink_diode["b"][0], sink_diode["b"][0] + 0.5)
     h.rect("Metal2", sink_diode["g"][0] - 0.05, bus_sink[0], 0.0, bus_sink[1])
     bus(sink, *bus_sink)
     bus(sink_diode, *bus_sink)
-    m3(sink_bias_track, bus_sink[0], feed_y + 5.8)
-    cuts2(sink_bias_track, bus_sink)
-    cuts2(sink_bias_track, upper)
-    m3(sink_vss, tap_mid, lower[1])
-    cuts2(sink_vss, lower)
+    cuts2(sink_bias, bus_sink)
+    cuts2(sink_bias, upper)
     h.rect("Metal2", diode_vss[0], lower[0], sink_diode["a"][0], lower[1])
-    m3(diode_vss, tap_mid, lower[1])
-    cuts2(diode_vss, lower)
+    for x in (sink_vss, diode_vss):
+        m3(x, tail["a"][1], lower[1])
+        cuts2(x, lower)
+        cuts2(x, (tail["a"][1], tail["a"][3]))
 
-    # Input device, shift diode and load, drains on gate_np
-    shift = mos(h, "n", 21, 0.13, 7, -10.0, row_top - 3.0)
-    pair = mos(h, "n", 8, 0.13, 2, -13.0, row_top - 4.0)
+    # Pair next to the axis, then the load and the shift diode
+    pair = mos(h, "n", 8, 0.13, 2, -2.3, row_top - 4.0)
     load_y = lower[0] - 5.74
-    h.pcell("rppd", {"w": "4u", "l": "5.61u", "b": "0"}, -19.0, load_y)
-    h.rect("Metal2", -18.98, lower[0], pair["a"][0], lower[1])
-    fill_cuts(h, "Via1", 0.19, 0.29, -18.9, lower[0] + 0.05, -15.1, lower[0] + 0.25)
-    h.rect("Metal2", pair["a"][2], lower[0], shift["a"][0], lower[1])
-    h.rect("Metal2", shift["b"][2], upper[0], sink["b"][0], upper[1])
+    h.pcell("rppd", {"w": "4u", "l": "5.61u", "b": "0"}, -9.0, load_y)
+    shift = mos(h, "n", 21, 0.13, 7, -15.0, row_top - 3.0)
+
+    # gate_np on the lower strap row, gate_pp on the upper one
+    h.rect("Metal2", shift["a"][0], lower[0], pair["a"][0], lower[1])
+    fill_cuts(h, "Via1", 0.19, 0.29, -8.9, lower[0] + 0.05, -5.1, lower[0] + 0.25)
+    h.rect("Metal2", sink["b"][2], upper[0], gate_p[1], upper[1])
     cuts2(gate_n, lower)
     cuts2(gate_p, upper)
 
     # Shift diode gate to gate_np
     g = shift["g"]
-    h.rect("Metal1", gate_n[0], g[1], g[2], g[3])
+    h.rect("Metal1", g[0], g[1], gate_n[1], g[3])
     via(h, "Metal1", "Metal3", gate_n[0], g[1] - 0.14, gate_n[1], g[3])
 
-    # Pair gate down to the inp pin
+    # Pair gate straight down to the inp pin
     g = pair["g"]
-    h.rect("Metal1", in_track[0], g[1], g[2], g[3])
-    via(h, "Metal1", "Metal3", in_track[0], g[1] - 0.34, in_track[1], g[3])
-    jog = (plate_top + 1.4, plate_top + 2.0)
-    m3(in_track, jog[0], g[3])
-    h.rect("Metal2", in_track[0], jog[0], pin_track[1], jog[1])
-    cuts2(in_track, jog)
-    cuts2(pin_track, jog)
-    m3(pin_track, 0.0, jog[1])
+    h.rect("Metal1", pin_track[0], g[1], g[2], g[3])
+    via(h, "Metal1", "Metal3", pin_track[0], g[1] - 0.34, pin_track[1], g[3])
+    m3(pin_track, 0.0, g[3])
 
-    # Pair source down to the tail drain
-    m3(tail_track, tail["b"][1], upper[1])
-    cuts2(tail_track, (tail["b"][1], tail["b"][3]))
-    cuts2(tail_track, upper)
+    # Pair source across the axis to the tail drain
+    h.rect("Metal2", pair["b"][2], upper[0], 0.0, upper[1])
 
-    # Load foot to the common node, across the axis
+    # Load foot up to the common load
     foot = (load_y - 0.43, load_y - 0.13)
     top_bus = (foot[1] - 0.6, foot[1])
-    h.rect("Metal2", -18.98, top_bus[0], 0.0, top_bus[1])
-    fill_cuts(h, "Via1", 0.19, 0.29, -18.9, foot[0] + 0.05, -15.1, foot[1] - 0.05)
+    h.rect("Metal2", -8.98, top_bus[0], top_riser[1], top_bus[1])
+    fill_cuts(h, "Via1", 0.19, 0.29, -8.9, foot[0] + 0.05, -5.1, foot[1] - 0.05)
+    m3(top_riser, top_bus[0], feed_y + 0.5 - 0.13)
+    cuts2(top_riser, top_bus)
+    via(h, "Metal1", "Metal3", top_riser[0], feed_y + 0.5 - 0.43, top_riser[1], feed_y + 0.5 - 0.13)
 
     # Gate tracks from the capacitor up to the stubs
     m3(gate_n, top_via[1], edge)
     m3(gate_p, plate_top + 0.8, edge)
 
     # Span resistor end
-    span_end = (-6.58, span_y + 0.02, -6.28, span_y + 0.98)
-    via(h, "Metal1", "Metal3", *span_end)
+    via(h, "Metal1", "Metal3", -6.58, span_y + 0.02, -6.28, span_y + 0.98)
 
-    # Feeds in their well, with the vdd strap across the axis
-    feed_sink = mos(h, "p", 4, 0.3, 1, -22.0, feed_y)
-    feed_tail = mos(h, "p", 8, 0.3, 2, -25.5, feed_y)
-    h.rect("NWell", -28.0, feed_y - 0.4, -20.6, feed_y + 4.4)
-    well_tap = tap(h, "n", -27.6, feed_y, -26.6, feed_y + 4.0)
+    # Feeds in their well
+    feed_sink = mos(h, "p", 4, 0.3, 1, -23.5, feed_y)
+    feed_tail = mos(h, "p", 8, 0.3, 2, -27.0, feed_y)
+    feed_track = (feed_tail["b"][0], feed_tail["b"][0] + 0.5)
+    h.rect("NWell", -29.5, feed_y - 0.4, -22.1, feed_y + 4.4)
+    well_tap = tap(h, "n", -29.1, feed_y, -28.1, feed_y + 4.0)
     vdd_row = (feed_y + 4.3, feed_y + 4.9)
     h.rect("Metal1", well_tap[0], well_tap[3], well_tap[2], vdd_row[1])
     fill_cuts(h, "Via1", 0.19, 0.29, well_tap[0] + 0.05, vdd_row[0] + 0.05, well_tap[2] - 0.05, vdd_row[1] - 0.05)
-    h.rect("Metal2", vdd_track[0], vdd_row[0], 0.0, vdd_row[1])
-    m3(vdd_track, 0.0, vdd_row[1])
-    cuts2(vdd_track, vdd_row)
     bus_feed = (feed_y - 1.0, feed_y - 0.6)
     h.rect("Metal2", feed_tail["g"][0] - 0.05, bus_feed[0], 0.0, bus_feed[1])
     bus(feed_sink, *bus_feed)
     bus(feed_tail, *bus_feed)
-    m3(tail_bias_track, bus_tail[0], feed_tail["b"][3])
-    cuts2(tail_bias_track, (feed_tail["b"][1], feed_tail["b"][3]))
-    cuts2(sink_bias_track, (feed_sink["b"][1], feed_sink["b"][3]))
 
-    # Supply across the axis
-    m3(vss_axis, 0.0, tap_mid + 0.6)
+    # Bias lines from the feeds down to the diodes
+    m3(feed_track, bus_tail[0], feed_tail["b"][3])
+    cuts2(feed_track, bus_tail)
+    cuts2(feed_track, (feed_tail["b"][1], feed_tail["b"][3]))
+    m3(sink_bias, bus_sink[0], feed_sink["b"][3])
+    cuts2(sink_bias, (feed_sink["b"][1], feed_sink["b"][3]))
+
+    # Supplies: vdd row across the top, vss down the axis
+    h.rect("Metal2", vdd_track[0], vdd_row[0], 0.0, vdd_row[1])
+    m3(vdd_track, 0.0, vdd_row[1])
+    cuts2(vdd_track, vdd_row)
+    m3(vss_axis, 0.0, tail["a"][3])
 
     # Both halves, the padn half mirrored
     cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0)))
     cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90)))
 
-    # Common load across the axis, vdd on top
-    d.pcell("rppd", {"w": "10u", "l": "2.2u", "b": "0"}, -5.0, feed_y + 0.5)
+    # Tail node up the axis to the pair sources
+    d.rect("Metal3", -0.6, tail["b"][1], 0.6, upper[1])
+    for y in ((tail["b"][1], tail["b"][3]), upper):
+        fill_cuts(d, "Via2", 0.19, 0.29, -0.55, y[0] + 0.05, 0.55, y[1] - 0.05)
+
+    # Common load across the axis, vdd on its upper contact
     base = feed_y + 0.5
+    d.pcell("rppd", {"w": "10u", "l": "2.2u", "b": "0"}, -5.0, base)
     d.rect("Metal1", -4.98, base + 2.33, 4.98, vdd_row[1])
     fill_cuts(d, "Via1", 0.19, 0.29, -4.9, vdd_row[0] + 0.05, 4.9, vdd_row[1] - 0.05)
-    via(d, "Metal1", "Metal3", -0.6, base - 0.43, 0.6, base - 0.13)
-    d.rect("Metal3", -0.6, top_bus[0], 0.6, base - 0.13)
-    fill_cuts(d, "Via2", 0.19, 0.29, -0.55, top_bus[0] + 0.05, 0.55, top_bus[1] - 0.05)
 
-    # Span resistor across the axis, between the PMOS gate lines
+    # Span resistor across the axis, between the two gate_p tracks
     d.pcell("rppd", {"w": "1u", "l": "12.3u", "b": "0"}, 6.15, span_y, rot=1)
 
-    # ref_p stub on the padp side, ref_n on the padn side
-    d.rect("Metal3", -8.6, bus_feed[0], -8.0, edge)
-    fill_cuts(d, "Via2", 0.19, 0.29, -8.55, bus_feed[0] + 0.05, -8.05, bus_feed[1] - 0.05)
-    d.rect("Metal3", 8.0, edge - 2.0, 8.6, edge)
+    # ref_p stub on the padp side, the unused ref_n port opposite it
+    d.rect("Metal3", ref_track[0], bus_feed[0], ref_track[1], edge)
+    fill_cuts(d, "Via2", 0.19, 0.29, ref_track[0] + 0.05, bus_feed[0] + 0.05,
+              ref_track[1] - 0.05, bus_feed[1] - 0.05)
+    d.rect("Metal3", -ref_track[1], edge - 2.0, -ref_track[0], edge)
 
     def mirrored(box):
         return (-box[2], box[1], -box[0], box[3])
@@ -422,10 +419,12 @@ def draw_predriver(layout, labels):
     def stub(x):
         return (x[0], edge - 2.0, x[1], edge)
 
+    def foot_box(x):
+        return (x[0], 0.0, x[1], 1.0)
+
     channel = {"gate_np": [stub(gate_n)], "gate_pp": [stub(gate_p)],
                "gate_nn": [mirrored(stub(gate_n))], "gate_pn": [mirrored(stub(gate_p))],
-               "ref_p": [(-8.6, edge - 2.0, -8.0, edge)], "ref_n": [(8.0, edge - 2.0, 8.6, edge)]}
-    foot_box = lambda x: (x[0], 0.0, x[1], 1.0)
+               "ref_p": [stub(ref_track)], "ref_n": [mirrored(stub(ref_track))]}
     supply = {"vdd": [foot_box(vdd_track), mirrored(foot_box(vdd_track))],
               "vss": [(vss_axis[0], 0.0, -vss_axis[0], 1.0)]}
     pins = {"inp": [foot_box(pin_track)], "inn": [mirrored(foot_box(pin_track))]}
