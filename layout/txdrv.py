@@ -252,13 +252,14 @@ def draw_predriver(layout, labels):
     # Metal3 tracks of the half
     pin_track = (-4.0, -3.4)
     vss_axis = (-2.4, 0.0)
-    top_riser = (-3.1, -2.5)
-    gate_p = (-6.73, -6.13)
-    ref_track = (-8.7, -8.1)
-    gate_n = (-10.4, -9.8)
-    sink_vss = (-19.0, -18.4)
-    diode_vss = (-24.7, -24.1)
-    vdd_track = (-33.5, -31.5)
+    top_riser = (-3.3, -2.7)
+    ref_track = (-7.1, -6.5)
+    in_track = (-8.1, -7.5)
+    gate_n = (-9.1, -8.5)
+    gate_p = (-11.0, -10.4)
+    sink_vss = (-17.9, -17.3)
+    diode_vss = (-23.2, -22.6)
+    vdd_track = (-32.0, -30.0)
 
     def bus(dev, y0, y1):
         # tie a gate strap to the Metal2 bus under it
@@ -284,7 +285,7 @@ def draw_predriver(layout, labels):
     # Substrate taps under the tail and between the rows
     for y in (tap_low, tap_mid):
         tap(h, "p", diode_vss[0] - 0.2, y, -0.2, y + 0.6)
-    via(h, "Metal1", "Metal3", vss_axis[0] + 0.2, tap_low + 0.02, vss_axis[1] - 0.4, tap_low + 0.58)
+        via(h, "Metal1", "Metal3", vss_axis[0] + 0.2, y + 0.02, vss_axis[1] - 0.4, y + 0.58)
     for x in (sink_vss, diode_vss):
         via(h, "Metal1", "Metal3", x[0], tap_mid + 0.02, x[1], tap_mid + 0.58)
 
@@ -293,7 +294,7 @@ def draw_predriver(layout, labels):
     tail_diode = mos(h, "n", 24, 0.5, 2, -21.0, tail_y)
     bus_tail = (tail_y - 1.0, tail_y - 0.6)
     bias_track = (tail_diode["b"][0], tail_diode["b"][2])
-    h.rect("Metal2", -26.275, bus_tail[0], 0.0, bus_tail[1])
+    h.rect("Metal2", -24.775, bus_tail[0], 0.0, bus_tail[1])
     bus(tail, *bus_tail)
     bus(tail_diode, *bus_tail)
     h.rect("Metal2", diode_vss[0], tail["a"][1], 0.0, tail["a"][3])
@@ -304,8 +305,8 @@ def draw_predriver(layout, labels):
     cuts2((vss_axis[0] + 0.2, vss_axis[1] - 0.4), (tail["a"][1], tail["a"][3]))
 
     # Sinks and half of their diode
-    sink = mos(h, "n", 60, 0.3, 5, -20.5, sink_y)
-    sink_diode = mos(h, "n", 12, 0.3, 1, -23.5, sink_y)
+    sink = mos(h, "n", 60, 0.3, 5, -19.0, sink_y)
+    sink_diode = mos(h, "n", 12, 0.3, 1, -22.0, sink_y)
     bus_sink = (sink_y - 1.0, sink_y - 0.6)
     sink_bias = (sink_diode["b"][0], sink_diode["b"][0] + 0.5)
     h.rect("Metal2", sink_diode["g"][0] - 0.05, bus_sink[0], 0.0, bus_sink[1])
@@ -319,16 +320,16 @@ def draw_predriver(layout, labels):
         cuts2(x, lower)
         cuts2(x, (tail["a"][1], tail["a"][3]))
 
-    # Pair next to the axis, then the load and the shift diode
-    pair = mos(h, "n", 8, 0.13, 2, -2.3, row_top - 4.0)
+    # Load beside the axis, then the pair and the shift diode
     load_y = lower[0] - 5.74
-    h.pcell("rppd", {"w": "4u", "l": "5.61u", "b": "0"}, -9.0, load_y)
-    shift = mos(h, "n", 21, 0.13, 7, -15.0, row_top - 3.0)
+    h.pcell("rppd", {"w": "4u", "l": "5.61u", "b": "0"}, -5.0, load_y)
+    pair = mos(h, "n", 8, 0.13, 2, -7.3, row_top - 4.0)
+    shift = mos(h, "n", 21, 0.13, 7, -13.0, row_top - 3.0)
 
     # gate_np on the lower strap row, gate_pp on the upper one
-    h.rect("Metal2", shift["a"][0], lower[0], pair["a"][0], lower[1])
-    fill_cuts(h, "Via1", 0.19, 0.29, -8.9, lower[0] + 0.05, -5.1, lower[0] + 0.25)
-    h.rect("Metal2", sink["b"][2], upper[0], gate_p[1], upper[1])
+    h.rect("Metal2", shift["a"][0], lower[0], -1.02, lower[1])
+    fill_cuts(h, "Via1", 0.19, 0.29, -4.9, lower[0] + 0.05, -1.1, lower[0] + 0.25)
+    h.rect("Metal2", sink["b"][2], upper[0], shift["b"][0], upper[1])
     cuts2(gate_n, lower)
     cuts2(gate_p, upper)
 
@@ -337,20 +338,28 @@ def draw_predriver(layout, labels):
     h.rect("Metal1", g[0], g[1], gate_n[1], g[3])
     via(h, "Metal1", "Metal3", gate_n[0], g[1] - 0.14, gate_n[1], g[3])
 
-    # Pair gate straight down to the inp pin
+    # Pair gate down to the inp pin, round the capacitor
     g = pair["g"]
-    h.rect("Metal1", pin_track[0], g[1], g[2], g[3])
-    via(h, "Metal1", "Metal3", pin_track[0], g[1] - 0.34, pin_track[1], g[3])
-    m3(pin_track, 0.0, g[3])
+    h.rect("Metal1", in_track[0], g[1], g[2], g[3])
+    via(h, "Metal1", "Metal3", in_track[0], g[1] - 0.34, in_track[1], g[3])
+    jog = (plate_top + 3.0, plate_top + 3.6)
+    m3(in_track, jog[0], g[3])
+    h.rect("Metal2", in_track[0], jog[0], pin_track[1], jog[1])
+    cuts2(in_track, jog)
+    cuts2(pin_track, jog)
+    m3(pin_track, 0.0, jog[1])
 
-    # Pair source across the axis to the tail drain
-    h.rect("Metal2", pair["b"][2], upper[0], 0.0, upper[1])
+    # Pair source down to the tail drain row, which joins the halves
+    tail_track = (pair["b"][0], pair["b"][0] + 0.5)
+    m3(tail_track, tail["b"][1], upper[1])
+    cuts2(tail_track, (tail["b"][1], tail["b"][3]))
+    cuts2(tail_track, upper)
 
     # Load foot up to the common load
     foot = (load_y - 0.43, load_y - 0.13)
     top_bus = (foot[1] - 0.6, foot[1])
-    h.rect("Metal2", -8.98, top_bus[0], top_riser[1], top_bus[1])
-    fill_cuts(h, "Via1", 0.19, 0.29, -8.9, foot[0] + 0.05, -5.1, foot[1] - 0.05)
+    h.rect("Metal2", -4.98, top_bus[0], -1.02, top_bus[1])
+    fill_cuts(h, "Via1", 0.19, 0.29, -4.9, foot[0] + 0.05, -1.1, foot[1] - 0.05)
     m3(top_riser, top_bus[0], feed_y + 0.5 - 0.13)
     cuts2(top_riser, top_bus)
     via(h, "Metal1", "Metal3", top_riser[0], feed_y + 0.5 - 0.43, top_riser[1], feed_y + 0.5 - 0.13)
@@ -359,15 +368,18 @@ def draw_predriver(layout, labels):
     m3(gate_n, top_via[1], edge)
     m3(gate_p, plate_top + 0.8, edge)
 
-    # Span resistor end
-    via(h, "Metal1", "Metal3", -6.58, span_y + 0.02, -6.28, span_y + 0.98)
+    # Span resistor end over to gate_pp
+    span_end = (span_y + 0.02, span_y + 0.98)
+    via(h, "Metal1", "Metal2", -6.58, span_end[0], -6.28, span_end[1])
+    h.rect("Metal2", gate_p[0], span_end[0], -6.28, span_end[1])
+    cuts2(gate_p, span_end)
 
     # Feeds in their well
-    feed_sink = mos(h, "p", 4, 0.3, 1, -23.5, feed_y)
-    feed_tail = mos(h, "p", 8, 0.3, 2, -27.0, feed_y)
+    feed_sink = mos(h, "p", 4, 0.3, 1, -22.0, feed_y)
+    feed_tail = mos(h, "p", 8, 0.3, 2, -25.5, feed_y)
     feed_track = (feed_tail["b"][0], feed_tail["b"][0] + 0.5)
-    h.rect("NWell", -29.5, feed_y - 0.4, -22.1, feed_y + 4.4)
-    well_tap = tap(h, "n", -29.1, feed_y, -28.1, feed_y + 4.0)
+    h.rect("NWell", -28.0, feed_y - 0.4, -20.6, feed_y + 4.4)
+    well_tap = tap(h, "n", -27.6, feed_y, -26.6, feed_y + 4.0)
     vdd_row = (feed_y + 4.3, feed_y + 4.9)
     h.rect("Metal1", well_tap[0], well_tap[3], well_tap[2], vdd_row[1])
     fill_cuts(h, "Via1", 0.19, 0.29, well_tap[0] + 0.05, vdd_row[0] + 0.05, well_tap[2] - 0.05, vdd_row[1] - 0.05)
@@ -387,22 +399,24 @@ def draw_predriver(layout, labels):
     h.rect("Metal2", vdd_track[0], vdd_row[0], 0.0, vdd_row[1])
     m3(vdd_track, 0.0, vdd_row[1])
     cuts2(vdd_track, vdd_row)
-    m3(vss_axis, 0.0, tail["a"][3])
+
+    # Carry the common load's current out to the vdd tracks on Metal4, which stays 2 um
+    # below the part's top edge where the channel is drawn.
+    strap = (vdd_row[1] - 1.6, vdd_row[1])
+    h.rect("Metal4", vdd_track[0], strap[0], 0.0, strap[1])
+    fill_cuts(h, "Via3", 0.19, 0.29, vdd_track[0] + 0.05, strap[0] + 0.05, vdd_track[1] - 0.05, strap[1] - 0.05)
+    m3(vss_axis, 0.0, tap_mid + 0.6)
 
     # Both halves, the padn half mirrored
     cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0)))
     cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90)))
-
-    # Tail node up the axis to the pair sources
-    d.rect("Metal3", -0.6, tail["b"][1], 0.6, upper[1])
-    for y in ((tail["b"][1], tail["b"][3]), upper):
-        fill_cuts(d, "Via2", 0.19, 0.29, -0.55, y[0] + 0.05, 0.55, y[1] - 0.05)
 
     # Common load across the axis, vdd on its upper contact
     base = feed_y + 0.5
     d.pcell("rppd", {"w": "10u", "l": "2.2u", "b": "0"}, -5.0, base)
     d.rect("Metal1", -4.98, base + 2.33, 4.98, vdd_row[1])
     fill_cuts(d, "Via1", 0.19, 0.29, -4.9, vdd_row[0] + 0.05, 4.9, vdd_row[1] - 0.05)
+    via(d, "Metal2", "Metal4", -2.0, vdd_row[0], 2.0, vdd_row[1])
 
     # Span resistor across the axis, between the two gate_p tracks
     d.pcell("rppd", {"w": "1u", "l": "12.3u", "b": "0"}, 6.15, span_y, rot=1)
