@@ -238,7 +238,7 @@ def draw_predriver(layout, labels):
     """
     cell, d = new_part(layout, "txdrv_predriver")
     half = layout.create_cell("txdrv_predriver_half")
-    h = Drawer(layout, half)
+    side = Drawer(layout, half)
 
     # Rows, bottom to top
     cap_x, cap_y, cap_side = -28.5, 3.0, 23.0
@@ -268,161 +268,161 @@ def draw_predriver(layout, labels):
     def bus(dev, y0, y1):
         # tie a gate strap to the Metal2 bus under it
         g = dev["g"]
-        h.rect("Metal1", g[0], y0, g[2], g[1])
-        fill_cuts(h, "Via1", 0.19, 0.29, g[0] + 0.035, y0 + 0.05, g[2] - 0.035, y1 - 0.05)
+        side.rect("Metal1", g[0], y0, g[2], g[1])
+        fill_cuts(side, "Via1", 0.19, 0.29, g[0] + 0.035, y0 + 0.05, g[2] - 0.035, y1 - 0.05)
 
-    def cuts2(x, y, drawer=h):
+    def via2(x, y, drawer=side):
         fill_cuts(drawer, "Via2", 0.19, 0.29, x[0] + 0.05, y[0] + 0.05, x[1] - 0.05, y[1] - 0.05)
 
-    def m3(x, y0, y1):
-        return h.rect("Metal3", x[0], y0, x[1], y1)
+    def metal3(x, y0, y1):
+        return side.rect("Metal3", x[0], y0, x[1], y1)
 
     # Place the shift capacitor, top plate gate_np, bottom plate gate_pp
-    h.pcell("cmim", {"w": f"{cap_side:g}u", "l": f"{cap_side:g}u"}, cap_x, cap_y)
+    side.pcell("cmim", {"w": f"{cap_side:g}u", "l": f"{cap_side:g}u"}, cap_x, cap_y)
     plate_top = cap_y + cap_side + 0.6
-    h.rect("Metal5", gate_p[0] - 0.27, plate_top - 0.1, gate_p[1] + 0.27, plate_top + 2.0)
-    via(h, "Metal3", "Metal5", gate_p[0] - 0.27, plate_top + 0.8, gate_p[1] + 0.27, plate_top + 2.0)
+    side.rect("Metal5", gate_p[0] - 0.27, plate_top - 0.1, gate_p[1] + 0.27, plate_top + 2.0)
+    via(side, "Metal3", "Metal5", gate_p[0] - 0.27, plate_top + 0.8, gate_p[1] + 0.27, plate_top + 2.0)
     top_via = (gate_n[0] - 0.52, plate_top + 1.0, gate_n[0] - 0.52 + 1.64, plate_top + 2.64)
-    h.rect("TopMetal1", top_via[0], cap_y + cap_side - 0.5, top_via[2], top_via[3])
-    via(h, "Metal3", "TopMetal1", *top_via)
+    side.rect("TopMetal1", top_via[0], cap_y + cap_side - 0.5, top_via[2], top_via[3])
+    via(side, "Metal3", "TopMetal1", *top_via)
 
     # Tap the substrate under the tail and between the rows
     for y in (tap_low, tap_mid):
-        tap(h, "p", diode_vss[0] - 0.2, y, -0.2, y + 0.6)
-    via(h, "Metal1", "Metal3", vss_axis[0] + 0.2, tap_low + 0.02, vss_axis[1] - 0.4, tap_low + 0.58)
+        tap(side, "p", diode_vss[0] - 0.2, y, -0.2, y + 0.6)
+    via(side, "Metal1", "Metal3", vss_axis[0] + 0.2, tap_low + 0.02, vss_axis[1] - 0.4, tap_low + 0.58)
     for x in (sink_vss, diode_vss):
-        via(h, "Metal1", "Metal3", x[0], tap_mid + 0.02, x[1], tap_mid + 0.58)
+        via(side, "Metal1", "Metal3", x[0], tap_mid + 0.02, x[1], tap_mid + 0.58)
 
     # Draw the tail half and half of its diode, sources on the lower strap
-    tail = mos(h, "n", 216, 0.5, 18, -17.5, tail_y)
-    tail_diode = mos(h, "n", 24, 0.5, 2, -21.0, tail_y)
+    tail = mos(side, "n", 216, 0.5, 18, -17.5, tail_y)
+    tail_diode = mos(side, "n", 24, 0.5, 2, -21.0, tail_y)
     bus_tail = (tail_y - 1.0, tail_y - 0.6)
     bias_track = (tail_diode["b"][0], tail_diode["b"][2])
     bus(tail, *bus_tail)
     bus(tail_diode, *bus_tail)
-    h.rect("Metal2", diode_vss[0], tail["a"][1], 0.0, tail["a"][3])
-    h.rect("Metal2", tail["b"][2], tail["b"][1], 0.0, tail["b"][3])
-    m3(bias_track, bus_tail[0], tail_diode["b"][3])
-    cuts2(bias_track, bus_tail)
-    cuts2(bias_track, (tail_diode["b"][1], tail_diode["b"][3]))
-    cuts2((vss_axis[0] + 0.2, vss_axis[1] - 0.4), (tail["a"][1], tail["a"][3]))
+    side.rect("Metal2", diode_vss[0], tail["a"][1], 0.0, tail["a"][3])
+    side.rect("Metal2", tail["b"][2], tail["b"][1], 0.0, tail["b"][3])
+    metal3(bias_track, bus_tail[0], tail_diode["b"][3])
+    via2(bias_track, bus_tail)
+    via2(bias_track, (tail_diode["b"][1], tail_diode["b"][3]))
+    via2((vss_axis[0] + 0.2, vss_axis[1] - 0.4), (tail["a"][1], tail["a"][3]))
 
     # Draw the sinks and half of their diode
-    sink = mos(h, "n", 60, 0.3, 5, -20.0, sink_y)
-    sink_diode = mos(h, "n", 12, 0.3, 1, -23.0, sink_y)
+    sink = mos(side, "n", 60, 0.3, 5, -20.0, sink_y)
+    sink_diode = mos(side, "n", 12, 0.3, 1, -23.0, sink_y)
     bus_sink = (sink_y - 1.0, sink_y - 0.6)
     sink_bias = (sink_diode["b"][0], sink_diode["b"][0] + 0.5)
-    h.rect("Metal2", sink_diode["g"][0] - 0.05, bus_sink[0], 0.0, bus_sink[1])
+    side.rect("Metal2", sink_diode["g"][0] - 0.05, bus_sink[0], 0.0, bus_sink[1])
     bus(sink, *bus_sink)
     bus(sink_diode, *bus_sink)
-    cuts2(sink_bias, bus_sink)
-    cuts2(sink_bias, upper)
-    h.rect("Metal2", diode_vss[0], lower[0], sink_diode["a"][0], lower[1])
+    via2(sink_bias, bus_sink)
+    via2(sink_bias, upper)
+    side.rect("Metal2", diode_vss[0], lower[0], sink_diode["a"][0], lower[1])
     for x in (sink_vss, diode_vss):
-        m3(x, tail["a"][1], lower[1])
-        cuts2(x, lower)
-        cuts2(x, (tail["a"][1], tail["a"][3]))
+        metal3(x, tail["a"][1], lower[1])
+        via2(x, lower)
+        via2(x, (tail["a"][1], tail["a"][3]))
 
     # Interleave the pair and the loads, p outside n
     pair_y = row_top - 4.0
-    pair_p = mos(h, "n", 4, 0.13, 1, -2.8, pair_y)
-    pair_n = mos(h, "n", 4, 0.13, 1, -1.4, pair_y)
+    pair_p = mos(side, "n", 4, 0.13, 1, -2.8, pair_y)
+    pair_n = mos(side, "n", 4, 0.13, 1, -1.4, pair_y)
     load_y = lower[0] - 5.74
     load_x = {"p": -8.5, "n": -5.5}
     for x in load_x.values():
-        h.pcell("rppd", {"w": "2u", "l": "5.61u", "b": "0"}, x, load_y)
+        side.pcell("rppd", {"w": "2u", "l": "5.61u", "b": "0"}, x, load_y)
 
     # Join the pair sources across the axis on the lower strap row
-    h.rect("Metal2", pair_p["a"][0], lower[0], 0.0, lower[1])
+    side.rect("Metal2", pair_p["a"][0], lower[0], 0.0, lower[1])
 
     # Bring drains and load heads up to the gate_np and gate_nn buses
     bus_x0 = gate_n[0]
-    h.rect("Metal2", bus_x0, bus_p[0], 0.0, bus_p[1])
-    h.rect("Metal2", bus_x0, bus_n[0], 0.0, bus_n[1])
+    side.rect("Metal2", bus_x0, bus_p[0], 0.0, bus_p[1])
+    side.rect("Metal2", bus_x0, bus_n[0], 0.0, bus_n[1])
     for dev, rail in ((pair_p, bus_p), (pair_n, bus_n)):
         x = (dev["b"][0], dev["b"][2])
-        m3(x, upper[0], rail[1])
-        cuts2(x, upper)
-        cuts2(x, rail)
+        metal3(x, upper[0], rail[1])
+        via2(x, upper)
+        via2(x, rail)
     for key, rail in (("p", bus_p), ("n", bus_n)):
         x = (load_x[key] + 0.1, load_x[key] + 0.7)
-        via(h, "Metal1", "Metal3", x[0], lower[0], x[1], lower[0] + 0.3)
-        m3(x, lower[0], rail[1])
-        cuts2(x, rail)
+        via(side, "Metal1", "Metal3", x[0], lower[0], x[1], lower[0] + 0.3)
+        metal3(x, lower[0], rail[1])
+        via2(x, rail)
 
     # Tie the pair gates to the inp and inn buses
     bus_inp = (load_y - 1.55, load_y - 1.15)
     bus_inn = (load_y - 2.25, load_y - 1.85)
-    h.rect("Metal2", pin_track[0], bus_inp[0], 0.0, bus_inp[1])
-    h.rect("Metal2", pin_track[0], bus_inn[0], 0.0, bus_inn[1])
+    side.rect("Metal2", pin_track[0], bus_inp[0], 0.0, bus_inp[1])
+    side.rect("Metal2", pin_track[0], bus_inn[0], 0.0, bus_inn[1])
     bus(pair_p, *bus_inp)
     bus(pair_n, *bus_inn)
-    m3(pin_track, 0.0, bus_inp[1])
+    metal3(pin_track, 0.0, bus_inp[1])
 
     # Join the load feet and lift them to the common load
     foot = (load_y - 0.43, load_y - 0.13)
     top_bus = (foot[1] - 0.6, foot[1])
-    h.rect("Metal2", load_x["p"] + 0.02, top_bus[0], load_x["n"] + 1.98, top_bus[1])
+    side.rect("Metal2", load_x["p"] + 0.02, top_bus[0], load_x["n"] + 1.98, top_bus[1])
     for x in load_x.values():
-        fill_cuts(h, "Via1", 0.19, 0.29, x + 0.1, foot[0] + 0.05, x + 1.9, foot[1] - 0.05)
+        fill_cuts(side, "Via1", 0.19, 0.29, x + 0.1, foot[0] + 0.05, x + 1.9, foot[1] - 0.05)
     common_foot = (feed_y + 0.5 - 0.43, feed_y + 0.5 - 0.13)
-    m3(top_riser, top_bus[0], common_foot[1])
-    cuts2(top_riser, top_bus)
-    via(h, "Metal1", "Metal3", top_riser[0], common_foot[0], top_riser[1], common_foot[1])
+    metal3(top_riser, top_bus[0], common_foot[1])
+    via2(top_riser, top_bus)
+    via(side, "Metal1", "Metal3", top_riser[0], common_foot[0], top_riser[1], common_foot[1])
 
     # Draw the shift diode, drain and gate on gate_np, source on gate_pp
-    shift = mos(h, "n", 21, 0.13, 7, -14.0, row_top - 3.0)
-    h.rect("Metal2", shift["a"][0], lower[0], gate_n[1], lower[1])
-    h.rect("Metal2", sink["b"][2], upper[0], shift["b"][0], upper[1])
-    cuts2(gate_n, lower)
-    cuts2(gate_p, upper)
+    shift = mos(side, "n", 21, 0.13, 7, -14.0, row_top - 3.0)
+    side.rect("Metal2", shift["a"][0], lower[0], gate_n[1], lower[1])
+    side.rect("Metal2", sink["b"][2], upper[0], shift["b"][0], upper[1])
+    via2(gate_n, lower)
+    via2(gate_p, upper)
     g = shift["g"]
-    h.rect("Metal1", g[0], g[1], gate_n[1], g[3])
-    via(h, "Metal1", "Metal3", gate_n[0], g[1] - 0.14, gate_n[1], g[3])
+    side.rect("Metal1", g[0], g[1], gate_n[1], g[3])
+    via(side, "Metal1", "Metal3", gate_n[0], g[1] - 0.14, gate_n[1], g[3])
 
     # Run the gate tracks from the capacitor up to the stubs
-    m3(gate_n, top_via[1], edge)
-    m3(gate_p, plate_top + 0.8, edge)
+    metal3(gate_n, top_via[1], edge)
+    metal3(gate_p, plate_top + 0.8, edge)
 
     # Take the span resistor end over to gate_pp
     span_end = (span_y + 0.02, span_y + 0.98)
-    via(h, "Metal1", "Metal2", -6.58, span_end[0], -6.28, span_end[1])
-    h.rect("Metal2", gate_p[0], span_end[0], -6.28, span_end[1])
-    cuts2(gate_p, span_end)
+    via(side, "Metal1", "Metal2", -6.58, span_end[0], -6.28, span_end[1])
+    side.rect("Metal2", gate_p[0], span_end[0], -6.28, span_end[1])
+    via2(gate_p, span_end)
 
     # Draw the feeds in their well
-    feed_sink = mos(h, "p", 4, 0.3, 1, -23.0, feed_y)
-    feed_tail = mos(h, "p", 8, 0.3, 2, -26.5, feed_y)
+    feed_sink = mos(side, "p", 4, 0.3, 1, -23.0, feed_y)
+    feed_tail = mos(side, "p", 8, 0.3, 2, -26.5, feed_y)
     feed_track = (feed_tail["b"][0], feed_tail["b"][0] + 0.5)
-    h.rect("NWell", -29.0, feed_y - 0.4, -21.6, feed_y + 4.4)
-    well_tap = tap(h, "n", -28.6, feed_y, -27.6, feed_y + 4.0)
+    side.rect("NWell", -29.0, feed_y - 0.4, -21.6, feed_y + 4.4)
+    well_tap = tap(side, "n", -28.6, feed_y, -27.6, feed_y + 4.0)
     vdd_row = (feed_y + 4.3, feed_y + 4.9)
-    h.rect("Metal1", well_tap[0], well_tap[3], well_tap[2], vdd_row[1])
-    fill_cuts(h, "Via1", 0.19, 0.29, well_tap[0] + 0.05, vdd_row[0] + 0.05, well_tap[2] - 0.05, vdd_row[1] - 0.05)
+    side.rect("Metal1", well_tap[0], well_tap[3], well_tap[2], vdd_row[1])
+    fill_cuts(side, "Via1", 0.19, 0.29, well_tap[0] + 0.05, vdd_row[0] + 0.05, well_tap[2] - 0.05, vdd_row[1] - 0.05)
     bus_feed = (feed_y - 1.0, feed_y - 0.6)
-    h.rect("Metal2", feed_tail["g"][0] - 0.05, bus_feed[0], 0.0, bus_feed[1])
+    side.rect("Metal2", feed_tail["g"][0] - 0.05, bus_feed[0], 0.0, bus_feed[1])
     bus(feed_sink, *bus_feed)
     bus(feed_tail, *bus_feed)
 
     # Run the bias lines from the feeds down to the diodes
-    h.rect("Metal2", feed_track[0], bus_tail[0], 0.0, bus_tail[1])
-    m3(feed_track, bus_tail[0], feed_tail["b"][3])
-    cuts2(feed_track, bus_tail)
-    cuts2(feed_track, (feed_tail["b"][1], feed_tail["b"][3]))
-    m3(sink_bias, bus_sink[0], feed_sink["b"][3])
-    cuts2(sink_bias, (feed_sink["b"][1], feed_sink["b"][3]))
+    side.rect("Metal2", feed_track[0], bus_tail[0], 0.0, bus_tail[1])
+    metal3(feed_track, bus_tail[0], feed_tail["b"][3])
+    via2(feed_track, bus_tail)
+    via2(feed_track, (feed_tail["b"][1], feed_tail["b"][3]))
+    metal3(sink_bias, bus_sink[0], feed_sink["b"][3])
+    via2(sink_bias, (feed_sink["b"][1], feed_sink["b"][3]))
 
     # Draw the vdd row across the top and vss down the axis
-    h.rect("Metal2", vdd_track[0], vdd_row[0], 0.0, vdd_row[1])
-    m3(vdd_track, 0.0, vdd_row[1])
-    cuts2(vdd_track, vdd_row)
-    m3(vss_axis, 0.0, tail["a"][3])
+    side.rect("Metal2", vdd_track[0], vdd_row[0], 0.0, vdd_row[1])
+    metal3(vdd_track, 0.0, vdd_row[1])
+    via2(vdd_track, vdd_row)
+    metal3(vss_axis, 0.0, tail["a"][3])
 
     # Carry the common load's current out to the vdd tracks on Metal4, which stays 2 um
     # below the part's top edge where the channel is drawn.
     strap = (vdd_row[1] - 1.6, vdd_row[1])
-    h.rect("Metal4", vdd_track[0], strap[0], 0.0, strap[1])
-    fill_cuts(h, "Via3", 0.19, 0.29, vdd_track[0] + 0.05, strap[0] + 0.05, vdd_track[1] - 0.05, strap[1] - 0.05)
+    side.rect("Metal4", vdd_track[0], strap[0], 0.0, strap[1])
+    fill_cuts(side, "Via3", 0.19, 0.29, vdd_track[0] + 0.05, strap[0] + 0.05, vdd_track[1] - 0.05, strap[1] - 0.05)
 
     # Place both halves, the padn half mirrored
     cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0)))
@@ -432,15 +432,15 @@ def draw_predriver(layout, labels):
         return (-box[2], box[1], -box[0], box[3])
 
     # Tie each side's gate track and pin to its own bus
-    cuts2(gate_n, bus_p, d)
-    cuts2((-gate_n[1], -gate_n[0]), bus_n, d)
-    cuts2(pin_track, bus_inp, d)
-    cuts2((-pin_track[1], -pin_track[0]), bus_inn, d)
+    via2(gate_n, bus_p, d)
+    via2((-gate_n[1], -gate_n[0]), bus_n, d)
+    via2(pin_track, bus_inp, d)
+    via2((-pin_track[1], -pin_track[0]), bus_inn, d)
 
     # Run the tail node up the axis to the pair sources
     d.rect("Metal3", -0.6, tail["b"][1], 0.6, lower[1])
-    cuts2((-0.6, 0.6), (tail["b"][1], tail["b"][3]), d)
-    cuts2((-0.6, 0.6), lower, d)
+    via2((-0.6, 0.6), (tail["b"][1], tail["b"][3]), d)
+    via2((-0.6, 0.6), lower, d)
 
     # Place the common load across the axis, vdd on its upper contact
     base = feed_y + 0.5
@@ -454,7 +454,7 @@ def draw_predriver(layout, labels):
 
     # Bring ref_p up on the padp side, the unused ref_n port opposite it
     d.rect("Metal3", ref_track[0], bus_feed[0], ref_track[1], edge)
-    cuts2(ref_track, bus_feed, d)
+    via2(ref_track, bus_feed, d)
     d.rect("Metal3", -ref_track[1], edge - 2.0, -ref_track[0], edge)
 
     def stub(x):
