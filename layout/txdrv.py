@@ -231,18 +231,16 @@ def draw_output(layout, labels):
         g = dev["g"]
         return via(d, "Metal1", "Metal2", g[0], y0, g[2], y1)
 
-    # Lower sources: trim_n on the axis between the two halves of source_n
+    # Place trim_n on the axis between the halves of source_n
     sink_top = 11.0
     trim_n = mos(d, "n", 67.5, 0.13, 9, -2.445, sink_top - 7.5, strap=1.0)
     source_n = [mos(d, "n", 104, 0.3, 26, x, sink_top - 4.0, strap=1.0) for x in (-21.425, 3.445)]
     sink_a = (11.3, 12.3)
     sink_b = (12.6, 13.6)
-    d.rect("Metal2", -47.0, sink_a[0], 47.0, sink_a[1])
-    for x0, x1 in ((-47.0, -39.5), (39.5, 47.0)):
-        via(d, "Metal2", "Metal3", x0, sink_a[0], x1, sink_a[1])
+    via(d, "Metal2", "Metal3", -47.0, sink_a[0], 47.0, sink_a[1])
     via(d, "Metal2", "Metal3", source_n[0]["b"][0], sink_b[0], source_n[1]["b"][2], sink_b[1])
 
-    # Gates of the lower sources: lower_bias bus, trim_n straight down to its stub
+    # Join the lower_bias gates and take trim_n down to its stub
     for dev in source_n:
         landing(dev, 6.0, 6.8)
     d.rect("Metal2", source_n[0]["g"][0], 6.0, 56.8, 6.8)
@@ -250,14 +248,14 @@ def draw_output(layout, labels):
     via(d, "Metal2", "Metal5", -0.4, 2.5, 0.4, 3.3)
     d.rect("Metal5", -0.4, 0.0, 0.4, 3.3)
 
-    # Substrate ties along the bottom and under the NMOS switches
+    # Tie the substrate along the bottom and under the NMOS switches
     for y0, y1 in ((0.6, 1.2), (14.1, 14.7)):
         tap(d, "p", -47.0, y0, 61.0 if y0 < 1 else 47.0, y1)
         for x0, x1 in ((-47.0, -39.5), (39.5, 47.0)):
             via(d, "Metal1", "Metal3", x0, y0, x1, y1)
     via(d, "Metal1", "Metal3", 60.0, 0.6, 61.0, 1.2)
 
-    # NMOS switches, pad above, bottom node below
+    # Place the NMOS switches with the pad strap above and bottom below
     nsw_y = 16.4
     nsw = [mos(d, "n", 70, 0.13, 14, x, nsw_y, strap=1.0) for x in (-18.72, 11.28)]
     for dev, sign in zip(nsw, (-1, 1)):
@@ -269,7 +267,7 @@ def draw_output(layout, labels):
     mirrored("Metal3", 11.5, sink_b[0], 12.7, nsw[1]["a"][3])
     mirrored("Metal3", 17.3, sink_b[0], 18.5, nsw[1]["a"][3])
 
-    # PMOS switches in one well tied to top, pad below, top above
+    # Place the PMOS switches in one well tied to top
     psw_y = 26.5
     psw = [mos(d, "p", 360, 0.13, 72, x, psw_y, strap=1.0) for x in (-38.02, 1.0)]
     d.rect("NWell", -38.4, psw_y - 0.31, 38.4, 35.5)
@@ -283,12 +281,12 @@ def draw_output(layout, labels):
         d.rect("Metal5", sign * 30.0 - 0.4, 0.0, sign * 30.0 + 0.4, 26.3)
         via(d, "Metal2", "Metal5", *dev["a"])
 
-    # Pad straps from the switches to the top edge
+    # Run the pad straps from the switches to the top edge
     pad_x = (6.5, 11.0)
     mirrored("Metal5", pad_x[0], nsw[1]["b"][1], pad_x[1], top_edge)
     mirrored("Metal5", pad_x[0], nsw[1]["b"][1], nsw[1]["b"][2], nsw[1]["b"][3])
 
-    # Upper sources: source_p on the axis, trim_p and the lower feed to the right
+    # Place source_p on the axis, trim_p and the lower feed to the right
     src_top = 46.4
     source_p = mos(d, "p", 312, 0.3, 39, -13.41, src_top - 8.0, strap=1.0)
     trim_p = mos(d, "p", 90, 0.13, 5, 48.5, src_top - 18.0, strap=1.0)
@@ -304,29 +302,29 @@ def draw_output(layout, labels):
     d.rect("Metal1", 52.02, 46.38, 52.58, src_b[1])
     via(d, "Metal1", "Metal2", 52.0, src_b[0], 52.6, src_b[1])
 
-    # top: the a straps of the sources, down to the PMOS switches
+    # Join top from the sources down to the PMOS switches
     d.rect("Metal2", source_p["a"][0], src_a[0], trim_p["a"][2], src_a[1])
     via(d, "Metal2", "Metal3", source_p["a"][0], src_a[0], 39.0, src_a[1])
     for x in (1.8, 8.0, 12.2):
         mirrored("Metal3", x - 0.6, 33.1, x + 0.6, src_a[1])
 
-    # vdd: the b straps of the sources and two columns from the top edge
+    # Feed vdd to the sources from the top edge
     d.rect("Metal2", -62.0, src_b[0], feed["b"][2], src_b[1])
     via(d, "Metal2", "Metal3", -24.0, src_b[0], 24.0, src_b[1])
     mirrored("Metal3", 16.0, src_b[0], 24.0, top_edge)
 
-    # Gate of source_p from the filter, on TopMetal1
+    # Bring ref_p_filtered to the source_p gate
     landing(source_p, 37.4, 38.2)
     via(d, "Metal2", "TopMetal1", -5.5, 36.3, -3.8, 38.2)
     d.rect("TopMetal1", -5.5, 26.9, -3.8, 38.2)
     d.rect("TopMetal1", -47.5, 26.9, -3.8, 28.6)
 
-    # Gate of trim_p from its stub
+    # Take the trim_p gate to its stub
     landing(trim_p, 27.4, 28.2)
     via(d, "Metal2", "Metal5", 49.6, 27.4, 50.4, 28.2)
     d.rect("Metal5", 49.6, 0.0, 50.4, 28.2)
 
-    # Lower bias: feed from ref_p into an NMOS diode, then down to the bus
+    # Mirror ref_p into the lower_bias diode
     diode = mos(d, "n", 8, 0.3, 2, 57.5, src_top - 4.0, strap=1.0)
     landing(feed, 41.4, 42.2)
     via(d, "Metal2", "Metal5", 54.0, 41.4, 54.8, 42.2)
@@ -336,14 +334,14 @@ def draw_output(layout, labels):
     d.rect("Metal3", 56.0, 6.0, 56.8, src_b[1])
     via(d, "Metal2", "Metal3", 56.0, 6.0, 56.8, 6.8)
 
-    # vss of the diode: its own tie and a column down to the bottom tie
+    # Tie the diode to vss down the right side
     d.rect("Metal2", diode["a"][0], src_a[0], 61.0, src_a[1])
     via(d, "Metal2", "Metal3", 60.0, src_a[0], 61.0, src_a[1])
     tap(d, "p", 60.0, 42.4, 61.0, 46.4)
     via(d, "Metal1", "Metal3", 60.0, 42.4, 61.0, 46.4)
     d.rect("Metal3", 60.0, 0.6, 61.0, src_a[1])
 
-    # ref_p: stub on the left, to the filter input and across to the feed gate
+    # Route ref_p to the filter input and under the switches to the feed gate
     ref_x = (-44.6, -44.0)
     d.rect("Metal5", ref_x[0], 0.0, ref_x[1], 48.2)
     via(d, "Metal4", "Metal5", ref_x[0], 4.0, ref_x[1], 4.8)
@@ -351,10 +349,10 @@ def draw_output(layout, labels):
     via(d, "Metal4", "Metal5", 54.0, 4.0, 54.8, 4.8)
     d.rect("Metal5", 54.0, 4.0, 54.8, 42.2)
 
-    # ref_n has no device here; its stub only keeps the port on the channel
+    # Keep a ref_n stub, although no device here uses it, so the port reaches the channel
     d.rect("Metal5", -38.3, 0.0, -37.7, 2.0)
 
-    # Gate filter resistor: five segments in series, input at the last one's top
+    # Draw the 20 kohm filter as five segments in series
     seg_l = 15.5
     seg_y = 31.8
     seg_x = [-71.5 + 2.0 * k for k in range(5)]
@@ -369,7 +367,7 @@ def draw_output(layout, labels):
     via(d, "Metal1", "Metal5", seg_x[4] + 0.02, 47.2, seg_x[4] + 0.98, 48.2)
     d.rect("Metal5", seg_x[4] + 0.02, 47.2, ref_x[1], 48.2)
 
-    # Gate filter capacitor: top plate ref_p_filtered, bottom plate vdd
+    # Hang the filter capacitor between ref_p_filtered and vdd
     d.pcell("cmim", {"w": "25.8u", "l": "25.8u"}, -72.5, 3.0)
     d.rect("Metal1", -72.2, 30.1, seg_x[0] + 0.98, head_lo[1])
     via(d, "Metal1", "TopMetal1", -72.2, 30.1, -70.5, head_lo[1])
@@ -378,10 +376,10 @@ def draw_output(layout, labels):
     d.rect("Metal3", -62.0, 27.0, -56.0, top_edge)
     via(d, "Metal2", "Metal3", -62.0, src_b[0], -56.0, src_b[1])
 
-    # vss columns from the top edge to the bottom tie
+    # Drop vss from the top edge to the bottom tie
     mirrored("Metal3", 39.5, 0.6, 47.0, top_edge)
 
-    # Tap capacitors either side of the pad straps, bottom plates on vss
+    # Place the tap capacitors either side of the pad straps
     cap_y = 52.0
     cap_x = 13.0
     for x in (-cap_x - 57.7, cap_x):
@@ -389,7 +387,7 @@ def draw_output(layout, labels):
     for x0, x1 in ((-47.0, -39.5), (39.5, 47.0)):
         via(d, "Metal3", "Metal5", x0, cap_y + 1.0, x1, cap_y + 56.0)
 
-    # Termination halves across the axis, tap ends facing each other
+    # Place the termination halves with their tap ends at the axis
     res_y = cap_y + 57.7 / 2 - 5.0
     d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, -1.5, res_y, rot=1)
     d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, 1.5, res_y, rot=1, mirror=True)
@@ -400,7 +398,12 @@ def draw_output(layout, labels):
         via(d, "Metal1", "Metal5", x0, res_y + 0.02, x1, res_y + 9.98)
     mirrored("Metal5", pad_x[0], res_y + 0.02, 6.3, res_y + 9.98)
 
-    # tap down to its stub on TopMetal1
+    # Double the pad straps with TopMetal1 between the termination and the top edge
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * pad_x[0], sign * pad_x[1]))
+        via(d, "Metal5", "TopMetal1", x0, res_y + 12.7, x1, top_edge - 3.0)
+
+    # Take tap down to its stub
     d.rect("TopMetal1", 1.2, 2.0, 4.2, res_y)
     via(d, "Metal5", "TopMetal1", 1.2, 2.0, 4.2, 3.7)
     d.rect("Metal5", 1.6, 0.0, 3.6, 3.7)
