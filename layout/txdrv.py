@@ -231,7 +231,7 @@ def draw_output(layout, labels):
         g = dev["g"]
         return via(d, "Metal1", "Metal2", g[0], y0, g[2], y1)
 
-    # Place trim_n on the axis between the halves of source_n
+    # Place the lower sources with trim_n on the axis between the halves of source_n
     sink_top = 11.0
     trim_n = mos(d, "n", 67.5, 0.13, 9, -2.445, sink_top - 7.5, strap=1.0)
     source_n = [mos(d, "n", 104, 0.3, 26, x, sink_top - 4.0, strap=1.0) for x in (-21.425, 3.445)]
@@ -256,26 +256,27 @@ def draw_output(layout, labels):
     via(d, "Metal1", "Metal3", 60.0, 0.6, 61.0, 1.2)
 
     # Place the NMOS switches with the pad strap above and bottom below
-    nsw_y = 16.4
-    nsw = [mos(d, "n", 70, 0.13, 14, x, nsw_y, strap=1.0) for x in (-18.72, 11.28)]
-    for dev, sign in zip(nsw, (-1, 1)):
+    nmos_switch_y = 16.4
+    nmos_switches = [mos(d, "n", 70, 0.13, 14, x, nmos_switch_y, strap=1.0)
+                     for x in (-18.72, 11.28)]
+    for dev, sign in zip(nmos_switches, (-1, 1)):
         landing(dev, 15.4, 16.2)
         via(d, "Metal2", "Metal5", sign * 15.0 - 0.4, 15.4, sign * 15.0 + 0.4, 16.2)
         d.rect("Metal5", sign * 15.0 - 0.4, 0.0, sign * 15.0 + 0.4, 16.2)
         via(d, "Metal2", "Metal3", *dev["a"])
         via(d, "Metal2", "Metal5", *dev["b"])
-    mirrored("Metal3", 11.5, sink_b[0], 12.7, nsw[1]["a"][3])
-    mirrored("Metal3", 17.3, sink_b[0], 18.5, nsw[1]["a"][3])
+    mirrored("Metal3", 11.5, sink_b[0], 12.7, nmos_switches[1]["a"][3])
+    mirrored("Metal3", 17.3, sink_b[0], 18.5, nmos_switches[1]["a"][3])
 
     # Place the PMOS switches in one well tied to top
-    psw_y = 26.5
-    psw = [mos(d, "p", 360, 0.13, 72, x, psw_y, strap=1.0) for x in (-38.02, 1.0)]
-    d.rect("NWell", -38.4, psw_y - 0.31, 38.4, 35.5)
+    pmos_switch_y = 26.5
+    pmos_switches = [mos(d, "p", 360, 0.13, 72, x, pmos_switch_y, strap=1.0) for x in (-38.02, 1.0)]
+    d.rect("NWell", -38.4, pmos_switch_y - 0.31, 38.4, 35.5)
     tap(d, "n", -37.0, 34.6, 37.0, 35.2)
     via(d, "Metal1", "Metal2", -37.0, 34.6, 37.0, 35.2)
     d.rect("Metal2", -37.0, 33.1, 37.0, 35.2)
-    via(d, "Metal2", "Metal3", psw[0]["b"][0], 33.1, psw[1]["b"][2], 34.1)
-    for dev, sign in zip(psw, (-1, 1)):
+    via(d, "Metal2", "Metal3", pmos_switches[0]["b"][0], 33.1, pmos_switches[1]["b"][2], 34.1)
+    for dev, sign in zip(pmos_switches, (-1, 1)):
         landing(dev, 25.5, 26.3)
         via(d, "Metal2", "Metal5", sign * 30.0 - 0.4, 25.5, sign * 30.0 + 0.4, 26.3)
         d.rect("Metal5", sign * 30.0 - 0.4, 0.0, sign * 30.0 + 0.4, 26.3)
@@ -283,35 +284,36 @@ def draw_output(layout, labels):
 
     # Run the pad straps from the switches to the top edge
     pad_x = (6.5, 11.0)
-    mirrored("Metal5", pad_x[0], nsw[1]["b"][1], pad_x[1], top_edge)
-    mirrored("Metal5", pad_x[0], nsw[1]["b"][1], nsw[1]["b"][2], nsw[1]["b"][3])
+    mirrored("Metal5", pad_x[0], nmos_switches[1]["b"][1], pad_x[1], top_edge)
+    pad_bar = nmos_switches[1]["b"]
+    mirrored("Metal5", pad_x[0], pad_bar[1], pad_bar[2], pad_bar[3])
 
     # Place source_p on the axis, trim_p and the lower feed to the right
-    src_top = 46.4
-    source_p = mos(d, "p", 312, 0.3, 39, -13.41, src_top - 8.0, strap=1.0)
-    trim_p = mos(d, "p", 90, 0.13, 5, 48.5, src_top - 18.0, strap=1.0)
-    feed = mos(d, "p", 8, 0.3, 2, 53.5, src_top - 4.0, strap=1.0)
-    src_a = (46.7, 47.7)
-    src_b = (48.0, 49.0)
+    source_top = 46.4
+    source_p = mos(d, "p", 312, 0.3, 39, -13.41, source_top - 8.0, strap=1.0)
+    trim_p = mos(d, "p", 90, 0.13, 5, 48.5, source_top - 18.0, strap=1.0)
+    feed = mos(d, "p", 8, 0.3, 2, 53.5, source_top - 4.0, strap=1.0)
+    source_a = (46.7, 47.7)
+    source_b = (48.0, 49.0)
     d.rect("NWell", -14.0, source_p["box"][1] + 0.17, 55.8, 50.4)
     d.rect("NWell", 48.0, trim_p["box"][1] + 0.17, 55.8, 50.4)
     tap(d, "n", -13.0, 49.5, 13.0, 50.1)
     via(d, "Metal1", "Metal2", -13.0, 49.5, 13.0, 50.1)
-    d.rect("Metal2", -13.0, src_b[0], 13.0, 50.1)
+    d.rect("Metal2", -13.0, source_b[0], 13.0, 50.1)
     tap(d, "n", 52.0, 29.0, 52.6, 46.4)
-    d.rect("Metal1", 52.02, 46.38, 52.58, src_b[1])
-    via(d, "Metal1", "Metal2", 52.0, src_b[0], 52.6, src_b[1])
+    d.rect("Metal1", 52.02, 46.38, 52.58, source_b[1])
+    via(d, "Metal1", "Metal2", 52.0, source_b[0], 52.6, source_b[1])
 
     # Join top from the sources down to the PMOS switches
-    d.rect("Metal2", source_p["a"][0], src_a[0], trim_p["a"][2], src_a[1])
-    via(d, "Metal2", "Metal3", source_p["a"][0], src_a[0], 39.0, src_a[1])
+    d.rect("Metal2", source_p["a"][0], source_a[0], trim_p["a"][2], source_a[1])
+    via(d, "Metal2", "Metal3", source_p["a"][0], source_a[0], 39.0, source_a[1])
     for x in (1.8, 8.0, 12.2):
-        mirrored("Metal3", x - 0.6, 33.1, x + 0.6, src_a[1])
+        mirrored("Metal3", x - 0.6, 33.1, x + 0.6, source_a[1])
 
     # Feed vdd to the sources from the top edge
-    d.rect("Metal2", -62.0, src_b[0], feed["b"][2], src_b[1])
-    via(d, "Metal2", "Metal3", -24.0, src_b[0], 24.0, src_b[1])
-    mirrored("Metal3", 16.0, src_b[0], 24.0, top_edge)
+    d.rect("Metal2", -62.0, source_b[0], feed["b"][2], source_b[1])
+    via(d, "Metal2", "Metal3", -24.0, source_b[0], 24.0, source_b[1])
+    mirrored("Metal3", 16.0, source_b[0], 24.0, top_edge)
 
     # Bring ref_p_filtered to the source_p gate
     landing(source_p, 37.4, 38.2)
@@ -325,27 +327,27 @@ def draw_output(layout, labels):
     d.rect("Metal5", 49.6, 0.0, 50.4, 28.2)
 
     # Mirror ref_p into the lower_bias diode
-    diode = mos(d, "n", 8, 0.3, 2, 57.5, src_top - 4.0, strap=1.0)
+    diode = mos(d, "n", 8, 0.3, 2, 57.5, source_top - 4.0, strap=1.0)
     landing(feed, 41.4, 42.2)
     via(d, "Metal2", "Metal5", 54.0, 41.4, 54.8, 42.2)
-    via(d, "Metal2", "Metal3", feed["a"][0], src_a[0], 56.8, src_a[1])
-    via(d, "Metal2", "Metal3", 56.0, src_b[0], diode["b"][2], src_b[1])
+    via(d, "Metal2", "Metal3", feed["a"][0], source_a[0], 56.8, source_a[1])
+    via(d, "Metal2", "Metal3", 56.0, source_b[0], diode["b"][2], source_b[1])
     via(d, "Metal1", "Metal3", 56.0, 41.4, diode["g"][2], 42.2)
-    d.rect("Metal3", 56.0, 6.0, 56.8, src_b[1])
+    d.rect("Metal3", 56.0, 6.0, 56.8, source_b[1])
     via(d, "Metal2", "Metal3", 56.0, 6.0, 56.8, 6.8)
 
     # Tie the diode to vss down the right side
-    d.rect("Metal2", diode["a"][0], src_a[0], 61.0, src_a[1])
-    via(d, "Metal2", "Metal3", 60.0, src_a[0], 61.0, src_a[1])
+    d.rect("Metal2", diode["a"][0], source_a[0], 61.0, source_a[1])
+    via(d, "Metal2", "Metal3", 60.0, source_a[0], 61.0, source_a[1])
     tap(d, "p", 60.0, 42.4, 61.0, 46.4)
     via(d, "Metal1", "Metal3", 60.0, 42.4, 61.0, 46.4)
-    d.rect("Metal3", 60.0, 0.6, 61.0, src_a[1])
+    d.rect("Metal3", 60.0, 0.6, 61.0, source_a[1])
 
     # Route ref_p to the filter input and under the switches to the feed gate
-    ref_x = (-44.6, -44.0)
-    d.rect("Metal5", ref_x[0], 0.0, ref_x[1], 48.2)
-    via(d, "Metal4", "Metal5", ref_x[0], 4.0, ref_x[1], 4.8)
-    d.rect("Metal4", ref_x[0], 4.0, 54.8, 4.8)
+    ref_p_x = (-44.6, -44.0)
+    d.rect("Metal5", ref_p_x[0], 0.0, ref_p_x[1], 48.2)
+    via(d, "Metal4", "Metal5", ref_p_x[0], 4.0, ref_p_x[1], 4.8)
+    d.rect("Metal4", ref_p_x[0], 4.0, 54.8, 4.8)
     via(d, "Metal4", "Metal5", 54.0, 4.0, 54.8, 4.8)
     d.rect("Metal5", 54.0, 4.0, 54.8, 42.2)
 
@@ -353,71 +355,75 @@ def draw_output(layout, labels):
     d.rect("Metal5", -38.3, 0.0, -37.7, 2.0)
 
     # Draw the 20 kohm filter as five segments in series
-    seg_l = 15.5
-    seg_y = 31.8
-    seg_x = [-71.5 + 2.0 * k for k in range(5)]
-    for x in seg_x:
-        d.pcell("rppd", {"w": "1u", "l": f"{seg_l:g}u", "b": "0"}, x, seg_y)
-    head_lo = (seg_y - 0.43, seg_y - 0.13)
-    head_hi = (seg_y + seg_l + 0.13, seg_y + seg_l + 0.43)
+    segment_l = 15.5
+    segment_y = 31.8
+    segment_x = [-71.5 + 2.0 * k for k in range(5)]
+    for x in segment_x:
+        d.pcell("rppd", {"w": "1u", "l": f"{segment_l:g}u", "b": "0"}, x, segment_y)
+    head_lo = (segment_y - 0.43, segment_y - 0.13)
+    head_hi = (segment_y + segment_l + 0.13, segment_y + segment_l + 0.43)
     for k in range(4):
         y0, y1 = head_hi if k % 2 == 0 else head_lo
-        d.rect("Metal1", seg_x[k] + 0.02, y0, seg_x[k + 1] + 0.98, y1)
-    d.rect("Metal1", seg_x[4] + 0.02, head_hi[0], seg_x[4] + 0.98, 48.2)
-    via(d, "Metal1", "Metal5", seg_x[4] + 0.02, 47.2, seg_x[4] + 0.98, 48.2)
-    d.rect("Metal5", seg_x[4] + 0.02, 47.2, ref_x[1], 48.2)
+        d.rect("Metal1", segment_x[k] + 0.02, y0, segment_x[k + 1] + 0.98, y1)
+    d.rect("Metal1", segment_x[4] + 0.02, head_hi[0], segment_x[4] + 0.98, 48.2)
+    via(d, "Metal1", "Metal5", segment_x[4] + 0.02, 47.2, segment_x[4] + 0.98, 48.2)
+    d.rect("Metal5", segment_x[4] + 0.02, 47.2, ref_p_x[1], 48.2)
 
     # Hang the filter capacitor between ref_p_filtered and vdd
     d.pcell("cmim", {"w": "25.8u", "l": "25.8u"}, -72.5, 3.0)
-    d.rect("Metal1", -72.2, 30.1, seg_x[0] + 0.98, head_lo[1])
+    d.rect("Metal1", -72.2, 30.1, segment_x[0] + 0.98, head_lo[1])
     via(d, "Metal1", "TopMetal1", -72.2, 30.1, -70.5, head_lo[1])
     d.rect("TopMetal1", -72.2, 28.0, -70.5, head_lo[1])
     via(d, "Metal3", "Metal5", -62.0, 27.0, -56.0, 29.4)
     d.rect("Metal3", -62.0, 27.0, -56.0, top_edge)
-    via(d, "Metal2", "Metal3", -62.0, src_b[0], -56.0, src_b[1])
+    via(d, "Metal2", "Metal3", -62.0, source_b[0], -56.0, source_b[1])
 
     # Drop vss from the top edge to the bottom tie
     mirrored("Metal3", 39.5, 0.6, 47.0, top_edge)
 
     # Place the tap capacitors either side of the pad straps
-    cap_y = 52.0
-    cap_x = 13.0
-    for x in (-cap_x - 57.7, cap_x):
-        d.pcell("cmim", {"w": "57.7u", "l": "57.7u"}, x, cap_y)
+    tap_cap_y = 52.0
+    tap_cap_x = 13.0
+    for x in (-tap_cap_x - 57.7, tap_cap_x):
+        d.pcell("cmim", {"w": "57.7u", "l": "57.7u"}, x, tap_cap_y)
     for x0, x1 in ((-47.0, -39.5), (39.5, 47.0)):
-        via(d, "Metal3", "Metal5", x0, cap_y + 1.0, x1, cap_y + 56.0)
+        via(d, "Metal3", "Metal5", x0, tap_cap_y + 1.0, x1, tap_cap_y + 56.0)
 
     # Place the termination halves with their tap ends at the axis
-    res_y = cap_y + 57.7 / 2 - 5.0
-    d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, -1.5, res_y, rot=1)
-    d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, 1.5, res_y, rot=1, mirror=True)
-    via(d, "Metal1", "TopMetal1", -1.37, res_y + 0.02, 1.37, res_y + 9.98)
-    d.rect("TopMetal1", -cap_x - 1.0, res_y - 1.0, cap_x + 1.0, res_y + 11.0)
+    termination_y = tap_cap_y + 57.7 / 2 - 5.0
+    d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, -1.5, termination_y, rot=1)
+    d.pcell("rppd", {"w": "10u", "l": "1.65u", "b": "0"}, 1.5, termination_y, rot=1, mirror=True)
+    via(d, "Metal1", "TopMetal1", -1.37, termination_y + 0.02, 1.37, termination_y + 9.98)
+    d.rect("TopMetal1", -tap_cap_x - 1.0, termination_y - 1.0,
+           tap_cap_x + 1.0, termination_y + 11.0)
     for sign in (-1, 1):
         x0, x1 = sorted((sign * 3.28, sign * 6.3))
-        via(d, "Metal1", "Metal5", x0, res_y + 0.02, x1, res_y + 9.98)
-    mirrored("Metal5", pad_x[0], res_y + 0.02, 6.3, res_y + 9.98)
+        via(d, "Metal1", "Metal5", x0, termination_y + 0.02, x1, termination_y + 9.98)
+    mirrored("Metal5", pad_x[0], termination_y + 0.02, 6.3, termination_y + 9.98)
 
     # Double the pad straps with TopMetal1 between the termination and the top edge
     for sign in (-1, 1):
         x0, x1 = sorted((sign * pad_x[0], sign * pad_x[1]))
-        via(d, "Metal5", "TopMetal1", x0, res_y + 12.7, x1, top_edge - 3.0)
+        via(d, "Metal5", "TopMetal1", x0, termination_y + 12.7, x1, top_edge - 3.0)
 
     # Take tap down to its stub
-    d.rect("TopMetal1", 1.2, 2.0, 4.2, res_y)
+    d.rect("TopMetal1", -1.5, 2.0, 1.5, termination_y)
+    d.rect("TopMetal1", -1.5, 2.0, 4.2, 4.0)
     via(d, "Metal5", "TopMetal1", 1.2, 2.0, 4.2, 3.7)
     d.rect("Metal5", 1.6, 0.0, 3.6, 3.7)
 
+    # Hand the stubs to the assembly
     stub = 2.0
     channel = {
         "gate_np": [(-15.4, 0.0, -14.6, stub)], "gate_nn": [(14.6, 0.0, 15.4, stub)],
         "gate_pp": [(-30.4, 0.0, -29.6, stub)], "gate_pn": [(29.6, 0.0, 30.4, stub)],
-        "ref_p": [(ref_x[0], 0.0, ref_x[1], stub)], "trim_p": [(49.6, 0.0, 50.4, stub)],
+        "ref_p": [(ref_p_x[0], 0.0, ref_p_x[1], stub)], "trim_p": [(49.6, 0.0, 50.4, stub)],
         "trim_n": [(-0.4, 0.0, 0.4, stub)], "tap": [(1.6, 0.0, 3.6, stub)],
         "ref_n": [(-38.3, 0.0, -37.7, stub)],
     }
     supply = {
-        "vdd": [(x0, top_edge - 2.0, x1, top_edge) for x0, x1 in ((-62.0, -56.0), (-24.0, -16.0), (16.0, 24.0))],
+        "vdd": [(x0, top_edge - 2.0, x1, top_edge)
+                for x0, x1 in ((-62.0, -56.0), (-24.0, -16.0), (16.0, 24.0))],
         "vss": [(x0, top_edge - 2.0, x1, top_edge) for x0, x1 in ((-47.0, -39.5), (39.5, 47.0))],
     }
     pins = {
