@@ -226,6 +226,15 @@ def draw_output(layout, labels):
         d.rect(layer, x0, y0, x1, y1)
         d.rect(layer, -x1, y0, -x0, y1)
 
+    def pad_strap(box):
+        """Metal5 over a pad strap, joined by short stacks to keep Metal3 and Metal4 off it."""
+        x0, y0, x1, y1 = box
+        d.rect("Metal5", x0, y0, x1, y1)
+        count = max(2, int((x1 - x0) / 4.0) + 1)
+        for k in range(count):
+            cx = x0 + 0.4 + k * (x1 - x0 - 0.8) / (count - 1)
+            via(d, "Metal2", "Metal5", cx - 0.4, y0, cx + 0.4, y1)
+
     def landing(dev, y0, y1):
         """M1 pad under a gate strap, Via1 array and an M2 bus of the same size."""
         g = dev["g"]
@@ -264,7 +273,7 @@ def draw_output(layout, labels):
         via(d, "Metal2", "Metal5", sign * 15.0 - 0.4, 15.4, sign * 15.0 + 0.4, 16.2)
         d.rect("Metal5", sign * 15.0 - 0.4, 0.0, sign * 15.0 + 0.4, 16.2)
         via(d, "Metal2", "Metal3", *dev["a"])
-        via(d, "Metal2", "Metal5", *dev["b"])
+        pad_strap(dev["b"])
     mirrored("Metal3", 11.5, sink_b[0], 12.7, nmos_switches[1]["a"][3])
     mirrored("Metal3", 17.3, sink_b[0], 18.5, nmos_switches[1]["a"][3])
 
@@ -280,7 +289,7 @@ def draw_output(layout, labels):
         landing(dev, 25.5, 26.3)
         via(d, "Metal2", "Metal5", sign * 30.0 - 0.4, 25.5, sign * 30.0 + 0.4, 26.3)
         d.rect("Metal5", sign * 30.0 - 0.4, 0.0, sign * 30.0 + 0.4, 26.3)
-        via(d, "Metal2", "Metal5", *dev["a"])
+        pad_strap(dev["a"])
 
     # Run the pad straps from the switches to the top edge
     pad_x = (6.5, 11.0)
@@ -307,7 +316,7 @@ def draw_output(layout, labels):
     # Join top from the sources down to the PMOS switches
     d.rect("Metal2", source_p["a"][0], source_a[0], trim_p["a"][2], source_a[1])
     via(d, "Metal2", "Metal3", source_p["a"][0], source_a[0], 39.0, source_a[1])
-    for x in (1.8, 8.0, 12.2):
+    for x in (1.8, 6.0, 10.2):
         mirrored("Metal3", x - 0.6, 33.1, x + 0.6, source_a[1])
 
     # Feed vdd to the sources from the top edge
@@ -316,10 +325,12 @@ def draw_output(layout, labels):
     mirrored("Metal3", 16.0, source_b[0], 24.0, top_edge)
 
     # Bring ref_p_filtered to the source_p gate
+    # Keep it clear of the padp strap, because the padn strap has no such neighbour
     landing(source_p, 37.4, 38.2)
-    via(d, "Metal2", "TopMetal1", -5.5, 36.3, -3.8, 38.2)
-    d.rect("TopMetal1", -5.5, 26.9, -3.8, 38.2)
-    d.rect("TopMetal1", -47.5, 26.9, -3.8, 28.6)
+    d.rect("Metal2", -15.0, 37.4, source_p["g"][0], 38.2)
+    via(d, "Metal2", "TopMetal1", -15.0, 36.3, -13.3, 38.2)
+    d.rect("TopMetal1", -49.5, 36.3, -13.3, 38.0)
+    d.rect("TopMetal1", -49.5, 28.0, -47.8, 38.0)
 
     # Take the trim_p gate to its stub
     landing(trim_p, 27.4, 28.2)
