@@ -324,8 +324,8 @@ def draw_output(layout, labels):
     via(d, "Metal2", "Metal3", -24.0, source_b[0], 24.0, source_b[1])
     mirrored("Metal3", 16.0, source_b[0], 24.0, top_edge)
 
-    # Bring ref_p_filtered to the source_p gate
-    # Keep it clear of the padp strap, because the padn strap has no such neighbour
+    # Bring ref_p_filtered to the source_p gate around the padp strap. A crossing would load
+    # padp alone and unbalance the pads.
     landing(source_p, 37.4, 38.2)
     d.rect("Metal2", -15.0, 37.4, source_p["g"][0], 38.2)
     via(d, "Metal2", "TopMetal1", -15.0, 36.3, -13.3, 38.2)
