@@ -13,12 +13,4 @@ xoutput gate_np gate_nn gate_pp gate_pn ref_p ref_n trim_p trim_n padp padn vdd 
 xtermination padp padn tap vss txdrv_termination
 xcmfb tap ref_shifted en enable_n ref_p ref_n gm_n trim_p trim_n vdd vss txdrv_cmfb
 
-* Estimated wire loads
-cw_gate_np gate_np vss 8f ; 40 um from the predriver to the NMOS switch gates
-cw_gate_nn gate_nn vss 8f ; matched route
-cw_gate_pp gate_pp vss 8f ; 40 um from the predriver to the PMOS switch gates
-cw_gate_pn gate_pn vss 8f ; matched route
-cw_padp padp vss 15f ; 80 um of wide strap to the pad
-cw_padn padn vss 15f ; matched strap
-cw_tap tap vss 10f ; short wide strap to the tap capacitors
 .ends
