@@ -37,29 +37,11 @@ let pad_common_mv = 500*(v(padp) + v(padn))
 let trim_p_mv = 1000*v(xdut.trim_p)
 let trim_n_mv = 1000*v(xdut.trim_n)
 let sense_offset_mv = 1000*(v(xdut.xcmfb.sense_tap) - v(xdut.ref_shifted))
-let trim_p_ua = 1e6*abs(@n.xdut.xoutput.xm_trim_p.nsg13_lv_pmos[ids])
-let trim_n_ua = 1e6*abs(@n.xdut.xoutput.xm_trim_n.nsg13_lv_nmos[ids])
-let trim_p_nominal_ua = 5e6*abs(@n.xdut.xcmfb.xm_diode_p.nsg13_lv_pmos[ids])
-let trim_n_nominal_ua = 9e6*abs(@n.xdut.xcmfb.xm_diode_n.nsg13_lv_nmos[ids])
-let cmfb_tail_vds_mv = 1000*v(xdut.xcmfb.pair_source)
-let cmfb_pair_gm_over_id = @n.xdut.xcmfb.xm_pair_tap.nsg13_lv_nmos[gm]/abs(@n.xdut.xcmfb.xm_pair_tap.nsg13_lv_nmos[ids])
-let reference_tail_vsd_mv = 1000*(v(vdd) - v(xdut.xbias.amp_source))
-let reference_pair_gm_over_id = @n.xdut.xbias.xm_amp_ref.nsg13_lv_pmos[gm]/abs(@n.xdut.xbias.xm_amp_ref.nsg13_lv_pmos[ids])
-let reference_pair_vsd_mv = 1000*(v(xdut.xbias.amp_source) - max(v(xdut.xbias.amp_mirror), v(xdut.xbias.amp_out)))
 echo "tap_mv = $&tap_mv"
 echo "pad_common_mv = $&pad_common_mv"
 echo "sense_offset_mv = $&sense_offset_mv"
 echo "trim_p_mv = $&trim_p_mv"
 echo "trim_n_mv = $&trim_n_mv"
-echo "trim_p_ua = $&trim_p_ua"
-echo "trim_p_nominal_ua = $&trim_p_nominal_ua"
-echo "trim_n_ua = $&trim_n_ua"
-echo "trim_n_nominal_ua = $&trim_n_nominal_ua"
-echo "cmfb_tail_vds_mv = $&cmfb_tail_vds_mv"
-echo "cmfb_pair_gm_over_id = $&cmfb_pair_gm_over_id"
-echo "reference_tail_vsd_mv = $&reference_tail_vsd_mv"
-echo "reference_pair_gm_over_id = $&reference_pair_gm_over_id"
-echo "reference_pair_vsd_mv = $&reference_pair_vsd_mv"
 
 ac dec 40 10meg 1g
 

@@ -14,20 +14,10 @@ xtie_en en vdd 0 sg13g2_tiehi
 xtie_one one vdd 0 sg13g2_tiehi
 xtie_zero zero vdd 0 sg13g2_tielo
 
-* Driver parts as connected in txdrv, with the CMFB input on its own node
-* Keep these lines and the wire loads in step with cells/txdrv.spice.
-xbias en vref enable_n ref_p ref_n ref_shifted gm_p gm_n vdd 0 txdrv_bias
-xpredriver one zero ref_p ref_n gate_np gate_nn gate_pp gate_pn vdd 0 txdrv_predriver
-xoutput gate_np gate_nn gate_pp gate_pn ref_p ref_n trim_p trim_n padp padn vdd 0 txdrv_output_stage
-xtermination padp padn tap 0 txdrv_termination
-xcmfb sense ref_shifted en enable_n ref_p ref_n gm_n trim_p trim_n vdd 0 txdrv_cmfb
-cw_gate_np gate_np 0 8f
-cw_gate_nn gate_nn 0 8f
-cw_gate_pp gate_pp 0 8f
-cw_gate_pn gate_pn 0 8f
-cw_padp padp 0 15f
-cw_padn padn 0 15f
-cw_tap tap 0 10f
+* Driver with the CMFB input on its own node
+* driver_loop.py writes txdrv_loop_cut, a copy of txdrv whose shift resistor and bypass capacitor
+* go to the port sense in place of the tap, and which brings the tap out as a port too.
+xdut one zero en vref padp padn vdd 0 tap sense txdrv_loop_cut
 
 * Break the loop
 * Break it where the CMFB takes the tap. The tap is held by the two 50 ohm halves and 10 pF,

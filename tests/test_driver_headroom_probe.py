@@ -7,7 +7,7 @@ import pytest
 
 from rawhide.spice import ROOT, SpiceError, parse_figures, run_deck
 
-BENCH = ROOT / "benches" / "driver_dc.spice"
+BENCH = ROOT / "benches" / "driver_op.spice"
 CASE = ROOT / "tests" / "cases" / "driver_headroom_probe.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 HEADER = [f".lib {MODELS}/cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]

@@ -1,18 +1,13 @@
 """Loop gain figures"""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import load_bench
 from rawhide import loopgain
 from rawhide.loopgain import (LoopGainError, gain_margin, impedance_ratio, loaded_loop, loop_figures,
                               phase_margin)
-
-ROOT = Path(__file__).resolve().parent.parent
+from rawhide.spice import SpiceError
 
 # Coarse sweep, so that a figure read at the nearest point instead of interpolated misses
 FREQ = np.logspace(5, 10.3, int(5.3 * 20) + 1)
@@ -307,29 +302,22 @@ def bench_files(tmp_path, ratio=0.25, tap_freq=None):
     return freq
 
 
-def run_bench(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "driver_loop.py")], env=env,
-                          capture_output=True, text=True)
-
-
-def test_bench_prints_the_loaded_loop(tmp_path):
+def test_bench_reads_the_loaded_loop(tmp_path):
     bench_files(tmp_path)
-    result = run_bench(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    print("reading a known loop from raw files")
+    figures = load_bench("driver_loop").loop_readings(tmp_path)
     unity, margin, crossover, gm = three_pole_answers(4.0, 100e6)
-    assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.1)
-    assert float(figures["gain_margin_db"]) == pytest.approx(gm, abs=0.02)
-    assert float(figures["unity_mhz"]) == pytest.approx(unity / 1e6, rel=0.005)
-    assert float(figures["phase_crossover_mhz"]) == pytest.approx(crossover / 1e6, rel=0.003)
-    assert float(figures["dc_gain_db"]) == pytest.approx(20 * np.log10(4.0), abs=0.01)
-    assert float(figures["break_ratio_pct"]) == pytest.approx(25, rel=1e-3)
-    assert float(figures["lag_1g_deg"]) == pytest.approx(3 * np.degrees(np.arctan(10)), abs=0.2)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["gain_margin_db"] == pytest.approx(gm, abs=0.02)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.005)
+    assert figures["phase_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=0.003)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["break_ratio_pct"] == pytest.approx(25, rel=1e-3)
+    assert figures["lag_1g_deg"] == pytest.approx(3 * np.degrees(np.arctan(10)), abs=0.2)
 
 
 @pytest.mark.parametrize("case", ["no_tap", "no_loop", "other_sweep", "nan"])
-def test_bench_fails_on_bad_files(tmp_path, case):
+def test_bench_refuses_bad_files(tmp_path, case):
     freq = bench_files(tmp_path)
     if case == "no_tap":
         (tmp_path / "tap.raw").unlink()
@@ -339,6 +327,6 @@ def test_bench_fails_on_bad_files(tmp_path, case):
         bench_files(tmp_path, tap_freq=freq * 1.01)
     elif case == "nan":
         write_raw(tmp_path / "tap.raw", ["frequency", "v(tap)"], [freq, np.full(freq.shape, np.nan)])
-    result = run_bench(tmp_path)
-    assert result.returncode != 0
-    assert "phase_margin_deg" not in result.stdout
+    print(f"reading raw files with {case}")
+    with pytest.raises((SpiceError, LoopGainError)):
+        load_bench("driver_loop").loop_readings(tmp_path)

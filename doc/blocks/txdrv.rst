@@ -28,7 +28,7 @@ The upper source is 39 reference units (312 um by 0.3 um) on ``ref_p``. The lowe
 
 Keep the upper source on ``ref_p``. A half-density copy through ``ref_n`` and a PMOS diode of its own gave the upper source 37 mV more at ss_hot_rbcs_cwcs, but that chain carried 2.39 mA at ff_hot_high against 2.04 mA and VOD reached 185 mV.
 
-The switches are minimum length. The PMOS pair is 360 um with its n-well tied to ``top``, which takes the body effect off, and the NMOS pair is 70 um. With 280 um the upper source kept 29.3 mV above its vdss while data flowed at ss_hot_rbcs_cwcs, and with 60 um the lower trim kept 47.8 mV there without data. Do not widen the NMOS pair further: a higher ``bottom`` cuts the off switch's leakage when hot, and 80 um gave 173.7 mV of VOD at ff_hot_high. The on switches are in triode at most corners (``switch_p_saturation_mv`` and ``switch_n_saturation_mv`` of ``driver_dc``: both -36.7 mV at tt, down to -156.6 mV for the PMOS at ff_hot_low and -175.5 mV for the NMOS at ff_hot_high, schematic), which costs nothing because the sources set the current. The trim sources are 90 um PMOS and 67.5 um NMOS at minimum length. They are mirrors of one finger of the CMFB's diode loads, so their DC currents are set by the reference and only their changes come from the loop.
+The switches are minimum length. The PMOS pair is 360 um with its n-well tied to ``top``, which takes the body effect off, and the NMOS pair is 70 um. With 280 um the upper source kept 29.3 mV above its vdss while data flowed at ss_hot_rbcs_cwcs, and with 60 um the lower trim kept 47.8 mV there without data. Do not widen the NMOS pair further: a higher ``bottom`` cuts the off switch's leakage when hot, and 80 um gave 173.7 mV of VOD at ff_hot_high. The on switches are in triode at most corners (``switch_p_saturation_mv`` and ``switch_n_saturation_mv`` of ``driver_op``: both -36.7 mV at tt, down to -156.6 mV for the PMOS at ff_hot_low and -175.5 mV for the NMOS at ff_hot_high, schematic), which costs nothing because the sources set the current. The trim sources are 90 um PMOS and 67.5 um NMOS at minimum length. They are mirrors of one finger of the CMFB's diode loads, so their DC currents are set by the reference and only their changes come from the loop.
 
 Predriver
 ---------
@@ -72,7 +72,7 @@ In idle, clamps pull the PMOS bias gates to vdd, the NMOS ones and the pair's ou
 Headroom
 --------
 
-``driver_dc`` prints each headroom figure once for each of its two lanes (a static one and a static zero), because under mismatch either bit can be the worse one. Every figure is the device's Vds (or Vsd) less its own ``vdss``, the drain saturation voltage of the kit's PSP model. ``headroom_upper_mv`` is the smaller of the upper source and its trim, ``headroom_lower_mv`` the same for the lower side, ``headroom_sink_mv`` the smaller of the two level-shift sinks, ``headroom_predriver_tail_mv`` the predriver tail, ``headroom_cmfb_tail_mv`` the OTA tail and ``headroom_reference_tail_mv`` the reference amplifier's tail. The table gives the smallest figure of each at the tight corners (schematic, ``signoff sim signoff/phy.toml driver_dc --corner C --samples 0`` and the same with ``signoff/crossed.toml``).
+``driver_op`` prints each headroom figure once for each of its two lanes (a static one and a static zero), because under mismatch either bit can be the worse one. Every figure is the device's Vds (or Vsd) less its own ``vdss``, the drain saturation voltage of the kit's PSP model. ``headroom_upper_mv`` is the smaller of the upper source and its trim, ``headroom_lower_mv`` the same for the lower side, ``headroom_sink_mv`` the smaller of the two level-shift sinks, ``headroom_predriver_tail_mv`` the predriver tail, ``headroom_cmfb_tail_mv`` the OTA tail and ``headroom_reference_tail_mv`` the reference amplifier's tail. The table gives the smallest figure of each at the tight corners (schematic, ``signoff sim benches/checks.toml driver_op --corner C --schematic`` at the locked corners and ``signoff sim signoff/crossed.toml driver_op --corner C --samples 0`` at the crossings).
 
 =================  ======  ========  ========  ========  ==============  =========
 Corner             vdd     Upper     Lower     Sink      Predriver tail  OTA tail
@@ -86,7 +86,7 @@ ff_hot_low         1.14 V  128.6 mV  88.5 mV   91.3 mV   114.7 mV        122.3 m
 sf_hot_low         1.14 V  142.3 mV  74.6 mV   73.1 mV   88.5 mV         81.1 mV
 =================  ======  ========  ========  ========  ==============  =========
 
-Every figure is at least 48.5 mV at all 21 corners. Under 30 mismatch samples (``signoff sim signoff/crossed.toml driver_dc --corner C --samples 30``) the smallest figures are:
+Every figure is at least 48.5 mV at all 21 corners. Under 30 mismatch samples (``signoff sim signoff/crossed.toml driver_op --corner C --samples 30``) the smallest figures are:
 
 =================  ========  ========  ========  ==============  =========
 Corner             Upper     Lower     Sink      Predriver tail  OTA tail
@@ -127,11 +127,19 @@ About 2.5 mA steered into the 100 ohm source termination, against about 150 ohm 
 Benches
 -------
 
-``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the headroom and leakage figures above, the tail Vds and gm/Id of the OTA and reference pairs, the smaller Vsd of the two reference pair devices (``reference_pair_vsd_mv``), the four headroom figures of Headroom with the reference tail's current (``reference_tail_ua``) and the supply current of one driver.
+``benches/driver_dc.spice`` holds two complete lanes, one with a static one and one with a static zero. Each has the driver, the pads, the channel of ``benches/lib/channel.spice`` and a far-end termination of two 50 ohm rppd halves whose centre tap goes only to a cap_cmim. vref comes from 0.6 V behind 5 kohm, and ``en`` and the data come from tie cells. It prints ``vod_mv`` and ``vcm_error_mv`` once for each lane, the supply current of one driver and the idle current of a third.
 
-``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current.
+Once the driver is drawn, every bench of ``signoff/phy.toml`` simulates its flat extracted netlist, in which the devices are renumbered. Those benches therefore read only nets and the currents of their own sources. ``benches/driver_op.spice`` holds the same two lanes and prints every figure that needs a device: the headroom and leakage figures above, the stack voltages, the switch gate levels, the tail Vds and gm/Id of the OTA and reference pairs, the smaller Vsd of the two reference pair devices (``reference_pair_vsd_mv``), the reference tail's current (``reference_tail_ua``) and the device currents of the lane with a one. ``trim_p_nominal_ma`` and ``trim_n_nominal_ma`` are the trim currents that the CMFB's diode fingers set (5 and 9 fingers), to compare with ``trim_p_ma`` and ``trim_n_ma``. The bench runs only in ``signoff/crossed.toml``, which stays on the schematic. At a locked corner, run it on the schematic through the design checks:
 
-``benches/driver_loop.spice`` measures the common-mode loop gain on the lane load. It connects the driver's parts as ``txdrv`` does, with the same wire loads, and with the CMFB's tap input on its own node. The pads drive the channel, the far pads, ``rxfe`` and both slicers in reset, as in the lane, and vref comes from 0.6 V behind 5 kohm with 2 pF. A 1 kH inductor from the tap to the CMFB input closes the loop for the operating point, and a 1 F capacitor drives the input from the ac source. A closed-loop ``txdrv`` with the same load checks the operating point (``tap_shift_mv``). The sweep runs from 100 kHz to 20 GHz at 40 points a decade, and a second sweep drives 1 A into the tap with the source off, for the tap's own impedance.
+.. code-block:: none
+
+    signoff sim benches/checks.toml driver_op --corner ss_hot --schematic
+
+``benches/driver_ac.spice`` places 50 ohm ports from both pads to one 0.6 V source that carries the ac stimulus, so only the common mode is excited. After the operating point of the loop it sweeps 10 MHz to 1 GHz and prints the worst return loss as ``scc11_db``, with Zcm the pad common mode over the sum of the port currents and 25 ohm as reference. ``cmfb_gm_ms`` is the driver's own common-mode current over the tap voltage at 10 MHz, after the pad capacitance and the termination current (with a termination half measured at the corner) are taken off the port current. Before the sweep it prints the loop's operating point from node voltages alone (``tap_mv``, ``pad_common_mv``, ``sense_offset_mv``, ``trim_p_mv`` and ``trim_n_mv``).
+
+``benches/driver_loop.py`` measures the common-mode loop gain on the lane load. It is a command bench, because the loop must be broken inside the driver, and it works the same on the schematic and on a flat extracted netlist. It copies the netlist that signoff supplies and adds ``txdrv_loop_cut``, a copy of ``txdrv`` in which the CMFB's shift resistor and its bypass capacitor, which join the tap to ``xcmfb``'s ``sense_tap``, take a new port in place of the tap. The tap becomes a port as well. Wiring capacitance between the two nets moves with them. In a hierarchical netlist the new port is passed down to the subcircuit that holds the two devices, and the net names are compared as in the flat netlist (``xcmfb_sense_tap``, with ``xcmfb.sense_tap`` and the ``NET__*`` pieces of a resistive extraction also accepted). The bench fails before any simulation, with a message naming what it found, unless exactly one rppd and one cap_cmim join the two nets and no other device does. The cut is in ``rawhide/loopbreak.py``.
+
+The deck ``benches/driver_loop.spice`` is run with the corner's header, the cut netlist and the kit's standard cells included after its title line. The pads drive the channel, the far pads, ``rxfe`` and both slicers in reset, as in the lane, and vref comes from 0.6 V behind 5 kohm with 2 pF. A 1 kH inductor from the tap to the CMFB input closes the loop for the operating point, and a 1 F capacitor drives the input from the ac source. A closed-loop ``txdrv`` with the same load checks the operating point (``tap_shift_mv``). The sweep runs from 100 kHz to 20 GHz at 40 points a decade, and a second sweep drives 1 A into the tap with the source off, for the tap's own impedance.
 
 The break lies between the tap (two 50 ohm halves and 10 pF) and the CMFB input (1 kohm into a gate and a current source), so the injected voltage sees nearly the load that the tap sees in the closed loop. ``benches/driver_loop.py`` removes the rest: the tap is left open at the break, so it divides the returned voltage by 1 plus the ratio of the tap impedance to the CMFB input impedance, and it prints the largest ratio over the sweep as ``break_ratio_pct`` (1.8 to 4.4 %). The readings are plain functions of ``rawhide/loopgain.py``. Each margin is the worst over every crossing inside the sweep: the phase margin over every 0 dB crossing, with the phase taken modulo a turn, and the gain margin over every crossing of an odd multiple of -180 degrees, both interpolated linearly in log frequency. A sweep without either crossing, with a non-finite point, a frequency that does not rise, or a phase step of more than 90 degrees between points, fails the bench.
 
@@ -176,7 +184,7 @@ crossed_vod                   ``driver_dc.vod_mv``                     110 to 19
 crossed_powerup_vcm           ``driver_tran.vcm_error_mv``             at most 30 mV
 crossed_powerup_vod           ``driver_tran.vod_mv``                   110 to 190 mV
 crossed_powerup_state         ``driver_tran.powerup_vcm_shift_mv``     at most 1 mV
-crossed_headroom_*            ``driver_dc.headroom_*_mv`` (five rows)  at least 35 mV
+crossed_headroom_*            ``driver_op.headroom_*_mv`` (five rows)  at least 35 mV
 crossed_headroom_*_mismatch   the same figures, 30 samples             at least 35 mV
 crossed_burst_headroom_*      ``driver_burst.burst_headroom_*_mv``     at least 35 mV
 ============================  =======================================  ==============
@@ -221,7 +229,7 @@ ss_hot_rbcs_cwcs   ss 1.14 V 110 C bcs/wcs   125.4 mV  12.4 mV    -15.52 dB  32.
 ff_cold_rwcs_cbcs  ff 1.26 V -20 C wcs/bcs   168.2 mV  10.8 mV    -18.87 dB  49.5 mS   -15 deg      5.91 mA
 =================  ========================  ========  =========  =========  ========  ===========  =======
 
-Every row of ``driver_dc``, ``driver_ac``, ``driver_tran`` and ``driver_burst`` in ``signoff/crossed/driver.toml`` holds at every crossing. The worst Scc11 is -12.93 dB (ss_hot_rwcs_cbcs), and the worst locked corner is ss_hot at -13.78 dB. VOD runs from 123.9 mV (ss_cold) to 169.8 mV (ff_hot_high), 12.6 % and 10.6 % inside the limits, and the VCM error reaches 17.8 mV at ff_hot_high. The loop Gm at 10 MHz is 28.7 to 54.7 mS, with a lag of 9.7 to 31.4 degrees at 1 GHz.
+Every row of ``driver_dc``, ``driver_op``, ``driver_ac``, ``driver_tran`` and ``driver_burst`` in ``signoff/crossed/driver.toml`` holds at every crossing. The worst Scc11 is -12.93 dB (ss_hot_rwcs_cbcs), and the worst locked corner is ss_hot at -13.78 dB. VOD runs from 123.9 mV (ss_cold) to 169.8 mV (ff_hot_high), 12.6 % and 10.6 % inside the limits, and the VCM error reaches 17.8 mV at ff_hot_high. The loop Gm at 10 MHz is 28.7 to 54.7 mS, with a lag of 9.7 to 31.4 degrees at 1 GHz.
 
 Under 30 mismatch samples (``signoff sim signoff/phy.toml driver_dc --corner C --samples 30``) the locked corners give:
 

@@ -452,11 +452,12 @@ of the grid that the driver was swept over.
 | Bench | What it runs |
 |---|---|
 | channel | `benches/channel.py`: the channel's S21 between 100 ohm ports and its pulse response against the inverse FFT of the same S21 |
-| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities, the headroom of every source, sink and tail, and the idle current of a third driver with `en` low |
+| driver_dc | `benches/driver_dc.spice`: txdrv with a static bit into the channel and a floating far-end rppd termination, .op, both polarities, VOD, common mode and supply current, and the idle current of a third driver with `en` low |
+| driver_op | `benches/driver_op.spice` (crossings only, schematic): the two lanes of driver_dc, the headroom of every source, sink and tail, and every other figure that probes a device |
 | driver_ac | `benches/driver_ac.spice`: txdrv with a static bit, 50 ohm ports held at 0.6 V, .ac of the common-mode port |
 | driver_tran | `benches/driver_tran.spice` (crossings only): txdrv powered up from zero with the lane load, against its operating point |
 | driver_burst | `benches/driver_burst.spice` (crossings only): txdrv sending 1010 at 2 Gb/s into the lane load, the stack's headroom over the burst |
-| driver_loop | `benches/driver_loop.spice` and `benches/driver_loop.py`: the common-mode loop broken at the CMFB's tap input on the lane load (channel, pads and rxfe), .ac, phase and gain margins |
+| driver_loop | `benches/driver_loop.py` with the deck `benches/driver_loop.spice`: the common-mode loop broken at the CMFB's tap input in a copy of the supplied netlist (schematic or extracted), on the lane load (channel, pads and rxfe), .ac, phase and gain margins |
 | reference_step | `benches/reference_step.spice`: a 10 mV step on vref with the lane load, overshoot and settling of the reference resistor's top |
 | tx_dcd | `benches/tx_dcd.spice`: txclk, ser8, txdrv, channel and far-end termination sending 1010 |
 | rx_offset | `benches/rx_offset.spice`: rxfe and both slicers, trip point of each slicer by bisection |
