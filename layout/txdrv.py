@@ -64,7 +64,9 @@ VIA_RULES = {
 CHANNEL_NETS = ["en", "enable_n", "gm_n", "ref_shifted", "ref_n", "ref_p",
                 "trim_n", "trim_p", "tap", "gate_nn", "gate_np", "gate_pp", "gate_pn"]
 TRACK_WIDTH = 0.6
-TRACK_PITCH = 1.2
+TRACK_SPACE = 0.6
+# Widen the tracks whose resistance the common-mode loop sees at 1 GHz
+TRACK_WIDTHS = {"tap": 3.0, "trim_p": 1.5, "trim_n": 1.5}
 RING_WIDTH = 6.0        # TopMetal1, about 0.13 ohm along a 300 um side at 6 mA
 RING_SPACE = 2.0        # TM1.b is 1.64 um
 PART_GAP = 4.0          # between neighbouring parts and between a part and the channel
@@ -1166,8 +1168,12 @@ def assemble(layout):
     bottom_parts = (bias, predriver, cmfb)
 
     # Channel tracks above it, and the output part above the channel
-    track_y = {net: PART_GAP + i * TRACK_PITCH for i, net in enumerate(CHANNEL_NETS)}
-    channel_top = PART_GAP + (len(CHANNEL_NETS) - 1) * TRACK_PITCH + TRACK_WIDTH + PART_GAP
+    track_y, track_w = {}, {}
+    y = PART_GAP
+    for net in CHANNEL_NETS:
+        track_y[net], track_w[net] = y, TRACK_WIDTHS.get(net, TRACK_WIDTH)
+        y += track_w[net] + TRACK_SPACE
+    channel_top = y - TRACK_SPACE + PART_GAP
     ox0, oy0, ox1, oy1 = bbox_um(output.cell)
     place(top, output, 0, channel_top - oy0)
 
@@ -1177,19 +1183,19 @@ def assemble(layout):
         for net, boxes in part.channel.items():
             for x0, _, x1, y1 in boxes:
                 ty = track_y[net]
-                d.rect("Metal3", x0, y1, x1, ty + TRACK_WIDTH)
-                fill_cuts(d, "Via3", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + TRACK_WIDTH - 0.05)
+                d.rect("Metal3", x0, y1, x1, ty + track_w[net])
+                fill_cuts(d, "Via3", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + track_w[net] - 0.05)
                 reach.setdefault(net, []).extend([x0, x1])
     for net, boxes in output.channel.items():
         for x0, y0, x1, _ in boxes:
             ty = track_y[net]
             d.rect("Metal5", x0, ty, x1, y0)
-            fill_cuts(d, "Via4", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + TRACK_WIDTH - 0.05)
+            fill_cuts(d, "Via4", 0.19, 0.29, x0 + 0.05, ty + 0.05, x1 - 0.05, ty + track_w[net] - 0.05)
             reach.setdefault(net, []).extend([x0, x1])
     for net, xs in reach.items():
         if len(xs) < 4:
             raise RuntimeError(f"net {net} reaches the channel from one stub only")
-        d.rect("Metal4", min(xs), track_y[net], max(xs), track_y[net] + TRACK_WIDTH)
+        d.rect("Metal4", min(xs), track_y[net], max(xs), track_y[net] + track_w[net])
 
     # Rings around the parts: vss inside, vdd outside
     boxes = [bbox_um(top)]
