@@ -709,10 +709,10 @@ def draw_cmfb(layout, labels):
     # lag at 1 GHz, and most of a track's capacitance is coupling to its neighbours.
     band_m = wires.band("m", snap(y_pair + 9.5), [
         "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.5, 1.0), ("fold", 0.5, 1.0),
-        ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", "tap",
+        ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", ("tap", 1.0),
         "en", "ref_p", ("vdd", 1.0)])
     y_fold = snap(band_m + 2.9)
-    top = snap(max(y_fold + 11.5, 57.5))
+    top = snap(y_fold + 20.5)
 
     # Place the tail with its diode in the middle
     x = x0
@@ -745,22 +745,23 @@ def draw_cmfb(layout, labels):
         via(d, "Metal1", "Metal3", 0.5, strip[1], 2.5, strip[3])
     vss_top = strip[3]
 
-    # Place the fold mirror (fold, fold_p, fold_n, fold_n, fold_p, fold) and the PMOS sources
+    # Place the fold mirror (fold, fold_p, fold_n, fold_n, fold_p, fold) and the PMOS sources.
+    # Draw the upper trim diode as one 18 um finger, like the output's trim fingers. As two
+    # 9 um fingers it raised trim_p by 22 mV at ss_hot and cut the loop gm by a tenth.
     folds = {"fold": ("fold_gate", "vdd", "fold"), "fold_p": ("fold", "vdd", "trim_p"),
              "fold_n": ("fold", "vdd", "trim_n")}
     units = [(15, 0.13, 6, folds[side]) for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]]
     x = place_row(d, wires, "p", x0, y_fold, units, "m", 0, gap=2.4)
     well_end = place_row(d, wires, "p", snap(x + 1.8), y_fold, [
         (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
-        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
-        (9, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
+        (18, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
         (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
         (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
         (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))], "m", 0)
     row_end = max(row_end, well_end)
 
     # Draw the well and its tap
-    d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 9.6))
+    d.rect("NWell", 2.9, snap(band_m + 0.4), well_end, snap(y_fold + 18.6))
     strip = tap(d, "n", 3.3, snap(band_m + 0.8), well_end - 0.4, snap(band_m + 1.6))
     via(d, "Metal1", "Metal3", 3.3, strip[1], 5.3, strip[3])
     vdd_top = strip[3]
@@ -770,7 +771,7 @@ def draw_cmfb(layout, labels):
     resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 7.69, ("fold", "fold_gate"), "m", False)
     resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 7.69, ("trim_p", "diode_gate_p"), "m", False)
     resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 5.77), 4, 5.77, ("trim_n", "diode_gate_n"), "m", True)
-    resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True)
+    resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True, 0.9)
 
     # Connect the bypass capacitor
     xs = snap(xr + 12.0)
@@ -785,7 +786,7 @@ def draw_cmfb(layout, labels):
     wires.claim("Metal3", "tap", (xp - 1.0, arm - 3.0, xp, arm - 2.0))
     via(d, "Metal3", "Metal5", xp - 1.0, arm - 3.0, xp, arm - 2.0)
     d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
-    wires.riser("tap", xp - 0.5, arm - 2.5, "m")
+    wires.riser("tap", xp - 0.5, arm - 2.5, "m", width=1.0)
 
     # Run the spines to the edges
     supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0)],
@@ -794,12 +795,22 @@ def draw_cmfb(layout, labels):
     for k, net in enumerate(["gm_n", "en", "ref_p", "ref_n", "enable_n", "ref_shifted", "tail_gate",
                              "tap", "trim_n", "trim_p"]):
         xk = snap(6.6 + 1.8 * k)
-        ys = [y for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
-        high = top if net != "tail_gate" else max(ys) + 0.25
-        box = wires.spine(net, xk, snap(min(ys) - 0.25), high)
+        ys = [y - w / 2 for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
+        high = top if net != "tail_gate" else max(ys) + 0.5
+        box = wires.spine(net, xk, snap(min(ys)), high, 1.0 if net == "tap" else 0.6)
         if net != "tail_gate":
             channel[net] = [(box[0], snap(top - 2.0), box[2], top)]
     wires.trunks()
+
+    # Carry the tap from its stub to the bypass capacitor on TopMetal1. The route on the loop
+    # band alone put about 65 ohm between the tap and the capacitor.
+    tap_x = snap(6.6 + 1.8 * 7)
+    y_lane = (snap(3.0 + 51.6 + 2.4), snap(3.0 + 51.6 + 5.4))
+    wires.claim("Metal3", "tap", (tap_x - 1.05, y_lane[0], tap_x + 1.1, y_lane[1]))
+    via(d, "Metal3", "TopMetal1", tap_x - 1.05, y_lane[0], tap_x + 1.1, y_lane[1])
+    d.rect("TopMetal1", tap_x - 1.05, y_lane[0], xc + 50.0, y_lane[1])
+    d.rect("Metal5", xc + 2.0, 3.0 + 51.6, xc + 50.0, y_lane[1])
+    via(d, "Metal5", "TopMetal1", xc + 2.0, y_lane[0], xc + 50.0, y_lane[1])
 
     # Hand over the stubs
     for net, boxes in supply.items():
@@ -1029,13 +1040,13 @@ class Wiring:
         via(self.d, "Metal1", "Metal3", *pad)
         self.riser(net, x, (pad[1] + pad[3]) / 2, band)
 
-    def contact(self, box, net, band):
+    def contact(self, box, net, band, width=RISER):
         """Take a Metal1 contact (resistor end, tap) to the band at the contact's centre."""
         x = snap((box[0] + box[2]) / 2)
         pad = (x - 0.48, box[1], x + 0.48, box[3]) if box[2] - box[0] > 0.96 else box
         self.claim("Metal2", net, pad)
         via(self.d, "Metal1", "Metal3", *pad)
-        self.riser(net, x, (box[1] + box[3]) / 2, band)
+        self.riser(net, x, (box[1] + box[3]) / 2, band, width)
 
     def spine(self, net, x, y0, y1, width=0.6):
         """A vertical Metal3 spine, tied to the net's track in every band that has one."""
@@ -1097,7 +1108,7 @@ def spread(cols, count, phase):
     return [cols[int((2 * k + phase) * step + step / 2)] for k in range(count)]
 
 
-def resistor(d, wires, x, y, pieces, length, nets, band, hang):
+def resistor(d, wires, x, y, pieces, length, nets, band, hang, width=RISER):
     """A resistor as an even number of series rppd pieces (w 1 um, b 0) at a 2 um pitch with
     their bottoms at y. Both free ends face the band: the top ends if hang, else the bottom."""
     ends = {"top": [], "bottom": []}
@@ -1110,8 +1121,8 @@ def resistor(d, wires, x, y, pieces, length, nets, band, hang):
     for k in range(pieces - 1):
         row = ends[far] if k % 2 == 0 else ends[free]
         d.rect("Metal1", row[k][0], row[k][1], row[k + 1][2], row[k + 1][3])
-    wires.contact(ends[free][0], nets[0], band)
-    wires.contact(ends[free][-1], nets[1], band)
+    wires.contact(ends[free][0], nets[0], band, width)
+    wires.contact(ends[free][-1], nets[1], band, width)
 
 
 PARTS = {"output": draw_output, "predriver": draw_predriver, "cmfb": draw_cmfb, "bias": draw_bias}
