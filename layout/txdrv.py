@@ -253,9 +253,16 @@ def draw_output(layout, labels):
     for dev in source_n:
         landing(dev, 6.0, 6.8)
     d.rect("Metal2", source_n[0]["g"][0], 6.0, 56.8, 6.8)
-    landing(trim_n, 2.5, 3.3)
-    via(d, "Metal2", "Metal5", -0.4, 2.5, 0.4, 3.3)
-    d.rect("Metal5", -0.4, 0.0, 0.4, 3.3)
+    landing(trim_n, 2.2, 3.3)
+
+    # Run trim_n on a wide Metal4 line to its stub over the CMFB's own trim_n stub, so that
+    # the narrow channel track carries none of it. The tap, trim_n and trim_p stubs sit at
+    # the x of the CMFB's stubs as the assembly places that part, so they move with them.
+    trim_n_x = (57.13, 57.93)
+    via(d, "Metal2", "Metal4", trim_n["g"][0], 2.2, trim_n["g"][2], 3.3)
+    d.rect("Metal4", trim_n["g"][0], 2.2, trim_n_x[1], 3.6)
+    via(d, "Metal4", "Metal5", trim_n_x[0], 2.2, trim_n_x[1], 3.6)
+    d.rect("Metal5", trim_n_x[0], 0.0, trim_n_x[1], 3.6)
 
     # Tie the substrate along the bottom and under the NMOS switches
     for y0, y1 in ((0.6, 1.2), (14.1, 14.7)):
@@ -332,10 +339,15 @@ def draw_output(layout, labels):
     d.rect("TopMetal1", -49.5, 36.3, -13.3, 38.0)
     d.rect("TopMetal1", -49.5, 28.0, -47.8, 38.0)
 
-    # Take the trim_p gate to its stub
+    # Take the trim_p gate to its stub over the CMFB's own trim_p stub
+    trim_p_x = (58.93, 60.5)
     landing(trim_p, 27.4, 28.2)
-    via(d, "Metal2", "Metal5", 49.6, 27.4, 50.4, 28.2)
-    d.rect("Metal5", 49.6, 0.0, 50.4, 28.2)
+    via(d, "Metal2", "Metal5", trim_p["g"][0], 27.4, trim_p["g"][2], 28.2)
+    d.rect("Metal5", trim_p["g"][0], 5.4, trim_p["g"][2], 28.2)
+    via(d, "Metal4", "Metal5", trim_p["g"][0], 5.4, trim_p["g"][2], 6.4)
+    d.rect("Metal4", trim_p["g"][0], 5.4, trim_p_x[1], 6.4)
+    via(d, "Metal4", "Metal5", trim_p_x[0], 5.4, trim_p_x[1], 6.4)
+    d.rect("Metal5", trim_p_x[0], 0.0, trim_p_x[1], 6.4)
 
     # Mirror ref_p into the lower_bias diode
     diode = mos(d, "n", 8, 0.3, 2, 57.5, source_top - 4.0, strap=1.0)
@@ -417,19 +429,20 @@ def draw_output(layout, labels):
         x0, x1 = sorted((sign * pad_x[0], sign * pad_x[1]))
         via(d, "Metal5", "TopMetal1", x0, termination_y + 12.7, x1, top_edge - 3.0)
 
-    # Take tap down to its stub
-    d.rect("TopMetal1", -1.5, 2.0, 1.5, termination_y)
-    d.rect("TopMetal1", -1.5, 2.0, 4.2, 4.0)
-    via(d, "Metal5", "TopMetal1", 1.2, 2.0, 4.2, 3.7)
-    d.rect("Metal5", 1.6, 0.0, 3.6, 3.7)
+    # Drop tap from the right capacitor's plate to its stub over the CMFB's own tap stub
+    tap_x = (54.33, 56.13)
+    d.rect("TopMetal1", 52.0, 2.0, 57.0, tap_cap_y + 1.0)
+    via(d, "Metal5", "TopMetal1", 55.05, 2.0, 56.9, 12.0)
+    d.rect("Metal5", tap_x[0], 0.0, tap_x[1], 2.0)
 
     # Hand the stubs to the assembly
     stub = 2.0
     channel = {
         "gate_np": [(-15.4, 0.0, -14.6, stub)], "gate_nn": [(14.6, 0.0, 15.4, stub)],
         "gate_pp": [(-30.4, 0.0, -29.6, stub)], "gate_pn": [(29.6, 0.0, 30.4, stub)],
-        "ref_p": [(ref_p_x[0], 0.0, ref_p_x[1], stub)], "trim_p": [(49.6, 0.0, 50.4, stub)],
-        "trim_n": [(-0.4, 0.0, 0.4, stub)], "tap": [(1.6, 0.0, 3.6, stub)],
+        "ref_p": [(ref_p_x[0], 0.0, ref_p_x[1], stub)],
+        "trim_p": [(trim_p_x[0], 0.0, trim_p_x[1], stub)],
+        "trim_n": [(trim_n_x[0], 0.0, trim_n_x[1], stub)], "tap": [(tap_x[0], 0.0, tap_x[1], stub)],
         "ref_n": [(-38.3, 0.0, -37.7, stub)],
     }
     supply = {
