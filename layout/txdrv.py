@@ -783,9 +783,9 @@ def draw_cmfb(layout, labels):
 
     # Place the resistors on both sides of the loop band
     xr = snap(row_end + 1.0)
-    resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 7.69, ("fold", "fold_gate"), "m", False)
-    resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 7.69, ("trim_p", "diode_gate_p"), "m", False)
-    resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 5.77), 4, 5.77, ("trim_n", "diode_gate_n"), "m", True)
+    resistor(d, wires, xr + 1, snap(band_m + 0.8), 2, 3.845, ("fold", "fold_gate"), "m", False)
+    resistor(d, wires, xr + 5, snap(band_m + 0.8), 2, 3.845, ("trim_p", "diode_gate_p"), "m", False)
+    resistor(d, wires, xr, snap(band_m - 0.2 - 0.83 - 2.885), 4, 2.885, ("trim_n", "diode_gate_n"), "m", True)
     resistor(d, wires, xr + 8, snap(band_m - 0.2 - 0.83 - 1.8), 2, 1.8, ("sense_tap", "tap"), "m", True, 0.9)
 
     # Connect the bypass capacitor

@@ -144,12 +144,44 @@ def is_piece(node, net):
     return node == net or node.startswith(net + "__")
 
 
+def sense_group(elements, tap, sense):
+    """SENSE and the inner nets of a series chain of rppd pieces that leads from it.
+
+    A layout may draw one resistor as several pieces in series. A net between two pieces
+    carries those two pieces' ends and wiring capacitance only, so it joins the group and the
+    cut takes the piece at the tap's end.
+    """
+    users = {}
+    for _, _, _, element, nodes in elements:
+        model = (element.model or "").lower()
+        ends = nodes[:2] if model == "rppd" else nodes
+        for node in set(ends):
+            users.setdefault(node, []).append((model, element, nodes))
+    group = {sense}
+    grown = True
+    while grown:
+        grown = False
+        for node, uses in users.items():
+            if node in group or is_piece(node, tap) or any(is_piece(node, net) for net in group):
+                continue
+            pieces = [nodes for model, _, nodes in uses if model == "rppd"]
+            others = [element for model, element, _ in uses
+                      if model != "rppd" and element.name[0].lower() != "c"]
+            if len(pieces) == 2 and not others and any(
+                    any(is_piece(end, net) for net in group) for nodes in pieces for end in nodes[:2]):
+                group.add(node)
+                grown = True
+    return group
+
+
 def find_joins(subcircuits, cell, tap, sense):
-    """Elements below CELL with one node on TAP and another on SENSE."""
+    """Elements below CELL with one node on TAP and another on SENSE or its resistor chain."""
+    elements = list(walk(subcircuits, cell))
+    group = sense_group(elements, tap, sense)
     hits = []
-    for path, name, index, element, nodes in walk(subcircuits, cell):
+    for path, name, index, element, nodes in elements:
         on_tap = [position for position, node in enumerate(nodes) if is_piece(node, tap)]
-        if on_tap and any(is_piece(node, sense) for node in nodes):
+        if on_tap and any(is_piece(node, net) for node in nodes for net in group):
             hits.append((Hit(path, name, index, nodes), element, on_tap))
     return hits
 

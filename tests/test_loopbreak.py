@@ -142,3 +142,32 @@ def test_bench_stops_on_a_netlist_without_the_devices(tmp_path):
     assert "0 cap_cmim where 1 expected" in result.stderr
     assert "phase_margin_deg" not in result.stdout
     assert not (tmp_path / "driver_loop.sp").exists()
+
+
+# The shift resistor drawn as two pieces in series, as the layout draws it
+CHAIN = FLAT.replace("X0 xcmfb_sense_tap tap vss rppd w=1u l=3.6u b=0",
+                     "X0 mid tap vss rppd w=1u l=1.8u b=0\n"
+                     "X5 xcmfb_sense_tap mid vss rppd w=1u l=1.8u b=0\n"
+                     "C3 mid vss 0.2f")
+
+
+def test_chain_of_pieces_is_cut_at_the_tap_end():
+    text, cut = cut_loop(CHAIN, "drv", "tap", "xcmfb_sense_tap", EXPECTED)
+    assert sorted(cut) == [("", "C0", "c"), ("", "X0", "rppd"), ("", "X1", "cap_cmim")]
+    copied = copies(text)
+    assert "X0 mid loop_break vss rppd w=1u l=1.8u b=0" in copied
+    assert "X5 xcmfb_sense_tap mid vss rppd w=1u l=1.8u b=0" in copied
+
+
+def test_chain_whose_middle_drives_a_gate_fails():
+    # A middle net that also reaches a transistor is no resistor chain
+    text = CHAIN.replace("X2 xcmfb_fold xcmfb_sense_tap", "X2 xcmfb_fold mid")
+    with pytest.raises(LoopBreakError, match="0 rppd where 1 expected"):
+        cut_loop(text, "drv", "tap", "xcmfb_sense_tap", EXPECTED)
+
+
+def test_chain_of_pieces_reversed_order():
+    # The pieces listed the other way round give the same cut
+    text = CHAIN.replace("X0 mid tap vss", "X0 tap mid vss")
+    _, cut = cut_loop(text, "drv", "tap", "xcmfb_sense_tap", EXPECTED)
+    assert ("", "X0", "rppd") in cut and ("", "X5", "rppd") not in cut

@@ -33,18 +33,18 @@ xm_tail_diode tail_gate tail_gate vss vss sg13_lv_nmos w=12u l=0.3u ng=2 ; low d
 * Do not make them larger. On the lane load the loop passes -180 degrees near 1.7 GHz, and more
 * peaking there takes away gain margin faster than it adds phase.
 xm_fold fold fold_gate vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; 0.41 mA, minimum length for speed, wide so the tap device stays 60 mV above Vdsat at fs_hot
-xr_peak_fold fold fold_gate vss rppd w=1u l=15.38u b=0 ; 4 kohm, 6 kohm left the loop on the lane load 10.5 dB of gain margin at ff_cold_rwcs_cbcs
+xr_peak_fold fold fold_gate vss rppd w=1u l=7.69u b=0 ; 2 kohm, 4 kohm left the extracted loop on the lane load 8.1 dB of gain margin at ff_cold
 xm_fold_p trim_p fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
 xm_fold_n trim_n fold vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12 ; matched to fold
 
 * Set the upper trim level
 xm_diode_p trim_p diode_gate_p vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 ; one finger of the five-finger upper trim
-xr_peak_p trim_p diode_gate_p vss rppd w=1u l=15.38u b=0 ; 4 kohm, peaks the upper trim node with the gates of five fingers
+xr_peak_p trim_p diode_gate_p vss rppd w=1u l=7.69u b=0 ; 2 kohm, peaks the upper trim node with the gates of five fingers
 xm_feed_p trim_p ref_n vss vss sg13_lv_nmos w=12u l=0.3u ng=3 ; three reference units, 150 uA
 
 * Set the lower trim level
 xm_diode_n trim_n diode_gate_n vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; one finger of the nine-finger lower trim
-xr_peak_n trim_n diode_gate_n vss rppd w=1u l=23.08u b=0 ; 6 kohm, 1.5 times the upper one for the smaller NMOS gate, less peaking for gain margin
+xr_peak_n trim_n diode_gate_n vss rppd w=1u l=11.54u b=0 ; 3 kohm, 1.5 times the upper one for the smaller NMOS gate, less peaking for gain margin
 xm_feed_n trim_n ref_p vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 ; three reference units, 150 uA
 
 * Clamp in idle
