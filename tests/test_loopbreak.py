@@ -171,3 +171,10 @@ def test_chain_of_pieces_reversed_order():
     text = CHAIN.replace("X0 mid tap vss", "X0 tap mid vss")
     _, cut = cut_loop(text, "drv", "tap", "xcmfb_sense_tap", EXPECTED)
     assert ("", "X0", "rppd") in cut and ("", "X5", "rppd") not in cut
+
+
+def test_chain_with_a_branch_fails():
+    # A third piece on the middle net makes it a divider, not one resistor
+    text = CHAIN.replace("C3 mid vss 0.2f", "X6 mid vss vss rppd w=1u l=1.8u b=0")
+    with pytest.raises(LoopBreakError, match="0 rppd where 1 expected"):
+        cut_loop(text, "drv", "tap", "xcmfb_sense_tap", EXPECTED)
