@@ -1,40 +1,4 @@
-"""Layout of the transmitter driver txdrv on IHP SG13G2, drawn with klayout.db.
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/txdrv.py \
-        -rd out=build/gds/txdrv.gds [-rd part=predriver]
-
-The kit's PCells draw the devices (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) with the
-schematic's w, l and ng; this script draws every wire, via and tap. Each part of the driver is
-drawn by its own function into a cell of its own:
-
-    txdrv_output     output stage and termination, with the tap capacitors (cells/txdrv/
-                     output_stage.spice and termination.spice)
-    txdrv_predriver  predriver (cells/txdrv/predriver.spice)
-    txdrv_cmfb       common-mode feedback (cells/txdrv/cmfb.spice)
-    txdrv_bias       bias and reference (cells/txdrv/bias.spice)
-
-Floorplan (y up, the pad axis at x = 0):
-
-    +--------------------------------------------------------------+  vdd ring (outer)
-    |  +--------------------------------------------------------+  |  vss ring (inner)
-    |  |                   txdrv_output                         |  |
-    |  |   padp, padn leave at the top on Metal5                |  |
-    |  +--------------------------------------------------------+  |
-    |  |   channel: one Metal4 track for each net between parts |  |
-    |  +-----------------+--------------------+-----------------+  |
-    |  |   txdrv_bias    |  txdrv_predriver   |   txdrv_cmfb    |  |
-    |  +-----------------+--------------------+-----------------+  |
-    +--------------------------------------------------------------+
-              en, vref       inp, inn leave at the bottom on Metal3
-
-The output part sits on the pad axis with its two halves mirrored about it; the predriver sits
-under the switches that it drives, the CMFB beside the tap and trim sources, the bias to the
-side. A part brings each net that it shares with another part to its edge that faces the
-channel, as a vertical stub: Metal5 on the output part (bottom edge), Metal3 on the other parts
-(top edge). Its supply stubs (vdd, vss) reach its outer edge on Metal3 (output part: top edge;
-other parts: bottom edge), and the rings take them. Pins of the top cell leave through the
-rings on the stub's own metal. Every coordinate is in um and on the 5 nm grid.
-"""
+"""Transmitter driver layout"""
 
 import os
 import sys
