@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the lane was built, what caused it and how it was fixed,
-with the run that showed it. Figures come from schematic runs; none comes from a layout, because
-no block is drawn yet.
+with the run that showed it. Figures come from schematic runs unless a note says that they come
+from the extracted layout of the driver, the one block that is drawn.
 
 Lane bench
 ----------
@@ -1564,3 +1564,56 @@ Lane VOD at ss_hot after the headroom repair
    larger current, because the high end has 10.6 % left. It was not attempted in this release.
    The row is met, and the shortfall against the 10 % margin is kept under ``vod_margin`` in the
    open items.
+
+Drawn driver
+------------
+
+Upper trim diode split in two fingers
+   The first extraction of the drawn driver (capacitance only) gave Scc11 of -11.34 dB at ss_hot
+   against -13.81 dB on the schematic, and at 10 MHz already -14.0 against -16.1 dB, so the loss
+   was a DC one. The loop Gm at 10 MHz had fallen from 29.2 to 26.7 mS, ``trim_p`` sat 22.5 mV
+   higher and the supply current was 134 uA lower (a node-voltage deck on both netlists at
+   ss_hot). Neither the model's ``pre_layout`` and ``postsim`` flags nor the junction areas moved
+   it. Restoring schematic pieces one group at a time in the extracted netlist found the cause:
+   the CMFB's upper trim diode, one 18 um finger, was drawn as two 9 um fingers. Its current is a
+   small difference of three currents, so its mismatch with the 18 um fingers of the output's
+   upper trim shows five times over in the trim. Drawn as one finger, ``trim_p`` is 535.8 mV and
+   the Gm 29.0 mS at ss_hot.
+
+Loop gain margin on the extracted wiring
+   ``driver_loop`` on the extracted driver gave 8.08 dB of gain margin at ff_cold, against
+   13.32 dB on the schematic, because the wiring on the fold and trim nodes lowered the phase
+   crossover from about 1.7 to 1.6 GHz, where the peaked loop still had -3.2 dB of gain. A
+   sweep of the three peaking resistors on the extracted netlist (all scaled by 0.5, 0.75 and 1,
+   at ff_cold and ss_hot) gave 13.36, 10.45 and 8.08 dB at ff_cold and Scc11 at ss_hot of
+   -11.77, -12.04 and -11.37 dB. Half the resistance was taken, since it gives both the most
+   gain margin and a better Scc11 than the drawn values. On the schematic the worst Scc11 at the
+   crossings moved from -12.93 to -11.62 dB (ss_hot_rwcs_cbcs), still 1.6 dB inside the row.
+
+Scc11 with wire resistance
+   With ``parasitics = "rc"`` the first layout gave -8.81 dB at ss_hot and missed three corners.
+   Runs of the resistive netlist at ss_hot with one group of wire resistors scaled by 0.01 moved
+   it by 0.1 to 0.6 dB each (tap, trims, supplies, the CMFB's internals, the output stack) and by
+   2.7 dB all together. The tap reached the CMFB's 4 pF bypass through 65 ohm. The tap was carried
+   to that capacitor on TopMetal1 (20 ohm), the channel's tap and trim tracks widened, and the
+   output part's tap and trim stubs placed over the CMFB's. With the halved peaking resistors
+   the worst corner is -10.04 dB (ss_hot). The row is met with 0.04 dB, and the shortfall against
+   the 1 dB kept for wiring is listed under ``txdrv_wire_resistance``.
+
+Device probes on an extracted netlist
+   ``driver_dc`` and ``driver_ac`` printed device currents and saturation voltages (@n...[ids],
+   [vdss]), and ``driver_loop`` instantiated the driver's parts to break its loop. The extracted
+   netlist is flat and numbers its devices afresh, so each of these runs failed on it. The
+   device probes moved to ``driver_op``, which the crossed configuration runs on the schematic,
+   and ``driver_loop`` became a command bench that cuts the loop in a copy of the netlist that
+   signoff hands it. The layout draws the CMFB's 1 kohm shift resistor as two pieces, so the cut
+   follows a chain of rppd pieces whose middle nets carry nothing else and cuts the piece at the
+   tap.
+
+Schematic fault on a drawn block
+   The planted fault ``cmfb_sense_on_pad`` patches the schematic of txdrv. Once the lane
+   configuration simulates the extracted layout, such a patch changes only what LVS compares, so
+   row ``vcm_mismatch``, simulated on the extracted layout, cannot see it (not run). The fault is
+   judged in the crossed configuration, which simulates the schematic, on row ``crossed_vcm``. The layout's own fault, ``tap_bridge_short``,
+   patches the layout script and is caught by LVS.
+

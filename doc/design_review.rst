@@ -201,8 +201,10 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
        resistor, which peaks the fold and trim nodes. Worst -11.93 dB at the crossings and
        -12.39 dB at the locked corners (schematic). The loop's Gm at the slow corners still
        misses the plan (``signoff/pending``).
-     - Row scc11 of ``signoff/phy.toml``, row ``crossed_scc11`` of ``signoff/crossed.toml``;
-       ``scc11_extracted`` once the driver is drawn.
+     - Row scc11 of ``signoff/phy.toml`` (extracted driver), row ``crossed_scc11`` of
+       ``signoff/crossed.toml`` (schematic), and ``scc11_extracted`` of ``signoff/driver.toml``
+       on the netlist with wire resistance, which keeps 0.04 dB at ss_hot
+       (``txdrv_wire_resistance`` in the open items).
    * - L3
      - critical
      - clkrx gave 41.7 % duty at ss_hot, and the deskew line lost the slicer clock from code
@@ -721,3 +723,65 @@ bench and the mutation test, and those of the measurement code from its tests.
        and device currents and the idle current of a third driver with ``en`` low.
      - ``switch_p_saturation_mv``, ``start_pull_ua``, ``trim_n_ma`` and ``idle_supply_ua`` of
        ``driver_dc``, tabulated in the block document at every corner.
+
+Review of the drawn driver
+--------------------------
+
+These findings came from the first extraction of the drawn driver, run through ``driver_ac``,
+``driver_dc`` and ``driver_loop`` at the locked corners and compared with the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - major
+     - The CMFB's upper trim diode, one 18 um finger in the schematic, was drawn as two 9 um
+       fingers. Its current is a small difference of the fold, feed and pair currents, so the
+       finger's mismatch with the 18 um fingers of the output's upper trim moved ``trim_p`` by
+       22.5 mV, the loop Gm at 10 MHz from 29.2 to 26.7 mS and Scc11 at ss_hot from -13.81 to
+       -11.34 dB (capacitance-only extraction). The split resistors' extra contact heads
+       moved nothing measurable.
+     - The diode drawn as one 18 um finger: 535.8 mV and 29.0 mS at ss_hot.
+     - Rows ``scc11`` and ``vod_mismatch`` of ``signoff/phy.toml`` on the extracted driver,
+       ``scc11_extracted`` of ``signoff/driver.toml``.
+   * - P2
+     - major
+     - With the extracted wiring on the fold and trim nodes the loop on the lane load kept
+       8.08 dB of gain margin at ff_cold, 10.03 dB at sf_cold and 10.09 dB at tt.
+     - Peaking resistors halved (2, 2 and 3 kohm), drawn shorter: 13.36 dB at ff_cold and
+       Scc11 at ss_hot from -11.37 to -11.77 dB (extracted). On the schematic the crossings
+       keep at least 16.5 dB and -11.62 dB.
+     - Rows ``cm_loop_gain_margin`` and ``cm_loop_phase_margin`` in ``signoff/phy.toml``
+       (extracted) and ``signoff/crossed.toml`` (schematic).
+   * - P3
+     - major
+     - With wire resistance Scc11 was -8.81 dB at ss_hot and missed three corners. The tap
+       reached the CMFB's 4 pF bypass through 65 ohm of route.
+     - The tap carried to the bypass capacitor on TopMetal1 (20 ohm), wider tap and trim
+       tracks and stubs, and P2: -10.04 dB at ss_hot, the worst corner.
+     - ``scc11_extracted`` with ``parasitics = "rc"`` in ``signoff/driver.toml``. Its margin is
+       open (``txdrv_wire_resistance``).
+   * - P4
+     - minor
+     - ``driver_dc`` and ``driver_ac`` read device currents and saturation voltages by device
+       name, and ``driver_loop`` instantiated the driver's parts. On an extracted netlist,
+       whose devices are numbered afresh, each run failed.
+     - Device probes moved to ``driver_op``, which runs on the schematic in the crossed
+       configuration; ``driver_loop`` cuts the loop in a copy of the netlist it is given,
+       following a resistor drawn in series pieces.
+     - ``tests/test_loopbreak.py`` (flat, hierarchical, pieces in series, a divider, missing or
+       doubled devices); the loop rows on both configurations.
+   * - P5
+     - minor
+     - LVS refuses ideal elements, and the schematic held estimated wire capacitors.
+     - The estimated loads are gone from ``cells/txdrv.spice``; the extraction carries the
+       wiring.
+     - ``lvs`` of ``signoff/driver.toml`` and ``signoff/phy.toml``; the planted fault
+       ``tap_bridge_short`` (a tap capacitor left off the bridge) is caught by ``lvs``.
+

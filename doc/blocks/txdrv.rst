@@ -48,7 +48,7 @@ The shift is kept small on purpose. The input stage has one tap-side device and 
 
 The tap-side current is folded by a PMOS mirror into both trim nodes, and each trim node also carries one reference-side device. Each node therefore receives the difference of the two currents. A diode-connected finger of the trim device (fed 150 uA from the reference) sets the node's DC level and impedance, so the trim's DC current is a ratio of the reference current. The tail follows the reference current (vref over rppd) rather than the constant-gm bias. On the constant-gm current the tail reached 2.2 mA at ff_hot_high, the two reference-side currents parted further and both trims grew until VOD reached 183.6 mV. The reference tail gives 1.08 mA at ss_hot and 1.52 mA at ff_hot_high, and the loop Gm at 10 MHz stays between 28.8 and 54.4 mS.
 
-The tap capacitor is 10 pF, and the loop must hold the tap low on its own up to where the capacitor takes over near 1 GHz. Three nodes lie in the loop's path: the fold node and the two trim nodes. Each hangs on a diode whose 1/gm sees the gates of its mirror and the drains of the devices around it. The fold mirror is 30 um by 0.13 um, so that its three gates are small and its node reaches 6.25 GHz, while the tap-side device still keeps 64 mV above Vdsat at fs_hot. Each diode takes its own gate through an rppd resistor (4 kohm on the fold and on the upper trim, 6 kohm on the lower), and the mirror gates stay on the diode's drain. Above a few hundred MHz the diode then looks like an inductor in series with its 1/gm and cancels part of the node capacitance. The resistors carry no DC current. With current injected into each node and the tap held by a large capacitor, the trim nodes fell by 3 dB at 2.33 and 2.17 GHz against 1.45 and 1.39 GHz in the 20 pF design (hand runs of the ``driver_ac`` deck at ss_cold_rwcs_cbcs with 6 kohm on the fold and 8 kohm on the lower trim, schematic). The loop lags 13 to 40 degrees at 1 GHz.
+The tap capacitor is 10 pF, and the loop must hold the tap low on its own up to where the capacitor takes over near 1 GHz. Three nodes lie in the loop's path: the fold node and the two trim nodes. Each hangs on a diode whose 1/gm sees the gates of its mirror and the drains of the devices around it. The fold mirror is 30 um by 0.13 um, so that its three gates are small and its node reaches 6.25 GHz, while the tap-side device still keeps 64 mV above Vdsat at fs_hot. Each diode takes its own gate through an rppd resistor (2 kohm on the fold and on the upper trim, 3 kohm on the lower), and the mirror gates stay on the diode's drain. They were 4 and 6 kohm until the layout was drawn. With the extracted wiring on the trim and fold nodes the loop on the lane load kept only 8.08 dB of gain margin at ff_cold with those values, and halving them gave 13.36 dB there and a better Scc11 as well (Layout). Above a few hundred MHz the diode then looks like an inductor in series with its 1/gm and cancels part of the node capacitance. The resistors carry no DC current. With current injected into each node and the tap held by a large capacitor, the trim nodes fell by 3 dB at 2.33 and 2.17 GHz against 1.45 and 1.39 GHz in the 20 pF design (hand runs of the ``driver_ac`` deck at ss_cold_rwcs_cbcs with 6 kohm on the fold and 8 kohm on the lower trim, schematic). The loop lags 13 to 40 degrees at 1 GHz.
 
 Do not make the gate resistors larger on their own. With a 20 um fold and a 15 kohm fold resistor the loop Gm at 1 GHz rose to 77 mS against 52 mS at 10 MHz at ff_cold, and Scc11 there fell back to -12.38 dB.
 
@@ -253,6 +253,36 @@ Power-up
 --------
 
 At every crossed corner the power-up run ends within 0.0001 mV of the operating point for the pad common mode, VOD, ``ref_p`` and both trim nodes. The common mode stays within 5 mV of its final value from 379 ns (ff_hot_high) to 653 ns (ss_cold) after the start of the supply ramp, which is 229 to 503 ns after ``en`` rises (``driver_tran`` at the seventeen crossings on the current cells). Before the reference tail got its own diode the slowest was 609 ns at ss_cold.
+
+Layout
+------
+
+The driver is drawn by ``layout/txdrv.py`` (``make layout`` writes ``build/gds/txdrv.gds``; ``make layout-picture`` renders ``doc/txdrv_layout.png`` from it). The script places the kit's PCells with the schematic's sizes and draws every wire and via. Each part is its own cell: ``txdrv_output`` (output stage and termination), ``txdrv_predriver``, ``txdrv_cmfb`` and ``txdrv_bias``.
+
+.. image:: ../txdrv_layout.png
+   :width: 600
+
+The output part sits on the pad axis at the top, with the two termination halves, the switches, the pad straps and the two 5 pF tap capacitors mirrored about it. The tap joins both capacitors' top plates through a 28 um by 12 um TopMetal1 bridge. The predriver sits under the switches with its two halves mirrored, the bias to its left inside a substrate guard ring, and the CMFB to its right, under the output part's trim sources. A channel of Metal4 tracks joins the parts (3 um for the tap, 1.5 um for the trims), and two TopMetal1 rings carry the supplies (vss inside, vdd outside, 6 um each). The CMFB pair and fold mirror are in common centroid, the reference amplifier's pair is interdigitated in its own well, and the predriver's pair and loads are interleaved about the axis. Long resistors are drawn as series rppd pieces.
+
+The drawn driver is 427.7 um by 251.7 um (1.077e5 um2 in the ``lvs`` figure) and carries 2406 fF of wiring capacitance in the resistive extraction (``signoff run signoff/driver.toml``, which also runs DRC with zero errors and LVS with 93 devices and 8 ports matched). The pad straps carry about 105 fF each, most of it to node ``top`` through the PMOS switches' finger metal, against the 15 fF that the schematic estimated.
+
+``signoff/driver.toml`` signs ``scc11_extracted`` off on the netlist with wire resistance (``parasitics = "rc"``). ``signoff/phy.toml`` simulates the capacitance-only extraction of the same layout in every bench, the lane's included, because the resistive netlist holds 4868 more elements. Scc11 at the locked corners (``driver_ac``; schematic from ``signoff sim signoff/phy.toml driver_ac --corner C --schematic``):
+
+=======  ==========  =====================  ======================
+Corner   Schematic   Extracted, C only      Extracted, R and C
+=======  ==========  =====================  ======================
+tt       -15.68 dB   -15.14 dB              -10.72 dB
+ss_hot   -12.58 dB   -11.77 dB              -10.04 dB
+ff_cold  -16.01 dB   -16.11 dB              -12.58 dB
+sf_cold  -15.89 dB   -15.27 dB              -10.82 dB
+fs_hot   -14.06 dB   -13.60 dB              -10.67 dB
+=======  ==========  =====================  ======================
+
+The wire resistance costs up to 4.5 dB and leaves 0.04 dB at ss_hot, less than the 1 dB that the schematic keeps for wiring. Runs of the resistive netlist at ss_hot with one group of wire resistors scaled by 0.01 found the loss spread over the tap, trim, supply and CMFB routes, with no one group worth more than 1.5 dB. This is listed under ``txdrv_wire_resistance`` in the open items.
+
+On the extracted driver (C only, hand runs of ``signoff sim signoff/phy.toml BENCH --corner C``) the loop on the lane load keeps 68.2 to 72.8 degrees of phase margin and 13.36 (ff_cold) to 17.46 dB (ss_hot) of gain margin, the reference step overshoots by 8.6 to 11.8 %, and ``driver_dc`` gives VOD of 145.98 mV at tt, 126.81 mV at ss_hot and 167.57 mV at ff_cold with 5.86 mA at tt. With the halved peaking resistors the schematic keeps at least 67.3 degrees and 16.5 dB at the seventeen crossings, and its worst Scc11 there is -11.62 dB (ss_hot_rwcs_cbcs). The Results table above was made with 4 and 6 kohm and its Scc11 column is from those cells.
+
+The ``driver_op`` bench, which reads device currents and saturation voltages, runs on the schematic only (``signoff/crossed.toml``), because the extracted netlist numbers its devices afresh. ``driver_loop`` breaks the loop in a copy of whichever netlist it is given (``rawhide/loopbreak.py``); it follows the CMFB's shift resistor through the two pieces in which it is drawn and cuts the piece at the tap.
 
 Resistor warnings
 -----------------

@@ -12,7 +12,9 @@ on a real-number SystemVerilog model of the lane, whose figures come from block 
 transistor cells at the same corner, apart from the slicer offsets (the rx_offset row's mismatch
 samples at tt) and the 500 ps edge-swallow rule, which `doc/model.rst` states as assumptions. The
 transistor lane runs on the deskew code that the logic finds on the model at the same corner. The
-driver layout and the logic's OpenROAD flow are not built yet (see Open items).
+driver txdrv is drawn (`layout/txdrv.py`, a klayout.db script on the kit's PCells), and every bench
+of the lane configuration simulates its extracted netlist. The logic's OpenROAD flow is not built
+yet (see Open items).
 
 ## Block diagram
 
@@ -60,9 +62,10 @@ clock's high phase that the deskew line needs.
 
 ## Set-up
 
-The project needs the `signoff` command, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python
-packages).
+The project needs the `signoff` command, ngspice 45, KLayout 0.30 with the kit's PCells, the IHP
+SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest
+(`.ci/run` installs the Python packages). `make layout` draws the driver into
+`build/gds/txdrv.gds`; `make check` builds it first.
 
 Run the whole transistor lane at the typical corner:
 
@@ -91,8 +94,10 @@ crossing, use `make crossed-NAME CORNER=ss_cold_rwcs_cbcs`, which runs the bench
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or, where it says
-so, from the lane model. "Sign-off run"
+Figures come from the schematic netlists, from the extracted layout of txdrv or, where it says
+so, from the lane model. From this release on, `signoff/phy.toml` simulates txdrv from the
+capacitance-only extraction of its layout in every bench, the lane's included, and
+`signoff/crossed.toml` simulates the schematic. Tables of earlier releases say which they are. "Sign-off run"
 means `.ci/run` in a fresh clone, which calls `signoff run signoff/crossed.toml` and `signoff run
 signoff/phy.toml`. The second runs each bench at the five corners of the specification and the
 rows with samples under fixed-seed mismatch at tt.
@@ -468,15 +473,44 @@ of the grid that the driver was swept over.
 The block documents in `doc/blocks/` give the design of each cell, its ports as built and its
 figures at every corner and crossing.
 
+### Drawn driver
+
+![txdrv layout](doc/txdrv_layout.png)
+
+The driver is drawn by `layout/txdrv.py` (the picture is rendered from its GDS by `make
+layout-picture`). It is 427.7 um by 251.7 um, 1.077e5 um2, and carries 2406 fF of wiring
+capacitance in the resistive extraction. `signoff run signoff/driver.toml` ends SIGNOFF PASS:
+DRC with zero errors in the kit's KLayout deck, LVS with 93 devices and 8 ports matched,
+`scc11_extracted` at every corner on the netlist with wire resistance, and the planted layout
+fault caught by LVS. Scc11 at the locked corners, worst from 10 MHz to 1 GHz (`driver_ac`;
+schematic from `signoff sim signoff/phy.toml driver_ac --corner C --schematic`, extracted from
+`signoff run signoff/phy.toml` and `signoff run signoff/driver.toml`, hand runs on this release):
+
+| Corner | Schematic | Extracted, C only (phy) | Extracted, R and C (driver) |
+|---|---|---|---|
+| tt | -15.68 dB | -15.14 dB | -10.72 dB |
+| ss_hot | -12.58 dB | -11.77 dB | -10.04 dB |
+| ff_cold | -16.01 dB | -16.11 dB | -12.58 dB |
+| sf_cold | -15.89 dB | -15.27 dB | -10.82 dB |
+| fs_hot | -14.06 dB | -13.60 dB | -10.67 dB |
+
+The wire resistance costs up to 4.5 dB and leaves 0.04 dB at ss_hot, less than the 1 dB kept for
+wiring (`txdrv_wire_resistance`). On the extracted driver the common-mode loop on the lane load
+keeps 68.2 to 72.8 degrees of phase margin and 13.36 to 17.46 dB of gain margin, after the CMFB's
+peaking resistors were halved for the extracted wiring (`doc/blocks/txdrv.rst`, Layout).
+
 ### Planted faults
 
-`signoff run signoff/phy.toml` plants each fault of `signoff/benches/faults.toml` in a copy of the
-project and reruns the row that it names at that row's corners. Each patch in `tests/faults/`
+`signoff run` plants each fault of its configuration in a copy of the project and reruns what it
+names: the faults of `signoff/benches/faults.toml` in the lane configuration, the driver's
+schematic fault in the crossed configuration (`signoff/crossed/faults.toml`) and the layout fault
+in the driver configuration. Each patch in `tests/faults/`
 begins with a line saying that it is a deliberate test bug.
 
 | Fault | Slip | Row that must fail | Bench rerun |
 |---|---|---|---|
-| cmfb_sense_on_pad | the driver's CMFB senses padp instead of the termination's centre tap | vcm_mismatch | driver_dc with its mismatch samples at tt |
+| cmfb_sense_on_pad | the driver's CMFB senses padp instead of the termination's centre tap (schematic) | crossed_vcm | driver_dc at the seventeen crossings |
+| tap_bridge_short | the TopMetal1 bridge at the tap stops 2 um short of the left tap capacitor, whose top plate then floats (layout) | lvs of `signoff/driver.toml` | the layout script and LVS |
 | deskew_c5_half_units | the eight c5 loads of each deskew chain built from 2 units instead of 4 | resume_half_hot_tt | model at tt |
 | state_timeout_width | the state time-out compares only the low 8 bits of its timer | logic_failures | logic |
 
@@ -527,8 +561,9 @@ same way: 1033 tests passed, crossed SIGNOFF PASS, phy SIGNOFF OPEN with only th
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the specification that is
-not built yet. The logic's OpenROAD flow, the txdrv layout, the transistor lane at half speed, the
-datasheet with the half-speed, idle and wake figures and the layout fault are not built. The
+not built yet. The logic's OpenROAD flow, the transistor lane at half speed and the datasheet
+with the half-speed, idle and wake figures are not built. The drawn driver meets
+`scc11_extracted` with wire resistance by only 0.04 dB (`txdrv_wire_resistance`). The
 window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
 that training finds on the model (row window_edges), while one-code steps at ff_cold put the low
 edge of the model's other window there two codes late (`window_edges_corners`). It also
