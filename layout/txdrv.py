@@ -682,14 +682,15 @@ def draw_cmfb(layout, labels):
     x0, y_tail = 25.0, 3.0
 
     # Stack the tail band and the loop band
-    band_a = wires.band("a", 11.0, [("vss", 1.2), "tail_gate", "enable_n", ("pair_source", 0.8)])
+    band_a = wires.band("a", 11.4, [("vss", 1.6), "tail_gate", "enable_n", ("pair_source", 1.2)])
     y_pair = snap(band_a + 2.5)
-    # Space the fold and trim tracks 1 um apart. Their capacitance sets the common-mode loop's
-    # lag at 1 GHz, and most of a track's capacitance is coupling to its neighbours.
-    band_m = wires.band("m", snap(y_pair + 9.5), [
-        "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.5, 1.0), ("fold", 0.5, 1.0),
-        ("trim_p", 0.5, 1.0), ("trim_n", 0.5, 1.0), "fold_gate", "diode_gate_p", "tail_gate", ("tap", 1.0),
-        "en", "ref_p", ("vdd", 1.0)])
+    # Space the fold and trim tracks 0.8 um apart. Their capacitance sets the common-mode loop's
+    # lag at 1 GHz, and most of a track's capacitance is coupling to its neighbours. Make them
+    # 0.8 um wide so that every via onto them has two cuts.
+    band_m = wires.band("m", snap(y_pair + 9.9), [
+        "ref_n", "diode_gate_n", "enable_n", "ref_shifted", ("sense_tap", 0.8, 0.8), ("fold", 0.8, 0.8),
+        ("trim_p", 0.8, 0.8), ("trim_n", 0.8, 0.8), "fold_gate", "diode_gate_p", "tail_gate", ("tap", 1.0),
+        "en", "ref_p", ("vdd", 1.6)])
     y_fold = snap(band_m + 2.9)
     top = snap(y_fold + 20.5)
 
@@ -699,7 +700,7 @@ def draw_cmfb(layout, labels):
             (156, 26, ("tail_gate", "vss", "pair_source"), 2.2, (3, 3)),
             (12, 2, ("tail_gate", "vss", "tail_gate"), 2.2, (1, 1)),
             (156, 26, ("tail_gate", "vss", "pair_source"), 3.2, (3, 3))]:
-        dev = mos(d, "n", w, 0.3, ng, x, y_tail)
+        dev = mos(d, "n", w, 0.3, ng, x, y_tail, strap=0.8)
         hook(wires, dev, nets, "a", 0, count)
         x = snap(dev["box"][2] + gap)
     dev = mos(d, "n", 0.5, 0.13, 1, x, y_tail)
@@ -711,11 +712,11 @@ def draw_cmfb(layout, labels):
              "ref_p": ("ref_shifted", "pair_source", "trim_p"),
              "ref_n": ("ref_shifted", "pair_source", "trim_n")}
     units = [(42, 0.26, 6, sides[side]) for side in ["tap", "ref_p", "ref_n", "ref_n", "ref_p", "tap"]]
-    x = place_row(d, wires, "n", x0, y_pair, units, ("m", "a", "m"), 1, gap=2.4)
+    x = place_row(d, wires, "n", x0, y_pair, units, ("m", "a", "m"), 1, gap=2.4, strap=0.8, count=(2, 2))
     x = place_row(d, wires, "n", snap(x + 1.8), y_pair, [
         (12, 0.3, 3, ("ref_n", "vss", "trim_p")),
         (7.5, 0.13, 1, ("diode_gate_n", "vss", "trim_n")),
-        (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))], ("m", "a", "m"), 1)
+        (0.5, 0.13, 1, ("enable_n", "vss", "trim_n"))], ("m", "a", "m"), 1, strap=0.8)
     row_end = max(row_end, x)
 
     # Tap the substrate under both NMOS rows
@@ -730,13 +731,13 @@ def draw_cmfb(layout, labels):
     folds = {"fold": ("fold_gate", "vdd", "fold"), "fold_p": ("fold", "vdd", "trim_p"),
              "fold_n": ("fold", "vdd", "trim_n")}
     units = [(15, 0.13, 6, folds[side]) for side in ["fold", "fold_p", "fold_n", "fold_n", "fold_p", "fold"]]
-    x = place_row(d, wires, "p", x0, y_fold, units, "m", 0, gap=2.4)
+    x = place_row(d, wires, "p", x0, y_fold, units, "m", 0, gap=2.4, strap=0.8)
     well_end = place_row(d, wires, "p", snap(x + 1.8), y_fold, [
         (24, 0.3, 6, ("ref_p", "vdd", "trim_n")),
         (18, 0.13, 1, ("diode_gate_p", "vdd", "trim_p")),
         (0.5, 0.13, 1, ("en", "vdd", "trim_p")),
         (8, 0.3, 2, ("ref_p", "vdd", "sense_tap")),
-        (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))], "m", 0)
+        (8, 0.3, 2, ("ref_p", "vdd", "tail_gate"))], "m", 0, strap=0.8)
     row_end = max(row_end, well_end)
 
     # Draw the well and its tap
@@ -776,7 +777,12 @@ def draw_cmfb(layout, labels):
         xk = snap(6.6 + 1.8 * k)
         ys = [y - w / 2 for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
         high = top if net != "tail_gate" else max(ys) + 0.5
-        box = wires.spine(net, xk, snap(min(ys)), high, 1.0 if net == "tap" else 0.6)
+        if net in ("trim_n", "trim_p"):
+            left, right = (0.45, 0.95) if net == "trim_n" else (0.3, 1.3)
+            wires.spine(net, snap(xk + (right - left) / 2), snap(min(ys)), snap(top - 2.0), left + right)
+            box = wires.claim("Metal3", net, (snap(xk - 0.3), snap(top - 2.0), snap(xk + 0.3), top))
+        else:
+            box = wires.spine(net, xk, snap(min(ys)), high, 1.0 if net == "tap" else 0.6)
         if net != "tail_gate":
             channel[net] = [(box[0], snap(top - 2.0), box[2], top)]
     wires.trunks()
@@ -1071,12 +1077,12 @@ def hook(wires, dev, nets, band, parity, count=(1, 1)):
         wires.strap(dev, "b", b_net, c, b_band)
 
 
-def place_row(d, wires, kind, x, y, devices, band, parity, gap=4.2):
+def place_row(d, wires, kind, x, y, devices, band, parity, gap=4.2, strap=0.6, count=(1, 1)):
     """Place transistors (w, l, ng, nets) from x to the right, each hooked to the band, and
     return the x one gap beyond the last."""
     for w, l, ng, nets in devices:
-        dev = mos(d, kind, w, l, ng, x, y)
-        hook(wires, dev, nets, band, parity)
+        dev = mos(d, kind, w, l, ng, x, y, strap)
+        hook(wires, dev, nets, band, parity, count)
         x = snap(dev["box"][2] + gap)
     return x
 
