@@ -681,6 +681,9 @@ def draw_cmfb(layout, labels):
     wires = Wiring(d)
     x0, y_tail = 25.0, 3.0
 
+    # Give every gate pad two cuts
+    wires.gate_drop = 0.51
+
     # Stack the tail band and the loop band
     band_a = wires.band("a", 11.4, [("vss", 1.6), "tail_gate", "enable_n", ("pair_source", 1.2)])
     y_pair = snap(band_a + 2.5)
@@ -762,7 +765,7 @@ def draw_cmfb(layout, labels):
     wires.claim("Metal3", "sense_tap", (xs, arm, xs + 1.7, arm + 1.7))
     via(d, "Metal3", "TopMetal1", xs, arm, xs + 1.7, arm + 1.7)
     d.rect("TopMetal1", xs, arm, xc + 2.0, arm + 1.7)
-    wires.riser("sense_tap", xs + 0.5, arm + 0.85, "m")
+    wires.riser("sense_tap", xs + 0.5, arm + 0.85, "m", width=0.8)
     wires.claim("Metal3", "tap", (xp - 1.0, arm - 3.0, xp, arm - 2.0))
     via(d, "Metal3", "Metal5", xp - 1.0, arm - 3.0, xp, arm - 2.0)
     d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
@@ -778,9 +781,12 @@ def draw_cmfb(layout, labels):
         ys = [y - w / 2 for (band, name), (y, w) in wires.tracks.items() if name == net] or [top - 2.0]
         high = top if net != "tail_gate" else max(ys) + 0.5
         if net in ("trim_n", "trim_p"):
+            # Widen the trim stubs to the right, so that the channel's vias onto them have two
+            # and three cuts
+            stub_width = {"trim_n": 0.8, "trim_p": 1.25}
             left, right = (0.45, 0.95) if net == "trim_n" else (0.3, 1.3)
             wires.spine(net, snap(xk + (right - left) / 2), snap(min(ys)), snap(top - 2.0), left + right)
-            box = wires.claim("Metal3", net, (snap(xk - 0.3), snap(top - 2.0), snap(xk + 0.3), top))
+            box = wires.claim("Metal3", net, (snap(xk - 0.3), snap(top - 2.0), snap(xk - 0.3 + stub_width[net]), top))
         else:
             box = wires.spine(net, xk, snap(min(ys)), high, 1.0 if net == "tap" else 0.6)
         if net != "tail_gate":
@@ -977,6 +983,7 @@ class Wiring:
         self.tracks = {}    # (band, net) -> (y, width)
         self.spans = {}     # (band, net) -> [x0, x1]
         self.drawn = []     # (layer, net, box)
+        self.gate_drop = 0.45
 
     def claim(self, layer, net, box):
         for other_layer, other_net, other in self.drawn:
@@ -1020,7 +1027,7 @@ class Wiring:
         box = dev["g"]
         if x - RISER / 2 < box[0] or x + RISER / 2 > box[2]:
             self.d.rect("Metal1", min(box[0], x - RISER / 2), box[1], max(box[2], x + RISER / 2), box[3])
-        pad = (x - RISER / 2, box[1] - 0.45, x + RISER / 2, box[3])
+        pad = (x - RISER / 2, box[1] - self.gate_drop, x + RISER / 2, box[3])
         self.claim("Metal2", net, pad)
         via(self.d, "Metal1", "Metal3", *pad)
         self.riser(net, x, (pad[1] + pad[3]) / 2, band)
