@@ -771,9 +771,14 @@ def draw_cmfb(layout, labels):
     d.rect("Metal5", xp - 1.0, arm - 3.0, xc, arm - 2.0)
     wires.riser("tap", xp - 0.5, arm - 2.5, "m", width=1.0)
 
-    # Run the spines to the edges
-    supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0)],
-              "vdd": [wires.spine("vdd", 4.3, 0.0, vdd_top, 2.0)]}
+    # Run the spines to the edges. Feed both supplies from the right end too, below the
+    # resistors and beyond the capacitor, to halve the drop along the supply tracks.
+    vss_y, vss_w = wires.tracks[("a", "vss")]
+    vdd_y, vdd_w = wires.tracks[("m", "vdd")]
+    supply = {"vss": [wires.spine("vss", 1.5, 0.0, vss_top, 2.0),
+                      wires.spine("vss", snap(xr + 3.0), 0.0, snap(vss_y + vss_w / 2), 2.0)],
+              "vdd": [wires.spine("vdd", 4.3, 0.0, vdd_top, 2.0),
+                      wires.spine("vdd", snap(xc + 53.0), 0.0, snap(vdd_y + vdd_w / 2), 2.0)]}
     channel = {}
     for k, net in enumerate(["gm_n", "en", "ref_p", "ref_n", "enable_n", "ref_shifted", "tail_gate",
                              "tap", "trim_n", "trim_p"]):
