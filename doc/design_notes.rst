@@ -1597,8 +1597,10 @@ Scc11 with wire resistance
    2.7 dB all together. The tap reached the CMFB's 4 pF bypass through 65 ohm. The tap was carried
    to that capacitor on TopMetal1 (20 ohm), the channel's tap and trim tracks widened, and the
    output part's tap and trim stubs placed over the CMFB's. With the halved peaking resistors
-   the worst corner is -10.04 dB (ss_hot). The row is met with 0.04 dB, and the shortfall against
-   the 1 dB kept for wiring is listed under ``txdrv_wire_resistance``.
+   the worst corner was -10.04 dB (ss_hot). Most of the CMFB's remaining share was single via
+   cuts at about 20 ohm each: with two cuts everywhere on its loop nets and wider straps and
+   tracks the worst corner is -10.47 dB (ss_hot). The row is met with 0.47 dB, and the shortfall
+   against the 1 dB kept for wiring is listed under ``txdrv_wire_resistance``.
 
 Device probes on an extracted netlist
    ``driver_dc`` and ``driver_ac`` printed device currents and saturation voltages (@n...[ids],

@@ -203,7 +203,7 @@ now. The sign-off run named below is ``signoff run`` of ``signoff/phy.toml`` and
        misses the plan (``signoff/pending``).
      - Row scc11 of ``signoff/phy.toml`` (extracted driver), row ``crossed_scc11`` of
        ``signoff/crossed.toml`` (schematic), and ``scc11_extracted`` of ``signoff/driver.toml``
-       on the netlist with wire resistance, which keeps 0.04 dB at ss_hot
+       on the netlist with wire resistance, which keeps 0.47 dB at ss_hot
        (``txdrv_wire_resistance`` in the open items).
    * - L3
      - critical
@@ -764,7 +764,8 @@ These findings came from the first extraction of the drawn driver, run through `
      - With wire resistance Scc11 was -8.81 dB at ss_hot and missed three corners. The tap
        reached the CMFB's 4 pF bypass through 65 ohm of route.
      - The tap carried to the bypass capacitor on TopMetal1 (20 ohm), wider tap and trim
-       tracks and stubs, and P2: -10.04 dB at ss_hot, the worst corner.
+       tracks and stubs, two-cut vias and wider straps in the CMFB, and P2: -10.47 dB at ss_hot,
+       the worst corner.
      - ``scc11_extracted`` with ``parasitics = "rc"`` in ``signoff/driver.toml``. Its margin is
        open (``txdrv_wire_resistance``).
    * - P4

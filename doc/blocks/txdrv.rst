@@ -264,23 +264,23 @@ The driver is drawn by ``layout/txdrv.py`` (``make layout`` writes ``build/gds/t
 
 The output part sits on the pad axis at the top, with the two termination halves, the switches, the pad straps and the two 5 pF tap capacitors mirrored about it. The tap joins both capacitors' top plates through a 28 um by 12 um TopMetal1 bridge. The predriver sits under the switches with its two halves mirrored, the bias to its left inside a substrate guard ring, and the CMFB to its right, under the output part's trim sources. A channel of Metal4 tracks joins the parts (3 um for the tap, 1.5 um for the trims), and two TopMetal1 rings carry the supplies (vss inside, vdd outside, 6 um each). The CMFB pair and fold mirror are in common centroid, the reference amplifier's pair is interdigitated in its own well, and the predriver's pair and loads are interleaved about the axis. Long resistors are drawn as series rppd pieces.
 
-The drawn driver is 427.7 um by 251.7 um (1.077e5 um2 in the ``lvs`` figure) and carries 2406 fF of wiring capacitance in the resistive extraction (``signoff run signoff/driver.toml``, which also runs DRC with zero errors and LVS with 93 devices and 8 ports matched). The pad straps carry about 105 fF each, most of it to node ``top`` through the PMOS switches' finger metal, against the 15 fF that the schematic estimated.
+The drawn driver is 429.5 um by 251.7 um and carries 2453 fF of wiring capacitance in the resistive extraction (``signoff run signoff/driver.toml``, which also runs DRC with zero errors and LVS with 93 devices and 8 ports matched). The pad straps carry about 105 fF each, most of it to node ``top`` through the PMOS switches' finger metal, against the 15 fF that the schematic estimated.
 
-``signoff/driver.toml`` signs ``scc11_extracted`` off on the netlist with wire resistance (``parasitics = "rc"``). ``signoff/phy.toml`` simulates the capacitance-only extraction of the same layout in every bench, the lane's included, because the resistive netlist holds 4868 more elements. Scc11 at the locked corners (``driver_ac``; schematic from ``signoff sim signoff/phy.toml driver_ac --corner C --schematic``):
+``signoff/driver.toml`` signs ``scc11_extracted`` off on the netlist with wire resistance (``parasitics = "rc"``). ``signoff/phy.toml`` simulates the capacitance-only extraction of the same layout in every bench, the lane's included, because the resistive netlist holds 4879 more elements. Scc11 at the locked corners (``driver_ac``; schematic from ``signoff sim signoff/phy.toml driver_ac --corner C --schematic``):
 
 =======  ==========  =====================  ======================
 Corner   Schematic   Extracted, C only      Extracted, R and C
 =======  ==========  =====================  ======================
-tt       -15.68 dB   -15.14 dB              -10.72 dB
-ss_hot   -12.58 dB   -11.77 dB              -10.04 dB
-ff_cold  -16.01 dB   -16.11 dB              -12.58 dB
-sf_cold  -15.89 dB   -15.27 dB              -10.82 dB
-fs_hot   -14.06 dB   -13.60 dB              -10.67 dB
+tt       -15.68 dB   -15.01 dB              -11.53 dB
+ss_hot   -12.58 dB   -11.67 dB              -10.47 dB
+ff_cold  -16.01 dB   -16.11 dB              -14.34 dB
+sf_cold  -15.89 dB   -15.15 dB              -11.65 dB
+fs_hot   -14.06 dB   -13.53 dB              -11.24 dB
 =======  ==========  =====================  ======================
 
-The wire resistance costs up to 4.5 dB and leaves 0.04 dB at ss_hot, less than the 1 dB that the schematic keeps for wiring. Runs of the resistive netlist at ss_hot with one group of wire resistors scaled by 0.01 found the loss spread over the tap, trim, supply and CMFB routes, with no one group worth more than 1.5 dB. This is listed under ``txdrv_wire_resistance`` in the open items.
+The wire resistance costs up to 3.5 dB and leaves 0.47 dB at ss_hot, less than the 1 dB that the schematic keeps for wiring. Runs of the resistive netlist at ss_hot with one group of wire resistors scaled by 0.01 found the loss spread over the tap, trim, supply and CMFB routes, with no one group worth more than 1.5 dB. Most of the CMFB's share was single via cuts, which the extraction puts at about 20 ohm each; two-cut vias and wider straps there took the trim nets from about 40 to 23 ohm and the sense net from 42.5 to 23.8 ohm. This is listed under ``txdrv_wire_resistance`` in the open items.
 
-On the extracted driver (C only, hand runs of ``signoff sim signoff/phy.toml BENCH --corner C``) the loop on the lane load keeps 68.2 to 72.8 degrees of phase margin and 13.36 (ff_cold) to 17.46 dB (ss_hot) of gain margin, the reference step overshoots by 8.6 to 11.8 %, and ``driver_dc`` gives VOD of 145.98 mV at tt, 126.81 mV at ss_hot and 167.57 mV at ff_cold with 5.86 mA at tt. With the halved peaking resistors the schematic keeps at least 67.3 degrees and 16.5 dB at the seventeen crossings, and its worst Scc11 there is -11.62 dB (ss_hot_rwcs_cbcs). The Results table above was made with 4 and 6 kohm and its Scc11 column is from those cells.
+On the extracted driver (C only, hand runs of ``signoff sim signoff/phy.toml BENCH --corner C``) the loop on the lane load keeps 68.2 to 72.8 degrees of phase margin and 12.98 (ff_cold) to 17.14 dB (ss_hot) of gain margin, the reference step overshoots by 8.6 to 11.8 %, and ``driver_dc`` gives VOD of 145.98 mV at tt, 126.81 mV at ss_hot and 167.57 mV at ff_cold with 5.86 mA at tt. With the halved peaking resistors the schematic keeps at least 67.3 degrees and 16.5 dB at the seventeen crossings, and its worst Scc11 there is -11.62 dB (ss_hot_rwcs_cbcs). The Results table above was made with 4 and 6 kohm and its Scc11 column is from those cells.
 
 The ``driver_op`` bench, which reads device currents and saturation voltages, runs on the schematic only (``signoff/crossed.toml``), because the extracted netlist numbers its devices afresh. ``driver_loop`` breaks the loop in a copy of whichever netlist it is given (``rawhide/loopbreak.py``); it follows the CMFB's shift resistor through the two pieces in which it is drawn and cuts the piece at the tap.
 

@@ -478,7 +478,7 @@ figures at every corner and crossing.
 ![txdrv layout](doc/txdrv_layout.png)
 
 The driver is drawn by `layout/txdrv.py` (the picture is rendered from its GDS by `make
-layout-picture`). It is 427.7 um by 251.7 um, 1.077e5 um2, and carries 2406 fF of wiring
+layout-picture`). It is 429.5 um by 251.7 um and carries 2453 fF of wiring
 capacitance in the resistive extraction. `signoff run signoff/driver.toml` ends SIGNOFF PASS:
 DRC with zero errors in the kit's KLayout deck, LVS with 93 devices and 8 ports matched,
 `scc11_extracted` at every corner on the netlist with wire resistance, and the planted layout
@@ -488,15 +488,15 @@ schematic from `signoff sim signoff/phy.toml driver_ac --corner C --schematic`, 
 
 | Corner | Schematic | Extracted, C only (phy) | Extracted, R and C (driver) |
 |---|---|---|---|
-| tt | -15.68 dB | -15.14 dB | -10.72 dB |
-| ss_hot | -12.58 dB | -11.77 dB | -10.04 dB |
-| ff_cold | -16.01 dB | -16.11 dB | -12.58 dB |
-| sf_cold | -15.89 dB | -15.27 dB | -10.82 dB |
-| fs_hot | -14.06 dB | -13.60 dB | -10.67 dB |
+| tt | -15.68 dB | -15.01 dB | -11.53 dB |
+| ss_hot | -12.58 dB | -11.67 dB | -10.47 dB |
+| ff_cold | -16.01 dB | -16.11 dB | -14.34 dB |
+| sf_cold | -15.89 dB | -15.15 dB | -11.65 dB |
+| fs_hot | -14.06 dB | -13.53 dB | -11.24 dB |
 
-The wire resistance costs up to 4.5 dB and leaves 0.04 dB at ss_hot, less than the 1 dB kept for
+The wire resistance costs up to 3.5 dB and leaves 0.47 dB at ss_hot, less than the 1 dB kept for
 wiring (`txdrv_wire_resistance`). On the extracted driver the common-mode loop on the lane load
-keeps 68.2 to 72.8 degrees of phase margin and 13.36 to 17.46 dB of gain margin, after the CMFB's
+keeps 68.2 to 72.8 degrees of phase margin and 12.98 to 17.14 dB of gain margin, after the CMFB's
 peaking resistors were halved for the extracted wiring (`doc/blocks/txdrv.rst`, Layout).
 
 ### Planted faults
@@ -563,7 +563,7 @@ same way: 1033 tests passed, crossed SIGNOFF PASS, phy SIGNOFF OPEN with only th
 `signoff/pending` lists every row that is not met and every part of the specification that is
 not built yet. The logic's OpenROAD flow, the transistor lane at half speed and the datasheet
 with the half-speed, idle and wake figures are not built. The drawn driver meets
-`scc11_extracted` with wire resistance by only 0.04 dB (`txdrv_wire_resistance`). The
+`scc11_extracted` with wire resistance by only 0.47 dB (`txdrv_wire_resistance`). The
 window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
 that training finds on the model (row window_edges), while one-code steps at ff_cold put the low
 edge of the model's other window there two codes late (`window_edges_corners`). It also
