@@ -264,7 +264,7 @@ The driver is drawn by ``layout/txdrv.py`` (``make layout`` writes ``build/gds/t
 
 The output part sits on the pad axis at the top, with the two termination halves, the switches, the pad straps and the two 5 pF tap capacitors mirrored about it. The tap joins both capacitors' top plates through a 28 um by 12 um TopMetal1 bridge. The predriver sits under the switches with its two halves mirrored, the bias to its left inside a substrate guard ring, and the CMFB to its right, under the output part's trim sources. A channel of Metal4 tracks joins the parts (3 um for the tap, 1.5 um for the trims), and two TopMetal1 rings carry the supplies (vss inside, vdd outside, 6 um each). The CMFB pair and fold mirror are in common centroid, the reference amplifier's pair is interdigitated in its own well, and the predriver's pair and loads are interleaved about the axis. Long resistors are drawn as series rppd pieces.
 
-The drawn driver is 429.5 um by 251.7 um and carries 2453 fF of wiring capacitance in the resistive extraction (``signoff run signoff/driver.toml``, which also runs DRC with zero errors and LVS with 93 devices and 8 ports matched). The pad straps carry about 105 fF each, most of it to node ``top`` through the PMOS switches' finger metal, against the 15 fF that the schematic estimated.
+The drawn driver is 429.5 um by 251.7 um (1.081e5 um2 in signoff's area figure) and carries 2453 fF of wiring capacitance in the resistive extraction (``signoff run signoff/driver.toml``, which also runs DRC with zero errors and LVS with 93 devices and 8 ports matched). The pad straps carry about 105 fF each, most of it to node ``top`` through the PMOS switches' finger metal, against the 15 fF that the schematic estimated.
 
 ``signoff/driver.toml`` signs ``scc11_extracted`` off on the netlist with wire resistance (``parasitics = "rc"``). ``signoff/phy.toml`` simulates the capacitance-only extraction of the same layout in every bench, the lane's included, because the resistive netlist holds 4879 more elements. Scc11 at the locked corners (``driver_ac``; schematic from ``signoff sim signoff/phy.toml driver_ac --corner C --schematic``):
 

@@ -478,7 +478,7 @@ figures at every corner and crossing.
 ![txdrv layout](doc/txdrv_layout.png)
 
 The driver is drawn by `layout/txdrv.py` (the picture is rendered from its GDS by `make
-layout-picture`). It is 429.5 um by 251.7 um and carries 2453 fF of wiring
+layout-picture`). It is 429.5 um by 251.7 um (1.081e5 um2 in signoff's area figure) and carries 2453 fF of wiring
 capacitance in the resistive extraction. `signoff run signoff/driver.toml` ends SIGNOFF PASS:
 DRC with zero errors in the kit's KLayout deck, LVS with 93 devices and 8 ports matched,
 `scc11_extracted` at every corner on the netlist with wire resistance, and the planted layout
