@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane-edges layout layout-picture test check signoff pending demux-check loop-check model-check bench-% crossed-%
+.PHONY: all lane lane-edges layout layout-picture flow test check signoff pending demux-check loop-check model-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -46,6 +46,10 @@ layout:
 layout-picture: layout
 	klayout -zz -r layout/render.py -rd gds=build/gds/txdrv.gds -rd png=doc/txdrv_layout.png \
 	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
+# Route the logic through the ORFS flow; the results stay in build/flow
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
