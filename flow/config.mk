@@ -32,3 +32,6 @@ export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 
 # Fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Take out the buffers that ABC put on high-fanout nets; the placer and repair_design buffer them again
+export REMOVE_ABC_BUFFERS = 1

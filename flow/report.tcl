@@ -24,12 +24,17 @@ set written [file rootname $::env(FLOW_REPORT)].sdc
 write_sdc $written
 set file [open $written]
 foreach line [split [read $file] "\n"] {
-  if {[lindex $line 0] ne "set_timing_derate"} continue
-  set side [expr {"-early" in $line ? "early" : "late"}]
+  if {![string match "set_timing_derate *" $line]} continue
+  set words [split $line]
+  set side [expr {"-early" in $words ? "early" : "late"}]
+  set kinds {}
   foreach kind {cell_delay net_delay cell_check} {
-    if {"-$kind" in $line} {
-      puts $report "${side}_$kind = [lindex $line end]"
-    }
+    if {"-$kind" in $words} { lappend kinds $kind }
+  }
+  # A derate that names no kind applies to all of them
+  if {![llength $kinds]} { set kinds {cell_delay net_delay cell_check} }
+  foreach kind $kinds {
+    puts $report "${side}_$kind = [lindex $words end]"
   }
 }
 close $file
