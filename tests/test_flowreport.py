@@ -30,7 +30,7 @@ def with_slacks(corner, setup, hold):
 
 
 def test_known_answer():
-    found = figures(reports(), text("route.log"))
+    found = figures(reports(), text("route_log.txt"))
     assert found["setup_slack_ns"] == pytest.approx(-202.8456)
     assert found["hold_slack_ns"] == pytest.approx(-5.7177)
     assert found["derate_pct"] == pytest.approx(5.0)
@@ -42,7 +42,7 @@ def test_known_answer():
 
 def test_positive_slack_keeps_its_sign():
     found = figures(reports(with_slacks("slow", "0.4210", "0.0850"), with_slacks("fast", "1.2000", "0.0300")),
-                    text("route.log"))
+                    text("route_log.txt"))
     assert found["setup_slack_ns"] == pytest.approx(0.4210)
     assert found["hold_slack_ns"] == pytest.approx(0.0300)
 
@@ -51,19 +51,19 @@ def test_positive_slack_keeps_its_sign():
 def test_worst_corner_in_either_order(slow_worse):
     worse, better = ("-0.2000", "0.0100"), ("0.3000", "0.1500")
     slow, fast = (worse, better) if slow_worse else (better, worse)
-    found = figures(reports(with_slacks("slow", *slow), with_slacks("fast", *fast)), text("route.log"))
+    found = figures(reports(with_slacks("slow", *slow), with_slacks("fast", *fast)), text("route_log.txt"))
     assert found["setup_slack_ns"] == pytest.approx(-0.2)
     assert found["hold_slack_ns"] == pytest.approx(0.01)
 
 
 def test_missing_timing_section_fails():
     with pytest.raises(FlowReportError, match=r"\[timing fast\] is missing"):
-        figures(reports(fast=text("fast_no_timing.rpt")), text("route.log"))
+        figures(reports(fast=text("fast_no_timing.rpt")), text("route_log.txt"))
 
 
 def test_missing_corner_fails():
     with pytest.raises(FlowReportError, match="fast corner"):
-        figures({"slow": text("slow.rpt")}, text("route.log"))
+        figures({"slow": text("slow.rpt")}, text("route_log.txt"))
 
 
 @pytest.mark.parametrize("section", ["antennas", "opens", "derate slow"])
@@ -75,7 +75,7 @@ def test_missing_count_or_derate_fails(section):
         if not skipping:
             kept.append(line)
     with pytest.raises(FlowReportError, match="missing"):
-        figures(reports(slow="\n".join(kept)), text("route.log"))
+        figures(reports(slow="\n".join(kept)), text("route_log.txt"))
 
 
 def test_route_log_without_count_fails():
@@ -84,13 +84,13 @@ def test_route_log_without_count_fails():
 
 
 def test_last_route_count_is_taken():
-    assert route_violations(text("route.log")) == 7
+    assert route_violations(text("route_log.txt")) == 7
 
 
 def test_missing_derate_kind_fails():
     partial = text("slow.rpt").replace("late_net_delay = 1.0500\n", "")
     with pytest.raises(FlowReportError, match="late_net_delay"):
-        figures(reports(slow=partial), text("route.log"))
+        figures(reports(slow=partial), text("route_log.txt"))
 
 
 def test_unreadable_line_fails():
@@ -101,4 +101,4 @@ def test_unreadable_line_fails():
 def test_corners_disagreeing_on_antennas_fail():
     changed = text("fast.rpt").replace("[antennas]\nviolations = 0", "[antennas]\nviolations = 3")
     with pytest.raises(FlowReportError, match="disagree"):
-        figures(reports(fast=changed), text("route.log"))
+        figures(reports(fast=changed), text("route_log.txt"))
