@@ -409,8 +409,8 @@ def params_from_blocks(corner, workdir, netlist_text, names, jobs=None):
     return path, sum(cpu.values())
 
 
-def train(params_path, workdir, names):
-    """Trained code and window of lane 0 from case train_full on the model, and the CPU seconds."""
+def train(params_path, workdir, names, case=TRAINING_CASE):
+    """Trained code and window of lane 0 from a training case on the model, and the CPU seconds."""
     # Train on a copy of the params with no slicer offset, noise or jitter, as the transistor lane's
     # transient has none, so that the model lane's window stands for this lane's
     workdir.mkdir(parents=True, exist_ok=True)
@@ -422,10 +422,10 @@ def train(params_path, workdir, names):
     log("training: compiling the two-die testbench in Icarus")
     build = logicsim.compile_bench(workdir / "build", simulator="icarus", parameters={"SEED": TRAINING_SEED})
     log(f"cpu: Icarus compile {build.cpu:.1f} s")
-    result = logicsim.run_case(build, TRAINING_CASE, params_path=training_params, workdir=workdir)
-    log(f"cpu: case {TRAINING_CASE} {result.cpu:.1f} s")
+    result = logicsim.run_case(build, case, params_path=training_params, workdir=workdir)
+    log(f"cpu: case {case} {result.cpu:.1f} s")
     if not result.passed:
-        raise TrainingError(f"case {TRAINING_CASE} failed on the model: {result.reason}, see {result.log}")
+        raise TrainingError(f"case {case} failed on the model: {result.reason}, see {result.log}")
     code, low, high = trained_code(result.log)
     if "training_word_clocks" in result.figures:
         names.figure("training_word_clocks", result.figures["training_word_clocks"], 0)

@@ -109,7 +109,7 @@ def find_latency(levels, sequence):
 
     An unknown bit never matches, so the marker must arrive settled.
     """
-    marker = stimulus.MARKER
+    marker = sequence.marker
     if levels.size < marker.size:
         raise ValueError(f"{levels.size} received bits, shorter than the marker")
     windows = np.lib.stride_tricks.sliding_window_view(levels, marker.size)

@@ -1,6 +1,6 @@
 """Lane stimulus"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -22,6 +22,7 @@ class Sequence:
     burst_length: int
     prbs_start: int
     prbs_length: int
+    marker: np.ndarray = field(default_factory=lambda: MARKER.copy())
 
     @property
     def words(self):
