@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane-edges layout layout-picture test check signoff pending demux-check loop-check model-check bench-% crossed-%
+.PHONY: all lane lane-edges lane-half idle-power wake layout layout-picture test check signoff pending demux-check loop-check model-check bench-% crossed-%
 
 # Run the lane at one corner
 all: lane
@@ -30,6 +30,16 @@ loop-check:
 # Run the window-edge sweeps alone at one corner, for example make lane-edges CORNER=ss_hot
 lane-edges:
 	signoff sim signoff/phy.toml lane_edges --corner $(CORNER) --samples 0
+
+# Run the lane at 1 Gb/s, the lane in idle and the lane waking from idle, outside sign-off
+lane-half:
+	signoff sim benches/checks.toml lane_half --corner $(CORNER) --samples 0 -j 2
+
+idle-power:
+	signoff sim benches/checks.toml idle_power --corner $(CORNER) --samples 0 -j 1
+
+wake:
+	signoff sim benches/checks.toml wake --corner $(CORNER) --samples 0 -j 2
 
 # Run the model bench (block runs, resume cases and budget) at one corner
 model-check:

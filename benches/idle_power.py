@@ -49,7 +49,7 @@ def main():
     deck = idle_deck(corner, corner.netlist.read_text())
     _, cpu, wall = spice.run_deck(deck, corner.workdir, "idle")
     log(f"cpu: idle run {cpu:.1f} s ({wall:.1f} s wall)")
-    wave = spice.read_raw(corner.workdir / "idle.raw")
+    wave = spice.read_raw(corner.workdir / "lane.raw")
 
     # Average each supply over the window
     names = lanedeck.BLOCK_SUPPLIES + ["fwd"]

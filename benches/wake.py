@@ -2,7 +2,6 @@
 # Lane wake
 
 import argparse
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -15,8 +14,8 @@ from rawhide.spice import ROOT  # noqa: E402
 WAKE_CODE = 68
 
 # Raise every en two word clocks after the word clock starts, and send PRBS7 until this long
-# after it, past the driver's common-mode settling of 320 ns in the model's tt params
-SETTLE_SPAN = 450e-9
+# after it, past the driver's common-mode settling of 347 ns in the wake block run at tt
+SETTLE_SPAN = 500e-9
 
 RESUME_CASES = {"full": ("resume_full_hot", "resume_full_cold"),
                 "half": ("resume_half_hot", "resume_half_cold")}
@@ -82,18 +81,15 @@ def main():
     log(f"wake: en rises at {enable * 1e9:.2f} ns, {len(sequence.bits)} bits, marker at bit "
         f"{sequence.marker_start}, {stop * 1e9:.1f} ns")
 
-    # Run the lane and the model's resume cases side by side
+    # Run the lane, then the model's resume cases
     deck = wake_deck(corner, netlist_text, sequence, edges, enable, stop, args.code)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lane_run = pool.submit(spice.run_deck, deck, workdir, "wake")
-        resume = None if args.no_resume else pool.submit(resume_counts, params_path, workdir / "logic")
-        _, cpu, wall = lane_run.result()
-        log(f"cpu: wake run {cpu:.1f} s ({wall:.1f} s wall)")
+    _, cpu, wall = spice.run_deck(deck, workdir, "wake")
+    log(f"cpu: wake run {cpu:.1f} s ({wall:.1f} s wall)")
+    cpu_total += cpu
+    if not args.no_resume:
+        worst, cpu = resume_counts(params_path, workdir / "logic")
+        log(f"cpu: resume cases {cpu:.1f} s on {params_path}")
         cpu_total += cpu
-        if resume is not None:
-            worst, cpu = resume.result()
-            log(f"cpu: resume cases {cpu:.1f} s on {params_path}")
-            cpu_total += cpu
     wave = spice.read_raw(workdir / "wake.raw")
     time = lanecompare.wave_trace(wave, "time")
 
