@@ -41,16 +41,17 @@ with sample choice 0. The run cost 2160 CPU seconds: 370 for the block runs, 44 
 ==========================================  ==============================  ==================
 Figure                                      Half speed (1 Gb/s)             Full rate (2 Gb/s)
 ==========================================  ==============================  ==================
-Eye height at the receiver pad              192.78 mV                       169.79 mV
-Eye width at the receiver pad               0.9974 UI (997.4 ps)            0.9642 UI
+Eye height at the receiver pad              192.78 mV                       173.51 mV
+Eye width at the receiver pad               0.9974 UI (997.4 ps)            0.9704 UI
 Errors of the kept (even) slicer            0 of 143 bits                   0 of 159 bits
 Errors of the other (odd) slicer            0 of 143 bits
-Sample from the eye centre, even and odd    -10.7 and 489.4 ps              -4.0 and -4.0 ps
-Energy per bit, transmit plus receive       12.236 pJ/bit                   6.269 pJ/bit
+Sample from the eye centre, even and odd    -10.7 and 489.4 ps
+Energy per bit, transmit plus receive       12.236 pJ/bit                   6.262 pJ/bit
 ==========================================  ==============================  ==================
 
-The full-rate column is the lane bench at tt in the fresh-clone CI of commit 41a5f55, on the
-schematic driver. It has not been run again with the extracted driver.
+The full-rate column is the lane bench at tt in the fresh-clone CI of commit 24e6327, on the
+extracted driver like the half-speed column. The lane bench reports its sampling point in other
+terms, so that row is left empty at full rate.
 
 Supply power over the PRBS at half speed: txclk 0.123 mW, ser8 0.098 mW, txdrv 7.004 mW, rxfe
 0.664 mW, both slicers 0.215 mW, demux 0.199 mW, clkrx 2.193 mW and deskew 1.740 mW. Every
