@@ -116,7 +116,14 @@ same parasitics, and the 5 % net derate is the only wiring margin.
 Results
 -------
 
-The first run on this logic (``make flow``, 2 cores, on a machine shared with a CI run) took 326
-CPU seconds in synthesis. Global placement had not finished when this document was written, so
-no slack, violation count or total CPU time of the routed logic has been measured yet, and rows
-setup_slack, hold_slack, route_violations and flow_derate stay pending.
+The first run on this logic (``make flow``, 2 cores, on a machine shared with CI runs) was
+stopped in detailed routing. Its stage logs give these CPU seconds (user and system): synthesis
+330, floorplan 128, global placement 605, resizing 208, detailed placement 205, clock tree 2154
+and global routing 3426, about 7,060 in all and 77 minutes of wall time up to that point. The
+first detailed-routing pass had reached 80 % with 23,840 violations after 33 minutes, and the
+run was stopped there, 115 minutes after it began. No slack, violation count or total CPU time
+of the routed logic has been measured, and rows setup_slack, hold_slack, route_violations and
+flow_derate stay pending. At this size the flow does not fit CI's budget of 25,000 CPU seconds,
+of which CI used 23,155 without it (fresh-clone CI of 24e6327). The synthesised netlist holds
+189,062 cells, 101,000 of them buffers that ABC put on high-fanout nets and 13,037 flip-flops,
+far more than the logic's plan, and its size is the first thing to cut.
