@@ -119,7 +119,7 @@ Results
 The first run on this logic (``make flow``, 2 cores, on a machine shared with CI runs) was
 stopped in detailed routing. Its stage logs give these CPU seconds (user and system): synthesis
 330, floorplan 128, global placement 605, resizing 208, detailed placement 205, clock tree 2154
-and global routing 3426, about 7,060 in all and 77 minutes of wall time up to that point. The
+and global routing 3426, about 7,060 in all and 74 minutes of wall time up to that point. The
 first detailed-routing pass had reached 80 % with 23,840 violations after 33 minutes, and the
 run was stopped there, 115 minutes after it began. No slack, violation count or total CPU time
 of the routed logic has been measured, and rows setup_slack, hold_slack, route_violations and
