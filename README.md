@@ -13,8 +13,8 @@ transistor cells at the same corner, apart from the slicer offsets (the rx_offse
 samples at tt) and the 500 ps edge-swallow rule, which `doc/model.rst` states as assumptions. The
 transistor lane runs on the deskew code that the logic finds on the model at the same corner. The
 driver txdrv is drawn (`layout/txdrv.py`, a klayout.db script on the kit's PCells), and every bench
-of the lane configuration simulates its extracted netlist. The logic's OpenROAD flow is not built
-yet (see Open items).
+of the lane configuration simulates its extracted netlist. The logic's OpenROAD flow is scripted
+(`make flow`) but has not routed the logic yet (see Open items).
 
 ## Block diagram
 
@@ -561,8 +561,10 @@ same way: 1033 tests passed, crossed SIGNOFF PASS, phy SIGNOFF OPEN with only th
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the specification that is
-not built yet. The logic's OpenROAD flow, the transistor lane at half speed and the datasheet
-with the half-speed, idle and wake figures are not built. The drawn driver meets
+not built yet. The logic's OpenROAD flow is scripted, but its first run was stopped in detailed
+routing of 189,062 cells and does not fit CI's budget (`doc/blocks/flow.rst`). The transistor
+lane at half speed and the idle run are built and run at tt (`doc/blocks/lane_modes.rst`); the
+wake run and the datasheet are not. The drawn driver meets
 `scc11_extracted` with wire resistance by only 0.47 dB (`txdrv_wire_resistance`). The
 window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
 that training finds on the model (row window_edges), while one-code steps at ff_cold put the low
