@@ -242,35 +242,33 @@ code 68; the eye at the receiver pad does not depend on the code. The channel pl
 
 ### Sign-off run of this release
 
-The fresh-clone `.ci/run` of commit 41a5f55, with the repaired driver (headroom, tails, loop and
-reference), the repaired sequencer and the measurement code that refuses non-finite traces, ended
-crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the four flow rows open, in 3220 s of wall
-time. Its lane benches gave (schematic lane, code trained on the model; at ff_cold training took
-the window 64 to 127, where the previous release took 0 to 61, because the model's lane 0 has two
-windows there):
+The fresh-clone `.ci/run` of commit 281f04a, with the drawn driver, ended crossed SIGNOFF PASS,
+driver SIGNOFF PASS and phy SIGNOFF OPEN with only the four flow rows open. Its lane benches gave
+(lane with txdrv from the capacitance-only extraction of its layout and the other blocks from
+their schematics, code trained on the model):
 
 | Corner | Code (window) | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height | model_eye_width |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68 (48 to 89) | 0 of 159 | 169.79 mV | 0.9642 UI | 0.62 mV | 142.37, 148.05 mV | 0.19 ps | 6.269 pJ/bit | 1.90 % | 0.39 % | 2.97 % |
-| ss_hot | 64 (51 to 77) | 0 of 159 | 147.48 mV | 0.9607 UI | 12.00 mV | 119.70, 127.83 mV | 0.35 ps | | 2.14 % | 0.44 % | 2.50 % |
-| ff_cold | 95 (64 to 127) | 0 of 159 | 192.00 mV | 0.9662 UI | 6.92 mV | 165.47, 170.90 mV | 0.16 ps | | 1.89 % | 0.22 % | 2.76 % |
-| sf_cold | 45 (27 to 64) | 0 of 159 | 153.20 mV | 0.9609 UI | 9.27 mV | 132.14, 136.03 mV | 0.19 ps | | 2.01 % | 0.72 % | 3.05 % |
-| fs_hot | 81 (63 to 99) | 0 of 159 | 163.49 mV | 0.9641 UI | 1.47 mV | 138.03, 143.88 mV | 0.06 ps | | 1.88 % | 0.35 % | 2.90 % |
+| tt | 68 (48 to 89) | 0 of 159 | 173.49 mV | 0.9705 UI | 1.82 mV | 137.01, 147.19 mV | 0.19 ps | 6.262 pJ/bit | 1.84 % | 0.12 % | 2.50 % |
+| ss_hot | 64 (52 to 77) | 0 of 159 | 150.73 mV | 0.9662 UI | 10.19 mV | 114.35, 127.32 mV | 0.41 ps | | 2.30 % | 0.08 % | 1.52 % |
+| ff_cold | 96 (65 to 127) | 0 of 159 | 197.10 mV | 0.9735 UI | 7.21 mV | 160.82, 169.63 mV | 0.03 ps | | 1.70 % | 0.02 % | 2.30 % |
+| sf_cold | 46 (28 to 64) | 0 of 159 | 158.07 mV | 0.9691 UI | 8.48 mV | 127.32, 135.41 mV | 0.12 ps | | 1.90 % | 0.38 % | 2.30 % |
+| fs_hot | 81 (63 to 99) | 0 of 159 | 167.14 mV | 0.9691 UI | 3.21 mV | 132.33, 143.19 mV | 0.29 ps | | 1.84 % | 0.03 % | 2.66 % |
 
-Energy is judged at tt only. The settled VOD peak at ss_hot (119.70 mV) leaves 8.8 % of margin
-above the row's 110 mV, less than the 10 % the design aims at (the previous release gave 122.27
-mV, and `driver_dc` gives 127.5 mV at ss_hot). It is listed under `vod_margin` in the open items.
+Energy is judged at tt only. The lower settled VOD peak at ss_hot (114.35 mV) leaves 4.0 % of
+margin above the row's 110 mV, less than the 10 % the design aims at (119.70 mV on the schematic
+driver in the previous release; `driver_dc` gives 126.81 mV there on the extracted driver). It
+is listed under `vod_margin` in the open items.
 
-In the same run window_edges read 0 misses at tt (window 48 to 89, codes 46, 50, 87 and 91 at 15,
-0, 0 and 5 errors of 40), all three planted faults were caught (401 s), margin_1e12 was 0.6105
-UI at worst (ss_hot), resume_full and resume_half took 215 and 214 word clocks at every corner,
-and the logic bench passed all 44 cases with 0 unknown outputs after reset. At the five locked
-corners scc11 was -13.78 dB at worst (ss_hot), the common-mode loop on the lane load kept 72.71
-degrees of phase margin and 13.32 dB of gain margin at worst (ff_cold), and the reference step
-overshot by 8.33 % at worst (fs_hot). Over the mismatch samples at tt vod_mismatch gave 139.65 to
-154.14 mV, vcm_mismatch at most 13.92 mV, dcd_mismatch at most 16.98 ps and rx_offset at most
+In the same run window_edges read 0 misses at tt, margin_1e12 was 0.6216 UI at worst (ss_hot),
+resume_full and resume_half took 215 and 214 word clocks at every corner, and the logic bench
+passed all 44 cases with 0 unknown outputs after reset. On the extracted driver scc11 was
+-11.67 dB at worst (ss_hot), the common-mode loop on the lane load kept 68.19 degrees of phase
+margin and 12.98 dB of gain margin at worst (ff_cold), and the reference step overshot by
+11.79 % at worst (fs_hot). Over the mismatch samples at tt vod_mismatch gave 139.72 to
+150.59 mV, vcm_mismatch at most 4.85 mV, dcd_mismatch at most 11.86 ps and rx_offset at most
 10.68 mV. The tables of "Lane at tt" above and "Rows at every corner" below are hand runs of
-earlier releases.
+earlier releases on the schematic driver.
 
 ### Rows at every corner
 
