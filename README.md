@@ -521,6 +521,12 @@ model bench instead of five.
 
 ### CPU time
 
+The fresh-clone `.ci/run` of commit 281f04a, with the drawn driver, took 5019 s of wall time and
+29,484 CPU seconds (29,274 user and 210 system), over the budget of 25,000 (`cpu_aims`). The CI of
+24e6327 earlier in this release took 23,155. The lane transients on the extracted driver cost
+about 40 % more than on the schematic (1156 against 828 CPU s at tt). The table below is from the
+previous release, on the schematic driver.
+
 The fresh-clone `.ci/run` of commit 41a5f55 (with `../shared` beside it and an empty HOME) ended
 with the tests passed (1033), crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the flow rows
 open, in 3220 s of wall time on 8 cores and 19,527 CPU seconds (19,346 user and 181 system, from
