@@ -77,24 +77,24 @@ Results
 
 All figures come from the schematics. The ``rx_offset`` rows come from ``signoff sim signoff/phy.toml rx_offset``. The other figures come from hand runs of a scratch deck that holds ``rxfe``, both slicers, the demux flop loads and the channel model with its pads from ``benches/lib/channel.spice``, driven by 50 ohm per side from a 0.6 V common mode. In the transient runs the source swings plus and minus 125 mV (about 100 mV peak at the pad) with 1 ns bits, and both slicers run at 1 GHz, 500 ps apart.
 
-===================================  =========  =========  =========  =========  =========  ====================
-Figure                               tt         ss_hot     ff_cold    sf_cold    fs_hot     Run
-===================================  =========  =========  =========  =========  =========  ====================
-``offset_mv``, worst of 30 samples   10.7 mV    12.3 mV    10.2 mV    10.3 mV    11.8 mV    rx_offset, samples
-``offset_mv``, no mismatch           0.34 mV    0.35 mV    0.24 mV    0.15 mV    0.44 mV    rx_offset
-``preamp_tail_vds_mv``               397 mV     379 mV     433 mV     343 mV     429 mV     rx_offset
-``preamp_gm_id``                     12.3 /V    11.0 /V    12.7 /V    14.3 /V    10.4 /V    rx_offset
-Slicer tail Vds, even / odd          70/82 mV   77/88 mV   73/89 mV   64/76 mV   79/90 mV   rx_offset
-Slicer pair gm/Id, even / odd        8.1/7.7    7.8/7.4    8.0/7.4    9.5/8.9    7.3/7.0    rx_offset
-CPU time of one run                  26 s       24 s       29 s       27 s       26 s       rx_offset
-CPU time of 30 samples               764 s      443 s      528 s      548 s      578 s      rx_offset, samples
-Gain, pad to preamp output           6.8 dB     4.8 dB     8.0 dB     7.3 dB     4.8 dB     hand ac
-Bandwidth (-3 dB)                    3.1 GHz    3.1 GHz    2.9 GHz    3.0 GHz    3.2 GHz    hand ac
-Delay, pad to preamp output          62 ps      75 ps      54 ps      62 ps      67 ps      hand transient
-Clock to ``qp``, rising / falling    134/139    186/196    99/102     156/166    150/153    hand transient
-rxfe power                           0.66 mW    0.49 mW    0.89 mW    0.57 mW    0.58 mW    hand transient
-Slicer power, one slicer             0.11 mW    0.10 mW    0.13 mW    0.10 mW    0.11 mW    hand transient
-===================================  =========  =========  =========  =========  =========  ====================
+=============================================  =========  =========  =========  =========  =========  ====================
+Figure                                         tt         ss_hot     ff_cold    sf_cold    fs_hot     Run
+=============================================  =========  =========  =========  =========  =========  ====================
+``offset_mv``, worst of 30 samples             10.7 mV    12.3 mV    10.2 mV    10.3 mV    11.8 mV    rx_offset, samples
+``offset_mv``, no mismatch, from reset         0.34 mV    0.35 mV    0.24 mV    0.15 mV    0.44 mV    rx_offset
+``preamp_tail_vds_mv``                         397 mV     379 mV     433 mV     343 mV     429 mV     rx_offset
+``preamp_gm_id``                               12.3 /V    11.0 /V    12.7 /V    14.3 /V    10.4 /V    rx_offset
+Slicer tail Vds, even / odd                    70/82 mV   77/88 mV   73/89 mV   64/76 mV   79/90 mV   rx_offset
+Slicer pair gm/Id, even / odd                  8.1/7.7    7.8/7.4    8.0/7.4    9.5/8.9    7.3/7.0    rx_offset
+CPU time of one run                            26 s       24 s       29 s       27 s       26 s       rx_offset
+CPU time of 30 samples                         764 s      443 s      528 s      548 s      578 s      rx_offset, samples
+Gain, pad to preamp output                     6.8 dB     4.8 dB     8.0 dB     7.3 dB     4.8 dB     hand ac
+Bandwidth (-3 dB)                              3.1 GHz    3.1 GHz    2.9 GHz    3.0 GHz    3.2 GHz    hand ac
+Delay, pad to preamp output                    62 ps      75 ps      54 ps      62 ps      67 ps      hand transient
+Clock to ``qp``, rising / falling              134/139    186/196    99/102     156/166    150/153    hand transient
+rxfe power                                     0.66 mW    0.49 mW    0.89 mW    0.57 mW    0.58 mW    hand transient
+Slicer power, one slicer                       0.11 mW    0.10 mW    0.13 mW    0.10 mW    0.11 mW    hand transient
+=============================================  =========  =========  =========  =========  =========  ====================
 
 Clock-to-``qp`` times are in ps, from the clock crossing vdd/2 at the slicer pin to ``qp`` crossing vdd/2, with about 100 mV at the pad. The worst sample of the offset row was sample 7 at tt, 19 at ss_hot, sf_cold and fs_hot, and 13 at ff_cold. The tt samples, the runs without mismatch and the slicer rows come from runs with the tail bleed in place. They take longer than before, because the bench now runs one more transient and the machine was shared with other runs. The other sample runs and the hand runs in the table were made before the bleed, which shortens the latch decision by about 6 ps. The budgets at tt are 1.5 mW for ``rxfe`` and 0.25 mW for each slicer. The rxfe power includes the 40 uA of the dividers, which flows into the line.
 
@@ -135,7 +135,11 @@ The largest offset without mismatch is 0.61 mV (ff_hot_low) and the smallest pre
 
 The sampling instant is found by moving a single data edge until the even slicer's decision flips, 10 halvings of a 600 ps window. At the flip, the data crosses zero at the slicer input 34.5 ps after the clock crosses vdd/2 at the slicer pin, and at the pad 24.3 ps before it (tt, rising and falling data within 0.01 ps). With no driver attached, the dividers pull both pads to vdd (1.2 V at tt) through 29 kohm.
 
-Near its trip point a slicer's decision also depends on the other slicer. The clocks are complementary, so one slicer samples while the other resets, and the reset kicks the shared preamp outputs with the other slicer's last decision. In a hand run of the offset deck with both slicers clocked for 6 ns at tt, the two slicers decided opposite values in every cycle for a source voltage from -2.5 mV to +0.5 mV (about -1.3 to +0.3 mV at the pad), and equal values at -5 mV and +3 mV. The bench finds both trip points at -0.5 mV at the source, because each of its steps starts from reset. Each slicer therefore leans away from the other's last decision by about 1 mV at the pad, which the offset row does not include and which is small against the 200 mV eye.
+Near its trip point a slicer's decision also depends on the other slicer. The clocks are complementary, so one slicer samples while the other resets, and the reset kicks the shared preamp outputs with the other slicer's last decision. In a hand run of the offset deck with both slicers clocked for 6 ns at tt, the two slicers decided opposite values in every cycle for a source voltage from -2.5 mV to +0.5 mV (about -1.3 to +0.3 mV at the pad), and equal values at -5 mV and +3 mV. At tt each slicer therefore leans away from the other's last decision by about 1 mV at the pad.
+
+The band is wider at the slow, hot corners. Hand runs at ss_hot and fs_hot used the offset deck's sources and loads without mismatch and with both slicers clocked continuously, and the pads held 20 mV of one sign for 10 ns before a step to a small level of the other sign. There the band in which the two slicers decide opposite values in every cycle spans several millivolts at the pad, and after the step a slicer did not follow 4 mV at the pad. Near the trip point you should therefore take the receiver's threshold as several millivolts at those corners, not as the ``offset_mv`` of the table.
+
+``offset_mv`` is the trip point of one decision that starts from reset with the other slicer's last decision fixed, so it leaves this interaction out. At tt the bench finds both trip points at -0.5 mV at the source, inside the tt band. Several millivolts are still small against the eye at the pad, which is 150.73 mV at ss_hot in the lane with the extracted driver (rawhide-bond, Sign-off run of this release).
 
 What the neighbours must provide
 --------------------------------
