@@ -1619,3 +1619,15 @@ Schematic fault on a drawn block
    judged in the crossed configuration, which simulates the schematic, on row ``crossed_vcm``. The layout's own fault, ``tap_bridge_short``,
    patches the layout script and is caught by LVS.
 
+
+Metal5 space beside a wide line
+   The Metal5 landing of the tap's Metal5 to TopMetal1 via ended 0.23 um from the ``trim_n``
+   stub, which is 0.8 um wide, and ran beside it for 1.6 um. Rule M5.e of the kit asks 0.24 um
+   where one line is wider than 0.39 um and the run is longer than 1.0 um. The kit's KLayout deck,
+   as ``signoff run signoff/driver.toml`` runs it, reported no error there: its Mn.e check is a
+   separation of the metal against the metal's own wide part, and the wide line's own edge then
+   shields the gap. A KLayout separation check with shielding off, run by hand on the GDS for
+   Mn.e and Mn.f on Metal2 to Metal5, found this one place and no other. The via's right edge now
+   stops at 56.85 um in the output part, 0.28 um from the stub, and the same check finds nothing.
+   The via keeps its one column of TopVia1 cuts. Scc11 with wire resistance moved by at most
+   0.0021 dB (ff_cold, ``signoff run signoff/driver.toml`` before and after the change).

@@ -398,7 +398,9 @@ def draw_output(layout, labels):
     # Drop tap from the right capacitor's plate to its stub over the CMFB's own tap stub
     tap_x = (54.33, 56.13)
     d.rect("TopMetal1", 52.0, 2.0, 57.0, tap_cap_y + 1.0)
-    via(d, "Metal5", "TopMetal1", 55.05, 2.0, 56.9, 12.0)
+    # The via's right edge keeps 0.28 um from the trim_n stub, which is wider than 0.39 um and
+    # runs beside it for 1.6 um (M5.e asks 0.24 um there)
+    via(d, "Metal5", "TopMetal1", 55.05, 2.0, 56.85, 12.0)
     d.rect("Metal5", tap_x[0], 0.0, tap_x[1], 2.0)
 
     # Hand the stubs to the assembly

@@ -488,7 +488,7 @@ schematic from `signoff sim signoff/phy.toml driver_ac --corner C --schematic`, 
 |---|---|---|---|
 | tt | -15.68 dB | -15.01 dB | -11.53 dB |
 | ss_hot | -12.58 dB | -11.67 dB | -10.47 dB |
-| ff_cold | -16.01 dB | -16.11 dB | -14.34 dB |
+| ff_cold | -16.01 dB | -16.11 dB | -14.35 dB |
 | sf_cold | -15.89 dB | -15.15 dB | -11.65 dB |
 | fs_hot | -14.06 dB | -13.53 dB | -11.24 dB |
 
