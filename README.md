@@ -242,31 +242,31 @@ code 68; the eye at the receiver pad does not depend on the code. The channel pl
 
 ### Sign-off run of this release
 
-The fresh-clone `.ci/run` of commit 281f04a, with the drawn driver, ended crossed SIGNOFF PASS,
+The fresh-clone `.ci/run` of commit 70fa1ba, with the drawn driver, ended crossed SIGNOFF PASS,
 driver SIGNOFF PASS and phy SIGNOFF OPEN with only the four flow rows open. Its lane benches gave
 (lane with txdrv from the capacitance-only extraction of its layout and the other blocks from
 their schematics, code trained on the model):
 
 | Corner | Code (window) | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height | model_eye_width |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68 (48 to 89) | 0 of 159 | 173.49 mV | 0.9705 UI | 1.82 mV | 137.01, 147.19 mV | 0.19 ps | 6.262 pJ/bit | 1.84 % | 0.12 % | 2.50 % |
-| ss_hot | 64 (52 to 77) | 0 of 159 | 150.73 mV | 0.9662 UI | 10.19 mV | 114.35, 127.32 mV | 0.41 ps | | 2.30 % | 0.08 % | 1.52 % |
-| ff_cold | 96 (65 to 127) | 0 of 159 | 197.10 mV | 0.9735 UI | 7.21 mV | 160.82, 169.63 mV | 0.03 ps | | 1.70 % | 0.02 % | 2.30 % |
-| sf_cold | 46 (28 to 64) | 0 of 159 | 158.07 mV | 0.9691 UI | 8.48 mV | 127.32, 135.41 mV | 0.12 ps | | 1.90 % | 0.38 % | 2.30 % |
-| fs_hot | 81 (63 to 99) | 0 of 159 | 167.14 mV | 0.9691 UI | 3.21 mV | 132.33, 143.19 mV | 0.29 ps | | 1.84 % | 0.03 % | 2.66 % |
+| tt | 68 (48 to 89) | 0 of 159 | 173.49 mV | 0.9707 UI | 1.81 mV | 137.07, 147.19 mV | 0.07 ps | 6.262 pJ/bit | 1.84 % | 0.12 % | 2.48 % |
+| ss_hot | 64 (52 to 77) | 0 of 159 | 150.74 mV | 0.9659 UI | 10.20 mV | 114.35, 127.32 mV | 0.41 ps | | 2.28 % | 0.09 % | 1.55 % |
+| ff_cold | 96 (65 to 127) | 0 of 159 | 197.12 mV | 0.9735 UI | 7.21 mV | 160.82, 169.63 mV | 0.01 ps | | 1.71 % | 0.03 % | 2.29 % |
+| sf_cold | 46 (28 to 64) | 0 of 159 | 158.06 mV | 0.9689 UI | 8.48 mV | 127.38, 135.41 mV | 0.17 ps | | 1.90 % | 0.39 % | 2.32 % |
+| fs_hot | 81 (63 to 99) | 0 of 159 | 167.14 mV | 0.9691 UI | 3.25 mV | 132.33, 143.19 mV | 0.31 ps | | 1.82 % | 0.02 % | 2.65 % |
 
 Energy is judged at tt only. The lower settled VOD peak at ss_hot (114.35 mV) leaves 4.0 % of
 margin above the row's 110 mV, less than the 10 % the design aims at (119.70 mV on the schematic
 driver in the previous release; `driver_dc` gives 126.81 mV there on the extracted driver). It
 is listed under `vod_margin` in the open items.
 
-In the same run window_edges read 0 misses at tt, margin_1e12 was 0.6216 UI at worst (ss_hot),
+In the same run window_edges read 0 misses at tt, margin_1e12 was 0.6207 UI at worst (ss_hot),
 resume_full and resume_half took 215 and 214 word clocks at every corner, and the logic bench
 passed all 44 cases with 0 unknown outputs after reset. On the extracted driver scc11 was
 -11.67 dB at worst (ss_hot), the common-mode loop on the lane load kept 68.19 degrees of phase
 margin and 12.98 dB of gain margin at worst (ff_cold), and the reference step overshot by
 11.79 % at worst (fs_hot). Over the mismatch samples at tt vod_mismatch gave 139.72 to
-150.59 mV, vcm_mismatch at most 4.85 mV, dcd_mismatch at most 11.86 ps and rx_offset at most
+152.89 mV, vcm_mismatch at most 4.85 mV, dcd_mismatch at most 11.86 ps and rx_offset at most
 10.68 mV. The tables of "Lane at tt" above and "Rows at every corner" below are hand runs of
 earlier releases on the schematic driver.
 
