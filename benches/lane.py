@@ -8,13 +8,14 @@ import io
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawhide import lanecompare, lanedeck, lanemeasure, logicsim, measure, modelparams  # noqa: E402
+from rawhide import fingers, lanecompare, lanedeck, lanemeasure, logicsim, measure, modelparams  # noqa: E402
 from rawhide import modelruns, padwave, spice, stimulus, trainplot  # noqa: E402
 
 UI = stimulus.UI
@@ -257,6 +258,14 @@ def step_codes(text, codes=modelparams.CODES):
     return found
 
 
+def corner_listed(text, corner):
+    """Whether CORNER is one of the comma-separated names in TEXT."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if any(not re.fullmatch(r"\w+", name) for name in names):
+        raise ValueError(f"corner list {text!r} holds a name that is not a word")
+    return corner in names
+
+
 def requested_steps(option, edges, environ=os.environ):
     """Codes of the one-code steps from --edge-codes, else from the variable when it is set, or None."""
     text = option if option is not None else environ.get(STEP_CODES_VARIABLE)
@@ -331,8 +340,18 @@ def code_step_times(edges, sweep):
     return [edges[step_word + 1] + CODE_STEP_DELAY for step_word, _, _ in sweep.spans]
 
 
-def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps=None):
-    """Window-edge sweeps around the trained window and their figures, and the CPU seconds.
+@dataclass
+class EdgeRuns:
+    """Window-edge sweeps written as decks, with what reading them back needs."""
+    sweeps: dict
+    edges: list
+    step_times: dict
+    decks: list
+    cpu: float
+
+
+def edge_decks(corner, workdir, netlist_text, code, low, high, steps=None):
+    """Decks of the window-edge sweeps around the trained window, after their own txclk run.
 
     STEPS, when given, holds the codes of one more sweep of one-code steps, queued after the
     sweeps of the two edges.
@@ -349,8 +368,8 @@ def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps
 
     # Time the sweeps from the word clock
     longest = max(len(sweep.sequence.words) for _, sweep in sweeps.values())
-    edges, cpu_total = lanedeck.word_clock_edges(corner, workdir / "txclk", netlist_text, longest + 8)
-    log(f"cpu: txclk phase run {cpu_total:.1f} s")
+    edges, cpu = lanedeck.word_clock_edges(corner, workdir / "txclk_edges", netlist_text, longest + 8)
+    log(f"cpu: txclk phase run of the window-edge sweeps {cpu:.1f} s")
 
     # Write one deck for each sweep
     decks = []
@@ -368,19 +387,18 @@ def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps
                                   code_steps=code_steps)
         run_name = name if name == "steps" else f"{name}_edge"
         decks.append((run_name, workdir / "edges" / name, deck))
-    timings = run_decks(decks, jobs)
-    cpu_total += sum(seconds for seconds, _ in timings.values())
-    log(f"cpu: window-edge sweeps {sum(seconds for seconds, _ in timings.values()):.1f} s, the longest "
-        f"{max(wall for _, wall in timings.values()):.1f} s wall")
+    return EdgeRuns(sweeps, edges, step_times, decks, cpu)
 
-    # Read every sweep against the model's window
+
+def edge_figures(corner, workdir, runs, names):
+    """Read every sweep of RUNS against the model's window and print the figures."""
     results = []
     reference_errors = 0
-    for name, (runs, sweep) in sweeps.items():
+    for name, (plan, sweep) in runs.sweeps.items():
         wave = spice.read_raw(workdir / "edges" / name / "lane.raw")
-        capture = edges[sweep.sequence.marker_start // stimulus.WORD_BITS + 1]
+        capture = runs.edges[sweep.sequence.marker_start // stimulus.WORD_BITS + 1]
         figure = "window_edge_step_errors" if name == "steps" else "window_edge_errors"
-        found, errors = sweep_results(wave, sweep, runs, step_times[name], capture, corner.vdd, names, figure)
+        found, errors = sweep_results(wave, sweep, plan, runs.step_times[name], capture, corner.vdd, names, figure)
         if name == "steps":
             names.figure("window_edge_step_reference_errors", errors, 0)
             names.figure("window_edge_step_misses", lanecompare.window_edge_misses(found), 0)
@@ -390,7 +408,22 @@ def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps
     names.figure("window_edge_reference_errors", reference_errors, 0)
     names.figure("window_edge_runs", len(results), 0)
     names.figure("window_edge_misses", lanecompare.window_edge_misses(results), 0)
-    return cpu_total
+
+
+def sweep_cpu(timings, runs):
+    """CPU seconds of the sweeps of RUNS among the timings of run_decks, with a log line."""
+    sweeps = [timings[name] for name, _, _ in runs.decks]
+    log(f"cpu: window-edge sweeps {sum(cpu for cpu, _ in sweeps):.1f} s, the longest "
+        f"{max(wall for _, wall in sweeps):.1f} s wall")
+    return sum(cpu for cpu, _ in sweeps)
+
+
+def run_edges(corner, workdir, netlist_text, code, low, high, jobs, names, steps=None):
+    """Window-edge sweeps alone and their figures, and the CPU seconds."""
+    runs = edge_decks(corner, workdir, netlist_text, code, low, high, steps)
+    cpu = runs.cpu + sweep_cpu(run_decks(runs.decks, jobs), runs)
+    edge_figures(corner, workdir, runs, names)
+    return cpu
 
 
 def params_from_blocks(corner, workdir, netlist_text, names, jobs=None):
@@ -444,6 +477,9 @@ def main():
                         help="run the window-edge sweeps instead of the lane run")
     parser.add_argument("--edge-jobs", type=int, default=EDGE_JOBS,
                         help="window-edge sweeps side by side")
+    parser.add_argument("--edges-at", metavar="CORNERS", default="",
+                        help="comma-separated corners at which the lane run has the window-edge sweeps "
+                             "beside it")
     parser.add_argument("--edge-codes", metavar="CODES",
                         help="with --edges, one-code steps near an edge in one more transient, outside "
                              f"sign-off, for example 48,49,50 (default ${STEP_CODES_VARIABLE} when set)")
@@ -452,16 +488,20 @@ def main():
     corner = spice.corner_from_env()
     workdir = corner.workdir
     standins = [name for name in args.standin.split(",") if name]
-    netlist_text = netlist_with_standins(corner, standins) if standins else corner.netlist.read_text()
     log(f"lane at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C")
     if standins:
+        netlist_text = netlist_with_standins(corner, standins)
         log("stand-ins: " + ", ".join(standins))
+    else:
+        netlist_text, merged = fingers.read_netlist(corner)
+        log(f"netlist: {merged}")
     if args.code is not None and not 0 <= args.code < modelparams.CODES:
         raise ValueError(f"--code must lie in 0 to {modelparams.CODES - 1}")
     if args.edge_jobs < 1 or args.block_jobs < 1:
         raise ValueError("--edge-jobs and --block-jobs must be at least 1")
-    if args.edges and args.code is not None:
-        raise ValueError("--edges needs the window trained on the model, not --code")
+    edges_here = corner_listed(args.edges_at, corner.name)
+    if (args.edges or edges_here) and args.code is not None:
+        raise ValueError("--edges and --edges-at need the window trained on the model, not --code")
     steps = requested_steps(args.edge_codes, args.edges)
     if steps is not None:
         log(f"one-code steps at codes {', '.join(map(str, steps))}, a hand run outside sign-off")
@@ -522,8 +562,19 @@ def main():
     stop = edges[words] + 4 * stimulus.WORD_PERIOD
     log(f"lane: {len(sequence.bits)} bits, {words} words, {stop * 1e9:.1f} ns")
     runs = [("lane", workdir, lanedeck.lane_deck(corner, sequence, edges, code, stop, netlist_text=netlist_text))]
-    cpu, wall = run_decks(runs, 1)["lane"]
+
+    # Run the window-edge sweeps beside the lane run where this bench judges them
+    # They share its block runs and training, and they start with it rather than after every row.
+    sweeps = None
+    if edges_here:
+        sweeps = edge_decks(corner, workdir, netlist_text, code, low, high)
+        cpu_total += sweeps.cpu
+        runs += sweeps.decks
+    timings = run_decks(runs, 1 + (args.edge_jobs if sweeps else 0))
+    cpu, wall = timings["lane"]
     cpu_total += cpu
+    if sweeps:
+        cpu_total += sweep_cpu(timings, sweeps)
     log(f"cpu: lane run {cpu:.1f} s ({wall:.1f} s wall) for {len(sequence.bits)} bits")
     figure("lane_cpu_s_per_bit", cpu / len(sequence.bits))
     wave = spice.read_raw(workdir / "lane.raw")
@@ -578,6 +629,10 @@ def main():
 
     lanemeasure.plot_eye(workdir / "eye.png", time, rx_diff, lane["start"], lane["stop"], eye["centre_s"], eye)
     log(f"eye plot written to {workdir / 'eye.png'}")
+
+    # Read the window-edge sweeps
+    if sweeps:
+        edge_figures(corner, workdir, sweeps, names)
 
     log(f"cpu: lane bench total {cpu_total:.1f} s")
     return 0

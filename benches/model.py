@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rawhide import modelparams, modelruns, spice  # noqa: E402
+from rawhide import fingers, modelparams, modelruns, spice  # noqa: E402
 from rawhide.datapath import SamplingError  # noqa: E402
 
 GENERATOR = "benches/model.py"
@@ -120,8 +120,9 @@ def main():
     else:
         corner = spice.corner_from_env()
         workdir = corner.workdir
-        netlist_text = corner.netlist.read_text()
         log(f"model at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C")
+        netlist_text, merged = fingers.read_netlist(corner)
+        log(f"netlist: {merged}")
 
         # Run the blocks and write the params
         params, sources, cpu = modelruns.block_runs(corner, workdir, netlist_text)

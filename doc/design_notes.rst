@@ -603,6 +603,22 @@ Lane CPU time
    bench passes ``m`` to the kit's devices themselves, which does work). The plan's fine run
    through the forwarded clock's transmitter made the whole bench about 620 CPU seconds longer.
 
+CI over its time limit on a slower machine
+   The fresh-clone CI of 70fa1ba took 7701 s of wall time and about 46,500 CPU seconds, and the
+   same commit's CI elsewhere was stopped at its 7200 s limit. Only documents and one via had
+   changed since the CI of 281f04a (5019 s, 29,484 CPU seconds). The machine had become slower.
+   Alone, the deskew bench's clock path run at tt took 673 CPU seconds against 374 in the CI of
+   41a5f55, and the logic bench's Verilator build took 280 against 158. The phy run also ended
+   badly packed. Its window-edge bench came after the runs of every row of the specification, so
+   it started 78 minutes into the run and went on for 37 minutes after the lanes had ended, with
+   the faults after it. Two changes were made. First, the lane and model benches merge the
+   extracted driver's identical parallel fingers into one kit transistor each with ``m``
+   (``rawhide/fingers.py``), and the lane deck holds two drivers. ``m`` on the kit transistor
+   reaches the PSP model, unlike ``m`` on a project subcircuit (note above), and a test compares
+   the current of merged and separate fingers at one bias. Second, the lane bench at tt runs the
+   two window-edge sweeps beside its lane run (``--edges-at tt``). They now share its block runs
+   and training, and they start with the other lanes.
+
 Logic
 -----
 

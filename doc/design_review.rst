@@ -562,7 +562,7 @@ on the schematic lane, trained on the model.
        sign-off.
      - The window-edge runs are two lane transients after one power-up, each stepping the code
        pins through the codes two outside and two inside one edge of the trained window, and
-       bench ``lane_edges`` runs in sign-off at tt.
+       the lane bench runs them in sign-off beside its lane run at tt.
      - Row ``window_edges`` at tt. The bench run by hand on params with both instants 100 ps
        later or earlier read 2 misses each (design notes, Sampling instants moved by 100 ps).
    * - M7

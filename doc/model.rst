@@ -165,7 +165,7 @@ The figures are reduced by plain functions of ``rawhide/modelruns.py`` that take
 Noise, jitter and the word clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The receiver's noise is its output noise from .noise over 10 MHz to 20 GHz, referred to the pad by its gain at 10 MHz. The slicer cannot be run in .noise as it is, because in reset it passes no signal and in evaluate it regenerates. The noise deck therefore copies the slicer's tail, input pair and bleed from the cell, holds the pair's drains at the supply less half of 0.35 V, sets its gates to the receiver's output common mode from a first operating point, and takes the input-referred noise density of the pair's differential drain current from 10 MHz to 200 GHz. A slicer integrates its input from the clock edge until its drains' common mode has fallen by about the threshold of the latch's NMOS pair, 0.35 V (``modelparams.INTEGRATION_DROP``), which a short transient of the whole slicer on the receiver's common mode measures. The density is weighted by the box window of that integration time, |sinc(f T)|\ :sup:`2`, which passes white noise over 1/2T, and the result is referred to the pad by the receiver's gain. The model's ``noise_rms_mv`` is the receiver's and the slicer's noise in quadrature.
+The receiver's noise is its output noise from .noise over 10 MHz to 20 GHz, referred to the pad by its gain at 10 MHz. The slicer cannot be run in .noise as it is, because in reset it passes no signal and in evaluate it regenerates. The noise deck therefore copies the slicer's tail, input pair and bleed from the cell, holds the pair's drains at the supply less half of 0.35 V, sets its gates to the receiver's output common mode from a first operating point, and takes the input-referred noise density of the pair's differential drain current from 10 MHz to 200 GHz. A slicer integrates its input from the clock edge until its drains' common mode has fallen by about the threshold of the latch's NMOS pair, 0.35 V (``modelparams.INTEGRATION_DROP``), which a short transient of the whole slicer on the receiver's common mode measures. The density is weighted by the box window of that integration time, ``|sinc(f T)|`` squared, which passes white noise over 1/2T, and the result is referred to the pad by the receiver's gain. The model's ``noise_rms_mv`` is the receiver's and the slicer's noise in quadrature.
 
 The jitter is the clock receiver's second stage output noise over its slew at the crossing in the clock path run, as before, and the deskew line's own jitter in quadrature. The line's jitter is taken as that of one loaded stage times the root of the line's 34 inverting stages. The stage is copied from the cell with its switched load on, as at code 127 where the line is slowest, and biased at the trip point of its own copy with input and output joined, and its output noise over 10 MHz to 200 GHz is divided by the slew at mid-supply of the eighth stage of a line at code 127, which switches at least twice within the 5 ns transient at ss_hot. A stage held at its trip point integrates its noise for longer than a switching edge does, so this figure bounds the line's jitter from above.
 
@@ -217,7 +217,7 @@ Figure                          Row                     Limit  Measured over
 
 The two waveforms are placed by the bits that were sent. Bit *k* of the model crosses at *k* UI. The marker's first bit is bit 16, so bit *k* of the lane arrives at the receiver pads (*k* - 16) UI after the marker's first rising crossing there. Neither waveform is shifted to fit the other. The lane's swing is its settled one less its settled zero, each the mean over the middles of the last bits of runs of four or more equal bits. ``rawhide/lanecompare.py`` holds these measurements.
 
-The window-edge runs are steps of the deskew code inside two lane transients of their own (bench ``lane_edges``, ``benches/lane.py --edges``), one for each edge of the window that training found on the model, at the codes two outside and two inside that edge. Each transient starts at the trained code and sends the lane sequence's idle and marker, then PRBS7 to its end: one reference word at the trained code, then two settle words and five read words for each edge code, and one word after the last, 160 bits in all. The code pins come from PWL sources behind buffers and move 2.2 ns after the word clock edge that captures a code's first settle word, so the bits before the settle words are read at the old code and the line has about 7 ns to settle before the first read bit. Only the slicers are read. The marker and the reference word give each slicer's clock edge against the start of the bit that it reads at the trained code. A decision at an edge code is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside code with no error in its 40 read bits, or an inside code with any, counts as a miss. If a slicer's clock edges spread by more than 25 ps (about two codes) over a code's read bits, the line has not settled and the bench fails. Where an outside code would leave 0 to 127 it is left out and the log says so.
+The window-edge runs are steps of the deskew code inside two lane transients of their own, which the lane bench runs beside its lane run at tt (``benches/lane.py --edges-at tt``) and bench ``lane_edges`` (``benches/lane.py --edges``) runs alone at any corner, one for each edge of the window that training found on the model, at the codes two outside and two inside that edge. Each transient starts at the trained code and sends the lane sequence's idle and marker, then PRBS7 to its end: one reference word at the trained code, then two settle words and five read words for each edge code, and one word after the last, 160 bits in all. The code pins come from PWL sources behind buffers and move 2.2 ns after the word clock edge that captures a code's first settle word, so the bits before the settle words are read at the old code and the line has about 7 ns to settle before the first read bit. Only the slicers are read. The marker and the reference word give each slicer's clock edge against the start of the bit that it reads at the trained code. A decision at an edge code is given the bit of the same slicer nearest to that place, which follows the sample for up to one UI, so a sample that has moved into the neighbouring bit reads every bit that differs from its neighbour as an error. An unsettled read or a bit that no decision reads is an error too. An outside code with no error in its 40 read bits, or an inside code with any, counts as a miss. If a slicer's clock edges spread by more than 25 ps (about two codes) over a code's read bits, the line has not settled and the bench fails. Where an outside code would leave 0 to 127 it is left out and the log says so.
 
 The figures at the five corners below come from this code on the lane runs of the fresh-clone CI of commit 63be6a5 (schematic lane, model waveform from the params of the same run; the cells are unchanged since), and at tt also from a hand run of the bench (``benches/lane.py --params`` with the same params, trained code 69), which gave the same figures. The limits of the two new rows keep more than 10 % margin over the worst corner, 2.19 % at ss_hot for the waveform and 0.46 % at ff_cold for the height.
 
@@ -262,7 +262,7 @@ A hand copy of the tt params with both sampling instants moved by +100 ps traine
 
 In the tt run above the two edge transients cost 584 and 590 CPU seconds (160 bits, 90.6 ns each, side by side), and the whole bench 1600 with its block runs (377) and training (40).
 
-The row ``window_edges`` is judged at tt, where sign-off runs the bench. Run it at any corner with ``make lane-edges CORNER=X``.
+The row ``window_edges`` is judged at tt, where the lane bench runs the sweeps. Run them at any corner with ``make lane-edges CORNER=X``.
 
 Budget
 ------

@@ -534,6 +534,35 @@ def test_edge_sweeps_keep_each_edge_together():
     assert bench.edge_sweeps(lanecompare.edge_codes(1, 90))["low"] == [(3, "low", False)]
 
 
+@pytest.mark.parametrize("text, corner, listed", [
+    ("tt", "tt", True),
+    ("ss_hot, tt", "tt", True),
+    ("tt,ss_hot", "ss_hot", True),
+    ("", "tt", False),
+    ("ttx", "tt", False),
+    ("tt", "tt_hot_high", False),
+])
+def test_corner_listed_takes_whole_names(text, corner, listed):
+    bench = load_bench()
+    print(f"{corner} in {text!r}: {bench.corner_listed(text, corner)}")
+    assert bench.corner_listed(text, corner) is listed
+
+
+def test_corner_list_with_a_stray_character_fails():
+    with pytest.raises(ValueError, match="not a word"):
+        load_bench().corner_listed("tt;ss_hot", "tt")
+
+
+@pytest.mark.parametrize("low, high", [(10.0, 20.0), (20.0, 10.0)])
+def test_sweep_cpu_counts_the_sweeps_and_not_the_lane(low, high):
+    bench = load_bench()
+    runs = bench.EdgeRuns({}, [], {}, [("low_edge", Path("low"), ""), ("high_edge", Path("high"), "")], 0.0)
+    timings = {"lane": (1000.0, 1200.0), "low_edge": (low, low + 1), "high_edge": (high, high + 5)}
+    assert bench.sweep_cpu(timings, runs) == pytest.approx(30.0)
+    with pytest.raises(KeyError):
+        bench.sweep_cpu({"lane": (1000.0, 1200.0), "low_edge": (low, low)}, runs)
+
+
 def test_code_steps_follow_the_capture_of_each_settle_word():
     bench = load_bench()
     sweep = stimulus.sweep_sequence(2)

@@ -127,12 +127,23 @@ and a 1010 flush, 208 bits in all. The latency is found once from the marker, an
 the burst and the PRBS is compared with the bit sent (an unsettled bit is an error). The eye is
 taken against the sent PRBS bits at their arrival time.
 
-The window-edge bench (`lane_edges`, `benches/lane.py --edges`) makes the same block runs and
-training, and then, instead of the lane run, steps the code pins of the transistor lane through
-the codes two outside and two inside each edge of the trained window, one transient of 160 bits
-for each edge (`doc/model.rst`, Against the transistor lane). Its only row, window_edges, is
-judged at tt, so sign-off runs it at tt alone, beside the lane bench. `make lane-edges CORNER=X`
-runs it alone at any corner.
+The window-edge sweeps step the code pins of the transistor lane through the codes two outside
+and two inside each edge of the trained window, one transient of 160 bits for each edge
+(`doc/model.rst`, Against the transistor lane). Their only row, window_edges, is judged at tt,
+so at tt the lane bench (`benches/lane.py --edges-at tt`) runs both sweeps beside its lane run,
+on the same block runs and training. `make lane-edges CORNER=X` runs the sweeps alone at any
+corner (bench `lane_edges`, `benches/lane.py --edges`, which makes its own block runs and
+training and no lane run).
+
+The lane and model benches simulate the extracted driver with its identical parallel fingers
+merged (`rawhide/fingers.py`): Magic writes each drawn finger as an instance of its own, and the
+587 transistor fingers of txdrv that share every node and parameter become 156 instances with
+`m`, which the kit's subcircuit passes to the PSP model as its multiplier. This is the same
+circuit for a run without mismatch, and the benches keep the fingers apart when the corner's
+header draws mismatch. In two hand runs of the model bench at tt on this machine, one with and one
+without the merge (`signoff sim signoff/phy.toml model --corner tt --samples 0`), the block runs took
+1035 against 1171 CPU seconds, and of the 174 figures printed, the largest change was 0.29 ns in a wake time
+of 270 ns, with every clock path delay within 0.02 ps.
 
 On the model with the slicer's aperture every corner agrees with the model at every code of the
 bench. Each row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on
