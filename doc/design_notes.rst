@@ -604,7 +604,7 @@ Lane CPU time
    through the forwarded clock's transmitter made the whole bench about 620 CPU seconds longer.
 
 CI over its time limit on a slower machine
-   The fresh-clone CI of 70fa1ba took 7701 s of wall time and about 46,500 CPU seconds, and the
+   The fresh-clone CI of 1ea1656 took 7669 s of wall time and about 45,720 CPU seconds, and the
    same commit's CI elsewhere was stopped at its 7200 s limit. Only documents and one via had
    changed since the CI of 281f04a (5019 s, 29,484 CPU seconds). The machine had become slower.
    Alone, the deskew bench's clock path run at tt took 673 CPU seconds against 374 in the CI of
@@ -617,7 +617,8 @@ CI over its time limit on a slower machine
    reaches the PSP model, unlike ``m`` on a project subcircuit (note above), and a test compares
    the current of merged and separate fingers at one bias. Second, the lane bench at tt runs the
    two window-edge sweeps beside its lane run (``--edges-at tt``). They now share its block runs
-   and training, and they start with the other lanes.
+   and training, and they start with the other lanes. The fresh-clone CI of e6bf3d9 then took
+   5417 s and 38,623 CPU seconds, still over the budget of 25,000 (README, CPU time).
 
 Logic
 -----
@@ -1217,7 +1218,7 @@ Sampling instants moved by 100 ps
    The pad waveform and eye rows do not see where the model samples, so a params file with
    ``instant_e_ps`` and ``instant_o_ps`` moved by 100 ps (0.2 UI) still met them, and prbs too,
    because the moved model trains to a code inside the transistor lane's window. Row
-   ``window_edges`` sees it, now that sign-off runs the window-edge bench at tt. The bench was run
+   ``window_edges`` sees it, now that sign-off runs the window-edge sweeps at tt. The bench was run
    by hand at tt on the params of a ``make lane-edges CORNER=tt`` run of this release with 100 ps
    added to, or taken from, every entry of both instants (``python3 benches/lane.py --edges
    --params FILE`` under ``signoff sim`` from a configuration that includes ``signoff/phy.toml``,

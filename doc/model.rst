@@ -202,7 +202,7 @@ Pad waveform
 Against the transistor lane
 ---------------------------
 
-The lane bench and the window-edge bench compare the model with the transistor lane of the same corner in four ways. The eye width alone cannot fail an open model: at 0 V every open eye is close to 1 UI wide, and in a hand check on the lane run at tt a model with half the swing gave the same 0.9925 UI as the full model. The waveform and the eye height see the swing and the edges, and the window-edge runs test where the slicers sample on transistors.
+The lane bench, with its window-edge sweeps, compares the model with the transistor lane of the same corner in four ways. The eye width alone cannot fail an open model: at 0 V every open eye is close to 1 UI wide, and in a hand check on the lane run at tt a model with half the swing gave the same 0.9925 UI as the full model. The waveform and the eye height see the swing and the edges, and the window-edge runs test where the slicers sample on transistors.
 
 ==============================  ======================  =====  ==========================================================
 Figure                          Row                     Limit  Measured over

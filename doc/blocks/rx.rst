@@ -139,7 +139,7 @@ Near its trip point a slicer's decision also depends on the other slicer. The cl
 
 The band is wider at the slow, hot corners. Hand runs at ss_hot and fs_hot used the offset deck's sources and loads without mismatch and with both slicers clocked continuously, and the pads held 20 mV of one sign for 10 ns before a step to a small level of the other sign. There the band in which the two slicers decide opposite values in every cycle spans several millivolts at the pad, and after the step a slicer did not follow 4 mV at the pad. Near the trip point you should therefore take the receiver's threshold as several millivolts at those corners, not as the ``offset_mv`` of the table.
 
-``offset_mv`` is the trip point of one decision that starts from reset with the other slicer's last decision fixed, so it leaves this interaction out. At tt the bench finds both trip points at -0.5 mV at the source, inside the tt band. Several millivolts are still small against the eye at the pad, which is 150.74 mV at ss_hot in the lane with the extracted driver (rawhide-bond, Sign-off run of this release).
+``offset_mv`` is the trip point of one decision that starts from reset with the other slicer's last decision fixed, so it leaves this interaction out. At tt the bench finds both trip points at -0.5 mV at the source, inside the tt band. Several millivolts are still small against the eye at the pad, which is 150.72 mV at ss_hot in the lane with the extracted driver (rawhide-bond, Sign-off run of this release).
 
 What the neighbours must provide
 --------------------------------

@@ -140,10 +140,10 @@ merged (`rawhide/fingers.py`): Magic writes each drawn finger as an instance of 
 587 transistor fingers of txdrv that share every node and parameter become 156 instances with
 `m`, which the kit's subcircuit passes to the PSP model as its multiplier. This is the same
 circuit for a run without mismatch, and the benches keep the fingers apart when the corner's
-header draws mismatch. In two hand runs of the model bench at tt on this machine, one with and one
+header draws mismatch. In two hand runs of the model bench at tt side by side, one with and one
 without the merge (`signoff sim signoff/phy.toml model --corner tt --samples 0`), the block runs took
-1035 against 1171 CPU seconds, and of the 174 figures printed, the largest change was 0.29 ns in a wake time
-of 270 ns, with every clock path delay within 0.02 ps.
+1035 against 1171 CPU seconds. Of the 174 figures printed, the wake times moved by at most 0.29 ns
+of 270 ns, margin_1e12 by 0.0003 UI and every clock path delay by at most 0.02 ps.
 
 On the model with the slicer's aperture every corner agrees with the model at every code of the
 bench. Each row is one run of `make lane-edges CORNER=X` (tt on commit bea995c, the others on
@@ -253,33 +253,38 @@ code 68; the eye at the receiver pad does not depend on the code. The channel pl
 
 ### Sign-off run of this release
 
-The fresh-clone `.ci/run` of commit 70fa1ba, with the drawn driver, ended crossed SIGNOFF PASS,
+The fresh-clone `.ci/run` of commit e6bf3d9, with the drawn driver, ended crossed SIGNOFF PASS,
 driver SIGNOFF PASS and phy SIGNOFF OPEN with only the four flow rows open. Its lane benches gave
-(lane with txdrv from the capacitance-only extraction of its layout and the other blocks from
-their schematics, code trained on the model):
+(lane with txdrv from the capacitance-only extraction of its layout, its parallel fingers merged,
+and the other blocks from their schematics, code trained on the model):
 
 | Corner | Code (window) | Errors | Eye height | Eye width | VCM error | VOD settled peaks | DCD | Energy | model_wave | model_eye_height | model_eye_width |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68 (48 to 89) | 0 of 159 | 173.49 mV | 0.9707 UI | 1.81 mV | 137.07, 147.19 mV | 0.07 ps | 6.262 pJ/bit | 1.84 % | 0.12 % | 2.48 % |
-| ss_hot | 64 (52 to 77) | 0 of 159 | 150.74 mV | 0.9659 UI | 10.20 mV | 114.35, 127.32 mV | 0.41 ps | | 2.28 % | 0.09 % | 1.55 % |
-| ff_cold | 96 (65 to 127) | 0 of 159 | 197.12 mV | 0.9735 UI | 7.21 mV | 160.82, 169.63 mV | 0.01 ps | | 1.71 % | 0.03 % | 2.29 % |
-| sf_cold | 46 (28 to 64) | 0 of 159 | 158.06 mV | 0.9689 UI | 8.48 mV | 127.38, 135.41 mV | 0.17 ps | | 1.90 % | 0.39 % | 2.32 % |
-| fs_hot | 81 (63 to 99) | 0 of 159 | 167.14 mV | 0.9691 UI | 3.25 mV | 132.33, 143.19 mV | 0.31 ps | | 1.82 % | 0.02 % | 2.65 % |
+| tt | 68 (48 to 89) | 0 of 159 | 173.49 mV | 0.9703 UI | 1.79 mV | 137.18, 147.19 mV | 0.12 ps | 6.262 pJ/bit | 1.84 % | 0.12 % | 2.53 % |
+| ss_hot | 64 (52 to 77) | 0 of 159 | 150.72 mV | 0.9657 UI | 10.22 mV | 114.34, 127.32 mV | 0.42 ps | | 2.32 % | 0.08 % | 1.57 % |
+| ff_cold | 96 (65 to 127) | 0 of 159 | 197.15 mV | 0.9733 UI | 7.21 mV | 160.70, 169.63 mV | 0.13 ps | | 1.70 % | 0.04 % | 2.29 % |
+| sf_cold | 46 (28 to 64) | 0 of 159 | 158.05 mV | 0.9691 UI | 8.48 mV | 127.38, 135.41 mV | 0.02 ps | | 1.91 % | 0.39 % | 2.30 % |
+| fs_hot | 81 (63 to 99) | 0 of 159 | 167.13 mV | 0.9684 UI | 3.17 mV | 132.44, 143.19 mV | 0.30 ps | | 1.84 % | 0.03 % | 2.73 % |
 
-Energy is judged at tt only. The lower settled VOD peak at ss_hot (114.35 mV) leaves 4.0 % of
+Energy is judged at tt only. The lower settled VOD peak at ss_hot (114.34 mV) leaves 3.9 % of
 margin above the row's 110 mV, less than the 10 % the design aims at (119.70 mV on the schematic
 driver in the previous release; `driver_dc` gives 126.81 mV there on the extracted driver). It
-is listed under `vod_margin` in the open items.
+is listed under `vod_margin` in the open items. Against the CI of 1ea1656, whose lane decks
+kept the fingers apart, the codes, windows, errors and energies are the same, and the largest
+changes are 0.12 mV in VOD, 0.08 mV in VCM, 0.03 mV in eye height, 0.0007 UI in eye width,
+0.15 ps in DCD (0.17 to 0.02 ps at sf_cold), 0.04 % in model_wave, 0.01 % in model_eye_height
+and 0.08 % in model_eye_width.
 
-In the same run window_edges read 0 misses at tt, margin_1e12 was 0.6207 UI at worst (ss_hot),
-resume_full and resume_half took 215 and 214 word clocks at every corner, and the logic bench
-passed all 44 cases with 0 unknown outputs after reset. On the extracted driver scc11 was
--11.67 dB at worst (ss_hot), the common-mode loop on the lane load kept 68.19 degrees of phase
-margin and 12.98 dB of gain margin at worst (ff_cold), and the reference step overshot by
-11.79 % at worst (fs_hot). Over the mismatch samples at tt vod_mismatch gave 139.72 to
-152.89 mV, vcm_mismatch at most 4.85 mV, dcd_mismatch at most 11.86 ps and rx_offset at most
-10.68 mV. The tables of "Lane at tt" above and "Rows at every corner" below are hand runs of
-earlier releases on the schematic driver.
+In the same run window_edges read 0 misses at tt (codes 46, 50, 91 and 87 read 15, 0, 5 and 0
+errors, as in the CI of 1ea1656), margin_1e12 was 0.6236 UI at worst (ss_hot), resume_full and
+resume_half took 215 and 214 word clocks at every corner, and the logic bench passed all 44
+cases with 0 unknown outputs after reset. On the extracted driver scc11 was -11.67 dB at worst
+(ss_hot), the common-mode loop on the lane load kept 68.19 degrees of phase margin and 12.98 dB
+of gain margin at worst (ff_cold), and the reference step overshot by 11.79 % at worst (fs_hot).
+Over the mismatch samples at tt vod_mismatch gave 139.72 to 152.89 mV, vcm_mismatch at most
+4.85 mV, dcd_mismatch at most 11.86 ps and rx_offset at most 10.68 mV. The tables of "Lane at
+tt" above and "Rows at every corner" below are hand runs of earlier releases on the schematic
+driver.
 
 ### Rows at every corner
 
@@ -532,11 +537,31 @@ model bench instead of five.
 
 ### CPU time
 
-The fresh-clone `.ci/run` of commit 281f04a, with the drawn driver, took 5019 s of wall time and
-29,484 CPU seconds (29,274 user and 210 system), over the budget of 25,000 (`cpu_aims`). The CI of
-24e6327 earlier in this release took 23,155. The lane transients on the extracted driver cost
-about 40 % more than on the schematic (1156 against 828 CPU s at tt). The table below is from the
-previous release, on the schematic driver.
+The fresh-clone `.ci/run` of commit e6bf3d9 (with `../shared` beside it and an empty HOME, under
+`/usr/bin/time -v`) took 5417 s of wall time and 38,623 CPU seconds (38,356 user and 267
+system) on 8 cores, over the budget of 25,000 and the aim of 30 minutes (`cpu_aims`). phy's rows
+took 4722 s and its faults 685 s. The tests (1096 passed, 1936 s) and crossed (1547 s for its
+rows) ran beside phy's rows.
+
+The CI of 1ea1656, which changed only documents and one via against 281f04a, took 7669 s and
+about 45,720 CPU seconds, and the same commit's CI elsewhere was stopped at its 7200 s limit. The
+machine had become slower: alone, the deskew bench's clock path run at tt took 673 CPU seconds
+and the logic bench's Verilator build 280, against 374 and 158 in the CI of 41a5f55 (table
+below). Two changes brought the run back under the limit (`doc/design_notes.rst`, CI over its
+time limit on a slower machine). The lane and model decks merge the extracted driver's parallel
+fingers, and the lane bench at tt runs the window-edge sweeps beside its lane run instead of a
+bench of their own that waited for every other run. Each bench's own `cpu:` lines, in CPU seconds:
+
+| Bench | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| lane run of 208 bits, CI of 1ea1656 | 2157 | 1816 | 2569 | 2135 | 1961 |
+| lane run of 208 bits, CI of e6bf3d9 | 1463 | 1186 | 1891 | 1474 | 1302 |
+| lane bench, CI of 1ea1656 (tt: lane and lane_edges) | 3203 + 4354 | 2803 | 3658 | 3196 | 2994 |
+| lane bench, CI of e6bf3d9 (tt: with the sweeps) | 4576 | 2002 | 2804 | 2362 | 2155 |
+
+In the CI of e6bf3d9 the two window-edge sweeps took 2220 CPU seconds against 3525 in the bench
+of their own, the model bench's block runs 826 to 1329 and the deskew bench's clock path runs
+757 to 960. The table below is from an earlier release, on the schematic driver.
 
 The fresh-clone `.ci/run` of commit 41a5f55 (with `../shared` beside it and an empty HOME) ended
 with the tests passed (1033), crossed SIGNOFF PASS and phy SIGNOFF OPEN with only the flow rows
@@ -581,7 +606,7 @@ routing of 189,062 cells and does not fit CI's budget (`doc/blocks/flow.rst`). T
 lane at half speed and the idle run are built and run at tt (`doc/blocks/lane_modes.rst`); the
 wake run and the datasheet are not. The drawn driver meets
 `scc11_extracted` with wire resistance by only 0.47 dB (`txdrv_wire_resistance`). The
-window-edge bench runs in sign-off at tt, and at all five corners its runs agree with the window
+window-edge sweeps run in sign-off at tt, and at all five corners they agree with the window
 that training finds on the model (row window_edges), while one-code steps at ff_cold put the low
 edge of the model's other window there two codes late (`window_edges_corners`). It also
 lists what the design misses against its own plan: the common-mode loop's Gm and phase, the
