@@ -543,6 +543,13 @@ system) on 8 cores, over the budget of 25,000 and the aim of 30 minutes (`cpu_ai
 took 4722 s and its faults 685 s. The tests (1096 passed, 1936 s) and crossed (1547 s for its
 rows) ran beside phy's rows.
 
+The fresh-clone `.ci/run` of commit e57b8ab, which changed only documents against e6bf3d9,
+ended the same way (1096 tests passed, crossed and driver SIGNOFF PASS, phy SIGNOFF OPEN with only
+the four flow rows open, faults 2 of 2) with the same lane figures, in 3651 s of wall time and
+25,288 CPU seconds (25,048 user and 240 system) on the same 8 cores, which ran faster that day:
+the deskew bench's clock path run at tt took 420 CPU seconds and the lane run at tt 992, against
+1463 in the CI of e6bf3d9. phy's rows took 3088 s and its faults 546 s.
+
 The CI of 1ea1656, which changed only documents and one via against 281f04a, took 7669 s and
 about 45,720 CPU seconds, and the same commit's CI elsewhere was stopped at its 7200 s limit. The
 machine had become slower: alone, the deskew bench's clock path run at tt took 673 CPU seconds
